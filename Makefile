@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
 
-.PHONY: setup test unit signoff loop loop-behavioural block rtl-check clean
+.PHONY: setup test unit signoff loop locked loop-full block rtl-check clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -20,14 +20,17 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# Closed loop on transistors at one corner, with its lock plot
+# Settling run at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cp build/signoff/kazclk.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png
 
-# Loop bench on the behavioural bring-up blocks
-loop-behavioural:
-	$(PYTHON) -m kazclk.loopbench --behavioural --corner $(CORNER) --dir build/loop_behavioural/$(CORNER)
+# Run on transistors alone, started in lock
+locked:
+	signoff sim $(CONFIG) locked --corner $(CORNER)
+
+# Whole transistor loop from a phase step, about an hour of one core
+loop-full:
+	KAZCLK_LOOP_RUN=full signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # One block bench at one corner, e.g. make block BENCH=ring CORNER=ss
 block:

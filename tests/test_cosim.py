@@ -1,13 +1,13 @@
 # =============================================================================
-# test_loopbench.py  checks of the loop bench's own measurements
+# test_cosim.py  checks of the loop benches' co-simulation plumbing
 # =============================================================================
 import math
 
 import numpy as np
 import pytest
 
-from kazclk import loopbench
-from kazclk.loopbench import BenchError, frequency, held_pins
+from kazclk import cosim
+from kazclk.cosim import BenchError, frequency, held_pins
 
 VDD = 1.8
 
@@ -52,17 +52,17 @@ def test_frequency_stopped_ring_fails():
 # -----------------------------------------------------------------------------
 
 def pin(value, name):
-    index = loopbench.PINS.index(name)
-    return value >> (len(loopbench.PINS) - 1 - index) & 1
+    index = cosim.PINS.index(name)
+    return value >> (len(cosim.PINS) - 1 - index) & 1
 
 
 def test_held_pins_fields():
     preset = dict(band=10, offset=85, step=38)
     value = held_pins(preset, 1966)
-    assert value < 1 << len(loopbench.PINS)
+    assert value < 1 << len(cosim.PINS)
 
     modulus = sum(pin(value, f"div_p{bit}") << bit for bit in range(5))
-    assert modulus == loopbench.N_INTEGER + 1
+    assert modulus == cosim.N_INTEGER + 1
     assert pin(value, "div_rst") == 0
     assert sum(pin(value, f"dtc_c{bit}") << bit for bit in range(3)) == 2
     assert sum(pin(value, f"dtc_f{bit}") << bit for bit in range(6)) == 9
@@ -87,17 +87,17 @@ def test_held_pins_band_and_code_not_swapped():
 
 def test_reversal_pattern_reads_interval():
     text = "Error: time reversal (1.5606531e-08->1.559171165e-08) in Icarus Shim VPI!\n"
-    found = [float(a) - float(b) for a, b in __import__("re").findall(loopbench.REVERSAL, text)]
+    found = [float(a) - float(b) for a, b in __import__("re").findall(cosim.REVERSAL, text)]
     assert found == [pytest.approx(1.481935e-11, rel=1e-6)]
 
 
 def test_read_log_empty_fails(tmp_path):
     (tmp_path / "logic.log").write_text("")
     with pytest.raises(BenchError):
-        loopbench.read_log(tmp_path)
+        cosim.read_log(tmp_path)
 
 
 def test_read_log_garbled_fails(tmp_path):
     (tmp_path / "logic.log").write_text("0 5.43 2048 0 32 x 1 18 1 1 22\n")
     with pytest.raises(ValueError):
-        loopbench.read_log(tmp_path)
+        cosim.read_log(tmp_path)

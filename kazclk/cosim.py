@@ -1,0 +1,200 @@
+# =============================================================================
+# cosim.py  logic co-simulation plumbing of the loop benches
+# =============================================================================
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from kazclk import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+N_INTEGER = 17
+FRACTION = 0x4000                       # N.F = 17.25, 862.5 MHz
+F_TARGET = (N_INTEGER + FRACTION / 65536) * F_REF
+FIRST_EDGE = 5e-9                       # first rising reference edge
+LOCK_WINDOW = 50e-12
+TIE_CYCLES = 20
+
+# -----------------------------------------------------------------------------
+# Presets from the block benches, per corner
+# -----------------------------------------------------------------------------
+# band, fine word, DTC gain (codes per ring period, 4 fraction bits),
+# fine codes per coarse step, DTC picoseconds per code
+PRESETS = {
+    "tt": dict(band=10, fine=1881, gain=1656, step=34, offset=84, lsb=11.2e-12),
+    "ss": dict(band=12, fine=2496, gain=1138, step=29, offset=80, lsb=16.3e-12),
+    "ff": dict(band=8, fine=2048, gain=2541, step=44, offset=96, lsb=7.3e-12),
+}
+
+PINS = (["div_p4", "div_p3", "div_p2", "div_p1", "div_p0", "div_rst",
+         "dtc_c2", "dtc_c1", "dtc_c0",
+         "dtc_f5", "dtc_f4", "dtc_f3", "dtc_f2", "dtc_f1", "dtc_f0",
+         "dac_d5", "dac_d4", "dac_d3", "dac_d2", "dac_d1", "dac_d0", "dac_dith",
+         "band3", "band2", "band1", "band0",
+         "en_bias", "en_ldo", "en_dac", "en_ring", "en_dtc", "out_s1", "out_s0"])
+
+PROBES = ["xip.dtc_out", "xip.div_out", "clk_out", "xip.ck", "xip.vreg", "xip.dith"]
+
+
+REVERSAL = r"(?m)^Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!\n"
+MAX_REVERSAL = 100e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Logic
+# -----------------------------------------------------------------------------
+
+def held_pins(preset, fine):
+    """The pins at the operating point, as one integer.
+
+    The divider reset and the ring enable start low and rise when the presets
+    are in, because the divider's hold is armed by an output edge after its
+    reset rises, and the ring needs a defined start.
+    """
+    modulus = N_INTEGER + (1 if FRACTION else 0)
+    coarse, fine_load = divmod(preset["offset"], preset["step"])
+    fields = [(modulus, 5), (0, 1), (coarse, 3), (fine_load, 6), (fine >> 6, 6), (0, 1),
+              (preset["band"], 4), (1, 1), (1, 1), (1, 1), (0, 1), (1, 1), (0, 2)]
+    value = 0
+    for field, width in fields:
+        value = (value << width) | (field & ((1 << width) - 1))
+    return value
+
+
+def compile_logic(folder, name, preset, fine, offset, close_cycle=0, defines=(), extra_parameters=None,
+                  extra_sources=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    held = held_pins(dict(preset, offset=offset), fine)
+    parameters = dict(N_INTEGER=N_INTEGER, FRACTION=FRACTION, BAND=preset["band"], PRESET=fine,
+                      DTC_GAIN=preset["gain"], DTC_STEP=preset["step"], DTC_OFFSET=offset,
+                      CLOSE_CYCLE=close_cycle,
+                      HELD=held, MASK=held)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/loop/loop_logic.sv")]
+    command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", str(folder / f"{name}.vvp")]
+    parameters.update(extra_parameters or {})
+    command += [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
+    command += [f"-D{define}" for define in defines]
+    sources += [str(path) for path in extra_sources]
+    done = subprocess.run(command + sources, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed: {done.stderr.strip()}")
+    return held
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def write_deck(folder, name, held, stop, vdd, probes=PROBES):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    digital = [f"d_{pin}" for pin in PINS]
+    analog = [f"l_{pin}" for pin in PINS]
+    masked = [("~" if held >> (len(PINS) - 1 - index) & 1 else "") + node for index, node in enumerate(digital)]
+    lines = [
+        f"kazclk closed loop {name}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'circuits/div.sp'}",
+        f".include {ROOT / 'circuits/kazclk.sp'}",
+        f".include {STDCELLS}",
+    ]
+    lines += [
+        "",
+        "* supply through the package",
+        f"vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.5",
+        "",
+        "* reference oscillator, 50 ohm, pad",
+        f"vosc osc 0 pulse(0 {vdd} {FIRST_EDGE - 0.5e-9:.4g} 1n 1n 9n 20n)",
+        "rosc osc ref_in 50",
+        "cpad ref_in 0 2p",
+        "",
+        "* the IP and its load",
+        "xip ref_in clk_out ref_clk bbpd_sign " + " ".join(analog) + " vdd 0 kazclk",
+        "cload clk_out 0 200f",
+        "",
+        "* logic",
+        "alogin [ref_clk bbpd_sign] [d_ref d_sign] logic_in",
+        f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        f"alogic [d_ref d_sign] [{' '.join(masked)}] logic_model",
+        f'.model logic_model d_cosim simulation="ivlng" sim_args=["{name}.vvp"] delay=20p',
+        f"alogout [{' '.join(digital)}] [{' '.join(f'o_{pin}' for pin in PINS)}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p",
+    ]
+    lines += [f"rlog_{pin} o_{pin} l_{pin} 200" for pin in PINS]
+
+    lines += [
+        "",
+        ".options method=trap reltol=1e-3 klu",
+        ".control",
+        "set num_threads=1",
+        "set xtrtol=7",
+        "set numdgt=15",
+        f"tran 20p {stop:.4g} 0 20p",
+        "rusage time",
+        "print length(time)",
+        "set wr_singlescale",
+        f"wrdata {name}.data " + " ".join(f"v({probe})" for probe in probes),
+        ".endc",
+        ".end",
+    ]
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+
+
+def launch(folder, name):
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def collect(folder, name, process, probes=PROBES):
+    text, _ = process.communicate()
+    (folder / f"{name}.log").write_text(text)
+
+    # ngspice cut a step back after Icarus had moved on; the logic then sees
+    # an input up to that far late, which the 50 MHz logic tolerates.
+    reversals = [float(before) - float(after) for before, after in re.findall(REVERSAL, text)]
+    text = re.sub(REVERSAL, "", text)
+    if reversals and max(reversals) > MAX_REVERSAL:
+        raise BenchError(f"run {name}: the logic saw an input {max(reversals) * 1e12:.1f} ps late; see {folder / (name + '.log')}")
+    if process.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.M):
+        raise BenchError(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
+    points = re.search(r"length\(time\)\s*=\s*([0-9.eE+]+)", text)
+    seconds = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
+    if not points or not seconds:
+        raise BenchError(f"run {name} printed no time-point count or analysis time")
+    time, values = measure.read_wrdata(folder / f"{name}.data", probes, singlescale=True)
+    return time, values, int(float(points[1])), float(seconds[1])
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+def frequency(time, clock, start, stop, vdd):
+    edges = measure.crossings(time, clock, vdd / 2, "rise", hysteresis=0.05 * vdd)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 10:
+        raise BenchError(f"only {len(edges)} ring edges between {start:.3g} and {stop:.3g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def read_log(folder):
+    path = folder / "logic.log"
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows:
+        raise BenchError(f"{path} is empty")
+    return np.array([[float(item) for item in row] for row in rows])
+
+
