@@ -1,18 +1,17 @@
 kazclk bbpd block testbench
 * ============================================================================
-* bbpd_tb.sp  phase detector sign, decision time and offset
+* bbpd_tb.sp  phase detector trip point, decision time and kickback
 * ============================================================================
-* cells: bbpd
-* stdcells
 
 * ----------------------------------------------------------------------------
 * stimulus timing
 * ----------------------------------------------------------------------------
 
 * Clock edges land near 5 ns + k * 20 ns. Offsets o1 to o6 place the divider
-* edge of cycles 1 to 6 against them, and skew cancels the driver delays so
-* that the offsets hold at the detector pins. Cycle 0 keeps d low, after one
-* early pulse that gives the d driver the same history in every cycle.
+* edge of cycles 1 to 6 against them, and skew cancels most of the driver
+* delays. The offsets are measured again at the detector pins. Cycle 0 keeps
+* d low, after one early pulse that gives the d driver the same history in
+* every cycle.
 .param o1=-100p o2=-10p o3=-1p o4=1p o5=10p o6=100p
 .param skew=-48p
 .param ramp=100p
@@ -31,6 +30,7 @@ Vpd     vpd     0  {vdd}
 Vclk    clk_source  0  pulse(0 {vdd} 4.95n {ramp} {ramp} 9.9n 20n)
 Rclk    clk_source  clk_in  50
 Xclk    clk_in  0  0  vdd  vdd  clk  sky130_fd_sc_hd__buf_2
+Cwclk   clk     0  2f    $ wire estimate
 
 * divider output stand-in
 Vd      d_source  0  pwl(0 0  0.5n 0  0.6n {vdd}  2.5n {vdd}  2.6n 0
@@ -43,7 +43,7 @@ Vd      d_source  0  pwl(0 0  0.5n 0  0.6n {vdd}  2.5n {vdd}  2.6n 0
 Rd      d_source  d_in  50
 Xd      d_in  0  0  vdd  vdd  d   sky130_fd_sc_hd__buf_2
 Xdb     d     0  0  vdd  vdd  db  sky130_fd_sc_hd__inv_2
-Cwdiv   d     0  3f
+Cwdiv   d     0  3f    $ wire estimate
 
 * ----------------------------------------------------------------------------
 * detector and load
@@ -51,83 +51,54 @@ Cwdiv   d     0  3f
 
 Xdut    clk  d  db  q  vpd  0  bbpd
 Xsign   q    0  0   vdd  vdd  sign  sky130_fd_sc_hd__buf_2
-Csign   sign 0  5f
+Cwsign  sign 0  10f    $ wire estimate, route to the logic
 
 .options method=trap reltol=1e-4
-.tran 1p 135n 0 2p
 
 .control
-set num_threads=1
-run
-let half = 0.5*v(vdd)[0]
-let low  = 0.2*v(vdd)[0]
-let high = 0.8*v(vdd)[0]
-let split = abs(v(xdut.od) - v(xdut.ob))
-
-* input edges and supply current
-meas tran clk_rise_time  trig v(clk) val=$&low  rise=2 targ v(clk) val=$&high rise=2
-meas tran clk_fall_time  trig v(clk) val=$&high fall=2 targ v(clk) val=$&low  fall=2
-meas tran d_rise_time    trig v(d)   val=$&low  rise=2 targ v(d)   val=$&high rise=2
-meas tran supply_current avg i(Vpd) from=25n to=125n
-let supply_current_ua = -1e6*supply_current
-print supply_current_ua
-
-* kickback on the divider outputs, cycle 0
-meas tran d_peak      max v(d)  from=4.8n to=15.5n
-meas tran d_dip       min v(d)  from=4.8n to=15.5n
-meas tran db_dip      min v(db) from=4.8n to=15.5n
-let kick_d_mv  = 1000*max(abs(d_peak), abs(d_dip))
-let kick_db_mv = 1000*(v(vdd)[0] - db_dip)
-print kick_d_mv kick_db_mv
-
-* sign and decision time in each cycle
-let cycle = 1
-while cycle < 7
-  let edge = cycle + 1
-  meas tran clk_edge    when v(clk)=half rise=$&edge
-  meas tran d_edge      when v(d)=half rise=$&edge
-  meas tran split_edge  when split=half rise=1 td=$&clk_edge
-  let sample = clk_edge + 8n
-  meas tran q_level     find v(q) at=$&sample
-  let offset_ps = 1e12*(d_edge - clk_edge)
-  let sign = q_level gt half
-  let decision_ns = 1e9*(split_edge - clk_edge)
-  print offset_ps sign decision_ns
-  let cycle = cycle + 1
-end
+let points = 0
 
 * ----------------------------------------------------------------------------
 * trip point by bisection on cycle 1
 * ----------------------------------------------------------------------------
 
-set early = -60e-12
-set late  = 60e-12
-repeat 10
-  let middle = ($early + $late)/2
-  set middle = "$&middle"
-  alterparam o1 = $middle
+* q is high for a divider edge ahead of the trip point. Eleven halvings of
+* 240 ps leave 0.12 ps.
+let early = -120e-12
+let late  = 120e-12
+let step  = 0
+while step < 11
+  let middle = (early + late)/2
+  alterparam o1 = $&middle
   reset
   tran 1p 33n 0 2p
+  let points = points + length(time)
   let half = 0.5*v(vdd)[0]
-  meas tran q_level     find v(q) at=32n
-  meas tran clk_edge    when v(clk)=half rise=2
-  meas tran d_edge      when v(d)=half rise=2
-  let trip_ps = 1e12*(d_edge - clk_edge)
-  set trip_ps = "$&trip_ps"
+  meas tran q_level     find v(q) at=32n > /dev/null
+  meas tran clk_edge    when v(clk)=half rise=2 > /dev/null
+  meas tran d_edge      when v(d)=half rise=2 > /dev/null
   if q_level gt half
-    set early = $middle
+    let early = middle
   else
-    set late = $middle
+    let late = middle
   end
+  let trip_ps = 1e12*(d_edge - clk_edge)
   destroy all
+  let step = step + 1
 end
-echo "trip_ps = $trip_ps"
+print trip_ps
+
+* A trip point at either end of the search is no trip point.
+let trip_bounded = (early gt -119e-12) and (late lt 119e-12)
+print trip_bounded
 
 * ----------------------------------------------------------------------------
 * 1 ps either side of the trip point
 * ----------------------------------------------------------------------------
 
-let trip = ($early + $late)/2
+* The odd cycles lead the trip point by 1 ps and the even cycles lag it, so
+* q must toggle in every cycle.
+let trip = (early + late)/2
 let before = trip - 1p
 let after  = trip + 1p
 alterparam o1 = $&before
@@ -138,24 +109,63 @@ alterparam o5 = $&before
 alterparam o6 = $&after
 reset
 tran 1p 135n 0 2p
+let points = points + length(time)
 let half = 0.5*v(vdd)[0]
+let low  = 0.2*v(vdd)[0]
+let high = 0.8*v(vdd)[0]
 let split = abs(v(xdut.od) - v(xdut.ob))
+
+let sign_errors  = 0
+let decision_max = 0
+let ready_max    = 0
 let cycle = 1
 while cycle < 7
   let edge = cycle + 1
-  meas tran clk_edge    when v(clk)=half rise=$&edge
-  meas tran d_edge      when v(d)=half rise=$&edge
-  meas tran split_edge  when split=half rise=1 td=$&clk_edge
+  meas tran clk_edge    when v(clk)=half rise=$&edge > /dev/null
+  meas tran split_edge  when split=half rise=1 td=$&clk_edge > /dev/null
   let sample = clk_edge + 8n
   let window = clk_edge + 9n
-  meas tran q_level     find v(q) at=$&sample
-  meas tran q_edge      when v(q)=half cross=last from=$&clk_edge to=$&window
-  let offset_ps = 1e12*(d_edge - clk_edge)
+  meas tran q_level     find v(q) at=$&sample > /dev/null
+  meas tran q_edge      when v(q)=half cross=last from=$&clk_edge to=$&window > /dev/null
+  let expected = cycle - 2*floor(cycle/2)
   let sign = q_level gt half
-  let decision_ns = 1e9*(split_edge - clk_edge)
-  let ready_ns = 1e9*(q_edge - clk_edge)
-  print offset_ps sign decision_ns ready_ns
+  if sign ne expected
+    let sign_errors = sign_errors + 1
+  end
+  let decision = split_edge - clk_edge
+  let ready = q_edge - clk_edge
+  if decision gt decision_max
+    let decision_max = decision
+  end
+  if ready gt ready_max
+    let ready_max = ready
+  end
   let cycle = cycle + 1
 end
+let decision_1ps_ns = 1e9*decision_max
+let ready_1ps_ns = 1e9*ready_max
+print sign_errors decision_1ps_ns ready_1ps_ns
+
+* input edges and supply current
+meas tran clk_rise  trig v(clk) val=$&low  rise=2 targ v(clk) val=$&high rise=2 > /dev/null
+meas tran clk_fall  trig v(clk) val=$&high fall=2 targ v(clk) val=$&low  fall=2 > /dev/null
+meas tran d_rise    trig v(d)   val=$&low  rise=2 targ v(d)   val=$&high rise=2 > /dev/null
+meas tran supply_current avg i(Vpd) from=25n to=125n > /dev/null
+let clk_rise_ps = 1e12*clk_rise
+let clk_fall_ps = 1e12*clk_fall
+let d_rise_ps = 1e12*d_rise
+let supply_current_ua = -1e6*supply_current
+print clk_rise_ps clk_fall_ps d_rise_ps supply_current_ua
+
+* kickback on the divider outputs, cycle 0
+meas tran d_peak      max v(d)  from=4.8n to=15.5n > /dev/null
+meas tran d_dip       min v(d)  from=4.8n to=15.5n > /dev/null
+meas tran db_dip      min v(db) from=4.8n to=15.5n > /dev/null
+let kick_d_mv  = 1000*max(abs(d_peak), abs(d_dip))
+let kick_db_mv = 1000*(v(vdd)[0] - db_dip)
+print kick_d_mv kick_db_mv
+
+let time_points = points
+print time_points
 .endc
 .end

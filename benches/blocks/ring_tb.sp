@@ -1,6 +1,4 @@
-ring tuning bench
-* cells: ring
-* stdcells
+kazclk ring block testbench
 * =============================================================================
 * ring_tb.sp  ring frequency, gain, current and output edges
 * =============================================================================
@@ -10,16 +8,28 @@ ring tuning bench
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
-* The 2 ohm source and the 100 pF MIM decoupling stand in for the LDO output.
+* VREG is set directly, because this bench sweeps it. The 2 ohm source and
+* the LDO's own four output MIMs stand in for the LDO output. The tuning bench
+* drives the ring from the real DAC, filter and LDO.
 
 vvdd    vdd   0     {vdd}
 vvreg   vsrc  0     {vreg}
 rvreg   vsrc  vreg  2
-xcdec   vreg  0     sky130_fd_pr__cap_mim_m3_1 w=223 l=223
+xco1    vreg  0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+xco2    vreg  0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+xco3    vreg  0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+xco4    vreg  0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+cwvreg  vreg  0     20f    $ wire estimate
+
+* Each point starts from VREG and every other node at 0 V. The operating
+* point of the stopped ring holds the output buffer's toggle stages half way,
+* and its gmin stepping cost more than the start.
+.ic v(vreg)={vreg}
 
 * -----------------------------------------------------------------------------
 * Logic inputs through kit buffers
 * -----------------------------------------------------------------------------
+
 vb3     sb3   0     {vdd*(floor(band/8)-2*floor(band/16))}
 vb2     sb2   0     {vdd*(floor(band/4)-2*floor(band/8))}
 vb1     sb1   0     {vdd*(floor(band/2)-2*floor(band/4))}
@@ -30,31 +40,46 @@ rb2     sb2   ib2   50
 rb1     sb1   ib1   50
 rb0     sb0   ib0   50
 ren     sen   ien   50
-xbb3    ib3   0 0 vdd vdd  b3  sky130_fd_sc_hd__buf_2
-xbb2    ib2   0 0 vdd vdd  b2  sky130_fd_sc_hd__buf_2
-xbb1    ib1   0 0 vdd vdd  b1  sky130_fd_sc_hd__buf_2
-xbb0    ib0   0 0 vdd vdd  b0  sky130_fd_sc_hd__buf_2
-xben    ien   0 0 vdd vdd  en  sky130_fd_sc_hd__buf_2
+xbb3    ib3   0 0 vdd vdd  b3  sky130_fd_sc_hd__buf_1
+xbb2    ib2   0 0 vdd vdd  b2  sky130_fd_sc_hd__buf_1
+xbb1    ib1   0 0 vdd vdd  b1  sky130_fd_sc_hd__buf_1
+xbb0    ib0   0 0 vdd vdd  b0  sky130_fd_sc_hd__buf_1
+xben    ien   0 0 vdd vdd  en  sky130_fd_sc_hd__buf_1
+
+xbs1    0     0 0 vdd vdd  s1  sky130_fd_sc_hd__buf_1
+xbs0    0     0 0 vdd vdd  s0  sky130_fd_sc_hd__buf_1
 
 * -----------------------------------------------------------------------------
-* Ring and its load
+* Ring and its loads
 * -----------------------------------------------------------------------------
-* The 20 fF stands for the first divider cell and the output buffer input.
+* ck drives the output buffer, at divide-by-1, and the six divider cells that
+* sit on ck, taken from the divider netlist with their data inputs as in the
+* middle of a count. With the whole divider, gmin and source stepping failed
+* at every point and the transient fallback took about 90 s a point.
+
+.include $ROOT/circuits/div.sp
 
 xring   vreg  b3 b2 b1 b0 en ck vdd 0  ring
-cload   ck    0     20f
-cwck    ck    0     5f     $ wire estimate
+xout    ck    s1 s0 clk_out vdd 0  outbuf
+cload   clk_out  0  200f
+xsync   0     ck  rsync  rsyncb  vdd 0  div_flop
+xfired  0     ck  fired  firedb  vdd 0  div_flop
+xheld   vdd   ck  held   heldb   vdd 0  div_flop
+xfire   0     ck  fire   fireb   vdd 0  div_flop
+xgate0  vdd   ck  run0   vdd 0   div_latch
+xck0a   ck    run0  ck0b  vdd 0  div_nand
+xck0b   ck0b  ck0   vdd 0  div_inv
+cwck0   ck0   0  4f     $ wire estimate
+cwck    ck    0  5f     $ wire estimate
 
 .csparam vddc={vdd}
 
 .control
-set num_threads=1
 option method=trap
 save v(ck) v(vreg) i(vvreg)
 
 let vlo    = 1.15
 let vhi    = 1.35
-let vunit  = 3.1e-3
 let vmid   = 0.5*vddc
 let v10    = 0.1*vddc
 let v90    = 0.9*vddc
@@ -62,16 +87,29 @@ let flo    = vector(16)
 let fhi    = vector(16)
 let ilo    = vector(16)
 let ihi    = vector(16)
-let fest   = 1.0e9
+let fest   = 0.9e9
 let nostart = 0
 let ratio  = 1.6
+let tpoints = 0
+let vt     = 0
+let fcenter = 0
+let fcheck = 0
+let icenter = 0
+let gain   = 0
+let vring  = 0
+let trs    = 0
+let tfs    = 0
+let dts    = 0
+let ncycles = 10
 
 * -----------------------------------------------------------------------------
-* Band sweep at both window ends
+* Band sweep at both ends of the VREG range
 * -----------------------------------------------------------------------------
 * Every point starts from en rising, so each is also a start-up check. The
-* estimate from the previous band sets 50 steps a cycle and about 20 cycles,
-* and a point that shows fewer than 14 rising edges is rerun twice as long.
+* estimate from the previous band sets 50 steps a cycle and 10 cycles, and the
+* frequency is taken over rising edges 4 to 8, after the start. A point that
+* shows fewer than 8 rising edges is rerun twice as long. The range is wider
+* than the DAC window, which moves with the corner.
 
 let bnow = 15
 while bnow >= 0
@@ -91,12 +129,13 @@ while bnow >= 0
     while t2 < 0
       reset
       let tstep = 1/(50*fe)
-      let tstop = 0.4e-9 + 20/fe
-      tran $&tstep $&tstop 0 $&tstep
+      let tstop = 0.4e-9 + ncycles/fe
+      tran $&tstep $&tstop 0 $&tstep uic
+      let tpoints = tpoints + length(time)
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(ck)=$&vmid rise=6
-      meas tran t2 when v(ck)=$&vmid rise=14
+      meas tran t1 when v(ck)=$&vmid rise=4 > /dev/null
+      meas tran t2 when v(ck)=$&vmid rise=8 > /dev/null
       if t2 < 0
         destroy all
         let fe = fe/2
@@ -108,8 +147,8 @@ while bnow >= 0
       end
     end
     let iv = 0
-    meas tran iv avg i(vvreg) from=$&t1 to=$&t2
-    let f = 8/(t2-t1)
+    meas tran iv avg i(vvreg) from=$&t1 to=$&t2 > /dev/null
+    let f = 4/(t2-t1)
     if k = 0
       let flo[bnow] = f
       let ilo[bnow] = -iv
@@ -128,20 +167,20 @@ end
 let b = 0
 let ovmin = 1e3
 while b < 16
-  let fl = flo[b]
-  let fh = fhi[b]
-  let il = ilo[b]
-  let ih = ihi[b]
+  let fl = flo[b]/1e6
+  let fh = fhi[b]/1e6
+  let il = ilo[b]*1e3
+  let ih = ihi[b]*1e3
   if b < 10
-    echo f_b0{$&b}_lo = $&fl
-    echo f_b0{$&b}_hi = $&fh
-    echo i_b0{$&b}_lo = $&il
-    echo i_b0{$&b}_hi = $&ih
+    echo f_b0{$&b}_lo_mhz = $&fl
+    echo f_b0{$&b}_hi_mhz = $&fh
+    echo i_b0{$&b}_lo_ma = $&il
+    echo i_b0{$&b}_hi_ma = $&ih
   else
-    echo f_b{$&b}_lo = $&fl
-    echo f_b{$&b}_hi = $&fh
-    echo i_b{$&b}_lo = $&il
-    echo i_b{$&b}_hi = $&ih
+    echo f_b{$&b}_lo_mhz = $&fl
+    echo f_b{$&b}_hi_mhz = $&fh
+    echo i_b{$&b}_lo_ma = $&il
+    echo i_b{$&b}_hi_ma = $&ih
   end
   if b < 15
     let span = min(fhi[b]-flo[b], fhi[b+1]-flo[b+1])
@@ -152,32 +191,27 @@ while b < 16
   end
   let b = b + 1
 end
-let fmin = flo[0]
-let fmax = fhi[15]
-let step = (flo[15]/flo[0])^(1/15) - 1
-let dacspan = mean(fhi/flo) - 1
-echo fmin = $&fmin
-echo fmax = $&fmax
-echo band_step_mean = $&step
-echo dac_span_mean = $&dacspan
+let fmin = flo[0]/1e6
+let fmax = fhi[15]/1e6
+let step = 100*((flo[15]/flo[0])^(1/15) - 1)
+let rangespan = 100*(mean(fhi/flo) - 1)
+echo fmin_mhz = $&fmin
+echo fmax_mhz = $&fmax
+echo band_step_mean_pct = $&step
+echo vreg_span_mean_pct = $&rangespan
 echo band_overlap_min_pct = $&ovmin
 
 * -----------------------------------------------------------------------------
 * Lock points at 862.5 MHz and 900 MHz
 * -----------------------------------------------------------------------------
-* The band whose window centre (geometric) lies nearest the target is taken.
-* Three inner points give the source VREG for the target by linear
-* interpolation, and points 5 mV either side give the relative gain. The
-* reported vreg_ring is the mean at the ring, about 5 mV below the source.
+* The band whose range centre (geometric) lies nearest the target is taken.
+* Its two ends and one point at 1.25 V give the source VREG for the target by
+* linear interpolation, and a point 5 mV above it gives the relative gain.
+* vreg_ring is the mean at the ring, a few mV below the source.
 
 compose targets values 862.5e6 900e6
-compose vgrid values 1.15 1.20 1.25 1.30 1.35
-let icenter = 0
-let vrs = 0
-let trs = 0
-let tfs = 0
-let dts = 0
-let fgrid = vector(5)
+let fgrid = vector(3)
+let nostart_lock = 0
 let n = 0
 while n < 2
   let ft = targets[n]
@@ -196,59 +230,24 @@ while n < 2
   end
   let bnow = bsel
   let fgrid[0] = flo[bsel]
-  let fgrid[4] = fhi[bsel]
+  let fgrid[2] = fhi[bsel]
 
-  let k = 1
-  while k < 4
-    let v = vgrid[k]
-    let fe = flo[bsel]*(1 + (fhi[bsel]/flo[bsel] - 1)*k/4)
-    alterparam band = $&bnow
-    alterparam vreg = $&v
-    let t2 = -1
-    let tries = 0
-    while t2 < 0
-      reset
-      let tstep = 1/(50*fe)
-      let tstop = 0.4e-9 + 20/fe
-      tran $&tstep $&tstop 0 $&tstep
-      let t1 = -1
-      let t2 = -1
-      meas tran t1 when v(ck)=$&vmid rise=6
-      meas tran t2 when v(ck)=$&vmid rise=14
-      if t2 < 0
-        destroy all
-        let fe = fe/2
-        let tries = tries + 1
-        if tries > 3
-          let nostart = nostart + 1
-          break
-        end
-      end
-    end
-    let iv = 0
-    meas tran iv avg i(vvreg) from=$&t1 to=$&t2
-    let f = 8/(t2-t1)
-    let fgrid[k] = f
-    destroy all
-    let k = k + 1
-  end
-
-  let vt = vgrid[4]
-  let k = 0
-  while k < 4
-    if ft >= fgrid[k]
-      if ft <= fgrid[k+1]
-        let vt = vgrid[k] + (vgrid[k+1]-vgrid[k])*(ft-fgrid[k])/(fgrid[k+1]-fgrid[k])
-      end
-    end
-    let k = k + 1
-  end
-
-  let fpt = vector(3)
   let k = 0
   while k < 3
-    let v = vt + (k-1)*5e-3
-    let fe = ft
+    let ncycles = 10
+    if k = 0
+      let v = 1.25
+      let fe = sqrt(flo[bsel]*fhi[bsel])
+    end
+    if k = 1
+      let v = vt
+      let fe = ft
+      let ncycles = 12
+    end
+    if k = 2
+      let v = vt + 5e-3
+      let fe = ft
+    end
     alterparam band = $&bnow
     alterparam vreg = $&v
     let t2 = -1
@@ -256,12 +255,13 @@ while n < 2
     while t2 < 0
       reset
       let tstep = 1/(50*fe)
-      let tstop = 0.4e-9 + 20/fe
-      tran $&tstep $&tstop 0 $&tstep
+      let tstop = 0.4e-9 + ncycles/fe
+      tran $&tstep $&tstop 0 $&tstep uic
+      let tpoints = tpoints + length(time)
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(ck)=$&vmid rise=6
-      meas tran t2 when v(ck)=$&vmid rise=14
+      meas tran t1 when v(ck)=$&vmid rise=4 > /dev/null
+      meas tran t2 when v(ck)=$&vmid rise=8 > /dev/null
       if t2 < 0
         destroy all
         let fe = fe/2
@@ -272,56 +272,68 @@ while n < 2
         end
       end
     end
-    let iv = 0
-    meas tran iv avg i(vvreg) from=$&t1 to=$&t2
-    let f = 8/(t2-t1)
-    let fpt[k] = f
+    let f = 4/(t2-t1)
+
+    * source VREG for the target
+    if k = 0
+      let fgrid[1] = f
+      let vt = 1.35
+      if ft < f
+        let vt = 1.15 + 0.1*(ft-fgrid[0])/(f-fgrid[0])
+      else
+        let vt = 1.25 + 0.1*(ft-f)/(fgrid[2]-f)
+      end
+    end
+
+    * current, edges and duty cycle at the target
     if k = 1
-      let icenter = -iv
-      let trise = -1
-      let tfall = -1
-      let thigh = -1
-      meas tran trise trig v(ck) val=$&v10 rise=10 targ v(ck) val=$&v90 rise=10
-      meas tran tfall trig v(ck) val=$&v90 fall=10 targ v(ck) val=$&v10 fall=10
-      meas tran thigh trig v(ck) val=$&vmid rise=10 targ v(ck) val=$&vmid fall=11
-      let vring = 0
-      meas tran vring avg v(vreg) from=$&t1 to=$&t2
-      let vrs = vring
-      let trs = trise
-      let tfs = tfall
-      let dts = 100*thigh*f
+      let fcenter = f
+      let iv = 0
+      meas tran iv avg i(vvreg) from=$&t1 to=$&t2 > /dev/null
+      let icenter = -iv*1e3
+      meas tran tup when v(ck)=$&vmid rise=10 > /dev/null
+      meas tran tdown when v(ck)=$&vmid fall=1 td=$&tup > /dev/null
+      let tedge = tup - 0.25/f
+      meas tran trise trig v(ck) val=$&v10 rise=1 td=$&tedge targ v(ck) val=$&v90 rise=1 td=$&tedge > /dev/null
+      let tedge = tdown - 0.25/f
+      meas tran tfall trig v(ck) val=$&v90 fall=1 td=$&tedge targ v(ck) val=$&v10 fall=1 td=$&tedge > /dev/null
+      meas tran vring avg v(vreg) from=$&t1 to=$&t2 > /dev/null
+      let trs = trise*1e12
+      let tfs = tfall*1e12
+      let dts = 100*(tdown-tup)*f
+    end
+    if k = 2
+      let gain = 100*(f-fcenter)/(fcenter*5)
     end
     destroy all
     let k = k + 1
   end
-  let gain = (fpt[2]-fpt[0])/(fpt[1]*10)
-  let code = (vt - vlo)/vunit
-  let fcheck = fpt[1]
+
+  let fcheck = fcenter/1e6
   if n = 0
     echo band_862 = $&bsel
     echo vreg_862 = $&vt
-    echo code_862 = $&code
-    echo vreg_ring_862 = $&vrs
-    echo f_862 = $&fcheck
-    echo i_vreg_862 = $&icenter
-    echo gain_862_per_mv = $&gain
-    echo ck_rise_862 = $&trs
-    echo ck_fall_862 = $&tfs
-    echo ck_duty_862 = $&dts
+    echo vreg_ring_862 = $&vring
+    echo f_862_mhz = $&fcheck
+    echo i_vreg_862_ma = $&icenter
+    echo gain_862_pct_mv = $&gain
+    echo ck_rise_862_ps = $&trs
+    echo ck_fall_862_ps = $&tfs
+    echo ck_duty_862_pct = $&dts
   else
     echo band_900 = $&bsel
     echo vreg_900 = $&vt
-    echo code_900 = $&code
-    echo vreg_ring_900 = $&vrs
-    echo f_900 = $&fcheck
-    echo i_vreg_900 = $&icenter
-    echo gain_900_per_mv = $&gain
-    echo ck_rise_900 = $&trs
-    echo ck_fall_900 = $&tfs
-    echo ck_duty_900 = $&dts
+    echo vreg_ring_900 = $&vring
+    echo f_900_mhz = $&fcheck
+    echo i_vreg_900_ma = $&icenter
+    echo gain_900_pct_mv = $&gain
+    echo ck_rise_900_ps = $&trs
+    echo ck_fall_900_ps = $&tfs
+    echo ck_duty_900_pct = $&dts
   end
   let n = n + 1
 end
 echo start_failures = $&nostart
+echo time_points = $&tpoints
 .endc
 .end
