@@ -67,6 +67,7 @@ let points = 0
 let early = -120e-12
 let late  = 120e-12
 let step  = 0
+let trip_ps = 0
 while step < 11
   let middle = (early + late)/2
   alterparam o1 = $&middle
@@ -122,9 +123,9 @@ let cycle = 1
 while cycle < 7
   let edge = cycle + 1
   meas tran clk_edge    when v(clk)=half rise=$&edge > /dev/null
-  meas tran split_edge  when split=half rise=1 td=$&clk_edge > /dev/null
   let sample = clk_edge + 8n
   let window = clk_edge + 9n
+  meas tran split_edge  when split=half rise=1 from=$&clk_edge to=$&window > /dev/null
   meas tran q_level     find v(q) at=$&sample > /dev/null
   meas tran q_edge      when v(q)=half cross=last from=$&clk_edge to=$&window > /dev/null
   let expected = cycle - 2*floor(cycle/2)
