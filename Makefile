@@ -34,7 +34,7 @@ loop-full:
 
 # One block bench at one corner, e.g. make block BENCH=ring CORNER=ss
 block:
-	$(PYTHON) benches/devsim.py benches/blocks/$(BENCH)_tb.sp --corner $(CORNER) --dir build/blocks/$(BENCH)/$(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 rtl-check:
 	bash rtl/tb/run.sh

@@ -21,11 +21,6 @@ xco3    vreg  0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 xco4    vreg  0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 cwvreg  vreg  0     20f    $ wire estimate
 
-* Each point starts from VREG and every other node at 0 V. The operating
-* point of the stopped ring holds the output buffer's toggle stages half way,
-* and its gmin stepping cost more than the start.
-.ic v(vreg)={vreg}
-
 * -----------------------------------------------------------------------------
 * Logic inputs through kit buffers
 * -----------------------------------------------------------------------------
@@ -55,7 +50,8 @@ xbs0    0     0 0 vdd vdd  s0  sky130_fd_sc_hd__buf_1
 * ck drives the output buffer, at divide-by-1, and the six divider cells that
 * sit on ck, taken from the divider netlist with their data inputs as in the
 * middle of a count. With the whole divider, gmin and source stepping failed
-* at every point and the transient fallback took about 90 s a point.
+* at every point and the transient fallback took about 100 CPU seconds a
+* point.
 
 .include $ROOT/circuits/div.sp
 
@@ -106,10 +102,10 @@ let ncycles = 10
 * Band sweep at both ends of the VREG range
 * -----------------------------------------------------------------------------
 * Every point starts from en rising, so each is also a start-up check. The
-* estimate from the previous band sets 50 steps a cycle and 10 cycles, and the
-* frequency is taken over rising edges 4 to 8, after the start. A point that
-* shows fewer than 8 rising edges is rerun twice as long. The range is wider
-* than the DAC window, which moves with the corner.
+* estimate from the previous band, 13 % down, sets 50 steps a cycle and 1 ns
+* plus 10 cycles, and the frequency is taken over rising edges 4 to 8, after
+* the start. A point that shows fewer than 8 rising edges is rerun twice as
+* long. The range is wider than the DAC window, which moves with the corner.
 
 let bnow = 15
 while bnow >= 0
@@ -129,8 +125,8 @@ while bnow >= 0
     while t2 < 0
       reset
       let tstep = 1/(50*fe)
-      let tstop = 0.4e-9 + ncycles/fe
-      tran $&tstep $&tstop 0 $&tstep uic
+      let tstop = 1e-9 + ncycles/fe
+      tran $&tstep $&tstop 0 $&tstep
       let tpoints = tpoints + length(time)
       let t1 = -1
       let t2 = -1
@@ -152,7 +148,7 @@ while bnow >= 0
     if k = 0
       let flo[bnow] = f
       let ilo[bnow] = -iv
-      let fest = f/1.11
+      let fest = f/1.13
     else
       let fhi[bnow] = f
       let ihi[bnow] = -iv
@@ -255,8 +251,8 @@ while n < 2
     while t2 < 0
       reset
       let tstep = 1/(50*fe)
-      let tstop = 0.4e-9 + ncycles/fe
-      tran $&tstep $&tstop 0 $&tstep uic
+      let tstop = 1e-9 + ncycles/fe
+      tran $&tstep $&tstop 0 $&tstep
       let tpoints = tpoints + length(time)
       let t1 = -1
       let t2 = -1
