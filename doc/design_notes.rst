@@ -151,6 +151,59 @@ A switched-off band element first left its MIM bottom plate floating. It swung
 to -0.47 V and the switch junction conducted on every cycle. A small PMOS from
 VREG now holds the plate of an element that is off.
 
+3.1.1 Ring bench
+~~~~~~~~~~~~~~~~
+
+The ring bench is the bench ``ring`` of the sign-off configuration. Its ck
+drives the output buffer and the six divider cells on ck, taken from the
+divider netlist. With the whole divider as the load, gmin and source stepping
+failed at every point and the transient fallback took about 100 CPU seconds a
+point. The cause in the divider was not traced.
+
+The stopped ring holds ck high, which leaves the output buffer's toggle
+stages half way at the operating point, so every point needs gmin stepping
+(about 1 CPU second). A start with ``uic`` from 0 V was tried and removed.
+The band bank's off plates then charged through their small hold devices
+during the measurement, and band 15 read 3.6 % slow at 1.35 V. Ring node a,
+which charges through the 1 um enable pull-up, also delayed the start by
+about 5 ns at ff.
+
+The rise time of ck first came out negative, because the crossing counts of
+the 10 % and 90 % levels differed after the start. The edges are now taken
+around one chosen crossing of the midpoint.
+
+Each band point runs 1 ns plus 10 cycles and each lock point 12 cycles. The
+following figures come from the schematic, by ``signoff sim
+signoff/kazclk.toml ring --corner X``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 at 1.15 V (MHz)
+     - Band 15 at 1.35 V (MHz)
+     - Gain at 862.5 MHz (%/mV)
+     - Time points
+     - CPU (min)
+   * - tt
+     - 215.6
+     - 1706.6
+     - 0.258
+     - 21,769
+     - 3.6
+   * - ss
+     - 200.5
+     - 1491.1
+     - 0.208
+     - 21,415
+     - 3.3
+   * - ff
+     - 239.0
+     - 2000.8
+     - 0.291
+     - 22,408
+     - 4.1
+
 3.2 Divider
 -----------
 
@@ -216,6 +269,57 @@ about 1.3 ns that starts when the last tap and the fine node are both low. The
 DTC flattens to 168 transistors. A latch open for the whole idle time was
 rejected because it would race the code change at the short taps.
 
+3.3.1 DTC bench
+~~~~~~~~~~~~~~~
+
+The DTC bench is the bench ``dtc`` of the sign-off configuration. With 80
+static runs at a 10 ps step limit it took 10.8 CPU minutes at tt. At a 20 ps
+limit the delays moved by less than 1.5 ps and the 31 to 32 carry by 0.3 ps.
+The fine curve is now taken at 14 codes of tap 3 (every carry of the low four
+bits, the two upper carries and the ends) in place of all 64. The code bits
+come through kit buf_1 cells as in the top, and the detector's data inputs
+from kit cells.
+
+The following figures come from the schematic, by ``signoff sim
+signoff/kazclk.toml dtc --corner X --samples 0``. The span and fine-cover rows
+of the specification hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span (ns)
+     - Fine cover
+     - Fine LSB (ps)
+     - CPU (min)
+   * - tt
+     - 3.496
+     - 1.737
+     - 11.20
+     - 3.1
+   * - ss
+     - 4.349
+     - 2.128
+     - 16.36
+     - 3.6
+   * - ff
+     - 2.865
+     - 1.304
+     - 7.29
+     - 3.5
+
+Each run has 27,626 time points. One mismatch sample at tt took 2.4 CPU
+minutes (span 3.589 ns). The sign-off runs the bench once for every sample of
+a row that names it, so the ten samples of the INL row add about 25 CPU
+minutes whether or not the bench prints that figure.
+
+Run outside the sign-off with the project's own corner header, the bench gave
+3.350 ns of span at tt. The same deck run without and with the sign-off's
+ngspice start-up file, which sets ``ngbehavior=hsa`` as the kit's own
+start-up file does, gave tap delays 25 to 45 ps apart (0.876 and 0.901 ns at
+tap 0, 1.251 and 1.296 ns at tap 1). A run without that setting is therefore
+not comparable with the sign-off.
+
 3.4 Detector, reference and output buffers
 ------------------------------------------
 
@@ -237,6 +341,45 @@ is not positive at the operating point. They are repeated single fingers.
 
 A feedback stage in the reference buffer gave 280 mV of hysteresis and slowed
 the buffer to 500 ps. It was removed.
+
+3.4.1 Detector, reference and output-buffer benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These benches are the benches ``bbpd``, ``refbuf`` and ``outbuf`` of the
+sign-off configuration. The reference buffer now drives the DTC with its
+bias beside the logic clock buffer, in place of a 10 fF load. That made its
+run 2.5 CPU minutes at a 2 ps step limit. At 10 ps the delays moved by
+0.5 ps and the edges by 1.4 ps, at a fifth of the time points.
+
+The detector bench finds the trip point by eleven halvings over 240 ps and
+then runs 1 ps either side of it. Its first run at fixed offsets was dropped,
+because the run about the trip point gives the same kickback, edge and
+current figures. The trip point is 34.4 ps at tt, 49.1 ps at ss and 26.6 ps
+at ff, with no wrong sign at 1 ps. The kickback is 7.7 to 9.9 mV on d and 58
+to 78 mV on db, which the kit inverter holds.
+
+The CPU time a corner of each of these benches, from the schematic by
+``signoff sim signoff/kazclk.toml BENCH --corner X``, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time points
+     - CPU at tt (s)
+     - CPU at ss and ff (s)
+   * - refbuf
+     - 10,276
+     - 27
+     - 32, 31
+   * - bbpd
+     - 249,660
+     - 70 to 81
+     - 92, 90
+   * - outbuf
+     - 35,826
+     - 49
+     - 31, 32
 
 3.5 Bias, DAC and LDO
 ---------------------
