@@ -1,9 +1,9 @@
-div_tb divider periods, alternation and restart
-* cells: div23 div
-* stdcells
+div_tb divider periods, alternation and restart from two start states
 * ============================================================================
-* div_tb.sp  divider block testbench
+* div_tb.sp  divider testbench, two fourth-cell start states
 * ============================================================================
+
+.include $ROOT/circuits/div.sp
 
 .param fck   = 862.5e6
 .param tck   = {1/fck}
@@ -11,6 +11,7 @@ div_tb divider periods, alternation and restart
 .param nb    = 17
 .param rst2a = 1e6
 .param rst2b = 2e6
+.param start = 1
 
 * modulus bits of the two alternating values
 .param a0 = {na - 2*floor(na/2)}
@@ -32,10 +33,25 @@ div_tb divider periods, alternation and restart
 .param tpair   = {(na + nb)*tck}
 
 * ----------------------------------------------------------------------------
+* start state of the fourth cell
+* ----------------------------------------------------------------------------
+* start = 1 is the state that stalled the chain before the fourth cell was
+* forced: its out and swallow state high and mod3 low, with r4 high and mod2
+* low while p4 is low, so no boundary can reload the register. start = 0 has
+* every one of these nodes inverted. The operating point holds them and the
+* transient releases them.
+.ic v(xdiv.q3)={start*vdd}         v(xdiv.xcell3.q1b)={(1 - start)*vdd}
++   v(xdiv.xcell3.q2)={start*vdd}  v(xdiv.xcell3.q2b)={(1 - start)*vdd}
++   v(xdiv.mod3)={(1 - start)*vdd} v(xdiv.xcell3.modb)={start*vdd}
++   v(xdiv.r4)={start*vdd}         v(xdiv.r4b)={(1 - start)*vdd}
++   v(xdiv.mod2)={(1 - start)*vdd} v(xdiv.xcell2.modb)={start*vdd}
+
+* ----------------------------------------------------------------------------
 * supply and ring clock
 * ----------------------------------------------------------------------------
 Vdd     vdd    0      {vdd}
-Vck     ckin   0      pulse(0 {vdd} 0 60p 60p {tck/2 - 60p} {tck})
+Vck     cks    0      pulse(0 {vdd} 0 60p 60p {tck/2 - 60p} {tck})
+Rck     cks    ckin   50
 
 .subckt tb_inv a y vdd vss
 XMp     y      a      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,25 +100,46 @@ Cdb     db     0      5f
 
 .control
 set num_threads=1
-save v(ck) v(out) v(xdiv.mod2) v(xdiv.q0) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.ck3) v(xdiv.ck0) v(xdiv.r4) v(xdiv.modin2)
-* cases: ring clock, first and second modulus
-set ckvar = ( 862.5e6 862.5e6 862.5e6 862.5e6 862.5e6 1e9 )
-set navar = ( 17 17 15 9 17 15 )
-set nbvar = ( 17 18 16 10 17 16 )
-set names = ( const17 alt17_18 alt15_16 alt9_10 restart alt15_16_1g )
-let nout = 10
+save v(ck) v(out)
+
+* cases
+* Both alternations that change or keep the fourth cell run from both start
+* states, and their rows take the worse of the two.
+set names  = ( const17 alt17_18 alt17_18 alt15_16 alt15_16 alt9_10 restart alt15_16_1g )
+set states = ( 1 1 0 1 0 1 1 1 )
+set twice  = ( 0 1 1 2 2 0 0 0 )
+set ckvar  = ( 862.5e6 862.5e6 862.5e6 862.5e6 862.5e6 862.5e6 862.5e6 1e9 )
+set navar  = ( 17 17 17 15 15 9 17 15 )
+set nbvar  = ( 17 18 18 16 16 10 17 16 )
+let nout = 8
+let points_total = 0
+let worst_alt17_18 = 0
+let worst_alt15_16 = 0
 let casenum = 0
+
 foreach name $names
   let casenum = casenum + 1
+  set state = $states[$&casenum]
   set fvar = $ckvar[$&casenum]
   set avar = $navar[$&casenum]
   set bvar = $nbvar[$&casenum]
+  set pair = $twice[$&casenum]
+  strcmp isrestart $name restart
+  set label = $name
+  if $pair > 0
+    if $state = 1
+      set label = "{$name}_high"
+    else
+      set label = "{$name}_low"
+    end
+  end
   let tper = 1/$fvar
   let stepsize = tper/50
   alterparam fck = $fvar
   alterparam na = $avar
   alterparam nb = $bvar
-  if casenum = 5
+  alterparam start = $state
+  if $isrestart = 0
     alterparam rst2a = 121.3
     alterparam rst2b = 161.5
   else
@@ -111,16 +148,18 @@ foreach name $names
   end
   reset
   let tstop = (46 + (nout + 1)*($avar + $bvar)/2 + 2)*tper
-  if casenum = 5
+  if $isrestart = 0
     let tstop = (162 + 3*17)*tper
   end
   tran $&stepsize $&tstop 0 $&stepsize
 
-  * period check from the restart edge on
+  * periods from the restart edge on
+  * A period that never ends counts as wrong, so a stalled chain fails.
   meas tran trestart when v(ck)=0.9 rise=47
   let tprev = trestart
-  let wrong = 0
-  let checked = 0
+  let right = 0
+  let first_cycles = 0
+  let delay = 0
   let highmin = 1
   let lowmin = 1
   let k = 1
@@ -128,30 +167,33 @@ foreach name $names
   let restart_cycles = -1
   let restart_wrong = 1
   while k <= nout
+    let tnext = 0
     meas tran tnext when v(out)=0.9 rise=1 td=$&tprev
     if tnext <= tprev
       break
     end
     let cycles = floor((tnext - tprev)/tper + 0.5)
-    if casenum = 5
+    if $isrestart = 0
       if tnext > 161.5*tper
         let restart_cycles = floor((tnext - trestart)/tper + 0.5) - 116
         let restart_wrong = abs(restart_cycles - 17)
         break
       end
     end
-    if k > 1
-      let checked = checked + 1
-      if cycles ne nexp
-        let wrong = wrong + 1
-      end
-    else
-      let first_cycles = cycles
+    if cycles = nexp
+      let right = right + 1
     end
+    if k = 1
+      let first_cycles = cycles
+      let delay = tnext - trestart - $avar*tper
+    end
+    let tfall = 0
     meas tran tfall when v(out)=0.9 fall=1 td=$&tnext
-    let high = tfall - tnext
-    if high < highmin
-      let highmin = high
+    if tfall > tnext
+      let high = tfall - tnext
+      if high < highmin
+        let highmin = high
+      end
     end
     if k > 1
       let low = tnext - tlastfall
@@ -160,9 +202,6 @@ foreach name $names
       end
     end
     let tlastfall = tfall
-    if k = 1
-      let delay = tnext - trestart - $avar*tper
-    end
     if nexp = $avar
       let nexp = $bvar
     else
@@ -171,23 +210,40 @@ foreach name $names
     let tprev = tnext
     let k = k + 1
   end
+  let periods = k - 1
+  if $isrestart = 0
+    let wrong = periods - right
+  else
+    let wrong = nout - right
+  end
 
   * figures
   let npoints = length(time)
-  echo "points_$name = $&npoints"
-  echo "periods_$name = $&checked"
-  echo "wrong_$name = $&wrong"
-  echo "first_$name = $&first_cycles"
-  if casenum = 5
-    echo "restart_cycles = $&restart_cycles"
-    echo "wrong_restart_edge = $&restart_wrong"
-  end
+  let points_total = points_total + npoints
   let high_ns = highmin*1e9
   let low_ns = lowmin*1e9
   let delay_ps = delay*1e12
-  echo "high_min_ns_$name = $&high_ns"
-  echo "low_min_ns_$name = $&low_ns"
-  echo "out_delay_ps_$name = $&delay_ps"
+  echo "points_$label = $&npoints"
+  echo "periods_$label = $&periods"
+  echo "wrong_$label = $&wrong"
+  echo "first_$label = $&first_cycles"
+  echo "high_min_ns_$label = $&high_ns"
+  echo "low_min_ns_$label = $&low_ns"
+  echo "out_delay_ps_$label = $&delay_ps"
+  if $isrestart = 0
+    echo "restart_cycles = $&restart_cycles"
+    echo "wrong_restart_edge = $&restart_wrong"
+  end
+  if $pair = 1
+    if wrong > worst_alt17_18
+      let worst_alt17_18 = wrong
+    end
+  end
+  if $pair = 2
+    if wrong > worst_alt15_16
+      let worst_alt15_16 = wrong
+    end
+  end
   if casenum = 1
     meas tran trise trig v(out) val=0.18 rise=3 targ v(out) val=1.62 rise=3
     meas tran tfallt trig v(out) val=1.62 fall=3 targ v(out) val=0.18 fall=3
@@ -197,6 +253,11 @@ foreach name $names
     echo "out_fall_ps = $&fall_ps"
   end
 end
+
+* worst over the start states
+echo "wrong_alt17_18 = $&worst_alt17_18"
+echo "wrong_alt15_16 = $&worst_alt15_16"
+echo "points_total = $&points_total"
 .endc
 
 .end
