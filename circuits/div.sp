@@ -128,9 +128,11 @@ XMb4    out    outb   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435
 * modulus register
 * Loaded on the boundary itself (mod2 rising), two ring cycles before out,
 * because the second cell reads p1 on the ring edge that launches out. It is
-* also loaded on the restart edge.
+* also loaded on the restart edge, when held falls. The load is gated by held
+* and not by rsync, because rsync rising just after a boundary cut that load
+* short and the second cell then took p1 from the register's power-up state.
 Xmod2b  mod2   mod2b  vdd vss div_inv
-Xclkr   mod2b  rsync  loadr  vdd vss div_nor
+Xclkr   mod2b  held   loadr  vdd vss div_nor
 Xreg0   p0     loadr  r0     r0b    vdd vss div_flop
 Xreg1   p1     loadr  r1     r1b    vdd vss div_flop
 Xreg2   p2     loadr  r2     r2b    vdd vss div_flop
