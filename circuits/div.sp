@@ -85,26 +85,29 @@ Xck0a   ck     run0   ck0b   vdd vss div_nand
 Xck0b   ck0b   ck0    vdd vss div_inv
 
 * 2/3 chain
-Xcell0  ck0    r0     mod1   mod0   q0     vss    vdd vss div23
-Xcell1  q0     r1     mod2   mod1   q1     vss    vdd vss div23
-Xcell2  q1     r2     modin2 mod2   q2     vss    vdd vss div23
-Xcell3  ck3    p3on   vdd    mod3   q3     start3 vdd vss div23
+Xcell0  ck0    r0     mod1   mod0   q0     q1b0   q2b0   modb0  vdd vss div23
+Xcell1  q0     r1     mod2   mod1   q1     q1b1   q2b1   modb1  vdd vss div23
+Xcell2  q1     r2     modin2 mod2   q2     q1b2   q2b2   modb2  vdd vss div23
+Xcell3  ck3    p3on   vdd    mod3   q3     q1b3   q2b3   modb3  vdd vss div23
 
 * fourth cell bypass
 * With p4 low the fourth cell runs until its out is high and then its clock
 * stops, which is the state it must hold when the next count of 16 or more
 * starts. The stop uses p4 ahead of the register because the fourth cell
 * takes its decision on the boundary edge itself, and so does p3.
-* The same condition forces the cell's swallow and modulus state, because a
-* cell that powers up with out high stops at once and would otherwise keep a
-* low mod3, which starves the chain of boundaries while r4 is still high.
-* The force waits for out high so that a count of 16 or more in progress
-* when p4 falls is finished.
+* The same condition forces the cell's state, because a cell that powers up
+* with out high stops at once and would otherwise keep a low mod3, which
+* starves the chain of boundaries while r4 is still high. The force waits for
+* out high so that a count of 16 or more in progress when p4 falls is
+* finished.
 Xmod3    mod3   mod3b  vdd vss div_inv
 Xmodin2  mod3b  r4     modin2 vdd vss div_nand
 Xp4inv   p4     p4b    vdd vss div_inv
 Xrun3    p4b    q3     run3   vdd vss div_nand
 Xstart3  run3   start3 vdd vss div_inv
+XMs1    q1b3   start3 vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ out high, beats the long keeper
+XMs2    modb3  start3 vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ mod3 high, beats the long keeper
+XMs3    q2b3   run3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ swallow state low, beats the long keeper
 Xgate3   run3   q2     run3l  vdd vss div_latch
 Xck3a    q2     run3l  ck3b   vdd vss div_nand
 Xck3b    ck3b   ck3    vdd vss div_inv
@@ -159,6 +162,9 @@ Cwr2    r2     vss    3f                         $ wire estimate
 Cwr4    r4     vss    3f                         $ wire estimate
 Cwrsync rsync  vss    3f                         $ wire estimate
 Cwmod0  mod0   vss    1f                         $ wire estimate
-Cwstart3 start3 vss   1f                         $ wire estimate
+Cwstart3 start3 vss   2f                         $ wire estimate
+Cwq1b3  q1b3   vss    1f                         $ wire estimate
+Cwq2b3  q2b3   vss    1f                         $ wire estimate
+Cwmodb3 modb3  vss    1f                         $ wire estimate
 
 .ends div

@@ -2,7 +2,7 @@
 * div23.sp  TSPC divide-by-2/3 cell
 * ==========================================================================
 
-.subckt div23 ck p modin modout out start vdd vss
+.subckt div23 ck p modin modout out q1b q2b modb vdd vss
 
 * count flop, next q1 = nor(q1, q2), stage 3 gives q1b
 XMc1    c1     ck     cu     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ next to the output, no charge sharing
@@ -57,20 +57,15 @@ XMo6    q2     q2b    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 
 * keepers
 * The stage-3 nodes float while ck is low. Weak feedback holds them when the
-* clock is stopped (fourth cell bypassed, divider held in reset).
+* clock is stopped (fourth cell bypassed, divider held in reset). They are
+* also ports, so that the divider can force the fourth cell's state without
+* loading the faster cells.
 XMk1    q1b    out    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, long channel
 XMk2    q1b    out    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, long channel
 XMk3    q2b    q2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, long channel
 XMk4    q2b    q2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, long channel
 XMk5    modb   modout vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, long channel
 XMk6    modb   modout vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, long channel
-
-* start-of-count force
-* start high sets out and modout high and the swallow state low, the state in
-* which a count of the extended range begins.
-XMf1    q1b    start  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ beats the long keeper, light on q1b
-XMf2    modb   start  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ beats the long keeper
-XMf3    q2     start  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ beats XMo5, the keeper then lifts q2b
 
 * wiring
 Cwq1b   q1b    vss    2f                         $ wire estimate

@@ -40,11 +40,11 @@ div_tb divider periods, alternation and restart from two start states
 * low while p4 is low, so no boundary can reload the register. start = 0 has
 * every one of these nodes inverted. The operating point holds them and the
 * transient releases them.
-.ic v(xdiv.q3)={start*vdd}         v(xdiv.xcell3.q1b)={(1 - start)*vdd}
-+   v(xdiv.xcell3.q2)={start*vdd}  v(xdiv.xcell3.q2b)={(1 - start)*vdd}
-+   v(xdiv.mod3)={(1 - start)*vdd} v(xdiv.xcell3.modb)={start*vdd}
+.ic v(xdiv.q3)={start*vdd}         v(xdiv.q1b3)={(1 - start)*vdd}
++   v(xdiv.xcell3.q2)={start*vdd}  v(xdiv.q2b3)={(1 - start)*vdd}
++   v(xdiv.mod3)={(1 - start)*vdd} v(xdiv.modb3)={start*vdd}
 +   v(xdiv.r4)={start*vdd}         v(xdiv.r4b)={(1 - start)*vdd}
-+   v(xdiv.mod2)={(1 - start)*vdd} v(xdiv.xcell2.modb)={start*vdd}
++   v(xdiv.mod2)={(1 - start)*vdd} v(xdiv.modb2)={start*vdd}
 
 * ----------------------------------------------------------------------------
 * supply and ring clock
@@ -154,7 +154,9 @@ foreach name $names
   tran $&stepsize $&tstop 0 $&stepsize
 
   * periods from the restart edge on
-  * A period that never ends counts as wrong, so a stalled chain fails.
+  * A period that never ends counts as wrong, so a stalled chain fails. Each
+  * search starts half a ring cycle after the last edge, because a search
+  * from the edge itself can find that edge again.
   meas tran trestart when v(ck)=0.9 rise=47
   let tprev = trestart
   let right = 0
@@ -168,7 +170,8 @@ foreach name $names
   let restart_wrong = 1
   while k <= nout
     let tnext = 0
-    meas tran tnext when v(out)=0.9 rise=1 td=$&tprev
+    let tfrom = tprev + tper/2
+    meas tran tnext when v(out)=0.9 rise=1 td=$&tfrom
     if tnext <= tprev
       break
     end
