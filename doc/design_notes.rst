@@ -176,13 +176,6 @@ operating point (first period 22, then 11). It is armed by a rising edge.
 The first output flop sampled the chain's ripple one ring edge after the
 boundary, which fails at ss and 1 GHz. It samples on the second edge.
 
-At ss the divider bench passes when run by ``make block`` but fails under
-signoff, where the only difference in the deck is a seed option that changes
-the path of the operating point. In the failing run the first 15/16 period was
-36 ring cycles and every later one was wrong. The start state of the chain
-therefore decides the 15/16 case at ss, and the fourth cell's start-of-count
-state is not forced from every operating point. This is open.
-
 The divider's hold is armed by a rising output edge while its reset is high.
 In the loop bench the reset was high from the operating point, so the hold
 was never reached, the divider ran on through the reset, and its first edge
@@ -190,6 +183,112 @@ after release came 3 ring cycles later instead of N. The loop then started
 from a phase error of several ns. The bench now starts with the reset low and
 raises it when the presets are in, which is the sequence the divider bench
 checks.
+
+At ss the divider bench passed when run outside signoff and failed under
+signoff, where a seed option in the header took the operating point along
+another path. The first 15/16 period was 36 ring cycles, and every later one
+was counted wrong because the output had fallen out of step with the modulus
+sequence. The same stall was reproduced at tt by holding the operating point
+in one state: the fourth cell's out and swallow state high and mod3 low, with
+r4 high and mod2 low while p4 is low. The fourth cell's clock stops at once
+because its out is high, so mod3 stays low. With r4 high the third cell takes
+mod3 as its modulus input and never raises mod2, so no boundary comes, the
+register keeps r4 high and the reset hold is never armed. The chain moved
+again only when p4 rose and released the fourth cell, and the first period
+after the restart edge was 32 ring cycles (schematic, tt, the divider before
+this change in a copy of the bench below).
+
+The 2/3 cell now brings its three state nodes (q1b, q2b and modb) out as
+ports. In the divider, while p4 is low and the fourth cell's out is high,
+which is the condition that already stopped its clock, two minimum NMOS
+devices pull q1b and modb low and one minimum PMOS pulls q2b high. Out and
+mod3 are then high and the swallow state is low, the state a count of 16 or
+more begins from. A fourth cell that powers up with out low runs on its clock
+into that state within two edges of the third cell's output. The force waits
+for out high so that a count of 16 or more still running when p4 falls is
+finished, and in normal counting it holds only the state that the cell has
+reached anyway.
+
+The first cut placed the force devices inside the 2/3 cell, with the force
+input tied low in the first three cells. In a copy of the bench deck at ss
+with 15/16 at 1 GHz, their drains slowed the first cell from ck0 to q0 by 3.6
+ps (319.3 to 322.9 ps) and its modulus output by 3.8 ps (schematic). The
+devices now sit in the divider on the fourth cell's ports, so the first three
+cells carry no extra load.
+
+With the first period after the restart now counted, the bench found a second
+failure at ss. From the stall state with p4 high, the first period was 19
+ring cycles instead of 17. From that state the first boundary came at ring
+cycle 21.1 and rsync rose 0.22 cycles later. The register's load clock was
+mod2 gated by the inverse of rsync, and that pulse was too short to load it.
+The second cell takes its swallow decision on the edge that launches out,
+before the hold freezes the chain, so it used the power-up value of r1, which
+added 2 cycles. The load is now gated by held instead of rsync. It runs on
+every boundary until the chain is held, and again on the restart edge, when
+held falls.
+
+The divider bench starts the 17/18 and 15/16 alternations from two start
+states set by ``.ic``: the stall state above, and every one of its nodes
+inverted. The other cases start from the stall state. Every period from the
+restart edge on is checked, the first one included, and a period that never
+ends counts as wrong. Its edge search first started at the previous output
+edge itself, and at ss and 1 GHz it found that edge again and ended the 15/16
+case after 4 periods. Each search now starts half a ring cycle after the last
+edge.
+
+The results below come from ``signoff sim signoff/kazclk.toml divider`` at
+each corner, on the schematic with the fourth-cell force and the held-gated
+load. Wrong periods are out of 8 in each case (5 in the restart case), and
+each alternation row is the worse of its two start states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - wrong_alt15_16, both start states
+     - 0
+     - 0
+     - 0
+   * - wrong_alt17_18, both start states
+     - 0
+     - 0
+     - 0
+   * - wrong periods of const17, alt9_10, restart and alt15_16_1g
+     - 0
+     - 0
+     - 0
+   * - restart_cycles (N = 17)
+     - 17
+     - 17
+     - 17
+   * - out_delay_ps, 17 at 862.5 MHz
+     - 305.4
+     - 389.0
+     - 249.4
+   * - out_delay_ps, 15/16 at 1 GHz
+     - 305.2
+     - 391.7
+     - 249.1
+   * - time points, all 8 cases
+     - 96,066
+     - 94,730
+     - 96,251
+   * - CPU time of the run (s)
+     - 841
+     - 950
+     - 822
+
+The failing sign-off run at ss was repeated with the divider before this
+change and gave the same figures (first 15/16 period 36 ring cycles, 8 of 8
+wrong). With the new divider the operating point is no longer the same, so
+that exact start could not be repeated. A copy of the ss deck with the
+``.ic`` removed, so that the operating point takes the seed option's path,
+gave 0 wrong periods in 17, 15/16 and 15/16 at 1 GHz (schematic, 332 s of
+CPU). Its operating point left the fourth cell's out low.
 
 3.3 DTC
 -------
