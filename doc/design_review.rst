@@ -9,8 +9,11 @@ The plan was reviewed twice before design work by reviewers who had no part in
 it. They worked concrete cases through it by reading and calculation. The first
 review found twelve faults, which were fixed in the plan. The second review
 raised five cases against the fixed plan, which are entered as findings 13 to 17.
-The last column names the test or run that covers each finding, or says that
-none covers it yet.
+The first closed loop was then reviewed by reading its netlists, benches, logic
+and notes, by a DC sweep of the tuning path against the supply and by a rerun of
+the behavioural bring-up. Its findings R1 to R11 are given in section 2. The
+last column of each table names the test or run that covers each finding, or
+says that none covers it yet.
 
 The findings are listed in the following table.
 
@@ -146,3 +149,97 @@ The findings are listed in the following table.
      - The tuning bench computes fmin, fmax and overlap from codes 4 and 59,
        against the unchanged limits, and the search bounds its band steps.
      - Not covered yet. The tuning bench is not built (pending).
+
+2. Review of the first loop
+===========================
+
+The findings on the first closed loop are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - VREG follows the supply. vref was a resistor divider from vdd that the
+       DAC pulled down, 0.77 V of VREG per V of supply at code 32 and tt, so a
+       50 mV supply step moved the ring about 9 %.
+     - high
+     - vref is a current into a resistor to vss, with no path from vdd.
+     - Tuning bench at tt, ss and ff (row ``supply_pushing``).
+   * - R2
+     - The whole transistor loop costs about 1.3 CPU s per simulated ns, so
+       acquisition through the gears takes about an hour a corner.
+     - high
+     - The loop is run in two forms. The settling run has the ring and
+       divider behavioural and fitted at the corner. The run on transistors
+       alone starts in lock.
+     - Bench ``loop`` (rows ``lock_typical``, ``lock_corners``) and bench
+       ``locked`` (rows ``count_check``, ``sign_check``, ``ref_spur``,
+       ``det_jitter``).
+   * - R3
+     - The divider's 15/16 alternation depended on the start state of its
+       fourth cell and failed at ss from one operating point.
+     - high
+     - The fourth cell is forced into its start-of-count state whenever p4 is
+       0.
+     - Divider bench from two opposite start states at tt, ss and ff (rows
+       ``div_alternation``, ``div_loop_modulus``).
+   * - R4
+     - Two builders of the corner header gave the same bench two operating
+       points.
+     - medium
+     - Every block bench is a bench of the sign-off configuration. The
+       project's own header and block runner are removed.
+     - ``make block``, which runs ``signoff sim``.
+   * - R5
+     - The whole deck's operating point took 2 to more than 25 minutes and
+       sometimes never converged.
+     - medium
+     - Both loop benches reach their transient by a designed start and print
+       the operating point's time.
+     - Benches ``loop`` and ``locked`` at tt, ss and ff.
+   * - R6
+     - The behavioural bring-up missed one divider edge at 1.967 us.
+     - medium
+     - See design notes, section 4.
+     - Unit tests of the locked-cycle count with a missing and a trailing
+       divider edge (``tests/test_measure.py``).
+   * - R7
+     - A plain I·R reference has no level that works at ss and ff.
+     - high
+     - The fixed part of vref is a flat level through a resistor ratio. The
+       DAC units still scale with I·R.
+     - Tuning bench at every corner, which prints the headroom at ss.
+   * - R8
+     - The locked run could not start in lock within its CPU budget.
+     - high
+     - An open run of the whole deck settles VREG and corrects the preset,
+       and the closed run starts from its saved state.
+     - Bench ``locked``, which prints its start error and CPU time.
+   * - R9
+     - The detector trips 26 to 47 ps off zero, so a window about zero fails a
+       correct loop.
+     - high
+     - Every lock window is centred on the trip point measured at the corner
+       inside the bench.
+     - Benches ``loop`` and ``locked`` at ss.
+   * - R10
+     - A free-running model cannot follow a bang-bang settling run.
+     - medium
+     - The model is driven by the settling run's own detector decisions,
+       which the settling run writes to its run folder.
+     - Not covered yet. The model is not built (row ``model_agreement``
+       pending).
+   * - R11
+     - A tuning bench with ideal supplies for the LDO, ring or bias cannot
+       fail on their paths, and the pushing target was set at tt's gain.
+     - medium
+     - The tuning bench steps the one vdd of bias, DAC, LDO, ring and level
+       shifter, and the target is set at ff.
+     - Tuning bench at ff (row ``supply_pushing``).
+
