@@ -9,11 +9,13 @@ no divider edge within half a period gets an error of +inf, which is never
 inside a lock window.
 """
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 MISSING_EDGE = math.inf
+EVENT = re.compile(r"^\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s+([01UX])[srzu]\s*$")
 
 
 # -----------------------------------------------------------------------------
@@ -190,6 +192,76 @@ def locked_cycles(errors, window=50e-12):
     if inside.all():
         return int(errors.size)
     return int(errors.size - 1 - np.flatnonzero(~inside)[-1])
+
+
+def cycle_errors(ref_edges, div_edges, period, stop):
+    """Detector error of every whole cycle, seconds, and the edges it pairs.
+
+    Reference edges whose pairing window of half a period runs past stop are
+    left out, because the run ended before their divider edge could arrive.
+    A reference edge inside the run with no divider edge gets +inf.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    ref = ref[ref + period / 2 <= stop]
+    return ref, detector_errors(ref, div_edges, period)
+
+
+def locked_about(errors, trip, window=50e-12):
+    """Trailing cycles whose error stays within +-window of the trip point."""
+    return locked_cycles(np.asarray(errors, dtype=float) - trip, window)
+
+
+def sample(time, value, at):
+    """Value linearly interpolated at the times at."""
+    time = np.asarray(time, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if np.any(at < time[0]) or np.any(at > time[-1]):
+        raise ValueError("sample time outside the waveform")
+    return np.interp(at, time, value)
+
+
+# -----------------------------------------------------------------------------
+# Event files
+# -----------------------------------------------------------------------------
+
+def read_events(path):
+    """Read an ngspice eprint file of one digital node into (times, levels).
+
+    Levels are 0 and 1. An unknown state, a time that goes back or a file
+    with no events fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    times, levels = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        found = EVENT.match(line)
+        if not found:
+            continue
+        if found[2] not in "01":
+            raise ValueError(f"{path}:{number}: unknown state in {line.strip()!r}")
+        times.append(float(found[1]))
+        levels.append(int(found[2]))
+    if not times:
+        raise ValueError(f"{path}: no events")
+    times = np.array(times)
+    if np.any(np.diff(times) < 0):
+        raise ValueError(f"{path}: event times not increasing")
+    return times, np.array(levels)
+
+
+def rising_events(times, levels):
+    """Times at which a digital node goes from 0 to 1."""
+    levels = np.asarray(levels)
+    rises = np.flatnonzero((levels[1:] == 1) & (levels[:-1] == 0)) + 1
+    return np.asarray(times, dtype=float)[rises]
+
+
+def period_counts(clock_rises, output_rises):
+    """Clock rising edges in each interval (previous output, this output]."""
+    clock = np.asarray(clock_rises, dtype=float)
+    output = np.asarray(output_rises, dtype=float)
+    return np.diff(np.searchsorted(clock, output, side="right"))
 
 
 # -----------------------------------------------------------------------------

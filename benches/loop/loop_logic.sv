@@ -14,16 +14,11 @@ module loop_logic #(
   parameter int STEP_CYCLE  = 0,
   parameter int STEP_WORD   = 2048,
   parameter int CLOSE_CYCLE = 0,
-  parameter real TIMING_LSB_NS = 0.007,
   parameter logic [32:0] HELD = 33'd0,
   parameter logic [32:0] MASK = 33'd0
 ) (
   input  wire        clk_ref,
   input  wire        bbpd_q,
-`ifdef BEHAVIOURAL_TIMING
-  input  wire        ring,
-  output wire [1:0]  timing_pins,
-`endif
   output wire [16:0] pins_high,
   output wire [15:0] pins_low
 );
@@ -83,28 +78,7 @@ module loop_logic #(
   // inverts the MASK bits on its side.
   wire [32:0] logic_pins = {div_p, div_rst, dtc_c, dtc_f, dac_d, dac_dith, band,
                             en_bias, en_ldo, en_dac, en_ring, en_dtc, 2'b00};
-`ifdef BEHAVIOURAL_TIMING
-  wire dtc_out, div_out;
-
-  timing #(
-    .LSB_NS (TIMING_LSB_NS),
-    .STEP   (DTC_STEP)
-  ) u_timing (
-    .ref_clk (clk_ref),
-    .ring    (ring),
-    .p       (div_p),
-    .restart (div_rst),
-    .coarse  (dtc_c),
-    .fine    (dtc_f),
-    .dtc_out (dtc_out),
-    .div_out (div_out),
-    .sign    (sign)
-  );
-
-  assign timing_pins = {dtc_out, div_out};
-`else
   assign sign = bbpd_q;
-`endif
 
   // d_cosim under Icarus hangs when a bit above the 32nd of one port
   // changes, so the pins leave in two ports.

@@ -1,0 +1,181 @@
+# =============================================================================
+# test_settling.py  known-answer checks of the settling run's measurements
+# =============================================================================
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kazclk import measure, settling
+from kazclk.cosim import BenchError
+
+CASES  = Path(__file__).parent / "cases"
+PS     = 1e-12
+T_REF  = 20e-9
+T_RING = 1 / 862.5e6
+
+
+# -----------------------------------------------------------------------------
+# Locked cycles about the trip point
+# -----------------------------------------------------------------------------
+
+def reference(count):
+    return 5e-9 + T_REF * np.arange(count)
+
+
+def test_locked_about_known_answer():
+    ref = reference(10)
+    error = np.array([200, 120, 80, 60, 40, 20, 50, 30, 45, 35]) * PS
+    stop = ref[-1] + T_REF
+    edges, errors = measure.cycle_errors(ref, ref + error, T_REF, stop)
+    assert edges.size == 10
+    assert measure.locked_about(errors, 33 * PS) == 8
+    assert measure.locked_about(errors, 33 * PS, window=20 * PS) == 6
+
+
+def test_swapped_trip_sign_changes_the_count():
+    ref = reference(10)
+    error = np.array([150, 90, 40, 70, 60, 10, 75, 30, 0, -10]) * PS
+    _, errors = measure.cycle_errors(ref, ref + error, T_REF, ref[-1] + T_REF)
+    assert measure.locked_about(errors, 33 * PS) == 8
+    assert measure.locked_about(errors, -33 * PS) == 2
+
+
+def test_missing_divider_edge_inside_the_window():
+    ref = reference(12)
+    div = np.delete(ref + 30 * PS, 7)
+    _, errors = measure.cycle_errors(ref, div, T_REF, ref[-1] + T_REF)
+    assert errors[7] == math.inf
+    assert measure.locked_about(errors, 33 * PS) == 4
+
+
+def test_last_reference_edge_without_its_divider_edge():
+    ref = reference(12)
+    div = ref[:-1] + 40 * PS
+    stop = ref[-1] + 2e-9
+    edges, errors = measure.cycle_errors(ref, div, T_REF, stop)
+    assert edges.size == 11 and np.isfinite(errors).all()
+    assert measure.locked_about(errors, 33 * PS) == 11
+
+    # a run that lasts past the half period does owe that edge
+    _, errors = measure.cycle_errors(ref, div, T_REF, ref[-1] + T_REF / 2)
+    assert errors[-1] == math.inf and measure.locked_about(errors, 33 * PS) == 0
+
+
+# -----------------------------------------------------------------------------
+# Event files
+# -----------------------------------------------------------------------------
+
+def test_read_events_case_file():
+    times, levels = measure.read_events(CASES / "ring_events.txt")
+    assert list(levels) == [0, 1, 0, 1, 0, 1]
+    np.testing.assert_allclose(measure.rising_events(times, levels), [0.58e-9, 1.74e-9, 2.9e-9], rtol=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Time or Step\nd_ring\n",
+    "0.0 0s\n1e-9 Us\n",
+    "1e-9 0s\n0.5e-9 1s\n",
+])
+def test_read_events_garbled_fails(tmp_path, text):
+    path = tmp_path / "events.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_events(path)
+
+
+def test_period_counts_known_answer():
+    clock = T_RING * np.arange(1, 60)
+    outputs = clock[[3, 20, 38, 55]] + 300 * PS
+    assert list(measure.period_counts(clock, outputs)) == [17, 18, 17]
+
+
+def test_level_at_just_after_events():
+    events = (np.array([0.0, 1e-9, 2e-9]), np.array([0, 1, 0]))
+    assert list(settling.level_at(events, [0.5e-9, 1e-9, 1.5e-9, 2.5e-9])) == [0, 1, 1, 0]
+
+
+# -----------------------------------------------------------------------------
+# Behavioural divider state table
+# -----------------------------------------------------------------------------
+
+def parse_states(text):
+    table = {}
+    state = out = None
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        tokens = line.split()
+        if len(tokens) == 10:
+            state, out = int(tokens[0]), tokens[1] == "1s"
+            tokens = tokens[3:]
+        assert len(tokens) == 7 and tokens[5] == "->"
+        pattern = "".join(tokens[:5])
+        table[(state, pattern)] = (int(tokens[6]), out)
+    return table
+
+
+def step(table, state, modulus):
+    bits = "".join(str(modulus >> bit & 1) for bit in range(4, -1, -1))
+    key = (state, bits) if (state, bits) in table else (state, "xxxxx")
+    return table[key][0]
+
+
+def outputs(table, state):
+    return next(out for (key, _), (_, out) in table.items() if key == state)
+
+
+@pytest.mark.parametrize("start, moduli", [(6, [17, 17, 17, 18]), (0, [18, 17]), (7, [9, 10, 31])])
+def test_divider_states_count_the_modulus(start, moduli):
+    table = parse_states(settling.divider_states(start))
+    state = settling.HELD_STATE
+    rises = []
+    for edge in range(400):
+        modulus = moduli[len(rises) % len(moduli)] if rises else moduli[0]
+        before = outputs(table, state)
+        state = step(table, state, modulus)
+        if outputs(table, state) and not before:
+            rises.append(edge)
+    assert rises[0] == moduli[0] - start
+    periods = np.diff(rises)
+    assert list(periods[:len(moduli) * 2]) == [moduli[(index + 1) % len(moduli)] for index in range(len(moduli) * 2)]
+
+
+def test_divider_output_pulse_and_hold():
+    table = parse_states(settling.divider_states(6))
+    assert not outputs(table, settling.HELD_STATE)
+    assert not outputs(table, settling.FIRST_PERIOD + 6)
+    assert [outputs(table, count) for count in range(10)] == [True] * settling.PULSE + [False] * 2
+    assert step(table, settling.HELD_STATE, 17) == settling.FIRST_PERIOD + 6
+
+
+# -----------------------------------------------------------------------------
+# Phase step placement
+# -----------------------------------------------------------------------------
+
+def first_error(error, release, previous, later, shift):
+    """First error after moving the ring edges later by shift and the count by later periods."""
+    first = previous + T_RING
+    edges = np.array([previous - T_RING, previous, first, first + T_RING]) + shift
+    start = edges[edges > release][0]
+    return error + (start - first) + later * T_RING
+
+
+@pytest.mark.parametrize("error, gap", [(-400 * PS, 0.3e-9), (900 * PS, 1.0e-9), (233 * PS, 0.05e-9),
+                                        (-2.1e-9, 0.7e-9)])
+def test_place_step_reaches_the_target(error, gap):
+    previous = 100e-9
+    release = previous + gap
+    target = 233 * PS
+    later, shift, period = settling.place_step(error, release, previous, previous + T_RING, target)
+    assert 0 <= shift < period
+    moved = first_error(error, release, previous, later, shift)
+    assert moved == pytest.approx(target, abs=1e-15)
+
+
+def test_place_step_release_outside_the_period_fails():
+    with pytest.raises(BenchError):
+        settling.place_step(0.0, 102e-9, 100e-9, 100e-9 + T_RING, 233 * PS)
