@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
 
-.PHONY: setup test unit signoff loop locked loop-full block rtl-check clean
+.PHONY: setup test unit signoff loop locked loop-full plot-lock block rtl-check clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -23,6 +23,10 @@ signoff:
 # Settling run at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Lock transient of the settling run at tt, redrawn from its cycle file
+plot-lock:
+	$(PYTHON) -m kazclk.plots build/signoff/kazclk.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png tt
 
 # Run on transistors alone, started in lock
 locked:

@@ -1,6 +1,10 @@
 # =============================================================================
 # plots.py  pictures of the loop transient
 # =============================================================================
+import csv
+import sys
+from pathlib import Path
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -11,8 +15,12 @@ from matplotlib.ticker import MaxNLocator
 
 
 def lock_transient(path_png, time, detector_error, fine_word_time, fine_word,
-                   gear_time=None, gear=None, title=""):
-    """Detector error and fine word against time, as a two-panel PNG."""
+                   gear_time=None, gear=None, title="", ylabel="detector error (ps)", window=None, note=""):
+    """Detector error and fine word against time, as a two-panel PNG.
+
+    window draws the lock window as two lines at +-window seconds, and note
+    goes in small type under the plot.
+    """
     time = np.asarray(time, dtype=float)
     error = np.asarray(detector_error, dtype=float)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
@@ -26,7 +34,10 @@ def lock_transient(path_png, time, detector_error, fine_word_time, fine_word,
         top.plot(time[~found] * 1e6, np.full(np.count_nonzero(~found), limit), "x",
                  markersize=4, color="tab:red", label="no divider edge")
         top.legend(loc="upper right", fontsize=8)
-    top.set_ylabel("detector error (ps)")
+    if window:
+        for level in (-window, window):
+            top.axhline(level * 1e12, color="grey", linewidth=0.8, linestyle="--")
+    top.set_ylabel(ylabel)
     top.grid(True, alpha=0.3)
 
     # fine word and gear
@@ -47,6 +58,27 @@ def lock_transient(path_png, time, detector_error, fine_word_time, fine_word,
 
     if title:
         top.set_title(title, fontsize=10)
-    figure.tight_layout()
+    if note:
+        figure.text(0.01, 0.005, note, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.03 if note else 0, 1, 1))
     figure.savefig(path_png, dpi=100)
     plt.close(figure)
+
+
+def lock_from_cycles(folder, path_png, corner, window=50e-12):
+    """Redraw the lock transient of a settling run from its cycle file."""
+    rows = list(csv.DictReader(open(Path(folder) / "cycles.csv")))
+    if not rows:
+        raise ValueError(f"{folder}: no closed cycles")
+    time = np.array([float(row["t_dtc_ns"]) for row in rows]) * 1e-9
+    error = np.array([float(row["error_from_trip_ps"]) for row in rows]) * 1e-12
+    lock_transient(path_png, time, error, time, [int(row["fine_word"]) for row in rows],
+                   time, [int(row["gear"]) for row in rows],
+                   title=f"kazclk settling run at N.F = 17.25, {corner} corner: "
+                         "behavioural ring and divider fitted to schematic benches",
+                   ylabel="time error from trip point (ps)", window=window,
+                   note="Generated from the cycle file of the settling run (bench loop) by kazclk.plots.")
+
+
+if __name__ == "__main__":
+    lock_from_cycles(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -25,10 +25,12 @@ WINDOW_MARGIN = 8e-3                    # VREG beyond the window in the ring fit
 RING_LEVELS = 4
 FIRST_BAND = 8
 BRIDGE_RISE = 80e-12
-PROBE_START = 6                         # first count of the divider after the release
+PROBE_START = -1                        # first count of the divider after the release
 HELD_STATE = 32                         # divider state while the logic holds it
-FIRST_PERIOD = 40                       # first divider state after the release
+FIRST_PERIOD = 48                       # first-period state of count 0
+EARLIEST = -8                           # lowest first count
 PULSE = 8                               # ring periods the divider output stays high
+LATE_LIMIT = 0.5e-9                     # largest lag of a logic input
 
 CORE_PINS = ["dtc_c2", "dtc_c1", "dtc_c0", "dtc_f5", "dtc_f4", "dtc_f3", "dtc_f2", "dtc_f1", "dtc_f0",
              "dac_d5", "dac_d4", "dac_d3", "dac_d2", "dac_d1", "dac_d0", "dac_dith",
@@ -136,19 +138,23 @@ def divider_states(start):
     States 0 to 31 count ring edges from the last boundary, and the output is
     high for the first PULSE of them. HELD_STATE holds while the logic's
     restart is high. The first ring edge after the release enters the count
-    at start without an output, in the copy FIRST_PERIOD + count, so the
-    first period is p - start edges long. The modulus input is registered on
-    the load output, which rises at each boundary and at the first edge.
+    at start, which may be negative, in the copy FIRST_PERIOD + count without
+    an output, so the first period is p - start edges long. The modulus input
+    is registered on the load output, which rises at each boundary and at the
+    first edge.
     """
+    if not EARLIEST <= start < 16:
+        raise ValueError(f"first count {start} outside {EARLIEST} to 15")
     lines = ["* state  out load  modulus  next"]
-    for base, count in [(0, count) for count in range(32)] + [(FIRST_PERIOD, count) for count in range(32)]:
+    counts = [(0, count) for count in range(32)] + [(FIRST_PERIOD, count) for count in range(EARLIEST, 32)]
+    for base, count in counts:
         out = "1s" if base == 0 and count < PULSE else "0s"
         load = "1s" if (base == 0 and count == 0) or (base == FIRST_PERIOD and count == start) else "0s"
+        label = f"{base + count} {out} {load}"
         for modulus in range(32):
             bits = " ".join(str(modulus >> bit & 1) for bit in range(4, -1, -1))
             following = 0 if count >= modulus - 1 else base + count + 1
-            head = f"{base + count} {out} {load}" if modulus == 0 else " " * len(f"{base + count} {out} {load}")
-            lines.append(f"{head} {bits} -> {following}")
+            lines.append(f"{label if modulus == 0 else ' ' * len(label)} {bits} -> {following}")
     lines.append(f"{HELD_STATE} 0s 0s x x x x x -> {FIRST_PERIOD + start}")
     return "\n".join(lines) + "\n"
 
@@ -211,7 +217,7 @@ def write_deck(folder, name, held, fit, phase, delay, stop, vdd):
         "rdiv o_div i_div 200",
         "xdivbuf i_div 0 0 vdd vdd div_out sky130_fd_sc_hd__buf_2",
         "",
-        ".options method=trap reltol=1e-3",
+        ".options method=trap reltol=3e-4",
         ".control",
         "set num_threads=1",
         "set xtrtol=7",
@@ -240,15 +246,24 @@ def run_loop(folder, name, fit, word, phase, start, delay, cycles, vdd):
     text = process.stdout.read()
     _, status, usage = os.wait4(process.pid, 0)
     (folder / f"{name}.log").write_text(text)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise BenchError(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
+    return read_run(folder, name, stop, usage.ru_utime + usage.ru_stime)
+
+
+def read_run(folder, name, stop, cpu):
+    """Log, waveforms and event records of one run."""
+    text = (folder / f"{name}.log").read_text()
 
     # The shim reports each time step that ngspice took back after the logic
-    # had moved on; the logic then saw that input late.
+    # had run to its end; an input inside that step reached the logic late.
+    # The logic's inputs are the reference and the sign, both still for
+    # nanoseconds around their use, so only a lag of LATE_LIMIT is refused.
     reversals = [float(before) - float(after) for before, after in re.findall(cosim.REVERSAL, text)]
     text = re.sub(cosim.REVERSAL, "", text)
-    if reversals and max(reversals) > cosim.MAX_REVERSAL:
+    if reversals and max(reversals) > LATE_LIMIT:
         raise BenchError(f"run {name}: the logic saw an input {max(reversals) * 1e12:.1f} ps late")
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error",
-                                                           text, re.M):
+    if re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.M):
         raise BenchError(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
     counts = {}
     for key, pattern in RUSAGE.items():
@@ -259,7 +274,7 @@ def run_loop(folder, name, fit, word, phase, start, delay, cycles, vdd):
     time, values = measure.read_wrdata(folder / f"{name}.data", PROBES, singlescale=True)
     events = {key: measure.read_events(folder / f"{name}_{key}.txt") for key in EVENTS}
     pins = {pin: measure.read_events(folder / f"{name}_pin_{pin}.txt") for pin in LOGIC_PINS}
-    return dict(time=time, values=values, events=events, pins=pins, counts=counts, cpu=usage.ru_utime + usage.ru_stime,
+    return dict(time=time, values=values, events=events, pins=pins, counts=counts, cpu=cpu,
                 reversal=max(reversals, default=0.0), stop=stop, folder=folder, name=name)
 
 
@@ -311,13 +326,14 @@ def check_pins(run):
     """Every logic pin after each rising reference edge as the logic set it."""
     log = cosim.read_log(run["folder"])
     edges = log[:, 1] * 1e-9
-    columns = {"dac_d": (4, 6), "dac_dith": (5, 1), "div_p": (7, 5), "div_rst": (8, 1), "dtc_c": (9, 3),
-               "dtc_f": (10, 6)}
+    columns = {"dac_d": (4,), "dac_dith": (5,), "div_p": (7,), "div_rst": (8,), "dtc_c": (9,), "dtc_f": (10,)}
     wrong = 0
     for pin in LOGIC_PINS:
         field, bit = (pin.rstrip("0123456789"), int(pin[-1])) if pin[-1].isdigit() else (pin, 0)
-        column, _ = columns[field]
-        wanted = (log[1:, column].astype(int) >> bit) & 1
+        if field.startswith("en_"):
+            wanted = np.ones(len(edges) - 1, dtype=int)
+        else:
+            wanted = (log[1:, columns[field][0]].astype(int) >> bit) & 1
         found = level_at(run["pins"][pin], edges[:-1] + 0.75 * T_REF)
         wrong += int(np.count_nonzero(found != wanted))
     return wrong
@@ -381,13 +397,15 @@ def cycle_table(run, dtc, errors, vdd):
     return decisions, log[rows, 3].astype(int), log[rows, 2].astype(int)
 
 
-def write_cycles(path, dtc, errors, decisions, gears, words):
+def write_cycles(path, dtc, errors, trip, decisions, gears, words):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["cycle", "t_dtc_ns", "t_div_ns", "error_ps", "decision_early", "gear", "fine_word"])
+        writer.writerow(["cycle", "t_dtc_ns", "t_div_ns", "error_ps", "error_from_trip_ps", "decision_early",
+                         "gear", "fine_word"])
         for cycle, (edge, error, decision, gear, word) in enumerate(zip(dtc, errors, decisions, gears, words)):
             arrival = f"{(edge + error) * 1e9:.6f}" if math.isfinite(error) else "none"
-            writer.writerow([cycle, f"{edge * 1e9:.6f}", arrival, f"{error * 1e12:.3f}", decision, gear, word])
+            writer.writerow([cycle, f"{edge * 1e9:.6f}", arrival, f"{error * 1e12:.3f}",
+                             f"{(error - trip) * 1e12:.3f}", decision, gear, word])
 
 
 # =============================================================================
@@ -395,10 +413,13 @@ def write_cycles(path, dtc, errors, decisions, gears, words):
 # =============================================================================
 
 def run():
-    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    fit = fit_blocks(folder, vdd)
+    close_loop(folder, fit_blocks(folder, vdd), os.environ["SIGNOFF_CORNER"], vdd)
+
+
+def close_loop(folder, fit, corner, vdd):
+    """Probe run, step placement and the settling run, with their figures."""
     cpu = fit["cpu"]
     trip = fit["trip"]
 
@@ -414,7 +435,7 @@ def run():
     release, previous, first = ring_edges_at_release(probe)
     later, shift, period = place_step(errors[0] + correction, release, previous, first, trip + STEP_TARGET)
     start = PROBE_START - later
-    if not 0 <= start < 16:
+    if not EARLIEST <= start < 16:
         raise BenchError(f"the step needs the divider to start at count {start}")
     phase = (-360.0 * shift / period) % 360.0
     print(f"divider_start_count = {start}")
@@ -428,7 +449,7 @@ def run():
     dtc, errors = closed_cycles(settle, vdd)
     step = errors[0] - trip
     decisions, gears, words = cycle_table(settle, dtc, errors, vdd)
-    write_cycles(folder / "cycles.csv", dtc, errors, decisions, gears, words)
+    write_cycles(folder / "cycles.csv", dtc, errors, trip, decisions, gears, words)
     locked = measure.locked_about(errors, trip, LOCK_WINDOW)
 
     print(f"div_delay_ps = {np.mean(delays) * 1e12:.2f}")
@@ -443,9 +464,7 @@ def run():
         print(f"tie_pp_ps = {measure.tie_pp(window) * 1e12:.3f}")
         print(f"ref_spur_dbc = {measure.ref_spur_dbc(window, F_REF):.2f}")
 
-    plots.lock_transient(folder / "lock_transient.png", dtc, errors - trip, dtc, words, dtc, gears,
-                         title=f"kazclk settling run at N.F = 17.25, {corner} corner, "
-                               "behavioural ring and divider fitted to schematic benches")
+    plots.lock_from_cycles(folder, folder / "lock_transient.png", corner, LOCK_WINDOW)
     counts = settle["counts"]
     print(f"pin_errors = {pin_errors}")
     print(f"op_seconds = {counts['op_total'] - counts['transient']:.1f}")

@@ -128,7 +128,8 @@ def outputs(table, state):
     return next(out for (key, _), (_, out) in table.items() if key == state)
 
 
-@pytest.mark.parametrize("start, moduli", [(6, [17, 17, 17, 18]), (0, [18, 17]), (7, [9, 10, 31])])
+@pytest.mark.parametrize("start, moduli", [(6, [17, 17, 17, 18]), (0, [18, 17]), (7, [9, 10, 31]),
+                                           (-3, [18, 17, 17, 17])])
 def test_divider_states_count_the_modulus(start, moduli):
     table = parse_states(settling.divider_states(start))
     state = settling.HELD_STATE
@@ -147,7 +148,7 @@ def test_divider_states_count_the_modulus(start, moduli):
 def test_divider_output_pulse_and_hold():
     table = parse_states(settling.divider_states(6))
     assert not outputs(table, settling.HELD_STATE)
-    assert not outputs(table, settling.FIRST_PERIOD + 6)
+    assert not any(outputs(table, settling.FIRST_PERIOD + count) for count in range(settling.EARLIEST, 32))
     assert [outputs(table, count) for count in range(10)] == [True] * settling.PULSE + [False] * 2
     assert step(table, settling.HELD_STATE, 17) == settling.FIRST_PERIOD + 6
 
@@ -176,6 +177,41 @@ def test_place_step_reaches_the_target(error, gap):
     assert moved == pytest.approx(target, abs=1e-15)
 
 
+def test_divider_start_out_of_range_fails():
+    with pytest.raises(ValueError):
+        settling.divider_states(settling.EARLIEST - 1)
+
+
 def test_place_step_release_outside_the_period_fails():
     with pytest.raises(BenchError):
         settling.place_step(0.0, 102e-9, 100e-9, 100e-9 + T_RING, 233 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Cycle file and its plot
+# -----------------------------------------------------------------------------
+
+def test_cycle_file_round_trip(tmp_path):
+    from matplotlib.image import imread
+    from kazclk.plots import lock_from_cycles
+
+    dtc = reference(40)
+    errors = 33 * PS + 300 * PS * np.exp(-np.arange(40) / 6.0)
+    errors[5] = math.inf
+    settling.write_cycles(tmp_path / "cycles.csv", dtc, errors, 33 * PS, np.zeros(40, dtype=int),
+                          np.repeat([1, 2, 3], [14, 13, 13]), 2500 + np.arange(40))
+    rows = (tmp_path / "cycles.csv").read_text().splitlines()
+    assert rows[1].split(",")[3:5] == ["333.000", "300.000"]
+    assert rows[6].split(",")[2] == "none"
+
+    lock_from_cycles(tmp_path, tmp_path / "lock.png", "tt")
+    assert imread(tmp_path / "lock.png").shape[:2] == (500, 800)
+    assert (tmp_path / "lock.png").stat().st_size < 100_000
+
+
+def test_plot_of_an_empty_cycle_file_fails(tmp_path):
+    from kazclk.plots import lock_from_cycles
+
+    (tmp_path / "cycles.csv").write_text("cycle,t_dtc_ns,t_div_ns,error_ps,error_from_trip_ps,decision_early,gear,fine_word\n")
+    with pytest.raises(ValueError):
+        lock_from_cycles(tmp_path, tmp_path / "lock.png", "tt")
