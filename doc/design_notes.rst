@@ -279,13 +279,201 @@ bench's own measurements.
 After the DTC presets were changed to the second DTC and the divider reset
 was raised after start, the behavioural run locked from a -506 ps step, but
 one divider edge near the end of the run was missing (a period of 34 ring
-cycles), so it counted 1 locked cycle. The missing edge comes from the
-behavioural divider inside the co-simulation and was not diagnosed.
+cycles), so it counted 1 locked cycle. Note 4.1 gives the cause. The
+bring-up blocks have since been removed; the settling run of note 4.3
+replaces them.
 
 The behavioural blocks were then replaced by the transistor blocks all at
 once, not one at a time, because a single transistor loop run takes about an
 hour of one core. The first transistor run showed the unloaded VREG start and
 the DAC window error of notes 1.8 and 2.2.
+
+4.1 Divider edge lost by the co-simulation
+------------------------------------------
+
+The bring-up run of revision a5a677c was rerun at tt and gave the same
+result: 87 divider edges for 89 closed cycles, one period of 39.41 ns ending
+at 1.947 us plus 39.41 ns, and 1 locked cycle. A display in the behavioural
+divider showed that Icarus raised the divider output at 1966.8504 ns and
+lowered it at 1975.6821 ns, while the event record of the digital node in
+ngspice (``eprint``) had neither change. The count was right (34 ring edges
+for two periods of 17), so neither the divider logic nor the measurement was
+at fault.
+
+The divider and the DTC of the bring-up changed their outputs through delays
+inside Icarus (``#1.6`` and the DTC delay), that is between two input events
+of d_cosim. d_cosim then truncates the ngspice time step to the output time
+plus a third of its own delay, and in that path an output is dropped when a
+second output follows within that third. In lock the DTC edge followed the
+divider edge by 0.1 ps at 1966.85 ns. A stress run of the same deck with both
+outputs toggling on every ring edge confirmed it: with the d_cosim delay at
+1 ps, 1,698 of 1,720 divider changes were lost at a skew of 0.1 ps and none at
+0.36 ps; with 20 ps, 8 of 3,440 changes were lost near the logic's own
+outputs. Outputs that change on an input event, with no delay inside Icarus,
+lost none of 3,442.
+
+4.2 Ring edges lost by the co-simulation
+----------------------------------------
+
+The first settling run counted the ring's edges in Icarus, with the divider's
+output changing on the ring edge itself and the fitted delay added in
+ngspice. It slipped by one ring period (1.16 ns) twice in 1 us. A record of
+every ring level that Icarus saw showed a whole ring cycle, rise and fall,
+missing just before a time step that ngspice took back. With the transistor
+blocks in the deck ngspice rejects about a quarter of its time steps, and
+d_cosim runs Icarus before the step is accepted, so after a rejected step
+Icarus is ahead of ngspice and both edges of the next ring cycle reach it as
+one unchanged level. The logic's own pins were not affected (no mismatch in
+50 cycles), because their inputs change 10 ns apart.
+
+The divider therefore counts in an XSPICE state machine clocked by the ring,
+whose events ngspice takes back with its time steps. It registers the
+modulus from the logic's divider pins at each boundary and holds while the
+logic's restart is high, as the transistor divider does, and it stands in
+for the bring-up divider, which was removed. The settling run checks every
+divider period against the registered modulus and every logic pin against the
+logic's own cycle log, and fails on any difference.
+
+4.3 Settling run
+----------------
+
+The settling run (bench ``loop``) keeps the reference buffer, DTC, detector,
+bias, DAC, filter and LDO on transistors (``kazclk_core`` in the analog top)
+and closes the loop around a behavioural ring and divider fitted at the
+corner. Every fit is simulated by the bench itself, two ngspice runs at a
+time, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Fit
+     - Simulation and result
+   * - DAC window
+     - operating point of the core at codes 4 and 59, with 1.5 and 3.5 mA drawn
+       from VREG
+   * - Band
+     - bare ring at bands 8 and 9 on the middle of the window, then the
+       loaded ring at the estimated band, stepped one band if 862.5 MHz is
+       not inside the window
+   * - Ring
+     - ring with level shifter, divider (modulus 17), kit inverter, detector
+       and output buffer into 200 fF, on four VREG levels over the DAC window;
+       frequency and supply current against VREG, and the divider delay from
+       the launching ring edge
+   * - DAC code
+     - operating point at eight codes around the target, with the fitted ring
+       current as the load; the preset fine word
+   * - DTC
+     - delay at the eight taps and at fine code 63 on taps 3 and 4; fine
+       codes per coarse step, gain and centred offset
+   * - Detector
+     - trip point by bisection on one clock edge, both inputs from kit buffers
+
+The ring is an XSPICE ``d_osc`` on VREG with the fitted curve, and a B-source
+draws the fitted current from VREG. The divider's output reaches the
+detector through a kit buffer and the kit inverter that makes db, as in the
+top. A probe run closes the loop at cycle 5 and stops four cycles later; its
+first detector error and the ring edges around the divider release set the
+divider's first count and the ring's start phase, so that the settling run
+starts 200 ps from the trip point. The settling run then runs 128 cycles
+after the close at ``reltol=3e-4``.
+
+The figures below come from ``signoff sim signoff/kazclk.toml loop`` at each
+corner, on the schematic blocks with the behavioural ring and divider fitted
+to schematic benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Detector trip point (ps)
+     - 35.31
+     - 49.59
+     - FFTRIP
+   * - Band, preset fine word
+     - 10, 2533
+     - 12, 2982
+     - FFBAND
+   * - Ring gain at 862.5 MHz (% per mV)
+     - 0.243
+     - 0.218
+     - FFGAIN
+   * - DTC step, gain, offset
+     - 36, 1673, 92
+     - 29, 1134, 81
+     - FFDTC
+   * - Divider delay, fit and run (ps)
+     - 279.6, 282.7
+     - 360.3, 360.3
+     - FFDIV
+   * - Step from the trip point (ps)
+     - 201.6
+     - 187.2
+     - FFSTEP
+   * - Cycles in gears 1, 2, 3
+     - 32, 32, 62
+     - 32, 32, 62
+     - FFGEARS
+   * - Locked cycles (within 50 ps of the trip point)
+     - 79
+     - 64
+     - FFLOCK
+   * - TIE of the ring over 20 locked cycles (ps pp)
+     - 12.3
+     - 16.4
+     - FFTIE
+   * - Reference spur of the ring (dBc)
+     - -65.9
+     - -67.1
+     - FFSPUR
+   * - Time points, rejected, of the settling run
+     - 27,028, 9,907
+     - 26,749, 9,495
+     - FFPOINTS
+   * - CPU of the bench, fits included (s)
+     - 844
+     - 636
+     - FFCPU
+
+The tt CPU time was taken on a loaded machine; the same tt run with the fits
+taken from a saved result used 577 s. The TIE and the spur are those of the
+behavioural ring and are printed only for comparison with the run on
+transistors alone.
+
+4.4 DTC timing at the default tolerance
+---------------------------------------
+
+At ``reltol=1e-3`` the delay of the DTC at one fixed code, open loop, varied
+by 100 ps from cycle to cycle, and the DTC output edge crossed its whole swing
+in one time step of 160 to 200 ps. The locked error then wandered by
++-200 ps and the loop stayed in gear 2. A grid of 20 ps time points around
+the output edge did not help (43 ps), because the error builds up in the
+starved stages. ``reltol=3e-4`` gives a spread of 5 ps at the same CPU time,
+and ``1e-4`` a spread of 2 ps at 37 % more.
+
+4.5 First divider period after the release
+------------------------------------------
+
+With the divider's first count starting at 6, the first divider edge of the
+probe run came 7.8 ns before the DTC edge it pairs with: the DTC delays the
+reference by about 2.6 ns, so the first period after the release must be
+longer than the modulus. The first count may now start below zero (from -8),
+and the probe starts at -1.
+
+4.6 Preset from the probe run
+-----------------------------
+
+A first version corrected the preset fine word from the ring frequency of the
+probe run over cycles 3 to 5. The correction overshot by a factor of 2
+(-17 LSB, then +15 LSB), because VREG was still rising by 0.8 mV over the
+first 150 ns: the operating point holds the DAC code without its dither
+unit. The preset is now taken from the fits alone, and the probe's frequency
+is printed for comparison.
 
 5. Attempts at lock on transistors
 ==================================

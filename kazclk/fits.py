@@ -18,6 +18,7 @@ FAILURE = re.compile(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too smal
 RING_STEP = 22e-12                      # 50 steps a cycle at 900 MHz
 PLATEAU = 7e-9                          # one VREG level of the ring fit
 SETTLE = 1.5e-9                         # part of each level left out
+START = 5e-9                            # first level held while the ring starts
 RAMP = 0.3e-9
 MIN_PERIODS = 2
 DELAY_SPREAD = 5e-12                    # largest spread of the divider delays
@@ -262,8 +263,9 @@ def dtc_fit(deck, ring_period):
 def ring_deck(levels, bands, vdd, data, loaded=True):
     """Transistor ring on a stepped VREG, with its level shifter and next stage.
 
-    levels are the VREG levels, each held one PLATEAU, and bands the band
-    code during each level. The divider counts 17 and drives the kit inverter
+    levels are the VREG levels, each held one PLATEAU after a start of
+    START, and bands the band code during each level. A ring started from
+    zero at the low end of its range can take several nanoseconds to start. The divider counts 17 and drives the kit inverter
     and the detector's data input, as in the top; the output buffer drives
     200 fF. The run starts from zero (uic), because the operating point of
     the stopped TSPC chain does not converge.
@@ -271,8 +273,8 @@ def ring_deck(levels, bands, vdd, data, loaded=True):
     bands = list(bands)
     if len(bands) != len(levels):
         raise ValueError("one band for each VREG level")
-    edges = [SETTLE / 2 + index * PLATEAU for index in range(1, len(levels))]
-    stop = SETTLE / 2 + len(levels) * PLATEAU
+    edges = [START + index * PLATEAU for index in range(1, len(levels))]
+    stop = START + len(levels) * PLATEAU
 
     def steps(values):
         points = ["0", f"{values[0]:.5g}"]
@@ -321,7 +323,7 @@ def ring_deck(levels, bands, vdd, data, loaded=True):
 
 def plateau_windows(count):
     """Measurement window of each VREG level of ring_deck."""
-    return [(SETTLE / 2 + index * PLATEAU + RAMP + SETTLE, SETTLE / 2 + (index + 1) * PLATEAU)
+    return [(START + index * PLATEAU + RAMP + SETTLE, START + (index + 1) * PLATEAU)
             for index in range(count)]
 
 
