@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kazclk import measure
-from kazclk.cosim import F_TARGET, ROOT, STDCELLS, BenchError
+from kazclk.cosim import ROOT, STDCELLS, BenchError
 
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FAILURE = re.compile(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)")

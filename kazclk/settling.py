@@ -5,7 +5,6 @@ import csv
 import math
 import os
 import re
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -57,7 +56,6 @@ def window_at(window, load):
 def fit_blocks(folder, vdd):
     """Every fit at the corner, two ngspice runs at a time."""
     fit_folder = folder / "fits"
-    started = clock.time()
     cpu = 0.0
 
     # DAC window and detector
@@ -125,7 +123,7 @@ def fit_blocks(folder, vdd):
     print(f"preset_word = {word}")
 
     return dict(trip=trip * 1e-12, band=band, level=level, frequency=frequency, draw=draw, delay=delay,
-                word=word, hz_per_lsb=gain * unit / 64, cpu=cpu, wall=clock.time() - started, **presets)
+                word=word, cpu=cpu, **presets)
 
 
 # =============================================================================
@@ -477,5 +475,7 @@ def close_loop(folder, fit, corner, vdd):
 
     if pin_errors:
         raise BenchError(f"{pin_errors} logic pin levels differ from what the logic set")
+    if np.count_nonzero(gears == 3) < GEAR3_CYCLES:
+        raise BenchError(f"the loop held {np.count_nonzero(gears == 3)} cycles in gear 3, fewer than {GEAR3_CYCLES}")
     if not STEP_RANGE[0] <= abs(step) <= STEP_RANGE[1]:
         raise BenchError(f"the loop closed from a {step * 1e12:.1f} ps step, outside 100 to 300 ps")
