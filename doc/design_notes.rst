@@ -291,14 +291,13 @@ the DAC window error of notes 1.8 and 2.2.
 4.1 Divider edge lost by the co-simulation
 ------------------------------------------
 
-The bring-up run of revision a5a677c was rerun at tt and gave the same
-result: 87 divider edges for 89 closed cycles, one period of 39.41 ns ending
-at 1.947 us plus 39.41 ns, and 1 locked cycle. A display in the behavioural
-divider showed that Icarus raised the divider output at 1966.8504 ns and
-lowered it at 1975.6821 ns, while the event record of the digital node in
-ngspice (``eprint``) had neither change. The count was right (34 ring edges
-for two periods of 17), so neither the divider logic nor the measurement was
-at fault.
+The bring-up run of revision a5a677c was rerun at tt and gave the same result:
+87 divider edges for 89 closed cycles, one divider period of 39.41 ns from
+1.947 to 1.987 us, and 1 locked cycle. A display in the behavioural divider
+showed that Icarus raised the divider output at 1966.8504 ns and lowered it at
+1975.6821 ns, while the event record of the digital node in ngspice
+(``eprint``) had neither change. The count was right (34 ring edges for two
+periods of 17), so neither the divider logic nor the measurement was at fault.
 
 The divider and the DTC of the bring-up changed their outputs through delays
 inside Icarus (``#1.6`` and the DTC delay), that is between two input events
@@ -319,11 +318,12 @@ The first settling run counted the ring's edges in Icarus, with the divider's
 output changing on the ring edge itself and the fitted delay added in
 ngspice. It slipped by one ring period (1.16 ns) twice in 1 us. A record of
 every ring level that Icarus saw showed a whole ring cycle, rise and fall,
-missing just before a time step that ngspice took back. With the transistor
-blocks in the deck ngspice rejects about a quarter of its time steps, and
-d_cosim runs Icarus before the step is accepted, so after a rejected step
-Icarus is ahead of ngspice and both edges of the next ring cycle reach it as
-one unchanged level. The logic's own pins were not affected (no mismatch in
+missing just before a time step that ngspice took back after Icarus had run
+(the shim reported it as a time reversal). With the transistor blocks in the
+deck ngspice rejects a fifth to a quarter of its time steps, and d_cosim runs
+Icarus before a step is accepted, so after a rejected step Icarus is ahead of
+ngspice and both edges of the next ring cycle reach it as one unchanged
+level. The logic's own pins were not affected (no mismatch in
 50 cycles), because their inputs change 10 ns apart.
 
 The divider therefore counts in an XSPICE state machine clocked by the ring,
@@ -394,56 +394,63 @@ to schematic benches.
    * - Detector trip point (ps)
      - 35.31
      - 49.59
-     - FFTRIP
+     - 27.17
    * - Band, preset fine word
      - 10, 2533
      - 12, 2982
-     - FFBAND
+     - 7, 2595
    * - Ring gain at 862.5 MHz (% per mV)
      - 0.243
      - 0.218
-     - FFGAIN
+     - 0.241
    * - DTC step, gain, offset
      - 36, 1673, 92
      - 29, 1134, 81
-     - FFDTC
+     - 48, 2591, 111
    * - Divider delay, fit and run (ps)
      - 279.6, 282.7
      - 360.3, 360.3
-     - FFDIV
+     - 227.7, 227.4
    * - Step from the trip point (ps)
      - 201.6
      - 187.2
-     - FFSTEP
+     - 197.4
    * - Cycles in gears 1, 2, 3
      - 32, 32, 62
      - 32, 32, 62
-     - FFGEARS
+     - 32, 64, 30
    * - Locked cycles (within 50 ps of the trip point)
      - 79
      - 64
-     - FFLOCK
+     - 81
    * - TIE of the ring over 20 locked cycles (ps pp)
      - 12.3
      - 16.4
-     - FFTIE
+     - 21.6
    * - Reference spur of the ring (dBc)
      - -65.9
      - -67.1
-     - FFSPUR
+     - -64.0
    * - Time points, rejected, of the settling run
      - 27,028, 9,907
      - 26,749, 9,495
-     - FFPOINTS
+     - 28,701, 10,320
    * - CPU of the bench, fits included (s)
      - 844
      - 636
-     - FFCPU
+     - 956
 
-The tt CPU time was taken on a loaded machine; the same tt run with the fits
-taken from a saved result used 577 s. The TIE and the spur are those of the
-behavioural ring and are printed only for comparison with the run on
-transistors alone.
+At ff the first window of gear 2 was not balanced, so gear 3 began 32 cycles
+later and held 30 cycles. The bench fails when gear 3 holds fewer than 25.
+The TIE and the spur are those of the behavioural ring and are printed only
+for comparison with the run on transistors alone.
+
+The settling run's budget of 10 minutes of one core a corner is not met on
+this machine while it is shared: the same tt run took 577 s of CPU with the
+fits taken from a saved result, and 844 s in full under load, for the same
+27,028 time points and 176,509 iterations. The fits take about 120 s, the
+probe run about 40 s and the settling run the rest. The bench's limit is
+20 minutes.
 
 4.4 DTC timing at the default tolerance
 ---------------------------------------
@@ -465,7 +472,15 @@ reference by about 2.6 ns, so the first period after the release must be
 longer than the modulus. The first count may now start below zero (from -8),
 and the probe starts at -1.
 
-4.6 Preset from the probe run
+4.6 Ring start in the ring fit
+------------------------------
+
+At ff the loaded ring at band 7, started from zero at the lowest level of
+the DAC window, took 4.4 ns to start, so the first level held a single
+period and the fit failed. The first level is now held for 5 ns before its
+measurement window.
+
+4.7 Preset from the probe run
 -----------------------------
 
 A first version corrected the preset fine word from the ring frequency of the

@@ -78,7 +78,7 @@ def logic_source(name, node, level):
 # Detector trip point
 # =============================================================================
 
-def trip_deck():
+def trip_deck(vdd):
     """Bisection of the detector's trip point on one clock edge.
 
     Both inputs come through 50 ohm and a kit buffer, and the kit inverter
@@ -111,7 +111,7 @@ repeat 9
   alterparam offset = $middle
   reset
   tran 2p 9n 0 5p
-  let half = 0.5*v(vdd)[0]
+  let half = HALF
   meas tran q_level  find v(q) at=8.5n
   meas tran clk_edge when v(clk)=half rise=1
   meas tran d_edge   when v(d)=half rise=1
@@ -128,7 +128,7 @@ repeat 9
 end
 rusage time
 .endc
-"""
+""".replace("HALF", f"{vdd / 2:.6g}")
 
 
 def trip_from_probes(offsets, early):
@@ -152,15 +152,22 @@ def trip_from_probes(offsets, early):
     return (below + above) / 2
 
 
-def detector_trip_ps(folder, vdd):
-    """Trip point of the detector at the corner, in ps; divider lagging is positive."""
-    deck = Deck(folder, "detector", trip_deck())
+def start_detector(folder, vdd):
+    return Deck(folder, "detector", trip_deck(vdd))
+
+
+def finish_detector(deck):
     figures = deck.finish()
     if "probe_ps" not in figures or "probe_early" not in figures:
         raise BenchError("detector fit printed no probes")
     trip = trip_from_probes(figures["probe_ps"], figures["probe_early"])
     print(f"trip_ps = {trip:.2f}")
     return trip
+
+
+def detector_trip_ps(folder, vdd):
+    """Trip point of the detector at the corner, in ps; divider lagging is positive."""
+    return finish_detector(start_detector(folder, vdd))
 
 
 # =============================================================================

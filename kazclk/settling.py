@@ -60,7 +60,7 @@ def fit_blocks(folder, vdd):
 
     # DAC window and detector
     dac = fits.start_dac(fit_folder, "dac_window", WINDOW_CODES, currents=LOADS)
-    detector = fits.Deck(fit_folder, "detector", fits.trip_deck())
+    detector = fits.start_detector(fit_folder, vdd)
     window = fits.finish_dac(dac, WINDOW_CODES, len(LOADS))
     cpu += dac.seconds
     middle = float(np.mean(window))
@@ -68,10 +68,8 @@ def fit_blocks(folder, vdd):
     # band estimate on the bare ring, two bands a run
     quick = fits.start_ring(fit_folder, "ring_bands", [middle, middle], [FIRST_BAND, FIRST_BAND + 1], vdd,
                             loaded=False)
-    figures = detector.finish()
+    trip = fits.finish_detector(detector)
     cpu += detector.seconds
-    trip = fits.trip_from_probes(figures.get("probe_ps", []), figures.get("probe_early", []))
-    print(f"trip_ps = {trip:.2f}")
     dtc = fits.Deck(fit_folder, "dtc", fits.dtc_deck(vdd))
     _, bare, draw, _ = fits.finish_ring(quick, [middle, middle], vdd, loaded=False)
     cpu += quick.seconds
