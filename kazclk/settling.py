@@ -14,7 +14,7 @@ from kazclk.cosim import FIRST_EDGE, F_REF, F_TARGET, LOCK_WINDOW, T_REF, TIE_CY
 
 CLOSE_CYCLE = 5                         # reference cycle at which the loop closes
 PROBE_CYCLES = 4                        # probe run, cycles after the close
-SETTLE_CYCLES = 128                     # settling run, cycles after the close
+SETTLE_CYCLES = 160                     # settling run, cycles after the close
 STEP_TARGET = 200e-12                   # first error, from the trip point
 STEP_RANGE = (100e-12, 300e-12)
 GEAR3_CYCLES = 25
