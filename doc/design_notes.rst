@@ -376,12 +376,12 @@ detector through a kit buffer and the kit inverter that makes db, as in the
 top. A probe run closes the loop at cycle 5 and stops four cycles later; its
 first detector error and the ring edges around the divider release set the
 divider's first count and the ring's start phase, so that the settling run
-starts 200 ps from the trip point. The settling run then runs 128 cycles
+starts 200 ps from the trip point. The settling run then runs 160 cycles
 after the close at ``reltol=3e-4``.
 
 The figures below come from ``signoff sim signoff/kazclk.toml loop`` at each
-corner, on the schematic blocks with the behavioural ring and divider fitted
-to schematic benches.
+corner with revision 042fb22, on the schematic blocks with the behavioural
+ring and divider fitted to schematic benches.
 
 .. list-table::
    :header-rows: 1
@@ -396,61 +396,63 @@ to schematic benches.
      - 49.59
      - 27.17
    * - Band, preset fine word
-     - 10, 2533
-     - 12, 2982
+     - 10, 2509
+     - 12, 2955
      - 7, 2595
    * - Ring gain at 862.5 MHz (% per mV)
-     - 0.243
-     - 0.218
+     - 0.242
+     - 0.217
      - 0.241
    * - DTC step, gain, offset
      - 36, 1673, 92
      - 29, 1134, 81
      - 48, 2591, 111
    * - Divider delay, fit and run (ps)
-     - 279.6, 282.7
-     - 360.3, 360.3
+     - 279.9, 281.1
+     - 360.6, 363.1
      - 227.7, 227.4
    * - Step from the trip point (ps)
-     - 201.6
-     - 187.2
+     - 196.7
+     - 200.4
      - 197.4
    * - Cycles in gears 1, 2, 3
-     - 32, 32, 62
-     - 32, 32, 62
-     - 32, 64, 30
+     - 32, 64, 62
+     - 32, 96, 30
+     - 32, 64, 62
    * - Locked cycles (within 50 ps of the trip point)
-     - 79
-     - 64
-     - 81
+     - 97
+     - 49
+     - 113
    * - TIE of the ring over 20 locked cycles (ps pp)
-     - 12.3
-     - 16.4
-     - 21.6
+     - 33.7
+     - 21.4
+     - 27.5
    * - Reference spur of the ring (dBc)
-     - -65.9
-     - -67.1
-     - -64.0
+     - -75.1
+     - -67.0
+     - -71.2
    * - Time points, rejected, of the settling run
-     - 27,028, 9,907
-     - 26,749, 9,495
-     - 28,701, 10,320
+     - 33,800, 12,417
+     - 33,343, 11,767
+     - 35,631, 12,776
    * - CPU of the bench, fits included (s)
-     - 844
-     - 636
-     - 956
+     - 849
+     - 720
+     - 873
 
-At ff the first window of gear 2 was not balanced, so gear 3 began 32 cycles
-later and held 30 cycles. The bench fails when gear 3 holds fewer than 25.
 The TIE and the spur are those of the behavioural ring and are printed only
-for comparison with the run on transistors alone.
+for comparison with the run on transistors alone. The bench fails when gear
+3 holds fewer than 25 cycles, when the first error lies outside 100 to 300 ps
+from the trip point, when a divider period differs from its modulus and when
+a logic pin differs from the logic's own record.
 
 The settling run's budget of 10 minutes of one core a corner is not met on
-this machine while it is shared: the same tt run took 577 s of CPU with the
-fits taken from a saved result, and 844 s in full under load, for the same
-27,028 time points and 176,509 iterations. The fits take about 120 s, the
-probe run about 40 s and the settling run the rest. The bench's limit is
-20 minutes.
+this machine while it is shared: the runs above took 720 to 873 s of CPU.
+A tt run of 128 cycles after the close took 577 s with the fits taken from a
+saved result and 844 s in full under load, for the same 27,028 time points
+and 176,509 iterations, so the CPU time follows the machine's load. The fits
+take about 120 s, the probe run about 40 s and the settling run the rest.
+The bench's limit is 25 minutes.
 
 4.4 DTC timing at the default tolerance
 ---------------------------------------
@@ -480,7 +482,18 @@ the DAC window, took 4.4 ns to start, so the first level held a single
 period and the fit failed. The first level is now held for 5 ns before its
 measurement window.
 
-4.7 Preset from the probe run
+4.7 Gear 2 at ss
+----------------
+
+With 128 cycles after the close, one ss run reached gear 2 at cycle 33 with
+the phase 140 ps from the trip point, swung to -80 ps under gear 2's
+integral and settled only after about 60 cycles, so its next two windows were
+not balanced and gear 3 never came (17 locked cycles). The gear-1 limit cycle
+leaves the phase anywhere within about +-200 ps at the shift, so gear 2 can
+take up to three windows. The settling run now lasts 160 cycles after the
+close.
+
+4.8 Preset from the probe run
 -----------------------------
 
 A first version corrected the preset fine word from the ring frequency of the
