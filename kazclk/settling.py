@@ -420,6 +420,8 @@ def close_loop(folder, fit, corner, vdd):
     trip = fit["trip"]
 
     # probe run: first error and ring phase at the release
+    # The divider's own delay is first guessed from the bridge and a kit
+    # buffer of about 60 ps, then corrected from the probe's measured chain.
     delay = fit["delay"] - BRIDGE_RISE / 2 - 60e-12
     probe = run_loop(folder / "probe", "probe", fit, fit["word"], 0.0, PROBE_START, delay, PROBE_CYCLES, vdd)
     cpu += probe["cpu"]
