@@ -521,13 +521,229 @@ bench's own measurements.
 After the DTC presets were changed to the second DTC and the divider reset
 was raised after start, the behavioural run locked from a -506 ps step, but
 one divider edge near the end of the run was missing (a period of 34 ring
-cycles), so it counted 1 locked cycle. The missing edge comes from the
-behavioural divider inside the co-simulation and was not diagnosed.
+cycles), so it counted 1 locked cycle. Note 4.1 gives the cause. The
+bring-up blocks have since been removed; the settling run of note 4.3
+replaces them.
 
 The behavioural blocks were then replaced by the transistor blocks all at
 once, not one at a time, because a single transistor loop run takes about an
 hour of one core. The first transistor run showed the unloaded VREG start and
 the DAC window error of notes 1.8 and 2.2.
+
+4.1 Divider edge lost by the co-simulation
+------------------------------------------
+
+The bring-up run of revision a5a677c was rerun at tt and gave the same result:
+87 divider edges for 89 closed cycles, one divider period of 39.41 ns from
+1.947 to 1.987 us, and 1 locked cycle. A display in the behavioural divider
+showed that Icarus raised the divider output at 1966.8504 ns and lowered it at
+1975.6821 ns, while the event record of the digital node in ngspice
+(``eprint``) had neither change. The count was right (34 ring edges for two
+periods of 17), so neither the divider logic nor the measurement was at fault.
+
+The divider and the DTC of the bring-up changed their outputs through delays
+inside Icarus (``#1.6`` and the DTC delay), that is between two input events
+of d_cosim. d_cosim then truncates the ngspice time step to the output time
+plus a third of its own delay, and in that path an output is dropped when a
+second output follows within that third. In lock the DTC edge followed the
+divider edge by 0.1 ps at 1966.85 ns. A stress run of the same deck with both
+outputs toggling on every ring edge confirmed it: with the d_cosim delay at
+1 ps, 1,698 of 1,720 divider changes were lost at a skew of 0.1 ps and none at
+0.36 ps; with 20 ps, 8 of 3,440 changes were lost near the logic's own
+outputs. Outputs that change on an input event, with no delay inside Icarus,
+lost none of 3,442.
+
+4.2 Ring edges lost by the co-simulation
+----------------------------------------
+
+The first settling run counted the ring's edges in Icarus, with the divider's
+output changing on the ring edge itself and the fitted delay added in
+ngspice. It slipped by one ring period (1.16 ns) twice in 1 us. A record of
+every ring level that Icarus saw showed a whole ring cycle, rise and fall,
+missing just before a time step that ngspice took back after Icarus had run
+(the shim reported it as a time reversal). With the transistor blocks in the
+deck ngspice rejects a fifth to a quarter of its time steps, and d_cosim runs
+Icarus before a step is accepted, so after a rejected step Icarus is ahead of
+ngspice and both edges of the next ring cycle reach it as one unchanged
+level. The logic's own pins were not affected (no mismatch in
+50 cycles), because their inputs change 10 ns apart.
+
+The divider therefore counts in an XSPICE state machine clocked by the ring,
+whose events ngspice takes back with its time steps. It registers the
+modulus from the logic's divider pins at each boundary and holds while the
+logic's restart is high, as the transistor divider does, and it stands in
+for the bring-up divider, which was removed. The settling run checks every
+divider period against the registered modulus and every logic pin against the
+logic's own cycle log, and fails on any difference.
+
+4.3 Settling run
+----------------
+
+The settling run (bench ``loop``) keeps the reference buffer, DTC, detector,
+bias, DAC, filter and LDO on transistors (``kazclk_core`` in the analog top)
+and closes the loop around a behavioural ring and divider fitted at the
+corner. Every fit is simulated by the bench itself, two ngspice runs at a
+time, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Fit
+     - Simulation and result
+   * - DAC window
+     - operating point of the core at codes 4 and 59, with 1.5 and 3.5 mA drawn
+       from VREG
+   * - Band
+     - bare ring at bands 8 and 9 on the middle of the window, then the
+       loaded ring at the estimated band, stepped one band if 862.5 MHz is
+       not inside the window
+   * - Ring
+     - ring with level shifter, divider (modulus 17), kit inverter, detector
+       and output buffer into 200 fF, on four VREG levels over the DAC window;
+       frequency and supply current against VREG, and the divider delay from
+       the launching ring edge
+   * - DAC code
+     - operating point at eight codes around the target, with the fitted ring
+       current as the load; the preset fine word
+   * - DTC
+     - delay at the eight taps and at fine code 63 on taps 3 and 4; fine
+       codes per coarse step, gain and centred offset
+   * - Detector
+     - trip point by bisection on one clock edge, both inputs from kit buffers
+
+The ring is an XSPICE ``d_osc`` on VREG with the fitted curve, and a B-source
+draws the fitted current from VREG. The divider's output reaches the
+detector through a kit buffer and the kit inverter that makes db, as in the
+top. A probe run closes the loop at cycle 5 and stops four cycles later; its
+first detector error and the ring edges around the divider release set the
+divider's first count and the ring's start phase, so that the settling run
+starts 200 ps from the trip point. The settling run then runs 160 cycles
+after the close at ``reltol=3e-4``.
+
+The figures below come from ``signoff sim signoff/kazclk.toml loop`` at each
+corner with revision 042fb22, on the schematic blocks with the behavioural
+ring and divider fitted to schematic benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Detector trip point (ps)
+     - 35.31
+     - 49.59
+     - 27.17
+   * - Band, preset fine word
+     - 10, 2509
+     - 12, 2955
+     - 7, 2595
+   * - Ring gain at 862.5 MHz (% per mV)
+     - 0.242
+     - 0.217
+     - 0.241
+   * - DTC step, gain, offset
+     - 36, 1673, 92
+     - 29, 1134, 81
+     - 48, 2591, 111
+   * - Divider delay, fit and run (ps)
+     - 279.9, 281.1
+     - 360.6, 363.1
+     - 227.7, 227.4
+   * - Step from the trip point (ps)
+     - 196.7
+     - 200.4
+     - 197.4
+   * - Cycles in gears 1, 2, 3
+     - 32, 64, 62
+     - 32, 96, 30
+     - 32, 64, 62
+   * - Locked cycles (within 50 ps of the trip point)
+     - 97
+     - 49
+     - 113
+   * - TIE of the ring over 20 locked cycles (ps pp)
+     - 33.7
+     - 21.4
+     - 27.5
+   * - Reference spur of the ring (dBc)
+     - -75.1
+     - -67.0
+     - -71.2
+   * - Time points, rejected, of the settling run
+     - 33,800, 12,417
+     - 33,343, 11,767
+     - 35,631, 12,776
+   * - CPU of the bench, fits included (s)
+     - 849
+     - 720
+     - 873
+
+The TIE and the spur are those of the behavioural ring and are printed only
+for comparison with the run on transistors alone. The bench fails when gear
+3 holds fewer than 25 cycles, when the first error lies outside 100 to 300 ps
+from the trip point, when a divider period differs from its modulus and when
+a logic pin differs from the logic's own record.
+
+The settling run's budget of 10 minutes of one core a corner is not met on
+this machine while it is shared: the runs above took 720 to 873 s of CPU.
+A tt run of 128 cycles after the close took 577 s with the fits taken from a
+saved result and 844 s in full under load, for the same 27,028 time points
+and 176,509 iterations, so the CPU time follows the machine's load. The fits
+take about 120 s, the probe run about 40 s and the settling run the rest.
+The bench's limit is 25 minutes.
+
+4.4 DTC timing at the default tolerance
+---------------------------------------
+
+At ``reltol=1e-3`` the delay of the DTC at one fixed code, open loop, varied
+by 100 ps from cycle to cycle, and the DTC output edge crossed its whole swing
+in one time step of 160 to 200 ps. The locked error then wandered by
++-200 ps and the loop stayed in gear 2. A grid of 20 ps time points around
+the output edge did not help (43 ps), because the error builds up in the
+starved stages. ``reltol=3e-4`` gives a spread of 5 ps at the same CPU time,
+and ``1e-4`` a spread of 2 ps at 37 % more.
+
+4.5 First divider period after the release
+------------------------------------------
+
+With the divider's first count starting at 6, the first divider edge of the
+probe run came 7.8 ns before the DTC edge it pairs with: the DTC delays the
+reference by about 2.6 ns, so the first period after the release must be
+longer than the modulus. The first count may now start below zero (from -8),
+and the probe starts at -1.
+
+4.6 Ring start in the ring fit
+------------------------------
+
+At ff the loaded ring at band 7, started from zero at the lowest level of
+the DAC window, took 4.4 ns to start, so the first level held a single
+period and the fit failed. The first level is now held for 5 ns before its
+measurement window.
+
+4.7 Gear 2 at ss
+----------------
+
+With 128 cycles after the close, one ss run reached gear 2 at cycle 33 with
+the phase 140 ps from the trip point, swung to -80 ps under gear 2's
+integral and settled only after about 60 cycles, so its next two windows were
+not balanced and gear 3 never came (17 locked cycles). The gear-1 limit cycle
+leaves the phase anywhere within about +-200 ps at the shift, so gear 2 can
+take up to three windows. The settling run now lasts 160 cycles after the
+close.
+
+4.8 Preset from the probe run
+-----------------------------
+
+A first version corrected the preset fine word from the ring frequency of the
+probe run over cycles 3 to 5. The correction overshot by a factor of 2
+(-17 LSB, then +15 LSB), because VREG was still rising by 0.8 mV over the
+first 150 ns: the operating point holds the DAC code without its dither
+unit. The preset is now taken from the fits alone, and the probe's frequency
+is printed for comparison.
 
 5. Attempts at lock on transistors
 ==================================
