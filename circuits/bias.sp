@@ -11,7 +11,7 @@ xmepi  enb  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 
 * start-up timer, a small copy of the core current charging a MIM cap,
 * so the window stays open until the core has run for about 4 us
-xmtm   dly  pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ about 1 uA
+xmtm   dly  pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6      $ a sixteenth of the core, 0.6 uA
 xcdel  dly  vss  sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                     $ 3.2 pF, 4 us at 1 uA
 xmtr   dly  enb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdni  dlyb dly  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, slow ramp at the input
@@ -26,20 +26,33 @@ xmoni  shut open vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xmopi  shut open vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------- core
-* nb  NMOS gate, pb  PMOS gate, 10 uA a branch at tt
-xmn1   nb   nb   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit device
-xmn2   pb   nb   ns   vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.90 pd=19.2 ps=24.0  $ four units, K = 4
-xrs    ns   vss  vss sky130_fd_pr__res_high_po w=1 l=26.5                                      $ 9 kohm sets 10 uA
-xmp1   pb   pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ long for mirror accuracy
-xmp2   nb   pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* nb  NMOS gate, pb  PMOS gate, 9.2 uA a branch at tt
+* Every mirror is cascoded, which brings the supply sensitivity of the
+* current from 13 %/V down to about 0.3 %/V. The NMOS cascode gate sits
+* one resistor drop above nb in the diode branch. The PMOS cascode gate pc
+* has its own diode branch, so xmnc2 keeps enough drain voltage at ss.
+xmn1   nd1  nb   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit device
+xmnc1  nb   nc   nd1  vss sky130_fd_pr__nfet_01v8 w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcn   nc   nb   vss  sky130_fd_pr__res_high_po w=0.35 l=23                                        $ 25 kohm, 0.23 V
+xmn2   nd2  nb   ns   vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.90 pd=19.2 ps=24.0  $ four units, K = 4
+xmnc2  pb   nc   nd2  vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.90 pd=19.2 ps=24.0
+xrs    ns   vss  vss  sky130_fd_pr__res_high_po w=1 l=27.9                                     $ 9.6 kohm sets 9.2 uA
+xmpcb  pc   pc   vdd  vdd sky130_fd_pr__pfet_01v8 w=8  l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ a fifth of xmp1, for its margin
+xmncb  pc   nb   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit current
+xmp1   pd1  pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6  $ long for mirror accuracy
+xmpc1  pb   pc   pd1  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
+xmp2   pd2  pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
+xmpc2  nc   pc   pd2  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
 
 * ---------------------------------------------------------------- start-up
-* sn sits high while the core is off, so xmst pulls pb down; the core
-* current through xmsd then holds sn low and the kick stops
+* sn sits high while the core is off, so xmst and xmstc pull pb and the
+* cascode gate down; the core current through xmsd then holds sn low and
+* the kick stops
 xmsp   sn   enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, 1 to 2 uA
 xmsd   sn   nb   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 uA beats the pull-up
 xmsr   sn   enb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmst   pb   sn   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmstc  pc   sn   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- power-down
 xmdp   pb   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -50,7 +63,7 @@ xmdt   pbt  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * ---------------------------------------------------------------- gate filters
 * About 640 kohm and 5 pF, a pole near 50 kHz. A transmission gate across
 * each resistor conducts while open is low, so the filter does not delay
-* start-up. The NMOS half carries it, because pb sits only about 0.5 V
+* start-up. The NMOS half carries it, because pb sits only about 0.7 V
 * above vss, below a PMOS threshold.
 xrfd1  pb   rd1  vss  sky130_fd_pr__res_high_po w=0.35 l=160
 xrfd2  rd1  rd2  vss  sky130_fd_pr__res_high_po w=0.35 l=160
@@ -69,13 +82,18 @@ xmbt   pbt  open pb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xmbtn  pbt  shut pb   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- outputs
-xmold  ildo pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ 1:1 with xmp1
-xmodc  idac pbd  vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmotc  idtc pbt  vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmold  old  pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6  $ 1:1 with xmp1
+xmoldc ildo pc   old  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
+xmodc  odc  pbd  vdd  vdd sky130_fd_pr__pfet_01v8 w=44 l=2 nf=10 ad=6.38 as=7.66 pd=47.3 ps=56.8  $ 1.1:1, so the DAC carries 160 uA at tt
+xmodcc idac pc   odc  vdd sky130_fd_pr__pfet_01v8 w=44 l=1 nf=10 ad=6.38 as=7.66 pd=47.3 ps=56.8
+xmotc  otc  pbt  vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
+xmotcc idtc pc   otc  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
 
 * ---------------------------------------------------------------- wiring
 cwnb   nb   vss  3f  $ wire estimate
 cwpb   pb   vss  5f  $ wire estimate
+cwpc   pc   vss  5f  $ wire estimate
+cwnc   nc   vss  3f  $ wire estimate
 cwpbd  pbd  vss  2f  $ wire estimate
 cwpbt  pbt  vss  2f  $ wire estimate
 cwop   open vss  2f  $ wire estimate
