@@ -2,15 +2,25 @@
 * dac.sp  6-bit current-steering DAC with dither unit and RC filter
 * =============================================================================
 
-* Every unit is a 2.5 uA sink with 100 kohm degeneration, steered to the
-* output or to the dump at vdd. The degeneration drops 0.25 V, which cuts
-* the share of the cell's own transistor noise and mismatch in its current.
-* A group of k units is drawn as k fingers of the unit sink (nf = k), with
-* approximate junction areas of k/2 drain and k/2+1 source strips of
-* 0.29 um. The group's switches are single wide fingers. The kit bins by
-* total width but evaluates a fingered device at its finger width, which
-* puts a 0.5 um finger outside its bin (negative Pclm, fatal at ss). The
-* switches are cascodes, so their matching does not set the current.
+* vref is a fixed level, multiplied up by a resistor ratio, plus the DAC
+* current through the upper resistor. The level is the gate voltage of the
+* reference diode, a MOS gate-source voltage (falling with temperature)
+* plus 10 uA through 25 kohm (rising), flat to about 9 % over the corners.
+* An amplifier holds fb at that level (ngf, after the gate filter) through
+* the string ra and rb, so
+*   vref = ngf (1 + ra/rb) + idac ra
+* and the resistor corner cancels in ra/rb. The DAC units, copies of the
+* bias current, add their current in ra, so the window scales with the
+* bias current times ra, which tracks the ring's gain spread.
+*
+* Every unit is a 2.5 uA sink with 100 kohm degeneration, steered into fb
+* or to the dump at vdd. A group of k units is drawn as k fingers of the
+* unit sink (nf = k), with approximate junction areas of k/2 drain and
+* k/2+1 source strips of 0.29 um. The group's switches are single wide
+* fingers. The kit bins by total width but evaluates a fingered device at
+* its finger width, which puts a 0.5 um finger outside its bin (negative
+* Pclm, fatal at ss). The switches are cascodes, so their matching does
+* not set the current.
 *
 * Each group resistor is one wide res_high_po. Its width is solved from the
 * kit model's edge and head terms for exactly 1/k of the unit at tt. The
@@ -24,11 +34,12 @@ xmeni  enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xmepi  enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * start-up timer: tmr is held at vdd while en is low, then a small copy of
-* the reference current discharges it, so the gate filter is bypassed for
-* about 5 us, which outlasts the bias start-up
+* the reference current discharges it, so the gate and level filters are
+* bypassed for about 10 us. The bias settles to 0.3 % in 3 to 5 us, and
+* whatever is left when the 2 kHz filters close decays with 80 us.
 xmtp   tmr   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtn   tmr   ibias vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ about 0.5 uA
-xctm   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xctm   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=62 l=62                                                    $ 7.7 pF
 xmtin  tmrb  tmr   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtip  tmrb  tmr   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -41,30 +52,39 @@ xmbin  bypb  byp   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xmbip  bypb  byp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------- reference
-* ibias (10 uA) into a diode-connected group of four units
+* ibias (10 uA) into a diode-connected group of four units. Its gate is
+* the level, so the diode's drain must not follow vdd: a cascode gated by
+* vdd moved the level by -2.5 mV/V through the diode's output conductance.
 xrr    sr    vss   vss  sky130_fd_pr__res_high_po w=1.309 l=100                                              $ 25 kohm, four units
 xmrc   tr    ibias sr    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74          $ long for matching
-xmro   ibias en    tr    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ same switches as the array
+xmro   ibias vo    tr    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ cascode from vo, which does not follow vdd
 xmrs   vdd   vss   tr    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrd   ibias enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- gate filter
-* 400 kohm and 20 pF, a 20 kHz pole. Every cell copies the reference
+* About 3 Mohm and 25 pF, a 2 kHz pole. Every cell copies the reference
 * current, so the noise of the reference diode and of the bias line would
-* reach VREG in proportion to the code without it.
-xrg1   ibias rg1   vss  sky130_fd_pr__res_high_po w=0.35 l=100
-xrg2   rg1   rg2   vss  sky130_fd_pr__res_high_po w=0.35 l=100
-xrg3   rg2   rg3   vss  sky130_fd_pr__res_high_po w=0.35 l=100
-xrg4   rg3   ngf   vss  sky130_fd_pr__res_high_po w=0.35 l=100
-xcg    ngf   vss   sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                  $ 20 pF
+* reach VREG in proportion to the code without it. ngf is also the level
+* that the amplifier copies into fb, so it carries the only large filter
+* capacitor on ibias, which the bias current must charge in the start-up
+* window.
+xrg1   ibias rg1   vss  sky130_fd_pr__res_high_po w=0.35 l=400
+xrg2   rg1   rg2   vss  sky130_fd_pr__res_high_po w=0.35 l=400
+xrg3   rg2   rg3   vss  sky130_fd_pr__res_high_po w=0.35 l=400
+xrg4   rg3   rg4   vss  sky130_fd_pr__res_high_po w=0.35 l=400
+xrg5   rg4   rg5   vss  sky130_fd_pr__res_high_po w=0.35 l=400
+xrg6   rg5   rg6   vss  sky130_fd_pr__res_high_po w=0.35 l=400
+xrg7   rg6   rg7   vss  sky130_fd_pr__res_high_po w=0.35 l=400
+xrg8   rg7   ngf   vss  sky130_fd_pr__res_high_po w=0.35 l=400
+xcg    ngf   vss   sky130_fd_pr__cap_mim_m3_1 w=112 l=112                                                  $ 25 pF
 xmgn   ngf   byp   ibias vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ wide, ngf sits near 1 V
 xmgp   ngf   bypb  ibias vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmgd   ngf   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- bit drivers
-* A high bit steers its group to the dump, so vref rises with the code. The
-* dump switch takes the bit itself and the output switch its inverse, so
-* the dump closes before the output opens on a rising bit.
+* A high bit steers its group into fb, so vref rises with the code. The
+* output switch takes the bit itself and the dump switch its inverse, so
+* the output closes before the dump opens on a rising bit.
 xmn5   n5    d5    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26       $ 25 fF of switch gates
 xmp5   n5    d5    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmn4   n4    d4    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -84,68 +104,88 @@ xmpth  nth   dith  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=
 * d5, 32 units
 xr5    s5    vss   vss  sky130_fd_pr__res_high_po w=10.472 l=100                                              $ 3.1 kohm
 xmc5   t5    ngf   s5    vss  sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=9.28 as=9.86 pd=41.3 ps=43.9         $ long for matching
-xmo5   dx    n5    t5    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6     $ one finger, see the binning note
-xmd5   vdd   d5    t5    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xmo5   fb    d5    t5    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6     $ one finger, see the binning note
+xmd5   vdd   n5    t5    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * d4, 16 units
 xr4    s4    vss   vss  sky130_fd_pr__res_high_po w=5.236 l=100
 xmc4   t4    ngf   s4    vss  sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=20.6 ps=23.2
-xmo4   dx    n4    t4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmd4   vdd   d4    t4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmo4   fb    d4    t4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmd4   vdd   n4    t4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * d3, 8 units
 xr3    s3    vss   vss  sky130_fd_pr__res_high_po w=2.618 l=100
 xmc3   t3    ngf   s3    vss  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=10.3 ps=12.9
-xmo3   dx    n3    t3    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd3   vdd   d3    t3    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmo3   fb    d3    t3    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3   vdd   n3    t3    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * d2, 4 units
 xr2    s2    vss   vss  sky130_fd_pr__res_high_po w=1.309 l=100
 xmc2   t2    ngf   s2    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
-xmo2   dx    n2    t2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmd2   vdd   d2    t2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo2   fb    d2    t2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2   vdd   n2    t2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * d1, 2 units
 xr1    s1    vss   vss  sky130_fd_pr__res_high_po w=0.657 l=100
 xmc1   t1    ngf   s1    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
-xmo1   dx    n1    t1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd1   vdd   d1    t1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo1   fb    d1    t1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd1   vdd   n1    t1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * d0, 1 unit
 xr0    s0    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=100                                                $ 100 kohm
 xmc0   t0    ngf   s0    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmo0   dx    n0    t0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmd0   vdd   d0    t0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmo0   fb    d0    t0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd0   vdd   n0    t0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dither unit
 xrth   sth   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xmcth  tth   ngf   sth   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmoth  dx    nth   tth   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdth  vdd   dith  tth   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmoth  fb    dith  tth    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdth  vdd   nth   tth    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * spare unit, unbiased; it completes the 64 matched cells of the array
 xrsp   ssp   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xmcsp  tsp   vss   ssp   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmosp  dx    vss   tsp   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdsp  vdd   vdd   tsp   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmosp  fb    vss   tsp    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdsp  vdd   vdd   tsp    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---------------------------------------------------------------- output divider
-* Thevenin 590 ohm at dx, 0.69 of vdd with every cell released. The PMOS
-* cuts the divider current while en is low.
-xmsw   dtop  enb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.2 pd=34.9 ps=40.7   $ about 60 ohm, part of the top leg
-xra    dtop  dx    vss  sky130_fd_pr__res_high_po w=4 l=8.44                                                  $ 790 ohm
-xrb    dx    vss   vss  sky130_fd_pr__res_high_po w=4 l=22.37                                                 $ 1.92 kohm
+* ---------------------------------------------------------------- level amplifier
+* Two stages, a pair with mirror load and a PMOS common source into the
+* string, Miller compensated. The tail is a copy of 48 units.
+xrat   sat   vss   vss  sky130_fd_pr__res_high_po w=15.708 l=100                                              $ 2.1 kohm
+xmat   tat   ngf   sat   vss  sky130_fd_pr__nfet_01v8 w=96 l=2 nf=48 ad=13.9 as=14.5 pd=61.9 ps=64.5          $ 120 uA, for the pair's thermal noise
+xma1   ao    ngf   tat   vss  sky130_fd_pr__nfet_01v8 w=288 l=2 nf=36 ad=41.8 as=43.0 pd=152 ps=157          $ 576 um2 for flicker
+xma2   am    fb    tat   vss  sky130_fd_pr__nfet_01v8 w=288 l=2 nf=36 ad=41.8 as=43.0 pd=152 ps=157
+xmam   am    am    vdd   vdd  sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=35 ps=43.7          $ low Vsg keeps the pair saturated
+xmao   ao    am    vdd   vdd  sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=35 ps=43.7
+xmcs   vo    ao    vdd   vdd  sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=120 ad=139 as=140 pd=516 ps=521        $ 15 times the mirror, 0.6 mA
+xmaoff ao    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ string off while en is low
+xrz    ao    az    vss  sky130_fd_pr__res_high_po w=2 l=1.5                                               $ 320 ohm nulling resistor
+xcc    az    vo    sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                   $ 3.2 pF, 45 MHz and 79 degrees at tt
+
+* ---------------------------------------------------------------- string
+* ra and rb are six equal segments, so the gain 1.2 holds at every corner.
+* 157 uA of DAC current in ra makes the 78 mV window at tt.
+xra    vo    fb    vss  sky130_fd_pr__res_high_po w=4 l=4.8                                                   $ 494 ohm
+xrb1   fb    rb1   vss  sky130_fd_pr__res_high_po w=4 l=4.8
+xrb2   rb1   rb2   vss  sky130_fd_pr__res_high_po w=4 l=4.8
+xrb3   rb2   rb3   vss  sky130_fd_pr__res_high_po w=4 l=4.8
+xrb4   rb3   rb4   vss  sky130_fd_pr__res_high_po w=4 l=4.8
+xrb5   rb4   vss   vss  sky130_fd_pr__res_high_po w=4 l=4.8
 
 * ---------------------------------------------------------------- RC filter
-* First pole at dx against the divider, second through 14.7 kohm into vref,
-* both time constants near 25 ns. The second resistor must be at least 18
-* times the first, or the ladder's poles split beyond a ratio of 1.6.
-xc1    dx    vss   sky130_fd_pr__cap_mim_m3_1 w=146 l=146                                                  $ 43 pF
-xrf    dx    vref  vss  sky130_fd_pr__res_high_po w=1 l=44                                                  $ 14.7 kohm
-xc2    vref  vss   sky130_fd_pr__cap_mim_m3_1 w=29 l=29                                                    $ 1.7 pF
+* First pole across ra, second through rf into vref. fb is held by the
+* amplifier, so the two sections barely load each other. The amplifier's
+* finite loop gain at 6 MHz still makes the pair complex, 6.3 MHz with a Q
+* of 0.64 at tt.
+xca    vo    fb    sky130_fd_pr__cap_mim_m3_1 w=144 l=144                                                  $ 41 pF
+xrf    vo    vref  vss  sky130_fd_pr__res_high_po w=2 l=5.9                                                   $ 1 kohm
+xcf    vref  vss   sky130_fd_pr__cap_mim_m3_1 w=90 l=90                                                    $ 16 pF, with the LDO's input
 
 * ---------------------------------------------------------------- wiring
-cwdx   dx    vss   5f   $ wire estimate
+cwfb   fb    vss   5f   $ wire estimate
+cwvo   vo    vss   5f   $ wire estimate
+cwao   ao    vss   3f   $ wire estimate
 cwvr   vref  vss   3f   $ wire estimate
 cwib   ibias vss   3f   $ wire estimate
 cwng   ngf   vss   5f   $ wire estimate

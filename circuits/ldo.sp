@@ -4,40 +4,65 @@
 .subckt ldo vref vreg en ibias vdd vss
 
 * ---------------------------------------------------------------- tail bias
-* ibias (10 uA) into a diode, copied six times into the tail through a
+* ibias (9.2 uA) into a diode, copied 16 times into the tail through a
 * 40 kHz gate filter that keeps the bias core noise off the pair. en only
 * switches the tail, so the filter stays charged across standby.
-xmbd   ibias ibias vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ receives 10 uA
+xmbd   ibias ibias vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ receives 9.2 uA
 xrt1   ibias rt1   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xrt2   rt1   rt2   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xrt3   rt2   rt3   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xrt4   rt3   ngt   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xct    ngt   vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                         $ 10 pF
-xmt    tsw   ngt   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.03 pd=13.7 ps=16.1    $ 60 uA tail
-xmts   tail  en    tsw  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmt    tsw   ngt   vss  vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=20.6 ps=23.2  $ 147 uA tail, for the pair's thermal noise
+xmts   tail  en    tsw  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+
+* ---------------------------------------------------------------- folding bias
+* Two unit copies of the tail diode (18 uA) set the PMOS gate pbl and the
+* cascode gate pcas. pcas sits one resistor drop below pbl in the same
+* branch, as in the bias core.
+xmfb   pcas  ngt   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16      $ 18 uA
+xrcb   pbl   pcas  vss  sky130_fd_pr__res_high_po w=0.35 l=12                                       $ 13 kohm, 0.24 V
+xmpbc  pbl   pcas  pbs  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpbd  pbs   pbl   pbr  vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrpb   vdd   pbr   vss  sky130_fd_pr__res_high_po w=0.35 l=14                                       $ 16 kohm, a sixth of the source resistors
+xmpoff pbl   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- error amplifier
-* The input pair is large for flicker noise at 100 kHz. The diode xml1
-* holds pg at low impedance, so the gate pole stays above the crossover
-* that the output capacitor sets. xml3 mirrors the pr side into pg, so tail
-* current noise cancels there. xrpg carries the standing diode current,
-* about 35 uA, so the pair sits near balance at an 8 mA load.
-xm1    pg    vref  tail vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=13.9 as=16.2 pd=51.5 ps=60.1   $ 192 um2 for flicker
-xm2    pr    vreg  tail vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=13.9 as=16.2 pd=51.5 ps=60.1
-xml2   pr    pr    vdd  vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=35 ps=43.7     $ keeps xm2 saturated
-xml3   pg    pr    vdd  vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=35 ps=43.7
-xml1   pg    pg    vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ pass device over 267
-xrpg   pg    pgs   vss  sky130_fd_pr__res_high_po w=1 l=67                                      $ 22 kohm
-xmpgs  pgs   en    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Folded cascode. pg swings from about 0.3 V to within 0.5 V of vdd
+* whatever the input level, so the pass device gets its full gate drive
+* at ss. The pair is large for flicker noise at 100 kHz; the PMOS sources
+* are degenerated and the NMOS mirror is long, so their noise stays below
+* the pair's.
+xm1    f1    vref  tail vss sky130_fd_pr__nfet_01v8 w=288 l=2 nf=36 ad=41.8 as=43.0 pd=152 ps=157   $ 576 um2 for flicker
+xm2    f2    vreg  tail vss sky130_fd_pr__nfet_01v8 w=288 l=2 nf=36 ad=41.8 as=43.0 pd=152 ps=157
+xrs1   vdd   s1    vss  sky130_fd_pr__res_high_po w=2 l=5.4                                         $ 2.7 kohm, 0.3 V
+xrs2   vdd   s2    vss  sky130_fd_pr__res_high_po w=2 l=5.4
+xmps1  f1    pbl   s1   vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=8.12 pd=51.5 ps=60.1      $ 110 uA, six times xmpbd
+xmps2  f2    pbl   s2   vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=8.12 pd=51.5 ps=60.1
+xmpc1  pg    pcas  f1   vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=8.12 pd=51.5 ps=60.1
+xmpc2  d1    pcas  f2   vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=8.12 pd=51.5 ps=60.1
+xmn1   d1    d1    vss  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2       $ long, low gm
+xmn2   pg    d1    vss  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+
+* ---------------------------------------------------------------- compensation
+* Miller capacitor from VREG to pg splits the poles, with a series
+* resistor that moves the zero into the left half plane.
+xrz    pg    pz    vss  sky130_fd_pr__res_high_po w=1 l=3                                        $ 1.35 kohm
+xcc    pz    vreg  sky130_fd_pr__cap_mim_m3_1 w=72 l=72                                         $ 11 pF
 
 * ---------------------------------------------------------------- pass device
-* 267 times xml1; 800 um keeps its gate drive within the headroom of xm1
 xmp    vreg  pg    vdd  vdd sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=160 ad=116 as=117 pd=446 ps=452  $ 5 um fingers
 xmoff  pg    en    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ pass device off while en is low
 
+* ---------------------------------------------------------------- minimum load
+* 74 uA keeps the loop in regulation with the ring stopped. Without it the
+* pass device's leakage lifted VREG 100 mV above vref at no load, and the
+* ring's start then pulled it 270 mV below.
+xmbl   bls   ngt   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
+xmbls  vreg  en    bls  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ---------------------------------------------------------------- decoupling
-* 400 pF sets the dominant pole and the 35 MHz crossover, and holds the
-* ring's supply ripple
+* 400 pF holds the ring's supply ripple
 xco1   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 xco2   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 xco3   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=224 l=224
@@ -45,7 +70,10 @@ xco4   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 
 * ---------------------------------------------------------------- wiring
 cwpg   pg    vss   10f  $ wire estimate
-cwpr   pr    vss   3f   $ wire estimate
+cwf1   f1    vss   5f   $ wire estimate
+cwf2   f2    vss   5f   $ wire estimate
+cwd1   d1    vss   3f   $ wire estimate
+cwpz   pz    vss   2f   $ wire estimate
 cwtl   tail  vss   3f   $ wire estimate
 cwng   ngt   vss   2f   $ wire estimate
 cwvr   vreg  vss   20f  $ wire estimate

@@ -1,14 +1,12 @@
-ldo_tb  LDO loop gain, steps, dropout, noise and ring load
-* cells: bias ldo ring
-* stdcells
+ldo_tb  LDO loop gain, dropout, noise, steps and ring load
 * =============================================================================
-* ldo_tb.sp  LDO loop gain, steps, dropout, noise and ring load
+* ldo_tb.sp  LDO loop gain, dropout, noise, steps and ring load
 * =============================================================================
-.param en0=1 rl=156 vrefdc=1.25 vstep=0 lstep=0 swon=0 ringon=0 vddl={vdd}
+.param en0=1 rl=480 vrefdc=1.25 vstep=0 lstep=0 ringon=0 vddl={vdd}
 
 * ---------------------------------------------------------------- supplies
-* the regulator has its own supply source for its quiescent current and
-* the dropout sweep; the bias and the drivers sit on vdd
+* The regulator has its own source for the dropout sweep; the bias and the
+* drivers sit on vdd.
 vdd    vdd   0     {vdd}
 vdl    vddl  0     {vddl}
 
@@ -22,14 +20,14 @@ ren    ens   eni   50
 xben   eni   0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- reference
-* vref source, stepped by vstep at 100 ns with a 1 ns edge
+* vref source through 50 ohm, stepped by vstep at 100 ns with a 1 ns edge
 vrf    vrs   0     dc {vrefdc} ac 1 pwl(0 {vrefdc} 100n {vrefdc} 101n {vrefdc+vstep})
 rrf    vrs   vref  50
 
 * ---------------------------------------------------------------- devices
 xbias  enbias idtc ildo idac vdd 0 bias
 xldo   vref vreg en ildo vddl 0 ldo
-xltc   idtc  idtc  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xltc   idtc  idtc  0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldc   idac  idac  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- resistive load
@@ -40,161 +38,145 @@ rlsg   lss   lsg   50
 xlsw   lsd   lsg   0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=43 ps=51
 rlsd   vreg  lsd   470
 
-* ---------------------------------------------------------------- switching load
-* An inverter on VREG driving 2.5 pF at 900 MHz draws about 2.8 mA. Its
-* input comes from a pulse source through a 1.8 V driver inverter.
-vsw    sws   0     pulse(0 {swon*vdd} 0.5n 100p 100p 455p 1.111n)
-rsw    sws   swi   50
-xswn1  swd   swi   0    0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xswp1  swd   swi   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xswn2  swo   swd   0    0    sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.9 ps=19.3
-xswp2  swo   swd   vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6
-xswc   swo   0     sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-
 * ---------------------------------------------------------------- ring load
-* the ring itself, band 8, enabled when ringon is 1
-vrg    rgs   0     {ringon*vdd}
+* the ring itself in band 10, enabled at 1 ns when ringon is 1
+vrg    rgs   0     pwl(0 0 1n 0 1.15n {ringon*vdd})
 rrg    rgs   rgi   50
 xbrg   rgi   0 0 vdd vdd ringen sky130_fd_sc_hd__buf_2
-vb3    b3s   0     {vdd}
-rb3    b3s   b3i   50
-xbb3   b3i   0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
-xring  vreg  b3 0 0 0 ringen ck vdd 0 ring
-cck    ck    0     20f
+vbh    bhs   0     {vdd}
+rbh    bhs   bhi   50
+xbbh   bhi   0 0 vdd vdd bhi sky130_fd_sc_hd__buf_2
+xring  vreg  bhi 0 bhi 0 ringen ck vdd 0 ring
+cck    ck    0     25f   $ divider and output buffer inputs, estimate
 
-.options method=trap sparse
+.options method=trap
 
 .control
 set num_threads=1
 
-* ---------------------------------------------------------------- operating point, 8 mA
+* ---------------------------------------------------------------- operating point, 2.6 mA
 op
-let i_load = v(vreg)/156
-let i_quiescent = -i(vdl) - i_load
-let vreg_8ma = v(vreg)
-let offset_8ma = v(vreg) - v(vref)
-print vreg_8ma offset_8ma i_quiescent
+let offset_mv = 1000*(v(vreg) - v(vref))
+let i_quiescent_ua = 1e6*(-i(vdl) - v(vreg)/480)
+print offset_mv i_quiescent_ua
 
 * ---------------------------------------------------------------- loop gain
 * The feedback is unity, so the loop gain is H/(1-H) with H = vreg/vref.
-ac dec 50 10k 1g
-let h = v(vreg)/v(vref)
-let a = h/(1-h)
-let amag = abs(a)
-let aph = 180/pi*cph(a)
-meas ac ugb_8ma when amag=1
-meas ac phase_ugb find aph when amag=1
-meas ac a0_8ma find amag at=10k
-let pm_8ma = 180 + phase_ugb
-print pm_8ma
+* Loads of 0.26, 2.6 and 10 mA.
+setplot const
+let pms = vector(3)
+let ugbs = vector(3)
+let a0s = vector(3)
+compose loads values 4800 480 125
+let k = 0
+while k < 3
+  let r = loads[k]
+  alterparam rl = $&r
+  reset
+  ac dec 40 10k 1g
+  let h = v(vreg)/v(vref)
+  let a = h/(1-h)
+  let amag = abs(a)
+  let aph = 180/pi*cph(a)
+  meas ac ugb when amag=1
+  meas ac phase_ugb find aph when amag=1
+  meas ac a0 find amag at=10k
+  let const.pms[const.k] = 180 + phase_ugb
+  let const.ugbs[const.k] = ugb/1e6
+  let const.a0s[const.k] = 20*log10(a0)
+  let const.k = const.k + 1
+end
+setplot const
+let pm_light = pms[0]
+let pm_ring = pms[1]
+let pm_10ma = pms[2]
+let pm_min = vecmin(pms)
+let ugb_light_mhz = ugbs[0]
+let ugb_ring_mhz = ugbs[1]
+let ugb_10ma_mhz = ugbs[2]
+let a0_db = vecmin(a0s)
+print pm_light pm_ring pm_10ma pm_min ugb_light_mhz ugb_ring_mhz ugb_10ma_mhz a0_db
 
-alterparam rl = 417
-reset
-ac dec 50 10k 1g
-let h = v(vreg)/v(vref)
-let a = h/(1-h)
-let amag = abs(a)
-let aph = 180/pi*cph(a)
-meas ac ugb_3ma when amag=1
-meas ac phase_ugb find aph when amag=1
-meas ac a0_3ma find amag at=10k
-let pm_3ma = 180 + phase_ugb
-print pm_3ma
-
-alterparam rl = 125
-reset
-ac dec 50 10k 1g
-let h = v(vreg)/v(vref)
-let a = h/(1-h)
-let amag = abs(a)
-let aph = 180/pi*cph(a)
-meas ac ugb_10ma when amag=1
-meas ac phase_ugb find aph when amag=1
-meas ac a0_10ma find amag at=10k
-let pm_10ma = 180 + phase_ugb
-print pm_10ma
-
-* ---------------------------------------------------------------- output noise, 8 mA
-alterparam rl = 156
+* ---------------------------------------------------------------- output noise, 2.6 mA
+alterparam rl = 480
 reset
 noise v(vreg) vrf dec 20 100k 25meg
 setplot previous
 let vn_100k = onoise_spectrum[0]
 let vn_1m   = onoise_spectrum[20]
 let vn_10m  = onoise_spectrum[40]
-let vn_25m  = onoise_spectrum[length(onoise_spectrum)-1]
-print vn_100k vn_1m vn_10m vn_25m
+let vn_max  = vecmax(onoise_spectrum)
+print vn_100k vn_1m vn_10m vn_max
 
-* ---------------------------------------------------------------- dropout, 10 mA at VREG 1.35 V
+* ---------------------------------------------------------------- dropout, 10 mA at VREG 1.36 V
 * vddl is lowered from 1.95 V. Dropout is vddl - VREG where the line
 * slope dVREG/dvddl reaches 0.5, that is where the loop gain has fallen
 * to about one.
-alterparam rl = 135
+alterparam rl = 136
 alterparam vrefdc = 1.36
 reset
-dc vdl 1.95 1.40 -0.002
+dc vdl 1.95 1.30 -0.002
 let line = deriv(v(vreg))
 meas dc vdd_drop when line=0.5 cross=1
 meas dc vreg_at_drop find v(vreg) when line=0.5 cross=1
 meas dc vreg_10ma_171 find v(vreg) at=1.71
-meas dc line_180 find line at=1.8
-let dropout = vdd_drop - vreg_at_drop
-print dropout
+let dropout_mv = 1000*(vdd_drop - vreg_at_drop)
+print dropout_mv vreg_10ma_171
 
-* ---------------------------------------------------------------- steps with switching load
-* 5.5 mA resistive plus about 2.8 mA switching at 900 MHz; vref rises by
-* 50 mV at 100 ns and 2.5 mA of load is added at 400 ns
-alterparam rl = 227
+* ---------------------------------------------------------------- steps
+* 2.6 mA resistive; vref rises by 50 mV at 100 ns and 2.5 mA of load is
+* added at 400 ns
+alterparam rl = 480
 alterparam vrefdc = 1.25
 alterparam vstep = 0.05
 alterparam lstep = 1
-alterparam swon = 1
 reset
-tran 22p 700n 0 22p
+tran 0.1n 700n 0 0.1n
 meas tran vr_ini avg v(vreg) from=60n to=98n
 meas tran vr_fin avg v(vreg) from=340n to=398n
 let vr_err = abs(v(vreg) - vr_fin)/abs(vr_fin - vr_ini)
 meas tran t_vset when vr_err=0.1 cross=last from=100n to=398n
-let settle_vref_step = t_vset - 100n
+let settle_vref_step_ns = 1e9*(t_vset - 100n)
 meas tran vl_min min v(vreg) from=400n to=500n
 meas tran vl_fin avg v(vreg) from=640n to=700n
-let load_droop = vr_fin - vl_min
-let load_shift = vr_fin - vl_fin
-meas tran ripple_pp pp v(vreg) from=340n to=398n
-meas tran i_sw avg i(vdl) from=340n to=398n
-print settle_vref_step load_droop load_shift ripple_pp
+let load_droop_mv = 1000*(vr_fin - vl_min)
+let load_shift_mv = 1000*(vr_fin - vl_fin)
+print settle_vref_step_ns load_droop_mv load_shift_mv
 
 * ---------------------------------------------------------------- ring load
-alterparam rl = 1e6
+option klu
+alterparam rl = 1e9
 alterparam vstep = 0
 alterparam lstep = 0
-alterparam swon = 0
 alterparam ringon = 1
 reset
-tran 20p 300n 0 20p
-meas tran vreg_ring avg v(vreg) from=200n to=300n
-meas tran ring_ripple_pp pp v(vreg) from=200n to=300n
-meas tran vreg_ring_min min v(vreg) from=100n to=300n
-meas tran i_ring avg i(vdl) from=200n to=300n
-meas tran t1 when v(ck)=0.9 rise=100
-meas tran t2 when v(ck)=0.9 rise=200
-let f_ring = 100/(t2-t1)
-print f_ring
+tran 20p 200n 0 20p
+meas tran vreg_ring avg v(vreg) from=150n to=200n
+meas tran ripple_pp pp v(vreg) from=150n to=200n
+meas tran vreg_ring_min min v(vreg) from=2n to=200n
+meas tran i_ring avg i(vdl) from=150n to=200n
+meas tran t1 when v(ck)=0.9 rise=1 td=150n
+meas tran t2 when v(ck)=0.9 rise=31 td=150n
+let f_ring_mhz = 30/(t2-t1)/1e6
+let ring_ripple_mv = 1000*ripple_pp
+let ring_dip_mv = 1000*(vreg_ring - vreg_ring_min)
+let i_ring_ma = -1000*i_ring
+print vreg_ring ring_ripple_mv ring_dip_mv i_ring_ma f_ring_mhz
 
 * ---------------------------------------------------------------- enable
-* regulator off until 200 ns with the 8 mA resistive load, then woken
-alterparam rl = 156
+* regulator off until 200 ns with the 2.6 mA resistive load, then woken
+option sparse
+alterparam rl = 480
 alterparam ringon = 0
 alterparam en0 = 0
 reset
 tran 0.1n 1.2u 0 0.1n
 meas tran vreg_off avg v(vreg) from=100n to=190n
-meas tran i_pass_off avg i(vdl) from=100n to=190n
 meas tran t_en when v(en)=0.9 rise=1
 meas tran vreg_on avg v(vreg) from=1.1u to=1.2u
 let en_err = abs(v(vreg)/vreg_on - 1)
 meas tran t_on when en_err=0.01 cross=last
-let wake_1pct = t_on - t_en
-print wake_1pct
+let wake_1pct_ns = 1e9*(t_on - t_en)
+print vreg_off wake_1pct_ns
 .endc
 .end
