@@ -84,8 +84,8 @@ xmbtn  pbt  shut pb   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * ---------------------------------------------------------------- outputs
 xmold  old  pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6  $ 1:1 with xmp1
 xmoldc ildo pc   old  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
-xmodc  odc  pbd  vdd  vdd sky130_fd_pr__pfet_01v8 w=45.5 l=2 nf=10 ad=6.6 as=7.92 pd=48.8 ps=58.6  $ 1.14:1, so the DAC carries 157 uA at tt
-xmodcc idac pc   odc  vdd sky130_fd_pr__pfet_01v8 w=45.5 l=1 nf=10 ad=6.6 as=7.92 pd=48.8 ps=58.6
+xmodc  odc  pbd  vdd  vdd sky130_fd_pr__pfet_01v8 w=47 l=2 nf=10 ad=6.82 as=8.18 pd=50.4 ps=60.4  $ 1.18:1, so the DAC carries 157 uA at tt
+xmodcc idac pc   odc  vdd sky130_fd_pr__pfet_01v8 w=47 l=1 nf=10 ad=6.82 as=8.18 pd=50.4 ps=60.4
 xmotc  otc  pbt  vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
 xmotcc idtc pc   otc  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=43 ps=51.6
 

@@ -103,43 +103,50 @@ xmpth  nth   dith  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=
 * ---------------------------------------------------------------- unit array
 * d5, 32 units
 xr5    s5    vss   vss  sky130_fd_pr__res_high_po w=10.472 l=100                                              $ 3.1 kohm
-xmc5   t5    ngf   s5    vss  sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=9.28 as=9.86 pd=41.3 ps=43.9         $ long for matching
+xmc5   u5    ngf   s5    vss  sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=9.28 as=9.86 pd=41.3 ps=43.9         $ long for matching
+xmk5   t5    vo    u5    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6              $ cascode from vo, as xmro
 xmo5   fb    d5    t5    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6     $ one finger, see the binning note
 xmd5   vdd   n5    t5    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * d4, 16 units
 xr4    s4    vss   vss  sky130_fd_pr__res_high_po w=5.236 l=100
-xmc4   t4    ngf   s4    vss  sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=20.6 ps=23.2
+xmc4   u4    ngf   s4    vss  sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=20.6 ps=23.2
+xmk4   t4    vo    u4    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmo4   fb    d4    t4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmd4   vdd   n4    t4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * d3, 8 units
 xr3    s3    vss   vss  sky130_fd_pr__res_high_po w=2.618 l=100
-xmc3   t3    ngf   s3    vss  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=10.3 ps=12.9
+xmc3   u3    ngf   s3    vss  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=10.3 ps=12.9
+xmk3   t3    vo    u3    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo3   fb    d3    t3    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd3   vdd   n3    t3    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * d2, 4 units
 xr2    s2    vss   vss  sky130_fd_pr__res_high_po w=1.309 l=100
-xmc2   t2    ngf   s2    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+xmc2   u2    ngf   s2    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+xmk2   t2    vo    u2    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo2   fb    d2    t2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd2   vdd   n2    t2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * d1, 2 units
 xr1    s1    vss   vss  sky130_fd_pr__res_high_po w=0.657 l=100
-xmc1   t1    ngf   s1    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+xmc1   u1    ngf   s1    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+xmk1   t1    vo    u1    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo1   fb    d1    t1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd1   vdd   n1    t1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * d0, 1 unit
 xr0    s0    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=100                                                $ 100 kohm
-xmc0   t0    ngf   s0    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc0   u0    ngf   s0    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk0   t0    vo    u0    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmo0   fb    d0    t0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmd0   vdd   n0    t0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dither unit
 xrth   sth   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=100
-xmcth  tth   ngf   sth   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcth  uth   ngf   sth   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkth  tth   vo    uth   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmoth  fb    dith  tth    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdth  vdd   nth   tth    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -151,27 +158,38 @@ xmdsp  vdd   vdd   tsp    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 
 * ---------------------------------------------------------------- level amplifier
 * Two stages, a pair with mirror load and a PMOS common source into the
-* string, Miller compensated. The tail is a copy of 48 units.
-xrat   sat   vss   vss  sky130_fd_pr__res_high_po w=15.708 l=100                                              $ 2.1 kohm
-xmat   tat   ngf   sat   vss  sky130_fd_pr__nfet_01v8 w=96 l=2 nf=48 ad=13.9 as=14.5 pd=61.9 ps=64.5          $ 120 uA, for the pair's thermal noise
-xma1   ao    ngf   tat   vss  sky130_fd_pr__nfet_01v8 w=288 l=2 nf=36 ad=41.8 as=43.0 pd=152 ps=157          $ 576 um2 for flicker
-xma2   am    fb    tat   vss  sky130_fd_pr__nfet_01v8 w=288 l=2 nf=36 ad=41.8 as=43.0 pd=152 ps=157
-xmam   am    am    vdd   vdd  sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=35 ps=43.7          $ low Vsg keeps the pair saturated
-xmao   ao    am    vdd   vdd  sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=35 ps=43.7
-xmcs   vo    ao    vdd   vdd  sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=120 ad=139 as=140 pd=516 ps=521        $ 15 times the mirror, 0.6 mA
+* string, Miller compensated. The tail is twelve times a copy of four
+* units, through a plain diode, because a degenerated copy of 48 units
+* left no drain voltage under the pair at any corner. The pair's
+* drains follow vdd, and their capacitance kicks ngf on a supply step,
+* which the 2 kHz filter then holds for tens of microseconds. The pair is
+* long rather than wide to halve that kick (0.12 mV on 50 mV).
+xrab   sab   vss   vss  sky130_fd_pr__res_high_po w=1.309 l=100                                               $ four units, 10 uA
+xmab   pab   ngf   sab   vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+xmapd  pab   pab   vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmapm  nab   pab   vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmand  nab   nab   vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmat   tat   nab   vss   vss  sky130_fd_pr__nfet_01v8 w=96 l=2 nf=24 ad=13.9 as=14.5 pd=61.9 ps=64.5          $ 120 uA, for the pair's thermal noise
+xma1   ao    ngf   tat   vss  sky130_fd_pr__nfet_01v8 w=144 l=4 nf=18 ad=20.9 as=22.0 pd=76 ps=80              $ 576 um2 for flicker
+xma2   am    fb    tat   vss  sky130_fd_pr__nfet_01v8 w=144 l=4 nf=18 ad=20.9 as=22.0 pd=76 ps=80
+xmam   am    am    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=19.7 pd=72 ps=76           $ 128 um2 for flicker
+xmao   ao    am    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=19.7 pd=72 ps=76
+xmcs   vo    ao    vdd   vdd  sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=120 ad=139 as=140 pd=516 ps=521        $ 0.6 mA near the mirror's Vsg
 xmaoff ao    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ string off while en is low
 xrz    ao    az    vss  sky130_fd_pr__res_high_po w=2 l=1.5                                               $ 320 ohm nulling resistor
 xcc    az    vo    sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                   $ 3.2 pF, 45 MHz and 79 degrees at tt
 
 * ---------------------------------------------------------------- string
-* ra and rb are six equal segments, so the gain 1.2 holds at every corner.
-* 157 uA of DAC current in ra makes the 78 mV window at tt.
+* ra and the five segments of rb are equal, so the gain (1.19) holds at
+* every corner; the short sixth segment trims the level. 157 uA of DAC
+* current in ra makes the 77 mV window at tt.
 xra    vo    fb    vss  sky130_fd_pr__res_high_po w=4 l=4.8                                                   $ 494 ohm
 xrb1   fb    rb1   vss  sky130_fd_pr__res_high_po w=4 l=4.8
 xrb2   rb1   rb2   vss  sky130_fd_pr__res_high_po w=4 l=4.8
 xrb3   rb2   rb3   vss  sky130_fd_pr__res_high_po w=4 l=4.8
 xrb4   rb3   rb4   vss  sky130_fd_pr__res_high_po w=4 l=4.8
-xrb5   rb4   vss   vss  sky130_fd_pr__res_high_po w=4 l=4.8
+xrb5   rb4   rb5   vss  sky130_fd_pr__res_high_po w=4 l=4.8
+xrb6   rb5   vss   vss  sky130_fd_pr__res_high_po w=4 l=1.05                                                  $ 190 ohm
 
 * ---------------------------------------------------------------- RC filter
 * First pole across ra, second through rf into vref. fb is held by the
@@ -186,6 +204,8 @@ xcf    vref  vss   sky130_fd_pr__cap_mim_m3_1 w=90 l=90                         
 cwfb   fb    vss   5f   $ wire estimate
 cwvo   vo    vss   5f   $ wire estimate
 cwao   ao    vss   3f   $ wire estimate
+cwpab  pab   vss   2f   $ wire estimate
+cwnab  nab   vss   2f   $ wire estimate
 cwvr   vref  vss   3f   $ wire estimate
 cwib   ibias vss   3f   $ wire estimate
 cwng   ngf   vss   5f   $ wire estimate

@@ -22,9 +22,9 @@ xmts   tail  en    tsw  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=
 * branch, as in the bias core.
 xmfb   pcas  ngt   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16      $ 18 uA
 xrcb   pbl   pcas  vss  sky130_fd_pr__res_high_po w=0.35 l=12                                       $ 13 kohm, 0.24 V
-xmpbc  pbl   pcas  pbs  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmpbd  pbs   pbl   pbr  vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrpb   vdd   pbr   vss  sky130_fd_pr__res_high_po w=0.35 l=14                                       $ 16 kohm, a sixth of the source resistors
+xmpbc  pbl   pcas  pbs  vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+xmpbd  pbs   pbl   pbr  vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+xrpb   vdd   pbr   vss  sky130_fd_pr__res_high_po w=0.35 l=10.3                                     $ 12 kohm, six times the source resistors
 xmpoff pbl   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- error amplifier
@@ -35,12 +35,12 @@ xmpoff pbl   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * the pair's.
 xm1    f1    vref  tail vss sky130_fd_pr__nfet_01v8 w=288 l=2 nf=36 ad=41.8 as=43.0 pd=152 ps=157   $ 576 um2 for flicker
 xm2    f2    vreg  tail vss sky130_fd_pr__nfet_01v8 w=288 l=2 nf=36 ad=41.8 as=43.0 pd=152 ps=157
-xrs1   vdd   s1    vss  sky130_fd_pr__res_high_po w=2 l=5.4                                         $ 2.7 kohm, 0.3 V
-xrs2   vdd   s2    vss  sky130_fd_pr__res_high_po w=2 l=5.4
-xmps1  f1    pbl   s1   vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=8.12 pd=51.5 ps=60.1      $ 110 uA, six times xmpbd
-xmps2  f2    pbl   s2   vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=8.12 pd=51.5 ps=60.1
-xmpc1  pg    pcas  f1   vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=8.12 pd=51.5 ps=60.1
-xmpc2  d1    pcas  f2   vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=8.12 pd=51.5 ps=60.1
+xrs1   vdd   s1    vss  sky130_fd_pr__res_high_po w=2 l=3.9                                         $ 2 kohm, 0.27 V
+xrs2   vdd   s2    vss  sky130_fd_pr__res_high_po w=2 l=3.9
+xmps1  f1    pbl   s1   vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.9 as=15.1 pd=103 ps=111     $ 136 uA, six times xmpbd
+xmps2  f2    pbl   s2   vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.9 as=15.1 pd=103 ps=111
+xmpc1  pg    pcas  f1   vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.9 as=15.1 pd=103 ps=111
+xmpc2  d1    pcas  f2   vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.9 as=15.1 pd=103 ps=111
 xmn1   d1    d1    vss  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2       $ long, low gm
 xmn2   pg    d1    vss  vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 

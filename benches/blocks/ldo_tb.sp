@@ -49,7 +49,7 @@ xbbh   bhi   0 0 vdd vdd bhi sky130_fd_sc_hd__buf_2
 xring  vreg  bhi 0 bhi 0 ringen ck vdd 0 ring
 cck    ck    0     25f   $ divider and output buffer inputs, estimate
 
-.options method=trap
+.options method=trap rshunt=1e12
 
 .control
 set num_threads=1

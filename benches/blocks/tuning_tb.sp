@@ -88,35 +88,36 @@ xmpa   drva  mux   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.37
 xmna   drva  mux   0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cdrva  drva  0     12f   $ second driver stage, estimate
 
-.options method=trap klu
+.options method=trap klu rshunt=1e12
 
 .control
 set num_threads=1
 save ck vreg vref vdd
-save @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vdsat] xldo.pg
+save @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 setplot const
 let fw = vector(3)
 let npts = vector(2)
 let wv = vector(8)
-let hs = vector(11)
+let hs = vector(8)
 
 * ---------------------------------------------------------------- headroom
-* Current sources at the operating point: the bias output to the DAC and
-* its cascode, the amplifier that drives the string, the DAC unit sinks,
-* the amplifiers' tails and the regulator's folding sources.
+* Drain voltage above saturation, at the operating point, of the current
+* sources that set vref: the bias output to the DAC and its cascode, the
+* amplifier's output device, tail and pair, and the DAC unit sinks and
+* their cascodes. The model gives both values as magnitudes for PMOS.
 op
-let const.hs[0]  = -@m.xbias.xmodc.msky130_fd_pr__pfet_01v8[vds]  + @m.xbias.xmodc.msky130_fd_pr__pfet_01v8[vdsat]
-let const.hs[1]  = -@m.xbias.xmodcc.msky130_fd_pr__pfet_01v8[vds] + @m.xbias.xmodcc.msky130_fd_pr__pfet_01v8[vdsat]
-let const.hs[2]  = -@m.xdac.xmcs.msky130_fd_pr__pfet_01v8[vds]    + @m.xdac.xmcs.msky130_fd_pr__pfet_01v8[vdsat]
-let const.hs[3]  = @m.xdac.xmc5.msky130_fd_pr__nfet_01v8[vds]     - @m.xdac.xmc5.msky130_fd_pr__nfet_01v8[vdsat]
-let const.hs[4]  = @m.xdac.xmc0.msky130_fd_pr__nfet_01v8[vds]     - @m.xdac.xmc0.msky130_fd_pr__nfet_01v8[vdsat]
-let const.hs[5]  = @m.xdac.xmat.msky130_fd_pr__nfet_01v8[vds]     - @m.xdac.xmat.msky130_fd_pr__nfet_01v8[vdsat]
-let const.hs[6]  = @m.xldo.xmt.msky130_fd_pr__nfet_01v8[vds]      - @m.xldo.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let const.hs[7]  = -@m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vds]   + @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vdsat]
-let const.hs[8]  = -@m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vds]   + @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vdsat]
-let const.hs[9]  = @m.xdac.xma1.msky130_fd_pr__nfet_01v8[vds]     - @m.xdac.xma1.msky130_fd_pr__nfet_01v8[vdsat]
-let const.hs[10] = @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vds]      - @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let const.hs[0] = @m.xbias.xmodc.msky130_fd_pr__pfet_01v8[vds]  - @m.xbias.xmodc.msky130_fd_pr__pfet_01v8[vdsat]
+let const.hs[1] = @m.xbias.xmodcc.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xmodcc.msky130_fd_pr__pfet_01v8[vdsat]
+let const.hs[2] = @m.xdac.xmcs.msky130_fd_pr__pfet_01v8[vds]    - @m.xdac.xmcs.msky130_fd_pr__pfet_01v8[vdsat]
+let const.hs[3] = @m.xdac.xmc5.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xmc5.msky130_fd_pr__nfet_01v8[vdsat]
+let const.hs[4] = @m.xdac.xmc0.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xmc0.msky130_fd_pr__nfet_01v8[vdsat]
+let const.hs[5] = @m.xdac.xmk5.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xmk5.msky130_fd_pr__nfet_01v8[vdsat]
+let const.hs[6] = @m.xdac.xmat.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xmat.msky130_fd_pr__nfet_01v8[vdsat]
+let const.hs[7] = @m.xdac.xma1.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xma1.msky130_fd_pr__nfet_01v8[vdsat]
 setplot const
 let headroom_src_mv = 1000*vecmin(hs)
 
@@ -151,18 +152,24 @@ meas tran vr_a avg v(vref) from=ta to=tb
 meas tran vd_a avg v(vdd) from=ta to=tb
 meas tran vg_pp pp v(vreg) from=ta to=tb
 meas tran vg_c avg v(vreg) from=tc to=td
-let vsd = v(vdd) - v(vreg)
-let pmar = vsd - abs(@m.xldo.xmp.msky130_fd_pr__pfet_01v8[vdsat])
-let gmar = v(xldo.pg) - @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+* the zero term gives the model quantities the time scale that meas needs
+let pmar = 0*v(vreg) + @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vdsat]
+let am1 = 0*v(vreg) + @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vdsat]
+let am2 = 0*v(vreg) + @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vdsat]
+let am3 = 0*v(vreg) + @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let am4 = 0*v(vreg) + @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran pm_a avg pmar from=ta to=tb
-meas tran gm_a avg gmar from=ta to=tb
+meas tran am1_a avg am1 from=ta to=tb
+meas tran am2_a avg am2 from=ta to=tb
+meas tran am3_a avg am3 from=ta to=tb
+meas tran am4_a avg am4 from=ta to=tb
 let const.wv[0] = vg_a
 let const.wv[1] = vr_a
 let const.wv[2] = vd_a
 let const.wv[3] = vg_pp
 let const.wv[4] = vg_c
 let const.wv[5] = pm_a
-let const.wv[6] = gm_a
+let const.wv[6] = min(min(am1_a, am2_a), min(am3_a, am4_a))
 
 * ---------------------------------------------------------------- figures
 setplot const
@@ -176,12 +183,12 @@ let vdd_pin_v = wv[2]
 let vreg_ripple_mv = 1000*wv[3]
 let vreg_step_mv = 1000*(wv[4] - wv[0])
 let headroom_pass_mv = 1000*wv[5]
-let headroom_gate_mv = 1000*wv[6]
+let headroom_amp_mv = 1000*wv[6]
 let points_dc = npts[0]
 let points_step = npts[1]
 print f_mhz vreg_v vref_v vdd_pin_v vreg_ripple_mv vreg_step_mv
 print pushing_dc_ppm_mv pushing_step_ppm_mv pushing_ppm_mv
-print headroom_src_mv headroom_pass_mv headroom_gate_mv
+print headroom_src_mv headroom_pass_mv headroom_amp_mv
 print points_dc points_step
 .endc
 .end
