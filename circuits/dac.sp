@@ -34,11 +34,12 @@ xmeni  enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xmepi  enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * start-up timer: tmr is held at vdd while en is low, then a small copy of
-* the reference current discharges it, so the gate and level filters are
-* bypassed for about 10 us. The bias settles to 0.3 % in 3 to 5 us, and
-* whatever is left when the 2 kHz filters close decays with 80 us.
+* the reference current discharges it, so the gate filter is bypassed for
+* about 14 us. The bias current needs about 10 us to charge the filter
+* capacitor through the reference diode, and whatever is left when the
+* 2 kHz filter closes decays with 75 us.
 xmtp   tmr   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtn   tmr   ibias vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ about 0.5 uA
+xmtn   tmr   ibias vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ about 1 uA
 xctm   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=62 l=62                                                    $ 7.7 pF
 xmtin  tmrb  tmr   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtip  tmrb  tmr   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -57,7 +58,7 @@ xmbip  bypb  byp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 * vdd moved the level by -2.5 mV/V through the diode's output conductance.
 xrr    sr    vss   vss  sky130_fd_pr__res_high_po w=1.309 l=100                                              $ 25 kohm, four units
 xmrc   tr    ibias sr    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74          $ long for matching
-xmro   ibias vo    tr    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ cascode from vo, which does not follow vdd
+xmro   ibias vo    tr    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ cascode from vo, which does not follow vdd
 xmrs   vdd   vss   tr    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrd   ibias enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -104,49 +105,49 @@ xmpth  nth   dith  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=
 * d5, 32 units
 xr5    s5    vss   vss  sky130_fd_pr__res_high_po w=10.472 l=100                                              $ 3.1 kohm
 xmc5   u5    ngf   s5    vss  sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=9.28 as=9.86 pd=41.3 ps=43.9         $ long for matching
-xmk5   t5    vo    u5    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6              $ cascode from vo, as xmro
+xmk5   t5    vo    u5    vss  sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58              $ cascode from vo as xmro, 2 um a unit
 xmo5   fb    d5    t5    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6     $ one finger, see the binning note
 xmd5   vdd   n5    t5    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * d4, 16 units
 xr4    s4    vss   vss  sky130_fd_pr__res_high_po w=5.236 l=100
 xmc4   u4    ngf   s4    vss  sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=20.6 ps=23.2
-xmk4   t4    vo    u4    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmk4   t4    vo    u4    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmo4   fb    d4    t4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmd4   vdd   n4    t4    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * d3, 8 units
 xr3    s3    vss   vss  sky130_fd_pr__res_high_po w=2.618 l=100
 xmc3   u3    ngf   s3    vss  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=10.3 ps=12.9
-xmk3   t3    vo    u3    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmk3   t3    vo    u3    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmo3   fb    d3    t3    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd3   vdd   n3    t3    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * d2, 4 units
 xr2    s2    vss   vss  sky130_fd_pr__res_high_po w=1.309 l=100
 xmc2   u2    ngf   s2    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
-xmk2   t2    vo    u2    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk2   t2    vo    u2    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo2   fb    d2    t2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd2   vdd   n2    t2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * d1, 2 units
 xr1    s1    vss   vss  sky130_fd_pr__res_high_po w=0.657 l=100
 xmc1   u1    ngf   s1    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
-xmk1   t1    vo    u1    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk1   t1    vo    u1    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo1   fb    d1    t1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd1   vdd   n1    t1    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * d0, 1 unit
 xr0    s0    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=100                                                $ 100 kohm
 xmc0   u0    ngf   s0    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmk0   t0    vo    u0    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk0   t0    vo    u0    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo0   fb    d0    t0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmd0   vdd   n0    t0    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dither unit
 xrth   sth   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xmcth  uth   ngf   sth   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkth  tth   vo    uth   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmkth  tth   vo    uth   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoth  fb    dith  tth    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdth  vdd   nth   tth    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

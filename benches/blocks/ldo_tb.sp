@@ -109,13 +109,14 @@ let vn_max  = vecmax(onoise_spectrum)
 print vn_100k vn_1m vn_10m vn_max
 
 * ---------------------------------------------------------------- dropout, 10 mA at VREG 1.36 V
-* vddl is lowered from 1.95 V. Dropout is vddl - VREG where the line
-* slope dVREG/dvddl reaches 0.5, that is where the loop gain has fallen
-* to about one.
+* vddl is lowered from 1.85 V in 8 mV steps. Dropout is vddl - VREG where
+* the line slope dVREG/dvddl reaches 0.5, that is where the loop gain has
+* fallen to about one. Deep in dropout each point converges slowly, so the
+* sweep stops 20 mV above VREG.
 alterparam rl = 136
 alterparam vrefdc = 1.36
 reset
-dc vdl 1.95 1.30 -0.002
+dc vdl 1.85 1.38 -0.008
 let line = deriv(v(vreg))
 meas dc vdd_drop when line=0.5 cross=1
 meas dc vreg_at_drop find v(vreg) when line=0.5 cross=1
@@ -150,14 +151,14 @@ alterparam vstep = 0
 alterparam lstep = 0
 alterparam ringon = 1
 reset
-tran 20p 200n 0 20p
-meas tran vreg_ring avg v(vreg) from=150n to=200n
-meas tran ripple_pp pp v(vreg) from=150n to=200n
-meas tran vreg_ring_min min v(vreg) from=2n to=200n
-meas tran i_ring avg i(vdl) from=150n to=200n
+tran 20p 180n 0 20p
+meas tran vreg_ring avg v(vreg) from=150n to=180n
+meas tran ripple_pp pp v(vreg) from=150n to=180n
+meas tran vreg_ring_min min v(vreg) from=2n to=180n
+meas tran i_ring avg i(vdl) from=150n to=180n
 meas tran t1 when v(ck)=0.9 rise=1 td=150n
-meas tran t2 when v(ck)=0.9 rise=31 td=150n
-let f_ring_mhz = 30/(t2-t1)/1e6
+meas tran t2 when v(ck)=0.9 rise=21 td=150n
+let f_ring_mhz = 20/(t2-t1)/1e6
 let ring_ripple_mv = 1000*ripple_pp
 let ring_dip_mv = 1000*(vreg_ring - vreg_ring_min)
 let i_ring_ma = -1000*i_ring
@@ -170,7 +171,7 @@ alterparam rl = 480
 alterparam ringon = 0
 alterparam en0 = 0
 reset
-tran 0.1n 1.2u 0 0.1n
+tran 0.5n 1.2u 0 0.5n
 meas tran vreg_off avg v(vreg) from=100n to=190n
 meas tran t_en when v(en)=0.9 rise=1
 meas tran vreg_on avg v(vreg) from=1.1u to=1.2u

@@ -88,6 +88,10 @@ xmpa   drva  mux   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.37
 xmna   drva  mux   0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cdrva  drva  0     12f   $ second driver stage, estimate
 
+* KLU for the run time. With KLU alone the operating point failed at ff
+* (nearly floating nodes at -40 C) and ngspice fell back on a pseudo-
+* transient start that left the 2 kHz gate filter discharged; 1e12 ohm
+* from every node to ground lets it converge and moves the level by 3 uV.
 .options method=trap klu rshunt=1e12
 
 .control
@@ -102,13 +106,14 @@ setplot const
 let fw = vector(3)
 let npts = vector(2)
 let wv = vector(8)
-let hs = vector(8)
+let hs = vector(9)
 
 * ---------------------------------------------------------------- headroom
 * Drain voltage above saturation, at the operating point, of the current
 * sources that set vref: the bias output to the DAC and its cascode, the
-* amplifier's output device, tail and pair, and the DAC unit sinks and
-* their cascodes. The model gives both values as magnitudes for PMOS.
+* amplifier's output device, tail and pair, and the DAC's reference diode,
+* unit sinks and their cascodes. The model gives both values as magnitudes
+* for PMOS.
 op
 let const.hs[0] = @m.xbias.xmodc.msky130_fd_pr__pfet_01v8[vds]  - @m.xbias.xmodc.msky130_fd_pr__pfet_01v8[vdsat]
 let const.hs[1] = @m.xbias.xmodcc.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xmodcc.msky130_fd_pr__pfet_01v8[vdsat]
@@ -118,6 +123,7 @@ let const.hs[4] = @m.xdac.xmc0.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xmc0.m
 let const.hs[5] = @m.xdac.xmk5.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xmk5.msky130_fd_pr__nfet_01v8[vdsat]
 let const.hs[6] = @m.xdac.xmat.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xmat.msky130_fd_pr__nfet_01v8[vdsat]
 let const.hs[7] = @m.xdac.xma1.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xma1.msky130_fd_pr__nfet_01v8[vdsat]
+let const.hs[8] = @m.xdac.xmrc.msky130_fd_pr__nfet_01v8[vds]    - @m.xdac.xmrc.msky130_fd_pr__nfet_01v8[vdsat]
 setplot const
 let headroom_src_mv = 1000*vecmin(hs)
 
