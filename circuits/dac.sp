@@ -5,7 +5,7 @@
 * vref is a fixed level, multiplied up by a resistor ratio, plus the DAC
 * current through the upper resistor. The level is the gate voltage of the
 * reference diode, a MOS gate-source voltage (falling with temperature)
-* plus 10 uA through 25 kohm (rising), flat to about 9 % over the corners.
+* plus 10 uA through 25 kohm (rising), flat to 10 % over the corners.
 * An amplifier holds fb at that level (ngf, after the gate filter) through
 * the string ra and rb, so
 *   vref = ngf (1 + ra/rb) + idac ra
@@ -13,14 +13,15 @@
 * bias current, add their current in ra, so the window scales with the
 * bias current times ra, which tracks the ring's gain spread.
 *
-* Every unit is a 2.5 uA sink with 100 kohm degeneration, steered into fb
-* or to the dump at vdd. A group of k units is drawn as k fingers of the
-* unit sink (nf = k), with approximate junction areas of k/2 drain and
-* k/2+1 source strips of 0.29 um. The group's switches are single wide
-* fingers. The kit bins by total width but evaluates a fingered device at
-* its finger width, which puts a 0.5 um finger outside its bin (negative
-* Pclm, fatal at ss). The switches are cascodes, so their matching does
-* not set the current.
+* Every unit is a 2.5 uA sink with 100 kohm degeneration under a cascode
+* gated from vo, steered into fb or to the dump at vdd. The cascode keeps
+* the sink's drain still when vdd moves, so a supply step does not reach
+* the filtered gate through the sink's drain capacitance. A group of k
+* units is drawn as k fingers of the unit sink (nf = k), with approximate
+* junction areas of k/2 drain and k/2+1 source strips of 0.29 um. The
+* group's cascode and switches are single wide fingers. The kit bins by
+* total width but evaluates a fingered device at its finger width, which
+* puts a 0.5 um finger outside its bin (negative Pclm, fatal at ss).
 *
 * Each group resistor is one wide res_high_po. Its width is solved from the
 * kit model's edge and head terms for exactly 1/k of the unit at tt. The
@@ -164,7 +165,7 @@ xmdsp  vdd   vdd   tsp    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * left no drain voltage under the pair at any corner. The pair's
 * drains follow vdd, and their capacitance kicks ngf on a supply step,
 * which the 2 kHz filter then holds for tens of microseconds. The pair is
-* long rather than wide to halve that kick (0.12 mV on 50 mV).
+* long rather than wide to halve that kick (0.13 mV on 50 mV).
 xrab   sab   vss   vss  sky130_fd_pr__res_high_po w=1.309 l=100                                               $ four units, 10 uA
 xmab   pab   ngf   sab   vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
 xmapd  pab   pab   vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
@@ -178,12 +179,12 @@ xmao   ao    am    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as
 xmcs   vo    ao    vdd   vdd  sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=120 ad=139 as=140 pd=516 ps=521        $ 0.6 mA near the mirror's Vsg
 xmaoff ao    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ string off while en is low
 xrz    ao    az    vss  sky130_fd_pr__res_high_po w=2 l=1.5                                               $ 320 ohm nulling resistor
-xcc    az    vo    sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                   $ 3.2 pF, 45 MHz and 79 degrees at tt
+xcc    az    vo    sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                   $ 3.2 pF, 32 MHz and 73 degrees at tt
 
 * ---------------------------------------------------------------- string
 * ra and the five segments of rb are equal, so the gain (1.19) holds at
-* every corner; the short sixth segment trims the level. 157 uA of DAC
-* current in ra makes the 77 mV window at tt.
+* every corner; the short sixth segment trims the level. 160 uA of DAC
+* current in ra makes the 79 mV window at tt.
 xra    vo    fb    vss  sky130_fd_pr__res_high_po w=4 l=4.8                                                   $ 494 ohm
 xrb1   fb    rb1   vss  sky130_fd_pr__res_high_po w=4 l=4.8
 xrb2   rb1   rb2   vss  sky130_fd_pr__res_high_po w=4 l=4.8
@@ -195,8 +196,8 @@ xrb6   rb5   vss   vss  sky130_fd_pr__res_high_po w=4 l=1.05                    
 * ---------------------------------------------------------------- RC filter
 * First pole across ra, second through rf into vref. fb is held by the
 * amplifier, so the two sections barely load each other. The amplifier's
-* finite loop gain at 6 MHz still makes the pair complex, 6.3 MHz with a Q
-* of 0.64 at tt.
+* finite loop gain at 6 MHz still makes the pair complex, 6.2 MHz with a Q
+* of 0.67 at tt.
 xca    vo    fb    sky130_fd_pr__cap_mim_m3_1 w=144 l=144                                                  $ 41 pF
 xrf    vo    vref  vss  sky130_fd_pr__res_high_po w=2 l=5.9                                                   $ 1 kohm
 xcf    vref  vss   sky130_fd_pr__cap_mim_m3_1 w=90 l=90                                                    $ 16 pF, with the LDO's input

@@ -28,7 +28,7 @@ xrpb   vdd   pbr   vss  sky130_fd_pr__res_high_po w=0.35 l=10.3                 
 xmpoff pbl   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- error amplifier
-* Folded cascode. pg swings from about 0.3 V to within 0.5 V of vdd
+* Folded cascode. pg swings from about 0.3 V to within 0.6 V of vdd
 * whatever the input level, so the pass device gets its full gate drive
 * at ss. The pair is large for flicker noise at 100 kHz; the PMOS sources
 * are degenerated and the NMOS mirror is long, so their noise stays below

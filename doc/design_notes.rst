@@ -241,6 +241,136 @@ the buffer to 500 ps. It was removed.
 3.5 Bias, DAC and LDO
 ---------------------
 
+vref no longer has a path from vdd. The level is the gate voltage of the
+DAC's reference diode, four unit sinks carrying the 10 uA bias current: a MOS
+gate-source voltage, which falls with temperature, on top of 0.25 V across
+the 25 kohm degeneration, which rises as 1/(mu R). The diode sits under a
+cascode gated from the string top, so its drain does not follow vdd. A
+2 kHz filter (3 Mohm, 25 pF) takes the level to the unit gates and to a
+two-stage amplifier, which holds fb at the level through the string ra
+(494 ohm) and rb (five such segments and a short trim segment). So::
+
+    vref = level (1 + ra/rb) + I(DAC) ra,
+
+with ra/rb a ratio of like res_high_po segments, so the resistor corner
+cancels in the fixed part. The 64 units and the dither unit pull their
+current out of fb, so it flows through ra. The window therefore scales with
+the bias current times ra, as the ring's gain spread needs. The first pole
+is ra against 41 pF across it, the second 1 kohm into 16 pF at vref, and the
+LDO follows vref with a folded-cascode amplifier and the PMOS pass device.
+
+The following table gives vref at codes 0 and 64 and the filter from the
+schematic dac bench (signoff sim at each corner, 480 ohm standing for the
+ring's mean current).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - vref at code 0 (V)
+     - 1.208
+     - 1.283
+     - 1.169
+   * - vref at code 64 (V)
+     - 1.287
+     - 1.381
+     - 1.236
+   * - window (mV)
+     - 78.9
+     - 98.3
+     - 66.8
+   * - DAC current (uA)
+     - 160
+     - 167
+     - 161
+   * - filter pole pair (MHz, Q)
+     - 6.17, 0.67
+     - 4.70, 0.66
+     - 8.17, 0.67
+   * - VREG noise at 100 kHz (nV/rtHz)
+     - 24.3
+     - 27.2
+     - 23.0
+
+The fixed level at code 0 spans 1.098 between ss and ff. VREG noise was
+36.6 nV/rtHz at 100 kHz (code 32, tt) in the previous revision's dac bench
+under the same corner header, and is 24.3 nV/rtHz now. Half of the noise
+power comes from the level amplifier's pair and mirror and a third from the
+LDO's amplifier, which alone gives 13.3 to 15.0 nV/rtHz (ldo bench).
+
+The tuning bench drives bias, DAC, filter, LDO and ring from one source
+through 1 ohm and 200 pF at the pin, in band 10 at code 32, and steps that
+source by 50 mV. The following table gives its figures from the schematic,
+each a separate ``signoff sim`` run. Headroom is drain voltage above
+saturation, at the operating point for the current sources that set vref
+and averaged over 25 ring periods for the pass device and the LDO amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ring frequency (MHz)
+     - 824.3
+     - 862.8
+     - 831.8
+   * - VREG (V)
+     - 1.247
+     - 1.331
+     - 1.202
+   * - pushing at DC (ppm/mV)
+     - 19.6
+     - 5.7
+     - 18.2
+   * - pushing 1 us after the step (ppm/mV)
+     - 23.9
+     - 6.8
+     - 24.1
+   * - VREG 1 us after the step (mV)
+     - +0.15
+     - -0.14
+     - +0.22
+   * - headroom, current sources (mV)
+     - 72
+     - 79
+     - 63
+   * - headroom, pass device (mV)
+     - 462
+     - 241
+     - 625
+   * - headroom, LDO amplifier (mV)
+     - 88
+     - 88
+     - 77
+   * - CPU time (s)
+     - 565
+     - 481
+     - 532
+
+Most of the DC figure is the ring's own: with VREG held by a source through
+2 ohm, 50 mV on vdd moved the ring by 16 ppm/mV at tt and 13 ppm/mV at ff
+(scratch run with the whole divider and output buffer as load). VREG itself
+moves by -3.1 to +2.7 mV/V at DC (scratch run with 480 ohm as load).
+
+3.5.1 Bias core followed the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The beta multiplier's current moved 13 %/V with vdd, because xmn2's drain
+and the PMOS mirror's drains follow the supply and the loop amplifies the
+mismatch. Every mirror is now cascoded, which brings it to 0.30 to 0.34 %/V
+(bias bench). A cascode gate one resistor drop below pb, in the same branch,
+left xmnc2 0.12 V of drain voltage at ss, where the PMOS threshold is near
+1 V, so the PMOS cascode gate has its own diode branch. That branch has no
+current while the core is off, and the first cascoded core did not start at
+any corner; the start-up kick now pulls the cascode gate down as well.
+
 The first bias start-up window was an RC delay of en. It closed long before the
 core ran, so the filter capacitors still charged through 320 kohm and the
 outputs took 23 us to settle. The window is now timed by a copy of the core
@@ -250,20 +380,94 @@ resistor while it is open.
 A start-up pull-up PMOS at L = 20 um hit a negative Pclm in the ss model bin.
 It is at L = 8 um.
 
-Both filter poles stay within 5 to 8 MHz only with the second resistor about
-20 times the first, so the filter's own resistor noise sets a floor near
-20 nV/rtHz at vref.
+3.5.2 Current into a resistor is noisy without degeneration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A level made as a mirrored current through an output resistor puts the
+source device's gate noise on vref multiplied by gm times the resistor, about
+16 for 1.25 V, and at ss only about 0.35 V is left below vdd, so the source
+cannot be degenerated. A gate filter does not help, because its resistor's
+own noise reaches the gate. The level is therefore made as a voltage on a
+gate and multiplied by the resistor ratio through the amplifier; its filter
+resistor adds about 4 nV/rtHz at 100 kHz.
+
+3.5.3 Level followed vdd through the reference cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reference diode's cascode gated by en, its drain followed vdd and the
+level moved by -2.5 mV/V through the diode's output conductance. The cascode
+is gated from the string top instead, and so are the unit sinks' cascodes,
+which keeps the reference and the units alike.
+
+3.5.4 Level amplifier oscillated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1.8 pF of Miller capacitance the amplifier crossed over at 360 MHz with
+-22 degrees of margin and oscillated 1.5 us into a transient. 3.2 pF with
+320 ohm in series gives 25 to 43 MHz and 70 to 75 degrees at the three
+corners.
+
+3.5.5 Filter charged after the start-up window closed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With separate 40 pF filters for the unit gates and the amplifier, both on
+ibias during the start-up window, the 10 uA bias current took about 15 us to
+charge them and the window closed first, so vref was still 6 mV low at 40 us.
+The amplifier now takes its level from the gate filter, which is 25 pF, and
+the window lasts about 14 us. vref reaches half a unit 10.2, 12.5 and 7.3 us
+after enable at tt, ss and ff (dac bench).
+
+3.5.6 Supply step kicked the filtered level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tuning bench gave 20 ppm/mV at DC but 29.7 ppm/mV 1 us after the step
+at tt. The level amplifier's pair has its drains on nodes that follow vdd,
+and their capacitance kicked the filtered level by 0.23 mV on a 50 mV step,
+which the 2 kHz filter holds for tens of microseconds, while the DC change is
+0.1 mV. A longer, narrower pair of the same area (144/4 instead of 288/2)
+and cascoded unit sinks bring the kick on VREG to 0.15 mV at tt. A 40 pF
+filter would cut it by a third but slows the start at ss from 12.5 to 22 us,
+and a pair cascode gated from fb made a second stable state with vref at 0.
+
+3.5.7 LDO amplifier
+~~~~~~~~~~~~~~~~~~~
 
 The first LDO amplifier had a diode load on each side, which did not reject the
-tail current's noise (125 nV/rtHz at 100 kHz). The other side's diode is now
-mirrored into the pass-gate node.
+tail current's noise (125 nV/rtHz at 100 kHz). The other side's diode was then
+mirrored into the pass-gate node, which kept the dropout at 321 to 388 mV.
 
-The LDO dropout at 10 mA is 321 to 388 mV against 250 mV. The PMOS threshold
-and the input pair's source voltage leave too little room for the pass gate.
-A second gain stage is needed and not built.
+A pair with a PMOS mirror load and the pass device as the second stage raised
+the gain, but the mirror's gate-source voltage (about 1.27 V) left the pair no
+drain voltage, and at ss the pair's source level kept the pass gate from going
+low enough, so VREG followed vdd at -0.12 V/V. The amplifier is now a folded
+cascode, whose output swings from about 0.3 V to within 0.6 V of vdd
+whatever the input level, with Miller compensation from VREG. The ldo bench
+gives 57 to 64 dB of loop gain, 73 to 74 degrees with the ring's current
+(2.6 mA) and 36 to 40 degrees at 0.26 mA, and a dropout of 66 to 74 mV at
+10 mA.
 
-VREG takes 10 to 13 us to start, set by the LDO's 40 kHz tail filter, which has
-no bypass yet.
+At no load the pass device's leakage lifted VREG 100 mV above vref, and the
+ring's start then pulled it 270 mV below. A 74 uA sink on VREG, switched by
+en, keeps the loop in regulation. With 15 pF of Miller capacitance VREG still
+carried 1 mV of a slow tail 200 ns after the ring started; 11 pF settles it to
+35 uV.
+
+3.5.8 Tuning bench
+~~~~~~~~~~~~~~~~~~
+
+A ring started from its operating point can sit at its metastable point, so
+the bench enables the ring at 1 ns. The first run measured from 120 ns and
+read 80 ppm/mV 1 us after the step, because VREG was still recovering by
+1 mV from the ring's start in the reference window. The windows now start at
+210 ns, after the faster LDO compensation of note 3.5.7 has settled VREG to
+35 uV. With VREG from a source, the ring
+loaded by the whole divider took 1.15 CPU s per simulated ns, and loaded by
+the divider's clock gate and first 2/3 cell and the output buffer's first
+stages 0.23 s, so the bench uses the latter. The bias, DAC and LDO about
+double the cost of each time point, and KLU takes 40 % off. With KLU the
+operating point failed at ff and ngspice fell back on a pseudo-transient
+start that left the gate filter at 0.14 V; 1e12 ohm from every node to
+ground lets it converge.
 
 4. Loop bring-up
 ================

@@ -16,9 +16,10 @@ xcd1   vdd   0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 xcd2   vdd   0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 
 * ---------------------------------------------------------------- logic inputs
-* Static levels through 50 ohm into kit buffers on the same vdd. The ring
-* enable rises at 1 ns, because a ring started from its operating point
-* can sit at its metastable point.
+* Static levels through 50 ohm into kit buffers on the same vdd. Band 10
+* holds 862.5 MHz (N.F = 17.25) within its DAC range at all three corners,
+* and code 32 is mid-range. The ring enable rises at 1 ns, because a ring
+* started from its operating point can sit at its metastable point.
 vebs   ebs   0     {vs0}
 vrgs   rgs   0     pwl(0 0 1n 0 1.15n {vs0})
 vd5    s5    0     {b5*vs0}
@@ -72,7 +73,7 @@ cwck   ck    0     5f    $ wire estimate
 * The divider's clock gate and first 2/3 cell, and the output buffer's
 * first toggle stage, divide-by-1 select gate and first driver stage. The
 * four retiming flops of the divider also take ck; their clock gates are
-* the 8 fF. The rest of both blocks would double the run time.
+* the 8 fF. The whole divider as load would triple the run time.
 .include $ROOT/circuits/div.sp
 .include $ROOT/circuits/outbuf.sp
 xgck   ck    vdd   ck0b  vdd 0 div_nand
