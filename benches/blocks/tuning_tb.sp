@@ -78,7 +78,7 @@ cwck   ck    0     5f    $ wire estimate
 .include $ROOT/circuits/outbuf.sp
 xgck   ck    vdd   ck0b  vdd 0 div_nand
 xick   ck0b  ck0   vdd 0 div_inv
-xcell0 ck0   vdd   0     mod0  q0  vdd 0 div23
+xcell0 ck0   vdd   0     mod0  q0  q1b0 q2b0 modb0 vdd 0 div23
 cq0    q0    0     3f    $ second cell clock, estimate
 cmod0  mod0  0     2f    $ wire estimate
 cflop  ck    0     8f    $ retiming flop clock gates, estimate
