@@ -271,11 +271,10 @@ def ring_deck(levels, bands, vdd, data, loaded=True):
     """Transistor ring on a stepped VREG, with its level shifter and next stage.
 
     levels are the VREG levels, each held one PLATEAU after a start of
-    START, and bands the band code during each level. A ring started from
-    zero at the low end of its range can take several nanoseconds to start. The divider counts 17 and drives the kit inverter
-    and the detector's data input, as in the top; the output buffer drives
-    200 fF. The run starts from zero (uic), because the operating point of
-    the stopped TSPC chain does not converge.
+    START, and bands the band code during each level. The divider counts 17
+    and drives the kit inverter and the detector's data input, as in the
+    top; the output buffer drives 200 fF. The run starts from zero (uic),
+    because the operating point of the stopped TSPC chain does not converge.
     """
     bands = list(bands)
     if len(bands) != len(levels):
@@ -294,6 +293,13 @@ def ring_deck(levels, bands, vdd, data, loaded=True):
         f"vvreg   vsrc 0 pwl({steps(levels)})",
         "rvreg   vsrc vreg 2",
         "xcdec   vreg 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223",
+        "",
+        "* ring nodes start as the disabled ring holds them",
+        # The hold device of the disabled ring charges the band capacitors
+        # far slower than VREG rises, so a ring enabled from zero sits near
+        # its metastable point for several nanoseconds.
+        f".ic v(vreg)={levels[0]:.5g} v(xring.a)={levels[0]:.5g} v(xring.b)=0 v(xring.c)={levels[0]:.5g}",
+        "",
         "ven     sen 0 pulse(0 {vdd} 100p 100p 100p 1 2)",
         "ren     sen ien 50",
         "xben    ien 0 0 vdd vdd en sky130_fd_sc_hd__buf_1",

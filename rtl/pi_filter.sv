@@ -53,12 +53,38 @@ module pi_filter (
   assign word_up   = !active ? preset_word : sum_up[12]   ? 12'd4095 : sum_up[11:0];
   assign word_down = !active ? preset_word : sum_down[12] ? 12'd0    : sum_down[11:0];
 
+  // ---------------------------------------------------------------- gear 3 entry
+  // The integrator enters gear 3 at its own mean over the balanced window
+  // that shifts it, because its last value still carries the gear-2 limit
+  // cycle. The proportional part is left out of the mean, since over that
+  // window it corrects phase rather than frequency.
+  logic [22:0] window_sum, total_up, total_down;
+  logic [17:0] mean_up, mean_down;
+  logic        enter_gear3;
+
+  assign total_up    = window_sum + 23'(integral_up);
+  assign total_down  = window_sum + 23'(integral_down);
+  assign mean_up     = total_up[22:5];
+  assign mean_down   = total_down[22:5];
+  assign enter_gear3 = run && window_count == 5'(WINDOW - 1) && balanced && gear == 2'd2;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      window_sum <= '0;
+    else if (!run || !active || window_count == 5'(WINDOW - 1))
+      window_sum <= '0;
+    else
+      window_sum <= early ? total_down : total_up;
+  end
+
   // ---------------------------------------------------------------- integrator
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       integral <= {12'd2048, 6'd0};
     else if (!active)
       integral <= {preset_word, 6'd0};
+    else if (enter_gear3)
+      integral <= early ? mean_down : mean_up;
     else
       integral <= early ? integral_down : integral_up;
   end

@@ -195,6 +195,49 @@ module loop_tb;
     end
   end
 
+  // ---------------------------------------------------------------- gear 3 entry watch
+  // Each integrator value written in a gear-2 window is kept. On the shift to
+  // gear 3 the integrator must hold the floor of their mean, the last value
+  // being the gear-2 step the shift replaced.
+  localparam logic [17:0] INTEGRAL_LOW  = 18'd16 << 6;
+  localparam logic [17:0] INTEGRAL_HIGH = 18'd4079 << 6;
+
+  longint window_values[$];
+  logic [17:0] watch_integral;
+  logic [4:0]  watch_count;
+  logic [1:0]  watch_gear;
+  int          entry_checks = 0;
+  int          entry_misses = 0;
+  longint      entry_expected, entry_found;
+
+  always @(posedge clk_ref) begin
+    longint last, total;
+    watch_integral = dut.u_pi_filter.integral;
+    watch_count    = dut.u_pi_filter.window_count;
+    watch_gear     = gear;
+    #0.001;
+    if (model_on && dut.active && watch_gear == 2'd2) begin
+      if (watch_count == 5'd0)
+        window_values.delete();
+      if (dut.early)
+        last = (watch_integral < INTEGRAL_LOW + 18'd32) ? INTEGRAL_LOW : watch_integral - 18'd32;
+      else
+        last = (watch_integral > INTEGRAL_HIGH - 18'd32) ? INTEGRAL_HIGH : watch_integral + 18'd32;
+      if (watch_count != 5'd31) begin
+        window_values.push_back(longint'(dut.u_pi_filter.integral));
+      end else if (gear == 2'd3) begin
+        total = last;
+        foreach (window_values[i])
+          total = total + window_values[i];
+        entry_checks++;
+        entry_expected = total / 32;
+        entry_found    = longint'(dut.u_pi_filter.integral);
+        if (window_values.size() != 31 || entry_found != entry_expected)
+          entry_misses++;
+      end
+    end
+  end
+
   // ---------------------------------------------------------------- results
   int passed = 0;
   int failed = 0;
@@ -382,6 +425,10 @@ module loop_tb;
     run_case("17+1/7", 17,  9362, 38.14, -4,  0.250);
     run_case("9.5",     9, 32768, 22.71,  2, -0.150);
     run_case("17.25 one unit off", 17, 16384, 40.33, 64, 0.300);
+
+    report("integrator enters gear 3 at its window mean", entry_checks == 4 && entry_misses == 0,
+           $sformatf("%0d shifts, %0d misses, last at %0.4f LSB for a mean of %0.4f", entry_checks,
+                     entry_misses, real'(entry_found) / 64.0, real'(entry_expected) / 64.0));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
