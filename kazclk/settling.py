@@ -5,6 +5,7 @@ import csv
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -408,9 +409,19 @@ def write_cycles(path, dtc, errors, trip, decisions, gears, words):
 # Run
 # =============================================================================
 
+def record_revision(folder):
+    """Project revision of the run, with -dirty for uncommitted changes."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=cosim.ROOT,
+                          capture_output=True, text=True)
+    revision = done.stdout.strip() if done.returncode == 0 else ""
+    (folder / "revision.txt").write_text((revision or "unknown") + "\n")
+    return revision
+
+
 def run():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    record_revision(folder)
     close_loop(folder, fit_blocks(folder, vdd), os.environ["SIGNOFF_CORNER"], vdd)
 
 

@@ -209,6 +209,28 @@ def test_cycle_file_round_trip(tmp_path):
     assert (tmp_path / "lock.png").stat().st_size < 100_000
 
 
+def test_plot_names_the_recorded_revision(tmp_path, monkeypatch):
+    from kazclk import plots
+
+    settling.write_cycles(tmp_path / "cycles.csv", reference(4), np.full(4, 40 * PS), 33 * PS,
+                          np.zeros(4, dtype=int), np.full(4, 3), np.full(4, 2500))
+    notes = []
+    monkeypatch.setattr(plots, "lock_transient", lambda *args, note="", **kwargs: notes.append(note))
+    plots.lock_from_cycles(tmp_path, tmp_path / "lock.png", "tt")
+    (tmp_path / "revision.txt").write_text("0e5ef51\n")
+    plots.lock_from_cycles(tmp_path, tmp_path / "lock.png", "tt")
+    plots.lock_from_cycles(tmp_path, tmp_path / "lock.png", "tt", revision="abc1234")
+    assert "revision not recorded" in notes[0]
+    assert "revision 0e5ef51" in notes[1]
+    assert "revision abc1234" in notes[2]
+
+
+def test_revision_is_recorded(tmp_path):
+    revision = settling.record_revision(tmp_path)
+    assert re.fullmatch(r"[-.\w]+", revision)
+    assert (tmp_path / "revision.txt").read_text() == revision + "\n"
+
+
 def test_plot_of_an_empty_cycle_file_fails(tmp_path):
     from kazclk.plots import lock_from_cycles
 
