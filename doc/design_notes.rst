@@ -826,8 +826,9 @@ starts 200 ps from the trip point. The settling run then runs 160 cycles
 after the close at ``reltol=3e-4``.
 
 The figures below come from ``signoff sim signoff/kazclk.toml loop`` at each
-corner with revision 042fb22, on the schematic blocks with the behavioural
-ring and divider fitted to schematic benches.
+corner with revision 9a22ab8 (the new reference of section 3.5 and the gear-3
+entry of note 4.9), on the schematic blocks with the behavioural ring and
+divider fitted to schematic benches. The three corners ran side by side.
 
 .. list-table::
    :header-rows: 1
@@ -842,49 +843,56 @@ ring and divider fitted to schematic benches.
      - 49.59
      - 27.17
    * - Band, preset fine word
-     - 10, 2509
-     - 12, 2955
-     - 7, 2595
+     - 11, 1139
+     - 10, 2290
+     - 11, 1078
    * - Ring gain at 862.5 MHz (% per mV)
-     - 0.242
-     - 0.217
-     - 0.241
+     - 0.276
+     - 0.186
+     - 0.369
    * - DTC step, gain, offset
-     - 36, 1673, 92
-     - 29, 1134, 81
-     - 48, 2591, 111
+     - 36, 1670, 92
+     - 29, 1141, 80
+     - 49, 2634, 114
    * - Divider delay, fit and run (ps)
-     - 279.9, 281.1
-     - 360.6, 363.1
-     - 227.7, 227.4
+     - 279.0, 281.6
+     - 362.5, 364.3
+     - 227.9, 226.4
    * - Step from the trip point (ps)
-     - 196.7
-     - 200.4
-     - 197.4
+     - 201.3
+     - 190.6
+     - 197.9
    * - Cycles in gears 1, 2, 3
-     - 32, 64, 62
      - 32, 96, 30
+     - 32, 32, 94
      - 32, 64, 62
    * - Locked cycles (within 50 ps of the trip point)
-     - 97
-     - 49
-     - 113
+     - 91
+     - 98
+     - 0
    * - TIE of the ring over 20 locked cycles (ps pp)
-     - 33.7
-     - 21.4
-     - 27.5
+     - 30.6
+     - 15.8
+     - not printed
    * - Reference spur of the ring (dBc)
-     - -75.1
-     - -67.0
-     - -71.2
+     - -79.7
+     - -75.7
+     - not printed
    * - Time points, rejected, of the settling run
-     - 33,800, 12,417
-     - 33,343, 11,767
-     - 35,631, 12,776
+     - 33,715, 12,337
+     - 33,094, 11,593
+     - 35,880, 13,027
    * - CPU of the bench, fits included (s)
-     - 849
-     - 720
-     - 873
+     - 816
+     - 729
+     - 1,141
+
+At ff the integrator enters gear 3 about one fine LSB below lock, which
+gear 3's proportional step cannot hold, so the error drifts from 19 to
+117 ps over 60 gear-3 cycles with every decision late while the
+integrator moves by one LSB. Row ``lock_corners`` stays pending at ff.
+The earlier figures of revision 042fb22, with the previous reference,
+were 97, 49 and 113 locked cycles at tt, ss and ff.
 
 The TIE and the spur are those of the behavioural ring and are printed only
 for comparison with the run on transistors alone. The bench fails when gear
@@ -893,7 +901,7 @@ from the trip point, when a divider period differs from its modulus and when
 a logic pin differs from the logic's own record.
 
 The settling run's budget of 10 minutes of one core a corner is not met on
-this machine while it is shared: the runs above took 720 to 873 s of CPU.
+this machine while it is shared: the runs above took 729 to 1,141 s of CPU.
 A tt run of 128 cycles after the close took 577 s with the fits taken from a
 saved result and 844 s in full under load, for the same 27,028 time points
 and 176,509 iterations, so the CPU time follows the machine's load. The fits
@@ -948,6 +956,30 @@ probe run over cycles 3 to 5. The correction overshot by a factor of 2
 first 150 ns: the operating point holds the DAC code without its dither
 unit. The preset is now taken from the fits alone, and the probe's frequency
 is printed for comparison.
+
+4.9 Integrator entry into gear 3
+--------------------------------
+
+With the new reference the tt run of revision fa523a4 held 0 locked cycles.
+The integrator entered gear 3 with its last gear-2 value, which still
+carried gear 2's limit cycle and lay about 3 fine LSB from lock, and gear 3's
+small integral step let the error drift to 156 ps. The filter now loads the
+integrator at the shift into gear 3 with its own mean over the balanced
+32-cycle window that decided the shift, leaving the proportional part out
+because over that window it corrects phase rather than frequency. The same
+tt run then held 91 locked cycles (table of note 4.3). The RTL loop
+testbench has a case for the entry value.
+
+4.10 Ring start in the ring fit at ff
+-------------------------------------
+
+With the new reference the ring fit at ff failed (one ring period in the
+first window). The hold device of the disabled ring charges the band
+capacitors far slower than VREG rises, so a ring enabled from zero sat near
+its metastable point for several nanoseconds, longer than the 5 ns of note
+4.6. The fit deck now starts the ring nodes at the levels that the disabled
+ring holds, and the ff fit gives 781.8 to 1,010.9 MHz over 1.161 to 1.233 V
+of VREG in band 11.
 
 5. Attempts at lock on transistors
 ==================================

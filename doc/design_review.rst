@@ -194,7 +194,10 @@ The findings on the first closed loop are listed in the following table.
        points.
      - medium
      - Every block bench is a bench of the sign-off configuration. The
-       project's own header and block runner are removed.
+       project's own header and block runner are removed. The old runner
+       lacked the sign-off's ngspice start-up setting ``ngbehavior=hsa``,
+       which moved the DTC's tap delays by 25 to 45 ps (design notes,
+       section 3.3.1).
      - ``make block``, which runs ``signoff sim``.
    * - R5
      - The whole deck's operating point took 2 to more than 25 minutes and
@@ -206,9 +209,12 @@ The findings on the first closed loop are listed in the following table.
    * - R6
      - The behavioural bring-up missed one divider edge at 1.967 us.
      - medium
-     - See design notes, section 4.
-     - Unit tests of the locked-cycle count with a missing and a trailing
-       divider edge (``tests/test_measure.py``).
+     - d_cosim dropped a delayed Icarus output when another output followed
+       within a third of its delay. The settling run's divider is an XSPICE
+       state machine (design notes, section 4.1).
+     - The settling run, which fails on any divider period that differs from
+       its registered modulus, and unit tests of the locked-cycle count with
+       a missing and a trailing divider edge (``tests/test_settling.py``).
    * - R7
      - A plain I·R reference has no level that works at ss and ff.
      - high

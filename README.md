@@ -23,62 +23,76 @@ dithered by a second-order delta-sigma modulator at 50 MHz.
 
 Each analog block is one hand-written ngspice subcircuit in `circuits/`, and
 `circuits/kazclk.sp` connects them with the kit buffers that carry every logic
-output into the analog blocks. The logic is synthesisable SystemVerilog in
-`rtl/`. Python measurement code is in `kazclk/`.
+output into the analog blocks. The DAC's reference has no path from the
+supply: a flat level times a resistor ratio plus the DAC current into the
+same output resistor. The logic is synthesisable SystemVerilog in `rtl/`.
+Python measurement code and the loop benches are in `kazclk/`.
 
 ## 2. Results
 
 Every figure that is not met, and every part of the specification not built
-yet, is listed in `signoff/pending`, which CI prints. The table below gives the state of each row that has a bench. Figures marked
-schematic come from the transistor-level schematics with estimated wire loads.
-No layout has been drawn yet, and no figure comes from the model, which is not
-built.
+yet, is listed in `signoff/pending`, which CI prints with its reason. The
+table below gives the rows that have a bench. Every figure comes from the
+transistor-level schematics with junction areas and estimated wire loads. No
+layout has been drawn yet, and no figure comes from the model, which is not
+built. Each run is named by its command and the revision it ran on.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| lock_typical | at least 20 locked cycles at tt | not met: 0 locked cycles, the loop was still acquiring after 88 closed cycles (run 2 of design notes, section 5) | loop bench at tt, whole deck | schematic |
-| div_alternation | 0 wrong periods, 15/16 | 0 of 9 at tt and ff; at ss 8 of 8 wrong in the sign-off run, 0 of 9 in `make block BENCH=div CORNER=ss` | `signoff sim signoff/kazclk.toml divider` | schematic |
-| div_loop_modulus | 0 wrong periods, 17/18 | 0 of 9 at tt, ss and ff | `signoff sim signoff/kazclk.toml divider` | schematic |
-| dtc_span | at least 2.45 ns | 3.350, 4.331, 2.718 ns at tt, ss, ff | `make block BENCH=dtc` (outside signoff) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.83, 2.13, 1.40 at tt, ss, ff | `make block BENCH=dtc` (outside signoff) | schematic |
-| ring range | 450 to 900 MHz | 227 MHz to 1.79 GHz at tt over 16 bands and 1.15 to 1.35 V of VREG | `make block BENCH=ring` (outside signoff) | schematic |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| supply_pushing | at most 30 ppm/mV | 23.9 | 6.8 | 24.1 | `make block BENCH=tuning`, revision 903dd82 (tt again at fa523a4: 23.9) |
+| dtc_span | at least 2.45 ns | 3.496 | 4.349 | 2.865 | `make block BENCH=dtc`, revision 8b29eae |
+| dtc_fine_cover | at least 1.0 | 1.737 | 2.128 | 1.304 | `make block BENCH=dtc`, revision 8b29eae |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | `make block BENCH=divider`, revision 3447ae3 |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | `make block BENCH=divider`, revision 3447ae3 |
+| lock_typical, lock_corners | at least 20 locked cycles | 91 | 98 | 0, pending | `make loop`, revision 9a22ab8 |
+| count_check | 0 wrong divider periods | pending | | | bench `locked`, not yet run to its end |
+| sign_check | 0 wrong decisions | pending | | | bench `locked`, not yet run to its end |
+| det_jitter | at most 40 ps pp | pending | | | bench `locked`, not yet run to its end |
+| ref_spur | at most -32 dBc | pending | | | bench `locked`, not yet run to its end |
 
-The transistor loop at tt takes about 1.3 CPU seconds per simulated
-nanosecond of the whole deck with the logic (run of the loop bench at tt,
-about 52,000 time points a microsecond at the 20 ps step cap), so one corner
-of the loop bench is about 2.3 us of simulated time and about an hour of one
-core, longer than the bench's limit of 50 minutes. Every other row of the specification is listed in `signoff/pending`
-with its reason.
+The loop is checked in the two runs that the specification allows in place
+of one acquisition on transistors:
 
-The closed loop runs at N.F = 17.25 (862.5 MHz). The loop bench first runs
-the whole deck open at two fine words two DAC units apart and corrects the
-preset fine word from the measured frequency and gain, then closes the loop
-in gear 1 at the tenth reference cycle and runs 90 more cycles. Every analog
-block is a transistor-level schematic with junction areas and estimated wire
-loads, and the logic runs in Icarus through ngspice's d_cosim.
+- the settling run (bench `loop`) keeps the reference buffer, DTC, detector,
+  bias, DAC, filter and LDO on transistors and closes the loop at
+  N.F = 17.25 around a ring and divider fitted on transistors at its corner,
+  from a 200 ps phase step through the three gears;
+- the run on transistors alone (bench `locked`) starts the whole deck within
+  20 ps of the detector's trip point and one fine LSB of lock, in gear 3, and
+  runs 25 closed cycles at 200 time steps a ring cycle.
+
+The lock transient of the settling run at tt is `doc/plots/lock_transient_tt.png`
+(`make plot-lock`), and the TIE of the run on transistors alone at tt is
+`doc/plots/tie_locked_tt.png` (`make plot-tie`). Both plots name the revision
+of their run. The design notes (`doc/design_notes.rst`) give every block's
+figures, each design failure with its cause and fix, and the CPU time of
+every long run.
 
 ## 3. Use
 
-Two commands set up a fresh machine and run the main job, the closed loop on
-transistors at the typical corner with its lock plot:
+The project needs these tools of this machine: ngspice with XSPICE and
+d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command. Two commands set up a fresh machine and run the main
+job, the settling run of the closed loop at the typical corner:
 
 ```
 make setup
 make loop CORNER=tt
 ```
 
-The tests are run by one command, the Python tests and then the whole
-sign-off:
+The tests are run by one command, the Python tests, the RTL testbenches and
+then the whole sign-off:
 
 ```
 make test
 ```
 
-The sign-off needs the `signoff` command of this machine, which runs every
-bench at the three corners of `signoff/kazclk.limits.toml` and judges each
-figure against the specification. Its last line is the verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the pending list.
+`signoff run signoff/kazclk.toml` runs every bench at the three corners of
+`signoff/kazclk.limits.toml` and judges each figure against the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is on the pending list, so
+the IP is not signed off. CI (`.ci/run`) installs its packages, runs
+`make test` and prints `signoff/pending`.
 
 Other targets:
 
@@ -86,8 +100,11 @@ Other targets:
 |---|---|
 | `make unit` | Python tests of the measurement code |
 | `make rtl-check` | RTL loop testbench and reset test in Icarus |
-| `make loop-behavioural` | the loop bench on the behavioural bring-up blocks |
-| `make block BENCH=ring CORNER=ss` | one block bench at one corner |
+| `make block BENCH=ring CORNER=ss` | one bench of the sign-off configuration at one corner |
+| `make loop CORNER=ss` | the settling run at one corner |
+| `make locked CORNER=ss` | the run on transistors alone at one corner |
+| `make plot-lock`, `make plot-tie` | the two plots above, from the last tt runs |
+| `make loop-full CORNER=tt` | the whole transistor loop from a phase step, about an hour of one core; outside CI |
 
 ## 4. Layout of the repository
 
@@ -95,9 +112,9 @@ Other targets:
 |---|---|
 | `circuits/` | analog blocks, one subcircuit a file, and the analog top |
 | `rtl/` | loop logic and its Icarus testbenches |
-| `benches/blocks/` | block benches, run by `benches/devsim.py` |
-| `benches/loop/` | logic wrapper of the loop bench and the behavioural bring-up blocks |
-| `kazclk/` | loop bench, measurements and plots |
+| `benches/blocks/` | block benches, plain ngspice decks run by `signoff sim` |
+| `benches/loop/` | logic wrapper of the loop benches |
+| `kazclk/` | loop benches, fits, measurements and plots |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
 | `tests/` | Python tests; self-written inputs in `tests/cases/` |
