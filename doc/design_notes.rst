@@ -906,7 +906,8 @@ A tt run of 128 cycles after the close took 577 s with the fits taken from a
 saved result and 844 s in full under load, for the same 27,028 time points
 and 176,509 iterations, so the CPU time follows the machine's load. The fits
 take about 120 s, the probe run about 40 s and the settling run the rest.
-The bench's limit is 25 minutes.
+The bench's limit is 30 minutes, because the ff run took 1,141 s of CPU
+alone and 1,310 s beside other runs.
 
 4.4 DTC timing at the default tolerance
 ---------------------------------------
