@@ -982,6 +982,14 @@ its metastable point for several nanoseconds, longer than the 5 ns of note
 ring holds, and the ff fit gives 781.8 to 1,010.9 MHz over 1.161 to 1.233 V
 of VREG in band 11.
 
+4.11 Whole transistor loop from a phase step
+--------------------------------------------
+
+``make loop-full CORNER=tt`` runs the whole transistor deck from a phase step
+through the gears (``kazclk/full_loop.py``), about an hour of one core. It is
+kept outside CI and was not run with the new reference, the divider fix or
+the gear-3 entry. Its earlier runs are listed in section 5.
+
 5. Attempts at lock on transistors
 ==================================
 
