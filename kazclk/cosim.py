@@ -96,7 +96,14 @@ def compile_logic(folder, name, preset, fine, offset, close_cycle=0, defines=(),
 # Deck
 # -----------------------------------------------------------------------------
 
-def write_deck(folder, name, held, stop, vdd, probes=PROBES):
+def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, first_edge=FIRST_EDGE,
+               state=None, raw=False, gmin=None):
+    """Write the whole-deck run.
+
+    state names a file of .ic lines to start from, and raw streams every node
+    to NAME.raw instead of writing the probes, so that a later run can start
+    from this one's last time point.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
     digital = [f"d_{pin}" for pin in PINS]
@@ -117,7 +124,7 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES):
         "rsupply supply vdd 0.5",
         "",
         "* reference oscillator, 50 ohm, pad",
-        f"vosc osc 0 pulse(0 {vdd} {FIRST_EDGE - 0.5e-9:.4g} 1n 1n 9n 20n)",
+        f"vosc osc 0 pulse(0 {vdd} {first_edge - 0.5e-9:.6g} 1n 1n 9n 20n)",
         "rosc osc ref_in 50",
         "cpad ref_in 0 2p",
         "",
@@ -134,22 +141,26 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES):
         f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p",
     ]
     lines += [f"rlog_{pin} o_{pin} l_{pin} 200" for pin in PINS]
+    if state:
+        lines += ["", "* start from the saved state of an earlier run", f".include {state}"]
 
-    lines += [
-        "",
-        ".options method=trap reltol=1e-3 klu",
-        ".control",
-        "set num_threads=1",
-        "set xtrtol=7",
-        "set numdgt=15",
-        f"tran 20p {stop:.4g} 0 20p",
-        "rusage time",
-        "print length(time)",
-        "set wr_singlescale",
-        f"wrdata {name}.data " + " ".join(f"v({probe})" for probe in probes),
-        ".endc",
-        ".end",
-    ]
+    lines += ["", ".options method=trap reltol=1e-3 klu" + (f" gmin={gmin:g}" if gmin else "")]
+    if raw:
+        lines += [f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
+    lines += [".control", "set num_threads=1", "set xtrtol=7", "set numdgt=15"]
+    if raw:
+        # Streamed to the file, so ngspice holds no vectors and prints the row count itself.
+        lines += ["set filetype=binary", f"run {name}.raw", "rusage all"]
+    else:
+        lines += [
+            "save " + " ".join(f"v({probe})" for probe in probes),
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            "rusage all",
+            "print length(time)",
+            "set wr_singlescale",
+            f"wrdata {name}.data " + " ".join(f"v({probe})" for probe in probes),
+        ]
+    lines += [".endc", ".end"]
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
 
 
@@ -170,12 +181,59 @@ def collect(folder, name, process, probes=PROBES):
         raise BenchError(f"run {name}: the logic saw an input {max(reversals) * 1e12:.1f} ps late; see {folder / (name + '.log')}")
     if process.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.M):
         raise BenchError(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
-    points = re.search(r"length\(time\)\s*=\s*([0-9.eE+]+)", text)
+    points = re.search(r"length\(time\)\s*=\s*([0-9.eE+]+)|No\. of Data Rows\s*:\s*([0-9]+)", text)
     seconds = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
     if not points or not seconds:
         raise BenchError(f"run {name} printed no time-point count or analysis time")
-    time, values = measure.read_wrdata(folder / f"{name}.data", probes, singlescale=True)
-    return time, values, int(float(points[1])), float(seconds[1])
+    if (folder / f"{name}.raw").is_file():
+        time, values = read_raw(folder / f"{name}.raw", [f"v({probe})" for probe in probes])
+        values = dict(zip(probes, values.values()))
+    else:
+        time, values = measure.read_wrdata(folder / f"{name}.data", probes, singlescale=True)
+    return time, values, int(float(points[1] or points[2])), float(seconds[1])
+
+
+def raw_table(path):
+    """Vector names and the mapped rows of an ngspice binary raw file of real data.
+
+    A run cut short leaves fewer rows than its header promises, and a run
+    still streaming has 0 in the header, so the row count comes from the size.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    with path.open("rb") as stream:
+        head = stream.read(1 << 22)
+    marker = head.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path}: not a binary raw file")
+    lines = head[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
+    try:
+        count = int(fields["No. Variables"])
+        start = lines.index("Variables:")
+        vectors = [lines[start + 1 + index].split()[1] for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise BenchError(f"{path}: unreadable raw header") from None
+    if fields.get("Flags") != "real" or vectors[0] != "time":
+        raise BenchError(f"{path}: not a real transient")
+    offset = marker + len("Binary:\n")
+    rows = (path.stat().st_size - offset) // (8 * count)
+    if rows < 2:
+        raise BenchError(f"{path}: no data")
+    return vectors, np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(rows, count))
+
+
+def read_raw(path, names):
+    """Time and the named vectors of a binary raw file."""
+    vectors, table = raw_table(path)
+    time = np.array(table[:, 0])
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{path}: time not increasing")
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise BenchError(f"{path}: no vector {', '.join(missing)}")
+    return time, {name: np.array(table[:, vectors.index(name)]) for name in names}
 
 
 # -----------------------------------------------------------------------------

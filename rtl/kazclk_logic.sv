@@ -36,6 +36,7 @@ module kazclk_logic (
   logic [6:0]  dtc_step;
   logic [8:0]  dtc_offset;
   logic [4:0]  enables;
+  logic [1:0]  gear_start;
 
   // ---------------------------------------------------------------- reset
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -63,7 +64,8 @@ module kazclk_logic (
     .dtc_gain     (dtc_gain),
     .dtc_step     (dtc_step),
     .dtc_offset   (dtc_offset),
-    .enables      (enables)
+    .enables      (enables),
+    .gear_start   (gear_start)
   );
 
   assign {en_dtc, en_ring, en_dac, en_ldo, en_bias} = enables;
@@ -121,6 +123,7 @@ module kazclk_logic (
     .active      (active),
     .early       (early),
     .preset_word (preset_word),
+    .gear_start  (gear_start),
     .word_up     (word_up),
     .word_down   (word_down),
     .gear        (gear)

@@ -10,6 +10,7 @@ module pi_filter (
   input  logic        active,
   input  logic        early,
   input  logic [11:0] preset_word,
+  input  logic [1:0]  gear_start,
   output logic [11:0] word_up,
   output logic [11:0] word_down,
   output logic [1:0]  gear
@@ -64,6 +65,8 @@ module pi_filter (
   end
 
   // ---------------------------------------------------------------- gear shift
+  // A non-zero gear_start is a test override: the filter closes in that gear
+  // instead of gear 1, with the integrator at the preset word as usual.
   // Signs are summed over windows of 32 cycles. A window with at most 20 signs
   // alike counts as balanced and moves the filter one gear on.
   assign sign_sum_next = early ? sign_sum - 7'sd1 : sign_sum + 7'sd1;
@@ -79,7 +82,7 @@ module pi_filter (
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else if (!active) begin
-      gear         <= 2'd1;
+      gear         <= (gear_start == 2'd0) ? 2'd1 : gear_start;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else if (window_count == 5'(WINDOW - 1)) begin

@@ -18,7 +18,8 @@ module registers (
   output logic [12:0] dtc_gain,
   output logic [6:0]  dtc_step,
   output logic [8:0]  dtc_offset,
-  output logic [4:0]  enables
+  output logic [4:0]  enables,
+  output logic [1:0]  gear_start
 );
 
   // ---------------------------------------------------------------- addresses
@@ -31,6 +32,7 @@ module registers (
   localparam logic [3:0] ADDR_STEP     = 4'h6;
   localparam logic [3:0] ADDR_OFFSET   = 4'h7;
   localparam logic [3:0] ADDR_ENABLE   = 4'h8;
+  localparam logic [3:0] ADDR_TEST     = 4'h9;
 
   // ---------------------------------------------------------------- write port
   always_ff @(posedge clk or negedge rst_n) begin
@@ -44,6 +46,7 @@ module registers (
       dtc_step    <= 7'd64;
       dtc_offset  <= 9'd32;
       enables     <= 5'b00000;
+      gear_start  <= 2'd0;
     end else if (write_enable) begin
       case (address)
         ADDR_CONTROL:  close       <= write_data[0];
@@ -55,6 +58,7 @@ module registers (
         ADDR_STEP:     dtc_step    <= write_data[6:0];
         ADDR_OFFSET:   dtc_offset  <= write_data[8:0];
         ADDR_ENABLE:   enables     <= write_data[4:0];
+        ADDR_TEST:     gear_start  <= write_data[1:0];
         default: ;
       endcase
     end

@@ -101,3 +101,53 @@ def test_read_log_garbled_fails(tmp_path):
     (tmp_path / "logic.log").write_text("0 5.43 2048 0 32 x 1 18 1 1 22\n")
     with pytest.raises(ValueError):
         cosim.read_log(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Binary raw files
+# -----------------------------------------------------------------------------
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_read_raw_known_columns(tmp_path):
+    rows = [[k * 1e-12, 0.1 * k, 1.8 - 0.1 * k] for k in range(5)]
+    write_raw(tmp_path / "a.raw", ["time", "v(a)", "v(b)"], rows)
+    time, values = cosim.read_raw(tmp_path / "a.raw", ["v(b)", "v(a)"])
+    np.testing.assert_allclose(time, [0, 1e-12, 2e-12, 3e-12, 4e-12])
+    np.testing.assert_allclose(values["v(a)"], [0, 0.1, 0.2, 0.3, 0.4])
+    np.testing.assert_allclose(values["v(b)"], [1.8, 1.7, 1.6, 1.5, 1.4])
+
+
+def test_read_raw_still_streaming_uses_the_size(tmp_path):
+    rows = [[k * 1e-12, k] for k in range(4)]
+    write_raw(tmp_path / "a.raw", ["time", "v(a)"], rows, points=0)
+    with (tmp_path / "a.raw").open("ab") as stream:
+        stream.write(b"\0" * 8)
+    time, values = cosim.read_raw(tmp_path / "a.raw", ["v(a)"])
+    assert time.size == 4 and list(values["v(a)"]) == [0, 1, 2, 3]
+
+
+def test_read_raw_missing_vector_or_file_fails(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0, 0], [1e-12, 1]])
+    with pytest.raises(BenchError):
+        cosim.read_raw(tmp_path / "a.raw", ["v(b)"])
+    with pytest.raises(BenchError):
+        cosim.read_raw(tmp_path / "none.raw", ["v(a)"])
+
+
+def test_read_raw_garbled_fails(tmp_path):
+    (tmp_path / "a.raw").write_text("Title: test\nNo. Variables: 2\nValues:\n0 0\n")
+    with pytest.raises(BenchError):
+        cosim.read_raw(tmp_path / "a.raw", ["v(a)"])
+    write_raw(tmp_path / "b.raw", ["time", "v(a)"], [[0, 0], [0, 1], [1e-12, 2]])
+    with pytest.raises(BenchError):
+        cosim.read_raw(tmp_path / "b.raw", ["v(a)"])
+    write_raw(tmp_path / "c.raw", ["time", "v(a)"], [[0, 0]])
+    with pytest.raises(BenchError):
+        cosim.read_raw(tmp_path / "c.raw", ["v(a)"])

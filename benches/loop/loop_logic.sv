@@ -14,6 +14,9 @@ module loop_logic #(
   parameter int STEP_CYCLE  = 0,
   parameter int STEP_WORD   = 2048,
   parameter int CLOSE_CYCLE = 0,
+  parameter int START_GEAR  = 0,
+  parameter int FAST_CYCLES = 0,
+  parameter int CLOSE_IN_SETUP = 0,
   parameter real TIMING_LSB_NS = 0.007,
   parameter logic [32:0] HELD = 33'd0,
   parameter logic [32:0] MASK = 33'd0
@@ -28,7 +31,7 @@ module loop_logic #(
   output wire [15:0] pins_low
 );
 
-  localparam int WRITES = 9;
+  localparam int WRITES = 10;
 
   reg         rst_n = 1'b1;
   reg         setup = 1'b1;
@@ -123,6 +126,7 @@ module loop_logic #(
       4'd5:    preset_write = {4'd6, 16'(DTC_STEP)};
       4'd6:    preset_write = {4'd7, 16'(DTC_OFFSET)};
       4'd7:    preset_write = {4'd8, 16'h001f};
+      4'd8:    preset_write = {4'd9, 16'(START_GEAR)};
       default: preset_write = {4'd0, 16'd0};
     endcase
   endfunction
@@ -144,6 +148,23 @@ module loop_logic #(
     reg_we = 1'b0;
     #0.02 setup_clock = 1'b1;
     #0.02 setup_clock = 1'b0;
+
+    // A run restarted from the saved state of an earlier run first replays
+    // that run's open cycles, so the modulator state matches the saved DAC.
+    repeat (FAST_CYCLES) begin
+      #0.01 setup_clock = 1'b1;
+      #0.01 setup_clock = 1'b0;
+    end
+
+    // Closing on the last setup edge makes the first reference edge the one
+    // that releases the divider.
+    if (CLOSE_IN_SETUP != 0) begin
+      {reg_addr, reg_wdata} = {4'd0, 16'd1};
+      reg_we = 1'b1;
+      #0.01 setup_clock = 1'b1;
+      #0.01 setup_clock = 1'b0;
+      reg_we = 1'b0;
+    end
     setup = 1'b0;
   end
 

@@ -236,7 +236,7 @@ module loop_tb;
 
   // ---------------------------------------------------------------- one case
   task automatic run_case(string label, int integer_part, int fraction, real lock_value,
-                          int preset_error, real start_error);
+                          int preset_error, real start_error, int start_gear = 0);
     int  preset, gear3_cycle, first, mismatches, toggles, races;
     real ring_period, error_max, error_mean, raw_min, raw_max;
     real sum_r, sum_e, sum_rr, sum_re, slope, residue, saw, raw_saw, sum_w;
@@ -291,6 +291,7 @@ module loop_tb;
     write_register(4'h6, 16'(DTC_STEP));
     write_register(4'h7, 16'(DTC_OFFSET));
     write_register(4'h8, 16'h001F);
+    write_register(4'h9, 16'(start_gear));
     repeat (OPEN_CYCLES) @(posedge clk_ref);
     write_register(4'h0, 16'h0001);
 
@@ -303,11 +304,23 @@ module loop_tb;
         break;
       end
     end
-    repeat (WINDOW + 2) @(posedge clk_ref);
+    // An override case skips acquisition, so it runs longer to fill the sequence checks.
+    repeat (WINDOW + 2 + (start_gear != 0 ? 2 * WINDOW : 0)) @(posedge clk_ref);
     #1;
 
     report({label, ": reaches gear 3"}, gear3_cycle >= 0,
            $sformatf("after %0d cycles", gear3_cycle));
+
+    // a gear override holds that gear from the first closed cycle
+    if (start_gear != 0) begin
+      mismatches = 0;
+      foreach (reference_gears[k])
+        if (reference_gears[k] != start_gear)
+          mismatches++;
+      report({label, ": starts and stays in the override gear"},
+             mismatches == 0 && reference_gears.size() > WINDOW,
+             $sformatf("%0d of %0d cycles in another gear", mismatches, reference_gears.size()));
+    end
 
     // modulus and DTC code sequences against the reference accumulator
     mismatches = 0;
@@ -382,6 +395,7 @@ module loop_tb;
     run_case("17+1/7", 17,  9362, 38.14, -4,  0.250);
     run_case("9.5",     9, 32768, 22.71,  2, -0.150);
     run_case("17.25 one unit off", 17, 16384, 40.33, 64, 0.300);
+    run_case("17.25 gear 3 start", 17, 16384, 40.33,  0, 0.020, 3);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

@@ -95,6 +95,19 @@ module reset_tb;
       if ({en_bias, en_ldo, en_dac, en_ring, en_dtc} !== 5'b00000) disabled = 1'b0;
     end
 
+    // close with the gear override at its reset value: the filter starts in gear 1
+    @(negedge clk_ref);
+    reg_we    = 1'b1;
+    reg_addr  = 4'h0;
+    reg_wdata = 16'h0001;
+    @(negedge clk_ref);
+    reg_we = 1'b0;
+    repeat (3) @(posedge clk_ref);
+    #1;
+    sample();
+    samples++;
+    report("closes in gear 1 without override", gear === 2'd1, $sformatf("gear %0d", gear));
+
     for (int i = 0; i < OUTPUTS; i++)
       report({names[i], " never unknown"}, unknown[i] == 0,
              $sformatf("%0d of %0d samples unknown", unknown[i], samples));

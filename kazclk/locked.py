@@ -1,0 +1,696 @@
+# =============================================================================
+# locked.py  whole transistor deck started in lock
+# =============================================================================
+"""The run on transistors alone, started in lock (bench `locked`).
+
+An open run from the operating point settles VREG and gives the ring's
+frequency and gain at the preset word. A second open run restarts from its
+last state at the corrected word, settles the DAC filter there and gives the
+ring edges that the closed run will see. The closed run restarts from the
+second run's state a few cycles before its end, with the logic replaying the
+open cycles so that the modulator matches the saved DAC, closes in gear 3 and
+places the first divider edge on the detector's trip point through the DTC
+offset. Detector errors are t_div - t_dtc, a late divider edge positive.
+"""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from kazclk import measure
+from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, T_REF, BenchError, collect,
+                          compile_logic, launch, raw_table, read_raw, write_deck)
+
+CYCLES_PER_REF = N_INTEGER + FRACTION / 65536
+
+# filter gains by gear: proportional in fine LSB, integral in 1/64 LSB
+GAINS = {1: (32, 128), 2: (8, 32), 3: (2, 1)}
+INTEGRAL_LOW = 16 << 6
+INTEGRAL_HIGH = 4079 << 6
+
+LOG_COLUMNS = ("cycle", "time_ns", "fine_word", "gear", "dac_d", "dac_dith", "bbpd_q", "div_p",
+               "div_rst", "dtc_c", "dtc_f")
+
+
+class LogicLog:
+    """The logic's cycle log: one row a rising reference edge, values before that edge."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+        rows = []
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            if not line.strip():
+                continue
+            tokens = line.split()
+            if len(tokens) != len(LOG_COLUMNS):
+                raise BenchError(f"{path}:{number}: {len(tokens)} fields, expected {len(LOG_COLUMNS)}")
+            try:
+                rows.append([float(tokens[1])] + [int(token) for token in tokens[:1] + tokens[2:]])
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not a number in {line!r}") from None
+        if not rows:
+            raise BenchError(f"{path} is empty")
+        table = np.array(rows)
+        self.time = table[:, 0] * 1e-9
+        if np.any(np.diff(self.time) <= 0):
+            raise BenchError(f"{path}: times not increasing")
+        for index, name in enumerate(LOG_COLUMNS[:1] + LOG_COLUMNS[2:], start=1):
+            setattr(self, name, table[:, index].astype(int))
+
+    def __len__(self):
+        return self.time.size
+
+    def row_at(self, moment):
+        """Index of the row whose rising edge lies within half a reference period of moment."""
+        index = int(np.argmin(np.abs(self.time - moment)))
+        if abs(self.time[index] - moment) > T_REF / 2:
+            raise BenchError(f"no logged reference edge near {moment * 1e9:.3f} ns")
+        return index
+
+
+# -----------------------------------------------------------------------------
+# Divider count
+# -----------------------------------------------------------------------------
+
+def divider_counts(ring_edges, divider_edges):
+    """Ring cycles in each divider period, between consecutive divider edges.
+
+    Each boundary is placed half a ring period after the ring edge that
+    launched the divider edge, found from the median delay, so a few tens of
+    ps of wander in that delay cannot move a ring edge across it.
+    """
+    ring = np.asarray(ring_edges, dtype=float)
+    divider = np.asarray(divider_edges, dtype=float)
+    if ring.size < 3 or divider.size < 2:
+        raise BenchError(f"{ring.size} ring edges and {divider.size} divider edges are too few to count")
+    if np.any(np.diff(ring) <= 0) or np.any(np.diff(divider) <= 0):
+        raise BenchError("edge times must be increasing")
+    if divider[0] <= ring[0] or divider[-1] >= ring[-1]:
+        raise BenchError("divider edges must lie inside the ring edges")
+
+    period = float(np.median(np.diff(ring)))
+    launch_index = np.searchsorted(ring, divider) - 1
+    delay = float(np.median(divider - ring[launch_index]))
+    boundaries = divider - delay + period / 2
+    return np.diff(np.searchsorted(ring, boundaries))
+
+
+def count_errors(ring_edges, divider_edges, expected):
+    """Divider periods whose ring-cycle count differs from the modulus sent for them.
+
+    expected holds one modulus for each divider edge but the last, the value
+    on the divider's modulus pins when that edge fell, which the divider takes
+    for the period the edge starts.
+    """
+    counts = divider_counts(ring_edges, divider_edges)
+    expected = np.asarray(expected, dtype=int)
+    if expected.size != counts.size:
+        raise BenchError(f"{expected.size} moduli for {counts.size} divider periods")
+    return int(np.count_nonzero(counts != expected)), counts
+
+
+# -----------------------------------------------------------------------------
+# Detector sign and fine-word move
+# -----------------------------------------------------------------------------
+
+def filter_moves(fine_words, gears, preset):
+    """Direction of each fine-word update, rebuilt from the logged words.
+
+    The integrator starts at the preset word, and each update must land on
+    exactly one of the two words that the filter prepares from its state,
+    integral + Ki + Kp or integral - Ki - Kp. Returns +1 (up), -1 (down) or 0
+    (neither, a garbled update) for every word after the first that differs
+    from the preset.
+    """
+    words = np.asarray(fine_words, dtype=int)
+    gears = np.asarray(gears, dtype=int)
+    if words.size != gears.size:
+        raise BenchError("fine words and gears differ in length")
+    moved = np.flatnonzero(words != preset)
+    if moved.size == 0:
+        raise BenchError("the fine word never left its preset")
+
+    first = int(moved[0])
+    integral = preset << 6
+    moves = []
+    for index in range(first, words.size):
+        gear = int(gears[index - 1])
+        if gear not in GAINS:
+            raise BenchError(f"gear {gear} in a closed cycle")
+        kp, ki = GAINS[gear]
+        up = min(integral + ki, INTEGRAL_HIGH)
+        down = max(integral - ki, INTEGRAL_LOW)
+        if words[index] == (up >> 6) + kp:
+            moves.append(1)
+            integral = up
+        elif words[index] == (down >> 6) - kp:
+            moves.append(-1)
+            integral = down
+        else:
+            moves.append(0)
+    return first, np.array(moves, dtype=int)
+
+
+def sign_errors(errors, early, moves, trip, band):
+    """Cycles whose decision or fine-word move disagrees with the edge order.
+
+    errors are t_div - t_dtc per cycle (nan without a divider edge), early
+    the detector's decision as the logic captured it (True: divider early),
+    and moves the fine-word move that decision caused (+1 up, -1 down). The
+    edge order is judged against the trip point: further than band below it
+    the divider is early, further than band above it late, and inside the
+    band every decision is accepted. A move must follow its decision in every
+    cycle.
+    """
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    moves = np.asarray(moves, dtype=int)
+    if not errors.size == early.size == moves.size:
+        raise BenchError(f"{errors.size} errors, {early.size} decisions and {moves.size} moves")
+    if band < 0 or not math.isfinite(trip):
+        raise BenchError("the offset band needs a finite trip point and a band of at least 0")
+
+    judged = np.isfinite(errors) & (np.abs(errors - trip) > band)
+    order_early = errors < trip
+    wrong_decision = judged & (early != order_early)
+    wrong_move = moves != np.where(early, -1, 1)
+    flags = wrong_decision | wrong_move
+    return int(np.count_nonzero(flags)), flags
+
+
+# -----------------------------------------------------------------------------
+# Saved state
+# -----------------------------------------------------------------------------
+
+# Nodes held by the bench's own sources take no initial condition.
+SOURCE_NODES = ("v(supply)", "v(osc)")
+
+
+def save_state(raw_path, moment, ic_path):
+    """Write the node voltages of the last time point at or before moment as .ic lines.
+
+    Returns that point's time and its node voltages by name. Internal device
+    nodes (names with #) are left to the operating point, which solves them
+    with every circuit node held.
+    """
+    vectors, table = raw_table(raw_path)
+    time = np.asarray(table[:, 0])
+    index = int(np.searchsorted(time, moment, side="right")) - 1
+    if index < 0:
+        raise BenchError(f"{raw_path}: no time point before {moment * 1e9:.3f} ns")
+    row = np.array(table[index])
+    nodes = [(column, name) for column, name in enumerate(vectors)
+             if name.startswith("v(") and "#" not in name and name not in SOURCE_NODES]
+    if not nodes or not np.all(np.isfinite(row)):
+        raise BenchError(f"{raw_path}: no usable state at {time[index] * 1e9:.3f} ns")
+    lines = [f"* state of {Path(raw_path).name} at {time[index]:.15g} s", ".ic"]
+    lines += [f"+ {name}={row[column]:.12g}" for column, name in nodes]
+    Path(ic_path).write_text("\n".join(lines) + "\n")
+    return float(time[index]), {name[2:-1]: float(row[column]) for column, name in nodes}
+
+
+def held_from_state(voltages, vdd):
+    """The logic pins at a saved state, as the integer the logic holds until its presets are in."""
+    value = 0
+    for pin in PINS:
+        level = voltages.get(f"l_{pin}")
+        if level is None:
+            raise BenchError(f"the saved state has no node l_{pin}")
+        value = (value << 1) | (level > vdd / 2)
+    return value
+
+
+# -----------------------------------------------------------------------------
+# Detector trip point
+# -----------------------------------------------------------------------------
+
+TRIP_DECK = """kazclk detector trip point
+.include {header}
+.include {netlist}
+.include {stdcells}
+
+* The divider edge lands near 25 ns + o1 against the clock edge of the
+* second cycle; skew cancels the driver delays so that o1 holds at the pins.
+.param o1=0 skew=-48p ramp=100p
+.param t1={{25e-9+o1+skew}}
+
+vdd     vdd 0 {vdd}
+vclk    clk_source 0 pulse(0 {vdd} 4.95n {{ramp}} {{ramp}} 9.9n 20n)
+rclk    clk_source clk_in 50
+xclk    clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+vd      d_source 0 pwl(0 0 0.5n 0 0.6n {vdd} 2.5n {vdd} 2.6n 0
++         {{t1}} 0 {{t1+ramp}} {vdd} {{t1+10n}} {vdd} {{t1+10n+ramp}} 0)
+rd      d_source d_in 50
+xd      d_in 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
+xdb     d 0 0 vdd vdd db sky130_fd_sc_hd__inv_2
+cwdiv   d 0 3f
+xdut    clk d db q vdd 0 bbpd
+xsign   q 0 0 vdd vdd sign sky130_fd_sc_hd__buf_2
+csign   sign 0 5f
+
+.options method=trap reltol=1e-4
+.control
+set num_threads=1
+set early = -100e-12
+set late  = 150e-12
+repeat 12
+  let middle = ($early + $late)/2
+  set middle = "$&middle"
+  alterparam o1 = $middle
+  reset
+  tran 1p 33n 0 2p
+  let half = 0.5*v(vdd)[0]
+  meas tran q_level  find v(q) at=32n
+  meas tran clk_edge when v(clk)=half rise=2
+  meas tran d_edge   when v(d)=half rise=2
+  let trip = 1e12*(d_edge - clk_edge)
+  set trip = "$&trip"
+  if q_level gt half
+    set early = $middle
+  else
+    set late = $middle
+  end
+  echo "bisect $middle $trip"
+  destroy all
+end
+echo "trip_ps $trip"
+.endc
+.end
+"""
+
+
+def detector_trip_ps(folder, vdd):
+    """Trip point of the detector at the corner, ps, divider lagging positive.
+
+    A divider edge earlier than the trip point reads as early. The edge times
+    are measured at the detector's pins, so the drivers' delays drop out.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    deck = TRIP_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                            stdcells=stdcells, vdd=vdd)
+    (folder / "trip.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "trip.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "trip.log").write_text(done.stdout + done.stderr)
+    steps = re.findall(r"^bisect (\S+) (\S+)$", done.stdout, re.M)
+    found = re.search(r"^trip_ps (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or len(steps) != 12 or not found:
+        raise BenchError(f"the detector trip run failed; see {folder / 'trip.log'}")
+    return float(found[1])
+
+
+# -----------------------------------------------------------------------------
+# Edges and phase
+# -----------------------------------------------------------------------------
+
+def rising(time, value, vdd):
+    return measure.crossings(time, value, vdd / 2, "rise", hysteresis=0.05 * vdd)
+
+
+def falling(time, value, vdd):
+    return measure.crossings(time, value, vdd / 2, "fall", hysteresis=0.05 * vdd)
+
+
+def ring_phase(edges, moments):
+    """Ring phase in cycles at each moment, by interpolation between edges."""
+    edges = np.asarray(edges, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if edges.size < 2 or np.any(moments < edges[0]) or np.any(moments > edges[-1]):
+        raise BenchError("a phase was asked for outside the ring edges")
+    return np.interp(moments, edges, np.arange(edges.size, dtype=float))
+
+
+def mean_frequency(edges, start, stop):
+    """Average ring frequency between two moments, from the phase at each."""
+    if stop <= start:
+        raise BenchError("the frequency window is empty")
+    first, last = ring_phase(edges, [start, stop])
+    return (last - first) / (stop - start)
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+GMIN          = 1e-10                   # lets the cold operating point converge, 0.1 nS at every junction
+OPEN_STEP     = 20e-12
+CLOSED_STEP   = 1 / (F_TARGET * 200)    # 200 time steps a ring cycle
+OPEN_CYCLES   = 13                      # VREG settles from its unloaded start in about 200 ns
+SETTLE_CYCLES = 7                       # after a corrected word
+MEASURE_CYCLES = 4
+SAVE_LEAD     = 3e-9                    # before a rising reference edge, in the reference's low phase
+PROBE_SPAN    = 26e-9                   # past the first divider edge of the closed run
+CLOSED_CYCLES = 25
+SHIFT_GUARD   = 150e-12                 # kept between the divider release and a ring edge
+WORD_LIMIT    = 1.0                     # fine LSB from lock at the start
+SIGN_BAND     = 5e-12
+LOCK_WINDOW   = 50e-12
+TIE_CYCLES    = 20
+FIRST_EDGE_COLD = FIRST_EDGE
+
+PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "xip.restart", "clk_out", "ref_clk", "bbpd_sign",
+          "xip.vreg", "xip.dith"]
+
+# Start of the closed run: the open word, the ring's gain near it (Hz per fine
+# LSB), and the DTC offset that puts the detector's trip point inside the
+# window the divider restart can reach. Each comes from an earlier run of this
+# bench at its corner.
+START = {
+    "tt": dict(fine=2307, ring_gain=43.8e3, offset=84),
+    "ss": dict(fine=2496, ring_gain=35e3, offset=80),
+    "ff": dict(fine=2048, ring_gain=55e3, offset=96),
+}
+
+
+class Run:
+    """One ngspice run of the whole deck with the logic, in its own folder."""
+
+    def __init__(self, bench, name, word, *, step, stop, first_edge, held=None, state=None, replayed=0,
+                 close=False, offset=None, raw=False):
+        self.bench, self.name, self.word = bench, name, word
+        self.folder = bench.folder / name
+        self.first_edge, self.replayed, self.close = first_edge, replayed, close
+        self.offset = bench.preset["offset"] if offset is None else offset
+        preset = bench.preset
+        parameters = dict(FAST_CYCLES=replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
+                          START_GEAR=3 if close else 0)
+        if held is not None:
+            parameters.update(HELD=held, MASK=held)
+        compiled = compile_logic(self.folder, name, preset, word, self.offset, extra_parameters=parameters)
+        self.held = compiled if held is None else held
+        write_deck(self.folder, name, self.held, stop, bench.vdd, PROBES, step=step, first_edge=first_edge,
+                   state=state, raw=raw, gmin=GMIN)
+        self.process = launch(self.folder, name)
+
+    def finish(self):
+        time, values, self.points, self.seconds = collect(self.folder, self.name, self.process, PROBES)
+        text = (self.folder / f"{self.name}.log").read_text()
+        transient = re.search(r"Transient analysis time\s*=\s*([0-9.]+)", text)
+        self.op_seconds = self.seconds - float(transient[1]) if transient else math.nan
+        self.time, self.values = time, values
+        self.log = LogicLog(self.folder / "logic.log")
+        self.ring = rising(time, values["xip.ck"], self.bench.vdd)
+        self.bench.account(self)
+        return self
+
+    def edges(self, probe, edge="rise"):
+        find = rising if edge == "rise" else falling
+        return find(self.time, self.values[probe], self.bench.vdd)
+
+    def reference_edge(self, cycles):
+        """Time of the rising reference edge after this many of the run's own cycles."""
+        return self.first_edge + cycles * T_REF
+
+
+class Bench:
+
+    def __init__(self):
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        if self.corner not in PRESETS or self.corner not in START:
+            raise BenchError(f"no presets for corner {self.corner}")
+        self.preset = dict(PRESETS[self.corner], **START[self.corner])
+        self.points = 0
+        self.seconds = 0.0
+        self.runs = []
+
+    def account(self, run):
+        self.points += run.points
+        self.seconds += run.seconds
+        self.runs.append(run)
+        print(f"run_{run.name}_cpu_s = {run.seconds:.1f}")
+        print(f"run_{run.name}_op_s = {run.op_seconds:.1f}")
+        print(f"run_{run.name}_points = {run.points}")
+
+    # ---------------------------------------------------------------- open runs
+
+    def cold_run(self, word):
+        stop = FIRST_EDGE_COLD + OPEN_CYCLES * T_REF - SAVE_LEAD + PROBE_SPAN
+        return Run(self, "open", word, step=OPEN_STEP, stop=stop, first_edge=FIRST_EDGE_COLD, raw=True)
+
+    def settle_run(self, start, word):
+        stop = start["first_edge"] + SETTLE_CYCLES * T_REF - SAVE_LEAD + PROBE_SPAN
+        return Run(self, f"settle_{word}", word, step=OPEN_STEP, stop=stop, first_edge=start["first_edge"],
+                   held=start["held"], state=start["state"], replayed=start["replayed"], raw=True)
+
+    def probe_run(self, start, word, offset):
+        return Run(self, f"probe_{offset}", word, step=CLOSED_STEP, stop=PROBE_SPAN,
+                   first_edge=start["first_edge"], held=start["held"], state=start["state"],
+                   replayed=start["replayed"], close=True, offset=offset)
+
+    def closed_run(self, start, word, offset, shift):
+        first_edge = start["first_edge"] + shift
+        stop = first_edge + CLOSED_CYCLES * T_REF + 11e-9
+        return Run(self, "closed", word, step=CLOSED_STEP, stop=stop, first_edge=first_edge,
+                   held=start["held"], state=start["state"], replayed=start["replayed"], close=True,
+                   offset=offset)
+
+    def restart_point(self, source, save):
+        """State, held pins, first reference edge and replay count of a restart at save."""
+        state = self.folder / f"state_{source.name}.ic"
+        moment, voltages = save_state(source.folder / f"{source.name}.raw", save, state)
+        cycles = int(np.count_nonzero(source.log.time < moment))
+        first_edge = source.reference_edge(cycles) - moment
+        return dict(state=state, held=held_from_state(voltages, self.vdd), first_edge=first_edge,
+                    replayed=source.replayed + cycles, moment=moment)
+
+    def save_time(self, run, cycles):
+        return run.reference_edge(cycles) - SAVE_LEAD
+
+    def frequency(self, run, cycles):
+        """Ring frequency over the MEASURE_CYCLES reference cycles before the save point."""
+        stop = run.reference_edge(cycles)
+        return mean_frequency(run.ring, stop - MEASURE_CYCLES * T_REF, stop)
+
+
+
+
+
+# -----------------------------------------------------------------------------
+# Hand-over and closed-run figures
+# -----------------------------------------------------------------------------
+
+def hand_over(release, ring_edges, divider_edges, dtc_edges):
+    """First divider edge after the divider's release.
+
+    Returns its detector error t_div - t_dtc and the release's distance to the
+    ring edges before and after it. A shift of the reference by dt moves the
+    error by -dt as long as the release keeps between the same two ring edges.
+    """
+    ring = np.asarray(ring_edges, dtype=float)
+    before = ring[ring <= release]
+    after = ring[ring > release]
+    divider = np.asarray(divider_edges, dtype=float)
+    divider = divider[divider > release]
+    dtc = np.asarray(dtc_edges, dtype=float)
+    if before.size == 0 or after.size == 0 or divider.size == 0 or dtc.size == 0:
+        raise BenchError("no divider edge after the release, or no ring edge around it")
+    nearest = dtc[np.argmin(np.abs(dtc - divider[0]))]
+    if abs(nearest - divider[0]) > T_REF / 2:
+        raise BenchError("the first divider edge has no DTC edge within half a reference period")
+    return divider[0] - nearest, release - before[-1], after[0] - release
+
+
+def reference_shift(error, trip, before, after, guard=SHIFT_GUARD):
+    """Shift of the reference that lands the first divider edge on the trip point.
+
+    Returns None when the release would come within guard of a ring edge.
+    """
+    shift = error - trip
+    if -(before - guard) <= shift <= after - guard:
+        return shift
+    return None
+
+
+def cycle_table(ref_rises, ref_falls, dtc_edges, divider_edges, sign_time, sign_value, vdd):
+    """One row a reference cycle: reference edge, DTC edge, detector error and captured decision.
+
+    The decision is the sign level at the falling reference edge after the
+    DTC edge, where the logic samples it. A cycle with no divider edge within
+    half a reference period of its DTC edge has a nan error.
+    """
+    rows = []
+    dtc = np.asarray(dtc_edges, dtype=float)
+    divider = np.asarray(divider_edges, dtype=float)
+    falls = np.asarray(ref_falls, dtype=float)
+    for reference in ref_rises:
+        following = dtc[(dtc > reference) & (dtc < reference + T_REF / 2)]
+        if following.size == 0:
+            break
+        edge = following[0]
+        capture = falls[falls > edge]
+        if capture.size == 0 or capture[0] > reference + T_REF:
+            break
+        error = math.nan
+        if divider.size:
+            nearest = divider[np.argmin(np.abs(divider - edge))]
+            if abs(nearest - edge) <= T_REF / 2:
+                error = nearest - edge
+        level = float(np.interp(capture[0], sign_time, sign_value))
+        rows.append((reference, edge, error, level > vdd / 2))
+    if not rows:
+        raise BenchError("no complete reference cycle in the closed run")
+    table = np.array(rows, dtype=float)
+    return table[:, 0], table[:, 1], table[:, 2], table[:, 3].astype(bool)
+
+
+def locked_window(errors, trip, window=LOCK_WINDOW, cycles=TIE_CYCLES):
+    """Index range of the last cycles of the trailing run within window of the trip point.
+
+    Returns (first, stop) over that many cycles, or None when the trailing
+    locked run is shorter.
+    """
+    errors = np.asarray(errors, dtype=float)
+    relative = np.where(np.isfinite(errors), errors - trip, math.inf)
+    locked = measure.locked_cycles(relative, window)
+    if locked < cycles:
+        return None
+    return errors.size - cycles, errors.size
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def step_ratio(source, probe, start):
+    """Ring frequency at the closed run's step over that at the open step.
+
+    The probe restarts from the source's saved state with the same modulator
+    sequence, so over its first reference cycle both runs see the same DAC and
+    differ only in the time step.
+    """
+    begin, end = 1e-9, start["first_edge"] + T_REF - 1e-9
+    closed = np.diff(ring_phase(probe.ring, [begin, end]))[0]
+    opened = np.diff(ring_phase(source.ring, [start["moment"] + begin, start["moment"] + end]))[0]
+    return closed / opened
+
+
+def run():
+    bench = Bench()
+    preset = bench.preset
+    trip = detector_trip_ps(bench.folder / "trip", bench.vdd) * 1e-12
+    print(f"trip_ps = {trip * 1e12:.2f}")
+
+    # open run from the operating point
+    source = Run(bench, "open", preset["fine"], step=OPEN_STEP, first_edge=FIRST_EDGE_COLD, raw=True,
+                 stop=FIRST_EDGE_COLD + OPEN_CYCLES * T_REF - SAVE_LEAD + PROBE_SPAN).finish()
+    cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
+    history = []
+    offset = preset["offset"]
+
+    for attempt in range(3):
+        save = source.reference_edge(cycles) - SAVE_LEAD
+        start = bench.restart_point(source, save)
+        probe = bench.probe_run(start, word, offset).finish()
+        ratio = step_ratio(source, probe, start)
+        frequency = bench.frequency(source, cycles) * ratio
+        history.append((word, frequency))
+        if len(history) > 1:
+            (word_a, frequency_a), (word_b, frequency_b) = history[-2:]
+            gain = (frequency_b - frequency_a) / (word_b - word_a)
+        lock = word + (F_TARGET - frequency) / gain
+        print(f"word_{attempt} = {word}")
+        print(f"frequency_{attempt}_mhz = {frequency / 1e6:.5f}")
+        print(f"step_ratio_ppm_{attempt} = {(ratio - 1) * 1e6:.1f}")
+        print(f"lock_word_{attempt} = {lock:.2f}")
+
+        # hand-over window from the probe
+        release = probe.edges("xip.restart", "fall")
+        if release.size == 0:
+            raise BenchError("the divider's release is not in the probe run")
+        error, before, after = hand_over(release[0], probe.ring, probe.edges("xip.div_out"),
+                                         probe.edges("xip.dtc_out"))
+        shift = reference_shift(error, trip, before, after)
+        print(f"probe_error_ps_{attempt} = {error * 1e12:.2f}")
+        if abs(lock - word) <= WORD_LIMIT and shift is not None:
+            break
+        if shift is None:
+            # Move the DTC by the error's distance from the middle of the reachable window.
+            centre = error + (before - after) / 2
+            offset = int(round(offset + (centre - trip) / preset["lsb"]))
+            print(f"offset_{attempt} = {offset}")
+        if abs(lock - word) > WORD_LIMIT:
+            word = int(round(lock))
+            if not 64 <= word <= 4031:
+                raise BenchError(f"corrected fine word {word} lies outside the DAC range")
+            source = bench.settle_run(start, word).finish()
+            cycles = SETTLE_CYCLES
+    else:
+        raise BenchError("no start within the word and phase limits after three attempts")
+
+    # closed run
+    closed = bench.closed_run(start, word, offset, shift).finish()
+    print(f"start_word = {word}")
+    print(f"start_offset = {offset}")
+    print(f"start_shift_ps = {shift * 1e12:.2f}")
+    print(f"start_error_lsb = {word - lock:.2f}")
+    report(bench, closed, trip, word)
+
+    print(f"time_points = {bench.points}")
+    print(f"cpu_seconds = {bench.seconds:.1f}")
+
+
+def report(bench, closed, trip, word):
+    vdd = bench.vdd
+    time, values, log = closed.time, closed.values, closed.log
+    references, dtc, errors, early = cycle_table(closed.edges("ref_clk"), closed.edges("ref_clk", "fall"),
+                                                 closed.edges("xip.dtc_out"), closed.edges("xip.div_out"),
+                                                 time, values["bbpd_sign"], vdd)
+    rows = np.array([log.row_at(moment) for moment in references])
+    if np.any(rows != np.arange(rows.size)):
+        raise BenchError("the logic's cycle log does not follow the reference edges")
+
+    # detector errors from the first divider edge on
+    found = np.flatnonzero(np.isfinite(errors))
+    if found.size == 0:
+        raise BenchError("no divider edge in the closed run")
+    first = int(found[0])
+    print(f"start_error_ps = {(errors[first] - trip) * 1e12:.2f}")
+    print(f"closed_cycles = {references.size - first}")
+
+    # count check
+    divider = closed.edges("xip.div_out")
+    divider = divider[divider >= dtc[first] - T_REF / 2]
+    expected = [log.div_p[log.row_at(moment)] for moment in divider[:-1]]
+    count_wrong, counts = count_errors(closed.ring, divider, expected)
+    print(f"count_errors = {count_wrong}")
+    print(f"counted_periods = {counts.size}")
+
+    # sign check
+    moved_from, moves = filter_moves(log.fine_word, log.gear, word)
+    decisions = np.arange(moved_from - 2, moved_from - 2 + moves.size)
+    judged = decisions[(decisions >= 0) & (decisions < references.size)]
+    sign_wrong, flags = sign_errors(errors[judged], early[judged], moves[judged - (moved_from - 2)], trip,
+                                    SIGN_BAND)
+    print(f"sign_errors = {sign_wrong}")
+    print(f"sign_judged = {judged.size}")
+    outside = np.isfinite(errors[judged]) & (np.abs(errors[judged] - trip) > SIGN_BAND)
+    print(f"sign_judged_by_order = {int(np.count_nonzero(outside))}")
+
+    # locked window
+    span = locked_window(errors[first:], trip)
+    tail = errors[first:] - trip
+    print(f"locked_cycles = {measure.locked_cycles(np.where(np.isfinite(tail), tail, math.inf), LOCK_WINDOW)}")
+    print(f"error_max_ps = {np.nanmax(np.abs(tail)) * 1e12:.2f}")
+    window_rows = np.arange(first, references.size)
+    print(f"closed_word_offset_lsb = {np.mean(log.fine_word[window_rows]) - word:.2f}")
+    if span is None:
+        return
+    start, stop = references[first + span[0]], references[first + span[1] - 1]
+    outputs = closed.edges("clk_out")
+    window = outputs[(outputs >= start) & (outputs < start + TIE_CYCLES * T_REF)]
+    print(f"tie_pp_ps = {measure.tie_pp(window) * 1e12:.2f}")
+    print(f"ref_spur_dbc = {measure.ref_spur_dbc(window, F_REF):.2f}")
+    toggles = measure.toggles(time, values["xip.dith"], vdd / 2, start, start + TIE_CYCLES * T_REF, 0.05 * vdd)
+    print(f"dither_toggles = {toggles}")
+    np.savetxt(closed.folder / "tie_window.txt", np.column_stack([window, measure.tie(window)]),
+               header="clk_out edge (s), TIE (s)")
+    np.savetxt(closed.folder / "detector_errors.txt", np.column_stack([references, errors]),
+               header="reference edge (s), t_div - t_dtc (s)")

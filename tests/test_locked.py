@@ -1,0 +1,339 @@
+# =============================================================================
+# test_locked.py  known-answer checks of the locked run's measurements
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from kazclk import locked
+from kazclk.cosim import PINS, BenchError, T_REF
+
+PS = 1e-12
+RING = 1 / 862.5e6
+VDD = 1.8
+
+
+# -----------------------------------------------------------------------------
+# Divider count
+# -----------------------------------------------------------------------------
+
+def divider_from(moduli, delay, period=RING, start=10):
+    """Ring edges and the divider edges they launch for a modulus sequence."""
+    ring = np.arange(start + sum(moduli) + 10) * period
+    launch = start + np.concatenate([[0], np.cumsum(moduli)])
+    return ring, ring[launch] + delay
+
+
+MODULI = [18, 17, 17, 17, 18, 17, 17, 17, 18, 17]
+
+
+def test_counts_follow_the_moduli():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    wrong, counts = locked.count_errors(ring, divider, MODULI)
+    assert wrong == 0
+    assert list(counts) == MODULI
+
+
+def test_counts_with_a_delay_longer_than_a_ring_period():
+    ring, divider = divider_from(MODULI, 1.4 * RING)
+    wrong, counts = locked.count_errors(ring, divider, MODULI)
+    assert wrong == 0
+    assert list(counts) == MODULI
+
+
+def test_one_period_long_or_short_counts():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    long = list(MODULI)
+    long[3] += 1
+    assert locked.count_errors(ring, divider, long)[0] == 1
+    short = list(MODULI)
+    short[6] -= 1
+    assert locked.count_errors(ring, divider, short)[0] == 1
+
+
+def test_a_divider_edge_one_ring_cycle_late_counts_twice():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    divider[4] += RING
+    wrong, counts = locked.count_errors(ring, divider, MODULI)
+    assert wrong == 2
+    assert counts[3] == MODULI[3] + 1 and counts[4] == MODULI[4] - 1
+
+
+def test_a_missing_divider_edge_counts():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    divider = np.delete(divider, 5)
+    expected = MODULI[:4] + [MODULI[4]] + MODULI[6:]
+    wrong, counts = locked.count_errors(ring, divider, expected)
+    assert wrong == 1
+    assert counts[4] == MODULI[4] + MODULI[5]
+
+
+def test_count_inputs_that_cannot_be_counted_fail():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    with pytest.raises(BenchError):
+        locked.count_errors(ring, divider, MODULI[:-1])
+    with pytest.raises(BenchError):
+        locked.count_errors(ring, divider[:1], [])
+    with pytest.raises(BenchError):
+        locked.count_errors(np.empty(0), divider, MODULI)
+    with pytest.raises(BenchError):
+        locked.count_errors(ring, divider[::-1], MODULI)
+
+
+# -----------------------------------------------------------------------------
+# Filter moves
+# -----------------------------------------------------------------------------
+
+def filter_words(preset, directions, gear=3):
+    """Fine words of the filter for a run of decisions, as the logic computes them."""
+    kp, ki = locked.GAINS[gear]
+    integral = preset << 6
+    words = [preset, preset]
+    for up in directions:
+        integral = integral + ki if up else integral - ki
+        words.append((integral >> 6) + (kp if up else -kp))
+    return np.array(words), np.full(len(words), gear)
+
+
+def test_moves_rebuilt_from_the_words():
+    directions = [True, True, False, True, False, False, False, True]
+    words, gears = filter_words(2307, directions)
+    first, moves = locked.filter_moves(words, gears, 2307)
+    assert first == 2
+    assert list(moves) == [1 if up else -1 for up in directions]
+
+
+def test_moves_in_gear_1_across_the_integer_part():
+    directions = [True] * 5 + [False] * 3
+    words, gears = filter_words(1000, directions, gear=1)
+    assert list(locked.filter_moves(words, gears, 1000)[1]) == [1] * 5 + [-1] * 3
+
+
+def test_a_word_off_both_candidates_is_garbled():
+    words, gears = filter_words(2307, [True, False, True, True])
+    words[4] += 1
+    moves = locked.filter_moves(words, gears, 2307)[1]
+    assert moves[2] == 0
+
+
+def test_moves_need_a_moving_word_and_matching_gears():
+    with pytest.raises(BenchError):
+        locked.filter_moves(np.full(6, 2307), np.full(6, 3), 2307)
+    words, gears = filter_words(2307, [True, False])
+    with pytest.raises(BenchError):
+        locked.filter_moves(words, gears[:-1], 2307)
+    gears[:] = 0
+    with pytest.raises(BenchError):
+        locked.filter_moves(words, gears, 2307)
+
+
+# -----------------------------------------------------------------------------
+# Sign check
+# -----------------------------------------------------------------------------
+
+TRIP = 33 * PS
+BAND = 5 * PS
+
+
+def test_decisions_that_follow_the_edge_order_pass():
+    errors = np.array([math.nan, -20, 10, 50, 80, 30, 36]) * PS
+    early = np.array([False, True, True, False, False, True, False])
+    moves = np.where(early, -1, 1)
+    wrong, flags = locked.sign_errors(errors, early, moves, TRIP, BAND)
+    assert wrong == 0 and not flags.any()
+
+
+def test_a_swapped_decision_counts_either_way():
+    errors = np.array([-20, 10, 50, 80]) * PS
+    early = np.array([True, True, False, False])
+    for index in (1, 2):
+        swapped = early.copy()
+        swapped[index] = not swapped[index]
+        wrong, flags = locked.sign_errors(errors, swapped, np.where(swapped, -1, 1), TRIP, BAND)
+        assert wrong == 1 and flags[index]
+
+
+def test_a_move_against_its_decision_counts():
+    errors = np.array([-20, 10, 50, 80]) * PS
+    early = np.array([True, True, False, False])
+    moves = np.where(early, -1, 1)
+    moves[3] = -1
+    wrong, flags = locked.sign_errors(errors, early, moves, TRIP, BAND)
+    assert wrong == 1 and flags[3]
+    moves[3] = 0
+    assert locked.sign_errors(errors, early, moves, TRIP, BAND)[0] == 1
+
+
+def test_decisions_inside_the_band_are_not_judged():
+    errors = np.array([29, 37, math.nan]) * PS
+    early = np.array([False, True, True])
+    wrong, _ = locked.sign_errors(errors, early, np.where(early, -1, 1), TRIP, BAND)
+    assert wrong == 0
+    wrong, _ = locked.sign_errors(errors, early, np.where(early, -1, 1), TRIP, 3 * PS)
+    assert wrong == 2
+
+
+def test_sign_inputs_that_do_not_line_up_fail():
+    with pytest.raises(BenchError):
+        locked.sign_errors(np.zeros(3), np.zeros(2, bool), np.ones(3, int), TRIP, BAND)
+    with pytest.raises(BenchError):
+        locked.sign_errors(np.zeros(3), np.zeros(3, bool), np.ones(3, int), math.nan, BAND)
+
+
+# -----------------------------------------------------------------------------
+# Locked window and hand-over
+# -----------------------------------------------------------------------------
+
+def test_locked_window_is_the_last_cycles_about_the_trip_point():
+    errors = np.full(26, TRIP + 10 * PS)
+    errors[3] = TRIP + 60 * PS
+    assert locked.locked_window(errors, TRIP) == (6, 26)
+    errors[3] = TRIP - 60 * PS
+    assert locked.locked_window(errors, TRIP) == (6, 26)
+
+
+def test_locked_window_too_short_either_side():
+    errors = np.full(26, TRIP)
+    errors[8] = TRIP + 51 * PS
+    assert locked.locked_window(errors, TRIP) is None
+    errors[8] = TRIP - 51 * PS
+    assert locked.locked_window(errors, TRIP) is None
+    errors[8] = math.nan
+    assert locked.locked_window(errors, TRIP) is None
+    errors = np.full(26, 45 * PS)
+    assert locked.locked_window(errors, 0.0) == (6, 26)
+    assert locked.locked_window(errors, -10 * PS) is None
+
+
+def test_hand_over_error_and_margins():
+    ring = np.arange(40) * RING
+    release = 5.3 * RING
+    divider = np.array([24 * RING + 350 * PS])
+    dtc = np.array([1 * RING, divider[0] - 420 * PS, divider[0] + T_REF])
+    error, before, after = locked.hand_over(release, ring, divider, dtc)
+    assert error == pytest.approx(420 * PS)
+    assert before == pytest.approx(0.3 * RING)
+    assert after == pytest.approx(0.7 * RING)
+
+
+def test_hand_over_needs_its_edges():
+    ring = np.arange(40) * RING
+    with pytest.raises(BenchError):
+        locked.hand_over(5.3 * RING, ring, np.array([2 * RING]), np.array([2 * RING]))
+    with pytest.raises(BenchError):
+        locked.hand_over(5.3 * RING, ring, np.array([24 * RING]), np.array([24 * RING + T_REF]))
+
+
+def test_reference_shift_keeps_the_release_between_its_ring_edges():
+    assert locked.reference_shift(400 * PS, TRIP, 300 * PS, 860 * PS) == pytest.approx(367 * PS)
+    assert locked.reference_shift(400 * PS, TRIP, 860 * PS, 300 * PS) is None
+    assert locked.reference_shift(-300 * PS, TRIP, 300 * PS, 860 * PS) is None
+    assert locked.reference_shift(-300 * PS, TRIP, 860 * PS, 300 * PS) == pytest.approx(-333 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Cycle table and phase
+# -----------------------------------------------------------------------------
+
+def test_cycle_table_pairs_edges_and_samples_the_sign():
+    references = 3e-9 + np.arange(4) * T_REF
+    falls = references + T_REF / 2
+    dtc = references + 1.5e-9
+    divider = np.array([dtc[1] + 40 * PS, dtc[2] - 25 * PS, dtc[3] + 10 * PS])
+    sign_time = np.array([0, dtc[1] + 2e-9, dtc[1] + 2.1e-9, dtc[2] + 2e-9, dtc[2] + 2.1e-9, 1e-6])
+    sign_value = np.array([0, 0, VDD, VDD, 0, 0])
+    table = locked.cycle_table(references, falls, dtc, divider, sign_time, sign_value, VDD)
+    np.testing.assert_allclose(table[1], dtc)
+    assert math.isnan(table[2][0])
+    np.testing.assert_allclose(table[2][1:], [40 * PS, -25 * PS, 10 * PS], atol=1e-18)
+    assert list(table[3]) == [False, True, False, False]
+
+
+def test_ring_phase_and_frequency():
+    edges = np.arange(100) / 862.5e6
+    assert locked.mean_frequency(edges, 3.3e-9, 53.3e-9) == pytest.approx(862.5e6, rel=1e-12)
+    with pytest.raises(BenchError):
+        locked.ring_phase(edges, [200e-9])
+
+
+# -----------------------------------------------------------------------------
+# Logic log
+# -----------------------------------------------------------------------------
+
+LOG_ROWS = ["0 3.4610 2307 3 36 1 1 18 1 2 16", "1 23.4610 2307 3 36 0 1 18 0 3 3",
+            "2 43.4610 2309 3 36 0 0 17 0 4 40"]
+
+
+def test_log_reads_its_columns(tmp_path):
+    path = tmp_path / "logic.log"
+    path.write_text("\n".join(LOG_ROWS) + "\n")
+    log = locked.LogicLog(path)
+    assert len(log) == 3
+    np.testing.assert_allclose(log.time, [3.461e-9, 23.461e-9, 43.461e-9])
+    assert list(log.fine_word) == [2307, 2307, 2309]
+    assert list(log.div_p) == [18, 18, 17]
+    assert list(log.dtc_f) == [16, 3, 40]
+    assert log.row_at(24e-9) == 1
+    with pytest.raises(BenchError):
+        log.row_at(80e-9)
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", LOG_ROWS[0] + "\n0 5.0 2307 3 36 1 1 18 1 2\n",
+                                  "0 3.4610 2307 3 36 x 1 18 1 2 16\n", LOG_ROWS[1] + "\n" + LOG_ROWS[0] + "\n"])
+def test_log_empty_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "logic.log"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        locked.LogicLog(path)
+
+
+def test_log_missing_fails(tmp_path):
+    with pytest.raises(BenchError):
+        locked.LogicLog(tmp_path / "logic.log")
+
+
+# -----------------------------------------------------------------------------
+# Saved state
+# -----------------------------------------------------------------------------
+
+def write_raw(path, names, rows):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_state_of_the_last_point_before_the_save(tmp_path):
+    names = ["time", "v(supply)", "v(xip.ck)", "v(m.x1.msky130#body)", "v(l_en_ring)", "i(vsupply)"]
+    rows = [[0.0, 1.8, 0.1, 0.0, 0.0, -1e-3], [1e-9, 1.8, 0.7, 0.0, 1.7, -1e-3], [2e-9, 1.8, 1.2, 0.0, 1.8, -1e-3]]
+    write_raw(tmp_path / "run.raw", names, rows)
+    moment, voltages = locked.save_state(tmp_path / "run.raw", 1.5e-9, tmp_path / "state.ic")
+    assert moment == 1e-9
+    assert voltages == {"xip.ck": 0.7, "l_en_ring": 1.7}
+    text = (tmp_path / "state.ic").read_text()
+    assert "+ v(xip.ck)=0.7\n" in text and "+ v(l_en_ring)=1.7\n" in text
+    assert "supply" not in text.split("\n", 1)[1] and "#" not in text and "i(" not in text
+    with pytest.raises(BenchError):
+        locked.save_state(tmp_path / "run.raw", -1e-9, tmp_path / "state.ic")
+
+
+def test_state_from_a_garbled_raw_fails(tmp_path):
+    (tmp_path / "run.raw").write_bytes(b"Title: test\nNo. Variables: 2\n")
+    with pytest.raises(BenchError):
+        locked.save_state(tmp_path / "run.raw", 1e-9, tmp_path / "state.ic")
+    with pytest.raises(BenchError):
+        locked.save_state(tmp_path / "none.raw", 1e-9, tmp_path / "state.ic")
+
+
+def test_held_pins_from_state_levels():
+    levels = {f"l_{pin}": 0.0 for pin in PINS}
+    levels["l_div_p4"] = 1.79
+    levels["l_en_ring"] = 1.2
+    levels["l_out_s0"] = 0.85
+    held = locked.held_from_state(levels, VDD)
+    assert held == (1 << len(PINS) - 1) | (1 << len(PINS) - 1 - PINS.index("en_ring"))
+    del levels["l_band0"]
+    with pytest.raises(BenchError):
+        locked.held_from_state(levels, VDD)
