@@ -338,54 +338,69 @@ def mean_frequency(edges, start, stop):
 # Runs
 # -----------------------------------------------------------------------------
 
-GMIN          = 1e-10                   # lets the cold operating point converge, 0.1 nS at every junction
-OPEN_STEP     = 20e-12
-CLOSED_STEP   = 1 / (F_TARGET * 200)    # 200 time steps a ring cycle
-OPEN_CYCLES   = 13                      # VREG settles from its unloaded start in about 200 ns
-SETTLE_CYCLES = 7                       # after a corrected word
+GMIN           = 1e-10                  # lets the cold operating point converge, 0.1 nS at every junction
+OPEN_STEP      = 20e-12
+CLOSED_STEP    = 1 / (F_TARGET * 200)   # 200 time steps a ring cycle
+OPEN_CYCLES    = 13                     # VREG settles from its unloaded start in about 200 ns
+SETTLE_CYCLES  = 7                      # after a corrected word
 MEASURE_CYCLES = 4
-SAVE_LEAD     = 3e-9                    # before a rising reference edge, in the reference's low phase
-PROBE_SPAN    = 26e-9                   # past the first divider edge of the closed run
-CLOSED_CYCLES = 25
-SHIFT_GUARD   = 150e-12                 # kept between the divider release and a ring edge
-WORD_LIMIT    = 1.0                     # fine LSB from lock at the start
-SIGN_BAND     = 5e-12
-LOCK_WINDOW   = 50e-12
-TIE_CYCLES    = 20
-FIRST_EDGE_COLD = FIRST_EDGE
+SAVE_LEAD      = 3e-9                   # before a rising reference edge, in the reference's low phase
+CONTINUATION   = 26e-9                  # of a saved run, past its first reference cycle after the save
+CLOSED_CYCLES  = 25
+SHIFT_LIMIT    = 0.4e-9                 # earliest reference shift, which keeps the logic's setup clear
+WORD_LIMIT     = 1.0                    # fine LSB from lock at the start
+SIGN_BAND      = 5e-12
+LOCK_WINDOW    = 50e-12
+TIE_CYCLES     = 20
 
-PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "xip.restart", "clk_out", "ref_clk", "bbpd_sign",
-          "xip.vreg", "xip.dith"]
+PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "clk_out", "ref_clk", "bbpd_sign", "xip.vreg", "xip.dith"]
 
-# Start of the closed run: the open word, the ring's gain near it (Hz per fine
-# LSB), and the DTC offset that puts the detector's trip point inside the
-# window the divider restart can reach. Each comes from an earlier run of this
-# bench at its corner.
+# Start of the closed run at each corner: the open word, the ring's gain near
+# it (Hz per fine LSB), and the delay of the cold run's reference that brings
+# the free-running divider edge near the DTC edge at the save, so that the
+# closed run needs only a small shift of the reference. Each comes from an
+# earlier run of this bench at its corner.
 START = {
-    "tt": dict(fine=2307, ring_gain=43.8e3, offset=84),
-    "ss": dict(fine=2496, ring_gain=35e3, offset=80),
-    "ff": dict(fine=2048, ring_gain=55e3, offset=96),
+    "tt": dict(fine=2353, ring_gain=40e3, delay=0.0),
+    "ss": dict(fine=1400, ring_gain=35e3, delay=0.0),
+    "ff": dict(fine=2048, ring_gain=55e3, delay=0.0),
 }
 
 
-class Run:
-    """One ngspice run of the whole deck with the logic, in its own folder."""
+def first_code_step(preset):
+    """DTC code added to the offset at the first closed reference edge.
 
-    def __init__(self, bench, name, word, *, step, stop, first_edge, held=None, state=None, replayed=0,
-                 close=False, offset=None, raw=False):
+    The accumulator is parked at residue 0x3FFF while open, and the DTC map
+    scales its complement by the DTC gain, exactly as the logic does.
+    """
+    return (preset["gain"] * (0xFFFF ^ 0x3FFF) + (1 << 19)) >> 20
+
+
+class Run:
+    """One ngspice run of the whole deck with the logic, in its own folder.
+
+    The divider runs free in every run. An open run holds the DTC at the code
+    of the first closed edge, so its DTC edges are the ones the closed run
+    will see at that edge.
+    """
+
+    def __init__(self, bench, name, word, *, step, stop, first_edge, start=None, close=False, raw=False):
         self.bench, self.name, self.word = bench, name, word
         self.folder = bench.folder / name
-        self.first_edge, self.replayed, self.close = first_edge, replayed, close
-        self.offset = bench.preset["offset"] if offset is None else offset
+        self.first_edge, self.close = first_edge, close
+        self.replayed = start["replayed"] if start else 0
         preset = bench.preset
-        parameters = dict(FAST_CYCLES=replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
-                          START_GEAR=3 if close else 0)
-        if held is not None:
+        offset = preset["offset"] if close else preset["offset"] + first_code_step(preset)
+        parameters = dict(FAST_CYCLES=self.replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
+                          START_GEAR=3 if close else 0, FREE_DIVIDER=1)
+        held = None
+        if start:
+            held = start["held"]
             parameters.update(HELD=held, MASK=held)
-        compiled = compile_logic(self.folder, name, preset, word, self.offset, extra_parameters=parameters)
+        compiled = compile_logic(self.folder, name, preset, word, offset, extra_parameters=parameters)
         self.held = compiled if held is None else held
         write_deck(self.folder, name, self.held, stop, bench.vdd, PROBES, step=step, first_edge=first_edge,
-                   state=state, raw=raw, gmin=GMIN)
+                   state=start["state"] if start else None, raw=raw, gmin=GMIN)
         self.process = launch(self.folder, name)
 
     def finish(self):
@@ -419,38 +434,28 @@ class Bench:
         self.preset = dict(PRESETS[self.corner], **START[self.corner])
         self.points = 0
         self.seconds = 0.0
-        self.runs = []
 
     def account(self, run):
         self.points += run.points
         self.seconds += run.seconds
-        self.runs.append(run)
         print(f"run_{run.name}_cpu_s = {run.seconds:.1f}")
         print(f"run_{run.name}_op_s = {run.op_seconds:.1f}")
         print(f"run_{run.name}_points = {run.points}")
 
-    # ---------------------------------------------------------------- open runs
-
     def cold_run(self, word):
-        stop = FIRST_EDGE_COLD + OPEN_CYCLES * T_REF - SAVE_LEAD + PROBE_SPAN
-        return Run(self, "open", word, step=OPEN_STEP, stop=stop, first_edge=FIRST_EDGE_COLD, raw=True)
+        first_edge = FIRST_EDGE + self.preset["delay"]
+        stop = first_edge + OPEN_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
+        return Run(self, "open", word, step=OPEN_STEP, stop=stop, first_edge=first_edge, raw=True)
 
     def settle_run(self, start, word):
-        stop = start["first_edge"] + SETTLE_CYCLES * T_REF - SAVE_LEAD + PROBE_SPAN
+        stop = start["first_edge"] + SETTLE_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
         return Run(self, f"settle_{word}", word, step=OPEN_STEP, stop=stop, first_edge=start["first_edge"],
-                   held=start["held"], state=start["state"], replayed=start["replayed"], raw=True)
+                   start=start, raw=True)
 
-    def probe_run(self, start, word, offset):
-        return Run(self, f"probe_{offset}", word, step=CLOSED_STEP, stop=PROBE_SPAN,
-                   first_edge=start["first_edge"], held=start["held"], state=start["state"],
-                   replayed=start["replayed"], close=True, offset=offset)
-
-    def closed_run(self, start, word, offset, shift):
+    def closed_run(self, name, start, word, shift, cycles):
         first_edge = start["first_edge"] + shift
-        stop = first_edge + CLOSED_CYCLES * T_REF + 11e-9
-        return Run(self, "closed", word, step=CLOSED_STEP, stop=stop, first_edge=first_edge,
-                   held=start["held"], state=start["state"], replayed=start["replayed"], close=True,
-                   offset=offset)
+        stop = first_edge + cycles * T_REF + (11e-9 if cycles > 1 else 6e-9)
+        return Run(self, name, word, step=CLOSED_STEP, stop=stop, first_edge=first_edge, start=start, close=True)
 
     def restart_point(self, source, save):
         """State, held pins, first reference edge and replay count of a restart at save."""
@@ -461,52 +466,52 @@ class Bench:
         return dict(state=state, held=held_from_state(voltages, self.vdd), first_edge=first_edge,
                     replayed=source.replayed + cycles, moment=moment)
 
-    def save_time(self, run, cycles):
-        return run.reference_edge(cycles) - SAVE_LEAD
-
     def frequency(self, run, cycles):
         """Ring frequency over the MEASURE_CYCLES reference cycles before the save point."""
         stop = run.reference_edge(cycles)
         return mean_frequency(run.ring, stop - MEASURE_CYCLES * T_REF, stop)
 
 
-
-
-
 # -----------------------------------------------------------------------------
 # Hand-over and closed-run figures
 # -----------------------------------------------------------------------------
 
-def hand_over(release, ring_edges, divider_edges, dtc_edges):
-    """First divider edge after the divider's release.
+def reference_shift(dtc_edge, divider_edges, trip, earliest=-SHIFT_LIMIT):
+    """Shift of the reference that puts a divider edge at the trip point after the DTC edge.
 
-    Returns its detector error t_div - t_dtc and the release's distance to the
-    ring edges before and after it. A shift of the reference by dt moves the
-    error by -dt as long as the release keeps between the same two ring edges.
+    A later reference moves the DTC edge later by the same time, while the
+    free-running divider keeps its edges, so the error t_div - t_dtc falls by
+    the shift. The divider edge taken is the first that needs a shift of at
+    least earliest.
     """
-    ring = np.asarray(ring_edges, dtype=float)
-    before = ring[ring <= release]
-    after = ring[ring > release]
-    divider = np.asarray(divider_edges, dtype=float)
-    divider = divider[divider > release]
+    shifts = np.asarray(divider_edges, dtype=float) - dtc_edge - trip
+    usable = shifts[shifts >= earliest]
+    if usable.size == 0:
+        raise BenchError("no divider edge late enough for the DTC edge at hand-over")
+    return float(usable.min())
+
+
+def divider_edges_ahead(edges, until):
+    """Divider edges extended past the end of a run by the last divider period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise BenchError("fewer than two divider edges to extend")
+    period = edges[-1] - edges[-2]
+    count = max(0, int(math.ceil((until - edges[-1]) / period)))
+    return np.concatenate([edges, edges[-1] + period * np.arange(1, count + 1)])
+
+
+def first_error(dtc_edges, divider_edges, after):
+    """Detector error at the first DTC edge after a moment, against the nearest divider edge."""
     dtc = np.asarray(dtc_edges, dtype=float)
-    if before.size == 0 or after.size == 0 or divider.size == 0 or dtc.size == 0:
-        raise BenchError("no divider edge after the release, or no ring edge around it")
-    nearest = dtc[np.argmin(np.abs(dtc - divider[0]))]
-    if abs(nearest - divider[0]) > T_REF / 2:
-        raise BenchError("the first divider edge has no DTC edge within half a reference period")
-    return divider[0] - nearest, release - before[-1], after[0] - release
-
-
-def reference_shift(error, trip, before, after, guard=SHIFT_GUARD):
-    """Shift of the reference that lands the first divider edge on the trip point.
-
-    Returns None when the release would come within guard of a ring edge.
-    """
-    shift = error - trip
-    if -(before - guard) <= shift <= after - guard:
-        return shift
-    return None
+    dtc = dtc[(dtc > after) & (dtc < after + T_REF / 2)]
+    divider = np.asarray(divider_edges, dtype=float)
+    if dtc.size == 0 or divider.size == 0:
+        raise BenchError("no DTC or divider edge at the first closed cycle")
+    nearest = divider[np.argmin(np.abs(divider - dtc[0]))]
+    if abs(nearest - dtc[0]) > T_REF / 2:
+        raise BenchError("the first closed DTC edge has no divider edge within half a reference period")
+    return float(nearest - dtc[0])
 
 
 def cycle_table(ref_rises, ref_falls, dtc_edges, divider_edges, sign_time, sign_value, vdd):
@@ -563,10 +568,10 @@ def step_ratio(source, probe, start):
     """Ring frequency at the closed run's step over that at the open step.
 
     The probe restarts from the source's saved state with the same modulator
-    sequence, so over its first reference cycle both runs see the same DAC and
-    differ only in the time step.
+    sequence, so up to its second reference edge both runs see the same DAC
+    and differ only in the time step and the small shift of the reference.
     """
-    begin, end = 1e-9, start["first_edge"] + T_REF - 1e-9
+    begin, end = 0.5e-9, start["first_edge"] + T_REF - 1e-9
     closed = np.diff(ring_phase(probe.ring, [begin, end]))[0]
     opened = np.diff(ring_phase(source.ring, [start["moment"] + begin, start["moment"] + end]))[0]
     return closed / opened
@@ -575,20 +580,33 @@ def step_ratio(source, probe, start):
 def run():
     bench = Bench()
     preset = bench.preset
+
+    # open run from the operating point, and the trip point beside it
+    source = bench.cold_run(preset["fine"])
     trip = detector_trip_ps(bench.folder / "trip", bench.vdd) * 1e-12
     print(f"trip_ps = {trip * 1e12:.2f}")
-
-    # open run from the operating point
-    source = Run(bench, "open", preset["fine"], step=OPEN_STEP, first_edge=FIRST_EDGE_COLD, raw=True,
-                 stop=FIRST_EDGE_COLD + OPEN_CYCLES * T_REF - SAVE_LEAD + PROBE_SPAN).finish()
+    source.finish()
     cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
     history = []
-    offset = preset["offset"]
 
     for attempt in range(3):
-        save = source.reference_edge(cycles) - SAVE_LEAD
-        start = bench.restart_point(source, save)
-        probe = bench.probe_run(start, word, offset).finish()
+        start = bench.restart_point(source, source.reference_edge(cycles) - SAVE_LEAD)
+
+        # reference shift from the source's own continuation, then a probe of the first closed cycle
+        closed_edge = start["moment"] + start["first_edge"] + T_REF
+        dtc = source.edges("xip.dtc_out")
+        dtc = dtc[(dtc > closed_edge) & (dtc < closed_edge + T_REF / 2)]
+        if dtc.size == 0:
+            raise BenchError("the open run has no DTC edge at the first closed cycle")
+        divider = divider_edges_ahead(source.edges("xip.div_out"), dtc[0] + T_REF)
+        shift = reference_shift(dtc[0], divider, trip)
+        probe = bench.closed_run(f"probe_{attempt}", start, word, shift, 1).finish()
+        error = first_error(probe.edges("xip.dtc_out"), probe.edges("xip.div_out"),
+                            start["first_edge"] + shift + T_REF)
+        print(f"shift_ps_{attempt} = {shift * 1e12:.2f}")
+        print(f"probe_error_ps_{attempt} = {error * 1e12:.2f}")
+
+        # lock word at the closed step
         ratio = step_ratio(source, probe, start)
         frequency = bench.frequency(source, cycles) * ratio
         history.append((word, frequency))
@@ -600,35 +618,20 @@ def run():
         print(f"frequency_{attempt}_mhz = {frequency / 1e6:.5f}")
         print(f"step_ratio_ppm_{attempt} = {(ratio - 1) * 1e6:.1f}")
         print(f"lock_word_{attempt} = {lock:.2f}")
-
-        # hand-over window from the probe
-        release = probe.edges("xip.restart", "fall")
-        if release.size == 0:
-            raise BenchError("the divider's release is not in the probe run")
-        error, before, after = hand_over(release[0], probe.ring, probe.edges("xip.div_out"),
-                                         probe.edges("xip.dtc_out"))
-        shift = reference_shift(error, trip, before, after)
-        print(f"probe_error_ps_{attempt} = {error * 1e12:.2f}")
-        if abs(lock - word) <= WORD_LIMIT and shift is not None:
+        if abs(lock - word) <= WORD_LIMIT:
             break
-        if shift is None:
-            # Move the DTC by the error's distance from the middle of the reachable window.
-            centre = error + (before - after) / 2
-            offset = int(round(offset + (centre - trip) / preset["lsb"]))
-            print(f"offset_{attempt} = {offset}")
-        if abs(lock - word) > WORD_LIMIT:
-            word = int(round(lock))
-            if not 64 <= word <= 4031:
-                raise BenchError(f"corrected fine word {word} lies outside the DAC range")
-            source = bench.settle_run(start, word).finish()
-            cycles = SETTLE_CYCLES
+        word = int(round(lock))
+        if not 64 <= word <= 4031:
+            raise BenchError(f"corrected fine word {word} lies outside the DAC range")
+        source = bench.settle_run(start, word).finish()
+        cycles = SETTLE_CYCLES
     else:
-        raise BenchError("no start within the word and phase limits after three attempts")
+        raise BenchError("no start within one fine LSB of lock after three attempts")
 
     # closed run
-    closed = bench.closed_run(start, word, offset, shift).finish()
+    shift += error - trip
+    closed = bench.closed_run("closed", start, word, shift, CLOSED_CYCLES).finish()
     print(f"start_word = {word}")
-    print(f"start_offset = {offset}")
     print(f"start_shift_ps = {shift * 1e12:.2f}")
     print(f"start_error_lsb = {word - lock:.2f}")
     report(bench, closed, trip, word)

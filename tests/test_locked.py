@@ -206,30 +206,37 @@ def test_locked_window_too_short_either_side():
     assert locked.locked_window(errors, -10 * PS) is None
 
 
-def test_hand_over_error_and_margins():
-    ring = np.arange(40) * RING
-    release = 5.3 * RING
-    divider = np.array([24 * RING + 350 * PS])
-    dtc = np.array([1 * RING, divider[0] - 420 * PS, divider[0] + T_REF])
-    error, before, after = locked.hand_over(release, ring, divider, dtc)
-    assert error == pytest.approx(420 * PS)
-    assert before == pytest.approx(0.3 * RING)
-    assert after == pytest.approx(0.7 * RING)
-
-
-def test_hand_over_needs_its_edges():
-    ring = np.arange(40) * RING
+def test_reference_shift_takes_the_first_divider_edge_late_enough():
+    dtc = 5.0e-9
+    divider = np.array([2.0e-9, 5.3e-9, 26.16e-9])
+    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(267 * PS)
+    divider = np.array([4.8e-9, 25.66e-9])
+    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(-233 * PS)
+    divider = np.array([4.5e-9, 25.36e-9])
+    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(20.327e-9)
     with pytest.raises(BenchError):
-        locked.hand_over(5.3 * RING, ring, np.array([2 * RING]), np.array([2 * RING]))
+        locked.reference_shift(dtc, np.array([1e-9, 4e-9]), TRIP)
+
+
+def test_divider_edges_extended_by_the_last_period():
+    edges = np.array([1e-9, 21.86e-9, 42.72e-9])
+    extended = locked.divider_edges_ahead(edges, 90e-9)
+    np.testing.assert_allclose(extended, [1e-9, 21.86e-9, 42.72e-9, 63.58e-9, 84.44e-9, 105.3e-9])
+    np.testing.assert_allclose(locked.divider_edges_ahead(edges, 40e-9), edges)
     with pytest.raises(BenchError):
-        locked.hand_over(5.3 * RING, ring, np.array([24 * RING]), np.array([24 * RING + T_REF]))
+        locked.divider_edges_ahead(edges[:1], 90e-9)
 
 
-def test_reference_shift_keeps_the_release_between_its_ring_edges():
-    assert locked.reference_shift(400 * PS, TRIP, 300 * PS, 860 * PS) == pytest.approx(367 * PS)
-    assert locked.reference_shift(400 * PS, TRIP, 860 * PS, 300 * PS) is None
-    assert locked.reference_shift(-300 * PS, TRIP, 300 * PS, 860 * PS) is None
-    assert locked.reference_shift(-300 * PS, TRIP, 860 * PS, 300 * PS) == pytest.approx(-333 * PS)
+def test_first_error_against_the_nearest_divider_edge():
+    dtc = np.array([4.9e-9, 24.9e-9, 44.9e-9])
+    divider = np.array([5.6e-9, 24.94e-9, 45.9e-9])
+    assert locked.first_error(dtc, divider, 23e-9) == pytest.approx(40 * PS)
+    divider = np.array([5.6e-9, 24.86e-9, 45.9e-9])
+    assert locked.first_error(dtc, divider, 23e-9) == pytest.approx(-40 * PS)
+    with pytest.raises(BenchError):
+        locked.first_error(dtc, np.array([60e-9]), 23e-9)
+    with pytest.raises(BenchError):
+        locked.first_error(dtc, divider, 50e-9)
 
 
 # -----------------------------------------------------------------------------

@@ -15,6 +15,7 @@ module loop_logic #(
   parameter int STEP_WORD   = 2048,
   parameter int CLOSE_CYCLE = 0,
   parameter int START_GEAR  = 0,
+  parameter int FREE_DIVIDER = 0,
   parameter int FAST_CYCLES = 0,
   parameter int CLOSE_IN_SETUP = 0,
   parameter real TIMING_LSB_NS = 0.007,
@@ -110,8 +111,12 @@ module loop_logic #(
 `endif
 
   // d_cosim under Icarus hangs when a bit above the 32nd of one port
-  // changes, so the pins leave in two ports.
-  assign {pins_high, pins_low} = (setup ? HELD : logic_pins) ^ MASK;
+  // changes, so the pins leave in two ports. FREE_DIVIDER keeps the divider
+  // reset low, so the divider runs through the open cycles and needs no
+  // restart at hand-over.
+  localparam logic [32:0] FREE = FREE_DIVIDER != 0 ? 33'd1 << 27 : 33'd0;
+
+  assign {pins_high, pins_low} = ((setup ? HELD : logic_pins) & ~FREE) ^ MASK;
 
   // ---------------------------------------------------------------- presets
   // The presets go in on a fast private clock before the first reference
