@@ -322,3 +322,129 @@ cycles.
      - as run 3 without ``rshunt``
      - the CI run of this revision, stopped by the bench's 50-minute limit
        before the end of the closed run
+
+5.1 Run started in lock
+-----------------------
+
+The bench ``locked`` holds the whole transistor deck with the logic in
+d_cosim in lock at N.F = 17.25 for 25 closed reference cycles in gear 3, at
+200 time steps a ring cycle (5.8 ps). It derives its start at its corner
+from the runs below, one ngspice run at a time, and every later run starts
+from the node voltages of an earlier one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Run
+     - Step
+     - Purpose
+   * - trip
+     - 1 ps
+     - detector trip point by bisection on the detector alone, divider edge
+       lagging positive
+   * - quiet
+     - 1 us
+     - operating point by a 10 us transient, then 300 us with the ring off and
+       the reference still, so that the bias filters and the DAC gate filter
+       (46 us) settle
+   * - open
+     - 20 ps
+     - 13 open cycles with the ring on; VREG settles from its unloaded start
+       and the ring frequency is taken over the last four cycles
+   * - settle
+     - 20 ps
+     - only when the word is more than one fine LSB from lock: seven open
+       cycles at the corrected word
+   * - probe
+     - 5.8 ps
+     - the first closed cycle, from the open run's state
+   * - closed
+     - 5.8 ps
+     - 25 closed cycles, from the same state
+
+A restart writes every circuit node of a streamed raw file at one time point
+as ``.ic`` lines, 3 ns before a rising reference edge, where the reference,
+DTC, detector and logic pins are quiet. The operating point of the restart
+holds those nodes and solves only the devices' internal nodes, so it takes
+about 2 s. At the same time step a restart follows its source within 0.24 ps
+over 58 ns. The logic restarts from reset, writes its presets, and replays
+the source's open cycles on its setup clock, so its modulator state matches
+the saved DAC. Its pins hold the saved levels until then.
+
+The divider runs free through the open runs (its reset pin is held low), so
+no restart is needed at hand-over. The closed run writes the close on the
+last setup edge and starts in gear 3 through the gear override of the test
+register, with the integrator at the preset word. A shift of the reference
+against the saved state moves the DTC edge and leaves the free-running
+divider edge, so the first closed error falls by the shift. The shift is
+predicted from the open run's own divider edges and its DTC edges, which the
+open runs hold at the code of the first closed edge, and a probe of the
+first closed cycle at 5.8 ps measures what is left. The closed run takes the
+corrected shift.
+
+The lock word is the open run's frequency times the ratio of the ring's
+frequency at 5.8 ps to that at 20 ps (probe against source over the same
+DAC sequence), corrected by the ring's gain from the presets, and by the
+measured secant once a settle run has been made.
+
+The closed run's figures are defined as follows. A divider period counts as
+wrong when the ring edges between two divider edges differ from the modulus
+on the divider's pins at the first edge. A cycle counts as a sign error when
+the decision that the logic captured at the falling reference edge disagrees
+with the edge order at the detector's pins, judged only outside 5 ps of the
+trip point, or when the fine word moves against that decision; each move is
+rebuilt from the logged words and the filter gains. The locked window is the
+last 20 cycles of the trailing run within 50 ps of the trip point. TIE is
+taken over the clk_out edges of that window against a fitted line, and the
+reference spur from a fitted sinusoid at 50 MHz.
+
+5.2 Failures met in the run started in lock
+-------------------------------------------
+
+ngspice's own state save (``snsave`` and ``snload``) does not serve. A
+snapshot keeps the transient's maximum step, so the closed run could not
+change it, XSPICE models are not restored, and ``snload`` sources the deck
+again and runs its control section. The restart uses ``.ic`` from a streamed
+binary raw file instead.
+
+The ring runs faster at the closed run's step than at the open run's: 505
+ppm at 846 MHz and 634 ppm at 944 MHz at tt (12 to 15 fine LSB), measured by
+restarting one state at both steps. A word measured at 20 ps is therefore
+corrected by the probe's ratio, and every phase prediction is checked by the
+probe at 5.8 ps.
+
+The divider's first count after its release is about two ring cycles short
+of its modulus (16 ring edges at modulus 18, 14 at 21), so with the logic's
+release on the rising reference edge its first edge came 1.3 ns before the
+next reference edge and 3 to 7 ns before the DTC edge, which no DTC code
+reaches. A longer first modulus was tried and dropped because the count did
+not follow it. The divider now runs free and the reference is shifted
+instead. The normal start has the same offset at its hand-over, where section 6
+of the architecture asks for a phase error within one ring period; it is not
+fixed here.
+
+The cold operating point of the whole deck fails its Newton, gmin and
+source steps at every corner and ends in ngspice's 10 us transient operating
+point, after 40 s to 10 minutes. That transient leaves the DAC gate filter
+(2.3 Mohm and 20 pF, 46 us) and the bias outputs where they happen to be
+when the DAC's start-up window closes. In three of ten cold runs at tt the
+gate filter sat 260 mV below its input, vref 32 mV high and the ring 11 %
+fast (941 MHz at code 32 against 848 MHz at code 31 in the other state), and
+the ring drifted by about 1 fine LSB a cycle as the filter recovered. A
+300 us transient with ``optran`` alone took more than 15 minutes. The bench
+now skips the Newton, gmin and source steps, takes the 10 us transient
+operating point, and settles it for 300 us with the ring off and the
+reference still (quiet run, 270 to 340 s).
+
+Even from a settled operating point VREG keeps creeping after the ring
+starts, by about 0.3 mV over 300 ns at tt, as the LDO moves from its
+unloaded state. A load current on VREG during the operating point only was
+tried, and it moved the DAC's bias into the wrong state, so it was dropped.
+The 13 open cycles leave a drift that the closed run's first cycles show.
+
+An operating-point run and a run at the closed step cost about 5 CPU s a
+simulated ns at tt on this machine (about 26 ms a time point, 3.3 Newton
+iterations, three quarters of it loading the BSIM4 devices), so the closed
+run alone takes about 2,300 s, more than the plan's 35 minutes for the whole
+bench. ``bypass`` saved 12 % and was not kept.

@@ -97,12 +97,13 @@ def compile_logic(folder, name, preset, fine, offset, close_cycle=0, defines=(),
 # -----------------------------------------------------------------------------
 
 def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, first_edge=FIRST_EDGE,
-               state=None, raw=False, gmin=None):
+               state=None, raw=False, gmin=None, settle=None):
     """Write the whole-deck run.
 
     state names a file of .ic lines to start from, and raw streams every node
     to NAME.raw instead of writing the probes, so that a later run can start
-    from this one's last time point.
+    from this one's last time point. settle, in seconds, finds the
+    operating point by a transient of that length alone.
     """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
@@ -148,6 +149,10 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, fir
     if raw:
         lines += [f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
     lines += [".control", "set num_threads=1", "set xtrtol=7", "set numdgt=15"]
+    if settle:
+        # The Newton, gmin and source steps fail on this deck after minutes, so
+        # the operating point comes from a transient of that length alone.
+        lines += [f"optran 0 0 0 {settle / 100:.4g} {settle:.4g} 0"]
     if raw:
         # Streamed to the file, so ngspice holds no vectors and prints the row count itself.
         lines += ["set filetype=binary", f"run {name}.raw", "rusage all"]
@@ -171,16 +176,7 @@ def launch(folder, name):
 
 def collect(folder, name, process, probes=PROBES):
     text, _ = process.communicate()
-    (folder / f"{name}.log").write_text(text)
-
-    # ngspice cut a step back after Icarus had moved on; the logic then sees
-    # an input up to that far late, which the 50 MHz logic tolerates.
-    reversals = [float(before) - float(after) for before, after in re.findall(REVERSAL, text)]
-    text = re.sub(REVERSAL, "", text)
-    if reversals and max(reversals) > MAX_REVERSAL:
-        raise BenchError(f"run {name}: the logic saw an input {max(reversals) * 1e12:.1f} ps late; see {folder / (name + '.log')}")
-    if process.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.M):
-        raise BenchError(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
+    text = check_log(folder, name, text, process.returncode)
     points = re.search(r"length\(time\)\s*=\s*([0-9.eE+]+)|No\. of Data Rows\s*:\s*([0-9]+)", text)
     seconds = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
     if not points or not seconds:
@@ -193,11 +189,27 @@ def collect(folder, name, process, probes=PROBES):
     return time, values, int(float(points[1] or points[2])), float(seconds[1])
 
 
-def raw_table(path):
+def check_log(folder, name, text, returncode):
+    """Keep the log of a run, and fail on any ngspice error or a late logic input."""
+    (folder / f"{name}.log").write_text(text)
+
+    # ngspice cut a step back after Icarus had moved on; the logic then sees
+    # an input up to that far late, which the 50 MHz logic tolerates.
+    reversals = [float(before) - float(after) for before, after in re.findall(REVERSAL, text)]
+    text = re.sub(REVERSAL, "", text)
+    if reversals and max(reversals) > MAX_REVERSAL:
+        raise BenchError(f"run {name}: the logic saw an input {max(reversals) * 1e12:.1f} ps late; see {folder / (name + '.log')}")
+    if returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.M):
+        raise BenchError(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
+    return text
+
+
+def raw_table(path, transient=True):
     """Vector names and the mapped rows of an ngspice binary raw file of real data.
 
     A run cut short leaves fewer rows than its header promises, and a run
     still streaming has 0 in the header, so the row count comes from the size.
+    A transient has time first and at least two rows, an operating point one.
     """
     path = Path(path)
     if not path.is_file():
@@ -215,11 +227,12 @@ def raw_table(path):
         vectors = [lines[start + 1 + index].split()[1] for index in range(count)]
     except (KeyError, ValueError, IndexError):
         raise BenchError(f"{path}: unreadable raw header") from None
-    if fields.get("Flags") != "real" or vectors[0] != "time":
-        raise BenchError(f"{path}: not a real transient")
+    plot = "Transient Analysis" if transient else "Operating Point"
+    if fields.get("Flags") != "real" or fields.get("Plotname") != plot or (vectors[0] == "time") != transient:
+        raise BenchError(f"{path}: not a real {plot.lower()}")
     offset = marker + len("Binary:\n")
     rows = (path.stat().st_size - offset) // (8 * count)
-    if rows < 2:
+    if rows < (2 if transient else 1):
         raise BenchError(f"{path}: no data")
     return vectors, np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(rows, count))
 

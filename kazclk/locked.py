@@ -21,8 +21,8 @@ from pathlib import Path
 import numpy as np
 
 from kazclk import measure
-from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, T_REF, BenchError, collect,
-                          compile_logic, launch, raw_table, read_raw, write_deck)
+from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, T_REF, BenchError,
+                          check_log, collect, compile_logic, launch, raw_table, write_deck)
 
 CYCLES_PER_REF = N_INTEGER + FRACTION / 65536
 
@@ -191,27 +191,41 @@ def sign_errors(errors, early, moves, trip, band):
 SOURCE_NODES = ("v(supply)", "v(osc)")
 
 
+def write_state(vectors, row, ic_path, label):
+    """Write a row of node voltages as .ic lines and return them by name.
+
+    Internal device nodes (names with #) are left to the operating point,
+    which solves them with every circuit node held.
+    """
+    row = np.asarray(row, dtype=float)
+    nodes = [(column, name) for column, name in enumerate(vectors)
+             if name.startswith("v(") and "#" not in name and name not in SOURCE_NODES]
+    if not nodes or not np.all(np.isfinite(row)):
+        raise BenchError(f"no usable state in {label}")
+    lines = [f"* state of {label}", ".ic"]
+    lines += [f"+ {name}={row[column]:.12g}" for column, name in nodes]
+    Path(ic_path).write_text("\n".join(lines) + "\n")
+    return {name[2:-1]: float(row[column]) for column, name in nodes}
+
+
 def save_state(raw_path, moment, ic_path):
     """Write the node voltages of the last time point at or before moment as .ic lines.
 
-    Returns that point's time and its node voltages by name. Internal device
-    nodes (names with #) are left to the operating point, which solves them
-    with every circuit node held.
+    Returns that point's time and its node voltages by name.
     """
     vectors, table = raw_table(raw_path)
     time = np.asarray(table[:, 0])
     index = int(np.searchsorted(time, moment, side="right")) - 1
     if index < 0:
         raise BenchError(f"{raw_path}: no time point before {moment * 1e9:.3f} ns")
-    row = np.array(table[index])
-    nodes = [(column, name) for column, name in enumerate(vectors)
-             if name.startswith("v(") and "#" not in name and name not in SOURCE_NODES]
-    if not nodes or not np.all(np.isfinite(row)):
-        raise BenchError(f"{raw_path}: no usable state at {time[index] * 1e9:.3f} ns")
-    lines = [f"* state of {Path(raw_path).name} at {time[index]:.15g} s", ".ic"]
-    lines += [f"+ {name}={row[column]:.12g}" for column, name in nodes]
-    Path(ic_path).write_text("\n".join(lines) + "\n")
-    return float(time[index]), {name[2:-1]: float(row[column]) for column, name in nodes}
+    label = f"{Path(raw_path).name} at {time[index]:.15g} s"
+    return float(time[index]), write_state(vectors, table[index], ic_path, label)
+
+
+def save_operating_point(raw_path, ic_path):
+    """Write the node voltages of an operating point as .ic lines and return them."""
+    vectors, table = raw_table(raw_path, transient=False)
+    return write_state(vectors, table[0], ic_path, f"the operating point in {Path(raw_path).name}")
 
 
 def held_from_state(voltages, vdd):
@@ -338,14 +352,16 @@ def mean_frequency(edges, start, stop):
 # Runs
 # -----------------------------------------------------------------------------
 
-GMIN           = 1e-10                  # lets the cold operating point converge, 0.1 nS at every junction
+GMIN           = 1e-10                  # 0.1 nS at every junction, as in every run of the bench
+OP_SETTLE      = 10e-6                  # transient that finds the operating point
+SETTLE         = 300e-6                 # seven time constants of the DAC gate filter
 OPEN_STEP      = 20e-12
 CLOSED_STEP    = 1 / (F_TARGET * 200)   # 200 time steps a ring cycle
 OPEN_CYCLES    = 13                     # VREG settles from its unloaded start in about 200 ns
 SETTLE_CYCLES  = 7                      # after a corrected word
 MEASURE_CYCLES = 4
 SAVE_LEAD      = 3e-9                   # before a rising reference edge, in the reference's low phase
-CONTINUATION   = 26e-9                  # of a saved run, past its first reference cycle after the save
+CONTINUATION   = 30e-9                  # of a saved run past the save: two reference edges and a DTC delay
 CLOSED_CYCLES  = 25
 SHIFT_LIMIT    = 0.4e-9                 # earliest reference shift, which keeps the logic's setup clear
 WORD_LIMIT     = 1.0                    # fine LSB from lock at the start
@@ -361,9 +377,9 @@ PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "clk_out", "ref_clk", "bbpd_si
 # closed run needs only a small shift of the reference. Each comes from an
 # earlier run of this bench at its corner.
 START = {
-    "tt": dict(fine=2353, ring_gain=40e3, delay=0.0),
-    "ss": dict(fine=1400, ring_gain=35e3, delay=0.0),
-    "ff": dict(fine=2048, ring_gain=55e3, delay=0.0),
+    "tt": dict(band=11, fine=40, ring_gain=38e3, delay=0.0),
+    "ss": dict(band=15, fine=1440, ring_gain=30e3, delay=0.0),
+    "ff": dict(band=7, fine=2400, ring_gain=31e3, delay=5.7e-9),
 }
 
 
@@ -376,6 +392,11 @@ def first_code_step(preset):
     return (preset["gain"] * (0xFFFF ^ 0x3FFF) + (1 << 19)) >> 20
 
 
+def pin_mask(names):
+    """The logic pins named, as a mask in the order of the logic's pin word."""
+    return sum(1 << (len(PINS) - 1 - PINS.index(name)) for name in names)
+
+
 class Run:
     """One ngspice run of the whole deck with the logic, in its own folder.
 
@@ -384,15 +405,17 @@ class Run:
     will see at that edge.
     """
 
-    def __init__(self, bench, name, word, *, step, stop, first_edge, start=None, close=False, raw=False):
+    def __init__(self, bench, name, word, *, step, stop, first_edge, start=None, close=False, raw=False,
+                 hold=False, settle=None):
         self.bench, self.name, self.word = bench, name, word
         self.folder = bench.folder / name
-        self.first_edge, self.close = first_edge, close
+        self.first_edge, self.close, self.hold = first_edge, close, hold
         self.replayed = start["replayed"] if start else 0
         preset = bench.preset
         offset = preset["offset"] if close else preset["offset"] + first_code_step(preset)
+        low = ["div_rst", "en_ring"] if hold else ["div_rst"]
         parameters = dict(FAST_CYCLES=self.replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
-                          START_GEAR=3 if close else 0, FREE_DIVIDER=1)
+                          START_GEAR=3 if close else 0, LOW_PINS=pin_mask(low))
         held = None
         if start:
             held = start["held"]
@@ -400,7 +423,7 @@ class Run:
         compiled = compile_logic(self.folder, name, preset, word, offset, extra_parameters=parameters)
         self.held = compiled if held is None else held
         write_deck(self.folder, name, self.held, stop, bench.vdd, PROBES, step=step, first_edge=first_edge,
-                   state=start["state"] if start else None, raw=raw, gmin=GMIN)
+                   state=start["state"] if start else None, raw=raw, gmin=GMIN, settle=settle)
         self.process = launch(self.folder, name)
 
     def finish(self):
@@ -409,7 +432,7 @@ class Run:
         transient = re.search(r"Transient analysis time\s*=\s*([0-9.]+)", text)
         self.op_seconds = self.seconds - float(transient[1]) if transient else math.nan
         self.time, self.values = time, values
-        self.log = LogicLog(self.folder / "logic.log")
+        self.log = None if self.hold else LogicLog(self.folder / "logic.log")
         self.ring = rising(time, values["xip.ck"], self.bench.vdd)
         self.bench.account(self)
         return self
@@ -443,9 +466,20 @@ class Bench:
         print(f"run_{run.name}_points = {run.points}")
 
     def cold_run(self, word):
+        """Open run from a state in which every slow filter has settled.
+
+        The first run settles the operating point for SETTLE with the ring
+        off and the reference still, so it takes long time steps. The bias
+        and DAC filters (up to 46 us) and the DAC's start-up window are far
+        longer than any run at the ring's time step.
+        """
+        quiet = Run(self, "quiet", word, step=1e-6, stop=SETTLE, first_edge=1.0, raw=True, hold=True,
+                    settle=OP_SETTLE).finish()
+        start = self.restart_point(quiet, SETTLE)
         first_edge = FIRST_EDGE + self.preset["delay"]
+        start.update(replayed=0)
         stop = first_edge + OPEN_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
-        return Run(self, "open", word, step=OPEN_STEP, stop=stop, first_edge=first_edge, raw=True)
+        return Run(self, "open", word, step=OPEN_STEP, stop=stop, first_edge=first_edge, start=start, raw=True)
 
     def settle_run(self, start, word):
         stop = start["first_edge"] + SETTLE_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
@@ -461,7 +495,7 @@ class Bench:
         """State, held pins, first reference edge and replay count of a restart at save."""
         state = self.folder / f"state_{source.name}.ic"
         moment, voltages = save_state(source.folder / f"{source.name}.raw", save, state)
-        cycles = int(np.count_nonzero(source.log.time < moment))
+        cycles = 0 if source.hold else int(np.count_nonzero(source.log.time < moment))
         first_edge = source.reference_edge(cycles) - moment
         return dict(state=state, held=held_from_state(voltages, self.vdd), first_edge=first_edge,
                     replayed=source.replayed + cycles, moment=moment)
@@ -564,16 +598,26 @@ def locked_window(errors, trip, window=LOCK_WINDOW, cycles=TIE_CYCLES):
 # Bench
 # -----------------------------------------------------------------------------
 
-def step_ratio(source, probe, start):
+def step_ratio(source_ring, probe_ring, moment, first_edge, shift):
     """Ring frequency at the closed run's step over that at the open step.
 
-    The probe restarts from the source's saved state with the same modulator
-    sequence, so up to its second reference edge both runs see the same DAC
-    and differ only in the time step and the small shift of the reference.
+    The probe restarts at moment from the source's saved state with the same
+    modulator sequence. Up to its second reference edge both runs see the
+    same DAC and differ only in the time step, as long as the reference shift
+    is small. A larger shift moves the DAC's updates, so the window then ends
+    at the first reference edge of either run.
     """
-    begin, end = 0.5e-9, start["first_edge"] + T_REF - 1e-9
-    closed = np.diff(ring_phase(probe.ring, [begin, end]))[0]
-    opened = np.diff(ring_phase(source.ring, [start["moment"] + begin, start["moment"] + end]))[0]
+    source_ring = np.asarray(source_ring, dtype=float)
+    probe_ring = np.asarray(probe_ring, dtype=float)
+    later = source_ring[source_ring > moment]
+    if probe_ring.size < 2 or later.size < 2:
+        raise BenchError("too few ring edges after the restart")
+    begin = max(probe_ring[0], later[0] - moment) + 1e-12
+    end = first_edge + (T_REF - 1e-9 if abs(shift) < 0.5e-9 else min(shift, 0) - 0.2e-9)
+    if end <= begin:
+        raise BenchError("no window before the first reference edge for the step ratio")
+    closed = np.diff(ring_phase(probe_ring, [begin, end]))[0]
+    opened = np.diff(ring_phase(source_ring, [moment + begin, moment + end]))[0]
     return closed / opened
 
 
@@ -581,11 +625,10 @@ def run():
     bench = Bench()
     preset = bench.preset
 
-    # open run from the operating point, and the trip point beside it
-    source = bench.cold_run(preset["fine"])
+    # trip point, then the open run from the operating point; one ngspice run at a time
     trip = detector_trip_ps(bench.folder / "trip", bench.vdd) * 1e-12
     print(f"trip_ps = {trip * 1e12:.2f}")
-    source.finish()
+    source = bench.cold_run(preset["fine"]).finish()
     cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
     history = []
 
@@ -607,7 +650,7 @@ def run():
         print(f"probe_error_ps_{attempt} = {error * 1e12:.2f}")
 
         # lock word at the closed step
-        ratio = step_ratio(source, probe, start)
+        ratio = step_ratio(source.ring, probe.ring, start["moment"], start["first_edge"], shift)
         frequency = bench.frequency(source, cycles) * ratio
         history.append((word, frequency))
         if len(history) > 1:
@@ -621,7 +664,7 @@ def run():
         if abs(lock - word) <= WORD_LIMIT:
             break
         word = int(round(lock))
-        if not 64 <= word <= 4031:
+        if not INTEGRAL_LOW >> 6 <= word <= INTEGRAL_HIGH >> 6:
             raise BenchError(f"corrected fine word {word} lies outside the DAC range")
         source = bench.settle_run(start, word).finish()
         cycles = SETTLE_CYCLES
@@ -650,17 +693,17 @@ def report(bench, closed, trip, word):
     if np.any(rows != np.arange(rows.size)):
         raise BenchError("the logic's cycle log does not follow the reference edges")
 
-    # detector errors from the first divider edge on
-    found = np.flatnonzero(np.isfinite(errors))
-    if found.size == 0:
-        raise BenchError("no divider edge in the closed run")
-    first = int(found[0])
+    # The first reference edge still carries the open DTC code, so the
+    # closed cycles start at the second.
+    first = 1
+    if references.size <= first or not np.isfinite(errors[first]):
+        raise BenchError("no divider edge at the first closed cycle")
     print(f"start_error_ps = {(errors[first] - trip) * 1e12:.2f}")
     print(f"closed_cycles = {references.size - first}")
 
     # count check
     divider = closed.edges("xip.div_out")
-    divider = divider[divider >= dtc[first] - T_REF / 2]
+    divider = divider[divider >= dtc[0] - T_REF / 2]
     expected = [log.div_p[log.row_at(moment)] for moment in divider[:-1]]
     count_wrong, counts = count_errors(closed.ring, divider, expected)
     print(f"count_errors = {count_wrong}")

@@ -15,7 +15,7 @@ module loop_logic #(
   parameter int STEP_WORD   = 2048,
   parameter int CLOSE_CYCLE = 0,
   parameter int START_GEAR  = 0,
-  parameter int FREE_DIVIDER = 0,
+  parameter logic [32:0] LOW_PINS = 33'd0,
   parameter int FAST_CYCLES = 0,
   parameter int CLOSE_IN_SETUP = 0,
   parameter real TIMING_LSB_NS = 0.007,
@@ -111,12 +111,10 @@ module loop_logic #(
 `endif
 
   // d_cosim under Icarus hangs when a bit above the 32nd of one port
-  // changes, so the pins leave in two ports. FREE_DIVIDER keeps the divider
-  // reset low, so the divider runs through the open cycles and needs no
-  // restart at hand-over.
-  localparam logic [32:0] FREE = FREE_DIVIDER != 0 ? 33'd1 << 27 : 33'd0;
-
-  assign {pins_high, pins_low} = ((setup ? HELD : logic_pins) & ~FREE) ^ MASK;
+  // changes, so the pins leave in two ports. LOW_PINS holds pins low for the
+  // whole run, such as the divider reset, so that the divider runs through
+  // the open cycles and needs no restart at hand-over.
+  assign {pins_high, pins_low} = ((setup ? HELD : logic_pins) & ~LOW_PINS) ^ MASK;
 
   // ---------------------------------------------------------------- presets
   // The presets go in on a fast private clock before the first reference
