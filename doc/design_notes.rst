@@ -364,7 +364,7 @@ from the node voltages of an earlier one.
      - 25 closed cycles, from the same state
 
 A restart writes every circuit node of a streamed raw file at one time point
-as ``.ic`` lines, 3 ns before a rising reference edge, where the reference,
+as ``.ic`` lines, 8 ns before a rising reference edge, where the reference,
 DTC, detector and logic pins are quiet. The operating point of the restart
 holds those nodes and solves only the devices' internal nodes, so it takes
 about 2 s. At the same time step a restart follows its source within 0.24 ps
@@ -384,9 +384,10 @@ first closed cycle at 5.8 ps measures what is left. The closed run takes the
 corrected shift.
 
 The lock word is the open run's frequency times the ratio of the ring's
-frequency at 5.8 ps to that at 20 ps (probe against source over the same
-DAC sequence), corrected by the ring's gain from the presets, and by the
-measured secant once a settle run has been made.
+frequency at 5.8 ps to that at 20 ps, corrected by the ring's gain from the
+presets, or by the measured secant once two open words lie at least 16 LSB
+apart. The ratio is taken from the probe against its source over the 7 ns
+before the first reference edge of either run, where both see the same DAC.
 
 The closed run's figures are defined as follows. A divider period counts as
 wrong when the ring edges between two divider edges differ from the modulus
@@ -412,7 +413,12 @@ The ring runs faster at the closed run's step than at the open run's: 505
 ppm at 846 MHz and 634 ppm at 944 MHz at tt (12 to 15 fine LSB), measured by
 restarting one state at both steps. A word measured at 20 ps is therefore
 corrected by the probe's ratio, and every phase prediction is checked by the
-probe at 5.8 ps.
+probe at 5.8 ps. Taken first over the probe's whole first cycle, the ratio
+was biased by the shifted DAC updates of a shifted reference, and over the
+2 ns before the first edge it scattered by 150 ppm (4 fine LSB), so the lock
+word moved from run to run and three attempts at tt ended without a start.
+The restart point was moved from 3 ns to 8 ns before the reference edge to
+lengthen that window.
 
 The divider's first count after its release is about two ring cycles short
 of its modulus (16 ring edges at modulus 18, 14 at 21), so with the logic's

@@ -360,8 +360,8 @@ CLOSED_STEP    = 1 / (F_TARGET * 200)   # 200 time steps a ring cycle
 OPEN_CYCLES    = 13                     # VREG settles from its unloaded start in about 200 ns
 SETTLE_CYCLES  = 7                      # after a corrected word
 MEASURE_CYCLES = 4
-SAVE_LEAD      = 3e-9                   # before a rising reference edge, in the reference's low phase
-CONTINUATION   = 30e-9                  # of a saved run past the save: two reference edges and a DTC delay
+SAVE_LEAD      = 8e-9                   # before a rising reference edge, in the reference's low phase
+CONTINUATION   = 35e-9                  # of a saved run past the save: two reference edges and a DTC delay
 CLOSED_CYCLES  = 25
 SHIFT_LIMIT    = 0.4e-9                 # earliest reference shift, which keeps the logic's setup clear
 WORD_LIMIT     = 1.0                    # fine LSB from lock at the start
@@ -377,9 +377,9 @@ PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "clk_out", "ref_clk", "bbpd_si
 # closed run needs only a small shift of the reference. Each comes from an
 # earlier run of this bench at its corner.
 START = {
-    "tt": dict(band=11, fine=40, ring_gain=38e3, delay=0.0),
+    "tt": dict(band=11, fine=48, ring_gain=38e3, delay=0.0),
     "ss": dict(band=15, fine=1440, ring_gain=30e3, delay=0.0),
-    "ff": dict(band=7, fine=2400, ring_gain=31e3, delay=5.7e-9),
+    "ff": dict(band=7, fine=2566, ring_gain=29e3, delay=0.0),
 }
 
 
@@ -601,11 +601,10 @@ def locked_window(errors, trip, window=LOCK_WINDOW, cycles=TIE_CYCLES):
 def step_ratio(source_ring, probe_ring, moment, first_edge, shift):
     """Ring frequency at the closed run's step over that at the open step.
 
-    The probe restarts at moment from the source's saved state with the same
-    modulator sequence. Up to its second reference edge both runs see the
-    same DAC and differ only in the time step, as long as the reference shift
-    is small. A larger shift moves the DAC's updates, so the window then ends
-    at the first reference edge of either run.
+    The probe restarts at moment from the source's saved state. Up to the
+    first reference edge of either run both see the same DAC and differ only
+    in the time step. Later, a shifted reference moves the DAC's updates,
+    which would bias the ratio by tens of ppm a nanosecond of shift.
     """
     source_ring = np.asarray(source_ring, dtype=float)
     probe_ring = np.asarray(probe_ring, dtype=float)
@@ -613,7 +612,7 @@ def step_ratio(source_ring, probe_ring, moment, first_edge, shift):
     if probe_ring.size < 2 or later.size < 2:
         raise BenchError("too few ring edges after the restart")
     begin = max(probe_ring[0], later[0] - moment) + 1e-12
-    end = first_edge + (T_REF - 1e-9 if abs(shift) < 0.5e-9 else min(shift, 0) - 0.2e-9)
+    end = first_edge + min(shift, 0) - 0.2e-9
     if end <= begin:
         raise BenchError("no window before the first reference edge for the step ratio")
     closed = np.diff(ring_phase(probe_ring, [begin, end]))[0]
@@ -653,9 +652,12 @@ def run():
         ratio = step_ratio(source.ring, probe.ring, start["moment"], start["first_edge"], shift)
         frequency = bench.frequency(source, cycles) * ratio
         history.append((word, frequency))
+        # A secant over a few LSB is buried in the ratio's scatter, so the gain
+        # from the presets serves until the words lie at least 16 LSB apart.
         if len(history) > 1:
             (word_a, frequency_a), (word_b, frequency_b) = history[-2:]
-            gain = (frequency_b - frequency_a) / (word_b - word_a)
+            if abs(word_b - word_a) >= 16:
+                gain = (frequency_b - frequency_a) / (word_b - word_a)
         lock = word + (F_TARGET - frequency) / gain
         print(f"word_{attempt} = {word}")
         print(f"frequency_{attempt}_mhz = {frequency / 1e6:.5f}")

@@ -356,10 +356,10 @@ def test_step_ratio_over_the_common_window():
     moment = 200e-9
     source = moment - 0.3e-9 + np.arange(60) / 862.0e6
     probe = 0.2e-9 + np.arange(60) / (862.0e6 * 1.0005)
-    ratio = locked.step_ratio(source, probe, moment, 3e-9, 0.1e-9)
-    assert ratio == pytest.approx(1.0005, abs=2e-6)
+    ratio = locked.step_ratio(source, probe, moment, 8e-9, 0.1e-9)
+    assert ratio == pytest.approx(1.0005, abs=1e-6)
     slow = 0.2e-9 + np.arange(60) / (862.0e6 * 0.9995)
-    assert locked.step_ratio(source, slow, moment, 3e-9, 4e-9) == pytest.approx(0.9995, abs=2e-5)
+    assert locked.step_ratio(source, slow, moment, 8e-9, -4e-9) == pytest.approx(0.9995, abs=1e-6)
 
 
 def test_step_ratio_needs_edges_and_a_window():
@@ -368,4 +368,4 @@ def test_step_ratio_needs_edges_and_a_window():
     with pytest.raises(BenchError):
         locked.step_ratio(source, np.array([1e-9]), moment, 3e-9, 0.0)
     with pytest.raises(BenchError):
-        locked.step_ratio(source, 2.9e-9 + np.arange(60) / 862.0e6, moment, 3e-9, 4e-9)
+        locked.step_ratio(source, 3.9e-9 + np.arange(60) / 862.0e6, moment, 8e-9, -4e-9)
