@@ -15,12 +15,12 @@ offset. Detector errors are t_div - t_dtc, a late divider edge positive.
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from kazclk import measure
+from kazclk.fits import detector_trip_ps
 from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, T_REF, BenchError,
                           check_log, collect, compile_logic, launch, raw_table, write_deck)
 
@@ -237,86 +237,6 @@ def held_from_state(voltages, vdd):
             raise BenchError(f"the saved state has no node l_{pin}")
         value = (value << 1) | (level > vdd / 2)
     return value
-
-
-# -----------------------------------------------------------------------------
-# Detector trip point
-# -----------------------------------------------------------------------------
-
-TRIP_DECK = """kazclk detector trip point
-.include {header}
-.include {netlist}
-.include {stdcells}
-
-* The divider edge lands near 25 ns + o1 against the clock edge of the
-* second cycle; skew cancels the driver delays so that o1 holds at the pins.
-.param o1=0 skew=-48p ramp=100p
-.param t1={{25e-9+o1+skew}}
-
-vdd     vdd 0 {vdd}
-vclk    clk_source 0 pulse(0 {vdd} 4.95n {{ramp}} {{ramp}} 9.9n 20n)
-rclk    clk_source clk_in 50
-xclk    clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-vd      d_source 0 pwl(0 0 0.5n 0 0.6n {vdd} 2.5n {vdd} 2.6n 0
-+         {{t1}} 0 {{t1+ramp}} {vdd} {{t1+10n}} {vdd} {{t1+10n+ramp}} 0)
-rd      d_source d_in 50
-xd      d_in 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
-xdb     d 0 0 vdd vdd db sky130_fd_sc_hd__inv_2
-cwdiv   d 0 3f
-xdut    clk d db q vdd 0 bbpd
-xsign   q 0 0 vdd vdd sign sky130_fd_sc_hd__buf_2
-csign   sign 0 5f
-
-.options method=trap reltol=1e-4
-.control
-set num_threads=1
-set early = -100e-12
-set late  = 150e-12
-repeat 12
-  let middle = ($early + $late)/2
-  set middle = "$&middle"
-  alterparam o1 = $middle
-  reset
-  tran 1p 33n 0 2p
-  let half = 0.5*v(vdd)[0]
-  meas tran q_level  find v(q) at=32n
-  meas tran clk_edge when v(clk)=half rise=2
-  meas tran d_edge   when v(d)=half rise=2
-  let trip = 1e12*(d_edge - clk_edge)
-  set trip = "$&trip"
-  if q_level gt half
-    set early = $middle
-  else
-    set late = $middle
-  end
-  echo "bisect $middle $trip"
-  destroy all
-end
-echo "trip_ps $trip"
-.endc
-.end
-"""
-
-
-def detector_trip_ps(folder, vdd):
-    """Trip point of the detector at the corner, ps, divider lagging positive.
-
-    A divider edge earlier than the trip point reads as early. The edge times
-    are measured at the detector's pins, so the drivers' delays drop out.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    deck = TRIP_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                            stdcells=stdcells, vdd=vdd)
-    (folder / "trip.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "trip.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "trip.log").write_text(done.stdout + done.stderr)
-    steps = re.findall(r"^bisect (\S+) (\S+)$", done.stdout, re.M)
-    found = re.search(r"^trip_ps (\S+)$", done.stdout, re.M)
-    if done.returncode != 0 or len(steps) != 12 or not found:
-        raise BenchError(f"the detector trip run failed; see {folder / 'trip.log'}")
-    return float(found[1])
 
 
 # -----------------------------------------------------------------------------
@@ -626,7 +546,6 @@ def run():
 
     # trip point, then the open run from the operating point; one ngspice run at a time
     trip = detector_trip_ps(bench.folder / "trip", bench.vdd) * 1e-12
-    print(f"trip_ps = {trip * 1e12:.2f}")
     source = bench.cold_run(preset["fine"]).finish()
     cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
     history = []
