@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from kazclk import measure
-from kazclk.fits import detector_trip_ps
+from kazclk import fits
 from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, T_REF, BenchError,
                           check_log, collect, compile_logic, launch, raw_table, write_deck)
 
@@ -291,15 +291,15 @@ TIE_CYCLES     = 20
 
 PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "clk_out", "ref_clk", "bbpd_sign", "xip.vreg", "xip.dith"]
 
-# Start of the closed run at each corner: the open word, the ring's gain near
-# it (Hz per fine LSB), and the delay of the cold run's reference that brings
-# the free-running divider edge near the DTC edge at the save, so that the
-# closed run needs only a small shift of the reference. Each comes from an
-# earlier run of this bench at its corner.
+# Start of the open run at each corner: band and fine word, the ring's gain
+# near them (Hz per fine LSB), and the delay of the open run's reference that
+# brings the free-running divider edge near the DTC edge at the save, so that
+# the closed run needs only a small shift of the reference. The words are the
+# settling run's presets (design notes, section 4.3); the bench corrects them.
 START = {
-    "tt": dict(band=11, fine=48, ring_gain=38e3, delay=0.0),
-    "ss": dict(band=15, fine=1440, ring_gain=30e3, delay=0.0),
-    "ff": dict(band=7, fine=2566, ring_gain=29e3, delay=0.0),
+    "tt": dict(band=10, fine=2509, ring_gain=38e3, delay=0.0),
+    "ss": dict(band=12, fine=2955, ring_gain=38e3, delay=0.0),
+    "ff": dict(band=7, fine=2595, ring_gain=38e3, delay=0.0),
 }
 
 
@@ -544,8 +544,12 @@ def run():
     bench = Bench()
     preset = bench.preset
 
-    # trip point, then the open run from the operating point; one ngspice run at a time
-    trip = detector_trip_ps(bench.folder / "trip", bench.vdd) * 1e-12
+    # detector trip point and DTC presets at the corner, then the open run; one ngspice run at a time
+    trip = fits.detector_trip_ps(bench.folder / "trip", bench.vdd) * 1e-12
+    deck = fits.Deck(bench.folder / "dtc", "dtc", fits.dtc_deck(bench.vdd))
+    preset.update({key: value for key, value in fits.dtc_fit(deck, 1 / F_TARGET).items()
+                   if key in ("step", "gain", "offset", "lsb")})
+    bench.seconds += deck.seconds
     source = bench.cold_run(preset["fine"]).finish()
     cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
     history = []
