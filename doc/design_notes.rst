@@ -760,9 +760,13 @@ from the node voltages of an earlier one.
      - Step
      - Purpose
    * - trip
-     - 1 ps
+     - 2 ps
      - detector trip point by bisection on the detector alone, divider edge
-       lagging positive
+       lagging positive (the settling run's fit)
+   * - dtc
+     - 5 ps
+     - DTC delay at its eight taps and two fine codes, giving its step, gain
+       and centred offset (the settling run's fit)
    * - quiet
      - 1 us
      - operating point by a 10 us transient, then 300 us with the ring off and
@@ -803,7 +807,9 @@ open runs hold at the code of the first closed edge, and a probe of the
 first closed cycle at 5.8 ps measures what is left. The closed run takes the
 corrected shift.
 
-The lock word is the open run's frequency times the ratio of the ring's
+The open run starts at the band and fine word that the settling run
+derives at the corner (section 4.3). The lock word is the open run's
+frequency times the ratio of the ring's
 frequency at 5.8 ps to that at 20 ps, corrected by the ring's gain from the
 presets, or by the measured secant once two open words lie at least 16 LSB
 apart. The ratio is taken from the probe against its source over the 7 ns
