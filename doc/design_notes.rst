@@ -769,9 +769,8 @@ from the node voltages of an earlier one.
        and centred offset (the settling run's fit)
    * - quiet
      - 1 us
-     - operating point by a 10 us transient, then 300 us with the ring off and
-       the reference still, so that the bias filters and the DAC gate filter
-       (46 us) settle
+     - operating point, then 300 us with the ring off and the reference
+       still, so that the bias filters and the DAC gate filter (46 us) settle
    * - open
      - 20 ps
      - 13 open cycles with the ring on; VREG settles from its unloaded start
@@ -864,10 +863,12 @@ when the DAC's start-up window closes. In three of ten cold runs at tt the
 gate filter sat 260 mV below its input, vref 32 mV high and the ring 11 %
 fast (941 MHz at code 32 against 848 MHz at code 31 in the other state), and
 the ring drifted by about 1 fine LSB a cycle as the filter recovered. A
-300 us transient with ``optran`` alone took more than 15 minutes. The bench
-now skips the Newton, gmin and source steps, takes the 10 us transient
-operating point, and settles it for 300 us with the ring off and the
-reference still (quiet run, 270 to 340 s).
+300 us transient operating point (``optran``) alone took more than 15
+minutes, and a 10 us one without the Newton, gmin and source steps failed at
+ff with the new LDO (time step too small), where ngspice's own sequence
+succeeds. A shunt of 1e12 ohm on every node did not make the Newton steps
+converge. The bench keeps ngspice's sequence and settles its result for
+300 us with the ring off and the reference still (quiet run, 270 to 350 s).
 
 Even from a settled operating point VREG keeps creeping after the ring
 starts, by about 0.3 mV over 300 ns at tt, as the LDO moves from its

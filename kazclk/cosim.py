@@ -97,13 +97,12 @@ def compile_logic(folder, name, preset, fine, offset, close_cycle=0, defines=(),
 # -----------------------------------------------------------------------------
 
 def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, first_edge=FIRST_EDGE,
-               state=None, raw=False, gmin=None, settle=None):
+               state=None, raw=False, gmin=None):
     """Write the whole-deck run.
 
     state names a file of .ic lines to start from, and raw streams every node
     to NAME.raw instead of writing the probes, so that a later run can start
-    from this one's last time point. settle, in seconds, finds the
-    operating point by a transient of that length alone.
+    from this one's last time point.
     """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
@@ -149,10 +148,6 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, fir
     if raw:
         lines += [f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
     lines += [".control", "set num_threads=1", "set xtrtol=7", "set numdgt=15"]
-    if settle:
-        # The Newton, gmin and source steps fail on this deck after minutes, so
-        # the operating point comes from a transient of that length alone.
-        lines += [f"optran 0 0 0 {settle / 100:.4g} {settle:.4g} 0"]
     if raw:
         # Streamed to the file, so ngspice holds no vectors and prints the row count itself.
         lines += ["set filetype=binary", f"run {name}.raw", "rusage all"]

@@ -273,7 +273,6 @@ def mean_frequency(edges, start, stop):
 # -----------------------------------------------------------------------------
 
 GMIN           = 1e-10                  # 0.1 nS at every junction, as in every run of the bench
-OP_SETTLE      = 10e-6                  # transient that finds the operating point
 SETTLE         = 300e-6                 # seven time constants of the DAC gate filter
 OPEN_STEP      = 20e-12
 CLOSED_STEP    = 1 / (F_TARGET * 200)   # 200 time steps a ring cycle
@@ -326,7 +325,7 @@ class Run:
     """
 
     def __init__(self, bench, name, word, *, step, stop, first_edge, start=None, close=False, raw=False,
-                 hold=False, settle=None):
+                 hold=False):
         self.bench, self.name, self.word = bench, name, word
         self.folder = bench.folder / name
         self.first_edge, self.close, self.hold = first_edge, close, hold
@@ -343,7 +342,7 @@ class Run:
         compiled = compile_logic(self.folder, name, preset, word, offset, extra_parameters=parameters)
         self.held = compiled if held is None else held
         write_deck(self.folder, name, self.held, stop, bench.vdd, PROBES, step=step, first_edge=first_edge,
-                   state=start["state"] if start else None, raw=raw, gmin=GMIN, settle=settle)
+                   state=start["state"] if start else None, raw=raw, gmin=GMIN)
         self.process = launch(self.folder, name)
 
     def finish(self):
@@ -393,8 +392,7 @@ class Bench:
         and DAC filters (up to 46 us) and the DAC's start-up window are far
         longer than any run at the ring's time step.
         """
-        quiet = Run(self, "quiet", word, step=1e-6, stop=SETTLE, first_edge=1.0, raw=True, hold=True,
-                    settle=OP_SETTLE).finish()
+        quiet = Run(self, "quiet", word, step=1e-6, stop=SETTLE, first_edge=1.0, raw=True, hold=True).finish()
         start = self.restart_point(quiet, SETTLE)
         first_edge = FIRST_EDGE + self.preset["delay"]
         start.update(replayed=0)
