@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
 
-.PHONY: setup test unit signoff loop locked loop-full plot-lock block rtl-check clean
+.PHONY: setup test unit signoff loop locked loop-full plot-lock plot-tie block rtl-check clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -31,6 +31,13 @@ plot-lock:
 # Run on transistors alone, started in lock
 locked:
 	signoff sim $(CONFIG) locked --corner $(CORNER)
+
+# TIE of the locked run at tt, redrawn from its closed-run files
+LOCKED_TT = build/signoff/kazclk.sim.locked/spec/locked/tt
+
+plot-tie:
+	$(PYTHON) -m kazclk.tieplot $(LOCKED_TT)/closed doc/plots/tie_locked_tt.png tt \
+	    $(shell sed -n 's/^trip_ps = //p' $(LOCKED_TT)/command.log)
 
 # Whole transistor loop from a phase step, about an hour of one core
 loop-full:

@@ -97,12 +97,13 @@ def compile_logic(folder, name, preset, fine, offset, close_cycle=0, defines=(),
 # -----------------------------------------------------------------------------
 
 def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, first_edge=FIRST_EDGE,
-               state=None, raw=False, gmin=None):
+               state=None, raw=False, gmin=None, uic=False):
     """Write the whole-deck run.
 
     state names a file of .ic lines to start from, and raw streams every node
     to NAME.raw instead of writing the probes, so that a later run can start
-    from this one's last time point.
+    from this one's last time point. With uic the run skips the operating
+    point and starts from the .ic lines, every other node at 0 V.
     """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
@@ -146,7 +147,7 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, fir
 
     lines += ["", ".options method=trap reltol=1e-3 klu" + (f" gmin={gmin:g}" if gmin else "")]
     if raw:
-        lines += [f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
+        lines += [f".tran {step:.4g} {stop:.6g} 0 {step:.4g}" + (" uic" if uic else "")]
     lines += [".control", "set num_threads=1", "set xtrtol=7", "set numdgt=15"]
     if raw:
         # Streamed to the file, so ngspice holds no vectors and prints the row count itself.
@@ -154,7 +155,7 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, fir
     else:
         lines += [
             "save " + " ".join(f"v({probe})" for probe in probes),
-            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}" + (" uic" if uic else ""),
             "rusage all",
             "print length(time)",
             "set wr_singlescale",

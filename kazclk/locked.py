@@ -19,10 +19,9 @@ from pathlib import Path
 
 import numpy as np
 
-from kazclk import measure
-from kazclk import fits
-from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, T_REF, BenchError,
-                          check_log, collect, compile_logic, launch, raw_table, write_deck)
+from kazclk import fits, measure, settling
+from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, ROOT, T_REF, BenchError,
+                          check_log, collect, compile_logic, held_pins, launch, raw_table, write_deck)
 
 CYCLES_PER_REF = N_INTEGER + FRACTION / 65536
 
@@ -240,6 +239,70 @@ def held_from_state(voltages, vdd):
 
 
 # -----------------------------------------------------------------------------
+# Core operating point
+# -----------------------------------------------------------------------------
+
+# core ports that are named nodes of the whole deck's top
+CORE_PORTS = {"vreg": "xip.vreg", "dtc_out": "xip.dtc_out", "dith": "xip.dith", "vref": "xip.vref"}
+
+
+def pin_level(held, pin, vdd):
+    return vdd if held >> (len(PINS) - 1 - PINS.index(pin)) & 1 else 0.0
+
+
+def core_deck(held, vdd):
+    """Operating point of the core alone (bias, DAC, filters, LDO, DTC, detector) at the held pins.
+
+    The core holds no bistable loop once the reference is still, so Newton
+    converges here where the whole deck stalls. The LDO is unloaded, as it is
+    with the ring off.
+    """
+    lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.5",
+             "vosc osc 0 0", "rosc osc ref_in 50", "cpad ref_in 0 2p",
+             "vdivout held_div 0 0", "rdivout held_div div_out 200"]
+    for pin in settling.CORE_PINS:
+        lines += [f"v_{pin} o_{pin} 0 {pin_level(held, pin, vdd):g}", f"rlog_{pin} o_{pin} l_{pin} 200"]
+    lines += ["xcore ref_in ref_clk bbpd_sign " + " ".join(f"l_{pin}" for pin in settling.CORE_PINS)
+              + " div_out vreg dtc_out dith vref vdd 0 kazclk_core",
+              ".options klu",
+              ".control", "set num_threads=1", "op", "set filetype=binary", "write core.raw", "rusage time",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def whole_deck_node(name):
+    """The whole deck's node for a node of the core deck, or None for the core deck's own sources."""
+    if name.startswith("xcore."):
+        return "xip." + name
+    if name in CORE_PORTS:
+        return CORE_PORTS[name]
+    if name in ("vdd", "ref_in", "ref_clk", "bbpd_sign") or name.startswith("l_"):
+        return name
+    return None
+
+
+def core_state(folder, held, vdd, ic_path):
+    """Solve the core's operating point and write its node voltages as the whole deck's .ic lines."""
+    deck = fits.Deck(folder, "core", core_deck(held, vdd), [ROOT / "circuits/kazclk.sp"])
+    deck.finish()
+    vectors, table = raw_table(folder / "core.raw", transient=False)
+    nodes = {}
+    for column, vector in enumerate(vectors):
+        name = vector[2:-1] if vector.startswith("v(") and vector.endswith(")") else vector
+        target = None if "#" in name else whole_deck_node(name)
+        if target:
+            nodes[target] = float(table[0, column])
+    if "xip.vreg" not in nodes or not all(math.isfinite(value) for value in nodes.values()):
+        raise BenchError(f"no usable core operating point in {folder / 'core.raw'}")
+    lines = ["* operating point of the core alone", ".ic"]
+    lines += [f"+ v({name})={value:.12g}" for name, value in sorted(nodes.items())]
+    Path(ic_path).write_text("\n".join(lines) + "\n")
+    print(f"core_op_cpu_s = {deck.seconds:.1f}")
+    print(f"core_vreg_v = {nodes['xip.vreg']:.5f}")
+    return deck.seconds
+
+
+# -----------------------------------------------------------------------------
 # Edges and phase
 # -----------------------------------------------------------------------------
 
@@ -273,7 +336,8 @@ def mean_frequency(edges, start, stop):
 # -----------------------------------------------------------------------------
 
 GMIN           = 1e-10                  # 0.1 nS at every junction, as in every run of the bench
-SETTLE         = 300e-6                 # seven time constants of the DAC gate filter
+QUIET          = 5e-6                   # digital blocks settle from 0 V with the core at its operating point
+QUIET_STEP     = 50e-9
 OPEN_STEP      = 20e-12
 CLOSED_STEP    = 1 / (F_TARGET * 200)   # 200 time steps a ring cycle
 OPEN_CYCLES    = 13                     # VREG settles from its unloaded start in about 200 ns
@@ -289,18 +353,6 @@ LOCK_WINDOW    = 50e-12
 TIE_CYCLES     = 20
 
 PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "clk_out", "ref_clk", "bbpd_sign", "xip.vreg", "xip.dith"]
-
-# Start of the open run at each corner: band and fine word, the ring's gain
-# near them (Hz per fine LSB), and the delay of the open run's reference that
-# brings the free-running divider edge near the DTC edge at the save, so that
-# the closed run needs only a small shift of the reference. The words are the
-# settling run's presets (design notes, section 4.3); the bench corrects them.
-START = {
-    "tt": dict(band=10, fine=2509, ring_gain=38e3, delay=0.0),
-    "ss": dict(band=12, fine=2955, ring_gain=38e3, delay=0.0),
-    "ff": dict(band=7, fine=2595, ring_gain=38e3, delay=0.0),
-}
-
 
 def first_code_step(preset):
     """DTC code added to the offset at the first closed reference edge.
@@ -325,7 +377,7 @@ class Run:
     """
 
     def __init__(self, bench, name, word, *, step, stop, first_edge, start=None, close=False, raw=False,
-                 hold=False):
+                 hold=False, initial=None):
         self.bench, self.name, self.word = bench, name, word
         self.folder = bench.folder / name
         self.first_edge, self.close, self.hold = first_edge, close, hold
@@ -334,7 +386,7 @@ class Run:
         offset = preset["offset"] if close else preset["offset"] + first_code_step(preset)
         low = ["div_rst", "en_ring"] if hold else ["div_rst"]
         parameters = dict(FAST_CYCLES=self.replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
-                          START_GEAR=3 if close else 0, LOW_PINS=pin_mask(low))
+                          START_GEAR=3 if close else 0, LOW_PINS=pin_mask(low), HOLD_ALL=int(hold))
         held = None
         if start:
             held = start["held"]
@@ -342,7 +394,7 @@ class Run:
         compiled = compile_logic(self.folder, name, preset, word, offset, extra_parameters=parameters)
         self.held = compiled if held is None else held
         write_deck(self.folder, name, self.held, stop, bench.vdd, PROBES, step=step, first_edge=first_edge,
-                   state=start["state"] if start else None, raw=raw, gmin=GMIN)
+                   state=start["state"] if start else initial, raw=raw, gmin=GMIN, uic=initial is not None)
         self.process = launch(self.folder, name)
 
     def finish(self):
@@ -371,9 +423,9 @@ class Bench:
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
-        if self.corner not in PRESETS or self.corner not in START:
+        if self.corner not in PRESETS:
             raise BenchError(f"no presets for corner {self.corner}")
-        self.preset = dict(PRESETS[self.corner], **START[self.corner])
+        self.preset = dict(PRESETS[self.corner])
         self.points = 0
         self.seconds = 0.0
 
@@ -385,16 +437,22 @@ class Bench:
         print(f"run_{run.name}_points = {run.points}")
 
     def cold_run(self, word):
-        """Open run from a state in which every slow filter has settled.
+        """Open run from the core's operating point.
 
-        The first run settles the operating point for SETTLE with the ring
-        off and the reference still, so it takes long time steps. The bias
-        and DAC filters (up to 46 us) and the DAC's start-up window are far
-        longer than any run at the ring's time step.
+        The whole deck's operating point stalls on its latches, while the
+        core's converges in seconds with every filter at its DC level. The
+        quiet run starts from the core's state with every other node at 0 V
+        (uic), the ring off, the reference still and the pins held, and
+        lets the ring, divider and buffers settle.
         """
-        quiet = Run(self, "quiet", word, step=1e-6, stop=SETTLE, first_edge=1.0, raw=True, hold=True).finish()
-        start = self.restart_point(quiet, SETTLE)
-        first_edge = FIRST_EDGE + self.preset["delay"]
+        offset = self.preset["offset"] + first_code_step(self.preset)
+        held = held_pins(dict(self.preset, offset=offset), word)
+        initial = self.folder / "state_core.ic"
+        self.seconds += core_state(self.folder / "core", held, self.vdd, initial)
+        quiet = Run(self, "quiet", word, step=QUIET_STEP, stop=QUIET, first_edge=1.0, raw=True, hold=True,
+                    initial=initial).finish()
+        start = self.restart_point(quiet, QUIET)
+        first_edge = FIRST_EDGE
         start.update(replayed=0)
         stop = first_edge + OPEN_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
         return Run(self, "open", word, step=OPEN_STEP, stop=stop, first_edge=first_edge, start=start, raw=True)
@@ -538,16 +596,37 @@ def step_ratio(source_ring, probe_ring, moment, first_edge, shift):
     return closed / opened
 
 
+def fine_gain(fit, dac_log):
+    """Ring gain in Hz a fine LSB at 862.5 MHz, from the ring fit and the DAC's local fit."""
+    level, frequency = np.asarray(fit["level"]), np.asarray(fit["frequency"])
+    target = fits.interpolate_level(level, frequency, F_TARGET)
+    slope = float(np.interp(target, level[1:] - np.diff(level) / 2, np.diff(frequency) / np.diff(level)))
+    path = Path(dac_log)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    points = sorted((int(code), float(value)) for code, value in
+                    re.findall(r"(?m)^vreg_([0-9]+)_0\s*=\s*([-+0-9.eE]+)\s*$", path.read_text()))
+    if len(points) < 2:
+        raise BenchError(f"{path}: fewer than two DAC levels")
+    codes, levels = np.array(points).T
+    unit = float(np.polyfit(codes, levels, 1)[0])
+    if not slope > 0 or not unit > 0:
+        raise BenchError(f"ring slope {slope:.4g} Hz/V or DAC unit {unit:.4g} V is not positive")
+    return slope * unit / 64
+
+
 def run():
     bench = Bench()
     preset = bench.preset
 
-    # detector trip point and DTC presets at the corner, then the open run; one ngspice run at a time
-    trip = fits.detector_trip_ps(bench.folder / "trip", bench.vdd) * 1e-12
-    deck = fits.Deck(bench.folder / "dtc", "dtc", fits.dtc_deck(bench.vdd))
-    preset.update({key: value for key, value in fits.dtc_fit(deck, 1 / F_TARGET).items()
-                   if key in ("step", "gain", "offset", "lsb")})
-    bench.seconds += deck.seconds
+    # trip point, DTC presets, band and fine word from the settling run's fits at the corner
+    fit = settling.fit_blocks(bench.folder, bench.vdd)
+    bench.seconds += fit["cpu"]
+    trip = fit["trip"]
+    preset.update({key: fit[key] for key in ("band", "step", "gain", "offset", "lsb")})
+    preset.update(fine=fit["word"], ring_gain=fine_gain(fit, bench.folder / "fits" / "dac_local.log"))
+    print(f"ring_gain_hz_per_lsb = {preset['ring_gain']:.0f}")
+
     source = bench.cold_run(preset["fine"]).finish()
     cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
     history = []

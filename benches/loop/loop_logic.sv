@@ -18,6 +18,7 @@ module loop_logic #(
   parameter logic [32:0] LOW_PINS = 33'd0,
   parameter int FAST_CYCLES = 0,
   parameter int CLOSE_IN_SETUP = 0,
+  parameter int HOLD_ALL = 0,
   parameter logic [32:0] HELD = 33'd0,
   parameter logic [32:0] MASK = 33'd0
 ) (
@@ -142,7 +143,12 @@ module loop_logic #(
       #0.01 setup_clock = 1'b0;
       reg_we = 1'b0;
     end
-    setup = 1'b0;
+
+    // HOLD_ALL keeps the pins at HELD for the whole run, so that a run
+    // started from the core's operating point sees exactly the pins it was
+    // solved at.
+    if (HOLD_ALL == 0)
+      setup = 1'b0;
   end
 
   // ---------------------------------------------------------------- run control
