@@ -369,3 +369,55 @@ def test_step_ratio_needs_edges_and_a_window():
         locked.step_ratio(source, np.array([1e-9]), moment, 3e-9, 0.0)
     with pytest.raises(BenchError):
         locked.step_ratio(source, 3.9e-9 + np.arange(60) / 862.0e6, moment, 8e-9, -4e-9)
+
+
+# -----------------------------------------------------------------------------
+# Start from the fits and the core
+# -----------------------------------------------------------------------------
+
+def write_dac_log(path, levels):
+    path.write_text("".join(f"vreg_{code}_0 = {level}\n" for code, level in levels.items()))
+    return path
+
+
+def test_fine_gain_from_ring_slope_and_dac_unit(tmp_path):
+    # 2 GHz/V ring slope and a 1.28 mV DAC unit give 40 kHz a fine LSB
+    fit = dict(level=[1.20, 1.25, 1.30], frequency=[812.5e6, 912.5e6, 1012.5e6])
+    log = write_dac_log(tmp_path / "dac_local.log", {30: 1.2000, 31: 1.20128, 32: 1.20256})
+    assert locked.fine_gain(fit, log) == pytest.approx(40e3, rel=1e-6)
+
+
+def test_fine_gain_picks_the_slope_at_the_target(tmp_path):
+    log = write_dac_log(tmp_path / "dac_local.log", {30: 1.2000, 31: 1.20128})
+    steep_first = dict(level=[1.20, 1.25, 1.30], frequency=[837.5e6, 987.5e6, 1037.5e6])
+    steep_last = dict(level=[1.20, 1.25, 1.30], frequency=[712.5e6, 762.5e6, 912.5e6])
+    assert locked.fine_gain(steep_first, log) == pytest.approx(3e9 * 1.28e-3 / 64, rel=1e-6)
+    assert locked.fine_gain(steep_last, log) == pytest.approx(3e9 * 1.28e-3 / 64, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels", [{}, {30: 1.2}, {30: 1.2, 31: 1.19}])
+def test_fine_gain_needs_a_rising_dac(tmp_path, levels):
+    fit = dict(level=[1.20, 1.25, 1.30], frequency=[812.5e6, 912.5e6, 1012.5e6])
+    with pytest.raises(BenchError):
+        locked.fine_gain(fit, write_dac_log(tmp_path / "dac_local.log", levels))
+
+
+def test_fine_gain_without_its_log_fails(tmp_path):
+    fit = dict(level=[1.20, 1.25, 1.30], frequency=[812.5e6, 912.5e6, 1012.5e6])
+    with pytest.raises(BenchError):
+        locked.fine_gain(fit, tmp_path / "dac_local.log")
+
+
+def test_core_nodes_map_into_the_whole_deck():
+    assert locked.whole_deck_node("xcore.xdac.vo") == "xip.xcore.xdac.vo"
+    assert locked.whole_deck_node("vreg") == "xip.vreg"
+    assert locked.whole_deck_node("l_dac_d5") == "l_dac_d5"
+    assert locked.whole_deck_node("vdd") == "vdd"
+    for own in ("supply", "osc", "o_dac_d5", "held_div", "div_out"):
+        assert locked.whole_deck_node(own) is None
+
+
+def test_pin_level_reads_the_held_word():
+    held = 1 << (len(PINS) - 1 - PINS.index("dac_d5"))
+    assert locked.pin_level(held, "dac_d5", VDD) == VDD
+    assert locked.pin_level(held, "dac_d4", VDD) == 0.0
