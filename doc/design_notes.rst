@@ -1001,18 +1001,21 @@ from the node voltages of an earlier one.
    * - Run
      - Step
      - Purpose
-   * - trip
-     - 2 ps
-     - detector trip point by bisection on the detector alone, divider edge
-       lagging positive (the settling run's fit)
-   * - dtc
-     - 5 ps
-     - DTC delay at its eight taps and two fine codes, giving its step, gain
-       and centred offset (the settling run's fit)
+   * - fits
+     - –
+     - the settling run's fits at the corner (section 4.3): detector trip
+       point, DTC step, gain and offset, ring band and preset fine word; the
+       ring's slope at 862.5 MHz times the DAC unit gives the first gain in
+       Hz a fine LSB
+   * - core
+     - –
+     - operating point of the core alone (bias, DAC, filters, LDO, DTC and
+       detector) at the held pins
    * - quiet
-     - 1 us
-     - operating point, then 300 us with the ring off and the reference
-       still, so that the bias filters and the DAC gate filter (46 us) settle
+     - 50 ns
+     - 5 us from the core's operating point with every other node at 0 V
+       (``uic``), the ring off, the reference still and the pins held, so
+       that the ring, divider and buffers settle
    * - open
      - 20 ps
      - 13 open cycles with the ring on; VREG settles from its unloaded start
@@ -1048,13 +1051,13 @@ open runs hold at the code of the first closed edge, and a probe of the
 first closed cycle at 5.8 ps measures what is left. The closed run takes the
 corrected shift.
 
-The open run starts at the band and fine word that the settling run
-derives at the corner (section 4.3). The lock word is the open run's
-frequency times the ratio of the ring's
-frequency at 5.8 ps to that at 20 ps, corrected by the ring's gain from the
-presets, or by the measured secant once two open words lie at least 16 LSB
-apart. The ratio is taken from the probe against its source over the 7 ns
-before the first reference edge of either run, where both see the same DAC.
+The open run starts at the band and fine word that the settling run's fits
+give at the corner (section 4.3). The lock word is the open run's frequency
+times the ratio of the ring's frequency at 5.8 ps to that at 20 ps,
+corrected by the gain from the fits, or by the measured secant once two open
+words lie at least 16 LSB apart. The ratio is taken from the probe against
+its source over the 7 ns before the first reference edge of either run,
+where both see the same DAC.
 
 The closed run's figures are defined as follows. A divider period counts as
 wrong when the ring edges between two divider edges differ from the modulus

@@ -348,6 +348,7 @@ CONTINUATION   = 35e-9                  # of a saved run past the save: two refe
 CLOSED_CYCLES  = 25
 SHIFT_LIMIT    = 0.4e-9                 # earliest reference shift, which keeps the logic's setup clear
 WORD_LIMIT     = 1.0                    # fine LSB from lock at the start
+ATTEMPTS       = 4                      # open run and up to three settle runs
 SIGN_BAND      = 5e-12
 LOCK_WINDOW    = 50e-12
 TIE_CYCLES     = 20
@@ -462,6 +463,11 @@ class Bench:
         return Run(self, f"settle_{word}", word, step=OPEN_STEP, stop=stop, first_edge=start["first_edge"],
                    start=start, raw=True)
 
+    def fine_run(self, name, start, word):
+        """The source's continuation past the save again at the closed run's step."""
+        return Run(self, name, word, step=CLOSED_STEP, stop=CONTINUATION, first_edge=start["first_edge"],
+                   start=start)
+
     def closed_run(self, name, start, word, shift, cycles):
         first_edge = start["first_edge"] + shift
         stop = first_edge + cycles * T_REF + (11e-9 if cycles > 1 else 6e-9)
@@ -574,26 +580,30 @@ def locked_window(errors, trip, window=LOCK_WINDOW, cycles=TIE_CYCLES):
 # Bench
 # -----------------------------------------------------------------------------
 
-def step_ratio(source_ring, probe_ring, moment, first_edge, shift):
+def step_ratio(source_ring, fine_ring, moment, settle=1e-9):
     """Ring frequency at the closed run's step over that at the open step.
 
-    The probe restarts at moment from the source's saved state. Up to the
-    first reference edge of either run both see the same DAC and differ only
-    in the time step. Later, a shifted reference moves the DAC's updates,
-    which would bias the ratio by tens of ppm a nanosecond of shift.
+    The fine run restarts at moment from the source's saved state with the
+    same logic and reference, so both see the same DAC and differ only in
+    the time step. Each frequency is a line fit to the ring edges of the
+    common window, which holds the 20 ps run's edge noise (about 0.5 ps) to
+    about 10 ppm. The first settle after the restart is left out.
     """
     source_ring = np.asarray(source_ring, dtype=float)
-    probe_ring = np.asarray(probe_ring, dtype=float)
-    later = source_ring[source_ring > moment]
-    if probe_ring.size < 2 or later.size < 2:
+    fine_ring = np.asarray(fine_ring, dtype=float)
+    later = source_ring[source_ring > moment] - moment
+    if later.size < 2 or fine_ring.size < 2:
         raise BenchError("too few ring edges after the restart")
-    begin = max(probe_ring[0], later[0] - moment) + 1e-12
-    end = first_edge + min(shift, 0) - 0.2e-9
-    if end <= begin:
-        raise BenchError("no window before the first reference edge for the step ratio")
-    closed = np.diff(ring_phase(probe_ring, [begin, end]))[0]
-    opened = np.diff(ring_phase(source_ring, [moment + begin, moment + end]))[0]
-    return closed / opened
+    begin = max(later[0], fine_ring[0]) + settle
+    end = min(later[-1], fine_ring[-1])
+
+    def frequency(edges):
+        edges = edges[(edges >= begin) & (edges <= end)]
+        if edges.size < 8:
+            raise BenchError("fewer than 8 ring edges in the common window of the step ratio")
+        return 1 / np.polyfit(np.arange(edges.size), edges, 1)[0]
+
+    return frequency(fine_ring) / frequency(later)
 
 
 def fine_gain(fit, dac_log):
@@ -631,29 +641,16 @@ def run():
     cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
     history = []
 
-    for attempt in range(3):
+    for attempt in range(ATTEMPTS):
         start = bench.restart_point(source, source.reference_edge(cycles) - SAVE_LEAD)
 
-        # reference shift from the source's own continuation, then a probe of the first closed cycle
-        closed_edge = start["moment"] + start["first_edge"] + T_REF
-        dtc = source.edges("xip.dtc_out")
-        dtc = dtc[(dtc > closed_edge) & (dtc < closed_edge + T_REF / 2)]
-        if dtc.size == 0:
-            raise BenchError("the open run has no DTC edge at the first closed cycle")
-        divider = divider_edges_ahead(source.edges("xip.div_out"), dtc[0] + T_REF)
-        shift = reference_shift(dtc[0], divider, trip)
-        probe = bench.closed_run(f"probe_{attempt}", start, word, shift, 1).finish()
-        error = first_error(probe.edges("xip.dtc_out"), probe.edges("xip.div_out"),
-                            start["first_edge"] + shift + T_REF)
-        print(f"shift_ps_{attempt} = {shift * 1e12:.2f}")
-        print(f"probe_error_ps_{attempt} = {error * 1e12:.2f}")
-
         # lock word at the closed step
-        ratio = step_ratio(source.ring, probe.ring, start["moment"], start["first_edge"], shift)
+        fine = bench.fine_run(f"fine_{attempt}", start, word).finish()
+        ratio = step_ratio(source.ring, fine.ring, start["moment"])
         frequency = bench.frequency(source, cycles) * ratio
         history.append((word, frequency))
         # A secant over a few LSB is buried in the ratio's scatter, so the gain
-        # from the presets serves until the words lie at least 16 LSB apart.
+        # from the fits serves until the words lie at least 16 LSB apart.
         if len(history) > 1:
             (word_a, frequency_a), (word_b, frequency_b) = history[-2:]
             if abs(word_b - word_a) >= 16:
@@ -662,6 +659,7 @@ def run():
         print(f"word_{attempt} = {word}")
         print(f"frequency_{attempt}_mhz = {frequency / 1e6:.5f}")
         print(f"step_ratio_ppm_{attempt} = {(ratio - 1) * 1e6:.1f}")
+        print(f"gain_{attempt}_hz_per_lsb = {gain:.0f}")
         print(f"lock_word_{attempt} = {lock:.2f}")
         if abs(lock - word) <= WORD_LIMIT:
             break
@@ -671,7 +669,20 @@ def run():
         source = bench.settle_run(start, word).finish()
         cycles = SETTLE_CYCLES
     else:
-        raise BenchError("no start within one fine LSB of lock after three attempts")
+        raise BenchError(f"no start within one fine LSB of lock after {ATTEMPTS} attempts")
+
+    # reference shift from the fine run's own edges, then a probe of the first closed cycle
+    closed_edge = start["first_edge"] + T_REF
+    dtc = fine.edges("xip.dtc_out")
+    dtc = dtc[(dtc > closed_edge) & (dtc < closed_edge + T_REF / 2)]
+    if dtc.size == 0:
+        raise BenchError("the fine run has no DTC edge at the first closed cycle")
+    divider = divider_edges_ahead(fine.edges("xip.div_out"), dtc[0] + T_REF)
+    shift = reference_shift(dtc[0], divider, trip)
+    probe = bench.closed_run("probe", start, word, shift, 1).finish()
+    error = first_error(probe.edges("xip.dtc_out"), probe.edges("xip.div_out"), start["first_edge"] + shift + T_REF)
+    print(f"shift_ps = {shift * 1e12:.2f}")
+    print(f"probe_error_ps = {error * 1e12:.2f}")
 
     # closed run
     shift += error - trip

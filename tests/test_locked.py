@@ -355,20 +355,30 @@ def test_first_code_step_matches_the_dtc_map():
 def test_step_ratio_over_the_common_window():
     moment = 200e-9
     source = moment - 0.3e-9 + np.arange(60) / 862.0e6
-    probe = 0.2e-9 + np.arange(60) / (862.0e6 * 1.0005)
-    ratio = locked.step_ratio(source, probe, moment, 8e-9, 0.1e-9)
-    assert ratio == pytest.approx(1.0005, abs=1e-6)
-    slow = 0.2e-9 + np.arange(60) / (862.0e6 * 0.9995)
-    assert locked.step_ratio(source, slow, moment, 8e-9, -4e-9) == pytest.approx(0.9995, abs=1e-6)
+    fast = 0.2e-9 + np.arange(40) / (862.0e6 * 1.0005)
+    slow = 0.2e-9 + np.arange(40) / (862.0e6 * 0.9995)
+    assert locked.step_ratio(source, fast, moment) == pytest.approx(1.0005, abs=1e-7)
+    assert locked.step_ratio(source, slow, moment) == pytest.approx(0.9995, abs=1e-7)
+
+
+def test_step_ratio_averages_edge_noise():
+    # 0.5 ps of edge noise in the 20 ps run moves the ratio by a few ppm only
+    rng = np.random.default_rng(7)
+    moment = 200e-9
+    source = moment + np.arange(60) / 862.0e6 + rng.normal(0, 0.5e-12, 60)
+    fine = np.arange(40) / (862.0e6 * 1.0006)
+    assert locked.step_ratio(source, fine, moment) == pytest.approx(1.0006, abs=20e-6)
 
 
 def test_step_ratio_needs_edges_and_a_window():
     moment = 200e-9
     source = moment + np.arange(60) / 862.0e6
     with pytest.raises(BenchError):
-        locked.step_ratio(source, np.array([1e-9]), moment, 3e-9, 0.0)
+        locked.step_ratio(source, np.array([1e-9]), moment)
     with pytest.raises(BenchError):
-        locked.step_ratio(source, 3.9e-9 + np.arange(60) / 862.0e6, moment, 8e-9, -4e-9)
+        locked.step_ratio(source, 60e-9 + np.arange(6) / 862.0e6, moment)
+    with pytest.raises(BenchError):
+        locked.step_ratio(source[:5], np.arange(40) / 862.0e6, moment)
 
 
 # -----------------------------------------------------------------------------
