@@ -1020,13 +1020,18 @@ from the node voltages of an earlier one.
      - 20 ps
      - 13 open cycles with the ring on; VREG settles from its unloaded start
        and the ring frequency is taken over the last four cycles
+   * - fine
+     - 5.8 ps
+     - the last open or settle run's 35 ns past its save point again, for
+       the ratio of the ring's frequency at the two steps and the edges that
+       predict the reference shift
    * - settle
      - 20 ps
      - only when the word is more than one fine LSB from lock: seven open
-       cycles at the corrected word
+       cycles at the corrected word, then a fine run; at most three
    * - probe
      - 5.8 ps
-     - the first closed cycle, from the open run's state
+     - the first closed cycle at the final word, from the last saved state
    * - closed
      - 5.8 ps
      - 25 closed cycles, from the same state
@@ -1082,13 +1087,18 @@ binary raw file instead.
 The ring runs faster at the closed run's step than at the open run's: 505
 ppm at 846 MHz and 634 ppm at 944 MHz at tt (12 to 15 fine LSB), measured by
 restarting one state at both steps. A word measured at 20 ps is therefore
-corrected by the probe's ratio, and every phase prediction is checked by the
-probe at 5.8 ps. Taken first over the probe's whole first cycle, the ratio
-was biased by the shifted DAC updates of a shifted reference, and over the
-2 ns before the first edge it scattered by 150 ppm (4 fine LSB), so the lock
-word moved from run to run and three attempts at tt ended without a start.
-The restart point was moved from 3 ns to 8 ns before the reference edge to
-lengthen that window.
+corrected by that ratio, and every phase prediction is checked by a probe at
+5.8 ps. Taken first over the probe's whole first cycle, the ratio was biased
+by the shifted DAC updates of a shifted reference. Over the 2 ns, and later
+the 7 ns, before the probe's first reference edge it scattered by 150 to 300
+ppm (4 to 10 fine LSB): 662.6 and then 947.2 ppm in two attempts at ss, 514
+to 663 ppm over the corners. The 20 ps run's ring periods scatter by about
+1 ps (400 to 1,800 ppm a period against the same state at 5.8 ps), so a
+window of a few periods cannot give the ratio to one LSB. The ratio now
+comes from a fine run, the source's 35 ns continuation restarted at 5.8 ps
+with the same logic and reference, by line fits to the ring edges of both
+runs. The probe is run once, at the final word, and its shift is predicted
+from the fine run's own divider and DTC edges.
 
 The divider's first count after its release is about two ring cycles short
 of its modulus (16 ring edges at modulus 18, 14 at 21), so with the logic's
@@ -1112,8 +1122,30 @@ the ring drifted by about 1 fine LSB a cycle as the filter recovered. A
 minutes, and a 10 us one without the Newton, gmin and source steps failed at
 ff with the new LDO (time step too small), where ngspice's own sequence
 succeeds. A shunt of 1e12 ohm on every node did not make the Newton steps
-converge. The bench keeps ngspice's sequence and settles its result for
-300 us with the ring off and the reference still (quiet run, 270 to 350 s).
+converge. ngspice's own sequence followed by a 300 us quiet run converged
+at tt in 102 s, but at ss and ff it had not converged after 10 minutes and
+was stopped, which is the stall that a designed start has to avoid. A supply
+ramp from 0 V over 1 us (``uic``) was tried next. At ff the 300 us quiet run
+then took 288 CPU s and vref was still 8 mV below its final value at its end
+(time constant 66 us through the DAC gate filter), and at ss it reached only
+40 us in 9 minutes. The core alone (bias, DAC, filters, LDO, DTC and
+detector, with the reference still) has no bistable loop that Newton has to
+settle, and its operating point converges in 3 to 6 CPU s at every corner.
+The quiet run now starts from it with ``uic``, every other node at 0 V and
+the logic holding its pins, and runs 5 us (8 to 74 CPU s). At ss vref ended
+34 uV from the core's value and VREG 40 uV, and no node of the core's state
+lies outside the rails.
+
+The settling run's presets in an earlier table of this bench predate the new
+reference, DAC and LDO. At tt the deck ran at 811.8 MHz at band 10 and word
+2509, and the lock word came out at 3842. The bench now takes the band, the
+preset word, the detector trip point and the DTC presets from the settling
+run's fits at its own corner. The fits place the transistor deck 1.0 to 1.4
+% fast (874.1, 872.6 and 870.9 MHz at tt, ss and ff, open runs at 20 ps),
+and the fitted gain was 31 % above the measured secant at ss (38.7 against
+26.7 kHz a fine LSB). The cause of either difference was not traced. The
+start therefore needs two or three settle runs, and the bench allows four
+attempts.
 
 Even from a settled operating point VREG keeps creeping after the ring
 starts, by about 0.3 mV over 300 ns at tt, as the LDO moves from its

@@ -1,17 +1,7 @@
 # =============================================================================
 # locked.py  whole transistor deck started in lock
 # =============================================================================
-"""The run on transistors alone, started in lock (bench `locked`).
-
-An open run from the operating point settles VREG and gives the ring's
-frequency and gain at the preset word. A second open run restarts from its
-last state at the corrected word, settles the DAC filter there and gives the
-ring edges that the closed run will see. The closed run restarts from the
-second run's state a few cycles before its end, with the logic replaying the
-open cycles so that the modulator matches the saved DAC, closes in gear 3 and
-places the first divider edge on the detector's trip point through the DTC
-offset. Detector errors are t_div - t_dtc, a late divider edge positive.
-"""
+"""Detector errors are t_div - t_dtc throughout, a late divider edge positive."""
 import math
 import os
 import re

@@ -431,3 +431,131 @@ def test_pin_level_reads_the_held_word():
     held = 1 << (len(PINS) - 1 - PINS.index("dac_d5"))
     assert locked.pin_level(held, "dac_d5", VDD) == VDD
     assert locked.pin_level(held, "dac_d4", VDD) == 0.0
+
+
+# -----------------------------------------------------------------------------
+# Report of a closed run
+# -----------------------------------------------------------------------------
+
+def square(time, edges, vdd=VDD, ramp=20 * PS, start_high=False):
+    """A logic waveform toggling at each edge time, with linear ramps."""
+    levels = np.full(time.size, vdd if start_high else 0.0)
+    high = start_high
+    for edge in edges:
+        target = 0.0 if high else vdd
+        ramp_part = np.clip((time - edge) / ramp, 0, 1)
+        after = time >= edge
+        levels[after] = (levels[after] * (1 - ramp_part[after]) + target * ramp_part[after])
+        high = not high
+    return levels
+
+
+class ClosedRun:
+    """Waveforms and cycle log of a closed run in lock, built from known edges."""
+
+    def __init__(self, folder, trip=35 * PS, swap=None, count_slip=None, cycles=26):
+        self.folder = folder
+        self.trip = trip
+        self.word = 1000
+        moduli = [18, 17, 17, 17] * 8
+        first_reference = 8e-9
+        references = first_reference + np.arange(cycles) * T_REF
+        stop = references[-1] + 11e-9
+
+        # divider edges from the moduli, ring edges underneath, DTC edges before them
+        periods = np.array(moduli[:cycles])
+        if count_slip is not None:
+            periods[count_slip] += 1
+        divider = first_reference + 1e-9 + RING * np.concatenate([[0], np.cumsum(periods)])[:cycles]
+        ring = divider[0] - 0.3e-9 + RING * np.arange(-int(divider[0] / RING) + 1, 600)
+        ring = ring[(ring > 0.1e-9) & (ring < stop - 0.1e-9)]
+        wander = 8 * PS * np.where(np.arange(cycles) % 3 == 0, 1, -1)
+        errors = trip + wander
+        dtc = divider - errors
+
+        # decisions, as the logic samples them at the falling reference edge
+        early = errors < trip
+        if swap is not None:
+            early[swap] = not early[swap]
+
+        # fine words through the gear-3 filter, a move two rows after its decision
+        integral = self.word << 6
+        words = [self.word, self.word]
+        for decision in early[:cycles - 2]:
+            integral += -1 if decision else 1
+            words.append((integral >> 6) + (-2 if decision else 2))
+        gears = [0] + [3] * (cycles - 1)
+        rows = [f"{row} {references[row] * 1e9:.4f} {words[row]} {gears[row]} 15 0 0 {moduli[row]} 0 3 10"
+                for row in range(cycles)]
+        (folder / "logic.log").write_text("\n".join(rows) + "\n")
+        self.log = locked.LogicLog(folder / "logic.log")
+
+        self.time = np.arange(0, stop, 5 * PS)
+        sign_edges = []
+        level = False
+        for edge, decision in zip(dtc, early):
+            if decision != level:
+                sign_edges.append(edge + 0.3e-9)
+                level = decision
+        ring_falls = ring + RING / 2
+        self.values = {
+            "ref_clk": square(self.time, np.sort(np.concatenate([references, references + T_REF / 2]))),
+            "xip.dtc_out": square(self.time, np.sort(np.concatenate([dtc, dtc + 2e-9]))),
+            "xip.div_out": square(self.time, np.sort(np.concatenate([divider, divider + 8 * RING]))),
+            "bbpd_sign": square(self.time, sign_edges),
+            "xip.ck": square(self.time, np.sort(np.concatenate([ring, ring_falls]))),
+            "clk_out": square(self.time, np.sort(np.concatenate([ring, ring_falls])) + 60 * PS),
+            "xip.dith": square(self.time, references[1:] + 1e-9),
+        }
+        self.ring = locked.rising(self.time, self.values["xip.ck"], VDD)
+
+    def edges(self, probe, edge="rise"):
+        find = locked.rising if edge == "rise" else locked.falling
+        return find(self.time, self.values[probe], VDD)
+
+
+class Bench:
+    vdd = VDD
+
+
+def figures_of(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_report_of_a_clean_closed_run(tmp_path, capsys):
+    run = ClosedRun(tmp_path)
+    locked.report(Bench(), run, run.trip, run.word)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["count_errors"] == 0
+    assert figures["counted_periods"] >= 24
+    assert figures["sign_errors"] == 0
+    assert figures["sign_judged"] == 24
+    assert figures["start_error_ps"] == pytest.approx(-8, abs=0.5)
+    assert figures["locked_cycles"] == 25
+    assert figures["tie_pp_ps"] < 1
+    assert figures["dither_toggles"] == 20
+    assert (tmp_path / "tie_window.txt").is_file()
+
+
+@pytest.mark.parametrize("swap", [4, 11])
+def test_report_counts_a_swapped_decision(tmp_path, capsys, swap):
+    run = ClosedRun(tmp_path, swap=swap)
+    locked.report(Bench(), run, run.trip, run.word)
+    assert figures_of(capsys.readouterr().out)["sign_errors"] == 1
+
+
+def test_report_counts_a_long_divider_period(tmp_path, capsys):
+    run = ClosedRun(tmp_path, count_slip=6)
+    locked.report(Bench(), run, run.trip, run.word)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["count_errors"] == 1
+    assert figures["sign_errors"] == 0
+
+
+def test_report_without_a_log_row_for_each_reference_fails(tmp_path):
+    run = ClosedRun(tmp_path)
+    rows = (tmp_path / "logic.log").read_text().splitlines()
+    (tmp_path / "logic.log").write_text("\n".join(rows[1:]) + "\n")
+    run.log = locked.LogicLog(tmp_path / "logic.log")
+    with pytest.raises(BenchError):
+        locked.report(Bench(), run, run.trip, run.word)
