@@ -439,15 +439,12 @@ def test_pin_level_reads_the_held_word():
 
 def square(time, edges, vdd=VDD, ramp=20 * PS, start_high=False):
     """A logic waveform toggling at each edge time, with linear ramps."""
-    levels = np.full(time.size, vdd if start_high else 0.0)
-    high = start_high
-    for edge in edges:
-        target = 0.0 if high else vdd
-        ramp_part = np.clip((time - edge) / ramp, 0, 1)
-        after = time >= edge
-        levels[after] = (levels[after] * (1 - ramp_part[after]) + target * ramp_part[after])
-        high = not high
-    return levels
+    edges = np.asarray(edges, dtype=float)
+    before = (np.arange(edges.size) % 2 == 0) != start_high
+    points = np.column_stack([edges, edges + ramp]).ravel()
+    levels = np.column_stack([np.where(before, 0.0, vdd), np.where(before, vdd, 0.0)]).ravel()
+    return np.interp(time, np.concatenate([[time[0]], points]),
+                     np.concatenate([[vdd if start_high else 0.0], levels]))
 
 
 class ClosedRun:
