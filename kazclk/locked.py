@@ -331,14 +331,14 @@ QUIET_STEP     = 50e-9
 OPEN_STEP      = 20e-12
 CLOSED_STEP    = 1 / (F_TARGET * 200)   # 200 time steps a ring cycle
 OPEN_CYCLES    = 13                     # VREG settles from its unloaded start in about 200 ns
-SETTLE_CYCLES  = 7                      # after a corrected word
+SETTLE_CYCLES  = 10                     # after a corrected word; the ring still drifts 100 ns after a step
 MEASURE_CYCLES = 4
 SAVE_LEAD      = 8e-9                   # before a rising reference edge, in the reference's low phase
 CONTINUATION   = 35e-9                  # of a saved run past the save: two reference edges and a DTC delay
 CLOSED_CYCLES  = 25
 SHIFT_LIMIT    = 0.4e-9                 # earliest reference shift, which keeps the logic's setup clear
 WORD_LIMIT     = 1.0                    # fine LSB from lock at the start
-ATTEMPTS       = 4                      # open run and up to three settle runs
+ATTEMPTS       = 3                      # open run and up to two settle runs
 SIGN_BAND      = 5e-12
 LOCK_WINDOW    = 50e-12
 TIE_CYCLES     = 20
@@ -596,6 +596,21 @@ def step_ratio(source_ring, fine_ring, moment, settle=1e-9):
     return frequency(fine_ring) / frequency(later)
 
 
+def history_gain(history, fitted):
+    """Ring gain in Hz a fine LSB from the measured words, or the fitted gain.
+
+    A settle run still lags its word step by a few LSB, so a secant can be
+    far off. The slope is a line fit over every measured word, taken only
+    when the words span at least 16 LSB and the slope lies within a factor
+    of two of the fitted gain.
+    """
+    words = np.array([word for word, _ in history], dtype=float)
+    if words.size < 2 or np.ptp(words) < 16:
+        return fitted
+    slope = float(np.polyfit(words, [frequency for _, frequency in history], 1)[0])
+    return slope if fitted / 2 <= slope <= fitted * 2 else fitted
+
+
 def fine_gain(fit, dac_log):
     """Ring gain in Hz a fine LSB at 862.5 MHz, from the ring fit and the DAC's local fit."""
     level, frequency = np.asarray(fit["level"]), np.asarray(fit["frequency"])
@@ -639,27 +654,24 @@ def run():
         ratio = step_ratio(source.ring, fine.ring, start["moment"])
         frequency = bench.frequency(source, cycles) * ratio
         history.append((word, frequency))
-        # A secant over a few LSB is buried in the ratio's scatter, so the gain
-        # from the fits serves until the words lie at least 16 LSB apart.
-        if len(history) > 1:
-            (word_a, frequency_a), (word_b, frequency_b) = history[-2:]
-            if abs(word_b - word_a) >= 16:
-                gain = (frequency_b - frequency_a) / (word_b - word_a)
+        gain = history_gain(history, preset["ring_gain"])
         lock = word + (F_TARGET - frequency) / gain
         print(f"word_{attempt} = {word}")
         print(f"frequency_{attempt}_mhz = {frequency / 1e6:.5f}")
         print(f"step_ratio_ppm_{attempt} = {(ratio - 1) * 1e6:.1f}")
         print(f"gain_{attempt}_hz_per_lsb = {gain:.0f}")
         print(f"lock_word_{attempt} = {lock:.2f}")
-        if abs(lock - word) <= WORD_LIMIT:
+        if abs(lock - word) <= WORD_LIMIT or attempt == ATTEMPTS - 1:
             break
         word = int(round(lock))
         if not INTEGRAL_LOW >> 6 <= word <= INTEGRAL_HIGH >> 6:
             raise BenchError(f"corrected fine word {word} lies outside the DAC range")
         source = bench.settle_run(start, word).finish()
         cycles = SETTLE_CYCLES
-    else:
-        raise BenchError(f"no start within one fine LSB of lock after {ATTEMPTS} attempts")
+
+    # A start further than WORD_LIMIT from lock still closes, so that the
+    # count and sign checks are made; its error is printed.
+    print(f"start_word_limit_met = {int(abs(lock - word) <= WORD_LIMIT)}")
 
     # reference shift from the fine run's own edges, then a probe of the first closed cycle
     closed_edge = start["first_edge"] + T_REF

@@ -556,3 +556,18 @@ def test_report_without_a_log_row_for_each_reference_fails(tmp_path):
     run.log = locked.LogicLog(tmp_path / "logic.log")
     with pytest.raises(BenchError):
         locked.report(Bench(), run, run.trip, run.word)
+
+
+def test_history_gain_fits_every_word():
+    fitted = 40e3
+    assert locked.history_gain([(1000, 862.5e6)], fitted) == fitted
+    assert locked.history_gain([(1000, 862.5e6), (1010, 862.9e6)], fitted) == fitted
+    history = [(1139, 874.0e6), (886, 863.9e6), (864, 863.0e6)]
+    assert locked.history_gain(history, fitted) == pytest.approx(40e3, rel=0.01)
+    assert locked.history_gain(history[::-1], fitted) == pytest.approx(40e3, rel=0.01)
+
+
+@pytest.mark.parametrize("slope", [5e3, 170e3, -40e3])
+def test_history_gain_outside_a_factor_of_two_keeps_the_fit(slope):
+    history = [(1000, 862.5e6), (1100, 862.5e6 + 100 * slope)]
+    assert locked.history_gain(history, 40e3) == 40e3
