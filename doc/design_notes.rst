@@ -1027,8 +1027,8 @@ from the node voltages of an earlier one.
        predict the reference shift
    * - settle
      - 20 ps
-     - only when the word is more than one fine LSB from lock: seven open
-       cycles at the corrected word, then a fine run; at most three
+     - only when the word is more than one fine LSB from lock: ten open
+       cycles at the corrected word, then a fine run; at most two
    * - probe
      - 5.8 ps
      - the first closed cycle at the final word, from the last saved state
@@ -1059,8 +1059,9 @@ corrected shift.
 The open run starts at the band and fine word that the settling run's fits
 give at the corner (section 4.3). The lock word is the open run's frequency
 times the ratio of the ring's frequency at 5.8 ps to that at 20 ps,
-corrected by the gain from the fits, or by the measured secant once two open
-words lie at least 16 LSB apart. The ratio is taken from the probe against
+corrected by the gain from the fits, or by a line fit over the measured words
+once they span 16 LSB and its slope lies within a factor of two of the fitted
+gain. The ratio is taken from the probe against
 its source over the 7 ns before the first reference edge of either run,
 where both see the same DAC.
 
@@ -1146,6 +1147,17 @@ and the fitted gain was 31 % above the measured secant at ss (38.7 against
 26.7 kHz a fine LSB). The cause of either difference was not traced. The
 start therefore needs two or three settle runs, and the bench allows four
 attempts.
+
+A settle run of seven cycles still lags its word step. After a step of 262
+LSB at ss the ring fell from 867.6 to 862.9 MHz over the 60 to 140 ns in
+which its frequency was measured, and after 90 LSB it was still falling by
+0.2 MHz every 20 ns at the end. The lag biased every secant, so the gains
+found at tt were 42.1 and then 65.3 kHz a fine LSB and at ss 28.9, 48.6 and
+5.9 kHz, and the words wandered (886, 864, 872 and 883 at tt) instead of
+converging. The settle runs now hold ten cycles, the gain is a line fit over
+every measured word, kept only within a factor of two of the fitted gain,
+and after three attempts the closed run starts at the last word with its
+error printed, so that the count and sign checks are still made.
 
 Even from a settled operating point VREG keeps creeping after the ring
 starts, by about 0.3 mV over 300 ns at tt, as the LDO moves from its
