@@ -1170,3 +1170,54 @@ simulated ns at tt on this machine (about 26 ms a time point, 3.3 Newton
 iterations, three quarters of it loading the BSIM4 devices), so the closed
 run alone takes about 2,300 s, more than the plan's 35 minutes for the whole
 bench. ``bypass`` saved 12 % and was not kept.
+
+The cost was measured on the runs themselves rather than on separate short
+windows. KLU is in use in every run (the logs name it as the linear solver).
+The quiet run fell from 270 to 350 s to 8 to 99 s with the start from the
+core. The open runs were kept at 13 cycles, because at ss the ring was still
+rising by 0.5 MHz every 20 ns at 140 ns after its start. A fine run costs
+about 150 s and a probe about 190 s.
+
+5.3 Runs of the bench locked
+----------------------------
+
+Every run of the bench ``locked`` is listed below, with its revision's
+start, its outcome and its CPU time. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Run
+     - Setup
+     - Outcome
+   * - L1
+     - tt and ff, ngspice's 10 us transient operating point without the
+       Newton steps, 300 us quiet run, presets from a table
+     - tt failed in the DTC fit after 14 s, probably because a second run
+       had been started in the same folder; ff failed in the quiet run's
+       operating point (time step too small) after 120 s
+   * - L2
+     - tt, ss and ff, ngspice's own operating-point sequence, 300 us quiet
+       run, presets from a table
+     - tt: operating point 101.6 s, quiet run 115.7 s (376 points), open
+       run 460.7 s (14,831 points) at 811.8 MHz for band 10 and word 2509,
+       lock word 3842; stopped after 1,114 s. ss and ff: operating point
+       not converged after 630 s, stopped
+   * - L3
+     - ss and ff quiet runs only, supply ramp from 0 V over 1 us, ``uic``
+     - ff 288 CPU s for 300 us, vref 8 mV from its final value; ss 40 us in
+       9 minutes, stopped
+   * - L4
+     - tt, ss and ff, start from the core's operating point and the
+       settling run's fits, ratio from the probe
+     - every corner reached its open run: core 2.9 to 5.6 s, quiet 7.6, 73.8
+       and 9.1 s, open 436 to 497 s (14,830 to 15,038 points); ratios of
+       662.6 and 947.2 ppm at ss in two attempts; stopped for the fine run
+   * - L5
+     - as L4 with the ratio from a fine run, seven settle cycles, four
+       attempts
+     - tt words 1139, 886, 864, 872 at 874.07, 863.41, 861.97, 861.76 MHz,
+       no start within one LSB after 2,110 s of CPU time; ss words 2290,
+       2028, 1938, 1975, last secant 5.9 kHz a fine LSB, no start; the
+       ratio held 571 to 729 ppm over the corners
