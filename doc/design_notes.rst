@@ -1218,6 +1218,6 @@ start, its outcome and its CPU time. Figures are from the schematic.
      - as L4 with the ratio from a fine run, seven settle cycles, four
        attempts
      - tt words 1139, 886, 864, 872 at 874.07, 863.41, 861.97, 861.76 MHz,
-       no start within one LSB after 2,110 s of CPU time; ss words 2290,
+       no start within one LSB after 1,896 CPU s of runs past the fits; ss words 2290,
        2028, 1938, 1975, last secant 5.9 kHz a fine LSB, no start; the
        ratio held 571 to 729 ppm over the corners
