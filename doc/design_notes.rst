@@ -1157,7 +1157,11 @@ found at tt were 42.1 and then 65.3 kHz a fine LSB and at ss 28.9, 48.6 and
 converging. The settle runs now hold ten cycles, the gain is a line fit over
 every measured word, kept only within a factor of two of the fitted gain,
 and after three attempts the closed run starts at the last word with its
-error printed, so that the count and sign checks are still made.
+error printed, so that the count and sign checks are still made. Even
+without a step the frequency over four cycles at 20 ps scatters by about
+0.15 MHz, 3 fine LSB at ff (862.40 and 862.66 MHz at words 912 and 914,
+where the fitted gain gives 0.10 MHz), so a start within one LSB is reached
+only by chance with this method.
 
 Even from a settled operating point VREG keeps creeping after the ring
 starts, by about 0.3 mV over 300 ns at tt, as the LDO moves from its
@@ -1219,5 +1223,6 @@ start, its outcome and its CPU time. Figures are from the schematic.
        attempts
      - tt words 1139, 886, 864, 872 at 874.07, 863.41, 861.97, 861.76 MHz,
        no start within one LSB after 1,896 CPU s of runs past the fits; ss words 2290,
-       2028, 1938, 1975, last secant 5.9 kHz a fine LSB, no start; the
-       ratio held 571 to 729 ppm over the corners
+       2028, 1938, 1975, last secant 5.9 kHz a fine LSB, no start; ff words
+       1078, 916, 912, 914 at 870.94, 862.72, 862.40, 862.66 MHz, last lock
+       word 910.9, no start; the ratio held 456 to 729 ppm over the corners
