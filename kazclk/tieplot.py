@@ -3,9 +3,8 @@
 # =============================================================================
 """python3 -m kazclk.tieplot RUN_FOLDER OUTPUT.png CORNER TRIP_PS
 
-Draws the output clock's TIE over the locked window and the detector error
-of every closed cycle from the files the locked bench leaves in the closed
-run's folder. The picture is generated and says so.
+The picture is generated and says so. Without a locked window the TIE is
+taken over the last 20 cycles and labelled as such.
 """
 import sys
 from pathlib import Path
@@ -17,14 +16,28 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from kazclk.cosim import BenchError
+from kazclk import locked, measure
+from kazclk.cosim import T_REF, BenchError
 
 
-def draw(folder, output, corner, trip_ps):
+def last_cycles_tie(folder, errors, vdd):
+    """TIE of clk_out over the last 20 reference cycles, for a run that found no locked window."""
+    time, values = measure.read_wrdata(folder / "closed.data", locked.PROBES, singlescale=True)
+    values = dict(zip(locked.PROBES, values.values()))
+    edges = locked.rising(time, values["clk_out"], vdd)
+    start = errors[-locked.TIE_CYCLES, 0]
+    window = edges[(edges >= start) & (edges < start + locked.TIE_CYCLES * T_REF)]
+    if window.size < 2:
+        raise BenchError(f"no clk_out edges in the last cycles of {folder}")
+    return np.column_stack([window, measure.tie(window)])
+
+
+def draw(folder, output, corner, trip_ps, vdd=1.8):
     folder = Path(folder)
     try:
-        tie = np.loadtxt(folder / "tie_window.txt", ndmin=2)
         errors = np.loadtxt(folder / "detector_errors.txt", ndmin=2)
+        locked_window = (folder / "tie_window.txt").is_file()
+        tie = np.loadtxt(folder / "tie_window.txt", ndmin=2) if locked_window else last_cycles_tie(folder, errors, vdd)
     except (OSError, ValueError) as failure:
         raise BenchError(f"no TIE data in {folder}: {failure}") from None
     if tie.shape[1] != 2 or errors.shape[1] != 2 or tie.shape[0] < 2:
@@ -36,7 +49,8 @@ def draw(folder, output, corner, trip_ps):
     start = tie[0, 0]
     top.plot((tie[:, 0] - start) * 1e9, tie[:, 1] * 1e12, color="tab:blue", linewidth=0.8)
     spread = (tie[:, 1].max() - tie[:, 1].min()) * 1e12
-    top.set_xlabel("time in the locked window (ns)")
+    top.set_xlabel("time in the locked window (ns)" if locked_window else
+                   "time in the last 20 cycles, no locked window (ns)")
     top.set_ylabel("clk_out TIE (ps)")
     top.set_title(f"kazclk locked run, N.F = 17.25, {corner}, schematic: {spread:.1f} ps peak to peak",
                   fontsize=10)
