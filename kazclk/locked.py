@@ -497,12 +497,19 @@ def reference_shift(dtc_edge, divider_edges, trip, earliest=-SHIFT_LIMIT):
     return float(usable.min())
 
 
-def divider_edges_ahead(edges, until):
-    """Divider edges extended past the end of a run by the last divider period."""
+def divider_edges_ahead(edges, until, period=None):
+    """Divider edges extended past the end of a run by the last divider period.
+
+    A fine run of 35 ns can hold a single divider edge, so the period may
+    be given instead, from the longer run it restarts.
+    """
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise BenchError("fewer than two divider edges to extend")
-    period = edges[-1] - edges[-2]
+    if edges.size < (1 if period else 2):
+        raise BenchError("too few divider edges to extend")
+    if period is None:
+        period = edges[-1] - edges[-2]
+    if not period > 0:
+        raise BenchError("the divider period to extend by is not positive")
     count = max(0, int(math.ceil((until - edges[-1]) / period)))
     return np.concatenate([edges, edges[-1] + period * np.arange(1, count + 1)])
 
@@ -679,7 +686,8 @@ def run():
     dtc = dtc[(dtc > closed_edge) & (dtc < closed_edge + T_REF / 2)]
     if dtc.size == 0:
         raise BenchError("the fine run has no DTC edge at the first closed cycle")
-    divider = divider_edges_ahead(fine.edges("xip.div_out"), dtc[0] + T_REF)
+    period = float(np.median(np.diff(source.edges("xip.div_out")[-4:])))
+    divider = divider_edges_ahead(fine.edges("xip.div_out"), dtc[0] + T_REF, period)
     shift = reference_shift(dtc[0], divider, trip)
     probe = bench.closed_run("probe", start, word, shift, 1).finish()
     error = first_error(probe.edges("xip.dtc_out"), probe.edges("xip.div_out"), start["first_edge"] + shift + T_REF)

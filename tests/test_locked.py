@@ -227,6 +227,15 @@ def test_divider_edges_extended_by_the_last_period():
         locked.divider_edges_ahead(edges[:1], 90e-9)
 
 
+def test_divider_edges_extended_by_a_given_period():
+    extended = locked.divider_edges_ahead([15e-9], 60e-9, 20e-9)
+    np.testing.assert_allclose(extended, [15e-9, 35e-9, 55e-9, 75e-9])
+    with pytest.raises(BenchError):
+        locked.divider_edges_ahead([], 60e-9, 20e-9)
+    with pytest.raises(BenchError):
+        locked.divider_edges_ahead([15e-9], 60e-9, -20e-9)
+
+
 def test_first_error_against_the_nearest_divider_edge():
     dtc = np.array([4.9e-9, 24.9e-9, 44.9e-9])
     divider = np.array([5.6e-9, 24.94e-9, 45.9e-9])
