@@ -1163,6 +1163,11 @@ without a step the frequency over four cycles at 20 ps scatters by about
 where the fitted gain gives 0.10 MHz), so a start within one LSB is reached
 only by chance with this method.
 
+The fine run's 35 ns can hold a single divider edge, and the shift was
+predicted from the last two. At tt the run of revision f8d90c9 stopped there
+after 33 minutes. The edges ahead are now extended by the divider period of
+the run that the fine run restarts (revision adaf446, not yet run).
+
 Even from a settled operating point VREG keeps creeping after the ring
 starts, by about 0.3 mV over 300 ns at tt, as the LDO moves from its
 unloaded state. A load current on VREG during the operating point only was
