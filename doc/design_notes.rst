@@ -1236,7 +1236,7 @@ start, its outcome and its CPU time. Figures are from the schematic.
        closed run after three attempts whatever the start
      - tt words 1139, 886, 878 at 874.07, 862.84, 861.92 MHz, last lock
        word 890.7; stopped before the probe because its fine run held one
-       divider edge (1,707 s wall, 1,934 CPU s of runs past the fits). ff
+       divider edge (1,707 s wall, 1,618 CPU s of runs past the fits). ff
        words 1078, 916, 914 at 870.94, 862.62, 862.63 MHz, last lock word
        911.5; stopped the same way (2,018 s wall). ss words 2290, 2028, 1997
        at 872.65, 863.59, 862.10 MHz, last lock word 2008.3; closed at 1997,
