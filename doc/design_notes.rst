@@ -1185,7 +1185,12 @@ windows. KLU is in use in every run (the logs name it as the linear solver).
 The quiet run fell from 270 to 350 s to 8 to 99 s with the start from the
 core. The open runs were kept at 13 cycles, because at ss the ring was still
 rising by 0.5 MHz every 20 ns at 140 ns after its start. A fine run costs
-about 150 s and a probe about 190 s.
+about 150 s, a settle run of ten cycles 350 to 460 s and a probe 190 to 250
+s. Before its closed run a corner takes about 33 minutes, and the closed run
+of 25 cycles at 5.8 ps about 40 more, so the bench's limit is 90 minutes.
+That is above the 45 to 50 minutes that one corner may take within the CI's
+hour, and no cut that leaves the circuits, the step and the 25 cycles alone
+was found that closes the gap.
 
 5.3 Runs of the bench locked
 ----------------------------
