@@ -1246,4 +1246,10 @@ start, its outcome and its CPU time. Figures are from the schematic.
        911.5; stopped the same way (2,018 s wall). ss words 2290, 2028, 1997
        at 872.65, 863.59, 862.10 MHz, last lock word 2008.3; closed at 1997,
        11 LSB from that estimate, reference shifted 17.09 ns, probe error
-       42.07 ps against a trip point of 49.59 ps
+       42.07 ps against a trip point of 49.59 ps. Closed run: first error
+       0.06 ps from the trip point, 0 count errors in 25 divider periods, 0
+       sign errors in 24 judged cycles (22 outside the 5 ps band), the
+       detector reported the divider late in every cycle and the error
+       reached 227.5 ps, so no cycle ended locked and no TIE or spur was
+       taken. Closed run 2,382.7 CPU s and 93,125 points; the whole bench
+       4,361 CPU s, 159,457 points and 4,369 s wall
