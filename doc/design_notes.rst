@@ -1253,3 +1253,11 @@ start, its outcome and its CPU time. Figures are from the schematic.
        reached 227.5 ps, so no cycle ended locked and no TIE or spur was
        taken. Closed run 2,382.7 CPU s and 93,125 points; the whole bench
        4,361 CPU s, 159,457 points and 4,369 s wall
+
+No closed run at tt has finished, so the TIE plot of the locked run at tt
+(``make plot-tie``, drawn by kazclk/tieplot.py) has not been drawn and no
+picture is kept. Revision adaf446, which extends the divider edges ahead of
+a fine run by the source's period, has passed its unit tests on the edges of
+the tt and ff fine runs of L6 but has not run the bench. The start within
+one fine LSB is not reached by the word measurement at 20 ps, and at ss the
+11 LSB left was more than gear 3 corrects in 25 cycles.
