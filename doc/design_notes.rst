@@ -1257,7 +1257,9 @@ start, its outcome and its CPU time. Figures are from the schematic.
 No closed run at tt has finished, so the TIE plot of the locked run at tt
 (``make plot-tie``, drawn by kazclk/tieplot.py) has not been drawn and no
 picture is kept. Revision adaf446, which extends the divider edges ahead of
-a fine run by the source's period, has passed its unit tests on the edges of
-the tt and ff fine runs of L6 but has not run the bench. The start within
+a fine run by the source's period, has passed its unit tests, and the edges
+of the tt fine run of L6 (one divider edge at 16.33 ns, a source period of
+20.90 ns, the DTC edge at 31.19 ns) give a shift of about 6.0 ns with it. It
+has not run the bench. The start within
 one fine LSB is not reached by the word measurement at 20 ps, and at ss the
 11 LSB left was more than gear 3 corrects in 25 cycles.
