@@ -1025,3 +1025,284 @@ cycles.
      - as run 3 without ``rshunt``
      - the CI run of this revision, stopped by the bench's 50-minute limit
        before the end of the closed run
+
+5.1 Run started in lock
+-----------------------
+
+The bench ``locked`` holds the whole transistor deck with the logic in
+d_cosim in lock at N.F = 17.25 for 25 closed reference cycles in gear 3, at
+200 time steps a ring cycle (5.8 ps). It derives its start at its corner
+from the runs below, one ngspice run at a time, and every later run starts
+from the node voltages of an earlier one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Run
+     - Step
+     - Purpose
+   * - fits
+     - –
+     - the settling run's fits at the corner (section 4.3): detector trip
+       point, DTC step, gain and offset, ring band and preset fine word; the
+       ring's slope at 862.5 MHz times the DAC unit gives the first gain in
+       Hz a fine LSB
+   * - core
+     - –
+     - operating point of the core alone (bias, DAC, filters, LDO, DTC and
+       detector) at the held pins
+   * - quiet
+     - 50 ns
+     - 5 us from the core's operating point with every other node at 0 V
+       (``uic``), the ring off, the reference still and the pins held, so
+       that the ring, divider and buffers settle
+   * - open
+     - 20 ps
+     - 13 open cycles with the ring on; VREG settles from its unloaded start
+       and the ring frequency is taken over the last four cycles
+   * - fine
+     - 5.8 ps
+     - the last open or settle run's 35 ns past its save point again, for
+       the ratio of the ring's frequency at the two steps and the edges that
+       predict the reference shift
+   * - settle
+     - 20 ps
+     - only when the word is more than one fine LSB from lock: ten open
+       cycles at the corrected word, then a fine run; at most two
+   * - probe
+     - 5.8 ps
+     - the first closed cycle at the final word, from the last saved state
+   * - closed
+     - 5.8 ps
+     - 25 closed cycles, from the same state
+
+A restart writes every circuit node of a streamed raw file at one time point
+as ``.ic`` lines, 8 ns before a rising reference edge, where the reference,
+DTC, detector and logic pins are quiet. The operating point of the restart
+holds those nodes and solves only the devices' internal nodes, so it takes
+about 2 s. At the same time step a restart follows its source within 0.24 ps
+over 58 ns. The logic restarts from reset, writes its presets, and replays
+the source's open cycles on its setup clock, so its modulator state matches
+the saved DAC. Its pins hold the saved levels until then.
+
+The divider runs free through the open runs (its reset pin is held low), so
+no restart is needed at hand-over. The closed run writes the close on the
+last setup edge and starts in gear 3 through the gear override of the test
+register, with the integrator at the preset word. A shift of the reference
+against the saved state moves the DTC edge and leaves the free-running
+divider edge, so the first closed error falls by the shift. The shift is
+predicted from the open run's own divider edges and its DTC edges, which the
+open runs hold at the code of the first closed edge, and a probe of the
+first closed cycle at 5.8 ps measures what is left. The closed run takes the
+corrected shift.
+
+The open run starts at the band and fine word that the settling run's fits
+give at the corner (section 4.3). The lock word is the open run's frequency
+times the ratio of the ring's frequency at 5.8 ps to that at 20 ps,
+corrected by the gain from the fits, or by a line fit over the measured words
+once they span 16 LSB and its slope lies within a factor of two of the fitted
+gain. The ratio is taken from the probe against
+its source over the 7 ns before the first reference edge of either run,
+where both see the same DAC.
+
+The closed run's figures are defined as follows. A divider period counts as
+wrong when the ring edges between two divider edges differ from the modulus
+on the divider's pins at the first edge. A cycle counts as a sign error when
+the decision that the logic captured at the falling reference edge disagrees
+with the edge order at the detector's pins, judged only outside 5 ps of the
+trip point, or when the fine word moves against that decision; each move is
+rebuilt from the logged words and the filter gains. The locked window is the
+last 20 cycles of the trailing run within 50 ps of the trip point. TIE is
+taken over the clk_out edges of that window against a fitted line, and the
+reference spur from a fitted sinusoid at 50 MHz.
+
+5.2 Failures met in the run started in lock
+-------------------------------------------
+
+ngspice's own state save (``snsave`` and ``snload``) does not serve. A
+snapshot keeps the transient's maximum step, so the closed run could not
+change it, XSPICE models are not restored, and ``snload`` sources the deck
+again and runs its control section. The restart uses ``.ic`` from a streamed
+binary raw file instead.
+
+The ring runs faster at the closed run's step than at the open run's: 505
+ppm at 846 MHz and 634 ppm at 944 MHz at tt (12 to 15 fine LSB), measured by
+restarting one state at both steps. A word measured at 20 ps is therefore
+corrected by that ratio, and every phase prediction is checked by a probe at
+5.8 ps. Taken first over the probe's whole first cycle, the ratio was biased
+by the shifted DAC updates of a shifted reference. Over the 2 ns, and later
+the 7 ns, before the probe's first reference edge it scattered by 150 to 300
+ppm (4 to 10 fine LSB): 662.6 and then 947.2 ppm in two attempts at ss, 514
+to 663 ppm over the corners. The 20 ps run's ring periods scatter by about
+1 ps (400 to 1,800 ppm a period against the same state at 5.8 ps), so a
+window of a few periods cannot give the ratio to one LSB. The ratio now
+comes from a fine run, the source's 35 ns continuation restarted at 5.8 ps
+with the same logic and reference, by line fits to the ring edges of both
+runs. The probe is run once, at the final word, and its shift is predicted
+from the fine run's own divider and DTC edges.
+
+The divider's first count after its release is about two ring cycles short
+of its modulus (16 ring edges at modulus 18, 14 at 21), so with the logic's
+release on the rising reference edge its first edge came 1.3 ns before the
+next reference edge and 3 to 7 ns before the DTC edge, which no DTC code
+reaches. A longer first modulus was tried and dropped because the count did
+not follow it. The divider now runs free and the reference is shifted
+instead. The normal start has the same offset at its hand-over, where section 6
+of the architecture asks for a phase error within one ring period; it is not
+fixed here.
+
+The cold operating point of the whole deck fails its Newton, gmin and
+source steps at every corner and ends in ngspice's 10 us transient operating
+point, after 40 s to 10 minutes. That transient leaves the DAC gate filter
+(2.3 Mohm and 20 pF, 46 us) and the bias outputs where they happen to be
+when the DAC's start-up window closes. In three of ten cold runs at tt the
+gate filter sat 260 mV below its input, vref 32 mV high and the ring 11 %
+fast (941 MHz at code 32 against 848 MHz at code 31 in the other state), and
+the ring drifted by about 1 fine LSB a cycle as the filter recovered. A
+300 us transient operating point (``optran``) alone took more than 15
+minutes, and a 10 us one without the Newton, gmin and source steps failed at
+ff with the new LDO (time step too small), where ngspice's own sequence
+succeeds. A shunt of 1e12 ohm on every node did not make the Newton steps
+converge. ngspice's own sequence followed by a 300 us quiet run converged
+at tt in 102 s, but at ss and ff it had not converged after 10 minutes and
+was stopped, which is the stall that a designed start has to avoid. A supply
+ramp from 0 V over 1 us (``uic``) was tried next. At ff the 300 us quiet run
+then took 288 CPU s and vref was still 8 mV below its final value at its end
+(time constant 66 us through the DAC gate filter), and at ss it reached only
+40 us in 9 minutes. The core alone (bias, DAC, filters, LDO, DTC and
+detector, with the reference still) has no bistable loop that Newton has to
+settle, and its operating point converges in 3 to 6 CPU s at every corner.
+The quiet run now starts from it with ``uic``, every other node at 0 V and
+the logic holding its pins, and runs 5 us (8 to 74 CPU s). At ss vref ended
+34 uV from the core's value and VREG 40 uV, and no node of the core's state
+lies outside the rails.
+
+The settling run's presets in an earlier table of this bench predate the new
+reference, DAC and LDO. At tt the deck ran at 811.8 MHz at band 10 and word
+2509, and the lock word came out at 3842. The bench now takes the band, the
+preset word, the detector trip point and the DTC presets from the settling
+run's fits at its own corner. The fits place the transistor deck 1.0 to 1.4
+% fast (874.1, 872.6 and 870.9 MHz at tt, ss and ff, open runs at 20 ps),
+and the fitted gain was 31 % above the measured secant at ss (38.7 against
+26.7 kHz a fine LSB). The cause of either difference was not traced. The
+start therefore needs two or three settle runs, and the bench allows four
+attempts.
+
+A settle run of seven cycles still lags its word step. After a step of 262
+LSB at ss the ring fell from 867.6 to 862.9 MHz over the 60 to 140 ns in
+which its frequency was measured, and after 90 LSB it was still falling by
+0.2 MHz every 20 ns at the end. The lag biased every secant, so the gains
+found at tt were 42.1 and then 65.3 kHz a fine LSB and at ss 28.9, 48.6 and
+5.9 kHz, and the words wandered (886, 864, 872 and 883 at tt) instead of
+converging. The settle runs now hold ten cycles, the gain is a line fit over
+every measured word, kept only within a factor of two of the fitted gain,
+and after three attempts the closed run starts at the last word with its
+error printed, so that the count and sign checks are still made. Even
+without a step the frequency over four cycles at 20 ps scatters by about
+0.15 MHz, 3 fine LSB at ff (862.40 and 862.66 MHz at words 912 and 914,
+where the fitted gain gives 0.10 MHz), so a start within one LSB is reached
+only by chance with this method.
+
+The fine run's 35 ns can hold a single divider edge, and the shift was
+predicted from the last two. At tt the run of revision f8d90c9 stopped there
+after 33 minutes. The edges ahead are now extended by the divider period of
+the run that the fine run restarts (revision adaf446, not yet run).
+
+Even from a settled operating point VREG keeps creeping after the ring
+starts, by about 0.3 mV over 300 ns at tt, as the LDO moves from its
+unloaded state. A load current on VREG during the operating point only was
+tried, and it moved the DAC's bias into the wrong state, so it was dropped.
+The 13 open cycles leave a drift that the closed run's first cycles show.
+
+An operating-point run and a run at the closed step cost about 5 CPU s a
+simulated ns at tt on this machine (about 26 ms a time point, 3.3 Newton
+iterations, three quarters of it loading the BSIM4 devices), so the closed
+run alone takes about 2,300 s, more than the plan's 35 minutes for the whole
+bench. ``bypass`` saved 12 % and was not kept.
+
+The cost was measured on the runs themselves rather than on separate short
+windows. KLU is in use in every run (the logs name it as the linear solver).
+The quiet run fell from 270 to 350 s to 8 to 99 s with the start from the
+core. The open runs were kept at 13 cycles, because at ss the ring was still
+rising by 0.5 MHz every 20 ns at 140 ns after its start. A fine run costs
+about 150 s, a settle run of ten cycles 350 to 460 s and a probe 190 to 250
+s. Before its closed run a corner takes about 33 minutes, and the closed run
+of 25 cycles at 5.8 ps about 40 more, about 73 minutes in all. That is
+above the 45 minutes that one corner may take within the CI's hour, and no
+cut that leaves the circuits, the step and the 25 cycles alone was found
+that closes the gap. The bench's limit stays at 45 minutes, so in CI every
+corner stops by time-out before its closed run and the four rows of the
+bench stay pending. Its figures come from ``signoff sim`` runs (section 5.3).
+
+5.3 Runs of the bench locked
+----------------------------
+
+Every run of the bench ``locked`` is listed below, with its revision's
+start, its outcome and its CPU time. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Run
+     - Setup
+     - Outcome
+   * - L1
+     - tt and ff, ngspice's 10 us transient operating point without the
+       Newton steps, 300 us quiet run, presets from a table
+     - tt failed in the DTC fit after 14 s, probably because a second run
+       had been started in the same folder; ff failed in the quiet run's
+       operating point (time step too small) after 120 s
+   * - L2
+     - tt, ss and ff, ngspice's own operating-point sequence, 300 us quiet
+       run, presets from a table
+     - tt: operating point 101.6 s, quiet run 115.7 s (376 points), open
+       run 460.7 s (14,831 points) at 811.8 MHz for band 10 and word 2509,
+       lock word 3842; stopped after 1,114 s. ss and ff: operating point
+       not converged after 630 s, stopped
+   * - L3
+     - ss and ff quiet runs only, supply ramp from 0 V over 1 us, ``uic``
+     - ff 288 CPU s for 300 us, vref 8 mV from its final value; ss 40 us in
+       9 minutes, stopped
+   * - L4
+     - tt, ss and ff, start from the core's operating point and the
+       settling run's fits, ratio from the probe
+     - every corner reached its open run: core 2.9 to 5.6 s, quiet 7.6, 73.8
+       and 9.1 s, open 436 to 497 s (14,830 to 15,038 points); ratios of
+       662.6 and 947.2 ppm at ss in two attempts; stopped for the fine run
+   * - L5
+     - as L4 with the ratio from a fine run, seven settle cycles, four
+       attempts
+     - tt words 1139, 886, 864, 872 at 874.07, 863.41, 861.97, 861.76 MHz,
+       no start within one LSB after 1,896 CPU s of runs past the fits; ss words 2290,
+       2028, 1938, 1975, last secant 5.9 kHz a fine LSB, no start; ff words
+       1078, 916, 912, 914 at 870.94, 862.72, 862.40, 862.66 MHz, last lock
+       word 910.9, no start; the ratio held 456 to 729 ppm over the corners
+   * - L6
+     - revision f8d90c9: ten settle cycles, gain from every measured word,
+       closed run after three attempts whatever the start
+     - tt words 1139, 886, 878 at 874.07, 862.84, 861.92 MHz, last lock
+       word 890.7; stopped before the probe because its fine run held one
+       divider edge (1,707 s wall, 1,618 CPU s of runs past the fits). ff
+       words 1078, 916, 914 at 870.94, 862.62, 862.63 MHz, last lock word
+       911.5; stopped the same way (2,018 s wall). ss words 2290, 2028, 1997
+       at 872.65, 863.59, 862.10 MHz, last lock word 2008.3; closed at 1997,
+       11 LSB from that estimate, reference shifted 17.09 ns, probe error
+       42.07 ps against a trip point of 49.59 ps. Closed run: first error
+       0.06 ps from the trip point, 0 count errors in 25 divider periods, 0
+       sign errors in 24 judged cycles (22 outside the 5 ps band), the
+       detector reported the divider late in every cycle and the error
+       reached 227.5 ps, so no cycle ended locked and no TIE or spur was
+       taken. Closed run 2,382.7 CPU s and 93,125 points; the whole bench
+       4,361 CPU s, 159,457 points and 4,369 s wall
+
+No closed run at tt has finished, so the TIE plot of the locked run at tt
+(``make plot-tie``, drawn by kazclk/tieplot.py) has not been drawn and no
+picture is kept. Revision adaf446, which extends the divider edges ahead of
+a fine run by the source's period, has passed its unit tests, and the edges
+of the tt fine run of L6 (one divider edge at 16.33 ns, a source period of
+20.90 ns, the DTC edge at 31.19 ns) give a shift of about 6.0 ns with it. It
+has not run the bench. The start within
+one fine LSB is not reached by the word measurement at 20 ps, and at ss the
+11 LSB left was more than gear 3 corrects in 25 cycles.

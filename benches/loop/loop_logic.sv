@@ -14,6 +14,11 @@ module loop_logic #(
   parameter int STEP_CYCLE  = 0,
   parameter int STEP_WORD   = 2048,
   parameter int CLOSE_CYCLE = 0,
+  parameter int START_GEAR  = 0,
+  parameter logic [32:0] LOW_PINS = 33'd0,
+  parameter int FAST_CYCLES = 0,
+  parameter int CLOSE_IN_SETUP = 0,
+  parameter int HOLD_ALL = 0,
   parameter logic [32:0] HELD = 33'd0,
   parameter logic [32:0] MASK = 33'd0
 ) (
@@ -23,7 +28,7 @@ module loop_logic #(
   output wire [15:0] pins_low
 );
 
-  localparam int WRITES = 9;
+  localparam int WRITES = 10;
 
   reg         rst_n = 1'b1;
   reg         setup = 1'b1;
@@ -81,8 +86,10 @@ module loop_logic #(
   assign sign = bbpd_q;
 
   // d_cosim under Icarus hangs when a bit above the 32nd of one port
-  // changes, so the pins leave in two ports.
-  assign {pins_high, pins_low} = (setup ? HELD : logic_pins) ^ MASK;
+  // changes, so the pins leave in two ports. LOW_PINS holds pins low for the
+  // whole run, such as the divider reset, so that the divider runs through
+  // the open cycles and needs no restart at hand-over.
+  assign {pins_high, pins_low} = ((setup ? HELD : logic_pins) & ~LOW_PINS) ^ MASK;
 
   // ---------------------------------------------------------------- presets
   // The presets go in on a fast private clock before the first reference
@@ -97,6 +104,7 @@ module loop_logic #(
       4'd5:    preset_write = {4'd6, 16'(DTC_STEP)};
       4'd6:    preset_write = {4'd7, 16'(DTC_OFFSET)};
       4'd7:    preset_write = {4'd8, 16'h001f};
+      4'd8:    preset_write = {4'd9, 16'(START_GEAR)};
       default: preset_write = {4'd0, 16'd0};
     endcase
   endfunction
@@ -118,7 +126,29 @@ module loop_logic #(
     reg_we = 1'b0;
     #0.02 setup_clock = 1'b1;
     #0.02 setup_clock = 1'b0;
-    setup = 1'b0;
+
+    // A run restarted from the saved state of an earlier run first replays
+    // that run's open cycles, so the modulator state matches the saved DAC.
+    repeat (FAST_CYCLES) begin
+      #0.01 setup_clock = 1'b1;
+      #0.01 setup_clock = 1'b0;
+    end
+
+    // Closing on the last setup edge makes the first reference edge the one
+    // that releases the divider.
+    if (CLOSE_IN_SETUP != 0) begin
+      {reg_addr, reg_wdata} = {4'd0, 16'd1};
+      reg_we = 1'b1;
+      #0.01 setup_clock = 1'b1;
+      #0.01 setup_clock = 1'b0;
+      reg_we = 1'b0;
+    end
+
+    // HOLD_ALL keeps the pins at HELD for the whole run, so that a run
+    // started from the core's operating point sees exactly the pins it was
+    // solved at.
+    if (HOLD_ALL == 0)
+      setup = 1'b0;
   end
 
   // ---------------------------------------------------------------- run control

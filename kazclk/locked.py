@@ -1,0 +1,765 @@
+# =============================================================================
+# locked.py  whole transistor deck started in lock
+# =============================================================================
+"""Detector errors are t_div - t_dtc throughout, a late divider edge positive."""
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from kazclk import fits, measure, settling
+from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, ROOT, T_REF, BenchError,
+                          check_log, collect, compile_logic, held_pins, launch, raw_table, write_deck)
+
+CYCLES_PER_REF = N_INTEGER + FRACTION / 65536
+
+# filter gains by gear: proportional in fine LSB, integral in 1/64 LSB
+GAINS = {1: (32, 128), 2: (8, 32), 3: (2, 1)}
+INTEGRAL_LOW = 16 << 6
+INTEGRAL_HIGH = 4079 << 6
+
+LOG_COLUMNS = ("cycle", "time_ns", "fine_word", "gear", "dac_d", "dac_dith", "bbpd_q", "div_p",
+               "div_rst", "dtc_c", "dtc_f")
+
+
+class LogicLog:
+    """The logic's cycle log: one row a rising reference edge, values before that edge."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+        rows = []
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            if not line.strip():
+                continue
+            tokens = line.split()
+            if len(tokens) != len(LOG_COLUMNS):
+                raise BenchError(f"{path}:{number}: {len(tokens)} fields, expected {len(LOG_COLUMNS)}")
+            try:
+                rows.append([float(tokens[1])] + [int(token) for token in tokens[:1] + tokens[2:]])
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not a number in {line!r}") from None
+        if not rows:
+            raise BenchError(f"{path} is empty")
+        table = np.array(rows)
+        self.time = table[:, 0] * 1e-9
+        if np.any(np.diff(self.time) <= 0):
+            raise BenchError(f"{path}: times not increasing")
+        for index, name in enumerate(LOG_COLUMNS[:1] + LOG_COLUMNS[2:], start=1):
+            setattr(self, name, table[:, index].astype(int))
+
+    def __len__(self):
+        return self.time.size
+
+    def row_at(self, moment):
+        """Index of the row whose rising edge lies within half a reference period of moment."""
+        index = int(np.argmin(np.abs(self.time - moment)))
+        if abs(self.time[index] - moment) > T_REF / 2:
+            raise BenchError(f"no logged reference edge near {moment * 1e9:.3f} ns")
+        return index
+
+
+# -----------------------------------------------------------------------------
+# Divider count
+# -----------------------------------------------------------------------------
+
+def divider_counts(ring_edges, divider_edges):
+    """Ring cycles in each divider period, between consecutive divider edges.
+
+    Each boundary is placed half a ring period after the ring edge that
+    launched the divider edge, found from the median delay, so a few tens of
+    ps of wander in that delay cannot move a ring edge across it.
+    """
+    ring = np.asarray(ring_edges, dtype=float)
+    divider = np.asarray(divider_edges, dtype=float)
+    if ring.size < 3 or divider.size < 2:
+        raise BenchError(f"{ring.size} ring edges and {divider.size} divider edges are too few to count")
+    if np.any(np.diff(ring) <= 0) or np.any(np.diff(divider) <= 0):
+        raise BenchError("edge times must be increasing")
+    if divider[0] <= ring[0] or divider[-1] >= ring[-1]:
+        raise BenchError("divider edges must lie inside the ring edges")
+
+    period = float(np.median(np.diff(ring)))
+    launch_index = np.searchsorted(ring, divider) - 1
+    delay = float(np.median(divider - ring[launch_index]))
+    boundaries = divider - delay + period / 2
+    return np.diff(np.searchsorted(ring, boundaries))
+
+
+def count_errors(ring_edges, divider_edges, expected):
+    """Divider periods whose ring-cycle count differs from the modulus sent for them.
+
+    expected holds one modulus for each divider edge but the last, the value
+    on the divider's modulus pins when that edge fell, which the divider takes
+    for the period the edge starts.
+    """
+    counts = divider_counts(ring_edges, divider_edges)
+    expected = np.asarray(expected, dtype=int)
+    if expected.size != counts.size:
+        raise BenchError(f"{expected.size} moduli for {counts.size} divider periods")
+    return int(np.count_nonzero(counts != expected)), counts
+
+
+# -----------------------------------------------------------------------------
+# Detector sign and fine-word move
+# -----------------------------------------------------------------------------
+
+def filter_moves(fine_words, gears, preset):
+    """Direction of each fine-word update, rebuilt from the logged words.
+
+    The integrator starts at the preset word, and each update must land on
+    exactly one of the two words that the filter prepares from its state,
+    integral + Ki + Kp or integral - Ki - Kp. Returns +1 (up), -1 (down) or 0
+    (neither, a garbled update) for every word after the first that differs
+    from the preset.
+    """
+    words = np.asarray(fine_words, dtype=int)
+    gears = np.asarray(gears, dtype=int)
+    if words.size != gears.size:
+        raise BenchError("fine words and gears differ in length")
+    moved = np.flatnonzero(words != preset)
+    if moved.size == 0:
+        raise BenchError("the fine word never left its preset")
+
+    first = int(moved[0])
+    integral = preset << 6
+    moves = []
+    for index in range(first, words.size):
+        gear = int(gears[index - 1])
+        if gear not in GAINS:
+            raise BenchError(f"gear {gear} in a closed cycle")
+        kp, ki = GAINS[gear]
+        up = min(integral + ki, INTEGRAL_HIGH)
+        down = max(integral - ki, INTEGRAL_LOW)
+        if words[index] == (up >> 6) + kp:
+            moves.append(1)
+            integral = up
+        elif words[index] == (down >> 6) - kp:
+            moves.append(-1)
+            integral = down
+        else:
+            moves.append(0)
+    return first, np.array(moves, dtype=int)
+
+
+def sign_errors(errors, early, moves, trip, band):
+    """Cycles whose decision or fine-word move disagrees with the edge order.
+
+    errors are t_div - t_dtc per cycle (nan without a divider edge), early
+    the detector's decision as the logic captured it (True: divider early),
+    and moves the fine-word move that decision caused (+1 up, -1 down). The
+    edge order is judged against the trip point: further than band below it
+    the divider is early, further than band above it late, and inside the
+    band every decision is accepted. A move must follow its decision in every
+    cycle.
+    """
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    moves = np.asarray(moves, dtype=int)
+    if not errors.size == early.size == moves.size:
+        raise BenchError(f"{errors.size} errors, {early.size} decisions and {moves.size} moves")
+    if band < 0 or not math.isfinite(trip):
+        raise BenchError("the offset band needs a finite trip point and a band of at least 0")
+
+    judged = np.isfinite(errors) & (np.abs(errors - trip) > band)
+    order_early = errors < trip
+    wrong_decision = judged & (early != order_early)
+    wrong_move = moves != np.where(early, -1, 1)
+    flags = wrong_decision | wrong_move
+    return int(np.count_nonzero(flags)), flags
+
+
+# -----------------------------------------------------------------------------
+# Saved state
+# -----------------------------------------------------------------------------
+
+# Nodes held by the bench's own sources take no initial condition.
+SOURCE_NODES = ("v(supply)", "v(osc)")
+
+
+def write_state(vectors, row, ic_path, label):
+    """Write a row of node voltages as .ic lines and return them by name.
+
+    Internal device nodes (names with #) are left to the operating point,
+    which solves them with every circuit node held.
+    """
+    row = np.asarray(row, dtype=float)
+    nodes = [(column, name) for column, name in enumerate(vectors)
+             if name.startswith("v(") and "#" not in name and name not in SOURCE_NODES]
+    if not nodes or not np.all(np.isfinite(row)):
+        raise BenchError(f"no usable state in {label}")
+    lines = [f"* state of {label}", ".ic"]
+    lines += [f"+ {name}={row[column]:.12g}" for column, name in nodes]
+    Path(ic_path).write_text("\n".join(lines) + "\n")
+    return {name[2:-1]: float(row[column]) for column, name in nodes}
+
+
+def save_state(raw_path, moment, ic_path):
+    """Write the node voltages of the last time point at or before moment as .ic lines.
+
+    Returns that point's time and its node voltages by name.
+    """
+    vectors, table = raw_table(raw_path)
+    time = np.asarray(table[:, 0])
+    index = int(np.searchsorted(time, moment, side="right")) - 1
+    if index < 0:
+        raise BenchError(f"{raw_path}: no time point before {moment * 1e9:.3f} ns")
+    label = f"{Path(raw_path).name} at {time[index]:.15g} s"
+    return float(time[index]), write_state(vectors, table[index], ic_path, label)
+
+
+def save_operating_point(raw_path, ic_path):
+    """Write the node voltages of an operating point as .ic lines and return them."""
+    vectors, table = raw_table(raw_path, transient=False)
+    return write_state(vectors, table[0], ic_path, f"the operating point in {Path(raw_path).name}")
+
+
+def held_from_state(voltages, vdd):
+    """The logic pins at a saved state, as the integer the logic holds until its presets are in."""
+    value = 0
+    for pin in PINS:
+        level = voltages.get(f"l_{pin}")
+        if level is None:
+            raise BenchError(f"the saved state has no node l_{pin}")
+        value = (value << 1) | (level > vdd / 2)
+    return value
+
+
+# -----------------------------------------------------------------------------
+# Core operating point
+# -----------------------------------------------------------------------------
+
+# core ports that are named nodes of the whole deck's top
+CORE_PORTS = {"vreg": "xip.vreg", "dtc_out": "xip.dtc_out", "dith": "xip.dith", "vref": "xip.vref"}
+
+
+def pin_level(held, pin, vdd):
+    return vdd if held >> (len(PINS) - 1 - PINS.index(pin)) & 1 else 0.0
+
+
+def core_deck(held, vdd):
+    """Operating point of the core alone (bias, DAC, filters, LDO, DTC, detector) at the held pins.
+
+    The core holds no bistable loop once the reference is still, so Newton
+    converges here where the whole deck stalls. The LDO is unloaded, as it is
+    with the ring off.
+    """
+    lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.5",
+             "vosc osc 0 0", "rosc osc ref_in 50", "cpad ref_in 0 2p",
+             "vdivout held_div 0 0", "rdivout held_div div_out 200"]
+    for pin in settling.CORE_PINS:
+        lines += [f"v_{pin} o_{pin} 0 {pin_level(held, pin, vdd):g}", f"rlog_{pin} o_{pin} l_{pin} 200"]
+    lines += ["xcore ref_in ref_clk bbpd_sign " + " ".join(f"l_{pin}" for pin in settling.CORE_PINS)
+              + " div_out vreg dtc_out dith vref vdd 0 kazclk_core",
+              ".options klu",
+              ".control", "set num_threads=1", "op", "set filetype=binary", "write core.raw", "rusage time",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def whole_deck_node(name):
+    """The whole deck's node for a node of the core deck, or None for the core deck's own sources."""
+    if name.startswith("xcore."):
+        return "xip." + name
+    if name in CORE_PORTS:
+        return CORE_PORTS[name]
+    if name in ("vdd", "ref_in", "ref_clk", "bbpd_sign") or name.startswith("l_"):
+        return name
+    return None
+
+
+def core_state(folder, held, vdd, ic_path):
+    """Solve the core's operating point and write its node voltages as the whole deck's .ic lines."""
+    deck = fits.Deck(folder, "core", core_deck(held, vdd), [ROOT / "circuits/kazclk.sp"])
+    deck.finish()
+    vectors, table = raw_table(folder / "core.raw", transient=False)
+    nodes = {}
+    for column, vector in enumerate(vectors):
+        name = vector[2:-1] if vector.startswith("v(") and vector.endswith(")") else vector
+        target = None if "#" in name else whole_deck_node(name)
+        if target:
+            nodes[target] = float(table[0, column])
+    if "xip.vreg" not in nodes or not all(math.isfinite(value) for value in nodes.values()):
+        raise BenchError(f"no usable core operating point in {folder / 'core.raw'}")
+    lines = ["* operating point of the core alone", ".ic"]
+    lines += [f"+ v({name})={value:.12g}" for name, value in sorted(nodes.items())]
+    Path(ic_path).write_text("\n".join(lines) + "\n")
+    print(f"core_op_cpu_s = {deck.seconds:.1f}")
+    print(f"core_vreg_v = {nodes['xip.vreg']:.5f}")
+    return deck.seconds
+
+
+# -----------------------------------------------------------------------------
+# Edges and phase
+# -----------------------------------------------------------------------------
+
+def rising(time, value, vdd):
+    return measure.crossings(time, value, vdd / 2, "rise", hysteresis=0.05 * vdd)
+
+
+def falling(time, value, vdd):
+    return measure.crossings(time, value, vdd / 2, "fall", hysteresis=0.05 * vdd)
+
+
+def ring_phase(edges, moments):
+    """Ring phase in cycles at each moment, by interpolation between edges."""
+    edges = np.asarray(edges, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if edges.size < 2 or np.any(moments < edges[0]) or np.any(moments > edges[-1]):
+        raise BenchError("a phase was asked for outside the ring edges")
+    return np.interp(moments, edges, np.arange(edges.size, dtype=float))
+
+
+def mean_frequency(edges, start, stop):
+    """Average ring frequency between two moments, from the phase at each."""
+    if stop <= start:
+        raise BenchError("the frequency window is empty")
+    first, last = ring_phase(edges, [start, stop])
+    return (last - first) / (stop - start)
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+GMIN           = 1e-10                  # 0.1 nS at every junction, as in every run of the bench
+QUIET          = 5e-6                   # digital blocks settle from 0 V with the core at its operating point
+QUIET_STEP     = 50e-9
+OPEN_STEP      = 20e-12
+CLOSED_STEP    = 1 / (F_TARGET * 200)   # 200 time steps a ring cycle
+OPEN_CYCLES    = 13                     # VREG settles from its unloaded start in about 200 ns
+SETTLE_CYCLES  = 10                     # after a corrected word; the ring still drifts 100 ns after a step
+MEASURE_CYCLES = 4
+SAVE_LEAD      = 8e-9                   # before a rising reference edge, in the reference's low phase
+CONTINUATION   = 35e-9                  # of a saved run past the save: two reference edges and a DTC delay
+CLOSED_CYCLES  = 25
+SHIFT_LIMIT    = 0.4e-9                 # earliest reference shift, which keeps the logic's setup clear
+WORD_LIMIT     = 1.0                    # fine LSB from lock at the start
+ATTEMPTS       = 3                      # open run and up to two settle runs
+SIGN_BAND      = 5e-12
+LOCK_WINDOW    = 50e-12
+TIE_CYCLES     = 20
+
+PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "clk_out", "ref_clk", "bbpd_sign", "xip.vreg", "xip.dith"]
+
+def first_code_step(preset):
+    """DTC code added to the offset at the first closed reference edge.
+
+    The accumulator is parked at residue 0x3FFF while open, and the DTC map
+    scales its complement by the DTC gain, exactly as the logic does.
+    """
+    return (preset["gain"] * (0xFFFF ^ 0x3FFF) + (1 << 19)) >> 20
+
+
+def pin_mask(names):
+    """The logic pins named, as a mask in the order of the logic's pin word."""
+    return sum(1 << (len(PINS) - 1 - PINS.index(name)) for name in names)
+
+
+class Run:
+    """One ngspice run of the whole deck with the logic, in its own folder.
+
+    The divider runs free in every run. An open run holds the DTC at the code
+    of the first closed edge, so its DTC edges are the ones the closed run
+    will see at that edge.
+    """
+
+    def __init__(self, bench, name, word, *, step, stop, first_edge, start=None, close=False, raw=False,
+                 hold=False, initial=None):
+        self.bench, self.name, self.word = bench, name, word
+        self.folder = bench.folder / name
+        self.first_edge, self.close, self.hold = first_edge, close, hold
+        self.replayed = start["replayed"] if start else 0
+        preset = bench.preset
+        offset = preset["offset"] if close else preset["offset"] + first_code_step(preset)
+        low = ["div_rst", "en_ring"] if hold else ["div_rst"]
+        parameters = dict(FAST_CYCLES=self.replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
+                          START_GEAR=3 if close else 0, LOW_PINS=pin_mask(low), HOLD_ALL=int(hold))
+        held = None
+        if start:
+            held = start["held"]
+            parameters.update(HELD=held, MASK=held)
+        compiled = compile_logic(self.folder, name, preset, word, offset, extra_parameters=parameters)
+        self.held = compiled if held is None else held
+        write_deck(self.folder, name, self.held, stop, bench.vdd, PROBES, step=step, first_edge=first_edge,
+                   state=start["state"] if start else initial, raw=raw, gmin=GMIN, uic=initial is not None)
+        self.process = launch(self.folder, name)
+
+    def finish(self):
+        time, values, self.points, self.seconds = collect(self.folder, self.name, self.process, PROBES)
+        text = (self.folder / f"{self.name}.log").read_text()
+        transient = re.search(r"Transient analysis time\s*=\s*([0-9.]+)", text)
+        self.op_seconds = self.seconds - float(transient[1]) if transient else math.nan
+        self.time, self.values = time, values
+        self.log = None if self.hold else LogicLog(self.folder / "logic.log")
+        self.ring = rising(time, values["xip.ck"], self.bench.vdd)
+        self.bench.account(self)
+        return self
+
+    def edges(self, probe, edge="rise"):
+        find = rising if edge == "rise" else falling
+        return find(self.time, self.values[probe], self.bench.vdd)
+
+    def reference_edge(self, cycles):
+        """Time of the rising reference edge after this many of the run's own cycles."""
+        return self.first_edge + cycles * T_REF
+
+
+class Bench:
+
+    def __init__(self):
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        if self.corner not in PRESETS:
+            raise BenchError(f"no presets for corner {self.corner}")
+        self.preset = dict(PRESETS[self.corner])
+        self.points = 0
+        self.seconds = 0.0
+
+    def account(self, run):
+        self.points += run.points
+        self.seconds += run.seconds
+        print(f"run_{run.name}_cpu_s = {run.seconds:.1f}")
+        print(f"run_{run.name}_op_s = {run.op_seconds:.1f}")
+        print(f"run_{run.name}_points = {run.points}")
+
+    def cold_run(self, word):
+        """Open run from the core's operating point.
+
+        The whole deck's operating point stalls on its latches, while the
+        core's converges in seconds with every filter at its DC level. The
+        quiet run starts from the core's state with every other node at 0 V
+        (uic), the ring off, the reference still and the pins held, and
+        lets the ring, divider and buffers settle.
+        """
+        offset = self.preset["offset"] + first_code_step(self.preset)
+        held = held_pins(dict(self.preset, offset=offset), word)
+        initial = self.folder / "state_core.ic"
+        self.seconds += core_state(self.folder / "core", held, self.vdd, initial)
+        quiet = Run(self, "quiet", word, step=QUIET_STEP, stop=QUIET, first_edge=1.0, raw=True, hold=True,
+                    initial=initial).finish()
+        start = self.restart_point(quiet, QUIET)
+        first_edge = FIRST_EDGE
+        start.update(replayed=0)
+        stop = first_edge + OPEN_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
+        return Run(self, "open", word, step=OPEN_STEP, stop=stop, first_edge=first_edge, start=start, raw=True)
+
+    def settle_run(self, start, word):
+        stop = start["first_edge"] + SETTLE_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
+        return Run(self, f"settle_{word}", word, step=OPEN_STEP, stop=stop, first_edge=start["first_edge"],
+                   start=start, raw=True)
+
+    def fine_run(self, name, start, word):
+        """The source's continuation past the save again at the closed run's step."""
+        return Run(self, name, word, step=CLOSED_STEP, stop=CONTINUATION, first_edge=start["first_edge"],
+                   start=start)
+
+    def closed_run(self, name, start, word, shift, cycles):
+        first_edge = start["first_edge"] + shift
+        stop = first_edge + cycles * T_REF + (11e-9 if cycles > 1 else 6e-9)
+        return Run(self, name, word, step=CLOSED_STEP, stop=stop, first_edge=first_edge, start=start, close=True)
+
+    def restart_point(self, source, save):
+        """State, held pins, first reference edge and replay count of a restart at save."""
+        state = self.folder / f"state_{source.name}.ic"
+        moment, voltages = save_state(source.folder / f"{source.name}.raw", save, state)
+        cycles = 0 if source.hold else int(np.count_nonzero(source.log.time < moment))
+        first_edge = source.reference_edge(cycles) - moment
+        return dict(state=state, held=held_from_state(voltages, self.vdd), first_edge=first_edge,
+                    replayed=source.replayed + cycles, moment=moment)
+
+    def frequency(self, run, cycles):
+        """Ring frequency over the MEASURE_CYCLES reference cycles before the save point."""
+        stop = run.reference_edge(cycles)
+        return mean_frequency(run.ring, stop - MEASURE_CYCLES * T_REF, stop)
+
+
+# -----------------------------------------------------------------------------
+# Hand-over and closed-run figures
+# -----------------------------------------------------------------------------
+
+def reference_shift(dtc_edge, divider_edges, trip, earliest=-SHIFT_LIMIT):
+    """Shift of the reference that puts a divider edge at the trip point after the DTC edge.
+
+    A later reference moves the DTC edge later by the same time, while the
+    free-running divider keeps its edges, so the error t_div - t_dtc falls by
+    the shift. The divider edge taken is the first that needs a shift of at
+    least earliest.
+    """
+    shifts = np.asarray(divider_edges, dtype=float) - dtc_edge - trip
+    usable = shifts[shifts >= earliest]
+    if usable.size == 0:
+        raise BenchError("no divider edge late enough for the DTC edge at hand-over")
+    return float(usable.min())
+
+
+def divider_edges_ahead(edges, until, period=None):
+    """Divider edges extended past the end of a run by the last divider period.
+
+    A fine run of 35 ns can hold a single divider edge, so the period may
+    be given instead, from the longer run it restarts.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < (1 if period else 2):
+        raise BenchError("too few divider edges to extend")
+    if period is None:
+        period = edges[-1] - edges[-2]
+    if not period > 0:
+        raise BenchError("the divider period to extend by is not positive")
+    count = max(0, int(math.ceil((until - edges[-1]) / period)))
+    return np.concatenate([edges, edges[-1] + period * np.arange(1, count + 1)])
+
+
+def first_error(dtc_edges, divider_edges, after):
+    """Detector error at the first DTC edge after a moment, against the nearest divider edge."""
+    dtc = np.asarray(dtc_edges, dtype=float)
+    dtc = dtc[(dtc > after) & (dtc < after + T_REF / 2)]
+    divider = np.asarray(divider_edges, dtype=float)
+    if dtc.size == 0 or divider.size == 0:
+        raise BenchError("no DTC or divider edge at the first closed cycle")
+    nearest = divider[np.argmin(np.abs(divider - dtc[0]))]
+    if abs(nearest - dtc[0]) > T_REF / 2:
+        raise BenchError("the first closed DTC edge has no divider edge within half a reference period")
+    return float(nearest - dtc[0])
+
+
+def cycle_table(ref_rises, ref_falls, dtc_edges, divider_edges, sign_time, sign_value, vdd):
+    """One row a reference cycle: reference edge, DTC edge, detector error and captured decision.
+
+    The decision is the sign level at the falling reference edge after the
+    DTC edge, where the logic samples it. A cycle with no divider edge within
+    half a reference period of its DTC edge has a nan error.
+    """
+    rows = []
+    dtc = np.asarray(dtc_edges, dtype=float)
+    divider = np.asarray(divider_edges, dtype=float)
+    falls = np.asarray(ref_falls, dtype=float)
+    for reference in ref_rises:
+        following = dtc[(dtc > reference) & (dtc < reference + T_REF / 2)]
+        if following.size == 0:
+            break
+        edge = following[0]
+        capture = falls[falls > edge]
+        if capture.size == 0 or capture[0] > reference + T_REF:
+            break
+        error = math.nan
+        if divider.size:
+            nearest = divider[np.argmin(np.abs(divider - edge))]
+            if abs(nearest - edge) <= T_REF / 2:
+                error = nearest - edge
+        level = float(np.interp(capture[0], sign_time, sign_value))
+        rows.append((reference, edge, error, level > vdd / 2))
+    if not rows:
+        raise BenchError("no complete reference cycle in the closed run")
+    table = np.array(rows, dtype=float)
+    return table[:, 0], table[:, 1], table[:, 2], table[:, 3].astype(bool)
+
+
+def locked_window(errors, trip, window=LOCK_WINDOW, cycles=TIE_CYCLES):
+    """Index range of the last cycles of the trailing run within window of the trip point.
+
+    Returns (first, stop) over that many cycles, or None when the trailing
+    locked run is shorter.
+    """
+    errors = np.asarray(errors, dtype=float)
+    relative = np.where(np.isfinite(errors), errors - trip, math.inf)
+    locked = measure.locked_cycles(relative, window)
+    if locked < cycles:
+        return None
+    return errors.size - cycles, errors.size
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def step_ratio(source_ring, fine_ring, moment, settle=1e-9):
+    """Ring frequency at the closed run's step over that at the open step.
+
+    The fine run restarts at moment from the source's saved state with the
+    same logic and reference, so both see the same DAC and differ only in
+    the time step. Each frequency is a line fit to the ring edges of the
+    common window, which holds the 20 ps run's edge noise (about 0.5 ps) to
+    about 10 ppm. The first settle after the restart is left out.
+    """
+    source_ring = np.asarray(source_ring, dtype=float)
+    fine_ring = np.asarray(fine_ring, dtype=float)
+    later = source_ring[source_ring > moment] - moment
+    if later.size < 2 or fine_ring.size < 2:
+        raise BenchError("too few ring edges after the restart")
+    begin = max(later[0], fine_ring[0]) + settle
+    end = min(later[-1], fine_ring[-1])
+
+    def frequency(edges):
+        edges = edges[(edges >= begin) & (edges <= end)]
+        if edges.size < 8:
+            raise BenchError("fewer than 8 ring edges in the common window of the step ratio")
+        return 1 / np.polyfit(np.arange(edges.size), edges, 1)[0]
+
+    return frequency(fine_ring) / frequency(later)
+
+
+def history_gain(history, fitted):
+    """Ring gain in Hz a fine LSB from the measured words, or the fitted gain.
+
+    A settle run still lags its word step by a few LSB, so a secant can be
+    far off. The slope is a line fit over every measured word, taken only
+    when the words span at least 16 LSB and the slope lies within a factor
+    of two of the fitted gain.
+    """
+    words = np.array([word for word, _ in history], dtype=float)
+    if words.size < 2 or np.ptp(words) < 16:
+        return fitted
+    slope = float(np.polyfit(words, [frequency for _, frequency in history], 1)[0])
+    return slope if fitted / 2 <= slope <= fitted * 2 else fitted
+
+
+def fine_gain(fit, dac_log):
+    """Ring gain in Hz a fine LSB at 862.5 MHz, from the ring fit and the DAC's local fit."""
+    level, frequency = np.asarray(fit["level"]), np.asarray(fit["frequency"])
+    target = fits.interpolate_level(level, frequency, F_TARGET)
+    slope = float(np.interp(target, level[1:] - np.diff(level) / 2, np.diff(frequency) / np.diff(level)))
+    path = Path(dac_log)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    points = sorted((int(code), float(value)) for code, value in
+                    re.findall(r"(?m)^vreg_([0-9]+)_0\s*=\s*([-+0-9.eE]+)\s*$", path.read_text()))
+    if len(points) < 2:
+        raise BenchError(f"{path}: fewer than two DAC levels")
+    codes, levels = np.array(points).T
+    unit = float(np.polyfit(codes, levels, 1)[0])
+    if not slope > 0 or not unit > 0:
+        raise BenchError(f"ring slope {slope:.4g} Hz/V or DAC unit {unit:.4g} V is not positive")
+    return slope * unit / 64
+
+
+def run():
+    bench = Bench()
+    preset = bench.preset
+
+    # trip point, DTC presets, band and fine word from the settling run's fits at the corner
+    fit = settling.fit_blocks(bench.folder, bench.vdd)
+    bench.seconds += fit["cpu"]
+    trip = fit["trip"]
+    preset.update({key: fit[key] for key in ("band", "step", "gain", "offset", "lsb")})
+    preset.update(fine=fit["word"], ring_gain=fine_gain(fit, bench.folder / "fits" / "dac_local.log"))
+    print(f"ring_gain_hz_per_lsb = {preset['ring_gain']:.0f}")
+
+    source = bench.cold_run(preset["fine"]).finish()
+    cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
+    history = []
+
+    for attempt in range(ATTEMPTS):
+        start = bench.restart_point(source, source.reference_edge(cycles) - SAVE_LEAD)
+
+        # lock word at the closed step
+        fine = bench.fine_run(f"fine_{attempt}", start, word).finish()
+        ratio = step_ratio(source.ring, fine.ring, start["moment"])
+        frequency = bench.frequency(source, cycles) * ratio
+        history.append((word, frequency))
+        gain = history_gain(history, preset["ring_gain"])
+        lock = word + (F_TARGET - frequency) / gain
+        print(f"word_{attempt} = {word}")
+        print(f"frequency_{attempt}_mhz = {frequency / 1e6:.5f}")
+        print(f"step_ratio_ppm_{attempt} = {(ratio - 1) * 1e6:.1f}")
+        print(f"gain_{attempt}_hz_per_lsb = {gain:.0f}")
+        print(f"lock_word_{attempt} = {lock:.2f}")
+        if abs(lock - word) <= WORD_LIMIT or attempt == ATTEMPTS - 1:
+            break
+        word = int(round(lock))
+        if not INTEGRAL_LOW >> 6 <= word <= INTEGRAL_HIGH >> 6:
+            raise BenchError(f"corrected fine word {word} lies outside the DAC range")
+        source = bench.settle_run(start, word).finish()
+        cycles = SETTLE_CYCLES
+
+    # A start further than WORD_LIMIT from lock still closes, so that the
+    # count and sign checks are made; its error is printed.
+    print(f"start_word_limit_met = {int(abs(lock - word) <= WORD_LIMIT)}")
+
+    # reference shift from the fine run's own edges, then a probe of the first closed cycle
+    closed_edge = start["first_edge"] + T_REF
+    dtc = fine.edges("xip.dtc_out")
+    dtc = dtc[(dtc > closed_edge) & (dtc < closed_edge + T_REF / 2)]
+    if dtc.size == 0:
+        raise BenchError("the fine run has no DTC edge at the first closed cycle")
+    period = float(np.median(np.diff(source.edges("xip.div_out")[-4:])))
+    divider = divider_edges_ahead(fine.edges("xip.div_out"), dtc[0] + T_REF, period)
+    shift = reference_shift(dtc[0], divider, trip)
+    probe = bench.closed_run("probe", start, word, shift, 1).finish()
+    error = first_error(probe.edges("xip.dtc_out"), probe.edges("xip.div_out"), start["first_edge"] + shift + T_REF)
+    print(f"shift_ps = {shift * 1e12:.2f}")
+    print(f"probe_error_ps = {error * 1e12:.2f}")
+
+    # closed run
+    shift += error - trip
+    closed = bench.closed_run("closed", start, word, shift, CLOSED_CYCLES).finish()
+    print(f"start_word = {word}")
+    print(f"start_shift_ps = {shift * 1e12:.2f}")
+    print(f"start_error_lsb = {word - lock:.2f}")
+    report(bench, closed, trip, word)
+
+    print(f"time_points = {bench.points}")
+    print(f"cpu_seconds = {bench.seconds:.1f}")
+
+
+def report(bench, closed, trip, word):
+    vdd = bench.vdd
+    time, values, log = closed.time, closed.values, closed.log
+    references, dtc, errors, early = cycle_table(closed.edges("ref_clk"), closed.edges("ref_clk", "fall"),
+                                                 closed.edges("xip.dtc_out"), closed.edges("xip.div_out"),
+                                                 time, values["bbpd_sign"], vdd)
+    rows = np.array([log.row_at(moment) for moment in references])
+    if np.any(rows != np.arange(rows.size)):
+        raise BenchError("the logic's cycle log does not follow the reference edges")
+
+    # The first reference edge still carries the open DTC code, so the
+    # closed cycles start at the second.
+    first = 1
+    if references.size <= first or not np.isfinite(errors[first]):
+        raise BenchError("no divider edge at the first closed cycle")
+    print(f"start_error_ps = {(errors[first] - trip) * 1e12:.2f}")
+    print(f"closed_cycles = {references.size - first}")
+
+    # count check
+    divider = closed.edges("xip.div_out")
+    divider = divider[divider >= dtc[0] - T_REF / 2]
+    expected = [log.div_p[log.row_at(moment)] for moment in divider[:-1]]
+    count_wrong, counts = count_errors(closed.ring, divider, expected)
+    print(f"count_errors = {count_wrong}")
+    print(f"counted_periods = {counts.size}")
+
+    # sign check
+    moved_from, moves = filter_moves(log.fine_word, log.gear, word)
+    decisions = np.arange(moved_from - 2, moved_from - 2 + moves.size)
+    judged = decisions[(decisions >= 0) & (decisions < references.size)]
+    sign_wrong, flags = sign_errors(errors[judged], early[judged], moves[judged - (moved_from - 2)], trip,
+                                    SIGN_BAND)
+    print(f"sign_errors = {sign_wrong}")
+    print(f"sign_judged = {judged.size}")
+    outside = np.isfinite(errors[judged]) & (np.abs(errors[judged] - trip) > SIGN_BAND)
+    print(f"sign_judged_by_order = {int(np.count_nonzero(outside))}")
+
+    # locked window
+    span = locked_window(errors[first:], trip)
+    tail = errors[first:] - trip
+    print(f"locked_cycles = {measure.locked_cycles(np.where(np.isfinite(tail), tail, math.inf), LOCK_WINDOW)}")
+    print(f"error_max_ps = {np.nanmax(np.abs(tail)) * 1e12:.2f}")
+    window_rows = np.arange(first, references.size)
+    print(f"closed_word_offset_lsb = {np.mean(log.fine_word[window_rows]) - word:.2f}")
+    if span is None:
+        return
+    start, stop = references[first + span[0]], references[first + span[1] - 1]
+    outputs = closed.edges("clk_out")
+    window = outputs[(outputs >= start) & (outputs < start + TIE_CYCLES * T_REF)]
+    print(f"tie_pp_ps = {measure.tie_pp(window) * 1e12:.2f}")
+    print(f"ref_spur_dbc = {measure.ref_spur_dbc(window, F_REF):.2f}")
+    toggles = measure.toggles(time, values["xip.dith"], vdd / 2, start, start + TIE_CYCLES * T_REF, 0.05 * vdd)
+    print(f"dither_toggles = {toggles}")
+    np.savetxt(closed.folder / "tie_window.txt", np.column_stack([window, measure.tie(window)]),
+               header="clk_out edge (s), TIE (s)")
+    np.savetxt(closed.folder / "detector_errors.txt", np.column_stack([references, errors]),
+               header="reference edge (s), t_div - t_dtc (s)")

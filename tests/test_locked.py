@@ -1,0 +1,582 @@
+# =============================================================================
+# test_locked.py  known-answer checks of the locked run's measurements
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from kazclk import locked
+from kazclk.cosim import PINS, BenchError, T_REF
+
+PS = 1e-12
+RING = 1 / 862.5e6
+VDD = 1.8
+
+
+# -----------------------------------------------------------------------------
+# Divider count
+# -----------------------------------------------------------------------------
+
+def divider_from(moduli, delay, period=RING, start=10):
+    """Ring edges and the divider edges they launch for a modulus sequence."""
+    ring = np.arange(start + sum(moduli) + 10) * period
+    launch = start + np.concatenate([[0], np.cumsum(moduli)])
+    return ring, ring[launch] + delay
+
+
+MODULI = [18, 17, 17, 17, 18, 17, 17, 17, 18, 17]
+
+
+def test_counts_follow_the_moduli():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    wrong, counts = locked.count_errors(ring, divider, MODULI)
+    assert wrong == 0
+    assert list(counts) == MODULI
+
+
+def test_counts_with_a_delay_longer_than_a_ring_period():
+    ring, divider = divider_from(MODULI, 1.4 * RING)
+    wrong, counts = locked.count_errors(ring, divider, MODULI)
+    assert wrong == 0
+    assert list(counts) == MODULI
+
+
+def test_one_period_long_or_short_counts():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    long = list(MODULI)
+    long[3] += 1
+    assert locked.count_errors(ring, divider, long)[0] == 1
+    short = list(MODULI)
+    short[6] -= 1
+    assert locked.count_errors(ring, divider, short)[0] == 1
+
+
+def test_a_divider_edge_one_ring_cycle_late_counts_twice():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    divider[4] += RING
+    wrong, counts = locked.count_errors(ring, divider, MODULI)
+    assert wrong == 2
+    assert counts[3] == MODULI[3] + 1 and counts[4] == MODULI[4] - 1
+
+
+def test_a_missing_divider_edge_counts():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    divider = np.delete(divider, 5)
+    expected = MODULI[:4] + [MODULI[4]] + MODULI[6:]
+    wrong, counts = locked.count_errors(ring, divider, expected)
+    assert wrong == 1
+    assert counts[4] == MODULI[4] + MODULI[5]
+
+
+def test_count_inputs_that_cannot_be_counted_fail():
+    ring, divider = divider_from(MODULI, 300 * PS)
+    with pytest.raises(BenchError):
+        locked.count_errors(ring, divider, MODULI[:-1])
+    with pytest.raises(BenchError):
+        locked.count_errors(ring, divider[:1], [])
+    with pytest.raises(BenchError):
+        locked.count_errors(np.empty(0), divider, MODULI)
+    with pytest.raises(BenchError):
+        locked.count_errors(ring, divider[::-1], MODULI)
+
+
+# -----------------------------------------------------------------------------
+# Filter moves
+# -----------------------------------------------------------------------------
+
+def filter_words(preset, directions, gear=3):
+    """Fine words of the filter for a run of decisions, as the logic computes them."""
+    kp, ki = locked.GAINS[gear]
+    integral = preset << 6
+    words = [preset, preset]
+    for up in directions:
+        integral = integral + ki if up else integral - ki
+        words.append((integral >> 6) + (kp if up else -kp))
+    return np.array(words), np.full(len(words), gear)
+
+
+def test_moves_rebuilt_from_the_words():
+    directions = [True, True, False, True, False, False, False, True]
+    words, gears = filter_words(2307, directions)
+    first, moves = locked.filter_moves(words, gears, 2307)
+    assert first == 2
+    assert list(moves) == [1 if up else -1 for up in directions]
+
+
+def test_moves_in_gear_1_across_the_integer_part():
+    directions = [True] * 5 + [False] * 3
+    words, gears = filter_words(1000, directions, gear=1)
+    assert list(locked.filter_moves(words, gears, 1000)[1]) == [1] * 5 + [-1] * 3
+
+
+def test_a_word_off_both_candidates_is_garbled():
+    words, gears = filter_words(2307, [True, False, True, True])
+    words[4] += 1
+    moves = locked.filter_moves(words, gears, 2307)[1]
+    assert moves[2] == 0
+
+
+def test_moves_need_a_moving_word_and_matching_gears():
+    with pytest.raises(BenchError):
+        locked.filter_moves(np.full(6, 2307), np.full(6, 3), 2307)
+    words, gears = filter_words(2307, [True, False])
+    with pytest.raises(BenchError):
+        locked.filter_moves(words, gears[:-1], 2307)
+    gears[:] = 0
+    with pytest.raises(BenchError):
+        locked.filter_moves(words, gears, 2307)
+
+
+# -----------------------------------------------------------------------------
+# Sign check
+# -----------------------------------------------------------------------------
+
+TRIP = 33 * PS
+BAND = 5 * PS
+
+
+def test_decisions_that_follow_the_edge_order_pass():
+    errors = np.array([math.nan, -20, 10, 50, 80, 30, 36]) * PS
+    early = np.array([False, True, True, False, False, True, False])
+    moves = np.where(early, -1, 1)
+    wrong, flags = locked.sign_errors(errors, early, moves, TRIP, BAND)
+    assert wrong == 0 and not flags.any()
+
+
+def test_a_swapped_decision_counts_either_way():
+    errors = np.array([-20, 10, 50, 80]) * PS
+    early = np.array([True, True, False, False])
+    for index in (1, 2):
+        swapped = early.copy()
+        swapped[index] = not swapped[index]
+        wrong, flags = locked.sign_errors(errors, swapped, np.where(swapped, -1, 1), TRIP, BAND)
+        assert wrong == 1 and flags[index]
+
+
+def test_a_move_against_its_decision_counts():
+    errors = np.array([-20, 10, 50, 80]) * PS
+    early = np.array([True, True, False, False])
+    moves = np.where(early, -1, 1)
+    moves[3] = -1
+    wrong, flags = locked.sign_errors(errors, early, moves, TRIP, BAND)
+    assert wrong == 1 and flags[3]
+    moves[3] = 0
+    assert locked.sign_errors(errors, early, moves, TRIP, BAND)[0] == 1
+
+
+def test_decisions_inside_the_band_are_not_judged():
+    errors = np.array([29, 37, math.nan]) * PS
+    early = np.array([False, True, True])
+    wrong, _ = locked.sign_errors(errors, early, np.where(early, -1, 1), TRIP, BAND)
+    assert wrong == 0
+    wrong, _ = locked.sign_errors(errors, early, np.where(early, -1, 1), TRIP, 3 * PS)
+    assert wrong == 2
+
+
+def test_sign_inputs_that_do_not_line_up_fail():
+    with pytest.raises(BenchError):
+        locked.sign_errors(np.zeros(3), np.zeros(2, bool), np.ones(3, int), TRIP, BAND)
+    with pytest.raises(BenchError):
+        locked.sign_errors(np.zeros(3), np.zeros(3, bool), np.ones(3, int), math.nan, BAND)
+
+
+# -----------------------------------------------------------------------------
+# Locked window and hand-over
+# -----------------------------------------------------------------------------
+
+def test_locked_window_is_the_last_cycles_about_the_trip_point():
+    errors = np.full(26, TRIP + 10 * PS)
+    errors[3] = TRIP + 60 * PS
+    assert locked.locked_window(errors, TRIP) == (6, 26)
+    errors[3] = TRIP - 60 * PS
+    assert locked.locked_window(errors, TRIP) == (6, 26)
+
+
+def test_locked_window_too_short_either_side():
+    errors = np.full(26, TRIP)
+    errors[8] = TRIP + 51 * PS
+    assert locked.locked_window(errors, TRIP) is None
+    errors[8] = TRIP - 51 * PS
+    assert locked.locked_window(errors, TRIP) is None
+    errors[8] = math.nan
+    assert locked.locked_window(errors, TRIP) is None
+    errors = np.full(26, 45 * PS)
+    assert locked.locked_window(errors, 0.0) == (6, 26)
+    assert locked.locked_window(errors, -10 * PS) is None
+
+
+def test_reference_shift_takes_the_first_divider_edge_late_enough():
+    dtc = 5.0e-9
+    divider = np.array([2.0e-9, 5.3e-9, 26.16e-9])
+    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(267 * PS)
+    divider = np.array([4.8e-9, 25.66e-9])
+    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(-233 * PS)
+    divider = np.array([4.5e-9, 25.36e-9])
+    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(20.327e-9)
+    with pytest.raises(BenchError):
+        locked.reference_shift(dtc, np.array([1e-9, 4e-9]), TRIP)
+
+
+def test_divider_edges_extended_by_the_last_period():
+    edges = np.array([1e-9, 21.86e-9, 42.72e-9])
+    extended = locked.divider_edges_ahead(edges, 90e-9)
+    np.testing.assert_allclose(extended, [1e-9, 21.86e-9, 42.72e-9, 63.58e-9, 84.44e-9, 105.3e-9])
+    np.testing.assert_allclose(locked.divider_edges_ahead(edges, 40e-9), edges)
+    with pytest.raises(BenchError):
+        locked.divider_edges_ahead(edges[:1], 90e-9)
+
+
+def test_divider_edges_extended_by_a_given_period():
+    extended = locked.divider_edges_ahead([15e-9], 60e-9, 20e-9)
+    np.testing.assert_allclose(extended, [15e-9, 35e-9, 55e-9, 75e-9])
+    with pytest.raises(BenchError):
+        locked.divider_edges_ahead([], 60e-9, 20e-9)
+    with pytest.raises(BenchError):
+        locked.divider_edges_ahead([15e-9], 60e-9, -20e-9)
+
+
+def test_first_error_against_the_nearest_divider_edge():
+    dtc = np.array([4.9e-9, 24.9e-9, 44.9e-9])
+    divider = np.array([5.6e-9, 24.94e-9, 45.9e-9])
+    assert locked.first_error(dtc, divider, 23e-9) == pytest.approx(40 * PS)
+    divider = np.array([5.6e-9, 24.86e-9, 45.9e-9])
+    assert locked.first_error(dtc, divider, 23e-9) == pytest.approx(-40 * PS)
+    with pytest.raises(BenchError):
+        locked.first_error(dtc, np.array([60e-9]), 23e-9)
+    with pytest.raises(BenchError):
+        locked.first_error(dtc, divider, 50e-9)
+
+
+# -----------------------------------------------------------------------------
+# Cycle table and phase
+# -----------------------------------------------------------------------------
+
+def test_cycle_table_pairs_edges_and_samples_the_sign():
+    references = 3e-9 + np.arange(4) * T_REF
+    falls = references + T_REF / 2
+    dtc = references + 1.5e-9
+    divider = np.array([dtc[1] + 40 * PS, dtc[2] - 25 * PS, dtc[3] + 10 * PS])
+    sign_time = np.array([0, dtc[1] + 2e-9, dtc[1] + 2.1e-9, dtc[2] + 2e-9, dtc[2] + 2.1e-9, 1e-6])
+    sign_value = np.array([0, 0, VDD, VDD, 0, 0])
+    table = locked.cycle_table(references, falls, dtc, divider, sign_time, sign_value, VDD)
+    np.testing.assert_allclose(table[1], dtc)
+    assert math.isnan(table[2][0])
+    np.testing.assert_allclose(table[2][1:], [40 * PS, -25 * PS, 10 * PS], atol=1e-18)
+    assert list(table[3]) == [False, True, False, False]
+
+
+def test_ring_phase_and_frequency():
+    edges = np.arange(100) / 862.5e6
+    assert locked.mean_frequency(edges, 3.3e-9, 53.3e-9) == pytest.approx(862.5e6, rel=1e-12)
+    with pytest.raises(BenchError):
+        locked.ring_phase(edges, [200e-9])
+
+
+# -----------------------------------------------------------------------------
+# Logic log
+# -----------------------------------------------------------------------------
+
+LOG_ROWS = ["0 3.4610 2307 3 36 1 1 18 1 2 16", "1 23.4610 2307 3 36 0 1 18 0 3 3",
+            "2 43.4610 2309 3 36 0 0 17 0 4 40"]
+
+
+def test_log_reads_its_columns(tmp_path):
+    path = tmp_path / "logic.log"
+    path.write_text("\n".join(LOG_ROWS) + "\n")
+    log = locked.LogicLog(path)
+    assert len(log) == 3
+    np.testing.assert_allclose(log.time, [3.461e-9, 23.461e-9, 43.461e-9])
+    assert list(log.fine_word) == [2307, 2307, 2309]
+    assert list(log.div_p) == [18, 18, 17]
+    assert list(log.dtc_f) == [16, 3, 40]
+    assert log.row_at(24e-9) == 1
+    with pytest.raises(BenchError):
+        log.row_at(80e-9)
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", LOG_ROWS[0] + "\n0 5.0 2307 3 36 1 1 18 1 2\n",
+                                  "0 3.4610 2307 3 36 x 1 18 1 2 16\n", LOG_ROWS[1] + "\n" + LOG_ROWS[0] + "\n"])
+def test_log_empty_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "logic.log"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        locked.LogicLog(path)
+
+
+def test_log_missing_fails(tmp_path):
+    with pytest.raises(BenchError):
+        locked.LogicLog(tmp_path / "logic.log")
+
+
+# -----------------------------------------------------------------------------
+# Saved state
+# -----------------------------------------------------------------------------
+
+def write_raw(path, names, rows):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_state_of_the_last_point_before_the_save(tmp_path):
+    names = ["time", "v(supply)", "v(xip.ck)", "v(m.x1.msky130#body)", "v(l_en_ring)", "i(vsupply)"]
+    rows = [[0.0, 1.8, 0.1, 0.0, 0.0, -1e-3], [1e-9, 1.8, 0.7, 0.0, 1.7, -1e-3], [2e-9, 1.8, 1.2, 0.0, 1.8, -1e-3]]
+    write_raw(tmp_path / "run.raw", names, rows)
+    moment, voltages = locked.save_state(tmp_path / "run.raw", 1.5e-9, tmp_path / "state.ic")
+    assert moment == 1e-9
+    assert voltages == {"xip.ck": 0.7, "l_en_ring": 1.7}
+    text = (tmp_path / "state.ic").read_text()
+    assert "+ v(xip.ck)=0.7\n" in text and "+ v(l_en_ring)=1.7\n" in text
+    assert "supply" not in text.split("\n", 1)[1] and "#" not in text and "i(" not in text
+    with pytest.raises(BenchError):
+        locked.save_state(tmp_path / "run.raw", -1e-9, tmp_path / "state.ic")
+
+
+def test_state_from_a_garbled_raw_fails(tmp_path):
+    (tmp_path / "run.raw").write_bytes(b"Title: test\nNo. Variables: 2\n")
+    with pytest.raises(BenchError):
+        locked.save_state(tmp_path / "run.raw", 1e-9, tmp_path / "state.ic")
+    with pytest.raises(BenchError):
+        locked.save_state(tmp_path / "none.raw", 1e-9, tmp_path / "state.ic")
+
+
+def test_held_pins_from_state_levels():
+    levels = {f"l_{pin}": 0.0 for pin in PINS}
+    levels["l_div_p4"] = 1.79
+    levels["l_en_ring"] = 1.2
+    levels["l_out_s0"] = 0.85
+    held = locked.held_from_state(levels, VDD)
+    assert held == (1 << len(PINS) - 1) | (1 << len(PINS) - 1 - PINS.index("en_ring"))
+    del levels["l_band0"]
+    with pytest.raises(BenchError):
+        locked.held_from_state(levels, VDD)
+
+
+def test_first_code_step_matches_the_dtc_map():
+    assert locked.first_code_step(dict(gain=1656)) == 78
+    assert locked.first_code_step(dict(gain=2541)) == 119
+    assert locked.first_code_step(dict(gain=1138)) == 53
+
+
+def test_step_ratio_over_the_common_window():
+    moment = 200e-9
+    source = moment - 0.3e-9 + np.arange(60) / 862.0e6
+    fast = 0.2e-9 + np.arange(40) / (862.0e6 * 1.0005)
+    slow = 0.2e-9 + np.arange(40) / (862.0e6 * 0.9995)
+    assert locked.step_ratio(source, fast, moment) == pytest.approx(1.0005, abs=1e-7)
+    assert locked.step_ratio(source, slow, moment) == pytest.approx(0.9995, abs=1e-7)
+
+
+def test_step_ratio_averages_edge_noise():
+    # 0.5 ps of edge noise in the 20 ps run moves the ratio by a few ppm only
+    rng = np.random.default_rng(7)
+    moment = 200e-9
+    source = moment + np.arange(60) / 862.0e6 + rng.normal(0, 0.5e-12, 60)
+    fine = np.arange(40) / (862.0e6 * 1.0006)
+    assert locked.step_ratio(source, fine, moment) == pytest.approx(1.0006, abs=20e-6)
+
+
+def test_step_ratio_needs_edges_and_a_window():
+    moment = 200e-9
+    source = moment + np.arange(60) / 862.0e6
+    with pytest.raises(BenchError):
+        locked.step_ratio(source, np.array([1e-9]), moment)
+    with pytest.raises(BenchError):
+        locked.step_ratio(source, 60e-9 + np.arange(6) / 862.0e6, moment)
+    with pytest.raises(BenchError):
+        locked.step_ratio(source[:5], np.arange(40) / 862.0e6, moment)
+
+
+# -----------------------------------------------------------------------------
+# Start from the fits and the core
+# -----------------------------------------------------------------------------
+
+def write_dac_log(path, levels):
+    path.write_text("".join(f"vreg_{code}_0 = {level}\n" for code, level in levels.items()))
+    return path
+
+
+def test_fine_gain_from_ring_slope_and_dac_unit(tmp_path):
+    # 2 GHz/V ring slope and a 1.28 mV DAC unit give 40 kHz a fine LSB
+    fit = dict(level=[1.20, 1.25, 1.30], frequency=[812.5e6, 912.5e6, 1012.5e6])
+    log = write_dac_log(tmp_path / "dac_local.log", {30: 1.2000, 31: 1.20128, 32: 1.20256})
+    assert locked.fine_gain(fit, log) == pytest.approx(40e3, rel=1e-6)
+
+
+def test_fine_gain_picks_the_slope_at_the_target(tmp_path):
+    log = write_dac_log(tmp_path / "dac_local.log", {30: 1.2000, 31: 1.20128})
+    steep_first = dict(level=[1.20, 1.25, 1.30], frequency=[837.5e6, 987.5e6, 1037.5e6])
+    steep_last = dict(level=[1.20, 1.25, 1.30], frequency=[712.5e6, 762.5e6, 912.5e6])
+    assert locked.fine_gain(steep_first, log) == pytest.approx(3e9 * 1.28e-3 / 64, rel=1e-6)
+    assert locked.fine_gain(steep_last, log) == pytest.approx(3e9 * 1.28e-3 / 64, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels", [{}, {30: 1.2}, {30: 1.2, 31: 1.19}])
+def test_fine_gain_needs_a_rising_dac(tmp_path, levels):
+    fit = dict(level=[1.20, 1.25, 1.30], frequency=[812.5e6, 912.5e6, 1012.5e6])
+    with pytest.raises(BenchError):
+        locked.fine_gain(fit, write_dac_log(tmp_path / "dac_local.log", levels))
+
+
+def test_fine_gain_without_its_log_fails(tmp_path):
+    fit = dict(level=[1.20, 1.25, 1.30], frequency=[812.5e6, 912.5e6, 1012.5e6])
+    with pytest.raises(BenchError):
+        locked.fine_gain(fit, tmp_path / "dac_local.log")
+
+
+def test_core_nodes_map_into_the_whole_deck():
+    assert locked.whole_deck_node("xcore.xdac.vo") == "xip.xcore.xdac.vo"
+    assert locked.whole_deck_node("vreg") == "xip.vreg"
+    assert locked.whole_deck_node("l_dac_d5") == "l_dac_d5"
+    assert locked.whole_deck_node("vdd") == "vdd"
+    for own in ("supply", "osc", "o_dac_d5", "held_div", "div_out"):
+        assert locked.whole_deck_node(own) is None
+
+
+def test_pin_level_reads_the_held_word():
+    held = 1 << (len(PINS) - 1 - PINS.index("dac_d5"))
+    assert locked.pin_level(held, "dac_d5", VDD) == VDD
+    assert locked.pin_level(held, "dac_d4", VDD) == 0.0
+
+
+# -----------------------------------------------------------------------------
+# Report of a closed run
+# -----------------------------------------------------------------------------
+
+def square(time, edges, vdd=VDD, ramp=20 * PS, start_high=False):
+    """A logic waveform toggling at each edge time, with linear ramps."""
+    edges = np.asarray(edges, dtype=float)
+    before = (np.arange(edges.size) % 2 == 0) != start_high
+    points = np.column_stack([edges, edges + ramp]).ravel()
+    levels = np.column_stack([np.where(before, 0.0, vdd), np.where(before, vdd, 0.0)]).ravel()
+    return np.interp(time, np.concatenate([[time[0]], points]),
+                     np.concatenate([[vdd if start_high else 0.0], levels]))
+
+
+class ClosedRun:
+    """Waveforms and cycle log of a closed run in lock, built from known edges."""
+
+    def __init__(self, folder, trip=35 * PS, swap=None, count_slip=None, cycles=26):
+        self.folder = folder
+        self.trip = trip
+        self.word = 1000
+        moduli = [18, 17, 17, 17] * 8
+        first_reference = 8e-9
+        references = first_reference + np.arange(cycles) * T_REF
+        stop = references[-1] + 11e-9
+
+        # divider edges from the moduli, ring edges underneath, DTC edges before them
+        periods = np.array(moduli[:cycles])
+        if count_slip is not None:
+            periods[count_slip] += 1
+        divider = first_reference + 1e-9 + RING * np.concatenate([[0], np.cumsum(periods)])[:cycles]
+        ring = divider[0] - 0.3e-9 + RING * np.arange(-int(divider[0] / RING) + 1, 600)
+        ring = ring[(ring > 0.1e-9) & (ring < stop - 0.1e-9)]
+        wander = 8 * PS * np.where(np.arange(cycles) % 3 == 0, 1, -1)
+        errors = trip + wander
+        dtc = divider - errors
+
+        # decisions, as the logic samples them at the falling reference edge
+        early = errors < trip
+        if swap is not None:
+            early[swap] = not early[swap]
+
+        # fine words through the gear-3 filter, a move two rows after its decision
+        integral = self.word << 6
+        words = [self.word, self.word]
+        for decision in early[:cycles - 2]:
+            integral += -1 if decision else 1
+            words.append((integral >> 6) + (-2 if decision else 2))
+        gears = [0] + [3] * (cycles - 1)
+        rows = [f"{row} {references[row] * 1e9:.4f} {words[row]} {gears[row]} 15 0 0 {moduli[row]} 0 3 10"
+                for row in range(cycles)]
+        (folder / "logic.log").write_text("\n".join(rows) + "\n")
+        self.log = locked.LogicLog(folder / "logic.log")
+
+        self.time = np.arange(0, stop, 5 * PS)
+        sign_edges = []
+        level = False
+        for edge, decision in zip(dtc, early):
+            if decision != level:
+                sign_edges.append(edge + 0.3e-9)
+                level = decision
+        ring_falls = ring + RING / 2
+        self.values = {
+            "ref_clk": square(self.time, np.sort(np.concatenate([references, references + T_REF / 2]))),
+            "xip.dtc_out": square(self.time, np.sort(np.concatenate([dtc, dtc + 2e-9]))),
+            "xip.div_out": square(self.time, np.sort(np.concatenate([divider, divider + 8 * RING]))),
+            "bbpd_sign": square(self.time, sign_edges),
+            "xip.ck": square(self.time, np.sort(np.concatenate([ring, ring_falls]))),
+            "clk_out": square(self.time, np.sort(np.concatenate([ring, ring_falls])) + 60 * PS),
+            "xip.dith": square(self.time, references[1:] + 1e-9),
+        }
+        self.ring = locked.rising(self.time, self.values["xip.ck"], VDD)
+
+    def edges(self, probe, edge="rise"):
+        find = locked.rising if edge == "rise" else locked.falling
+        return find(self.time, self.values[probe], VDD)
+
+
+class Bench:
+    vdd = VDD
+
+
+def figures_of(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_report_of_a_clean_closed_run(tmp_path, capsys):
+    run = ClosedRun(tmp_path)
+    locked.report(Bench(), run, run.trip, run.word)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["count_errors"] == 0
+    assert figures["counted_periods"] >= 24
+    assert figures["sign_errors"] == 0
+    assert figures["sign_judged"] == 24
+    assert figures["start_error_ps"] == pytest.approx(-8, abs=0.5)
+    assert figures["locked_cycles"] == 25
+    assert figures["tie_pp_ps"] < 1
+    assert figures["dither_toggles"] == 20
+    assert (tmp_path / "tie_window.txt").is_file()
+
+
+@pytest.mark.parametrize("swap", [4, 11])
+def test_report_counts_a_swapped_decision(tmp_path, capsys, swap):
+    run = ClosedRun(tmp_path, swap=swap)
+    locked.report(Bench(), run, run.trip, run.word)
+    assert figures_of(capsys.readouterr().out)["sign_errors"] == 1
+
+
+def test_report_counts_a_long_divider_period(tmp_path, capsys):
+    run = ClosedRun(tmp_path, count_slip=6)
+    locked.report(Bench(), run, run.trip, run.word)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["count_errors"] == 1
+    assert figures["sign_errors"] == 0
+
+
+def test_report_without_a_log_row_for_each_reference_fails(tmp_path):
+    run = ClosedRun(tmp_path)
+    rows = (tmp_path / "logic.log").read_text().splitlines()
+    (tmp_path / "logic.log").write_text("\n".join(rows[1:]) + "\n")
+    run.log = locked.LogicLog(tmp_path / "logic.log")
+    with pytest.raises(BenchError):
+        locked.report(Bench(), run, run.trip, run.word)
+
+
+def test_history_gain_fits_every_word():
+    fitted = 40e3
+    assert locked.history_gain([(1000, 862.5e6)], fitted) == fitted
+    assert locked.history_gain([(1000, 862.5e6), (1010, 862.9e6)], fitted) == fitted
+    history = [(1139, 874.0e6), (886, 863.9e6), (864, 863.0e6)]
+    assert locked.history_gain(history, fitted) == pytest.approx(40e3, rel=0.01)
+    assert locked.history_gain(history[::-1], fitted) == pytest.approx(40e3, rel=0.01)
+
+
+@pytest.mark.parametrize("slope", [5e3, 170e3, -40e3])
+def test_history_gain_outside_a_factor_of_two_keeps_the_fit(slope):
+    history = [(1000, 862.5e6), (1100, 862.5e6 + 100 * slope)]
+    assert locked.history_gain(history, 40e3) == 40e3
