@@ -32,23 +32,32 @@ Python measurement code and the loop benches are in `kazclk/`.
 
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
-table below gives the rows that have a bench. Every figure comes from the
-transistor-level schematics with junction areas and estimated wire loads. No
-layout has been drawn yet, and no figure comes from the model, which is not
-built. Each run is named by its command and the revision it ran on.
+table below gives the rows that have a bench, each with the run that made it
+(its command, its revision where the run recorded one, and the section of
+the design notes that gives its setup) and its source. No layout has been
+drawn yet, and no figure comes from the model, which is not built.
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| supply_pushing | at most 30 ppm/mV | 23.9 | 6.8 | 24.1 | `make block BENCH=tuning`, revision 903dd82 (tt again at fa523a4: 23.9) |
-| dtc_span | at least 2.45 ns | 3.496 | 4.349 | 2.865 | `make block BENCH=dtc`, revision 8b29eae |
-| dtc_fine_cover | at least 1.0 | 1.737 | 2.128 | 1.304 | `make block BENCH=dtc`, revision 8b29eae |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | `make block BENCH=divider`, revision 3447ae3 |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | `make block BENCH=divider`, revision 3447ae3 |
-| lock_typical, lock_corners | at least 20 locked cycles | 91 | 98 | 0, pending | `make loop`, revision 9a22ab8 |
-| count_check | 0 wrong divider periods | pending | | | bench `locked`, not yet run to its end |
-| sign_check | 0 wrong decisions | pending | | | bench `locked`, not yet run to its end |
-| det_jitter | at most 40 ps pp | pending | | | bench `locked`, not yet run to its end |
-| ref_spur | at most -32 dBc | pending | | | bench `locked`, not yet run to its end |
+| Row | Limit | tt | ss | ff | Run (design notes section) | Source |
+|---|---|---|---|---|---|---|
+| supply_pushing | at most 30 ppm/mV | 23.9 | 6.8 | 24.1 | tuning bench, `make block BENCH=tuning` (3.5) | schematic |
+| dtc_span | at least 2.45 ns | 3.496 | 4.349 | 2.865 | DTC bench, `make block BENCH=dtc` (3.3.1) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.737 | 2.128 | 1.304 | DTC bench, `make block BENCH=dtc` (3.3.1) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, `make block BENCH=divider` (3.2) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, `make block BENCH=divider` (3.2) | schematic |
+| lock_typical, lock_corners | at least 20 locked cycles | 91 | 98 | 0 (pending) | settling run, `make loop`, revision 9a22ab8 (4.3) | transistor core, behavioural ring and divider fitted to schematic benches |
+| count_check | 0 wrong divider periods | not measured | 0 | not measured | run on transistors alone, `make locked`, revision f8d90c9 (5.3) | schematic, whole deck |
+| sign_check | 0 wrong decisions | not measured | 0 | not measured | run on transistors alone, `make locked`, revision f8d90c9 (5.3) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | not measured | no locked window | not measured | run on transistors alone, `make locked`, revision f8d90c9 (5.3) | schematic, whole deck |
+| ref_spur | at most -32 dBc | not measured | no locked window | not measured | run on transistors alone, `make locked`, revision f8d90c9 (5.3) | schematic, whole deck |
+
+The schematics carry junction areas and estimated wire loads. The settling
+run keeps every other block on transistors and fits its ring and divider at
+the corner, inside the run, to schematic benches. The run on transistors
+alone stopped before its closed cycles at tt and ff (a fine run held one
+divider edge, fixed in revision adaf446 and not rerun), and at ss it started
+11.3 fine LSB from lock, so no corner gave a locked window for the TIE and
+the spur. One of its corners needs about 73 minutes of one core, so in CI it
+stops at its 45-minute limit and its four rows stay pending.
 
 The loop is checked in the two runs that the specification allows in place
 of one acquisition on transistors:
@@ -62,9 +71,10 @@ of one acquisition on transistors:
   runs 25 closed cycles at 200 time steps a ring cycle.
 
 The lock transient of the settling run at tt is `doc/plots/lock_transient_tt.png`
-(`make plot-lock`), and the TIE of the run on transistors alone at tt is
-`doc/plots/tie_locked_tt.png` (`make plot-tie`). Both plots name the revision
-of their run. The design notes (`doc/design_notes.rst`) give every block's
+(`make plot-lock`), which names the revision of its run. `make plot-tie`
+draws the TIE of the run on transistors alone at tt
+(`doc/plots/tie_locked_tt.png`); that plot is not committed yet, because no
+tt run has reached its closed cycles. The design notes (`doc/design_notes.rst`) give every block's
 figures, each design failure with its cause and fix, and the CPU time of
 every long run.
 
@@ -92,7 +102,13 @@ make test
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is on the pending list, so
 the IP is not signed off. CI (`.ci/run`) installs its packages, runs
-`make test` and prints `signoff/pending`.
+`make test`, prints `signoff/pending` and its own wall time.
+
+CI takes about 50 minutes on 8 cores, above the specification's aim of 30
+minutes. The run on transistors alone holds three cores for its 45-minute
+limit, and beside it the settling run takes 12 to 19 CPU minutes a corner,
+the divider bench 14 to 16, the tuning bench 8 to 10, and the DTC bench about
+4 for each of its ten mismatch samples.
 
 Other targets:
 
@@ -103,7 +119,7 @@ Other targets:
 | `make block BENCH=ring CORNER=ss` | one bench of the sign-off configuration at one corner |
 | `make loop CORNER=ss` | the settling run at one corner |
 | `make locked CORNER=ss` | the run on transistors alone at one corner |
-| `make plot-lock`, `make plot-tie` | the two plots above, from the last tt runs |
+| `make plot-lock`, `make plot-tie` | the lock transient and TIE plots from the last tt runs |
 | `make loop-full CORNER=tt` | the whole transistor loop from a phase step, about an hour of one core; outside CI |
 
 ## 4. Layout of the repository
