@@ -224,9 +224,14 @@ The findings on the first closed loop are listed in the following table.
    * - R8
      - The locked run could not start in lock within its CPU budget.
      - high
-     - An open run of the whole deck settles VREG and corrects the preset,
-       and the closed run starts from its saved state.
-     - Bench ``locked``, which prints its start error and CPU time.
+     - The whole deck starts from the analog core's operating point, open
+       runs correct the preset word, and the closed run starts from their
+       saved state. The start within one fine LSB of lock is not reached yet
+       (11.3 LSB at ss), and a corner needs about 73 minutes of one core
+       (design notes, section 5).
+     - Bench ``locked``, which prints its start error and CPU time. Rows
+       ``count_check``, ``sign_check``, ``ref_spur`` and ``det_jitter``
+       stay pending.
    * - R9
      - The detector trips 26 to 47 ps off zero, so a window about zero fails a
        correct loop.
