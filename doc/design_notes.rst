@@ -887,12 +887,23 @@ divider fitted to schematic benches. The three corners ran side by side.
      - 729
      - 1,141
 
-At ff the integrator enters gear 3 about one fine LSB below lock, which
-gear 3's proportional step cannot hold, so the error drifts from 19 to
+At ff the integrator entered gear 3 about one fine LSB below lock, which
+gear 3's proportional step cannot hold, so the error drifted from 19 to
 117 ps over 60 gear-3 cycles with every decision late while the
-integrator moves by one LSB. Row ``lock_corners`` stays pending at ff.
+integrator moved by one LSB.
 The earlier figures of revision 042fb22, with the previous reference,
 were 97, 49 and 113 locked cycles at tt, ss and ff.
+
+The CI run of revision 4d37480 gave the same fits at every corner but 73, 9
+and 89 locked cycles at tt, ss and ff (TIE 44.0 and 56.5 ps, spur -63.0 and
+-67.0 dBc at tt and ff; 1,030, 900 and 1,484 CPU s). Between the two
+revisions the logic's setup gained one preset write (the gear-start
+register), and the probe run's ring start phase at tt moved from 310.6 to
+296.0 degrees, so a small change of the start changes the outcome at a
+corner. At ss gear 3 settled with the detector error 20 to 50 ps below the
+trip point from the fit, with most decisions early, so the detector in the
+loop trips away from the fitted trip point there, and the window about that
+point was left near the end of the run. Row ``lock_corners`` stays pending.
 
 The TIE and the spur are those of the behavioural ring and are printed only
 for comparison with the run on transistors alone. The bench fails when gear
@@ -1296,13 +1307,20 @@ start, its outcome and its CPU time. Figures are from the schematic.
        reached 227.5 ps, so no cycle ended locked and no TIE or spur was
        taken. Closed run 2,382.7 CPU s and 93,125 points; the whole bench
        4,361 CPU s, 159,457 points and 4,369 s wall
+   * - CI
+     - revision 4d37480 (adaf446 included), the three corners side by side
+       with the other benches of ``signoff run``, limit 45 minutes
+     - every corner passed its fine runs and probe and reached its closed
+       run: start words 878, 1997 and 914 at tt, ss and ff, none within one
+       LSB of the estimated lock, probe errors -2.25, 32.37 and 16.52 ps;
+       every corner was stopped by the 45-minute limit inside its closed run
 
 No closed run at tt has finished, so the TIE plot of the locked run at tt
 (``make plot-tie``, drawn by kazclk/tieplot.py) has not been drawn and no
 picture is kept. Revision adaf446, which extends the divider edges ahead of
 a fine run by the source's period, has passed its unit tests, and the edges
 of the tt fine run of L6 (one divider edge at 16.33 ns, a source period of
-20.90 ns, the DTC edge at 31.19 ns) give a shift of about 6.0 ns with it. It
-has not run the bench. The start within
+20.90 ns, the DTC edge at 31.19 ns) give a shift of about 6.0 ns with it. With it
+every corner reached its closed run in the CI run above. The start within
 one fine LSB is not reached by the word measurement at 20 ps, and at ss the
 11 LSB left was more than gear 3 corrects in 25 cycles.

@@ -33,30 +33,37 @@ Python measurement code and the loop benches are in `kazclk/`.
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
 table below gives the rows that have a bench, each with the run that made it
-(its command, its revision where the run recorded one, and the section of
-the design notes that gives its setup) and its source. No layout has been
-drawn yet, and no figure comes from the model, which is not built.
+and its source. The figures of the block benches and of the settling run come
+from one `.ci/run` on a fresh clone of revision 4d37480, that is
+`signoff run signoff/kazclk.toml`; the figures of the run on transistors
+alone come from `signoff sim` of revision f8d90c9, because in CI that run
+stops at its time limit. The design notes section in brackets gives the
+setup of each run. No layout has been drawn yet, and no figure comes from the
+model, which is not built.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| supply_pushing | at most 30 ppm/mV | 23.9 | 6.8 | 24.1 | tuning bench, `make block BENCH=tuning` (3.5) | schematic |
-| dtc_span | at least 2.45 ns | 3.496 | 4.349 | 2.865 | DTC bench, `make block BENCH=dtc` (3.3.1) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.737 | 2.128 | 1.304 | DTC bench, `make block BENCH=dtc` (3.3.1) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, `make block BENCH=divider` (3.2) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, `make block BENCH=divider` (3.2) | schematic |
-| lock_typical, lock_corners | at least 20 locked cycles | 91 | 98 | 0 (pending) | settling run, `make loop`, revision 9a22ab8 (4.3) | transistor core, behavioural ring and divider fitted to schematic benches |
-| count_check | 0 wrong divider periods | not measured | 0 | not measured | run on transistors alone, `make locked`, revision f8d90c9 (5.3) | schematic, whole deck |
-| sign_check | 0 wrong decisions | not measured | 0 | not measured | run on transistors alone, `make locked`, revision f8d90c9 (5.3) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | not measured | no locked window | not measured | run on transistors alone, `make locked`, revision f8d90c9 (5.3) | schematic, whole deck |
-| ref_spur | at most -32 dBc | not measured | no locked window | not measured | run on transistors alone, `make locked`, revision f8d90c9 (5.3) | schematic, whole deck |
+| supply_pushing | at most 30 ppm/mV | 23.9 | 6.77 | 24.05 | tuning bench, CI (3.5) | schematic |
+| dtc_span | at least 2.45 ns | 3.501 | 4.324 | 2.874 | DTC bench, CI (3.3.1) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.733 | 2.141 | 1.300 | DTC bench, CI (3.3.1) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI (3.2) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI (3.2) | schematic |
+| lock_typical, lock_corners | at least 20 locked cycles | 73 | 9 (pending) | 89 | settling run, CI (4.3) | transistor core, behavioural ring and divider fitted to schematic benches |
+| count_check | 0 wrong divider periods | not measured | 0 | not measured | run on transistors alone, `make locked` of f8d90c9 (5.3) | schematic, whole deck |
+| sign_check | 0 wrong decisions | not measured | 0 | not measured | run on transistors alone, `make locked` of f8d90c9 (5.3) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | not measured | no locked window | not measured | run on transistors alone, `make locked` of f8d90c9 (5.3) | schematic, whole deck |
+| ref_spur | at most -32 dBc | not measured | no locked window | not measured | run on transistors alone, `make locked` of f8d90c9 (5.3) | schematic, whole deck |
 
 The schematics carry junction areas and estimated wire loads. The settling
 run keeps every other block on transistors and fits its ring and divider at
-the corner, inside the run, to schematic benches. The run on transistors
-alone stopped before its closed cycles at tt and ff (a fine run held one
-divider edge, fixed in revision adaf446 and not rerun), and at ss it started
-11.3 fine LSB from lock, so no corner gave a locked window for the TIE and
-the spur. One of its corners needs about 73 minutes of one core, so in CI it
+the corner, inside the run, to schematic benches. Its outcome is not yet
+robust: revision 9a22ab8, with the same fits, held 91, 98 and 0 locked
+cycles at tt, ss and ff, and at ss in CI the loop settled 20 to 50 ps below
+the fitted trip point. The run on transistors alone stopped before its closed
+cycles at tt and ff in revision f8d90c9 (a fine run held one divider edge,
+fixed since), and at ss it started 11.3 fine LSB from lock, so no corner gave
+a locked window for the TIE and the spur. In CI every corner reached its
+closed run, but one corner needs about 73 minutes of one core, so the run
 stops at its 45-minute limit and its four rows stay pending.
 
 The loop is checked in the two runs that the specification allows in place
@@ -104,11 +111,13 @@ off. SIGNOFF OPEN means that every failing item is on the pending list, so
 the IP is not signed off. CI (`.ci/run`) installs its packages, runs
 `make test`, prints `signoff/pending` and its own wall time.
 
-CI takes about 50 minutes on 8 cores, above the specification's aim of 30
-minutes. The run on transistors alone holds three cores for its 45-minute
-limit, and beside it the settling run takes 12 to 19 CPU minutes a corner,
-the divider bench 14 to 16, the tuning bench 8 to 10, and the DTC bench about
-4 for each of its ten mismatch samples.
+The CI run of revision 4d37480 took 3,349 s of wall time (17,520 CPU s) on
+8 cores, above the specification's aim of 30 minutes. The run on transistors
+alone holds three cores for its 45-minute limit, and beside it the settling
+run took 15 to 25 CPU minutes a corner in that run. In their own runs the
+divider bench takes 14 to 16 CPU minutes a corner, the tuning bench 8 to 10,
+and the DTC bench about 4 for each of its ten mismatch samples (design notes,
+sections 3.2, 3.5 and 3.3.1).
 
 Other targets:
 
