@@ -96,6 +96,31 @@ def compile_logic(folder, name, preset, fine, offset, close_cycle=0, defines=(),
 # Deck
 # -----------------------------------------------------------------------------
 
+def board(vdd, first_edge=FIRST_EDGE):
+    """Supply through the package and the reference oscillator into ref_in."""
+    return [
+        "* supply through the package",
+        f"vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.5",
+        "",
+        "* reference oscillator, 50 ohm, pad",
+        f"vosc osc 0 pulse(0 {vdd} {first_edge - 0.5e-9:.6g} 1n 1n 9n 20n)",
+        "rosc osc ref_in 50",
+        "cpad ref_in 0 2p",
+    ]
+
+
+def logic(name, outputs, vdd):
+    """The logic in Icarus through d_cosim, with its two inputs bridged."""
+    return [
+        "* logic",
+        "alogin [ref_clk bbpd_sign] [d_ref d_sign] logic_in",
+        f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        f"alogic [d_ref d_sign] [{' '.join(outputs)}] logic_model",
+        f'.model logic_model d_cosim simulation="ivlng" sim_args=["{name}.vvp"] delay=20p',
+    ]
+
+
 def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, first_edge=FIRST_EDGE,
                state=None, raw=False, gmin=None, uic=False):
     """Write the whole-deck run.
@@ -118,26 +143,11 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, fir
         f".include {ROOT / 'circuits/kazclk.sp'}",
         f".include {STDCELLS}",
     ]
-    lines += [
-        "",
-        "* supply through the package",
-        f"vsupply supply 0 {vdd}",
-        "rsupply supply vdd 0.5",
-        "",
-        "* reference oscillator, 50 ohm, pad",
-        f"vosc osc 0 pulse(0 {vdd} {first_edge - 0.5e-9:.6g} 1n 1n 9n 20n)",
-        "rosc osc ref_in 50",
-        "cpad ref_in 0 2p",
-        "",
-        "* the IP and its load",
+    lines += ["", *board(vdd, first_edge), "", "* the IP and its load",
         "xip ref_in clk_out ref_clk bbpd_sign " + " ".join(analog) + " vdd 0 kazclk",
         "cload clk_out 0 200f",
         "",
-        "* logic",
-        "alogin [ref_clk bbpd_sign] [d_ref d_sign] logic_in",
-        f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-        f"alogic [d_ref d_sign] [{' '.join(masked)}] logic_model",
-        f'.model logic_model d_cosim simulation="ivlng" sim_args=["{name}.vvp"] delay=20p',
+        *logic(name, masked, vdd),
         f"alogout [{' '.join(digital)}] [{' '.join(f'o_{pin}' for pin in PINS)}] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p",
     ]
