@@ -1314,8 +1314,11 @@ start, its outcome and its CPU time. Figures are from the schematic.
        run: start words 878, 1997 and 914 at tt, ss and ff, none within one
        LSB of the estimated lock, probe errors -2.25, 32.37 and 16.52 ps;
        every corner was stopped by the 45-minute limit inside its closed run
+   * - tt, 90 min
+     - revision f6810be in a scratch clone with the bench's limit raised to 90 minutes, tt alone beside ff
+     - count_errors 0, sign_errors 1, tie_pp_ps not printed, ref_spur_dbc not printed; 4486.6 CPU s in all
 
-No closed run at tt has finished, so the TIE plot of the locked run at tt
+Before that run no closed run at tt had finished, so the TIE plot of the locked run at tt
 (``make plot-tie``, drawn by kazclk/tieplot.py) has not been drawn and no
 picture is kept. Revision adaf446, which extends the divider edges ahead of
 a fine run by the source's period, has passed its unit tests, and the edges
