@@ -750,10 +750,19 @@ def report(bench, closed, trip, word):
     print(f"error_max_ps = {np.nanmax(np.abs(tail)) * 1e12:.2f}")
     window_rows = np.arange(first, references.size)
     print(f"closed_word_offset_lsb = {np.mean(log.fine_word[window_rows]) - word:.2f}")
-    if span is None:
-        return
-    start, stop = references[first + span[0]], references[first + span[1] - 1]
+    np.savetxt(closed.folder / "detector_errors.txt", np.column_stack([references, errors]),
+               header="reference edge (s), t_div - t_dtc (s)")
     outputs = closed.edges("clk_out")
+
+    # Without a locked window the rows get no figure; the last cycles' TIE
+    # is kept for the plot only.
+    if span is None:
+        start = references[-TIE_CYCLES]
+        window = outputs[(outputs >= start) & (outputs < start + TIE_CYCLES * T_REF)]
+        np.savetxt(closed.folder / "tie_last_cycles.txt", np.column_stack([window, measure.tie(window)]),
+                   header="clk_out edge (s), TIE (s), last cycles, no locked window")
+        return
+    start = references[first + span[0]]
     window = outputs[(outputs >= start) & (outputs < start + TIE_CYCLES * T_REF)]
     print(f"tie_pp_ps = {measure.tie_pp(window) * 1e12:.2f}")
     print(f"ref_spur_dbc = {measure.ref_spur_dbc(window, F_REF):.2f}")
@@ -761,5 +770,3 @@ def report(bench, closed, trip, word):
     print(f"dither_toggles = {toggles}")
     np.savetxt(closed.folder / "tie_window.txt", np.column_stack([window, measure.tie(window)]),
                header="clk_out edge (s), TIE (s)")
-    np.savetxt(closed.folder / "detector_errors.txt", np.column_stack([references, errors]),
-               header="reference edge (s), t_div - t_dtc (s)")

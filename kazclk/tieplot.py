@@ -16,28 +16,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from kazclk import locked, measure
-from kazclk.cosim import T_REF, BenchError
+from kazclk.cosim import BenchError
 
 
-def last_cycles_tie(folder, errors, vdd):
-    """TIE of clk_out over the last 20 reference cycles, for a run that found no locked window."""
-    time, values = measure.read_wrdata(folder / "closed.data", locked.PROBES, singlescale=True)
-    values = dict(zip(locked.PROBES, values.values()))
-    edges = locked.rising(time, values["clk_out"], vdd)
-    start = errors[-locked.TIE_CYCLES, 0]
-    window = edges[(edges >= start) & (edges < start + locked.TIE_CYCLES * T_REF)]
-    if window.size < 2:
-        raise BenchError(f"no clk_out edges in the last cycles of {folder}")
-    return np.column_stack([window, measure.tie(window)])
-
-
-def draw(folder, output, corner, trip_ps, vdd=1.8):
+def draw(folder, output, corner, trip_ps):
     folder = Path(folder)
+    locked_window = (folder / "tie_window.txt").is_file()
     try:
         errors = np.loadtxt(folder / "detector_errors.txt", ndmin=2)
-        locked_window = (folder / "tie_window.txt").is_file()
-        tie = np.loadtxt(folder / "tie_window.txt", ndmin=2) if locked_window else last_cycles_tie(folder, errors, vdd)
+        tie = np.loadtxt(folder / ("tie_window.txt" if locked_window else "tie_last_cycles.txt"), ndmin=2)
     except (OSError, ValueError) as failure:
         raise BenchError(f"no TIE data in {folder}: {failure}") from None
     if tie.shape[1] != 2 or errors.shape[1] != 2 or tie.shape[0] < 2:

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from kazclk import locked
+from kazclk import locked, tieplot
 from kazclk.cosim import PINS, BenchError, T_REF
 
 PS = 1e-12
@@ -541,6 +541,25 @@ def test_report_of_a_clean_closed_run(tmp_path, capsys):
     assert figures["tie_pp_ps"] < 1
     assert figures["dither_toggles"] == 20
     assert (tmp_path / "tie_window.txt").is_file()
+
+
+def test_report_without_a_locked_window_keeps_the_last_cycles_for_the_plot(tmp_path, capsys):
+    run = ClosedRun(tmp_path)
+    locked.report(Bench(), run, run.trip + 200 * PS, run.word)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["locked_cycles"] == 0
+    assert "tie_pp_ps" not in figures and "ref_spur_dbc" not in figures
+    assert not (tmp_path / "tie_window.txt").exists()
+    last = np.loadtxt(tmp_path / "tie_last_cycles.txt", ndmin=2)
+    assert last.shape[0] >= 19 * 17 and last.shape[1] == 2
+    assert np.loadtxt(tmp_path / "detector_errors.txt", ndmin=2).shape == (26, 2)
+    tieplot.draw(tmp_path, tmp_path / "tie.png", "tt", 235.0)
+    assert (tmp_path / "tie.png").stat().st_size > 1000
+
+
+def test_tie_plot_without_its_files_fails(tmp_path):
+    with pytest.raises(BenchError):
+        tieplot.draw(tmp_path, tmp_path / "tie.png", "tt", 35.0)
 
 
 @pytest.mark.parametrize("swap", [4, 11])
