@@ -1315,15 +1315,29 @@ start, its outcome and its CPU time. Figures are from the schematic.
        LSB of the estimated lock, probe errors -2.25, 32.37 and 16.52 ps;
        every corner was stopped by the 45-minute limit inside its closed run
    * - tt, 90 min
-     - revision f6810be in a scratch clone with the bench's limit raised to 90 minutes, tt alone beside ff
-     - count_errors 0, sign_errors 1, tie_pp_ps not printed, ref_spur_dbc not printed; 4486.6 CPU s in all
+     - revision f6810be, tt alone in a scratch clone with the bench's limit
+       raised to 90 minutes, beside an ff run of the same kind that was
+       stopped unfinished
+     - words 1139, 886, 878, last lock word 890.7; closed at 878, 12.7 LSB
+       from that estimate, first error 1 ps from the trip point. 0 count
+       errors in 25 divider periods, 1 sign error in 24 judged cycles, error
+       up to 99.4 ps from the trip point, 0 locked cycles, so no TIE or spur.
+       155,053 points, 4,487 CPU s and 4,488 s wall
 
-Before that run no closed run at tt had finished, so the TIE plot of the locked run at tt
-(``make plot-tie``, drawn by kazclk/tieplot.py) has not been drawn and no
-picture is kept. Revision adaf446, which extends the divider edges ahead of
-a fine run by the source's period, has passed its unit tests, and the edges
-of the tt fine run of L6 (one divider edge at 16.33 ns, a source period of
-20.90 ns, the DTC edge at 31.19 ns) give a shift of about 6.0 ns with it. With it
-every corner reached its closed run in the CI run above. The start within
-one fine LSB is not reached by the word measurement at 20 ps, and at ss the
-11 LSB left was more than gear 3 corrects in 25 cycles.
+Revision adaf446, which extends the divider edges ahead of a fine run by the
+source's period, let every corner reach its closed run in the CI run and the
+tt run above. The TIE plot of the locked run at tt (``make plot-tie``, drawn
+by kazclk/tieplot.py) has not been drawn, because no run has a locked window
+yet. The one sign error at tt is not traced yet. The start within one fine
+LSB is not reached by the word measurement at 20 ps, and the 11 to 13 LSB
+left at ss and tt were more than gear 3 corrects in 25 cycles.
+
+5.4 Plot of a run without a locked window
+-----------------------------------------
+
+The TIE plot fell back on the last 20 cycles of a run without a locked
+window, but the bench wrote its detector errors only when it found a locked
+window, so the fallback could never draw. The plot also read the closed
+run's waveforms again with a fixed supply of 1.8 V. The bench now writes the
+detector errors of every closed run, and the last cycles' TIE when it finds
+no locked window, and the plot reads only those files.

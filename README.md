@@ -36,8 +36,8 @@ table below gives the rows that have a bench, each with the run that made it
 and its source. The figures of the block benches and of the settling run come
 from one `.ci/run` on a fresh clone of revision 4d37480, that is
 `signoff run signoff/kazclk.toml`; the figures of the run on transistors
-alone come from `signoff sim` of revision f8d90c9, because in CI that run
-stops at its time limit. The design notes section in brackets gives the
+alone come from `signoff sim` of revisions f8d90c9 and f6810be, because in
+CI that run stops at its time limit. The design notes section in brackets gives the
 setup of each run. No layout has been drawn yet, and no figure comes from the
 model, which is not built.
 
@@ -49,22 +49,25 @@ model, which is not built.
 | div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI (3.2) | schematic |
 | div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI (3.2) | schematic |
 | lock_typical, lock_corners | at least 20 locked cycles | 73 | 9 (pending) | 89 | settling run, CI (4.3) | transistor core, behavioural ring and divider fitted to schematic benches |
-| count_check | 0 wrong divider periods | not measured | 0 | not measured | run on transistors alone, `make locked` of f8d90c9 (5.3) | schematic, whole deck |
-| sign_check | 0 wrong decisions | not measured | 0 | not measured | run on transistors alone, `make locked` of f8d90c9 (5.3) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | not measured | no locked window | not measured | run on transistors alone, `make locked` of f8d90c9 (5.3) | schematic, whole deck |
-| ref_spur | at most -32 dBc | not measured | no locked window | not measured | run on transistors alone, `make locked` of f8d90c9 (5.3) | schematic, whole deck |
+| count_check | 0 wrong divider periods | 0 | 0 | not measured | run on transistors alone, `make locked`, tt of f6810be, ss of f8d90c9 (5.3) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 1 (pending) | 0 | not measured | run on transistors alone, `make locked`, tt of f6810be, ss of f8d90c9 (5.3) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | no locked window | no locked window | not measured | run on transistors alone, `make locked`, tt of f6810be, ss of f8d90c9 (5.3) | schematic, whole deck |
+| ref_spur | at most -32 dBc | no locked window | no locked window | not measured | run on transistors alone, `make locked`, tt of f6810be, ss of f8d90c9 (5.3) | schematic, whole deck |
 
 The schematics carry junction areas and estimated wire loads. The settling
 run keeps every other block on transistors and fits its ring and divider at
 the corner, inside the run, to schematic benches. Its outcome is not yet
 robust: revision 9a22ab8, with the same fits, held 91, 98 and 0 locked
 cycles at tt, ss and ff, and at ss in CI the loop settled 20 to 50 ps below
-the fitted trip point. The run on transistors alone stopped before its closed
-cycles at tt and ff in revision f8d90c9 (a fine run held one divider edge,
-fixed since), and at ss it started 11.3 fine LSB from lock, so no corner gave
-a locked window for the TIE and the spur. In CI every corner reached its
-closed run, but one corner needs about 73 minutes of one core, so the run
-stops at its 45-minute limit and its four rows stay pending.
+the fitted trip point. The run on transistors alone
+has finished its 25 closed cycles at ss (revision f8d90c9) and at tt
+(revision f6810be, with the bench's limit raised to 90 minutes in a scratch
+copy only). It started 11.3 and 12.7 fine LSB from the estimated lock, so
+neither run gave a locked window for the TIE and the spur, and the tt run
+counted one sign error whose cause is not traced yet. ff has not finished a
+closed run. In CI every corner reaches its closed run, but one corner needs
+about 73 minutes of one core, so the run stops at its 45-minute limit and its
+four rows stay pending.
 
 The loop is checked in the two runs that the specification allows in place
 of one acquisition on transistors:
