@@ -32,12 +32,12 @@ plot-lock:
 locked:
 	signoff sim $(CONFIG) locked --corner $(CORNER)
 
-# TIE of the locked run at tt, redrawn from its closed-run files
+# TIE of the locked run at tt, redrawn from its closed-run files; REVISION names the run's revision
 LOCKED_TT = build/signoff/kazclk.sim.locked/spec/locked/tt
 
 plot-tie:
 	$(PYTHON) -m kazclk.tieplot $(LOCKED_TT)/closed doc/plots/tie_locked_tt.png tt \
-	    $(shell sed -n 's/^trip_ps = //p' $(LOCKED_TT)/command.log)
+	    $(shell sed -n 's/^trip_ps = //p' $(LOCKED_TT)/command.log) $(REVISION)
 
 # Whole transistor loop from a phase step, about an hour of one core
 loop-full:

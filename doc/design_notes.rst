@@ -419,6 +419,86 @@ start-up file does, gave tap delays 25 to 45 ps apart (0.876 and 0.901 ns at
 tap 0, 1.251 and 1.296 ns at tap 1). A run without that setting is therefore
 not comparable with the sign-off.
 
+3.3.2 DTC bench run time
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until revision 3ac626e the bench ran 29 transients, each from its own
+operating point, with a 20 ps step limit throughout. At tt, 137 of its 156 s
+of analysis went to 27,626 time points at about 4.9 ms each, and 20 s to the
+operating points.
+
+From revision fd5ceae the 28 static codes run in one transient from one
+operating point. Each code gets one reference cycle of 54 ns. The register
+takes the code on the falling edge and the following rising edge is
+measured. The 20 ps limit holds from 0.2 ns before each rising reference
+edge until the output has passed 95 % of the supply. Elsewhere only the
+truncation error sets the step. ngspice derives the step limit from tstep
+again on every resume unless ``nostepsizelimit`` is set, so the control
+section switches that variable between ``stop`` and ``resume``. The stepping
+case keeps its own transient with the same windows. The bench selects KLU,
+which gave the same delays to the printed digit as the default solver on six
+codes at tt and took 21 % less CPU.
+
+The long transient failed at first in three ways.
+
+- The enable of the stepping case fell at 115 ns, inside the static
+  sequence. The DTC stopped, and each failed measure kept the last good
+  delay. The enable is now held high for the static sequence.
+- The first code sequences put both PWL points of a change at the new
+  level, so each bit ramped over the whole cycle. The points of a change now
+  hold the old and the new level, 100 ps apart, at the start of the falling
+  edge.
+- With 14 ns cycles the delays came out 1 to 8 ps longer than from an
+  operating point, growing by about 1 ps a stage at tt. After 46 ns with the
+  reference high the difference had settled, and 86 ns gave the same delays
+  within 0.1 ps on 27 of the 28 codes, so the cycle is 54 ns.
+
+The CPU time of one run, from the schematic by ``signoff sim
+signoff/kazclk.toml dtc --corner X --samples 0``, is given below. The times
+before are from the same deck run by ngspice alone with the sign-off's
+header and start-up file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time points, 3ac626e
+     - CPU, 3ac626e (s)
+     - Time points, fd5ceae
+     - CPU, fd5ceae (s)
+   * - tt
+     - 27,626
+     - 158
+     - 10,245
+     - 50
+   * - ss
+     - 27,626
+     - 149
+     - 11,498
+     - 53
+   * - ff
+     - 27,626
+     - 176
+     - 9,934
+     - 81
+
+The aim of about 40 s a run is not met. At ff the same number of points
+costs more CPU, because the long steps outside the windows take more
+iterations. The span and fine-cover rows hold at every corner (3.502,
+4.322 and 2.874 ns; 1.730, 2.132 and 1.297 at tt, ss and ff).
+
+Of the 28 static delays, 8 at tt, 7 at ss and 12 at ff moved by more than
+1 ps, and the largest moves are 2.0, 2.6 and 2.0 ps. They are the codes at
+fine 0 and some fine codes at tap 3. The step limit itself is that coarse.
+On six codes at tt, 10 ps against 20 ps moved the fine-0 delays by 1.4 to
+1.6 ps and 5 ps by another 0.5 ps, while the other codes moved by less than
+0.3 ps. A different grid of time points near the fast fine-node edge
+therefore lands up to about 2 ps away. The step-error figures of the
+stepping case moved by up to 1.6 ps (step_tap0_error_ps 0.642 to -0.920 ps
+at ss), the output rise time by up to 0.4 ps and the DTC current by up to
+0.9 %. The time points and CPU minutes given in 3.3.1 are those of the
+bench before revision fd5ceae.
+
 3.4 Detector, reference and output buffers
 ------------------------------------------
 
@@ -547,9 +627,12 @@ LDO's amplifier, which alone gives 13.3 to 15.0 nV/rtHz (ldo bench).
 The tuning bench drives bias, DAC, filter, LDO and ring from one source
 through 1 ohm and 200 pF at the pin, in band 10 at code 32, and steps that
 source by 50 mV. The following table gives its figures from the schematic,
-each a separate ``signoff sim`` run. Headroom is drain voltage above
-saturation, at the operating point for the current sources that set vref
-and averaged over 25 ring periods for the pass device and the LDO amplifier.
+each a separate ``signoff sim`` run of the bench before revision 7d5f71b.
+Headroom is drain voltage above saturation, at the operating point for the
+current sources that set vref, and for the pass device and the LDO amplifier
+at the run's last time point, after the step. Section 3.5.9 gives the
+figures of the bench from revision 7d5f71b, whose pushing and headroom
+replace these.
 
 .. list-table::
    :header-rows: 1
@@ -710,6 +793,134 @@ double the cost of each time point, and KLU takes 40 % off. With KLU the
 operating point failed at ff and ngspice fell back on a pseudo-transient
 start that left the gate filter at 0.14 V; 1e12 ohm from every node to
 ground lets it converge.
+
+3.5.9 Run time of the tuning bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tuning bench makes three analyses. A plain operating point at vdd gives
+the headroom of the current sources. The first transient starts from the
+operating point at vdd + 50 mV with the ring stopped, enables the ring at
+50 ps and times the DC window 200 ns later. The second does the same at vdd
+for the reference window, steps the supply at 215 ns and times the last
+window 1 us after the step. Each window is 10 ring periods, timed at
+mid-swing of the ring's first node, and its length is one trig-targ measure.
+Both transients take a 23 ps step, 50 points to a period up to 869 MHz, and
+the bench prints the lowest count as ``steps_cycle``. At 200 ns the
+frequency is within 10 ppm of its final value at every corner (3, -8 and
+0 ppm at tt, ss and ff).
+
+The following table gives the time points and CPU time of one run a corner,
+before (revision 3ac626e) and after (revision 7d5f71b), from the schematic on
+this machine while it was shared (load 6 to 10 on 8 cores), so the CPU time
+follows the load. The old ss run and every new run are ``signoff sim``
+runs, and the old tt and ff runs the same decks run by ngspice alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 14 18 14
+
+   * - Corner
+     - Points before
+     - CPU before (s)
+     - Points after
+     - CPU after (s)
+   * - tt
+     - 61,537
+     - 489
+     - 63,238
+     - 476
+   * - ss
+     - 60,992
+     - 404
+     - 62,878
+     - 587
+   * - ff
+     - 62,099
+     - 505
+     - 63,806
+     - 588
+
+The target of 150 CPU s a corner is not met, and the time points rose by
+3 %. The 1 us after the step must carry the running ring at 50 points a
+period, which alone is 43,500 time points, and a time point costs 6.5 to
+7 ms here (4.4 Newton iterations, 71 % of the time in device evaluation), so
+the hold alone takes about 290 s. The old bench took 25 ps, 46 to 49 points
+a period. A larger step limit does not help. At 200 ps ngspice rejected one
+time point in three and took 7.6 iterations a point, for the CPU time of
+25 ps, and 50 ps saved 20 %, but a transient has one step limit. With device
+bypass (``bypass=1``) the ring gave fewer than 26 periods in 40 ns, so it was
+dropped. The save list (below) took 14 % off each time point, and the
+23 ps step added 9 % of time points against 25 ps.
+
+The following table gives the pushing figures of the old and the new bench.
+The middle column times the old bench's own ss and ff waveforms at the
+ring's first node over 24 periods from the same window starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 14
+
+   * - Figure (ppm/mV)
+     - Before
+     - Old waveforms re-timed
+     - After
+   * - at DC, tt
+     - 19.60
+     - not run
+     - 19.72
+   * - 1 us after the step, tt
+     - 23.90
+     - not run
+     - 23.06
+   * - at DC, ss
+     - 5.66
+     - 6.47
+     - 6.37
+   * - 1 us after the step, ss
+     - 6.77
+     - 7.18
+     - 7.29
+   * - at DC, ff
+     - 18.25
+     - 20.36
+     - 17.45
+   * - 1 us after the step, ff
+     - 24.05
+     - 25.33
+     - 26.16
+
+Failures met while shortening the bench:
+
+* ``reset`` drops the save list. The old bench saved all 1,583 vectors of
+  both transients (760 MB at tt), and the pass device and LDO amplifier
+  headroom were read at the last time point, after the step at vdd + 50 mV,
+  instead of over the reference window. The save list is now given again
+  after every ``reset``. At tt the pass device headroom reads 412 mV over
+  the window against 462 mV at the end of the run, and a time point costs
+  6.8 ms instead of 7.9 ms.
+* A measure keeps 7 digits, which is 1 ps at 1 us, 80 ppm of a 10-period
+  window and 33 ppm of the old 25-period one. With crossing times
+  subtracted, the step figure at tt read 21.6 instead of 23.2 ppm/mV.
+* ck crossings moved by up to 1.3 ps with the position of the time points
+  on its 60 ps edges at ss, so 10-period windows read up to 250 ppm apart
+  and the old 25-period windows up to 86 ppm. An odd count of periods also
+  keeps half of the divider load's alternation. The ring's first node reads
+  within 5 ppm.
+* With 22 ps for the first run and 24 ps for the second the DC figure read
+  2.5 ppm/mV high at tt, because the period's integration error changes
+  with the step. Both runs take one step.
+* A second run started warm, from an operating point with the pass gate,
+  VREG and the ring's first node held at the loaded values of the first run
+  by an ``.ic`` line and the ring enable high, settled in 120 ns instead of
+  200 ns. It was taken out when the DC figure at ff came out 3 ppm/mV below
+  the old waveforms, but the cold run gives the same figures (17.45 and
+  26.16 against 17.20 and 26.27 ppm/mV), so the warm start was not the
+  cause and can save 80 ns. Without the enable high at the operating point,
+  the kit buffer took about 1 ns to drive the ring's 48 um enable foot and
+  VREG rose 5.7 mV before the ring drew its current.
+* The DC figure at ff reads 17.45 ppm/mV, against 20.36 on the old bench's
+  own waveforms re-timed at the ring's first node. The cause is not found.
+  At tt the 23 ps and 25 ps steps gave the same figures within 0.15 ppm/mV.
 
 4. Loop bring-up
 ================
@@ -916,7 +1127,9 @@ this machine while it is shared: the runs above took 729 to 1,141 s of CPU.
 A tt run of 128 cycles after the close took 577 s with the fits taken from a
 saved result and 844 s in full under load, for the same 27,028 time points
 and 176,509 iterations, so the CPU time follows the machine's load. The fits
-take about 120 s, the probe run about 40 s and the settling run the rest.
+took about 120 s until revision c7be087, the probe run about 40 s and the settling run the rest.
+The ring fit of note 4.12 and the trip point of note 4.13 added about 65 and
+140 s of CPU to the fits.
 The bench's limit is 30 minutes, because the ff run took 1,141 s of CPU
 alone and 1,310 s beside other runs.
 
@@ -1001,6 +1214,154 @@ through the gears (``kazclk/full_loop.py``), about an hour of one core. It is
 kept outside CI and was not run with the new reference, the divider fix or
 the gear-3 entry. Its earlier runs are listed in section 5.
 
+4.12 Band bank start in the ring fit
+------------------------------------
+
+The whole transistor deck of the run on transistors alone (revision f6810be,
+tt, schematic) ran at 862.3 MHz with a mean VREG of 1.2246 V over a
+reference cycle, 1.35 % faster than the settling run's ring fit at the same
+VREG, and its frequency followed VREG at 2.3 MHz per mV. The locked bench's
+first fine word then lay about 250 LSB from lock.
+
+The cause is the band bank. An off element's bottom node follows its ring
+node through the capacitor, and the element's small hold device settles the
+node's mean over the cycle near 0.8 of VREG, with a time constant of about
+15 ns. The fit deck started from zero (``uic``), so every off node began at
+0 V and dipped below ground on each ring cycle, and the element's switch
+conducted and loaded the ring. The fit's four levels lay 7 to 33 ns after
+the start, before the nodes had settled, so the fit read the ring slow, and
+slowest at the first levels, which also raised the fitted gain. In the whole
+deck the nodes had settled long before (mean 0.95 to 1.0 V at VREG 1.2246 V).
+
+Each candidate was tried as one change to the tt fit deck of band 11, and
+each curve compared with the whole deck at its two settled VREG levels
+(1.2246 and 1.2295 V). The table below gives the whole deck's frequency over
+the fit's, at equal mean VREG (scratch decks, tt, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 36
+
+   * - Fit deck
+     - Whole deck over fit
+   * - As in revision f6810be (off nodes from 0 V, 5 ns first level, 22 ps)
+     - +1.35 %, +1.26 %
+   * - One level held 60 ns, off nodes from 0 V
+     - fit rises by 2.0 % over 55 ns to within 0.1 %
+   * - Off nodes started at 0.8 of VREG, first level 40 ns, 22 ps
+     - +0.07 %, +0.09 %
+   * - As above at 20 ps
+     - +0.05 %, +0.06 %
+   * - As above with 400 pF on VREG, as on the LDO's output
+     - +0.05 %, +0.06 %
+   * - As above with vdd through 0.5 ohm
+     - +0.05 %, +0.06 %
+
+The supply path, vdd and the time step leave less than 0.03 % between them,
+so the fit keeps its source of 2 ohm and 100 pF. The fit deck now starts
+every off element's node so that its mean over a ring cycle begins at 0.8 of
+VREG (``bank_start`` in the fit code), holds the first level for 40 ns and
+steps at 20 ps as the loop decks do. Single levels held for 80 ns gave the
+settled mean of the off nodes as 0.86 and 0.77 of VREG at ss and ff (0.79 at
+tt in the new fit deck), and the new fit deck lies within 0.05 % of those long
+runs at their VREG. The loaded ring deck took 110 s of CPU in the tt run
+below, against 45 s before.
+
+A drift check inside each window was tried and left out. At 20 ps the
+frequency of the first half of a window differs from that of the second half
+by up to 0.14 % in a settled deck, as much as the drift that the old deck
+showed (0.16 to 0.27 %).
+
+The settling run with the new fit was run at each corner with
+``signoff sim signoff/kazclk.toml loop``, against revision 9a22ab8 and the
+CI run of revision 4d37480 (note 4.3), as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, before and now
+     - 11, 11
+     - 10, 10
+     - 11, 10
+   * - VREG at 862.5 MHz, before and now (V)
+     - 1.2295, 1.2249
+     - 1.3368, 1.3311
+     - 1.1863, 1.2131
+   * - Ring gain, before and now (% per mV)
+     - 0.276, 0.261
+     - 0.186, 0.174
+     - 0.369, 0.324
+   * - Preset fine word, before and now
+     - 1139, 899
+     - 2290, 2052
+     - 1078, 2724
+   * - Locked cycles, revisions 9a22ab8 and 4d37480
+     - 91, 73
+     - 98, 9
+     - 0, 89
+   * - Locked cycles now
+     - 78
+     - 0
+     - 117
+   * - CPU of the bench, fits included (s)
+     - 811
+     - 904
+     - 1,247
+
+The tt run was made at revision 8c761a9 and the ss and ff runs at revision
+98e0a7a, one corner at a time. At tt the run on transistors alone had
+measured lock words of 878 to 891 (revision f6810be), 8 to 21 LSB below the
+new preset of 899, which agrees with the remaining 0.05 % of the first table.
+
+At ff the bare-ring estimate now gives band 10.47 and rounds to band 10,
+where 862.5 MHz lies at code 42 of the DAC window, against band 11 and code
+17 before. Both bands hold the target inside the window, so the gain and the
+word at ff are not comparable with the earlier run. In the scratch deck of
+band 11 the new fit puts 862.5 MHz at 1.1839 V with 0.355 % per mV.
+
+At ss gear 3 held the detector error 30 to 85 ps above the trip point for
+94 cycles, every decision late, while the integrator moved from 2058 to 2059,
+so the trailing run held no cycle within 50 ps. This is the gear-3 behaviour
+that note 4.3 gives for ff: the proportional step holds a constant phase
+offset, and the integrator moves too slowly to remove it. The logic and
+the run's length were left as they are, and row ``lock_corners`` stays
+pending.
+
+4.13 Trip point behind the DTC
+------------------------------
+
+Every figure in this note is from the schematic. The run on transistors
+alone at tt (revision f6810be) counted one sign error. In its cycle 3 the detector error lay 6.0 ps below the fitted trip
+point of 35.31 ps and the detector called the divider late, while in cycles
+4 and 5, 8.9 and 12.8 ps below it, it called the divider early. The deck's
+trip point therefore lay 6.0 to 8.9 ps below the fitted one. The fit drove
+both detector inputs through kit buffers (buf_2), but in both loop decks the
+clock input is the DTC's own output, whose 20 to 80 % rise is 45 ps.
+
+The fit now bisects the trip point in the core (reference buffer, DTC,
+detector and the rest of the core on transistors), with the reference
+through 50 ohm, the DTC at the code of the first closed edge and the divider
+input through 50 ohm and a kit buffer, as in the settling run. At tt it gave
+27.27 ps with eight probes and 27.65 ps with seven (revision d86daee),
+inside the bracket above. With buf_4 in place of buf_2 on the divider
+input, which rises in 36 ps against the divider's own 48.5 ps and buf_2's
+65 ps, the trip point moved by less than 1 ps, so the divider's driver
+matters little. The fit costs about 140 s of CPU and runs beside the loaded
+ring fit.
+
+With the new trip point alone (revision d86daee) the settling run at tt held
+81 locked cycles (``signoff sim``, 973 CPU s). With the ring fit of note 4.12
+as well (revision 87a0583) it held 68, 6 and 125 locked cycles at tt, ss and
+ff (1,040, 994 and 1,287 CPU s). At ss gear 3 started below the lock word,
+and over its 62 cycles the proportional step held the detector error 2 to 56
+ps above the trip point with 61 of 62 decisions late, so the trailing run
+inside the 50 ps window was 6 cycles.
+
 5. Attempts at lock on transistors
 ==================================
 
@@ -1044,7 +1405,8 @@ The bench ``locked`` holds the whole transistor deck with the logic in
 d_cosim in lock at N.F = 17.25 for 25 closed reference cycles in gear 3, at
 200 time steps a ring cycle (5.8 ps). It derives its start at its corner
 from the runs below, one ngspice run at a time, and every later run starts
-from the node voltages of an earlier one.
+from the node voltages of an earlier one. The table gives the runs from
+revision d86daee on.
 
 .. list-table::
    :header-rows: 1
@@ -1056,37 +1418,42 @@ from the node voltages of an earlier one.
    * - fits
      - –
      - the settling run's fits at the corner (section 4.3): detector trip
-       point, DTC step, gain and offset, ring band and preset fine word; the
-       ring's slope at 862.5 MHz times the DAC unit gives the first gain in
-       Hz a fine LSB
+       point behind the DTC, DTC step, gain and offset, ring band and preset
+       fine word; the ring's slope at 862.5 MHz times the DAC unit gives the
+       gain in Hz a fine LSB
    * - core
      - –
      - operating point of the core alone (bias, DAC, filters, LDO, DTC and
-       detector) at the held pins
+       detector) at the held pins, the DAC at the code nearest the preset
+       word
    * - quiet
      - 50 ns
      - 5 us from the core's operating point with every other node at 0 V
-       (``uic``), the ring off, the reference still and the pins held, so
-       that the ring, divider and buffers settle
+       (``uic``), the ring off, the reference still, the pins held, and VREG
+       loaded by a kit poly resistor that draws the ring's fitted current
    * - open
      - 20 ps
-     - 13 open cycles with the ring on; VREG settles from its unloaded start
-       and the ring frequency is taken over the last four cycles
-   * - fine
+     - five cycles with the ring on and the resistor gone, the DAC pins held
+       at the code with the dither unit off
+   * - meter
      - 5.8 ps
-     - the last open or settle run's 35 ns past its save point again, for
-       the ratio of the ring's frequency at the two steps and the edges that
-       predict the reference shift
+     - the open run's last cycle again, for the ratio of the ring's
+       frequency at the two steps
+   * - still
+     - 20 ps
+     - only when the lock word lies more than 48 fine LSB from the code read:
+       seven cycles at the code nearest the lock word, DAC pins held
    * - settle
      - 20 ps
-     - only when the word is more than one fine LSB from lock: ten open
-       cycles at the corrected word, then a fine run; at most two
-   * - probe
+     - the lock word with the modulator running, from the last still run,
+       4 to 10 cycles by the step and the settling ratio
+   * - hand-over
      - 5.8 ps
-     - the first closed cycle at the final word, from the last saved state
+     - the settle run's state again, up to the divider edge that the closed
+       run starts on
    * - closed
      - 5.8 ps
-     - 25 closed cycles, from the same state
+     - 25 closed cycles, from the settle run's state
 
 A restart writes every circuit node of a streamed raw file at one time point
 as ``.ic`` lines, 8 ns before a rising reference edge, where the reference,
@@ -1095,27 +1462,29 @@ holds those nodes and solves only the devices' internal nodes, so it takes
 about 2 s. At the same time step a restart follows its source within 0.24 ps
 over 58 ns. The logic restarts from reset, writes its presets, and replays
 the source's open cycles on its setup clock, so its modulator state matches
-the saved DAC. Its pins hold the saved levels until then.
+the saved DAC. Its pins hold the saved levels until then. In a still run the
+bench's logic wrapper holds the DAC pins at the code and the dither unit off
+for the whole run, so VREG settles to one level instead of moving with the
+modulator by up to 0.3 mV a cycle.
+
+A still run's frequency is taken at 20 ps for each of its last three cycles.
+When they still close in on a level by a near-constant ratio a cycle, the
+geometric tail is added. The sum is scaled by the step ratio that the meter
+run measures over the last cycle. The lock word comes from the reading
+nearest 862.5 MHz, with the secant of two still codes when there are two,
+else with the fitted gain. The settle run lasts as many cycles as the last
+settling ratio needs to close the step from the still code to a quarter of a
+fine LSB.
 
 The divider runs free through the open runs (its reset pin is held low), so
 no restart is needed at hand-over. The closed run writes the close on the
 last setup edge and starts in gear 3 through the gear override of the test
-register, with the integrator at the preset word. A shift of the reference
+register, with the integrator at the lock word. A shift of the reference
 against the saved state moves the DTC edge and leaves the free-running
-divider edge, so the first closed error falls by the shift. The shift is
-predicted from the open run's own divider edges and its DTC edges, which the
-open runs hold at the code of the first closed edge, and a probe of the
-first closed cycle at 5.8 ps measures what is left. The closed run takes the
-corrected shift.
-
-The open run starts at the band and fine word that the settling run's fits
-give at the corner (section 4.3). The lock word is the open run's frequency
-times the ratio of the ring's frequency at 5.8 ps to that at 20 ps,
-corrected by the gain from the fits, or by a line fit over the measured words
-once they span 16 LSB and its slope lies within a factor of two of the fitted
-gain. The ratio is taken from the probe against
-its source over the 7 ns before the first reference edge of either run,
-where both see the same DAC.
+divider edge, so the first closed error falls by the shift. The hand-over
+run holds the DTC edge of the first closed cycle (the open runs hold the DTC
+at that code) and the divider edge that the shift puts on the trip point, at
+the closed run's step, and the shift is taken from those two edges.
 
 The closed run's figures are defined as follows. A divider period counts as
 wrong when the ring edges between two divider edges differ from the modulus
@@ -1126,7 +1495,9 @@ trip point, or when the fine word moves against that decision; each move is
 rebuilt from the logged words and the filter gains. The locked window is the
 last 20 cycles of the trailing run within 50 ps of the trip point. TIE is
 taken over the clk_out edges of that window against a fitted line, and the
-reference spur from a fitted sinusoid at 50 MHz.
+reference spur from a fitted sinusoid at 50 MHz. The mean ring frequency
+over the closed cycles is printed as an offset from 862.5 MHz in ppm, which
+tells how far the start word was from lock.
 
 5.2 Failures met in the run started in lock
 -------------------------------------------
@@ -1140,18 +1511,18 @@ binary raw file instead.
 The ring runs faster at the closed run's step than at the open run's: 505
 ppm at 846 MHz and 634 ppm at 944 MHz at tt (12 to 15 fine LSB), measured by
 restarting one state at both steps. A word measured at 20 ps is therefore
-corrected by that ratio, and every phase prediction is checked by a probe at
-5.8 ps. Taken first over the probe's whole first cycle, the ratio was biased
+corrected by that ratio, and until revision 3ac626e every phase prediction
+was checked by a probe at 5.8 ps. Taken first over the probe's whole first cycle, the ratio was biased
 by the shifted DAC updates of a shifted reference. Over the 2 ns, and later
 the 7 ns, before the probe's first reference edge it scattered by 150 to 300
 ppm (4 to 10 fine LSB): 662.6 and then 947.2 ppm in two attempts at ss, 514
 to 663 ppm over the corners. The 20 ps run's ring periods scatter by about
 1 ps (400 to 1,800 ppm a period against the same state at 5.8 ps), so a
-window of a few periods cannot give the ratio to one LSB. The ratio now
-comes from a fine run, the source's 35 ns continuation restarted at 5.8 ps
+window of a few periods cannot give the ratio to one LSB. The ratio then
+came from a fine run, the source's 35 ns continuation restarted at 5.8 ps
 with the same logic and reference, by line fits to the ring edges of both
-runs. The probe is run once, at the final word, and its shift is predicted
-from the fine run's own divider and DTC edges.
+runs, and from revision 396a1b7 from a meter run over one reference cycle
+of a still run.
 
 The divider's first count after its release is about two ring cycles short
 of its modulus (16 ring edges at modulus 18, 14 at 21), so with the logic's
@@ -1232,8 +1603,8 @@ iterations, three quarters of it loading the BSIM4 devices), so the closed
 run alone takes about 2,300 s, more than the plan's 35 minutes for the whole
 bench. ``bypass`` saved 12 % and was not kept.
 
-The cost was measured on the runs themselves rather than on separate short
-windows. KLU is in use in every run (the logs name it as the linear solver).
+The cost up to revision 3ac626e was measured on the runs themselves rather
+than on separate short windows. KLU is in use in every run (the logs name it as the linear solver).
 The quiet run fell from 270 to 350 s to 8 to 99 s with the start from the
 core. The open runs were kept at 13 cycles, because at ss the ring was still
 rising by 0.5 MHz every 20 ns at 140 ns after its start. A fine run costs
@@ -1245,6 +1616,62 @@ cut that leaves the circuits, the step and the 25 cycles alone was found
 that closes the gap. The bench's limit stays at 45 minutes, so in CI every
 corner stops by time-out before its closed run and the four rows of the
 bench stay pending. Its figures come from ``signoff sim`` runs (section 5.3).
+
+The figures below are from the schematic, by ``signoff sim`` or scratch runs
+of the bench's own decks. The runs up to revision 3ac626e read the lock word
+with the modulator running. The modulator's code moves by one unit between cycles, which moves
+VREG by up to 0.3 mV (about 15 fine LSB) from one cycle to the next, and a
+reading over four cycles missed the lock word by -5 to +7 LSB at tt (878.4
+and 890.7 against 883.3, which the closed run of revision f6810be gave from
+its own mean frequency). From revision 396a1b7 the bench's logic wrapper holds
+the DAC pins at a code with the dither unit off while the frequency is read,
+and the lock word comes from still codes.
+
+With the ring started on an unloaded LDO, VREG fell by 45 mV in the first
+cycle and was still 0.2 mV low after 13 cycles. A kit poly resistor from
+VREG in the quiet run, sized for the ring's fitted current, took the first
+dip to 1.8 mV, and VREG came within 0.02 mV a cycle after three cycles.
+
+After a step of four codes a still run's cycle values close in by a ratio
+of 0.38 to 0.5 a cycle (0.38 to 0.47 at ss), and after five cycles the
+reading still lay 15 to 20 LSB from the level it was heading for. The
+reading now adds the geometric tail of its last three cycle values, and
+the second still run holds seven cycles. Beyond that tail, VREG at one code
+keeps a slow part that follows the LDO's recent history: at tt, code 14
+read 862.54 MHz at 20 ps after seven cycles from code 18, and 862.75 MHz
+five cycles after the ring's start (revisions d86daee and 87a0583). Each
+closed run then settled about its own reading's lock word (885 against
+883.5, and 878 to 879 against 879.2), so the reading holds the state that
+the closed run starts from.
+
+The settle run was first continued in parts while VREG moved by more than
+10 uV a cycle. With the modulator running VREG moves by up to 0.2 mV a
+cycle, so every part ran. Its length now comes from the word step and the
+last still run's settling ratio, 4 to 10 cycles.
+
+The first meter run ended 1 ns after its window, which held no ring edge
+past the window's end, and the reading failed. Runs now end 2.5 ns past a
+window.
+
+The shift taken from the fine run's DTC edge and the divider edges of its
+20 ps source, extended by the source's last divider period, missed by 37.6
+ps at tt (probe error -2.25 ps against a trip point of 35.31 ps). The
+divider edge ahead lay outside the 35 ns fine run, and the extension used a
+period taken at the other step. The hand-over run now holds that divider
+edge at the closed run's step, and the closed run's first error came 2.07
+ps from the trip point at tt without a probe.
+
+A settle run at a 40 ps step took 31 % less CPU than at 20 ps over 40 ns,
+but the ring ran 1,618 ppm slower there and VREG ended 77 uV (about 4 LSB)
+away, because the ring's current follows its simulated frequency. The
+settle runs stay at 20 ps. ngspice's ``bypass`` saved 7 % of a probe run and
+moved ring and clk_out edges by up to 2.6 ps within 20 ns, so it is not
+used.
+
+The closed run of 25 cycles is 91,000 to 92,000 time points at 200 steps a
+ring cycle, 2,260 CPU s alone and about 2,520 s beside the other runs. It
+alone takes more than the plan's 35 minutes of one core, and the whole
+bench takes 61 to 64 minutes beside other runs (section 5.3).
 
 5.3 Runs of the bench locked
 ----------------------------
@@ -1323,14 +1750,69 @@ start, its outcome and its CPU time. Figures are from the schematic.
        errors in 25 divider periods, 1 sign error in 24 judged cycles, error
        up to 99.4 ps from the trip point, 0 locked cycles, so no TIE or spur.
        155,053 points, 4,487 CPU s and 4,488 s wall
+   * - L7
+     - revision 396a1b7, tt: still codes, preloaded VREG, hand-over at
+       5.8 ps
+     - open run at code 18 read 874.09 MHz with a step ratio of 601 ppm; the
+       meter run ended 1 ns after its window and the reading failed (5.2)
+   * - L8
+     - revision 397132e, tt
+     - codes 18 and 14, lock word 863.18 from readings without the settling
+       tail; stopped in its closed run, which started about 20 LSB low, to
+       free a core
+   * - L9
+     - revision 17ce4b0, tt, ss and ff, tails extrapolated, settle run
+       continued in parts
+     - lock words 883.53, 2011.18 and 913.24; every settle part ran (5.2);
+       every corner stopped before its figures, for L10
+   * - L10
+     - revision d86daee, tt, ss and ff, trip point behind the DTC (4.13),
+       ring fit before note 4.12, two still codes, limit raised to 90
+       minutes in scratch clones only
+     - tt: start word 884 (estimate 883.53), first error 2.07 ps from the
+       trip point, 0 count and 0 sign errors, 25 locked cycles, error up to
+       38.71 ps, TIE 30.69 ps, spur -70.23 dBc, 3,739 CPU s. ss: 2011, 3.51
+       ps, 0 and 0, 25 locked cycles, TIE 22.94 ps, spur -57.60 dBc, 3,824
+       CPU s. ff: 913, 11.59 ps, 0 and 0, 15 locked cycles, error up to
+       57.09 ps, so no TIE or spur, 4,052 CPU s
+   * - L11
+     - revision 87a0583, tt, ss and ff, ring fit of note 4.12, one still
+       code, limit raised to 90 minutes in scratch clones only
+     - tt: code 14, start word 879 (estimate 879.20), first error 0.60 ps,
+       0 and 0, 25 locked cycles, error up to 39.39 ps, TIE 55.83 ps, spur
+       -52.06 dBc, mean frequency -27.9 ppm, 116,177 points, 3,636 CPU s.
+       ss: code 32, 2008 (2007.93), 0.30 ps, 0 and 0, 25 locked cycles,
+       TIE 22.64 ps, spur -55.61 dBc, +46.8 ppm, 3,692 CPU s. ff: code 43,
+       2707 (2706.73), 0.06 ps, 0 and 0, 25 locked cycles, TIE 40.65 ps,
+       spur -59.00 dBc, -24.1 ppm, 3,816 CPU s
+   * - CI
+     - revision ccecca7, the bench of L11, the three corners beside the other
+       benches of ``signoff run``, limit 45 minutes
+     - the same lock words as L11 (879.20, 2007.93 and 2706.73); tt and ss
+       started 170 s and ff 469 s after the sign-off began, and every corner
+       was stopped by the limit inside its closed run; CI took 3,181 s
 
-Revision adaf446, which extends the divider edges ahead of a fine run by the
-source's period, let every corner reach its closed run in the CI run and the
-tt run above. The TIE plot of the locked run at tt (``make plot-tie``, drawn
-by kazclk/tieplot.py) has not been drawn, because no run has a locked window
-yet. The one sign error at tt is not traced yet. The start within one fine
-LSB is not reached by the word measurement at 20 ps, and the 11 to 13 LSB
-left at ss and tt were more than gear 3 corrects in 25 cycles.
+From revision d86daee every corner holds its closed run about the trip
+point with no count or sign error, and the first closed error lies within
+12 ps of the trip point. The mean frequency of the closed runs of L11 lies
+within 47 ppm of 862.5 MHz, about one fine LSB, so the still-code reading
+brings the start within about one LSB of the lock that the closed run finds.
+The TIE of L11 exceeds 40 ps at tt and ff, while L10 gave 30.69 ps at tt from
+start word 884; the TIE wanders by about 27 ps with a period near 150 ns,
+and its cause is not traced yet. The TIE plot ``doc/plots/tie_locked_tt.png``
+(``make plot-tie``, drawn by kazclk/tieplot.py) is from L11 at tt.
+
+The bench takes 61 to 64 minutes of one core a corner beside other runs, of
+which the closed run is about 42 minutes (about 91,600 time points at 27 ms).
+That is above the plan's 35 minutes, and in CI it would end after about 70
+minutes, because the ff corner of the bench starts only when the tuning
+bench frees its slot. The bench's limit therefore stays at 45 minutes, so
+in CI every corner stops in its closed run and its four rows stay pending
+with the figures above. Cuts that were measured but not made: the hand-over
+read from the settle run at 20 ps with its divider edges scaled by the step
+ratio (0.3 ps from the 5.8 ps edges in one comparison at tt, about 100 s
+saved), a meter run over half a cycle (about 70 s) and the trip fit beside
+the DTC fit (about 50 s). Together they leave a corner near 57 minutes.
 
 5.4 Plot of a run without a locked window
 -----------------------------------------

@@ -224,21 +224,25 @@ The findings on the first closed loop are listed in the following table.
    * - R8
      - The locked run could not start in lock within its CPU budget.
      - high
-     - The whole deck starts from the analog core's operating point, open
-       runs correct the preset word, and the closed run starts from their
-       saved state. The start within one fine LSB of lock is not reached yet
-       (11.3 LSB at ss), and a corner needs about 73 minutes of one core
-       (design notes, section 5).
-     - Bench ``locked``, which prints its start error and CPU time. Rows
-       ``count_check``, ``sign_check``, ``ref_spur`` and ``det_jitter``
-       stay pending.
+     - The whole deck starts from the analog core's operating point with
+       VREG preloaded, reads the ring at a still DAC code, settles VREG at
+       the lock word and hands over at the closed run's step. Every corner
+       starts within 1 ps of the trip point and holds 25 locked cycles
+       (revision 87a0583), but a corner needs 61 to 64 minutes of one core,
+       above the plan's 35 (design notes, section 5).
+     - Bench ``locked`` by ``signoff sim`` at tt, ss and ff, which prints
+       its start error, its closed run's mean frequency and its CPU time. In
+       CI it stops at its 45-minute limit, so rows ``count_check``,
+       ``sign_check``, ``ref_spur`` and ``det_jitter`` stay pending there.
    * - R9
      - The detector trips 26 to 47 ps off zero, so a window about zero fails a
        correct loop.
      - high
      - Every lock window is centred on the trip point measured at the corner
-       inside the bench.
-     - Benches ``loop`` and ``locked`` at ss.
+       inside the bench. The trip point is bisected in the core behind the
+       DTC's own edge, because a kit buffer in its place put it 8 ps high at
+       tt and gave the locked run a sign error (design notes, section 4.13).
+     - Benches ``loop`` and ``locked`` at tt, ss and ff.
    * - R10
      - A free-running model cannot follow a bang-bang settling run.
      - medium

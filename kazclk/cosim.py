@@ -122,13 +122,14 @@ def logic(name, outputs, vdd):
 
 
 def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, first_edge=FIRST_EDGE,
-               state=None, raw=False, gmin=None, uic=False):
+               state=None, raw=False, gmin=None, uic=False, extra=()):
     """Write the whole-deck run.
 
     state names a file of .ic lines to start from, and raw streams every node
     to NAME.raw instead of writing the probes, so that a later run can start
     from this one's last time point. With uic the run skips the operating
-    point and starts from the .ic lines, every other node at 0 V.
+    point and starts from the .ic lines, every other node at 0 V. extra
+    holds the bench's own lines for this run alone.
     """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
@@ -152,6 +153,8 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, fir
         f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p",
     ]
     lines += [f"rlog_{pin} o_{pin} l_{pin} 200" for pin in PINS]
+    if extra:
+        lines += ["", *extra]
     if state:
         lines += ["", "* start from the saved state of an earlier run", f".include {state}"]
 

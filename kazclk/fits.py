@@ -15,12 +15,13 @@ from kazclk.cosim import ROOT, STDCELLS, BenchError
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FAILURE = re.compile(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)")
 
-RING_STEP = 22e-12                      # 50 steps a cycle at 900 MHz
+RING_STEP = 20e-12                      # maximum step of the loop decks
 PLATEAU = 7e-9                          # one VREG level of the ring fit
 SETTLE = 1.5e-9                         # part of each level left out
-START = 5e-9                            # first level held while the ring starts
+START = 40e-9                           # first level held while the ring and band bank settle
 RAMP = 0.3e-9
 MIN_PERIODS = 2
+BANK_HELD = 0.8                         # running mean of an off element's bottom node, in VREG
 DELAY_SPREAD = 5e-12                    # largest spread of the divider delays
 
 
@@ -78,59 +79,6 @@ def logic_source(name, node, level):
 # Detector trip point
 # =============================================================================
 
-def trip_deck(vdd):
-    """Bisection of the detector's trip point on one clock edge.
-
-    Both inputs come through 50 ohm and a kit buffer, and the kit inverter
-    makes db, as in the top. Every probe echoes its offset and decision.
-    """
-    return """
-.param offset=0 skew=-48p ramp=100p
-.param td={3e-9 + offset + skew}
-vdd     vdd  0  {vdd}
-vpd     vpd  0  {vdd}
-vclk    clk_source 0 pulse(0 {vdd} 2.95n {ramp} {ramp} 4n 20n)
-rclk    clk_source clk_in 50
-xclk    clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-vd      d_source 0 pwl(0 0 {td} 0 {td + ramp} {vdd})
-rd      d_source d_in 50
-xd      d_in 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
-xdb     d 0 0 vdd vdd db sky130_fd_sc_hd__inv_2
-cwdiv   d 0 3f
-xdut    clk d db q vpd 0 bbpd
-xsign   q 0 0 vdd vdd sign sky130_fd_sc_hd__buf_2
-csign   sign 0 10f
-.options method=trap
-.control
-set num_threads=1
-set early = -80e-12
-set late  = 100e-12
-repeat 9
-  let middle = ($early + $late)/2
-  set middle = "$&middle"
-  alterparam offset = $middle
-  reset
-  tran 2p 9n 0 5p
-  let half = HALF
-  meas tran q_level  find v(q) at=8.5n
-  meas tran clk_edge when v(clk)=half rise=1
-  meas tran d_edge   when v(d)=half rise=1
-  let probe_ps = 1e12*(d_edge - clk_edge)
-  let probe_early = q_level gt half
-  echo "probe_ps = $&probe_ps"
-  echo "probe_early = $&probe_early"
-  if q_level gt half
-    set early = $middle
-  else
-    set late = $middle
-  end
-  destroy all
-end
-rusage time
-.endc
-""".replace("HALF", f"{vdd / 2:.6g}")
-
-
 def trip_from_probes(offsets, early):
     """Trip point from bisection probes, each an offset d - clk and a decision.
 
@@ -150,24 +98,6 @@ def trip_from_probes(offsets, early):
     if below >= above:
         raise BenchError(f"detector fit: early at {below:.2f} ps but late at {above:.2f} ps")
     return (below + above) / 2
-
-
-def start_detector(folder, vdd):
-    return Deck(folder, "detector", trip_deck(vdd))
-
-
-def finish_detector(deck):
-    figures = deck.finish()
-    if "probe_ps" not in figures or "probe_early" not in figures:
-        raise BenchError("detector fit printed no probes")
-    trip = trip_from_probes(figures["probe_ps"], figures["probe_early"])
-    print(f"trip_ps = {trip:.2f}")
-    return trip
-
-
-def detector_trip_ps(folder, vdd):
-    """Trip point of the detector at the corner, in ps; divider lagging is positive."""
-    return finish_detector(start_detector(folder, vdd))
 
 
 # =============================================================================
@@ -294,11 +224,12 @@ def ring_deck(levels, bands, vdd, data, loaded=True):
         "rvreg   vsrc vreg 2",
         "xcdec   vreg 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223",
         "",
-        "* ring nodes start as the disabled ring holds them",
+        "* ring nodes start as the disabled ring holds them, band bank as it runs",
         # The hold device of the disabled ring charges the band capacitors
         # far slower than VREG rises, so a ring enabled from zero sits near
         # its metastable point for several nanoseconds.
         f".ic v(vreg)={levels[0]:.5g} v(xring.a)={levels[0]:.5g} v(xring.b)=0 v(xring.c)={levels[0]:.5g}",
+        f".ic {bank_start(levels[0], bands[0])}",
         "",
         "ven     sen 0 pulse(0 {vdd} 100p 100p 100p 1 2)",
         "ren     sen ien 50",
@@ -332,6 +263,27 @@ def ring_deck(levels, bands, vdd, data, loaded=True):
               "rusage time",
               ".endc"]
     return "\n".join(lines)
+
+
+def bank_start(level, band):
+    """Initial bottom node of each band element, for a ring started at a = c = level, b = 0.
+
+    An element is on while the band is below its index, and its switch then
+    holds the node at ground. An off element's node follows its ring node
+    through the capacitor, and its hold device settles the node's mean near
+    BANK_HELD of VREG with a time constant of about 15 ns. Left at zero,
+    the nodes dip below ground and the switches load the ring for tens of
+    nanoseconds.
+    """
+    if not 0 <= band <= 15 or not level > 0:
+        raise ValueError(f"band {band} or VREG {level} out of range")
+    start = {"a": level, "b": 0.0, "c": level}
+    values = []
+    for element in range(1, 16):
+        node = "bca"[(element - 1) % 3]
+        value = 0.0 if band < element else start[node] + (BANK_HELD - 0.5) * level
+        values.append(f"v(xring.e{element})={value:.5g}")
+    return " ".join(values)
 
 
 def plateau_windows(count):

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kazclk import fits, measure, settling
+from kazclk.settling import first_code_step
 from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, ROOT, T_REF, BenchError,
                           check_log, collect, compile_logic, held_pins, launch, raw_table, write_deck)
 
@@ -330,28 +331,29 @@ QUIET          = 5e-6                   # digital blocks settle from 0 V with th
 QUIET_STEP     = 50e-9
 OPEN_STEP      = 20e-12
 CLOSED_STEP    = 1 / (F_TARGET * 200)   # 200 time steps a ring cycle
-OPEN_CYCLES    = 13                     # VREG settles from its unloaded start in about 200 ns
-SETTLE_CYCLES  = 10                     # after a corrected word; the ring still drifts 100 ns after a step
-MEASURE_CYCLES = 4
+OPEN_CYCLES    = 5                      # ring start on a preloaded VREG
+STILL_CYCLES   = 7                      # after a step of a few DAC codes, with its tail extrapolated
+SETTLE_CYCLES  = 6                      # from a still code to the lock word without a measured tail
+SETTLE_MIN     = 4
+SETTLE_MAX     = 10
+SETTLE_RESIDUE = 0.25                   # fine LSB of the step left at the closed run's start
+MEASURE_CYCLES = 2                      # VREG means printed for each still run
+TAIL_CYCLES    = 3                      # cycle values of a settling tail
+TAIL_NOISE     = 100e3                  # Hz, about three times a 20 ps cycle's frequency scatter
 SAVE_LEAD      = 8e-9                   # before a rising reference edge, in the reference's low phase
-CONTINUATION   = 35e-9                  # of a saved run past the save: two reference edges and a DTC delay
 CLOSED_CYCLES  = 25
 SHIFT_LIMIT    = 0.4e-9                 # earliest reference shift, which keeps the logic's setup clear
-WORD_LIMIT     = 1.0                    # fine LSB from lock at the start
-ATTEMPTS       = 3                      # open run and up to two settle runs
+HANDOVER_SPARE = 2e-9                   # past the divider edge the hand-over run must hold
+EDGE_SPARE     = 2.5e-9                 # past a frequency window, two ring edges at least
+STILL_REACH    = 48                     # fine LSB from a still code that its reading may correct
+STILL_ATTEMPTS = 2
 SIGN_BAND      = 5e-12
 LOCK_WINDOW    = 50e-12
 TIE_CYCLES     = 20
+POLY_OHMS      = 48.2                   # res_generic_po per square at w = 1 um, typical
 
 PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "clk_out", "ref_clk", "bbpd_sign", "xip.vreg", "xip.dith"]
-
-def first_code_step(preset):
-    """DTC code added to the offset at the first closed reference edge.
-
-    The accumulator is parked at residue 0x3FFF while open, and the DTC map
-    scales its complement by the DTC gain, exactly as the logic does.
-    """
-    return (preset["gain"] * (0xFFFF ^ 0x3FFF) + (1 << 19)) >> 20
+DAC_PINS = ["dac_d5", "dac_d4", "dac_d3", "dac_d2", "dac_d1", "dac_d0", "dac_dith"]
 
 
 def pin_mask(names):
@@ -359,16 +361,37 @@ def pin_mask(names):
     return sum(1 << (len(PINS) - 1 - PINS.index(name)) for name in names)
 
 
+def still_pins(code):
+    """DAC pins held at a code with the dither unit off, as the logic's pin word."""
+    if not 0 <= code <= 63:
+        raise BenchError(f"DAC code {code} outside 0 to 63")
+    return sum(1 << (len(PINS) - 1 - PINS.index(f"dac_d{bit}")) for bit in range(6) if code >> bit & 1)
+
+
+def preload(level, current):
+    """A kit poly resistor from VREG that draws the ring's current at its level.
+
+    The quiet run has the ring off, so without it the LDO starts the open
+    run unloaded and VREG falls by tens of mV when the ring starts.
+    """
+    if not level > 0 or not current > 0:
+        raise BenchError(f"preload at {level:.4g} V and {current:.4g} A is not positive")
+    length = level / current / POLY_OHMS
+    return [f"* preload of the ring's current, {level / current:.0f} ohm",
+            f"xpreload xip.vreg 0 sky130_fd_pr__res_generic_po w=1 l={length:.3f}"]
+
+
 class Run:
     """One ngspice run of the whole deck with the logic, in its own folder.
 
     The divider runs free in every run. An open run holds the DTC at the code
     of the first closed edge, so its DTC edges are the ones the closed run
-    will see at that edge.
+    will see at that edge. still holds the DAC at a code with the dither unit
+    off, so that its frequency can be read in one modulus period.
     """
 
     def __init__(self, bench, name, word, *, step, stop, first_edge, start=None, close=False, raw=False,
-                 hold=False, initial=None):
+                 hold=False, initial=None, still=None, extra=()):
         self.bench, self.name, self.word = bench, name, word
         self.folder = bench.folder / name
         self.first_edge, self.close, self.hold = first_edge, close, hold
@@ -378,6 +401,8 @@ class Run:
         low = ["div_rst", "en_ring"] if hold else ["div_rst"]
         parameters = dict(FAST_CYCLES=self.replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
                           START_GEAR=3 if close else 0, LOW_PINS=pin_mask(low), HOLD_ALL=int(hold))
+        if still is not None:
+            parameters.update(KEEP_PINS=pin_mask(DAC_PINS), KEPT=still_pins(still))
         held = None
         if start:
             held = start["held"]
@@ -385,7 +410,8 @@ class Run:
         compiled = compile_logic(self.folder, name, preset, word, offset, extra_parameters=parameters)
         self.held = compiled if held is None else held
         write_deck(self.folder, name, self.held, stop, bench.vdd, PROBES, step=step, first_edge=first_edge,
-                   state=start["state"] if start else initial, raw=raw, gmin=GMIN, uic=initial is not None)
+                   state=start["state"] if start else initial, raw=raw, gmin=GMIN, uic=initial is not None,
+                   extra=extra)
         self.process = launch(self.folder, name)
 
     def finish(self):
@@ -407,6 +433,16 @@ class Run:
         """Time of the rising reference edge after this many of the run's own cycles."""
         return self.first_edge + cycles * T_REF
 
+    def vreg_means(self, cycles):
+        """Mean VREG over each of the run's last reference cycles before the edge after cycles."""
+        stop = self.reference_edge(cycles)
+        time, vreg = self.time, self.values["xip.vreg"]
+        means = []
+        for begin in stop - T_REF * np.arange(MEASURE_CYCLES, 0, -1):
+            inside = (time >= begin) & (time <= begin + T_REF)
+            means.append(float(np.trapezoid(vreg[inside], time[inside]) / np.ptp(time[inside])))
+        return means
+
 
 class Bench:
 
@@ -427,40 +463,57 @@ class Bench:
         print(f"run_{run.name}_op_s = {run.op_seconds:.1f}")
         print(f"run_{run.name}_points = {run.points}")
 
-    def cold_run(self, word):
-        """Open run from the core's operating point.
+    def cold_run(self, code, load):
+        """Open run at a still DAC code from the core's operating point.
 
         The whole deck's operating point stalls on its latches, while the
         core's converges in seconds with every filter at its DC level. The
         quiet run starts from the core's state with every other node at 0 V
-        (uic), the ring off, the reference still and the pins held, and
-        lets the ring, divider and buffers settle.
+        (uic), the ring off, the reference still, the pins held and VREG
+        preloaded, and lets the ring, divider, buffers and LDO settle.
         """
+        word = code << 6
         offset = self.preset["offset"] + first_code_step(self.preset)
         held = held_pins(dict(self.preset, offset=offset), word)
         initial = self.folder / "state_core.ic"
         self.seconds += core_state(self.folder / "core", held, self.vdd, initial)
         quiet = Run(self, "quiet", word, step=QUIET_STEP, stop=QUIET, first_edge=1.0, raw=True, hold=True,
-                    initial=initial).finish()
+                    initial=initial, extra=load).finish()
         start = self.restart_point(quiet, QUIET)
-        first_edge = FIRST_EDGE
-        start.update(replayed=0)
-        stop = first_edge + OPEN_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
-        return Run(self, "open", word, step=OPEN_STEP, stop=stop, first_edge=first_edge, start=start, raw=True)
+        start.update(replayed=0, first_edge=FIRST_EDGE)
+        return self.still_run("open", start, code, OPEN_CYCLES)
 
-    def settle_run(self, start, word):
-        stop = start["first_edge"] + SETTLE_CYCLES * T_REF - SAVE_LEAD + CONTINUATION
-        return Run(self, f"settle_{word}", word, step=OPEN_STEP, stop=stop, first_edge=start["first_edge"],
-                   start=start, raw=True)
+    def still_run(self, name, start, code, cycles):
+        """Open run at a still DAC code, one reference cycle past its save point."""
+        stop = start["first_edge"] + (cycles + 1) * T_REF + EDGE_SPARE
+        run = Run(self, name, code << 6, step=OPEN_STEP, stop=stop, first_edge=start["first_edge"], start=start,
+                  raw=True, still=code)
+        run.cycles = cycles
+        return run
 
-    def fine_run(self, name, start, word):
-        """The source's continuation past the save again at the closed run's step."""
-        return Run(self, name, word, step=CLOSED_STEP, stop=CONTINUATION, first_edge=start["first_edge"],
-                   start=start)
+    def meter_run(self, source, code):
+        """One reference cycle of a still run again at the closed run's step."""
+        start = self.restart_point(source, source.reference_edge(source.cycles) - SAVE_LEAD)
+        stop = start["first_edge"] + T_REF + EDGE_SPARE
+        return Run(self, f"meter_{code}", code << 6, step=CLOSED_STEP, stop=stop, first_edge=start["first_edge"],
+                   start=start, still=code)
+
+    def settle_run(self, source, word, cycles):
+        """Open run at the lock word from a source's save point, ending at its own save point."""
+        start = self.restart_point(source, source.reference_edge(source.cycles) - SAVE_LEAD)
+        stop = start["first_edge"] + cycles * T_REF - SAVE_LEAD + 0.1e-9
+        run = Run(self, f"settle_{word}", word, step=OPEN_STEP, stop=stop,
+                  first_edge=start["first_edge"], start=start, raw=True)
+        run.cycles = cycles
+        return run
+
+    def handover_run(self, start, word, stop):
+        """The settled state at the closed run's step, up to the divider edge that the closed run starts on."""
+        return Run(self, "handover", word, step=CLOSED_STEP, stop=stop, first_edge=start["first_edge"], start=start)
 
     def closed_run(self, name, start, word, shift, cycles):
         first_edge = start["first_edge"] + shift
-        stop = first_edge + cycles * T_REF + (11e-9 if cycles > 1 else 6e-9)
+        stop = first_edge + cycles * T_REF + 11e-9
         return Run(self, name, word, step=CLOSED_STEP, stop=stop, first_edge=first_edge, start=start, close=True)
 
     def restart_point(self, source, save):
@@ -471,11 +524,6 @@ class Bench:
         first_edge = source.reference_edge(cycles) - moment
         return dict(state=state, held=held_from_state(voltages, self.vdd), first_edge=first_edge,
                     replayed=source.replayed + cycles, moment=moment)
-
-    def frequency(self, run, cycles):
-        """Ring frequency over the MEASURE_CYCLES reference cycles before the save point."""
-        stop = run.reference_edge(cycles)
-        return mean_frequency(run.ring, stop - MEASURE_CYCLES * T_REF, stop)
 
 
 # -----------------------------------------------------------------------------
@@ -603,19 +651,99 @@ def step_ratio(source_ring, fine_ring, moment, settle=1e-9):
     return frequency(fine_ring) / frequency(later)
 
 
-def history_gain(history, fitted):
-    """Ring gain in Hz a fine LSB from the measured words, or the fitted gain.
+def still_lock_word(readings, gain, target=F_TARGET):
+    """Fine word of lock from readings of the ring at still DAC codes.
 
-    A settle run still lags its word step by a few LSB, so a secant can be
-    far off. The slope is a line fit over every measured word, taken only
-    when the words span at least 16 LSB and the slope lies within a factor
-    of two of the fitted gain.
+    readings holds (code, frequency at the closed step) in the order taken.
+    The word is found from the reading nearest the target, with the slope of
+    the last two readings when they lie at different codes and that slope
+    is within a factor of two of gain (Hz a fine LSB), else with gain.
     """
-    words = np.array([word for word, _ in history], dtype=float)
-    if words.size < 2 or np.ptp(words) < 16:
-        return fitted
-    slope = float(np.polyfit(words, [frequency for _, frequency in history], 1)[0])
-    return slope if fitted / 2 <= slope <= fitted * 2 else fitted
+    if not readings:
+        raise BenchError("no still-code reading")
+    if not gain > 0:
+        raise BenchError(f"ring gain {gain:.4g} Hz a fine LSB is not positive")
+    for code, frequency in readings:
+        if not 0 <= code <= 63 or not frequency > 0:
+            raise BenchError(f"reading {frequency:.6g} Hz at code {code} is not usable")
+    slope = gain
+    if len(readings) > 1:
+        (first, low), (second, high) = readings[-2:]
+        if first != second:
+            secant = (high - low) / ((second - first) * 64)
+            if gain / 2 <= secant <= gain * 2:
+                slope = secant
+    code, frequency = min(readings, key=lambda reading: abs(reading[1] - target))
+    return code * 64 + (target - frequency) / slope
+
+
+def settled_value(values, noise=TAIL_NOISE):
+    """Final value of a run settling geometrically, and the ratio a cycle, from its last three cycle values.
+
+    A still run after a code step has not settled, and its cycle values
+    close in by a near-constant ratio a cycle (about 0.5 at tt, 0.65 at ss).
+    The tail x + d r / (1 - r) is added when the last two changes have the
+    same sign, a ratio below 0.9 and a last change above noise; otherwise
+    the mean of the last two values is taken and the ratio is None.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise BenchError("a settling tail needs three finite cycle values")
+    first, last = np.diff(values[-3:])
+    if abs(last) > noise and first * last > 0 and last / first < 0.9:
+        ratio = last / first
+        return float(values[-1] + last * ratio / (1 - ratio)), float(ratio)
+    return float(np.mean(values[-2:])), None
+
+
+def settle_cycles(step, ratio):
+    """Cycles for VREG to close a word step to within SETTLE_RESIDUE, at a settling ratio a cycle."""
+    if ratio is None:
+        return SETTLE_CYCLES
+    if not 0 < ratio < 1:
+        raise BenchError(f"settling ratio {ratio:.3g} a cycle is not between 0 and 1")
+    if abs(step) <= SETTLE_RESIDUE:
+        return SETTLE_MIN
+    cycles = math.ceil(math.log(abs(step) / SETTLE_RESIDUE) / math.log(1 / ratio))
+    return min(max(cycles, SETTLE_MIN), SETTLE_MAX)
+
+
+def still_reading(source, meter, ratio=None):
+    """Settled ring frequency of a still run at the closed step, and the step ratio.
+
+    The frequency of each of the source's last cycles up to the one after
+    its save point is taken at the open step, and their settled value is
+    scaled by the ratio of the two steps. The settling ratio a cycle of the
+    tail, or None, is returned too. The ratio is taken over the last
+    cycle, which the meter run repeats, unless it is given from an earlier
+    reading (it held within 10 ppm between codes at tt and ss).
+    """
+    stop = source.reference_edge(source.cycles + 1)
+    if ratio is None:
+        moment = source.reference_edge(source.cycles) - meter.first_edge
+        coarse = mean_frequency(source.ring, stop - T_REF, stop)
+        fine = mean_frequency(meter.ring, stop - T_REF - moment, stop - moment)
+        ratio = fine / coarse
+    cycles = [mean_frequency(source.ring, stop - (index + 1) * T_REF, stop - index * T_REF)
+              for index in range(TAIL_CYCLES - 1, -1, -1)]
+    settled, tail = settled_value(cycles)
+    return settled * ratio, ratio, tail
+
+
+def handover_stop(divider_edges, dtc_edge, trip, period, earliest=-SHIFT_LIMIT):
+    """End of the hand-over run: past the divider edge the closed run will start on.
+
+    The divider edges of the settled run are extended by its last period,
+    and the edge taken is the first that needs a reference shift of at least
+    earliest. The run ends a ring period and HANDOVER_SPARE after it, since
+    the next modulus may be one ring cycle longer than the last.
+    """
+    threshold = dtc_edge + trip + earliest
+    ahead = divider_edges_ahead(divider_edges, threshold + 2 * T_REF, period)
+    usable = ahead[ahead >= threshold]
+    if usable.size == 0:
+        raise BenchError("no divider edge ahead of the hand-over")
+    return float(usable[0]) + 1 / F_TARGET + HANDOVER_SPARE
 
 
 def fine_gain(fit, dac_log):
@@ -637,6 +765,11 @@ def fine_gain(fit, dac_log):
     return slope * unit / 64
 
 
+def print_vreg(name, means):
+    for index, mean in enumerate(means):
+        print(f"vreg_{name}_{index}_mv = {mean * 1e3:.4f}")
+
+
 def run():
     bench = Bench()
     preset = bench.preset
@@ -648,58 +781,66 @@ def run():
     preset.update({key: fit[key] for key in ("band", "step", "gain", "offset", "lsb")})
     preset.update(fine=fit["word"], ring_gain=fine_gain(fit, bench.folder / "fits" / "dac_local.log"))
     print(f"ring_gain_hz_per_lsb = {preset['ring_gain']:.0f}")
+    level = fits.interpolate_level(fit["level"], fit["frequency"], F_TARGET)
+    current = float(np.interp(level, fit["level"], fit["draw"]))
 
-    source = bench.cold_run(preset["fine"]).finish()
-    cycles, word, gain = OPEN_CYCLES, preset["fine"], preset["ring_gain"]
-    history = []
-
-    for attempt in range(ATTEMPTS):
-        start = bench.restart_point(source, source.reference_edge(cycles) - SAVE_LEAD)
-
-        # lock word at the closed step
-        fine = bench.fine_run(f"fine_{attempt}", start, word).finish()
-        ratio = step_ratio(source.ring, fine.ring, start["moment"])
-        frequency = bench.frequency(source, cycles) * ratio
-        history.append((word, frequency))
-        gain = history_gain(history, preset["ring_gain"])
-        lock = word + (F_TARGET - frequency) / gain
-        print(f"word_{attempt} = {word}")
-        print(f"frequency_{attempt}_mhz = {frequency / 1e6:.5f}")
+    # frequency at still DAC codes, read at the closed step
+    code = min(max(int(round(preset["fine"] / 64)), 1), 62)
+    source = bench.cold_run(code, preload(level, current)).finish()
+    meter = bench.meter_run(source, code).finish()
+    readings, tails = [], []
+    for attempt in range(STILL_ATTEMPTS):
+        frequency, ratio, tail = still_reading(source, meter, ratio if attempt else None)
+        readings.append((code, frequency))
+        tails.append(tail)
+        lock = still_lock_word(readings, preset["ring_gain"])
+        print_vreg(source.name, source.vreg_means(source.cycles + 1))
+        print(f"still_code_{attempt} = {code}")
+        print(f"still_frequency_{attempt}_mhz = {frequency / 1e6:.5f}")
         print(f"step_ratio_ppm_{attempt} = {(ratio - 1) * 1e6:.1f}")
-        print(f"gain_{attempt}_hz_per_lsb = {gain:.0f}")
+        if tail is not None:
+            print(f"tail_ratio_{attempt} = {tail:.3f}")
         print(f"lock_word_{attempt} = {lock:.2f}")
-        if abs(lock - word) <= WORD_LIMIT or attempt == ATTEMPTS - 1:
+        if abs(lock - code * 64) <= STILL_REACH or attempt == STILL_ATTEMPTS - 1:
             break
-        word = int(round(lock))
-        if not INTEGRAL_LOW >> 6 <= word <= INTEGRAL_HIGH >> 6:
-            raise BenchError(f"corrected fine word {word} lies outside the DAC range")
-        source = bench.settle_run(start, word).finish()
-        cycles = SETTLE_CYCLES
+        code = min(max(int(round(lock / 64)), 1), 62)
+        start = bench.restart_point(source, source.reference_edge(source.cycles) - SAVE_LEAD)
+        source = bench.still_run(f"still_{code}", start, code, STILL_CYCLES).finish()
 
-    # A start further than WORD_LIMIT from lock still closes, so that the
-    # count and sign checks are made; its error is printed.
-    print(f"start_word_limit_met = {int(abs(lock - word) <= WORD_LIMIT)}")
+    # the lock word with the modulator running, for as many cycles as the last tail needs
+    word = int(round(lock))
+    if not INTEGRAL_LOW >> 6 <= word <= INTEGRAL_HIGH >> 6:
+        raise BenchError(f"lock word {word} lies outside the integrator's range")
+    measured = [tail for tail in tails if tail is not None]
+    cycles = settle_cycles(word - code * 64, measured[-1] if measured else None)
+    settle = bench.settle_run(source, word, cycles).finish()
+    print(f"settle_cycles = {cycles}")
+    print_vreg(settle.name, settle.vreg_means(settle.cycles - 1))
+    start = bench.restart_point(settle, settle.reference_edge(settle.cycles) - SAVE_LEAD)
 
-    # reference shift from the fine run's own edges, then a probe of the first closed cycle
+    # hand-over at the closed step, up to the divider edge the closed run starts on
+    references = settle.edges("ref_clk")
+    dtc_settle = settle.edges("xip.dtc_out")
+    delays = [edge - references[references < edge][-1] for edge in dtc_settle if np.any(references < edge)]
+    if not delays:
+        raise BenchError("the settle run has no DTC edge after a reference edge")
     closed_edge = start["first_edge"] + T_REF
-    dtc = fine.edges("xip.dtc_out")
+    divider = settle.edges("xip.div_out") - start["moment"]
+    if divider.size < 2:
+        raise BenchError("the settle run has fewer than two divider edges")
+    stop = handover_stop(divider, closed_edge + float(np.median(delays)), trip, divider[-1] - divider[-2])
+    handover = bench.handover_run(start, word, stop).finish()
+    dtc = handover.edges("xip.dtc_out")
     dtc = dtc[(dtc > closed_edge) & (dtc < closed_edge + T_REF / 2)]
     if dtc.size == 0:
-        raise BenchError("the fine run has no DTC edge at the first closed cycle")
-    period = float(np.median(np.diff(source.edges("xip.div_out")[-4:])))
-    divider = divider_edges_ahead(fine.edges("xip.div_out"), dtc[0] + T_REF, period)
-    shift = reference_shift(dtc[0], divider, trip)
-    probe = bench.closed_run("probe", start, word, shift, 1).finish()
-    error = first_error(probe.edges("xip.dtc_out"), probe.edges("xip.div_out"), start["first_edge"] + shift + T_REF)
-    print(f"shift_ps = {shift * 1e12:.2f}")
-    print(f"probe_error_ps = {error * 1e12:.2f}")
+        raise BenchError("the hand-over run has no DTC edge at the first closed cycle")
+    shift = reference_shift(dtc[0], handover.edges("xip.div_out"), trip)
 
     # closed run
-    shift += error - trip
     closed = bench.closed_run("closed", start, word, shift, CLOSED_CYCLES).finish()
     print(f"start_word = {word}")
+    print(f"start_lock_estimate = {lock:.2f}")
     print(f"start_shift_ps = {shift * 1e12:.2f}")
-    print(f"start_error_lsb = {word - lock:.2f}")
     report(bench, closed, trip, word)
 
     print(f"time_points = {bench.points}")
@@ -750,6 +891,8 @@ def report(bench, closed, trip, word):
     print(f"error_max_ps = {np.nanmax(np.abs(tail)) * 1e12:.2f}")
     window_rows = np.arange(first, references.size)
     print(f"closed_word_offset_lsb = {np.mean(log.fine_word[window_rows]) - word:.2f}")
+    average = mean_frequency(closed.ring, references[first], references[-1])
+    print(f"closed_frequency_ppm = {(average / F_TARGET - 1) * 1e6:.1f}")
     np.savetxt(closed.folder / "detector_errors.txt", np.column_stack([references, errors]),
                header="reference edge (s), t_div - t_dtc (s)")
     outputs = closed.edges("clk_out")

@@ -31,6 +31,8 @@ FIRST_PERIOD = 48                       # first-period state of count 0
 EARLIEST = -8                           # lowest first count
 PULSE = 8                               # ring periods the divider output stays high
 LATE_LIMIT = 0.5e-9                     # largest lag of a logic input
+TRIP_PROBES = 7                         # halvings of the trip search, 1 ps at the end
+TRIP_RANGE = (-20e-12, 108e-12)         # divider edge against the DTC edge
 
 CORE_PINS = ["dtc_c2", "dtc_c1", "dtc_c0", "dtc_f5", "dtc_f4", "dtc_f3", "dtc_f2", "dtc_f1", "dtc_f0",
              "dac_d5", "dac_d4", "dac_d3", "dac_d2", "dac_d1", "dac_d0", "dac_dith",
@@ -54,14 +56,106 @@ def window_at(window, load):
     return np.array([np.interp(load, LOADS, row) for row in window])
 
 
+def first_code_step(preset):
+    """DTC code added to the offset at the first closed reference edge.
+
+    The accumulator is parked at residue 0x3FFF while open, and the DTC map
+    scales its complement by the DTC gain, exactly as the logic does.
+    """
+    return (preset["gain"] * (0xFFFF ^ 0x3FFF) + (1 << 19)) >> 20
+
+
+def core_trip_deck(vdd, code):
+    """Bisection of the detector's trip point behind the DTC, in the core.
+
+    The DTC's own edge sets the clock input, which a kit buffer does not
+    match: at tt the trip point came 8 ps lower than with a buffer on both
+    inputs. The divider input comes through 50 ohm and a kit buffer, as in
+    the settling run. A first edge places the divider's source on the DTC
+    edge, and every probe echoes its offset and decision.
+    """
+    coarse, fine = code
+    levels = {f"dtc_c{bit}": coarse >> bit & 1 for bit in range(3)}
+    levels.update({f"dtc_f{bit}": fine >> bit & 1 for bit in range(6)})
+    levels.update({f"dac_d{bit}": 32 >> bit & 1 for bit in range(6)})
+    levels.update(dac_dith=0, en_bias=1, en_ldo=1, en_dac=1, en_dtc=1)
+    lines = [".param base=20e-9 offset=0",
+             "vsupply supply 0 {vdd}",
+             "rsupply supply vdd 0.5",
+             "vosc osc 0 pwl(0 {vdd} 0.5n {vdd} 1.5n 0 3.5n 0 4.5n {vdd})",
+             "rosc osc ref_in 50",
+             "cpad ref_in 0 2p",
+             "vd d_source 0 pwl(0 0 {base + offset} 0 {base + offset + 100p} {vdd})",
+             "rd d_source d_in 50",
+             "xd d_in 0 0 vdd vdd div_out sky130_fd_sc_hd__buf_2"]
+    for pin in CORE_PINS:
+        lines += [f"v_{pin} o_{pin} 0 {vdd * levels[pin]:g}", f"rlog_{pin} o_{pin} l_{pin} 200"]
+    lines += ["xcore ref_in ref_clk bbpd_sign " + " ".join(f"l_{pin}" for pin in CORE_PINS)
+              + " div_out vreg dtc_out dith vref vdd 0 kazclk_core",
+              ".options method=trap klu",
+              ".control",
+              "set num_threads=1",
+              f"let half = {vdd / 2}",
+              "tran 2p 25n 0 5p",
+              "meas tran clk_edge when v(dtc_out)=half rise=1 from=3.5n",
+              "meas tran d_edge when v(div_out)=half rise=1 from=3.5n",
+              "let base = clk_edge - d_edge + 20e-9",
+              "let stop = clk_edge + 5e-9",
+              "let sample = clk_edge + 4.5e-9",
+              'set base = "$&base"',
+              'set stop = "$&stop"',
+              'set sample = "$&sample"',
+              "alterparam base = $base",
+              "destroy all",
+              f"set early = {TRIP_RANGE[0]:g}",
+              f"set late = {TRIP_RANGE[1]:g}",
+              f"repeat {TRIP_PROBES}",
+              "  let middle = ($early + $late)/2",
+              '  set middle = "$&middle"',
+              "  alterparam offset = $middle",
+              "  reset",
+              "  tran 2p $stop 0 5p",
+              "  meas tran level find v(bbpd_sign) at=$sample",
+              "  meas tran clk_at when v(dtc_out)=half rise=1 from=3.5n",
+              "  meas tran d_at when v(div_out)=half rise=1 from=3.5n",
+              "  let probe_ps = 1e12*(d_at - clk_at)",
+              "  let probe_early = level gt half",
+              '  echo "probe_ps = $&probe_ps"',
+              '  echo "probe_early = $&probe_early"',
+              "  if level gt half",
+              "    set early = $middle",
+              "  else",
+              "    set late = $middle",
+              "  end",
+              "  destroy all",
+              "end",
+              "rusage time",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def start_core_trip(folder, vdd, presets):
+    offset = presets["offset"] + first_code_step(presets)
+    code = divmod(offset, presets["step"])
+    return fits.Deck(folder, "trip", core_trip_deck(vdd, code), [cosim.ROOT / "circuits/kazclk.sp"])
+
+
+def finish_core_trip(deck):
+    figures = deck.finish()
+    if "probe_ps" not in figures or "probe_early" not in figures:
+        raise BenchError("trip fit printed no probes")
+    trip = fits.trip_from_probes(figures["probe_ps"], figures["probe_early"])
+    print(f"trip_ps = {trip:.2f}")
+    return trip
+
+
 def fit_blocks(folder, vdd):
     """Every fit at the corner, two ngspice runs at a time."""
     fit_folder = folder / "fits"
     cpu = 0.0
 
-    # DAC window and detector
+    # DAC window
     dac = fits.start_dac(fit_folder, "dac_window", WINDOW_CODES, currents=LOADS)
-    detector = fits.start_detector(fit_folder, vdd)
     window = fits.finish_dac(dac, WINDOW_CODES, len(LOADS))
     cpu += dac.seconds
     middle = float(np.mean(window))
@@ -69,8 +163,6 @@ def fit_blocks(folder, vdd):
     # band estimate on the bare ring, two bands a run
     quick = fits.start_ring(fit_folder, "ring_bands", [middle, middle], [FIRST_BAND, FIRST_BAND + 1], vdd,
                             loaded=False)
-    trip = fits.finish_detector(detector)
-    cpu += detector.seconds
     dtc = fits.Deck(fit_folder, "dtc", fits.dtc_deck(vdd))
     _, bare, draw, _ = fits.finish_ring(quick, [middle, middle], vdd, loaded=False)
     cpu += quick.seconds
@@ -78,6 +170,11 @@ def fit_blocks(folder, vdd):
         raise BenchError(f"ring fit: band {FIRST_BAND + 1} is not faster than band {FIRST_BAND}")
     band = FIRST_BAND + int(round(math.log(F_TARGET / bare[0]) / math.log(bare[1] / bare[0])))
     low, high = window_at(window, float(np.mean(draw)))
+
+    # DTC presets, then the detector's trip point behind the DTC beside the ring
+    presets = fits.dtc_fit(dtc, 1 / F_TARGET)
+    cpu += dtc.seconds
+    detector = start_core_trip(fit_folder, vdd, presets)
 
     # loaded ring at the band, over the DAC window
     for attempt in range(3):
@@ -110,10 +207,10 @@ def fit_blocks(folder, vdd):
     estimate = WINDOW_CODES[0] + (WINDOW_CODES[1] - WINDOW_CODES[0]) * (target - low) / (high - low)
     codes = [code for code in range(int(estimate) - 3, int(estimate) + 5) if 0 <= code <= 63]
     local = fits.start_dac(fit_folder, "dac_local", codes, expression=fits.load_expression(level, draw))
-    presets = fits.dtc_fit(dtc, 1 / F_TARGET)
-    cpu += dtc.seconds
     levels_local = fits.finish_dac(local, codes)[:, 0]
     cpu += local.seconds
+    trip = finish_core_trip(detector)
+    cpu += detector.seconds
     word = fits.fine_word(target, codes, levels_local)
     unit = float(np.mean(np.diff(levels_local)))
     print(f"dac_window_low_v = {low:.5f}")

@@ -151,6 +151,41 @@ def test_ring_points_from_a_file(tmp_path):
         read_wrdata(path, ["ck", "vreg", "current"], singlescale=True)
 
 
+def bank_nodes(band, level=1.25):
+    text = fits.bank_start(level, band)
+    return {int(key[len("v(xring.e"):-1]): float(value)
+            for key, value in (item.split("=") for item in text.split())}
+
+
+def test_bank_start_known_answer():
+    nodes = bank_nodes(11)
+    assert sorted(nodes) == list(range(1, 16))
+    assert all(nodes[element] == 0 for element in (12, 13, 14, 15))
+    held = (fits.BANK_HELD - 0.5) * 1.25
+    for element in (1, 4, 7, 10):                   # on node b, started at 0
+        assert nodes[element] == pytest.approx(held, abs=1e-4)
+    for element in (2, 3, 5, 6, 8, 9, 11):          # on nodes c and a, started at VREG
+        assert nodes[element] == pytest.approx(1.25 + held, abs=1e-4)
+
+
+def test_bank_start_band_edges():
+    assert set(bank_nodes(0).values()) == {0.0}
+    assert all(value > 0 for value in bank_nodes(15).values())
+    assert bank_nodes(7)[7] > 0 and bank_nodes(7)[8] == 0
+
+
+@pytest.mark.parametrize("level, band", [(1.25, 16), (1.25, -1), (0.0, 11), (math.nan, 11)])
+def test_bank_start_garbled_fails(level, band):
+    with pytest.raises(ValueError):
+        fits.bank_start(level, band)
+
+
+def test_ring_deck_starts_the_bank():
+    deck = fits.ring_deck([1.2, 1.23], [11, 11], 1.8, "ring.data")
+    assert f".ic {fits.bank_start(1.2, 11)}" in deck
+    assert "tran 2e-11 " in deck
+
+
 @pytest.mark.parametrize("level, frequency, draw", [
     ([1.2, 1.3], [900e6, 800e6], [2e-3, 3e-3]),     # slows down with VREG
     ([1.2, 1.2], [800e6, 900e6], [2e-3, 3e-3]),

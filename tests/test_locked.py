@@ -586,16 +586,123 @@ def test_report_without_a_log_row_for_each_reference_fails(tmp_path):
         locked.report(Bench(), run, run.trip, run.word)
 
 
-def test_history_gain_fits_every_word():
-    fitted = 40e3
-    assert locked.history_gain([(1000, 862.5e6)], fitted) == fitted
-    assert locked.history_gain([(1000, 862.5e6), (1010, 862.9e6)], fitted) == fitted
-    history = [(1139, 874.0e6), (886, 863.9e6), (864, 863.0e6)]
-    assert locked.history_gain(history, fitted) == pytest.approx(40e3, rel=0.01)
-    assert locked.history_gain(history[::-1], fitted) == pytest.approx(40e3, rel=0.01)
+def test_still_lock_word_from_one_reading_uses_the_gain():
+    gain = 40e3
+    assert locked.still_lock_word([(14, 862.5e6 - 10 * gain)], gain) == pytest.approx(906)
+    assert locked.still_lock_word([(14, 862.5e6 + 10 * gain)], gain) == pytest.approx(886)
 
 
-@pytest.mark.parametrize("slope", [5e3, 170e3, -40e3])
-def test_history_gain_outside_a_factor_of_two_keeps_the_fit(slope):
-    history = [(1000, 862.5e6), (1100, 862.5e6 + 100 * slope)]
-    assert locked.history_gain(history, 40e3) == 40e3
+def test_still_lock_word_takes_the_secant_of_two_codes_in_either_order():
+    gain = 40e3
+    low, high = (13, 862.5e6 - 20 * 45e3), (14, 862.5e6 + 44 * 45e3)
+    assert locked.still_lock_word([low, high], gain) == pytest.approx(13 * 64 + 20)
+    assert locked.still_lock_word([high, low], gain) == pytest.approx(13 * 64 + 20)
+
+
+@pytest.mark.parametrize("secant", [15e3, 90e3, -45e3])
+def test_still_lock_word_keeps_the_gain_for_a_secant_outside_a_factor_of_two(secant):
+    gain = 40e3
+    readings = [(13, 862.5e6 - 100 * secant), (15, 862.5e6 + 28 * secant)]
+    nearest = min(readings, key=lambda reading: abs(reading[1] - 862.5e6))
+    expected = nearest[0] * 64 + (862.5e6 - nearest[1]) / gain
+    assert locked.still_lock_word(readings, gain) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("readings, gain", [([], 40e3), ([(14, 862e6)], 0.0), ([(64, 862e6)], 40e3),
+                                            ([(14, -1.0)], 40e3), ([(14, math.nan)], 40e3)])
+def test_still_lock_word_rejects_garbled_readings(readings, gain):
+    with pytest.raises(BenchError):
+        locked.still_lock_word(readings, gain)
+
+
+def test_still_pins_hold_the_code_with_the_dither_off():
+    word = locked.still_pins(0b101101)
+    high = [name for index, name in enumerate(PINS) if word >> (len(PINS) - 1 - index) & 1]
+    assert high == ["dac_d5", "dac_d3", "dac_d2", "dac_d0"]
+    assert locked.still_pins(0) == 0
+    with pytest.raises(BenchError):
+        locked.still_pins(64)
+
+
+def test_preload_draws_the_ring_current():
+    lines = locked.preload(1.2, 2.4e-3)
+    length = float(lines[-1].split("l=")[1])
+    assert length * locked.POLY_OHMS == pytest.approx(500, rel=1e-3)
+    assert "xip.vreg 0" in lines[-1]
+    with pytest.raises(BenchError):
+        locked.preload(1.2, 0.0)
+
+
+def test_handover_stop_passes_the_divider_edge_the_shift_will_take():
+    period = 17 * RING
+    divider = np.array([2e-9, 2e-9 + period])
+    dtc, trip = 29e-9, 40 * PS
+    stop = locked.handover_stop(divider, dtc, trip, period)
+    edge = 2e-9 + 2 * period
+    assert edge >= dtc + trip - locked.SHIFT_LIMIT
+    assert stop == pytest.approx(edge + RING + locked.HANDOVER_SPARE)
+    later = locked.handover_stop(divider, edge - trip + locked.SHIFT_LIMIT + 1 * PS, trip, period)
+    assert later == pytest.approx(edge + period + RING + locked.HANDOVER_SPARE)
+    with pytest.raises(BenchError):
+        locked.handover_stop(divider, dtc, trip, -period)
+
+
+class StillRun:
+    def __init__(self, period, first_edge, cycles):
+        self.ring = np.arange(0, 200e-9, period)
+        self.first_edge, self.cycles = first_edge, cycles
+
+    def reference_edge(self, cycles):
+        return self.first_edge + cycles * T_REF
+
+
+def test_still_reading_scales_the_mean_by_the_step_ratio():
+    coarse, fine = 1 / 862.0e6, 1 / 862.5e6
+    source = StillRun(coarse, 5e-9, 5)
+    meter = StillRun(fine, 8e-9, 0)
+    frequency, ratio, tail = locked.still_reading(source, meter)
+    assert tail is None
+    assert ratio == pytest.approx(coarse / fine, rel=1e-6)
+    assert frequency == pytest.approx(862.5e6, rel=1e-6)
+    meter.ring = meter.ring[meter.ring < 20e-9]
+    with pytest.raises(BenchError):
+        locked.still_reading(source, meter)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_value_adds_the_geometric_tail_in_either_direction(sign):
+    final, ratio = 862.5e6, 0.5
+    values = [final + sign * 4e6 * ratio ** index for index in range(5)]
+    assert locked.settled_value(values) == pytest.approx((final, ratio), abs=1.0)
+    slower = [final + sign * 4e6 * 0.65 ** index for index in range(5)]
+    assert locked.settled_value(slower) == pytest.approx((final, 0.65), abs=1.0)
+
+
+def test_settled_value_takes_the_mean_within_the_noise_or_without_a_tail():
+    assert locked.settled_value([862.40e6, 862.45e6, 862.43e6]) == (pytest.approx(862.44e6), None)
+    assert locked.settled_value([862.0e6, 863.0e6, 862.2e6]) == (pytest.approx(862.6e6), None)
+    assert locked.settled_value([862.0e6, 862.5e6, 863.0e6]) == (pytest.approx(862.75e6), None)
+
+
+def test_settle_cycles_follow_the_step_and_the_ratio():
+    assert locked.settle_cycles(12, 0.5) == 6
+    assert locked.settle_cycles(-12, 0.5) == 6
+    assert locked.settle_cycles(37, 0.65) == locked.SETTLE_MAX
+    assert locked.settle_cycles(17, 0.4) == 5
+    assert locked.settle_cycles(0, 0.5) == locked.SETTLE_MIN
+    assert locked.settle_cycles(12, None) == locked.SETTLE_CYCLES
+    with pytest.raises(BenchError):
+        locked.settle_cycles(12, 1.2)
+
+
+@pytest.mark.parametrize("values", [[862e6, 863e6], [862e6, math.nan, 863e6]])
+def test_settled_value_rejects_short_or_garbled_input(values):
+    with pytest.raises(BenchError):
+        locked.settled_value(values)
+
+
+def test_still_reading_takes_a_given_ratio_without_the_meter():
+    source = StillRun(1 / 862.0e6, 5e-9, 5)
+    frequency, ratio, _ = locked.still_reading(source, None, 1.0005)
+    assert ratio == 1.0005
+    assert frequency == pytest.approx(862.0e6 * 1.0005, rel=1e-6)

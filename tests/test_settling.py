@@ -237,3 +237,12 @@ def test_plot_of_an_empty_cycle_file_fails(tmp_path):
     (tmp_path / "cycles.csv").write_text("cycle,t_dtc_ns,t_div_ns,error_ps,error_from_trip_ps,decision_early,gear,fine_word\n")
     with pytest.raises(ValueError):
         lock_from_cycles(tmp_path, tmp_path / "lock.png", "tt")
+
+
+def test_core_trip_deck_holds_the_first_closed_code_and_searches_its_range():
+    deck = settling.core_trip_deck(1.8, (4, 26))
+    high = {line.split()[0][2:] for line in deck.splitlines() if line.startswith("v_") and line.split()[-1] == "1.8"}
+    assert {"dtc_c2", "dtc_f4", "dtc_f3", "dtc_f1"} <= high
+    assert not {"dtc_c1", "dtc_c0", "dtc_f5", "dtc_f2", "dtc_f0"} & high
+    assert f"repeat {settling.TRIP_PROBES}" in deck
+    assert "kazclk_core" in deck and "xd d_in 0 0 vdd vdd div_out sky130_fd_sc_hd__buf_2" in deck

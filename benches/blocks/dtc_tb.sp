@@ -27,22 +27,22 @@ Clogic  logic_clock  0  20f
 * code and enable from the logic
 * ----------------------------------------------------------------------------
 
-* Each coarse bit is a static level on top of a shared step that swaps the
-* taps 0 and 7 every cycle, about 0.8 ns after the rising reference edge. The
-* step is held at zero for the static sweeps.
+* Each code bit is a sequence written by the control section. The coarse
+* bits ride on a shared step that swaps the taps 0 and 7 every cycle, about
+* 0.8 ns after the rising reference edge, in the stepping run only.
 Vstep   step    0     pulse(0 0 3.5n 100p 100p 19.9n 40n)
-Vc2     c2_src  step  0
-Vc1     c1_src  step  0
-Vc0     c0_src  step  0
-Vf5     f5_src  0     0
-Vf4     f4_src  0     0
-Vf3     f3_src  0     0
-Vf2     f2_src  0     0
-Vf1     f1_src  0     0
-Vf0     f0_src  0     0
+Vc2     c2_src  step  pwl(0 0)
+Vc1     c1_src  step  pwl(0 0)
+Vc0     c0_src  step  pwl(0 0)
+Vf5     f5_src  0     pwl(0 0)
+Vf4     f4_src  0     pwl(0 0)
+Vf3     f3_src  0     pwl(0 0)
+Vf2     f2_src  0     pwl(0 0)
+Vf1     f1_src  0     pwl(0 0)
+Vf0     f0_src  0     pwl(0 0)
 
-* Enable falls after six cycles of the stepping run, later than any static run.
-* The bias stays enabled.
+* Enable falls after six cycles of the stepping run and is held high for the
+* static sequence. The bias stays enabled.
 Ven     en_src  0     pwl(0 {vdd}  115n {vdd}  115.1n 0)
 Vbe     be_src  0     {vdd}
 
@@ -98,19 +98,14 @@ Cwsign  sign 0  10f   $ wire estimate
 .csparam supply={vdd}
 
 .control
+option klu
 let half   = 0.5*supply
+let high   = 0.95*supply
 let points = 0
 
 * ----------------------------------------------------------------------------
-* static runs
+* static sequence
 * ----------------------------------------------------------------------------
-
-* Codes are set as levels. The reference starts high, so the register is
-* open at the operating point and takes the code on the first falling edge.
-* The rising edge after it is measured, which keeps each run short. A 20 ps
-* step limit moved the delays by less than 1.5 ps against 10 ps at half the
-* time points.
-alter @vref[pulse] = [ $&supply 0 0.2n 1n 1n 6n 20n ]
 
 * Every tap at fine 0 and 63, then a subset of fine codes at tap 3: each
 * carry of the low four bits, the two carries of the upper bits, and
@@ -132,35 +127,103 @@ while n < runs
   let n = n + 1
 end
 
+* One reference cycle a code, all from one operating point. The reference
+* starts high, falls at 0.2 ns, stays low for 6 ns and rises, so the
+* register takes the code on the falling edge and the rising edge after it
+* is measured. The reference then stays high for 46 ns, because with 6 ns
+* the chain had not settled from the last edge and the delays came out 1 to
+* 8 ps longer than from an operating point.
+let period = 54n
+alter @vref[pulse] = [ $&supply 0 0.2n 1n 1n 6n $&period ]
+alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
+
+* code bits, changed at the start of each falling edge
+let bit = 0
+while bit < 9
+  let weight = 2^bit
+  let wave   = vector(4*runs)
+  let last   = 0
+  let n = 0
+  while n < runs
+    let code  = 64*run_tap[n] + run_fine[n]
+    let level = supply*(floor(code/weight) - 2*floor(code/(2*weight)))
+    let wave[4*n]   = n*period + 0.2n
+    let wave[4*n+1] = last
+    let wave[4*n+2] = n*period + 0.3n
+    let wave[4*n+3] = level
+    let last = level
+    let n = n + 1
+  end
+  let wave[1] = wave[3]
+  if bit eq 0
+    alter @vf0[pwl] = [ $&wave ]
+  end
+  if bit eq 1
+    alter @vf1[pwl] = [ $&wave ]
+  end
+  if bit eq 2
+    alter @vf2[pwl] = [ $&wave ]
+  end
+  if bit eq 3
+    alter @vf3[pwl] = [ $&wave ]
+  end
+  if bit eq 4
+    alter @vf4[pwl] = [ $&wave ]
+  end
+  if bit eq 5
+    alter @vf5[pwl] = [ $&wave ]
+  end
+  if bit eq 6
+    alter @vc0[pwl] = [ $&wave ]
+  end
+  if bit eq 7
+    alter @vc1[pwl] = [ $&wave ]
+  end
+  if bit eq 8
+    alter @vc2[pwl] = [ $&wave ]
+  end
+  let bit = bit + 1
+end
+
+* Step limit by window. From 0.2 ns before each rising reference edge until
+* the output has risen the step is limited to 20 ps, which moved the delays
+* by less than 1.5 ps against 10 ps. Elsewhere only the truncation error
+* sets the step. ngspice takes the limit from tstep again on each resume,
+* unless nostepsizelimit is set, so the variable switches it.
+* The first pause of each transient repeats the message of the operating
+* point's failed dynamic gmin stepping. True gmin stepping converges.
+let tstop = (runs - 1)*period + 14n
+set nostepsizelimit
+let next = 7n
+stop when time > $&next
+tran 20p $&tstop
 let n = 0
 while n < runs
-  let c = run_tap[n]
-  let r = run_fine[n]
-  let level = supply*floor(c/4)
-  alter vc2 dc = $&level
-  let level = supply*(floor(c/2) - 2*floor(c/4))
-  alter vc1 dc = $&level
-  let level = supply*(c - 2*floor(c/2))
-  alter vc0 dc = $&level
-  let level = supply*(floor(r/32) - 2*floor(r/64))
-  alter vf5 dc = $&level
-  let level = supply*(floor(r/16) - 2*floor(r/32))
-  alter vf4 dc = $&level
-  let level = supply*(floor(r/8) - 2*floor(r/16))
-  alter vf3 dc = $&level
-  let level = supply*(floor(r/4) - 2*floor(r/8))
-  alter vf2 dc = $&level
-  let level = supply*(floor(r/2) - 2*floor(r/4))
-  alter vf1 dc = $&level
-  let level = supply*(r - 2*floor(r/2))
-  alter vf0 dc = $&level
-  tran 5p 14n 0 20p
-  let points = points + length(time)
-  meas tran delay trig v(ref) val=$&half rise=1 targ v(out) val=$&half rise=1 > /dev/null
-  let run_delay[n] = delay
-  destroy all
+  delete all
+  unset nostepsizelimit
+  stop when v(out) > $&high
+  resume
+  delete all
+  set nostepsizelimit
+  let next = (n + 1)*period + 7n
+  if n lt runs - 1
+    stop when time > $&next
+  end
+  resume
   let n = n + 1
 end
+delete all
+unset nostepsizelimit
+let points = points + length(time)
+
+let n = 0
+while n < runs
+  let start = n*period
+  meas tran delay trig v(ref) val=$&half td=$&start rise=1 targ v(out) val=$&half td=$&start rise=1 > /dev/null
+  let run_delay[n] = delay
+  let n = n + 1
+end
+destroy all
 
 * ----------------------------------------------------------------------------
 * figures
@@ -240,19 +303,39 @@ print fine_lsb_ps codes_per_step fine_inl_ps fine_dnl_lsb
 * ----------------------------------------------------------------------------
 
 * Six cycles swap the taps every cycle at fine 63, where the fine node falls
-* last, then one cycle with en low must give no edge.
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
+* last, then one cycle with en low must give no edge. The step is limited to
+* 20 ps from each rising reference edge until the output has risen.
+alter @vc2[pwl] = [ 0 0 ]
+alter @vc1[pwl] = [ 0 0 ]
+alter @vc0[pwl] = [ 0 0 ]
+alter @vf5[pwl] = [ 0 $&supply ]
+alter @vf4[pwl] = [ 0 $&supply ]
+alter @vf3[pwl] = [ 0 $&supply ]
+alter @vf2[pwl] = [ 0 $&supply ]
+alter @vf1[pwl] = [ 0 $&supply ]
+alter @vf0[pwl] = [ 0 $&supply ]
+alter @ven[pwl] = [ 0 $&supply 115n $&supply 115.1n 0 ]
 alter @vstep[pulse] = [ 0 $&supply 3.5n 100p 100p 19.9n 40n ]
 alter @vref[pulse] = [ 0 $&supply 2n 1n 1n 9n 20n ]
-alter vf5 dc = $&supply
-alter vf4 dc = $&supply
-alter vf3 dc = $&supply
-alter vf2 dc = $&supply
-alter vf1 dc = $&supply
-alter vf0 dc = $&supply
-tran 5p 142n 0 20p
+stop when v(out) > $&high
+tran 20p 142n
+let m = 1
+while m < 6
+  delete all
+  set nostepsizelimit
+  let next = m*20n + 1.8n
+  stop when time > $&next
+  resume
+  delete all
+  unset nostepsizelimit
+  stop when v(out) > $&high
+  resume
+  let m = m + 1
+end
+delete all
+set nostepsizelimit
+resume
+unset nostepsizelimit
 let steps_run = length(time)
 let points = points + steps_run
 

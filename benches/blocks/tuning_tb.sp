@@ -2,14 +2,15 @@ tuning_tb  supply pushing of the tuning path, band 10 at mid code
 * =============================================================================
 * tuning_tb.sp  supply pushing and headroom of bias, DAC, LDO and ring
 * =============================================================================
-.param dvs=0 dstep=0 tstep=245n band=10 code=32
+.param dvs=0 dstep=0 tstep=135n band=10 code=32
 .param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
 .param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 .param vs0={vdd+dvs}
 
 * ---------------------------------------------------------------- supply
 * One source for every block, through 1 ohm, with 200 pF of MIM at the pin.
-* dvs offsets the whole run, dstep steps it by 50 mV with a 1 ns edge.
+* dvs offsets the whole run, dstep steps it by 50 mV with a 1 ns edge at
+* tstep.
 vsup   vs    0     pwl(0 {vs0} {tstep} {vs0} {tstep+1n} {vs0+dstep})
 rsup   vs    vdd   1
 xcd1   vdd   0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
@@ -18,10 +19,10 @@ xcd2   vdd   0     sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 * ---------------------------------------------------------------- logic inputs
 * Static levels through 50 ohm into kit buffers on the same vdd. Band 10
 * holds 862.5 MHz (N.F = 17.25) within its DAC range at all three corners,
-* and code 32 is mid-range. The ring enable rises at 1 ns, because a ring
-* started from its operating point can sit at its metastable point.
+* and code 32 is mid-range. The ring enable rises at 50 ps, because a
+* ring started from its operating point can sit at its metastable point.
 vebs   ebs   0     {vs0}
-vrgs   rgs   0     pwl(0 0 1n 0 1.15n {vs0})
+vrgs   rgs   0     pwl(0 0 50p 0 200p {vs0})
 vd5    s5    0     {b5*vs0}
 vd4    s4    0     {b4*vs0}
 vd3    s3    0     {b3*vs0}
@@ -97,17 +98,38 @@ cdrva  drva  0     12f   $ second driver stage, estimate
 
 .control
 set num_threads=1
-save ck vreg vref vdd
-save @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+set keep = ( ck xring.a vreg vref vdd
++ @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vds] @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vdsat] )
+save $keep
 setplot const
 let fw = vector(3)
 let npts = vector(2)
 let wv = vector(8)
 let hs = vector(9)
+let vr_hi = 0
+
+* ---------------------------------------------------------------- schedule
+* Each frequency is 10 ring periods, an even count because the divider load
+* makes alternate periods differ by about 1 ps. Periods are timed at
+* mid-swing of the first ring node, whose slow edges keep the crossing
+* error below 5 ppm, where ck read up to 250 ppm apart between windows at
+* ss. Each window length is its own trig-targ measure, because a measure
+* keeps 7 digits, 1 ps at 1 us.
+* Both runs start cold from their own operating point with the ring
+* stopped, and each window starts 200 ns after the ring enable, within
+* 10 ppm of the final frequency at every corner. A warm second run read
+* 140 ppm high at ff. Both runs take one time step, so the integration
+* error of the period cancels in the ratios. 23 ps is 50 points to a period
+* up to 869 MHz.
+let nper = 10
+let tdc  = 200n
+let tref = 200n
+let tsup = tref + 15n
+let tsim = 23p
 
 * ---------------------------------------------------------------- headroom
 * Drain voltage above saturation, at the operating point, of the current
@@ -129,42 +151,53 @@ setplot const
 let headroom_src_mv = 1000*vecmin(hs)
 
 * ---------------------------------------------------------------- 50 mV above
-* Operating point at vdd + 50 mV, ring started at 1 ns, 25 periods from
-* 210 ns, when VREG has settled to within 50 uV of the ring's start
+* Operating point at vdd + 50 mV and the DC window. reset drops the save
+* list, so it is given again after each one.
 alterparam dvs = 0.05
 reset
-tran 25p 242n 0 25p
-meas tran ta when v(ck)=0.9 rise=1 td=210n
-meas tran tb when v(ck)=0.9 rise=26 td=210n
-let const.fw[0] = 25/(tb - ta)
+save $keep
+op
+let const.vr_hi = v(vreg)
+setplot const
+let thr = vr_hi/2
+let tstop = tdc + 15n
+tran $&tsim $&tstop 0 $&tsim
+meas tran tw trig v(xring.a) val=$&thr rise=1 td=$&tdc targ v(xring.a) val=$&thr rise=11 td=$&tdc
+let const.fw[0] = nper/tw
 let const.npts[0] = length(time)
 destroy all
 
 * ---------------------------------------------------------------- step
-* Operating point at vdd, the same window, then 50 mV up at 245 ns and 25
+* Operating point at vdd, the reference window, 50 mV up at tsup and 10
 * periods from 1 us after the step
+setplot const
+let tstop = tsup + 1u + 15n
+let tlate = tsup + 1u
 alterparam dvs = 0
 alterparam dstep = 0.05
+alterparam tstep = $&tsup
 reset
-tran 25p 1.28u 0 25p
-meas tran ta when v(ck)=0.9 rise=1 td=210n
-meas tran tb when v(ck)=0.9 rise=26 td=210n
-meas tran tc when v(ck)=0.9 rise=1 td=1.245u
-meas tran td when v(ck)=0.9 rise=26 td=1.245u
-let const.fw[1] = 25/(tb - ta)
-let const.fw[2] = 25/(td - tc)
+save $keep
+tran $&tsim $&tstop 0 $&tsim
+meas tran ta when v(xring.a)=$&thr rise=1 td=$&tref
+meas tran tb when v(xring.a)=$&thr rise=11 td=$&tref
+meas tran tc when v(xring.a)=$&thr rise=1 td=$&tlate
+meas tran td when v(xring.a)=$&thr rise=11 td=$&tlate
+meas tran tw trig v(xring.a) val=$&thr rise=1 td=$&tref targ v(xring.a) val=$&thr rise=11 td=$&tref
+meas tran tx trig v(xring.a) val=$&thr rise=1 td=$&tlate targ v(xring.a) val=$&thr rise=11 td=$&tlate
+let const.fw[1] = nper/tw
+let const.fw[2] = nper/tx
 let const.npts[1] = length(time)
 meas tran vg_a avg v(vreg) from=ta to=tb
 meas tran vr_a avg v(vref) from=ta to=tb
 meas tran vd_a avg v(vdd) from=ta to=tb
 meas tran vg_pp pp v(vreg) from=ta to=tb
 meas tran vg_c avg v(vreg) from=tc to=td
-* the zero term gives the model quantities the time scale that meas needs
-let pmar = 0*v(vreg) + @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vdsat]
-let am1 = 0*v(vreg) + @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vdsat]
-let am2 = 0*v(vreg) + @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vdsat]
-let am3 = 0*v(vreg) + @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-let am4 = 0*v(vreg) + @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let pmar = @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmp.msky130_fd_pr__pfet_01v8[vdsat]
+let am1 = @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmps1.msky130_fd_pr__pfet_01v8[vdsat]
+let am2 = @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vds] - @m.xldo.xmpc1.msky130_fd_pr__pfet_01v8[vdsat]
+let am3 = @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xldo.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let am4 = @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xldo.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran pm_a avg pmar from=ta to=tb
 meas tran am1_a avg am1 from=ta to=tb
 meas tran am2_a avg am2 from=ta to=tb
@@ -193,9 +226,10 @@ let headroom_pass_mv = 1000*wv[5]
 let headroom_amp_mv = 1000*wv[6]
 let points_dc = npts[0]
 let points_step = npts[1]
+let steps_cycle = 1/(vecmax(fw)*tsim)
 print f_mhz vreg_v vref_v vdd_pin_v vreg_ripple_mv vreg_step_mv
 print pushing_dc_ppm_mv pushing_step_ppm_mv pushing_ppm_mv
 print headroom_src_mv headroom_pass_mv headroom_amp_mv
-print points_dc points_step
+print points_dc points_step steps_cycle
 .endc
 .end

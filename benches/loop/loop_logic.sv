@@ -19,6 +19,8 @@ module loop_logic #(
   parameter int FAST_CYCLES = 0,
   parameter int CLOSE_IN_SETUP = 0,
   parameter int HOLD_ALL = 0,
+  parameter logic [32:0] KEEP_PINS = 33'd0,
+  parameter logic [32:0] KEPT = 33'd0,
   parameter logic [32:0] HELD = 33'd0,
   parameter logic [32:0] MASK = 33'd0
 ) (
@@ -88,8 +90,11 @@ module loop_logic #(
   // d_cosim under Icarus hangs when a bit above the 32nd of one port
   // changes, so the pins leave in two ports. LOW_PINS holds pins low for the
   // whole run, such as the divider reset, so that the divider runs through
-  // the open cycles and needs no restart at hand-over.
-  assign {pins_high, pins_low} = ((setup ? HELD : logic_pins) & ~LOW_PINS) ^ MASK;
+  // the open cycles and needs no restart at hand-over. KEEP_PINS holds pins
+  // at KEPT after setup, such as a still DAC code for a frequency reading.
+  wire [32:0] run_pins = (logic_pins & ~KEEP_PINS) | (KEPT & KEEP_PINS);
+
+  assign {pins_high, pins_low} = ((setup ? HELD : run_pins) & ~LOW_PINS) ^ MASK;
 
   // ---------------------------------------------------------------- presets
   // The presets go in on a fast private clock before the first reference

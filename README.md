@@ -33,41 +33,41 @@ Python measurement code and the loop benches are in `kazclk/`.
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
 table below gives the rows that have a bench, each with the run that made it
-and its source. The figures of the block benches and of the settling run come
-from one `.ci/run` on a fresh clone of revision 4d37480, that is
-`signoff run signoff/kazclk.toml`; the figures of the run on transistors
-alone come from `signoff sim` of revisions f8d90c9 and f6810be, because in
-CI that run stops at its time limit. The design notes section in brackets gives the
-setup of each run. No layout has been drawn yet, and no figure comes from the
+and its source. The block benches and the settling run are from one
+`.ci/run` on a fresh clone of revision ccecca7, that is
+`signoff run signoff/kazclk.toml`. The run on transistors alone stops at its
+time limit in CI, so its four rows are pending there, and their figures
+come from `signoff sim` of revision 87a0583 at each corner, whose bench is
+the same as ccecca7's. The design notes section in brackets gives the setup
+of each run. No layout has been drawn yet, and no figure comes from the
 model, which is not built.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| supply_pushing | at most 30 ppm/mV | 23.9 | 6.77 | 24.05 | tuning bench, CI (3.5) | schematic |
-| dtc_span | at least 2.45 ns | 3.501 | 4.324 | 2.874 | DTC bench, CI (3.3.1) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.733 | 2.141 | 1.300 | DTC bench, CI (3.3.1) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI (3.2) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI (3.2) | schematic |
-| lock_typical, lock_corners | at least 20 locked cycles | 73 | 9 (pending) | 89 | settling run, CI (4.3) | transistor core, behavioural ring and divider fitted to schematic benches |
-| count_check | 0 wrong divider periods | 0 | 0 | not measured | run on transistors alone, `make locked`, tt of f6810be, ss of f8d90c9 (5.3) | schematic, whole deck |
-| sign_check | 0 wrong decisions | 1 (pending) | 0 | not measured | run on transistors alone, `make locked`, tt of f6810be, ss of f8d90c9 (5.3) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | no locked window | no locked window | not measured | run on transistors alone, `make locked`, tt of f6810be, ss of f8d90c9 (5.3) | schematic, whole deck |
-| ref_spur | at most -32 dBc | no locked window | no locked window | not measured | run on transistors alone, `make locked`, tt of f6810be, ss of f8d90c9 (5.3) | schematic, whole deck |
+| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI of ccecca7 (3.5.9) | schematic |
+| dtc_span | at least 2.45 ns | 3.502 | 4.322 | 2.874 | DTC bench, CI of ccecca7 (3.3.2) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.730 | 2.132 | 1.297 | DTC bench, CI of ccecca7 (3.3.2) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of ccecca7 (3.2) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of ccecca7 (3.2) | schematic |
+| lock_typical, lock_corners | at least 20 locked cycles | 68 | 6 (pending) | 125 | settling run, CI of ccecca7 (4.3, 4.12, 4.13) | transistor core, behavioural ring and divider fitted to schematic benches |
+| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, 87a0583 (5.3, L11) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, 87a0583 (5.3, L11) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 55.83 (pending) | 22.64 | 40.65 (pending) | run on transistors alone, 87a0583 (5.3, L11) | schematic, whole deck |
+| ref_spur | at most -32 dBc | -52.06 | -55.61 | -59.00 | run on transistors alone, 87a0583 (5.3, L11) | schematic, whole deck |
 
 The schematics carry junction areas and estimated wire loads. The settling
 run keeps every other block on transistors and fits its ring and divider at
-the corner, inside the run, to schematic benches. Its outcome is not yet
-robust: revision 9a22ab8, with the same fits, held 91, 98 and 0 locked
-cycles at tt, ss and ff, and at ss in CI the loop settled 20 to 50 ps below
-the fitted trip point. The run on transistors alone
-has finished its 25 closed cycles at ss (revision f8d90c9) and at tt
-(revision f6810be, with the bench's limit raised to 90 minutes in a scratch
-copy only). It started 11.3 and 12.7 fine LSB from the estimated lock, so
-neither run gave a locked window for the TIE and the spur, and the tt run
-counted one sign error whose cause is not traced yet. ff has not finished a
-closed run. In CI every corner reaches its closed run, but one corner needs
-about 73 minutes of one core, so the run stops at its 45-minute limit and its
-four rows stay pending.
+the corner, inside the run, to schematic benches. Its outcome at ss is not
+robust: earlier revisions held 98 and 9 locked cycles there with the same
+logic (design notes 4.3). The run on transistors alone reads the ring at a
+still DAC code to find the lock word, settles VREG at that word and starts
+its closed run within 1 ps of the detector's trip point at every corner
+(revision 87a0583); every corner then held 25 locked cycles with no count or
+sign error. Its TIE exceeds the 40 ps of det_jitter at tt and ff, where an
+earlier revision with another start word gave 30.69 ps at tt, and the cause
+of that spread is not traced yet. The bench needs 61 to 64 minutes of one
+core a corner, so in CI, whose hour it would overrun, it stops at its
+45-minute limit.
 
 The loop is checked in the two runs that the specification allows in place
 of one acquisition on transistors:
@@ -81,10 +81,9 @@ of one acquisition on transistors:
   runs 25 closed cycles at 200 time steps a ring cycle.
 
 The lock transient of the settling run at tt is `doc/plots/lock_transient_tt.png`
-(`make plot-lock`), which names the revision of its run. `make plot-tie`
-draws the TIE of the run on transistors alone at tt
-(`doc/plots/tie_locked_tt.png`); that plot is not committed yet, because no
-tt run has reached its closed cycles. The design notes (`doc/design_notes.rst`) give every block's
+(`make plot-lock`), and the TIE of the run on transistors alone at tt is
+`doc/plots/tie_locked_tt.png` (`make plot-tie`, revision 87a0583); each names
+the revision of its run. The design notes (`doc/design_notes.rst`) give every block's
 figures, each design failure with its cause and fix, and the CPU time of
 every long run.
 
@@ -114,13 +113,16 @@ off. SIGNOFF OPEN means that every failing item is on the pending list, so
 the IP is not signed off. CI (`.ci/run`) installs its packages, runs
 `make test`, prints `signoff/pending` and its own wall time.
 
-The CI run of revision 4d37480 took 3,349 s of wall time (17,520 CPU s) on
-8 cores, above the specification's aim of 30 minutes. The run on transistors
-alone holds three cores for its 45-minute limit, and beside it the settling
-run took 15 to 25 CPU minutes a corner in that run. In their own runs the
-divider bench takes 14 to 16 CPU minutes a corner, the tuning bench 8 to 10,
-and the DTC bench about 4 for each of its ten mismatch samples (design notes,
-sections 3.2, 3.5 and 3.3.1).
+The CI run of revision ccecca7 took 3,181 s of wall time (10,960 CPU s) on
+8 cores, above the specification's aim of 30 minutes. The run on
+transistors alone holds three cores for its 45-minute limit, which is what
+keeps CI within the hour, and beside it the settling run takes 15 to 25 CPU
+minutes a corner. In their own runs the divider bench takes 14 to 16 CPU
+minutes a corner, the tuning bench 8 to 10, and the DTC bench about 1 for
+each of its ten mismatch samples (design notes, sections 3.2, 3.5.9 and
+3.3.2). The run on transistors alone needs 61 to 64 minutes a corner to
+finish, and its closed run of 25 cycles at 200 time steps a ring cycle alone
+about 42 (design notes 5.3).
 
 Other targets:
 
