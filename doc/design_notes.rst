@@ -811,7 +811,7 @@ frequency is within 10 ppm of its final value at every corner (3, -8 and
 
 The following table gives the time points and CPU time of one run a corner,
 before (revision 3ac626e) and after (revision 7d5f71b), from the schematic on
-this machine while it was shared (load 6 to 10 on 8 cores), so the CPU time
+the machine of that time while it was shared (load 6 to 10 on 8 cores), so the CPU time
 follows the load. The old ss run and every new run are ``signoff sim``
 runs, and the old tt and ff runs the same decks run by ngspice alone.
 
@@ -1122,8 +1122,9 @@ for comparison with the run on transistors alone. The bench fails when gear
 from the trip point, when a divider period differs from its modulus and when
 a logic pin differs from the logic's own record.
 
-The settling run's budget of 10 minutes of one core a corner is not met on
-this machine while it is shared: the runs above took 729 to 1,141 s of CPU.
+The settling run's budget of 10 minutes of one core a corner was not met on
+the machine of the runs above while it was shared: they took 729 to 1,141 s
+of CPU.
 A tt run of 128 cycles after the close took 577 s with the fits taken from a
 saved result and 844 s in full under load, for the same 27,028 time points
 and 176,509 iterations, so the CPU time follows the machine's load. The fits
@@ -1598,7 +1599,7 @@ tried, and it moved the DAC's bias into the wrong state, so it was dropped.
 The 13 open cycles leave a drift that the closed run's first cycles show.
 
 An operating-point run and a run at the closed step cost about 5 CPU s a
-simulated ns at tt on this machine (about 26 ms a time point, 3.3 Newton
+simulated ns at tt on the machine of the runs up to L11 (about 26 ms a time point, 3.3 Newton
 iterations, three quarters of it loading the BSIM4 devices), so the closed
 run alone takes about 2,300 s, more than the plan's 35 minutes for the whole
 bench. ``bypass`` saved 12 % and was not kept.
@@ -1669,9 +1670,11 @@ moved ring and clk_out edges by up to 2.6 ps within 20 ns, so it is not
 used.
 
 The closed run of 25 cycles is 91,000 to 92,000 time points at 200 steps a
-ring cycle, 2,260 CPU s alone and about 2,520 s beside the other runs. It
-alone takes more than the plan's 35 minutes of one core, and the whole
-bench takes 61 to 64 minutes beside other runs (section 5.3).
+ring cycle. On the machine of the runs up to L11 it took 2,260 CPU s alone
+and about 2,520 s beside the other runs, more than the plan's 35 minutes of
+one core, and the whole bench 61 to 64 minutes beside other runs. On the
+machine of run L12 the same deck takes 12.5 to 14.5 ms a time point, and the
+whole bench 26 to 30 CPU minutes a corner (section 5.3).
 
 5.3 Runs of the bench locked
 ----------------------------
@@ -1791,6 +1794,17 @@ start, its outcome and its CPU time. Figures are from the schematic.
      - the same lock words as L11 (879.20, 2007.93 and 2706.73); tt and ss
        started 170 s and ff 469 s after the sign-off began, and every corner
        was stopped by the limit inside its closed run; CI took 3,181 s
+   * - L12
+     - revision 201939b, the bench of L11, tt, ss and ff side by side by
+       ``signoff sim`` in scratch clones (limit raised to 90 minutes there,
+       not needed), on the machine that CI now runs on, with no other load
+     - the same start words, first errors, counts, signs and figures as L11
+       at every corner: TIE 55.83, 22.64 and 40.65 ps, spur -52.06, -55.61
+       and -59.00 dBc, 7, 13 and 12 dither-unit toggles in the window. Closed
+       run 91,089, 92,860 and 91,037 points in 1,136.0, 1,323.8 and 1,316.6
+       CPU s; whole bench 116,177, 120,122 and 116,164 points, 1,536.3,
+       1,772.5 and 1,780.6 CPU s, and 25.3, 29.3 and 29.4 minutes of wall
+       time
 
 From revision d86daee every corner holds its closed run about the trip
 point with no count or sign error, and the first closed error lies within
@@ -1798,21 +1812,23 @@ point with no count or sign error, and the first closed error lies within
 within 47 ppm of 862.5 MHz, about one fine LSB, so the still-code reading
 brings the start within about one LSB of the lock that the closed run finds.
 The TIE of L11 exceeds 40 ps at tt and ff, while L10 gave 30.69 ps at tt from
-start word 884; the TIE wanders by about 27 ps with a period near 150 ns,
-and its cause is not traced yet. The TIE plot ``doc/plots/tie_locked_tt.png``
-(``make plot-tie``, drawn by kazclk/tieplot.py) is from L11 at tt.
+start word 884; section 5.5 traces it to the DAC's dither sequence. The TIE
+plot ``doc/plots/tie_locked_tt.png`` (``make plot-tie``, drawn by
+kazclk/tieplot.py) is from L11 at tt, whose figures L12 repeats.
 
-The bench takes 61 to 64 minutes of one core a corner beside other runs, of
-which the closed run is about 42 minutes (about 91,600 time points at 27 ms).
-That is above the plan's 35 minutes, and in CI it would end after about 70
-minutes, because the ff corner of the bench starts only when the tuning
-bench frees its slot. The bench's limit therefore stays at 45 minutes, so
-in CI every corner stops in its closed run and its four rows stay pending
-with the figures above. Cuts that were measured but not made: the hand-over
-read from the settle run at 20 ps with its divider edges scaled by the step
-ratio (0.3 ps from the 5.8 ps edges in one comparison at tt, about 100 s
-saved), a meter run over half a cycle (about 70 s) and the trip fit beside
-the DTC fit (about 50 s). Together they leave a corner near 57 minutes.
+On the machine of the runs up to L11 the bench took 61 to 64 minutes of one
+core a corner beside other runs, of which the closed run was about 42
+minutes (about 91,600 time points at 27 ms), above the plan's 35 minutes, so
+its limit was held at 45 minutes and in CI every corner stopped in its
+closed run. On the machine of L12, which CI now runs on, the same decks give
+the same figures at 12.5 to 14.5 ms a time point with three runs side by
+side, and the bench takes 1,536 to 1,781 CPU s a corner (26 to 30 minutes),
+within the plan's 35. Its limit stays at 45 minutes. Cuts that were
+measured but not made, and are no longer needed: the hand-over read from the
+settle run at 20 ps with its divider edges scaled by the step ratio (0.3 ps
+from the 5.8 ps edges in one comparison at tt, about 100 s saved on the
+earlier machine), a meter run over half a cycle (about 70 s) and the trip
+fit beside the DTC fit (about 50 s).
 
 5.4 Plot of a run without a locked window
 -----------------------------------------
@@ -1823,3 +1839,57 @@ window, so the fallback could never draw. The plot also read the closed
 run's waveforms again with a fixed supply of 1.8 V. The bench now writes the
 detector errors of every closed run, and the last cycles' TIE when it finds
 no locked window, and the plot reads only those files.
+
+5.5 TIE from the DAC's dither sequence
+--------------------------------------
+
+The TIE of the run on transistors alone wanders by about 27 ps with a period
+near 150 ns at tt, and its peak to peak ranges from 22.64 to 55.83 ps over
+the corners and start words (runs L10 to L12). kazclk/dither.py estimates
+the TIE that the DAC alone would cause: the code plus dither unit that the
+logic logged for every closed cycle, held from the rising edge on which the
+DAC took it, through the DAC filter's pole pair from the dac bench (6.17,
+4.70 and 8.17 MHz, Q 0.66, 0.66 and 0.67 at tt, ss and ff), scaled by the
+ring's fractional change for one DAC unit from the bench's own fits (ring
+gain times DAC unit: 0.320, 0.267 and 0.339 % at tt, ss and ff), and
+integrated into phase. Over the logged cycles of the L12 closed runs, both
+against their own fitted line, it gives the following. The measured figures
+here are over 19 of the 20 locked cycles, those that the log covers, so they
+differ from the bench's TIE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 22 22 18
+
+   * - Corner
+     - Lock word (low bits)
+     - Estimate from the DAC (ps pp)
+     - Measured, same edges (ps pp)
+     - Correlation
+   * - tt
+     - 879 (47)
+     - 53.20
+     - 56.24
+     - 0.908
+   * - ss
+     - 2008 (24)
+     - 19.11
+     - 21.30
+     - 0.819
+   * - ff
+     - 2707 (19)
+     - 40.59
+     - 39.89
+     - 0.927
+
+The rest of the TIE (3.3 to 6.5 ps rms of difference) is left to the
+detector's limit cycle through the fine word, the DTC's residue and the
+supply. The jitter is therefore the deterministic jitter that the
+architecture's section on risks foresees from the dither of one unit, 20 to
+40 ps depending on the low bits of the lock point, here up to 56 ps. Its
+fix is the choice of the poles, the LDO bandwidth and the modulator's noise
+transfer for the least worst-case TIE over all 64 low-bit values, which
+needs the phase-domain model's sweep; neither is built, and det_jitter stays
+pending at tt and ff with its figures. Command, for the closed run of a
+corner (unit ratio, pole, Q):
+``python3 -m kazclk.dither build/signoff/kazclk.sim.locked/spec/locked/tt/closed 0.0032005 6.17e6 0.66``.

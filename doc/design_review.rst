@@ -228,12 +228,14 @@ The findings on the first closed loop are listed in the following table.
        VREG preloaded, reads the ring at a still DAC code, settles VREG at
        the lock word and hands over at the closed run's step. Every corner
        starts within 1 ps of the trip point and holds 25 locked cycles
-       (revision 87a0583), but a corner needs 61 to 64 minutes of one core,
-       above the plan's 35 (design notes, section 5).
-     - Bench ``locked`` by ``signoff sim`` at tt, ss and ff, which prints
-       its start error, its closed run's mean frequency and its CPU time. In
-       CI it stops at its 45-minute limit, so rows ``count_check``,
-       ``sign_check``, ``ref_spur`` and ``det_jitter`` stay pending there.
+       (revisions 87a0583 and 201939b). A corner needed 61 to 64 minutes of
+       one core on the machine of the earlier runs, and takes 26 to 30 on
+       the machine that CI now runs on, within the plan's 35 (design notes,
+       section 5.3).
+     - Bench ``locked`` in CI at tt, ss and ff, which prints its start
+       error, its closed run's mean frequency, its figures and its CPU
+       time; ``det_jitter`` is missed at tt and ff and stays pending with
+       its cause (design notes, section 5.5).
    * - R9
      - The detector trips 26 to 47 ps off zero, so a window about zero fails a
        correct loop.
