@@ -33,27 +33,26 @@ Python measurement code and the loop benches are in `kazclk/`.
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
 table below gives the rows that have a bench, each with the run that made it
-and its source. The block benches and the settling run are from one
-`.ci/run` on a fresh clone of revision ccecca7, that is
-`signoff run signoff/kazclk.toml`. The run on transistors alone stops at its
-time limit in CI, so its four rows are pending there, and their figures
-come from `signoff sim` of revision 87a0583 at each corner, whose bench is
-the same as ccecca7's. The design notes section in brackets gives the setup
-of each run. No layout has been drawn yet, and no figure comes from the
-model, which is not built.
+and its source. Every figure is from one `.ci/run` on a fresh clone of
+revision 6cbf81e with an empty HOME, that is
+`signoff run signoff/kazclk.toml`, which ended SIGNOFF OPEN. The run on
+transistors alone gave the same figures in `signoff sim` runs of revision
+201939b (run L12). The design notes section in brackets gives the setup of
+each run. No layout has been drawn yet, and no figure comes from the model,
+which is not built.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI of ccecca7 (3.5.9) | schematic |
-| dtc_span | at least 2.45 ns | 3.502 | 4.322 | 2.874 | DTC bench, CI of ccecca7 (3.3.2) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.730 | 2.132 | 1.297 | DTC bench, CI of ccecca7 (3.3.2) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of ccecca7 (3.2) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of ccecca7 (3.2) | schematic |
-| lock_typical, lock_corners | at least 20 locked cycles | 68 | 6 (pending) | 125 | settling run, CI of ccecca7 (4.3, 4.12, 4.13) | transistor core, behavioural ring and divider fitted to schematic benches |
-| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, 87a0583 (5.3, L11) | schematic, whole deck |
-| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, 87a0583 (5.3, L11) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 55.83 (pending) | 22.64 | 40.65 (pending) | run on transistors alone, 87a0583 (5.3, L11) | schematic, whole deck |
-| ref_spur | at most -32 dBc | -52.06 | -55.61 | -59.00 | run on transistors alone, 87a0583 (5.3, L11) | schematic, whole deck |
+| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI of 6cbf81e (3.5.9) | schematic |
+| dtc_span | at least 2.45 ns | 3.502 | 4.322 | 2.874 | DTC bench, CI of 6cbf81e (3.3.2) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.730 | 2.132 | 1.297 | DTC bench, CI of 6cbf81e (3.3.2) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of 6cbf81e (3.2) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of 6cbf81e (3.2) | schematic |
+| lock_typical, lock_corners | at least 20 locked cycles | 68 | 6 (pending) | 125 | settling run, CI of 6cbf81e (4.3, 4.12, 4.13) | transistor core, behavioural ring and divider fitted to schematic benches |
+| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, CI of 6cbf81e (5.3, 5.5) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI of 6cbf81e (5.3, 5.5) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 55.83 (pending) | 22.64 | 40.65 (pending) | run on transistors alone, CI of 6cbf81e (5.3, 5.5) | schematic, whole deck |
+| ref_spur | at most -32 dBc | -52.06 | -55.61 | -59.00 | run on transistors alone, CI of 6cbf81e (5.3, 5.5) | schematic, whole deck |
 
 The schematics carry junction areas and estimated wire loads. The settling
 run keeps every other block on transistors and fits its ring and divider at
@@ -62,12 +61,12 @@ robust: earlier revisions held 98 and 9 locked cycles there with the same
 logic (design notes 4.3). The run on transistors alone reads the ring at a
 still DAC code to find the lock word, settles VREG at that word and starts
 its closed run within 1 ps of the detector's trip point at every corner
-(revision 87a0583); every corner then held 25 locked cycles with no count or
-sign error. Its TIE exceeds the 40 ps of det_jitter at tt and ff, where an
-earlier revision with another start word gave 30.69 ps at tt, and the cause
-of that spread is not traced yet. The bench needs 61 to 64 minutes of one
-core a corner, so in CI, whose hour it would overrun, it stops at its
-45-minute limit.
+(revision 87a0583 on); every corner then holds 25 locked cycles with no count
+or sign error. Its TIE exceeds the 40 ps of det_jitter at tt and ff: it
+follows the DAC code and dither-unit sequence that the modulator makes at
+the lock word, whose size depends on the word's low bits (design notes 5.5),
+and the choice of filter and modulator that bounds it over every low-bit
+value waits for the phase-domain model.
 
 The loop is checked in the two runs that the specification allows in place
 of one acquisition on transistors:
@@ -82,7 +81,8 @@ of one acquisition on transistors:
 
 The lock transient of the settling run at tt is `doc/plots/lock_transient_tt.png`
 (`make plot-lock`), and the TIE of the run on transistors alone at tt is
-`doc/plots/tie_locked_tt.png` (`make plot-tie`, revision 87a0583); each names
+`doc/plots/tie_locked_tt.png` (`make plot-tie`, revision 87a0583, whose
+figures CI repeats); each names
 the revision of its run. The design notes (`doc/design_notes.rst`) give every block's
 figures, each design failure with its cause and fix, and the CPU time of
 every long run.
@@ -113,16 +113,18 @@ off. SIGNOFF OPEN means that every failing item is on the pending list, so
 the IP is not signed off. CI (`.ci/run`) installs its packages, runs
 `make test`, prints `signoff/pending` and its own wall time.
 
-The CI run of revision ccecca7 took 3,181 s of wall time (10,960 CPU s) on
-8 cores, above the specification's aim of 30 minutes. The run on
-transistors alone holds three cores for its 45-minute limit, which is what
-keeps CI within the hour, and beside it the settling run takes 15 to 25 CPU
-minutes a corner. In their own runs the divider bench takes 14 to 16 CPU
-minutes a corner, the tuning bench 8 to 10, and the DTC bench about 1 for
-each of its ten mismatch samples (design notes, sections 3.2, 3.5.9 and
-3.3.2). The run on transistors alone needs 61 to 64 minutes a corner to
-finish, and its closed run of 25 cycles at 200 time steps a ring cycle alone
-about 42 (design notes 5.3).
+The CI run of revision 6cbf81e took 2,600 s of wall time on 8 cores, above
+the specification's aim of 30 minutes, because the run on transistors alone
+takes 37.5 to 40 minutes a corner beside the other benches (2,288 to 2,392
+CPU s, of which its closed run of 25 cycles at 200 time steps a ring cycle
+takes 1,474 to 1,548 s), and its ff corner starts 3.6 minutes after the
+others, when the tuning bench frees a slot. That is above the plan's 35
+minutes of one core a corner; alone, with two other corners beside it, the
+bench takes 1,536 to 1,781 CPU s (run L12, design notes 5.3). Its limit is
+45 minutes. In the same CI run the settling run took 622 to 872 CPU s a
+corner, against the plan's 10 minutes, the divider bench about 10 minutes of
+wall time a corner, the tuning bench about 6 and the DTC bench under one
+minute for each corner and each of its ten mismatch samples.
 
 Other targets:
 
