@@ -562,19 +562,6 @@ def divider_edges_ahead(edges, until, period=None):
     return np.concatenate([edges, edges[-1] + period * np.arange(1, count + 1)])
 
 
-def first_error(dtc_edges, divider_edges, after):
-    """Detector error at the first DTC edge after a moment, against the nearest divider edge."""
-    dtc = np.asarray(dtc_edges, dtype=float)
-    dtc = dtc[(dtc > after) & (dtc < after + T_REF / 2)]
-    divider = np.asarray(divider_edges, dtype=float)
-    if dtc.size == 0 or divider.size == 0:
-        raise BenchError("no DTC or divider edge at the first closed cycle")
-    nearest = divider[np.argmin(np.abs(divider - dtc[0]))]
-    if abs(nearest - dtc[0]) > T_REF / 2:
-        raise BenchError("the first closed DTC edge has no divider edge within half a reference period")
-    return float(nearest - dtc[0])
-
-
 def cycle_table(ref_rises, ref_falls, dtc_edges, divider_edges, sign_time, sign_value, vdd):
     """One row a reference cycle: reference edge, DTC edge, detector error and captured decision.
 
@@ -624,32 +611,6 @@ def locked_window(errors, trip, window=LOCK_WINDOW, cycles=TIE_CYCLES):
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-
-def step_ratio(source_ring, fine_ring, moment, settle=1e-9):
-    """Ring frequency at the closed run's step over that at the open step.
-
-    The fine run restarts at moment from the source's saved state with the
-    same logic and reference, so both see the same DAC and differ only in
-    the time step. Each frequency is a line fit to the ring edges of the
-    common window, which holds the 20 ps run's edge noise (about 0.5 ps) to
-    about 10 ppm. The first settle after the restart is left out.
-    """
-    source_ring = np.asarray(source_ring, dtype=float)
-    fine_ring = np.asarray(fine_ring, dtype=float)
-    later = source_ring[source_ring > moment] - moment
-    if later.size < 2 or fine_ring.size < 2:
-        raise BenchError("too few ring edges after the restart")
-    begin = max(later[0], fine_ring[0]) + settle
-    end = min(later[-1], fine_ring[-1])
-
-    def frequency(edges):
-        edges = edges[(edges >= begin) & (edges <= end)]
-        if edges.size < 8:
-            raise BenchError("fewer than 8 ring edges in the common window of the step ratio")
-        return 1 / np.polyfit(np.arange(edges.size), edges, 1)[0]
-
-    return frequency(fine_ring) / frequency(later)
-
 
 def still_lock_word(readings, gain, target=F_TARGET):
     """Fine word of lock from readings of the ring at still DAC codes.

@@ -236,18 +236,6 @@ def test_divider_edges_extended_by_a_given_period():
         locked.divider_edges_ahead([15e-9], 60e-9, -20e-9)
 
 
-def test_first_error_against_the_nearest_divider_edge():
-    dtc = np.array([4.9e-9, 24.9e-9, 44.9e-9])
-    divider = np.array([5.6e-9, 24.94e-9, 45.9e-9])
-    assert locked.first_error(dtc, divider, 23e-9) == pytest.approx(40 * PS)
-    divider = np.array([5.6e-9, 24.86e-9, 45.9e-9])
-    assert locked.first_error(dtc, divider, 23e-9) == pytest.approx(-40 * PS)
-    with pytest.raises(BenchError):
-        locked.first_error(dtc, np.array([60e-9]), 23e-9)
-    with pytest.raises(BenchError):
-        locked.first_error(dtc, divider, 50e-9)
-
-
 # -----------------------------------------------------------------------------
 # Cycle table and phase
 # -----------------------------------------------------------------------------
@@ -359,35 +347,6 @@ def test_first_code_step_matches_the_dtc_map():
     assert locked.first_code_step(dict(gain=1656)) == 78
     assert locked.first_code_step(dict(gain=2541)) == 119
     assert locked.first_code_step(dict(gain=1138)) == 53
-
-
-def test_step_ratio_over_the_common_window():
-    moment = 200e-9
-    source = moment - 0.3e-9 + np.arange(60) / 862.0e6
-    fast = 0.2e-9 + np.arange(40) / (862.0e6 * 1.0005)
-    slow = 0.2e-9 + np.arange(40) / (862.0e6 * 0.9995)
-    assert locked.step_ratio(source, fast, moment) == pytest.approx(1.0005, abs=1e-7)
-    assert locked.step_ratio(source, slow, moment) == pytest.approx(0.9995, abs=1e-7)
-
-
-def test_step_ratio_averages_edge_noise():
-    # 0.5 ps of edge noise in the 20 ps run moves the ratio by a few ppm only
-    rng = np.random.default_rng(7)
-    moment = 200e-9
-    source = moment + np.arange(60) / 862.0e6 + rng.normal(0, 0.5e-12, 60)
-    fine = np.arange(40) / (862.0e6 * 1.0006)
-    assert locked.step_ratio(source, fine, moment) == pytest.approx(1.0006, abs=20e-6)
-
-
-def test_step_ratio_needs_edges_and_a_window():
-    moment = 200e-9
-    source = moment + np.arange(60) / 862.0e6
-    with pytest.raises(BenchError):
-        locked.step_ratio(source, np.array([1e-9]), moment)
-    with pytest.raises(BenchError):
-        locked.step_ratio(source, 60e-9 + np.arange(6) / 862.0e6, moment)
-    with pytest.raises(BenchError):
-        locked.step_ratio(source[:5], np.arange(40) / 862.0e6, moment)
 
 
 # -----------------------------------------------------------------------------
