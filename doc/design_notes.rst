@@ -1866,8 +1866,10 @@ DAC took it, through the DAC filter's pole pair from the dac bench (6.17,
 4.70 and 8.17 MHz, Q 0.66, 0.66 and 0.67 at tt, ss and ff), scaled by the
 ring's fractional change for one DAC unit from the bench's own fits (ring
 gain times DAC unit: 0.320, 0.267 and 0.339 % at tt, ss and ff), and
-integrated into phase. Over the logged cycles of the L12 closed runs, both
-against their own fitted line, it gives the following. The measured figures
+integrated into phase. The estimate is a calculation on the logic's log of
+a schematic run, not a simulation; the measured TIE is the schematic's.
+Over the logged cycles of the L12 closed runs, both against their own
+fitted line, it gives the following. The measured figures
 here are over 19 of the 20 locked cycles, those that the log covers, so they
 differ from the bench's TIE.
 

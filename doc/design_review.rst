@@ -228,10 +228,11 @@ The findings on the first closed loop are listed in the following table.
        VREG preloaded, reads the ring at a still DAC code, settles VREG at
        the lock word and hands over at the closed run's step. Every corner
        starts within 1 ps of the trip point and holds 25 locked cycles
-       (revisions 87a0583 and 201939b). A corner needed 61 to 64 minutes of
-       one core on the machine of the earlier runs, and takes 26 to 30 on
-       the machine that CI now runs on, within the plan's 35 (design notes,
-       section 5.3).
+       (schematic, revisions 87a0583 and 201939b). A corner needed 61 to 64 minutes of
+       one core on the machine of the earlier runs. On the machine that CI
+       now runs on it takes 26 to 30 minutes with only its three corners
+       running (run L12), within the plan's 35, and 38 to 40 beside the
+       other benches in CI, above it (design notes, section 5.3).
      - Bench ``locked`` in CI at tt, ss and ff, which prints its start
        error, its closed run's mean frequency, its figures and its CPU
        time; ``det_jitter`` is missed at tt and ff and stays pending with
