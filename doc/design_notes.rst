@@ -1125,8 +1125,9 @@ a logic pin differs from the logic's own record.
 The settling run's budget of 10 minutes of one core a corner was not met on
 the machine of the runs above while it was shared: they took 729 to 1,141 s
 of CPU. In the CI run of revision 6cbf81e, on the machine that CI now runs
-on, it took 651.9, 622.1 and 872.0 CPU s at tt, ss and ff, still above the
-budget at every corner.
+on, it took 651.9, 622.1 and 872.0 CPU s at tt, ss and ff, and 690.7, 635.7
+and 886.4 s in the CI of revision c4663f4, still above the budget at every
+corner.
 A tt run of 128 cycles after the close took 577 s with the fits taken from a
 saved result and 844 s in full under load, for the same 27,028 time points
 and 176,509 iterations, so the CPU time follows the machine's load. The fits
@@ -1817,6 +1818,13 @@ start, its outcome and its CPU time. Figures are from the schematic.
        bench, and ended after 39.3, 40.0 and 37.5 minutes; 2,348.7, 2,391.5
        and 2,288.0 CPU s, of which the closed run 1,545.4, 1,547.5 and
        1,474.2 s. CI took 2,600 s and ended SIGNOFF OPEN
+   * - CI
+     - revision c4663f4, the same bench (dead code removed), run as the
+       CI of 6cbf81e
+     - the same figures at every corner. tt and ss started 124 and 128 s and
+       ff 397 s after the sign-off's first bench, and ended after 40.8, 41.8
+       and 42.2 minutes, 2.8 minutes inside the limit at ff; 2,452.2,
+       2,519.0 and 2,554.3 CPU s. CI took 2,942 s and ended SIGNOFF OPEN
 
 From revision d86daee every corner holds its closed run about the trip
 point with no count or sign error, and the first closed error lies within
@@ -1836,8 +1844,11 @@ closed run. On the machine of L12, which CI now runs on, the same decks give
 the same figures at 12.5 to 14.5 ms a time point with three runs side by
 side, and the bench takes 1,536 to 1,781 CPU s a corner (26 to 30 minutes),
 within the plan's 35. Beside the other benches in CI it takes 2,288 to
-2,392 CPU s (38 to 40 minutes), above the plan's 35, and ends 5 to 7.5
-minutes inside its limit of 45 minutes. Cuts that were
+2,392 CPU s (38 to 40 minutes) in the CI of revision 6cbf81e and 2,452
+to 2,554 CPU s in that of c4663f4, above the plan's 35, and ended 2.8 to
+7.5 minutes inside its limit of 45 minutes. A machine about 7 % slower
+than this one under the same load would stop the ff corner by time-out
+and fail the sign-off. Cuts that were
 measured but not made, and are no longer needed: the hand-over read from the
 settle run at 20 ps with its divider edges scaled by the step ratio (0.3 ps
 from the 5.8 ps edges in one comparison at tt, about 100 s saved on the

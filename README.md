@@ -121,7 +121,11 @@ takes 1,474 to 1,548 s), and its ff corner starts 3.6 minutes after the
 others, when the tuning bench frees a slot. That is above the plan's 35
 minutes of one core a corner; alone, with two other corners beside it, the
 bench takes 1,536 to 1,781 CPU s (run L12, design notes 5.3). Its limit is
-45 minutes. In the same CI run the settling run took 622 to 872 CPU s a
+45 minutes. A second CI run, of revision c4663f4 (the same benches, with
+unused code removed), gave the same figures in 2,942 s; there the run on
+transistors alone took 40.8 to 42.2 minutes a corner and ended its ff corner
+2.8 minutes inside its limit, so a machine about 7 % slower would stop it by
+time-out. In the CI run of 6cbf81e the settling run took 622 to 872 CPU s a
 corner, against the plan's 10 minutes, the divider bench about 10 minutes of
 wall time a corner, the tuning bench about 6 and the DTC bench under one
 minute for each corner and each of its ten mismatch samples.
