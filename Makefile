@@ -2,6 +2,7 @@
 # Makefile  build and run targets of kazclk
 # =============================================================================
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
@@ -17,8 +18,10 @@ test: unit rtl-check signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The output is kept so that CI can repeat the items that failed
 signoff:
-	signoff run $(CONFIG)
+	mkdir -p build
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 
 # Settling run at one corner
 loop:
