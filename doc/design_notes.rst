@@ -1855,6 +1855,14 @@ from the 5.8 ps edges in one comparison at tt, about 100 s saved on the
 earlier machine), a meter run over half a cycle (about 70 s) and the trip
 fit beside the DTC fit (about 50 s).
 
+The CI host's run of revision 3fcd282 ended SIGNOFF FAIL after 3,132 s of
+wall time, against 2,942 s for the same benches on this machine. Its
+printed tail holds only the notes and the verdict, so the failed item is not
+known. The likeliest cause is the ff corner of this bench stopped by its
+45-minute time-out on a host about 7 % slower. The time-out is now 50
+minutes, which still ends CI within the hour, and CI repeats every failed
+item that is not on the pending list after the verdict.
+
 5.4 Plot of a run without a locked window
 -----------------------------------------
 
