@@ -11,6 +11,8 @@ module dtc_map (
   input  logic [12:0] gain,
   input  logic [6:0]  step,
   input  logic [8:0]  offset,
+  input  logic        slot,
+  output logic signed [1:0] period,
   output logic [2:0]  coarse,
   output logic [5:0]  fine
 );
@@ -18,7 +20,10 @@ module dtc_map (
   logic [15:0] complement;
   logic [28:0] product;
   logic [9:0]  scaled;
-  logic [10:0] linear;
+  logic [10:0] linear, linear_used;
+  logic signed [30:0] product_later, product_earlier;
+  logic signed [11:0] linear_later, linear_earlier;
+  logic        fits_later, fits_earlier, upper;
   logic [6:0]  divisor;
   logic        saturated;
   logic [2:0]  quotient, tap;
@@ -34,13 +39,37 @@ module dtc_map (
   assign scaled     = 10'((30'(product) + 30'h80000) >> 20);
   assign linear     = {2'b00, offset} + {1'b0, scaled};
 
+  // ---------------------------------------------------------------- training period
+  // In a training slot the code moves by one ring period (the gain itself),
+  // later for a residue in the upper half and earlier for one in the lower
+  // half, and only where the moved code stays inside the eight taps.
+  assign product_later   = 31'(product) + 31'({gain, 16'd0});
+  assign product_earlier = 31'(product) - 31'({gain, 16'd0});
+  assign linear_later    = 12'(offset) + 12'((product_later + 31'sh80000) >>> 20);
+  assign linear_earlier  = 12'(offset) + 12'((product_earlier + 31'sh80000) >>> 20);
+  assign fits_later      = linear_later < 12'(divisor) * 12'sd8;
+  assign fits_earlier    = linear_earlier >= 12'sd0;
+  assign upper           = residue[15];
+
+  always_comb begin
+    period      = 2'sd0;
+    linear_used = linear;
+    if (slot && run && upper && fits_later) begin
+      period      = 2'sd1;
+      linear_used = 11'(linear_later);
+    end else if (slot && run && !upper && fits_earlier) begin
+      period      = -2'sd1;
+      linear_used = 11'(linear_earlier);
+    end
+  end
+
   // ---------------------------------------------------------------- divide by K
   // A step of 0 or above 64 is taken as 64.
   assign divisor = (step == 7'd0 || step > 7'd64) ? 7'd64 : step;
 
-  assign saturated    = linear >= 11'(divisor) * 11'd8;
-  assign quotient[2]  = linear >= 11'(divisor) * 11'd4;
-  assign remainder_2  = quotient[2] ? linear - 11'(divisor) * 11'd4 : linear;
+  assign saturated    = linear_used >= 11'(divisor) * 11'd8;
+  assign quotient[2]  = linear_used >= 11'(divisor) * 11'd4;
+  assign remainder_2  = quotient[2] ? linear_used - 11'(divisor) * 11'd4 : linear_used;
   assign quotient[1]  = remainder_2 >= 11'(divisor) * 11'd2;
   assign remainder_1  = quotient[1] ? remainder_2 - 11'(divisor) * 11'd2 : remainder_2;
   assign quotient[0]  = remainder_1 >= 11'(divisor);

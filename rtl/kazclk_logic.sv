@@ -7,9 +7,11 @@ module kazclk_logic (
   input  logic        clk_ref,
   input  logic        rst_n,
   input  logic        bbpd_q,
+  input  logic        div_clk,
   input  logic        reg_we,
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
 
   output logic [4:0]  div_p,
   output logic        div_rst,
@@ -24,7 +26,10 @@ module kazclk_logic (
   output logic        en_ring,
   output logic        en_dtc,
   output logic [11:0] fine_word,
-  output logic [1:0]  gear
+  output logic [1:0]  gear,
+  output logic [1:0]  out_s,
+  output logic        lock,
+  output logic        cal_fail
 );
 
   logic        reset_meta, reset_n;
@@ -50,36 +55,123 @@ module kazclk_logic (
   end
 
   // ---------------------------------------------------------------- registers
+  logic        close_manual, start, standby;
+  logic [3:0]  band_manual;
+  logic [11:0] preset_manual;
+  logic [12:0] gain_manual;
+  logic [4:0]  enables_manual;
+  logic [7:0]  ldo_wait;
+  logic        force_band, force_code, force_gain, force_gear;
+  logic [5:0]  forced_code;
+  logic [1:0]  forced_gear;
+  logic [15:0] status, sequence_status;
+
   registers u_registers (
-    .clk          (clk_ref),
-    .rst_n        (reset_n),
-    .write_enable (reg_we),
-    .address      (reg_addr),
-    .write_data   (reg_wdata),
-    .close        (close),
-    .n_integer    (n_integer),
-    .fraction     (fraction),
-    .band         (band),
-    .preset_word  (preset_word),
-    .dtc_gain     (dtc_gain),
-    .dtc_step     (dtc_step),
-    .dtc_offset   (dtc_offset),
-    .enables      (enables),
-    .gear_start   (gear_start)
+    .clk             (clk_ref),
+    .rst_n           (reset_n),
+    .write_enable    (reg_we),
+    .address         (reg_addr),
+    .write_data      (reg_wdata),
+    .read_data       (reg_rdata),
+    .close           (close_manual),
+    .start           (start),
+    .standby         (standby),
+    .n_integer       (n_integer),
+    .fraction        (fraction),
+    .band            (band_manual),
+    .preset_word     (preset_manual),
+    .dtc_gain        (gain_manual),
+    .dtc_step        (dtc_step),
+    .dtc_offset      (dtc_offset),
+    .enables         (enables_manual),
+    .gear_start      (gear_start),
+    .out_select      (out_s),
+    .ldo_wait        (ldo_wait),
+    .force_band      (force_band),
+    .force_code      (force_code),
+    .force_gain      (force_gain),
+    .force_gear      (force_gear),
+    .forced_code     (forced_code),
+    .forced_gear     (forced_gear),
+    .status          (status),
+    .gain_status     (dtc_gain),
+    .sequence_status (sequence_status)
   );
+
+  // ---------------------------------------------------------------- divider edges
+  logic [11:0] edges;
+
+  edge_counter u_edge_counter (
+    .div_clk (div_clk),
+    .clk     (clk_ref),
+    .rst_n   (reset_n),
+    .edges   (edges)
+  );
+
+  // ---------------------------------------------------------------- sequencer
+  // While the sequencer is idle every control comes from the registers, which
+  // is the manual path of the loop benches.
+  logic        automatic_mode, hold_dac, divider_run, fraction_run, fraction_off;
+  logic        sequence_close, track, acquire, parked, resting;
+  logic [4:0]  sequence_enables, step;
+  logic [3:0]  sequence_band;
+  logic [5:0]  sequence_code;
+  logic [7:0]  loss_count;
+  logic [11:0] integral_word;
+  logic        loss, drop, trained, pattern, clamped;
+  logic [12:0] lms_gain;
+
+  sequencer u_sequencer (
+    .clk           (clk_ref),
+    .rst_n         (reset_n),
+    .start         (start),
+    .standby       (standby),
+    .ldo_wait      (ldo_wait),
+    .force_band    (force_band),
+    .forced_band   (band_manual),
+    .force_code    (force_code),
+    .forced_code   (forced_code),
+    .edges         (edges),
+    .integral_word (integral_word),
+    .loss          (loss),
+    .ratio_low     (n_integer < 5'd8),
+    .ratio_high    (n_integer == 5'd31 && fraction != 16'd0),
+    .running       (automatic_mode),
+    .enables       (sequence_enables),
+    .band          (sequence_band),
+    .code          (sequence_code),
+    .hold_dac      (hold_dac),
+    .divider_run   (divider_run),
+    .fraction_run  (fraction_run),
+    .fraction_off  (fraction_off),
+    .close         (sequence_close),
+    .track         (track),
+    .acquire       (acquire),
+    .parked        (parked),
+    .resting       (resting),
+    .loss_count    (loss_count),
+    .step          (step)
+  );
+
+  assign close       = automatic_mode ? sequence_close   : close_manual;
+  assign enables     = automatic_mode ? sequence_enables : enables_manual;
+  assign band        = automatic_mode ? sequence_band    : band_manual;
+  assign preset_word = automatic_mode ? {sequence_code, 6'd0} : preset_manual;
+  assign dtc_gain    = (automatic_mode && !force_gain) ? lms_gain : gain_manual;
+  assign cal_fail    = parked;
 
   assign {en_dtc, en_ring, en_dac, en_ldo, en_bias} = enables;
 
   // ---------------------------------------------------------------- hand-over
   // The divider is released on the edge after close is written, and the
   // filter takes signs from the following edge, the first one the released
-  // divider has produced.
+  // divider has produced. The searches release it with the loop open.
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
       div_rst <= 1'b1;
       active  <= 1'b0;
     end else begin
-      div_rst <= ~close;
+      div_rst <= ~(close | divider_run);
       active  <= close;
     end
   end
@@ -93,12 +185,35 @@ module kazclk_logic (
   end
 
   // ---------------------------------------------------------------- fraction path
+  // The sequencer centres one ring period in the DTC's eight taps from the
+  // gain in use, because a single offset register holds for one N.F only.
+  // The manual path keeps the register.
+  logic signed [1:0] period;
+  logic              slot;
+  logic [6:0]        divisor;
+  logic signed [13:0] centre_twice;
+  logic [8:0]        centred_offset, offset_used;
+
+  assign divisor        = (dtc_step == 7'd0 || dtc_step > 7'd64) ? 7'd64 : dtc_step;
+  assign centre_twice   = 14'sd16 + $signed({divisor, 7'd0}) - $signed({1'b0, dtc_gain});
+  assign centred_offset = centre_twice < 14'sd0 ? 9'd0 : 9'(centre_twice >>> 5);
+  assign offset_used    = automatic_mode ? centred_offset : dtc_offset;
+
+  // Training periods go on alternate cycles, so that each is undone by the next.
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n)
+      slot <= 1'b0;
+    else
+      slot <= pattern & ~slot;
+  end
+
   accumulator u_accumulator (
     .clk       (clk_ref),
     .rst_n     (reset_n),
-    .run       (close),
+    .run       (close | fraction_run),
+    .period    (period),
     .n_integer (n_integer),
-    .fraction  (fraction),
+    .fraction  (fraction_off ? 16'd0 : fraction),
     .residue   (residue),
     .div_p     (div_p)
   );
@@ -110,24 +225,98 @@ module kazclk_logic (
     .residue (residue),
     .gain    (dtc_gain),
     .step    (dtc_step),
-    .offset  (dtc_offset),
+    .offset  (offset_used),
+    .slot    (slot),
+    .period  (period),
     .coarse  (dtc_c),
     .fine    (dtc_f)
   );
 
-  // ---------------------------------------------------------------- tuning path
-  pi_filter u_pi_filter (
-    .clk         (clk_ref),
-    .rst_n       (reset_n),
-    .run         (close),
-    .active      (active),
-    .early       (early),
-    .preset_word (preset_word),
-    .gear_start  (gear_start),
-    .word_up     (word_up),
-    .word_down   (word_down),
-    .gear        (gear)
+  // ---------------------------------------------------------------- gain trim
+  // Training starts after the first settled window of gear 1. Before that
+  // the phase error, not the gain, decides the sign of a training period.
+  logic settled, acquired;
+
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n)
+      acquired <= 1'b0;
+    else if (!track)
+      acquired <= 1'b0;
+    else if (settled)
+      acquired <= 1'b1;
+  end
+
+  // The sign captured before a rising edge belongs to the residue of two
+  // edges earlier: one edge to the DTC code, one to the detector decision.
+  logic [15:0]       residue_delay, residue_aligned;
+  logic signed [1:0] period_delay, period_aligned;
+
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      residue_delay   <= 16'd0;
+      residue_aligned <= 16'd0;
+      period_delay    <= 2'sd0;
+      period_aligned  <= 2'sd0;
+    end else begin
+      residue_delay   <= residue;
+      residue_aligned <= residue_delay;
+      period_delay    <= period;
+      period_aligned  <= period_delay;
+    end
+  end
+
+  lms u_lms (
+    .clk           (clk_ref),
+    .rst_n         (reset_n),
+    .load          (!automatic_mode || force_gain),
+    .start_gain    (gain_manual),
+    .restart       (acquire),
+    .adapt         (track && acquired && !force_gain),
+    .fraction_zero (fraction == 16'd0),
+    .early         (early),
+    .residue       (residue_aligned),
+    .period        (period_aligned),
+    .gain          (lms_gain),
+    .trained       (trained),
+    .pattern       (pattern)
   );
+
+  // ---------------------------------------------------------------- tuning path
+  // The sequencer holds gear 1 until LMS has trained, since the training
+  // periods move the phase by a gain error on every other cycle and can fake
+  // a balanced window.
+  logic [1:0] gear_hold;
+
+  always_comb begin
+    if (force_gear)
+      gear_hold = (forced_gear == 2'd0) ? 2'd3 : forced_gear;
+    else if (track && !trained)
+      gear_hold = 2'd1;
+    else
+      gear_hold = 2'd0;
+  end
+
+  pi_filter u_pi_filter (
+    .clk           (clk_ref),
+    .rst_n         (reset_n),
+    .run           (close),
+    .active        (active),
+    .early         (early),
+    .preset_word   (preset_word),
+    .gear_start    (automatic_mode ? 2'd0 : gear_start),
+    .gear_hold     (gear_hold),
+    .gear_drop     (drop),
+    .strict        (automatic_mode),
+    .word_up       (word_up),
+    .word_down     (word_down),
+    .gear          (gear),
+    .integral_word (integral_word),
+    .clamped       (clamped),
+    .settled       (settled)
+  );
+
+  logic [5:0] modulator_code;
+  logic       modulator_dither;
 
   dsm u_dsm (
     .clk         (clk_ref),
@@ -135,9 +324,14 @@ module kazclk_logic (
     .word_up     (word_up),
     .word_down   (word_down),
     .select_down (early),
-    .dac_code    (dac_d),
-    .dither      (dac_dith)
+    .dac_code    (modulator_code),
+    .dither      (modulator_dither)
   );
+
+  // A held or forced DAC code carries no dither.
+  assign dac_d    = force_code ? forced_code
+                  : (automatic_mode && hold_dac) ? sequence_code : modulator_code;
+  assign dac_dith = (force_code || (automatic_mode && hold_dac)) ? 1'b0 : modulator_dither;
 
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n)
@@ -145,5 +339,27 @@ module kazclk_logic (
     else
       fine_word <= early ? word_down : word_up;
   end
+
+  // ---------------------------------------------------------------- lock
+  lock_detector u_lock_detector (
+    .clk     (clk_ref),
+    .rst_n   (reset_n),
+    .run     (track),
+    .ready   (gear == 2'd3 && trained),
+    .edges   (edges),
+    .early   (early),
+    .clamped (clamped),
+    .lock    (lock),
+    .loss    (loss),
+    .drop    (drop)
+  );
+
+  // ---------------------------------------------------------------- status
+  logic [5:0] integral_code;
+
+  assign integral_code   = (integral_word > 12'd4063) ? 6'd63 : 6'((integral_word + 12'd32) >> 6);
+  assign status          = {gear, (track && !force_code) ? integral_code : dac_d,
+                            band, trained, resting, parked, lock};
+  assign sequence_status = {3'd0, step, loss_count};
 
 endmodule

@@ -11,9 +11,15 @@ module pi_filter (
   input  logic        early,
   input  logic [11:0] preset_word,
   input  logic [1:0]  gear_start,
+  input  logic [1:0]  gear_hold,
+  input  logic        gear_drop,
+  input  logic        strict,
   output logic [11:0] word_up,
   output logic [11:0] word_down,
-  output logic [1:0]  gear
+  output logic [1:0]  gear,
+  output logic [11:0] integral_word,
+  output logic        clamped,
+  output logic        settled
 );
 
   // ---------------------------------------------------------------- limits
@@ -22,6 +28,7 @@ module pi_filter (
   localparam logic [17:0] INTEGRAL_HIGH = 18'd4079 << 6;
   localparam int          WINDOW        = 32;
   localparam int          BALANCE       = 8;
+  localparam int          CROSSINGS     = 3;
 
   logic [17:0]       integral;
   logic [17:0]       integral_up, integral_down;
@@ -30,7 +37,8 @@ module pi_filter (
   logic [12:0]       sum_up, sum_down;
   logic [4:0]        window_count;
   logic signed [6:0] sign_sum, sign_sum_next;
-  logic              balanced;
+  logic              balanced, early_last, crossing;
+  logic [4:0]        crossings;
 
   // ---------------------------------------------------------------- gains
   // Ki times a three-cycle latency stays at or below Kp/4 in every gear.
@@ -67,12 +75,13 @@ module pi_filter (
   assign total_down  = window_sum + 23'(integral_down);
   assign mean_up     = total_up[22:5];
   assign mean_down   = total_down[22:5];
-  assign enter_gear3 = run && window_count == 5'(WINDOW - 1) && balanced && gear == 2'd2;
+  assign enter_gear3 = run && window_count == 5'(WINDOW - 1) && balanced && gear == 2'd2 &&
+                       gear_hold == 2'd0 && !gear_drop;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       window_sum <= '0;
-    else if (!run || !active || window_count == 5'(WINDOW - 1))
+    else if (!run || !active || gear_drop || window_count == 5'(WINDOW - 1))
       window_sum <= '0;
     else
       window_sum <= early ? total_down : total_up;
@@ -90,13 +99,38 @@ module pi_filter (
       integral <= early ? integral_down : integral_up;
   end
 
+  assign integral_word = integral[17:6];
+  assign clamped       = integral == INTEGRAL_LOW || integral == INTEGRAL_HIGH;
+
   // ---------------------------------------------------------------- gear shift
   // A non-zero gear_start is a test override: the filter closes in that gear
-  // instead of gear 1, with the integrator at the preset word as usual.
+  // instead of gear 1, with the integrator at the preset word as usual. A
+  // non-zero gear_hold keeps the filter in that gear while closed, with the
+  // windows still summed for settled, and
+  // gear_drop returns it from gear 3 to gear 2 with a fresh window.
   // Signs are summed over windows of 32 cycles. A window with at most 20 signs
   // alike counts as balanced and moves the filter one gear on.
   assign sign_sum_next = early ? sign_sum - 7'sd1 : sign_sum + 7'sd1;
-  assign balanced      = (sign_sum_next <= 7'(BALANCE)) && (sign_sum_next >= -7'(BALANCE));
+  assign crossing      = window_count != 5'd0 && early != early_last;
+  assign balanced      = (sign_sum_next <= 7'(BALANCE)) && (sign_sum_next >= -7'(BALANCE)) &&
+                         (!strict || crossings + 5'(crossing) >= 5'(CROSSINGS));
+
+  // A phase ramp through zero balances a window with one sign change, so the
+  // sequencer's loop also needs CROSSINGS changes of sign in the window, which
+  // only a limit cycle about the trip point gives. The manual path keeps the
+  // balance rule alone.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      early_last <= 1'b0;
+      crossings  <= 5'd0;
+    end else begin
+      early_last <= early;
+      if (!run || !active || gear_drop || window_count == 5'(WINDOW - 1))
+        crossings <= 5'd0;
+      else if (crossing && crossings != 5'd31)
+        crossings <= crossings + 5'd1;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -108,18 +142,28 @@ module pi_filter (
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else if (!active) begin
-      gear         <= (gear_start == 2'd0) ? 2'd1 : gear_start;
+      gear         <= (gear_hold != 2'd0) ? gear_hold : (gear_start == 2'd0) ? 2'd1 : gear_start;
+      window_count <= 5'd0;
+      sign_sum     <= 7'sd0;
+    end else if (gear_drop && gear_hold == 2'd0) begin
+      gear         <= 2'd2;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else if (window_count == 5'(WINDOW - 1)) begin
-      if (balanced && gear != 2'd3)
+      if (gear_hold != 2'd0)
+        gear <= gear_hold;
+      else if (balanced && gear != 2'd3)
         gear <= gear + 2'd1;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else begin
+      if (gear_hold != 2'd0)
+        gear <= gear_hold;
       window_count <= window_count + 5'd1;
       sign_sum     <= sign_sum_next;
     end
   end
+
+  assign settled = run && active && window_count == 5'(WINDOW - 1) && balanced;
 
 endmodule

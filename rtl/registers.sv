@@ -1,5 +1,5 @@
 // ============================================================================
-// registers.sv : write-only loop register block
+// registers.sv : loop register block with read-back
 // ============================================================================
 `timescale 1ns/1ps
 
@@ -9,8 +9,11 @@ module registers (
   input  logic        write_enable,
   input  logic [3:0]  address,
   input  logic [15:0] write_data,
+  output logic [15:0] read_data,
 
   output logic        close,
+  output logic        start,
+  output logic        standby,
   output logic [4:0]  n_integer,
   output logic [15:0] fraction,
   output logic [3:0]  band,
@@ -19,7 +22,19 @@ module registers (
   output logic [6:0]  dtc_step,
   output logic [8:0]  dtc_offset,
   output logic [4:0]  enables,
-  output logic [1:0]  gear_start
+  output logic [1:0]  gear_start,
+  output logic [1:0]  out_select,
+  output logic [7:0]  ldo_wait,
+  output logic        force_band,
+  output logic        force_code,
+  output logic        force_gain,
+  output logic        force_gear,
+  output logic [5:0]  forced_code,
+  output logic [1:0]  forced_gear,
+
+  input  logic [15:0] status,
+  input  logic [12:0] gain_status,
+  input  logic [15:0] sequence_status
 );
 
   // ---------------------------------------------------------------- addresses
@@ -33,11 +48,19 @@ module registers (
   localparam logic [3:0] ADDR_OFFSET   = 4'h7;
   localparam logic [3:0] ADDR_ENABLE   = 4'h8;
   localparam logic [3:0] ADDR_TEST     = 4'h9;
+  localparam logic [3:0] ADDR_OUTPUT   = 4'hA;
+  localparam logic [3:0] ADDR_LDO      = 4'hB;
+  localparam logic [3:0] ADDR_FORCE    = 4'hC;
+  localparam logic [3:0] ADDR_STATUS   = 4'hD;
+  localparam logic [3:0] ADDR_GAIN_IN  = 4'hE;
+  localparam logic [3:0] ADDR_SEQUENCE = 4'hF;
 
   // ---------------------------------------------------------------- write port
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       close       <= 1'b0;
+      start       <= 1'b0;
+      standby     <= 1'b0;
       n_integer   <= 5'd17;
       fraction    <= 16'h4000;
       band        <= 4'd8;
@@ -47,9 +70,17 @@ module registers (
       dtc_offset  <= 9'd32;
       enables     <= 5'b00000;
       gear_start  <= 2'd0;
+      out_select  <= 2'd0;
+      ldo_wait    <= 8'd40;
+      force_band  <= 1'b0;
+      force_code  <= 1'b0;
+      force_gain  <= 1'b0;
+      force_gear  <= 1'b0;
+      forced_code <= 6'd32;
+      forced_gear <= 2'd3;
     end else if (write_enable) begin
       case (address)
-        ADDR_CONTROL:  close       <= write_data[0];
+        ADDR_CONTROL:  {standby, start, close} <= write_data[2:0];
         ADDR_INTEGER:  n_integer   <= write_data[4:0];
         ADDR_FRACTION: fraction    <= write_data;
         ADDR_BAND:     band        <= write_data[3:0];
@@ -59,9 +90,39 @@ module registers (
         ADDR_OFFSET:   dtc_offset  <= write_data[8:0];
         ADDR_ENABLE:   enables     <= write_data[4:0];
         ADDR_TEST:     gear_start  <= write_data[1:0];
+        ADDR_OUTPUT:   out_select  <= write_data[1:0];
+        ADDR_LDO:      ldo_wait    <= write_data[7:0];
+        ADDR_FORCE: begin
+          {force_gear, force_gain, force_code, force_band} <= write_data[3:0];
+          forced_code <= write_data[9:4];
+          forced_gear <= write_data[13:12];
+        end
         default: ;
       endcase
     end
+  end
+
+  // ---------------------------------------------------------------- read port
+  always_comb begin
+    case (address)
+      ADDR_CONTROL:  read_data = {13'd0, standby, start, close};
+      ADDR_INTEGER:  read_data = {11'd0, n_integer};
+      ADDR_FRACTION: read_data = fraction;
+      ADDR_BAND:     read_data = {12'd0, band};
+      ADDR_PRESET:   read_data = {4'd0, preset_word};
+      ADDR_GAIN:     read_data = {3'd0, dtc_gain};
+      ADDR_STEP:     read_data = {9'd0, dtc_step};
+      ADDR_OFFSET:   read_data = {7'd0, dtc_offset};
+      ADDR_ENABLE:   read_data = {11'd0, enables};
+      ADDR_TEST:     read_data = {14'd0, gear_start};
+      ADDR_OUTPUT:   read_data = {14'd0, out_select};
+      ADDR_LDO:      read_data = {8'd0, ldo_wait};
+      ADDR_FORCE:    read_data = {2'd0, forced_gear, 2'd0, forced_code,
+                                  force_gear, force_gain, force_code, force_band};
+      ADDR_STATUS:   read_data = status;
+      ADDR_GAIN_IN:  read_data = {3'd0, gain_status};
+      default:       read_data = sequence_status;
+    endcase
   end
 
 endmodule

@@ -54,14 +54,17 @@ module loop_logic #(
   wire        en_bias, en_ldo, en_dac, en_ring, en_dtc;
   wire [11:0] fine_word;
   wire [1:0]  gear;
+  wire [1:0]  out_s;
 
   kazclk_logic u_logic (
     .clk_ref   (clock),
     .rst_n     (rst_n),
     .bbpd_q    (sign),
+    .div_clk   (1'b0),
     .reg_we    (reg_we),
     .reg_addr  (reg_addr),
     .reg_wdata (reg_wdata),
+    .reg_rdata (),
     .div_p     (div_p),
     .div_rst   (div_rst),
     .dtc_c     (dtc_c),
@@ -75,16 +78,20 @@ module loop_logic #(
     .en_ring   (en_ring),
     .en_dtc    (en_dtc),
     .fine_word (fine_word),
-    .gear      (gear)
+    .gear      (gear),
+    .out_s     (out_s),
+    .lock      (),
+    .cal_fail  ()
   );
 
   // ---------------------------------------------------------------- pins
-  // The output select is held at divide-by-1. The analog side sees HELD
+  // The output select comes from its register, divide-by-1 after reset,
+  // and no bench writes it. The analog side sees HELD
   // until the presets are in, and ngspice's operating point sees MASK,
   // because d_cosim outputs read 0 at the operating point and the bench
   // inverts the MASK bits on its side.
   wire [32:0] logic_pins = {div_p, div_rst, dtc_c, dtc_f, dac_d, dac_dith, band,
-                            en_bias, en_ldo, en_dac, en_ring, en_dtc, 2'b00};
+                            en_bias, en_ldo, en_dac, en_ring, en_dtc, out_s};
   assign sign = bbpd_q;
 
   // d_cosim under Icarus hangs when a bit above the 32nd of one port

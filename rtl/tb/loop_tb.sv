@@ -41,6 +41,10 @@ module loop_tb;
   logic        en_bias, en_ldo, en_dac, en_ring, en_dtc;
   logic [11:0] fine_word;
   logic [1:0]  gear;
+  logic        div_clk = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [1:0]  out_s;
+  logic        lock, cal_fail;
 
   kazclk_logic dut (.*);
 

@@ -11,7 +11,7 @@ mkdir -p "$work"
 trap 'rm -rf "$work"' EXIT
 
 status=0
-for bench in loop_tb reset_tb; do
+for bench in loop_tb reset_tb search_tb edge_counter_tb lms_tb lock_detector_tb; do
   echo "==== $bench"
   if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" \
        "$rtl"/*.sv "$here/$bench.sv"; then

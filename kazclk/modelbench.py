@@ -1,0 +1,455 @@
+# =============================================================================
+# modelbench.py  block figures at the corner, then lock times
+# =============================================================================
+"""python3 -m kazclk.modelbench [--write PATH]
+
+The command bench `model`. It simulates the block figures that the
+phase-domain model needs at the corner of the signoff header, then runs the
+model with the cycle twin of the logic from power-up and from standby, and
+prints cold_lock_us and relock_us. With --write it also saves the corner's
+parameters as JSON for the logic bench.
+"""
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kazclk import fits, measure, settling, twin
+from kazclk.cosim import F_TARGET, FRACTION, N_INTEGER, ROOT, T_REF, BenchError
+from kazclk.model import BANDS, Analog, ParameterError, Parameters
+
+GENERATOR = "python3 -m kazclk.modelbench --write"
+
+# -----------------------------------------------------------------------------
+# Start-up deck
+# -----------------------------------------------------------------------------
+BIAS_ON    = 0.5e-6                     # en_bias rises
+COLD_SPAN  = 36e-6                      # DAC and LDO enable to standby
+STANDBY    = 2e-6
+WAKE_SPAN  = 18e-6                      # LDO enable at wake to the end
+SETTLED    = 1e-6                       # final stretch of each part, averaged
+GRID       = 50e-9                      # step of the error tables
+EDGE       = 150e-12
+PROBE      = 2.5e-6                     # AC current into the DAC summing node
+MAX_STEP   = 10e-9
+
+# -----------------------------------------------------------------------------
+# Model runs
+# -----------------------------------------------------------------------------
+COLD_CYCLES    = 10000                  # longest cold start
+HOLD_CYCLES    = 256                    # locked before standby
+STANDBY_CYCLES = 100
+WAKE_CYCLES    = 5000
+WAKE_OFFSETS   = (10000.0, -10000.0)    # ring offset at wake, ppm
+SEED           = 1
+
+RUSAGE = re.compile(r"Accepted timepoints\s*=\s*([0-9]+)")
+
+
+# =============================================================================
+# Decks
+# =============================================================================
+
+def timeline():
+    """Enable times of the start-up deck, as the sequencer sets them."""
+    dac_on = BIAS_ON + twin.WAIT_BIAS * T_REF
+    ring_on = dac_on + twin.WAIT_LDO * T_REF
+    standby = dac_on + COLD_SPAN
+    wake = standby + STANDBY
+    return dict(bias=BIAS_ON, dac=dac_on, ring=ring_on, standby=standby, wake=wake,
+                ring_wake=wake + twin.WAIT_LDO * T_REF, stop=wake + WAKE_SPAN)
+
+
+def enable_source(name, node, points):
+    """A logic enable through 50 ohm into a kit buffer, high at {vdd*mode} before the first edge."""
+    return [f"v{name} s{name} 0 pwl({points})", f"r{name} s{name} i{name} 50",
+            f"xb{name} i{name} 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_1"]
+
+
+def steps_at(edges, high="{vdd}"):
+    """PWL text that toggles at each edge, at high times mode before the first."""
+    current = "{vdd*mode}" if high == "{vdd}" else "{mode}"
+    points = [f"0 {current}"]
+    for index, edge in enumerate(edges):
+        following = high if index % 2 == 0 else "0"
+        points += [f"{edge:.9g} {current}", f"{edge + EDGE:.9g} {following}"]
+        current = following
+    return " ".join(points)
+
+
+def startup_deck(level, draw, vdd):
+    """Bias, DAC, filter and LDO in the core from enable, with the fitted ring current.
+
+    The ring current follows the enables of the sequencer: on after WAIT_LDO
+    at cold start and at wake, off in standby. With mode = 1 every enable and
+    the load start on, for the AC run of the filter and the LDO.
+    """
+    times = timeline()
+    pairs = ", ".join(f"{x:.6f}, {y:.6e}" for x, y in zip([0.0] + list(level), [0.0] + list(draw)))
+    lines = [".param mode=1",
+             "vsupply supply 0 {vdd}", "rsupply supply vdd 0.5",
+             "vrefin  ref_in 0 0", "vdivout div_out 0 0", "vlo lo 0 0"]
+    for bit in range(6):
+        lines += [f"vd{bit} sd{bit} 0 {vdd * (32 >> bit & 1):g}", f"rd{bit} sd{bit} ld{bit} 200"]
+    lines += enable_source("bias", "en_bias", steps_at([times["bias"]]))
+    lines += enable_source("dac", "en_dac", steps_at([times["dac"]]))
+    lines += enable_source("ldo", "en_ldo", steps_at([times["dac"], times["standby"], times["wake"]]))
+    lines += enable_source("dtc", "en_dtc", "0 0")
+    ring = steps_at([times["ring"], times["standby"], times["ring_wake"]], high="1")
+    lines += [f"vring ringon 0 pwl({ring})",
+              "xcore ref_in ref_clk bbpd_sign lo lo lo lo lo lo lo lo lo ld5 ld4 ld3 ld2 ld1 ld0 lo "
+              "en_bias en_ldo en_dac en_dtc div_out vreg dtc_out dith vref vdd 0 kazclk_core",
+              f"bload vreg 0 i = v(ringon) * max(pwl(v(vreg), {pairs}), 0)",
+              f"iprobe 0 xcore.xdac.fb dc 0 ac {PROBE:g}",
+              ".options method=trap",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set numdgt=10",
+              "op",
+              "ac dec 50 100k 200meg",
+              f"let h = v(vref)/{PROBE:g}",
+              "let hn = abs(h)/abs(h[0])",
+              "let ph = 180/pi*(cph(h) - cph(h[0]))",
+              "meas ac f90 when ph=-90",
+              "meas ac h90 find hn when ph=-90",
+              "let l = v(vreg)/v(vref)",
+              "let ln = abs(l)/abs(l[0])",
+              "meas ac fldo when ln=0.7071",
+              'echo "pole_hz = $&f90"',
+              'echo "pole_q = $&h90"',
+              'echo "ldo_hz = $&fldo"',
+              "alterparam mode = 0",
+              "reset",
+              f"tran {MAX_STEP:g} {times['stop']:.6g} 0 {MAX_STEP:g}",
+              "wrdata startup.data v(vref) v(vreg)",
+              "rusage all",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def error_table(time, values, start, stop):
+    """VREG less its level over the last SETTLED before stop, from start on a grid."""
+    final = float(np.mean(values[(time >= stop - SETTLED) & (time <= stop)]))
+    grid = np.arange(0.0, stop - start + GRID / 2, GRID)
+    return grid, np.interp(start + grid, time, values) - final, final
+
+
+def settle_time(time, values, start, stop, band):
+    """Time after start from which values stay within band of their final level."""
+    final = float(np.mean(values[(time >= stop - SETTLED) & (time <= stop)]))
+    inside = (time >= start) & (time <= stop)
+    outside = np.nonzero(np.abs(values[inside] - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    return float(time[inside][outside[-1]] - start)
+
+
+def band_deck(levels, bands, vdd, name):
+    """Bare ring on one VREG, each band held two plateaus, so that slow bands get three edges."""
+    body = fits.ring_deck([level for level in levels for _ in range(2)],
+                          [band for band in bands for _ in range(2)], vdd, f"{name}.data", loaded=False)
+    return body.replace("rusage time", "rusage all")
+
+
+def band_windows(count):
+    return [(fits.START + 2 * index * fits.PLATEAU + fits.RAMP + fits.SETTLE,
+             fits.START + (2 * index + 2) * fits.PLATEAU) for index in range(count)]
+
+
+def finish_bands(deck, count, vdd):
+    deck.finish()
+    time, values = measure.read_wrdata(deck.folder / f"{deck.name}.data", ["ck", "vreg", "current"],
+                                       singlescale=True)
+    return fits.ring_points(time, values["ck"], values["vreg"], values["current"], band_windows(count), vdd)
+
+
+def divider_high(deck, vdd):
+    """Shortest high time of the divider output in the loaded ring fit."""
+    time, values = measure.read_wrdata(deck.folder / f"{deck.name}.data", ["ck", "vreg", "current", "div_out"],
+                                       singlescale=True)
+    rises = measure.crossings(time, values["div_out"], vdd / 2, "rise", hysteresis=0.05 * vdd)
+    falls = measure.crossings(time, values["div_out"], vdd / 2, "fall", hysteresis=0.05 * vdd)
+    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(highs) < 2:
+        raise BenchError("ring fit: fewer than two divider pulses")
+    return float(min(highs))
+
+
+def time_points(deck):
+    text = (deck.folder / f"{deck.name}.log").read_text()
+    found = RUSAGE.findall(text)
+    return int(found[-1]) if found else 0
+
+
+# =============================================================================
+# Block figures
+# =============================================================================
+
+def measure_blocks(folder, vdd, corner):
+    fit_folder = folder / "fits"
+    decks = {}
+
+    # DAC window and DTC
+    dac = fits.start_dac(fit_folder, "dac_window", settling.WINDOW_CODES, currents=settling.LOADS)
+    dtc = fits.Deck(fit_folder, "dtc", fits.dtc_deck(vdd))
+    window = fits.finish_dac(dac, settling.WINDOW_CODES, len(settling.LOADS))
+    figures = dtc.finish()
+    delays = [fits.figure(figures, f"dtc_delay_{index}", "dtc") for index in range(len(fits.DTC_CODES))]
+    presets = fits.dtc_presets(delays, 1 / F_TARGET)
+    decks.update(dac_window=dac, dtc=dtc)
+    middle = float(np.mean(window))
+
+    # band table, eight bands a run
+    low_bands, high_bands = list(range(8)), list(range(8, BANDS))
+    lower = fits.Deck(fit_folder, "bands_low", band_deck([middle] * 8, low_bands, vdd, "bands_low"))
+    upper = fits.Deck(fit_folder, "bands_high", band_deck([middle] * 8, high_bands, vdd, "bands_high"))
+    level_low, bare_low, draw_low = finish_bands(lower, 8, vdd)
+    level_high, bare_high, draw_high = finish_bands(upper, 8, vdd)
+    decks.update(bands_low=lower, bands_high=upper)
+    bare = np.concatenate([bare_low, bare_high])
+    band_levels = np.concatenate([level_low, level_high])
+    band_draw = np.concatenate([draw_low, draw_high])
+    if np.any(np.diff(bare) <= 0):
+        raise BenchError("band table: the bare ring does not speed up with every band")
+
+    # detector beside the loaded ring at the loop band
+    detector = settling.start_core_trip(fit_folder, vdd, presets)
+    band = int(np.argmin(np.abs(np.log(bare / F_TARGET))))
+    for attempt in range(3):
+        low, high = settling.window_at(window, float(band_draw[band]))
+        levels = list(np.linspace(low - settling.WINDOW_MARGIN, high + settling.WINDOW_MARGIN, settling.RING_LEVELS))
+        ring = fits.start_ring(fit_folder, f"ring_band{band}", levels, [band] * settling.RING_LEVELS, vdd)
+        level, frequency, draw, delay = fits.finish_ring(ring, levels, vdd)
+        level, frequency, draw = fits.check_curve(level, frequency, draw)
+        decks[f"ring_band{band}"] = ring
+        if frequency[0] <= F_TARGET <= frequency[-1]:
+            break
+        band = min(max(band + (1 if F_TARGET > frequency[-1] else -1), 0), BANDS - 1)
+    else:
+        raise BenchError(f"ring fit: no band reaches {F_TARGET / 1e6:.2f} MHz inside the DAC window")
+    high_time = divider_high(ring, vdd)
+
+    # start-up of bias, DAC and LDO with the fitted ring current
+    startup = fits.Deck(fit_folder, "startup", startup_deck(level, draw, vdd),
+                        [ROOT / "circuits/kazclk.sp"])
+    trip = settling.finish_core_trip(detector)
+    decks["trip"] = detector
+    figures = startup.finish()
+    decks["startup"] = startup
+    pole = fits.figure(figures, "pole_hz", "startup")
+    q = fits.figure(figures, "pole_q", "startup")
+    ldo = fits.figure(figures, "ldo_hz", "startup")
+
+    # loaded to bare ring at the loop band, on the band table's level
+    target = fits.interpolate_level(level, frequency, F_TARGET)
+    load = float(np.interp(target, level, draw))
+    window_low, window_high = settling.window_at(window, load)
+    reference = float(np.mean(band_levels))
+    scale = float(np.interp(band_levels[band], level, frequency, left=np.nan, right=np.nan)) / bare[band]
+    if not math.isfinite(scale):
+        curve = np.polyfit(level, frequency, 1)
+        scale = float(np.polyval(curve, band_levels[band])) / bare[band]
+    band_hz = bare * scale * _curve_ratio(level, frequency, reference, band_levels)
+
+    # start-up tables
+    times = timeline()
+    time, values = measure.read_wrdata(startup.folder / "startup.data", ["vref", "vreg"], singlescale=True)
+    unit = (window_high - window_low) / (settling.WINDOW_CODES[1] - settling.WINDOW_CODES[0])
+    cold_time, cold_error, _ = error_table(time, values["vreg"], times["dac"], times["standby"])
+    wake_time, wake_error, _ = error_table(time, values["vreg"], times["wake"], times["stop"])
+    cold_settle = settle_time(time, values["vreg"], times["dac"], times["standby"], unit / 2)
+    wake_settle = settle_time(time, values["vreg"], times["wake"], times["stop"], unit / 2)
+
+    # The ring starts WAIT_LDO after the LDO, and its current moves VREG and,
+    # through the supply, vref. Each part is therefore also settled on its own.
+    vreg, vref = values["vreg"], values["vref"]
+    before = (time >= times["ring"] - SETTLED) & (time < times["ring"])
+    after = (time >= times["standby"] - SETTLED) & (time < times["standby"])
+    extra = dict(vref_settle_us=settle_time(time, vref, times["dac"], times["ring"], unit / 2) * 1e6,
+                 vreg_unloaded_settle_us=settle_time(time, vreg, times["dac"], times["ring"], unit / 2) * 1e6,
+                 vreg_unloaded_offset_mv=(np.mean(vreg[before]) - np.mean(vreg[after])) * 1e3,
+                 ring_start_settle_us=settle_time(time, vreg, times["ring"], times["standby"], unit / 2) * 1e6,
+                 wake_unloaded_settle_us=settle_time(time, vreg, times["wake"], times["ring_wake"], unit / 2) * 1e6,
+                 wake_ring_settle_us=settle_time(time, vreg, times["ring_wake"], times["stop"], unit / 2) * 1e6)
+
+    parameters = Parameters(
+        corner=corner, ref_period_s=T_REF,
+        dtc_tap_s=[float(value) for value in delays[:8]], dtc_fine_lsb_s=float(presets["fine_lsb"]),
+        dtc_step=int(presets["step"]), dtc_gain=int(presets["gain"]), dtc_offset=int(presets["offset"]),
+        trip_s=trip * 1e-12,
+        detector_noise_s=(settling.TRIP_RANGE[1] - settling.TRIP_RANGE[0]) / 2 ** settling.TRIP_PROBES / 2,
+        vreg_code4_v=float(window_low), vreg_code59_v=float(window_high),
+        dac_pole_hz=pole, dac_pole_q=q, ldo_bandwidth_hz=ldo,
+        startup_time_s=[float(value) for value in cold_time], startup_error_v=[float(value) for value in cold_error],
+        startup_settle_s=cold_settle,
+        wake_time_s=[float(value) for value in wake_time], wake_error_v=[float(value) for value in wake_error],
+        wake_settle_s=wake_settle,
+        band_hz=[float(value) for value in band_hz], vreg_band_v=reference, ring_band=band,
+        ring_vreg_v=[float(value) for value in level], ring_hz=[float(value) for value in frequency],
+        divider_delay_s=float(delay), divider_high_s=high_time)
+
+    extra.update(band_scale=scale, ring_target_vreg_v=target, ring_current_ma=load * 1e3)
+    return parameters, decks, extra
+
+
+def _curve_ratio(level, frequency, reference, band_levels):
+    """Each band's frequency moved from its measured VREG to the table's common level."""
+    slope = np.polyfit(level, frequency, 1)
+    return np.polyval(slope, reference) / np.polyval(slope, band_levels)
+
+
+# =============================================================================
+# Model runs
+# =============================================================================
+
+def new_loop(parameters):
+    analog = Analog(parameters, seed=SEED)
+    logic = twin.Twin(n_integer=N_INTEGER, fraction=FRACTION, dtc_gain=parameters.dtc_gain,
+                      dtc_step=parameters.dtc_step, dtc_offset=parameters.dtc_offset)
+    return analog, logic
+
+
+def advance(analog, logic, cycles, until=None):
+    """Run the loop cycle by cycle; the cycle at which until() held, or None."""
+    for index in range(cycles):
+        result = analog.cycle(**logic.outputs().as_arguments())
+        logic.step(result.early, len(result.divider_edges))
+        if until is not None and until():
+            return index + 1
+    return None
+
+
+def cold_start(parameters):
+    analog, logic = new_loop(parameters)
+    logic.start = True
+    cycles = advance(analog, logic, COLD_CYCLES, lambda: logic.lock or logic.calibration_failed)
+    return analog, logic, cycles
+
+
+def relock(parameters, ppm):
+    """Cycles from standby cleared to lock, with the ring offset by ppm at wake."""
+    analog, logic, cycles = cold_start(parameters)
+    if cycles is None or not logic.lock:
+        return None, analog
+    advance(analog, logic, HOLD_CYCLES)
+    if not logic.lock:
+        return None, analog
+    logic.standby = True
+    advance(analog, logic, STANDBY_CYCLES)
+    analog.ring_offset(ppm)
+    logic.standby = False
+    cycles = advance(analog, logic, WAKE_CYCLES, lambda: logic.lock)
+    return cycles, analog
+
+
+def worst(values):
+    """Largest of the figures, any missing one making the worst missing."""
+    values = list(values)
+    if not values or any(value is None for value in values):
+        return None
+    return max(values)
+
+
+# =============================================================================
+# Run
+# =============================================================================
+
+def revision():
+    done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError("no git revision for the parameter file")
+    return done.stdout.strip()
+
+
+def print_parameters(parameters):
+    for name, value in parameters.__dict__.items():
+        if name == "corner":
+            continue
+        if name in ("startup_time_s", "wake_time_s"):
+            print(f"{name.replace('_time_s', '_table_points')} = {len(value)}")
+            continue
+        if name in ("startup_error_v", "wake_error_v"):
+            print(f"{name.replace('_error_v', '_error_at_start_v')} = {value[0]:.6g}")
+            continue
+        if isinstance(value, list):
+            for index, item in enumerate(value):
+                print(f"{name}_{index} = {item:.6g}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+def run(arguments):
+    write = None
+    if arguments:
+        if arguments[0] != "--write" or len(arguments) != 2:
+            raise BenchError("usage: python3 -m kazclk.modelbench [--write PATH]")
+        write = Path(arguments[1])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    parameters, decks, extra = measure_blocks(folder, vdd, corner)
+    print_parameters(parameters)
+    for name, value in extra.items():
+        print(f"{name} = {value:.6g}")
+    if write is not None:
+        parameters.save(write, header=dict(generator=GENERATOR, corner=corner, revision=revision()))
+
+    # model: cold start, then wake with the ring off either way
+    start = resource.getrusage(resource.RUSAGE_SELF)
+    analog, logic, cold = cold_start(parameters)
+    for cycle, name in logic.events:
+        print(f"cold_{name.replace(' ', '_').replace('(', '').replace(')', '')}_cycle = {cycle}")
+    print(f"cold_band = {logic.band}")
+    print(f"cold_code = {logic.code}")
+    print(f"cold_c16 = {logic.c16}")
+    print(f"cold_c48 = {logic.c48}")
+    print(f"cold_dtc_gain = {logic.gain}")
+    print(f"calibration_failed = {int(logic.calibration_failed)}")
+    wakes = []
+    simulated = analog.cycle_count
+    for ppm in WAKE_OFFSETS:
+        cycles, wake_analog = relock(parameters, ppm)
+        simulated += wake_analog.cycle_count
+        label = "fast" if ppm > 0 else "slow"
+        print(f"relock_{label}_cycles = {cycles if cycles is not None else -1}")
+        wakes.append(cycles)
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    model_cpu = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+
+    points = sum(time_points(deck) for deck in decks.values())
+    spice_cpu = sum(deck.seconds for deck in decks.values())
+    print(f"model_cycles = {simulated}")
+    print(f"time_points = {points}")
+    print(f"spice_cpu_seconds = {spice_cpu:.1f}")
+    print(f"model_cpu_seconds = {model_cpu:.1f}")
+    print(f"cpu_seconds = {spice_cpu + used.ru_utime + used.ru_stime:.1f}")
+
+    if logic.calibration_failed:
+        raise BenchError("the calibration failed at N.F = 17.25, so no lock time can be given")
+    if cold is None:
+        raise BenchError(f"no lock within {COLD_CYCLES} cycles of power-up")
+    print(f"cold_lock_us = {cold * T_REF * 1e6:.3f}")
+    slowest = worst(wakes)
+    if slowest is None:
+        raise BenchError(f"no lock within {WAKE_CYCLES} cycles of a wake")
+    print(f"relock_us = {slowest * T_REF * 1e6:.3f}")
+
+
+def main(arguments):
+    try:
+        run(arguments)
+    except (BenchError, ParameterError, ValueError, KeyError, OSError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

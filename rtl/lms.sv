@@ -1,0 +1,128 @@
+// ============================================================================
+// lms.sv : sign-sign LMS of the DTC gain
+// ============================================================================
+`timescale 1ns/1ps
+
+module lms (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              load,
+  input  logic [12:0]       start_gain,
+  input  logic              restart,
+  input  logic              adapt,
+  input  logic              fraction_zero,
+  input  logic              early,
+  input  logic [15:0]       residue,
+  input  logic signed [1:0] period,
+  output logic [12:0]       gain,
+  output logic              trained,
+  output logic              pattern
+);
+
+  // ---------------------------------------------------------------- settings
+  localparam logic [12:0] LMS_STEP     = 13'd1;
+  localparam logic [12:0] COARSE_STEP  = 13'd16;
+  localparam logic [12:0] FINE_STEP    = 13'd2;
+  localparam int          STILL_LIMIT  = 16;
+  localparam int          TRAIN_CYCLES = 512;
+  localparam int          WINDOW       = 32;
+  localparam int          BALANCE      = 8;
+
+  logic [15:0]       residue_last;
+  logic [4:0]        still;
+  logic              moved, frozen, update, up, upper;
+  logic              training, informative, fine_stage;
+  logic [12:0]       step;
+  logic [5:0]        count;
+  logic signed [6:0] sum, sum_next;
+  logic [9:0]        train_count;
+
+  assign moved  = residue != residue_last;
+  assign frozen = fraction_zero || still >= 5'(STILL_LIMIT);
+
+  // While training, only the signs of training periods count. The loop keeps
+  // the other cycles about the trip point, so a training period's sign shows
+  // the gain error. Afterwards the residue alone steers the gain by one LSB.
+  assign training    = adapt && !trained && !fraction_zero;
+  assign informative = training && period != 2'sd0;
+  assign update      = informative || (adapt && trained && moved && !frozen);
+  assign step        = !training ? LMS_STEP : fine_stage ? FINE_STEP : COARSE_STEP;
+
+  // A gain that is too small leaves the divider edge early for a residue in
+  // the upper half and late in the lower half, so agreement of the two signs
+  // raises the gain. A training period moves the residue by a whole period,
+  // which puts one taken later (period 1) in the lower half.
+  assign upper = (period == 2'sd0) ? residue[15] : period == -2'sd1;
+  assign up    = early == upper;
+
+  // ---------------------------------------------------------------- gain
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain         <= 13'd2650;
+      residue_last <= 16'd0;
+      still        <= 5'd0;
+    end else begin
+      residue_last <= residue;
+      if (moved)
+        still <= 5'd0;
+      else if (still < 5'(STILL_LIMIT))
+        still <= still + 5'd1;
+
+      if (load)
+        gain <= start_gain;
+      else if (update) begin
+        if (up)
+          gain <= (gain > 13'h1FFF - step) ? 13'h1FFF : gain + step;
+        else
+          gain <= (gain < step) ? 13'd0 : gain - step;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- training
+  // Updates are summed over windows of WINDOW. A balanced window ends the
+  // coarse steps, a second balanced window of fine steps ends training, and
+  // never before TRAIN_CYCLES. A gain far off moves every update the same
+  // way and cannot balance a window. With F = 0 the gain carries no weight,
+  // so only the cycle count is waited out.
+  assign sum_next = up ? sum + 7'sd1 : sum - 7'sd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count       <= 6'd0;
+      sum         <= 7'sd0;
+      fine_stage  <= 1'b0;
+      train_count <= 10'd0;
+      trained     <= 1'b0;
+    end else if (restart || load) begin
+      count       <= 6'd0;
+      sum         <= 7'sd0;
+      fine_stage  <= 1'b0;
+      train_count <= 10'd0;
+      trained     <= 1'b0;
+    end else if (adapt && !trained) begin
+      if (train_count < 10'(TRAIN_CYCLES - 1))
+        train_count <= train_count + 10'd1;
+      if (fraction_zero) begin
+        if (train_count == 10'(TRAIN_CYCLES - 1))
+          trained <= 1'b1;
+      end else if (informative) begin
+        if (count == 6'(WINDOW - 1)) begin
+          count <= 6'd0;
+          sum   <= 7'sd0;
+          if (sum_next <= 7'(BALANCE) && sum_next >= -7'(BALANCE)) begin
+            fine_stage <= 1'b1;
+            if (fine_stage && train_count == 10'(TRAIN_CYCLES - 1))
+              trained <= 1'b1;
+          end
+        end else begin
+          count <= count + 6'd1;
+          sum   <= sum_next;
+        end
+      end
+    end
+  end
+
+  assign pattern = training;
+
+endmodule

@@ -1,0 +1,154 @@
+// ============================================================================
+// search_tb.sv : band and DAC searches against a behavioural ring
+// ============================================================================
+`timescale 1ns/1ps
+
+module search_tb;
+
+  localparam real PERIOD = 20.0;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n   = 1'b0;
+  logic        bbpd_q  = 1'b0;
+  logic        div_clk = 1'b0;
+  logic        reg_we  = 1'b0;
+  logic [3:0]  reg_addr  = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+
+  logic [15:0] reg_rdata;
+  logic [4:0]  div_p;
+  logic        div_rst;
+  logic [2:0]  dtc_c;
+  logic [5:0]  dtc_f;
+  logic [5:0]  dac_d;
+  logic        dac_dith;
+  logic [3:0]  band;
+  logic        en_bias, en_ldo, en_dac, en_ring, en_dtc;
+  logic [11:0] fine_word;
+  logic [1:0]  gear;
+  logic [1:0]  out_s;
+  logic        lock, cal_fail;
+
+  kazclk_logic dut (.*);
+
+  always #(PERIOD / 2.0) clk_ref = ~clk_ref;
+
+  // ---------------------------------------------------------------- ring model
+  // Frequency in GHz: a ratio of BAND_RATIO a band and ring_gain a DAC code.
+  localparam real BAND_RATIO = 1.11;
+  real ring_base = 0.45;
+  real ring_gain = 0.00284;
+
+  function automatic real ring_frequency(int band_code, int dac_code);
+    return ring_base * (BAND_RATIO ** band_code) * (1.0 + ring_gain * (real'(dac_code) - 32.0));
+  endfunction
+
+  always begin
+    real half;
+    if (en_ring && !div_rst) begin
+      half = real'(div_p) / ring_frequency(int'(band), int'(dac_d)) / 2.0;
+      div_clk = 1'b1;
+      #(half);
+      div_clk = 1'b0;
+      #(half);
+    end else begin
+      div_clk = 1'b0;
+      #1;
+    end
+  end
+
+  // ---------------------------------------------------------------- results
+  int passed = 0;
+  int failed = 0;
+
+  task automatic report(string name, bit ok, string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS  %-52s %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL  %-52s %s", name, detail);
+    end
+  endtask
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk_ref);
+    reg_we    = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge clk_ref);
+    reg_we = 1'b0;
+  endtask
+
+  // ---------------------------------------------------------------- one case
+  // Runs the sequencer from reset until it hands over or parks, then checks
+  // the band and the code against the ideal code of the chosen band.
+  task automatic run_case(string label, real base, real gain, int integer_part, int fraction,
+                          int expected_band, bit expect_fail, int expected_steps,
+                          int park_code = 59);
+    real target, ideal;
+    int  limit, code;
+    rst_n = 1'b0;
+    ring_base = base;
+    ring_gain = gain;
+    repeat (3) @(posedge clk_ref);
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk_ref);
+    write_register(4'h1, 16'(integer_part));
+    write_register(4'h2, 16'(fraction));
+    write_register(4'h0, 16'h0002);
+
+    limit = 0;
+    while (dut.u_sequencer.state != 5'd11 && dut.u_sequencer.state != 5'd12 && limit < 20000) begin
+      @(posedge clk_ref);
+      limit++;
+    end
+    #1;
+    target = 0.05 * (real'(integer_part) + real'(fraction) / 65536.0);
+    ideal  = 32.0 + (target / ring_frequency(int'(band), 32) - 1.0) / gain;
+    code   = int'(dut.u_sequencer.code);
+
+    $display("---- case %s: band %0d, code %0d, ideal code %0.2f, %0d cycles", label, band, code,
+             ideal, limit);
+    report({label, ": band"}, band == 4'(expected_band),
+           $sformatf("band %0d, expected %0d", band, expected_band));
+    report({label, ": band steps"}, dut.u_sequencer.steps == 2'(expected_steps),
+           $sformatf("%0d steps, expected %0d", dut.u_sequencer.steps, expected_steps));
+    if (expect_fail) begin
+      report({label, ": calibration failure parks the loop"},
+             cal_fail && gear == 2'd0 && dac_d == 6'(park_code) && dac_dith == 1'b0 &&
+             {en_bias, en_ldo, en_dac, en_ring, en_dtc} == 5'b11111,
+             $sformatf("cal_fail %0d, gear %0d, DAC %0d, status %h", cal_fail, gear, dac_d,
+                       dut.status));
+    end else begin
+      report({label, ": code within one of the ideal"}, !cal_fail && $abs(real'(code) - ideal) <= 1.0,
+             $sformatf("code %0d, ideal %0.2f", code, ideal));
+      limit = 0;
+      while (gear == 2'd0 && limit < 10) begin
+        @(posedge clk_ref);
+        limit++;
+      end
+      #1;
+      report({label, ": hands over in gear 1 at code x 64"},
+             gear == 2'd1 && dut.u_pi_filter.integral_word == {6'(code), 6'd0},
+             $sformatf("gear %0d, integrator %0d", gear, dut.u_pi_filter.integral_word));
+    end
+  endtask
+
+  initial begin
+    // 862.5 MHz: band 6 at code 40.7, band 7 would need code 5
+    run_case("17.25", 0.45, 0.00284, 17, 16384, 6, 1'b0, 0);
+    // 897.5 MHz with a weak DAC: band 6 needs code 65, so the search steps to band 7
+    run_case("17.95 interpolation above 59", 0.45, 0.002, 17, 62259, 7, 1'b0, 1);
+    // 450 MHz from a fast ring: band 0 needs a code below 4 and cannot step
+    run_case("9.0 below reach", 0.52, 0.00284, 9, 0, 0, 1'b1, 0, 4);
+    // 900 MHz from a slow ring: band 15 needs a code above 59
+    run_case("18.0 above reach", 0.15, 0.00284, 18, 0, 15, 1'b1, 0);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "search_tb failed");
+    $finish;
+  end
+
+endmodule
