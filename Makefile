@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
 
-.PHONY: setup test unit signoff loop locked loop-full plot-lock plot-tie block rtl-check clean
+.PHONY: setup test unit signoff loop locked model logic loop-full plot-lock plot-tie block rtl-check clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -26,6 +26,14 @@ signoff:
 # Settling run at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Block fits and the phase-domain model at one corner
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Reset test and the closed-loop cases of the logic around the model
+logic:
+	signoff sim $(CONFIG) logic
 
 # Lock transient of the settling run at tt, redrawn from its cycle file
 plot-lock:

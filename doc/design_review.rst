@@ -34,20 +34,25 @@ The findings are listed in the following table.
      - Three gears (32 and 2, 8 and 1/2, 2 and 1/64) with Ki times latency at
        most Kp/4. The divider restarts from the DTC output at hand-over.
      - RTL loop testbench, case of one DAC unit of preset error (``rtl/tb``);
-       transistor loop at tt. Cold lock and relock are not covered yet.
+       transistor loop at tt; logic bench cold-start cases and the model
+       bench's cold lock and relock at every corner.
    * - 2
      - One-sided band search at DAC mid-code picks a band whose DAC range
        misses the target at ss and N.F = 18.0.
      - high
      - One more window on the neighbouring band keeps the nearer one. The
        searches step a band when the code leaves 4 to 59.
-     - Not covered yet. The band search is not built.
+     - Logic bench cases band_boundary_below and band_boundary_above (0.2 %
+       either side of the boundary of bands 10 and 11) and cold_start_18_0,
+       with the tt parameters. The ss case is not run in the logic bench.
    * - 3
      - Lock detector blind to fast cycle slipping. An N.F step while locked
        keeps lock asserted for about 0.1 s.
      - high
      - Lock needs a 256-cycle divider count of 256 plus or minus 1.
-     - Not covered yet. The lock detector is not built.
+     - Logic bench cases ratio_step_locked (N.F step while locked, loss by
+       count, relock) and count_slip_clears_lock (two lost or extra edges
+       clear lock).
    * - 4
      - Sparse dither. Low bits near 0 or 63 give lone 56.9 ps phase steps
        inside the loop bandwidth, 45 to 50 ps peak to peak.
@@ -126,7 +131,8 @@ The findings are listed in the following table.
      - high
      - 32 equal signs return the filter to gear 2 and keep band and code. The
        search restarts only on repeated count errors or a clamped integrator.
-     - Not covered yet. The lock detector is not built (pending).
+     - Logic bench cases sign_run_returns_gear_2 and supply_step_locked
+       (a 1,500 ppm step while locked keeps band and code).
    * - 15
      - The 50 kHz bias filter cannot settle in the 3 us allowed before the
        band search. Settling to one DAC unit takes about 19 us.
@@ -141,7 +147,9 @@ The findings are listed in the following table.
      - The gain is trained at start-up with a residue pattern and must settle
        before lock, and LMS freezes while the residue carries no gain
        information.
-     - Not covered yet. LMS is not built (pending).
+     - Logic bench cases lms_training (40 % gain error at N.F = 9 + 1/1024)
+       and lock_waits_for_gain, and the planted fault that swaps the sign of
+       the LMS update, which both cases catch.
    * - 17
      - Range and overlap rows use DAC codes 0 and 63, which the search
        rejects.

@@ -172,7 +172,7 @@ The registers and their fields are listed in the following table.
      - 3
      - 0
      - RO
-     - LMS training has finished since the last hand-over.
+     - LMS training has finished since LMS was last restarted.
    * - 0xD
      - BAND_USED
      - 7:4
@@ -281,17 +281,28 @@ The sequencer steps are listed in the following table.
        band and code 4 or 59.
    * - 13
      - Standby
-     - Ring, LDO and DTC off. Band, DAC code and DTC gain are held.
+     - Ring, LDO and DTC off. Band, DAC code, DTC gain and the LMS training
+       state are held.
    * - 14 to 16
      - Wake
      - LDO wait, one 32 + 256 count at the held code, and a correction of
-       (c256 - 256) x 32 / (c48 - c16), rounded, before step 10.
+       (c256 - 256) x 32 / (c48 - c16), rounded, before step 10. A wake from
+       lock keeps the trained gain, so step 10 does not restart LMS and the
+       gears shift without the training hold. This needs standby to have been
+       entered from step 11 and no write to N_INTEGER or FRACTION since LMS
+       was last restarted, otherwise LMS trains again.
 
 A gear shift of the sequencer's loop needs a balanced window with three or
 more changes of sign. A ratio with N below 8, or N = 31 with a non-zero
 fraction, cannot be divided and parks at band 0 and code 4, or band 15 and
 code 59, when the LDO wait ends. The modulus (div_p) is held to 8 to 31 in
 every case.
+
+While the sequencer runs, the dither modulator feeds back (3 e1 - e2) / 2,
+rounded down, a noise transfer of (1 - z^-1)(1 - z^-1/2). A single dither
+unit cannot follow the swings of (1 - z^-1)^2, whose error then grows to
+several units at low bits near 16 and 48. With the sequencer idle the
+modulator keeps (1 - z^-1)^2.
 
 A code outside 4 to 59 after interpolation, final count or wake moves the band
 one step towards it and repeats the DAC search. After two such steps, or at

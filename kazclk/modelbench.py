@@ -405,8 +405,12 @@ def run(arguments):
     # model: cold start, then wake with the ring off either way
     start = resource.getrusage(resource.RUSAGE_SELF)
     analog, logic, cold = cold_start(parameters)
+    printed = set()
     for cycle, name in logic.events:
-        print(f"cold_{name.replace(' ', '_').replace('(', '').replace(')', '')}_cycle = {cycle}")
+        label = name.replace(" ", "_")
+        if label not in printed:
+            printed.add(label)
+            print(f"cold_{label}_cycle = {cycle}")
     print(f"cold_band = {logic.band}")
     print(f"cold_code = {logic.code}")
     print(f"cold_c16 = {logic.c16}")

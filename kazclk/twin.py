@@ -4,42 +4,99 @@
 from dataclasses import dataclass
 
 # -----------------------------------------------------------------------------
-# Sequencer constants, in reference cycles
+# Sequencer lengths, in reference cycles
 # -----------------------------------------------------------------------------
 WAIT_BIAS      = 128
-WAIT_LDO       = 640                    # reset value of the register field, units of 16
+LDO_WAIT       = 40                     # reset value of the register, units of 16 cycles
+WAIT_LDO       = 16 * LDO_WAIT
 SETTLE_BAND    = 16
 COUNT_BAND     = 64
-FIRST_BAND     = 8
 SETTLE_DAC     = 32
 COUNT_DAC      = 256
 COUNT_FINAL    = 512
-CODE_LOW       = 16
-CODE_HIGH      = 48
+SETTLE_WAKE    = 32
+COUNT_WAKE     = 256
+DIVIDE_BITS    = 19
+CODE_FIRST     = 16
+CODE_SECOND    = 48
+CODE_MID       = 32
 CODE_MIN       = 4
 CODE_MAX       = 59
 BAND_STEPS     = 2
+FIRST_BAND     = 8
+
+# -----------------------------------------------------------------------------
+# Lock detector
+# -----------------------------------------------------------------------------
 COUNT_LOCK     = 256
 LOCK_TOLERANCE = 1
-LOSS_TOLERANCE = 2
 SIGN_RUN       = 32
-COUNT_WAKE     = 256
+STEADY_RUN     = 16
 
+# -----------------------------------------------------------------------------
+# LMS
+# -----------------------------------------------------------------------------
 LMS_STEP       = 1
+LMS_COARSE     = 16
+LMS_FINE       = 2
 LMS_IDLE       = 16
-LMS_HISTORY    = 64
-LMS_TURNS      = 8
+LMS_WINDOW     = 32
+LMS_BALANCE    = 8
 LMS_MINIMUM    = 512
 
 # -----------------------------------------------------------------------------
-# PI filter and modulator constants, as in the RTL
+# PI filter and modulator
 # -----------------------------------------------------------------------------
 INTEGRAL_LOW  = 16 << 6
 INTEGRAL_HIGH = 4079 << 6
 WINDOW        = 32
 BALANCE       = 8
+CROSSINGS     = 3
 GAINS         = {1: (32, 128), 2: (8, 32), 3: (2, 1)}
 ERROR_LIMIT   = 1023
+MODULUS_RANGE = (8, 31)
+
+# -----------------------------------------------------------------------------
+# Sequencer steps, numbered as the status register reads them
+# -----------------------------------------------------------------------------
+STEPS = ("idle", "bias", "ldo", "band search", "neighbour", "dac first", "dac second", "interpolate",
+         "dac final", "correct", "restart", "track", "park", "standby", "wake ldo", "wake count",
+         "wake correct")
+(IDLE, BIAS, LDO, BAND_SEARCH, NEIGHBOUR, DAC_FIRST, DAC_SECOND, INTERPOLATE, DAC_FINAL, CORRECT, RESTART,
+ TRACK, PARK, STANDBY, WAKE_LDO, WAKE_COUNT, WAKE_CORRECT) = range(len(STEPS))
+
+# register fields: address, low bit, width
+REGISTERS = {
+    "close":       (0x0, 0, 1),
+    "start":       (0x0, 1, 1),
+    "standby":     (0x0, 2, 1),
+    "n_integer":   (0x1, 0, 5),
+    "fraction":    (0x2, 0, 16),
+    "band_manual": (0x3, 0, 4),
+    "preset":      (0x4, 0, 12),
+    "gain_manual": (0x5, 0, 13),
+    "dtc_step":    (0x6, 0, 7),
+    "dtc_offset":  (0x7, 0, 9),
+    "enables":     (0x8, 0, 5),
+    "gear_start":  (0x9, 0, 2),
+    "out_select":  (0xA, 0, 2),
+    "ldo_wait":    (0xB, 0, 8),
+    "force_band":  (0xC, 0, 1),
+    "force_code":  (0xC, 1, 1),
+    "force_gain":  (0xC, 2, 1),
+    "force_gear":  (0xC, 3, 1),
+    "forced_code": (0xC, 4, 6),
+    "forced_gear": (0xC, 12, 2),
+}
+
+
+def wrap(value, bits):
+    return value & ((1 << bits) - 1)
+
+
+def signed(value, bits):
+    value = wrap(value, bits)
+    return value - (1 << bits) if value >> (bits - 1) else value
 
 
 def round_half_away(numerator, denominator):
@@ -54,24 +111,45 @@ def round_half_away(numerator, denominator):
 # Datapath blocks
 # =============================================================================
 
-def dtc_code(run, residue, gain, step, offset):
-    """Coarse tap and fine load for a residue, as dtc_map computes them."""
+def divisor_of(step):
+    return 64 if step == 0 or step > 64 else step
+
+
+def dtc_code(run, residue, gain, step, offset, slot=False):
+    """Coarse tap, fine load and training period for a residue, as dtc_map computes them."""
+    divisor = divisor_of(step)
     complement = (~residue & 0xFFFF) if run else 0
-    scaled = ((gain * complement + 0x80000) >> 20) & 0x3FF
-    linear = offset + scaled
-    divisor = 64 if step == 0 or step > 64 else step
+    product = gain * complement
+    linear = wrap(offset + wrap((product + 0x80000) >> 20, 10), 11)
+    later = signed(offset + signed((signed(product + (gain << 16), 31) + 0x80000) >> 20, 12), 12)
+    earlier = signed(offset + signed((signed(product - (gain << 16), 31) + 0x80000) >> 20, 12), 12)
+    period = 0
+    if slot and run and residue >> 15 and wrap(later, 12) < 8 * divisor:
+        period, linear = 1, wrap(later, 11)
+    elif slot and run and not residue >> 15 and earlier >= 0:
+        period, linear = -1, wrap(earlier, 11)
     if linear >= 8 * divisor:
-        return 7, divisor - 1
-    return linear // divisor, linear % divisor
+        return 7, divisor - 1, period
+    return linear // divisor, wrap(linear % divisor, 6), period
+
+
+def centred_offset(gain, step):
+    """DTC offset that centres one ring period, in the 14-bit arithmetic of the top level."""
+    twice = signed(16 + signed(divisor_of(step) << 7, 14) - gain, 14)
+    return 0 if twice < 0 else wrap(twice >> 5, 9)
 
 
 class PiFilter:
+    """Gear-shifted bang-bang PI filter, one rising edge a step."""
+
     def __init__(self):
         self.integral = 2048 << 6
         self.gear = 0
         self.window_count = 0
         self.sign_sum = 0
         self.window_sum = 0
+        self.early_last = 0
+        self.crossings = 0
 
     def candidates(self, active, preset):
         kp, ki = GAINS.get(self.gear, GAINS[3])
@@ -79,40 +157,70 @@ class PiFilter:
         down = INTEGRAL_LOW if self.integral < INTEGRAL_LOW + ki else self.integral - ki
         if not active:
             return preset, preset, up, down
-        word_up = min((up >> 6) + kp, 4095)
-        word_down = max((down >> 6) - kp, 0)
+        word_up = 4095 if (up >> 6) + kp > 4095 else (up >> 6) + kp
+        word_down = 0 if (down >> 6) - kp < 0 else (down >> 6) - kp
         return word_up, word_down, up, down
 
-    def step(self, run, active, early, preset, gear_start=0):
-        _, _, up, down = self.candidates(active, preset)
-        sign_next = self.sign_sum - 1 if early else self.sign_sum + 1
-        balanced = -BALANCE <= sign_next <= BALANCE
-        last = self.window_count == WINDOW - 1
-        enter_gear3 = run and last and balanced and self.gear == 2
-        chosen = down if early else up
+    @property
+    def clamped(self):
+        return self.integral in (INTEGRAL_LOW, INTEGRAL_HIGH)
 
-        if not run or not active or last:
+    def _balanced(self, early, strict):
+        sign_next = self.sign_sum - 1 if early else self.sign_sum + 1
+        crossing = int(self.window_count != 0 and early != self.early_last)
+        balanced = -BALANCE <= sign_next <= BALANCE and (
+            not strict or wrap(self.crossings + crossing, 5) >= CROSSINGS)
+        return sign_next, crossing, balanced
+
+    def settled(self, run, active, early, strict):
+        return bool(run and active and self.window_count == WINDOW - 1 and self._balanced(early, strict)[2])
+
+    def step(self, run, active, early, preset, gear_start=0, gear_hold=0, gear_drop=False, strict=False):
+        _, _, up, down = self.candidates(active, preset)
+        sign_next, crossing, balanced = self._balanced(early, strict)
+        last = self.window_count == WINDOW - 1
+        enter_gear3 = run and last and balanced and self.gear == 2 and gear_hold == 0 and not gear_drop
+        chosen = down if early else up
+        total = self.window_sum + chosen
+
+        if not run or not active or gear_drop or last:
             window_sum = 0
         else:
-            window_sum = self.window_sum + chosen
+            window_sum = wrap(total, 23)
         if not active:
             integral = preset << 6
         elif enter_gear3:
-            integral = (self.window_sum + chosen) >> 5
+            integral = wrap(total, 23) >> 5
         else:
             integral = chosen
 
-        if not run:
-            gear, count, total = 0, 0, 0
-        elif not active:
-            gear, count, total = (1 if gear_start == 0 else gear_start), 0, 0
-        elif last:
-            gear = self.gear + 1 if balanced and self.gear != 3 else self.gear
-            count, total = 0, 0
+        if not run or not active or gear_drop or last:
+            crossings = 0
+        elif crossing and self.crossings != 31:
+            crossings = self.crossings + 1
         else:
-            gear, count, total = self.gear, self.window_count + 1, sign_next
-        self.integral, self.window_sum = integral, window_sum
-        self.gear, self.window_count, self.sign_sum = gear, count, total
+            crossings = self.crossings
+
+        gear, count, sign_sum = self.gear, self.window_count, self.sign_sum
+        if not run:
+            gear, count, sign_sum = 0, 0, 0
+        elif not active:
+            gear = gear_hold if gear_hold else (1 if gear_start == 0 else gear_start)
+            count, sign_sum = 0, 0
+        elif gear_drop and gear_hold == 0:
+            gear, count, sign_sum = 2, 0, 0
+        elif last:
+            if gear_hold:
+                gear = gear_hold
+            elif balanced and self.gear != 3:
+                gear = self.gear + 1
+            count, sign_sum = 0, 0
+        else:
+            if gear_hold:
+                gear = gear_hold
+            count, sign_sum = self.window_count + 1, sign_next
+        self.integral, self.window_sum, self.crossings, self.early_last = integral, window_sum, crossings, early
+        self.gear, self.window_count, self.sign_sum = gear, count, sign_sum
 
 
 class Modulator:
@@ -131,21 +239,44 @@ class Modulator:
         return shifted >> 6, unit, min(max(remainder, -ERROR_LIMIT), ERROR_LIMIT)
 
     def step(self, word_up, word_down, select_down):
-        feedback = 2 * self.error_1 - self.error_2
+        # second zero at z = 1/2, halved by an arithmetic shift, so floored
+        feedback = (3 * self.error_1 - self.error_2) >> 1
         code, unit, error = self._modulate(word_down if select_down else word_up, self.alternate, feedback)
         self.alternate ^= 1
         self.error_2, self.error_1 = self.error_1, error
         self.code, self.dither = code, unit
 
 
-class Accumulator:
-    def __init__(self):
-        self.residue = 0xFFFF
-        self.carry = 0
+class Ratio:
+    """Bit-serial signed division, rounded half away from zero, BITS + 1 cycles from start."""
 
-    def step(self, run, fraction):
-        total = (self.residue if run else 0xFFFF) + fraction
-        self.carry, self.residue = total >> 16, total & 0xFFFF
+    def __init__(self):
+        self.dividend = self.result = self.divisor = self.remainder = self.bit_count = 0
+        self.negative = self.busy = self.done = False
+        self.quotient = 0
+
+    def step(self, start, numerator, denominator):
+        self.done = False
+        if start:
+            magnitude = wrap(-numerator, 18) if numerator < 0 else numerator
+            self.dividend = wrap((magnitude << 1) + denominator, DIVIDE_BITS)
+            self.divisor = wrap(denominator << 1, 14)
+            self.negative = numerator < 0
+            self.remainder = self.result = 0
+            self.bit_count = DIVIDE_BITS
+            self.busy = True
+        elif self.busy:
+            trial = wrap((wrap(self.remainder, 14) << 1) | (self.dividend >> (DIVIDE_BITS - 1)), 15)
+            fits = trial >= self.divisor
+            final = wrap((self.result << 1) | fits, DIVIDE_BITS)
+            self.remainder = trial - self.divisor if fits else trial
+            self.result = final
+            self.dividend = wrap(self.dividend << 1, DIVIDE_BITS)
+            self.bit_count -= 1
+            if self.bit_count == 0:
+                limited = min(final, 2047)
+                self.busy, self.done = False, True
+                self.quotient = -limited if self.negative else limited
 
 
 # =============================================================================
@@ -172,322 +303,490 @@ class Outputs:
 
 
 class Twin:
-    """Loop logic one reference cycle at a time.
+    """Loop logic one reference cycle at a time, register for register.
 
-    outputs() gives the pins as they stand after a rising edge, and
-    step(early, edges) moves to the next edge with the sign that the
-    falling edge captured and the divider edges of the cycle just run.
+    The state after construction is the one after the internal reset lets
+    go. outputs() gives the pins as they stand after a rising edge, and
+    step(early, edges) runs the falling edge with the detector sign, the
+    divider edges of the cycle, and the next rising edge. Register fields
+    set as attributes hold from the next edge on.
     """
 
     def __init__(self, n_integer=17, fraction=0x4000, dtc_gain=2650, dtc_step=64, dtc_offset=32,
-                 ldo_wait=WAIT_LDO):
+                 ldo_wait=LDO_WAIT):
+        # registers
+        self.close = 0
+        self.start = 0
+        self.standby = 0
         self.n_integer = n_integer
         self.fraction = fraction
-        self.gain = dtc_gain
+        self.band_manual = FIRST_BAND
+        self.preset = 2048
+        self.gain_manual = dtc_gain
         self.dtc_step = dtc_step
         self.dtc_offset = dtc_offset
+        self.enables = 0
+        self.gear_start = 0
+        self.out_select = 0
         self.ldo_wait = ldo_wait
-        self.start = False
-        self.standby = False
+        self.force_band = self.force_code = self.force_gain = self.force_gear = 0
+        self.forced_code = 32
+        self.forced_gear = 3
+        self.staged = []
 
+        # sequencer
+        self.state = IDLE
+        self.timer = 0
+        self.snapshot = 0
+        self.band = FIRST_BAND
+        self.code = 0
+        self.bit_index = 3
+        self.any_kept = False
+        self.count_kept = self.count_rejected = 0
+        self.pair_band_kept = self.pair_count_kept = 0
+        self.c16 = self.c48 = 0
+        self.steps = 0
+        self.calibrated = False
+        self.resume = False
+        self.retrain = False
+        self.loss_count = 0
+        self.divide_start = False
+        self.numerator = 0
+        self.denominator = 1
+        self.ratio = Ratio()
+
+        # edge counter
+        self.binary = self.meta = self.synced = self.edges = 0
+
+        # datapath
+        self.accumulator = 0xFFFF
+        self.carry_held = 0
+        self.period_last = 0
+        self.div_p = 17
+        self.coarse = self.fine = 0
+        self.slot = False
+        self.residue_delay = self.residue_aligned = 0
+        self.period_delay = self.period_aligned = 0
+        self.div_rst = True
+        self.active = False
+        self.early = 0
+        self.fine_word = 2048
         self.filter = PiFilter()
         self.modulator = Modulator()
-        self.accumulator = Accumulator()
-        self.coarse, self.fine = dtc_code(False, 0, dtc_gain, dtc_step, dtc_offset)
-        self.modulus = n_integer
-        self.fine_word = 2048
 
-        self.band = FIRST_BAND
-        self.code = 32
-        self.enables = dict(bias=False, ldo=False, dac=False, ring=False, dtc=False)
-        self.divider_reset = True
-        self.close = False
-        self.active = False
-        self.counting = False
-        self.preset = 2048
-        self.c16 = self.c48 = None
-
-        self.lock = False
-        self.calibration_failed = False
-        self.losses = 0
-        self.training = False
+        # LMS
+        self.gain = 2650
+        self.residue_last = 0
+        self.still = 0
+        self.lms_count = 0
+        self.lms_sum = 0
+        self.fine_stage = False
+        self.train_count = 0
         self.trained = False
-        self.state = "idle"
+        self.acquired = False
+
+        # lock detector
+        self.lock_timer = 0
+        self.lock_snapshot = 0
+        self.counting = False
+        self.lock = False
+        self.loss = False
+        self.steady = False
+        self.last_early = 0
+        self.same = 0
+        self.drop = False
+
         self.cycle = 0
-        self.edges = 0
-        self.early = 0
         self.events = []
 
-        self.lms_history = []
-        self.lms_idle = 0
-        self.lms_last_residue = None
-        self.dtc_residues = [0xFFFF, 0xFFFF]
-        self.signs_alike = 0
-        self.last_sign = None
-        self._sequence = self._run()
-        next(self._sequence)
+    # ------------------------------------------------------------------ registers
+    def write(self, address, data):
+        """A register write that lands on the next rising edge; writes to read-only addresses are dropped."""
+        self.staged.append((address, data))
 
-    # ------------------------------------------------------------------ pins
+    def _commit_writes(self):
+        for address, data in self.staged:
+            for name, (where, low, width) in REGISTERS.items():
+                if where == address:
+                    setattr(self, name, (data >> low) & ((1 << width) - 1))
+        self.staged = []
+
+    # ------------------------------------------------------------------ views
+    @property
+    def automatic(self):
+        return self.state != IDLE
+
+    @property
+    def calibration_failed(self):
+        return self.state == PARK
+
+    @property
+    def step_name(self):
+        return STEPS[self.state]
+
+    @property
+    def training(self):
+        return self._adapt() and not self.trained and self.fraction != 0
+
+    def _sequence_outputs(self):
+        """enables, hold_dac, divider_run, fraction_run, fraction_off, close of the sequencer."""
+        state = self.state
+        enables, hold, divider, fraction_run, fraction_off, close = 0b11111, True, False, False, False, False
+        if state == IDLE:
+            enables = 0
+        elif state == BIAS:
+            enables = 0b00001
+        elif state in (LDO, WAKE_LDO):
+            enables = 0b00111
+        elif state == STANDBY:
+            enables = 0b00101
+        elif state in (BAND_SEARCH, NEIGHBOUR):
+            divider, fraction_off = True, True
+        elif state in (DAC_FIRST, DAC_SECOND, INTERPOLATE, DAC_FINAL, CORRECT, WAKE_COUNT, WAKE_CORRECT):
+            divider, fraction_run = True, True
+        elif state == TRACK:
+            hold, close = False, True
+        return enables, hold, divider, fraction_run, fraction_off, close
+
+    def _close(self):
+        return self._sequence_outputs()[5] if self.automatic else bool(self.close)
+
+    def _dtc_gain(self):
+        return self.gain if self.automatic and not self.force_gain else self.gain_manual
+
+    def _offset(self):
+        return centred_offset(self._dtc_gain(), self.dtc_step) if self.automatic else self.dtc_offset
+
+    def _preset(self):
+        return self.code << 6 if self.automatic else self.preset
+
+    def _map(self):
+        return dtc_code(self._close(), self.accumulator, self._dtc_gain(), self.dtc_step, self._offset(),
+                        self.slot)
+
+    def _acquire(self):
+        """LMS restart: a hand-over after a search, or after a ratio written since the last restart."""
+        return self.state == RESTART and not (self.resume and not self.retrain)
+
+    def _adapt(self):
+        return self.state == TRACK and self.acquired and not self.force_gain
+
+    def _gear_hold(self):
+        if self.force_gear:
+            return 3 if self.forced_gear == 0 else self.forced_gear
+        return 1 if self.state == TRACK and not self.trained else 0
+
     def outputs(self) -> Outputs:
-        open_loop = not self.close
-        return Outputs(band=self.band,
-                       dac_code=self.code if open_loop or self.state == "standby" else self.modulator.code,
-                       dither=0 if open_loop or self.state == "standby" else self.modulator.dither,
-                       dtc_coarse=self.coarse, dtc_fine=self.fine, modulus=self.modulus,
-                       divider_reset=self.divider_reset,
-                       en_bias=self.enables["bias"], en_ldo=self.enables["ldo"], en_dac=self.enables["dac"],
-                       en_ring=self.enables["ring"], en_dtc=self.enables["dtc"])
+        enables = self._sequence_outputs()[0] if self.automatic else self.enables
+        held = self.automatic and self._sequence_outputs()[1]
+        if self.force_code:
+            dac, dither = self.forced_code, 0
+        elif held:
+            dac, dither = self.code, 0
+        else:
+            dac, dither = self.modulator.code, self.modulator.dither
+        return Outputs(band=self.band if self.automatic else self.band_manual, dac_code=dac, dither=dither,
+                       dtc_coarse=self.coarse, dtc_fine=self.fine, modulus=self.div_p,
+                       divider_reset=bool(self.div_rst), en_bias=bool(enables & 1), en_ldo=bool(enables & 2),
+                       en_dac=bool(enables & 4), en_ring=bool(enables & 8), en_dtc=bool(enables & 16))
 
-    # ------------------------------------------------------------------ one edge
+    # ------------------------------------------------------------------ one cycle
     def step(self, early: int, edges: int) -> None:
+        self._fall(early)
+        self.binary = wrap(self.binary + edges, 12)
+        self._rise()
         self.cycle += 1
-        self.edges = edges
-        if self.state != "standby":
-            self._datapath(early)
-        self.early = early
-        self._sequence.send(None)
 
-    def _datapath(self, early):
-        run = self.close
-        word_up, word_down, _, _ = self.filter.candidates(self.active, self.preset)
-        old_carry = self.accumulator.carry
-        residue_before = self.accumulator.residue
-        self._lms(early, residue_before)
-        self.accumulator.step(run or self.counting, self.fraction)
-        self.coarse, self.fine = dtc_code(run, residue_before, self.gain, self.dtc_step, self.dtc_offset)
-        self.dtc_residues = [self.dtc_residues[1], residue_before if run else 0xFFFF]
-        self.filter.step(run, self.active, early, self.preset)
+    def _fall(self, sign):
+        period = self._map()[2]
+        modulus = self.n_integer + self.carry_held + period - self.period_last
+        self.div_p = min(max(modulus, MODULUS_RANGE[0]), MODULUS_RANGE[1])
+        self.early = int(sign)
+
+    def _rise(self):
+        early = self.early
+        automatic = self.automatic
+        _, _, divider_run, fraction_run, fraction_off, _ = self._sequence_outputs()
+        close = self._close()
+        track = self.state == TRACK
+        coarse, fine, period = self._map()
+        preset = self._preset()
+        word_up, word_down, _, _ = self.filter.candidates(self.active, preset)
+        settled = self.filter.settled(close, self.active, early, automatic)
+        gear_hold = self._gear_hold()
+        integral_word = self.filter.integral >> 6
+        clamped = self.filter.clamped
+
+        # LMS
+        load = not automatic or self.force_gain
+        adapt = self._adapt()
+        fraction_zero = self.fraction == 0
+        residue = self.residue_aligned
+        moved = residue != self.residue_last
+        frozen = fraction_zero or self.still >= LMS_IDLE
+        training = adapt and not self.trained and not fraction_zero
+        informative = training and self.period_aligned != 0
+        update = informative or (adapt and self.trained and moved and not frozen)
+        step = LMS_STEP if not training else LMS_FINE if self.fine_stage else LMS_COARSE
+        upper = (residue >> 15) if self.period_aligned == 0 else self.period_aligned == -1
+        up = early == int(upper)
+        gain = self.gain
+        if load:
+            gain = self.gain_manual
+        elif update:
+            gain = (8191 if gain > 8191 - step else gain + step) if up else (0 if gain < step else gain - step)
+        still = 0 if moved else min(self.still + 1, LMS_IDLE) if self.still < LMS_IDLE else self.still
+
+        lms_count, lms_sum, fine_stage = self.lms_count, self.lms_sum, self.fine_stage
+        train_count, trained = self.train_count, self.trained
+        acquire = self._acquire()
+        if acquire or load:
+            lms_count, lms_sum, fine_stage, train_count, trained = 0, 0, False, 0, False
+        elif adapt and not self.trained:
+            if self.train_count < LMS_MINIMUM - 1:
+                train_count += 1
+            sum_next = self.lms_sum + (1 if up else -1)
+            if fraction_zero:
+                if self.train_count == LMS_MINIMUM - 1:
+                    trained = True
+            elif informative:
+                if self.lms_count == LMS_WINDOW - 1:
+                    lms_count, lms_sum = 0, 0
+                    if -LMS_BALANCE <= sum_next <= LMS_BALANCE:
+                        fine_stage = True
+                        if self.fine_stage and self.train_count == LMS_MINIMUM - 1:
+                            trained = True
+                else:
+                    lms_count, lms_sum = self.lms_count + 1, sum_next
+
+        # lock detector
+        count = wrap(self.edges - self.lock_snapshot, 12)
+        good = COUNT_LOCK - LOCK_TOLERANCE <= count <= COUNT_LOCK + LOCK_TOLERANCE
+        ready = self.filter.gear == 3 and self.trained
+        steady = self.steady
+        if self.lock_timer == COUNT_LOCK or not self.counting:
+            steady = True
+        elif self.same >= STEADY_RUN - 1:
+            steady = False
+        lock_timer, lock_snapshot, counting, lock, loss = (self.lock_timer, self.lock_snapshot, self.counting,
+                                                           self.lock, False)
+        if not track:
+            lock_timer, counting, lock = 0, False, False
+        elif self.lock and clamped:
+            lock, loss, counting = False, True, False
+        elif not self.counting:
+            if ready:
+                lock_snapshot, lock_timer, counting = self.edges, 1, True
+        elif self.lock_timer == COUNT_LOCK:
+            lock_snapshot, lock_timer = self.edges, 1
+            counting = self.lock or ready
+            if self.lock and not good:
+                lock, loss, counting = False, True, False
+            elif ready and good and self.steady:
+                lock = True
+        else:
+            lock_timer = self.lock_timer + 1
+        drop = False
+        if not track or early != self.last_early:
+            same = 1
+        elif self.same == SIGN_RUN - 1 and self.lock:
+            same, drop = 0, True
+        elif self.same < SIGN_RUN - 1:
+            same = self.same + 1
+        else:
+            same = self.same
+
+        # sequencer
+        self._sequence(integral_word)
+
+        # datapath registers
+        run_accumulator = close or fraction_run
+        fraction = 0 if fraction_off else self.fraction
+        total = (self.accumulator if run_accumulator else 0xFFFF) + fraction
+        slot = training and not self.slot
+        acquired = False if not track else (True if settled else self.acquired)
+        self.filter.step(close, self.active, early, preset, 0 if automatic else self.gear_start, gear_hold,
+                         self.drop, automatic)
         self.modulator.step(word_up, word_down, early)
+
+        self.meta, self.synced, self.edges = self.binary, self.meta, self.synced
+        self.residue_delay, self.residue_aligned = self.accumulator, self.residue_delay
+        self.period_delay, self.period_aligned = period, self.period_delay
+        self.carry_held, self.accumulator, self.period_last = total >> 16, total & 0xFFFF, period
+        self.coarse, self.fine, self.slot, self.acquired = coarse, fine, slot, acquired
+        self.div_rst, self.active = not (close or divider_run), close
         self.fine_word = word_down if early else word_up
-        # Modulus launched on the falling edge from the carry of the last rising edge.
-        searching = self.state == "band"
-        self.modulus = self.n_integer + (0 if searching else old_carry)
-        self.active = self.close
-        self._signs(early)
+        self.gain, self.residue_last, self.still = gain, residue, still
+        self.lms_count, self.lms_sum, self.fine_stage = lms_count, lms_sum, fine_stage
+        self.train_count = train_count
+        self.lock_timer, self.lock_snapshot, self.counting, self.loss = lock_timer, lock_snapshot, counting, loss
+        self.steady, self.last_early, self.same, self.drop = steady, early, same, drop
+        if any(address in (0x1, 0x2) for address, _ in self.staged):
+            self.retrain = True
+        elif acquire:
+            self.retrain = False
+        self._commit_writes()
 
-    # ------------------------------------------------------------------ LMS
-    def _lms(self, early, residue):
-        """Sign-sign update of the DTC gain from the sign of this edge.
-
-        The sign at an edge belongs to the DTC code that the residue of two
-        edges before set, because the map registers it and the DTC takes it
-        in the middle of the next cycle.
-        """
-        if not (self.training and self.close and self.active):
-            return
-        acting = self.dtc_residues[0]
-        if self.fraction == 0:
-            return
-        if self.lms_last_residue is not None and acting == self.lms_last_residue:
-            self.lms_idle += 1
-        else:
-            self.lms_idle = 0
-        moved = self.lms_last_residue is not None and acting != self.lms_last_residue
-        self.lms_last_residue = acting
-        if not moved or self.lms_idle >= LMS_IDLE:
-            return
-        error_sign = -1 if early else 1
-        residue_sign = 1 if acting >= 0x8000 else -1
-        # A late divider edge on a low residue means the DTC swing is short,
-        # so the gain grows.
-        direction = -error_sign * residue_sign
-        self.gain = min(max(self.gain + LMS_STEP * direction, 0), 8191)
-        self.lms_history = (self.lms_history + [direction])[-LMS_HISTORY:]
-
-    def _lms_turns(self):
-        return sum(1 for a, b in zip(self.lms_history, self.lms_history[1:]) if a != b)
-
-    def _signs(self, early):
-        if self.last_sign == early:
-            self.signs_alike += 1
-        else:
-            self.signs_alike = 1
-        self.last_sign = early
+        # events
+        cycle = self.cycle + 1
+        if trained and not self.trained:
+            self.events.append((cycle, "trained"))
+        if lock and not self.lock:
+            self.events.append((cycle, "lock"))
+        if loss:
+            self.events.append((cycle, "loss"))
+        self.trained, self.lock = trained, lock
 
     # ------------------------------------------------------------------ sequencer
-    def _wait(self, cycles):
-        for _ in range(cycles):
-            yield
-
-    def _count(self, cycles):
-        total = 0
-        for _ in range(cycles):
-            yield
-            total += self.edges
-        return total
-
-    def _mark(self, name):
-        self.events.append((self.cycle, name))
-
-    def _run(self):
-        yield
-        while not self.start:
-            yield
-        self._mark("start")
-        self.state = "bias"
-        self.enables["bias"] = True
-        yield from self._wait(WAIT_BIAS)
-        self._mark("ldo")
-        self.state = "ldo"
-        self.enables.update(dac=True, ldo=True)
-        self.code = 32
-        yield from self._wait(self.ldo_wait)
-        while True:
-            yield from self._calibrate()
-            if self.calibration_failed:
-                while True:
-                    yield
-            restart = yield from self._acquire_and_hold()
-            if restart == "search":
-                continue
-
-    def _calibrate(self):
-        self._mark("band search")
-        self.close = False
-        self.counting = False
-        self.code = 32
-        self.enables.update(ring=True, dtc=True)
-        self.divider_reset = False
-        self.state = "band"
-        band = 0
-        count = None
-        trial = None
-        for bit in (3, 2, 1, 0):
-            trial = band | (1 << bit)
-            self.band = trial
-            yield from self._wait(SETTLE_BAND)
-            count = yield from self._count(COUNT_BAND)
-            if count < COUNT_BAND:
-                band = trial
-        neighbour = trial + 1 if count < COUNT_BAND else trial - 1
-        if 0 <= neighbour <= 15:
-            self.band = neighbour
-            yield from self._wait(SETTLE_BAND)
-            other = yield from self._count(COUNT_BAND)
-            band = neighbour if abs(other - COUNT_BAND) < abs(count - COUNT_BAND) else trial
-        self.band = band
-        self._mark("DAC search")
-        self.state = "dac"
-        self.counting = True
-        steps = 0
-        while True:
-            code = yield from self._dac_search()
-            if CODE_MIN <= code <= CODE_MAX:
-                self.code = code
-                return
-            step = 1 if code > CODE_MAX else -1
-            if steps >= BAND_STEPS or not 0 <= self.band + step <= 15:
-                break
-            steps += 1
-            self.band += step
-        self.calibration_failed = True
-        self.code = min(max(code, CODE_MIN), CODE_MAX)
-        self._mark("calibration failed")
-
-    def _dac_search(self):
-        self.code = CODE_LOW
-        yield from self._wait(SETTLE_DAC)
-        self.c16 = yield from self._count(COUNT_DAC)
-        self.code = CODE_HIGH
-        yield from self._wait(SETTLE_DAC)
-        self.c48 = yield from self._count(COUNT_DAC)
+    def _sequence(self, integral_word):
+        """Next state of the sequencer, from the registers as they stand before the edge."""
+        state, timer = self.state, self.timer
+        if state in (BAND_SEARCH, NEIGHBOUR):
+            settle, window = SETTLE_BAND, COUNT_BAND
+        elif state == DAC_FINAL:
+            settle, window = SETTLE_DAC, COUNT_FINAL
+        elif state == WAKE_COUNT:
+            settle, window = SETTLE_WAKE, COUNT_WAKE
+        else:
+            settle, window = SETTLE_DAC, COUNT_DAC
+        window_end = timer == settle + window
+        measured = wrap(self.edges - self.snapshot, 12)
         slope = self.c48 - self.c16
-        if slope <= 0:
-            return -1
-        code = CODE_LOW + round_half_away((CODE_HIGH - CODE_LOW) * (COUNT_DAC - self.c16), slope)
-        if not 0 <= code <= 63:
-            return code
-        self.code = code
-        yield from self._wait(SETTLE_DAC)
-        final = yield from self._count(COUNT_FINAL)
-        return code - round_half_away((final - COUNT_FINAL) * (CODE_HIGH - CODE_LOW), 2 * slope)
+        reference = COUNT_FINAL if state == DAC_FINAL else COUNT_WAKE
+        error_count = 256 - self.c16 if state == DAC_SECOND else measured - reference
+        quotient = self.ratio.quotient
+        code_next = signed(CODE_FIRST + quotient if state == INTERPOLATE else self.code - quotient, 13)
 
-    def _acquire_and_hold(self):
-        while True:
-            self._mark("acquire")
-            self.state = "acquire"
-            self.counting = False
-            self.preset = self.code * 64
-            self.close = False
-            self.divider_reset = True
-            yield
-            self.divider_reset = False
-            self.close = True
-            self.training = self.fraction != 0
-            self.lms_history = []
-            self.lms_last_residue = None
-            started = self.cycle
-            result = yield from self._lock(started)
-            if result == "standby":
-                result = yield from self._sleep()
-            if result == "search":
-                return "search"
+        # band search
+        keep = measured < COUNT_BAND
+        bit = 1 << self.bit_index
+        band_after = self.band if keep else self.band & ~bit & 15
+        count_low = measured if keep else self.count_kept
+        count_high = self.count_rejected if keep else measured
+        if not (self.any_kept or keep):
+            neighbour, pair_band, pair_count = 0, 1, count_high
+        else:
+            neighbour = 14 if band_after == 15 else band_after + 1
+            pair_band, pair_count = band_after, count_low
 
-    def _lock(self, started):
-        while True:
-            if self.training and self._lms_turns() >= LMS_TURNS and self.cycle - started >= LMS_MINIMUM:
-                self.training = False
-                self.trained = True
-                self._mark("trained")
-            if self.standby:
-                return "standby"
-            if self.filter.gear == 3 and not self.training:
-                count = yield from self._count(COUNT_LOCK)
-                if self.filter.gear == 3 and abs(count - COUNT_LOCK) <= LOCK_TOLERANCE:
-                    break
-                continue
-            yield
-        self.lock = True
-        self.state = "lock"
-        self._mark("lock")
-        while True:
-            count = 0
-            for _ in range(COUNT_LOCK):
-                yield
-                count += self.edges
-                if self.standby:
-                    return "standby"
-                if self.filter.integral in (INTEGRAL_LOW, INTEGRAL_HIGH):
-                    return self._lose("clamp")
-                if self.signs_alike >= SIGN_RUN and self.filter.gear == 3:
-                    self.filter.gear = 2
-                    self.filter.window_count = 0
-                    self.filter.sign_sum = 0
-                    self._mark("gear 2")
-            if abs(count - COUNT_LOCK) >= LOSS_TOLERANCE:
-                return self._lose("count")
+        new = dict(state=state, timer=wrap(timer + 1, 12), divide_start=False)
+        if timer == settle:
+            new["snapshot"] = self.edges
 
-    def _lose(self, reason):
-        self.lock = False
-        self.losses += 1
-        self.close = False
-        self._mark(f"loss of lock ({reason})")
-        return "search"
+        def go(next_state, **more):
+            new.update(state=next_state, timer=0, **more)
 
-    def _sleep(self):
-        self._mark("standby")
-        self.lock = False
-        self.state = "standby"
-        self.code = self.filter.integral >> 12
-        self.enables.update(ring=False, ldo=False, dtc=False)
-        self.divider_reset = True
-        while self.standby:
-            yield
-        self._mark("wake")
-        self.enables["ldo"] = True
-        yield from self._wait(self.ldo_wait)
-        self.enables.update(ring=True, dtc=True)
-        self.divider_reset = False
-        self.close = False
-        self.state = "wake"
-        self.counting = True
-        count = yield from self._count(COUNT_WAKE)
-        code = self.code - round_half_away((count - COUNT_WAKE) * (CODE_HIGH - CODE_LOW), self.c48 - self.c16)
-        if code > CODE_MAX and self.band < 15:
-            self.band += 1
-            code = 32
-        elif code < CODE_MIN and self.band > 0:
-            self.band -= 1
-            code = 32
-        self.code = min(max(code, CODE_MIN), CODE_MAX)
-        return "acquire"
+        def fail(park_code):
+            go(PARK, code=park_code)
+
+        def begin_search():
+            go(BAND_SEARCH, band=FIRST_BAND, bit_index=3, any_kept=False, code=CODE_MID, steps=0, resume=False)
+
+        def begin_dac():
+            go(DAC_FIRST, code=CODE_FIRST)
+
+        def check_code(next_state):
+            faster = code_next > CODE_MAX
+            if faster or code_next < CODE_MIN:
+                if self.steps == BAND_STEPS or (faster and self.band == 15) or (not faster and self.band == 0):
+                    fail(CODE_MAX if faster else CODE_MIN)
+                else:
+                    new.update(steps=self.steps + 1, band=self.band + 1 if faster else self.band - 1)
+                    begin_dac()
+            else:
+                go(next_state, code=wrap(code_next, 6))
+
+        def divide(numerator, denominator):
+            new.update(numerator=signed(numerator, 18), denominator=wrap(denominator, 13), divide_start=True)
+
+        ldo_done = timer >= wrap((self.ldo_wait << 4) - 1, 12) or self.ldo_wait == 0
+
+        if not self.start:
+            new.update(state=IDLE, timer=0, calibrated=False, resume=False)
+        elif self.standby and state not in (STANDBY, IDLE):
+            go(STANDBY)
+            if state == TRACK:
+                new["code"] = 63 if integral_word > 4063 else wrap((integral_word + 32) >> 6, 6)
+                new["resume"] = True
+        elif state == IDLE:
+            go(BIAS, loss_count=0, code=CODE_MID)
+        elif state == BIAS:
+            if timer == WAIT_BIAS - 1:
+                go(LDO, code=CODE_MID)
+        elif state == LDO:
+            if ldo_done:
+                if self.n_integer < 8:
+                    new["band"] = 0
+                    fail(CODE_MIN)
+                elif self.n_integer == 31 and self.fraction != 0:
+                    new["band"] = 15
+                    fail(CODE_MAX)
+                else:
+                    begin_search()
+        elif state == BAND_SEARCH:
+            if window_end:
+                new["timer"] = 0
+                if keep:
+                    new.update(any_kept=True, count_kept=measured)
+                else:
+                    new["count_rejected"] = measured
+                if self.bit_index != 0:
+                    new.update(band=band_after | (bit >> 1), bit_index=self.bit_index - 1)
+                else:
+                    new.update(state=NEIGHBOUR, band=neighbour, pair_band_kept=pair_band, pair_count_kept=pair_count)
+        elif state == NEIGHBOUR:
+            if window_end:
+                if abs(measured - COUNT_BAND) >= abs(self.pair_count_kept - COUNT_BAND):
+                    new["band"] = self.pair_band_kept
+                begin_dac()
+        elif state == DAC_FIRST:
+            if window_end:
+                go(DAC_SECOND, c16=measured, code=CODE_SECOND)
+        elif state == DAC_SECOND:
+            if window_end:
+                go(INTERPOLATE, c48=measured)
+                if measured > self.c16:
+                    divide(error_count << 5, measured - self.c16)
+        elif state == INTERPOLATE:
+            if slope <= 0:
+                fail(CODE_MID)
+            elif self.ratio.done:
+                check_code(DAC_FINAL)
+        elif state == DAC_FINAL:
+            if window_end:
+                go(CORRECT)
+                divide(error_count << 5, slope << 1)
+        elif state == CORRECT:
+            if self.ratio.done:
+                new["calibrated"] = True
+                check_code(RESTART)
+        elif state == RESTART:
+            go(TRACK, resume=False)
+        elif state == TRACK:
+            if self.loss:
+                new["loss_count"] = min(self.loss_count + 1, 255)
+                begin_search()
+        elif state == STANDBY:
+            if not self.standby:
+                go(WAKE_LDO if self.calibrated else LDO)
+        elif state == WAKE_LDO:
+            if ldo_done:
+                go(WAKE_COUNT, steps=0)
+        elif state == WAKE_COUNT:
+            if window_end:
+                go(WAKE_CORRECT)
+                divide(error_count << 5, slope)
+        elif state == WAKE_CORRECT:
+            if self.ratio.done:
+                check_code(RESTART)
+
+        if self.force_band:
+            new["band"] = self.band_manual
+        if self.force_code:
+            new["code"] = self.forced_code
+
+        self.ratio.step(self.divide_start, self.numerator, self.denominator)
+        if new["state"] != state:
+            self.events.append((self.cycle + 1, STEPS[new["state"]]))
+        for name, value in new.items():
+            setattr(self, name, value)

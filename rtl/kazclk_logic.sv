@@ -136,6 +136,7 @@ module kazclk_logic (
     .loss          (loss),
     .ratio_low     (n_integer < 5'd8),
     .ratio_high    (n_integer == 5'd31 && fraction != 16'd0),
+    .ratio_write   (reg_we && (reg_addr == 4'h1 || reg_addr == 4'h2)),
     .running       (automatic_mode),
     .enables       (sequence_enables),
     .band          (sequence_band),

@@ -18,6 +18,7 @@ module sequencer (
   input  logic        loss,
   input  logic        ratio_low,
   input  logic        ratio_high,
+  input  logic        ratio_write,
 
   output logic        running,
   output logic [4:0]  enables,
@@ -85,6 +86,7 @@ module sequencer (
   logic [11:0]        pair_count_kept;
   logic [1:0]         steps;
   logic               calibrated;
+  logic               resume, retrain;
   logic signed [12:0] slope;
 
   assign step    = state;
@@ -92,7 +94,9 @@ module sequencer (
   assign track   = state == TRACK;
   assign parked  = state == PARK;
   assign resting = state == STANDBY;
-  assign acquire = state == RESTART;
+  // A wake from lock keeps the trained DTC gain, so only a hand-over that
+  // follows a search, or a ratio written since the last training, restarts LMS.
+  assign acquire = state == RESTART && !(resume && !retrain);
 
   // ---------------------------------------------------------------- outputs
   always_comb begin
@@ -222,6 +226,8 @@ module sequencer (
       c_second       <= 12'd0;
       steps          <= 2'd0;
       calibrated     <= 1'b0;
+      resume         <= 1'b0;
+      retrain        <= 1'b0;
       loss_count     <= 8'd0;
       divide_start   <= 1'b0;
       numerator      <= 18'sd0;
@@ -236,11 +242,14 @@ module sequencer (
         state      <= IDLE;
         timer      <= 12'd0;
         calibrated <= 1'b0;
+        resume     <= 1'b0;
       end else if (standby && state != STANDBY && state != IDLE) begin
         state <= STANDBY;
         timer <= 12'd0;
-        if (state == TRACK)
-          code <= (integral_word > 12'd4063) ? 6'd63 : 6'((integral_word + 12'd32) >> 6);
+        if (state == TRACK) begin
+          code   <= (integral_word > 12'd4063) ? 6'd63 : 6'((integral_word + 12'd32) >> 6);
+          resume <= 1'b1;
+        end
       end else begin
         case (state)
           // start-up waits
@@ -343,8 +352,9 @@ module sequencer (
 
           // hand-over and lock
           RESTART: begin
-            state <= TRACK;
-            timer <= 12'd0;
+            state  <= TRACK;
+            timer  <= 12'd0;
+            resume <= 1'b0;
           end
 
           TRACK:
@@ -392,6 +402,11 @@ module sequencer (
         endcase
       end
 
+      if (ratio_write)
+        retrain <= 1'b1;
+      else if (acquire)
+        retrain <= 1'b0;
+
       // test overrides win over every step
       if (force_band)
         band <= forced_band;
@@ -409,6 +424,7 @@ module sequencer (
     any_kept  <= 1'b0;
     code      <= 6'(CODE_MID);
     steps     <= 2'd0;
+    resume    <= 1'b0;
   endtask
 
   task automatic begin_dac();

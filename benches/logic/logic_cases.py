@@ -338,6 +338,7 @@ async def standby_wake(dut):
         checks.check("band held in standby", {cycle.outputs["band"] for cycle in asleep} == {band})
         status = await harness.get_field("standby")
         checks.check("standby status", status == 1, f"0x0D bit 2 = {status}")
+        await harness.watch("trained")
 
         harness.analog.ring_offset(10000)
         wake = harness.now()
@@ -356,12 +357,46 @@ async def standby_wake(dut):
         checks.check("one counting pass before acquisition",
                      acquire is not None and distinct <= 2 and acquire <= wait_ldo + WINDOW + 64,
                      f"acquisition {acquire} cycles after wake, {distinct} DAC codes on the way")
+        trained = [harness.watched_field(cycle, "trained") for cycle in awake]
+        known = [bit for bit in trained if bit is not None]
+        checks.check("training kept through wake", bool(known) and all(known),
+                     f"trained bit set in {sum(known)} of {len(known)} cycles read after wake")
         after = await harness.get_field("loss_count")
         checks.check("wake counts no loss of lock", after == losses, f"{losses} then {after}")
         if relocked is not None:
             locked = harness.now()
             await harness.cycles_pass(WINDOW)
             locked_window(harness, checks, locked, 17.25, "after wake", offset_ppm=10000)
+    finish(checks, started, relock_cycles=relocked)
+
+
+@cocotb.test()
+async def standby_ratio_write_retrains(dut):
+    """A ratio written in standby makes the wake train the DTC gain again."""
+    started = time.process_time()
+    ratio = 17.5
+    harness, checks, waited = await locked_start(dut, "standby_ratio_write_retrains", 17.25)
+    if waited is not None:
+        await harness.cycles_pass(64)
+        await harness.set_field("standby", 1)
+        await harness.cycles_pass(WINDOW)
+        await harness.set_field("fraction", split(ratio)[1])
+        await harness.watch("trained")
+        wake = harness.now()
+        await harness.set_field("standby", 0)
+        relocked = await wait_lock(harness, LOCK_LIMIT)
+        checks.check("relock after wake", relocked is not None, f"after {relocked} cycles" if relocked else "none")
+        trained = [harness.watched_field(cycle, "trained") for cycle in harness.cycles[wake:]]
+        checks.check("training restarted after wake", 0 in trained,
+                     f"trained bit clear in {trained.count(0)} cycles after wake")
+        if relocked is not None:
+            locked = harness.now()
+            gain = await harness.get_field("gain")
+            right = right_gain(harness.parameters, ratio)
+            checks.check("gain within 5 % of the right one at lock", abs(gain / right - 1) <= GAIN_TOLERANCE,
+                         f"{gain} against {right:.0f}")
+            await harness.cycles_pass(WINDOW)
+            locked_window(harness, checks, locked, ratio, "after wake")
     finish(checks, started)
 
 
