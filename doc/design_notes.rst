@@ -1928,3 +1928,150 @@ needs the phase-domain model's sweep; neither is built, and det_jitter stays
 pending at tt and ff with its figures. Command, for the closed run of a
 corner (unit ratio, pole, Q):
 ``python3 -m kazclk.dither build/signoff/kazclk.sim.locked/spec/locked/tt/closed 0.0032005 6.17e6 0.66``.
+
+6. Logic and model
+==================
+
+The logic's start-up sequencer, searches, LMS, lock detector, standby and
+register block were first written from one sequencer table, and the model's
+Python twin of the logic from the same table at the same time. The logic
+bench (cocotb around the RTL in Icarus, with the model's analog side at the
+tt parameters of ``kazclk/params_tt.json``) then found the failures below.
+Its first run gave 22 failed checks in 15 cases, its last 0 in 18 cases.
+The twin was then rewritten after the RTL, and the shared case of
+``tests/test_twin_rtl.py`` (cold start at N.F = 17.25, lock, standby, wake
+and relock, 5,122 cycles at tt) gives no difference in any of its 19
+compared signals.
+
+6.1 Training pattern of half a ring period
+------------------------------------------
+
+LMS was trained by adding half a ring period to the residue on alternate
+cycles. A divider edge moves only by whole ring periods, so the pattern put
+a phase error of about half a period on every other cycle. The loop saw a
+dead zone that wide, balanced windows were faked and the gain error stayed
+hidden. From a gain of 1921 against 3202 the gain reached only 1942 at lock.
+The pattern now moves the DTC code and the divider edge together by one
+whole ring period, where the moved code stays inside the eight taps, and the
+loop is held in gear 1 until training ends. The gain then went from 1921 to
+about 3150 in about 250 cycles.
+
+6.2 Balanced window from one zero crossing
+------------------------------------------
+
+At N.F = 18.0 the phase ramped from +570 ps through zero inside one window
+of 32 signs, which counted as balanced. Gear 3 was entered at the window's
+mean, about 10 LSB from the lock word, and the phase then drifted by 7 to
+11 ps a cycle, which gear 3's integral gain cannot pull in. Lock was still
+declared on the 256 +/- 1 count with the detector 1 to 10 ns from its trip
+point. A gear shift of the sequencer's loop now needs three or more changes
+of sign in its window, and lock needs a count window with no run of 16
+equal signs.
+
+6.3 LMS trained bit with a 40 % gain error
+------------------------------------------
+
+Training first ended after eight reversals of the update within 64 updates.
+Sign-sign updates on an unlocked loop reverse often whatever the gain, so
+the bit rose with the gain 40 % off, and lock did not wait for the gain.
+Training now takes 16 LSB steps, then 2 LSB steps, and ends only after a
+balanced window of 32 updates at each step size and no earlier than 512
+cycles. A gain 40 % off moves every update the same way and cannot end it.
+
+6.4 Divider modulus out of range
+--------------------------------
+
+N = 31 with a carry, or N of 30 and more with the training pattern's N + 2,
+wrapped the 5-bit modulus to 0 or 1. The modulus is now held to 8 to 31, and
+a ratio that the divider cannot reach (N below 8, or 31 with a fraction)
+parks the loop with the calibration-failure flag when the LDO wait ends.
+
+6.5 DTC offset for one ratio
+----------------------------
+
+The DTC offset register held the value that centres one ring period at
+N.F = 17.25. At N = 9 the longer period saturated the DTC. The sequencer now
+centres the range from the gain in use, round((8 step - gain/16) / 2). The
+manual path keeps the register.
+
+6.6 Wake retrained LMS
+----------------------
+
+Wake first restarted LMS training, which holds gear 1 for at least 512
+cycles although standby keeps the gain. A wake from lock now keeps the
+trained gain unless N or F was written since training. The relock of the
+logic bench's standby case fell from 2,138 to 1,626 cycles.
+
+6.7 Dither modulator overload
+-----------------------------
+
+One locked cycle of the band-boundary case lay 54.4 ps from the trip point.
+A replay of the logic's outputs through the model split it into about 46 ps
+from the dither modulator and about 8 ps from the model's DTC taps. The
+modulator has one dither unit on a code that alternates by 16 LSB, so it
+cannot make the swings that a (1 - z^-1)^2 transfer asks for, and its error
+grew to 157 to 165 LSB (about 2.5 units) at low bits near 16 and 48. Swept
+alone through the model's DAC filter and LDO over the 64 low-bit values, the
+worst phase wander was 75 ps. The feedback is now (3 e1 - e2) / 2, a
+transfer of (1 - z^-1)(1 - z^-1/2), which holds the error within one unit
+and the worst wander at 27.5 ps, and the case's worst cycle at 29.3 ps. The
+low-frequency shaping is then first order, which leaves slower wander.
+
+The damped transfer was then tried on the manual path too, which every
+transistor bench drives. The settling run at tt (signoff sim on that
+working tree) balanced gear 2 about the fine words 890 and 906, entered gear
+3 at 898, and then saw the divider late in every cycle, its error growing
+from 20 to about 100 ps over 50 cycles while the integrator crept from 898
+to 899. The lock word lies about six fine LSB higher, so it held 0 locked
+cycles against 68 with the double zero. Replayed alone, the damped
+modulator's mean output lies only 0.2 to 0.4 LSB below its input for
+constant, alternating and random words, so the offset comes from the loop
+with the DAC filter and LDO, and its cause was not traced. The manual path
+therefore keeps (1 - z^-1)^2, and only the sequencer's loop runs the damped
+transfer, which has not been run on transistors (pending as dsm_paths).
+
+6.8 Cold lock and relock above their limits
+-------------------------------------------
+
+The model bench simulates at its corner the DAC window, the DTC, the bare
+ring at every band, the loaded ring, the detector's trip point and a
+start-up transient of bias, DAC and LDO, then runs the twin of the logic
+around the model. Its figures miss the specification's 50 us and 20 us at
+every corner. Three attempts are recorded in the following table (model,
+from schematic block simulations at each corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+   * - 1. Twin of the first sequencer table, cold lock / relock (us)
+     - 61.16 / 33.32
+     - 61.16 / 35.90
+     - 61.16 / 33.32
+   * - 2. RTL after notes 6.1 to 6.5, logic bench at tt, cold start cycles
+     - 3,206 to 3,526 (64 to 71 us)
+     - not run
+     - not run
+   * - 3. RTL after notes 6.6 and 6.7, twin aligned, cold lock / relock (us)
+     - 66.04 / 26.76
+     - 128.76 / 44.68
+     - 64.76 / 33.16
+
+At tt the cold lock is the bias wait (128 cycles), the LDO wait (640 cycles,
+which VREG needs, 12.9 us at tt in the start-up transient), the band and DAC
+searches (about 1,590 cycles with the serial divisions), LMS training (at
+least 512 cycles) and the 256-cycle lock count. The plan's budget counts 3
+us for bias and LDO and no training. The relock is the LDO wait again, set
+by the LDO's slow internal filter rather than by the DAC, a 288-cycle
+counting pass and the gears. At ss, training ends at cycle 3,015 but lock
+comes at 6,438, because the lock rule of note 6.2 finds a run of 16 equal
+signs in most gear-3 windows with the damped modulator of note 6.7; the same
+rule grants no lock at all on the synthetic corner of ``tests/cases``
+(a listed miss of ``tests/test_twin.py``). The start-up bypass of the bias
+filter (design review finding 15), a wake that does not wait for the LDO's
+filter, and a lock rule that tolerates the modulator's wander are not built,
+so cold_lock and relock stay pending with these figures.

@@ -139,7 +139,9 @@ The findings are listed in the following table.
      - high
      - A start-up bypass of the filter resistor, and the measured bias
        settling in the model's cold lock.
-     - Not covered yet (pending as bias_startup).
+     - The model bench's start-up transient of bias, DAC and LDO at every
+       corner, which sets the logic's LDO wait and the model's cold lock. The
+       bypass is not built, and cold_lock is missed (pending).
    * - 16
      - Lock can be asserted while the DTC gain is untrained. At N.F = 9 +
        1/1024 the loop hides a 43 % gain error from LMS.

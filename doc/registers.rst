@@ -214,8 +214,8 @@ The registers and their fields are listed in the following table.
 ==============
 
 While START is 0 the sequencer is idle and the loop is run from registers 0x0
-to 0x9 alone, exactly as before the sequencer was added. LMS is frozen and the
-DTC gain is DTC_GAIN. The forcing bits of register 0xC reset to 0 and act on
+to 0x9 alone. The loop benches on transistors drive this path. LMS is frozen
+and the DTC gain is DTC_GAIN. The forcing bits of register 0xC reset to 0 and act on
 both paths.
 
 3. Sequencer steps
@@ -302,7 +302,7 @@ While the sequencer runs, the dither modulator feeds back (3 e1 - e2) / 2,
 rounded down, a noise transfer of (1 - z^-1)(1 - z^-1/2). A single dither
 unit cannot follow the swings of (1 - z^-1)^2, whose error then grows to
 several units at low bits near 16 and 48. With the sequencer idle the
-modulator keeps (1 - z^-1)^2.
+modulator keeps (1 - z^-1)^2, which is the one the transistor benches run.
 
 A code outside 4 to 59 after interpolation, final count or wake moves the band
 one step towards it and repeats the DAC search. After two such steps, or at

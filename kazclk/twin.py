@@ -238,9 +238,13 @@ class Modulator:
         remainder = level - 64 if unit else level
         return shifted >> 6, unit, min(max(remainder, -ERROR_LIMIT), ERROR_LIMIT)
 
-    def step(self, word_up, word_down, select_down):
-        # second zero at z = 1/2, halved by an arithmetic shift, so floored
-        feedback = (3 * self.error_1 - self.error_2) >> 1
+    def step(self, word_up, word_down, select_down, damped=True):
+        # second zero at z = 1/2 on the sequencer's loop, halved by an
+        # arithmetic shift, so floored; the manual path keeps the double zero
+        if damped:
+            feedback = (3 * self.error_1 - self.error_2) >> 1
+        else:
+            feedback = 2 * self.error_1 - self.error_2
         code, unit, error = self._modulate(word_down if select_down else word_up, self.alternate, feedback)
         self.alternate ^= 1
         self.error_2, self.error_1 = self.error_1, error
@@ -607,7 +611,7 @@ class Twin:
         acquired = False if not track else (True if settled else self.acquired)
         self.filter.step(close, self.active, early, preset, 0 if automatic else self.gear_start, gear_hold,
                          self.drop, automatic)
-        self.modulator.step(word_up, word_down, early)
+        self.modulator.step(word_up, word_down, early, automatic)
 
         self.meta, self.synced, self.edges = self.binary, self.meta, self.synced
         self.residue_delay, self.residue_aligned = self.accumulator, self.residue_delay

@@ -9,6 +9,7 @@ module dsm (
   input  logic [11:0] word_up,
   input  logic [11:0] word_down,
   input  logic        select_down,
+  input  logic        damped,
   output logic [5:0]  dac_code,
   output logic        dither
 );
@@ -25,8 +26,8 @@ module dsm (
 
   // ---------------------------------------------------------------- one step
   // Offset the word by +16 or -16 LSB, split it, and quantise the low six
-  // bits with error feedback (1 - z^-1)(1 - z^-1/2) into one DAC unit. The
-  // result packs the DAC code, the unit and the new error.
+  // bits with error feedback into one DAC unit. The result packs the DAC
+  // code, the unit and the new error.
   function automatic logic [17:0] modulate (
     input logic [11:0]        word,
     input logic               plus,
@@ -61,9 +62,12 @@ module dsm (
 
   // A single dither unit cannot follow the swings that (1 - z^-1)^2 asks of
   // it, so its error grew to 2.5 units and the phase wandered by up to 75 ps
-  // over the 64 low-bit values in the model. The second zero at z = 1/2
-  // keeps the error within one unit and the wander within 28 ps.
-  assign feedback = (14'(error_1) * 14'sd3 - 14'(error_2)) >>> 1;
+  // over the 64 low-bit values in the model. The sequencer's loop takes
+  // (1 - z^-1)(1 - z^-1/2), which keeps the error within one unit. The manual
+  // path keeps (1 - z^-1)^2, because with the damped transfer the settling run
+  // on transistors entered gear 3 six fine LSB below lock and never locked.
+  assign feedback = damped ? (14'(error_1) * 14'sd3 - 14'(error_2)) >>> 1
+                           : 14'(error_1) * 14'sd2 - 14'(error_2);
 
   assign {code_up,   bit_up,   error_up}   = modulate(word_up,   alternate, feedback);
   assign {code_down, bit_down, error_down} = modulate(word_down, alternate, feedback);

@@ -325,6 +325,7 @@ module kazclk_logic (
     .word_up     (word_up),
     .word_down   (word_down),
     .select_down (early),
+    .damped      (automatic_mode),
     .dac_code    (modulator_code),
     .dither      (modulator_dither)
   );

@@ -14,8 +14,8 @@ dithered by a second-order delta-sigma modulator at 50 MHz.
  ref_in -> refbuf -> dtc -------------------> bbpd <------------ div <--+
   (50 ohm)    |       ^ code[8:0]              | sign    modulus ^      |
               |       |                        v         restart       |
-              +--> logic (50 MHz): accumulator, DTC map, PI filter, DSM,|
-                        registers                                      |
+              +--> logic (50 MHz): sequencer, searches, accumulator,   |
+                        DTC map, LMS, PI filter, DSM, lock, registers  |
                          | dac[5:0] + dither     | band[3:0]           |
                          v                       v                     |
            bias -> dac + RC filter -> ldo -> VREG -> ring -> level shift +-> outbuf -> clk_out
@@ -25,8 +25,13 @@ Each analog block is one hand-written ngspice subcircuit in `circuits/`, and
 `circuits/kazclk.sp` connects them with the kit buffers that carry every logic
 output into the analog blocks. The DAC's reference has no path from the
 supply: a flat level times a resistor ratio plus the DAC current into the
-same output resistor. The logic is synthesisable SystemVerilog in `rtl/`.
-Python measurement code and the loop benches are in `kazclk/`.
+same output resistor. The logic is synthesisable SystemVerilog in `rtl/`,
+with its register map in `doc/registers.rst`. It starts the loop itself: bias
+and LDO waits, a binary band search and a counting DAC search by divider-edge
+counts, LMS training of the DTC gain, bang-bang lock through three gears, lock
+and loss-of-lock detection, and standby and wake. The phase-domain model
+(`kazclk/model.py`), its Python twin of the logic (`kazclk/twin.py`),
+the measurement code and the loop benches are in `kazclk/`.
 
 ## 2. Results
 
@@ -135,7 +140,9 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make unit` | Python tests of the measurement code |
-| `make rtl-check` | RTL loop testbench and reset test in Icarus |
+| `make rtl-check` | RTL testbenches and the reset test in Icarus |
+| `make model CORNER=ss` | block fits and the phase-domain model at one corner (cold lock, relock) |
+| `make logic` | the logic bench: reset test and closed-loop cases of the RTL around the model |
 | `make block BENCH=ring CORNER=ss` | one bench of the sign-off configuration at one corner |
 | `make loop CORNER=ss` | the settling run at one corner |
 | `make locked CORNER=ss` | the run on transistors alone at one corner |
@@ -150,7 +157,8 @@ Other targets:
 | `rtl/` | loop logic and its Icarus testbenches |
 | `benches/blocks/` | block benches, plain ngspice decks run by `signoff sim` |
 | `benches/loop/` | logic wrapper of the loop benches |
+| `benches/logic/` | cocotb cases and harness of the logic bench |
 | `kazclk/` | loop benches, fits, measurements and plots |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
-| `tests/` | Python tests; self-written inputs in `tests/cases/` |
+| `tests/` | Python tests; self-written inputs in `tests/cases/`, the planted logic fault in `tests/faults/` |
