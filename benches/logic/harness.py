@@ -14,6 +14,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Edge, Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from kazclk.model import Analog, CycleResult, Parameters
+from kazclk.twin import REGISTERS as TWIN_REGISTERS
 
 ROOT = Path(__file__).resolve().parents[2]
 PARAMETERS = ROOT / "kazclk" / "params_tt.json"
@@ -64,29 +65,9 @@ ENABLES = ("en_bias", "en_ldo", "en_dac", "en_ring", "en_dtc")
 # -----------------------------------------------------------------------------
 # Register map
 # -----------------------------------------------------------------------------
-# field: (address, low bit, width)
-REGISTERS = {
-    "close":       (0x0, 0, 1),
-    "start":       (0x0, 1, 1),
-    "standby":     (0x0, 2, 1),
-    "n_integer":   (0x1, 0, 5),
-    "fraction":    (0x2, 0, 16),
-    "band":        (0x3, 0, 4),
-    "preset":      (0x4, 0, 12),
-    "dtc_gain":    (0x5, 0, 13),
-    "dtc_step":    (0x6, 0, 7),
-    "dtc_offset":  (0x7, 0, 9),
-    "enables":     (0x8, 0, 5),
-    "gear_start":  (0x9, 0, 2),
-    "out_s":       (0xA, 0, 2),
-    "ldo_wait":    (0xB, 0, 8),
-    "force_band":  (0xC, 0, 1),
-    "force_code":  (0xC, 1, 1),
-    "force_gain":  (0xC, 2, 1),
-    "force_gear":  (0xC, 3, 1),
-    "forced_code": (0xC, 4, 6),
-    "forced_gear": (0xC, 12, 2),
-}
+# field: (address, low bit, width), the twin's map under the bench's names
+RENAMED = {"band_manual": "band", "gain_manual": "dtc_gain", "out_select": "out_s"}
+REGISTERS = {RENAMED.get(name, name): place for name, place in TWIN_REGISTERS.items()}
 
 # read-only status: (address, low bit, width)
 STATUS = {
