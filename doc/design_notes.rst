@@ -1925,7 +1925,9 @@ architecture's section on risks foresees from the dither of one unit, 20 to
 fix is the choice of the poles, the LDO bandwidth and the modulator's noise
 transfer for the least worst-case TIE over all 64 low-bit values, which
 needs the phase-domain model's sweep; neither is built, and det_jitter stays
-pending at tt and ff with its figures. Command, for the closed run of a
+pending at tt and ff with its figures. The damped modulator of note 6.7 later
+brought the TIE to 28.29, 14.24 and 28.14 ps at tt, ss and ff, within the
+limit at every corner, before that sweep was built. Command, for the closed run of a
 corner (unit ratio, pole, Q):
 ``python3 -m kazclk.dither build/signoff/kazclk.sim.locked/spec/locked/tt/closed 0.0032005 6.17e6 0.66``.
 
@@ -2018,17 +2020,52 @@ and the worst wander at 27.5 ps, and the case's worst cycle at 29.3 ps. The
 low-frequency shaping is then first order, which leaves slower wander.
 
 The damped transfer was then tried on the manual path too, which every
-transistor bench drives. The settling run at tt (signoff sim on that
-working tree) balanced gear 2 about the fine words 890 and 906, entered gear
-3 at 898, and then saw the divider late in every cycle, its error growing
-from 20 to about 100 ps over 50 cycles while the integrator crept from 898
-to 899. The lock word lies about six fine LSB higher, so it held 0 locked
-cycles against 68 with the double zero. Replayed alone, the damped
-modulator's mean output lies only 0.2 to 0.4 LSB below its input for
-constant, alternating and random words, so the offset comes from the loop
-with the DAC filter and LDO, and its cause was not traced. The manual path
-therefore keeps (1 - z^-1)^2, and only the sequencer's loop runs the damped
-transfer, which has not been run on transistors (pending as dsm_paths).
+transistor bench drives, in ``signoff sim`` runs of one working tree (runs
+L13). The run on transistors alone met det_jitter at every corner for the
+first time, as the following table shows (schematic, whole deck), against
+55.83, 22.64 and 40.65 ps with the double zero (CI of revision c4663f4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, run L13
+     - tt
+     - ss
+     - ff
+   * - tie_pp_ps
+     - 28.29
+     - 14.24
+     - 28.14
+   * - ref_spur_dbc
+     - -68.75
+     - -57.13
+     - -60.02
+   * - count and sign errors
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - start error (ps), dither toggles
+     - 0.69, 12
+     - 0.30, 16
+     - -0.25, 13
+   * - CPU s (closed run of it)
+     - 2,350 (1,678)
+     - 2,405 (1,641)
+     - 2,539 (1,756)
+
+The settling run at tt on the same tree balanced gear 2 about the fine words
+890 and 906, entered gear 3 at 898 and then saw the divider late in every
+cycle, its error growing from 20 to about 100 ps over 50 cycles while the
+integrator crept from 898 to 899, so it held 0 locked cycles against 68 with
+the double zero. Replayed alone, the damped modulator's mean output lies
+only 0.2 to 0.4 LSB below its input for constant, alternating and random
+words, so the offset of the gear-3 entry comes from the loop with the DAC
+filter and LDO, and its cause was not traced. The damped transfer is now
+the default on both paths, and the register bit DOUBLE_ZERO selects the
+double zero, which the settling run alone writes. Acquisition through the
+gears with the product's modulator is therefore shown by the model and the
+logic bench, not on the transistor core (pending as dsm_paths).
 
 6.8 Cold lock and relock above their limits
 -------------------------------------------

@@ -245,8 +245,9 @@ The findings on the first closed loop are listed in the following table.
        other benches in CI, above it (design notes, section 5.3).
      - Bench ``locked`` in CI at tt, ss and ff, which prints its start
        error, its closed run's mean frequency, its figures and its CPU
-       time; ``det_jitter`` is missed at tt and ff and stays pending with
-       its cause (design notes, section 5.5).
+       time. ``det_jitter`` was missed at tt and ff with the double-zero
+       modulator (design notes, section 5.5) and is met at every corner with
+       the damped one (section 6.7).
    * - R9
      - The detector trips 26 to 47 ps off zero, so a window about zero fails a
        correct loop.

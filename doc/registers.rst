@@ -107,6 +107,13 @@ The registers and their fields are listed in the following table.
      - 0
      - RW
      - Output divider select (out_s): divide by 1, 2, 4 or 8.
+   * - 0xA
+     - DOUBLE_ZERO
+     - 4
+     - 0
+     - RW
+     - Selects the dither modulator's (1 - z^-1)^2 transfer instead of the
+       damped one, on both paths. Test use only (section 3).
    * - 0xB
      - LDO_WAIT
      - 7:0
@@ -298,11 +305,11 @@ fraction, cannot be divided and parks at band 0 and code 4, or band 15 and
 code 59, when the LDO wait ends. The modulus (div_p) is held to 8 to 31 in
 every case.
 
-While the sequencer runs, the dither modulator feeds back (3 e1 - e2) / 2,
-rounded down, a noise transfer of (1 - z^-1)(1 - z^-1/2). A single dither
-unit cannot follow the swings of (1 - z^-1)^2, whose error then grows to
-several units at low bits near 16 and 48. With the sequencer idle the
-modulator keeps (1 - z^-1)^2, which is the one the transistor benches run.
+The dither modulator feeds back (3 e1 - e2) / 2, rounded down, a noise
+transfer of (1 - z^-1)(1 - z^-1/2), on both paths. A single dither unit
+cannot follow the swings of (1 - z^-1)^2, whose error then grows to several
+units at low bits near 16 and 48. DOUBLE_ZERO selects (1 - z^-1)^2 for the
+settling run on transistors, which locks through the gears only with it.
 
 A code outside 4 to 59 after interpolation, final count or wake moves the band
 one step towards it and repeats the DAC search. After two such steps, or at

@@ -321,7 +321,9 @@ def run_loop(folder, name, fit, word, phase, start, delay, cycles, vdd):
     """Compile the logic, run the deck and read back what it wrote."""
     folder.mkdir(parents=True, exist_ok=True)
     preset = dict(band=fit["band"], gain=fit["gain"], step=fit["step"], offset=fit["offset"])
-    held = cosim.compile_logic(folder, name, preset, word, fit["offset"], close_cycle=CLOSE_CYCLE)
+    # double-zero modulator, with which the loop locks through the gears here
+    held = cosim.compile_logic(folder, name, preset, word, fit["offset"], close_cycle=CLOSE_CYCLE,
+                               extra_parameters=dict(DOUBLE_ZERO=1))
     (folder / "divider_states.txt").write_text(divider_states(start))
     stop = FIRST_EDGE + (CLOSE_CYCLE + cycles) * T_REF + 2e-9
     write_deck(folder, name, held, fit, phase, delay, stop, vdd)

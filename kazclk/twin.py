@@ -80,6 +80,7 @@ REGISTERS = {
     "enables":     (0x8, 0, 5),
     "gear_start":  (0x9, 0, 2),
     "out_select":  (0xA, 0, 2),
+    "double_zero": (0xA, 4, 1),
     "ldo_wait":    (0xB, 0, 8),
     "force_band":  (0xC, 0, 1),
     "force_code":  (0xC, 1, 1),
@@ -239,8 +240,8 @@ class Modulator:
         return shifted >> 6, unit, min(max(remainder, -ERROR_LIMIT), ERROR_LIMIT)
 
     def step(self, word_up, word_down, select_down, damped=True):
-        # second zero at z = 1/2 on the sequencer's loop, halved by an
-        # arithmetic shift, so floored; the manual path keeps the double zero
+        # second zero at z = 1/2 unless the double zero is selected, halved
+        # by an arithmetic shift, so floored
         if damped:
             feedback = (3 * self.error_1 - self.error_2) >> 1
         else:
@@ -332,6 +333,7 @@ class Twin:
         self.enables = 0
         self.gear_start = 0
         self.out_select = 0
+        self.double_zero = 0
         self.ldo_wait = ldo_wait
         self.force_band = self.force_code = self.force_gain = self.force_gear = 0
         self.forced_code = 32
@@ -611,7 +613,7 @@ class Twin:
         acquired = False if not track else (True if settled else self.acquired)
         self.filter.step(close, self.active, early, preset, 0 if automatic else self.gear_start, gear_hold,
                          self.drop, automatic)
-        self.modulator.step(word_up, word_down, early, automatic)
+        self.modulator.step(word_up, word_down, early, not self.double_zero)
 
         self.meta, self.synced, self.edges = self.binary, self.meta, self.synced
         self.residue_delay, self.residue_aligned = self.accumulator, self.residue_delay

@@ -62,10 +62,10 @@ module dsm (
 
   // A single dither unit cannot follow the swings that (1 - z^-1)^2 asks of
   // it, so its error grew to 2.5 units and the phase wandered by up to 75 ps
-  // over the 64 low-bit values in the model. The sequencer's loop takes
-  // (1 - z^-1)(1 - z^-1/2), which keeps the error within one unit. The manual
-  // path keeps (1 - z^-1)^2, because with the damped transfer the settling run
-  // on transistors entered gear 3 six fine LSB below lock and never locked.
+  // over the 64 low-bit values in the model. The damped transfer
+  // (1 - z^-1)(1 - z^-1/2) keeps the error within one unit. The double zero
+  // stays selectable for the settling run on transistors, which does not
+  // lock through the gears with the damped one.
   assign feedback = damped ? (14'(error_1) * 14'sd3 - 14'(error_2)) >>> 1
                            : 14'(error_1) * 14'sd2 - 14'(error_2);
 

@@ -33,6 +33,7 @@ module kazclk_logic (
 );
 
   logic        reset_meta, reset_n;
+  logic        double_zero;
   logic        close, active, early;
   logic [4:0]  n_integer;
   logic [15:0] fraction, residue;
@@ -86,6 +87,7 @@ module kazclk_logic (
     .enables         (enables_manual),
     .gear_start      (gear_start),
     .out_select      (out_s),
+    .double_zero     (double_zero),
     .ldo_wait        (ldo_wait),
     .force_band      (force_band),
     .force_code      (force_code),
@@ -325,7 +327,7 @@ module kazclk_logic (
     .word_up     (word_up),
     .word_down   (word_down),
     .select_down (early),
-    .damped      (automatic_mode),
+    .damped      (!double_zero),
     .dac_code    (modulator_code),
     .dither      (modulator_dither)
   );

@@ -24,6 +24,7 @@ module registers (
   output logic [4:0]  enables,
   output logic [1:0]  gear_start,
   output logic [1:0]  out_select,
+  output logic        double_zero,
   output logic [7:0]  ldo_wait,
   output logic        force_band,
   output logic        force_code,
@@ -71,6 +72,7 @@ module registers (
       enables     <= 5'b00000;
       gear_start  <= 2'd0;
       out_select  <= 2'd0;
+      double_zero <= 1'b0;
       ldo_wait    <= 8'd40;
       force_band  <= 1'b0;
       force_code  <= 1'b0;
@@ -90,7 +92,10 @@ module registers (
         ADDR_OFFSET:   dtc_offset  <= write_data[8:0];
         ADDR_ENABLE:   enables     <= write_data[4:0];
         ADDR_TEST:     gear_start  <= write_data[1:0];
-        ADDR_OUTPUT:   out_select  <= write_data[1:0];
+        ADDR_OUTPUT: begin
+          out_select  <= write_data[1:0];
+          double_zero <= write_data[4];
+        end
         ADDR_LDO:      ldo_wait    <= write_data[7:0];
         ADDR_FORCE: begin
           {force_gear, force_gain, force_code, force_band} <= write_data[3:0];
@@ -115,7 +120,7 @@ module registers (
       ADDR_OFFSET:   read_data = {7'd0, dtc_offset};
       ADDR_ENABLE:   read_data = {11'd0, enables};
       ADDR_TEST:     read_data = {14'd0, gear_start};
-      ADDR_OUTPUT:   read_data = {14'd0, out_select};
+      ADDR_OUTPUT:   read_data = {11'd0, double_zero, 2'd0, out_select};
       ADDR_LDO:      read_data = {8'd0, ldo_wait};
       ADDR_FORCE:    read_data = {2'd0, forced_gear, 2'd0, forced_code,
                                   force_gear, force_gain, force_code, force_band};

@@ -22,7 +22,8 @@ module loop_logic #(
   parameter logic [32:0] KEEP_PINS = 33'd0,
   parameter logic [32:0] KEPT = 33'd0,
   parameter logic [32:0] HELD = 33'd0,
-  parameter logic [32:0] MASK = 33'd0
+  parameter logic [32:0] MASK = 33'd0,
+  parameter int DOUBLE_ZERO = 0
 ) (
   input  wire        clk_ref,
   input  wire        bbpd_q,
@@ -131,6 +132,15 @@ module loop_logic #(
     end
     for (int index = 0; index < WRITES - 1; index++) begin
       {reg_addr, reg_wdata} = preset_write(index[3:0]);
+      reg_we = 1'b1;
+      #0.02 setup_clock = 1'b1;
+      #0.02 setup_clock = 1'b0;
+    end
+
+    // The settling run selects the double-zero modulator, with which it
+    // locks through the gears; the other benches keep the damped one.
+    if (DOUBLE_ZERO != 0) begin
+      {reg_addr, reg_wdata} = {4'hA, 16'h0010};
       reg_we = 1'b1;
       #0.02 setup_clock = 1'b1;
       #0.02 setup_clock = 1'b0;
