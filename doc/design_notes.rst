@@ -1825,6 +1825,12 @@ start, its outcome and its CPU time. Figures are from the schematic.
        ff 397 s after the sign-off's first bench, and ended after 40.8, 41.8
        and 42.2 minutes, 2.8 minutes inside the limit at ff; 2,452.2,
        2,519.0 and 2,554.3 CPU s. CI took 2,942 s and ended SIGNOFF OPEN
+   * - L13
+     - the logic with the damped dither modulator on the manual path
+       (design notes 6.7), otherwise as L12, three corners side by side
+     - count and sign errors 0 at every corner, TIE 28.29, 14.24 and
+       28.14 ps, reference spur -68.75, -57.13 and -60.02 dBc; 2,350.4,
+       2,405.4 and 2,539.3 CPU s beside the model and logic benches' runs
 
 From revision d86daee every corner holds its closed run about the trip
 point with no count or sign error, and the first closed error lies within
@@ -1927,7 +1933,7 @@ transfer for the least worst-case TIE over all 64 low-bit values, which
 needs the phase-domain model's sweep; neither is built, and det_jitter stays
 pending at tt and ff with its figures. The damped modulator of note 6.7 later
 brought the TIE to 28.29, 14.24 and 28.14 ps at tt, ss and ff, within the
-limit at every corner, before that sweep was built. Command, for the closed run of a
+limit at every corner, without that sweep. Command, for the closed run of a
 corner (unit ratio, pole, Q):
 ``python3 -m kazclk.dither build/signoff/kazclk.sim.locked/spec/locked/tt/closed 0.0032005 6.17e6 0.66``.
 
