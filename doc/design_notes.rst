@@ -1831,6 +1831,12 @@ start, its outcome and its CPU time. Figures are from the schematic.
      - count and sign errors 0 at every corner, TIE 28.29, 14.24 and
        28.14 ps, reference spur -68.75, -57.13 and -60.02 dBc; 2,350.4,
        2,405.4 and 2,539.3 CPU s beside the model and logic benches' runs
+   * - CI
+     - revision f3f5b74, the logic of L13, time-out 50 minutes
+     - the same figures as L13 at every corner. tt and ss started 165 s and
+       ff 390 s after the CI's start, and ended after 39.5, 41.4 and 40.6
+       minutes; 2,370.6, 2,480.4 and 2,444.0 CPU s. CI took 3,076 s and
+       ended SIGNOFF OPEN
 
 From revision d86daee every corner holds its closed run about the trip
 point with no count or sign error, and the first closed error lies within
