@@ -94,10 +94,10 @@ of one acquisition on transistors:
   runs 25 closed cycles at 200 time steps a ring cycle.
 
 The lock transient of the settling run at tt is `doc/plots/lock_transient_tt.png`
-(`make plot-lock`), and the TIE of the run on transistors alone at tt is
-`doc/plots/tie_locked_tt.png` (`make plot-tie`, revision 87a0583, whose
-figures CI repeats); each names
-the revision of its run. The design notes (`doc/design_notes.rst`) give every block's
+(`make plot-lock`, revision 87a0583 with 68 locked cycles, before the
+modulator changed), and the TIE of the run on transistors alone at tt is
+`doc/plots/tie_locked_tt.png` (`make plot-tie`, from the CI run of revision
+f3f5b74); each names the revision of its run. The design notes (`doc/design_notes.rst`) give every block's
 figures, each design failure with its cause and fix, and the CPU time of
 every long run.
 
