@@ -1846,7 +1846,8 @@ brings the start within about one LSB of the lock that the closed run finds.
 The TIE of L11 exceeds 40 ps at tt and ff, while L10 gave 30.69 ps at tt from
 start word 884; section 5.5 traces it to the DAC's dither sequence. The TIE
 plot ``doc/plots/tie_locked_tt.png`` (``make plot-tie``, drawn by
-kazclk/tieplot.py) is from L11 at tt, whose figures L12 repeats.
+kazclk/tieplot.py) is from the CI run of revision f3f5b74 at tt, with the
+damped modulator of note 6.7 (28.29 ps).
 
 On the machine of the runs up to L11 the bench took 61 to 64 minutes of one
 core a corner beside other runs, of which the closed run was about 42
