@@ -139,8 +139,12 @@ to 1,781 CPU s (run L12, design notes 5.3). Its time-out is 50 minutes,
 because a CI host about 7 % slower than this machine stopped its ff corner
 at the earlier 45 (design notes 5.3). In the same CI run the settling run
 took 660 to 887 CPU s a corner, against the plan's 10 minutes, the model
-bench 277 to 289 CPU s a corner and the logic bench 182 CPU s. After the
-verdict, CI repeats every failed item that is not on the pending list.
+bench 277 to 289 CPU s a corner and the logic bench 182 CPU s. A second CI
+run, of revision addd07a (documents and a plot's footer changed), gave the
+same figures in 2,340 s, its run on transistors alone taking 1,787 to 1,871
+CPU s a corner, so the machine's speed varies by about a third from run to
+run. After the verdict, CI repeats every failed item that is not on the
+pending list.
 
 Other targets:
 
