@@ -118,7 +118,8 @@ def reset_test(folder):
     image = folder / "reset_tb.vvp"
     log = folder / "reset_tb.log"
     with open(log, "w") as handle:
-        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), *sources,
+        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(bench.parent),
+                                "-o", str(image), *sources,
                                 str(bench)], stdout=handle, stderr=subprocess.STDOUT)
         if built.returncode != 0:
             raise BenchError(f"the reset test does not compile (see {log.name})")

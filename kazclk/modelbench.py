@@ -9,6 +9,7 @@ model with the cycle twin of the logic from power-up and from standby, and
 prints cold_lock_us and relock_us. With --write it also saves the corner's
 parameters as JSON for the logic bench.
 """
+import copy
 import math
 import os
 import re
@@ -332,10 +333,10 @@ def cold_start(parameters):
     return analog, logic, cycles
 
 
-def relock(parameters, ppm):
-    """Cycles from standby cleared to lock, with the ring offset by ppm at wake."""
-    analog, logic, cycles = cold_start(parameters)
-    if cycles is None or not logic.lock:
+def relock(analog, logic, ppm):
+    """Cycles from standby cleared to lock, with the ring offset by ppm at wake, on copies of a locked loop."""
+    analog, logic = copy.deepcopy(analog), copy.deepcopy(logic)
+    if not logic.lock:
         return None, analog
     advance(analog, logic, HOLD_CYCLES)
     if not logic.lock:
@@ -420,8 +421,8 @@ def run(arguments):
     wakes = []
     simulated = analog.cycle_count
     for ppm in WAKE_OFFSETS:
-        cycles, wake_analog = relock(parameters, ppm)
-        simulated += wake_analog.cycle_count
+        cycles, wake_analog = relock(analog, logic, ppm)
+        simulated += wake_analog.cycle_count - analog.cycle_count
         label = "fast" if ppm > 0 else "slow"
         print(f"relock_{label}_cycles = {cycles if cycles is not None else -1}")
         wakes.append(cycles)

@@ -122,6 +122,10 @@ module kazclk_logic (
   logic [11:0] integral_word;
   logic        loss, drop, trained, pattern, clamped;
   logic [12:0] lms_gain;
+  logic [5:0]  integral_code;
+
+  // integrator rounded to a DAC code, held through standby and read back
+  assign integral_code = (integral_word > 12'd4063) ? 6'd63 : 6'((integral_word + 12'd32) >> 6);
 
   sequencer u_sequencer (
     .clk           (clk_ref),
@@ -134,7 +138,7 @@ module kazclk_logic (
     .force_code    (force_code),
     .forced_code   (forced_code),
     .edges         (edges),
-    .integral_word (integral_word),
+    .integral_code (integral_code),
     .loss          (loss),
     .ratio_low     (n_integer < 5'd8),
     .ratio_high    (n_integer == 5'd31 && fraction != 16'd0),
@@ -359,9 +363,6 @@ module kazclk_logic (
   );
 
   // ---------------------------------------------------------------- status
-  logic [5:0] integral_code;
-
-  assign integral_code   = (integral_word > 12'd4063) ? 6'd63 : 6'((integral_word + 12'd32) >> 6);
   assign status          = {gear, (track && !force_code) ? integral_code : dac_d,
                             band, trained, resting, parked, lock};
   assign sequence_status = {3'd0, step, loss_count};

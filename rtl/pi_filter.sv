@@ -106,8 +106,8 @@ module pi_filter (
   // A non-zero gear_start is a test override: the filter closes in that gear
   // instead of gear 1, with the integrator at the preset word as usual. A
   // non-zero gear_hold keeps the filter in that gear while closed, with the
-  // windows still summed for settled, and
-  // gear_drop returns it from gear 3 to gear 2 with a fresh window.
+  // windows still summed for settled, and gear_drop returns it from gear 3 to
+  // gear 2 with a fresh window.
   // Signs are summed over windows of 32 cycles. A window with at most 20 signs
   // alike counts as balanced and moves the filter one gear on.
   assign sign_sum_next = early ? sign_sum - 7'sd1 : sign_sum + 7'sd1;

@@ -14,7 +14,7 @@ module sequencer (
   input  logic        force_code,
   input  logic [5:0]  forced_code,
   input  logic [11:0] edges,
-  input  logic [11:0] integral_word,
+  input  logic [5:0]  integral_code,
   input  logic        loss,
   input  logic        ratio_low,
   input  logic        ratio_high,
@@ -171,19 +171,13 @@ module sequencer (
   logic signed [17:0] numerator;
   logic        [12:0] denominator;
   logic signed [11:0] quotient;
-  logic signed [12:0] code_wide, code_next;
+  logic signed [12:0] code_next;
   logic signed [12:0] reference;
   logic [11:0]        c_first, c_second;
 
   assign slope = $signed({1'b0, c_second}) - $signed({1'b0, c_first});
 
-  always_comb begin
-    case (state)
-      DAC_FINAL:  reference = 13'sd512;
-      WAKE_COUNT: reference = 13'sd256;
-      default:    reference = 13'sd256;
-    endcase
-  end
+  assign reference = (state == DAC_FINAL) ? 13'sd512 : 13'sd256;
 
   // The numerator is loaded from the window that has just ended.
   logic signed [12:0] error_count;
@@ -204,9 +198,8 @@ module sequencer (
     .quotient    (quotient)
   );
 
-  assign code_wide = (state == INTERPOLATE) ? 13'(CODE_FIRST) + 13'(quotient)
+  assign code_next = (state == INTERPOLATE) ? 13'(CODE_FIRST) + 13'(quotient)
                                             : $signed({7'd0, code}) - 13'(quotient);
-  assign code_next = code_wide;
 
   // ---------------------------------------------------------------- sequence
   always_ff @(posedge clk or negedge rst_n) begin
@@ -247,7 +240,7 @@ module sequencer (
         state <= STANDBY;
         timer <= 12'd0;
         if (state == TRACK) begin
-          code   <= (integral_word > 12'd4063) ? 6'd63 : 6'((integral_word + 12'd32) >> 6);
+          code   <= integral_code;
           resume <= 1'b1;
         end
       end else begin

@@ -38,12 +38,7 @@ module lms_tb;
     early  = #2 (error < 0.0);
   end
 
-  int passed = 0, failed = 0;
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin passed++; $display("PASS  %-44s %s", name, detail); end
-    else    begin failed++; $display("FAIL  %-44s %s", name, detail); end
-  endtask
+  `include "checks.svh"
 
   task automatic train(input int from, input int cycles);
     @(negedge clk);
@@ -111,9 +106,7 @@ module lms_tb;
            $sformatf("gain %0d after 500 still cycles from %0d", gain, start_gain));
     hold_residue = 1'b0;
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "lms_tb failed");
+    summary("lms_tb");
     $finish;
   end
 

@@ -27,12 +27,7 @@ module lock_detector_tb;
     if (drop) drops++;
   end
 
-  int passed = 0, failed = 0;
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin passed++; $display("PASS  %-44s %s", name, detail); end
-    else    begin failed++; $display("FAIL  %-44s %s", name, detail); end
-  endtask
+  `include "checks.svh"
 
   initial begin
     #1 rst_n = 1'b0;
@@ -84,9 +79,7 @@ module lock_detector_tb;
     #1;
     report("closed loop off clears lock", !lock, "");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "lock_detector_tb failed");
+    summary("lock_detector_tb");
     $finish;
   end
 

@@ -243,28 +243,10 @@ module loop_tb;
   end
 
   // ---------------------------------------------------------------- results
-  int passed = 0;
-  int failed = 0;
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS  %-50s %s", name, detail);
-    end else begin
-      failed++;
-      $display("FAIL  %-50s %s", name, detail);
-    end
-  endtask
+  `include "checks.svh"
 
   // ---------------------------------------------------------------- register access
-  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-    @(negedge clk_ref);
-    reg_we    = 1'b1;
-    reg_addr  = address;
-    reg_wdata = data;
-    @(negedge clk_ref);
-    reg_we    = 1'b0;
-  endtask
+  `include "register_writes.svh"
 
   // ---------------------------------------------------------------- reference accumulator
   function automatic int expected_residue(int index);
@@ -448,9 +430,7 @@ module loop_tb;
            $sformatf("%0d shifts, %0d misses, last at %0.4f LSB for a mean of %0.4f", entry_checks,
                      entry_misses, real'(entry_found) / 64.0, real'(entry_expected) / 64.0));
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "loop_tb failed");
+    summary("loop_tb");
     $finish;
   end
 

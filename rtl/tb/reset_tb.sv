@@ -82,27 +82,9 @@ module reset_tb;
   endtask
 
   // ---------------------------------------------------------------- results
-  int passed = 0;
-  int failed = 0;
+  `include "checks.svh"
 
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS  %-36s %s", name, detail);
-    end else begin
-      failed++;
-      $display("FAIL  %-36s %s", name, detail);
-    end
-  endtask
-
-  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-    @(negedge clk_ref);
-    reg_we    = 1'b1;
-    reg_addr  = address;
-    reg_wdata = data;
-    @(negedge clk_ref);
-    reg_we = 1'b0;
-  endtask
+  `include "register_writes.svh"
 
   // ---------------------------------------------------------------- sequence
   // Reset is asserted at time zero, so every output must be known from the
@@ -172,9 +154,7 @@ module reset_tb;
     report("blocks disabled", disabled, "");
 
     $display("unknown_outputs = %0d", unknown_outputs);
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "reset_tb failed");
+    summary("reset_tb");
     $finish;
   end
 

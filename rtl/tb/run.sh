@@ -13,7 +13,7 @@ trap 'rm -rf "$work"' EXIT
 status=0
 for bench in loop_tb reset_tb search_tb edge_counter_tb lms_tb lock_detector_tb; do
   echo "==== $bench"
-  if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" \
+  if ! iverilog -g2012 -Wall -Wno-timescale -I "$here" -o "$work/$bench.vvp" \
        "$rtl"/*.sv "$here/$bench.sv"; then
     echo "FAIL  $bench does not compile"
     status=1

@@ -58,27 +58,9 @@ module search_tb;
   end
 
   // ---------------------------------------------------------------- results
-  int passed = 0;
-  int failed = 0;
+  `include "checks.svh"
 
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS  %-52s %s", name, detail);
-    end else begin
-      failed++;
-      $display("FAIL  %-52s %s", name, detail);
-    end
-  endtask
-
-  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-    @(negedge clk_ref);
-    reg_we    = 1'b1;
-    reg_addr  = address;
-    reg_wdata = data;
-    @(negedge clk_ref);
-    reg_we = 1'b0;
-  endtask
+  `include "register_writes.svh"
 
   // ---------------------------------------------------------------- one case
   // Runs the sequencer from reset until it hands over or parks, then checks
@@ -145,9 +127,7 @@ module search_tb;
     // 900 MHz from a slow ring: band 15 needs a code above 59
     run_case("18.0 above reach", 0.15, 0.00284, 18, 0, 15, 1'b1, 0);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "search_tb failed");
+    summary("search_tb");
     $finish;
   end
 
