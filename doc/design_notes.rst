@@ -1969,7 +1969,7 @@ hidden. From a gain of 1921 against 3202 the gain reached only 1942 at lock.
 The pattern now moves the DTC code and the divider edge together by one
 whole ring period, where the moved code stays inside the eight taps, and the
 loop is held in gear 1 until training ends. The gain then went from 1921 to
-about 3150 in about 250 cycles.
+about 3150 in about 250 cycles (logic bench, model at tt).
 
 6.2 Balanced window from one zero crossing
 ------------------------------------------
@@ -2020,14 +2020,16 @@ logic bench's standby case fell from 2,138 to 1,626 cycles.
 6.7 Dither modulator overload
 -----------------------------
 
-One locked cycle of the band-boundary case lay 54.4 ps from the trip point.
-A replay of the logic's outputs through the model split it into about 46 ps
+One locked cycle of the band-boundary case lay 54.4 ps from the trip point
+(logic bench, model at tt). A replay of the logic's outputs through the
+model, by a scratch script that the project does not keep, split it into about 46 ps
 from the dither modulator and about 8 ps from the model's DTC taps. The
 modulator has one dither unit on a code that alternates by 16 LSB, so it
 cannot make the swings that a (1 - z^-1)^2 transfer asks for, and its error
 grew to 157 to 165 LSB (about 2.5 units) at low bits near 16 and 48. Swept
-alone through the model's DAC filter and LDO over the 64 low-bit values, the
-worst phase wander was 75 ps. The feedback is now (3 e1 - e2) / 2, a
+alone through the model's DAC filter and LDO over the 64 low-bit values by
+the same kind of scratch script (model, tt parameters), the worst phase
+wander was 75 ps. The model bench does not run this sweep yet. The feedback is now (3 e1 - e2) / 2, a
 transfer of (1 - z^-1)(1 - z^-1/2), which holds the error within one unit
 and the worst wander at 27.5 ps, and the case's worst cycle at 29.3 ps. The
 low-frequency shaping is then first order, which leaves slower wander.
@@ -2071,14 +2073,23 @@ The settling run at tt on the same tree balanced gear 2 about the fine words
 890 and 906, entered gear 3 at 898 and then saw the divider late in every
 cycle, its error growing from 20 to about 100 ps over 50 cycles while the
 integrator crept from 898 to 899, so it held 0 locked cycles against 68 with
-the double zero. Replayed alone, the damped modulator's mean output lies
-only 0.2 to 0.4 LSB below its input for constant, alternating and random
-words, so the offset of the gear-3 entry comes from the loop with the DAC
+the double zero. Replayed alone in a scratch script over 4,096 cycles, the
+damped modulator's mean output lies only 0.2 to 0.4 LSB below its input for
+constant, alternating and random words, so the offset of the gear-3 entry comes from the loop with the DAC
 filter and LDO, and its cause was not traced. The damped transfer is now
 the default on both paths, and the register bit DOUBLE_ZERO selects the
 double zero, which the settling run alone writes. Acquisition through the
 gears with the product's modulator is therefore shown by the model and the
 logic bench, not on the transistor core (pending as dsm_paths).
+
+With the double zero selected by that register write, the settling run held
+42, 68 and 0 locked cycles at tt, ss and ff (CI of revision f3f5b74),
+against 68, 6 and 125 before. The modulator runs during the setup writes,
+so the one extra write changes its state at the close. At ff gear 3 then
+starts at fine word 2722, a few LSB below lock, every decision is late, and
+gear 3's integral gain moves the word by less than one LSB in its 62 cycles.
+This is the entry weakness of note 4.9 again, and lock_corners stays
+pending.
 
 6.8 Cold lock and relock above their limits
 -------------------------------------------
