@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
 
-.PHONY: setup test unit signoff loop locked model logic loop-full plot-lock plot-tie block rtl-check clean
+.PHONY: setup test unit signoff loop locked model logic loop-full plot-lock plot-tie plot-tuning plot-noise plot-spur block rtl-check clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -49,6 +49,19 @@ LOCKED_TT = build/signoff/kazclk.sim.locked/spec/locked/tt
 plot-tie:
 	$(PYTHON) -m kazclk.tieplot $(LOCKED_TT)/closed doc/plots/tie_locked_tt.png tt \
 	    $(shell sed -n 's/^trip_ps = //p' $(LOCKED_TT)/command.log) $(REVISION)
+
+# Tuning curves of every band at the three corners, from the last sign-off run
+plot-tuning:
+	$(PYTHON) -m kazclk.tuningplot build/signoff/kazclk/spec/tuning doc/plots/tuning_curves.png
+
+# Phase noise by source and the low-bit jitter, from the last model bench at tt
+MODEL_TT = build/signoff/kazclk/spec/model/tt
+
+plot-noise:
+	$(PYTHON) -m kazclk.noiseplot $(MODEL_TT)/phase_noise.json doc/plots/phase_noise_tt.png
+
+plot-spur:
+	$(PYTHON) -m kazclk.spurplot $(MODEL_TT)/model_parameters.json doc/plots/low_bit_jitter_tt.png
 
 # Whole transistor loop from a phase step, about an hour of one core
 loop-full:

@@ -56,6 +56,7 @@ Cwqb qb  vss  2f    $ wire estimate
 * input gate already holds the chain still.
 XMBS ibias en     vbn  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ opens the diode when disabled
 XMBD vbn   vbn    vss  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=1.0   ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 10 uA, stages mirror 3.5x
+XCB  vbn   vss    sky130_fd_pr__cap_mim_m3_1  w=10  l=10                                                      $ added, holds vbn as the stages fire, the first steps were up to 12 ps short at ss
 
 * input gate
 XIP1 ing   in     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -74,17 +75,18 @@ Xs4  tap3   tap4  vbn  vdd  vss  dtc_stage
 Xs5  tap4   tap5  vbn  vdd  vss  dtc_stage
 Xs6  tap5   tap6  vbn  vdd  vss  dtc_stage
 Xs7  tap6   tap7  vbn  vdd  vss  dtc_stage
+Xs8  tap7   tap8  vbn  vdd  vss  dtc_stage   $ added, dummy that loads tap 7 as the others, its step was 20 to 30 ps short
 
 * register pulse
-* busy falls once the last tap and the fine node are both low, so the whole
-* chain holds one level. The pulse then opens the latches for the delay of
-* the long pull-up, which ends long before the code moves after the next
-* rising edge. With a short tap selected the fine node falls before tap 7,
-* with tap 7 selected after it, and neither the mux nor a switched unit may
-* change before both are settled.
-XKP1 busy  tb7    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+* busy falls once the dummy tap after tap 7 and the fine node are both low,
+* so the whole chain holds one level. The pulse then opens the latches for
+* the delay of the long pull-up, which ends long before the code moves after
+* the next rising edge. With a short tap selected the fine node falls before
+* the dummy tap, with tap 7 selected after it, and neither the mux nor a
+* switched unit may change before both are settled.
+XKP1 busy  tb8    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ changed from tb7
 XKP2 busy  outb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
-XKN1 busy  tb7    kn   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+XKN1 busy  tb8    kn   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ changed from tb7, so tb7 carries the same load as the other taps
 XKN2 kn    outb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 XDP  late  busy   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.122  as=0.122  pd=1.42  ps=1.42   $ sets the pulse width
 XDN  late  busy   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
@@ -121,8 +123,10 @@ XB5P tb5   tap5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29   a
 XB5N tb5   tap5   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XB6P tb6   tap6   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XB6N tb6   tap6   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XB7P tb7   tap7   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ also the register pulse gate
+XB7P tb7   tap7   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XB7N tb7   tap7   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XB8P tb8   tap8   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ added, the register pulse gate, formerly on tb7
+XB8N tb8   tap8   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ added
 
 * tap mux
 * The buffered taps rest high, so the select lines change while every mux
@@ -223,6 +227,13 @@ XC60  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XC61  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XC62  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 
+* fixed load
+* Without it the low fine codes gave the output inverter a fast ramp, whose
+* delay grows faster with the load than on the slow ramps of the high codes,
+* and the fine curve bowed by 28 ps at tt. The fixed load puts every code on
+* a slow ramp.
+XCF   fine  vss  sky130_fd_pr__cap_mim_m3_1  w=8  l=16   $ added, fine bow 28 to 6 ps at tt and 40 to 8 ps at ss
+
 * output driver
 * The input gate already holds the fine node low while disabled, so the
 * output needs no enable of its own.
@@ -242,7 +253,8 @@ Cwt4   tap4   vss  2f    $ wire estimate
 Cwt5   tap5   vss  2f    $ wire estimate
 Cwt6   tap6   vss  2f    $ wire estimate
 Cwt7   tap7   vss  2f    $ wire estimate
-Cwtb7  tb7    vss  1f    $ wire estimate
+Cwt8   tap8   vss  2f    $ wire estimate, added
+Cwtb8  tb8    vss  1f    $ wire estimate, moved from tb7
 Cwm10  m10    vss  1f    $ wire estimate
 Cwm11  m11    vss  1f    $ wire estimate
 Cwm12  m12    vss  1f    $ wire estimate

@@ -371,8 +371,9 @@ rejected because it would race the code change at the short taps.
 3.3.1 DTC bench
 ~~~~~~~~~~~~~~~
 
-The DTC bench is the bench ``dtc`` of the sign-off configuration. With 80
-static runs at a 10 ps step limit it took 10.8 CPU minutes at tt. At a 20 ps
+This subsection describes the first DTC bench, which the command bench of
+note 7.2 replaced. The DTC bench is the bench ``dtc`` of the sign-off
+configuration. With 80 static runs at a 10 ps step limit it took 10.8 CPU minutes at tt. At a 20 ps
 limit the delays moved by less than 1.5 ps and the 31 to 32 carry by 0.3 ps.
 The fine curve is now taken at 14 codes of tap 3 (every carry of the low four
 bits, the two upper carries and the ends) in place of all 64. The code bits
@@ -2136,3 +2137,362 @@ rule grants no lock at all on the synthetic corner of ``tests/cases``
 filter (design review finding 15), a wake that does not wait for the LDO's
 filter, and a lock rule that tolerates the modulator's wander are not built,
 so cold_lock and relock stay pending with these figures.
+
+7. Corner benches and the model's rows
+======================================
+
+Every block bench now runs in the sign-off at tt, ss and ff, and the model
+bench takes its parameters from block simulations at its own corner, the
+DTC's whole delay table and the noise benches among them. The figures of this
+section come from ``signoff sim`` of single benches, one corner a run, on the
+working tree that the commit adding this section holds, unless a line names
+another run.
+
+7.1 Tuning range
+----------------
+
+The tuning bench first runs its supply-pushing deck unchanged, then sweeps
+every band at DAC codes 4 and 59 in four runs (each code, bands 15 to 8 and 7
+to 0). The band word steps down one band a hold, because a bank element
+switched on settles much faster than one switched off. Each band is timed in
+two windows 8 ns apart and the bench fails if they differ by more than
+1,000 ppm. The figures below are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Slowest band at code 4 (MHz)
+     - 262.54
+     - 271.45
+     - 265.47
+   * - Fastest band at code 59 (MHz)
+     - 1501.01
+     - 1566.64
+     - 1504.59
+   * - Smallest overlap, bands 2 and 3 (%)
+     - 36.28
+     - 23.60
+     - 47.29
+   * - Supply pushing (ppm/mV)
+     - 23.06
+     - 7.29
+     - 26.16
+   * - CPU (s)
+     - 534.1
+     - 533.9
+     - 561.4
+
+With KLU and a shunt of 1e12 ohm the operating point at code 4, band 7, tt
+failed, and ngspice's pseudo-transient start left VREG 6 mV below vref. The
+sweep decks use a shunt of 1e11 ohm, which lowers VREG by about 0.19 mV
+(about 500 ppm of frequency), and a sweep run that still falls back fails the
+bench. The first band of each run is read through the tail of the ring start
+and can read up to 0.09 % slow.
+
+7.2 DTC bench and the INL with mismatch
+---------------------------------------
+
+The DTC bench is a command bench (``kazclk/dtcbench.py``) in place of the
+deck of 3.3.1. One transient of 530 reference cycles drives the reference
+buffer from a 50 ohm source with 1 ns edges, times all 8 taps at all 64 fine
+codes, then swaps taps 0 and 7 every cycle for 16 cycles and counts the
+output edges, then runs 2 cycles with the DTC disabled. The INL maps every
+16-bit residue with the logic's arithmetic and the presets taken from the
+table, fits the delay against the logic's linear code with a free gain and
+offset, and gives the peak deviation.
+
+The first full table gave 23.59 ps of INL at tt. Three changes, each commented
+beside its device in ``circuits/dtc.sp``, brought it to 6.95 ps.
+
+* A fixed 8 um by 16 um MIM load on the fine node. The low fine codes gave
+  the output inverter a fast ramp, whose delay grows faster with the load than
+  on the slow ramps of the high codes, so the fine curve bowed by 28 ps at tt
+  and 40 ps at ss. With the fixed load the bow is 6 and 8 ps, and the fine LSB
+  falls from 11.2 to 10.1 ps at tt.
+* A dummy stage after tap 7, whose buffer now gates the code register's pulse.
+  Tap 7 had no next stage to drive, so its step was 20 to 30 ps short.
+* A 10 um by 10 um MIM on the starving bias vbn. The first coarse steps were
+  up to 12 ps short at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Span (ns)
+     - Fine cover
+     - INL (ps)
+     - Time points
+     - CPU (s)
+   * - tt
+     - 3.5231
+     - 1.5273
+     - 6.95
+     - 139,008
+     - 361
+   * - ss
+     - 4.2730
+     - 1.9325
+     - 6.02
+     - 160,990
+     - 389
+   * - ff
+     - 2.9137
+     - 1.1511
+     - 5.53
+     - 130,961
+     - 536
+   * - tt, mismatch seeds 1 to 4
+     - 3.4135 to 3.5244
+     - 1.4328 to 1.5730
+     - 19.00, 13.44, 12.14, 15.78
+     - about 138,000
+     - 346 to 362
+
+No tap step lost or doubled an edge, and no edge left the disabled DTC, at
+any corner. The row dtc_inl holds at every corner but misses with mismatch.
+The failing samples come from coarse-step mismatch (steps of 379 to 425 ps in
+seed 1), which leaves offsets of up to about 19 ps between taps. A starving
+device four times larger doubled its current without shrinking the relative
+spread, so that device alone does not set it, and the source was not traced
+further. Only four of the row's ten samples were run outside the sign-off.
+
+A step limit of 20 ps in each delay window is needed: the solver's own error
+control alone put delays up to 200 ps off, and 25 ps raised the spread to
+1.1 ps rms. The bench therefore costs 6 to 9 CPU minutes a run instead of the
+3 minutes aimed at, and the row's ten samples add about an hour of CPU to CI.
+
+7.3 Circuit fault on the DTC
+----------------------------
+
+The planted fault ``tests/faults/dtc_bit5_units.patch`` leaves 16 of the 32
+MIM units out of the fine bank's bit-5 group, the slip of copying the bit-4
+group. Fine code 63 then switches 47 units, the fine span no longer covers
+the largest coarse step at ff, and the bench prints the fine cover without an
+INL because no code mapping exists. The row dtc_fine_cover catches it, and
+the model takes the DTC's table from the same bench, so its fractional spur
+moves with it.
+
+A swap of fine bits 2 and 3 was tried first. It raised the INL to 49.94 ps at
+tt with span and fine cover unchanged, but dtc_inl already fails on the
+mismatch samples without it, so the sign-off cannot credit a fault aimed at
+that row. It is not kept.
+
+7.4 Random jitter
+-----------------
+
+The model bench estimates random jitter at 900 MHz (N.F = 18.0) from three
+noise benches at its corner, all on the schematic:
+
+* the ring, from the lasting phase shift of 48 charge kicks of 10 fC (16 on
+  each ring node) in one transient against an unkicked run, and ``.noise``
+  without KLU at 24 points of a cycle with the ring nodes held, combined by
+  the impulse sensitivity function (white noise by its rms, flicker by its
+  mean);
+* VREG by source (LDO, DAC, filter resistors, bias), by ``.noise`` of the
+  core with the ring replaced by a kit resistor that draws the ring's mean
+  current;
+* the edge time at the detector of the reference buffer, DTC, detector and
+  divider output, each stage's ``.noise`` held at its crossing divided by the
+  slew there, folded at 50 MHz.
+
+ngspice's devices are silent in transient, so every figure is an estimate.
+The loop is linearised in gear 3 with K_bb = sqrt(2/pi) / sigma_e, and
+sigma_e, the detector's rms error, is solved together with K_bb from the
+random part and the deterministic rms error of the model's own run at
+N.F = 18.0.
+
+At ff the kit's model gives NaN channel noise for a fully-on fine-bank switch
+at vds = 0, and ngspice's total leaves it out. The edge-noise bench fills such
+a device, and only such a device, with 4kT gds referred to the output through
+an AC transfer, and counts it. At ff it is the bit-5 switch, 1.7e-6 of the
+DTC's variance. Any other NaN fails the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band at 900 MHz
+     - 11
+     - 10
+     - 11
+   * - K_vreg (MHz/V)
+     - 2274.69
+     - 1614.06
+     - 3075.50
+   * - Free-running ring at 1 MHz (dBc/Hz)
+     - -102.71
+     - -103.18
+     - -102.75
+   * - Deterministic detector error (ps rms)
+     - 8.956
+     - 6.953
+     - 10.041
+   * - sigma_e (ps rms)
+     - 16.05
+     - 14.10
+     - 17.88
+   * - K_bb (1/s)
+     - 4.97e10
+     - 5.66e10
+     - 4.46e10
+   * - Bandwidth (MHz), phase margin (degrees)
+     - 0.773, 64.7
+     - 0.776, 60.4
+     - 0.796, 67.3
+   * - Ring (ps)
+     - 3.86
+     - 3.75
+     - 3.67
+   * - LDO (ps)
+     - 6.54
+     - 5.65
+     - 7.55
+   * - DAC (ps)
+     - 9.57
+     - 8.66
+     - 10.49
+   * - Filter resistors (ps)
+     - 3.50
+     - 3.19
+     - 3.71
+   * - Bias (ps)
+     - 2.59
+     - 1.61
+     - 4.17
+   * - Reference buffer, DTC, detector, divider (ps)
+     - 0.26, 1.61, 0.01, 0.09
+     - 0.37, 2.35, 0.03, 0.14
+     - 0.20, 1.31, 0.01, 0.06
+   * - Random jitter, 10 kHz to 25 MHz (ps rms)
+     - 13.07
+     - 11.81
+     - 14.61
+
+At tt the DAC (9.57 ps) and the LDO (6.54 ps) lead, against the plan's 5 ps
+for all of VREG. The plan's VREG noise target of 25 nV/rtHz cannot meet that
+share at 2.27 GHz/V, since a flat 25 nV/rtHz alone gives about 18.5 ps.
+
+7.5 Fractional spur and low-bit jitter
+--------------------------------------
+
+The spur sweep runs the model and the twin of the logic from power-up at
+each of 16 fraction words with N = 17 (850 to 900 MHz), so the band search,
+the DAC search and LMS training run at that word, then takes 1,024 cycles of
+ring edges after 128 cycles in lock and finds the largest spur away from the
+carrier and the reference harmonics (flat-top window, 8 bins guard). The
+words include 0x0400 and 0xFFxx near the ends, 0x8000 near one half and
+values that set the fine word's low bits. The DTC is the schematic's whole
+table at the corner, until the layout exists.
+
+With the linear DTC law the worst tones sit at 1.5 to 2.5 MHz and come from
+the bang-bang limit cycle, which shows at word 0x0000 as well. A synthetic
+10 ps bow added a true fractional spur at 781 kHz for word 0x0400. The figure
+repeats to about 1 dB between a 1,024- and a 4,096-cycle record.
+
+The low-bit sweep locks at N.F = 17.25, then offsets the ring one fine LSB a
+step so that the lock point walks through 64 fine words, and takes the worst
+peak-to-peak TIE of 8 windows of 20 cycles at each. A second sweep with 240
+settling cycles instead of 120 gave values that hardly correlate with the
+first (0.15), so the 64 values are samples of a window-to-window spread and
+not a function of the low bits. The spread, 25 to 40 ps at tt, agrees with the
+plan's 20 to 40 ps. At ff the worst window reaches 51.35 ps, above the 40 ps
+that the run on transistors alone is held to at N.F = 17.25 (34.11 ps there),
+so the deterministic jitter at ff has less margin than that run shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, schematic DTC table)
+     - tt
+     - ss
+     - ff
+   * - DTC INL of the table (ps)
+     - 6.95
+     - 6.02
+     - 5.53
+   * - Worst spur (dBc) and its word
+     - -30.52 at 0x4000
+     - -30.28 at 0x0400
+     - -32.65 at 0x2000
+   * - Low-bit TIE, least to most (ps pp)
+     - 24.99 to 39.72
+     - 14.15 to 31.20
+     - 29.40 to 51.35
+
+7.6 Model agreement
+-------------------
+
+The settling run now drives the model cycle by cycle with its own detector
+decisions, from the same preset word, DTC codes and phase step, with the
+settling run's own fits of the ring, the DTC at the loop's codes and the
+detector's trip. The twin takes the run's decisions and repeats the RTL's
+fine words exactly (0 mismatches at every corner), so the difference lies in
+the analog model. The model's free settling from the same step is printed
+beside it. The row misses at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (settling run, bench loop)
+     - tt
+     - ss
+     - ff
+   * - 1. Model with the AC pole pair of the DAC filter (%)
+     - 23.72
+     - not run
+     - not run
+   * - 2. DAC delay measured by a code-step deck and added as a Pade pair (%)
+     - 21.46
+     - 105.82
+     - 26.97
+   * - 3. The DTC of 7.2 in the settling run (%)
+     - 21.46
+     - 155.36
+     - 27.37
+   * - Locked cycles of the settling run in attempt 3
+     - 71
+     - 34
+     - 0
+
+The tt run of attempt 3 is that of attempt 2, which already had the new DTC.
+The driven model runs open loop in phase, so a static frequency error of 1e-5
+(about 5 uV of VREG at tt) drifts 0.2 ps a cycle, and rounding the printed
+fits alone moves the figure by about 10 points. At tt a common offset of
+-11 ps comes from aligning the first cycle, and the spread about it is 15.5 %
+(``agreement_centred_pct``). At ss the difference grows about 4 ps a cycle in
+gear 3, because the run's mean VREG lies 108 to 144 uV below the DAC's
+operating-point levels. Replays of the run's own DAC pins put the DAC under
+switching 140 to 190 uV low at ss but 7 to 11 uV low at tt, and the offset
+depends on the code pattern, so a constant correction would not fix it. A
+dynamic DAC level under switching is not modelled yet.
+
+7.7 No lock flag at N.F = 18.0
+------------------------------
+
+The model bench's run at N.F = 18.0 for the detector's error trains the DTC
+gain and tracks in gear 3 at tt, but the lock rule of note 6.2 never asserts
+lock within 10,000 cycles, while N.F = 18.0 + 1/65536 locks at cycle 4,646.
+At ss and ff the same run locks at cycles 3,974 and 3,206.
+With a zero residue the damped modulator's wander gives a run of 16 equal
+signs in every 256-cycle window. The bench takes gear 3 with the gain trained
+as the state for the noise estimate and prints the lock cycle (-1). Integer
+ratios are in the product's range, so the lock rule is listed under
+lock_rule_wander.
+
+7.8 CPU of the benches
+----------------------
+
+The run on transistors alone with the DTC of 7.2 held every row at every
+corner: count and sign errors 0, TIE 21.36, 15.91 and 34.11 ps, reference
+spur -61.01, -56.23 and -59.29 dBc, for 1,526, 1,549 and 1,600 CPU s at tt,
+ss and ff with the other corners beside it. The model bench took 826, 827 and
+1,021 CPU s at tt, ss and ff (702, 702 and 910 s of it in ngspice, 252,326,
+274,344 and 244,673 time points, and 113,491, 115,214 and 103,822 model
+cycles).

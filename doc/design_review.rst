@@ -60,8 +60,9 @@ The findings are listed in the following table.
      - The fine word is offset by +16 and -16 LSB on alternate cycles, the DAC
        code is delayed to match, and the integrator is clamped 16 LSB inside
        its rails.
-     - RTL loop testbench checks the clamps and dither activity. The model's
-       sweep of the 64 low-bit values is not built yet.
+     - RTL loop testbench checks the clamps and dither activity. Bench
+       ``model`` prints the peak-to-peak TIE at each of the 64 low-bit values
+       of the fine word at every corner.
    * - 5
      - Deterministic-jitter budget does not close at four cycles of latency.
      - high
@@ -82,14 +83,16 @@ The findings are listed in the following table.
      - high
      - The code is registered inside the DTC on the falling edge of its last
        coarse tap.
-     - DTC block bench, case stepping the code between taps 0 and 7 with the
-       reference running.
+     - DTC bench in signoff, which swaps taps 0 and 7 every cycle for 16
+       cycles with the reference running and counts the output edges
+       (``tap_step_edge_errors``, 0 at tt, ss and ff).
    * - 8
      - A binary 4-bit band bank cannot cover the ring's spread over corners.
      - high
      - 15 thermometer elements in equal frequency ratios of about 11 %.
-     - Ring block bench at tt, ss and ff. The tuning bench in signoff is not
-       built yet.
+     - Ring block bench at tt, ss and ff, and the tuning bench in signoff,
+       which times every band at DAC codes 4 and 59 (rows ``ring_fmin``,
+       ``ring_fmax`` and ``band_overlap``).
    * - 9
      - DTC sized at the wrong corner. The starved chain is shortest at ss and
        125 C, where the beta-multiplier current is highest.
@@ -105,7 +108,11 @@ The findings are listed in the following table.
      - Ring below -100 dBc/Hz at 1 MHz, VREG noise below 25 nV/rtHz, bias
        filtered near 50 kHz, DAC at least 150 uA, detector gain taken from
        its own error in the model.
-     - Not covered yet. The noise benches and the model are not built.
+     - Bench ``model`` at tt, ss and ff. It estimates the ring's noise from
+       impulse sensitivity and ``.noise``, VREG noise by source and the edge
+       noise of the reference buffer, DTC, detector and divider, and solves
+       the bang-bang gain from the detector's own rms error, random and
+       deterministic (row ``random_jitter``).
    * - 11
      - The transistor loop run did not fit its CPU budget, and presets 0.1 to
        1 % off need tens of microseconds to pull in.
@@ -158,7 +165,9 @@ The findings are listed in the following table.
      - medium
      - The tuning bench computes fmin, fmax and overlap from codes 4 and 59,
        against the unchanged limits, and the search bounds its band steps.
-     - Not covered yet. The tuning bench is not built (pending).
+     - Tuning bench in signoff, every band at codes 4 and 59 through bias,
+       DAC, filter, LDO and the loaded ring on transistors (rows
+       ``ring_fmin``, ``ring_fmax`` and ``band_overlap``).
 
 2. Review of the first loop
 ===========================

@@ -13,7 +13,10 @@ T_REF = 20e-9
 STEPS = 20                              # integration steps a reference cycle
 BANDS = 16
 TAPS = 8
+FINE_CODES = 64
 WINDOW_CODES = (4, 59)
+TABLE_TOLERANCE = 0.5                   # fall allowed in a DTC table row, in mean fine steps
+OPTIONAL = ("dtc_table_s",)             # fields a parameter file written before them may lack
 
 
 class ParameterError(ValueError):
@@ -68,6 +71,9 @@ class Parameters:
     divider_delay_s: float              # model bench, loaded ring fit: ring edge to divider output edge
     divider_high_s: float               # model bench, loaded ring fit: high time of the divider output at 17
 
+    # DTC table, coarse tap by fine code; empty for the linear law of the fit above
+    dtc_table_s: list = field(default_factory=list)
+
     def __post_init__(self):
         self.check()
 
@@ -78,6 +84,9 @@ class Parameters:
             if item.name == "corner":
                 if not isinstance(value, str) or not value:
                     raise ParameterError("corner must be a name")
+                continue
+            if item.name == "dtc_table_s":
+                self._check_table(value)
                 continue
             values = value if isinstance(value, list) else [value]
             if isinstance(value, list) and (item.name in lengths and len(value) != lengths[item.name]):
@@ -108,6 +117,35 @@ class Parameters:
             if len(time) < 2 or len(time) != len(error) or np.any(np.diff(time) <= 0):
                 raise ParameterError(f"{times} and {errors} must be equal, rising tables")
 
+    @staticmethod
+    def _check_table(table):
+        if not isinstance(table, list):
+            raise ParameterError("dtc_table_s must be a list of rows")
+        if not table:
+            return
+        if len(table) != TAPS or any(not isinstance(row, list) or len(row) != FINE_CODES for row in table):
+            raise ParameterError(f"dtc_table_s must hold {TAPS} rows of {FINE_CODES} delays")
+        for row in table:
+            for number in row:
+                if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                    raise ParameterError(f"dtc_table_s holds {number!r}, not a finite number")
+        delays = np.array(table, dtype=float)
+
+        # A binary-weighted fine bank under mismatch can step back slightly
+        # at a major carry, so a fall of less than half the row's mean step
+        # is accepted. A larger one means a broken bank.
+        for tap, row in enumerate(delays):
+            mean_step = (row[-1] - row[0]) / (FINE_CODES - 1)
+            if mean_step <= 0:
+                raise ParameterError(f"dtc_table_s row {tap} does not rise with the fine code")
+            steps = np.diff(row)
+            if np.any(steps < -TABLE_TOLERANCE * mean_step):
+                code = int(np.argmin(steps))
+                raise ParameterError(f"dtc_table_s row {tap} falls by {-steps[code] * 1e12:.2f} ps "
+                                     f"from fine code {code} to {code + 1}")
+        if np.any(np.diff(delays[:, 0]) <= 0):
+            raise ParameterError("dtc_table_s must rise with the tap at fine code 0")
+
     # ------------------------------------------------------------------ files
     @classmethod
     def load(cls, path) -> "Parameters":
@@ -119,7 +157,7 @@ class Parameters:
             raise ParameterError(f"{path}: no parameters object")
         values = document["parameters"]
         names = [item.name for item in fields(cls)]
-        missing = [name for name in names if name not in values]
+        missing = [name for name in names if name not in values and name not in OPTIONAL]
         unknown = [name for name in values if name not in names]
         if missing or unknown:
             raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
@@ -160,6 +198,8 @@ class Parameters:
         return self.band_hz[band] * max(ratio, 0.01)
 
     def dtc_delay(self, coarse, fine):
+        if self.dtc_table_s:
+            return self.dtc_table_s[coarse][fine]
         return self.dtc_tap_s[coarse] + fine * self.dtc_fine_lsb_s
 
 
@@ -174,6 +214,7 @@ class CycleResult:
     vreg: float
     ring_hz: float
     error_s: float
+    ring_edges: list = field(default_factory=list)
 
 
 @dataclass
@@ -287,6 +328,7 @@ class Analog:
         step = p.ref_period_s / STEPS
         frequency = p.ring_frequency(band, self._vreg(start)) * (1 + self.offset) if running else 0.0
         launched = []
+        ring_edges = []
         for index in range(STEPS):
             self.state = self.a_step @ self.state + self.b_step * level
             time = start + (index + 1) * step
@@ -297,6 +339,7 @@ class Analog:
             edges = []
             for edge in range(math.floor(before) + 1, math.floor(self.phase) + 1):
                 edges.append((edge, time - step + step * (edge - before) / (self.phase - before)))
+            ring_edges += [moment for _, moment in edges]
             launched += self._divider(modulus, edges)
             frequency = following
         self.vreg = self._vreg(start + p.ref_period_s)
@@ -311,7 +354,7 @@ class Analog:
         early, error = self._detect(start, en_dtc, dtc_coarse, dtc_fine)
         self.cycle_count += 1
         return CycleResult(early=early, divider_edges=inside, vreg=self.vreg, ring_hz=self.ring_hz,
-                           error_s=error)
+                           error_s=error, ring_edges=ring_edges)
 
     def _vreg(self, time):
         if not self.enabled["ldo"]:

@@ -4,10 +4,13 @@
 """python3 -m kazclk.modelbench [--write PATH]
 
 The command bench `model`. It simulates the block figures that the
-phase-domain model needs at the corner of the signoff header, then runs the
-model with the cycle twin of the logic from power-up and from standby, and
-prints cold_lock_us and relock_us. With --write it also saves the corner's
-parameters as JSON for the logic bench.
+phase-domain model needs at the corner of the signoff header, the DTC's
+whole delay table among them, then runs the model with the cycle twin of the
+logic from power-up and from standby, sweeps the fractional spur and the
+low-bit jitter, and estimates random jitter from the noise benches. It
+prints cold_lock_us, relock_us, frac_spur_dbc and rj_ps, and saves the
+corner's parameters and phase-noise estimate in its run folder. With --write
+it also saves the parameters as JSON for the logic bench.
 """
 import copy
 import math
@@ -19,8 +22,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
-from kazclk import fits, measure, settling, twin
+from kazclk import blocknoise, dtcbench, fits, measure, phasenoise, ringnoise, settling, spur, twin
 from kazclk.cosim import F_TARGET, FRACTION, N_INTEGER, ROOT, T_REF, BenchError
 from kazclk.model import BANDS, Analog, ParameterError, Parameters
 
@@ -48,6 +52,14 @@ STANDBY_CYCLES = 100
 WAKE_CYCLES    = 5000
 WAKE_OFFSETS   = (10000.0, -10000.0)    # ring offset at wake, ppm
 SEED           = 1
+
+# -----------------------------------------------------------------------------
+# Noise estimate
+# -----------------------------------------------------------------------------
+NOISE_INTEGER  = 18                     # 900 MHz, the random-jitter row
+ERROR_CYCLES   = 256                    # locked cycles for the detector's own error
+VREG_SOURCES   = ("ldo", "dac", "filter", "bias")
+TIMING_SOURCES = None                   # every source that timing_noise returns
 
 RUSAGE = re.compile(r"Accepted timepoints\s*=\s*([0-9]+)")
 
@@ -309,9 +321,9 @@ def _curve_ratio(level, frequency, reference, band_levels):
 # Model runs
 # =============================================================================
 
-def new_loop(parameters):
+def new_loop(parameters, n_integer=N_INTEGER, fraction=FRACTION):
     analog = Analog(parameters, seed=SEED)
-    logic = twin.Twin(n_integer=N_INTEGER, fraction=FRACTION, dtc_gain=parameters.dtc_gain,
+    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=parameters.dtc_gain,
                       dtc_step=parameters.dtc_step, dtc_offset=parameters.dtc_offset)
     return analog, logic
 
@@ -326,8 +338,8 @@ def advance(analog, logic, cycles, until=None):
     return None
 
 
-def cold_start(parameters):
-    analog, logic = new_loop(parameters)
+def cold_start(parameters, n_integer=N_INTEGER, fraction=FRACTION):
+    analog, logic = new_loop(parameters, n_integer, fraction)
     logic.start = True
     cycles = advance(analog, logic, COLD_CYCLES, lambda: logic.lock or logic.calibration_failed)
     return analog, logic, cycles
@@ -349,6 +361,39 @@ def relock(analog, logic, ppm):
     return cycles, analog
 
 
+def tracking(logic):
+    return logic.filter.gear == 3 and logic.trained
+
+
+def locked_error(analog, logic, cycles=ERROR_CYCLES):
+    """Rms detector time error over cycles in gear 3 with the gain trained, on copies of the loop."""
+    analog, logic = copy.deepcopy(analog), copy.deepcopy(logic)
+    errors = []
+    for _ in range(cycles):
+        result = analog.cycle(**logic.outputs().as_arguments())
+        logic.step(result.early, len(result.divider_edges))
+        errors.append(result.error_s)
+    errors = np.array(errors)
+    if not tracking(logic) or not np.all(np.isfinite(errors)):
+        raise BenchError("the run for the detector's error left gear 3 or lost an edge")
+    return float(np.sqrt(np.mean(errors ** 2)))
+
+
+def carrier_point(parameters, carrier):
+    """Band and settled VREG of the ring at carrier, the band whose VREG lies nearest mid-window."""
+    low, high = parameters.vreg_code4_v, parameters.vreg_code59_v
+    middle = (low + high) / 2
+    found = []
+    for band in range(BANDS):
+        if parameters.ring_frequency(band, low) <= carrier <= parameters.ring_frequency(band, high):
+            vreg = brentq(lambda level: parameters.ring_frequency(band, level) - carrier, low, high)
+            found.append((abs(vreg - middle), band, vreg))
+    if not found:
+        raise BenchError(f"no band reaches {carrier / 1e6:.1f} MHz inside DAC codes 4 to 59")
+    _, band, vreg = min(found)
+    return band, vreg
+
+
 def worst(values):
     """Largest of the figures, any missing one making the worst missing."""
     values = list(values)
@@ -365,7 +410,12 @@ def revision():
     done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError("no git revision for the parameter file")
-    return done.stdout.strip()
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True)
+    if changed.returncode != 0:
+        raise BenchError("no git status for the parameter file")
+    dirty = " with uncommitted changes" if changed.stdout.strip() else ""
+    return done.stdout.strip() + dirty
 
 
 def print_parameters(parameters):
@@ -374,6 +424,9 @@ def print_parameters(parameters):
             continue
         if name in ("startup_time_s", "wake_time_s"):
             print(f"{name.replace('_time_s', '_table_points')} = {len(value)}")
+            continue
+        if name == "dtc_table_s":
+            print(f"dtc_table_codes = {sum(len(row) for row in value)}")
             continue
         if name in ("startup_error_v", "wake_error_v"):
             print(f"{name.replace('_error_v', '_error_at_start_v')} = {value[0]:.6g}")
@@ -397,11 +450,23 @@ def run(arguments):
     folder.mkdir(parents=True, exist_ok=True)
 
     parameters, decks, extra = measure_blocks(folder, vdd, corner)
+
+    # whole DTC table, schematic
+    delays = dtcbench.run(folder / "dtc_table", vdd)
+    parameters.dtc_table_s = delays["table"].tolist()
+    parameters.check()
+    extra.update(dtc_table_inl_ps=dtcbench.inl_after_mapping(delays["table"]) * 1e12,
+                 dtc_table_points=delays["points"])
+    spice_cpu = sum(deck.seconds for deck in decks.values()) + delays["seconds"]
+    points = sum(time_points(deck) for deck in decks.values()) + delays["points"]
+
     print_parameters(parameters)
     for name, value in extra.items():
         print(f"{name} = {value:.6g}")
+    header = dict(generator=GENERATOR, corner=corner, revision=revision())
+    parameters.save(folder / "model_parameters.json", header=dict(header, generator="python3 -m kazclk.modelbench"))
     if write is not None:
-        parameters.save(write, header=dict(generator=GENERATOR, corner=corner, revision=revision()))
+        parameters.save(write, header=header)
 
     # model: cold start, then wake with the ring off either way
     start = resource.getrusage(resource.RUSAGE_SELF)
@@ -418,6 +483,10 @@ def run(arguments):
     print(f"cold_c48 = {logic.c48}")
     print(f"cold_dtc_gain = {logic.gain}")
     print(f"calibration_failed = {int(logic.calibration_failed)}")
+    if logic.calibration_failed:
+        raise BenchError("the calibration failed at N.F = 17.25, so no lock time can be given")
+    if cold is None:
+        raise BenchError(f"no lock within {COLD_CYCLES} cycles of power-up")
     wakes = []
     simulated = analog.cycle_count
     for ppm in WAKE_OFFSETS:
@@ -426,26 +495,88 @@ def run(arguments):
         label = "fast" if ppm > 0 else "slow"
         print(f"relock_{label}_cycles = {cycles if cycles is not None else -1}")
         wakes.append(cycles)
+
+    # fractional spur and low-bit jitter
+    spurs = spur.spur_sweep(parameters)
+    for result in spurs:
+        print(f"spur_{result.word:04x}_dbc = {result.dbc:.2f}")
+        print(f"spur_{result.word:04x}_offset_mhz = {result.offset_hz / 1e6:.4f}")
+    simulated += sum(result.cycles for result in spurs)
+    low_bits = spur.low_bit_sweep(parameters)
+    for bits, tie in enumerate(low_bits.tie_s):
+        print(f"low_bits_{bits:02d}_tie_ps = {tie * 1e12:.2f}")
+    simulated += low_bits.cycles
+    if not all(math.isfinite(tie) for tie in low_bits.tie_s):
+        raise BenchError("the low-bit sweep left a value of the low bits without a TIE")
+    print(f"low_bits_tie_max_ps = {max(low_bits.tie_s) * 1e12:.2f}")
+    print(f"low_bits_tie_min_ps = {min(low_bits.tie_s) * 1e12:.2f}")
+
+    # detector's own error at 900 MHz, for the bang-bang gain
+    # The lock flag is not needed here, and at N.F = 18.0 the lock rule can
+    # hold it off for good (lock_rule_wander), so gear 3 with the gain
+    # trained is taken as the locked state.
+    noise_analog, noise_logic, noise_lock = cold_start(parameters, NOISE_INTEGER, 0)
+    print(f"noise_lock_cycle = {noise_lock if noise_lock is not None else -1}")
+    if not tracking(noise_logic):
+        raise BenchError(f"the loop is not in gear 3 with the gain trained {COLD_CYCLES} cycles "
+                         f"after power-up at N = {NOISE_INTEGER}")
+    deterministic = locked_error(noise_analog, noise_logic)
+    simulated += noise_analog.cycle_count + ERROR_CYCLES
     used = resource.getrusage(resource.RUSAGE_SELF)
     model_cpu = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
 
-    points = sum(time_points(deck) for deck in decks.values())
-    spice_cpu = sum(deck.seconds for deck in decks.values())
+    # noise benches at the 900 MHz point
+    band, vreg = carrier_point(parameters, NOISE_INTEGER / parameters.ref_period_s)
+    ring = ringnoise.ring_noise_detail(folder / "ring_noise", vdd, band, vreg)
+    code = int(round(4 + (vreg - parameters.vreg_code4_v) / parameters.vreg_unit_v))
+    supply = blocknoise.vreg_noise(folder / "vreg_noise", vdd, code, ring.current_a)
+    timing = blocknoise.timing_noise(folder / "timing_noise", vdd)
+    missing = [name for name in VREG_SOURCES if name not in supply]
+    if missing:
+        raise BenchError(f"VREG noise has no source {missing}")
+    loop = phasenoise.Loop.from_parameters(parameters, n=NOISE_INTEGER)
+    estimate = phasenoise.estimate((ring.frequency_hz, ring.psd_rad2_hz, ring.ring_hz),
+                                   {name: supply[name] for name in VREG_SOURCES}, dict(timing),
+                                   ring.k_vreg_hz_v, loop, deterministic)
+    estimate.save(folder / "phase_noise.json",
+                  dict(run=f"bench model at {corner}, revision {header['revision']}", corner=corner,
+                       source="schematic, estimate from .noise and impulse sensitivity", stand_ins=[]))
+    spice_cpu += ring.seconds + supply.seconds + timing.seconds
+    points += ring.time_points + supply.time_points + timing.time_points
+    print(f"noise_band = {band}")
+    print(f"noise_vreg_v = {vreg:.5f}")
+    print(f"noise_dac_code = {code}")
+    print(f"ring_noise_mhz = {ring.ring_hz / 1e6:.3f}")
+    print(f"ring_k_vreg_mhz_v = {ring.k_vreg_hz_v / 1e6:.2f}")
+    print(f"ring_current_noise_ma = {ring.current_a * 1e3:.4f}")
+    for offset in (1e5, 1e6):
+        print(f"ring_free_pn_{offset / 1e6:g}mhz_dbc_hz = {ring.dbc_hz(offset):.2f}")
+    for name in ("load", "drivers"):
+        if name in supply:
+            share = blocknoise.integrate(*supply[name], 1e5, 25e6)
+            print(f"vreg_{name}_not_counted_uv = {math.sqrt(share) * 1e6:.3f}")
+    for name, value in estimate.rj_s.items():
+        print(f"rj_{name.replace(' ', '_')}_ps = {value * 1e12:.3f}")
+    print(f"detector_deterministic_ps = {deterministic * 1e12:.3f}")
+    print(f"detector_sigma_ps = {estimate.sigma_e_s * 1e12:.3f}")
+    print(f"bang_bang_gain_per_s = {estimate.k_bb:.4g}")
+    print(f"noise_bandwidth_mhz = {estimate.bandwidth_hz / 1e6:.4f}")
+    print(f"noise_phase_margin_deg = {estimate.phase_margin_deg:.1f}")
+
     print(f"model_cycles = {simulated}")
     print(f"time_points = {points}")
     print(f"spice_cpu_seconds = {spice_cpu:.1f}")
     print(f"model_cpu_seconds = {model_cpu:.1f}")
     print(f"cpu_seconds = {spice_cpu + used.ru_utime + used.ru_stime:.1f}")
 
-    if logic.calibration_failed:
-        raise BenchError("the calibration failed at N.F = 17.25, so no lock time can be given")
-    if cold is None:
-        raise BenchError(f"no lock within {COLD_CYCLES} cycles of power-up")
+    # rows
     print(f"cold_lock_us = {cold * T_REF * 1e6:.3f}")
     slowest = worst(wakes)
     if slowest is None:
         raise BenchError(f"no lock within {WAKE_CYCLES} cycles of a wake")
     print(f"relock_us = {slowest * T_REF * 1e6:.3f}")
+    print(f"frac_spur_dbc = {max(result.dbc for result in spurs):.2f}")
+    print(f"rj_ps = {estimate.rj_total_s * 1e12:.3f}")
 
 
 def main(arguments):

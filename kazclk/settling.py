@@ -5,12 +5,13 @@ import csv
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from kazclk import cosim, fits, measure, plots
+from kazclk import agreement, cosim, fits, measure, plots
 from kazclk.cosim import FIRST_EDGE, F_REF, F_TARGET, LOCK_WINDOW, T_REF, TIE_CYCLES, BenchError
 
 CLOSE_CYCLE = 5                         # reference cycle at which the loop closes
@@ -174,6 +175,7 @@ def fit_blocks(folder, vdd):
     # DTC presets, then the detector's trip point behind the DTC beside the ring
     presets = fits.dtc_fit(dtc, 1 / F_TARGET)
     cpu += dtc.seconds
+    taps = dtc_taps(fit_folder / "dtc.log")
     detector = start_core_trip(fit_folder, vdd, presets)
 
     # loaded ring at the band, over the DAC window
@@ -217,9 +219,27 @@ def fit_blocks(folder, vdd):
     print(f"dac_window_high_v = {high:.5f}")
     print(f"dac_unit_mv = {unit * 1e3:.4f}")
     print(f"preset_word = {word}")
+    fit = dict(trip=trip * 1e-12, band=band, level=level, frequency=frequency, draw=draw, delay=delay,
+               word=word, taps=taps, dac_codes=codes, dac_levels=list(levels_local), pulse=PULSE,
+               trip_resolution=(TRIP_RANGE[1] - TRIP_RANGE[0]) / 2 ** TRIP_PROBES, **presets)
 
-    return dict(trip=trip * 1e-12, band=band, level=level, frequency=frequency, draw=draw, delay=delay,
-                word=word, cpu=cpu, **presets)
+    # filter, LDO and DAC step at the loop's code, and the DTC at the loop's codes, for the model
+    filters = agreement.start_filters(fit_folder, fit)
+    loop_dtc, loop_codes = agreement.start_loop_codes(fit_folder, vdd, fit)
+    fit["filters"] = agreement.finish_filters(filters)
+    fit["loop_delays"] = agreement.finish_loop_codes(loop_dtc, loop_codes)
+    cpu += filters.seconds + loop_dtc.seconds
+    print(f"model_decks_cpu_seconds = {filters.seconds + loop_dtc.seconds:.1f}")
+    fit["cpu"] = cpu
+    return fit
+
+
+def dtc_taps(path):
+    """Delay at each coarse tap, fine code 0, as the DTC fit echoed it."""
+    figures = {}
+    for key, value in fits.FIGURE.findall(Path(path).read_text()):
+        figures.setdefault(key, []).append(float(value))
+    return [fits.figure(figures, f"dtc_delay_{tap}", "dtc") for tap in range(8)]
 
 
 # =============================================================================
@@ -562,6 +582,15 @@ def close_loop(folder, fit, corner, vdd):
         print(f"ref_spur_dbc = {measure.ref_spur_dbc(window, F_REF):.2f}")
 
     plots.lock_from_cycles(folder, folder / "lock_transient.png", corner, LOCK_WINDOW)
+
+    # phase model driven by the run's decisions, then free, from the same start
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    agreement.compare(folder / "cycles.csv", fit, fit["filters"], corner, CLOSE_CYCLE, LOCK_WINDOW,
+                      fit["loop_delays"])
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    model_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    cpu += model_cpu
+    print(f"model_cpu_seconds = {model_cpu:.2f}")
     counts = settle["counts"]
     print(f"pin_errors = {pin_errors}")
     print(f"op_seconds = {counts['op_total'] - counts['transient']:.1f}")

@@ -60,6 +60,55 @@ def test_garbled_field_fails(tmp_path, field, value):
         Parameters.load(tmp_path / "p.json")
 
 
+def linear_table(lsb=10e-12):
+    return [[1e-9 + tap * 0.4e-9 + fine * lsb for fine in range(64)] for tap in range(8)]
+
+
+def test_file_without_table_takes_the_linear_law():
+    document = json.loads(CASE.read_text())
+    assert "dtc_table_s" not in document["parameters"]
+    loaded = parameters()
+    assert loaded.dtc_table_s == []
+    assert loaded.dtc_delay(3, 20) == pytest.approx(2.2e-9 + 20 * 10e-12, abs=1e-18)
+
+
+def test_table_replaces_the_linear_law(tmp_path):
+    table = linear_table()
+    table[3][20] += 4e-12
+    loaded = parameters(dtc_table_s=table)
+    assert loaded.dtc_delay(3, 20) == pytest.approx(2.2e-9 + 20 * 10e-12 + 4e-12, abs=1e-18)
+    assert loaded.dtc_delay(3, 21) == pytest.approx(2.2e-9 + 21 * 10e-12, abs=1e-18)
+    loaded.save(tmp_path / "p.json")
+    assert Parameters.load(tmp_path / "p.json").dtc_table_s == table
+
+
+def test_table_small_fall_is_accepted():
+    table = linear_table()
+    table[5][32] = table[5][31] - 4e-12             # 0.4 of a mean step back
+    assert parameters(dtc_table_s=table).dtc_delay(5, 32) == table[5][32]
+
+
+@pytest.mark.parametrize("change", ["rows", "columns", "nan", "text", "fall", "flat", "taps"])
+def test_garbled_table_fails(change):
+    table = linear_table()
+    if change == "rows":
+        table = table[:7]
+    elif change == "columns":
+        table[2] = table[2][:63]
+    elif change == "nan":
+        table[4][10] = float("nan")
+    elif change == "text":
+        table[0][0] = "1n"
+    elif change == "fall":
+        table[6][40] = table[6][39] - 6e-12         # 0.6 of a mean step back
+    elif change == "flat":
+        table[1] = [table[1][0]] * 64
+    else:
+        table[3], table[4] = table[4], table[3]
+    with pytest.raises(ParameterError, match="dtc_table_s"):
+        parameters(dtc_table_s=table)
+
+
 def test_missing_or_broken_file_fails(tmp_path):
     with pytest.raises(ParameterError):
         Parameters.load(tmp_path / "absent.json")
@@ -149,6 +198,18 @@ def test_detector_trip_point_sets_the_sign():
     late, error_late = sign_and_error(int(coarse), fine - 1)
     assert (early, late) == (1, 0)
     assert error_early == pytest.approx(error_late - 20e-12, abs=1e-15)
+
+
+def test_detector_uses_the_table():
+    """A table 40 ps later than the linear law from one code on moves the error there by -40 ps."""
+    _, linear = sign_and_error(2, 10)
+    table = [[TAPS[tap] + fine * 10e-12 for fine in range(64)] for tap in range(8)]
+    table[2][10:] = [delay + 40e-12 for delay in table[2][10:]]
+    analog = Analog(parameters(dtc_tap_s=TAPS, dtc_table_s=table))
+    run(analog, 600)
+    run(analog, 3, divider_reset=True)
+    result = run(analog, 40, dtc_coarse=2, dtc_fine=10)[-1]
+    assert result.error_s == pytest.approx(linear - 40e-12, abs=1e-15)
 
 
 def test_detector_idle_without_dtc():

@@ -246,3 +246,20 @@ def test_core_trip_deck_holds_the_first_closed_code_and_searches_its_range():
     assert not {"dtc_c1", "dtc_c0", "dtc_f5", "dtc_f2", "dtc_f0"} & high
     assert f"repeat {settling.TRIP_PROBES}" in deck
     assert "kazclk_core" in deck and "xd d_in 0 0 vdd vdd div_out sky130_fd_sc_hd__buf_2" in deck
+
+
+# -----------------------------------------------------------------------------
+# DTC taps from the fit's log
+# -----------------------------------------------------------------------------
+
+def test_dtc_taps_from_the_fit_log(tmp_path):
+    log = tmp_path / "dtc.log"
+    log.write_text("".join(f"dtc_delay_{index} = {0.9 + 0.4 * index:.2f}E-09\n" for index in range(10)))
+    assert settling.dtc_taps(log) == pytest.approx([(0.9 + 0.4 * index) * 1e-9 for index in range(8)])
+
+
+def test_dtc_taps_missing_tap_fails(tmp_path):
+    log = tmp_path / "dtc.log"
+    log.write_text("".join(f"dtc_delay_{index} = 1.0E-09\n" for index in range(10) if index != 5))
+    with pytest.raises(BenchError):
+        settling.dtc_taps(log)

@@ -2,6 +2,9 @@ tuning_tb  supply pushing of the tuning path, band 10 at mid code
 * =============================================================================
 * tuning_tb.sp  supply pushing and headroom of bias, DAC, LDO and ring
 * =============================================================================
+* The tuning bench (kazclk/tuningbench.py) runs this deck as it stands, and
+* takes its circuit up to the options, with the band sources replaced, for
+* the sweep of every band at DAC codes 4 and 59.
 .param dvs=0 dstep=0 tstep=135n band=10 code=32
 .param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
 .param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
