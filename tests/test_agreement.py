@@ -247,10 +247,11 @@ def test_dac_delay_shifts_the_step():
 
 
 def test_driven_words_follow_the_logic_of_a_settling_run():
-    # first 40 closed cycles of the settling run at tt (CI run of revision c598e63), whose gear and
+    # first 40 closed cycles of the settling run at tt, cut from the cycles.csv that bench loop wrote in
+    # the CI run of revision c598e63; gear and
     # fine word come from the RTL's own cycle log
     fit, filters, delays = load_case()
-    table = agreement.read_cycles(Path(__file__).parent / "fixtures" / "settling_cycles_tt.csv")
+    table = agreement.read_cycles(Path(__file__).parent / "cases" / "settling_cycles_tt.csv")
     parameters = agreement.model_parameters("tt", fit, filters, delays)
     driven, _ = agreement.replay(parameters, fit, FIRST, table["cycle"].size, CLOSE, decisions=table["decision"])
     assert list(driven["fine_word"]) == list(table["fine_word"])
