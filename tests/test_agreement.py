@@ -247,9 +247,8 @@ def test_dac_delay_shifts_the_step():
 
 
 def test_driven_words_follow_the_logic_of_a_settling_run():
-    # first 40 closed cycles of the settling run at tt, cut from the cycles.csv that bench loop wrote in
-    # the CI run of revision c598e63; gear and
-    # fine word come from the RTL's own cycle log
+    # first 40 closed cycles of the settling run at tt, cut from the cycles.csv that bench loop wrote
+    # in the CI run of revision c598e63, whose gear and fine word come from the RTL's own cycle log
     fit, filters, delays = load_case()
     table = agreement.read_cycles(Path(__file__).parent / "cases" / "settling_cycles_tt.csv")
     parameters = agreement.model_parameters("tt", fit, filters, delays)
