@@ -2245,12 +2245,12 @@ beside its device in ``circuits/dtc.sp``, brought it to 6.95 ps.
      - 5.53
      - 130,961
      - 536
-   * - tt, mismatch seeds 1 to 4
-     - 3.4135 to 3.5244
-     - 1.4328 to 1.5730
-     - 19.00, 13.44, 12.14, 15.78
+   * - tt, ten mismatch samples (CI of revision 1c0d207)
+     - 3.4135 to 3.6624
+     - 1.4294 to 1.5730
+     - 9.07 to 19.00
      - about 138,000
-     - 346 to 362
+     - 321 to 341
 
 No tap step lost or doubled an edge, and no edge left the disabled DTC, at
 any corner. The row dtc_inl holds at every corner but misses with mismatch.
@@ -2258,7 +2258,8 @@ The failing samples come from coarse-step mismatch (steps of 379 to 425 ps in
 seed 1), which leaves offsets of up to about 19 ps between taps. A starving
 device four times larger doubled its current without shrinking the relative
 spread, so that device alone does not set it, and the source was not traced
-further. Only four of the row's ten samples were run outside the sign-off.
+further. Seven of the ten samples in CI lie above 12 ps (19.00, 13.44, 12.14,
+15.78, 11.16, 10.60, 13.97, 16.34, 9.07 and 14.17 ps for samples 1 to 10).
 
 A step limit of 20 ps in each delay window is needed: the solver's own error
 control alone put delays up to 200 ps off, and 25 ps raised the spread to
@@ -2435,7 +2436,7 @@ settling run's own fits of the ring, the DTC at the loop's codes and the
 detector's trip. The twin takes the run's decisions and repeats the RTL's
 fine words exactly (0 mismatches at every corner), so the difference lies in
 the analog model. The model's free settling from the same step is printed
-beside it. The row misses at every corner.
+beside it. In CI the row is met at tt and missed at ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -2460,8 +2461,15 @@ beside it. The row misses at every corner.
      - 71
      - 34
      - 0
+   * - Attempt 3 in the CI of revision 1c0d207, agreement (%) and locked cycles
+     - 14.54, 60
+     - 155.36, 34
+     - 27.37, 0
 
-The tt run of attempt 3 is that of attempt 2, which already had the new DTC.
+The tt run of attempt 3 is that of attempt 2, which ran on the DTC circuit
+while the changes of note 7.2 were being made, not on the final one. The CI run at tt held 60
+locked cycles against 71 and met the row. Its settling therefore differs from
+the earlier run, and which change made the difference was not traced.
 The driven model runs open loop in phase, so a static frequency error of 1e-5
 (about 5 uV of VREG at tt) drifts 0.2 ps a cycle, and rounding the printed
 fits alone moves the figure by about 10 points. At tt a common offset of
@@ -2496,3 +2504,9 @@ ss and ff with the other corners beside it. The model bench took 826, 827 and
 1,021 CPU s at tt, ss and ff (702, 702 and 910 s of it in ngspice, 252,326,
 274,344 and 244,673 time points, and 113,491, 115,214 and 103,822 model
 cycles).
+
+In the CI of revision 1c0d207 (``.ci/run`` on a fresh clone with an empty
+HOME, 2,870 s, every bench side by side on 8 cores) the run on transistors
+alone gave the same figures for 1,458.5, 1,533.4 and 1,503.6 CPU s, the model
+bench took 784.2, 796.8 and 991.7 CPU s, the settling run 445.3, 421.9 and
+657.0 CPU s, and a DTC bench run 321 to 499 CPU s, at tt, ss and ff.
