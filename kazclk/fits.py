@@ -107,6 +107,27 @@ def trip_from_probes(offsets, early):
 DTC_CODES = [(tap, 0) for tap in range(8)] + [(3, 63), (4, 63)]
 
 
+def filter_ac_lines(probe):
+    """AC control lines: the DAC filter's pole pair from a current probe into fb, and the LDO's bandwidth.
+
+    The pole pair is read where the phase from the probe to vref has turned
+    by 90 degrees, with its gain there as Q, and the LDO at -3 dB of VREG
+    over vref.
+    """
+    return ["ac dec 50 100k 200meg",
+            f"let h = v(vref)/{probe:g}",
+            "let hn = abs(h)/abs(h[0])",
+            "let ph = 180/pi*(cph(h) - cph(h[0]))",
+            "meas ac f90 when ph=-90",
+            "meas ac h90 find hn when ph=-90",
+            "let l = v(vreg)/v(vref)",
+            "let ln = abs(l)/abs(l[0])",
+            "meas ac fldo when ln=0.7071",
+            'echo "pole_hz = $&f90"',
+            'echo "pole_q = $&h90"',
+            'echo "ldo_hz = $&fldo"']
+
+
 def dtc_deck(vdd):
     """DTC delay from the buffered reference at each code of DTC_CODES.
 

@@ -11,36 +11,110 @@ from kazclk import blocknoise
 from kazclk.cosim import BenchError
 
 CASES = Path(__file__).parent / "cases"
-NOISE = CASES / "vreg_noise.raw"
 NANO  = 1e-9
+
+# -----------------------------------------------------------------------------
+# Noise listings
+# -----------------------------------------------------------------------------
+
+NAN = math.nan
+
+# ngspice ASCII raw layout of a noise spectrum, one vector a row of the table
+def listing(title, table):
+    names = [row[0] for row in table]
+    points = len(table[0]) - 1
+    lines = [f"Title: {title}", "Date: none", "Command: ngspice-45", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines.append(f"\t0\t{names[0]}\tfrequency\tgrid=3")
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names) if index]
+    lines.append("Values:")
+    for point in range(points):
+        values = [f"{row[point + 1]:.15e}" if not math.isnan(row[point + 1]) else "nan" for row in table]
+        lines.append(f" {point}\t{values[0]}")
+        lines += [f"\t{value}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+VREG_TABLE = [
+    ('frequency', 100000.0, 1000000.0),
+    ('inoise_spectrum', 1e-06, 5e-07),
+    ('onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8', 3e-09, 1.5e-09),
+    ('onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8.1overf', 2.23606797749979e-09, 1.118033988749895e-09),
+    ('onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8.id', 2e-09, 1e-09),
+    ('onoise.m.xdac.xma1.msky130_fd_pr__nfet_01v8', 6e-09, 3e-09),
+    ('onoise.m.xdac.xma1.msky130_fd_pr__nfet_01v8.id', 6e-09, 3e-09),
+    ('onoise.m.xldo.xm1.msky130_fd_pr__nfet_01v8', 1.2e-08, 6e-09),
+    ('onoise.m.xldo.xm1.msky130_fd_pr__nfet_01v8.1overf', 1.2e-08, 6e-09),
+    ('onoise_r.xdac.xra.rbody', 4e-09, 2e-09),
+    ('onoise_r.xdac.xra.rbody_1overf', 0.0, 0.0),
+    ('onoise_r.xdac.xra.rbody_thermal', 4e-09, 2e-09),
+    ('onoise_r.xdac.xrb1.rbody', 2e-09, 1e-09),
+    ('onoise_r.xdac.xrb1.rbody_thermal', 2e-09, 1e-09),
+    ('onoise_r.xload.rbody', 0.0, 0.0),
+    ('onoise_rdrive_en', 1e-09, 5e-10),
+    ('onoise_rdrive_en_thermal', 1e-09, 5e-10),
+    ('onoise_spectrum', 1.449137674618944e-08, 7.24568837309472e-09),
+]
+
+OPEN_TABLE = [
+    ('frequency', 100000.0, 1000000.0),
+    ('inoise_spectrum', 1e-06, 5e-07),
+    ('onoise.m.xbank.xw5.msky130_fd_pr__nfet_01v8', 3e-09, 1.5e-09),
+    ('onoise.m.xbank.xw5.msky130_fd_pr__nfet_01v8.1overf', 0.0, 0.0),
+    ('onoise.m.xbank.xw5.msky130_fd_pr__nfet_01v8.id', NAN, NAN),
+    ('onoise.m.xbank.xw5.msky130_fd_pr__nfet_01v8.rd', 3e-09, 1.5e-09),
+    ('onoise.m.xbank.xp1.msky130_fd_pr__pfet_01v8', 4e-09, 2e-09),
+    ('onoise.m.xbank.xp1.msky130_fd_pr__pfet_01v8.1overf', 0.0, 0.0),
+    ('onoise.m.xbank.xp1.msky130_fd_pr__pfet_01v8.id', 4e-09, 2e-09),
+    ('onoise_rload', 1.2e-08, 6e-09),
+    ('onoise_rload_thermal', 1.2e-08, 6e-09),
+    ('onoise_spectrum', 1.3e-08, 6.5e-09),
+]
+
+NOISE_TEXT = listing("kazclk test case of a VREG noise listing", VREG_TABLE)
+OPEN_TEXT  = listing("kazclk test case of a noise listing with an open channel", OPEN_TABLE)
+
+
+@pytest.fixture
+def noise_file(tmp_path):
+    path = tmp_path / "vreg_noise.raw"
+    path.write_text(NOISE_TEXT)
+    return path
+
+
+@pytest.fixture
+def open_file(tmp_path):
+    path = tmp_path / "open_channel.raw"
+    path.write_text(OPEN_TEXT)
+    return path
 
 
 # -----------------------------------------------------------------------------
 # Noise listing by source
 # -----------------------------------------------------------------------------
 
-def grouped():
-    frequency, vectors = blocknoise.read_noise(NOISE)
+def grouped(path):
+    frequency, vectors = blocknoise.read_noise(path)
     return frequency, blocknoise.group_noise(vectors, blocknoise.VREG_RULES)
 
 
-def test_listing_reads_both_points():
-    frequency, vectors = blocknoise.read_noise(NOISE)
+def test_listing_reads_both_points(noise_file):
+    frequency, vectors = blocknoise.read_noise(noise_file)
     assert list(frequency) == [1e5, 1e6]
     assert len(vectors) == 18
     assert vectors["onoise_r.xdac.xra.rbody"][1] == pytest.approx(2 * NANO)
 
 
-def test_grouping_known_answer():
-    _, groups = grouped()
+def test_grouping_known_answer(noise_file):
+    _, groups = grouped(noise_file)
     expected = dict(bias=9, filter=16, dac=40, ldo=144, load=0, drivers=1, total=210)
     for source, value in expected.items():
         assert groups[source][0] == pytest.approx(value * NANO ** 2, abs=1e-24), source
         assert groups[source][1] == pytest.approx(value * NANO ** 2 / 4, abs=1e-24), source
 
 
-def test_filter_resistor_is_not_counted_as_dac():
-    _, groups = grouped()
+def test_filter_resistor_is_not_counted_as_dac(noise_file):
+    _, groups = grouped(noise_file)
     assert groups["filter"][0] == pytest.approx(16 * NANO ** 2)
     assert groups["dac"][0] == pytest.approx(40 * NANO ** 2)
 
@@ -64,7 +138,7 @@ def test_garbled_device_name_fails(name):
 
 
 def rewrite(tmp_path, old, new, count=1):
-    text = NOISE.read_text()
+    text = NOISE_TEXT
     assert old in text
     path = tmp_path / "case.raw"
     path.write_text(text.replace(old, new, count))
@@ -116,7 +190,7 @@ def test_garbled_listing_fails(tmp_path, old, new):
 
 def test_truncated_listing_fails(tmp_path):
     path = tmp_path / "short.raw"
-    path.write_text("\n".join(NOISE.read_text().splitlines()[:-3]) + "\n")
+    path.write_text("\n".join(NOISE_TEXT.splitlines()[:-3]) + "\n")
     with pytest.raises(BenchError):
         blocknoise.read_noise(path)
 
@@ -286,7 +360,6 @@ def test_dtc_pins_at_the_code():
 # Open channels
 # -----------------------------------------------------------------------------
 
-OPEN     = CASES / "open_channel.raw"
 BANK     = CASES / "open_channel.sp"
 SWITCH   = "xbank.xw5.msky130_fd_pr__nfet_01v8"
 KEEPER   = "xbank.xp1.msky130_fd_pr__pfet_01v8"
@@ -295,7 +368,7 @@ ON       = dict(gds=0.05, vds=0.0, vgs=1.8, vth=0.76, vdsat=0.2)
 
 
 def open_listing(tmp_path, old=None, new=None):
-    text = OPEN.read_text()
+    text = OPEN_TEXT
     if old is not None:
         assert old in text
         text = text.replace(old, new, 1)
@@ -316,21 +389,21 @@ def test_channel_noise_of_no_channel_fails(gds, temperature):
         blocknoise.channel_psd(gds, temperature)
 
 
-def test_open_channel_fails_unless_asked():
+def test_open_channel_fails_unless_asked(open_file):
     with pytest.raises(BenchError, match="NaN"):
-        blocknoise.read_noise(OPEN)
-    _, vectors = blocknoise.read_noise(OPEN, open_channels=True)
+        blocknoise.read_noise(open_file)
+    _, vectors = blocknoise.read_noise(open_file, open_channels=True)
     assert blocknoise.open_channels(vectors) == [SWITCH]
 
 
-def test_unfilled_channel_fails_in_the_sum():
-    _, vectors = blocknoise.read_noise(OPEN, open_channels=True)
+def test_unfilled_channel_fails_in_the_sum(open_file):
+    _, vectors = blocknoise.read_noise(open_file, open_channels=True)
     with pytest.raises(BenchError, match="NaN"):
         blocknoise.group_noise(vectors, BANK_RULES)
 
 
-def test_fill_known_answer():
-    frequency, vectors = blocknoise.read_noise(OPEN, open_channels=True)
+def test_fill_known_answer(open_file):
+    frequency, vectors = blocknoise.read_noise(open_file, open_channels=True)
     fill = np.array([16e-18, 4e-18])
     filled = blocknoise.fill_channels(vectors, {SWITCH: fill})
     assert filled[f"onoise.m.{SWITCH}.id"] == pytest.approx([4e-9, 2e-9])
@@ -345,8 +418,8 @@ def test_fill_known_answer():
     assert share == pytest.approx(16 / 185, rel=1e-6)
 
 
-def test_fill_through_a_unit_gain_is_four_k_t_gds():
-    _, vectors = blocknoise.read_noise(OPEN, open_channels=True)
+def test_fill_through_a_unit_gain_is_four_k_t_gds(open_file):
+    _, vectors = blocknoise.read_noise(open_file, open_channels=True)
     gds = 1e-3
     fill = blocknoise.channel_psd(gds, 300.0) * (np.ones(2) / (gds * (1 / gds))) ** 2
     filled = blocknoise.fill_channels(vectors, {SWITCH: fill})
@@ -357,8 +430,8 @@ def test_fill_through_a_unit_gain_is_four_k_t_gds():
                                    {SWITCH: np.ones(2) * 1e-18, KEEPER: np.ones(2) * 1e-18},
                                    {SWITCH: np.array([1e-18, math.nan])}, {SWITCH: np.array([1e-18, -1e-18])},
                                    {SWITCH: np.ones(3) * 1e-18}])
-def test_fill_of_the_wrong_channels_fails(fills):
-    _, vectors = blocknoise.read_noise(OPEN, open_channels=True)
+def test_fill_of_the_wrong_channels_fails(fills, open_file):
+    _, vectors = blocknoise.read_noise(open_file, open_channels=True)
     with pytest.raises(BenchError):
         blocknoise.fill_channels(vectors, fills)
 
