@@ -2146,7 +2146,8 @@ bench takes its parameters from block simulations at its own corner, the
 DTC's whole delay table and the noise benches among them. The figures of this
 section come from ``signoff sim`` of single benches, one corner a run, on the
 working tree that the commit adding this section holds, unless a line names
-another run.
+another run. A scratch run is a script outside the project on the same code,
+which the project does not keep.
 
 7.1 Tuning range
 ----------------
@@ -2257,13 +2258,13 @@ any corner. The row dtc_inl holds at every corner but misses with mismatch.
 The failing samples come from coarse-step mismatch (steps of 379 to 425 ps in
 seed 1), which leaves offsets of up to about 19 ps between taps. A starving
 device four times larger doubled its current without shrinking the relative
-spread, so that device alone does not set it, and the source was not traced
+spread (a scratch run at tt), so that device alone does not set it, and the source was not traced
 further. Seven of the ten samples in CI lie above 12 ps (19.00, 13.44, 12.14,
 15.78, 11.16, 10.60, 13.97, 16.34, 9.07 and 14.17 ps for samples 1 to 10).
 
-A step limit of 20 ps in each delay window is needed: the solver's own error
-control alone put delays up to 200 ps off, and 25 ps raised the spread to
-1.1 ps rms. The bench therefore costs 6 to 9 CPU minutes a run instead of the
+A step limit of 20 ps in each delay window is needed: in scratch runs at tt
+the solver's own error control alone put delays up to 200 ps off, and 25 ps
+raised the spread to 1.1 ps rms. The bench therefore costs 6 to 9 CPU minutes a run instead of the
 3 minutes aimed at, and the row's ten samples add about an hour of CPU to CI.
 
 7.3 Circuit fault on the DTC
@@ -2311,6 +2312,12 @@ at vds = 0, and ngspice's total leaves it out. The edge-noise bench fills such
 a device, and only such a device, with 4kT gds referred to the output through
 an AC transfer, and counts it. At ff it is the bit-5 switch, 1.7e-6 of the
 DTC's variance. Any other NaN fails the bench.
+
+With its clock held at half the supply, the detector's DC point at ff put
+the latch on one side (sense nodes 0.95 V apart) instead of the balanced
+point, and the bench's balance check failed. Both sense nodes now get the
+same nodeset (0.8 of the supply), and the solver finds the balanced point
+(0.07 mV apart). The detector's figure at tt moved from 47.25 to 47.24 fs.
 
 .. list-table::
    :header-rows: 1
@@ -2378,7 +2385,8 @@ DTC's variance. Any other NaN fails the bench.
 
 At tt the DAC (9.57 ps) and the LDO (6.54 ps) lead, against the plan's 5 ps
 for all of VREG. The plan's VREG noise target of 25 nV/rtHz cannot meet that
-share at 2.27 GHz/V, since a flat 25 nV/rtHz alone gives about 18.5 ps.
+share at 2.27 GHz/V, since a flat 25 nV/rtHz alone gives about 18.5 ps in a
+scratch run of the same estimate at tt.
 
 7.5 Fractional spur and low-bit jitter
 --------------------------------------
@@ -2392,14 +2400,15 @@ words include 0x0400 and 0xFFxx near the ends, 0x8000 near one half and
 values that set the fine word's low bits. The DTC is the schematic's whole
 table at the corner, until the layout exists.
 
-With the linear DTC law the worst tones sit at 1.5 to 2.5 MHz and come from
-the bang-bang limit cycle, which shows at word 0x0000 as well. A synthetic
-10 ps bow added a true fractional spur at 781 kHz for word 0x0400. The figure
-repeats to about 1 dB between a 1,024- and a 4,096-cycle record.
+In scratch runs on the parameter file of the logic bench, with the linear DTC
+law, the worst tones sit at 1.5 to 2.5 MHz and come from the bang-bang limit
+cycle, which shows at word 0x0000 as well. A synthetic 10 ps bow added a true
+fractional spur at 781 kHz for word 0x0400, and the figure repeats to about
+1 dB between a 1,024- and a 4,096-cycle record.
 
 The low-bit sweep locks at N.F = 17.25, then offsets the ring one fine LSB a
 step so that the lock point walks through 64 fine words, and takes the worst
-peak-to-peak TIE of 8 windows of 20 cycles at each. A second sweep with 240
+peak-to-peak TIE of 8 windows of 20 cycles at each. A second, scratch sweep with 240
 settling cycles instead of 120 gave values that hardly correlate with the
 first (0.15), so the 64 values are samples of a window-to-window spread and
 not a function of the low bits. The spread, 25 to 40 ps at tt, agrees with the
@@ -2476,7 +2485,7 @@ fits alone moves the figure by about 10 points. At tt a common offset of
 -11 ps comes from aligning the first cycle, and the spread about it is 15.5 %
 (``agreement_centred_pct``). At ss the difference grows about 4 ps a cycle in
 gear 3, because the run's mean VREG lies 108 to 144 uV below the DAC's
-operating-point levels. Replays of the run's own DAC pins put the DAC under
+operating-point levels. Scratch replays of the run's own DAC pins put the DAC under
 switching 140 to 190 uV low at ss but 7 to 11 uV low at tt, and the offset
 depends on the code pattern, so a constant correction would not fix it. A
 dynamic DAC level under switching is not modelled yet.
