@@ -2274,9 +2274,11 @@ The planted fault ``tests/faults/dtc_bit5_units.patch`` leaves 16 of the 32
 MIM units out of the fine bank's bit-5 group, the slip of copying the bit-4
 group. Fine code 63 then switches 47 units, the fine span no longer covers
 the largest coarse step at ff, and the bench prints the fine cover without an
-INL because no code mapping exists. The row dtc_fine_cover catches it, and
-the model takes the DTC's table from the same bench, so its fractional spur
-moves with it.
+INL because no code mapping exists. The row dtc_fine_cover catches it. The
+model bench, run once by ``signoff sim`` at tt on a copy with the patch
+applied (outside CI), refuses the DTC table it simulates, whose row 0 falls
+by 160.42 ps from fine code 31 to 32, so every model row fails there as not
+measured. The sign-off's fault run repeats only the DTC bench.
 
 A swap of fine bits 2 and 3 was tried first. It raised the INL to 49.94 ps at
 tt with span and fine cover unchanged, but dtc_inl already fails on the
