@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
 
-.PHONY: setup test unit signoff loop locked model logic loop-full plot-lock plot-tie plot-tuning plot-noise plot-spur block rtl-check clean
+.PHONY: setup test unit signoff runtime loop locked model logic loop-full plot-lock plot-tie plot-tuning plot-noise plot-spur block rtl-check clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -18,10 +18,14 @@ test: unit rtl-check signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The output is kept so that CI can repeat the items that failed
+# The output and the CPU time of every process it ran are kept for CI's summary
 signoff:
 	mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.out
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.out; status=$$?; times > build/signoff.times; exit $$status
+
+# CPU time of the last sign-off and the wall time of each bench against its time-out
+runtime:
+	$(PYTHON) -m kazclk.runtime build/signoff/kazclk $(CONFIG) build/signoff.times
 
 # Settling run at one corner
 loop:
