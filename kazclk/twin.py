@@ -30,8 +30,10 @@ FIRST_BAND     = 8
 # -----------------------------------------------------------------------------
 COUNT_LOCK     = 256
 LOCK_TOLERANCE = 1
-SIGN_RUN       = 32
-STEADY_RUN     = 16
+LOCK_PART      = 64                     # sign sums of the count window
+LOCK_BALANCE   = 24                     # largest sign sum of a part for lock
+SIGN_RUN       = 32                     # equal signs that drop the last gear
+LOSS_RUN       = 2 * SIGN_RUN           # equal signs that lose lock
 
 # -----------------------------------------------------------------------------
 # LMS
@@ -50,11 +52,27 @@ LMS_MINIMUM    = 512
 INTEGRAL_LOW  = 16 << 6
 INTEGRAL_HIGH = 4079 << 6
 WINDOW        = 32
-BALANCE       = 8
+BALANCE       = 4
 CROSSINGS     = 3
-GAINS         = {1: (32, 128), 2: (8, 32), 3: (2, 1)}
-ERROR_LIMIT   = 1023
 MODULUS_RANGE = (8, 31)
+
+# Kp in fine LSB and Ki in 1/64 fine LSB a cycle, by gear
+GAINS = {
+    1: (32, 112),
+    2: (16, 56),
+    3: (8,  28),
+    4: (4,  14),
+    5: (2,  4),
+}
+LAST_GEAR   = max(GAINS)
+LATENCY_MAX = 4.2                       # loop latency in cycles the gains are set for
+
+# dither modulator, in fine LSB
+ALTERNATION   = 24                      # offset of alternate cycles before the split
+SPREAD_ON     = 12                      # integrator low bits this near a unit edge turn it on
+SPREAD_OFF    = 20                      # and this far from both edges turn it off
+ERROR_LIMIT   = 1023                    # clip of the error registers, never reached
+ERROR_BOUND   = 64                      # largest error over every word
 
 # -----------------------------------------------------------------------------
 # Sequencer steps, numbered as the status register reads them
@@ -78,16 +96,15 @@ REGISTERS = {
     "dtc_step":    (0x6, 0, 7),
     "dtc_offset":  (0x7, 0, 9),
     "enables":     (0x8, 0, 5),
-    "gear_start":  (0x9, 0, 2),
+    "gear_start":  (0x9, 0, 3),
     "out_select":  (0xA, 0, 2),
-    "double_zero": (0xA, 4, 1),
     "ldo_wait":    (0xB, 0, 8),
     "force_band":  (0xC, 0, 1),
     "force_code":  (0xC, 1, 1),
     "force_gain":  (0xC, 2, 1),
     "force_gear":  (0xC, 3, 1),
     "forced_code": (0xC, 4, 6),
-    "forced_gear": (0xC, 12, 2),
+    "forced_gear": (0xC, 12, 3),
 }
 
 
@@ -152,8 +169,11 @@ class PiFilter:
         self.early_last = 0
         self.crossings = 0
 
+    def gains(self):
+        return GAINS.get(self.gear, GAINS[LAST_GEAR])
+
     def candidates(self, active, preset):
-        kp, ki = GAINS.get(self.gear, GAINS[3])
+        kp, ki = self.gains()
         up = INTEGRAL_HIGH if self.integral > INTEGRAL_HIGH - ki else self.integral + ki
         down = INTEGRAL_LOW if self.integral < INTEGRAL_LOW + ki else self.integral - ki
         if not active:
@@ -177,21 +197,24 @@ class PiFilter:
         return bool(run and active and self.window_count == WINDOW - 1 and self._balanced(early, strict)[2])
 
     def step(self, run, active, early, preset, gear_start=0, gear_hold=0, gear_drop=False, strict=False):
+        kp, _ = self.gains()
         _, _, up, down = self.candidates(active, preset)
         sign_next, crossing, balanced = self._balanced(early, strict)
         last = self.window_count == WINDOW - 1
-        enter_gear3 = run and last and balanced and self.gear == 2 and gear_hold == 0 and not gear_drop
+        shift = run and last and balanced and self.gear < LAST_GEAR and gear_hold == 0 and not gear_drop
         chosen = down if early else up
-        total = self.window_sum + chosen
 
+        # whole fine word, integral and proportional, summed over the window
+        whole = chosen - (kp << 6) if early else chosen + (kp << 6)
+        total = self.window_sum + whole
         if not run or not active or gear_drop or last:
             window_sum = 0
         else:
-            window_sum = wrap(total, 23)
+            window_sum = total
         if not active:
             integral = preset << 6
-        elif enter_gear3:
-            integral = wrap(total, 23) >> 5
+        elif shift:
+            integral = min(max(total >> 5, INTEGRAL_LOW), INTEGRAL_HIGH)
         else:
             integral = chosen
 
@@ -206,14 +229,14 @@ class PiFilter:
         if not run:
             gear, count, sign_sum = 0, 0, 0
         elif not active:
-            gear = gear_hold if gear_hold else (1 if gear_start == 0 else gear_start)
+            gear = gear_hold if gear_hold else (1 if gear_start == 0 else min(gear_start, LAST_GEAR))
             count, sign_sum = 0, 0
         elif gear_drop and gear_hold == 0:
-            gear, count, sign_sum = 2, 0, 0
+            gear, count, sign_sum = max(self.gear - 1, 1), 0, 0
         elif last:
             if gear_hold:
                 gear = gear_hold
-            elif balanced and self.gear != 3:
+            elif balanced and self.gear < LAST_GEAR:
                 gear = self.gear + 1
             count, sign_sum = 0, 0
         else:
@@ -225,28 +248,45 @@ class PiFilter:
 
 
 class Modulator:
+    """Fine word split and second-order dither of one DAC unit.
+
+    The low six bits and the last two quantiser errors set the unit, for a
+    noise transfer of (1 - z^-1)(1 - z^-1/2). Both errors stay within one
+    unit at every word, so the unit follows the modulator everywhere. Near a
+    unit edge the word is offset by +/- ALTERNATION on alternate cycles, which
+    keeps the unit's pulses from thinning out there; the choice follows the
+    integrator's low bits with hysteresis and changes only between the two
+    cycles of a pair, so the offsets always cancel.
+    """
+
     def __init__(self):
         self.alternate = 0
+        self.spread = 0
         self.error_1 = 0
         self.error_2 = 0
         self.code = 0
         self.dither = 0
 
-    def _modulate(self, word, plus, shaped):
-        shifted = min(max(word + (16 if plus else -16), 0), 4095)
-        level = (shifted & 63) + shaped
-        unit = int(level >= 32)
-        remainder = level - 64 if unit else level
-        return shifted >> 6, unit, min(max(remainder, -ERROR_LIMIT), ERROR_LIMIT)
+    def feedback(self):
+        # halved by an arithmetic shift, so floored
+        return (3 * self.error_1 - self.error_2) >> 1
 
-    def step(self, word_up, word_down, select_down, damped=True):
-        # second zero at z = 1/2 unless the double zero is selected, halved
-        # by an arithmetic shift, so floored
-        if damped:
-            feedback = (3 * self.error_1 - self.error_2) >> 1
-        else:
-            feedback = 2 * self.error_1 - self.error_2
-        code, unit, error = self._modulate(word_down if select_down else word_up, self.alternate, feedback)
+    def split(self, word, plus):
+        offset = (ALTERNATION if plus else -ALTERNATION) if self.spread else 0
+        shifted = min(max(word + offset, 0), 4095)
+        level = (shifted & 63) + self.feedback()
+        unit = int(level >= 32)
+        error = level - 64 if unit else level
+        return shifted >> 6, unit, min(max(error, -ERROR_LIMIT), ERROR_LIMIT)
+
+    def step(self, word_up, word_down, select_down, integral_word=0):
+        code, unit, error = self.split(word_down if select_down else word_up, self.alternate)
+        if self.alternate:
+            low = integral_word & 63
+            if low < SPREAD_ON or low >= 64 - SPREAD_ON:
+                self.spread = 1
+            elif SPREAD_OFF <= low < 64 - SPREAD_OFF:
+                self.spread = 0
         self.alternate ^= 1
         self.error_2, self.error_1 = self.error_1, error
         self.code, self.dither = code, unit
@@ -333,11 +373,10 @@ class Twin:
         self.enables = 0
         self.gear_start = 0
         self.out_select = 0
-        self.double_zero = 0
         self.ldo_wait = ldo_wait
         self.force_band = self.force_code = self.force_gain = self.force_gear = 0
         self.forced_code = 32
-        self.forced_gear = 3
+        self.forced_gear = LAST_GEAR
         self.staged = []
 
         # sequencer
@@ -397,9 +436,11 @@ class Twin:
         self.counting = False
         self.lock = False
         self.loss = False
-        self.steady = False
+        self.part_sum = 0
+        self.bounded = False
         self.last_early = 0
         self.same = 0
+        self.dropped = False
         self.drop = False
 
         self.cycle = 0
@@ -435,9 +476,9 @@ class Twin:
         return self._adapt() and not self.trained and self.fraction != 0
 
     def _sequence_outputs(self):
-        """enables, hold_dac, divider_run, fraction_run, fraction_off, close of the sequencer."""
+        """enables, hold_dac, divider_run, fraction_run, close of the sequencer."""
         state = self.state
-        enables, hold, divider, fraction_run, fraction_off, close = 0b11111, True, False, False, False, False
+        enables, hold, divider, fraction_run, close = 0b11111, True, False, False, False
         if state == IDLE:
             enables = 0
         elif state == BIAS:
@@ -446,16 +487,15 @@ class Twin:
             enables = 0b00111
         elif state == STANDBY:
             enables = 0b00101
-        elif state in (BAND_SEARCH, NEIGHBOUR):
-            divider, fraction_off = True, True
-        elif state in (DAC_FIRST, DAC_SECOND, INTERPOLATE, DAC_FINAL, CORRECT, WAKE_COUNT, WAKE_CORRECT):
+        elif state in (BAND_SEARCH, NEIGHBOUR, DAC_FIRST, DAC_SECOND, INTERPOLATE, DAC_FINAL, CORRECT,
+                       WAKE_COUNT, WAKE_CORRECT):
             divider, fraction_run = True, True
         elif state == TRACK:
             hold, close = False, True
-        return enables, hold, divider, fraction_run, fraction_off, close
+        return enables, hold, divider, fraction_run, close
 
     def _close(self):
-        return self._sequence_outputs()[5] if self.automatic else bool(self.close)
+        return self._sequence_outputs()[4] if self.automatic else bool(self.close)
 
     def _dtc_gain(self):
         return self.gain if self.automatic and not self.force_gain else self.gain_manual
@@ -479,7 +519,7 @@ class Twin:
 
     def _gear_hold(self):
         if self.force_gear:
-            return 3 if self.forced_gear == 0 else self.forced_gear
+            return LAST_GEAR if self.forced_gear == 0 else min(self.forced_gear, LAST_GEAR)
         return 1 if self.state == TRACK and not self.trained else 0
 
     def outputs(self) -> Outputs:
@@ -512,7 +552,7 @@ class Twin:
     def _rise(self):
         early = self.early
         automatic = self.automatic
-        _, _, divider_run, fraction_run, fraction_off, _ = self._sequence_outputs()
+        _, _, divider_run, fraction_run, _ = self._sequence_outputs()
         close = self._close()
         track = self.state == TRACK
         coarse, fine, period = self._map()
@@ -568,36 +608,49 @@ class Twin:
         # lock detector
         count = wrap(self.edges - self.lock_snapshot, 12)
         good = COUNT_LOCK - LOCK_TOLERANCE <= count <= COUNT_LOCK + LOCK_TOLERANCE
-        ready = self.filter.gear == 3 and self.trained
-        steady = self.steady
-        if self.lock_timer == COUNT_LOCK or not self.counting:
-            steady = True
-        elif self.same >= STEADY_RUN - 1:
-            steady = False
+        last_gear = self.filter.gear == LAST_GEAR
+        ready = last_gear and self.trained
+        repeated = track and early == self.last_early
+        persists = repeated and self.dropped and self.same == LOSS_RUN - 1
+        part_next = self.part_sum - 1 if early else self.part_sum + 1
+        part_bounded = abs(part_next) <= LOCK_BALANCE
         lock_timer, lock_snapshot, counting, lock, loss = (self.lock_timer, self.lock_snapshot, self.counting,
                                                            self.lock, False)
+        part_sum, bounded = self.part_sum, self.bounded
         if not track:
             lock_timer, counting, lock = 0, False, False
-        elif self.lock and clamped:
+        elif clamped or persists:
             lock, loss, counting = False, True, False
         elif not self.counting:
             if ready:
                 lock_snapshot, lock_timer, counting = self.edges, 1, True
+                part_sum, bounded = 0, True
+        elif not self.lock and not ready:
+            counting = False
         elif self.lock_timer == COUNT_LOCK:
             lock_snapshot, lock_timer = self.edges, 1
             counting = self.lock or ready
+            part_sum, bounded = 0, True
             if self.lock and not good:
                 lock, loss, counting = False, True, False
-            elif ready and good and self.steady:
+            elif ready and good and self.bounded and part_bounded:
                 lock = True
         else:
             lock_timer = self.lock_timer + 1
-        drop = False
-        if not track or early != self.last_early:
-            same = 1
-        elif self.same == SIGN_RUN - 1 and self.lock:
-            same, drop = 0, True
-        elif self.same < SIGN_RUN - 1:
+            if self.lock_timer % LOCK_PART == 0:
+                part_sum, bounded = 0, self.bounded and part_bounded
+            else:
+                part_sum = part_next
+
+        # equal signs: the last gear drops back one gear, and a run that goes on loses lock
+        drop, dropped = False, self.dropped
+        if not repeated:
+            same, dropped = 1, False
+        elif self.same == SIGN_RUN - 1 and last_gear:
+            same, drop, dropped = self.same + 1, True, True
+        elif persists:
+            same, dropped = self.same, False
+        elif self.same < LOSS_RUN - 1:
             same = self.same + 1
         else:
             same = self.same
@@ -607,13 +660,13 @@ class Twin:
 
         # datapath registers
         run_accumulator = close or fraction_run
-        fraction = 0 if fraction_off else self.fraction
+        fraction = self.fraction
         total = (self.accumulator if run_accumulator else 0xFFFF) + fraction
         slot = training and not self.slot
         acquired = False if not track else (True if settled else self.acquired)
         self.filter.step(close, self.active, early, preset, 0 if automatic else self.gear_start, gear_hold,
                          self.drop, automatic)
-        self.modulator.step(word_up, word_down, early, not self.double_zero)
+        self.modulator.step(word_up, word_down, early, integral_word)
 
         self.meta, self.synced, self.edges = self.binary, self.meta, self.synced
         self.residue_delay, self.residue_aligned = self.accumulator, self.residue_delay
@@ -626,7 +679,8 @@ class Twin:
         self.lms_count, self.lms_sum, self.fine_stage = lms_count, lms_sum, fine_stage
         self.train_count = train_count
         self.lock_timer, self.lock_snapshot, self.counting, self.loss = lock_timer, lock_snapshot, counting, loss
-        self.steady, self.last_early, self.same, self.drop = steady, early, same, drop
+        self.part_sum, self.bounded = part_sum, bounded
+        self.last_early, self.same, self.dropped, self.drop = early, same, dropped, drop
         if any(address in (0x1, 0x2) for address, _ in self.staged):
             self.retrain = True
         elif acquire:
@@ -771,6 +825,7 @@ class Twin:
         elif state == TRACK:
             if self.loss:
                 new["loss_count"] = min(self.loss_count + 1, 255)
+                new["calibrated"] = False
                 begin_search()
         elif state == STANDBY:
             if not self.standby:

@@ -26,14 +26,13 @@ module kazclk_logic (
   output logic        en_ring,
   output logic        en_dtc,
   output logic [11:0] fine_word,
-  output logic [1:0]  gear,
+  output logic [2:0]  gear,
   output logic [1:0]  out_s,
   output logic        lock,
   output logic        cal_fail
 );
 
   logic        reset_meta, reset_n;
-  logic        double_zero;
   logic        close, active, early;
   logic [4:0]  n_integer;
   logic [15:0] fraction, residue;
@@ -42,7 +41,7 @@ module kazclk_logic (
   logic [6:0]  dtc_step;
   logic [8:0]  dtc_offset;
   logic [4:0]  enables;
-  logic [1:0]  gear_start;
+  logic [2:0]  gear_start;
 
   // ---------------------------------------------------------------- reset
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -64,7 +63,7 @@ module kazclk_logic (
   logic [7:0]  ldo_wait;
   logic        force_band, force_code, force_gain, force_gear;
   logic [5:0]  forced_code;
-  logic [1:0]  forced_gear;
+  logic [2:0]  forced_gear;
   logic [15:0] status, sequence_status;
 
   registers u_registers (
@@ -87,7 +86,6 @@ module kazclk_logic (
     .enables         (enables_manual),
     .gear_start      (gear_start),
     .out_select      (out_s),
-    .double_zero     (double_zero),
     .ldo_wait        (ldo_wait),
     .force_band      (force_band),
     .force_code      (force_code),
@@ -113,7 +111,7 @@ module kazclk_logic (
   // ---------------------------------------------------------------- sequencer
   // While the sequencer is idle every control comes from the registers, which
   // is the manual path of the loop benches.
-  logic        automatic_mode, hold_dac, divider_run, fraction_run, fraction_off;
+  logic        automatic_mode, hold_dac, divider_run, fraction_run;
   logic        sequence_close, track, acquire, parked, resting;
   logic [4:0]  sequence_enables, step;
   logic [3:0]  sequence_band;
@@ -150,7 +148,6 @@ module kazclk_logic (
     .hold_dac      (hold_dac),
     .divider_run   (divider_run),
     .fraction_run  (fraction_run),
-    .fraction_off  (fraction_off),
     .close         (sequence_close),
     .track         (track),
     .acquire       (acquire),
@@ -220,7 +217,7 @@ module kazclk_logic (
     .run       (close | fraction_run),
     .period    (period),
     .n_integer (n_integer),
-    .fraction  (fraction_off ? 16'd0 : fraction),
+    .fraction  (fraction),
     .residue   (residue),
     .div_p     (div_p)
   );
@@ -292,15 +289,17 @@ module kazclk_logic (
   // The sequencer holds gear 1 until LMS has trained, since the training
   // periods move the phase by a gain error on every other cycle and can fake
   // a balanced window.
-  logic [1:0] gear_hold;
+  localparam logic [2:0] LAST_GEAR = 3'd5;
+
+  logic [2:0] gear_hold;
 
   always_comb begin
     if (force_gear)
-      gear_hold = (forced_gear == 2'd0) ? 2'd3 : forced_gear;
+      gear_hold = (forced_gear == 3'd0 || forced_gear > LAST_GEAR) ? LAST_GEAR : forced_gear;
     else if (track && !trained)
-      gear_hold = 2'd1;
+      gear_hold = 3'd1;
     else
-      gear_hold = 2'd0;
+      gear_hold = 3'd0;
   end
 
   pi_filter u_pi_filter (
@@ -310,7 +309,7 @@ module kazclk_logic (
     .active        (active),
     .early         (early),
     .preset_word   (preset_word),
-    .gear_start    (automatic_mode ? 2'd0 : gear_start),
+    .gear_start    (automatic_mode ? 3'd0 : gear_start),
     .gear_hold     (gear_hold),
     .gear_drop     (drop),
     .strict        (automatic_mode),
@@ -326,14 +325,14 @@ module kazclk_logic (
   logic       modulator_dither;
 
   dsm u_dsm (
-    .clk         (clk_ref),
-    .rst_n       (reset_n),
-    .word_up     (word_up),
-    .word_down   (word_down),
-    .select_down (early),
-    .damped      (!double_zero),
-    .dac_code    (modulator_code),
-    .dither      (modulator_dither)
+    .clk          (clk_ref),
+    .rst_n        (reset_n),
+    .word_up      (word_up),
+    .word_down    (word_down),
+    .select_down  (early),
+    .integral_low (integral_word[5:0]),
+    .dac_code     (modulator_code),
+    .dither       (modulator_dither)
   );
 
   // A held or forced DAC code carries no dither.
@@ -350,21 +349,22 @@ module kazclk_logic (
 
   // ---------------------------------------------------------------- lock
   lock_detector u_lock_detector (
-    .clk     (clk_ref),
-    .rst_n   (reset_n),
-    .run     (track),
-    .ready   (gear == 2'd3 && trained),
-    .edges   (edges),
-    .early   (early),
-    .clamped (clamped),
-    .lock    (lock),
-    .loss    (loss),
-    .drop    (drop)
+    .clk       (clk_ref),
+    .rst_n     (reset_n),
+    .run       (track),
+    .last_gear (gear == LAST_GEAR),
+    .ready     (gear == LAST_GEAR && trained),
+    .edges     (edges),
+    .early     (early),
+    .clamped   (clamped),
+    .lock      (lock),
+    .loss      (loss),
+    .drop      (drop)
   );
 
   // ---------------------------------------------------------------- status
-  assign status          = {gear, (track && !force_code) ? integral_code : dac_d,
+  assign status          = {2'd0, (track && !force_code) ? integral_code : dac_d,
                             band, trained, resting, parked, lock};
-  assign sequence_status = {3'd0, step, loss_count};
+  assign sequence_status = {gear, step, loss_count};
 
 endmodule

@@ -7,6 +7,7 @@ module lock_detector (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        run,
+  input  logic        last_gear,
   input  logic        ready,
   input  logic [11:0] edges,
   input  logic        early,
@@ -19,20 +20,31 @@ module lock_detector (
   // ---------------------------------------------------------------- settings
   localparam int WINDOW    = 256;
   localparam int TOLERANCE = 1;
+  localparam int PART      = 64;
+  localparam int BOUND     = 24;
   localparam int SIGN_RUN  = 32;
-  localparam int STEADY    = 16;
+  localparam int LOSS_RUN  = 64;
 
-  logic [8:0]  timer;
-  logic [11:0] snapshot, count;
-  logic        counting, good, last_early, steady;
-  logic [5:0]  same;
+  logic [8:0]        timer;
+  logic [11:0]       snapshot, count;
+  logic              counting, good, last_early, bounded, dropped;
+  logic              repeated, persists, part_bounded;
+  logic [6:0]        same;
+  logic signed [7:0] part_sum, part_next;
 
   assign count = edges - snapshot;
   assign good  = count >= 12'(WINDOW - TOLERANCE) && count <= 12'(WINDOW + TOLERANCE);
 
+  assign repeated     = run && early == last_early;
+  assign persists     = repeated && dropped && same == 7'(LOSS_RUN - 1);
+  assign part_next    = early ? part_sum - 8'sd1 : part_sum + 8'sd1;
+  assign part_bounded = part_next <= 8'(BOUND) && part_next >= -8'(BOUND);
+
   // ---------------------------------------------------------------- count windows
-  // Lock also needs a window in which no STEADY signs in a row were alike.
-  // The count alone takes a phase drifting by nanoseconds as good.
+  // The window starts when the last gear is reached with LMS trained, and
+  // starts again whenever the filter leaves that gear before lock. Lock also
+  // needs the sign sum of every 64-cycle part of the window within BOUND,
+  // because the count alone takes a phase drifting by nanoseconds as good.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       timer    <= 9'd0;
@@ -40,19 +52,15 @@ module lock_detector (
       counting <= 1'b0;
       lock     <= 1'b0;
       loss     <= 1'b0;
-      steady   <= 1'b0;
+      part_sum <= 8'sd0;
+      bounded  <= 1'b0;
     end else begin
-      if (timer == 9'(WINDOW) || !counting)
-        steady <= 1'b1;
-      else if (same >= 6'(STEADY - 1))
-        steady <= 1'b0;
-
       loss <= 1'b0;
       if (!run) begin
         timer    <= 9'd0;
         counting <= 1'b0;
         lock     <= 1'b0;
-      end else if (lock && clamped) begin
+      end else if (clamped || persists) begin
         lock     <= 1'b0;
         loss     <= 1'b1;
         counting <= 1'b0;
@@ -61,41 +69,59 @@ module lock_detector (
           snapshot <= edges;
           timer    <= 9'd1;
           counting <= 1'b1;
+          part_sum <= 8'sd0;
+          bounded  <= 1'b1;
         end
+      end else if (!lock && !ready) begin
+        counting <= 1'b0;
       end else if (timer == 9'(WINDOW)) begin
         snapshot <= edges;
         timer    <= 9'd1;
         counting <= lock || ready;
+        part_sum <= 8'sd0;
+        bounded  <= 1'b1;
         if (lock && !good) begin
           lock     <= 1'b0;
           loss     <= 1'b1;
           counting <= 1'b0;
-        end else if (ready && good && steady) begin
+        end else if (ready && good && bounded && part_bounded) begin
           lock <= 1'b1;
         end
       end else begin
         timer <= timer + 9'd1;
+        if (timer[5:0] == 6'd0) begin
+          part_sum <= 8'sd0;
+          bounded  <= bounded && part_bounded;
+        end else begin
+          part_sum <= part_next;
+        end
       end
     end
   end
 
   // ---------------------------------------------------------------- equal signs
-  // A run of equal signs in lock only steps the filter back to gear 2.
+  // A run of SIGN_RUN equal signs in the last gear steps the filter back one
+  // gear, in lock or not. If the run goes on to LOSS_RUN, lock is lost.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       last_early <= 1'b0;
-      same       <= 6'd0;
+      same       <= 7'd0;
+      dropped    <= 1'b0;
       drop       <= 1'b0;
     end else begin
       last_early <= early;
       drop       <= 1'b0;
-      if (!run || early != last_early) begin
-        same <= 6'd1;
-      end else if (same == 6'(SIGN_RUN - 1) && lock) begin
-        same <= 6'd0;
-        drop <= 1'b1;
-      end else if (same < 6'(SIGN_RUN - 1)) begin
-        same <= same + 6'd1;
+      if (!repeated) begin
+        same    <= 7'd1;
+        dropped <= 1'b0;
+      end else if (same == 7'(SIGN_RUN - 1) && last_gear) begin
+        same    <= same + 7'd1;
+        drop    <= 1'b1;
+        dropped <= 1'b1;
+      end else if (persists) begin
+        dropped <= 1'b0;
+      end else if (same < 7'(LOSS_RUN - 1)) begin
+        same <= same + 7'd1;
       end
     end
   end

@@ -10,13 +10,13 @@ module pi_filter (
   input  logic        active,
   input  logic        early,
   input  logic [11:0] preset_word,
-  input  logic [1:0]  gear_start,
-  input  logic [1:0]  gear_hold,
+  input  logic [2:0]  gear_start,
+  input  logic [2:0]  gear_hold,
   input  logic        gear_drop,
   input  logic        strict,
   output logic [11:0] word_up,
   output logic [11:0] word_down,
-  output logic [1:0]  gear,
+  output logic [2:0]  gear,
   output logic [11:0] integral_word,
   output logic        clamped,
   output logic        settled
@@ -27,8 +27,9 @@ module pi_filter (
   localparam logic [17:0] INTEGRAL_LOW  = 18'd16   << 6;
   localparam logic [17:0] INTEGRAL_HIGH = 18'd4079 << 6;
   localparam int          WINDOW        = 32;
-  localparam int          BALANCE       = 8;
+  localparam int          BALANCE       = 4;
   localparam int          CROSSINGS     = 3;
+  localparam logic [2:0]  LAST_GEAR     = 3'd5;
 
   logic [17:0]       integral;
   logic [17:0]       integral_up, integral_down;
@@ -41,12 +42,14 @@ module pi_filter (
   logic [4:0]        crossings;
 
   // ---------------------------------------------------------------- gains
-  // Ki times a three-cycle latency stays at or below Kp/4 in every gear.
+  // Ki in 1/64 LSB. Ki times a latency of 4.2 cycles stays below Kp/4.
   always_comb begin
     case (gear)
-      2'd1:    begin kp = 13'd32; ki = 18'd128; end
-      2'd2:    begin kp = 13'd8;  ki = 18'd32;  end
-      default: begin kp = 13'd2;  ki = 18'd1;   end
+      3'd1:    begin kp = 13'd32; ki = 18'd112; end
+      3'd2:    begin kp = 13'd16; ki = 18'd56;  end
+      3'd3:    begin kp = 13'd8;  ki = 18'd28;  end
+      3'd4:    begin kp = 13'd4;  ki = 18'd14;  end
+      default: begin kp = 13'd2;  ki = 18'd4;   end
     endcase
   end
 
@@ -62,21 +65,30 @@ module pi_filter (
   assign word_up   = !active ? preset_word : sum_up[12]   ? 12'd4095 : sum_up[11:0];
   assign word_down = !active ? preset_word : sum_down[12] ? 12'd0    : sum_down[11:0];
 
-  // ---------------------------------------------------------------- gear 3 entry
-  // The integrator enters gear 3 at its own mean over the balanced window
-  // that shifts it, because its last value still carries the gear-2 limit
-  // cycle. The proportional part is left out of the mean, since over that
-  // window it corrects phase rather than frequency.
-  logic [22:0] window_sum, total_up, total_down;
-  logic [17:0] mean_up, mean_down;
-  logic        enter_gear3;
+  // ---------------------------------------------------------------- shift entry
+  // The integrator enters the next gear at the mean of the whole fine word,
+  // integral and proportional, over the balanced window that shifts it. Over
+  // such a window that mean is the lock word.
+  logic signed [24:0] window_sum, total_up, total_down, mean_up, mean_down;
+  logic signed [24:0] kp_scaled;
+  logic               shift;
 
-  assign total_up    = window_sum + 23'(integral_up);
-  assign total_down  = window_sum + 23'(integral_down);
-  assign mean_up     = total_up[22:5];
-  assign mean_down   = total_down[22:5];
-  assign enter_gear3 = run && window_count == 5'(WINDOW - 1) && balanced && gear == 2'd2 &&
-                       gear_hold == 2'd0 && !gear_drop;
+  assign kp_scaled  = 25'(kp) <<< 6;
+  assign total_up   = window_sum + 25'(integral_up) + kp_scaled;
+  assign total_down = window_sum + 25'(integral_down) - kp_scaled;
+  assign mean_up    = total_up >>> 5;
+  assign mean_down  = total_down >>> 5;
+  assign shift      = run && window_count == 5'(WINDOW - 1) && balanced && gear < LAST_GEAR &&
+                      gear_hold == 3'd0 && !gear_drop;
+
+  function automatic logic [17:0] limit(input logic signed [24:0] mean);
+    if (mean < $signed(25'(INTEGRAL_LOW)))
+      return INTEGRAL_LOW;
+    else if (mean > $signed(25'(INTEGRAL_HIGH)))
+      return INTEGRAL_HIGH;
+    else
+      return mean[17:0];
+  endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -93,8 +105,8 @@ module pi_filter (
       integral <= {12'd2048, 6'd0};
     else if (!active)
       integral <= {preset_word, 6'd0};
-    else if (enter_gear3)
-      integral <= early ? mean_down : mean_up;
+    else if (shift)
+      integral <= limit(early ? mean_down : mean_up);
     else
       integral <= early ? integral_down : integral_up;
   end
@@ -106,10 +118,10 @@ module pi_filter (
   // A non-zero gear_start is a test override: the filter closes in that gear
   // instead of gear 1, with the integrator at the preset word as usual. A
   // non-zero gear_hold keeps the filter in that gear while closed, with the
-  // windows still summed for settled, and gear_drop returns it from gear 3 to
-  // gear 2 with a fresh window.
-  // Signs are summed over windows of 32 cycles. A window with at most 20 signs
-  // alike counts as balanced and moves the filter one gear on.
+  // windows still summed for settled, and gear_drop steps it back one gear
+  // with a fresh window.
+  // Signs are summed over windows of 32 cycles. A window with at most 18
+  // signs alike counts as balanced and moves the filter one gear on.
   assign sign_sum_next = early ? sign_sum - 7'sd1 : sign_sum + 7'sd1;
   assign crossing      = window_count != 5'd0 && early != early_last;
   assign balanced      = (sign_sum_next <= 7'(BALANCE)) && (sign_sum_next >= -7'(BALANCE)) &&
@@ -134,30 +146,32 @@ module pi_filter (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gear         <= 2'd0;
+      gear         <= 3'd0;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else if (!run) begin
-      gear         <= 2'd0;
+      gear         <= 3'd0;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else if (!active) begin
-      gear         <= (gear_hold != 2'd0) ? gear_hold : (gear_start == 2'd0) ? 2'd1 : gear_start;
+      gear         <= (gear_hold != 3'd0) ? gear_hold :
+                      (gear_start == 3'd0) ? 3'd1 :
+                      (gear_start > LAST_GEAR) ? LAST_GEAR : gear_start;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
-    end else if (gear_drop && gear_hold == 2'd0) begin
-      gear         <= 2'd2;
+    end else if (gear_drop && gear_hold == 3'd0) begin
+      gear         <= (gear > 3'd1) ? gear - 3'd1 : 3'd1;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else if (window_count == 5'(WINDOW - 1)) begin
-      if (gear_hold != 2'd0)
+      if (gear_hold != 3'd0)
         gear <= gear_hold;
-      else if (balanced && gear != 2'd3)
-        gear <= gear + 2'd1;
+      else if (balanced && gear < LAST_GEAR)
+        gear <= gear + 3'd1;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
     end else begin
-      if (gear_hold != 2'd0)
+      if (gear_hold != 3'd0)
         gear <= gear_hold;
       window_count <= window_count + 5'd1;
       sign_sum     <= sign_sum_next;

@@ -22,16 +22,15 @@ module registers (
   output logic [6:0]  dtc_step,
   output logic [8:0]  dtc_offset,
   output logic [4:0]  enables,
-  output logic [1:0]  gear_start,
+  output logic [2:0]  gear_start,
   output logic [1:0]  out_select,
-  output logic        double_zero,
   output logic [7:0]  ldo_wait,
   output logic        force_band,
   output logic        force_code,
   output logic        force_gain,
   output logic        force_gear,
   output logic [5:0]  forced_code,
-  output logic [1:0]  forced_gear,
+  output logic [2:0]  forced_gear,
 
   input  logic [15:0] status,
   input  logic [12:0] gain_status,
@@ -70,16 +69,15 @@ module registers (
       dtc_step    <= 7'd64;
       dtc_offset  <= 9'd32;
       enables     <= 5'b00000;
-      gear_start  <= 2'd0;
+      gear_start  <= 3'd0;
       out_select  <= 2'd0;
-      double_zero <= 1'b0;
       ldo_wait    <= 8'd40;
       force_band  <= 1'b0;
       force_code  <= 1'b0;
       force_gain  <= 1'b0;
       force_gear  <= 1'b0;
       forced_code <= 6'd32;
-      forced_gear <= 2'd3;
+      forced_gear <= 3'd5;
     end else if (write_enable) begin
       case (address)
         ADDR_CONTROL:  {standby, start, close} <= write_data[2:0];
@@ -91,16 +89,13 @@ module registers (
         ADDR_STEP:     dtc_step    <= write_data[6:0];
         ADDR_OFFSET:   dtc_offset  <= write_data[8:0];
         ADDR_ENABLE:   enables     <= write_data[4:0];
-        ADDR_TEST:     gear_start  <= write_data[1:0];
-        ADDR_OUTPUT: begin
-          out_select  <= write_data[1:0];
-          double_zero <= write_data[4];
-        end
+        ADDR_TEST:     gear_start  <= write_data[2:0];
+        ADDR_OUTPUT:   out_select  <= write_data[1:0];
         ADDR_LDO:      ldo_wait    <= write_data[7:0];
         ADDR_FORCE: begin
           {force_gear, force_gain, force_code, force_band} <= write_data[3:0];
           forced_code <= write_data[9:4];
-          forced_gear <= write_data[13:12];
+          forced_gear <= write_data[14:12];
         end
         default: ;
       endcase
@@ -119,10 +114,10 @@ module registers (
       ADDR_STEP:     read_data = {9'd0, dtc_step};
       ADDR_OFFSET:   read_data = {7'd0, dtc_offset};
       ADDR_ENABLE:   read_data = {11'd0, enables};
-      ADDR_TEST:     read_data = {14'd0, gear_start};
-      ADDR_OUTPUT:   read_data = {11'd0, double_zero, 2'd0, out_select};
+      ADDR_TEST:     read_data = {13'd0, gear_start};
+      ADDR_OUTPUT:   read_data = {14'd0, out_select};
       ADDR_LDO:      read_data = {8'd0, ldo_wait};
-      ADDR_FORCE:    read_data = {2'd0, forced_gear, 2'd0, forced_code,
+      ADDR_FORCE:    read_data = {1'b0, forced_gear, 2'd0, forced_code,
                                   force_gear, force_gain, force_code, force_band};
       ADDR_STATUS:   read_data = status;
       ADDR_GAIN_IN:  read_data = {3'd0, gain_status};

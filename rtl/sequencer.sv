@@ -27,7 +27,6 @@ module sequencer (
   output logic        hold_dac,
   output logic        divider_run,
   output logic        fraction_run,
-  output logic        fraction_off,
   output logic        close,
   output logic        track,
   output logic        acquire,
@@ -104,18 +103,15 @@ module sequencer (
     hold_dac     = 1'b1;
     divider_run  = 1'b0;
     fraction_run = 1'b0;
-    fraction_off = 1'b0;
     close        = 1'b0;
     case (state)
       IDLE:                 enables = 5'b00000;
       BIAS:                 enables = 5'b00001;
       LDO, WAKE_LDO:        enables = 5'b00111;
       STANDBY:              enables = 5'b00101;
-      BAND_SEARCH, NEIGHBOUR: begin
-        divider_run  = 1'b1;
-        fraction_off = 1'b1;
-      end
-      DAC_FIRST, DAC_SECOND, INTERPOLATE, DAC_FINAL, CORRECT, WAKE_COUNT, WAKE_CORRECT: begin
+      // Every search counts against the whole ratio N.F, fraction included.
+      BAND_SEARCH, NEIGHBOUR, DAC_FIRST, DAC_SECOND, INTERPOLATE, DAC_FINAL, CORRECT,
+      WAKE_COUNT, WAKE_CORRECT: begin
         divider_run  = 1'b1;
         fraction_run = 1'b1;
       end
@@ -350,9 +346,12 @@ module sequencer (
             resume <= 1'b0;
           end
 
+          // A loss of lock clears the calibration, so a standby entered
+          // during the search that follows wakes through a full search.
           TRACK:
             if (loss) begin
               loss_count <= (loss_count == 8'hFF) ? loss_count : loss_count + 8'd1;
+              calibrated <= 1'b0;
               begin_search();
             end
 

@@ -124,6 +124,14 @@ def test_band_search_finds_known_band(table, expected):
     assert logic.band == expected
 
 
+@pytest.mark.parametrize("fraction, expected", [(0xF333, 1), (0x0CCD, 0)])
+def test_band_search_counts_against_the_whole_ratio(fraction, expected):
+    # 9.95 lies at band 1 and 9.05 at band 0 of a ring at 450 MHz times 1.11 a band
+    logic, ring = searched(lambda band, level: 450e6 * 1.11 ** band, n_integer=9, fraction=fraction)
+    run_until(logic, ring, lambda: logic.state == twin.DAC_FIRST)
+    assert logic.band == expected
+
+
 def test_band_search_lengths():
     logic, ring = searched(lambda band, level: 17.25 * F_REF * 1.1 ** (band - 8))
     run_until(logic, ring, lambda: logic.state == twin.DAC_FIRST)
@@ -210,7 +218,7 @@ def test_falling_count_parks_at_mid_code():
 # Filter and modulator
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("word", [1881, 2048 + 1, 2496, 2048 - 17])
+@pytest.mark.parametrize("word", [1881, 2048 + 1, 2496, 2048 - 17, 2047, 2048, 2080])
 def test_modulator_mean_is_the_word_less_the_floor(word):
     # Halving 3 e1 - e2 floors, which takes half an LSB off every odd value.
     modulator = twin.Modulator()
@@ -223,13 +231,33 @@ def test_modulator_mean_is_the_word_less_the_floor(word):
     assert word - 0.5 <= total / 4096 <= word + 0.03
 
 
-def test_modulator_error_stays_within_one_unit():
-    modulator = twin.Modulator()
-    errors = []
-    for index in range(4096):
-        modulator.step(2048 + index % 64, 2048 + index % 64, False)
-        errors.append(modulator.error_1)
-    assert max(abs(error) for error in errors) <= 64
+def test_modulator_follows_the_chosen_sign():
+    up, down = twin.Modulator(), twin.Modulator()
+    for _ in range(200):
+        up.step(2100, 2000, False)
+        down.step(2100, 2000, True)
+    assert (up.code, down.code) in ((32, 31), (33, 31), (32, 30), (33, 30))
+    assert up.code > down.code
+
+
+def test_modulator_errors_stay_within_one_unit_at_every_low_bit():
+    largest = 0
+    for low in range(64):
+        modulator = twin.Modulator()
+        for index in range(2000):
+            word = 2048 + low
+            modulator.step(word + 2, word - 2, (index * 7) % 3 == 0)
+            largest = max(largest, abs(modulator.error_1))
+    assert 32 <= largest <= twin.ERROR_BOUND < twin.ERROR_LIMIT
+
+
+def test_gain_table_is_damped_at_the_longest_latency():
+    assert sorted(twin.GAINS) == list(range(1, twin.LAST_GEAR + 1))
+    for kp, ki in twin.GAINS.values():
+        assert ki / 64 * twin.LATENCY_MAX <= kp / 4
+    assert twin.GAINS[twin.LAST_GEAR] == (2, 4)
+    kps = [twin.GAINS[gear][0] for gear in range(1, twin.LAST_GEAR + 1)]
+    assert all(new >= old / 2 for old, new in zip(kps, kps[1:]))
 
 
 @pytest.mark.parametrize("strict", [False, True])
@@ -238,10 +266,20 @@ def test_gears_shift_on_balanced_windows(strict):
     pi.step(True, False, 0, 2048, strict=strict)
     assert pi.gear == 1
     gears = []
-    for index in range(96):
+    for index in range(200):
         pi.step(True, True, index % 2, 2048, strict=strict)
         gears.append(pi.gear)
-    assert gears[30] == 1 and gears[31] == 2 and gears[63] == 3
+    assert gears[30] == 1 and gears[31] == 2 and gears[63] == 3 and gears[95] == 4 and gears[127] == 5
+    assert gears[-1] == twin.LAST_GEAR
+
+
+@pytest.mark.parametrize("early, alike, shifts", [(1, 18, True), (1, 19, False), (0, 18, True), (0, 19, False)])
+def test_balance_is_four_of_thirty_two(early, alike, shifts):
+    pi = twin.PiFilter()
+    pi.step(True, False, 0, 2048)
+    for index in range(32):
+        pi.step(True, True, early if index < alike else 1 - early, 2048)
+    assert pi.gear == (2 if shifts else 1)
 
 
 @pytest.mark.parametrize("strict, gear", [(False, 2), (True, 1)])
@@ -251,6 +289,34 @@ def test_one_crossing_shifts_only_the_manual_path(strict, gear):
     for index in range(32):
         pi.step(True, True, int(index < 16), 2048, strict=strict)
     assert pi.gear == gear
+
+
+@pytest.mark.parametrize("first_early", [0, 1])
+def test_shift_enters_at_the_mean_of_the_whole_word(first_early):
+    # From I, alternate signs: the integrator steps by ki and back, and the
+    # whole word adds kp one way. A late first sign makes the window mean
+    # I + ki/2 + 0, since the proportional steps cancel in pairs.
+    pi = twin.PiFilter()
+    pi.step(True, False, 0, 2000)
+    kp, ki = twin.GAINS[1]
+    integral, words = pi.integral, []
+    for index in range(32):
+        early = (index + first_early) % 2
+        integral = integral - ki if early else integral + ki
+        words.append(integral - 64 * kp if early else integral + 64 * kp)
+        pi.step(True, True, early, 2000)
+    assert pi.gear == 2
+    assert pi.integral == sum(words) // 32
+    assert pi.integral == (2000 << 6) + (ki // 2 if not first_early else -ki // 2)
+
+
+def test_drop_returns_one_gear():
+    pi = twin.PiFilter()
+    pi.step(True, False, 0, 2048, gear_start=twin.LAST_GEAR)
+    pi.step(True, True, 0, 2048)
+    assert pi.gear == twin.LAST_GEAR
+    pi.step(True, True, 0, 2048, gear_drop=True)
+    assert pi.gear == twin.LAST_GEAR - 1
 
 
 def test_gear_hold_keeps_gear_one():
@@ -267,18 +333,18 @@ def test_gear_holds_on_one_sided_signs():
     for _ in range(64):
         pi.step(True, True, 1, 2048)
     assert pi.gear == 1
-    assert pi.integral == (2048 << 6) - 64 * 128
+    assert pi.integral == (2048 << 6) - 64 * twin.GAINS[1][1]
 
 
 # -----------------------------------------------------------------------------
 # Closed loop with the model
 # -----------------------------------------------------------------------------
 
-def closed_loop(gain, until=lambda logic: logic.lock, extra=0, limit=8000):
+def closed_loop(gain, until=lambda logic: logic.lock, extra=0, limit=8000, n_integer=17, fraction=0x4000):
     values = json.loads(CASE.read_text())["parameters"]
     parameters = Parameters(**values)
     analog = Analog(parameters)
-    logic = twin.Twin(n_integer=17, fraction=0x4000, dtc_gain=gain, dtc_step=parameters.dtc_step,
+    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=gain, dtc_step=parameters.dtc_step,
                       dtc_offset=parameters.dtc_offset)
     logic.start = 1
     for _ in range(limit):
@@ -307,9 +373,6 @@ def test_lms_moves_the_gain_toward_the_fit(start, direction):
     assert (gain - start) * direction > 100
 
 
-@pytest.mark.xfail(strict=True, reason="with the damped dither every 256-cycle window of gear 3 holds 16 equal "
-                                        "signs in a row on this corner, so the steady rule never grants lock "
-                                        "(the RTL replays the same in tests/test_twin_rtl.py)")
 def test_cold_start_locks_on_the_synthetic_corner():
     lock, _, events = cold_events(1855)
     assert lock
@@ -318,7 +381,34 @@ def test_cold_start_locks_on_the_synthetic_corner():
                           "dac final", "correct", "restart", "track", "trained"]
     assert names[-1] == "lock"
     entered = {name: cycle for cycle, name in events}
-    assert entered["lock"] - entered["trained"] >= twin.WINDOW + twin.COUNT_LOCK
+    assert entered["lock"] - entered["trained"] >= (twin.LAST_GEAR - 1) * twin.WINDOW + twin.COUNT_LOCK
+
+
+@pytest.mark.parametrize("n_integer", [9, 18])
+def test_cold_start_locks_at_the_integer_ends(n_integer):
+    logic, _ = closed_loop(1855, n_integer=n_integer, fraction=0, limit=10000)
+    assert logic.lock and logic.filter.gear == twin.LAST_GEAR and logic.loss_count == 0
+
+
+def test_loss_of_lock_clears_the_calibration():
+    logic, analog = closed_loop(1855, extra=10)
+    assert logic.lock and logic.calibrated
+    logic.filter.integral = twin.INTEGRAL_HIGH
+    for _ in range(3):
+        advance(logic, analog)
+    assert logic.loss_count == 1 and logic.state == twin.BAND_SEARCH and not logic.calibrated
+
+    # standby in that search wakes through the whole search
+    for _ in range(40):
+        advance(logic, analog)
+    logic.standby = 1
+    for _ in range(20):
+        advance(logic, analog)
+    assert logic.state == twin.STANDBY
+    logic.standby = 0
+    for _ in range(3):
+        advance(logic, analog)
+    assert logic.state == twin.LDO
 
 
 def test_cold_start_steps_on_the_synthetic_corner():

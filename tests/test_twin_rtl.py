@@ -17,11 +17,13 @@ from kazclk.model import Analog, Parameters                     # noqa: E402
 PARAMETERS = ROOT / "kazclk" / "params_tt.json"
 BENCH = ROOT / "rtl" / "tb" / "twin_case_tb.sv"
 RATIO = 17.25
+STEPPED = 17.75                         # ratio written in lock, a loss of lock
 SEED = 1
 START_CYCLE = 24
 HELD = 256                              # locked cycles before standby
 STANDBY = 100
-LIMIT = 12000
+SEARCHED = 48                           # cycles into the search before standby
+LIMIT = 20000
 FINE_WORDS = 64                         # fine words compared after each lock
 MOST_EDGES = 4                          # divider edges the testbench can fit in a cycle
 
@@ -75,6 +77,19 @@ def run_twin():
             writes[cycle + 1] = control(start=1)
             phase = "wake"
         elif phase == "wake" and logic.lock:
+            phase, phase_cycle = "relocked", cycle
+        elif phase == "relocked" and cycle == phase_cycle + FINE_WORDS + 4:
+            writes[cycle + 1] = (0x2, round((STEPPED - integer) * 65536))
+            phase = "stepped"
+        elif phase == "stepped" and logic.loss_count:
+            phase, phase_cycle = "searching", cycle
+        elif phase == "searching" and cycle == phase_cycle + SEARCHED:
+            writes[cycle + 1] = control(start=1, standby=1)
+            phase, phase_cycle = "search standby", cycle
+        elif phase == "search standby" and cycle == phase_cycle + STANDBY:
+            writes[cycle + 1] = control(start=1)
+            phase = "rewake"
+        elif phase == "rewake" and logic.lock:
             phase, phase_cycle = "done", cycle
         elif phase == "done" and cycle == phase_cycle + FINE_WORDS + 4:
             break
@@ -185,9 +200,15 @@ def shared_case(folder):
 
 def test_rtl_and_twin_agree_on_the_shared_case(tmp_path):
     differences, _, twin_summary, phase = shared_case(tmp_path)
-    assert phase == "done", f"the twin did not lock, wake and lock again within {LIMIT} cycles"
-    assert len(twin_summary["lock_cycles"]) == 2
+    assert phase == "done", f"the twin did not lock, wake, lose lock, wake and lock again within {LIMIT} cycles"
+    assert len(twin_summary["lock_cycles"]) == 3
     assert not differences, "\n".join(differences)
+
+    # the standby in the search after the loss wakes through the LDO wait and a whole search
+    steps = [name for _, name in twin_summary["steps"]]
+    last = len(steps) - 1 - steps[::-1].index("standby")
+    assert steps[last:last + 4] == ["standby", "ldo", "band search", "neighbour"]
+    assert "wake count" not in steps[last:]
 
 
 def test_comparison_sees_a_one_cycle_shift():

@@ -22,8 +22,7 @@ module loop_logic #(
   parameter logic [32:0] KEEP_PINS = 33'd0,
   parameter logic [32:0] KEPT = 33'd0,
   parameter logic [32:0] HELD = 33'd0,
-  parameter logic [32:0] MASK = 33'd0,
-  parameter int DOUBLE_ZERO = 0
+  parameter logic [32:0] MASK = 33'd0
 ) (
   input  wire        clk_ref,
   input  wire        bbpd_q,
@@ -54,7 +53,7 @@ module loop_logic #(
   wire [3:0]  band;
   wire        en_bias, en_ldo, en_dac, en_ring, en_dtc;
   wire [11:0] fine_word;
-  wire [1:0]  gear;
+  wire [2:0]  gear;
   wire [1:0]  out_s;
 
   kazclk_logic u_logic (
@@ -137,14 +136,6 @@ module loop_logic #(
       #0.02 setup_clock = 1'b0;
     end
 
-    // The settling run selects the double-zero modulator, with which it
-    // locks through the gears; the other benches keep the damped one.
-    if (DOUBLE_ZERO != 0) begin
-      {reg_addr, reg_wdata} = {4'hA, 16'h0010};
-      reg_we = 1'b1;
-      #0.02 setup_clock = 1'b1;
-      #0.02 setup_clock = 1'b0;
-    end
     reg_we = 1'b0;
     #0.02 setup_clock = 1'b1;
     #0.02 setup_clock = 1'b0;

@@ -5,75 +5,156 @@
 
 module lock_detector_tb;
 
+  typedef enum int {ALTERNATING, EARLY, BIASED, BOUNDARY} signs_t;
+
   logic        clk = 1'b0, rst_n = 1'b1;
-  logic        run = 1'b0, ready = 1'b0, early = 1'b0, clamped = 1'b0;
+  logic        run = 1'b0, last_gear = 1'b0, ready = 1'b0, early = 1'b0, clamped = 1'b0;
   logic [11:0] edges = 12'd0;
   logic        lock, loss, drop;
-  int          rate_skip = 0, losses = 0, drops = 0, seed = 3;
-  bit          random_signs = 1'b1;
+  int          rate_skip = 0, losses = 0, drops = 0, lock_cycle = -1;
+  signs_t      signs = ALTERNATING;
 
   lock_detector dut (.*);
 
   always #10.0 clk = ~clk;
 
-  // One divider edge a cycle, less one edge every rate_skip cycles.
+  // One divider edge a cycle, less one edge every rate_skip cycles. A biased
+  // pattern gives three early signs in four, a part sum of -32, and the
+  // boundary pattern eleven in sixteen, a part sum of -24.
   int cycle = 0;
   always @(posedge clk) begin
     cycle++;
     if (!(rate_skip > 0 && cycle % rate_skip == 0))
       edges <= edges + 12'd1;
-    early <= random_signs ? 1'($urandom(seed) & 1) : 1'b1;
+    case (signs)
+      ALTERNATING: early <= cycle[0];
+      EARLY:       early <= 1'b1;
+      BOUNDARY:    early <= cycle[3:0] < 4'd11;
+      default:     early <= cycle[1:0] != 2'd0;
+    endcase
     if (loss) losses++;
     if (drop) drops++;
+    if (lock && lock_cycle < 0) lock_cycle = cycle;
   end
 
   `include "checks.svh"
 
+  task automatic enter_last_gear();
+    last_gear = 1'b1;
+    ready     = 1'b1;
+  endtask
+
+  task automatic leave_last_gear();
+    last_gear = 1'b0;
+    ready     = 1'b0;
+  endtask
+
   initial begin
+    int entry;
+
     #1 rst_n = 1'b0;
     #5 rst_n = 1'b1;
     run = 1'b1;
 
     repeat (600) @(posedge clk);
-    report("no lock before gear 3 and training", !lock, "");
+    report("no lock before the last gear and training", !lock, "");
 
-    ready = 1'b1;
+    // a part with 48 of 64 signs alike holds lock off
+    signs = BIASED;
+    enter_last_gear();
     repeat (530) @(posedge clk);
     #1;
-    report("lock on a count of 256 within two windows", lock, "");
+    report("no lock with a part sum beyond 24", !lock && lock_cycle < 0, "");
+
+    // leaving the last gear before lock starts the window again
+    signs = BOUNDARY;
+    leave_last_gear();
+    repeat (2) @(posedge clk);
+    enter_last_gear();
+    entry = cycle;
+    repeat (100) @(posedge clk);
+    leave_last_gear();
+    repeat (2) @(posedge clk);
+    enter_last_gear();
+    entry = cycle;
+    repeat (300) @(posedge clk);
+    #1;
+    report("lock 256 cycles after the last entry, part sums of 24",
+           lock && lock_cycle - entry >= 256 && lock_cycle - entry <= 260,
+           $sformatf("lock %0d cycles after entry", lock_cycle - entry));
+    signs = ALTERNATING;
 
     rate_skip = 300;
     repeat (1024) @(posedge clk);
     #1;
     report("a count off by 1 keeps lock", lock && losses == 0, $sformatf("%0d losses", losses));
 
-    random_signs = 1'b0;
-    repeat (40) @(posedge clk);
-    random_signs = 1'b1;
+    // a run of 32 drops the last gear and keeps lock
+    signs = EARLY;
+    repeat (33) @(posedge clk);
+    #1;
+    leave_last_gear();
+    signs = ALTERNATING;
+    repeat (8) @(posedge clk);
     #1;
     report("32 equal signs drop a gear, lock kept", drops == 1 && lock && losses == 0,
            $sformatf("%0d drops, %0d losses", drops, losses));
 
-    rate_skip = 100;
-    repeat (600) @(posedge clk);
+    // a run that goes on after the drop is loss of lock
+    enter_last_gear();
+    signs = EARLY;
+    repeat (33) @(posedge clk);
+    leave_last_gear();
+    repeat (40) @(posedge clk);
     #1;
-    report("a count off by 2 is loss of lock", !lock && losses == 1, $sformatf("%0d losses", losses));
+    report("a run of 64 after the drop is loss of lock", drops == 2 && !lock && losses == 1,
+           $sformatf("%0d drops, %0d losses", drops, losses));
 
-    rate_skip = 0;
-    random_signs = 1'b0;
-    repeat (100) @(posedge clk);
-    report("equal signs out of lock drop nothing", drops == 1, $sformatf("%0d drops", drops));
-    random_signs = 1'b1;
+    // equal signs drop the last gear without lock too
+    signs = ALTERNATING;
+    run = 1'b0;
+    repeat (2) @(posedge clk);
+    run = 1'b1;
+    signs = EARLY;
+    enter_last_gear();
+    ready = 1'b0;
+    repeat (34) @(posedge clk);
+    #1;
+    report("32 equal signs drop the last gear out of lock", drops == 3 && !lock,
+           $sformatf("%0d drops", drops));
 
+    // and nothing below the last gear
+    leave_last_gear();
+    signs = ALTERNATING;
+    repeat (2) @(posedge clk);
+    signs = EARLY;
+    repeat (60) @(posedge clk);
+    report("equal signs below the last gear drop nothing", drops == 3 && losses == 1,
+           $sformatf("%0d drops, %0d losses", drops, losses));
+
+    // count off by 2
+    signs = ALTERNATING;
+    lock_cycle = -1;
+    enter_last_gear();
     repeat (600) @(posedge clk);
     #1;
     report("lock again", lock, "");
+    rate_skip = 100;
+    repeat (600) @(posedge clk);
+    #1;
+    report("a count off by 2 is loss of lock", !lock && losses == 2, $sformatf("%0d losses", losses));
+
+    rate_skip = 0;
+    repeat (600) @(posedge clk);
+    #1;
+    report("lock after the count recovers", lock, "");
     clamped = 1'b1;
     repeat (3) @(posedge clk);
     #1;
-    report("integrator at its clamp is loss of lock", !lock && losses == 2, $sformatf("%0d losses", losses));
+    report("integrator at its clamp is loss of lock", !lock && losses >= 3, $sformatf("%0d losses", losses));
     clamped = 1'b0;
 
+    repeat (600) @(posedge clk);
     run = 1'b0;
     repeat (2) @(posedge clk);
     #1;

@@ -40,7 +40,7 @@ module loop_tb;
   logic [3:0]  band;
   logic        en_bias, en_ldo, en_dac, en_ring, en_dtc;
   logic [11:0] fine_word;
-  logic [1:0]  gear;
+  logic [2:0]  gear;
   logic        div_clk = 1'b0;
   logic [15:0] reg_rdata;
   logic [1:0]  out_s;
@@ -199,44 +199,62 @@ module loop_tb;
     end
   end
 
-  // ---------------------------------------------------------------- gear 3 entry watch
-  // Each integrator value written in a gear-2 window is kept. On the shift to
-  // gear 3 the integrator must hold the floor of their mean, the last value
-  // being the gear-2 step the shift replaced.
+  // ---------------------------------------------------------------- shift entry watch
+  // The whole fine word of each cycle of a window is kept, integral and
+  // proportional in 1/64 LSB. On a shift to the next gear the integrator must
+  // hold the floor of their mean, within its clamps.
   localparam logic [17:0] INTEGRAL_LOW  = 18'd16 << 6;
   localparam logic [17:0] INTEGRAL_HIGH = 18'd4079 << 6;
+  localparam logic [2:0]  LAST_GEAR     = 3'd5;
 
   longint window_values[$];
   logic [17:0] watch_integral;
   logic [4:0]  watch_count;
-  logic [1:0]  watch_gear;
+  logic [2:0]  watch_gear;
+  logic        watch_early;
   int          entry_checks = 0;
   int          entry_misses = 0;
   longint      entry_expected, entry_found;
 
+  function automatic longint whole_word(logic [17:0] integral, logic [2:0] which, logic down);
+    longint kp, ki, chosen;
+    case (which)
+      3'd1:    begin kp = 32; ki = 112; end
+      3'd2:    begin kp = 16; ki = 56;  end
+      3'd3:    begin kp = 8;  ki = 28;  end
+      3'd4:    begin kp = 4;  ki = 14;  end
+      default: begin kp = 2;  ki = 4;   end
+    endcase
+    if (down)
+      chosen = (longint'(integral) < longint'(INTEGRAL_LOW) + ki) ? longint'(INTEGRAL_LOW) : longint'(integral) - ki;
+    else
+      chosen = (longint'(integral) > longint'(INTEGRAL_HIGH) - ki) ? longint'(INTEGRAL_HIGH) : longint'(integral) + ki;
+    return down ? chosen - 64 * kp : chosen + 64 * kp;
+  endfunction
+
   always @(posedge clk_ref) begin
-    longint last, total;
+    longint total;
     watch_integral = dut.u_pi_filter.integral;
     watch_count    = dut.u_pi_filter.window_count;
     watch_gear     = gear;
+    watch_early    = dut.early;
     #0.001;
-    if (model_on && dut.active && watch_gear == 2'd2) begin
+    if (model_on && dut.active && watch_gear != 3'd0 && watch_gear < LAST_GEAR) begin
       if (watch_count == 5'd0)
         window_values.delete();
-      if (dut.early)
-        last = (watch_integral < INTEGRAL_LOW + 18'd32) ? INTEGRAL_LOW : watch_integral - 18'd32;
-      else
-        last = (watch_integral > INTEGRAL_HIGH - 18'd32) ? INTEGRAL_HIGH : watch_integral + 18'd32;
-      if (watch_count != 5'd31) begin
-        window_values.push_back(longint'(dut.u_pi_filter.integral));
-      end else if (gear == 2'd3) begin
-        total = last;
+      window_values.push_back(whole_word(watch_integral, watch_gear, watch_early));
+      if (watch_count == 5'd31 && gear == watch_gear + 3'd1) begin
+        total = 0;
         foreach (window_values[i])
           total = total + window_values[i];
+        entry_expected = (total >= 0) ? total / 32 : -((-total + 31) / 32);
+        if (entry_expected < longint'(INTEGRAL_LOW))
+          entry_expected = INTEGRAL_LOW;
+        if (entry_expected > longint'(INTEGRAL_HIGH))
+          entry_expected = INTEGRAL_HIGH;
         entry_checks++;
-        entry_expected = total / 32;
-        entry_found    = longint'(dut.u_pi_filter.integral);
-        if (window_values.size() != 31 || entry_found != entry_expected)
+        entry_found = longint'(dut.u_pi_filter.integral);
+        if (window_values.size() != 32 || entry_found != entry_expected)
           entry_misses++;
       end
     end
@@ -266,7 +284,7 @@ module loop_tb;
   // ---------------------------------------------------------------- one case
   task automatic run_case(string label, int integer_part, int fraction, real lock_value,
                           int preset_error, real start_error, int start_gear = 0);
-    int  preset, gear3_cycle, first, mismatches, toggles, races;
+    int  preset, last_cycle, first, mismatches, toggles, races;
     real ring_period, error_max, error_mean, raw_min, raw_max;
     real sum_r, sum_e, sum_rr, sum_re, slope, residue, saw, raw_saw, sum_w;
     string detail;
@@ -325,11 +343,11 @@ module loop_tb;
     write_register(4'h0, 16'h0001);
 
     // acquisition
-    gear3_cycle = -1;
+    last_cycle = -1;
     for (int cycle = 0; cycle < GEAR_LIMIT; cycle++) begin
       @(posedge clk_ref);
-      if (gear == 2'd3) begin
-        gear3_cycle = cycle;
+      if (gear == LAST_GEAR) begin
+        last_cycle = cycle;
         break;
       end
     end
@@ -337,8 +355,8 @@ module loop_tb;
     repeat (WINDOW + 2 + (start_gear != 0 ? 2 * WINDOW : 0)) @(posedge clk_ref);
     #1;
 
-    report({label, ": reaches gear 3"}, gear3_cycle >= 0,
-           $sformatf("after %0d cycles", gear3_cycle));
+    report({label, ": reaches the last gear"}, last_cycle >= 0,
+           $sformatf("after %0d cycles", last_cycle));
 
     // a gear override holds that gear from the first closed cycle
     if (start_gear != 0) begin
@@ -387,7 +405,7 @@ module loop_tb;
       error_mean = error_mean + reference_errors[k] / WINDOW;
       if ($abs(reference_errors[k]) > error_max)
         error_max = $abs(reference_errors[k]);
-      if (reference_gears[k] != 3)
+      if (reference_gears[k] != LAST_GEAR)
         error_max = 1.0e9;
       if (k > first && reference_dither[k] != reference_dither[k - 1])
         toggles++;
@@ -424,9 +442,9 @@ module loop_tb;
     run_case("17+1/7", 17,  9362, 38.14, -4,  0.250);
     run_case("9.5",     9, 32768, 22.71,  2, -0.150);
     run_case("17.25 one unit off", 17, 16384, 40.33, 64, 0.300);
-    run_case("17.25 gear 3 start", 17, 16384, 40.33,  0, 0.020, 3);
+    run_case("17.25 last gear start", 17, 16384, 40.33,  0, 0.020, 5);
 
-    report("integrator enters gear 3 at its window mean", entry_checks == 4 && entry_misses == 0,
+    report("integrator enters each gear at the window mean", entry_checks == 16 && entry_misses == 0,
            $sformatf("%0d shifts, %0d misses, last at %0.4f LSB for a mean of %0.4f", entry_checks,
                      entry_misses, real'(entry_found) / 64.0, real'(entry_expected) / 64.0));
 

@@ -28,7 +28,7 @@ module reset_tb;
   logic [3:0]  band;
   logic        en_bias, en_ldo, en_dac, en_ring, en_dtc;
   logic [11:0] fine_word;
-  logic [1:0]  gear;
+  logic [2:0]  gear;
   logic [1:0]  out_s;
   logic        lock, cal_fail;
 
@@ -114,7 +114,7 @@ module reset_tb;
       sweep_addresses();
       samples++;
       if (div_rst !== 1'b1) held = 1'b0;
-      if (gear !== 2'd0) open = 1'b0;
+      if (gear !== 3'd0) open = 1'b0;
       if ({en_bias, en_ldo, en_dac, en_ring, en_dtc} !== 5'b00000) disabled = 1'b0;
     end
 
@@ -124,7 +124,7 @@ module reset_tb;
     #1;
     sample();
     samples++;
-    report("closes in gear 1 without override", gear === 2'd1, $sformatf("gear %0d", gear));
+    report("closes in gear 1 without override", gear === 3'd1, $sformatf("gear %0d", gear));
 
     // open again and hand the loop to the sequencer
     write_register(4'h0, 16'h0000);

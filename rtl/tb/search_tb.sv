@@ -25,7 +25,7 @@ module search_tb;
   logic [3:0]  band;
   logic        en_bias, en_ldo, en_dac, en_ring, en_dtc;
   logic [11:0] fine_word;
-  logic [1:0]  gear;
+  logic [2:0]  gear;
   logic [1:0]  out_s;
   logic        lock, cal_fail;
 
@@ -98,7 +98,7 @@ module search_tb;
            $sformatf("%0d steps, expected %0d", dut.u_sequencer.steps, expected_steps));
     if (expect_fail) begin
       report({label, ": calibration failure parks the loop"},
-             cal_fail && gear == 2'd0 && dac_d == 6'(park_code) && dac_dith == 1'b0 &&
+             cal_fail && gear == 3'd0 && dac_d == 6'(park_code) && dac_dith == 1'b0 &&
              {en_bias, en_ldo, en_dac, en_ring, en_dtc} == 5'b11111,
              $sformatf("cal_fail %0d, gear %0d, DAC %0d, status %h", cal_fail, gear, dac_d,
                        dut.status));
@@ -106,13 +106,13 @@ module search_tb;
       report({label, ": code within one of the ideal"}, !cal_fail && $abs(real'(code) - ideal) <= 1.0,
              $sformatf("code %0d, ideal %0.2f", code, ideal));
       limit = 0;
-      while (gear == 2'd0 && limit < 10) begin
+      while (gear == 3'd0 && limit < 10) begin
         @(posedge clk_ref);
         limit++;
       end
       #1;
       report({label, ": hands over in gear 1 at code x 64"},
-             gear == 2'd1 && dut.u_pi_filter.integral_word == {6'(code), 6'd0},
+             gear == 3'd1 && dut.u_pi_filter.integral_word == {6'(code), 6'd0},
              $sformatf("gear %0d, integrator %0d", gear, dut.u_pi_filter.integral_word));
     end
   endtask
@@ -120,8 +120,12 @@ module search_tb;
   initial begin
     // 862.5 MHz: band 6 at code 40.7, band 7 would need code 5
     run_case("17.25", 0.45, 0.00284, 17, 16384, 6, 1'b0, 0);
-    // 897.5 MHz with a weak DAC: band 6 needs code 65, so the search steps to band 7
-    run_case("17.95 interpolation above 59", 0.45, 0.002, 17, 62259, 7, 1'b0, 1);
+    // 497.5 MHz: band 1 at code 31, found without a step because the band
+    // search counts against 9.95 and not against 9
+    run_case("9.95 band search counts the fraction", 0.45, 0.00284, 9, 62259, 1, 1'b0, 0);
+    // 888.7 MHz with a weak DAC: the neighbour counts tie at their resolution,
+    // band 6 is kept and needs code 61, so the search steps to band 7
+    run_case("17.77 interpolation above 59", 0.45, 0.0019, 17, 50700, 7, 1'b0, 1);
     // 450 MHz from a fast ring: band 0 needs a code below 4 and cannot step
     run_case("9.0 below reach", 0.52, 0.00284, 9, 0, 0, 1'b1, 0, 4);
     // 900 MHz from a slow ring: band 15 needs a code above 59

@@ -22,7 +22,8 @@ module twin_case_tb;
   logic [3:0]  band;
   logic        en_bias, en_ldo, en_dac, en_ring, en_dtc;
   logic [11:0] fine_word;
-  logic [1:0]  gear, out_s;
+  logic [2:0]  gear;
+  logic [1:0]  out_s;
   logic        lock, cal_fail;
 
   kazclk_logic dut (.*);
