@@ -97,23 +97,16 @@ The registers and their fields are listed in the following table.
      - Manual enables, from bit 4 down: DTC, ring, DAC, LDO, bias.
    * - 0x9
      - GEAR_START
-     - 1:0
+     - 2:0
      - 0
      - RW
-     - Closing gear on the manual path. 0 closes in gear 1.
+     - Closing gear on the manual path. 0 closes in gear 1, and values above 5 act as 5.
    * - 0xA
      - OUT_SELECT
      - 1:0
      - 0
      - RW
      - Output divider select (out_s): divide by 1, 2, 4 or 8.
-   * - 0xA
-     - DOUBLE_ZERO
-     - 4
-     - 0
-     - RW
-     - Selects the dither modulator's (1 - z^-1)^2 transfer instead of the
-       damped one, on both paths. Test use only (section 3).
    * - 0xB
      - LDO_WAIT
      - 7:0
@@ -152,10 +145,10 @@ The registers and their fields are listed in the following table.
      - Forced DAC code.
    * - 0xC
      - FORCED_GEAR
-     - 13:12
-     - 3
+     - 14:12
+     - 5
      - RW
-     - Forced gear. 0 acts as gear 3.
+     - Forced gear. 0 and values above 5 act as gear 5.
    * - 0xD
      - LOCK
      - 0
@@ -192,12 +185,6 @@ The registers and their fields are listed in the following table.
      - 0
      - RO
      - DAC code. While the loop is closed, the integrator rounded to a DAC code.
-   * - 0xD
-     - GEAR_USED
-     - 15:14
-     - 0
-     - RO
-     - Filter gear. 0 means the loop is open.
    * - 0xE
      - GAIN_USED
      - 12:0
@@ -216,6 +203,12 @@ The registers and their fields are listed in the following table.
      - 0
      - RO
      - Sequencer step, as listed in section 3.
+   * - 0xF
+     - GEAR_USED
+     - 15:13
+     - 0
+     - RO
+     - Filter gear, 1 to 5. 0 means the loop is open.
 
 2. Manual path
 ==============
@@ -252,8 +245,9 @@ The sequencer steps are listed in the following table.
      - DAC and LDO on at code 32 for LDO_WAIT x 16 cycles.
    * - 3
      - Band search
-     - Binary search from band 8 at code 32 with the divider at N. Each bit
-       settles 16 cycles and counts 64, and is kept when the count is below 64.
+     - Binary search from band 8 at code 32 with the divider at N.F, the
+       fraction included. Each bit settles 16 cycles and counts 64, and is
+       kept when the count is below 64.
    * - 4
      - Neighbour
      - One more 16 + 64 window on the band across the target, and the band
@@ -280,8 +274,7 @@ The sequencer steps are listed in the following table.
        The filter is held in gear 1 until training ends. Training ends after
        a balanced window of coarse steps (16 LSB), a balanced window of fine
        steps (2 LSB) and no earlier than 512 cycles. The pattern then stops
-       and the gears shift. Lock is set in gear 3 when a 256-cycle count is
-       256 +/- 1 and no 16 signs in a row of that window were alike.
+       and the gears shift (section 4). Lock is set as section 6 describes.
    * - 12
      - Park
      - Calibration failure. Everything is on, the loop is open at the nearest
@@ -299,21 +292,130 @@ The sequencer steps are listed in the following table.
        entered from step 11 and no write to N_INTEGER or FRACTION since LMS
        was last restarted, otherwise LMS trains again.
 
-A gear shift of the sequencer's loop needs a balanced window with three or
-more changes of sign. A ratio with N below 8, or N = 31 with a non-zero
-fraction, cannot be divided and parks at band 0 and code 4, or band 15 and
-code 59, when the LDO wait ends. The modulus (div_p) is held to 8 to 31 in
-every case.
-
-The dither modulator feeds back (3 e1 - e2) / 2, rounded down, a noise
-transfer of (1 - z^-1)(1 - z^-1/2), on both paths. A single dither unit
-cannot follow the swings of (1 - z^-1)^2, whose error then grows to several
-units at low bits near 16 and 48. DOUBLE_ZERO selects (1 - z^-1)^2 for the
-settling run on transistors, which locks through the gears only with it.
+A ratio with N below 8, or N = 31 with a non-zero fraction, cannot be
+divided and parks at band 0 and code 4, or band 15 and code 59, when the LDO
+wait ends. The modulus (div_p) is held to 8 to 31 in every case.
 
 A code outside 4 to 59 after interpolation, final count or wake moves the band
 one step towards it and repeats the DAC search. After two such steps, or at
-band 0 or 15, the sequencer parks in step 12. A 256-cycle count off by 2 or
-more in lock, or the integrator at its clamp, clears LOCK, adds one to
-LOSS_COUNT and returns to step 3. A run of 32 equal signs in lock returns the
-filter to gear 2 and keeps LOCK, band and code.
+band 0 or 15, the sequencer parks in step 12.
+
+4. Loop filter
+==============
+
+The filter closes in gear 1 and sums the detector signs over windows of 32
+cycles. A window with at most 18 signs of 32 alike (a sign sum within +/-4)
+is balanced and moves the filter one gear on. The sequencer's loop also needs
+three or more changes of sign in the window, because a phase ramp through
+zero balances a window with a single change. On each shift the integrator is
+loaded with the mean over that window of the whole fine word, integral and
+proportional parts together, in 1/64 LSB and rounded down. Over a balanced
+window that mean is the lock word.
+
+The gears are listed in the following table. Ki is in fine LSB a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 18 18 40
+
+   * - Gear
+     - Kp (LSB)
+     - Ki (LSB)
+     - Ki x 4.2 / (Kp/4)
+     - Use
+   * - 1
+     - 32
+     - 112/64
+     - 0.92
+     - acquisition from up to one DAC unit of error
+   * - 2
+     - 16
+     - 56/64
+     - 0.92
+     - settling
+   * - 3
+     - 8
+     - 28/64
+     - 0.92
+     - settling
+   * - 4
+     - 4
+     - 14/64
+     - 0.92
+     - settling, and the return from the last gear
+   * - 5
+     - 2
+     - 4/64
+     - 0.53
+     - tracking
+
+The gains follow three rules.
+
+- Ki times the loop latency stays at most Kp/4 in every gear, so acquisition
+  is damped. The latency from a detector decision to the ring frequency is 3
+  to 4.2 cycles over the poles of 5 to 8 MHz, and the table holds the rule up
+  to 4.57 cycles in gears 1 to 4 (Ki = 7 Kp/128).
+- A balanced window leaves at most 4/32 of the old Kp as frequency error,
+  which is a quarter of the next gear's Kp since Kp halves each gear. The
+  other quarter of the half that the next gear can hold is left for the
+  integrator's ripple and the dither's wander. The entry at the window mean
+  of the whole word removes most of the first term.
+- The last gear's Kp of 2 LSB sets the bandwidth. Its Ki of 1/16 LSB a cycle
+  follows the slow wander of the dither and the supply in 16 cycles an LSB.
+  In the phase-domain model at tt the worst 20-cycle TIE over the low-bit
+  sweep read 47.0 ps with Ki = 1/32, 45.3 ps with 1/16 and 44.0 ps with 1/8.
+  1/16 is kept, because a larger Ki also raises the limit cycle at one more
+  cycle of latency.
+
+A run of 32 equal signs in the last gear steps the filter back to gear 4,
+whether or not LOCK is set, and the filter shifts up again on the next
+balanced window.
+
+5. Dither modulator
+===================
+
+The fine word is split into the 6-bit DAC code and six low bits, and the
+low bits dither one extra DAC unit (dac_dith) at 50 MHz through a
+second-order modulator. With L the low bits of the word, possibly offset, and
+e1 and e2 the last two quantiser errors, the modulator computes the
+following on every rising edge.
+
+.. code-block:: text
+
+   v    = L + floor((3 e1 - e2) / 2)
+   unit = 1 when v >= 32, else 0
+   e    = v - 64 unit
+
+Its noise transfer is (1 - z^-1)(1 - z^-1/2) and its signal transfer 1, so
+the unit takes the low bits in the same cycle as the code. Both errors stay
+within one unit (64) at every word, and the 11-bit error registers are
+clipped at +/-1023 only to keep a word held on a rail from wrapping them.
+
+Near a unit edge the low bits alone would leave lone pulses of the unit, each
+a 57 ps step of phase. While the integrator's low bits lie within 12 of an
+edge (below 12 or above 51), the word is therefore offset by +24 and -24 LSB on
+alternate cycles before the split, which keeps the pulse density of the unit
+away from 0 and 1 and moves the DAC code by one on alternate cycles instead.
+The offset is turned off when the low bits lie 20 or more from both edges.
+Between the two it keeps its last state, and it changes only after the
+second cycle of a pair, so the offsets always cancel.
+
+6. Lock and loss of lock
+========================
+
+Lock is set when all of the following hold: the filter is in gear 5, LMS has
+trained, a 256-cycle count of divider edges from the entry into gear 5 reads
+256 +/- 1, and the sign sum of each 64-cycle part of that window lies within
++/-24. The count starts again whenever the filter leaves gear 5 before lock.
+In ordinary tracking the model's 64-cycle sign sums have a standard
+deviation of 4.1 to 4.7 and never exceeded 14 over the low-bit sweeps, and a
+cycle slip gives sums near +/-64.
+
+Lock is lost, and the sequencer adds one to LOSS_COUNT and returns to step 3,
+when a 256-cycle count in lock is off by 2 or more, when a run of equal signs
+that dropped the last gear goes on to 64, or when the integrator is at its
+clamp. A loss also clears the calibration, so a standby entered during the
+search that follows wakes through the LDO wait and a whole search. A run of
+32 equal signs in the last gear that ends before 64 keeps LOCK, band and code.
+In the model at tt a step of the ring frequency of 200 ppm in lock is ridden
+through in gear 4, and a step of 300 ppm or more is a loss of lock.

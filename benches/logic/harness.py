@@ -77,10 +77,10 @@ STATUS = {
     "trained":    (0xD, 3, 1),
     "band":       (0xD, 4, 4),
     "code":       (0xD, 8, 6),
-    "gear":       (0xD, 14, 2),
     "gain":       (0xE, 0, 13),
     "loss_count": (0xF, 0, 8),
     "step":       (0xF, 8, 5),
+    "gear":       (0xF, 13, 3),
 }
 
 

@@ -9,6 +9,7 @@ import cocotb
 from harness import LOCK_WINDOW, PARAMETERS, PORTS, Checks, Harness
 from kazclk.model import Parameters
 from kazclk.logicbench import accumulator_match, modulus_hazards
+from kazclk.twin import LAST_GEAR
 
 LOCK_LIMIT = 6000                       # cycles from start to lock, twice the sequence
 RELOCK_LIMIT = 4000
@@ -242,6 +243,8 @@ async def ratio_step_locked(dut):
     finish(checks, started)
 
 
+# A step of 150 ppm is a 5 mV supply step at the pushing limit. It makes a
+# run of 32 equal signs, which the last gear answers by one gear down.
 @cocotb.test()
 async def supply_step_locked(dut):
     started = time.process_time()
@@ -251,12 +254,13 @@ async def supply_step_locked(dut):
         losses = await harness.get_field("loss_count")
         step = harness.now()
         band = harness.cycles[-1].outputs["band"]
-        harness.analog.ring_offset(1500)
+        harness.analog.ring_offset(150)
         await harness.cycles_pass(3 * WINDOW)
         regained = await wait_lock(harness, RELOCK_LIMIT)
         after = harness.cycles[step:]
         gears = {cycle.outputs["gear"] for cycle in after}
-        checks.check("filter back to gear 2 and no lower", 2 in gears and min(gears) == 2, f"gears {sorted(gears)}")
+        checks.check(f"filter back to gear {LAST_GEAR - 1} and no lower",
+                     LAST_GEAR - 1 in gears and min(gears) == LAST_GEAR - 1, f"gears {sorted(gears)}")
         checks.check("band kept", {cycle.outputs["band"] for cycle in after} == {band})
         checks.check("divider never restarted", not any(cycle.outputs["divider_reset"] for cycle in after))
         checks.check("lock kept or regained", regained is not None)
@@ -264,7 +268,37 @@ async def supply_step_locked(dut):
         checks.check("no loss of lock counted", now == losses, f"{losses} then {now}")
         locked = harness.now()
         await harness.cycles_pass(WINDOW)
-        locked_window(harness, checks, locked, 17.25, "after the step", offset_ppm=1500)
+        locked_window(harness, checks, locked, 17.25, "after the step", offset_ppm=150)
+    finish(checks, started)
+
+
+# A step of 1500 ppm keeps the signs alike past the gear drop, which is a
+# loss of lock: the search runs again and the loop locks at the new point.
+@cocotb.test()
+async def frequency_step_loses_lock(dut):
+    started = time.process_time()
+    harness, checks, waited = await locked_start(dut, "frequency_step_loses_lock", 17.25)
+    if waited is not None:
+        await harness.cycles_pass(WINDOW)
+        losses = await harness.get_field("loss_count")
+        step = harness.now()
+        harness.analog.ring_offset(1500)
+        lost = await harness.wait_for(lambda outputs: outputs["lock"] == 0, WINDOW)
+        checks.check("lock cleared by the run of equal signs", lost is not None and lost <= 2 * 32 + 4,
+                     f"after {lost} cycles" if lost else f"still locked {WINDOW} cycles after the step")
+        relocked = await wait_lock(harness, LOCK_LIMIT) if lost is not None else None
+        checks.check("relock", relocked is not None, f"after {relocked} cycles" if relocked else "none")
+        after = harness.cycles[step:]
+        gears = [cycle.outputs["gear"] for cycle in after]
+        checks.check(f"gear {LAST_GEAR - 1} before the search", LAST_GEAR - 1 in gears[:2 * 32 + 4],
+                     f"gears {sorted(set(gears[:2 * 32 + 4]))}")
+        checks.check("band search restarted", 0 in gears)
+        now = await harness.get_field("loss_count")
+        checks.check("loss counted once", now == losses + 1, f"{losses} then {now}")
+        if relocked is not None:
+            locked = harness.now()
+            await harness.cycles_pass(WINDOW)
+            locked_window(harness, checks, locked, 17.25, "after relock", offset_ppm=1500)
     finish(checks, started)
 
 
@@ -454,14 +488,15 @@ async def modulus_sequence(dut):
 # Design review cases
 # -----------------------------------------------------------------------------
 @cocotb.test()
-async def sign_run_returns_gear_2(dut):
-    """32 equal signs in lock return the filter to gear 2 and keep band and code."""
+async def sign_run_returns_one_gear(dut):
+    """32 equal signs in the last gear return the filter one gear and keep lock, band and code."""
     started = time.process_time()
-    harness, checks, waited = await locked_start(dut, "sign_run_returns_gear_2", 17.25)
+    harness, checks, waited = await locked_start(dut, "sign_run_returns_one_gear", 17.25)
     if waited is not None:
         losses = await harness.get_field("loss_count")
         for sign in (1, 0):
-            await harness.wait_for(lambda outputs: outputs["gear"] == 3 and outputs["lock"] == 1, RELOCK_LIMIT)
+            await harness.wait_for(lambda outputs: outputs["gear"] == LAST_GEAR and outputs["lock"] == 1,
+                                   RELOCK_LIMIT)
             mark = harness.now()
             band = harness.cycles[-1].outputs["band"]
             code = harness.cycles[-1].outputs["dac_code"]
@@ -471,8 +506,9 @@ async def sign_run_returns_gear_2(dut):
             await harness.cycles_pass(WINDOW)
             after = harness.cycles[mark:]
             gears = [cycle.outputs["gear"] for cycle in after]
-            checks.check(f"run of 32 signs {sign} returns gear 2", 2 in gears and min(gears) == 2,
-                         f"gears {sorted(set(gears))}")
+            checks.check(f"run of 32 signs {sign} returns gear {LAST_GEAR - 1}",
+                         LAST_GEAR - 1 in gears and min(gears) == LAST_GEAR - 1, f"gears {sorted(set(gears))}")
+            checks.check(f"lock kept through signs {sign}", all(cycle.outputs["lock"] == 1 for cycle in after))
             checks.check(f"band kept after signs {sign}", {cycle.outputs["band"] for cycle in after} == {band})
             codes = [cycle.outputs["dac_code"] for cycle in after]
             checks.check(f"code kept within 2 after signs {sign}", max(abs(c - code) for c in codes) <= 2,
@@ -483,6 +519,47 @@ async def sign_run_returns_gear_2(dut):
         now = await harness.get_field("loss_count")
         checks.check("no loss of lock counted", now == losses, f"{losses} then {now}")
     finish(checks, started)
+
+
+@cocotb.test()
+async def standby_in_search_after_loss(dut):
+    """A standby entered in the search that follows a loss of lock wakes through a whole search."""
+    started = time.process_time()
+    ratio = 17.75
+    harness, checks, waited = await locked_start(dut, "standby_in_search_after_loss", 17.25)
+    if waited is not None:
+        await harness.cycles_pass(64)
+        losses = await harness.get_field("loss_count")
+        await harness.set_field("fraction", split(ratio)[1])
+        lost = await harness.wait_for(lambda outputs: outputs["lock"] == 0, 2 * WINDOW + 16)
+        checks.check("lock lost after the ratio write", lost is not None,
+                     f"after {lost} cycles" if lost else "still locked")
+        after = await harness.get_field("loss_count")
+        checks.check("loss counted", after == losses + 1, f"{losses} then {after}")
+        await harness.watch("step")
+        await harness.cycles_pass(48)
+        step = harness.watched_field(harness.cycles[-1], "step")
+        checks.check("standby entered during the band search", step == 3, f"step {step}")
+        await harness.set_field("standby", 1)
+        await harness.cycles_pass(WINDOW)
+        asleep = harness.cycles[-100:]
+        checks.check("ring, LDO and DTC off in standby",
+                     all(not cycle.outputs[role] for cycle in asleep for role in ("en_ring", "en_ldo", "en_dtc")))
+        await harness.watch("step")
+        wake = harness.now()
+        await harness.set_field("standby", 0)
+        relocked = await wait_lock(harness, LOCK_LIMIT)
+        checks.check("lock after wake", relocked is not None, f"after {relocked} cycles" if relocked else "none")
+        steps = [harness.watched_field(cycle, "step") for cycle in harness.cycles[wake:]]
+        steps = [step for step in steps if step is not None]
+        seen = [step for index, step in enumerate(steps) if index == 0 or step != steps[index - 1]]
+        checks.check("wake through the LDO wait and the whole search",
+                     seen[:4] == [13, 2, 3, 4] and 15 not in seen, f"steps {seen[:12]}")
+        if relocked is not None:
+            locked = harness.now()
+            await harness.cycles_pass(WINDOW)
+            locked_window(harness, checks, locked, ratio, "after wake")
+    finish(checks, started, relock_cycles=relocked)
 
 
 @cocotb.test()
