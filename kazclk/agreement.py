@@ -16,7 +16,7 @@ COLUMNS = ("cycle", "t_dtc_ns", "t_div_ns", "error_ps", "error_from_trip_ps", "d
            "fine_word")
 LEAD = 1                                # model cycles before the first reference edge
 ALIGN_TRIES = 6
-ALIGN_TOLERANCE = 0.2e-12
+ALIGN_TOLERANCE = 0.01e-12
 BAND_RATIO = 1.08                       # spacing of the unused bands
 PROBE_CURRENT = 2.5e-6                  # AC current into the DAC summing node
 STEP_AT = 20e-9                         # DAC step in the filter deck
@@ -251,7 +251,7 @@ def setup_logic(fit):
     """The twin after the settling run's setup writes, one write a setup edge."""
     logic = twin.Twin()
     writes = [(0x1, N_INTEGER), (0x2, FRACTION), (0x3, fit["band"]), (0x4, fit["word"]), (0x5, fit["gain"]),
-              (0x6, fit["step"]), (0x7, fit["offset"]), (0x8, 0x1F), (0x9, 0), (0xA, 0x10)]
+              (0x6, fit["step"]), (0x7, fit["offset"]), (0x8, 0x1F), (0x9, 0)]
     for _ in range(SETUP_IDLE):
         logic.step(0, 0)
     for address, data in writes:
@@ -355,7 +355,7 @@ def compare(path, fit, filters, corner, close_cycle, window, loop_delays=None):
                    agreement_offset_ps=offset * 1e12,
                    agreement_centred_pct=centred,
                    model_free_locked_cycles=measure.locked_cycles(free_error, window),
-                   model_free_gear3_cycles=int(np.count_nonzero(free["gear"] == 3)),
+                   model_free_last_gear_cycles=int(np.count_nonzero(free["gear"] == twin.LAST_GEAR)),
                    model_cycles=count)
     if settle is not None:
         figures["run_settle_cycles"] = settle
@@ -507,13 +507,29 @@ def dtc_code_deck(vdd, codes):
 
 
 def start_loop_codes(folder, vdd, fit):
+    """DTC deck at the loop's codes, leaving out fine code 0, which the DTC fit measured at every tap.
+
+    Returns the deck, None when no code is left, and every loop code.
+    """
     codes = loop_codes(fit)
-    return fits.Deck(folder, "dtc_loop", dtc_code_deck(vdd, codes)), codes
+    fresh = [code for code in codes if code[1] != 0]
+    deck = fits.Deck(folder, "dtc_loop", dtc_code_deck(vdd, fresh)) if fresh else None
+    return deck, codes
 
 
-def finish_loop_codes(deck, codes):
-    figures = deck.finish()
-    delays = {code: fits.figure(figures, f"dtc_loop_{code[0]}_{code[1]}", deck.name) for code in codes}
+def finish_loop_codes(deck, codes, taps):
+    """DTC delay at each loop code, from the deck or, at fine code 0, from the fit's taps."""
+    figures = deck.finish() if deck is not None else {}
+    if len(taps) != 8:
+        raise BenchError(f"the DTC fit gave {len(taps)} taps, not 8")
+    delays = {}
+    for coarse, fine in codes:
+        if fine == 0:
+            delays[(coarse, fine)] = float(taps[coarse])
+        elif deck is None:
+            raise BenchError(f"no DTC deck for the loop code {coarse}, {fine}")
+        else:
+            delays[(coarse, fine)] = fits.figure(figures, f"dtc_loop_{coarse}_{fine}", deck.name)
     for (coarse, fine), delay in delays.items():
         print(f"dtc_loop_{coarse}_{fine}_ps = {delay * 1e12:.2f}")
     return delays

@@ -5,21 +5,24 @@
 import math
 import os
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
 
-from kazclk import fits, measure, settling
+from kazclk import fits, measure, replay, settling, twin
+from kazclk.agreement import model_half_time, model_parameters
 from kazclk.settling import first_code_step
 from kazclk.cosim import (F_REF, F_TARGET, FIRST_EDGE, FRACTION, N_INTEGER, PINS, PRESETS, ROOT, T_REF, BenchError,
-                          check_log, collect, compile_logic, held_pins, launch, raw_table, write_deck)
+                          collect, compile_logic, held_pins, launch, raw_table, write_deck)
 
 CYCLES_PER_REF = N_INTEGER + FRACTION / 65536
 
-# filter gains by gear: proportional in fine LSB, integral in 1/64 LSB
-GAINS = {1: (32, 128), 2: (8, 32), 3: (2, 1)}
-INTEGRAL_LOW = 16 << 6
-INTEGRAL_HIGH = 4079 << 6
+# filter gains by gear as the logic holds them: proportional in fine LSB, integral in 1/64 LSB
+GAINS = twin.GAINS
+LAST_GEAR = max(GAINS)
+INTEGRAL_LOW = twin.INTEGRAL_LOW
+INTEGRAL_HIGH = twin.INTEGRAL_HIGH
 
 LOG_COLUMNS = ("cycle", "time_ns", "fine_word", "gear", "dac_d", "dac_dith", "bbpd_q", "div_p",
                "div_rst", "dtc_c", "dtc_f")
@@ -233,6 +236,13 @@ def held_from_state(voltages, vdd):
 # Core operating point
 # -----------------------------------------------------------------------------
 
+FILTER_PROBE   = 2.5e-6                 # AC current into the DAC summing node
+DITHER_AT      = 5e-9                   # dither-unit step of the loaded core
+DITHER_STOP    = 185e-9
+DITHER_TAIL    = 40e-9                  # the model's settled level is averaged over as long a tail
+DITHER_MAX     = 0.2e-9
+BRIDGE_RISE    = 80e-12                 # edge of the logic's pins
+
 # core ports that are named nodes of the whole deck's top
 CORE_PORTS = {"vreg": "xip.vreg", "dtc_out": "xip.dtc_out", "dith": "xip.dith", "vref": "xip.vref"}
 
@@ -241,22 +251,44 @@ def pin_level(held, pin, vdd):
     return vdd if held >> (len(PINS) - 1 - PINS.index(pin)) & 1 else 0.0
 
 
-def core_deck(held, vdd):
+def core_deck(held, vdd, load):
     """Operating point of the core alone (bias, DAC, filters, LDO, DTC, detector) at the held pins.
 
     The core holds no bistable loop once the reference is still, so Newton
     converges here where the whole deck stalls. The LDO is unloaded, as it is
-    with the ring off.
+    with the ring off. The fitted ring current is then switched onto VREG
+    for the AC response of the DAC filter and the LDO, and for a step of the
+    dither unit, as the logic drives it, that gives the DAC's own delay.
     """
-    lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.5",
+    if pin_level(held, "dac_dith", vdd):
+        raise BenchError("the core's dither unit must start off for its step")
+    lines = [".param ringload=0",
+             "vsupply supply 0 {vdd}", "rsupply supply vdd 0.5",
              "vosc osc 0 0", "rosc osc ref_in 50", "cpad ref_in 0 2p",
              "vdivout held_div 0 0", "rdivout held_div div_out 200"]
     for pin in settling.CORE_PINS:
-        lines += [f"v_{pin} o_{pin} 0 {pin_level(held, pin, vdd):g}", f"rlog_{pin} o_{pin} l_{pin} 200"]
+        level = f"{pin_level(held, pin, vdd):g}"
+        if pin == "dac_dith":
+            level = f"pwl(0 0 {DITHER_AT:g} 0 {DITHER_AT + BRIDGE_RISE:g} {vdd:g})"
+        lines += [f"v_{pin} o_{pin} 0 {level}", f"rlog_{pin} o_{pin} l_{pin} 200"]
     lines += ["xcore ref_in ref_clk bbpd_sign " + " ".join(f"l_{pin}" for pin in settling.CORE_PINS)
               + " div_out vreg dtc_out dith vref vdd 0 kazclk_core",
-              ".options klu",
-              ".control", "set num_threads=1", "op", "set filetype=binary", "write core.raw", "rusage time",
+              f"bload vreg 0 i = {{ringload}}*{load}",
+              f"iprobe 0 xcore.xdac.fb dc 0 ac {FILTER_PROBE:g}",
+              ".options method=trap klu",
+              ".control", "set num_threads=1", "op", "set filetype=binary", "write core.raw",
+              "alterparam ringload=1", "reset",
+              *fits.filter_ac_lines(FILTER_PROBE),
+              f"tran 50p {DITHER_STOP:g} 0 {DITHER_MAX:g}",
+              f"meas tran before find v(vreg) at={DITHER_AT:g}",
+              f"meas tran after avg v(vreg) from={DITHER_STOP - DITHER_TAIL:g} to={DITHER_STOP:g}",
+              "let middle = (before + after)/2",
+              f"meas tran half when v(vreg)=middle cross=1 from={DITHER_AT:g}",
+              "let rise = after - before",
+              "let half_s = half",
+              'echo "step_v = $&rise"',
+              'echo "step_half_s = $&half_s"',
+              "rusage time",
               ".endc"]
     return "\n".join(lines)
 
@@ -272,10 +304,13 @@ def whole_deck_node(name):
     return None
 
 
-def core_state(folder, held, vdd, ic_path):
-    """Solve the core's operating point and write its node voltages as the whole deck's .ic lines."""
-    deck = fits.Deck(folder, "core", core_deck(held, vdd), [ROOT / "circuits/kazclk.sp"])
-    deck.finish()
+def core_state(folder, held, vdd, ic_path, load):
+    """Solve the core's operating point and write its node voltages as the whole deck's .ic lines.
+
+    Returns the CPU seconds and the filter figures of the loaded core.
+    """
+    deck = fits.Deck(folder, "core", core_deck(held, vdd, load), [ROOT / "circuits/kazclk.sp"])
+    figures = deck.finish()
     vectors, table = raw_table(folder / "core.raw", transient=False)
     nodes = {}
     for column, vector in enumerate(vectors):
@@ -288,9 +323,16 @@ def core_state(folder, held, vdd, ic_path):
     lines = ["* operating point of the core alone", ".ic"]
     lines += [f"+ v({name})={value:.12g}" for name, value in sorted(nodes.items())]
     Path(ic_path).write_text("\n".join(lines) + "\n")
+    filters = {name: fits.figure(figures, name, "core") for name in ("pole_hz", "pole_q", "ldo_hz")}
+    if fits.figure(figures, "step_v", "core") <= 0:
+        raise BenchError("the dither unit's step did not raise VREG")
+    half = fits.figure(figures, "step_half_s", "core") - DITHER_AT
+    filters["dac_delay_s"] = half - model_half_time(filters, stop=DITHER_STOP - DITHER_AT)
     print(f"core_op_cpu_s = {deck.seconds:.1f}")
     print(f"core_vreg_v = {nodes['xip.vreg']:.5f}")
-    return deck.seconds
+    for name, value in filters.items():
+        print(f"filter_{name} = {value:.6g}")
+    return deck.seconds, filters
 
 
 # -----------------------------------------------------------------------------
@@ -341,10 +383,12 @@ MEASURE_CYCLES = 2                      # VREG means printed for each still run
 TAIL_CYCLES    = 3                      # cycle values of a settling tail
 TAIL_NOISE     = 100e3                  # Hz, about three times a 20 ps cycle's frequency scatter
 SAVE_LEAD      = 8e-9                   # before a rising reference edge, in the reference's low phase
+METER_LEAD     = 1e-9                   # from a save point to the window of the step ratio
 CLOSED_CYCLES  = 25
-SHIFT_LIMIT    = 0.4e-9                 # earliest reference shift, which keeps the logic's setup clear
-HANDOVER_SPARE = 2e-9                   # past the divider edge the hand-over run must hold
+SHIFT_LIMIT    = 3e-9                   # earliest reference shift, which keeps the logic's setup clear
+HANDOVER_REACH = 56e-9                  # settle run past its save point, beyond every divider edge a shift takes
 EDGE_SPARE     = 2.5e-9                 # past a frequency window, two ring edges at least
+PAIR_LIMIT     = 0.5e-9                 # an edge of one step paired with the other step's
 STILL_REACH    = 48                     # fine LSB from a still code that its reading may correct
 STILL_ATTEMPTS = 2
 SIGN_BAND      = 5e-12
@@ -400,7 +444,7 @@ class Run:
         offset = preset["offset"] if close else preset["offset"] + first_code_step(preset)
         low = ["div_rst", "en_ring"] if hold else ["div_rst"]
         parameters = dict(FAST_CYCLES=self.replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
-                          START_GEAR=3 if close else 0, LOW_PINS=pin_mask(low), HOLD_ALL=int(hold))
+                          START_GEAR=LAST_GEAR if close else 0, LOW_PINS=pin_mask(low), HOLD_ALL=int(hold))
         if still is not None:
             parameters.update(KEEP_PINS=pin_mask(DAC_PINS), KEPT=still_pins(still))
         held = None
@@ -463,7 +507,7 @@ class Bench:
         print(f"run_{run.name}_op_s = {run.op_seconds:.1f}")
         print(f"run_{run.name}_points = {run.points}")
 
-    def cold_run(self, code, load):
+    def cold_run(self, code, load, ring_current):
         """Open run at a still DAC code from the core's operating point.
 
         The whole deck's operating point stalls on its latches, while the
@@ -471,12 +515,15 @@ class Bench:
         quiet run starts from the core's state with every other node at 0 V
         (uic), the ring off, the reference still, the pins held and VREG
         preloaded, and lets the ring, divider, buffers and LDO settle.
+        ring_current, the fitted ring current as an expression of VREG,
+        loads the core for its filter figures.
         """
         word = code << 6
         offset = self.preset["offset"] + first_code_step(self.preset)
         held = held_pins(dict(self.preset, offset=offset), word)
         initial = self.folder / "state_core.ic"
-        self.seconds += core_state(self.folder / "core", held, self.vdd, initial)
+        seconds, self.filters = core_state(self.folder / "core", held, self.vdd, initial, ring_current)
+        self.seconds += seconds
         quiet = Run(self, "quiet", word, step=QUIET_STEP, stop=QUIET, first_edge=1.0, raw=True, hold=True,
                     initial=initial, extra=load).finish()
         start = self.restart_point(quiet, QUIET)
@@ -484,32 +531,32 @@ class Bench:
         return self.still_run("open", start, code, OPEN_CYCLES)
 
     def still_run(self, name, start, code, cycles):
-        """Open run at a still DAC code, one reference cycle past its save point."""
-        stop = start["first_edge"] + (cycles + 1) * T_REF + EDGE_SPARE
+        """Open run at a still DAC code, one reference period past just after its save point."""
+        stop = start["first_edge"] + cycles * T_REF - SAVE_LEAD + METER_LEAD + T_REF + EDGE_SPARE
         run = Run(self, name, code << 6, step=OPEN_STEP, stop=stop, first_edge=start["first_edge"], start=start,
                   raw=True, still=code)
         run.cycles = cycles
         return run
 
     def meter_run(self, source, code):
-        """One reference cycle of a still run again at the closed run's step."""
+        """One reference period of a still run again at the closed run's step, from just after its save point."""
         start = self.restart_point(source, source.reference_edge(source.cycles) - SAVE_LEAD)
-        stop = start["first_edge"] + T_REF + EDGE_SPARE
+        stop = start["first_edge"] - SAVE_LEAD + METER_LEAD + T_REF + EDGE_SPARE
         return Run(self, f"meter_{code}", code << 6, step=CLOSED_STEP, stop=stop, first_edge=start["first_edge"],
                    start=start, still=code)
 
     def settle_run(self, source, word, cycles):
-        """Open run at the lock word from a source's save point, ending at its own save point."""
+        """Open run at the lock word from a source's save point, on past its own save point.
+
+        Past the save point it holds the divider edge that the closed run
+        starts on, for the reference shift.
+        """
         start = self.restart_point(source, source.reference_edge(source.cycles) - SAVE_LEAD)
-        stop = start["first_edge"] + cycles * T_REF - SAVE_LEAD + 0.1e-9
+        stop = start["first_edge"] + cycles * T_REF - SAVE_LEAD + HANDOVER_REACH
         run = Run(self, f"settle_{word}", word, step=OPEN_STEP, stop=stop,
                   first_edge=start["first_edge"], start=start, raw=True)
         run.cycles = cycles
         return run
-
-    def handover_run(self, start, word, stop):
-        """The settled state at the closed run's step, up to the divider edge that the closed run starts on."""
-        return Run(self, "handover", word, step=CLOSED_STEP, stop=stop, first_edge=start["first_edge"], start=start)
 
     def closed_run(self, name, start, word, shift, cycles):
         first_edge = start["first_edge"] + shift
@@ -543,23 +590,6 @@ def reference_shift(dtc_edge, divider_edges, trip, earliest=-SHIFT_LIMIT):
     if usable.size == 0:
         raise BenchError("no divider edge late enough for the DTC edge at hand-over")
     return float(usable.min())
-
-
-def divider_edges_ahead(edges, until, period=None):
-    """Divider edges extended past the end of a run by the last divider period.
-
-    A fine run of 35 ns can hold a single divider edge, so the period may
-    be given instead, from the longer run it restarts.
-    """
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < (1 if period else 2):
-        raise BenchError("too few divider edges to extend")
-    if period is None:
-        period = edges[-1] - edges[-2]
-    if not period > 0:
-        raise BenchError("the divider period to extend by is not positive")
-    count = max(0, int(math.ceil((until - edges[-1]) / period)))
-    return np.concatenate([edges, edges[-1] + period * np.arange(1, count + 1)])
 
 
 def cycle_table(ref_rises, ref_falls, dtc_edges, divider_edges, sign_time, sign_value, vdd):
@@ -669,17 +699,22 @@ def settle_cycles(step, ratio):
     return min(max(cycles, SETTLE_MIN), SETTLE_MAX)
 
 
+def reading_end(source):
+    """End of a still run's reading window, one reference period from just after its save point."""
+    return source.reference_edge(source.cycles) - SAVE_LEAD + METER_LEAD + T_REF
+
+
 def still_reading(source, meter, ratio=None):
     """Settled ring frequency of a still run at the closed step, and the step ratio.
 
-    The frequency of each of the source's last cycles up to the one after
-    its save point is taken at the open step, and their settled value is
-    scaled by the ratio of the two steps. The settling ratio a cycle of the
-    tail, or None, is returned too. The ratio is taken over the last
-    cycle, which the meter run repeats, unless it is given from an earlier
-    reading (it held within 10 ppm between codes at tt and ss).
+    The frequency over each of the source's last reference periods up to
+    the reading window's end is taken at the open step, and their settled
+    value is scaled by the ratio of the two steps. The settling ratio a
+    cycle of the tail, or None, is returned too. The ratio is taken over
+    the window, which the meter run repeats, unless it is given from an
+    earlier reading (it held within 10 ppm between codes at tt and ss).
     """
-    stop = source.reference_edge(source.cycles + 1)
+    stop = reading_end(source)
     if ratio is None:
         moment = source.reference_edge(source.cycles) - meter.first_edge
         coarse = mean_frequency(source.ring, stop - T_REF, stop)
@@ -691,20 +726,51 @@ def still_reading(source, meter, ratio=None):
     return settled * ratio, ratio, tail
 
 
-def handover_stop(divider_edges, dtc_edge, trip, period, earliest=-SHIFT_LIMIT):
-    """End of the hand-over run: past the divider edge the closed run will start on.
+def paired_offsets(coarse, fine, limit=PAIR_LIMIT):
+    """fine - coarse for each fine edge with a coarse edge within limit."""
+    coarse = np.asarray(coarse, dtype=float)
+    offsets = []
+    for edge in np.asarray(fine, dtype=float):
+        if coarse.size:
+            nearest = coarse[np.argmin(np.abs(coarse - edge))]
+            if abs(nearest - edge) <= limit:
+                offsets.append(edge - nearest)
+    return np.array(offsets)
 
-    The divider edges of the settled run are extended by its last period,
-    and the edge taken is the first that needs a reference shift of at least
-    earliest. The run ends a ring period and HANDOVER_SPARE after it, since
-    the next modulus may be one ring cycle longer than the last.
+
+def step_offsets(coarse_dtc, coarse_divider, fine_dtc, fine_divider, ratio):
+    """DTC and divider edge offsets of the closed step against the open step after one restart.
+
+    All edges are timed from the restart. A DTC edge at the closed step lies
+    dtc after the open step's, and a divider edge at elapsed time t of the
+    open step lies at t / ratio + divider at the closed step, as the ring
+    runs faster there by the step ratio from the restart on.
     """
-    threshold = dtc_edge + trip + earliest
-    ahead = divider_edges_ahead(divider_edges, threshold + 2 * T_REF, period)
-    usable = ahead[ahead >= threshold]
-    if usable.size == 0:
-        raise BenchError("no divider edge ahead of the hand-over")
-    return float(usable[0]) + 1 / F_TARGET + HANDOVER_SPARE
+    dtc = paired_offsets(coarse_dtc, fine_dtc)
+    coarse_divider = np.asarray(coarse_divider, dtype=float)
+    scaled = coarse_divider[coarse_divider > 0] / ratio
+    divider = paired_offsets(scaled, fine_divider)
+    if dtc.size == 0 or divider.size == 0:
+        raise BenchError(f"{dtc.size} DTC and {divider.size} divider edges of the meter run pair with its source")
+    return dict(dtc=float(np.median(dtc)), divider=float(np.median(divider)))
+
+
+def predicted_shift(dtc_edges, divider_edges, closed_edge, ratio, offsets, trip):
+    """Reference shift of the closed run, from an open-step run restarted at the same save point.
+
+    The DTC edge of the first closed reference edge and the divider edges
+    are moved to the closed step by the meter's offsets and step ratio.
+    Returns the shift and the divider edge it takes.
+    """
+    dtc = np.asarray(dtc_edges, dtype=float)
+    dtc = dtc[(dtc > closed_edge) & (dtc < closed_edge + T_REF / 2)]
+    if dtc.size == 0:
+        raise BenchError("the settle run has no DTC edge at the first closed cycle")
+    divider = np.asarray(divider_edges, dtype=float)
+    divider = divider[divider > 0] / ratio + offsets["divider"]
+    edge = float(dtc[0]) + offsets["dtc"]
+    shift = reference_shift(edge, divider, trip)
+    return shift, edge + trip + shift
 
 
 def fine_gain(fit, dac_log):
@@ -736,7 +802,7 @@ def run():
     preset = bench.preset
 
     # trip point, DTC presets, band and fine word from the settling run's fits at the corner
-    fit = settling.fit_blocks(bench.folder, bench.vdd)
+    fit = settling.fit_blocks(bench.folder, bench.vdd, agreement=False)
     bench.seconds += fit["cpu"]
     trip = fit["trip"]
     preset.update({key: fit[key] for key in ("band", "step", "gain", "offset", "lsb")})
@@ -747,11 +813,13 @@ def run():
 
     # frequency at still DAC codes, read at the closed step
     code = min(max(int(round(preset["fine"] / 64)), 1), 62)
-    source = bench.cold_run(code, preload(level, current)).finish()
+    source = bench.cold_run(code, preload(level, current), fits.load_expression(fit["level"], fit["draw"])).finish()
     meter = bench.meter_run(source, code).finish()
     readings, tails = [], []
     for attempt in range(STILL_ATTEMPTS):
         frequency, ratio, tail = still_reading(source, meter, ratio if attempt else None)
+        if not attempt:
+            offsets = meter_offsets(source, meter, ratio)
         readings.append((code, frequency))
         tails.append(tail)
         lock = still_lock_word(readings, preset["ring_gain"])
@@ -767,6 +835,8 @@ def run():
         code = min(max(int(round(lock / 64)), 1), 62)
         start = bench.restart_point(source, source.reference_edge(source.cycles) - SAVE_LEAD)
         source = bench.still_run(f"still_{code}", start, code, STILL_CYCLES).finish()
+    print(f"step_dtc_offset_ps = {offsets['dtc'] * 1e12:.2f}")
+    print(f"step_divider_offset_ps = {offsets['divider'] * 1e12:.2f}")
 
     # the lock word with the modulator running, for as many cycles as the last tail needs
     word = int(round(lock))
@@ -779,33 +849,41 @@ def run():
     print_vreg(settle.name, settle.vreg_means(settle.cycles - 1))
     start = bench.restart_point(settle, settle.reference_edge(settle.cycles) - SAVE_LEAD)
 
-    # hand-over at the closed step, up to the divider edge the closed run starts on
-    references = settle.edges("ref_clk")
-    dtc_settle = settle.edges("xip.dtc_out")
-    delays = [edge - references[references < edge][-1] for edge in dtc_settle if np.any(references < edge)]
-    if not delays:
-        raise BenchError("the settle run has no DTC edge after a reference edge")
-    closed_edge = start["first_edge"] + T_REF
-    divider = settle.edges("xip.div_out") - start["moment"]
-    if divider.size < 2:
-        raise BenchError("the settle run has fewer than two divider edges")
-    stop = handover_stop(divider, closed_edge + float(np.median(delays)), trip, divider[-1] - divider[-2])
-    handover = bench.handover_run(start, word, stop).finish()
-    dtc = handover.edges("xip.dtc_out")
-    dtc = dtc[(dtc > closed_edge) & (dtc < closed_edge + T_REF / 2)]
-    if dtc.size == 0:
-        raise BenchError("the hand-over run has no DTC edge at the first closed cycle")
-    shift = reference_shift(dtc[0], handover.edges("xip.div_out"), trip)
+    # reference shift from the settle run past its save point, moved to the closed step
+    moment = start["moment"]
+    shift, divider_edge = predicted_shift(settle.edges("xip.dtc_out") - moment, settle.edges("xip.div_out") - moment,
+                                          start["first_edge"] + T_REF, ratio, offsets, trip)
+    if divider_edge + 1 / F_TARGET > settle.time[-1] - moment:
+        raise BenchError("the settle run ends before the divider edge that the closed run starts on")
+    preparation = bench.seconds
 
     # closed run
     closed = bench.closed_run("closed", start, word, shift, CLOSED_CYCLES).finish()
     print(f"start_word = {word}")
     print(f"start_lock_estimate = {lock:.2f}")
     print(f"start_shift_ps = {shift * 1e12:.2f}")
-    report(bench, closed, trip, word)
+    table = report(bench, closed, trip, word)
+
+    # model replay over the same window
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    history = history_pins(code, settle.log, int(np.count_nonzero(settle.log.time < moment)), closed.log, shift)
+    run_replay(bench, closed, table, trip, history, fit, bench.filters, word)
+    after = resource.getrusage(resource.RUSAGE_SELF)
 
     print(f"time_points = {bench.points}")
+    print(f"preparation_cpu_s = {preparation:.1f}")
+    print(f"closed_cpu_s = {closed.seconds:.1f}")
+    print(f"replay_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"cpu_seconds = {bench.seconds:.1f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"process_cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
+
+
+def meter_offsets(source, meter, ratio):
+    """Step offsets of the DTC and divider edges, from the meter run and its source timed from the restart."""
+    moment = source.reference_edge(source.cycles) - meter.first_edge
+    return step_offsets(source.edges("xip.dtc_out") - moment, source.edges("xip.div_out") - moment,
+                        meter.edges("xip.dtc_out"), meter.edges("xip.div_out"), ratio)
 
 
 def report(bench, closed, trip, word):
@@ -860,17 +938,93 @@ def report(bench, closed, trip, word):
 
     # Without a locked window the rows get no figure; the last cycles' TIE
     # is kept for the plot only.
+    table = dict(references=references, errors=errors, early=early)
     if span is None:
+        table["window_cycle"] = references.size - TIE_CYCLES
         start = references[-TIE_CYCLES]
         window = outputs[(outputs >= start) & (outputs < start + TIE_CYCLES * T_REF)]
         np.savetxt(closed.folder / "tie_last_cycles.txt", np.column_stack([window, measure.tie(window)]),
                    header="clk_out edge (s), TIE (s), last cycles, no locked window")
-        return
+        table["window"] = window
+        return table
+    table["window_cycle"] = first + span[0]
     start = references[first + span[0]]
     window = outputs[(outputs >= start) & (outputs < start + TIE_CYCLES * T_REF)]
+    table["window"] = window
     print(f"tie_pp_ps = {measure.tie_pp(window) * 1e12:.2f}")
     print(f"ref_spur_dbc = {measure.ref_spur_dbc(window, F_REF):.2f}")
     toggles = measure.toggles(time, values["xip.dith"], vdd / 2, start, start + TIE_CYCLES * T_REF, 0.05 * vdd)
     print(f"dither_toggles = {toggles}")
     np.savetxt(closed.folder / "tie_window.txt", np.column_stack([window, measure.tie(window)]),
                header="clk_out edge (s), TIE (s)")
+    return table
+
+
+# -----------------------------------------------------------------------------
+# Model replay
+# -----------------------------------------------------------------------------
+
+def cycle_pins(log, cycles):
+    """Pins in force over each of a run's first cycles, as rows of the replay record.
+
+    A row holds the pins before its reference edge, so the DAC, dither and
+    DTC codes set at an edge come from the next row, and the last cycle
+    keeps the last row's. The divider takes the modulus of the cycle's own
+    row at its edge in that cycle.
+    """
+    if not 0 < cycles <= len(log):
+        raise BenchError(f"{cycles} cycles asked of a log of {len(log)} rows")
+    rows = []
+    for cycle in range(cycles):
+        following = min(cycle + 1, len(log) - 1)
+        rows.append([int(log.dac_d[following]), int(log.dac_dith[following]), int(log.dtc_c[following]),
+                     int(log.dtc_f[following]), int(log.div_p[cycle])])
+    return rows
+
+
+def history_pins(code, source_log, cycles, closed_log, shift):
+    """Pins from the still code up to the closed run's reference edge 0.
+
+    The model starts settled at the still code, follows the source run's
+    cycles up to its save point, and holds the pins of the closed run's row
+    0 over the cycle before edge 0, which the reference shift lengthens.
+    """
+    if not 0 < cycles <= len(source_log):
+        raise BenchError(f"{cycles} source cycles asked of a log of {len(source_log)} rows")
+    rows = [[code, 0, int(source_log.dtc_c[0]), int(source_log.dtc_f[0]), int(source_log.div_p[0])]]
+    rows += cycle_pins(source_log, cycles)[:-1]
+    held = [int(closed_log.dac_d[0]), int(closed_log.dac_dith[0]), int(closed_log.dtc_c[0]),
+            int(closed_log.dtc_f[0]), int(source_log.div_p[cycles - 1])]
+    return rows + [held] * (1 + int(round(shift / T_REF)))
+
+
+def output_lag(ring_edges, outputs):
+    """Median delay from a ring edge to the output edge that follows it."""
+    ring = np.asarray(ring_edges, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    index = np.searchsorted(ring, outputs) - 1
+    if outputs.size == 0 or np.any(index < 0):
+        raise BenchError("an output edge has no ring edge before it")
+    return float(np.median(outputs - ring[index]))
+
+
+def replay_record(bench, closed, table, trip, history):
+    """The record of the closed run that the model replays."""
+    references, errors = table["references"], table["errors"]
+    record = dict(corner=bench.corner, band=int(bench.preset["band"]),
+                  pins=history + cycle_pins(closed.log, references.size), closed_from=len(history),
+                  run_error_s=[float(error - trip) if math.isfinite(error) else None for error in errors],
+                  run_early=[int(value) for value in table["early"]], align_cycle=1,
+                  window_cycle=int(table["window_cycle"]), window_edges_s=[float(edge) for edge in table["window"]],
+                  reference_s=float(references[0]), output_lag_s=output_lag(closed.ring, table["window"]))
+    replay.write_record(closed.folder / "replay_record.json", record)
+    return record
+
+
+def run_replay(bench, closed, table, trip, history, fit, filters, word):
+    """The phase model over the closed run's window from the same start, and its TIE against the run's."""
+    record = replay_record(bench, closed, table, trip, history)
+    parameters = model_parameters(bench.corner, dict(fit, word=word), filters)
+    references = table["references"]
+    frequency = replay.edge_frequency(closed.ring, references[0], references[-1])
+    return replay.compare(parameters, record, frequency, closed.folder / "replay_window.txt")

@@ -1,6 +1,7 @@
 # =============================================================================
 # model.py  phase-domain model of the analog loop blocks
 # =============================================================================
+import bisect
 import json
 import math
 from dataclasses import asdict, dataclass, field, fields
@@ -15,12 +16,40 @@ BANDS = 16
 TAPS = 8
 FINE_CODES = 64
 WINDOW_CODES = (4, 59)
+DAC_CODES = 64
 TABLE_TOLERANCE = 0.5                   # fall allowed in a DTC table row, in mean fine steps
-OPTIONAL = ("dtc_table_s",)             # fields a parameter file written before them may lack
+OPTIONAL = ("dtc_table_s", "dac_level_v", "dac_dither_v")   # fields a parameter file written before them may lack
 
 
 class ParameterError(ValueError):
     pass
+
+
+def interpolate(x, xp, fp, left=None, right=None):
+    """np.interp of one point on lists, to the last bit.
+
+    The model calls it a few hundred thousand times a run, where building
+    arrays on every call took most of the run's time.
+    """
+    if x < xp[0]:
+        return fp[0] if left is None else left
+    if x > xp[-1]:
+        return fp[-1] if right is None else right
+    if x == xp[-1]:
+        return fp[-1]
+    j = bisect.bisect_right(xp, x) - 1
+    if xp[j] == x:
+        return fp[j]
+    return (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j]) * (x - xp[j]) + fp[j]
+
+
+def ring_curve(vreg, level, hertz):
+    """Loaded ring frequency at VREG, linear between points and along the end slopes beyond."""
+    if vreg < level[0]:
+        return hertz[0] + (vreg - level[0]) * (hertz[1] - hertz[0]) / (level[1] - level[0])
+    if vreg > level[-1]:
+        return hertz[-1] + (vreg - level[-1]) * (hertz[-1] - hertz[-2]) / (level[-1] - level[-2])
+    return interpolate(vreg, level, hertz)
 
 
 # =============================================================================
@@ -74,6 +103,10 @@ class Parameters:
     # DTC table, coarse tap by fine code; empty for the linear law of the fit above
     dtc_table_s: list = field(default_factory=list)
 
+    # DAC levels with the ring's load; empty for the straight line through codes 4 and 59
+    dac_level_v: list = field(default_factory=list)      # model bench, dac level deck: VREG at codes 0 to 63
+    dac_dither_v: list = field(default_factory=list)     # model bench, dac level deck: step of the dither unit at each code
+
     def __post_init__(self):
         self.check()
 
@@ -87,6 +120,8 @@ class Parameters:
                 continue
             if item.name == "dtc_table_s":
                 self._check_table(value)
+                continue
+            if item.name in ("dac_level_v", "dac_dither_v"):
                 continue
             values = value if isinstance(value, list) else [value]
             if isinstance(value, list) and (item.name in lengths and len(value) != lengths[item.name]):
@@ -116,6 +151,28 @@ class Parameters:
             time, error = getattr(self, times), getattr(self, errors)
             if len(time) < 2 or len(time) != len(error) or np.any(np.diff(time) <= 0):
                 raise ParameterError(f"{times} and {errors} must be equal, rising tables")
+        self._check_levels(self.dac_level_v, self.dac_dither_v)
+
+    @staticmethod
+    def _check_levels(levels, dither):
+        for name, values in (("dac_level_v", levels), ("dac_dither_v", dither)):
+            if not isinstance(values, list):
+                raise ParameterError(f"{name} must be a list")
+            for number in values:
+                if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                    raise ParameterError(f"{name} holds {number!r}, not a finite number")
+        if not levels and not dither:
+            return
+        if len(levels) != DAC_CODES or len(dither) != DAC_CODES:
+            raise ParameterError(f"dac_level_v and dac_dither_v must hold {DAC_CODES} values each, "
+                                 f"not {len(levels)} and {len(dither)}")
+        steps = np.diff(levels)
+        if np.any(steps <= 0):
+            code = int(np.argmin(steps))
+            raise ParameterError(f"the DAC is not monotonic: VREG falls by {-steps[code] * 1e6:.1f} uV "
+                                 f"from code {code} to {code + 1}")
+        if min(dither) <= 0:
+            raise ParameterError(f"the dither unit does not raise VREG at code {int(np.argmin(dither))}")
 
     @staticmethod
     def _check_table(table):
@@ -173,8 +230,25 @@ class Parameters:
         return (self.vreg_code59_v - self.vreg_code4_v) / (WINDOW_CODES[1] - WINDOW_CODES[0])
 
     def vreg_static(self, units):
-        """Settled VREG at a DAC level in units (code plus dither)."""
-        return self.vreg_code4_v + (units - WINDOW_CODES[0]) * self.vreg_unit_v
+        """Settled VREG at a mean DAC level in units, a fine word over 64.
+
+        With the measured levels, the fraction of a unit is the dither
+        unit's duty at the code below. Below code 0 the line through the end
+        codes carries on, and above code 63 the dither unit's step.
+        """
+        if not self.dac_level_v:
+            return self.vreg_code4_v + (units - WINDOW_CODES[0]) * self.vreg_unit_v
+        levels = self.dac_level_v
+        if units < 0:
+            return levels[0] + units * (levels[-1] - levels[0]) / (DAC_CODES - 1)
+        code = min(math.floor(units), DAC_CODES - 1)
+        return levels[code] + (units - code) * self.dac_dither_v[code]
+
+    def dac_level(self, code, dither):
+        """Settled VREG at a DAC code with the dither unit on or off."""
+        if not self.dac_level_v:
+            return self.vreg_static(code + dither)
+        return self.dac_level_v[code] + dither * self.dac_dither_v[code]
 
     def ring_frequency(self, band, vreg):
         """Ring frequency at a band and VREG.
@@ -184,23 +258,51 @@ class Parameters:
         nearly the same over the bands. Beyond the curve its end slopes
         carry on.
         """
-        level = np.asarray(self.ring_vreg_v)
-        hertz = np.asarray(self.ring_hz)
-
-        def curve(v):
-            if v < level[0]:
-                return hertz[0] + (v - level[0]) * (hertz[1] - hertz[0]) / (level[1] - level[0])
-            if v > level[-1]:
-                return hertz[-1] + (v - level[-1]) * (hertz[-1] - hertz[-2]) / (level[-1] - level[-2])
-            return float(np.interp(v, level, hertz))
-
-        ratio = curve(vreg) / curve(self.vreg_band_v)
+        level = [float(value) for value in self.ring_vreg_v]
+        hertz = [float(value) for value in self.ring_hz]
+        ratio = ring_curve(vreg, level, hertz) / ring_curve(self.vreg_band_v, level, hertz)
         return self.band_hz[band] * max(ratio, 0.01)
 
     def dtc_delay(self, coarse, fine):
         if self.dtc_table_s:
             return self.dtc_table_s[coarse][fine]
         return self.dtc_tap_s[coarse] + fine * self.dtc_fine_lsb_s
+
+
+# =============================================================================
+# Loop latency
+# =============================================================================
+
+LOGIC_LATENCY = 1.0                     # cycles: sign taken on the falling edge, new code on the next rising edge
+
+
+def loop_latency(pole_hz, pole_q, ldo_hz, ref_period, logic=LOGIC_LATENCY):
+    """Latency D from the detector's decision to the ring's frequency, in reference cycles.
+
+    The filter's pole pair and the LDO's pole add their group delay at DC,
+    the first moment of their impulse response: 1/(Q w0) for the pair and
+    1/wl for the LDO.
+    """
+    values = (pole_hz, pole_q, ldo_hz, ref_period, logic)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ParameterError("the latency needs finite poles, Q and period")
+    if min(pole_hz, pole_q, ldo_hz, ref_period) <= 0 or logic < 0:
+        raise ParameterError("the latency needs positive poles, Q and period")
+    delay = 1 / (pole_q * 2 * math.pi * pole_hz) + 1 / (2 * math.pi * ldo_hz)
+    return logic + delay / ref_period
+
+
+def gain_margins(gains, latency):
+    """Kp/4 less Ki D of every gear, in fine LSB, from gains as {gear: (Kp in LSB, Ki in 1/64 LSB a cycle)}."""
+    if not gains or not math.isfinite(latency) or latency <= 0:
+        raise ParameterError("the margins need a gain table and a positive latency")
+    margins = {}
+    for gear, pair in sorted(gains.items()):
+        if len(pair) != 2 or min(pair) <= 0:
+            raise ParameterError(f"gear {gear} has no positive Kp and Ki")
+        kp, ki = pair
+        margins[gear] = (kp / 4, ki / 64 * latency, kp / 4 - ki / 64 * latency)
+    return margins
 
 
 # =============================================================================
@@ -248,6 +350,11 @@ class Analog:
         self.b_step = discrete[:3, 3]
         self.state = np.zeros(3)
 
+        # ring curve as lists, read at every step
+        self.ring_level = [float(value) for value in parameters.ring_vreg_v]
+        self.ring_hertz = [float(value) for value in parameters.ring_hz]
+        self.ring_reference = ring_curve(parameters.vreg_band_v, self.ring_level, self.ring_hertz)
+
         self.phase = 0.0                # ring cycles since power-up
         self.divider = Divider()
         self.enabled = dict(bias=False, ldo=False, dac=False, ring=False, dtc=False)
@@ -268,10 +375,10 @@ class Analog:
         if not self.enabled["ldo"]:
             return 0.0
         if self.cold:
-            return float(np.interp(time - self.dac_on, p.startup_time_s, p.startup_error_v,
-                                   left=p.startup_error_v[0], right=0.0))
-        return float(np.interp(time - self.ldo_on, p.wake_time_s, p.wake_error_v,
-                               left=p.wake_error_v[0], right=0.0))
+            return float(interpolate(time - self.dac_on, p.startup_time_s, p.startup_error_v,
+                                     left=p.startup_error_v[0], right=0.0))
+        return float(interpolate(time - self.ldo_on, p.wake_time_s, p.wake_error_v,
+                                 left=p.wake_error_v[0], right=0.0))
 
     def _enables(self, start, en_bias, en_ldo, en_dac, en_ring, en_dtc, level):
         rising = {name: new and not self.enabled[name]
@@ -315,7 +422,7 @@ class Analog:
         if not 0 <= dtc_coarse < TAPS or not 0 <= dtc_fine < 64 or not 1 <= modulus < 32:
             raise ValueError(f"DTC code {dtc_coarse}.{dtc_fine} or modulus {modulus} out of range")
         start = self.cycle_count * p.ref_period_s
-        level = p.vreg_static(dac_code + dither)
+        level = p.dac_level(dac_code, dither)
         self._enables(start, en_bias, en_ldo, en_dac, en_ring, en_dtc, level)
 
         # The divider's hold is released at this edge, and the first ring
@@ -326,14 +433,14 @@ class Analog:
 
         running = en_bias and en_ldo and en_ring
         step = p.ref_period_s / STEPS
-        frequency = p.ring_frequency(band, self._vreg(start)) * (1 + self.offset) if running else 0.0
+        frequency = self._ring_frequency(band, self._vreg(start)) * (1 + self.offset) if running else 0.0
         launched = []
         ring_edges = []
         for index in range(STEPS):
             self.state = self.a_step @ self.state + self.b_step * level
             time = start + (index + 1) * step
             vreg = self._vreg(time)
-            following = p.ring_frequency(band, vreg) * (1 + self.offset) if running else 0.0
+            following = self._ring_frequency(band, vreg) * (1 + self.offset) if running else 0.0
             before = self.phase
             self.phase += (frequency + following) / 2 * step
             edges = []
@@ -355,6 +462,10 @@ class Analog:
         self.cycle_count += 1
         return CycleResult(early=early, divider_edges=inside, vreg=self.vreg, ring_hz=self.ring_hz,
                            error_s=error, ring_edges=ring_edges)
+
+    def _ring_frequency(self, band, vreg):
+        ratio = ring_curve(vreg, self.ring_level, self.ring_hertz) / self.ring_reference
+        return self.p.band_hz[band] * max(ratio, 0.01)
 
     def _vreg(self, time):
         if not self.enabled["ldo"]:

@@ -5,12 +5,14 @@
 
 The command bench `model`. It simulates the block figures that the
 phase-domain model needs at the corner of the signoff header, the DTC's
-whole delay table among them, then runs the model with the cycle twin of the
-logic from power-up and from standby, sweeps the fractional spur and the
-low-bit jitter, and estimates random jitter from the noise benches. It
-prints cold_lock_us, relock_us, frac_spur_dbc and rj_ps, and saves the
-corner's parameters and phase-noise estimate in its run folder. With --write
-it also saves the parameters as JSON for the logic bench.
+whole delay table and the DAC's code levels among them, then runs the model
+with the cycle twin of the logic from power-up and from standby, sweeps the
+fractional spur, the low-bit jitter and cold starts over ratios and start
+states, and estimates random jitter from the noise benches. It prints
+cold_lock_us, relock_us, frac_spur_dbc, model_worst_tie_ps, lock_failures
+and rj_ps, and saves the corner's parameters and phase-noise estimate in
+its run folder. With --write it also saves the parameters as JSON for the
+logic bench.
 """
 import copy
 import math
@@ -24,9 +26,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from kazclk import blocknoise, dtcbench, fits, measure, phasenoise, ringnoise, settling, spur, twin
+from kazclk import blocknoise, dtcbench, fits, measure, phasenoise, ringnoise, robust, settling, spur, twin
 from kazclk.cosim import F_TARGET, FRACTION, N_INTEGER, ROOT, T_REF, BenchError
-from kazclk.model import BANDS, Analog, ParameterError, Parameters
+from kazclk.model import BANDS, Analog, ParameterError, Parameters, gain_margins, loop_latency
 
 GENERATOR = "python3 -m kazclk.modelbench --write"
 
@@ -60,6 +62,14 @@ NOISE_INTEGER  = 18                     # 900 MHz, the random-jitter row
 ERROR_CYCLES   = 256                    # locked cycles for the detector's own error
 VREG_SOURCES   = ("ldo", "dac", "filter", "bias")
 TIMING_SOURCES = None                   # every source that timing_noise returns
+
+# -----------------------------------------------------------------------------
+# DAC level deck
+# -----------------------------------------------------------------------------
+LEVEL_START = 32                        # code of the operating point
+LEVEL_HOLD  = 400e-9                    # each code, with and without the dither unit
+LEVEL_MEAN  = 40e-9                     # end of each hold, averaged
+LEVEL_DRIFT = 20e-6                     # largest change between the last two averages
 
 RUSAGE = re.compile(r"Accepted timepoints\s*=\s*([0-9]+)")
 
@@ -135,6 +145,101 @@ def startup_deck(level, draw, vdd):
     return "\n".join(lines)
 
 
+def level_order(start=LEVEL_START):
+    """Codes of the level deck, alternating about start so that their mean stays there.
+
+    Each code is held without and then with the dither unit. The DAC's
+    reference node settles with a 2 kHz filter, which a code held for 50 us
+    would move by about 2 % of a unit a code. Codes visited on both sides of
+    the start in turn keep that node at the start's operating point, as the
+    loop's 50 MHz steps do.
+    """
+    codes = [start]
+    for distance in range(1, 64):
+        codes += [code for code in (start - distance, start + distance) if 0 <= code < 64]
+    return [(code, dither) for code in codes for dither in (0, 1)]
+
+
+def level_deck(level, draw, vdd):
+    """Bias, DAC, filter and LDO with the fitted ring current, stepping every code and the dither unit.
+
+    The blocks are connected as in the core, with the DTC's bias diode on
+    the bias's DTC output as in the DAC bench, and every code input is driven
+    through a kit buffer.
+    """
+    order = level_order()
+    pairs = ", ".join(f"{x:.6f}, {y:.6e}" for x, y in zip(level, draw))
+
+    def pwl(bit_of):
+        values = [bit_of(point) for point in order]
+        points = [f"0 {vdd * values[0]:g}"]
+        for index in range(1, len(values)):
+            if values[index] != values[index - 1]:
+                edge = index * LEVEL_HOLD
+                points += [f"{edge:.9g} {vdd * values[index - 1]:g}", f"{edge + EDGE:.9g} {vdd * values[index]:g}"]
+        return " ".join(points)
+
+    lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.5",
+             "xbias   bias_on idtc ildo idac vdd 0 bias",
+             "xdac    d5 d4 d3 d2 d1 d0 dith dac_on idac vref vdd 0 dac",
+             "xldo    vref vreg ldo_on ildo vdd 0 ldo",
+             "cwvref  vref 0 3f",
+             "xltc    idtc idtc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "ven     sen 0 {vdd}", "ren     sen ien 50"]
+    for name in ("bias_on", "dac_on", "ldo_on"):
+        lines.append(f"xb{name} ien 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1")
+    for bit in range(6):
+        lines += [f"vd{bit} sd{bit} 0 pwl({pwl(lambda point, bit=bit: point[0] >> bit & 1)})",
+                  f"rd{bit} sd{bit} ld{bit} 200",
+                  f"xbd{bit} ld{bit} 0 0 vdd vdd d{bit} sky130_fd_sc_hd__buf_2"]
+    lines += [f"vdt sdt 0 pwl({pwl(lambda point: point[1])})", "rdt sdt ldt 200",
+              "xbdt ldt 0 0 vdd vdd dith sky130_fd_sc_hd__buf_2",
+              f"bload vreg 0 i = max(pwl(v(vreg), {pairs}), 0)",
+              ".options method=trap",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set numdgt=12",
+              f"tran {MAX_STEP:g} {len(order) * LEVEL_HOLD:.6g} 0 {MAX_STEP:g}",
+              "wrdata levels.data v(vreg)",
+              "rusage all",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def dac_levels(time, vreg, order, hold=LEVEL_HOLD, mean=LEVEL_MEAN, drift=LEVEL_DRIFT):
+    """VREG at codes 0 to 63 and the dither unit's step at each, from the level deck.
+
+    Each hold ends with two averages of length mean, and a level that still
+    moves by more than drift between them fails.
+    """
+    time, vreg = np.asarray(time, dtype=float), np.asarray(vreg, dtype=float)
+    if time.size < 2 or time.shape != vreg.shape or not np.all(np.isfinite(vreg)):
+        raise BenchError("DAC levels: garbled waveform")
+    if sorted(order) != [(code, dither) for code in range(64) for dither in (0, 1)]:
+        raise BenchError("DAC levels: the order does not hold every code once with and without dither")
+    if time[-1] < len(order) * hold - mean / 2:
+        raise BenchError(f"DAC levels: the run ends at {time[-1] * 1e6:.3f} us, before the last code")
+
+    def average(start, stop):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"DAC levels: no time point between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        return float(np.trapezoid(vreg[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    found = {}
+    for index, point in enumerate(order):
+        end = (index + 1) * hold
+        last, before = average(end - mean, end), average(end - 2 * mean, end - mean)
+        if abs(last - before) > drift:
+            raise BenchError(f"DAC levels: code {point[0]}, dither {point[1]} still moves "
+                             f"{(last - before) * 1e6:.1f} uV at the end of its hold")
+        found[point] = last
+    levels = [found[(code, 0)] for code in range(64)]
+    dither = [found[(code, 1)] - found[(code, 0)] for code in range(64)]
+    return levels, dither
+
+
 def error_table(time, values, start, stop):
     """VREG less its level over the last SETTLED before stop, from start on a grid."""
     final = float(np.mean(values[(time >= stop - SETTLED) & (time <= stop)]))
@@ -197,23 +302,26 @@ def measure_blocks(folder, vdd, corner):
     fit_folder = folder / "fits"
     decks = {}
 
-    # DAC window and DTC
+    # DAC window, and the DTC's whole table beside the decks that follow
+    table_folder = folder / "dtc_table"
+    table_run = dtcbench.start(table_folder, vdd, stepping=[], idle=0)
     dac = fits.start_dac(fit_folder, "dac_window", settling.WINDOW_CODES, currents=settling.LOADS)
-    dtc = fits.Deck(fit_folder, "dtc", fits.dtc_deck(vdd))
     window = fits.finish_dac(dac, settling.WINDOW_CODES, len(settling.LOADS))
-    figures = dtc.finish()
-    delays = [fits.figure(figures, f"dtc_delay_{index}", "dtc") for index in range(len(fits.DTC_CODES))]
-    presets = fits.dtc_presets(delays, 1 / F_TARGET)
-    decks.update(dac_window=dac, dtc=dtc)
+    decks.update(dac_window=dac)
     middle = float(np.mean(window))
 
     # band table, eight bands a run
     low_bands, high_bands = list(range(8)), list(range(8, BANDS))
     lower = fits.Deck(fit_folder, "bands_low", band_deck([middle] * 8, low_bands, vdd, "bands_low"))
-    upper = fits.Deck(fit_folder, "bands_high", band_deck([middle] * 8, high_bands, vdd, "bands_high"))
     level_low, bare_low, draw_low = finish_bands(lower, 8, vdd)
+    upper = fits.Deck(fit_folder, "bands_high", band_deck([middle] * 8, high_bands, vdd, "bands_high"))
     level_high, bare_high, draw_high = finish_bands(upper, 8, vdd)
     decks.update(bands_low=lower, bands_high=upper)
+
+    # DTC presets from the table at the codes of the DTC fit
+    table = dtcbench.finish(table_folder, table_run, vdd, stepping=[], idle=0)
+    delays = [float(table["table"][tap, fine]) for tap, fine in fits.DTC_CODES]
+    presets = fits.dtc_presets(delays, 1 / F_TARGET)
     bare = np.concatenate([bare_low, bare_high])
     band_levels = np.concatenate([level_low, level_high])
     band_draw = np.concatenate([draw_low, draw_high])
@@ -237,13 +345,18 @@ def measure_blocks(folder, vdd, corner):
         raise BenchError(f"ring fit: no band reaches {F_TARGET / 1e6:.2f} MHz inside the DAC window")
     high_time = divider_high(ring, vdd)
 
-    # start-up of bias, DAC and LDO with the fitted ring current
+    # start-up of bias, DAC and LDO, and the DAC's code levels, with the fitted ring current
     startup = fits.Deck(fit_folder, "startup", startup_deck(level, draw, vdd),
                         [ROOT / "circuits/kazclk.sp"])
     trip = settling.finish_core_trip(detector)
     decks["trip"] = detector
+    levels_deck = fits.Deck(fit_folder, "dac_levels", level_deck(level, draw, vdd))
     figures = startup.finish()
     decks["startup"] = startup
+    levels_deck.finish()
+    decks["dac_levels"] = levels_deck
+    level_time, level_values = measure.read_wrdata(levels_deck.folder / "levels.data", ["vreg"], singlescale=True)
+    dac_level_v, dac_dither_v = dac_levels(level_time, level_values["vreg"], level_order())
     pole = fits.figure(figures, "pole_hz", "startup")
     q = fits.figure(figures, "pole_q", "startup")
     ldo = fits.figure(figures, "ldo_hz", "startup")
@@ -294,10 +407,15 @@ def measure_blocks(folder, vdd, corner):
         wake_settle_s=wake_settle,
         band_hz=[float(value) for value in band_hz], vreg_band_v=reference, ring_band=band,
         ring_vreg_v=[float(value) for value in level], ring_hz=[float(value) for value in frequency],
-        divider_delay_s=float(delay), divider_high_s=high_time)
+        divider_delay_s=float(delay), divider_high_s=high_time,
+        dac_level_v=dac_level_v, dac_dither_v=dac_dither_v)
 
-    extra.update(band_scale=scale, ring_target_vreg_v=target, ring_current_ma=load * 1e3)
-    return parameters, decks, extra
+    parameters.dtc_table_s = table["table"].tolist()
+    parameters.check()
+    extra.update(band_scale=scale, ring_target_vreg_v=target, ring_current_ma=load * 1e3,
+                 dtc_table_inl_ps=dtcbench.inl_after_mapping(table["table"]) * 1e12,
+                 dtc_table_points=table["points"])
+    return parameters, decks, extra, table
 
 
 def _curve_ratio(level, frequency, reference, band_levels):
@@ -351,11 +469,11 @@ def relock(analog, logic, ppm):
 
 
 def tracking(logic):
-    return logic.filter.gear == 3 and logic.trained
+    return logic.filter.gear == max(twin.GAINS) and logic.trained
 
 
 def locked_error(analog, logic, cycles=ERROR_CYCLES):
-    """Rms detector time error over cycles in gear 3 with the gain trained, on copies of the loop."""
+    """Rms detector time error over cycles in the last gear with the gain trained, on copies of the loop."""
     analog, logic = copy.deepcopy(analog), copy.deepcopy(logic)
     errors = []
     for _ in range(cycles):
@@ -364,7 +482,7 @@ def locked_error(analog, logic, cycles=ERROR_CYCLES):
         errors.append(result.error_s)
     errors = np.array(errors)
     if not tracking(logic) or not np.all(np.isfinite(errors)):
-        raise BenchError("the run for the detector's error left gear 3 or lost an edge")
+        raise BenchError("the run for the detector's error left the last gear or lost an edge")
     return float(np.sqrt(np.mean(errors ** 2)))
 
 
@@ -417,6 +535,11 @@ def print_parameters(parameters):
         if name == "dtc_table_s":
             print(f"dtc_table_codes = {sum(len(row) for row in value)}")
             continue
+        if name == "dac_level_v":
+            print_levels(value, parameters.dac_dither_v)
+            continue
+        if name == "dac_dither_v":
+            continue
         if name in ("startup_error_v", "wake_error_v"):
             print(f"{name.replace('_error_v', '_error_at_start_v')} = {value[0]:.6g}")
             continue
@@ -425,6 +548,35 @@ def print_parameters(parameters):
                 print(f"{name}_{index} = {item:.6g}")
         else:
             print(f"{name} = {value:.6g}")
+
+
+def print_levels(levels, dither):
+    """DNL, the major carry and the dither unit, in units of the mean step over codes 4 to 59."""
+    levels, dither = np.asarray(levels), np.asarray(dither)
+    unit = (levels[59] - levels[4]) / 55
+    dnl = np.diff(levels) / unit - 1
+    print(f"dac_level_unit_mv = {unit * 1e3:.5f}")
+    print(f"dac_level_code32_v = {levels[32]:.6f}")
+    print(f"dac_dnl_max_lsb = {dnl.max():.4f}")
+    print(f"dac_dnl_max_code = {int(np.argmax(dnl)) + 1}")
+    print(f"dac_dnl_min_lsb = {dnl.min():.4f}")
+    print(f"dac_dnl_min_code = {int(np.argmin(dnl)) + 1}")
+    print(f"dac_carry_31_32_lsb = {(levels[32] - levels[31]) / unit:.4f}")
+    print(f"dac_dither_unit_lsb = {np.mean(dither) / unit:.4f}")
+    print(f"dac_dither_spread_lsb = {np.ptp(dither) / unit:.5f}")
+
+
+def print_latency(parameters):
+    """Loop latency D at the corner's poles, and Kp/4 against Ki D for every gear of the logic."""
+    latency = loop_latency(parameters.dac_pole_hz, parameters.dac_pole_q, parameters.ldo_bandwidth_hz,
+                           parameters.ref_period_s)
+    margins = gain_margins(twin.GAINS, latency)
+    print(f"loop_latency_cycles = {latency:.4f}")
+    for gear, (quarter, product, margin) in margins.items():
+        print(f"gear{gear}_kp_quarter_lsb = {quarter:.4f}")
+        print(f"gear{gear}_ki_d_lsb = {product:.4f}")
+        print(f"gear{gear}_ki_d_margin_lsb = {margin:.4f}")
+    print(f"ki_d_margin_min_lsb = {min(margin for _, _, margin in margins.values()):.4f}")
 
 
 def run(arguments):
@@ -438,20 +590,14 @@ def run(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    parameters, decks, extra = measure_blocks(folder, vdd, corner)
-
-    # whole DTC table, schematic
-    delays = dtcbench.run(folder / "dtc_table", vdd)
-    parameters.dtc_table_s = delays["table"].tolist()
-    parameters.check()
-    extra.update(dtc_table_inl_ps=dtcbench.inl_after_mapping(delays["table"]) * 1e12,
-                 dtc_table_points=delays["points"])
-    spice_cpu = sum(deck.seconds for deck in decks.values()) + delays["seconds"]
-    points = sum(time_points(deck) for deck in decks.values()) + delays["points"]
+    parameters, decks, extra, table = measure_blocks(folder, vdd, corner)
+    spice_cpu = sum(deck.seconds for deck in decks.values()) + table["seconds"]
+    points = sum(time_points(deck) for deck in decks.values()) + table["points"]
 
     print_parameters(parameters)
     for name, value in extra.items():
         print(f"{name} = {value:.6g}")
+    print_latency(parameters)
     header = dict(generator=GENERATOR, corner=corner, revision=revision())
     parameters.save(folder / "model_parameters.json", header=dict(header, generator="python3 -m kazclk.modelbench"))
     if write is not None:
@@ -485,29 +631,30 @@ def run(arguments):
         print(f"relock_{label}_cycles = {cycles if cycles is not None else -1}")
         wakes.append(cycles)
 
-    # fractional spur and low-bit jitter
+    # fractional spur
     spurs = spur.spur_sweep(parameters)
     for result in spurs:
         print(f"spur_{result.word:04x}_dbc = {result.dbc:.2f}")
         print(f"spur_{result.word:04x}_offset_mhz = {result.offset_hz / 1e6:.4f}")
     simulated += sum(result.cycles for result in spurs)
+
+    # low-bit sweep over long locked records
     low_bits = spur.low_bit_sweep(parameters)
-    for bits, tie in enumerate(low_bits.tie_s):
-        print(f"low_bits_{bits:02d}_tie_ps = {tie * 1e12:.2f}")
+    spur.print_low_bits(low_bits)
     simulated += low_bits.cycles
-    if not all(math.isfinite(tie) for tie in low_bits.tie_s):
-        raise BenchError("the low-bit sweep left a value of the low bits without a TIE")
-    print(f"low_bits_tie_max_ps = {max(low_bits.tie_s) * 1e12:.2f}")
-    print(f"low_bits_tie_min_ps = {min(low_bits.tie_s) * 1e12:.2f}")
+
+    # cold starts over ratios and start states
+    starts = robust.sweep(parameters)
+    robust.report(starts, parameters.ref_period_s)
+    simulated += sum(result.cycles for result in starts)
 
     # detector's own error at 900 MHz, for the bang-bang gain
-    # The lock flag is not needed here, and at N.F = 18.0 the lock rule can
-    # hold it off for good (lock_rule_wander), so gear 3 with the gain
+    # The lock flag is not needed here, so the last gear with the gain
     # trained is taken as the locked state.
     noise_analog, noise_logic, noise_lock = cold_start(parameters, NOISE_INTEGER, 0)
     print(f"noise_lock_cycle = {noise_lock if noise_lock is not None else -1}")
     if not tracking(noise_logic):
-        raise BenchError(f"the loop is not in gear 3 with the gain trained {COLD_CYCLES} cycles "
+        raise BenchError(f"the loop is not in the last gear with the gain trained {COLD_CYCLES} cycles "
                          f"after power-up at N = {NOISE_INTEGER}")
     deterministic = locked_error(noise_analog, noise_logic)
     simulated += noise_analog.cycle_count + ERROR_CYCLES

@@ -11,15 +11,16 @@ from pathlib import Path
 
 import numpy as np
 
-from kazclk import agreement, cosim, fits, measure, plots
+from kazclk import agreement, cosim, fits, measure, plots, twin
 from kazclk.cosim import FIRST_EDGE, F_REF, F_TARGET, LOCK_WINDOW, T_REF, TIE_CYCLES, BenchError
 
 CLOSE_CYCLE = 5                         # reference cycle at which the loop closes
 PROBE_CYCLES = 4                        # probe run, cycles after the close
-SETTLE_CYCLES = 160                     # settling run, cycles after the close
+SETTLE_CYCLES = 300                     # settling run, cycles after the close
 STEP_TARGET = 200e-12                   # first error, from the trip point
 STEP_RANGE = (100e-12, 300e-12)
-GEAR3_CYCLES = 25
+LAST_GEAR = twin.LAST_GEAR
+LAST_GEAR_CYCLES = 25                   # least cycles in the last gear
 LOADS = (1.5e-3, 3.5e-3)                # ring currents of the DAC window fit
 WINDOW_CODES = (4, 59)                  # DAC codes the search accepts
 WINDOW_MARGIN = 8e-3                    # VREG beyond the window in the ring fit
@@ -80,7 +81,7 @@ def core_trip_deck(vdd, code):
     levels.update({f"dtc_f{bit}": fine >> bit & 1 for bit in range(6)})
     levels.update({f"dac_d{bit}": 32 >> bit & 1 for bit in range(6)})
     levels.update(dac_dith=0, en_bias=1, en_ldo=1, en_dac=1, en_dtc=1)
-    lines = [".param base=20e-9 offset=0",
+    lines = [".param base=12e-9 offset=0",
              "vsupply supply 0 {vdd}",
              "rsupply supply vdd 0.5",
              "vosc osc 0 pwl(0 {vdd} 0.5n {vdd} 1.5n 0 3.5n 0 4.5n {vdd})",
@@ -97,10 +98,10 @@ def core_trip_deck(vdd, code):
               ".control",
               "set num_threads=1",
               f"let half = {vdd / 2}",
-              "tran 2p 25n 0 5p",
+              "tran 2p 13n 0 5p",
               "meas tran clk_edge when v(dtc_out)=half rise=1 from=3.5n",
               "meas tran d_edge when v(div_out)=half rise=1 from=3.5n",
-              "let base = clk_edge - d_edge + 20e-9",
+              "let base = clk_edge - d_edge + 12e-9",
               "let stop = clk_edge + 5e-9",
               "let sample = clk_edge + 4.5e-9",
               'set base = "$&base"',
@@ -150,15 +151,26 @@ def finish_core_trip(deck):
     return trip
 
 
-def fit_blocks(folder, vdd):
-    """Every fit at the corner, two ngspice runs at a time."""
+def spent(deck):
+    """CPU seconds of a finished fit deck, printed under its name."""
+    print(f"fit_{deck.name}_cpu_seconds = {deck.seconds:.1f}")
+    return deck.seconds
+
+
+def fit_blocks(folder, vdd, agreement=True):
+    """Every fit at the corner, two ngspice runs at a time.
+
+    With agreement false the filter and loop-code DTC decks, which only the
+    model comparison reads, are not simulated and the result has no
+    filters or loop_delays.
+    """
     fit_folder = folder / "fits"
     cpu = 0.0
 
     # DAC window
     dac = fits.start_dac(fit_folder, "dac_window", WINDOW_CODES, currents=LOADS)
     window = fits.finish_dac(dac, WINDOW_CODES, len(LOADS))
-    cpu += dac.seconds
+    cpu += spent(dac)
     middle = float(np.mean(window))
 
     # band estimate on the bare ring, two bands a run
@@ -166,7 +178,7 @@ def fit_blocks(folder, vdd):
                             loaded=False)
     dtc = fits.Deck(fit_folder, "dtc", fits.dtc_deck(vdd))
     _, bare, draw, _ = fits.finish_ring(quick, [middle, middle], vdd, loaded=False)
-    cpu += quick.seconds
+    cpu += spent(quick)
     if bare[1] <= bare[0]:
         raise BenchError(f"ring fit: band {FIRST_BAND + 1} is not faster than band {FIRST_BAND}")
     band = FIRST_BAND + int(round(math.log(F_TARGET / bare[0]) / math.log(bare[1] / bare[0])))
@@ -174,7 +186,7 @@ def fit_blocks(folder, vdd):
 
     # DTC presets, then the detector's trip point behind the DTC beside the ring
     presets = fits.dtc_fit(dtc, 1 / F_TARGET)
-    cpu += dtc.seconds
+    cpu += spent(dtc)
     taps = dtc_taps(fit_folder / "dtc.log")
     detector = start_core_trip(fit_folder, vdd, presets)
 
@@ -184,7 +196,7 @@ def fit_blocks(folder, vdd):
         levels = list(np.linspace(low - WINDOW_MARGIN, high + WINDOW_MARGIN, RING_LEVELS))
         ring = fits.start_ring(fit_folder, f"ring_band{band}", levels, [band] * RING_LEVELS, vdd)
         level, frequency, draw, delay = fits.finish_ring(ring, levels, vdd)
-        cpu += ring.seconds
+        cpu += spent(ring)
         level, frequency, draw = fits.check_curve(level, frequency, draw)
         if frequency[0] <= F_TARGET <= frequency[-1]:
             break
@@ -210,9 +222,9 @@ def fit_blocks(folder, vdd):
     codes = [code for code in range(int(estimate) - 3, int(estimate) + 5) if 0 <= code <= 63]
     local = fits.start_dac(fit_folder, "dac_local", codes, expression=fits.load_expression(level, draw))
     levels_local = fits.finish_dac(local, codes)[:, 0]
-    cpu += local.seconds
+    cpu += spent(local)
     trip = finish_core_trip(detector)
-    cpu += detector.seconds
+    cpu += spent(detector)
     word = fits.fine_word(target, codes, levels_local)
     unit = float(np.mean(np.diff(levels_local)))
     print(f"dac_window_low_v = {low:.5f}")
@@ -223,15 +235,24 @@ def fit_blocks(folder, vdd):
                word=word, taps=taps, dac_codes=codes, dac_levels=list(levels_local), pulse=PULSE,
                trip_resolution=(TRIP_RANGE[1] - TRIP_RANGE[0]) / 2 ** TRIP_PROBES, **presets)
 
+    print(f"fits_cpu_seconds = {cpu:.1f}")
+
     # filter, LDO and DAC step at the loop's code, and the DTC at the loop's codes, for the model
-    filters = agreement.start_filters(fit_folder, fit)
-    loop_dtc, loop_codes = agreement.start_loop_codes(fit_folder, vdd, fit)
-    fit["filters"] = agreement.finish_filters(filters)
-    fit["loop_delays"] = agreement.finish_loop_codes(loop_dtc, loop_codes)
-    cpu += filters.seconds + loop_dtc.seconds
-    print(f"model_decks_cpu_seconds = {filters.seconds + loop_dtc.seconds:.1f}")
+    if agreement:
+        cpu += model_decks(fit_folder, vdd, fit)
     fit["cpu"] = cpu
     return fit
+
+
+def model_decks(folder, vdd, fit):
+    """Filter and loop-code DTC figures into fit; returns their CPU seconds."""
+    filters = agreement.start_filters(folder, fit)
+    loop_dtc, loop_codes = agreement.start_loop_codes(folder, vdd, fit)
+    fit["filters"] = agreement.finish_filters(filters)
+    fit["loop_delays"] = agreement.finish_loop_codes(loop_dtc, loop_codes, fit["taps"])
+    seconds = filters.seconds + (loop_dtc.seconds if loop_dtc is not None else 0.0)
+    print(f"model_decks_cpu_seconds = {seconds:.1f}")
+    return seconds
 
 
 def dtc_taps(path):
@@ -320,7 +341,9 @@ def write_deck(folder, name, held, fit, phase, delay, stop, vdd):
         "rdiv o_div i_div 200",
         "xdivbuf i_div 0 0 vdd vdd div_out sky130_fd_sc_hd__buf_2",
         "",
-        ".options method=trap reltol=3e-4",
+        # KLU took a quarter less CPU on the probe run at tt and moved its edges no more than a 3 %
+        # change of reltol does (19 ps), the run's own numerical spread.
+        ".options method=trap reltol=3e-4 klu",
         ".control",
         "set num_threads=1",
         "set xtrtol=7",
@@ -341,9 +364,7 @@ def run_loop(folder, name, fit, word, phase, start, delay, cycles, vdd):
     """Compile the logic, run the deck and read back what it wrote."""
     folder.mkdir(parents=True, exist_ok=True)
     preset = dict(band=fit["band"], gain=fit["gain"], step=fit["step"], offset=fit["offset"])
-    # double-zero modulator, with which the loop locks through the gears here
-    held = cosim.compile_logic(folder, name, preset, word, fit["offset"], close_cycle=CLOSE_CYCLE,
-                               extra_parameters=dict(DOUBLE_ZERO=1))
+    held = cosim.compile_logic(folder, name, preset, word, fit["offset"], close_cycle=CLOSE_CYCLE)
     (folder / "divider_states.txt").write_text(divider_states(start))
     stop = FIRST_EDGE + (CLOSE_CYCLE + cycles) * T_REF + 2e-9
     write_deck(folder, name, held, fit, phase, delay, stop, vdd)
@@ -502,6 +523,37 @@ def cycle_table(run, dtc, errors, vdd):
     return decisions, log[rows, 3].astype(int), log[rows, 2].astype(int)
 
 
+def gear_entries(gears):
+    """First closed cycle of each gear reached, and the number of drops to a lower gear.
+
+    gears holds the gear of each closed cycle; a gear outside 1 to LAST_GEAR
+    or a value that is not a whole number fails.
+    """
+    gears = np.asarray(gears, dtype=float)
+    if gears.ndim != 1 or gears.size == 0:
+        raise BenchError("no gears to read")
+    if not np.all(np.isfinite(gears)) or np.any(gears != np.round(gears)):
+        raise BenchError("a gear is not a whole number")
+    gears = gears.astype(int)
+    if np.any((gears < 1) | (gears > LAST_GEAR)):
+        raise BenchError(f"a gear lies outside 1 to {LAST_GEAR}")
+    entries = {}
+    for cycle, gear in enumerate(gears):
+        entries.setdefault(int(gear), cycle)
+    drops = int(np.count_nonzero(np.diff(gears) < 0))
+    return entries, drops
+
+
+def locked_in_last_gear(errors, trip, gears, window):
+    """Trailing cycles within window of the trip point that are also in the last gear."""
+    gears = np.asarray(gears)
+    if gears.size != np.asarray(errors).size:
+        raise BenchError(f"{gears.size} gears for {np.asarray(errors).size} cycles")
+    locked = measure.locked_about(errors, trip, window)
+    outside = np.flatnonzero(gears[gears.size - locked:] != LAST_GEAR)
+    return locked if outside.size == 0 else int(locked - 1 - outside[-1])
+
+
 def write_cycles(path, dtc, errors, trip, decisions, gears, words):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
@@ -544,6 +596,7 @@ def close_loop(folder, fit, corner, vdd):
     delay = fit["delay"] - BRIDGE_RISE / 2 - 60e-12
     probe = run_loop(folder / "probe", "probe", fit, fit["word"], 0.0, PROBE_START, delay, PROBE_CYCLES, vdd)
     cpu += probe["cpu"]
+    print(f"probe_cpu_seconds = {probe['cpu']:.1f}")
     frequency = ring_frequency(probe, FIRST_EDGE + (CLOSE_CYCLE - 2) * T_REF, FIRST_EDGE + CLOSE_CYCLE * T_REF)
     print(f"probe_f_mhz = {frequency / 1e6:.4f}")
     correction = fit["delay"] - float(np.mean(check_divider(probe, delay, vdd)))
@@ -561,6 +614,7 @@ def close_loop(folder, fit, corner, vdd):
     # settling run
     settle = run_loop(folder, "settle", fit, fit["word"], phase, start, delay, SETTLE_CYCLES, vdd)
     cpu += settle["cpu"]
+    print(f"settle_cpu_seconds = {settle['cpu']:.1f}")
     delays = check_divider(settle, delay, vdd)
     pin_errors = check_pins(settle)
     dtc, errors = closed_cycles(settle, vdd)
@@ -572,9 +626,13 @@ def close_loop(folder, fit, corner, vdd):
     print(f"div_delay_ps = {np.mean(delays) * 1e12:.2f}")
     print(f"step_ps = {step * 1e12:.2f}")
     print(f"closed_cycles = {len(errors)}")
-    for gear in (1, 2, 3):
+    entries, drops = gear_entries(gears)
+    for gear in range(1, LAST_GEAR + 1):
         print(f"gear{gear}_cycles = {int(np.count_nonzero(gears == gear))}")
+        print(f"gear{gear}_entry_cycle = {entries.get(gear, -1)}")
+    print(f"gear_drops = {drops}")
     print(f"locked_cycles = {locked}")
+    print(f"locked_last_gear_cycles = {locked_in_last_gear(errors, trip, gears, LOCK_WINDOW)}")
     if locked >= TIE_CYCLES:
         ring = measure.rising_events(*settle["events"]["ring"])
         window = ring[(ring >= dtc[-TIE_CYCLES - 1]) & (ring < dtc[-1])]
@@ -603,7 +661,8 @@ def close_loop(folder, fit, corner, vdd):
 
     if pin_errors:
         raise BenchError(f"{pin_errors} logic pin levels differ from what the logic set")
-    if np.count_nonzero(gears == 3) < GEAR3_CYCLES:
-        raise BenchError(f"the loop held {np.count_nonzero(gears == 3)} cycles in gear 3, fewer than {GEAR3_CYCLES}")
+    if np.count_nonzero(gears == LAST_GEAR) < LAST_GEAR_CYCLES:
+        raise BenchError(f"the loop held {np.count_nonzero(gears == LAST_GEAR)} cycles in gear {LAST_GEAR}, "
+                         f"fewer than {LAST_GEAR_CYCLES}")
     if not STEP_RANGE[0] <= abs(step) <= STEP_RANGE[1]:
         raise BenchError(f"the loop closed from a {step * 1e12:.1f} ps step, outside 100 to 300 ps")

@@ -6,9 +6,10 @@
 Runs the phase-domain model closed by the cycle twin of the logic at the
 corner of a parameter file. It prints the worst spur at the ring output,
 away from the carrier and the reference harmonics, over a sweep of fraction
-words, and the peak-to-peak TIE at each value of the six low bits of the
-fine word. The DTC delay is the parameter
-file's table when it holds one, else the linear law of its fit.
+words, and the worst 20-cycle TIE over long locked records at each value of
+the six low bits of the fine word and at words next to the DAC's major
+carry. The DTC delay and the DAC levels are the parameter file's tables
+when it holds them.
 """
 import math
 import resource
@@ -32,10 +33,13 @@ LOCK_CYCLES   = 10000                   # longest cold start
 SETTLE_CYCLES = 128                     # after lock, before a spur record
 RECORD_CYCLES = 1024                    # spur record, 48.8 kHz bins
 WORD_CYCLES   = 256                     # lock word average before the low-bit sweep
-STEP_CYCLES   = 100                     # settling after each low-bit step
-WALK_CYCLES   = 24                      # settling of a step not measured
+STEP_CYCLES   = 128                     # settling after each swept word
+TIE_RECORD    = 1024                    # locked record of each swept word
+WALK_STEP     = 2                       # fine LSB a move between swept words
+WALK_CYCLES   = 16                      # cycles after each move
 TIE_CYCLES    = 20
-TIE_WINDOWS   = 8                       # worst of this many windows of TIE_CYCLES
+MAJOR_CARRY   = 32 * 64                 # fine word of the DAC's 31 to 32 carry
+CARRY_WORDS   = range(MAJOR_CARRY - 4, MAJOR_CARRY + 4)
 
 # Fraction words of the default sweep. The pairs just off 0, 1/2 and 1 put
 # the fundamental or its second harmonic close in, where the DTC walks its
@@ -110,15 +114,38 @@ def spur_of_edges(edges, reference_hz):
     return worst_spur(phase, rate, reference_hz)
 
 
-def worst_tie(edges, start, period, cycles=TIE_CYCLES, windows=TIE_WINDOWS):
-    """Largest peak-to-peak TIE over consecutive windows of whole reference cycles."""
+def worst_window(edges, start, stop, period, cycles=TIE_CYCLES):
+    """Worst peak-to-peak TIE over every window of whole reference cycles in a record.
+
+    A window starts at every reference edge start + k period and holds the
+    edges of the next cycles periods, each taken against its own fitted
+    line as the transistor run takes its TIE. Gives (TIE, start of the
+    worst window). The record runs from start to stop and must hold at least
+    one window, with no gap of a whole period between edges.
+    """
     edges = np.asarray(edges, dtype=float)
-    worst = 0.0
-    for window in range(windows):
-        begin = start + window * cycles * period
-        inside = edges[(edges >= begin) & (edges < begin + cycles * period)]
-        worst = max(worst, measure.tie_pp(inside))
-    return worst
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise ValueError("a TIE record needs three or more finite edges")
+    if not all(math.isfinite(value) for value in (start, stop, period)) or period <= 0:
+        raise ValueError("the record's start, stop and period must be finite, the period positive")
+    count = math.floor((stop - start) / period * (1 + 1e-12))
+    if count < cycles:
+        raise ValueError(f"the record holds {count} reference cycles, fewer than {cycles}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("the edges of the record do not rise")
+    inside = edges[(edges >= start) & (edges < start + count * period)]
+    if inside.size < 3 or inside[0] - start >= period or start + count * period - inside[-1] >= period \
+            or np.any(np.diff(inside) >= period):
+        raise ValueError("the edges leave a gap of a whole reference period in the record")
+
+    worst, where = -1.0, math.nan
+    for index in range(count - cycles + 1):
+        begin = start + index * period
+        first, last = np.searchsorted(edges, [begin, begin + cycles * period])
+        value = measure.tie_pp(edges[first:last])
+        if value > worst:
+            worst, where = value, begin
+    return worst, where
 
 
 # =============================================================================
@@ -136,12 +163,37 @@ class SpurResult:
 
 
 @dataclass
+class WordResult:
+    word: int                           # fine word the lock point was moved to
+    tie_s: float                        # worst 20-cycle TIE of the record, nan when lock was lost
+    window_s: float                     # start of the worst window
+    lock_word: float                    # mean integrator over the record, in fine-word LSB
+    lost: bool
+
+
+@dataclass
 class LowBitResult:
-    tie_s: list                         # by low bits 0 to 63
-    lock_word: list                     # mean integrator in each TIE record, in fine-word LSB
-    target_word: list                   # fine word each step aimed at
+    words: list                         # WordResult of every swept word, in fine-word order
     base_word: float                    # lock word at the base fraction, no offset
     cycles: int
+
+    def low_bits(self):
+        """Results of the 64 words about the base word, by their low six bits."""
+        found = {result.word % 64: result for result in self.words if result.word in self.base_words()}
+        return [found[bits] for bits in range(64)]
+
+    def base_words(self):
+        first = round(self.base_word) - 32
+        return range(first, first + 64)
+
+    def worst(self):
+        """The swept word with the largest TIE; any word that lost lock is the worst."""
+        if not self.words:
+            raise ValueError("no swept word")
+        lost = [result for result in self.words if result.lost or not math.isfinite(result.tie_s)]
+        if lost:
+            return lost[0]
+        return max(self.words, key=lambda result: result.tie_s)
 
 
 def start_loop(parameters, fraction):
@@ -162,15 +214,23 @@ def start_loop(parameters, fraction):
 
 def run_locked(analog, logic, cycles, label):
     """Ring edges and fine words of cycles run in lock; a loss of lock fails."""
+    edges, words, lost = locked_record(analog, logic, cycles)
+    if lost:
+        raise BenchError(f"lock lost {label}")
+    return edges, words
+
+
+def locked_record(analog, logic, cycles):
+    """Ring edges, fine words and whether lock was lost, over cycles; the run stops at a loss."""
     edges, words = [], []
     for _ in range(cycles):
         result = analog.cycle(**logic.outputs().as_arguments())
         logic.step(result.early, len(result.divider_edges))
         if not logic.lock:
-            raise BenchError(f"lock lost {label}")
+            return np.array(edges), np.array(words), True
         edges += result.ring_edges
         words.append(logic.filter.integral / 64)
-    return np.array(edges), np.array(words)
+    return np.array(edges), np.array(words), False
 
 
 def spur_sweep(parameters, words=WORDS):
@@ -201,20 +261,17 @@ def move_lock(analog, logic, offset, integral):
     logic.filter.integral = min(max(moved, twin.INTEGRAL_LOW + 64), twin.INTEGRAL_HIGH - 64)
 
 
-def low_bit_sweep(parameters):
-    """Peak-to-peak TIE at each value of the fine word's low six bits.
+def low_bit_sweep(parameters, carry_words=CARRY_WORDS, record=TIE_RECORD):
+    """Worst 20-cycle TIE at every value of the fine word's low six bits and next to the major carry.
 
     The loop locks at BASE_FRACTION, and its mean fine word W0 is measured.
     The ring is then offset, as a process shift would move it, so that the
-    lock point moves one fine LSB a step through W0 - 32 to W0 + 31. The
-    integrator is moved by the same LSB at each step, so the loop does not
-    slew there through its small gear-3 gain, and it settles STEP_CYCLES
-    before the TIE windows. Each result is filed under the low bits of its
-    intended lock word.
-
-    The TIE over 20 cycles moves from one window to the next about as much
-    as it moves between low-bit values, with or without detector noise, so
-    each value takes the worst of TIE_WINDOWS windows.
+    lock point walks WALK_STEP fine LSB at a time, with the integrator moved
+    alike, through every word from W0 - 32 to W0 + 31 and the carry words.
+    At each swept word the loop settles STEP_CYCLES and then runs a locked
+    record of record cycles, whose every 20-cycle window is measured. A
+    word at which lock is lost keeps its place with no TIE, and the sweep
+    goes on once the logic has locked again.
     """
     analog, logic, _ = start_loop(parameters, BASE_FRACTION)
     run_locked(analog, logic, SETTLE_CYCLES, "before the low-bit sweep")
@@ -226,23 +283,50 @@ def low_bit_sweep(parameters):
     def frequency(word):
         return parameters.ring_frequency(band, parameters.vreg_static(word / 64))
 
-    tie_s, measured, aimed = [math.nan] * 64, [math.nan] * 64, [0] * 64
-    start = round(base) - 32
-    for target in range(round(base) - 1, start - 1, -1):
-        move_lock(analog, logic, frequency(base) / frequency(target) - 1, -64)
-        run_locked(analog, logic, WALK_CYCLES, f"walking to fine word {target}")
-    for target in range(start, start + 64):
-        if target != start:
-            move_lock(analog, logic, frequency(base) / frequency(target) - 1, 64)
-        label = f"at fine word {target}"
-        run_locked(analog, logic, STEP_CYCLES, label)
-        begin = analog.cycle_count * period
-        edges, words = run_locked(analog, logic, TIE_WINDOWS * TIE_CYCLES, label)
-        tie_s[target % 64] = worst_tie(edges, begin, period)
-        measured[target % 64] = float(np.mean(words))
-        aimed[target % 64] = target
-    return LowBitResult(tie_s=tie_s, lock_word=measured, target_word=aimed, base_word=base,
-                        cycles=analog.cycle_count)
+    first = round(base) - 32
+    targets = sorted(set(range(first, first + 64)) | set(carry_words))
+    results = []
+    here, stuck = round(base), False
+    for target in targets:
+        lost = stuck
+        if not lost:
+            here, lost = walk(analog, logic, here, target, lambda word: frequency(base) / frequency(word) - 1)
+        if not lost:
+            lost = locked_record(analog, logic, STEP_CYCLES)[2]
+        if not lost:
+            begin = analog.cycle_count * period
+            edges, fine, lost = locked_record(analog, logic, record)
+        if lost:
+            results.append(WordResult(word=target, tie_s=math.nan, window_s=math.nan, lock_word=math.nan, lost=True))
+
+            # The logic searches again after a loss, with the ring still
+            # offset for this word, and the sweep goes on from there.
+            stuck = stuck or not relock(analog, logic)
+            continue
+        tie, window = worst_window(edges, begin, begin + record * period, period)
+        results.append(WordResult(word=target, tie_s=tie, window_s=window, lock_word=float(np.mean(fine)), lost=False))
+    return LowBitResult(words=results, base_word=base, cycles=analog.cycle_count)
+
+
+def relock(analog, logic, cycles=LOCK_CYCLES):
+    """Cycles run until the lock flag is raised again; False when it is not within cycles."""
+    for _ in range(cycles):
+        result = analog.cycle(**logic.outputs().as_arguments())
+        logic.step(result.early, len(result.divider_edges))
+        if logic.lock:
+            return True
+    return False
+
+
+def walk(analog, logic, here, target, offset):
+    """Lock point moved from word here to target, WALK_STEP at a time; (word reached, lock lost)."""
+    while here != target:
+        step = max(min(target - here, WALK_STEP), -WALK_STEP)
+        here += step
+        move_lock(analog, logic, offset(here), 64 * step)
+        if locked_record(analog, logic, WALK_CYCLES)[2]:
+            return here, True
+    return here, False
 
 
 def fractional_spurs(parameters, words=WORDS):
@@ -250,12 +334,29 @@ def fractional_spurs(parameters, words=WORDS):
 
 
 def low_bit_jitter(parameters):
-    return np.array(low_bit_sweep(parameters).tie_s)
+    return np.array([result.tie_s for result in low_bit_sweep(parameters).low_bits()])
 
 
 # =============================================================================
 # Run
 # =============================================================================
+
+def print_low_bits(low):
+    """Figures of a low-bit sweep; the worst is left out when a word lost lock."""
+    base = set(low.base_words())
+    for result in low.words:
+        name = f"low_bits_{result.word % 64:02d}" if result.word in base else f"carry_word_{result.word}"
+        print(f"{name}_tie_ps = {result.tie_s * 1e12:.2f}" if not result.lost else f"{name}_lock_lost = 1")
+    losses = sum(result.lost for result in low.words)
+    worst = low.worst()
+    print(f"low_bit_base_word = {low.base_word:.2f}")
+    print(f"low_bit_words = {len(low.words)}")
+    print(f"low_bit_lock_losses = {losses}")
+    print(f"model_worst_tie_word = {worst.word}")
+    print(f"model_worst_tie_low_bits = {worst.word % 64}")
+    if not losses:
+        print(f"model_worst_tie_ps = {worst.tie_s * 1e12:.2f}")
+
 
 def cpu_seconds():
     used = resource.getrusage(resource.RUSAGE_SELF)
@@ -280,19 +381,10 @@ def run(arguments):
     spur_cpu = cpu_seconds() - start
 
     low = low_bit_sweep(parameters)
-    tie = np.array(low.tie_s)
-    for bits, value in enumerate(tie):
-        print(f"low_bits_{bits:02d}_tie_pp_ps = {value * 1e12:.2f}")
-    drift = np.array(low.lock_word) - np.array(low.target_word)
-
+    print_low_bits(low)
     print(f"frac_spur_dbc = {worst.dbc:.2f}")
     print(f"frac_spur_word = {worst.word}")
     print(f"frac_spur_offset_mhz = {worst.offset_hz / 1e6:.4f}")
-    print(f"low_bit_tie_max_ps = {tie.max() * 1e12:.2f}")
-    print(f"low_bit_tie_min_ps = {tie.min() * 1e12:.2f}")
-    print(f"low_bit_worst = {int(np.argmax(tie))}")
-    print(f"low_bit_base_word = {low.base_word:.2f}")
-    print(f"low_bit_word_error_max_lsb = {np.max(np.abs(drift)):.2f}")
     print(f"spur_cycles = {spur_cycles}")
     print(f"low_bit_cycles = {low.cycles}")
     print(f"spur_cpu_seconds = {spur_cpu:.1f}")

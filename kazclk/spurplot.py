@@ -35,16 +35,18 @@ def source_of(path, parameters):
     made = f"{header.get('generator', 'an unnamed generator')}" + (f" at revision {revision}" if revision else "")
     delays = ("DTC table in the file" if parameters.dtc_table_s else
               "DTC as the linear law of the schematic DTC fit, no table")
-    return f"model at corner {parameters.corner}, parameters from {made}, {delays}"
+    levels = ("DAC levels in the file" if parameters.dac_level_v else
+              "DAC as the straight line through codes 4 and 59")
+    return f"model at corner {parameters.corner}, parameters from {made}, {delays}, {levels}"
 
 
 def draw(path, output):
     parameters = Parameters.load(path)
     low = spur.low_bit_sweep(parameters)
     spurs = spur.spur_sweep(parameters)
-    tie = np.array(low.tie_s) * 1e12
+    tie = np.array([result.tie_s for result in low.low_bits()]) * 1e12
     if not np.all(np.isfinite(tie)):
-        raise BenchError("the low-bit sweep left a value without a TIE")
+        raise BenchError("the low-bit sweep lost lock at a value of the low bits")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.8), dpi=90)
 
@@ -53,7 +55,7 @@ def draw(path, output):
     top.bar(bits, tie, width=0.7, color="tab:blue")
     top.set_xlim(-1, 64)
     top.set_xlabel("low six bits of the fine word at lock")
-    top.set_ylabel("worst TIE p-p in\n20 cycles (ps)")
+    top.set_ylabel("worst 20-cycle TIE\np-p in 1024 cycles (ps)")
     top.set_title(f"ring output at N.F = 17.25: {tie.min():.1f} to {tie.max():.1f} ps peak to peak",
                   fontsize=10)
     top.grid(True, axis="y", alpha=0.3)

@@ -32,10 +32,20 @@ def draw(folder, output, corner, trip_ps, revision=None):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), dpi=90)
 
-    # output clock TIE
+    # output clock TIE, and the model replayed over the same window
     start = tie[0, 0]
-    top.plot((tie[:, 0] - start) * 1e9, tie[:, 1] * 1e12, color="tab:blue", linewidth=0.8)
+    top.plot((tie[:, 0] - start) * 1e9, tie[:, 1] * 1e12, color="tab:blue", linewidth=0.8, label="transistors")
     spread = (tie[:, 1].max() - tie[:, 1].min()) * 1e12
+    if (folder / "replay_window.txt").is_file():
+        try:
+            model = np.loadtxt(folder / "replay_window.txt", ndmin=2)
+        except ValueError as failure:
+            raise BenchError(f"garbled replay data in {folder}: {failure}") from None
+        if model.shape[1] != 2 or model.shape[0] < 2:
+            raise BenchError(f"garbled replay data in {folder}")
+        top.plot((model[:, 0] - model[0, 0]) * 1e9, model[:, 1] * 1e12, color="tab:orange", linewidth=0.8,
+                 linestyle="--", label="model replayed with the run's pins")
+        top.legend(loc="upper right", fontsize=8)
     top.set_xlabel("time in the locked window (ns)" if locked_window else
                    "time in the last 20 cycles, no locked window (ns)")
     top.set_ylabel("clk_out TIE (ps)")

@@ -141,6 +141,46 @@ def test_loop_codes_at_tt():
     assert agreement.loop_codes(fit) == sorted(delays)
 
 
+class StubDeck:
+    name = "dtc_loop"
+
+    def __init__(self, figures):
+        self.figures = figures
+
+    def finish(self):
+        return self.figures
+
+
+def test_loop_code_at_fine_zero_comes_from_the_taps():
+    taps = [1.0e-9 + 0.4e-9 * tap for tap in range(8)]
+    codes = [(2, 24), (4, 0), (4, 28)]
+    deck = StubDeck({"dtc_loop_2_24": [2.36e-9], "dtc_loop_4_28": [3.22e-9], "dtc_loop_4_0": [9e-9]})
+    delays = agreement.finish_loop_codes(deck, codes, taps)
+    assert delays == {(2, 24): 2.36e-9, (4, 0): taps[4], (4, 28): 3.22e-9}
+    assert agreement.finish_loop_codes(None, [(3, 0), (5, 0)], taps) == {(3, 0): taps[3], (5, 0): taps[5]}
+
+
+def test_loop_deck_leaves_out_the_measured_codes(tmp_path, monkeypatch):
+    from kazclk import fits
+
+    fit, _, _ = load_case()
+    bodies = []
+    monkeypatch.setattr(fits, "Deck", lambda folder, name, body: bodies.append(body) or StubDeck({}))
+    monkeypatch.setattr(agreement, "loop_codes", lambda fit: [(2, 20), (4, 0)])
+    deck, codes = agreement.start_loop_codes(tmp_path, 1.8, fit)
+    assert codes == [(2, 20), (4, 0)]
+    assert "dtc_loop_2_20" in bodies[0] and "dtc_loop_4_0" not in bodies[0]
+    monkeypatch.setattr(agreement, "loop_codes", lambda fit: [(4, 0)])
+    assert agreement.start_loop_codes(tmp_path, 1.8, fit) == (None, [(4, 0)])
+
+
+@pytest.mark.parametrize("deck, taps", [(StubDeck({"dtc_loop_2_24": [2.36e-9]}), [1e-9] * 7),
+                                        (StubDeck({}), [1e-9] * 8), (None, [1e-9] * 8)])
+def test_loop_code_missing_fails(deck, taps):
+    with pytest.raises(BenchError):
+        agreement.finish_loop_codes(deck, [(2, 24), (4, 0)], taps)
+
+
 def test_wrong_length_of_decisions_fails():
     fit, filters, delays = load_case()
     parameters = agreement.model_parameters("tt", fit, filters, delays)
@@ -247,8 +287,9 @@ def test_dac_delay_shifts_the_step():
 
 
 def test_driven_words_follow_the_logic_of_a_settling_run():
-    # first 40 closed cycles of the settling run at tt, cut from the cycles.csv that bench loop wrote
-    # in the CI run of revision c598e63, whose gear and fine word come from the RTL's own cycle log
+    # first 272 closed cycles of the settling run at tt, through every gear shift, cut from the
+    # cycles.csv that bench loop wrote on the working tree of 07:41 UTC with the five-gear logic;
+    # gear and fine word come from the RTL's own cycle log
     fit, filters, delays = load_case()
     table = agreement.read_cycles(Path(__file__).parent / "cases" / "settling_cycles_tt.csv")
     parameters = agreement.model_parameters("tt", fit, filters, delays)

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from kazclk import locked, tieplot
+from kazclk import locked, replay, tieplot
 from kazclk.cosim import PINS, BenchError, T_REF
 
 PS = 1e-12
@@ -85,7 +85,7 @@ def test_count_inputs_that_cannot_be_counted_fail():
 # Filter moves
 # -----------------------------------------------------------------------------
 
-def filter_words(preset, directions, gear=3):
+def filter_words(preset, directions, gear=locked.LAST_GEAR):
     """Fine words of the filter for a run of decisions, as the logic computes them."""
     kp, ki = locked.GAINS[gear]
     integral = preset << 6
@@ -209,31 +209,67 @@ def test_locked_window_too_short_either_side():
 def test_reference_shift_takes_the_first_divider_edge_late_enough():
     dtc = 5.0e-9
     divider = np.array([2.0e-9, 5.3e-9, 26.16e-9])
-    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(267 * PS)
+    assert locked.reference_shift(dtc, divider, TRIP, -0.4e-9) == pytest.approx(267 * PS)
     divider = np.array([4.8e-9, 25.66e-9])
-    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(-233 * PS)
+    assert locked.reference_shift(dtc, divider, TRIP, -0.4e-9) == pytest.approx(-233 * PS)
     divider = np.array([4.5e-9, 25.36e-9])
-    assert locked.reference_shift(dtc, divider, TRIP) == pytest.approx(20.327e-9)
+    assert locked.reference_shift(dtc, divider, TRIP, -0.4e-9) == pytest.approx(20.327e-9)
     with pytest.raises(BenchError):
-        locked.reference_shift(dtc, np.array([1e-9, 4e-9]), TRIP)
+        locked.reference_shift(dtc, np.array([1e-9, 4e-9]), TRIP, -0.4e-9)
 
 
-def test_divider_edges_extended_by_the_last_period():
-    edges = np.array([1e-9, 21.86e-9, 42.72e-9])
-    extended = locked.divider_edges_ahead(edges, 90e-9)
-    np.testing.assert_allclose(extended, [1e-9, 21.86e-9, 42.72e-9, 63.58e-9, 84.44e-9, 105.3e-9])
-    np.testing.assert_allclose(locked.divider_edges_ahead(edges, 40e-9), edges)
-    with pytest.raises(BenchError):
-        locked.divider_edges_ahead(edges[:1], 90e-9)
+def test_reference_shift_reaches_down_to_its_limit():
+    dtc = 10.0e-9
+    edge = dtc + TRIP - locked.SHIFT_LIMIT
+    assert locked.reference_shift(dtc, [edge - 1 * PS, edge + 1 * PS], TRIP) == pytest.approx(
+        -locked.SHIFT_LIMIT + 1 * PS)
+    assert locked.reference_shift(dtc, [edge - 1 * PS, edge + 20e-9], TRIP) == pytest.approx(
+        20e-9 - locked.SHIFT_LIMIT)
 
 
-def test_divider_edges_extended_by_a_given_period():
-    extended = locked.divider_edges_ahead([15e-9], 60e-9, 20e-9)
-    np.testing.assert_allclose(extended, [15e-9, 35e-9, 55e-9, 75e-9])
+# -----------------------------------------------------------------------------
+# Step offsets and the predicted shift
+# -----------------------------------------------------------------------------
+
+RATIO = 1 + 600e-6
+
+
+def test_step_offsets_of_the_dtc_and_the_divider():
+    coarse_dtc = np.array([2.6e-9, 22.6e-9])
+    coarse_divider = np.array([-3e-9, 4.1e-9, 24.97e-9])
+    fine_dtc = coarse_dtc[:1] + 4 * PS
+    fine_divider = coarse_divider[1:] / RATIO - 2 * PS
+    offsets = locked.step_offsets(coarse_dtc, coarse_divider, fine_dtc, fine_divider, RATIO)
+    assert offsets["dtc"] == pytest.approx(4 * PS, abs=1e-15)
+    assert offsets["divider"] == pytest.approx(-2 * PS, abs=1e-15)
+    swapped = locked.step_offsets(fine_dtc, coarse_divider, coarse_dtc, fine_divider, RATIO)
+    assert swapped["dtc"] == pytest.approx(-4 * PS, abs=1e-15)
+
+
+def test_step_offsets_without_a_pair_fail():
     with pytest.raises(BenchError):
-        locked.divider_edges_ahead([], 60e-9, 20e-9)
+        locked.step_offsets([2.6e-9], [4.1e-9], [3.6e-9], [4.1e-9], RATIO)
     with pytest.raises(BenchError):
-        locked.divider_edges_ahead([15e-9], 60e-9, -20e-9)
+        locked.step_offsets([2.6e-9], [4.1e-9], [2.6e-9], [], RATIO)
+
+
+def test_predicted_shift_moves_the_edges_to_the_closed_step():
+    offsets = dict(dtc=5 * PS, divider=-3 * PS)
+    closed_edge = 28e-9
+    dtc = [8e-9 + 2.7e-9, closed_edge + 2.7e-9, 48e-9 + 2.7e-9]
+    divider = np.array([12.0e-9, 32.87e-9, 53.74e-9])
+    shift, edge = locked.predicted_shift(dtc, divider, closed_edge, RATIO, offsets, TRIP)
+    fine = divider / RATIO - 3 * PS
+    expected = fine[1] - (closed_edge + 2.7e-9 + 5 * PS) - TRIP
+    assert shift == pytest.approx(expected, abs=1e-15)
+    assert edge == pytest.approx(fine[1], abs=1e-15)
+    assert locked.predicted_shift(dtc, divider, closed_edge, 1.0, dict(dtc=0.0, divider=0.0), TRIP)[0] == \
+        pytest.approx(divider[1] - closed_edge - 2.7e-9 - TRIP, abs=1e-15)
+
+
+def test_predicted_shift_without_the_closed_dtc_edge_fails():
+    with pytest.raises(BenchError):
+        locked.predicted_shift([10.7e-9], [32.87e-9], 28e-9, RATIO, dict(dtc=0.0, divider=0.0), TRIP)
 
 
 # -----------------------------------------------------------------------------
@@ -443,13 +479,14 @@ class ClosedRun:
         if swap is not None:
             early[swap] = not early[swap]
 
-        # fine words through the gear-3 filter, a move two rows after its decision
+        # fine words through the last gear's filter, a move two rows after its decision
+        kp, ki = locked.GAINS[locked.LAST_GEAR]
         integral = self.word << 6
         words = [self.word, self.word]
         for decision in early[:cycles - 2]:
-            integral += -1 if decision else 1
-            words.append((integral >> 6) + (-2 if decision else 2))
-        gears = [0] + [3] * (cycles - 1)
+            integral += -ki if decision else ki
+            words.append((integral >> 6) + (-kp if decision else kp))
+        gears = [0] + [locked.LAST_GEAR] * (cycles - 1)
         rows = [f"{row} {references[row] * 1e9:.4f} {words[row]} {gears[row]} 15 0 0 {moduli[row]} 0 3 10"
                 for row in range(cycles)]
         (folder / "logic.log").write_text("\n".join(rows) + "\n")
@@ -516,6 +553,18 @@ def test_report_without_a_locked_window_keeps_the_last_cycles_for_the_plot(tmp_p
     assert (tmp_path / "tie.png").stat().st_size > 1000
 
 
+def test_tie_plot_draws_the_model_replay_beside_the_run(tmp_path, capsys):
+    run = ClosedRun(tmp_path)
+    locked.report(Bench(), run, run.trip, run.word)
+    window = np.loadtxt(tmp_path / "tie_window.txt", ndmin=2)
+    np.savetxt(tmp_path / "replay_window.txt", window + [[1e-6, 2 * PS]])
+    tieplot.draw(tmp_path, tmp_path / "tie.png", "tt", 35.0)
+    assert (tmp_path / "tie.png").stat().st_size > 1000
+    (tmp_path / "replay_window.txt").write_text("0.0 x\n")
+    with pytest.raises(BenchError):
+        tieplot.draw(tmp_path, tmp_path / "tie.png", "tt", 35.0)
+
+
 def test_tie_plot_without_its_files_fails(tmp_path):
     with pytest.raises(BenchError):
         tieplot.draw(tmp_path, tmp_path / "tie.png", "tt", 35.0)
@@ -543,6 +592,69 @@ def test_report_without_a_log_row_for_each_reference_fails(tmp_path):
     run.log = locked.LogicLog(tmp_path / "logic.log")
     with pytest.raises(BenchError):
         locked.report(Bench(), run, run.trip, run.word)
+
+
+# -----------------------------------------------------------------------------
+# Model replay record
+# -----------------------------------------------------------------------------
+
+def log_of(folder, rows, name="logic.log"):
+    """A cycle log with the given (dac_d, dac_dith, div_p, dtc_c, dtc_f) a row."""
+    lines = [f"{row} {3.461 + 20 * row:.4f} 2307 3 {code} {dither} 0 {modulus} 0 {coarse} {fine}"
+             for row, (code, dither, modulus, coarse, fine) in enumerate(rows)]
+    (folder / name).write_text("\n".join(lines) + "\n")
+    return locked.LogicLog(folder / name)
+
+
+def test_cycle_pins_take_the_codes_of_the_next_row_and_the_modulus_of_their_own(tmp_path):
+    log = log_of(tmp_path, [(13, 1, 18, 2, 24), (14, 0, 17, 4, 28), (13, 1, 17, 4, 0), (14, 1, 18, 3, 12)])
+    assert locked.cycle_pins(log, 4) == [[14, 0, 4, 28, 18], [13, 1, 4, 0, 17], [14, 1, 3, 12, 17],
+                                         [14, 1, 3, 12, 18]]
+    assert locked.cycle_pins(log, 2) == [[14, 0, 4, 28, 18], [13, 1, 4, 0, 17]]
+    with pytest.raises(BenchError):
+        locked.cycle_pins(log, 5)
+    with pytest.raises(BenchError):
+        locked.cycle_pins(log, 0)
+
+
+def test_history_starts_at_the_still_code_and_holds_the_closed_row_over_the_shift(tmp_path):
+    settle = log_of(tmp_path, [(14, 0, 18, 4, 28), (13, 1, 18, 4, 28), (14, 0, 18, 4, 28), (13, 0, 18, 4, 28)],
+                    "settle.log")
+    closed = log_of(tmp_path, [(14, 1, 18, 4, 28), (13, 1, 17, 4, 0)], "closed.log")
+    history = locked.history_pins(12, settle, 3, closed, 4e-9)
+    assert history == [[12, 0, 4, 28, 18], [13, 1, 4, 28, 18], [14, 0, 4, 28, 18], [14, 1, 4, 28, 18]]
+    longer = locked.history_pins(12, settle, 3, closed, 14e-9)
+    assert len(longer) == len(history) + 1 and longer[-1] == longer[-2] == [14, 1, 4, 28, 18]
+    with pytest.raises(BenchError):
+        locked.history_pins(12, settle, 5, closed, 4e-9)
+
+
+def test_output_lag_behind_the_ring():
+    ring = np.arange(50) * RING
+    assert locked.output_lag(ring, ring[10:20] + 210 * PS) == pytest.approx(210 * PS)
+    assert locked.output_lag(ring, ring[10:20] + RING + 210 * PS) == pytest.approx(210 * PS)
+    with pytest.raises(BenchError):
+        locked.output_lag(ring[5:], ring[2:8] + 10 * PS)
+    with pytest.raises(BenchError):
+        locked.output_lag(ring, [])
+
+
+def test_replay_record_of_a_closed_run(tmp_path, capsys):
+    run = ClosedRun(tmp_path)
+    table = locked.report(Bench(), run, run.trip, run.word)
+    capsys.readouterr()
+    bench = Bench()
+    bench.corner, bench.preset = "tt", dict(band=11)
+    history = [[15, 0, 3, 10, 18]] * 3
+    record = locked.replay_record(bench, run, table, run.trip, history)
+    assert record["closed_from"] == 3
+    assert len(record["pins"]) == 3 + table["references"].size
+    assert record["pins"][3] == [15, 0, 3, 10, 18] and record["pins"][4][4] == 17
+    assert record["window_cycle"] == table["references"].size - 20
+    assert record["run_error_s"][1] == pytest.approx(-8 * PS, abs=0.5 * PS)
+    assert record["output_lag_s"] == pytest.approx(60 * PS, abs=2 * PS)
+    assert len(record["window_edges_s"]) == table["window"].size
+    assert replay.read_record(tmp_path / "replay_record.json") == record
 
 
 def test_still_lock_word_from_one_reading_uses_the_gain():
@@ -590,20 +702,6 @@ def test_preload_draws_the_ring_current():
     assert "xip.vreg 0" in lines[-1]
     with pytest.raises(BenchError):
         locked.preload(1.2, 0.0)
-
-
-def test_handover_stop_passes_the_divider_edge_the_shift_will_take():
-    period = 17 * RING
-    divider = np.array([2e-9, 2e-9 + period])
-    dtc, trip = 29e-9, 40 * PS
-    stop = locked.handover_stop(divider, dtc, trip, period)
-    edge = 2e-9 + 2 * period
-    assert edge >= dtc + trip - locked.SHIFT_LIMIT
-    assert stop == pytest.approx(edge + RING + locked.HANDOVER_SPARE)
-    later = locked.handover_stop(divider, edge - trip + locked.SHIFT_LIMIT + 1 * PS, trip, period)
-    assert later == pytest.approx(edge + period + RING + locked.HANDOVER_SPARE)
-    with pytest.raises(BenchError):
-        locked.handover_stop(divider, dtc, trip, -period)
 
 
 class StillRun:

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from kazclk import modelbench
-from kazclk.model import Analog, ParameterError, Parameters
+from kazclk.cosim import BenchError
+from kazclk.model import Analog, ParameterError, Parameters, gain_margins, loop_latency
 
 CASE = Path(__file__).parent / "cases" / "model_params.json"
 ON = dict(en_bias=True, en_ldo=True, en_dac=True, en_ring=True, en_dtc=True)
@@ -264,3 +265,200 @@ def test_enable_steps():
     text = modelbench.steps_at([1e-6, 2e-6])
     assert text.split() == ["0", "{vdd*mode}", "1e-06", "{vdd*mode}", "1.00015e-06", "{vdd}",
                             "2e-06", "{vdd}", "2.00015e-06", "0"]
+
+
+# -----------------------------------------------------------------------------
+# DAC levels
+# -----------------------------------------------------------------------------
+
+UNIT = 1.3e-3
+
+
+def level_table(carry=0.0, dither=0.98):
+    """Codes 0 to 63 one UNIT apart from 1.2 V, the 31 to 32 carry carry units off, and the dither unit."""
+    levels = [1.2 + code * UNIT + (carry * UNIT if code >= 32 else 0.0) for code in range(64)]
+    return levels, [dither * UNIT] * 64
+
+
+def test_levels_replace_the_line():
+    levels, dither = level_table(carry=0.3)
+    loaded = parameters(dac_level_v=levels, dac_dither_v=dither)
+    assert loaded.dac_level(31, 0) == pytest.approx(1.2 + 31 * UNIT, abs=1e-12)
+    assert loaded.dac_level(32, 0) - loaded.dac_level(31, 0) == pytest.approx(1.3 * UNIT, rel=1e-9)
+    assert loaded.dac_level(31, 1) - loaded.dac_level(31, 0) == pytest.approx(0.98 * UNIT, rel=1e-9)
+    assert loaded.vreg_static(31.5) == pytest.approx(1.2 + 31 * UNIT + 0.49 * UNIT, abs=1e-12)
+    assert loaded.vreg_static(64) == pytest.approx(1.2 + 63.3 * UNIT + 0.98 * UNIT, abs=1e-12)
+
+
+def test_file_without_levels_takes_the_line(tmp_path):
+    document = json.loads(CASE.read_text())
+    del document["parameters"]["dac_level_v"], document["parameters"]["dac_dither_v"]
+    (tmp_path / "p.json").write_text(json.dumps(document))
+    loaded = Parameters.load(tmp_path / "p.json")
+    assert loaded.dac_level_v == [] and loaded.dac_dither_v == []
+    assert loaded.dac_level(40, 1) == pytest.approx(1.215 + 37 * 0.0013, abs=1e-9)
+
+
+def test_levels_of_the_case_are_its_line():
+    document = json.loads(CASE.read_text())
+    levels = document["parameters"]["dac_level_v"]
+    assert "model_levels.py" in document["header"]["dac_levels"]
+    assert levels[4] == pytest.approx(1.215, abs=1e-12) and levels[59] == pytest.approx(1.2865, abs=1e-12)
+
+
+def test_model_settles_to_the_level_of_its_code():
+    levels, dither = level_table(carry=0.3)
+    analog = Analog(parameters(dac_level_v=levels, dac_dither_v=dither))
+    run(analog, 600)
+    run(analog, 200, dac_code=32)
+    assert analog.vreg == pytest.approx(levels[32], abs=1e-7)
+    run(analog, 200, dac_code=31, dither=1)
+    assert analog.vreg == pytest.approx(levels[31] + dither[31], abs=1e-7)
+
+
+def test_levels_round_trip(tmp_path):
+    levels, dither = level_table(carry=-0.2)
+    original = parameters(dac_level_v=levels, dac_dither_v=dither)
+    original.save(tmp_path / "p.json")
+    assert Parameters.load(tmp_path / "p.json") == original
+
+
+@pytest.mark.parametrize("change", ["short", "dither short", "nan", "text", "falls", "dither", "one of two"])
+def test_garbled_levels_fail(change):
+    levels, dither = level_table()
+    if change == "short":
+        levels = levels[:63]
+    elif change == "dither short":
+        dither = dither[1:]
+    elif change == "nan":
+        levels[20] = float("nan")
+    elif change == "text":
+        dither[5] = "1m"
+    elif change == "falls":
+        levels[32] = levels[31] - 10e-6
+    elif change == "dither":
+        dither[40] = 0.0
+    else:
+        dither = []
+    with pytest.raises(ParameterError, match="dac_|DAC|dither"):
+        parameters(dac_level_v=levels, dac_dither_v=dither)
+
+
+def test_non_monotonic_dac_names_its_code():
+    levels, dither = level_table(carry=-1.2)
+    with pytest.raises(ParameterError, match="code 31 to 32"):
+        parameters(dac_level_v=levels, dac_dither_v=dither)
+
+
+# -----------------------------------------------------------------------------
+# DAC level deck
+# -----------------------------------------------------------------------------
+
+def test_level_order_visits_every_code_about_the_start():
+    order = modelbench.level_order()
+    assert sorted(order) == [(code, dither) for code in range(64) for dither in (0, 1)]
+    assert order[:4] == [(32, 0), (32, 1), (31, 0), (31, 1)]
+    codes = np.array([code for code, _ in order], dtype=float)
+    assert abs(np.mean(codes[:64]) - 32) < 1 and abs(np.mean(codes) - 31.5) < 1e-9
+
+
+def level_waveform(levels, dither, order, settle=60e-9):
+    """VREG through the hold of each point, moving exponentially to its level."""
+    hold = modelbench.LEVEL_HOLD
+    time = np.arange(0.0, len(order) * hold + 1e-12, 1e-9)
+    target = np.array([levels[code] + flag * dither[code] for code, flag in order])
+    index = np.minimum((time // hold).astype(int), len(order) - 1)
+    previous = np.concatenate([[target[0]], target[:-1]])[index]
+    since = time - index * hold
+    return time, target[index] + (previous - target[index]) * np.exp(-since / settle * 5)
+
+
+def test_levels_read_from_a_known_waveform():
+    levels, dither = level_table(carry=0.25, dither=0.97)
+    order = modelbench.level_order()
+    time, vreg = level_waveform(levels, dither, order)
+    found, steps = modelbench.dac_levels(time, vreg, order)
+    assert found == pytest.approx(levels, abs=1e-9)
+    assert steps == pytest.approx(dither, abs=1e-9)
+    assert (found[32] - found[31]) / UNIT == pytest.approx(1.25, abs=1e-5)
+
+
+def test_level_still_moving_fails():
+    levels, dither = level_table()
+    order = modelbench.level_order()
+    time, vreg = level_waveform(levels, dither, order, settle=2e-6)
+    with pytest.raises(BenchError, match="still moves"):
+        modelbench.dac_levels(time, vreg, order)
+
+
+@pytest.mark.parametrize("change", ["short run", "nan", "order"])
+def test_garbled_level_waveform_fails(change):
+    levels, dither = level_table()
+    order = modelbench.level_order()
+    time, vreg = level_waveform(levels, dither, order)
+    if change == "short run":
+        time, vreg = time[:time.size // 2], vreg[:time.size // 2]
+    elif change == "nan":
+        vreg[500] = math.nan
+    else:
+        order = order[:-1] + [order[0]]
+    with pytest.raises(BenchError):
+        modelbench.dac_levels(time, vreg, order)
+
+
+def test_level_deck_steps_every_code_and_the_dither_unit():
+    deck = modelbench.level_deck([1.2, 1.3], [2e-3, 3e-3], 1.8)
+    assert "xdac    d5 d4 d3 d2 d1 d0 dith dac_on idac vref vdd 0 dac" in deck
+    assert "bload vreg 0 i = max(pwl(v(vreg), 1.200000, 2.000000e-03, 1.300000, 3.000000e-03), 0)" in deck
+    assert f"tran {modelbench.MAX_STEP:g} {128 * modelbench.LEVEL_HOLD:.6g}" in deck
+    assert "wrdata levels.data v(vreg)" in deck
+
+
+# -----------------------------------------------------------------------------
+# Loop latency
+# -----------------------------------------------------------------------------
+
+def test_latency_of_a_double_real_pole():
+    # Q = 0.5 is a double pole at w0, with 2/w0 of group delay: 51.3 ns at 6.2 MHz
+    latency = loop_latency(6.2e6, 0.5, 1e15, 20e-9)
+    assert latency == pytest.approx(1 + 2 / (2 * math.pi * 6.2e6) / 20e-9, rel=1e-6)
+    assert latency == pytest.approx(3.567, abs=1e-3)
+
+
+def test_latency_is_the_first_moment_of_the_model_response():
+    values = json.loads(CASE.read_text())["parameters"]
+    values.update(dac_pole_hz=6.2e6, dac_pole_q=0.67, ldo_bandwidth_hz=28e6)
+    analog = Analog(Parameters(**values))
+    state, response = np.zeros(3), []
+    for _ in range(400 * 20):
+        state = analog.a_step @ state + analog.b_step
+        response.append(state[2])
+    step = 20e-9 / 20
+    moment = np.sum(1 - np.array(response)) * step + step / 2
+    expected = loop_latency(6.2e6, 0.67, 28e6, 20e-9) - 1
+    assert moment / 20e-9 == pytest.approx(expected, rel=2e-3)
+    assert expected == pytest.approx((1 / (0.67 * 2 * math.pi * 6.2e6) + 1 / (2 * math.pi * 28e6)) / 20e-9)
+
+
+def test_lower_pole_is_later():
+    assert loop_latency(5e6, 0.67, 28e6, 20e-9) > loop_latency(8e6, 0.67, 28e6, 20e-9) + 0.8
+
+
+@pytest.mark.parametrize("garbled", [(0.0, 0.67, 28e6, 20e-9), (6e6, -0.67, 28e6, 20e-9),
+                                     (6e6, 0.67, math.nan, 20e-9), (6e6, 0.67, 28e6, None)])
+def test_garbled_latency_fails(garbled):
+    with pytest.raises(ParameterError):
+        loop_latency(*garbled)
+
+
+def test_gain_margins():
+    margins = gain_margins({1: (32, 128), 5: (2, 4)}, 3.0)
+    assert margins[1] == pytest.approx((8.0, 6.0, 2.0))
+    assert margins[5] == pytest.approx((0.5, 0.1875, 0.3125))
+    assert gain_margins({1: (4, 64)}, 2.0)[1][2] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("gains, latency", [({}, 3.0), ({1: (32,)}, 3.0), ({1: (32, -1)}, 3.0), ({1: (32, 2)}, 0.0)])
+def test_garbled_gains_fail(gains, latency):
+    with pytest.raises(ParameterError):
+        gain_margins(gains, latency)

@@ -263,3 +263,102 @@ def test_dtc_taps_missing_tap_fails(tmp_path):
     log.write_text("".join(f"dtc_delay_{index} = 1.0E-09\n" for index in range(10) if index != 5))
     with pytest.raises(BenchError):
         settling.dtc_taps(log)
+
+
+# -----------------------------------------------------------------------------
+# Fits with and without the model decks
+# -----------------------------------------------------------------------------
+
+class FakeDeck:
+    def __init__(self, name, seconds, started):
+        self.name, self.seconds = name, seconds
+        started.append(name)
+
+
+def fake_fits(monkeypatch):
+    """Every fit deck of fit_blocks replaced by a known answer; returns the decks started."""
+    from kazclk import agreement, fits
+
+    started = []
+    seconds = {"dac_window": 1.0, "ring_bands": 2.0, "dtc": 4.0, "trip": 8.0, "ring_band9": 16.0,
+               "dac_local": 32.0, "filters": 64.0, "dtc_loop": 128.0}
+
+    def deck(name, *args, **kwargs):
+        return FakeDeck(name, seconds[name], started)
+
+    def finish_dac(deck, codes, count=1):
+        return np.array([[1.18 + 1.6e-3 * code - 2e-3 * index for index in range(count)] for code in codes])
+
+    def finish_ring(deck, levels, vdd, loaded=True):
+        if not loaded:
+            return None, np.array([800e6, 864e6]), np.array([2.5e-3, 2.6e-3]), None
+        level = np.array(levels)
+        return level, 862.5e6 + 2.3e12 * (level - 1.225), 2.4e-3 + 0.01 * (level - 1.225), 280e-12
+
+    monkeypatch.setattr(fits, "start_dac", lambda folder, name, codes, **kwargs: deck(name))
+    monkeypatch.setattr(fits, "start_ring", lambda folder, name, *args, **kwargs: deck(name))
+    monkeypatch.setattr(fits, "Deck", lambda folder, name, *args: deck(name))
+    monkeypatch.setattr(fits, "finish_dac", finish_dac)
+    monkeypatch.setattr(fits, "finish_ring", finish_ring)
+    monkeypatch.setattr(fits, "dtc_fit", lambda deck, period: dict(step=36, gain=1670, offset=92, lsb=1e-12,
+                                                                   coarse=4e-10, fine_lsb=1.1e-11))
+    monkeypatch.setattr(settling, "dtc_taps", lambda path: [0.9e-9 + 0.4e-9 * tap for tap in range(8)])
+    monkeypatch.setattr(settling, "start_core_trip", lambda folder, vdd, presets: deck("trip"))
+    monkeypatch.setattr(settling, "finish_core_trip", lambda detector: 27.65)
+    monkeypatch.setattr(agreement, "start_filters", lambda folder, fit: deck("filters"))
+    monkeypatch.setattr(agreement, "start_loop_codes", lambda folder, vdd, fit: (deck("dtc_loop"), [(4, 10)]))
+    monkeypatch.setattr(agreement, "finish_filters", lambda filters: dict(pole_hz=8e6, pole_q=0.66, ldo_hz=40e6))
+    monkeypatch.setattr(agreement, "finish_loop_codes", lambda loop_dtc, codes, taps: {(4, 10): 2.1e-9})
+    return started
+
+
+def test_fit_blocks_skips_the_model_decks(tmp_path, monkeypatch):
+    started = fake_fits(monkeypatch)
+    full = settling.fit_blocks(tmp_path, 1.8)
+    everything = list(started)
+    started.clear()
+    bare = settling.fit_blocks(tmp_path, 1.8, agreement=False)
+
+    assert {"filters", "dtc_loop"} <= set(everything)
+    assert started == [name for name in everything if name not in ("filters", "dtc_loop")]
+    assert "filters" in full and "loop_delays" in full
+    assert "filters" not in bare and "loop_delays" not in bare
+    assert full["cpu"] == 255.0 and bare["cpu"] == 63.0
+    assert full["band"] == bare["band"] == 9 and full["word"] == bare["word"]
+    for key in set(full) - {"filters", "loop_delays", "cpu"}:
+        assert np.array_equal(full[key], bare[key]), key
+
+
+# -----------------------------------------------------------------------------
+# Gear sequence of a run
+# -----------------------------------------------------------------------------
+
+def test_gear_entries_known_answer():
+    last = settling.LAST_GEAR
+    gears = [1] * 32 + [2] * 64 + list(range(3, last + 1)) * 2 + [last] * 40
+    entries, drops = settling.gear_entries(gears)
+    assert entries[1] == 0 and entries[2] == 32 and entries[3] == 96
+    assert entries[last] == 96 + last - 3
+    assert drops == (1 if last > 3 else 0)
+    assert settling.gear_entries([1, 2, 1, 2, 3])[1] == 1
+
+
+@pytest.mark.parametrize("gears", [[], [1, 2.5, 3], [0, 1, 2], [1, settling.LAST_GEAR + 1], [1, math.nan]])
+def test_garbled_gears_fail(gears):
+    with pytest.raises(BenchError):
+        settling.gear_entries(gears)
+
+
+def test_locked_cycles_in_the_last_gear():
+    last = settling.LAST_GEAR
+    errors = np.array([200, 120, 40, 30, 35, 20, 25, 30, 40, 33]) * PS
+    gears = [1, 1, 2, last - 1, last - 1, last, last, last, last, last]
+    assert measure.locked_about(errors, 30 * PS) == 8
+    assert settling.locked_in_last_gear(errors, 30 * PS, gears, 50 * PS) == 5
+    assert settling.locked_in_last_gear(errors, 30 * PS, [last] * 10, 50 * PS) == 8
+    assert settling.locked_in_last_gear(errors, 30 * PS, gears[:-1] + [last - 1], 50 * PS) == 0
+
+
+def test_locked_cycles_in_the_last_gear_wrong_length_fails():
+    with pytest.raises(BenchError):
+        settling.locked_in_last_gear(np.zeros(5), 0.0, [settling.LAST_GEAR] * 4, 50 * PS)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kazclk import spur
+from kazclk import measure, spur
 from kazclk.cosim import BenchError
 from kazclk.model import Parameters
 
@@ -116,29 +116,115 @@ def test_garbled_edges_fail():
 
 
 # -----------------------------------------------------------------------------
-# TIE windows
+# Worst 20-cycle window
 # -----------------------------------------------------------------------------
 
-def windowed_edges(amplitudes):
-    """Ring edges over 20-cycle windows, each carrying a 2.5 MHz TIE cosine of its own amplitude."""
-    period = 20e-9
-    index = np.arange(int(len(amplitudes) * 20 * period * RING))
-    ideal = index / RING
-    amplitude = np.array(amplitudes)[np.minimum((ideal // (20 * period)).astype(int), len(amplitudes) - 1)]
-    return ideal + amplitude * np.cos(2 * math.pi * 2.5e6 * ideal)
+PERIOD = 20e-9
+WIDTH = round(20 * PERIOD * RING)      # ring edges in one 20-cycle window
 
 
-@pytest.mark.parametrize("amplitudes", [(5e-12, 10e-12, 5e-12, 5e-12), (10e-12, 5e-12, 5e-12, 5e-12),
-                                        (5e-12, 5e-12, 5e-12, 10e-12)])
-def test_worst_tie_window(amplitudes):
-    found = spur.worst_tie(windowed_edges(amplitudes), 0.0, 20e-9, windows=4)
-    assert found == pytest.approx(20e-12, rel=0.05)
+def stepped_edges(cycles, steps):
+    """Ring edges over cycles reference periods, late by each (time, size) step from its time on."""
+    ideal = np.arange(int(cycles * PERIOD * RING) + 1) / RING
+    late = np.zeros_like(ideal)
+    for time, size in steps:
+        late[ideal >= time] += size
+    return ideal + late
 
 
-def test_tie_window_without_edges_fails():
-    edges = windowed_edges((5e-12, 5e-12))
+def holds(start, time):
+    return start <= time < start + 20 * PERIOD
+
+
+def test_single_step_sets_the_worst_window():
+    # A step anywhere inside a window leaves nearly its whole size after the
+    # line fit, most of it near the window's ends.
+    edges = stepped_edges(200, [(100.5 * PERIOD, 30e-12)])
+    tie, start = spur.worst_window(edges, 0.0, 200 * PERIOD, PERIOD)
+    assert 30e-12 * (1 - 1.5 / WIDTH) <= tie <= 30e-12 * (1 + 1e-9)
+    assert holds(start, 100.5 * PERIOD)
+
+
+def test_ramp_is_taken_out_by_the_line():
+    ideal = np.arange(int(100 * PERIOD * RING)) / RING
+    edges = ideal * (1 + 200e-6) + 3e-9
+    tie, _ = spur.worst_window(edges, 0.0, 100 * PERIOD, PERIOD)
+    assert tie < 1e-15
+
+
+def test_tie_is_that_of_the_transistor_run():
+    edges = stepped_edges(40, [(7.3 * PERIOD, 12e-12), (30.1 * PERIOD, -20e-12)])
+    tie, start = spur.worst_window(edges, 0.0, 40 * PERIOD, PERIOD)
+    expected = max(measure.tie_pp(edges[(edges >= index * PERIOD) & (edges < (index + 20) * PERIOD)])
+                   for index in range(21))
+    assert tie == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("steps, large", [([(30.5 * PERIOD, 20e-12), (150.5 * PERIOD, 45e-12)], 150.5 * PERIOD),
+                                          ([(30.5 * PERIOD, 45e-12), (150.5 * PERIOD, 20e-12)], 30.5 * PERIOD)])
+def test_larger_of_two_windows_in_either_order(steps, large):
+    tie, start = spur.worst_window(stepped_edges(200, steps), 0.0, 200 * PERIOD, PERIOD)
+    assert 45e-12 * (1 - 1.5 / WIDTH) <= tie <= 45e-12 * (1 + 1e-9)
+    assert holds(start, large)
+
+
+def test_record_shorter_than_a_window_fails():
+    edges = stepped_edges(19, [])
+    with pytest.raises(ValueError, match="fewer than 20"):
+        spur.worst_window(edges, 0.0, 19 * PERIOD, PERIOD)
+
+
+def test_record_with_nan_fails():
+    edges = stepped_edges(40, [])
+    edges[300] = math.nan
+    with pytest.raises(ValueError, match="finite"):
+        spur.worst_window(edges, 0.0, 40 * PERIOD, PERIOD)
+
+
+def test_record_with_a_gap_fails():
+    edges = stepped_edges(40, [])
+    edges = edges[(edges < 10 * PERIOD) | (edges > 11.5 * PERIOD)]
+    with pytest.raises(ValueError, match="gap"):
+        spur.worst_window(edges, 0.0, 40 * PERIOD, PERIOD)
+
+
+def test_edges_out_of_order_fail():
+    edges = stepped_edges(40, [])
+    edges[100], edges[101] = edges[101], edges[100]
+    with pytest.raises(ValueError, match="rise"):
+        spur.worst_window(edges, 0.0, 40 * PERIOD, PERIOD)
+
+
+# -----------------------------------------------------------------------------
+# Low-bit sweep results
+# -----------------------------------------------------------------------------
+
+def word_result(word, tie, lost=False):
+    return spur.WordResult(word=word, tie_s=tie, window_s=0.0, lock_word=float(word), lost=lost)
+
+
+@pytest.mark.parametrize("ties", [(30e-12, 41e-12, 35e-12), (41e-12, 35e-12, 30e-12)])
+def test_worst_swept_word_in_either_order(ties):
+    words = [word_result(2046 + index, tie) for index, tie in enumerate(ties)]
+    worst = spur.LowBitResult(words=words, base_word=2047.0, cycles=0).worst()
+    assert worst.tie_s == 41e-12 and worst.word == 2046 + ties.index(41e-12)
+
+
+def test_word_that_lost_lock_is_the_worst():
+    words = [word_result(2046, 90e-12), word_result(2047, math.nan, lost=True), word_result(2048, 30e-12)]
+    assert spur.LowBitResult(words=words, base_word=2047.0, cycles=0).worst().word == 2047
+
+
+def test_low_bits_follow_the_word():
+    words = [word_result(word, word * 1e-15) for word in range(1000, 1064)]
+    result = spur.LowBitResult(words=words, base_word=1032.2, cycles=0)
+    assert [item.word % 64 for item in result.low_bits()] == list(range(64))
+    assert result.low_bits()[1000 % 64].word == 1000
+
+
+def test_empty_sweep_fails():
     with pytest.raises(ValueError):
-        spur.worst_tie(edges, 0.0, 20e-9, windows=4)
+        spur.LowBitResult(words=[], base_word=0.0, cycles=0).worst()
 
 
 # -----------------------------------------------------------------------------

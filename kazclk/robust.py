@@ -1,0 +1,203 @@
+# =============================================================================
+# robust.py  cold starts over ratios and start states
+# =============================================================================
+"""python3 -m kazclk.robust PARAMETERS.json
+
+Cold-starts the phase-domain model, closed by the cycle twin of the logic,
+at every ratio of RATIOS from every start state of STARTS, and prints the
+lock failures, the slowest lock and the worst 20-cycle TIE after lock.
+"""
+import math
+import sys
+from dataclasses import dataclass
+
+from kazclk import spur, twin
+from kazclk.cosim import BenchError
+from kazclk.model import Analog, ParameterError, Parameters
+
+# -----------------------------------------------------------------------------
+# Sweep
+# -----------------------------------------------------------------------------
+LOCK_LIMIT   = 10000                    # cycles from start to the lock flag
+AFTER_LOCK   = 256                      # locked cycles measured for TIE
+SEED         = 1
+
+# N.F as (integer, fraction word); 9.0, 17.25 and 18.0 with five fractional words between
+RATIOS = ((9, 0x0000), (10, 0x4CCD), (11, 0xB852), (13, 0x2E14),
+          (14, 0x9C29), (15, 0xE148), (17, 0x4000), (18, 0x0000))
+
+# Start states: ring phase at power-up in reference periods, fraction
+# accumulator, the modulator's two last errors in fine LSB, its alternation
+# bit and its spread flag. The first is the state after reset.
+STARTS = ((0.000, 0xFFFF,   0,   0, 0, 0),
+          (0.125, 0x2000,  31, -20, 1, 0),
+          (0.250, 0x5555, -32,  17, 0, 1),
+          (0.375, 0x8000,  12,  30, 1, 1),
+          (0.500, 0xA3D7, -20, -31, 0, 0),
+          (0.625, 0x0001,  25,   9, 1, 1),
+          (0.750, 0xFFFE, -25,  -9, 0, 1),
+          (0.875, 0x7777,   5,  -5, 1, 0))
+MODULATOR_STATE = ("error_1", "error_2", "alternate", "spread")
+
+
+@dataclass
+class StartResult:
+    n_integer: int
+    fraction: int
+    start: int                          # index into STARTS
+    lock_cycle: int                     # cycles from start to lock, -1 when it failed
+    cause: str                          # empty when the start locked and held
+    tie_s: float                        # worst 20-cycle TIE after lock, nan when it failed
+    cycles: int                         # cycles simulated
+
+    @property
+    def ratio(self):
+        return self.n_integer + self.fraction / 65536
+
+    @property
+    def failed(self):
+        return bool(self.cause)
+
+    def label(self):
+        return f"N.F = {self.ratio:.5f} start {self.start}"
+
+
+# =============================================================================
+# One start
+# =============================================================================
+
+def set_start(analog, logic, state, ratio):
+    """Start state on a loop just built; the ring phase is in reference periods at the target."""
+    phase, accumulator, *modulator = state
+    missing = [name for name in MODULATOR_STATE if not hasattr(logic.modulator, name)]
+    if missing:
+        raise BenchError(f"the twin's modulator has no state {missing}")
+    analog.phase = phase * ratio
+    logic.accumulator = accumulator
+    for name, value in zip(MODULATOR_STATE, modulator):
+        setattr(logic.modulator, name, value)
+
+
+def run_start(parameters, n_integer, fraction, start):
+    """Cold start from one start state, then AFTER_LOCK cycles in lock."""
+    ratio = n_integer + fraction / 65536
+    analog = Analog(parameters, seed=SEED + start)
+    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=parameters.dtc_gain,
+                      dtc_step=parameters.dtc_step, dtc_offset=parameters.dtc_offset)
+    set_start(analog, logic, STARTS[start], ratio)
+    logic.start = True
+
+    def failure(cause, cycle=-1):
+        return StartResult(n_integer=n_integer, fraction=fraction, start=start, lock_cycle=cycle,
+                           cause=cause, tie_s=math.nan, cycles=analog.cycle_count)
+
+    for cycle in range(1, LOCK_LIMIT + 1):
+        result = analog.cycle(**logic.outputs().as_arguments())
+        logic.step(result.early, len(result.divider_edges))
+        if logic.calibration_failed:
+            return failure(f"calibration failed at cycle {cycle}")
+        if logic.lock:
+            break
+    else:
+        return failure(f"no lock within {LOCK_LIMIT} cycles, {logic.step_name} in gear {logic.filter.gear}")
+
+    period = parameters.ref_period_s
+    begin = analog.cycle_count * period
+    edges, _, lost = spur.locked_record(analog, logic, AFTER_LOCK)
+    if lost:
+        return failure(f"lock lost {analog.cycle_count - cycle} cycles after lock", cycle)
+    tie, _ = spur.worst_window(edges, begin, begin + AFTER_LOCK * period, period)
+    return StartResult(n_integer=n_integer, fraction=fraction, start=start, lock_cycle=cycle, cause="", tie_s=tie,
+                       cycles=analog.cycle_count)
+
+
+def sweep(parameters, ratios=RATIOS, starts=range(len(STARTS))):
+    return [run_start(parameters, n_integer, fraction, start) for n_integer, fraction in ratios for start in starts]
+
+
+# =============================================================================
+# Figures of a sweep
+# =============================================================================
+
+def checked(results):
+    results = list(results)
+    if not results:
+        raise ValueError("the sweep holds no start")
+    for result in results:
+        if result.failed:
+            if not isinstance(result.cause, str) or result.lock_cycle < -1:
+                raise ValueError(f"{result.label()}: garbled failure")
+        elif not (isinstance(result.lock_cycle, int) and result.lock_cycle > 0 and math.isfinite(result.tie_s)
+                  and result.tie_s >= 0):
+            raise ValueError(f"{result.label()}: a start that locked needs a lock cycle and a TIE")
+    return results
+
+
+def lock_failures(results):
+    return sum(result.failed for result in checked(results))
+
+
+def slowest_lock(results):
+    """The locked start with the most cycles to lock, or None when none locked."""
+    locked = [result for result in checked(results) if not result.failed]
+    return max(locked, key=lambda result: result.lock_cycle) if locked else None
+
+
+def worst_tie(results):
+    """The locked start with the largest TIE after lock, or None when none locked."""
+    locked = [result for result in checked(results) if not result.failed]
+    return max(locked, key=lambda result: result.tie_s) if locked else None
+
+
+def locked_at(results, n_integer, fraction):
+    """Starts that locked at one ratio, and the starts run there."""
+    here = [result for result in checked(results) if (result.n_integer, result.fraction) == (n_integer, fraction)]
+    if not here:
+        raise ValueError(f"no start at N.F = {n_integer + fraction / 65536:.5f}")
+    return sum(not result.failed for result in here), len(here)
+
+
+def report(results, period):
+    """Print the sweep's figures; every failed start is listed with its cause."""
+    results = checked(results)
+    for result in results:
+        name = f"robust_{result.n_integer}_{result.fraction:04x}_s{result.start}"
+        print(f"{name}_lock_cycles = {result.lock_cycle}")
+        if result.failed:
+            print(f"robust start failure: {result.label()}: {result.cause}")
+        else:
+            print(f"{name}_tie_ps = {result.tie_s * 1e12:.2f}")
+    print(f"robust_starts = {len(results)}")
+    print(f"robust_lock_limit_cycles = {LOCK_LIMIT}")
+    for n_integer, fraction in ((9, 0), (18, 0)):
+        locked, count = locked_at(results, n_integer, fraction)
+        print(f"robust_lock_{n_integer}_0_starts = {locked}")
+        print(f"robust_lock_{n_integer}_0 = {int(locked == count)}")
+    slowest, worst = slowest_lock(results), worst_tie(results)
+    if slowest is not None:
+        print(f"robust_worst_lock_us = {slowest.lock_cycle * period * 1e6:.3f}")
+        print(f"robust_worst_lock_ratio = {slowest.ratio:.5f}")
+        print(f"robust_worst_lock_start = {slowest.start}")
+        print(f"robust_worst_tie_ps = {worst.tie_s * 1e12:.2f}")
+        print(f"robust_worst_tie_ratio = {worst.ratio:.5f}")
+        print(f"robust_worst_tie_start = {worst.start}")
+    print(f"lock_failures = {lock_failures(results)}")
+
+
+# =============================================================================
+# Run
+# =============================================================================
+
+def main(arguments):
+    try:
+        if len(arguments) != 1:
+            raise ValueError(__doc__.strip())
+        parameters = Parameters.load(arguments[0])
+        report(sweep(parameters), parameters.ref_period_s)
+    except (BenchError, ParameterError, ValueError) as failure:
+        print(f"robustness sweep stopped: {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
