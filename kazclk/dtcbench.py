@@ -1,13 +1,17 @@
 # =============================================================================
 # dtcbench.py  DTC delay table, mapped INL and tap stepping
 # =============================================================================
-"""python3 -m kazclk.dtcbench
+"""python3 -m kazclk.dtcbench [carry]
 
 The command bench `dtc`. One transient at the corner of the signoff header
 runs the reference at 50 MHz through the reference buffer into the DTC and
 the detector, and loads a new code after every rising edge as the logic does.
 It times all 8 taps at all 64 fine codes, then swaps taps 0 and 7 every cycle
 and counts the output edges, then disables the DTC.
+
+With `carry` it is the short bench `dtccarry`: the same fixture times fine
+codes 0, 31, 32 and 63 at every tap, for the fine bank's cover and its step
+at the bit-5 carry.
 """
 import math
 import os
@@ -35,6 +39,8 @@ OPTIONS    = "method=trap klu vntol=1e-4 abstol=1e-10"
 RING_PERIOD = 1 / 450e6                 # range of the INL row
 
 TABLE = [(tap, fine) for tap in range(8) for fine in range(64)]
+CARRY_FINES = (0, 31, 32, 63)
+CARRY_CODES = [(tap, fine) for tap in range(8) for fine in CARRY_FINES]
 STEPPING = [(0, 63), (7, 63)] * 4 + [(0, 0), (7, 0)] * 4
 IDLE = 2                                # cycles with the DTC disabled at the end
 
@@ -249,6 +255,25 @@ def checked_table(table):
     return table
 
 
+def carry_figures(table):
+    """Fine cover and the step at the bit-5 carry, from fine codes 0, 31, 32 and 63 of every tap.
+
+    The carry step is given against the tap's mean fine LSB, as a DNL in
+    LSB, and the worst tap's is returned with its sign.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (8, 64) or not np.all(np.isfinite(table[:, list(CARRY_FINES)])):
+        raise BenchError("DTC carry table: codes 0, 31, 32 and 63 of every tap are not all finite")
+    coarse = np.diff(table[:, 0])
+    fine_span = table[:, 63] - table[:, 0]
+    if np.any(fine_span <= 0) or np.any(coarse <= 0):
+        raise BenchError("DTC carry table: the delay does not rise with the code")
+    lsb = fine_span / 63
+    dnl = (table[:, 32] - table[:, 31]) / lsb - 1
+    worst = int(np.argmax(np.abs(dnl)))
+    return dict(fine_ratio=float(fine_span.min() / coarse.max()), carry_dnl=float(dnl[worst]), carry_tap=worst)
+
+
 # =============================================================================
 # INL after the code mapping
 # =============================================================================
@@ -345,15 +370,31 @@ def report(result):
     return True
 
 
-def main():
+def report_carry(result):
+    figures = carry_figures(result["table"])
+    print(f"fine_ratio = {figures['fine_ratio']:.5f}")
+    print(f"carry_dnl_lsb = {figures['carry_dnl']:.4f}")
+    print(f"carry_dnl_abs_lsb = {abs(figures['carry_dnl']):.4f}")
+    print(f"carry_tap = {figures['carry_tap']}")
+    print(f"edge_errors = {result['edge_errors']}")
+    print(f"time_points = {result['points']}")
+    print(f"cpu_s = {result['seconds']:.1f}")
+
+
+def main(arguments):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        report(run(folder, vdd))
+        if arguments == ["carry"]:
+            report_carry(run(folder, vdd, codes=CARRY_CODES, stepping=[], idle=0))
+        elif arguments:
+            raise ValueError(f"unknown arguments {arguments}")
+        else:
+            report(run(folder, vdd))
     except (BenchError, KeyError, ValueError, OSError) as failure:
         print(f"dtc bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -27,6 +27,8 @@ RTL = ROOT / "rtl"
 CASES = ROOT / "benches" / "logic"
 TOP = "kazclk_logic"
 CASE_MODULE = "logic_cases"
+PENDING = ROOT / "signoff" / "pending"
+LISTED_KEY = "logic_case_"
 MODULUS_CLEARANCE = 3e-9
 ACCUMULATOR = 1 << 16
 
@@ -203,6 +205,42 @@ def case_passed(results, name):
 
 
 # =============================================================================
+# Listed misses
+# =============================================================================
+
+def listed_cases(text, names):
+    """Cases that signoff/pending lists as misses, as {case: reason}.
+
+    A row `logic_case_NAME  reason` lists the case NAME. A row that names
+    no case, or gives no reason, is an error.
+    """
+    listed = {}
+    for line in text.splitlines():
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(LISTED_KEY):
+            continue
+        name = fields[0][len(LISTED_KEY):]
+        if name not in names:
+            raise BenchError(f"signoff/pending lists {fields[0]}, but there is no case {name!r}")
+        if len(fields) < 2 or not fields[1].strip():
+            raise BenchError(f"signoff/pending lists {fields[0]} without a reason")
+        listed[name] = fields[1].strip()
+    return listed
+
+
+def tally(outcomes, listed):
+    """Failures of the unlisted cases, failures of the listed ones, and listed cases that passed.
+
+    A listed case that passes counts as a failure too, so that its row is
+    removed from the list.
+    """
+    failures = sum(outcome["failures"] for outcome in outcomes if outcome["case"] not in listed)
+    listed_failures = sum(outcome["failures"] for outcome in outcomes if outcome["case"] in listed)
+    passed = [outcome["case"] for outcome in outcomes if outcome["case"] in listed and outcome["failures"] == 0]
+    return failures + len(passed), listed_failures, passed
+
+
+# =============================================================================
 # Bench
 # =============================================================================
 
@@ -231,11 +269,15 @@ def main(arguments):
     unknown_cases = [name for name in chosen if name not in names]
     if not names or unknown_cases:
         raise BenchError(f"no cases found, or no case named {', '.join(unknown_cases)}")
+    listed = listed_cases(PENDING.read_text(), names)
     runner = build(folder)
     outcomes = [run_case(runner, folder, name) for name in chosen]
 
-    failures = sum(outcome["failures"] for outcome in outcomes)
+    # A listed case still runs and prints its misses, outside the count.
+    failures, listed_failures, listed_passed = tally(outcomes, listed)
     print(f"failures = {failures}")
+    print(f"listed_failures = {listed_failures}")
+    print(f"listed_cases = {len(listed)}")
     print(f"cases = {len(outcomes)}")
     for outcome in outcomes:
         print(f"{outcome['case']} = {outcome['failures']}")
@@ -251,6 +293,9 @@ def main(arguments):
                 handle.write(f"{outcome['case']}: {miss['check']}  {miss['detail']}\n")
             if outcome["note"]:
                 handle.write(f"{outcome['case']}: {outcome['note']}\n")
+            if outcome["case"] in listed:
+                state = "passed, so its row must go" if outcome["case"] in listed_passed else "missed"
+                handle.write(f"{outcome['case']}: listed in signoff/pending, {state}\n")
     for line in (folder / "misses.txt").read_text().splitlines():
         print(clean(f"# miss  {line}"), file=sys.stderr)
 

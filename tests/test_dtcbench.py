@@ -332,3 +332,50 @@ def test_report_short_fine_bank_prints_cover_but_no_inl(capsys):
     figures = printed(capsys.readouterr().out)
     assert "inl_ps" not in figures
     assert float(figures["fine_ratio"]) == pytest.approx(0.7, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Short bench at the bit-5 carry
+# -----------------------------------------------------------------------------
+
+def carry_only(table):
+    """The table as the short bench fills it, NaN off codes 0, 31, 32 and 63."""
+    out = np.full_like(table, math.nan)
+    out[:, list(dtcbench.CARRY_FINES)] = table[:, list(dtcbench.CARRY_FINES)]
+    return out
+
+
+def test_carry_figures_known_answer():
+    figures = dtcbench.carry_figures(carry_only(linear_table()))
+    assert figures["fine_ratio"] == pytest.approx(63 / STEP)
+    assert abs(figures["carry_dnl"]) < 1e-6
+
+
+def test_carry_of_16_missing_units_is_minus_16_lsb():
+    table = linear_table()
+    table[:, 32:] -= 16 * LSB
+    figures = dtcbench.carry_figures(carry_only(table))
+    assert figures["carry_dnl"] == pytest.approx((1 - 16) / (47 / 63) - 1, rel=1e-6)
+
+
+@pytest.mark.parametrize("small, large", [(2, 5), (5, 2)])
+def test_carry_takes_the_worst_tap_with_its_sign(small, large):
+    table = linear_table()
+    table[small, 32:] += 0.5 * LSB
+    table[large, 32:] -= 2 * LSB
+    figures = dtcbench.carry_figures(carry_only(table))
+    assert figures["carry_tap"] == large
+    assert figures["carry_dnl"] == pytest.approx((1 - 2) / (61 / 63) - 1, rel=1e-6)
+
+
+@pytest.mark.parametrize("fine", [0, 31, 32, 63])
+def test_carry_missing_code_fails(fine):
+    table = carry_only(linear_table())
+    table[4, fine] = math.nan
+    with pytest.raises(BenchError):
+        dtcbench.carry_figures(table)
+
+
+def test_carry_falling_taps_fail():
+    with pytest.raises(BenchError):
+        dtcbench.carry_figures(carry_only(linear_table()[::-1]))

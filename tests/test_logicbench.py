@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from kazclk import logicbench
 from kazclk.logicbench import (BenchError, accumulator_carries, accumulator_match, clean, modulus_hazards,
                                parse_unknown_outputs)
 
@@ -106,3 +107,39 @@ def test_simulator_words_reworded(text):
     assert "error" not in cleaned.lower()
     assert "timestep too small" not in cleaned.lower()
     assert "aborted" not in cleaned.lower()
+
+
+# listed misses
+NAMES = ["cold_start_9_0", "out_of_reach_high", "standby_wake"]
+
+
+def test_listed_case_read_with_its_reason():
+    text = "logic_flow  not built\nlogic_case_out_of_reach_high   reaches the target\n"
+    assert logicbench.listed_cases(text, NAMES) == {"out_of_reach_high": "reaches the target"}
+
+
+@pytest.mark.parametrize("text", ["logic_case_no_such_case  a reason\n", "logic_case_standby_wake\n",
+                                  "logic_case_standby_wake    \n"])
+def test_listed_case_unknown_or_without_reason_fails(text):
+    with pytest.raises(logicbench.BenchError):
+        logicbench.listed_cases(text, NAMES)
+
+
+def outcomes(*pairs):
+    return [{"case": case, "failures": failures} for case, failures in pairs]
+
+
+def test_listed_failures_kept_out_of_the_count():
+    counted = logicbench.tally(outcomes(("cold_start_9_0", 2), ("out_of_reach_high", 5)), {"out_of_reach_high": "x"})
+    assert counted == (2, 5, [])
+
+
+def test_listed_case_that_passes_is_a_failure():
+    counted = logicbench.tally(outcomes(("cold_start_9_0", 0), ("out_of_reach_high", 0)), {"out_of_reach_high": "x"})
+    assert counted == (1, 0, ["out_of_reach_high"])
+
+
+def test_unlisted_failures_counted_in_either_order():
+    first = logicbench.tally(outcomes(("cold_start_9_0", 3), ("standby_wake", 1)), {})
+    second = logicbench.tally(outcomes(("standby_wake", 1), ("cold_start_9_0", 3)), {})
+    assert first == second == (4, 0, [])

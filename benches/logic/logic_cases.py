@@ -202,6 +202,13 @@ async def out_of_reach_high(dut):
     await out_of_reach(dut, "out_of_reach_high", 30.0, 15, CODES[1])
 
 
+# At tt the model's band 15 reaches 1,500 MHz near code 58, and 1,550 MHz
+# lies above the top band at code 63.
+@cocotb.test()
+async def out_of_reach_above_top_band(dut):
+    await out_of_reach(dut, "out_of_reach_above_top_band", 31.0, 15, CODES[1])
+
+
 @cocotb.test()
 async def out_of_reach_low(dut):
     await out_of_reach(dut, "out_of_reach_low", 5.0, 0, CODES[0])
