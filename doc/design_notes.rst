@@ -1034,8 +1034,8 @@ detector through a kit buffer and the kit inverter that makes db, as in the
 top. A probe run closes the loop at cycle 5 and stops four cycles later; its
 first detector error and the ring edges around the divider release set the
 divider's first count and the ring's start phase, so that the settling run
-starts 200 ps from the trip point. The settling run then runs 160 cycles
-after the close at ``reltol=3e-4``.
+starts 200 ps from the trip point. The settling run then runs 300 cycles
+after the close at ``reltol=3e-4`` (160 before the five gears of note 4.14).
 
 The figures below come from ``signoff sim signoff/kazclk.toml loop`` at each
 corner with revision 9a22ab8 (the new reference of section 3.5 and the gear-3
@@ -1118,10 +1118,10 @@ loop trips away from the fitted trip point there, and the window about that
 point was left near the end of the run. Row ``lock_corners`` stays pending.
 
 The TIE and the spur are those of the behavioural ring and are printed only
-for comparison with the run on transistors alone. The bench fails when gear
-3 holds fewer than 25 cycles, when the first error lies outside 100 to 300 ps
-from the trip point, when a divider period differs from its modulus and when
-a logic pin differs from the logic's own record.
+for comparison with the run on transistors alone. The bench fails when the
+last gear holds fewer than 25 cycles, when the first error lies outside 100
+to 300 ps from the trip point, when a divider period differs from its
+modulus and when a logic pin differs from the logic's own record.
 
 The settling run's budget of 10 minutes of one core a corner was not met on
 the machine of the runs above while it was shared: they took 729 to 1,141 s
@@ -1135,8 +1135,9 @@ and 176,509 iterations, so the CPU time follows the machine's load. The fits
 took about 120 s until revision c7be087, the probe run about 40 s and the settling run the rest.
 The ring fit of note 4.12 and the trip point of note 4.13 added about 65 and
 140 s of CPU to the fits.
-The bench's limit is 30 minutes, because the ff run took 1,141 s of CPU
-alone and 1,310 s beside other runs.
+The bench's limit was set to 30 minutes, because the ff run took 1,141 s of
+CPU alone and 1,310 s beside other runs. With the 300 cycles of the five
+gears it is 75 minutes (note 7.9).
 
 4.4 DTC timing at the default tolerance
 ---------------------------------------
@@ -1174,8 +1175,8 @@ the phase 140 ps from the trip point, swung to -80 ps under gear 2's
 integral and settled only after about 60 cycles, so its next two windows were
 not balanced and gear 3 never came (17 locked cycles). The gear-1 limit cycle
 leaves the phase anywhere within about +-200 ps at the shift, so gear 2 can
-take up to three windows. The settling run now lasts 160 cycles after the
-close.
+take up to three windows. The settling run was lengthened to 160 cycles
+after the close, and later to 300 for the five gears (note 4.14).
 
 4.8 Preset from the probe run
 -----------------------------
@@ -1197,8 +1198,10 @@ small integral step let the error drift to 156 ps. The filter now loads the
 integrator at the shift into gear 3 with its own mean over the balanced
 32-cycle window that decided the shift, leaving the proportional part out
 because over that window it corrects phase rather than frequency. The same
-tt run then held 91 locked cycles (table of note 4.3). The RTL loop
-testbench has a case for the entry value.
+tt run then held 91 locked cycles (table of note 4.3). Since note 6.9 the
+integrator enters every gear at the window's mean of the whole fine word,
+proportional part included, which over a balanced window is the lock word.
+The RTL loop testbench checks the entry value at every shift.
 
 4.10 Ring start in the ring fit at ff
 -------------------------------------
@@ -1216,8 +1219,9 @@ of VREG in band 11.
 
 ``make loop-full CORNER=tt`` runs the whole transistor deck from a phase step
 through the gears (``kazclk/full_loop.py``), about an hour of one core. It is
-kept outside CI and was not run with the new reference, the divider fix or
-the gear-3 entry. Its earlier runs are listed in section 5.
+kept outside CI and was not run with the new reference, the divider fix,
+the gear-3 entry or the five-gear logic. Its earlier runs are listed in
+section 5.
 
 4.12 Band bank start in the ring fit
 ------------------------------------
@@ -1367,6 +1371,48 @@ and over its 62 cycles the proportional step held the detector error 2 to 56
 ps above the trip point with 61 of 62 decisions late, so the trailing run
 inside the 50 ps window was 6 cycles.
 
+4.14 Five gears on the transistor core
+--------------------------------------
+
+The settling run was repeated with the five-gear logic and the product's
+only modulator (note 6.9), 300 cycles after the close, in scratch runs of
+bench ``loop`` on the working tree of 07:41 UTC on 22 December 2026. The
+blocks are the schematic's, with the behavioural ring and divider fitted to
+schematic benches, and the three corners ran side by side on a shared
+machine. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Locked cycles
+     - 93
+     - 83
+     - 190
+   * - Model agreement (%)
+     - 22.39
+     - 104.91
+     - 30.08
+   * - CPU of the bench (s)
+     - 1,940
+     - 1,711
+     - 2,291
+
+At ss gear 5 came at closed cycle 288 and held 10 cycles, fewer than the 25
+in the last gear that the bench requires, so the bench fails there and row
+lock_corners stays pending. The hand-overs between gears are slow under the
++-4 balance rule. Gears 1 and 2 hold a limit cycle of 19 to 22 cycles, and a
+32-cycle window over about one and a half of its periods has a sign sum
+within +-4 only when it starts near the right phase, so each shift waits for
+such a window. Row model_agreement is missed at every corner (note 7.6). The
+run lasts 300 cycles after the close, against 160 before, to leave room for
+the five gears, and its CPU time is above the plan's 10 minutes at every
+corner (note 7.9).
+
 5. Attempts at lock on transistors
 ==================================
 
@@ -1407,10 +1453,11 @@ cycles.
 -----------------------
 
 The bench ``locked`` holds the whole transistor deck with the logic in
-d_cosim in lock at N.F = 17.25 for 25 closed reference cycles in gear 3, at
-200 time steps a ring cycle (5.8 ps). It derives its start at its corner
-from the runs below, one ngspice run at a time, and every later run starts
-from the node voltages of an earlier one. The table gives the runs from
+d_cosim in lock at N.F = 17.25 for 25 closed reference cycles in the last
+gear (gear 3 of the three-gear logic, gear 5 since note 6.9), at 200 time
+steps a ring cycle (5.8 ps). It derives its start at its corner from the
+runs below, one ngspice run at a time, and every later run starts from the
+node voltages of an earlier one. The table gives the runs from
 revision d86daee on.
 
 .. list-table::
@@ -1442,8 +1489,9 @@ revision d86daee on.
        at the code with the dither unit off
    * - meter
      - 5.8 ps
-     - the open run's last cycle again, for the ratio of the ring's
-       frequency at the two steps
+     - one reference period of a still run again, for the ratio of the
+       ring's frequency at the two steps, from 2.5 ns after the save point
+       (note 5.6)
    * - still
      - 20 ps
      - only when the lock word lies more than 48 fine LSB from the code read:
@@ -1451,14 +1499,14 @@ revision d86daee on.
    * - settle
      - 20 ps
      - the lock word with the modulator running, from the last still run,
-       4 to 10 cycles by the step and the settling ratio
-   * - hand-over
-     - 5.8 ps
-     - the settle run's state again, up to the divider edge that the closed
-       run starts on
+       4 to 10 cycles by the step and the settling ratio, and 56 ns on past
+       its save point, beyond the divider edge that the closed run starts on
    * - closed
      - 5.8 ps
      - 25 closed cycles, from the settle run's state
+
+Until revision eb94b5b a hand-over run at 5.8 ps repeated the settle run's
+state up to the divider edge that the closed run starts on.
 
 A restart writes every circuit node of a streamed raw file at one time point
 as ``.ic`` lines, 8 ns before a rising reference edge, where the reference,
@@ -1483,13 +1531,15 @@ fine LSB.
 
 The divider runs free through the open runs (its reset pin is held low), so
 no restart is needed at hand-over. The closed run writes the close on the
-last setup edge and starts in gear 3 through the gear override of the test
-register, with the integrator at the lock word. A shift of the reference
-against the saved state moves the DTC edge and leaves the free-running
-divider edge, so the first closed error falls by the shift. The hand-over
-run holds the DTC edge of the first closed cycle (the open runs hold the DTC
-at that code) and the divider edge that the shift puts on the trip point, at
-the closed run's step, and the shift is taken from those two edges.
+last setup edge and starts in the last gear through the gear override of the
+test register, with the integrator at the lock word. A shift of the
+reference against the saved state moves the DTC edge and leaves the
+free-running divider edge, so the first closed error falls by the shift. The
+settle run holds the DTC edge of the first closed cycle (the open runs hold
+the DTC at that code) and the divider edges that a shift can take, at 20 ps.
+The meter run pairs its DTC and divider edges with those of its 20 ps
+source, and the median offsets and the step ratio move the settle run's
+edges to the closed run's step, from which the shift is taken.
 
 The closed run's figures are defined as follows. A divider period counts as
 wrong when the ring edges between two divider edges differ from the modulus
@@ -1502,7 +1552,11 @@ last 20 cycles of the trailing run within 50 ps of the trip point. TIE is
 taken over the clk_out edges of that window against a fitted line, and the
 reference spur from a fitted sinusoid at 50 MHz. The mean ring frequency
 over the closed cycles is printed as an offset from 862.5 MHz in ppm, which
-tells how far the start word was from lock.
+tells how far the start word was from lock. The model is then replayed with
+the closed run's own logic pins from the same start state
+(``kazclk/replay.py``), and its TIE over the same window
+(``replay_tie_ps``) and the difference from the run's
+(``replay_difference_ps``) are printed. No row holds the difference yet.
 
 5.2 Failures met in the run started in lock
 -------------------------------------------
@@ -1873,9 +1927,11 @@ The CI host's run of revision 3fcd282 ended SIGNOFF FAIL after 3,132 s of
 wall time, against 2,942 s for the same benches on this machine. Its
 printed tail holds only the notes and the verdict, so the failed item is not
 known. The likeliest cause is the ff corner of this bench stopped by its
-45-minute time-out on a host about 7 % slower. The time-out is now 50
-minutes, which still ends CI within the hour, and CI repeats every failed
-item that is not on the pending list after the verdict.
+45-minute time-out on a host about 7 % slower. The time-out was then raised
+to 50 minutes, and to 90 minutes in revision eb94b5b, after the bench took
+3,677 CPU s at tt on a loaded machine (note 7.9). CI now prints the failed
+items that are not on the pending list however its run ends, and it does not
+repeat them.
 
 5.4 Plot of a run without a locked window
 -----------------------------------------
@@ -1938,12 +1994,24 @@ architecture's section on risks foresees from the dither of one unit, 20 to
 40 ps depending on the low bits of the lock point, here up to 56 ps. Its
 fix is the choice of the poles, the LDO bandwidth and the modulator's noise
 transfer for the least worst-case TIE over all 64 low-bit values, which
-needs the phase-domain model's sweep; neither is built, and det_jitter stays
-pending at tt and ff with its figures. The damped modulator of note 6.7 later
-brought the TIE to 28.29, 14.24 and 28.14 ps at tt, ss and ff, within the
-limit at every corner, without that sweep. Command, for the closed run of a
-corner (unit ratio, pole, Q):
+needed the phase-domain model's sweep, which was not built then, and
+det_jitter stayed pending at tt and ff with its figures. The damped modulator
+of note 6.7 later brought the TIE to 28.29, 14.24 and 28.14 ps at tt, ss and
+ff, within the limit at every corner, without that sweep. The sweep is now
+built (note 7.10). Command, for the closed run of a corner (unit ratio,
+pole, Q):
 ``python3 -m kazclk.dither build/signoff/kazclk.sim.locked/spec/locked/tt/closed 0.0032005 6.17e6 0.66``.
+
+5.6 Meter window at ff
+----------------------
+
+In the CI run of revision eb94b5b the run on transistors alone stopped at ff
+with "a phase was asked for outside the ring edges". The meter run's
+frequency window began 1 ns after its restart point, while the ring's first
+rising edge after the restart came at 1.081 ns (ring period 1.157 ns at ff),
+so the window began before the first edge and the phase at its start could
+not be interpolated. The window now begins 2.5 ns after the save point, more
+than one ring period at 450 MHz, in both the still run and its meter run.
 
 6. Logic and model
 ==================
@@ -1953,11 +2021,15 @@ register block were first written from one sequencer table, and the model's
 Python twin of the logic from the same table at the same time. The logic
 bench (cocotb around the RTL in Icarus, with the model's analog side at the
 tt parameters of ``kazclk/params_tt.json``) then found the failures below.
-Its first run gave 22 failed checks in 15 cases, its last 0 in 18 cases.
-The twin was then rewritten after the RTL, and the shared case of
-``tests/test_twin_rtl.py`` (cold start at N.F = 17.25, lock, standby, wake
-and relock, 5,122 cycles at tt) gives no difference in any of its 19
-compared signals.
+Its first run gave 22 failed checks in 15 cases, and the CI run of revision
+1c0d207 gave 0 in 18 cases. The logic of note 6.9 added cases for lock at
+N.F = 9.0 and 18.0, a standby in the search after a loss of lock and a
+frequency step that loses lock, 20 cases at revision eb94b5b (note 6.10
+gives the case that fails there). The twin was rewritten after the RTL. The
+shared case of ``tests/test_twin_rtl.py`` runs a cold start at N.F = 17.25,
+lock, standby, wake and relock, then a write of N.F = 17.75 that loses lock,
+a standby during the search that follows, a wake through a whole search and
+lock, and the test fails on any difference in its 19 compared signals.
 
 6.1 Training pattern of half a ring period
 ------------------------------------------
@@ -1981,8 +2053,9 @@ mean, about 10 LSB from the lock word, and the phase then drifted by 7 to
 11 ps a cycle, which gear 3's integral gain cannot pull in. Lock was still
 declared on the 256 +/- 1 count with the detector 1 to 10 ns from its trip
 point. A gear shift of the sequencer's loop now needs three or more changes
-of sign in its window, and lock needs a count window with no run of 16
-equal signs.
+of sign in its window, and lock needed a count window with no run of 16
+equal signs. Note 6.9 replaced that lock rule by sign sums over 64-cycle
+parts of the count window.
 
 6.3 LMS trained bit with a 40 % gain error
 ------------------------------------------
@@ -2077,11 +2150,14 @@ integrator crept from 898 to 899, so it held 0 locked cycles against 68 with
 the double zero. Replayed alone in a scratch script over 4,096 cycles, the
 damped modulator's mean output lies only 0.2 to 0.4 LSB below its input for
 constant, alternating and random words, so the offset of the gear-3 entry comes from the loop with the DAC
-filter and LDO, and its cause was not traced. The damped transfer is now
-the default on both paths, and the register bit DOUBLE_ZERO selects the
-double zero, which the settling run alone writes. Acquisition through the
-gears with the product's modulator is therefore shown by the model and the
-logic bench, not on the transistor core (pending as dsm_paths).
+filter and LDO, and its cause was not traced. The damped transfer then
+became the default on both paths, and the register bit DOUBLE_ZERO selected
+the double zero, which the settling run alone wrote, so acquisition through
+the gears with the product's modulator was shown only by the model and the
+logic bench (pending as dsm_paths at the time). Note 6.9 removed the
+register bit and the choice. The logic has one modulator, which every bench
+runs, and the settling run of note 4.14 acquires through the five gears with
+it.
 
 With the double zero selected by that register write, the settling run held
 42, 68 and 0 locked cycles at tt, ss and ff (CI of revision f3f5b74),
@@ -2089,7 +2165,7 @@ against 68, 6 and 125 before. The modulator runs during the setup writes,
 so the one extra write changes its state at the close. At ff gear 3 then
 starts at fine word 2722, a few LSB below lock, every decision is late, and
 gear 3's integral gain moves the word by less than one LSB in its 62 cycles.
-This is the entry weakness of note 4.9 again, and lock_corners stays
+This is the entry weakness of note 4.9 again, and lock_corners stayed
 pending.
 
 6.8 Cold lock and relock above their limits
@@ -2099,7 +2175,7 @@ The model bench simulates at its corner the DAC window, the DTC, the bare
 ring at every band, the loaded ring, the detector's trip point and a
 start-up transient of bias, DAC and LDO, then runs the twin of the logic
 around the model. Its figures miss the specification's 50 us and 20 us at
-every corner. Three attempts are recorded in the following table (model,
+every corner. Four attempts are recorded in the following table (model,
 from schematic block simulations at each corner).
 
 .. list-table::
@@ -2122,6 +2198,15 @@ from schematic block simulations at each corner).
      - 66.04 / 26.76
      - 128.76 / 44.68
      - 64.76 / 33.16
+   * - 3 with the DTC table of note 7.2, CI of revision 1c0d207 (us)
+     - 67.32 / 31.88
+     - 87.80 / 36.36
+     - 64.76 / 33.16
+   * - 4. Logic of note 6.9 and the DAC levels of note 7.9, bench ``model``
+       on the working tree of 07:17 UTC, 22 December 2026 (us)
+     - 68.60 / 29.32
+     - 73.72 / 35.72
+     - 69.88 / 28.68
 
 At tt the cold lock is the bias wait (128 cycles), the LDO wait (640 cycles,
 which VREG needs, 12.9 us at tt in the start-up transient), the band and DAC
@@ -2129,14 +2214,149 @@ searches (about 1,590 cycles with the serial divisions), LMS training (at
 least 512 cycles) and the 256-cycle lock count. The plan's budget counts 3
 us for bias and LDO and no training. The relock is the LDO wait again, set
 by the LDO's slow internal filter rather than by the DAC, a 288-cycle
-counting pass and the gears. At ss, training ends at cycle 3,015 but lock
-comes at 6,438, because the lock rule of note 6.2 finds a run of 16 equal
-signs in most gear-3 windows with the damped modulator of note 6.7; the same
-rule grants no lock at all on the synthetic corner of ``tests/cases``
-(a listed miss of ``tests/test_twin.py``). The start-up bypass of the bias
-filter (design review finding 15), a wake that does not wait for the LDO's
-filter, and a lock rule that tolerates the modulator's wander are not built,
-so cold_lock and relock stay pending with these figures.
+counting pass and the gears. At ss, training ended at cycle 3,015 but lock
+came at 6,438 in attempt 3, because the lock rule of note 6.2 found a run of
+16 equal signs in most gear-3 windows with the damped modulator of note 6.7.
+The same rule granted no lock at all on the synthetic corner of
+``tests/cases``, then a listed miss of ``tests/test_twin.py``. Attempt 4 has
+the lock rule of note 6.9, which tolerates the modulator's wander, and reads
+73.72 us at ss against 87.80 us, but it changed the gears and the DAC levels
+too, and which change brought the figure down was not traced. The twin's
+test of the synthetic corner
+(``test_cold_start_locks_on_the_synthetic_corner``) now requires lock. The
+start-up bypass of the bias filter (design review finding 15) and a wake
+that does not wait for the LDO's filter are not built, so cold_lock and
+relock stay pending with the figures of attempt 4.
+
+6.9 Gears, dither and lock
+--------------------------
+
+The three-gear filter (Kp 32, 8 and 2 fine LSB, Ki 2, 1/2 and 1/64 LSB a
+cycle), the two modulators and the run-length lock rule of note 6.2 failed
+in the ways that the review of the corners landing gives (design review,
+section 3, findings C1 to C3). The logic now has five gears, one dither
+modulator and a lock rule of counts and sign sums. The logic registers
+document gives every rule (sections 4 to 6), and this note gives the
+reasons. The gears are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 30 36
+
+   * - Gear
+     - Kp (fine LSB)
+     - Ki (1/64 fine LSB a cycle)
+     - Use
+   * - 1
+     - 32
+     - 112
+     - acquisition from up to one DAC unit of error
+   * - 2
+     - 16
+     - 56
+     - settling
+   * - 3
+     - 8
+     - 28
+     - settling
+   * - 4
+     - 4
+     - 14
+     - settling, and the return from the last gear
+   * - 5
+     - 2
+     - 4
+     - tracking
+
+The gains follow four rules.
+
+* Ki times the loop latency D stays at most Kp/4 in every gear, so that each
+  gear is damped. D is 3 to 4.2 cycles over DAC filter poles of 5 to 8 MHz,
+  and gears 1 to 4 (Ki = 7 Kp/128) hold the rule up to D = 4.57 cycles. The
+  model bench prints D at its corner and the margin of each gear.
+* A balanced window needs a sign sum within +-4 of 32, and on the
+  sequencer's path three or more changes of sign (note 6.2). It leaves at
+  most 4/32 of the old Kp as frequency error, a quarter of the next gear's
+  Kp because Kp halves each gear. The +-8 rule of the three-gear logic let
+  gear 2 hand on 2 LSB, the whole of gear 3's proportional step.
+* The integrator enters each gear at the window's mean of the whole fine
+  word, integral and proportional parts together, which over a balanced
+  window is the lock word. The entry of note 4.9 left the proportional part
+  out and could start the last gear a few LSB from lock.
+* The last gear's Ki is 4/64 = 1/16 LSB a cycle, against 1/64 before, so
+  that it follows the dither's slow wander and the supply in 16 cycles an
+  LSB. A larger Ki also raises the limit cycle at one more cycle of latency.
+
+A run of 32 equal signs in the last gear steps the filter back to gear 4,
+whether or not lock is asserted, and the next balanced window shifts it up
+again.
+
+One modulator drives the dither unit on every path. The register bit
+DOUBLE_ZERO and the choice between the double-zero and the damped transfer
+of note 6.7 were removed. With L the six low bits of the word, possibly offset, and e1
+and e2 the last two quantiser errors, it computes the following on every
+rising reference edge.
+
+.. code-block:: text
+
+   v    = L + floor((3 e1 - e2) / 2)
+   unit = 1 when v >= 32, else 0
+   e    = v - 64 unit
+
+Its noise transfer is (1 - z^-1)(1 - z^-1/2), and both errors stay within
+one unit at every word. The +-16 LSB alternation on every cycle of the
+earlier logic moved the DAC code across a carry at 50 MHz wherever the word
+lay near a code boundary. The alternation is now +-24 LSB and acts only
+near the unit's edges. It is switched on while the integrator's low bits
+lie below 12 or above 51 and off while they lie between 20 and 43, and it
+changes only after the second cycle of a pair, so the offsets always
+cancel. Twenty-six
+candidates of modulator and gains were tried in the model, and the best
+reached 42.36 ps at tt for the worst 20-cycle TIE over the low-bit sweep,
+above the 32 ps of row model_tie. That row stays pending at 44.60 ps at tt
+with the logic as built (bench ``model`` on the working tree of 07:17 UTC,
+note 7.10).
+
+Lock is asserted when the filter is in gear 5, LMS has trained, a 256-cycle
+count of divider edges from the entry into gear 5 reads 256 +-1, and the sign
+sum of each 64-cycle part of that window lies within +-24. The count starts
+again whenever the filter leaves gear 5 before lock. Lock is lost when a run
+of equal signs that dropped the last gear goes on to 64, when a count in lock
+is off by 2 or more, or when the integrator is at its clamp. A loss clears the
+calibrated state and restarts the band search, so a standby entered during
+that search wakes through the LDO wait and a whole search. The rule of note
+6.2, no run of 16 equal signs in the count window, is gone, because the
+modulator's wander makes such runs in ordinary tracking (note 7.7).
+
+The loss rule costs the supply step. A ring step of about 300 ppm or more in
+lock (a 50 mV supply step moves the ring by up to 1,500 ppm) now ends in a
+loss of lock and a whole search, because its run of equal signs goes on past
+the gear drop. The three-gear logic rode 1,500 ppm in gear 2. The logic
+bench's case supply_step_locked now steps the ring by 150 ppm, and the
+1,500 ppm step moved to the case frequency_step_loses_lock. This stays
+pending as supply_step_relock.
+
+The model's robustness sweep (row model_lock_failures) cold-starts the model
+with the twin of the logic at 8 ratios from 9.0 to 18.0 from 8 start states
+each, with the ring phase, the fraction accumulator and the modulator's
+state set, and counts the starts that do not lock within 10,000 cycles or
+lose lock within 256 cycles after. No recorded run holds its figure yet.
+
+6.10 Logic bench case out_of_reach_high
+---------------------------------------
+
+The case out_of_reach_high sets N.F = 30.0 (1,500 MHz) as a target out of
+reach and expects the calibration to fail. In the CI run of revision eb94b5b
+it missed its five checks. With the DAC's simulated levels (note 7.9) the
+model's band 15 at tt reaches 1,499.85 MHz near DAC code 57, so the
+calibration succeeds and the loop locks. The case stays in the bench as a
+listed miss, under the row logic_case_out_of_reach_high of the pending list,
+which the logic bench reads. A listed case still runs and prints its misses
+but stays out of the failure count, and a listed case that passes counts as
+a failure, so that its row is removed. The new case
+out_of_reach_above_top_band sets N.F = 31.0 (1,550 MHz) and holds the
+calibration failure.
 
 7. Corner benches and the model's rows
 ======================================
@@ -2274,11 +2494,14 @@ The planted fault ``tests/faults/dtc_bit5_units.patch`` leaves 16 of the 32
 MIM units out of the fine bank's bit-5 group, the slip of copying the bit-4
 group. Fine code 63 then switches 47 units, the fine span no longer covers
 the largest coarse step at ff, and the bench prints the fine cover without an
-INL because no code mapping exists. The row dtc_fine_cover catches it. The
-model bench, run once by ``signoff sim`` at tt on a copy with the patch
+INL because no code mapping exists. The row dtc_fine_cover of the DTC bench
+catches it at ff. The model bench, run once by ``signoff sim`` at tt on a copy with the patch
 applied (outside CI), refuses the DTC table it simulates, whose row 0 falls
 by 160.42 ps from fine code 31 to 32, so every model row fails there as not
-measured. The sign-off's fault run repeats only the DTC bench.
+measured. The fault was first aimed at row dtc_fine_cover, so the
+sign-off's fault run repeated the whole DTC bench. It is now aimed at row
+dtc_carry_dnl of the short bench of note 7.11, which the fault run repeats
+alone.
 
 A swap of fine bits 2 and 3 was tried first. It raised the INL to 49.94 ps at
 tt with span and fine cover unchanged, but dtc_inl already fails on the
@@ -2438,6 +2661,12 @@ so the deterministic jitter at ff has less margin than that run shows.
      - 14.15 to 31.20
      - 29.40 to 51.35
 
+With the logic of note 6.9 and the DAC levels of note 7.9 the worst spur
+read -30.40, -29.95 and -31.31 dBc at tt, ss and ff (bench ``model`` on the
+working tree of 07:17 UTC, 22 December 2026), so row frac_spur is missed at
+ss and pending. The worst tones still come from the bang-bang limit cycle.
+The long sweep of note 7.10 replaced the low-bit sweep above.
+
 7.6 Model agreement
 -------------------
 
@@ -2447,7 +2676,9 @@ settling run's own fits of the ring, the DTC at the loop's codes and the
 detector's trip. The twin takes the run's decisions and repeats the RTL's
 fine words exactly (0 mismatches at every corner), so the difference lies in
 the analog model. The model's free settling from the same step is printed
-beside it. In CI the row is met at tt and missed at ss and ff.
+beside it. In the CI of revision 1c0d207 the row was met at tt and missed at
+ss and ff, and with the five gears of note 4.14 it is missed at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -2476,6 +2707,10 @@ beside it. In CI the row is met at tt and missed at ss and ff.
      - 14.54, 60
      - 155.36, 34
      - 27.37, 0
+   * - Five gears, scratch runs of note 4.14, agreement (%) and locked cycles
+     - 22.39, 93
+     - 104.91, 83
+     - 30.08, 190
 
 The tt run of attempt 3 is that of attempt 2, which ran on the DTC circuit
 while the changes of note 7.2 were being made, not on the final one. The CI run at tt held 60
@@ -2495,15 +2730,19 @@ dynamic DAC level under switching is not modelled yet.
 7.7 No lock flag at N.F = 18.0
 ------------------------------
 
-The model bench's run at N.F = 18.0 for the detector's error trains the DTC
-gain and tracks in gear 3 at tt, but the lock rule of note 6.2 never asserts
-lock within 10,000 cycles, while N.F = 18.0 + 1/65536 locks at cycle 4,646.
-At ss and ff the same run locks at cycles 3,974 and 3,206.
-With a zero residue the damped modulator's wander gives a run of 16 equal
-signs in every 256-cycle window. The bench takes gear 3 with the gain trained
-as the state for the noise estimate and prints the lock cycle (-1). Integer
-ratios are in the product's range, so the lock rule is listed under
-lock_rule_wander.
+The model bench's run at N.F = 18.0 for the detector's error trained the DTC
+gain and tracked in gear 3 at tt, but the lock rule of note 6.2 never
+asserted lock within 10,000 cycles, while N.F = 18.0 + 1/65536 locked at
+cycle 4,646. At ss and ff the same run locked at cycles 3,974 and 3,206.
+With a zero residue the damped modulator's wander gave a run of 16 equal
+signs in every 256-cycle window. The bench took gear 3 with the gain trained
+as the state for the noise estimate and printed the lock cycle (-1), and the
+lock rule was listed under lock_rule_wander. The lock rule of note 6.9
+replaced it, and the row left the pending list. The logic bench cases
+cold_start_9_0 and cold_start_18_0 and the twin's test
+``test_cold_start_locks_at_the_integer_ends`` now require lock at both
+integer ends, and the robustness sweep of note 6.9 includes N.F = 9.0 and
+18.0 at every corner.
 
 7.8 CPU of the benches
 ----------------------
@@ -2521,3 +2760,90 @@ HOME, 2,870 s, every bench side by side on 8 cores) the run on transistors
 alone gave the same figures for 1,458.5, 1,533.4 and 1,503.6 CPU s, the model
 bench took 784.2, 796.8 and 991.7 CPU s, the settling run 445.3, 421.9 and
 657.0 CPU s, and a DTC bench run 321 to 499 CPU s, at tt, ss and ff.
+
+7.9 DAC code levels in the model and bench run time
+---------------------------------------------------
+
+The model first took VREG as a straight line through the DAC's levels at codes
+4 and 59. The loop moves the DAC code across binary carries whenever the lock
+word lies near a code boundary, so the model bench now simulates at its corner
+a level deck of the bias, DAC, filter and LDO loaded by the fitted ring
+current, which holds each of the 64 codes without and then with the dither
+unit. The model takes the simulated level at each code (``dac_level_v``) and
+the step of the dither unit at that code (``dac_dither_v``). In units of the
+mean step over codes 4 to 59, the 31-to-32 carry is 0.9115 LSB and the dither
+unit 1.0188 LSB at ss. The levels enter every model run, the fractional spur
+of note 7.5, the low-bit sweep of note 7.10 and the robustness sweep of note
+6.9 among them.
+
+The benches do not keep half their time-outs, and the sign-off's CPU
+demand is above 300 CPU minutes. On a loaded machine, in runs of 22 December
+2026, the run on transistors alone took 3,677 CPU s at tt (2,682 s of it in
+its closed run of 91,013 time points), the settling run 1,711 to 2,291 CPU s
+a corner for its 300 cycles, the model bench 1,847 to 2,490 CPU s, a DTC
+bench run 986 CPU s and the divider bench 853 CPU s. The time-outs were
+raised in revision eb94b5b to 90 minutes for the run on transistors alone,
+80 for the model bench, 75 for the settling run and the tuning bench, 50 for
+the DTC bench and 45 for the divider bench. Two cuts were tried for speed
+and not taken, because each moved the figures: breakpoints in the DTC's
+delay windows, and a looser tuning sweep. CI prints the sign-off's CPU time
+and the wall time of each bench's longest run as a share of its time-out.
+This stays pending as bench_budgets.
+
+7.10 Long low-bit sweep
+-----------------------
+
+The sweep of note 7.5 took 8 windows of 20 cycles at each word, and its 64
+values were samples of a window-to-window spread. The model bench now locks
+at N.F = 17.25, offsets the ring so that the lock point walks 2 fine LSB at
+a time through 64 low-bit values about its lock word and the fine words
+2044 to 2051 next to the DAC's major carry, and holds each word for 1,024
+locked cycles. Every 20-cycle window of each record is measured, and the
+worst gives row model_tie (at most 32 ps). A word at which lock is lost
+prints no TIE, and the sweep goes on after the logic locks again.
+
+At tt the worst window reads 44.60 ps (bench ``model`` on the working tree of
+07:17 UTC, 22 December 2026). At ss and ff this first version of the sweep
+lost lock where the lock point crosses the DAC's 31-to-32 carry, so the row
+printed no figure there. Scratch sweeps on the parameters of those runs gave
+about 34 ps at ss and 58 ps at ff, with two losses each. Row model_tie stays
+pending, and at ff the model's worst window lies above the 40 ps of row
+det_jitter as well (pending as low_bit_jitter).
+
+7.11 Short DTC bench at the bit-5 carry
+---------------------------------------
+
+The planted DTC fault (``tests/faults/dtc_bit5_units.patch``, note 7.3)
+reran the 530-cycle DTC bench at three corners after every other run and
+took 1,053 s of CI's wall time. A bench ``dtccarry`` now times fine codes 0,
+31, 32 and 63 at every tap in 32 cycles of the same fixture, and prints
+``fine_ratio`` and the DNL at the bit-5 carry (``carry_dnl_lsb``, in units
+of the tap's mean fine LSB). It took 24 CPU s at tt in a scratch run of 22
+December 2026 on the schematic. The project's row dtc_carry_dnl holds the
+worst tap's DNL at that carry to at most 1.0 LSB, and the planted fault is
+now aimed at it (note 7.3).
+
+The short bench also showed a delay that depends on the code write. The
+figures below are from scratch runs of 22 December 2026 on the schematic.
+In the short bench every delay of tap t came out about 23 + 20 t ps later
+than in the 530-cycle table bench. Tap 0 at code (0, 0) in the very first
+cycle read 1,288.7 ps against 1,265.9 ps, with identical stimulus up to the
+code write. A run of the table bench's own first 72 codes with a short stop
+time reproduced the table to 0.1 ps, so the short stop time is not the
+cause. The only difference in the first cycle is the next code, written
+1 ns after the rising reference edge while the DTC's edge is still in its
+chain, and 5 code bits change in the short bench against one in the table
+bench. This points to a delay that depends on the code written during the
+edge's flight, through kickback into the code latches, whose low level no
+keeper holds. The table bench, whose code changes by one fine LSB a cycle,
+hardly sees it, but in the loop the code jumps by a quarter of the range a
+cycle at N.F = 17.25. The cause inside the code latches and its fix are
+listed as dtc_code_write_kickback.
+
+The same 32 codes with the code written 6 ns after the rising edge, when
+every edge has left the chain and before the falling edge loads the latches,
+read 1,265.8, 1,655.4, 2,045.0, 2,436.7, 2,832.9, 3,225.3, 3,618.2 and
+4,013.8 ps at fine 0 of taps 0 to 7, within 1.1 ps of the table bench, and
+a fine cover of 1.6044 against the table bench's 1.6047. The write during
+the edge's flight is therefore the cause. The mechanism inside the latches
+was not traced.

@@ -12,8 +12,13 @@ raised five cases against the fixed plan, which are entered as findings 13 to 17
 The first closed loop was then reviewed by reading its netlists, benches, logic
 and notes, by a DC sweep of the tuning path against the supply and by a rerun of
 the behavioural bring-up. Its findings R1 to R11 are given in section 2. The
-last column of each table names the test or run that covers each finding, or
-says that none covers it yet.
+landing of the corner benches, the logic and the model was reviewed next
+(findings C1 to C5, section 3), and the plan revised after it once more
+(findings P1 to P5, section 4). Sections 3 and 4 hold the findings that the
+logic, the model and the benches as built answer (C1, C2, C3, C5, P1 and P5).
+Findings C4 and P2 to P4, on the start-up sequence, LMS training, the relock
+budget and standby, are not entered yet. The last column of each table names
+the test or run that covers each finding, or says that none covers it yet.
 
 The findings are listed in the following table.
 
@@ -32,7 +37,8 @@ The findings are listed in the following table.
        never locks.
      - high
      - Three gears (32 and 2, 8 and 1/2, 2 and 1/64) with Ki times latency at
-       most Kp/4. The divider restarts from the DTC output at hand-over.
+       most Kp/4, since replaced by five gears (finding C1). The divider
+       restarts from the DTC output at hand-over.
      - RTL loop testbench, case of one DAC unit of preset error (``rtl/tb``);
        transistor loop at tt; logic bench cold-start cases and the model
        bench's cold lock and relock at every corner.
@@ -57,26 +63,27 @@ The findings are listed in the following table.
      - Sparse dither. Low bits near 0 or 63 give lone 56.9 ps phase steps
        inside the loop bandwidth, 45 to 50 ps peak to peak.
      - high
-     - The fine word is offset by +16 and -16 LSB on alternate cycles, the DAC
-       code is delayed to match, and the integrator is clamped 16 LSB inside
-       its rails.
+     - The fine word is offset on alternate cycles, now by +24 and -24 LSB
+       and only while its low bits lie near the unit's edges (finding C2),
+       and the integrator is clamped 16 LSB inside its rails.
      - RTL loop testbench checks the clamps and dither activity. Bench
-       ``model`` prints the peak-to-peak TIE at each of the 64 low-bit values
-       of the fine word at every corner.
+       ``model`` gives the worst 20-cycle TIE over long records at each of
+       the 64 low-bit values of the fine word at every corner (row
+       ``model_tie``, pending).
    * - 5
      - Deterministic-jitter budget does not close at four cycles of latency.
      - high
      - The sign is captured on the falling edge, which brings the latency to
        about three cycles.
-     - Transistor loop at tt (TIE figure).
+     - Bench ``locked`` at tt, ss and ff (row ``det_jitter``).
    * - 6
      - Divider modulus races the rising-edge logic at ff, so N+1 is lost.
      - high
      - The modulus is launched on the falling reference edge one cycle ahead
        and retimed on the divider's own output edge.
      - RTL loop testbench (modulus never changes within 3 ns of a divider
-       edge); divider bench; transistor loop at tt. The ff loop is not
-       designed yet.
+       edge); divider bench; benches ``loop`` and ``locked`` at tt, ss and
+       ff (rows ``lock_corners`` and ``det_jitter``).
    * - 7
      - DTC code loaded on the falling reference edge glitches the 8-to-1 mux
        while the edge is still in the chain.
@@ -99,8 +106,8 @@ The findings are listed in the following table.
      - high
      - The DTC is sized at the short corner, and span and fine cover are held
        at every corner.
-     - DTC block bench at tt, ss and ff. The DTC bench in signoff is not built
-       yet.
+     - DTC bench in signoff at tt, ss and ff (rows ``dtc_span`` and
+       ``dtc_fine_cover``).
    * - 10
      - Random-jitter budget assumed a bang-bang gain that the ring's own noise
        rules out.
@@ -136,10 +143,15 @@ The findings are listed in the following table.
      - Loss of lock trips on 32 equal signs after a small supply step and
        restarts the band search under a running core.
      - high
-     - 32 equal signs return the filter to gear 2 and keep band and code. The
-       search restarts only on repeated count errors or a clamped integrator.
-     - Logic bench cases sign_run_returns_gear_2 and supply_step_locked
-       (a 1,500 ppm step while locked keeps band and code).
+     - 32 equal signs in the last gear return the filter one gear and keep
+       band and code. Since finding C3 a run that goes on to 64 after that
+       drop is a loss of lock, as are a count off by 2 and a clamped
+       integrator.
+     - Logic bench cases sign_run_returns_one_gear and supply_step_locked
+       (a 150 ppm step while locked keeps band and code). A step of about
+       300 ppm or more, which a 50 mV supply step can make, is now a loss of
+       lock and a whole search (case frequency_step_loses_lock, pending as
+       supply_step_relock).
    * - 15
      - The 50 kHz bias filter cannot settle in the 3 us allowed before the
        band search. Settling to one DAC unit takes about 19 us.
@@ -255,8 +267,11 @@ The findings on the first closed loop are listed in the following table.
      - Bench ``locked`` in CI at tt, ss and ff, which prints its start
        error, its closed run's mean frequency, its figures and its CPU
        time. ``det_jitter`` was missed at tt and ff with the double-zero
-       modulator (design notes, section 5.5) and is met at every corner with
-       the damped one (section 6.7).
+       modulator (design notes, section 5.5) and met at every corner with
+       the damped one and the three-gear logic (section 6.7, and the CI of
+       revision 1c0d207). No recorded run holds its figures with the
+       five-gear logic yet, and in the CI run of revision eb94b5b the bench
+       stopped at ff (section 5.6).
    * - R9
      - The detector trips 26 to 47 ps off zero, so a window about zero fails a
        correct loop.
@@ -271,8 +286,9 @@ The findings on the first closed loop are listed in the following table.
      - medium
      - The model is driven by the settling run's own detector decisions,
        which the settling run writes to its run folder.
-     - Not covered yet. The model is not built (row ``model_agreement``
-       pending).
+     - Bench ``loop`` at tt, ss and ff (row ``model_agreement``). Pending:
+       22.39, 104.91 and 30.08 % with the five-gear logic (design notes,
+       sections 4.14 and 7.6).
    * - R11
      - A tuning bench with ideal supplies for the LDO, ring or bias cannot
        fail on their paths, and the pushing target was set at tt's gain.
@@ -281,3 +297,191 @@ The findings on the first closed loop are listed in the following table.
        shifter, and the target is set at ff.
      - Tuning bench at ff (row ``supply_pushing``).
 
+
+3. Review of the corners landing
+================================
+
+The landing of the two-run lock, the logic and model and the corner benches
+was reviewed by reading the logic's filter, modulator, lock detector and
+sequencer, the DAC, bias and LDO netlists, the loop benches and the pending
+list, by a DC sweep of the bias, DAC and LDO against the supply at every
+corner, by an open-loop estimate of the dither's TIE, and by runs of the
+model on cases that its bench did not run. The findings that the logic as
+built answers are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Gear 3 could not hold the error that gear 2 handed it. A balanced
+       window allowed 8 of 32 signs alike, so gear 2 (Kp 8) could hand on
+       2 fine LSB of frequency error, gear 3's whole proportional step. The
+       integrator entered at its own mean without the proportional part,
+       gear 3's Ki of 1/64 LSB a cycle needed about 64 cycles an LSB, and
+       the drop to gear 2 was armed only after lock. The settling run held
+       0 locked cycles at ff, and at tt and ss its outcome changed with
+       small changes of the start.
+     - high
+     - Five gears, Kp 32, 16, 8, 4 and 2 fine LSB and Ki 112, 56, 28, 14
+       and 4 in 1/64 fine LSB a cycle, with Ki times D at most Kp/4 in
+       every gear for a latency D up to 4.57 cycles. A window shifts the
+       gear when its sign sum lies within +-4 of 32, with three or more
+       zero crossings on the sequencer's path, and the integrator enters
+       each gear at the window mean of the whole fine word. A run of 32
+       equal signs in the last gear drops one gear whether or not lock is
+       asserted (design notes, section 6.9).
+     - The filter in ``rtl/pi_filter.sv`` and its twin in
+       ``kazclk/twin.py``, by the tests
+       ``test_balance_is_four_of_thirty_two``,
+       ``test_shift_enters_at_the_mean_of_the_whole_word``,
+       ``test_drop_returns_one_gear`` and
+       ``test_gain_table_is_damped_at_the_longest_latency``
+       (``tests/test_twin.py``) and
+       ``test_rtl_and_twin_agree_on_the_shared_case``
+       (``tests/test_twin_rtl.py``); the RTL loop testbench's check of the
+       entry at every shift; the lock detector testbench's drops in and out
+       of lock; logic bench case sign_run_returns_one_gear; the model
+       bench's printed loop latency and Ki times D margin of every gear at
+       its corner (``test_gain_margins``); the settling run at tt, ss and
+       ff (rows ``lock_typical`` and ``lock_corners``); the model's
+       robustness sweep, ``kazclk/robust.py`` (row
+       ``model_lock_failures``). Pending: ``lock_corners`` at ss, where
+       gear 5 held 10 cycles (design notes, section 4.14). No recorded run
+       holds a figure of ``model_lock_failures`` yet.
+   * - C2
+     - Two modulators. The settling run selected the double zero through a
+       register bit, and the double zero overloads its one unit. The
+       product's damped choice never locked through the gears on the
+       transistor core, so the one acquisition on transistors was shown in
+       a mode that the chip does not ship. The dither's open-loop worst
+       20-cycle TIE was 0.83 to 1.04 units (about 46 to 57 ps) at 6.2 MHz
+       poles.
+     - high
+     - One second-order modulator on the six low bits,
+       v = L + floor((3 e1 - e2) / 2) with the unit on when v >= 32, drives
+       one extra DAC unit on every path. The +-24 LSB alternation acts
+       only near the unit's edges. The register bit DOUBLE_ZERO and the
+       damped choice were removed, and every bench runs this modulator.
+       The model takes the DAC's simulated level at each code.
+     - ``rtl/dsm.sv``, the one modulator, and the twin's modulator (tests
+       ``test_modulator_errors_stay_within_one_unit_at_every_low_bit`` and
+       ``test_modulator_mean_is_the_word_less_the_floor``); the model
+       bench's long low-bit sweep (``low_bit_sweep`` in ``kazclk/spur.py``,
+       row ``model_tie``, at most 32 ps at every corner); the DAC's
+       simulated code levels in the model (``dac_level_v`` and
+       ``dac_dither_v``, tests ``test_levels_replace_the_line`` and
+       ``test_level_deck_steps_every_code_and_the_dither_unit``); the
+       settling run with this modulator (row ``lock_corners``). Pending:
+       ``model_tie`` reads 44.60 ps at tt, and at ss and ff the sweep lost
+       lock at the DAC's 31-to-32 carry (design notes, section 7.10).
+   * - C3
+     - The lock flag never rose at an integer ratio. The rule of no run of
+       16 equal signs in the count window rejected ordinary tracking,
+       because the modulator's wander makes such runs. At tt the model
+       granted no lock within 10,000 cycles at N.F = 18.0 and delayed lock
+       at ss. A standby entered during a search after a loss of lock woke
+       with a half-searched band.
+     - high
+     - Lock is the last gear, LMS trained, a 256-cycle divider count of
+       256 +-1 from the entry into the last gear, and each 64-cycle sign
+       sum within +-24. Lock is lost on a run of 64 equal signs after a
+       gear drop, a count off by 2 or more, or the integrator at its clamp.
+       A loss clears the calibrated state.
+     - ``rtl/lock_detector.sv`` with its testbench
+       ``rtl/tb/lock_detector_tb.sv`` (part sum beyond 24, window restarted
+       on leaving the last gear, counts off by 1 and 2, a run of 64 after
+       the drop); the twin's tests
+       ``test_cold_start_locks_at_the_integer_ends`` and
+       ``test_loss_of_lock_clears_the_calibration``; the shared case of
+       ``tests/test_twin_rtl.py``, which ends with a standby in the search
+       after a loss; logic bench cases cold_start_9_0, cold_start_18_0 and
+       standby_in_search_after_loss; row ``model_lock_failures``, whose
+       ratios include 9.0 and 18.0. No recorded run holds a figure of
+       ``model_lock_failures`` yet. The loss rule makes a ring step of about
+       300 ppm in lock a loss of lock and a whole search (pending as
+       ``supply_step_relock``).
+   * - C5
+     - The jitter row was measured in a best-case window. The run on
+       transistors alone starts within 1 ps of the trip point and 0.25 LSB
+       of lock with the modulator fresh, and its 25 cycles end before the
+       dither's wander builds up. It read 34.11 ps at ff, while the model's
+       worst 20-cycle window at N.F = 17.25 read 51.35 ps there.
+     - high
+     - Row ``det_jitter`` stays the transistor run's own window. The model,
+       replayed with that run's logic pins from its start state, must agree
+       with it within 8 ps over the same window, and the model's worst
+       window over the long low-bit sweep must be at most 32 ps.
+     - Bench ``locked`` with its model replay (``kazclk/replay.py``,
+       figures ``replay_tie_ps`` and ``replay_difference_ps``, tests in
+       ``tests/test_replay.py``); row ``model_tie``. Pending: the replay
+       difference has no row yet and was 2.45 ps at tt with the three-gear
+       logic in a scratch run (``replay_difference``), and ``model_tie`` is
+       missed.
+
+4. Review of the revised plan
+=============================
+
+The plan's sections on the loop, calibration, budgets and verification were
+revised after the review of section 3 and read once more, for faults that
+the revision itself brought in. Each finding was checked against the plan's
+own numbers, and some against a rough discrete-time sum of the last gear or
+an operating point of a switch's leakage. The findings that the logic and
+the model as built answer are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The three-level dither suggested for C2 fails near even codes. Its
+       windows always end at an even code, so a word near one overloads the
+       modulator or carries as the proportional step crosses the edge. In
+       a noiseless sum 32 of 128 words exceeded 32 ps at 6.2 MHz (worst
+       64 ps). It also dithers two units with seven bits, not the one unit
+       with six bits that the specification asks for.
+     - high
+     - Not taken. The product keeps one dithered unit with the
+       second-order modulator of C2. The model takes the DAC's simulated
+       level at each of the 64 codes and its dither unit at that code, and
+       the low-bit sweep includes the fine words 2044 to 2051 next to the
+       major carry.
+     - The model's DAC code levels (``dac_level_v``, ``dac_dither_v``) and
+       the carry words of the low-bit sweep at every corner (row
+       ``model_tie``). Pending: at ss and ff the sweep lost lock where the
+       lock point crosses the 31-to-32 carry, which is 0.9115 LSB with a
+       dither unit of 1.0188 LSB at ss (design notes, sections 7.9 and
+       7.10).
+   * - P5
+     - The run on transistors alone cannot be steered into the model's
+       worst window. In a sum of the last gear a 1 ps change of the
+       decision point changed the decisions within 1 to 13 cycles, and the
+       model's and the transistor's lock words differ by several LSB.
+       Halving Kp each gear with the +-8 balance rule left no room for
+       ripple, and at 5 MHz poles D reaches 4.2 cycles, where the Ki times
+       D rule broke.
+     - high
+     - The row stays the transistor run's window, with the replay
+       difference and the model's worst window beside it (C5). The balance
+       rule is +-4 of 32. D is measured at each corner and the gains hold
+       Ki times D at most Kp/4 up to 4.57 cycles. The last gear's Ki is
+       4/64 = 1/16 LSB a cycle.
+     - The replay difference of bench ``locked`` (pending as
+       ``replay_difference``); row ``model_tie``; the model bench's printed
+       ``loop_latency_cycles`` and ``ki_d_margin_min_lsb`` at every corner
+       (tests ``test_latency_of_a_double_real_pole`` and
+       ``test_gain_margins`` in ``tests/test_model.py``); the twin's tests
+       ``test_balance_is_four_of_thirty_two`` and
+       ``test_gain_table_is_damped_at_the_longest_latency``; the
+       robustness sweep (row ``model_lock_failures``, no recorded figure
+       yet).

@@ -202,7 +202,7 @@ async def out_of_reach_high(dut):
     await out_of_reach(dut, "out_of_reach_high", 30.0, 15, CODES[1])
 
 
-# At tt the model's band 15 reaches 1,500 MHz near code 58, and 1,550 MHz
+# At tt the model's band 15 reaches 1,500 MHz near code 57, and 1,550 MHz
 # lies above the top band at code 63.
 @cocotb.test()
 async def out_of_reach_above_top_band(dut):

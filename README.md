@@ -5,8 +5,9 @@ many-core accelerator. A 50 MHz reference locks a three-stage ring oscillator
 from 450 to 900 MHz, and a post-divider of 1, 2, 4 or 8 gives 56.25 to
 900 MHz. N.F runs from 9.0 to 18.0 with a 16-bit fraction. The loop is a
 bang-bang PLL whose digital-to-time converter (DTC) cancels the fractional
-residue, and whose 12-bit fine tuning word is a 6-bit DAC plus one extra unit
-dithered by a second-order delta-sigma modulator at 50 MHz.
+residue. Its 12-bit fine tuning word is a 6-bit DAC code plus one extra DAC
+unit, which a second-order delta-sigma modulator dithers at 50 MHz with the
+word's six low bits.
 
 ## 1. Block diagram
 
@@ -25,101 +26,162 @@ Each analog block is one hand-written ngspice subcircuit in `circuits/`, and
 `circuits/kazclk.sp` connects them with the kit buffers that carry every logic
 output into the analog blocks. The DAC's reference has no path from the
 supply: a flat level times a resistor ratio plus the DAC current into the
-same output resistor. The logic is synthesisable SystemVerilog in `rtl/`,
-with its register map in `doc/registers.rst`. It starts the loop itself: bias
-and LDO waits, a binary band search and a counting DAC search by divider-edge
-counts, LMS training of the DTC gain, bang-bang lock through three gears, lock
-and loss-of-lock detection, and standby and wake. The phase-domain model
-(`kazclk/model.py`), its Python twin of the logic (`kazclk/twin.py`),
-the measurement code and the loop benches are in `kazclk/`.
+same output resistor. The logic is synthesisable SystemVerilog in `rtl/`. It
+starts the loop itself: bias and LDO waits, a binary band search and a
+counting DAC search by divider-edge counts, LMS training of the DTC gain,
+bang-bang lock through five gears, lock and loss-of-lock detection, and
+standby and wake. The register map, the gear table, the modulator and the
+lock rules are given in the logic registers document. The phase-domain model
+(`kazclk/model.py`), its Python twin of the logic (`kazclk/twin.py`), the
+measurement code and the loop benches are in `kazclk/`.
 
-## 2. Results
+## 2. Loop technique
+
+The proportional-integral bang-bang filter closes in gear 1 with its
+integrator preset to the searched DAC code, and sums the detector's signs over
+windows of 32 cycles. A window is balanced when its sign sum lies within +-4
+of 32 and the sign changed at least three times in it (on the manual path,
+which the transistor benches drive, the sign sum alone decides). A balanced
+window moves the filter one gear on, and the integrator enters the next gear
+at the window's mean of the whole fine word, integral and proportional parts
+together, which over a balanced window is the lock word. The five gears are
+listed in the following table.
+
+| Gear | Kp (fine LSB) | Ki (1/64 fine LSB a cycle) | Use |
+|---|---|---|---|
+| 1 | 32 | 112 | acquisition from up to one DAC unit of error |
+| 2 | 16 | 56 | settling |
+| 3 | 8 | 28 | settling |
+| 4 | 4 | 14 | settling, and the return from the last gear |
+| 5 | 2 | 4 | tracking |
+
+Ki times the loop latency D stays at most Kp/4 in every gear for D up to
+4.57 cycles. D is 3 to 4.2 cycles over DAC filter poles of 5 to 8 MHz, and
+the model bench prints it at its corner with the margin of each gear. A
+balanced window leaves at most a quarter of the next gear's Kp as frequency
+error, because Kp halves each gear. A run of 32 equal signs in the last gear
+steps the filter back to gear 4, whether or not lock is asserted.
+
+The six high bits of the fine word are the DAC code, and the six low bits L
+drive one extra DAC unit through one second-order modulator. With e1 and e2
+its last two errors, it forms `v = L + floor((3 e1 - e2) / 2)` and turns the
+unit on when `v >= 32`. Its noise transfer is `(1 - z^-1)(1 - z^-1/2)`, and
+its errors stay within one unit. Near the unit's edges, where the
+integrator's low bits lie below 12 or above 51, the word is offset by +24
+and -24 LSB on alternate cycles so that the unit does not emit lone pulses.
+The offset is turned off again when the low bits lie between 20 and 43. No
+register selects another transfer. The DOUBLE_ZERO register bit and the
+damped choice of earlier revisions were removed, and every bench runs this
+modulator, the settling run and the run on transistors alone included.
+
+Lock is asserted when the filter is in the last gear, LMS has trained, a
+256-cycle count of divider edges from the entry into the last gear reads
+256 +-1, and the sign sum of each 64-cycle part of that window lies within
++-24. Lock is lost on a run of equal signs that goes on to 64 after the gear
+drop, on a count off by 2 or more, or with the integrator at its clamp. A
+loss restarts the band search and clears the calibrated state, so a standby
+entered during that search wakes through a whole search. A step of the ring
+frequency of about 300 ppm or more in lock therefore ends in a loss of lock
+and a whole search (pending as supply_step_relock). The reasons for these
+rules are in the design notes (6.9) and the design review (sections 3 and 4).
+
+## 3. Results
 
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
-table below gives the rows that have a bench, each with the run that made it
-and its source. Every figure is from one `.ci/run` on a fresh clone of
-revision 1c0d207 with an empty HOME, that is
-`signoff run signoff/kazclk.toml`, which ended SIGNOFF OPEN in 2,870 s with
-17 of 29 rows passed and both planted faults caught. The design notes
-section in brackets gives the setup of each run. No layout has been drawn
-yet, so every figure comes from the schematic or from the model on
-schematic block simulations.
+table below is the state of the last recorded runs, one line for each limit
+row that has a bench. The logic, the model and the benches changed in
+revisions fba208c to 71b1706, so the figures come from several runs, and
+each line names its own. Figures from the CI of revision 1c0d207 (`.ci/run`
+on a fresh clone with an empty HOME, SIGNOFF OPEN in 2,870 s) were made with
+the earlier logic of three gears and the damped modulator wherever the logic
+takes part. The design notes section in brackets gives the setup of each
+run. No layout has been drawn yet, so every figure comes from the schematic
+or from the model on schematic block simulations.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59 (7.1) | schematic |
-| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench (7.1) | schematic |
-| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench (7.1) | schematic |
-| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench (3.5.9) | schematic |
-| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes (7.2) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench (7.2) | schematic |
-| dtc_inl | at most 12 ps | 6.95, samples 9.07 to 19.00 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt (7.2) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states (3.2) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states (3.2) | schematic |
-| lock_typical, lock_corners | at least 20 locked cycles | 60 | 34 | 0 (pending) | settling run, double-zero modulator (4.3, 6.7) | transistor core, behavioural ring and divider fitted to schematic benches |
-| model_agreement | at most 20 % | 14.54 | 155.36 (pending) | 27.37 (pending) | settling run against the model driven by its decisions (7.6) | as the settling run, and the model |
-| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone (5.3, 7.8) | schematic, whole deck |
-| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone (5.3, 7.8) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 21.36 | 15.91 | 34.11 | run on transistors alone (5.3, 7.8) | schematic, whole deck |
-| ref_spur | at most -32 dBc | -61.01 | -56.23 | -59.29 | run on transistors alone (5.3, 7.8) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -30.52 | -30.28 | -32.65 | model bench, 16 fraction words (7.5) | model with the schematic DTC's table, not yet the extracted layout's |
-| random_jitter | at most 18 ps rms | 13.07 | 11.81 | 14.61 | model bench at 900 MHz (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
-| cold_lock | at most 50 us | 67.32 (pending) | 87.80 (pending) | 64.76 (pending) | model bench (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
-| relock | at most 20 us | 31.88 (pending) | 36.36 (pending) | 33.16 (pending) | model bench, ring 1 % off at wake (6.8) | as cold_lock |
-| logic_bench | 0 failed checks | 0 | | | logic bench, 18 cases, one run (6) | RTL in Icarus around the model at tt |
-| logic_reset | 0 unknown outputs | 0 | | | reset test, one run (6) | RTL in Icarus |
+| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59, CI of 1c0d207 (7.1) | schematic |
+| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench, CI of 1c0d207 (7.1) | schematic |
+| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench, CI of 1c0d207 (7.1) | schematic |
+| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI of 1c0d207 (3.5.9) | schematic |
+| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes, CI of 1c0d207 (7.2) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench, CI of 1c0d207 (7.2) | schematic |
+| dtc_inl | at most 12 ps | 6.95, samples 9.07 to 19.00 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt, CI of 1c0d207 (7.2) | schematic |
+| dtc_carry_dnl | at most 1.0 LSB | not recorded | not recorded | not recorded | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, no recorded run yet (7.11) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of 1c0d207 (3.2) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of 1c0d207 (3.2) | schematic |
+| lock_typical | at least 20 locked cycles at tt | 93 | | | settling run, five gears, 300 cycles, scratch run of bench `loop` on the working tree of 07:41 UTC, 22 December 2026 (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
+| lock_corners | at least 20 locked cycles | 93 | 83, 10 in gear 5 (pending) | 190 | as lock_typical, three corners (4.14) | as lock_typical |
+| model_agreement | at most 20 % | 22.39 (pending) | 104.91 (pending) | 30.08 (pending) | settling run against the model driven by its decisions, the runs of lock_corners (4.14, 7.6) | as lock_typical, and the model |
+| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, three-gear logic, CI of 1c0d207 (5.3, 7.8) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, three-gear logic, CI of 1c0d207 (5.3, 7.8) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 21.36 | 15.91 | 34.11 | run on transistors alone, three-gear logic, CI of 1c0d207 (5.3, 7.8) | schematic, whole deck |
+| ref_spur | at most -32 dBc | -61.01 | -56.23 | -59.29 | run on transistors alone, three-gear logic, CI of 1c0d207 (5.3, 7.8) | schematic, whole deck |
+| frac_spur | at most -30 dBc | -30.40 | -29.95 (pending) | -31.31 | model bench, 16 fraction words, five gears, bench `model` on the working tree of 07:17 UTC, 22 December 2026 (7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| frac_spur_stretch | at most -35 dBc | -30.40 | -29.95 | -31.31 | as frac_spur (7.5) | as frac_spur |
+| random_jitter | at most 18 ps rms | 13.07 | 11.81 | 14.61 | model bench at 900 MHz, three-gear logic, CI of 1c0d207 (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| random_jitter_stretch | at most 14 ps rms | 13.07 | 11.81 | 14.61 | as random_jitter (7.4) | as random_jitter |
+| cold_lock | at most 50 us | 68.60 (pending) | 73.72 (pending) | 69.88 (pending) | model bench, five gears, bench `model` on the working tree of 07:17 UTC (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
+| relock | at most 20 us | 29.32 (pending) | 35.72 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, as cold_lock (6.8) | as cold_lock |
+| model_tie | at most 32 ps | 44.60 (pending) | not printed, lock lost in the sweep, about 34 in a scratch sweep (pending) | not printed, lock lost in the sweep, about 58 in a scratch sweep (pending) | long low-bit sweep, bench `model` on the working tree of 07:17 UTC, and scratch sweeps on its parameters (7.10) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | not recorded | not recorded | not recorded | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, no recorded run yet (6.9) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 5, all in case out_of_reach_high (listed since) | | | logic bench of revision eb94b5b, 20 cases (6.10) | RTL in Icarus around the model at tt |
+| logic_reset | 0 unknown outputs | 0 | | | reset test, CI of 1c0d207 (6) | RTL in Icarus |
 
-The stretch rows are printed and gate nothing: the fractional spur misses
--35 dBc at every corner, and random jitter meets 14 ps at tt and ss but not
-at ff (14.61 ps). The plots in `doc/plots/` were drawn from that CI run:
-`tuning_curves.png` (`make plot-tuning`), `phase_noise_tt.png`
-(`make plot-noise`, an estimate) and `low_bit_jitter_tt.png`
-(`make plot-spur`, the model's TIE at each of the 64 low-bit values and the
-spur of each fraction word).
-
-The schematics carry junction areas and estimated wire loads. The settling
-run keeps every other block on transistors and fits its ring and divider at
-the corner, inside the run, to schematic benches. Its outcome at ss and ff
-is not robust: earlier revisions held 6 and 125 locked cycles there, and at
-ff it now enters gear 3 a few fine LSB from the lock word and holds none
-(design notes 4.3). It selects the double-zero dither modulator, because
-with the product's damped one it does not lock at tt either (design notes
-6.7). The run on transistors alone reads the ring at a still DAC code to
-find the lock word, settles VREG at that word and starts its closed run
-within 1 ps of the detector's trip point at every corner; every corner then
-holds 25 locked cycles with no count or sign error. Its TIE was 56 ps at tt
-with the double-zero modulator and 28 ps with the damped one, and is 21 ps
-with the DTC of design notes 7.2.
-
-The model bench simulates the block figures it needs at its corner (DAC
-window, the DTC's whole delay table, ring at every band, detector trip point,
-the start-up of bias, DAC and LDO, and the noise of the ring, the VREG path
-and the reference-side blocks) and runs the model with the twin of the logic,
-whose cycle-by-cycle agreement with the RTL is tested on one shared case. Its
-cold lock and relock miss their limits at every corner, because the waits that
-VREG needs and LMS training exceed the plan's budget (design notes 6.8).
+The stretch rows gate nothing. The fractional spur misses -35 dBc at every
+corner, and random jitter meets 14 ps at tt and ss but not at ff. The plots
+in `doc/plots/` name their runs. `tuning_curves.png` (`make plot-tuning`),
+`phase_noise_tt.png` (`make plot-noise`, an estimate) and
+`low_bit_jitter_tt.png` (`make plot-spur`, the short low-bit sweep of the
+three-gear logic, design notes 7.5) were drawn from the CI run of revision
+1c0d207. The lock transient of the settling run at tt,
+`lock_transient_tt.png` (`make plot-lock`), is from revision 87a0583 with
+three gears and the double-zero modulator (68 locked cycles). The TIE of the
+run on transistors alone at tt, `tie_locked_tt.png` (`make plot-tie`), is from
+the CI run of revision f3f5b74 with three gears and the damped modulator.
 
 The loop is checked in the two runs that the specification allows in place
 of one acquisition on transistors:
 
 - the settling run (bench `loop`) keeps the reference buffer, DTC, detector,
   bias, DAC, filter and LDO on transistors and closes the loop at
-  N.F = 17.25 around a ring and divider fitted on transistors at its corner,
-  from a 200 ps phase step through the three gears;
+  N.F = 17.25 around a ring and divider fitted on transistors at its corner.
+  It starts from a phase step of 100 to 300 ps, runs 300 cycles through the
+  five gears and fails when the last gear holds fewer than 25 of them;
 - the run on transistors alone (bench `locked`) starts the whole deck within
-  20 ps of the detector's trip point and one fine LSB of lock, in gear 3, and
-  runs 25 closed cycles at 200 time steps a ring cycle.
+  20 ps of the detector's trip point and about one fine LSB of lock, in the
+  last gear, and runs 25 closed cycles at 200 time steps a ring cycle. It
+  replays the model with its own logic pins from the same start and prints
+  the TIE difference (`replay_difference_ps`), which no row holds yet.
 
-The lock transient of the settling run at tt is `doc/plots/lock_transient_tt.png`
-(`make plot-lock`, revision 87a0583 with 68 locked cycles, before the
-modulator changed), and the TIE of the run on transistors alone at tt is
-`doc/plots/tie_locked_tt.png` (`make plot-tie`, from the CI run of revision
-f3f5b74); each names the revision of its run. The design notes (`doc/design_notes.rst`) give every block's
+The schematics carry junction areas and estimated wire loads. With the five
+gears and the product's modulator the settling run held 93, 83 and 190
+locked cycles at tt, ss and ff. At ss gear 5 came at closed cycle 288 and held
+10 cycles, so lock_corners is missed there, because the gear hand-overs under
+the +-4 balance rule wait for a window aligned with the 19 to 22 cycle limit
+cycle of gears 1 and 2 (design notes 4.14). The figures of the run on
+transistors alone in the table are those of the three-gear logic. In the CI
+run of revision eb94b5b, the first with the five-gear logic, that bench
+stopped at ff, because the window of its meter run began before the ring's
+first edge (design notes 5.6).
+
+The model bench simulates the block figures it needs at its corner (the DAC
+window and the DAC's level at each of its 64 codes with the dither unit at
+that code, the DTC's whole delay table, the ring at every band, the detector
+trip point, the start-up of bias, DAC and LDO, and the noise of the ring, the
+VREG path and the reference-side blocks). It runs the model with the twin of
+the logic, whose cycle-by-cycle agreement with the RTL is tested on one
+shared case, and prints the loop latency and the Ki times D margin of each
+gear. Its cold lock and relock miss their limits at every corner, because
+the waits that VREG needs and LMS training exceed the budget (design notes
+6.8). Its worst 20-cycle TIE over the long low-bit sweep misses 32 ps at tt,
+and at ss and ff the sweep lost lock where the lock point crosses the DAC's
+31-to-32 carry (design notes 7.10). The design notes give every block's
 figures, each design failure with its cause and fix, and the CPU time of
 every long run.
 
-## 3. Use
+## 4. Use
 
 The project needs these tools of this machine: ngspice with XSPICE and
 d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`,
@@ -143,22 +205,24 @@ make test
 `signoff/kazclk.limits.toml` and judges each figure against the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is on the pending list, so
-the IP is not signed off. CI (`.ci/run`) installs its packages, runs
-`make test`, prints `signoff/pending` and its own wall time.
+the IP is not signed off.
+
+CI (`.ci/run`) installs its packages and runs `make test`. When that passes,
+it prints the sign-off's CPU time and the wall time of each bench's longest
+run as a share of its time-out (`make runtime`), then `signoff/pending`.
+However the run ends, it prints the failed items that are not on the pending
+list and its own wall time. It does not repeat failed items.
 
 The CI run of revision 1c0d207 took 2,870 s of wall time on 8 cores, above
-the specification's aim of 30 minutes. The run on transistors alone took
-1,458.5 to 1,533.4 CPU s a corner beside the other benches, within the plan's
-35 minutes of one core this time but 2,370.6 to 2,480.4 CPU s in the CI of
-revision f3f5b74, and its time-out is 50 minutes, because a CI host about 7 %
-slower than this machine stopped its ff corner at the earlier 45 (design
-notes 5.3). In the same run the settling run took 421.9 to 657.0 CPU s a
-corner, against the plan's 10 minutes, the model bench 784.2 to 991.7 CPU s, the tuning bench 452.8 to 502.8 CPU
-s and each of the 13 DTC bench runs (three corners and ten mismatch samples)
-321 to 499 CPU s (design notes 7.8). Earlier CI runs of the same benches took
-between 1,697 and 3,076 s, so the machine's speed varies by about a third
-from run to run. After the verdict, CI repeats every failed item that is not
-on the pending list.
+the specification's aim of 30 minutes (design notes 7.8). The five-gear
+logic and the longer model sweeps have raised the cost since. On a loaded
+machine the run on transistors alone took 3,677 CPU s at tt, the settling run
+1,711 to 2,291 CPU s a corner for its 300 cycles, the model bench 1,847 to
+2,490 CPU s, a DTC bench run 986 CPU s and the divider bench 853 CPU s. The
+sign-off's CPU demand is above 300 CPU minutes, and the benches do not keep
+half their time-outs (pending as bench_budgets, design notes 7.9). The
+time-outs are 90 minutes for the run on transistors alone, 80 for the model
+bench and 75 for the settling run and the tuning bench.
 
 Other targets:
 
@@ -166,7 +230,7 @@ Other targets:
 |---|---|
 | `make unit` | Python tests of the measurement code |
 | `make rtl-check` | RTL testbenches and the reset test in Icarus |
-| `make model CORNER=ss` | block fits, DTC table, noise benches and the phase-domain model at one corner (cold lock, relock, fractional spur, random jitter) |
+| `make model CORNER=ss` | block fits, DAC levels, DTC table, noise benches and the phase-domain model at one corner (cold lock, relock, fractional spur, random jitter, low-bit sweep, robustness sweep) |
 | `make logic` | the logic bench: reset test and closed-loop cases of the RTL around the model |
 | `make block BENCH=ring CORNER=ss` | one bench of the sign-off configuration at one corner |
 | `make loop CORNER=ss` | the settling run at one corner |
@@ -175,7 +239,7 @@ Other targets:
 | `make plot-tuning`, `make plot-noise`, `make plot-spur` | tuning curves, phase noise by source and low-bit jitter from the last sign-off run |
 | `make loop-full CORNER=tt` | the whole transistor loop from a phase step, about an hour of one core; outside CI |
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -186,5 +250,5 @@ Other targets:
 | `benches/logic/` | cocotb cases and harness of the logic bench |
 | `kazclk/` | loop benches, fits, measurements and plots |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, logic registers and plots |
 | `tests/` | Python tests; self-written inputs in `tests/cases/`, the planted faults in `tests/faults/` |
