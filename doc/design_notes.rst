@@ -1413,6 +1413,13 @@ run lasts 300 cycles after the close, against 160 before, to leave room for
 the five gears, and its CPU time is above the plan's 10 minutes at every
 corner (note 7.9).
 
+The specification asks the settling run to run until the start has settled,
+so the run was lengthened to 360 cycles after the close. At ss it then
+entered gears 2 to 5 at cycles 128, 192, 224 and 288, dropped no gear, and
+held 143 locked cycles, for 767 CPU s on an idle core (scratch run of 22
+December 2026, schematic). Row lock_corners is met there, and the model
+agreement is unchanged at 104.91 %.
+
 5. Attempts at lock on transistors
 ==================================
 
@@ -2012,6 +2019,24 @@ rising edge after the restart came at 1.081 ns (ring period 1.157 ns at ff),
 so the window began before the first edge and the phase at its start could
 not be interpolated. The window now begins 2.5 ns after the save point, more
 than one ring period at 450 MHz, in both the still run and its meter run.
+
+5.7 Lock word across a DAC code
+-------------------------------
+
+With the later window the run at ss no longer locked. Its lock word,
+2013.25 from the still reading at code 32 and the fitted gain, lies 35 fine
+LSB below that code, across the DAC's 31-to-32 carry, whose step differs
+from the mean by the DAC's DNL. The closed run started 2.88 LSB from where
+its words went and held no locked cycle (scratch run of 22 December 2026,
+schematic). A still reading is now taken again at the code the first
+estimate falls in whenever that differs from the first code, so that two
+readings bracket the lock word, and the word is interpolated on their
+secant. Taking the word from the lower reading with the fitted gain alone
+was tried first and failed at tt and ss, where the closed runs started 2.00
+and 1.68 LSB low (readings at codes 14 and 13 at tt, 32 and 31 at ss); the
+secant of the same readings gives 879.67, 2006.73 and 2708.17 at tt, ss and
+ff, between the words that the two failed starts at ss drifted towards. The
+second still run costs about 100 CPU s a corner.
 
 6. Logic and model
 ==================
@@ -2789,6 +2814,22 @@ and not taken, because each moved the figures: breakpoints in the DTC's
 delay windows, and a looser tuning sweep. CI prints the sign-off's CPU time
 and the wall time of each bench's longest run as a share of its time-out.
 This stays pending as bench_budgets.
+
+On an idle core the same benches cost far less: the settling run 626 CPU s
+at tt for 300 cycles and 767 CPU s at ss for 360, the model bench 831 CPU s
+at tt (333 s of it in the DTC table deck and 90 s in the model), and a DTC
+bench run 299 CPU s for 136,495 time points (scratch runs of 22 December
+2026). The DTC deck runs 16 times in a sign-off (three corners, ten
+mismatch samples and once in each model bench), so it was examined once
+more. Of its time points, 70 % lie inside the 20 ps windows from each rising
+edge until the output has risen. A looser truncation control outside the
+windows (trtol 10 to 100, or reltol 2e-3, set before each resume of a deck
+with a ``.tran`` line, where ngspice takes it) saved at most 8 % of the
+points and missed the register pulse on the falling edge, so the DTC kept
+its previous code (code (5, 0) read the delay of (5, 56)). None was taken.
+Moving only the start of every window by 1 ps moved table entries by up to
+1.9 ps while the rows' figures held (inl_ps 6.689 against 6.690), which is
+the bench's own numerical spread.
 
 7.10 Long low-bit sweep
 -----------------------

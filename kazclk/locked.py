@@ -389,7 +389,6 @@ SHIFT_LIMIT    = 3e-9                   # earliest reference shift, which keeps 
 HANDOVER_REACH = 56e-9                  # settle run past its save point, beyond every divider edge a shift takes
 EDGE_SPARE     = 2.5e-9                 # past a frequency window, two ring edges at least
 PAIR_LIMIT     = 0.5e-9                 # an edge of one step paired with the other step's
-STILL_REACH    = 48                     # fine LSB from a still code that its reading may correct
 STILL_ATTEMPTS = 2
 SIGN_BAND      = 5e-12
 LOCK_WINDOW    = 50e-12
@@ -649,6 +648,10 @@ def still_lock_word(readings, gain, target=F_TARGET):
     The word is found from the reading nearest the target, with the slope of
     the last two readings when they lie at different codes and that slope
     is within a factor of two of gain (Hz a fine LSB), else with gain.
+
+    The bench takes its second reading at the code the first estimate falls
+    in, so that two readings bracket the word and the secant spans the code
+    step the word crosses, carries with their DNL included.
     """
     if not readings:
         raise BenchError("no still-code reading")
@@ -830,9 +833,10 @@ def run():
         if tail is not None:
             print(f"tail_ratio_{attempt} = {tail:.3f}")
         print(f"lock_word_{attempt} = {lock:.2f}")
-        if abs(lock - code * 64) <= STILL_REACH or attempt == STILL_ATTEMPTS - 1:
+        within = min(max(math.floor(lock / 64), 1), 62)
+        if within == code or attempt == STILL_ATTEMPTS - 1:
             break
-        code = min(max(int(round(lock / 64)), 1), 62)
+        code = within
         start = bench.restart_point(source, source.reference_edge(source.cycles) - SAVE_LEAD)
         source = bench.still_run(f"still_{code}", start, code, STILL_CYCLES).finish()
     print(f"step_dtc_offset_ps = {offsets['dtc'] * 1e12:.2f}")

@@ -16,7 +16,7 @@ from kazclk.cosim import FIRST_EDGE, F_REF, F_TARGET, LOCK_WINDOW, T_REF, TIE_CY
 
 CLOSE_CYCLE = 5                         # reference cycle at which the loop closes
 PROBE_CYCLES = 4                        # probe run, cycles after the close
-SETTLE_CYCLES = 300                     # settling run, cycles after the close
+SETTLE_CYCLES = 360                     # settling run, cycles after the close; gear 5 came at 288 at ss
 STEP_TARGET = 200e-12                   # first error, from the trip point
 STEP_RANGE = (100e-12, 300e-12)
 LAST_GEAR = twin.LAST_GEAR

@@ -665,6 +665,13 @@ def test_still_lock_word_from_one_reading_uses_the_gain():
 
 def test_still_lock_word_takes_the_secant_of_two_codes_in_either_order():
     gain = 40e3
+    low, high = (12, 862.5e6 - 84 * 45e3), (14, 862.5e6 + 44 * 45e3)
+    assert locked.still_lock_word([low, high], gain) == pytest.approx(13 * 64 + 20)
+    assert locked.still_lock_word([high, low], gain) == pytest.approx(13 * 64 + 20)
+
+
+def test_still_lock_word_between_neighbouring_codes_takes_their_secant_in_either_order():
+    gain = 40e3
     low, high = (13, 862.5e6 - 20 * 45e3), (14, 862.5e6 + 44 * 45e3)
     assert locked.still_lock_word([low, high], gain) == pytest.approx(13 * 64 + 20)
     assert locked.still_lock_word([high, low], gain) == pytest.approx(13 * 64 + 20)
