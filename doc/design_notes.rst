@@ -1418,7 +1418,10 @@ so the run was lengthened to 360 cycles after the close. At ss it then
 entered gears 2 to 5 at cycles 128, 192, 224 and 288, dropped no gear, and
 held 143 locked cycles, for 767 CPU s on an idle core (scratch run of 22
 December 2026, schematic). Row lock_corners is met there, and the model
-agreement is unchanged at 104.91 %.
+agreement is unchanged at 104.91 %. In the CI rehearsal of revision 9f7dbbe
+(``.ci/run`` on a fresh clone with an empty HOME) the run held 153, 143 and
+250 locked cycles at tt, ss and ff, with gear 5 from closed cycle 256, 288
+and 256, for 757, 676 and 1,025 CPU s.
 
 5. Attempts at lock on transistors
 ==================================
@@ -2831,6 +2834,20 @@ Moving only the start of every window by 1 ps moved table entries by up to
 1.9 ps while the rows' figures held (inl_ps 6.689 against 6.690), which is
 the bench's own numerical spread.
 
+In the CI rehearsal of revision 9f7dbbe on this machine (``.ci/run`` on a
+fresh clone with an empty HOME, 8 cores) the sign-off took 293.8 CPU
+minutes over 40 tool runs and 2,529 s of wall time in all. The longest run
+of each bench took 1,788 s of 5,400 for the run on transistors alone (ff),
+1,035 of 4,500 for the settling run, 943 of 4,800 for the model bench, 557
+of 4,500 for the tuning bench, 505 of 3,000 for the DTC bench, 406 of 2,700
+for the divider bench, 97 of 1,200 for the logic bench and 36 of 600 for the
+short DTC bench, so no run passed a third of its time-out. The bench CPU
+was 1,683, 1,582 and 1,768 s for the run on transistors alone, 815, 842 and
+1,022 s for the model bench and 517, 487 and 550 s for the tuning bench at
+tt, ss and ff. The CI of revision eb94b5b took 7,147 s on its host, about
+2.5 times this machine's time for a similar load, so a host that slow would
+take about 110 minutes of CI's 120.
+
 7.10 Long low-bit sweep
 -----------------------
 
@@ -2850,6 +2867,14 @@ printed no figure there. Scratch sweeps on the parameters of those runs gave
 about 34 ps at ss and 58 ps at ff, with two losses each. Row model_tie stays
 pending, and at ff the model's worst window lies above the 40 ps of row
 det_jitter as well (pending as low_bit_jitter).
+
+The CI rehearsal of revision 9f7dbbe gave the same picture. At tt the worst
+window read 44.60 ps at word 2994 (low bits 50). At ss the sweep about word
+2049.11 lost lock at low bits 33 and 0, and the other words reached up to
+34.44 ps. At ff the sweep lost lock at carry words 2044 and 2048, and the
+other words reached up to 58.27 ps. The run on transistors alone read 26.54,
+19.26 and 25.04 ps in its own windows, so the model's worst windows lie well
+above what the transistor runs happen to show.
 
 7.11 Short DTC bench at the bit-5 carry
 ---------------------------------------

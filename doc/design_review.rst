@@ -351,9 +351,10 @@ built answers are listed in the following table.
        its corner (``test_gain_margins``); the settling run at tt, ss and
        ff (rows ``lock_typical`` and ``lock_corners``); the model's
        robustness sweep, ``kazclk/robust.py`` (row
-       ``model_lock_failures``). Pending: ``lock_corners`` at ss, where
-       gear 5 held 10 cycles (design notes, section 4.14). No recorded run
-       holds a figure of ``model_lock_failures`` yet.
+       ``model_lock_failures``). In the CI rehearsal of revision 9f7dbbe
+       the settling run held 153, 143 and 250 locked cycles at tt, ss and
+       ff over 360 cycles, and the robustness sweep had no failure at any
+       corner (design notes, section 4.14).
    * - C2
      - Two modulators. The settling run selected the double zero through a
        register bit, and the double zero overloads its one unit. The
@@ -379,7 +380,8 @@ built answers are listed in the following table.
        ``test_level_deck_steps_every_code_and_the_dither_unit``); the
        settling run with this modulator (row ``lock_corners``). Pending:
        ``model_tie`` reads 44.60 ps at tt, and at ss and ff the sweep lost
-       lock at the DAC's 31-to-32 carry (design notes, section 7.10).
+       lock at two words each near the DAC's 31-to-32 carry (CI rehearsal
+       of revision 9f7dbbe, design notes, section 7.10).
    * - C3
      - The lock flag never rose at an integer ratio. The rule of no run of
        16 equal signs in the count window rejected ordinary tracking,
@@ -419,10 +421,10 @@ built answers are listed in the following table.
        window over the long low-bit sweep must be at most 32 ps.
      - Bench ``locked`` with its model replay (``kazclk/replay.py``,
        figures ``replay_tie_ps`` and ``replay_difference_ps``, tests in
-       ``tests/test_replay.py``); row ``model_tie``. Pending: the replay
-       difference has no row yet and was 2.45 ps at tt with the three-gear
-       logic in a scratch run (``replay_difference``), and ``model_tie`` is
-       missed.
+       ``tests/test_replay.py``), row ``replay_difference`` (5.22, 4.49
+       and 3.15 ps at tt, ss and ff beside det_jitter of 26.54, 19.26 and
+       25.04 ps, CI rehearsal of revision 9f7dbbe); row ``model_tie``.
+       Pending: ``model_tie`` is missed.
 
 4. Review of the revised plan
 =============================
@@ -476,12 +478,12 @@ the model as built answer are listed in the following table.
        rule is +-4 of 32. D is measured at each corner and the gains hold
        Ki times D at most Kp/4 up to 4.57 cycles. The last gear's Ki is
        4/64 = 1/16 LSB a cycle.
-     - The replay difference of bench ``locked`` (pending as
+     - The replay difference of bench ``locked`` (row
        ``replay_difference``); row ``model_tie``; the model bench's printed
        ``loop_latency_cycles`` and ``ki_d_margin_min_lsb`` at every corner
        (tests ``test_latency_of_a_double_real_pole`` and
        ``test_gain_margins`` in ``tests/test_model.py``); the twin's tests
        ``test_balance_is_four_of_thirty_two`` and
        ``test_gain_table_is_damped_at_the_longest_latency``; the
-       robustness sweep (row ``model_lock_failures``, no recorded figure
-       yet).
+       robustness sweep (row ``model_lock_failures``, 0 failures at every
+       corner in the CI rehearsal of revision 9f7dbbe).

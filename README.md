@@ -89,57 +89,53 @@ rules are in the design notes (6.9) and the design review (sections 3 and 4).
 
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
-table below is the state of the last recorded runs, one line for each limit
-row that has a bench. The logic, the model and the benches changed in
-revisions fba208c to 71b1706, so the figures come from several runs, and
-each line names its own. Figures from the CI of revision 1c0d207 (`.ci/run`
-on a fresh clone with an empty HOME, SIGNOFF OPEN in 2,870 s) were made with
-the earlier logic of three gears and the damped modulator wherever the logic
-takes part. The design notes section in brackets gives the setup of each
-run. No layout has been drawn yet, so every figure comes from the schematic
-or from the model on schematic block simulations.
+table below gives the figures of `.ci/run` on a fresh clone of revision
+9f7dbbe with an empty HOME (22 December 2026), which ended SIGNOFF OPEN with
+exit 0 in 2,529 s, every failed item on the pending list, a sign-off CPU time
+of 293.8 minutes, and no bench run above 33 % of its time-out. The design
+notes section in brackets gives the setup of each run. No layout has been
+drawn yet, so every figure comes from the schematic or from the model on
+schematic block simulations.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59, CI of 1c0d207 (7.1) | schematic |
-| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench, CI of 1c0d207 (7.1) | schematic |
-| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench, CI of 1c0d207 (7.1) | schematic |
-| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI of 1c0d207 (3.5.9) | schematic |
-| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes, CI of 1c0d207 (7.2) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench, CI of 1c0d207 (7.2) | schematic |
-| dtc_inl | at most 12 ps | 6.95, samples 9.07 to 19.00 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt, CI of 1c0d207 (7.2) | schematic |
-| dtc_carry_dnl | at most 1.0 LSB | not recorded | not recorded | not recorded | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, no recorded run yet (7.11) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of 1c0d207 (3.2) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI of 1c0d207 (3.2) | schematic |
-| lock_typical | at least 20 locked cycles at tt | 93 | | | settling run, five gears, 300 cycles, scratch run of bench `loop` on the working tree of 07:41 UTC, 22 December 2026 (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
-| lock_corners | at least 20 locked cycles | 93 | 83, 10 in gear 5 (pending) | 190 | as lock_typical, three corners (4.14) | as lock_typical |
-| model_agreement | at most 20 % | 22.39 (pending) | 104.91 (pending) | 30.08 (pending) | settling run against the model driven by its decisions, the runs of lock_corners (4.14, 7.6) | as lock_typical, and the model |
-| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, three-gear logic, CI of 1c0d207 (5.3, 7.8) | schematic, whole deck |
-| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, three-gear logic, CI of 1c0d207 (5.3, 7.8) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 21.36 | 15.91 | 34.11 | run on transistors alone, three-gear logic, CI of 1c0d207 (5.3, 7.8) | schematic, whole deck |
-| ref_spur | at most -32 dBc | -61.01 | -56.23 | -59.29 | run on transistors alone, three-gear logic, CI of 1c0d207 (5.3, 7.8) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -30.40 | -29.95 (pending) | -31.31 | model bench, 16 fraction words, five gears, bench `model` on the working tree of 07:17 UTC, 22 December 2026 (7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59, CI rehearsal of 9f7dbbe (7.1) | schematic |
+| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench, CI rehearsal of 9f7dbbe (7.1) | schematic |
+| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench, CI rehearsal of 9f7dbbe (7.1) | schematic |
+| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI rehearsal of 9f7dbbe (3.5.9) | schematic |
+| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes, CI rehearsal of 9f7dbbe (7.2) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench, CI rehearsal of 9f7dbbe (7.2) | schematic |
+| dtc_inl | at most 12 ps | 6.95, samples 9.07 to 19.00 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt, CI rehearsal of 9f7dbbe (7.2) | schematic |
+| dtc_carry_dnl | at most 1.0 LSB | 0.20 | 0.18 | 0.70 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of 9f7dbbe (7.11) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 9f7dbbe (3.2) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 9f7dbbe (3.2) | schematic |
+| lock_typical | at least 20 locked cycles at tt | 153 | | | settling run, five gears, 360 cycles, CI rehearsal of 9f7dbbe (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
+| lock_corners | at least 20 locked cycles | 153 | 143 | 250 | as lock_typical, three corners (4.14) | as lock_typical |
+| model_agreement | at most 20 % | 22.39 (pending) | 104.91 (pending) | 30.08 (pending) | settling run against the model driven by its decisions, CI rehearsal of 9f7dbbe (4.14, 7.6) | as lock_typical, and the model |
+| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 9f7dbbe (5.1, 5.7) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 9f7dbbe (5.1, 5.7) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 26.54 | 19.26 | 25.04 | run on transistors alone, CI rehearsal of 9f7dbbe (5.1, 5.7) | schematic, whole deck |
+| replay_difference | at most 8 ps | 5.22 | 4.49 | 3.15 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 9f7dbbe (5.1) | schematic and model |
+| ref_spur | at most -32 dBc | -56.93 | -55.21 | -59.19 | run on transistors alone, CI rehearsal of 9f7dbbe (5.1) | schematic, whole deck |
+| frac_spur | at most -30 dBc | -30.40 | -29.95 (pending) | -31.31 | model bench, 16 fraction words, five gears, CI rehearsal of 9f7dbbe (7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
 | frac_spur_stretch | at most -35 dBc | -30.40 | -29.95 | -31.31 | as frac_spur (7.5) | as frac_spur |
-| random_jitter | at most 18 ps rms | 13.07 | 11.81 | 14.61 | model bench at 900 MHz, three-gear logic, CI of 1c0d207 (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
-| random_jitter_stretch | at most 14 ps rms | 13.07 | 11.81 | 14.61 | as random_jitter (7.4) | as random_jitter |
-| cold_lock | at most 50 us | 68.60 (pending) | 73.72 (pending) | 69.88 (pending) | model bench, five gears, bench `model` on the working tree of 07:17 UTC (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
-| relock | at most 20 us | 29.32 (pending) | 35.72 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, as cold_lock (6.8) | as cold_lock |
-| model_tie | at most 32 ps | 44.60 (pending) | not printed, lock lost in the sweep, about 34 in a scratch sweep (pending) | not printed, lock lost in the sweep, about 58 in a scratch sweep (pending) | long low-bit sweep, bench `model` on the working tree of 07:17 UTC, and scratch sweeps on its parameters (7.10) | model with the DAC's simulated levels |
-| model_lock_failures | 0 failed cold starts | not recorded | not recorded | not recorded | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, no recorded run yet (6.9) | model with its twin of the logic |
-| logic_bench | 0 failed checks | 5, all in case out_of_reach_high (listed since) | | | logic bench of revision eb94b5b, 20 cases (6.10) | RTL in Icarus around the model at tt |
-| logic_reset | 0 unknown outputs | 0 | | | reset test, CI of 1c0d207 (6) | RTL in Icarus |
+| random_jitter | at most 18 ps rms | 13.32 | 11.91 | 14.21 | model bench at 900 MHz, CI rehearsal of 9f7dbbe (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| random_jitter_stretch | at most 14 ps rms | 13.32 | 11.91 | 14.21 | as random_jitter (7.4) | as random_jitter |
+| cold_lock | at most 50 us | 68.60 (pending) | 73.72 (pending) | 69.88 (pending) | model bench, five gears, CI rehearsal of 9f7dbbe (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
+| relock | at most 20 us | 29.32 (pending) | 35.72 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, CI rehearsal of 9f7dbbe (6.8) | as cold_lock |
+| model_tie | at most 32 ps | 44.60 (pending) | not printed, 2 words lost lock, up to 34.44 at the others (pending) | not printed, 2 words lost lock, up to 58.27 at the others (pending) | long low-bit sweep, CI rehearsal of 9f7dbbe (7.10) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 9f7dbbe (6.9) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 21 cases, CI rehearsal of 9f7dbbe (6.10) | RTL in Icarus around the model at tt |
+| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 9f7dbbe (6) | RTL in Icarus |
 
 The stretch rows gate nothing. The fractional spur misses -35 dBc at every
 corner, and random jitter meets 14 ps at tt and ss but not at ff. The plots
-in `doc/plots/` name their runs. `tuning_curves.png` (`make plot-tuning`),
-`phase_noise_tt.png` (`make plot-noise`, an estimate) and
-`low_bit_jitter_tt.png` (`make plot-spur`, the short low-bit sweep of the
-three-gear logic, design notes 7.5) were drawn from the CI run of revision
-1c0d207. The lock transient of the settling run at tt,
-`lock_transient_tt.png` (`make plot-lock`), is from revision 87a0583 with
-three gears and the double-zero modulator (68 locked cycles). The TIE of the
-run on transistors alone at tt, `tie_locked_tt.png` (`make plot-tie`), is from
-the CI run of revision f3f5b74 with three gears and the damped modulator.
+in `doc/plots/` were drawn from the CI rehearsal of revision 9f7dbbe:
+`tuning_curves.png` (`make plot-tuning`), `phase_noise_tt.png`
+(`make plot-noise`, an estimate), `low_bit_jitter_tt.png` (`make plot-spur`,
+the long low-bit sweep and the fraction words of the model at tt),
+`lock_transient_tt.png` (`make plot-lock`, the settling run at tt) and
+`tie_locked_tt.png` (`make plot-tie`, the run on transistors alone at tt).
 
 The loop is checked in the two runs that the specification allows in place
 of one acquisition on transistors:
@@ -147,24 +143,25 @@ of one acquisition on transistors:
 - the settling run (bench `loop`) keeps the reference buffer, DTC, detector,
   bias, DAC, filter and LDO on transistors and closes the loop at
   N.F = 17.25 around a ring and divider fitted on transistors at its corner.
-  It starts from a phase step of 100 to 300 ps, runs 300 cycles through the
+  It starts from a phase step of 100 to 300 ps, runs 360 cycles through the
   five gears and fails when the last gear holds fewer than 25 of them;
 - the run on transistors alone (bench `locked`) starts the whole deck within
   20 ps of the detector's trip point and about one fine LSB of lock, in the
   last gear, and runs 25 closed cycles at 200 time steps a ring cycle. It
   replays the model with its own logic pins from the same start and prints
-  the TIE difference (`replay_difference_ps`), which no row holds yet.
+  the TIE difference (`replay_difference_ps`), which row replay_difference
+  holds to 8 ps.
 
 The schematics carry junction areas and estimated wire loads. With the five
-gears and the product's modulator the settling run held 93, 83 and 190
-locked cycles at tt, ss and ff. At ss gear 5 came at closed cycle 288 and held
-10 cycles, so lock_corners is missed there, because the gear hand-overs under
-the +-4 balance rule wait for a window aligned with the 19 to 22 cycle limit
-cycle of gears 1 and 2 (design notes 4.14). The figures of the run on
-transistors alone in the table are those of the three-gear logic. In the CI
-run of revision eb94b5b, the first with the five-gear logic, that bench
-stopped at ff, because the window of its meter run began before the ring's
-first edge (design notes 5.6).
+gears and the product's modulator the settling run entered gear 5 at closed
+cycle 256, 288 and 256 and held 153, 143 and 250 locked cycles at tt, ss and
+ff. The gear hand-overs are slow under the +-4 balance rule, because they
+wait for a window aligned with the 19 to 22 cycle limit cycle of gears 1 and
+2, so the run lasts 360 cycles (design notes 4.14). The run on transistors
+alone held its 25 closed cycles locked at every corner. It takes a second
+still reading at the DAC code where the first estimate of the lock word
+falls, so that the two readings bracket the word across a code's DNL
+(design notes 5.6 and 5.7).
 
 The model bench simulates the block figures it needs at its corner (the DAC
 window and the DAC's level at each of its 64 codes with the dither unit at
