@@ -2876,6 +2876,24 @@ other words reached up to 58.27 ps. The run on transistors alone read 26.54,
 19.26 and 25.04 ps in its own windows, so the model's worst windows lie well
 above what the transistor runs happen to show.
 
+The four losses came from the sweep, not from the loop. The sweep turned
+each target word into a ring offset through ``vreg_static``, which takes the
+fraction of a unit as the dither unit's duty at the code below, so its law
+jumped at word 2048 by the 31-to-32 step less the dither unit (the step is
+0.8945 of the dither unit at ss and 1.0998 at ff, 6.75 and 6.38 fine LSB).
+One walk step across that word moved the ring 290 to 360 ppm more than it
+asked for, gear 5 moves its integrator 1/16 LSB a cycle, and the run of 64
+equal signs after the gear drop ended the lock each time. Held words next
+to the carry, each locked afresh, kept lock over 9,344 cycles with at most
+17 equal signs in a run. The sweep now offsets the ring by the line between
+neighbouring codes' levels (``spur.offset_level``), which is continuous at
+every code edge, while the loop still sees the levels as simulated. Rerun
+on the parameters of the CI rehearsal of revision 9f7dbbe, the sweep lost
+no word at any corner, and its worst windows read 44.59, 34.19 and 58.92 ps
+at tt, ss and ff. Row model_tie is therefore printed at every corner and
+stays pending. Near the carry the lock word may sit up to about 3.6 LSB from
+the target, so the low-bit labels there are approximate.
+
 7.11 Short DTC bench at the bit-5 carry
 ---------------------------------------
 

@@ -379,9 +379,8 @@ built answers are listed in the following table.
        ``dac_dither_v``, tests ``test_levels_replace_the_line`` and
        ``test_level_deck_steps_every_code_and_the_dither_unit``); the
        settling run with this modulator (row ``lock_corners``). Pending:
-       ``model_tie`` reads 44.60 ps at tt, and at ss and ff the sweep lost
-       lock at two words each near the DAC's 31-to-32 carry (CI rehearsal
-       of revision 9f7dbbe, design notes, section 7.10).
+       ``model_tie`` reads 44.59, 34.19 and 58.92 ps at tt, ss and ff
+       (design notes, section 7.10).
    * - C3
      - The lock flag never rose at an integer ratio. The rule of no run of
        16 equal signs in the count window rejected ordinary tracking,
@@ -460,10 +459,10 @@ the model as built answer are listed in the following table.
        major carry.
      - The model's DAC code levels (``dac_level_v``, ``dac_dither_v``) and
        the carry words of the low-bit sweep at every corner (row
-       ``model_tie``). Pending: at ss and ff the sweep lost lock where the
-       lock point crosses the 31-to-32 carry, which is 0.9115 LSB with a
-       dither unit of 1.0188 LSB at ss (design notes, sections 7.9 and
-       7.10).
+       ``model_tie``). The sweep's losses at ss and ff came from its own
+       offset law across the carry and are gone with a continuous law;
+       ``model_tie`` stays pending at 44.59, 34.19 and 58.92 ps (design
+       notes, sections 7.9 and 7.10).
    * - P5
      - The run on transistors alone cannot be steered into the model's
        worst window. In a sum of the last gear a 1 ps change of the

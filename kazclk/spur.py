@@ -281,7 +281,7 @@ def low_bit_sweep(parameters, carry_words=CARRY_WORDS, record=TIE_RECORD):
     band = logic.band
 
     def frequency(word):
-        return parameters.ring_frequency(band, parameters.vreg_static(word / 64))
+        return parameters.ring_frequency(band, offset_level(parameters, word / 64))
 
     first = round(base) - 32
     targets = sorted(set(range(first, first + 64)) | set(carry_words))
@@ -306,6 +306,24 @@ def low_bit_sweep(parameters, carry_words=CARRY_WORDS, record=TIE_RECORD):
         tie, window = worst_window(edges, begin, begin + record * period, period)
         results.append(WordResult(word=target, tie_s=tie, window_s=window, lock_word=float(np.mean(fine)), lost=False))
     return LowBitResult(words=results, base_word=base, cycles=analog.cycle_count)
+
+
+def offset_level(parameters, units):
+    """VREG at a mean DAC level in units, on the line between neighbouring codes' levels.
+
+    The sweep offsets the ring by this law rather than by vreg_static, whose
+    fraction of a unit is the dither unit's at the code below. There the
+    law jumps at a code edge by the code step less the dither unit, 6 to 7
+    fine LSB at the 31-to-32 carry at ss and ff, and one walk step across it
+    moved the ring 290 to 360 ppm more than asked, which lost lock.
+    """
+    levels = parameters.dac_level_v
+    if not levels:
+        return parameters.vreg_static(units)
+    if not math.isfinite(units):
+        raise ValueError(f"DAC level {units} is not finite")
+    code = min(max(math.floor(units), 0), len(levels) - 2)
+    return levels[code] + (units - code) * (levels[code + 1] - levels[code])
 
 
 def relock(analog, logic, cycles=LOCK_CYCLES):

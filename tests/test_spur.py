@@ -253,3 +253,39 @@ def test_plot_of_a_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
         spurplot.draw(tmp_path / "absent.json", tmp_path / "plot.png")
     assert not (tmp_path / "plot.png").exists()
+
+
+# -----------------------------------------------------------------------------
+# Offset law of the low-bit sweep
+# -----------------------------------------------------------------------------
+
+def stepped(carry):
+    """The synthetic corner with its 31-to-32 step scaled by carry and its dither unit unchanged."""
+    values = json.loads(CASE.read_text())["parameters"]
+    levels = values["dac_level_v"]
+    step = levels[32] - levels[31]
+    values["dac_level_v"] = levels[:32] + [level + (carry - 1) * step for level in levels[32:]]
+    return Parameters(**values)
+
+
+def test_offset_law_of_straight_levels_is_the_line():
+    parameters = case()
+    for units in (4.0, 17.25, 31.9, 32.0, 58.5):
+        assert spur.offset_level(parameters, units) == pytest.approx(parameters.vreg_static(units), abs=1e-9)
+
+
+@pytest.mark.parametrize("carry", [0.8945, 1.0998])
+def test_offset_law_has_no_jump_at_a_carry_of_either_sign(carry):
+    parameters = stepped(carry)
+    unit = parameters.dac_level_v[31] - parameters.dac_level_v[30]
+    below, above = (spur.offset_level(parameters, 32 + delta) for delta in (-1e-6, 1e-6))
+    assert abs(above - below) < 1e-8
+    middle = spur.offset_level(parameters, 31.5)
+    assert middle == pytest.approx(parameters.dac_level_v[31] + 0.5 * carry * unit, rel=1e-9)
+    jump = parameters.vreg_static(32) - parameters.vreg_static(32 - 1e-9)
+    assert abs(jump) == pytest.approx(abs(carry - 1) * unit, rel=1e-3)
+
+
+def test_offset_law_rejects_a_garbled_level():
+    with pytest.raises(ValueError):
+        spur.offset_level(case(), math.nan)

@@ -123,7 +123,7 @@ schematic block simulations.
 | random_jitter_stretch | at most 14 ps rms | 13.32 | 11.91 | 14.21 | as random_jitter (7.4) | as random_jitter |
 | cold_lock | at most 50 us | 68.60 (pending) | 73.72 (pending) | 69.88 (pending) | model bench, five gears, CI rehearsal of 9f7dbbe (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
 | relock | at most 20 us | 29.32 (pending) | 35.72 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, CI rehearsal of 9f7dbbe (6.8) | as cold_lock |
-| model_tie | at most 32 ps | 44.60 (pending) | not printed, 2 words lost lock, up to 34.44 at the others (pending) | not printed, 2 words lost lock, up to 58.27 at the others (pending) | long low-bit sweep, CI rehearsal of 9f7dbbe (7.10) | model with the DAC's simulated levels |
+| model_tie | at most 32 ps | 44.59 (pending) | 34.19 (pending) | 58.92 (pending) | long low-bit sweep with the continuous offset law, rerun on the model parameters of the CI rehearsal of 9f7dbbe (7.10) | model with the DAC's simulated levels |
 | model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 9f7dbbe (6.9) | model with its twin of the logic |
 | logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 21 cases, CI rehearsal of 9f7dbbe (6.10) | RTL in Icarus around the model at tt |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 9f7dbbe (6) | RTL in Icarus |
@@ -172,9 +172,8 @@ the logic, whose cycle-by-cycle agreement with the RTL is tested on one
 shared case, and prints the loop latency and the Ki times D margin of each
 gear. Its cold lock and relock miss their limits at every corner, because
 the waits that VREG needs and LMS training exceed the budget (design notes
-6.8). Its worst 20-cycle TIE over the long low-bit sweep misses 32 ps at tt,
-and at ss and ff the sweep lost lock where the lock point crosses the DAC's
-31-to-32 carry (design notes 7.10). The design notes give every block's
+6.8). Its worst 20-cycle TIE over the long low-bit sweep misses 32 ps at
+every corner (design notes 7.10). The design notes give every block's
 figures, each design failure with its cause and fix, and the CPU time of
 every long run.
 
