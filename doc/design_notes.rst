@@ -2848,6 +2848,16 @@ tt, ss and ff. The CI of revision eb94b5b took 7,147 s on its host, about
 2.5 times this machine's time for a similar load, so a host that slow would
 take about 110 minutes of CI's 120.
 
+Two more rehearsals on fresh clones followed. Revision edc76c3, which
+changed only documents and pending reasons, took 2,658 s and 296.2 CPU
+minutes. Revision a103b62, with the continuous offset law of the low-bit
+sweep (note 7.10), took 2,872 s and 317.8 CPU minutes, while one model
+process of another study ran beside it on the same cores. Its longest run
+was again the run on transistors alone at ff, 2,104 s of 5,400, and no run
+passed 39 % of its time-out. The sign-off's CPU demand therefore sits at
+about 300 CPU minutes on this machine, with no margin
+for a slower host.
+
 7.10 Long low-bit sweep
 -----------------------
 
