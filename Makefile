@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
 
-.PHONY: setup test unit signoff runtime loop locked model logic loop-full plot-lock plot-tie plot-tuning plot-noise plot-spur block rtl-check clean
+.PHONY: setup test unit signoff runtime loop locked model logic loop-full plot-lock plot-tie plot-tuning plot-noise plot-spur dither-tie block rtl-check clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -66,6 +66,13 @@ plot-noise:
 
 plot-spur:
 	$(PYTHON) -m kazclk.spurplot $(MODEL_TT)/model_parameters.json doc/plots/low_bit_jitter_tt.png
+
+# TIE of the open ring under the dither alone at every corner, from the last sign-off run
+dither-tie:
+	set -o pipefail; for corner in tt ss ff; do \
+	    $(PYTHON) -m kazclk.spur --dither build/signoff/kazclk/spec/model/$$corner/model_parameters.json \
+	        | sed "s/^/$$corner /" | grep -v "_low_bits_[0-9]" || exit 1; \
+	done
 
 # Whole transistor loop from a phase step, about an hour of one core
 loop-full:

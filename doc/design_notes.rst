@@ -2318,7 +2318,7 @@ The gains follow four rules.
 
 A run of 32 equal signs in the last gear steps the filter back to gear 4,
 whether or not lock is asserted, and the next balanced window shifts it up
-again.
+again. Further drops on the same run are described in note 6.12.
 
 One modulator drives the dither unit on every path. The register bit
 DOUBLE_ZERO and the choice between the double-zero and the damped transfer
@@ -2350,26 +2350,25 @@ Lock is asserted when the filter is in gear 5, LMS has trained, a 256-cycle
 count of divider edges from the entry into gear 5 reads 256 +-1, and the sign
 sum of each 64-cycle part of that window lies within +-24. The count starts
 again whenever the filter leaves gear 5 before lock. Lock is lost when a run
-of equal signs that dropped the last gear goes on to 64, when a count in lock
-is off by 2 or more, or when the integrator is at its clamp. A loss clears the
+of equal signs that dropped the last gear goes on for 64 signs in gear 1
+(note 6.12), when a count in lock is off by 2 or more, or when the integrator is at its clamp. A loss clears the
 calibrated state and restarts the band search, so a standby entered during
 that search wakes through the LDO wait and a whole search. The rule of note
 6.2, no run of 16 equal signs in the count window, is gone, because the
 modulator's wander makes such runs in ordinary tracking (note 7.7).
 
-The loss rule costs the supply step. A ring step of about 300 ppm or more in
-lock (a 50 mV supply step moves the ring by up to 1,500 ppm) now ends in a
-loss of lock and a whole search, because its run of equal signs goes on past
-the gear drop. The three-gear logic rode 1,500 ppm in gear 2. The logic
-bench's case supply_step_locked now steps the ring by 150 ppm, and the
-1,500 ppm step moved to the case frequency_step_loses_lock. This stays
-pending as supply_step_relock.
+The first version of this loss rule cost the supply step. A ring step of
+about 300 ppm or more in lock ended in a loss of lock and a whole search,
+because its run of equal signs went on for 64 signs after the single gear
+drop, while the three-gear logic rode 1,500 ppm in gear 2. Note 6.12 gives
+the fix.
 
 The model's robustness sweep (row model_lock_failures) cold-starts the model
 with the twin of the logic at 8 ratios from 9.0 to 18.0 from 8 start states
 each, with the ring phase, the fraction accumulator and the modulator's
 state set, and counts the starts that do not lock within 10,000 cycles or
-lose lock within 256 cycles after. No recorded run holds its figure yet.
+lose lock within 256 cycles after. It read 0 at tt, ss and ff in the CI
+rehearsal of revision 9f7dbbe.
 
 6.10 Logic bench case out_of_reach_high
 ---------------------------------------
@@ -2385,6 +2384,117 @@ but stays out of the failure count, and a listed case that passes counts as
 a failure, so that its row is removed. The new case
 out_of_reach_above_top_band sets N.F = 31.0 (1,550 MHz) and holds the
 calibration failure.
+
+6.11 LMS gain wander near integer ratios
+---------------------------------------
+
+With the five-gear logic the worst fractional spur read -29.95 dBc at ss in
+the CI rehearsal of revision 9f7dbbe, above the -30 dBc of row frac_spur,
+which the three-gear logic had met at -30.28 dBc. The model's only random
+input is the detector's noise (0.5 ps, half the trip fit's last bisection
+step), drawn from a fixed seed, and CI uses seed 1. Rerun with seeds 1 to 10
+on the parameters of that rehearsal, the worst spur missed the row in 1, 5
+and 3 of the 10 seeds at tt, ss and ff, down to -27.63 dBc at ss (seed 3,
+word 0xFC00, 0.73 MHz). These runs and the ones below are scratch runs of the
+spur sweep of 22 December 2026 (model, schematic DTC table and DAC levels).
+
+The tone sits at the fractional offset of words near an integer ratio, where
+the residue walks the DTC's range in 64 cycles. There the sign-sign LMS, which
+steered the tracked gain by one whole LSB on every cycle whose residue moved,
+let the gain wander from 1,176 to 1,228 (about 2 %) over the record, and the
+gain error left a sawtooth of phase at the fractional offset. With the gain
+held at 1,195 over the same record the spur fell from -27.63 to -34.41 dBc.
+
+After training the gain now steps by 1/8 LSB, with three bits kept below the
+gain in rtl/lms.sv, while training keeps its steps of 16 and 2 LSB. The
+candidates below were each run with seeds 1 to 10 (1 to 5 where n = 5) at
+all three corners. The figures are the worst spur at seed 1 and over the
+seeds, in dBc at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Candidate
+     - Seed 1
+     - Worst over the seeds
+   * - As built in revision 9f7dbbe (n = 10)
+     - -30.40, -29.95, -31.31
+     - -29.76, -27.63, -29.35
+   * - Last gear's Ki 3/64 (n = 5)
+     - -31.62, -30.84, -31.49
+     - -31.62, -28.55, -30.63
+   * - Last gear's Ki 5/64 (n = 5)
+     - -32.74, -31.76, -31.07
+     - -27.79, -26.07, -29.90
+   * - Alternation of +-32 (n = 5)
+     - -31.85, -33.76, -29.29
+     - -31.04, -30.14, -29.29
+   * - LMS tracking step 1/4 LSB (n = 10)
+     - -33.30, -32.52, -33.00
+     - -31.10, -31.28, -29.75
+   * - LMS tracking step 1/8 LSB (n = 10)
+     - -32.50, -34.32, -30.79
+     - -32.20, -31.25, -29.50
+   * - LMS tracking step 1/16 LSB (n = 5)
+     - -33.23, -32.31, -30.54
+     - -31.83, -31.96, -29.04
+   * - LMS tracking step 1/8 LSB, Ki 3/64 (n = 10)
+     - -31.74, -31.60, -30.77
+     - -31.74, -30.55, -29.50
+
+The step of 1/8 LSB is built, because it gives the best median over the
+seeds at ss and ff (-33.15 and -31.12 dBc). The row is met at seed 1, but
+at ff one seed of ten (seed 7) still reads -29.50 dBc at word 0xFC00. At ff
+the gain holds within 0.3 % and the tone comes from the DTC table's INL:
+with the fit's straight DTC law in place of the table, the same word read
+-32.0 to -35.8 dBc over seeds 1 to 4 against -29.0 to -30.6 dBc with the
+table. The DTC's INL is therefore what limits the row at ff. The extracted
+DTC of the layout will replace the table, and the figure will be taken
+again from it.
+
+6.12 Gear ladder on a supply step
+---------------------------------
+
+A 50 mV supply step moves the ring by up to 1,500 ppm. With a single drop to
+gear 4 on a run of 32 equal signs and a loss of lock when that run went on to
+64, the model lost lock on any ring step of 300 ppm or more and searched
+again for about 60 us. The logic bench's supply step case had been cut to
+150 ppm for that reason, and is back at 1,500 ppm.
+
+Each further 16 equal signs of a run that dropped the last gear now drop the
+filter one more gear, down to gear 1, and lock is lost only if the run goes
+on for 64 signs in gear 1 (rtl/lock_detector.sv). The count check in lock is
+unchanged, so a step that slips reference periods is still lost within one
+count window. The results of the model with the twin of the logic, locked at
+N.F = 17.25 on the parameters of the CI rehearsal of revision 9f7dbbe, are
+listed in the following table (scratch runs of 22 December 2026).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Ring step
+     - Result at tt, ss and ff
+     - Cycles back to gear 5 (tt, ss, ff)
+   * - +150 ppm
+     - ridden in gear 4 (gear 3 at ss), no loss
+     - 66, 211, 97
+   * - +1,500 ppm
+     - ridden down to gear 1, no loss
+     - 401, 303, 337
+   * - -1,500 ppm
+     - ridden down to gear 1, no loss
+     - 327, 368, 304
+   * - +-3,000 ppm
+     - lost, and a whole search follows
+     - none
+
+The logic bench's cases supply_step_locked (1,500 ppm, no loss, band kept)
+and frequency_step_loses_lock (1 %, lost within two count windows, search
+and relock) hold this. The loss after 64 signs in gear 1 is not reached by
+any logic bench case, because a step large enough for it slips reference
+periods and is lost on the count first.
 
 7. Corner benches and the model's rows
 ======================================
@@ -2692,8 +2802,12 @@ so the deterministic jitter at ff has less margin than that run shows.
 With the logic of note 6.9 and the DAC levels of note 7.9 the worst spur
 read -30.40, -29.95 and -31.31 dBc at tt, ss and ff (bench ``model`` on the
 working tree of 07:17 UTC, 22 December 2026), so row frac_spur is missed at
-ss and pending. The worst tones still come from the bang-bang limit cycle.
-The long sweep of note 7.10 replaced the low-bit sweep above.
+ss and pending. With the LMS tracking step of note 6.11 the worst spur read
+-32.50, -34.32 and -30.79 dBc at tt, ss and ff (bench model on the working
+tree of 22 December 2026 at 23:00 UTC), at words 0x7C00, 0xFC00 and 0xF400,
+so the row is met again at every corner. The spread over the model's noise
+seeds is given in note 6.11. The long sweep of note 7.10 replaced the
+low-bit sweep above.
 
 7.6 Model agreement
 -------------------
@@ -2941,3 +3055,52 @@ read 1,265.8, 1,655.4, 2,045.0, 2,436.7, 2,832.9, 3,225.3, 3,618.2 and
 a fine cover of 1.6044 against the table bench's 1.6047. The write during
 the edge's flight is therefore the cause. The mechanism inside the latches
 was not traced.
+
+7.12 Low-bit TIE and the dither
+-------------------------------
+
+Row model_tie holds the model's worst 20-cycle TIE over the long low-bit
+sweep (note 7.10) to 32 ps, and it has been missed at every corner. The
+dither that the RC filter passes sets most of it. The command
+``make dither-tie`` locks the model at N.F = 17.25, opens the loop, and
+dithers a constant fine word with a modulator of the logic's own kind at
+each of the 64 low-bit values (``spur.dither_tie``). Each 20-cycle window is
+taken against its own line, so the word's frequency offset is removed and
+only the filtered dither is left. On the parameters of the CI rehearsal of
+revision 9f7dbbe, the open ring's worst window read 24.51, 19.01 and
+37.52 ps at tt, ss and ff, with medians over the low bits of 20.30, 14.36
+and 29.73 ps (model, schematic DAC levels and filter). Without the +-24
+alternation near the unit's edges the worst read 55.7, 44.6 and 76.0 ps
+(scratch runs of 22 December 2026). The filter's poles lie at 6.15, 4.68
+and 8.14 MHz, so at ff, where they are fastest, the dither alone takes the
+median window to 30 ps, and the limit cycle of the last gear adds to it. The
+dither's shaped error lies at 5 to 25 MHz, above the loop's bandwidth of
+about 2 MHz, so no loop gain takes it out. It is set by the technique (one
+DAC unit dithered by a second-order modulator) and by the filter's poles.
+
+The attempts aimed at the row are listed in the following table. Each is the
+worst window of the whole low-bit sweep at tt, ss and ff, on the parameters
+of the CI rehearsal of revision 9f7dbbe, with the logic of notes 6.11 and
+6.12 as the base (scratch runs of 22 December 2026, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Attempt
+     - Worst window (ps) at tt, ss and ff
+   * - Base: alternation of +-24 near the unit's edges, last gear's Ki 4/64
+     - 43.96, 39.04, 58.99
+   * - 1. Alternation of +-24 on every cycle
+     - 48.53, 37.79, 59.43
+   * - 2. Alternation of +-32 on every cycle
+     - 88.49, 64.30, 99.31
+   * - 3. Last gear's Ki 2/64
+     - 43.28, 35.21, 57.93
+
+The 26 candidates of modulator and gains of note 6.9 reached 42.36 ps at
+best at tt. No attempt brings ff below 57 ps, where the dither alone
+reaches 37.52 ps. Row model_tie therefore stays pending with the sweep's
+figures, and the base is kept, because attempt 3 gains at most 4 ps at ss
+while the last gear's Ki of 4/64 follows the supply and the dither's wander
+(note 6.9).

@@ -144,14 +144,14 @@ The findings are listed in the following table.
        restarts the band search under a running core.
      - high
      - 32 equal signs in the last gear return the filter one gear and keep
-       band and code. Since finding C3 a run that goes on to 64 after that
-       drop is a loss of lock, as are a count off by 2 and a clamped
-       integrator.
-     - Logic bench cases sign_run_returns_one_gear and supply_step_locked
-       (a 150 ppm step while locked keeps band and code). A step of about
-       300 ppm or more, which a 50 mV supply step can make, is now a loss of
-       lock and a whole search (case frequency_step_loses_lock, pending as
-       supply_step_relock).
+       band and code, and each further 16 signs of the run return it one
+       more gear, down to gear 1. A run that goes on for 64 signs in gear 1
+       is a loss of lock, as are a count off by 2 and a clamped integrator
+       (design notes 6.12).
+     - Logic bench cases sign_run_returns_one_gear, supply_step_locked (a
+       1,500 ppm step while locked keeps lock, band and code) and
+       frequency_step_loses_lock (a 1 % step is a loss of lock and a
+       search); ``rtl/tb/lock_detector_tb.sv``.
    * - 15
      - The 50 kHz bias filter cannot settle in the 3 us allowed before the
        band search. Settling to one DAC unit takes about 19 us.
@@ -269,9 +269,10 @@ The findings on the first closed loop are listed in the following table.
        time. ``det_jitter`` was missed at tt and ff with the double-zero
        modulator (design notes, section 5.5) and met at every corner with
        the damped one and the three-gear logic (section 6.7, and the CI of
-       revision 1c0d207). No recorded run holds its figures with the
-       five-gear logic yet, and in the CI run of revision eb94b5b the bench
-       stopped at ff (section 5.6).
+       revision 1c0d207). In the CI run of revision eb94b5b the bench
+       stopped at ff (section 5.6), and with that fixed the CI rehearsal of
+       revision 9f7dbbe met it with the five-gear logic at 26.54, 19.26 and
+       25.04 ps at tt, ss and ff.
    * - R9
      - The detector trips 26 to 47 ps off zero, so a window about zero fails a
        correct loop.
@@ -396,17 +397,17 @@ built answers are listed in the following table.
        A loss clears the calibrated state.
      - ``rtl/lock_detector.sv`` with its testbench
        ``rtl/tb/lock_detector_tb.sv`` (part sum beyond 24, window restarted
-       on leaving the last gear, counts off by 1 and 2, a run of 64 after
-       the drop); the twin's tests
+       on leaving the last gear, counts off by 1 and 2, a run that drops
+       each gear down to gear 1 and then goes on for 64); the twin's tests
        ``test_cold_start_locks_at_the_integer_ends`` and
        ``test_loss_of_lock_clears_the_calibration``; the shared case of
        ``tests/test_twin_rtl.py``, which ends with a standby in the search
        after a loss; logic bench cases cold_start_9_0, cold_start_18_0 and
        standby_in_search_after_loss; row ``model_lock_failures``, whose
-       ratios include 9.0 and 18.0. No recorded run holds a figure of
-       ``model_lock_failures`` yet. The loss rule makes a ring step of about
-       300 ppm in lock a loss of lock and a whole search (pending as
-       ``supply_step_relock``).
+       ratios include 9.0 and 18.0, which read 0 at tt, ss and ff in the
+       CI rehearsal of revision 9f7dbbe. The first loss rule made a ring step of
+       about 300 ppm in lock a loss of lock and a whole search; the gear
+       ladder of design notes 6.12 rides 1,500 ppm.
    * - C5
      - The jitter row was measured in a best-case window. The run on
        transistors alone starts within 1 ps of the trip point and 0.25 LSB

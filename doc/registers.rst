@@ -274,7 +274,9 @@ The sequencer steps are listed in the following table.
        The filter is held in gear 1 until training ends. Training ends after
        a balanced window of coarse steps (16 LSB), a balanced window of fine
        steps (2 LSB) and no earlier than 512 cycles. The pattern then stops
-       and the gears shift (section 4). Lock is set as section 6 describes.
+       and the gears shift (section 4). From then on each cycle whose residue
+       has moved steps the gain by 1/8 LSB, held in three bits below the
+       gain. Lock is set as section 6 describes.
    * - 12
      - Park
      - Calibration failure. Everything is on, the loop is open at the nearest
@@ -368,8 +370,9 @@ The gains follow three rules.
   cycle of latency.
 
 A run of 32 equal signs in the last gear steps the filter back to gear 4,
-whether or not LOCK is set, and the filter shifts up again on the next
-balanced window.
+whether or not LOCK is set, and each further 16 equal signs of the same run
+step it back one more gear, down to gear 1. The filter shifts up again on
+each balanced window that follows.
 
 5. Dither modulator
 ===================
@@ -413,9 +416,11 @@ cycle slip gives sums near +/-64.
 
 Lock is lost, and the sequencer adds one to LOSS_COUNT and returns to step 3,
 when a 256-cycle count in lock is off by 2 or more, when a run of equal signs
-that dropped the last gear goes on to 64, or when the integrator is at its
-clamp. A loss also clears the calibration, so a standby entered during the
-search that follows wakes through the LDO wait and a whole search. A run of
-32 equal signs in the last gear that ends before 64 keeps LOCK, band and code.
-In the model at tt a step of the ring frequency of 200 ppm in lock is ridden
-through in gear 4, and a step of 300 ppm or more is a loss of lock.
+that dropped the last gear goes on for 64 more signs in gear 1, or when the
+integrator is at its clamp. A loss also clears the calibration, so a standby
+entered during the search that follows wakes through the LDO wait and a
+whole search. A run that the gears of section 4 stop keeps LOCK, band and
+code. In the model a step of the ring frequency of +/-1,500 ppm in lock (a
+50 mV supply step) is ridden through in gears 1 to 4 at tt, ss and ff, with
+the filter back in gear 5 after 300 to 400 cycles, and a step of 3,000 ppm or
+1 % slips reference periods and is lost on the count.

@@ -2,6 +2,7 @@
 # spur.py  fractional spurs and low-bit jitter of the model
 # =============================================================================
 """python3 -m kazclk.spur PARAMETERS.json [WORD ...]
+   python3 -m kazclk.spur --dither PARAMETERS.json
 
 Runs the phase-domain model closed by the cycle twin of the logic at the
 corner of a parameter file. It prints the worst spur at the ring output,
@@ -9,7 +10,8 @@ away from the carrier and the reference harmonics, over a sweep of fraction
 words, and the worst 20-cycle TIE over long locked records at each value of
 the six low bits of the fine word and at words next to the DAC's major
 carry. The DTC delay and the DAC levels are the parameter file's tables
-when it holds them.
+when it holds them. With --dither it prints the worst 20-cycle TIE of the
+open ring under the dither alone at each value of the low bits.
 """
 import math
 import resource
@@ -40,6 +42,8 @@ WALK_CYCLES   = 16                      # cycles after each move
 TIE_CYCLES    = 20
 MAJOR_CARRY   = 32 * 64                 # fine word of the DAC's 31 to 32 carry
 CARRY_WORDS   = range(MAJOR_CARRY - 4, MAJOR_CARRY + 4)
+DITHER_SETTLE = 64                      # open-loop cycles before each dither record
+DITHER_RECORD = 512
 
 # Fraction words of the default sweep. The pairs just off 0, 1/2 and 1 put
 # the fundamental or its second harmonic close in, where the DTC walks its
@@ -308,6 +312,44 @@ def low_bit_sweep(parameters, carry_words=CARRY_WORDS, record=TIE_RECORD):
     return LowBitResult(words=results, base_word=base, cycles=analog.cycle_count)
 
 
+def dither_tie(parameters, record=DITHER_RECORD):
+    """Worst 20-cycle TIE of the open ring under the dither alone, at each value of the six low bits.
+
+    The loop locks at BASE_FRACTION and is then opened. Every output but the
+    DAC's stays as it stands, and a modulator of the logic's own kind
+    dithers a constant fine word, at the lock word's DAC code with each
+    value of the low six bits in turn, for DITHER_SETTLE and then record
+    cycles. Each window's TIE is taken against its own fitted line, which
+    removes the word's frequency offset, so what is left is the dither that
+    the RC filter passes, which no loop gain can take out. Gives 64 values
+    in seconds, by low bits.
+    """
+    if record < TIE_CYCLES:
+        raise ValueError(f"a dither record needs at least {TIE_CYCLES} cycles")
+    analog, logic, _ = start_loop(parameters, BASE_FRACTION)
+    run_locked(analog, logic, SETTLE_CYCLES, "before the dither record")
+    held = logic.outputs().as_arguments()
+    code = logic.filter.integral // 64 // 64
+    period = parameters.ref_period_s
+    ties = []
+    for low in range(64):
+        word = 64 * code + low
+        modulator = twin.Modulator()
+
+        def cycle():
+            modulator.step(word, word, False, word)
+            return analog.cycle(**dict(held, dac_code=modulator.code, dither=modulator.dither))
+
+        for _ in range(DITHER_SETTLE):
+            cycle()
+        begin = analog.cycle_count * period
+        edges = []
+        for _ in range(record):
+            edges += cycle().ring_edges
+        ties.append(worst_window(np.array(edges), begin, begin + record * period, period)[0])
+    return np.array(ties)
+
+
 def offset_level(parameters, units):
     """VREG at a mean DAC level in units, on the line between neighbouring codes' levels.
 
@@ -381,9 +423,23 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
+def run_dither(parameters):
+    ties = dither_tie(parameters)
+    for low, tie in enumerate(ties):
+        print(f"dither_low_bits_{low:02d}_tie_ps = {tie * 1e12:.2f}")
+    print(f"dither_tie_median_ps = {np.median(ties) * 1e12:.2f}")
+    print(f"dither_tie_worst_ps = {ties.max() * 1e12:.2f}")
+    print(f"dither_tie_worst_low_bits = {int(np.argmax(ties))}")
+
+
 def run(arguments):
     if not arguments:
         raise ValueError(__doc__.strip())
+    if arguments[0] == "--dither":
+        if len(arguments) != 2:
+            raise ValueError(__doc__.strip())
+        run_dither(Parameters.load(arguments[1]))
+        return
     parameters = Parameters.load(arguments[0])
     words = [int(text, 0) for text in arguments[1:]] or list(WORDS)
     start = cpu_seconds()

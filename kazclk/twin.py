@@ -33,12 +33,13 @@ LOCK_TOLERANCE = 1
 LOCK_PART      = 64                     # sign sums of the count window
 LOCK_BALANCE   = 24                     # largest sign sum of a part for lock
 SIGN_RUN       = 32                     # equal signs that drop the last gear
-LOSS_RUN       = 2 * SIGN_RUN           # equal signs that lose lock
+LADDER_RUN     = 16                     # further equal signs that drop each gear below it
+LOSS_RUN       = 64                     # further equal signs in gear 1 that lose lock
 
 # -----------------------------------------------------------------------------
 # LMS
 # -----------------------------------------------------------------------------
-LMS_STEP       = 1
+LMS_TRACK_BITS = 3                      # gain bits below the LSB while tracking
 LMS_COARSE     = 16
 LMS_FINE       = 2
 LMS_IDLE       = 16
@@ -421,6 +422,7 @@ class Twin:
 
         # LMS
         self.gain = 2650
+        self.gain_low = 0
         self.residue_last = 0
         self.still = 0
         self.lms_count = 0
@@ -573,14 +575,19 @@ class Twin:
         training = adapt and not self.trained and not fraction_zero
         informative = training and self.period_aligned != 0
         update = informative or (adapt and self.trained and moved and not frozen)
-        step = LMS_STEP if not training else LMS_FINE if self.fine_stage else LMS_COARSE
+        step = LMS_FINE if self.fine_stage else LMS_COARSE
         upper = (residue >> 15) if self.period_aligned == 0 else self.period_aligned == -1
         up = early == int(upper)
-        gain = self.gain
+        gain, gain_low = self.gain, self.gain_low
         if load:
-            gain = self.gain_manual
-        elif update:
+            gain, gain_low = self.gain_manual, 0
+        elif update and training:
             gain = (8191 if gain > 8191 - step else gain + step) if up else (0 if gain < step else gain - step)
+            gain_low = 0
+        elif update:
+            total = (gain << LMS_TRACK_BITS) + gain_low + (1 if up else -1)
+            total = min(max(total, 0), (8192 << LMS_TRACK_BITS) - 1)
+            gain, gain_low = total >> LMS_TRACK_BITS, total & ((1 << LMS_TRACK_BITS) - 1)
         still = 0 if moved else min(self.still + 1, LMS_IDLE) if self.still < LMS_IDLE else self.still
 
         lms_count, lms_sum, fine_stage = self.lms_count, self.lms_sum, self.fine_stage
@@ -608,10 +615,11 @@ class Twin:
         # lock detector
         count = wrap(self.edges - self.lock_snapshot, 12)
         good = COUNT_LOCK - LOCK_TOLERANCE <= count <= COUNT_LOCK + LOCK_TOLERANCE
-        last_gear = self.filter.gear == LAST_GEAR
+        gear = self.filter.gear
+        last_gear = gear == LAST_GEAR
         ready = last_gear and self.trained
         repeated = track and early == self.last_early
-        persists = repeated and self.dropped and self.same == LOSS_RUN - 1
+        persists = repeated and self.dropped and gear <= 1 and self.same == LOSS_RUN - 1
         part_next = self.part_sum - 1 if early else self.part_sum + 1
         part_bounded = abs(part_next) <= LOCK_BALANCE
         lock_timer, lock_snapshot, counting, lock, loss = (self.lock_timer, self.lock_snapshot, self.counting,
@@ -642,12 +650,14 @@ class Twin:
             else:
                 part_sum = part_next
 
-        # equal signs: the last gear drops back one gear, and a run that goes on loses lock
+        # equal signs: SIGN_RUN drop the last gear, each further LADDER_RUN one
+        # more gear, and a run that goes on for LOSS_RUN in gear 1 loses lock
         drop, dropped = False, self.dropped
         if not repeated:
             same, dropped = 1, False
-        elif self.same == SIGN_RUN - 1 and last_gear:
-            same, drop, dropped = self.same + 1, True, True
+        elif gear > 1 and ((last_gear and self.same == SIGN_RUN - 1) or
+                           (self.dropped and self.same == LADDER_RUN - 1)):
+            same, drop, dropped = 0, True, True
         elif persists:
             same, dropped = self.same, False
         elif self.same < LOSS_RUN - 1:
@@ -675,7 +685,7 @@ class Twin:
         self.coarse, self.fine, self.slot, self.acquired = coarse, fine, slot, acquired
         self.div_rst, self.active = not (close or divider_run), close
         self.fine_word = word_down if early else word_up
-        self.gain, self.residue_last, self.still = gain, residue, still
+        self.gain, self.gain_low, self.residue_last, self.still = gain, gain_low, residue, still
         self.lms_count, self.lms_sum, self.fine_stage = lms_count, lms_sum, fine_stage
         self.train_count = train_count
         self.lock_timer, self.lock_snapshot, self.counting, self.loss = lock_timer, lock_snapshot, counting, loss

@@ -353,6 +353,7 @@ module kazclk_logic (
     .rst_n     (reset_n),
     .run       (track),
     .last_gear (gear == LAST_GEAR),
+    .first_gear(gear <= 3'd1),
     .ready     (gear == LAST_GEAR && trained),
     .edges     (edges),
     .early     (early),

@@ -20,7 +20,7 @@ module lms (
 );
 
   // ---------------------------------------------------------------- settings
-  localparam logic [12:0] LMS_STEP     = 13'd1;
+  localparam int          TRACK_BITS   = 3;
   localparam logic [12:0] COARSE_STEP  = 13'd16;
   localparam logic [12:0] FINE_STEP    = 13'd2;
   localparam int          STILL_LIMIT  = 16;
@@ -33,6 +33,8 @@ module lms (
   logic              moved, frozen, update, up, upper;
   logic              training, informative, fine_stage;
   logic [12:0]       step;
+  logic [TRACK_BITS-1:0] gain_low;
+  logic [15:0]       track, track_next;
   logic [5:0]        count;
   logic signed [6:0] sum, sum_next;
   logic [9:0]        train_count;
@@ -42,11 +44,13 @@ module lms (
 
   // While training, only the signs of training periods count. The loop keeps
   // the other cycles about the trip point, so a training period's sign shows
-  // the gain error. Afterwards the residue alone steers the gain by one LSB.
+  // the gain error. Afterwards the residue alone steers the gain, by an eighth
+  // of its LSB, because whole-LSB steps let the gain wander by about 2 % and
+  // its sawtooth set the fractional spur near integer ratios.
   assign training    = adapt && !trained && !fraction_zero;
   assign informative = training && period != 2'sd0;
   assign update      = informative || (adapt && trained && moved && !frozen);
-  assign step        = !training ? LMS_STEP : fine_stage ? FINE_STEP : COARSE_STEP;
+  assign step        = fine_stage ? FINE_STEP : COARSE_STEP;
 
   // A gain that is too small leaves the divider edge early for a residue in
   // the upper half and late in the lower half, so agreement of the two signs
@@ -55,10 +59,15 @@ module lms (
   assign upper = (period == 2'sd0) ? residue[15] : period == -2'sd1;
   assign up    = early == upper;
 
+  assign track      = {gain, gain_low};
+  assign track_next = up ? ((track == 16'hFFFF) ? track : track + 16'd1)
+                         : ((track == 16'd0) ? track : track - 16'd1);
+
   // ---------------------------------------------------------------- gain
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gain         <= 13'd2650;
+      gain_low     <= '0;
       residue_last <= 16'd0;
       still        <= 5'd0;
     end else begin
@@ -68,14 +77,17 @@ module lms (
       else if (still < 5'(STILL_LIMIT))
         still <= still + 5'd1;
 
-      if (load)
-        gain <= start_gain;
-      else if (update) begin
+      if (load) begin
+        gain     <= start_gain;
+        gain_low <= '0;
+      end else if (update && training) begin
+        gain_low <= '0;
         if (up)
           gain <= (gain > 13'h1FFF - step) ? 13'h1FFF : gain + step;
         else
           gain <= (gain < step) ? 13'd0 : gain - step;
-      end
+      end else if (update)
+        {gain, gain_low} <= track_next;
     end
   end
 

@@ -8,6 +8,7 @@ module lock_detector (
   input  logic        rst_n,
   input  logic        run,
   input  logic        last_gear,
+  input  logic        first_gear,
   input  logic        ready,
   input  logic [11:0] edges,
   input  logic        early,
@@ -22,8 +23,9 @@ module lock_detector (
   localparam int TOLERANCE = 1;
   localparam int PART      = 64;
   localparam int BOUND     = 24;
-  localparam int SIGN_RUN  = 32;
-  localparam int LOSS_RUN  = 64;
+  localparam int SIGN_RUN   = 32;
+  localparam int LADDER_RUN = 16;
+  localparam int LOSS_RUN   = 64;
 
   logic [8:0]        timer;
   logic [11:0]       snapshot, count;
@@ -36,7 +38,7 @@ module lock_detector (
   assign good  = count >= 12'(WINDOW - TOLERANCE) && count <= 12'(WINDOW + TOLERANCE);
 
   assign repeated     = run && early == last_early;
-  assign persists     = repeated && dropped && same == 7'(LOSS_RUN - 1);
+  assign persists     = repeated && dropped && first_gear && same == 7'(LOSS_RUN - 1);
   assign part_next    = early ? part_sum - 8'sd1 : part_sum + 8'sd1;
   assign part_bounded = part_next <= 8'(BOUND) && part_next >= -8'(BOUND);
 
@@ -101,7 +103,10 @@ module lock_detector (
 
   // ---------------------------------------------------------------- equal signs
   // A run of SIGN_RUN equal signs in the last gear steps the filter back one
-  // gear, in lock or not. If the run goes on to LOSS_RUN, lock is lost.
+  // gear, in lock or not, and each further LADDER_RUN of the same run steps it
+  // back another, so that a ring step of 1,500 ppm (a 50 mV supply step) is
+  // ridden without a new search. Lock is lost if the run goes on for LOSS_RUN
+  // in gear 1.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       last_early <= 1'b0;
@@ -114,8 +119,9 @@ module lock_detector (
       if (!repeated) begin
         same    <= 7'd1;
         dropped <= 1'b0;
-      end else if (same == 7'(SIGN_RUN - 1) && last_gear) begin
-        same    <= same + 7'd1;
+      end else if (!first_gear && ((last_gear && same == 7'(SIGN_RUN - 1)) ||
+                                   (dropped && same == 7'(LADDER_RUN - 1)))) begin
+        same    <= 7'd0;
         drop    <= 1'b1;
         dropped <= 1'b1;
       end else if (persists) begin

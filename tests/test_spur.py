@@ -289,3 +289,48 @@ def test_offset_law_has_no_jump_at_a_carry_of_either_sign(carry):
 def test_offset_law_rejects_a_garbled_level():
     with pytest.raises(ValueError):
         spur.offset_level(case(), math.nan)
+
+
+# -----------------------------------------------------------------------------
+# Dither alone in the open ring
+# -----------------------------------------------------------------------------
+
+def dithered(scale):
+    """The synthetic corner with the dither unit's step scaled at every code."""
+    values = json.loads(CASE.read_text())["parameters"]
+    values["dac_dither_v"] = [scale * step for step in values["dac_dither_v"]]
+    return Parameters(**values)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_dither_tie_follows_the_dither_step(scale):
+    single = spur.dither_tie(dithered(1.0), record=64)
+    scaled = spur.dither_tie(dithered(scale), record=64)
+    assert single.shape == scaled.shape == (64,)
+    assert single.max() > 2e-12
+    assert scaled.max() == pytest.approx(scale * single.max(), rel=0.1)
+
+
+@pytest.mark.parametrize("ties, low", [([1e-12, 3e-12, 2e-12], 1), ([3e-12, 1e-12, 2e-12], 0)])
+def test_dither_worst_in_either_order(monkeypatch, capsys, ties, low):
+    monkeypatch.setattr(spur, "dither_tie", lambda parameters: np.array(ties))
+    spur.run_dither(None)
+    printed = capsys.readouterr().out
+    assert "dither_tie_worst_ps = 3.00" in printed
+    assert f"dither_tie_worst_low_bits = {low}" in printed
+
+
+def test_dither_record_shorter_than_a_window_fails():
+    with pytest.raises(ValueError):
+        spur.dither_tie(case(), record=spur.TIE_CYCLES - 1)
+
+
+@pytest.mark.parametrize("arguments", [["--dither"], ["--dither", "a.json", "b.json"]])
+def test_dither_run_without_one_parameter_file_fails(arguments):
+    with pytest.raises(ValueError):
+        spur.run(arguments)
+
+
+def test_dither_run_of_a_missing_file_fails(tmp_path):
+    with pytest.raises((OSError, ValueError)):
+        spur.run(["--dither", str(tmp_path / "absent.json")])

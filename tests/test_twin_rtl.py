@@ -20,7 +20,9 @@ RATIO = 17.25
 STEPPED = 17.75                         # ratio written in lock, a loss of lock
 SEED = 1
 START_CYCLE = 24
-HELD = 256                              # locked cycles before standby
+HELD = 1024                             # locked cycles before standby
+RING_STEP_CYCLE = 64                    # a supply step in lock, ridden by the gear ladder
+RING_STEP_PPM = 1500
 STANDBY = 100
 SEARCHED = 48                           # cycles into the search before standby
 LIMIT = 20000
@@ -70,6 +72,8 @@ def run_twin():
         # case script, the write landing on the next edge
         if phase == "cold" and logic.lock:
             phase, phase_cycle, locks = "held", cycle, locks + 1
+        elif phase == "held" and cycle == phase_cycle + RING_STEP_CYCLE:
+            analog.ring_offset(RING_STEP_PPM)
         elif phase == "held" and cycle == phase_cycle + HELD:
             writes[cycle + 1] = control(start=1, standby=1)
             phase, phase_cycle = "standby", cycle
@@ -200,9 +204,15 @@ def shared_case(folder):
 
 def test_rtl_and_twin_agree_on_the_shared_case(tmp_path):
     differences, _, twin_summary, phase = shared_case(tmp_path)
+    model, _, _ = run_twin()
     assert phase == "done", f"the twin did not lock, wake, lose lock, wake and lock again within {LIMIT} cycles"
     assert len(twin_summary["lock_cycles"]) == 3
     assert not differences, "\n".join(differences)
+
+    # the supply step in lock is ridden down the gears without a loss
+    step = twin_summary["lock_cycles"][0] + RING_STEP_CYCLE
+    gears = [row[FIELDS.index("gear")] for row in model[step:step + 512]]
+    assert min(gears) <= 2 and gears[-1] == twin.LAST_GEAR
 
     # the standby in the search after the loss wakes through the LDO wait and a whole search
     steps = [name for _, name in twin_summary["steps"]]

@@ -250,8 +250,9 @@ async def ratio_step_locked(dut):
     finish(checks, started)
 
 
-# A step of 150 ppm is a 5 mV supply step at the pushing limit. It makes a
-# run of 32 equal signs, which the last gear answers by one gear down.
+# A step of 1,500 ppm is a 50 mV supply step. Its run of equal signs drops
+# the last gear and then one gear each further 16 signs, until a gear catches
+# the ring, so the loop rides it without a new search.
 @cocotb.test()
 async def supply_step_locked(dut):
     started = time.process_time()
@@ -261,13 +262,13 @@ async def supply_step_locked(dut):
         losses = await harness.get_field("loss_count")
         step = harness.now()
         band = harness.cycles[-1].outputs["band"]
-        harness.analog.ring_offset(150)
+        harness.analog.ring_offset(1500)
         await harness.cycles_pass(3 * WINDOW)
         regained = await wait_lock(harness, RELOCK_LIMIT)
         after = harness.cycles[step:]
         gears = {cycle.outputs["gear"] for cycle in after}
-        checks.check(f"filter back to gear {LAST_GEAR - 1} and no lower",
-                     LAST_GEAR - 1 in gears and min(gears) == LAST_GEAR - 1, f"gears {sorted(gears)}")
+        checks.check(f"filter stepped back below gear {LAST_GEAR - 1}, never to the search",
+                     min(gears) < LAST_GEAR - 1 and min(gears) >= 1, f"gears {sorted(gears)}")
         checks.check("band kept", {cycle.outputs["band"] for cycle in after} == {band})
         checks.check("divider never restarted", not any(cycle.outputs["divider_reset"] for cycle in after))
         checks.check("lock kept or regained", regained is not None)
@@ -275,12 +276,13 @@ async def supply_step_locked(dut):
         checks.check("no loss of lock counted", now == losses, f"{losses} then {now}")
         locked = harness.now()
         await harness.cycles_pass(WINDOW)
-        locked_window(harness, checks, locked, 17.25, "after the step", offset_ppm=150)
+        locked_window(harness, checks, locked, 17.25, "after the step", offset_ppm=1500)
     finish(checks, started)
 
 
-# A step of 1500 ppm keeps the signs alike past the gear drop, which is a
-# loss of lock: the search runs again and the loop locks at the new point.
+# A step of 1 % slips whole reference periods in every gear, so the count
+# in lock misses and lock is lost: the search runs again and the loop locks
+# at the new point.
 @cocotb.test()
 async def frequency_step_loses_lock(dut):
     started = time.process_time()
@@ -289,23 +291,21 @@ async def frequency_step_loses_lock(dut):
         await harness.cycles_pass(WINDOW)
         losses = await harness.get_field("loss_count")
         step = harness.now()
-        harness.analog.ring_offset(1500)
-        lost = await harness.wait_for(lambda outputs: outputs["lock"] == 0, WINDOW)
-        checks.check("lock cleared by the run of equal signs", lost is not None and lost <= 2 * 32 + 4,
-                     f"after {lost} cycles" if lost else f"still locked {WINDOW} cycles after the step")
+        harness.analog.ring_offset(10000)
+        lost = await harness.wait_for(lambda outputs: outputs["lock"] == 0, 2 * 256 + 4)
+        checks.check("lock cleared within two count windows", lost is not None,
+                     f"after {lost} cycles" if lost else "still locked two count windows after the step")
         relocked = await wait_lock(harness, LOCK_LIMIT) if lost is not None else None
         checks.check("relock", relocked is not None, f"after {relocked} cycles" if relocked else "none")
         after = harness.cycles[step:]
         gears = [cycle.outputs["gear"] for cycle in after]
-        checks.check(f"gear {LAST_GEAR - 1} before the search", LAST_GEAR - 1 in gears[:2 * 32 + 4],
-                     f"gears {sorted(set(gears[:2 * 32 + 4]))}")
         checks.check("band search restarted", 0 in gears)
         now = await harness.get_field("loss_count")
         checks.check("loss counted once", now == losses + 1, f"{losses} then {now}")
         if relocked is not None:
             locked = harness.now()
             await harness.cycles_pass(WINDOW)
-            locked_window(harness, checks, locked, 17.25, "after relock", offset_ppm=1500)
+            locked_window(harness, checks, locked, 17.25, "after relock", offset_ppm=10000)
     finish(checks, started)
 
 

@@ -106,6 +106,23 @@ module lms_tb;
            $sformatf("gain %0d after 500 still cycles from %0d", gain, start_gain));
     hold_residue = 1'b0;
 
+    // tracking steps of 1/8 LSB keep the trained gain from wandering
+    train(2650, 700);
+    begin
+      int low, high;
+      low  = int'(gain);
+      high = int'(gain);
+      adapt = 1'b1;
+      repeat (4000) begin
+        @(negedge clk);
+        if (int'(gain) < low)  low  = int'(gain);
+        if (int'(gain) > high) high = int'(gain);
+      end
+      adapt = 1'b0;
+      report("tracked gain within 8 of the true gain", low >= TRUE_GAIN - 8 && high <= TRUE_GAIN + 8,
+             $sformatf("gain %0d to %0d over 4000 tracking cycles", low, high));
+    end
+
     summary("lms_tb");
     $finish;
   end

@@ -8,7 +8,9 @@ module lock_detector_tb;
   typedef enum int {ALTERNATING, EARLY, BIASED, BOUNDARY} signs_t;
 
   logic        clk = 1'b0, rst_n = 1'b1;
-  logic        run = 1'b0, last_gear = 1'b0, ready = 1'b0, early = 1'b0, clamped = 1'b0;
+  logic        run = 1'b0, ready = 1'b0, early = 1'b0, clamped = 1'b0;
+  logic        last_gear, first_gear;
+  int          gear = 0;
   logic [11:0] edges = 12'd0;
   logic        lock, loss, drop;
   int          rate_skip = 0, losses = 0, drops = 0, lock_cycle = -1;
@@ -17,6 +19,14 @@ module lock_detector_tb;
   lock_detector dut (.*);
 
   always #10.0 clk = ~clk;
+
+  // The filter steps back one gear on each drop, down to gear 1.
+  assign last_gear  = gear == 5;
+  assign first_gear = gear <= 1;
+
+  always @(posedge clk)
+    if (drop && gear > 1)
+      gear <= gear - 1;
 
   // One divider edge a cycle, less one edge every rate_skip cycles. A biased
   // pattern gives three early signs in four, a part sum of -32, and the
@@ -40,13 +50,13 @@ module lock_detector_tb;
   `include "checks.svh"
 
   task automatic enter_last_gear();
-    last_gear = 1'b1;
-    ready     = 1'b1;
+    gear  = 5;
+    ready = 1'b1;
   endtask
 
   task automatic leave_last_gear();
-    last_gear = 1'b0;
-    ready     = 1'b0;
+    gear  = 4;
+    ready = 1'b0;
   endtask
 
   initial begin
@@ -93,21 +103,23 @@ module lock_detector_tb;
     signs = EARLY;
     repeat (33) @(posedge clk);
     #1;
-    leave_last_gear();
     signs = ALTERNATING;
     repeat (8) @(posedge clk);
     #1;
-    report("32 equal signs drop a gear, lock kept", drops == 1 && lock && losses == 0,
-           $sformatf("%0d drops, %0d losses", drops, losses));
+    report("32 equal signs drop a gear, lock kept", drops == 1 && gear == 4 && lock && losses == 0,
+           $sformatf("%0d drops, gear %0d, %0d losses", drops, gear, losses));
 
-    // a run that goes on after the drop is loss of lock
+    // each further 16 drop one more gear, and 64 in gear 1 are loss of lock
     enter_last_gear();
     signs = EARLY;
-    repeat (33) @(posedge clk);
-    leave_last_gear();
-    repeat (40) @(posedge clk);
+    repeat (32 + 3 * 16 + 8) @(posedge clk);
     #1;
-    report("a run of 64 after the drop is loss of lock", drops == 2 && !lock && losses == 1,
+    report("16 more equal signs drop each gear down to gear 1, lock kept",
+           drops == 5 && gear == 1 && lock && losses == 0,
+           $sformatf("%0d drops, gear %0d, %0d losses", drops, gear, losses));
+    repeat (64) @(posedge clk);
+    #1;
+    report("a run of 64 in gear 1 after the drops is loss of lock", drops == 5 && !lock && losses == 1,
            $sformatf("%0d drops, %0d losses", drops, losses));
 
     // equal signs drop the last gear without lock too
@@ -120,7 +132,7 @@ module lock_detector_tb;
     ready = 1'b0;
     repeat (34) @(posedge clk);
     #1;
-    report("32 equal signs drop the last gear out of lock", drops == 3 && !lock,
+    report("32 equal signs drop the last gear out of lock", drops == 6 && !lock,
            $sformatf("%0d drops", drops));
 
     // and nothing below the last gear
@@ -129,7 +141,7 @@ module lock_detector_tb;
     repeat (2) @(posedge clk);
     signs = EARLY;
     repeat (60) @(posedge clk);
-    report("equal signs below the last gear drop nothing", drops == 3 && losses == 1,
+    report("equal signs below the last gear drop nothing", drops == 6 && losses == 1,
            $sformatf("%0d drops, %0d losses", drops, losses));
 
     // count off by 2

@@ -60,7 +60,10 @@ Ki times the loop latency D stays at most Kp/4 in every gear for D up to
 the model bench prints it at its corner with the margin of each gear. A
 balanced window leaves at most a quarter of the next gear's Kp as frequency
 error, because Kp halves each gear. A run of 32 equal signs in the last gear
-steps the filter back to gear 4, whether or not lock is asserted.
+steps the filter back to gear 4, whether or not lock is asserted, and each
+further 16 equal signs of the same run step it back one more gear, down to
+gear 1. After LMS training the DTC gain is steered by 1/8 of its LSB on
+every cycle whose residue moves.
 
 The six high bits of the fine word are the DAC code, and the six low bits L
 drive one extra DAC unit through one second-order modulator. With e1 and e2
@@ -77,13 +80,13 @@ modulator, the settling run and the run on transistors alone included.
 Lock is asserted when the filter is in the last gear, LMS has trained, a
 256-cycle count of divider edges from the entry into the last gear reads
 256 +-1, and the sign sum of each 64-cycle part of that window lies within
-+-24. Lock is lost on a run of equal signs that goes on to 64 after the gear
-drop, on a count off by 2 or more, or with the integrator at its clamp. A
++-24. Lock is lost on a run of equal signs that goes on for 64 signs in
+gear 1, on a count off by 2 or more, or with the integrator at its clamp. A
 loss restarts the band search and clears the calibrated state, so a standby
-entered during that search wakes through a whole search. A step of the ring
-frequency of about 300 ppm or more in lock therefore ends in a loss of lock
-and a whole search (pending as supply_step_relock). The reasons for these
-rules are in the design notes (6.9) and the design review (sections 3 and 4).
+entered during that search wakes through a whole search. In the model a
+step of the ring frequency of +-1,500 ppm in lock (a 50 mV supply step) is
+ridden through without a search. The reasons for these rules are in the
+design notes (6.9, 6.11 and 6.12) and the design review (sections 3 and 4).
 
 ## 3. Results
 
