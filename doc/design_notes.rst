@@ -2625,6 +2625,22 @@ the solver's own error control alone put delays up to 200 ps off, and 25 ps
 raised the spread to 1.1 ps rms. The bench therefore costs 6 to 9 CPU minutes a run instead of the
 3 minutes aimed at, and the row's ten samples add about an hour of CPU to CI.
 
+A mismatch sample feeds row dtc_inl alone, whose INL after the mapping reads
+only the codes that the logic maps one 450 MHz period to (taps 1 to 6 with
+fine codes below 47 at tt, 203 to 224 codes) and the preset codes. The
+sample runs (``SIGNOFF_SEED`` set) therefore time 299 codes in the table's
+order instead of 530 cycles: fine codes 0 to 47 and 63 of taps 1 to 6,
+codes 0, 1 and 63 of tap 0, and codes 0 and 1 of tap 7. Each code that the
+INL reads is followed by the same code as in the whole table, because the
+code written during the edge's flight moves the delay (note 7.11). A mapped
+code outside that set fails the sample. In scratch runs of 22 December 2026
+on the circuits of revision 5a8b6f8, this sequence without codes (0, 1) and
+(7, 1) took 213 and 224 CPU s for sample 1 and the nominal tt corner against
+387 and 371 s for the whole table, and read an inl_ps of 18.978 and 6.940 ps
+against 19.000 and 6.951 ps. Single entries moved by up to 1.7 ps, the
+bench's own spread. The sample path as built read 18.961 ps for sample 1 in
+190 CPU s.
+
 7.3 Circuit fault on the DTC
 ----------------------------
 
@@ -2930,7 +2946,7 @@ the DTC bench and 45 for the divider bench. Two cuts were tried for speed
 and not taken, because each moved the figures: breakpoints in the DTC's
 delay windows, and a looser tuning sweep. CI prints the sign-off's CPU time
 and the wall time of each bench's longest run as a share of its time-out.
-This stays pending as bench_budgets.
+This was pending as bench_budgets until the rehearsals below.
 
 On an idle core the same benches cost far less: the settling run 626 CPU s
 at tt for 300 cycles and 767 CPU s at ss for 360, the model bench 831 CPU s
@@ -2947,6 +2963,15 @@ its previous code (code (5, 0) read the delay of (5, 56)). None was taken.
 Moving only the start of every window by 1 ps moved table entries by up to
 1.9 ps while the rows' figures held (inl_ps 6.689 against 6.690), which is
 the bench's own numerical spread.
+
+The step limit inside the windows was tried at 10 and 30 ps against the
+20 ps of the bench, at tt (scratch runs of 22 December 2026, schematic).
+With 10 ps the run took 484 CPU s for 231,900 time points and read an
+inl_ps of 7.371, a fine DNL of 0.166 LSB and a span of 3.5216 ns, against
+6.95, 0.15 to 0.2 and 3.523 with 20 ps. With 30 ps it took 274.5 CPU s but
+read an inl_ps of 9.466 and a fine DNL of 1.177 LSB. The 20 ps limit is
+therefore kept: it lies within 0.42 ps of the 10 ps run on the INL, and
+30 ps does not.
 
 In the CI rehearsal of revision 9f7dbbe on this machine (``.ci/run`` on a
 fresh clone with an empty HOME, 8 cores) the sign-off took 293.8 CPU

@@ -11,7 +11,8 @@ and counts the output edges, then disables the DTC.
 
 With `carry` it is the short bench `dtccarry`: the same fixture times fine
 codes 0, 31, 32 and 63 at every tap, for the fine bank's cover and its step
-at the bit-5 carry.
+at the bit-5 carry. A mismatch sample (SIGNOFF_SEED set) times only the
+codes that the INL after the mapping reads, and prints that INL.
 """
 import math
 import os
@@ -39,6 +40,16 @@ OPTIONS    = "method=trap klu vntol=1e-4 abstol=1e-10"
 RING_PERIOD = 1 / 450e6                 # range of the INL row
 
 TABLE = [(tap, fine) for tap in range(8) for fine in range(64)]
+
+# A mismatch sample feeds only row dtc_inl, so it times the codes that the
+# mapping reads at tt (fine codes below 47 of taps 1 to 6) and the preset
+# codes, in the table's order. Every code it reads is followed by the same
+# code as in the whole table, because the next code is written while the
+# edge is still in the chain.
+SAMPLE_FINES = 48
+SAMPLE_CODES = ([(0, 0), (0, 1), (0, 63)]
+                + [code for tap in range(1, 7) for code in [(tap, fine) for fine in range(SAMPLE_FINES)] + [(tap, 63)]]
+                + [(7, 0), (7, 1)])
 CARRY_FINES = (0, 31, 32, 63)
 CARRY_CODES = [(tap, fine) for tap in range(8) for fine in CARRY_FINES]
 STEPPING = [(0, 63), (7, 63)] * 4 + [(0, 0), (7, 0)] * 4
@@ -294,6 +305,40 @@ def linear_codes(residues, gain, step, offset):
     return linear, tap, fine
 
 
+def sample_deviation(table, ring_period=RING_PERIOD):
+    """mapped_deviation of a mismatch sample's table, which holds only SAMPLE_CODES.
+
+    A mapped code that the sample did not time, or whose next code differs
+    from the whole table's, fails rather than being left out.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (8, 64):
+        raise BenchError("DTC sample table: not 8 by 64 delays")
+    timed = np.zeros((8, 64), dtype=bool)
+    for tap, fine in SAMPLE_CODES:
+        timed[tap, fine] = True
+    if np.any(np.isfinite(table) & ~timed):
+        raise BenchError("DTC sample table: a delay at a code that the sample does not time")
+    presets = fits.dtc_presets([table[tap, fine] for tap, fine in fits.DTC_CODES], ring_period)
+    linear, tap, fine = linear_codes(np.arange(1 << 16), presets["gain"], presets["step"], presets["offset"])
+    linear, first = np.unique(linear, return_index=True)
+    tap, fine = tap[first], fine[first]
+    inside = (tap >= 1) & (tap <= 6) & (fine < SAMPLE_FINES - 1)
+    if not np.all(inside & np.isfinite(table[tap, fine])):
+        missing = sorted({(int(t), int(f)) for t, f, ok in zip(tap, fine, inside) if not ok})
+        raise BenchError(f"DTC sample: the mapping reads codes the sample does not time, {missing[:4]}")
+    return fitted_deviation(table, presets, linear, tap, fine)
+
+
+def fitted_deviation(table, presets, linear, tap, fine):
+    delay = table[tap, fine]
+    slope, intercept = np.polyfit(linear, delay, 1)
+    if slope <= 0:
+        raise BenchError("DTC mapping: the delay does not rise with the code")
+    return dict(linear=linear, tap=tap, fine=fine, deviation=delay - (intercept + slope * linear),
+                slope=slope, presets=presets)
+
+
 def mapped_deviation(table, ring_period=RING_PERIOD):
     """Deviation of the mapped delays from their best straight line, seconds.
 
@@ -309,13 +354,7 @@ def mapped_deviation(table, ring_period=RING_PERIOD):
     presets = fits.dtc_presets([table[tap, fine] for tap, fine in fits.DTC_CODES], ring_period)
     linear, tap, fine = linear_codes(np.arange(1 << 16), presets["gain"], presets["step"], presets["offset"])
     linear, first = np.unique(linear, return_index=True)
-    tap, fine = tap[first], fine[first]
-    delay = table[tap, fine]
-    slope, intercept = np.polyfit(linear, delay, 1)
-    if slope <= 0:
-        raise BenchError("DTC mapping: the delay does not rise with the code")
-    return dict(linear=linear, tap=tap, fine=fine, deviation=delay - (intercept + slope * linear),
-                slope=slope, presets=presets)
+    return fitted_deviation(table, presets, linear, tap[first], fine[first])
 
 
 def inl_after_mapping(table, ring_period=RING_PERIOD):
@@ -370,6 +409,22 @@ def report(result):
     return True
 
 
+def report_sample(result):
+    """Print a mismatch sample's INL after the mapping, with its presets."""
+    mapping = sample_deviation(result["table"])
+    worst = int(np.argmax(np.abs(mapping["deviation"])))
+    presets = mapping["presets"]
+    print(f"edge_errors = {result['edge_errors']}")
+    print(f"time_points = {result['points']}")
+    print(f"cpu_s = {result['seconds']:.1f}")
+    print(f"dtc_step = {presets['step']}")
+    print(f"dtc_gain = {presets['gain']}")
+    print(f"dtc_offset = {presets['offset']}")
+    print(f"inl_ps = {abs(mapping['deviation'][worst]) * 1e12:.3f}")
+    print(f"inl_tap = {mapping['tap'][worst]}")
+    print(f"inl_fine = {mapping['fine'][worst]}")
+
+
 def report_carry(result):
     figures = carry_figures(result["table"])
     print(f"fine_ratio = {figures['fine_ratio']:.5f}")
@@ -389,6 +444,8 @@ def main(arguments):
             report_carry(run(folder, vdd, codes=CARRY_CODES, stepping=[], idle=0))
         elif arguments:
             raise ValueError(f"unknown arguments {arguments}")
+        elif os.environ.get("SIGNOFF_SEED"):
+            report_sample(run(folder, vdd, codes=SAMPLE_CODES, stepping=[], idle=0))
         else:
             report(run(folder, vdd))
     except (BenchError, KeyError, ValueError, OSError) as failure:

@@ -113,6 +113,74 @@ def test_falling_table_fails():
 
 
 # -----------------------------------------------------------------------------
+# Mismatch samples
+# -----------------------------------------------------------------------------
+
+def sample_of(table):
+    """The table as a mismatch sample times it, every other code unknown."""
+    part = np.full((8, 64), math.nan)
+    for tap, fine in dtcbench.SAMPLE_CODES:
+        part[tap, fine] = table[tap, fine]
+    return part
+
+
+@pytest.mark.parametrize("tap, fine", [(3, 20), (1, 8), (6, 28)])
+def test_sample_inl_is_that_of_the_whole_table(tap, fine):
+    table = linear_table()
+    table[tap, fine] += 7 * PS
+    whole = dtcbench.mapped_deviation(table)
+    sample = dtcbench.sample_deviation(sample_of(table))
+    assert abs(sample["deviation"]).max() == pytest.approx(7 * PS * (1 - 1 / 250), rel=0.05)
+    assert np.array_equal(sample["deviation"], whole["deviation"])
+
+
+def test_every_sample_code_but_the_ends_is_followed_as_in_the_whole_table():
+    codes = dtcbench.SAMPLE_CODES
+    following = {code: codes[index + 1] for index, code in enumerate(codes[:-1])}
+    for (tap, fine), after in following.items():
+        if fine == 63:
+            assert after == (tap + 1, 0)
+        elif fine != dtcbench.SAMPLE_FINES - 1 and (tap, fine) != (0, 1):
+            assert after == (tap, fine + 1)
+    assert set(fits.DTC_CODES) <= set(codes)
+
+
+def test_sample_mapping_beyond_its_codes_fails():
+    # a fine step of 50 codes maps fine codes the sample does not time
+    with pytest.raises(BenchError, match="does not time"):
+        dtcbench.sample_deviation(sample_of(linear_table(lsb=8 * PS, step=50)))
+
+
+def test_sample_with_a_missing_preset_code_fails():
+    part = sample_of(linear_table())
+    part[4, 63] = math.nan
+    with pytest.raises(BenchError):
+        dtcbench.sample_deviation(part)
+
+
+def test_whole_table_is_not_a_sample():
+    with pytest.raises(BenchError, match="does not time"):
+        dtcbench.sample_deviation(linear_table())
+
+
+def test_sample_run_is_chosen_by_the_seed(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(folder, vdd, codes=dtcbench.TABLE, stepping=dtcbench.STEPPING, idle=dtcbench.IDLE, **options):
+        seen["codes"] = codes
+        raise BenchError("stop here")
+
+    monkeypatch.setattr(dtcbench, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for seed, codes in (("3", dtcbench.SAMPLE_CODES), ("", dtcbench.TABLE)):
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+        with pytest.raises(SystemExit):
+            dtcbench.main([])
+        assert seen.pop("codes") == codes
+
+
+# -----------------------------------------------------------------------------
 # Figures of the table
 # -----------------------------------------------------------------------------
 

@@ -102,34 +102,34 @@ schematic block simulations.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59, CI rehearsal of 9f7dbbe (7.1) | schematic |
-| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench, CI rehearsal of 9f7dbbe (7.1) | schematic |
-| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench, CI rehearsal of 9f7dbbe (7.1) | schematic |
-| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI rehearsal of 9f7dbbe (3.5.9) | schematic |
-| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes, CI rehearsal of 9f7dbbe (7.2) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench, CI rehearsal of 9f7dbbe (7.2) | schematic |
-| dtc_inl | at most 12 ps | 6.95, samples 9.07 to 19.00 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt, CI rehearsal of 9f7dbbe (7.2) | schematic |
-| dtc_carry_dnl | at most 1.0 LSB | 0.20 | 0.18 | 0.70 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of 9f7dbbe (7.11) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 9f7dbbe (3.2) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 9f7dbbe (3.2) | schematic |
-| lock_typical | at least 20 locked cycles at tt | 153 | | | settling run, five gears, 360 cycles, CI rehearsal of 9f7dbbe (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
+| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59, CI rehearsal of 5a8b6f8 (7.1) | schematic |
+| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench, CI rehearsal of 5a8b6f8 (7.1) | schematic |
+| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench, CI rehearsal of 5a8b6f8 (7.1) | schematic |
+| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI rehearsal of 5a8b6f8 (3.5.9) | schematic |
+| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes, CI rehearsal of 5a8b6f8 (7.2) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench, CI rehearsal of 5a8b6f8 (7.2) | schematic |
+| dtc_inl | at most 12 ps | 6.95, samples 9.07 to 19.00 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt, CI rehearsal of 5a8b6f8 (7.2) | schematic |
+| dtc_carry_dnl | at most 1.0 LSB | 0.20 | 0.18 | 0.70 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of 5a8b6f8 (7.11) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 5a8b6f8 (3.2) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 5a8b6f8 (3.2) | schematic |
+| lock_typical | at least 20 locked cycles at tt | 153 | | | settling run, five gears, 360 cycles, CI rehearsal of 5a8b6f8 (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
 | lock_corners | at least 20 locked cycles | 153 | 143 | 250 | as lock_typical, three corners (4.14) | as lock_typical |
-| model_agreement | at most 20 % | 22.39 (pending) | 104.91 (pending) | 30.08 (pending) | settling run against the model driven by its decisions, CI rehearsal of 9f7dbbe (4.14, 7.6) | as lock_typical, and the model |
-| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 9f7dbbe (5.1, 5.7) | schematic, whole deck |
-| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 9f7dbbe (5.1, 5.7) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 26.54 | 19.26 | 25.04 | run on transistors alone, CI rehearsal of 9f7dbbe (5.1, 5.7) | schematic, whole deck |
-| replay_difference | at most 8 ps | 5.22 | 4.49 | 3.15 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 9f7dbbe (5.1) | schematic and model |
-| ref_spur | at most -32 dBc | -56.93 | -55.21 | -59.19 | run on transistors alone, CI rehearsal of 9f7dbbe (5.1) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -30.40 | -29.95 (pending) | -31.31 | model bench, 16 fraction words, five gears, CI rehearsal of 9f7dbbe (7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
-| frac_spur_stretch | at most -35 dBc | -30.40 | -29.95 | -31.31 | as frac_spur (7.5) | as frac_spur |
-| random_jitter | at most 18 ps rms | 13.32 | 11.91 | 14.21 | model bench at 900 MHz, CI rehearsal of 9f7dbbe (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| model_agreement | at most 20 % | 22.39 (pending) | 104.91 (pending) | 30.08 (pending) | settling run against the model driven by its decisions, CI rehearsal of 5a8b6f8 (4.14, 7.6) | as lock_typical, and the model |
+| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 5a8b6f8 (5.1, 5.7) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 5a8b6f8 (5.1, 5.7) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 26.54 | 19.26 | 25.04 | run on transistors alone, CI rehearsal of 5a8b6f8 (5.1, 5.7) | schematic, whole deck |
+| replay_difference | at most 8 ps | 5.22 | 4.49 | 3.15 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 5a8b6f8 (5.1) | schematic and model |
+| ref_spur | at most -32 dBc | -56.93 | -55.21 | -59.19 | run on transistors alone, CI rehearsal of 5a8b6f8 (5.1) | schematic, whole deck |
+| frac_spur | at most -30 dBc | -32.50 | -34.32 | -30.79 | model bench, 16 fraction words, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 5a8b6f8 (6.11, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| frac_spur_stretch | at most -35 dBc | -32.50 | -34.32 | -30.79 | as frac_spur (7.5) | as frac_spur |
+| random_jitter | at most 18 ps rms | 13.32 | 11.91 | 14.21 | model bench at 900 MHz, CI rehearsal of 5a8b6f8 (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
 | random_jitter_stretch | at most 14 ps rms | 13.32 | 11.91 | 14.21 | as random_jitter (7.4) | as random_jitter |
-| cold_lock | at most 50 us | 68.60 (pending) | 73.72 (pending) | 69.88 (pending) | model bench, five gears, CI rehearsal of 9f7dbbe (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
-| relock | at most 20 us | 29.32 (pending) | 35.72 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, CI rehearsal of 9f7dbbe (6.8) | as cold_lock |
-| model_tie | at most 32 ps | 44.59 (pending) | 34.19 (pending) | 58.92 (pending) | long low-bit sweep with the continuous offset law, rerun on the model parameters of the CI rehearsal of 9f7dbbe (7.10) | model with the DAC's simulated levels |
-| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 9f7dbbe (6.9) | model with its twin of the logic |
-| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 21 cases, CI rehearsal of 9f7dbbe (6.10) | RTL in Icarus around the model at tt |
-| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 9f7dbbe (6) | RTL in Icarus |
+| cold_lock | at most 50 us | 67.32 (pending) | 76.92 (pending) | 69.88 (pending) | model bench, five gears, CI rehearsal of 5a8b6f8 (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
+| relock | at most 20 us | 29.96 (pending) | 32.52 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, CI rehearsal of 5a8b6f8 (6.8) | as cold_lock |
+| model_tie | at most 32 ps | 43.96 (pending) | 39.04 (pending) | 58.99 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 5a8b6f8 (7.10, 7.12) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 5a8b6f8 (6.9) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 21 cases, CI rehearsal of 5a8b6f8 (6.10) | RTL in Icarus around the model at tt |
+| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 5a8b6f8 (6) | RTL in Icarus |
 
 The stretch rows gate nothing. The fractional spur misses -35 dBc at every
 corner, and random jitter meets 14 ps at tt and ss but not at ff. The plots
@@ -236,6 +236,7 @@ Other targets:
 | `make locked CORNER=ss` | the run on transistors alone at one corner |
 | `make plot-lock`, `make plot-tie` | the lock transient and TIE plots from the last tt runs |
 | `make plot-tuning`, `make plot-noise`, `make plot-spur` | tuning curves, phase noise by source and low-bit jitter from the last sign-off run |
+| `make dither-tie` | worst 20-cycle TIE of the open ring under the dither alone at every low-bit value and corner, from the last sign-off run's model parameters |
 | `make loop-full CORNER=tt` | the whole transistor loop from a phase step, about an hour of one core; outside CI |
 
 ## 5. Layout of the repository
