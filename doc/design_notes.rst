@@ -2639,7 +2639,10 @@ on the circuits of revision 5a8b6f8, this sequence without codes (0, 1) and
 387 and 371 s for the whole table, and read an inl_ps of 18.978 and 6.940 ps
 against 19.000 and 6.951 ps. Single entries moved by up to 1.7 ps, the
 bench's own spread. The sample path as built read 18.961 ps for sample 1 in
-190 CPU s.
+190 CPU s. In the CI rehearsal of revision 788b02c the ten samples read
+18.96, 13.37, 12.14, 15.63, 10.90, 10.59, 13.96, 16.42, 9.03 and 14.13 ps,
+each within 0.27 ps of its reading from the whole table in the rehearsal of
+revision 5a8b6f8, and seven of them still lie above 12 ps.
 
 7.3 Circuit fault on the DTC
 ----------------------------
@@ -2820,8 +2823,9 @@ read -30.40, -29.95 and -31.31 dBc at tt, ss and ff (bench ``model`` on the
 working tree of 07:17 UTC, 22 December 2026), so row frac_spur is missed at
 ss and pending. With the LMS tracking step of note 6.11 the worst spur read
 -32.50, -34.32 and -30.79 dBc at tt, ss and ff (bench model on the working
-tree of 22 December 2026 at 23:00 UTC), at words 0x7C00, 0xFC00 and 0xF400,
-so the row is met again at every corner. The spread over the model's noise
+tree of 22 December 2026 at 23:00 UTC, and the same in the CI rehearsals
+of revisions 5a8b6f8 and 788b02c), at words 0x7C00, 0xFC00 and 0xF400, so
+the row is met again at every corner. The spread over the model's noise
 seeds is given in note 6.11. The long sweep of note 7.10 replaced the
 low-bit sweep above.
 
@@ -2997,6 +3001,18 @@ passed 39 % of its time-out. The sign-off's CPU demand therefore sits at
 about 300 CPU minutes on this machine, with no margin
 for a slower host.
 
+The rehearsal of revision 5a8b6f8, with the logic of notes 6.11 and 6.12,
+took 2,720 s and 311.2 CPU minutes with nothing else running, and its
+benches printed the same figures as before apart from the model's rows.
+The run on transistors alone took 1,188 to 1,282 CPU s in its closed runs
+against 1,005 to 1,082 s in the rehearsal of revision 9f7dbbe for the same
+work, so the machine's own speed moves the total by several per cent. The
+mismatch samples of the DTC bench now time only the codes that their row
+reads (note 7.2). The rehearsal of revision 788b02c took 2,493 s and 284.8
+CPU minutes, with the ten samples at 191 to 224 CPU s each against 350 to
+387 s in the rehearsal of revision 5a8b6f8, and its longest run, the run on transistors alone at ff, took 1,892 s
+of 5,400 (35 %).
+
 7.10 Long low-bit sweep
 -----------------------
 
@@ -3091,8 +3107,8 @@ dither that the RC filter passes sets most of it. The command
 dithers a constant fine word with a modulator of the logic's own kind at
 each of the 64 low-bit values (``spur.dither_tie``). Each 20-cycle window is
 taken against its own line, so the word's frequency offset is removed and
-only the filtered dither is left. On the parameters of the CI rehearsal of
-revision 9f7dbbe, the open ring's worst window read 24.51, 19.01 and
+only the filtered dither is left. On the parameters of the CI rehearsals of
+revisions 9f7dbbe and 788b02c alike, the open ring's worst window read 24.51, 19.01 and
 37.52 ps at tt, ss and ff, with medians over the low bits of 20.30, 14.36
 and 29.73 ps (model, schematic DAC levels and filter). Without the +-24
 alternation near the unit's edges the worst read 55.7, 44.6 and 76.0 ps

@@ -93,52 +93,55 @@ design notes (6.9, 6.11 and 6.12) and the design review (sections 3 and 4).
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
 table below gives the figures of `.ci/run` on a fresh clone of revision
-9f7dbbe with an empty HOME (22 December 2026), which ended SIGNOFF OPEN with
-exit 0 in 2,529 s, every failed item on the pending list, a sign-off CPU time
-of 293.8 minutes, and no bench run above 33 % of its time-out. The design
+788b02c with an empty HOME (23 December 2026), which ended SIGNOFF OPEN with
+exit 0 in 2,493 s, every failed item on the pending list, a sign-off CPU time
+of 284.8 minutes, and no bench run above 35 % of its time-out. The design
 notes section in brackets gives the setup of each run. No layout has been
 drawn yet, so every figure comes from the schematic or from the model on
 schematic block simulations.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59, CI rehearsal of 5a8b6f8 (7.1) | schematic |
-| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench, CI rehearsal of 5a8b6f8 (7.1) | schematic |
-| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench, CI rehearsal of 5a8b6f8 (7.1) | schematic |
-| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI rehearsal of 5a8b6f8 (3.5.9) | schematic |
-| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes, CI rehearsal of 5a8b6f8 (7.2) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench, CI rehearsal of 5a8b6f8 (7.2) | schematic |
-| dtc_inl | at most 12 ps | 6.95, samples 9.07 to 19.00 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt, CI rehearsal of 5a8b6f8 (7.2) | schematic |
-| dtc_carry_dnl | at most 1.0 LSB | 0.20 | 0.18 | 0.70 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of 5a8b6f8 (7.11) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 5a8b6f8 (3.2) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 5a8b6f8 (3.2) | schematic |
-| lock_typical | at least 20 locked cycles at tt | 153 | | | settling run, five gears, 360 cycles, CI rehearsal of 5a8b6f8 (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
+| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59, CI rehearsal of 788b02c (7.1) | schematic |
+| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench, CI rehearsal of 788b02c (7.1) | schematic |
+| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench, CI rehearsal of 788b02c (7.1) | schematic |
+| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI rehearsal of 788b02c (3.5.9) | schematic |
+| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes, CI rehearsal of 788b02c (7.2) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench, CI rehearsal of 788b02c (7.2) | schematic |
+| dtc_inl | at most 12 ps | 6.95, samples 9.03 to 18.96 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt on the mapped codes, CI rehearsal of 788b02c (7.2) | schematic |
+| dtc_carry_dnl | at most 1.0 LSB | 0.20 | 0.18 | 0.70 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of 788b02c (7.11) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 788b02c (3.2) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 788b02c (3.2) | schematic |
+| lock_typical | at least 20 locked cycles at tt | 153 | | | settling run, five gears, 360 cycles, CI rehearsal of 788b02c (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
 | lock_corners | at least 20 locked cycles | 153 | 143 | 250 | as lock_typical, three corners (4.14) | as lock_typical |
-| model_agreement | at most 20 % | 22.39 (pending) | 104.91 (pending) | 30.08 (pending) | settling run against the model driven by its decisions, CI rehearsal of 5a8b6f8 (4.14, 7.6) | as lock_typical, and the model |
-| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 5a8b6f8 (5.1, 5.7) | schematic, whole deck |
-| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 5a8b6f8 (5.1, 5.7) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 26.54 | 19.26 | 25.04 | run on transistors alone, CI rehearsal of 5a8b6f8 (5.1, 5.7) | schematic, whole deck |
-| replay_difference | at most 8 ps | 5.22 | 4.49 | 3.15 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 5a8b6f8 (5.1) | schematic and model |
-| ref_spur | at most -32 dBc | -56.93 | -55.21 | -59.19 | run on transistors alone, CI rehearsal of 5a8b6f8 (5.1) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -32.50 | -34.32 | -30.79 | model bench, 16 fraction words, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 5a8b6f8 (6.11, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| model_agreement | at most 20 % | 22.39 (pending) | 104.91 (pending) | 30.08 (pending) | settling run against the model driven by its decisions, CI rehearsal of 788b02c (4.14, 7.6) | as lock_typical, and the model |
+| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 788b02c (5.1, 5.7) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 788b02c (5.1, 5.7) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 26.54 | 19.26 | 25.04 | run on transistors alone, CI rehearsal of 788b02c (5.1, 5.7) | schematic, whole deck |
+| replay_difference | at most 8 ps | 5.22 | 4.49 | 3.15 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 788b02c (5.1) | schematic and model |
+| ref_spur | at most -32 dBc | -56.93 | -55.21 | -59.19 | run on transistors alone, CI rehearsal of 788b02c (5.1) | schematic, whole deck |
+| frac_spur | at most -30 dBc | -32.50 | -34.32 | -30.79 | model bench, 16 fraction words, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 788b02c (6.11, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
 | frac_spur_stretch | at most -35 dBc | -32.50 | -34.32 | -30.79 | as frac_spur (7.5) | as frac_spur |
-| random_jitter | at most 18 ps rms | 13.32 | 11.91 | 14.21 | model bench at 900 MHz, CI rehearsal of 5a8b6f8 (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| random_jitter | at most 18 ps rms | 13.32 | 11.91 | 14.21 | model bench at 900 MHz, CI rehearsal of 788b02c (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
 | random_jitter_stretch | at most 14 ps rms | 13.32 | 11.91 | 14.21 | as random_jitter (7.4) | as random_jitter |
-| cold_lock | at most 50 us | 67.32 (pending) | 76.92 (pending) | 69.88 (pending) | model bench, five gears, CI rehearsal of 5a8b6f8 (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
-| relock | at most 20 us | 29.96 (pending) | 32.52 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, CI rehearsal of 5a8b6f8 (6.8) | as cold_lock |
-| model_tie | at most 32 ps | 43.96 (pending) | 39.04 (pending) | 58.99 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 5a8b6f8 (7.10, 7.12) | model with the DAC's simulated levels |
-| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 5a8b6f8 (6.9) | model with its twin of the logic |
-| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 21 cases, CI rehearsal of 5a8b6f8 (6.10) | RTL in Icarus around the model at tt |
-| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 5a8b6f8 (6) | RTL in Icarus |
+| cold_lock | at most 50 us | 67.32 (pending) | 76.92 (pending) | 69.88 (pending) | model bench, five gears, CI rehearsal of 788b02c (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
+| relock | at most 20 us | 29.96 (pending) | 32.52 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, CI rehearsal of 788b02c (6.8) | as cold_lock |
+| model_tie | at most 32 ps | 43.96 (pending) | 39.04 (pending) | 58.99 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 788b02c (7.10, 7.12) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 788b02c (6.9) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 21 cases, CI rehearsal of 788b02c (6.10) | RTL in Icarus around the model at tt |
+| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 788b02c (6) | RTL in Icarus |
 
 The stretch rows gate nothing. The fractional spur misses -35 dBc at every
 corner, and random jitter meets 14 ps at tt and ss but not at ff. The plots
 in `doc/plots/` were drawn from the CI rehearsal of revision 9f7dbbe:
 `tuning_curves.png` (`make plot-tuning`), `phase_noise_tt.png`
-(`make plot-noise`, an estimate), `low_bit_jitter_tt.png` (`make plot-spur`,
-the long low-bit sweep and the fraction words of the model at tt),
-`lock_transient_tt.png` (`make plot-lock`, the settling run at tt) and
-`tie_locked_tt.png` (`make plot-tie`, the run on transistors alone at tt).
+(`make plot-noise`, an estimate), `lock_transient_tt.png` (`make plot-lock`,
+the settling run at tt) and `tie_locked_tt.png` (`make plot-tie`, the run on
+transistors alone at tt). Their benches printed the same figures in the
+rehearsal of revision 788b02c. `low_bit_jitter_tt.png` (`make plot-spur`, the
+long low-bit sweep and the fraction words of the model at tt) was redrawn
+from the model parameters of that rehearsal, with the LMS tracking step of
+design notes 6.11.
 
 The loop is checked in the two runs that the specification allows in place
 of one acquisition on transistors:
@@ -212,16 +215,12 @@ run as a share of its time-out (`make runtime`), then `signoff/pending`.
 However the run ends, it prints the failed items that are not on the pending
 list and its own wall time. It does not repeat failed items.
 
-The CI run of revision 1c0d207 took 2,870 s of wall time on 8 cores, above
-the specification's aim of 30 minutes (design notes 7.8). The five-gear
-logic and the longer model sweeps have raised the cost since. On a loaded
-machine the run on transistors alone took 3,677 CPU s at tt, the settling run
-1,711 to 2,291 CPU s a corner for its 300 cycles, the model bench 1,847 to
-2,490 CPU s, a DTC bench run 986 CPU s and the divider bench 853 CPU s. The
-sign-off's CPU demand is above 300 CPU minutes, and the benches do not keep
-half their time-outs (pending as bench_budgets, design notes 7.9). The
-time-outs are 90 minutes for the run on transistors alone, 80 for the model
-bench and 75 for the settling run and the tuning bench.
+In the CI rehearsal of revision 788b02c on 8 cores the sign-off took 284.8
+CPU minutes and CI 2,493 s of wall time in all. The longest run of each bench
+was the run on transistors alone at ff, 1,892 s of its 5,400, then the
+settling run and the model bench at ff, 1,010 and 1,008 s of 4,500 and 4,800,
+so no run passed 35 % of its time-out. The earlier rehearsals and the cost of
+each bench are in the design notes (7.9).
 
 Other targets:
 
