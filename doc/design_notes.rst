@@ -2408,8 +2408,9 @@ held at 1,195 over the same record the spur fell from -27.63 to -34.41 dBc.
 After training the gain now steps by 1/8 LSB, with three bits kept below the
 gain in rtl/lms.sv, while training keeps its steps of 16 and 2 LSB. The
 candidates below were each run with seeds 1 to 10 (1 to 5 where n = 5) at
-all three corners. The figures are the worst spur at seed 1 and over the
-seeds, in dBc at tt, ss and ff.
+all three corners, and those that name no LMS step keep the whole-LSB
+step. The figures are the worst spur at seed 1 and over the seeds, in dBc
+at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
