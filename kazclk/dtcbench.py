@@ -43,13 +43,15 @@ TABLE = [(tap, fine) for tap in range(8) for fine in range(64)]
 
 # A mismatch sample feeds only row dtc_inl, so it times the codes that the
 # mapping reads at tt (fine codes below 47 of taps 1 to 6) and the preset
-# codes, in the table's order. Every code it reads is followed by the same
-# code as in the whole table, because the next code is written while the
-# edge is still in the chain.
+# codes, in the table's order. It reads only codes followed by the same code
+# as in the whole table (SAMPLE_READ), because the next code is written while
+# the edge is still in the chain.
 SAMPLE_FINES = 48
 SAMPLE_CODES = ([(0, 0), (0, 1), (0, 63)]
                 + [code for tap in range(1, 7) for code in [(tap, fine) for fine in range(SAMPLE_FINES)] + [(tap, 63)]]
                 + [(7, 0), (7, 1)])
+SAMPLE_READ = {code for code, after in zip(SAMPLE_CODES, SAMPLE_CODES[1:])
+               if TABLE.index(after) == TABLE.index(code) + 1}
 CARRY_FINES = (0, 31, 32, 63)
 CARRY_CODES = [(tap, fine) for tap in range(8) for fine in CARRY_FINES]
 STEPPING = [(0, 63), (7, 63)] * 4 + [(0, 0), (7, 0)] * 4
@@ -315,19 +317,23 @@ def sample_deviation(table, ring_period=RING_PERIOD):
     if table.shape != (8, 64):
         raise BenchError("DTC sample table: not 8 by 64 delays")
     timed = np.zeros((8, 64), dtype=bool)
-    for tap, fine in SAMPLE_CODES:
-        timed[tap, fine] = True
+    timed[tuple(np.array(SAMPLE_CODES).T)] = True
     if np.any(np.isfinite(table) & ~timed):
         raise BenchError("DTC sample table: a delay at a code that the sample does not time")
+    presets, linear, tap, fine = mapped_codes(table, ring_period)
+    readable = [(int(t), int(f)) in SAMPLE_READ and np.isfinite(table[t, f]) for t, f in zip(tap, fine)]
+    if not all(readable):
+        missing = sorted({(int(t), int(f)) for t, f, ok in zip(tap, fine, readable) if not ok})
+        raise BenchError(f"DTC sample: the mapping reads codes the sample does not time, {missing[:4]}")
+    return fitted_deviation(table, presets, linear, tap, fine)
+
+
+def mapped_codes(table, ring_period):
+    """Presets from the table's DTC_CODES, and the linear code, tap and fine code of every residue of one period."""
     presets = fits.dtc_presets([table[tap, fine] for tap, fine in fits.DTC_CODES], ring_period)
     linear, tap, fine = linear_codes(np.arange(1 << 16), presets["gain"], presets["step"], presets["offset"])
     linear, first = np.unique(linear, return_index=True)
-    tap, fine = tap[first], fine[first]
-    inside = (tap >= 1) & (tap <= 6) & (fine < SAMPLE_FINES - 1)
-    if not np.all(inside & np.isfinite(table[tap, fine])):
-        missing = sorted({(int(t), int(f)) for t, f, ok in zip(tap, fine, inside) if not ok})
-        raise BenchError(f"DTC sample: the mapping reads codes the sample does not time, {missing[:4]}")
-    return fitted_deviation(table, presets, linear, tap, fine)
+    return presets, linear, tap[first], fine[first]
 
 
 def fitted_deviation(table, presets, linear, tap, fine):
@@ -351,10 +357,7 @@ def mapped_deviation(table, ring_period=RING_PERIOD):
     code but gets the clamped tap, so saturation shows as INL.
     """
     table = checked_table(table)
-    presets = fits.dtc_presets([table[tap, fine] for tap, fine in fits.DTC_CODES], ring_period)
-    linear, tap, fine = linear_codes(np.arange(1 << 16), presets["gain"], presets["step"], presets["offset"])
-    linear, first = np.unique(linear, return_index=True)
-    return fitted_deviation(table, presets, linear, tap[first], fine[first])
+    return fitted_deviation(table, *mapped_codes(table, ring_period))
 
 
 def inl_after_mapping(table, ring_period=RING_PERIOD):
@@ -398,6 +401,11 @@ def report(result):
     except BenchError as failure:
         print(f"dtc bench: no code mapping, so no INL: {failure}", file=sys.stderr)
         return False
+    print_mapping(mapping)
+    return True
+
+
+def print_mapping(mapping):
     worst = int(np.argmax(np.abs(mapping["deviation"])))
     presets = mapping["presets"]
     print(f"dtc_step = {presets['step']}")
@@ -406,23 +414,15 @@ def report(result):
     print(f"inl_ps = {abs(mapping['deviation'][worst]) * 1e12:.3f}")
     print(f"inl_tap = {mapping['tap'][worst]}")
     print(f"inl_fine = {mapping['fine'][worst]}")
-    return True
 
 
 def report_sample(result):
     """Print a mismatch sample's INL after the mapping, with its presets."""
     mapping = sample_deviation(result["table"])
-    worst = int(np.argmax(np.abs(mapping["deviation"])))
-    presets = mapping["presets"]
     print(f"edge_errors = {result['edge_errors']}")
     print(f"time_points = {result['points']}")
     print(f"cpu_s = {result['seconds']:.1f}")
-    print(f"dtc_step = {presets['step']}")
-    print(f"dtc_gain = {presets['gain']}")
-    print(f"dtc_offset = {presets['offset']}")
-    print(f"inl_ps = {abs(mapping['deviation'][worst]) * 1e12:.3f}")
-    print(f"inl_tap = {mapping['tap'][worst]}")
-    print(f"inl_fine = {mapping['fine'][worst]}")
+    print_mapping(mapping)
 
 
 def report_carry(result):

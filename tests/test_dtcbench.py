@@ -134,15 +134,13 @@ def test_sample_inl_is_that_of_the_whole_table(tap, fine):
     assert np.array_equal(sample["deviation"], whole["deviation"])
 
 
-def test_every_sample_code_but_the_ends_is_followed_as_in_the_whole_table():
+def test_every_read_sample_code_is_followed_as_in_the_whole_table():
     codes = dtcbench.SAMPLE_CODES
-    following = {code: codes[index + 1] for index, code in enumerate(codes[:-1])}
-    for (tap, fine), after in following.items():
-        if fine == 63:
-            assert after == (tap + 1, 0)
-        elif fine != dtcbench.SAMPLE_FINES - 1 and (tap, fine) != (0, 1):
-            assert after == (tap, fine + 1)
-    assert set(fits.DTC_CODES) <= set(codes)
+    following = dict(zip(codes, codes[1:]))
+    for tap, fine in dtcbench.SAMPLE_READ:
+        assert following[(tap, fine)] == ((tap + 1, 0) if fine == 63 else (tap, fine + 1))
+    assert (1, dtcbench.SAMPLE_FINES - 1) not in dtcbench.SAMPLE_READ
+    assert set(fits.DTC_CODES) <= dtcbench.SAMPLE_READ
 
 
 def test_sample_mapping_beyond_its_codes_fails():

@@ -195,7 +195,7 @@ def shared_case(folder):
     model, lines, phase = run_twin()
     rtl = run_rtl(lines, folder)
     differences, rtl_summary, twin_summary = compare(rtl, model[:len(lines) + 1])
-    return differences, rtl_summary, twin_summary, phase
+    return differences, rtl_summary, twin_summary, phase, model
 
 
 # -----------------------------------------------------------------------------
@@ -203,8 +203,7 @@ def shared_case(folder):
 # -----------------------------------------------------------------------------
 
 def test_rtl_and_twin_agree_on_the_shared_case(tmp_path):
-    differences, _, twin_summary, phase = shared_case(tmp_path)
-    model, _, _ = run_twin()
+    differences, _, twin_summary, phase, model = shared_case(tmp_path)
     assert phase == "done", f"the twin did not lock, wake, lose lock, wake and lock again within {LIMIT} cycles"
     assert len(twin_summary["lock_cycles"]) == 3
     assert not differences, "\n".join(differences)
@@ -242,7 +241,7 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "twin_case"
-    differences, rtl_summary, twin_summary, phase = shared_case(folder)
+    differences, rtl_summary, twin_summary, phase, _ = shared_case(folder)
     for name in sorted(twin_summary):
         print(f"{name}: RTL {rtl_summary.get(name)}")
         print(f"{' ' * len(name)}  twin {twin_summary.get(name)}")
