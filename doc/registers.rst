@@ -423,4 +423,6 @@ whole search. A run that the gears of section 4 stop keeps LOCK, band and
 code. In the model a step of the ring frequency of +/-1,500 ppm in lock (a
 50 mV supply step) is ridden through in gears 1 to 4 at tt, ss and ff, with
 the filter back in gear 5 after 300 to 400 cycles, and a step of 3,000 ppm or
-1 % slips reference periods and is lost on the count.
+1 % slips reference periods and is lost on the count (model runs of 22
+December 2026 on the parameters of the CI rehearsal of revision 9f7dbbe,
+design notes 6.12).

@@ -85,7 +85,8 @@ gear 1, on a count off by 2 or more, or with the integrator at its clamp. A
 loss restarts the band search and clears the calibrated state, so a standby
 entered during that search wakes through a whole search. In the model a
 step of the ring frequency of +-1,500 ppm in lock (a 50 mV supply step) is
-ridden through without a search. The reasons for these rules are in the
+ridden through without a search (model runs of 22 December 2026, design
+notes 6.12). The reasons for these rules are in the
 design notes (6.9, 6.11 and 6.12) and the design review (sections 3 and 4).
 
 ## 3. Results
