@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/kazclk.toml
 
-.PHONY: setup test unit signoff runtime loop locked model logic loop-full plot-lock plot-tie plot-tuning plot-noise plot-spur dither-tie block rtl-check clean
+.PHONY: setup test unit signoff runtime loop locked model logic loop-full plot-lock plot-tie plot-tuning plot-noise plot-spur dither-tie block rtl-check crossings power clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -30,6 +30,14 @@ runtime:
 # Settling run at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Block benches at the corner crossings, outside CI
+crossings:
+	signoff run benches/crossings.toml -j 3
+
+# Whole deck at 900 MHz started in lock, with the logic's share
+power:
+	signoff sim $(CONFIG) power --corner tt
 
 # Block fits and the phase-domain model at one corner
 model:

@@ -57,8 +57,8 @@ xmstc  pc   sn   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 p
 * ---------------------------------------------------------------- power-down
 xmdp   pb   en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn   nb   enb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdd   pbd  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdt   pbt  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdd   pbd  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ long, at L = 0.15 its leakage held pbd 0.23 mV above pb at ss and 125 C
+xmdt   pbt  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- gate filters
 * About 640 kohm and 5 pF, a pole near 50 kHz. A transmission gate across

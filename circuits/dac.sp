@@ -34,22 +34,40 @@
 xmeni  enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmepi  enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* start-up timer: tmr is held at vdd while en is low, then a small copy of
-* the reference current discharges it, so the gate filter is bypassed for
-* about 14 us. The bias current needs about 10 us to charge the filter
-* capacitor through the reference diode, and whatever is left when the
-* 2 kHz filter closes decays with 75 us.
-xmtp   tmr   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtn   tmr   ibias vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ about 1 uA
-xctm   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=62 l=62                                                    $ 7.7 pF
-xmtin  tmrb  tmr   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtip  tmrb  tmr   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Start-up timers. tmr1 and tmr2 are held at vdd while en is low, then
+* small copies of the reference current discharge them. bst, the boost
+* window, lasts 2.0 to 2.5 us, long enough for the bias current to settle
+* at ss, and byp, the bypass of the gate filter resistor that follows it,
+* ends 3.2 to 4.7 us after en. Once a timer has crossed its inverter, xmtk
+* holds it at vss, so bst and byp sit at vss at DC with en high.
+xmtp1  tmr1  en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtn1  tmr1  ibias vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ about 1 uA
+xctm1  tmr1  vss   sky130_fd_pr__cap_mim_m3_1 w=33 l=33                                                    $ 2.2 pF
+xmtk1  tmr1  tmr1b vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ holds tmr1 at vss, weaker than xmtp1
+xmti1  tmr1b tmr1  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtj1  tmr1b tmr1  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtp2  tmr2  en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtn2  tmr2  ibias vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xctm2  tmr2  vss   sky130_fd_pr__cap_mim_m3_1 w=48 l=48                                                    $ 4.6 pF
+xmtk2  tmr2  tmr2b vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ holds tmr2 at vss, weaker than xmtp2
+xmti2  tmr2b tmr2  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtj2  tmr2b tmr2  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* byp = nor(enb, tmrb), high during the window
-xmbp1  bpm   enb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmbp2  byp   tmrb  bpm   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* bst = nor(enb, tmr1b)
+xmsp1  spm   enb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmsp2  bst   tmr1b spm   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmsn1  bst   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsn2  bst   tmr1b vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsin  bstb  bst   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsip  bstb  bst   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* byp = nor(enb, bst, tmr2b)
+xmbp1  bpm   enb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmbp2  bpn   bst   bpm   vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmbp3  byp   tmr2b bpn   vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1     $ three in series
 xmbn1  byp   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmbn2  byp   tmrb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbn2  byp   bst   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbn3  byp   tmr2b vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbin  bypb  byp   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbip  bypb  byp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -57,10 +75,20 @@ xmbip  bypb  byp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 * ibias (10 uA) into a diode-connected group of four units. Its gate is
 * the level, so the diode's drain must not follow vdd: a cascode gated by
 * vdd moved the level by -2.5 mV/V through the diode's output conductance.
+* The cascode is off until the amplifier has lifted vo, and the diode then
+* has no current, so ibias rose to 1.8 V and the boost drove ngf there.
+* xmrp closes the diode around the cascode while vo is low, and turns off
+* once vo has risen. xmrq opens that path outside the boost window, where
+* the operating point otherwise found a second state with vreg at 0.6 V.
+* xmrs is always off and moves the level by less than 0.1 uV. Without it
+* the operating point of the whole core still found a state with ibias near
+* vdd, ngf at 0.26 V and VREG at 0.60 V (code 59, 3.5 mA, tt), so it stays.
 xrr    sr    vss   vss  sky130_fd_pr__res_high_po w=1.309 l=100                                              $ 25 kohm, four units
 xmrc   tr    ibias sr    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74          $ long for matching
 xmro   ibias vo    tr    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ cascode from vo, which does not follow vdd
-xmrs   vdd   vss   tr    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrs   vdd   vss   tr    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ steers the operating point, see above
+xmrq   rq    bstb  ibias vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp   tr    vo    rq    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrd   ibias enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- gate filter
@@ -68,8 +96,7 @@ xmrd   ibias enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * current, so the noise of the reference diode and of the bias line would
 * reach VREG in proportion to the code without it. ngf is also the level
 * that the amplifier copies into fb, so it carries the only large filter
-* capacitor on ibias, which the bias current must charge in the start-up
-* window.
+* capacitor on ibias, which the boost below charges at start-up.
 xrg1   ibias rg1   vss  sky130_fd_pr__res_high_po w=0.35 l=400
 xrg2   rg1   rg2   vss  sky130_fd_pr__res_high_po w=0.35 l=400
 xrg3   rg2   rg3   vss  sky130_fd_pr__res_high_po w=0.35 l=400
@@ -80,8 +107,33 @@ xrg7   rg6   rg7   vss  sky130_fd_pr__res_high_po w=0.35 l=400
 xrg8   rg7   ngf   vss  sky130_fd_pr__res_high_po w=0.35 l=400
 xcg    ngf   vss   sky130_fd_pr__cap_mim_m3_1 w=112 l=112                                                  $ 25 pF
 xmgn   ngf   byp   ibias vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ wide, ngf sits near 1 V
-xmgp   ngf   bypb  ibias vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgp   ngf   bypb  ibias vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6     $ wide, xmgn is nearly off at ss; its drain junction leaks 120 pA at ss, 125 C, +0.37 mV on ngf
 xmgd   ngf   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- boost
+* While bst is high, ngf is cut from ibias and a follower with about
+* 100 uA of tail, ten times the bias current, drives ngf to the diode's
+* level, so the 25 pF charges in about 0.4 us instead of 10 us. Then byp
+* shorts the filter resistor for 1 to 2 us, and the reference diode takes
+* up what the follower's offset left. xrkd and xrko drop the same voltage
+* in both halves, so the mirror and the pair see equal drain voltages and
+* the follower's systematic offset stays within 1 mV at every corner.
+* When bst falls the tail opens, the mirror gate and bo are pulled to vdd
+* and a transmission gate cuts bo from ngf. With bo pulled to vss instead,
+* 26 to 33 uA ran from the mirror through the pair, whose tail node then
+* floats.
+xmbt   tb    bst   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26       $ tail and switch, 70 to 120 uA
+xmb1   bd    ibias tb    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7       $ wide, the pair needs little gate voltage
+xmb2   bb    ngf   tb    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
+xrkd   bdd   bd    vss  sky130_fd_pr__res_high_po w=0.35 l=5.5                                               $ 6 kohm, the mirror's Vsg less the output's
+xrko   bo    bb    vss  sky130_fd_pr__res_high_po w=0.35 l=5.5
+xmbpd  bdd   bd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=20.9 pd=68.6 ps=77.2   $ wide, 0.6 V of headroom at ss
+xmbpo  bo    bd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=20.9 pd=68.6 ps=77.2
+xmbsw  ngf   bstb  bo    vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ long for leakage, 34 pA at ss, 125 C, +0.10 mV on ngf
+xmbsn  ngf   bst   bo    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ junction leaks 25 pA at ss, 125 C, -0.08 mV on ngf
+xcbk   bst   ngf   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xmbpu  bd    bst   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ mirror off
+xmbpv  bo    bst   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- bit drivers
 * A high bit steers its group into fb, so vref rises with the code. The
@@ -211,6 +263,10 @@ cwnab  nab   vss   2f   $ wire estimate
 cwvr   vref  vss   3f   $ wire estimate
 cwib   ibias vss   3f   $ wire estimate
 cwng   ngf   vss   5f   $ wire estimate
+cwbo   bo    vss   5f   $ wire estimate
+cwbd   bd    vss   3f   $ wire estimate
+cwtb   tb    vss   3f   $ wire estimate
+cwbs   bst   vss   3f   $ wire estimate
 cwn5   n5    vss   5f   $ wire estimate
 cwd5   d5    vss   5f   $ wire estimate
 cwn4   n4    vss   3f   $ wire estimate

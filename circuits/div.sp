@@ -62,6 +62,44 @@ XM13    qb     q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.121
 .ends div_flop
 
 * --------------------------------------------------------------------------
+* held 2/3 cell
+* --------------------------------------------------------------------------
+* The reset hold can stop the clocks of the later cells high, and the
+* stage-1 and stage-2 nodes of their flops then float. At ff and 125 C they
+* leaked to the wrong level within a 28 ns hold. Each stage-2 node is latched
+* by a sense inverter and weak feedback, and its stage-1 node is held low
+* while stage 2 is high. The pull-downs run through the clocked foot, so that
+* precharge is not fought, and the feedback follows stage 2 itself, so that a
+* stale stage-3 output cannot fight the evaluation. The first cell stops with
+* its clock low and keeps the plain cell.
+
+.subckt div23_held ck p modin modout out q1b q2b modb vdd vss
+Xcore   ck     p      modin  modout out    q1b    q2b    modb   q2
++       c1     c2     ce     s1     s2     se     m1     m2     me     vdd vss div23_core
+
+* count flop
+XMch1   c2b    c2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ sense, minimum load on stage 2
+XMch2   c2b    c2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ sense, minimum load on stage 2
+XMch3   c2     c2b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, loses to the evaluate stack
+XMch4   c2     c2b    ce     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, only while the clock is high
+XMch5   c1     c2     ce     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, little droop before stage 2 falls
+
+* swallow flop
+XMsh1   s2b    s2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ sense, minimum load on stage 2
+XMsh2   s2b    s2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ sense, minimum load on stage 2
+XMsh3   s2     s2b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, loses to the evaluate stack
+XMsh4   s2     s2b    se     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, only while the clock is high
+XMsh5   s1     s2     se     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, little droop before stage 2 falls
+
+* modulus flop
+XMmh1   m2b    m2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ sense, minimum load on stage 2
+XMmh2   m2b    m2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ sense, minimum load on stage 2
+XMmh3   m2     m2b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, loses to the evaluate stack
+XMmh4   m2     m2b    me     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, only while the clock is high
+XMmh5   m1     m2     me     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, little droop before stage 2 falls
+.ends div23_held
+
+* --------------------------------------------------------------------------
 * divider
 * --------------------------------------------------------------------------
 
@@ -86,9 +124,9 @@ Xck0b   ck0b   ck0    vdd vss div_inv
 
 * 2/3 chain
 Xcell0  ck0    r0     mod1   mod0   q0     q1b0   q2b0   modb0  vdd vss div23
-Xcell1  q0     r1     mod2   mod1   q1     q1b1   q2b1   modb1  vdd vss div23
-Xcell2  q1     r2     modin2 mod2   q2     q1b2   q2b2   modb2  vdd vss div23
-Xcell3  ck3    p3on   vdd    mod3   q3     q1b3   q2b3   modb3  vdd vss div23
+Xcell1  q0     r1     mod2   mod1   q1     q1b1   q2b1   modb1  vdd vss div23_held
+Xcell2  q1     r2     modin2 mod2   q2     q1b2   q2b2   modb2  vdd vss div23_held
+Xcell3  ck3    p3on   vdd    mod3   q3     q1b3   q2b3   modb3  vdd vss div23_held
 
 * fourth cell bypass
 * With p4 low the fourth cell runs until its out is high and then its clock

@@ -2,7 +2,15 @@
 * div23.sp  TSPC divide-by-2/3 cell
 * ==========================================================================
 
-.subckt div23 ck p modin modout out q1b q2b modb vdd vss
+* --------------------------------------------------------------------------
+* cell core
+* --------------------------------------------------------------------------
+* The stage-1 and stage-2 nodes and the clocked feet of the three flops are
+* ports, so that the divider can hold the state of a cell whose clock stops
+* high without loading the first cell.
+
+.subckt div23_core ck p modin modout out q1b q2b modb q2
++                  c1 c2 ce s1 s2 se m1 m2 me vdd vss
 
 * count flop, next q1 = nor(q1, q2), stage 3 gives q1b
 XMc1    c1     ck     cu     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ next to the output, no charge sharing
@@ -74,4 +82,13 @@ Cwmodb  modb   vss    1f                         $ wire estimate
 Cwck    ck     vss    3f                         $ wire estimate
 Cwout   out    vss    3f                         $ wire estimate
 
+.ends div23_core
+
+* --------------------------------------------------------------------------
+* cell
+* --------------------------------------------------------------------------
+
+.subckt div23 ck p modin modout out q1b q2b modb vdd vss
+Xcore   ck     p      modin  modout out    q1b    q2b    modb   q2
++       c1     c2     ce     s1     s2     se     m1     m2     me     vdd vss div23_core
 .ends div23

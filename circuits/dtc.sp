@@ -31,10 +31,12 @@ Cws  s  vss  1f    $ wire estimate
 * code latch, open during the register pulse
 * ----------------------------------------------------------------------------
 
-* The sample switch only passes a weak high, so the first inverter trips low
-* and the keeper completes the level.
-.subckt dtc_latch d p q qb vdd vss
+* The sample switch is a transmission gate, because an NMOS alone lifted a
+* written high only to 0.85 V at ss and -40 C, and the bit stayed between
+* levels until a later write completed it.
+.subckt dtc_latch d p pb q qb vdd vss
 XMS  n   p   d    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ the pulse lasts about a nanosecond
+XMSP n   pb  d    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ added, passes the full high
 XMK  n   qb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1.0   ad=0.122  as=0.122  pd=1.42  ps=1.42   $ weak, loses to the sample switch
 XM1P qb  n   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XM1N qb  n   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ low trip point
@@ -94,17 +96,19 @@ XPP1 pm    late   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58   a
 XPP2 pulse busy   pm   vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
 XPN1 pulse late   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XPN2 pulse busy   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XPBP pulseb pulse vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ added, drives the nine PMOS sample switches
+XPBN pulseb pulse vss  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ added
 
 * code register
-Xr0  c0  pulse  s0  sb0  vdd  vss  dtc_latch
-Xr1  c1  pulse  s1  sb1  vdd  vss  dtc_latch
-Xr2  c2  pulse  s2  sb2  vdd  vss  dtc_latch
-Xr3  f0  pulse  g0  gb0  vdd  vss  dtc_latch
-Xr4  f1  pulse  g1  gb1  vdd  vss  dtc_latch
-Xr5  f2  pulse  g2  gb2  vdd  vss  dtc_latch
-Xr6  f3  pulse  g3  gb3  vdd  vss  dtc_latch
-Xr7  f4  pulse  g4  gb4  vdd  vss  dtc_latch
-Xr8  f5  pulse  g5  gb5  vdd  vss  dtc_latch
+Xr0  c0  pulse  pulseb  s0  sb0  vdd  vss  dtc_latch
+Xr1  c1  pulse  pulseb  s1  sb1  vdd  vss  dtc_latch
+Xr2  c2  pulse  pulseb  s2  sb2  vdd  vss  dtc_latch
+Xr3  f0  pulse  pulseb  g0  gb0  vdd  vss  dtc_latch
+Xr4  f1  pulse  pulseb  g1  gb1  vdd  vss  dtc_latch
+Xr5  f2  pulse  pulseb  g2  gb2  vdd  vss  dtc_latch
+Xr6  f3  pulse  pulseb  g3  gb3  vdd  vss  dtc_latch
+Xr7  f4  pulse  pulseb  g4  gb4  vdd  vss  dtc_latch
+Xr8  f5  pulse  pulseb  g5  gb5  vdd  vss  dtc_latch
 
 * tap buffers
 * Each tap sees one inverter gate whatever the code, so the stage delays do
@@ -154,78 +158,81 @@ XFP  fine  muxb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.0   l=0.15  ad=1.45   a
 XFN  fine  muxb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ clears the bank before the code changes
 
 * fine bank
-* Every bit is built from whole 2 um by 2 um MIM units, so the binary ratios
-* hold at every corner. Each bit has one switch sized with its unit count.
-XW0  b0    g0     vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ 20 ps against one unit, small off load
+* Every bit is built from whole 2 um by 2.6 um MIM units, so the binary
+* ratios hold at every corner. Each bit has one switch sized with its unit
+* count. With high resistors and fast devices the 2 um units spanned 616 ps
+* against a coarse step of 665 ps. The longer unit, with the wider output
+* inverter, adds about 15 % to the fine span.
+XW0  b0    g0     vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ 26 ps against one unit, small off load
 XW1  b1    g1     vss  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XW2  b2    g2     vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
 XW3  b3    g3     vss  vss  sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XW4  b4    g4     vss  vss  sky130_fd_pr__nfet_01v8  w=8.0   l=0.15  ad=2.32   as=2.32   pd=16.58 ps=16.58
 XW5  b5    g5     vss  vss  sky130_fd_pr__nfet_01v8  w=16.0  l=0.15  ad=4.64   as=4.64   pd=32.58 ps=32.58
 
-XC0   fine  b0  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC1   fine  b1  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC2   fine  b1  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC3   fine  b2  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC4   fine  b2  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC5   fine  b2  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC6   fine  b2  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC7   fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC8   fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC9   fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC10  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC11  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC12  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC13  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC14  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC15  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC16  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC17  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC18  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC19  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC20  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC21  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC22  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC23  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC24  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC25  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC26  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC27  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC28  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC29  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC30  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC31  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC32  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC33  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC34  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC35  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC36  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC37  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC38  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC39  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC40  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC41  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC42  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC43  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC44  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC45  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC46  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC47  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC48  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC49  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC50  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC51  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC52  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC53  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC54  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC55  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC56  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC57  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC58  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC59  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC60  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC61  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XC62  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XC0   fine  b0  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6    $ lengthened from 2 um, as every unit below
+XC1   fine  b1  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC2   fine  b1  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC3   fine  b2  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC4   fine  b2  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC5   fine  b2  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC6   fine  b2  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC7   fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC8   fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC9   fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC10  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC11  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC12  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC13  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC14  fine  b3  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC15  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC16  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC17  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC18  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC19  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC20  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC21  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC22  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC23  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC24  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC25  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC26  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC27  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC28  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC29  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC30  fine  b4  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC31  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC32  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC33  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC34  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC35  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC36  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC37  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC38  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC39  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC40  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC41  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC42  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC43  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC44  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC45  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC46  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC47  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC48  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC49  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC50  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC51  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC52  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC53  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC54  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC55  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC56  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC57  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC58  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC59  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC60  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC61  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
+XC62  fine  b5  sky130_fd_pr__cap_mim_m3_1  w=2  l=2.6
 
 * fixed load
 * Without it the low fine codes gave the output inverter a fast ramp, whose
@@ -237,8 +244,8 @@ XCF   fine  vss  sky130_fd_pr__cap_mim_m3_1  w=8  l=16   $ added, fine bow 28 to
 * output driver
 * The input gate already holds the fine node low while disabled, so the
 * output needs no enable of its own.
-XOP  outb  fine   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ trip point on the slow fine edge
-XON  outb  fine   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XOP  outb  fine   vdd  vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=0.15  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ trip point on the slow fine edge, widened from 2 um, fine bow 10.3 to 4.7 ps at ss
+XON  outb  fine   vss  vss  sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ widened from 1 um
 XODP out   outb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.0   l=0.15  ad=1.74   as=1.74   pd=12.58 ps=12.58  $ 60 ps edge into the detector clock
 XODN out   outb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
 
@@ -273,6 +280,7 @@ Cwoutb outb   vss  2f    $ wire estimate
 Cwbusy busy   vss  2f    $ wire estimate
 Cwlate late   vss  1f    $ wire estimate
 Cwpul  pulse  vss  5f    $ wire estimate
+Cwpulb pulseb vss  5f    $ wire estimate, added
 Cwout  out    vss  3f    $ wire estimate
 
 .ends dtc

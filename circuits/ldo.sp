@@ -8,6 +8,29 @@
 * 40 kHz gate filter that keeps the bias core noise off the pair. en only
 * switches the tail, so the filter stays charged across standby.
 xmbd   ibias ibias vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ receives 9.2 uA
+
+* start-up bypass of the tail filter
+* At cold start ngt has charged through 365 kohm for only 2.6 us when en
+* rises and is still 37 to 68 % low. xmgb shorts the filter for 2 to 3 us
+* after every rising en. At wake ngt is already at the diode's level, so
+* the short moves nothing. tmr is pulled to vss by xmtn and then held there
+* by xmtk, so byp is low at DC with en high whatever the bias does.
+xmeni  enb   en    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmepi  enb   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmtp   tmr   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtn   tmr   ibias vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ a fortieth of the diode, 0.5 uA
+xmtk   tmr   tmrb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ weaker than xmtp, so en can still reset tmr
+xctm   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                       $ 0.8 pF, about 2.5 us at tt
+xmtin  tmrb  tmr   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtip  tmrb  tmr   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp1  bpm   enb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmbp2  byp   tmrb  bpm  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmbn1  byp   enb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbn2  byp   tmrb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgb   ibias byp   ngt  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ NMOS alone, ngt sits at 0.85 V; 14 pA of junction leakage at ss, 125 C, 5 uV on ngt
+cwtm   tmr   vss   2f   $ wire estimate
+cwbp   byp   vss   2f   $ wire estimate
+
 xrt1   ibias rt1   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xrt2   rt1   rt2   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xrt3   rt2   rt3   vss  sky130_fd_pr__res_high_po w=0.35 l=100
@@ -55,11 +78,13 @@ xmp    vreg  pg    vdd  vdd sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=160 ad=116 a
 xmoff  pg    en    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ pass device off while en is low
 
 * ---------------------------------------------------------------- minimum load
-* 74 uA keeps the loop in regulation with the ring stopped. Without it the
-* pass device's leakage lifted VREG 100 mV above vref at no load, and the
-* ring's start then pulled it 270 mV below.
-xmbl   bls   ngt   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
-xmbls  vreg  en    bls  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The sink keeps the loop in regulation with the ring stopped. Without it
+* the pass device's leakage lifted VREG 100 mV above vref at no load, and
+* the ring's start then pulled it 270 mV below. At ff and 125 C the pass
+* device carries a light load at 0.37 V of gate drive, so the sink is sized
+* to hold its gate inside the folded cascode's swing.
+xmbl   bls   ngt   vss  vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=48 ad=13.9 as=14.5 pd=110 ps=115   $ 440 uA at tt, pass gate at 1.26 V at ff, 125 C, 0.26 mA
+xmbls  vreg  en    bls  vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2  $ sink keeps 0.24 V above saturation at ss, 125 C
 
 * ---------------------------------------------------------------- decoupling
 * 400 pF holds the ring's supply ripple

@@ -923,6 +923,276 @@ Failures met while shortening the bench:
   own waveforms re-timed at the ring's first node. The cause is not found.
   At tt the 23 ps and 25 ps steps gave the same figures within 0.15 ppm/mV.
 
+3.5.10 Start-up boost
+~~~~~~~~~~~~~~~~~~~~~
+
+The DAC's gate filter (3 Mohm and 25 pF at ngf) and the LDO's tail filter
+(365 kohm and 10 pF at ngt) are each boosted for a timed window after their
+own enable. Every window is timed by a MIM capacitor that a small copy of
+the block's bias current discharges from vdd, and once its inverter has
+switched, a weak NMOS gated by the inverter output holds the timer node at
+vss. Every window signal therefore sits at a full rail at DC with the
+enables high, and an operating point with the enables high lands with the
+boost off. The bias keeps its own start-up window (open, about 4 us from
+en_bias, with transmission gates across the filter resistors) and has no
+boost.
+
+In the DAC, while bst is high, ngf is cut from ibias and a follower with
+about 100 uA of tail drives it to the level of the reference diode. bst
+lasts 2.0, 2.3 and 2.5 us after en_dac at ff, tt and ss, long enough for
+the bias current itself to settle at ss. Then byp shorts the filter
+resistor until 3.2 to 4.7 us after en_dac, and the reference diode takes
+up the follower's offset and the kick of its switches. The PMOS half of the
+bypass switch (xmgp) is 16 um wide instead of 4, because at ss ngf sits at
+1.12 V, where the NMOS half barely conducts.
+
+In the LDO, xmgb shorts the tail filter from every rising en_ldo for 2 to
+3 us. At cold start ngt is still 37 to 68 % low when en_ldo rises, 2.56 us
+after en_bias, and the bypass charges it with the whole 9.2 uA. At wake ngt
+is already at the diode's level, so the short moves nothing.
+
+The following table gives the start-up bench before and after the boost
+(``signoff sim`` of bench ``startup`` at each corner, schematic, with the
+LDO of the same working tree). Every figure is in microseconds after the
+edge, and one equal to 3.20 never settled inside its window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Figure
+     - tt before
+     - ss before
+     - ff before
+     - tt
+     - ss
+     - ff
+   * - VREG within half a unit, from en_dac (row vreg_start)
+     - 8.99
+     - 10.12
+     - 6.71
+     - 3.28
+     - 3.74
+     - 3.25
+   * - vref within half a unit, before the ring starts
+     - 3.20
+     - 3.20
+     - 3.20
+     - 2.64
+     - 3.20
+     - 1.49
+   * - VREG after the ring's start
+     - 5.79
+     - 6.92
+     - 3.51
+     - 0.084
+     - 0.538
+     - 0.050
+   * - VREG at wake, before the load
+     - 0.43
+     - 0.52
+     - 0.26
+     - 0.32
+     - 0.32
+     - 0.27
+   * - VREG after the load at wake
+     - 0.085
+     - 0.112
+     - 0.050
+     - 0.074
+     - 0.098
+     - 0.050
+   * - VREG error at the end of the cold stretch (mV)
+     - -0.26
+     - +0.17
+     - -0.12
+     - +0.11
+     - -0.23
+     - +0.20
+
+At ss vref is still more than half a unit from its level when the ring
+starts, and VREG settles 0.54 us later. The row vreg_start is set at 4.0 us
+and is met at every corner. The figures of 3.5.13 came from the LDO before
+its minimum load was raised; with the raised load and no boost the bench
+gave the "before" columns above.
+
+Leakage of the off boost devices into the filtered nodes, at ss and 125 C
+from the operating point of the start-up deck, is given in the following
+table. The drop across the filter resistor is an offset at DC, so it is
+part of every operating point and of every fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14
+
+   * - Device
+     - leakage (pA)
+     - on the filtered node (mV)
+   * - xmgp, bypass PMOS, drain junction at ngf
+     - 120 in
+     - +0.37
+   * - xmbsw, follower switch PMOS at ngf
+     - 34 in
+     - +0.10
+   * - xmbsn, follower switch NMOS at ngf
+     - 25 out
+     - -0.08
+   * - xmgb, LDO bypass at ngt
+     - 14 out
+     - -0.005
+   * - xmdd, bias power-down pull-up at pbd, L = 1
+     - 0.08 channel, 8 junction
+     - below 0.01
+
+ngf sits 0.29 mV above ibias at ss and 125 C in total.
+
+Failures met on the way:
+
+* With the follower window of the first cut (about 1 us) the bias current
+  was still 1 mV off in its PMOS gate at ss when bst closed, and ngf then
+  followed it through the bypass with the reference diode's time constant
+  of 1.1 to 1.6 us. The cold-start figure at ss was 12 us (never settled),
+  with VREG 2.6 mV low at the end of the cold stretch. A 2.2 pF timer
+  capacitor instead of 0.88 pF keeps the follower running until the bias
+  has settled.
+* With a 1.46 pF timer the figure at ss was 3.58 us only because the
+  leakage of xmdd and xmdt at L = 0.15 held pbd 0.23 mV above pb and
+  cancelled the lag of ngf. With both at L = 1 the same circuit left VREG
+  1.4 mV low at ss (12 us, never settled).
+
+3.5.11 Second operating point of the DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the follower boost and the previous LDO, the operating point of the DAC
+window fit (code 59, 3.5 mA) found a state with ibias at 1.78 V, ngf at
+0.26 V, vo at 0.60 V and VREG at 0.60 V, while every window signal sat at
+vss. The level amplifier's inputs are then below its common-mode range, and
+the reference diode's cascode, gated from vo, has almost no gate drive. The
+first cut had also dropped xmrs, the always-off NMOS from vdd into tr. With
+xmrs back the same deck found the running state at every code (scratch run
+of the fit deck, tt), so xmrs stays, although it moves the level by less
+than 0.1 uV. With the released circuits the fit deck finds the running state
+at codes 4, 32 and 59 with 1.5 and 3.5 mA at tt, ss and ff (scratch runs of
+the fit deck), and the model bench's fits pass at every corner (3.5.12).
+How xmrs steers the solver out of that state was not traced.
+
+3.5.12 Model bench with the boost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the model bench's start-up and lock figures with
+the released bias, DAC and LDO (one ``signoff sim`` run of bench ``model``
+at each corner, block fits from the schematic). The DAC window fit found
+the running state at every corner, with VREG from 1.2126 to 1.2804 V at tt,
+1.2903 to 1.3750 V at ss and 1.1729 to 1.2304 V at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - startup_settle_s (us)
+     - 3.30
+     - 4.14
+     - 3.25
+   * - wake_settle_s (us)
+     - 2.00
+     - 2.03
+     - 1.97
+   * - vref_settle_us
+     - 1.27
+     - 1.98
+     - 1.48
+   * - vreg_unloaded_settle_us
+     - 2.05
+     - 2.56
+     - 1.49
+   * - wake_unloaded_settle_us
+     - 0.316
+     - 0.320
+     - 0.260
+   * - ring_start_settle_us
+     - 0.095
+     - 0.937
+     - 0.054
+   * - wake_ring_settle_us
+     - 0.079
+     - 0.107
+     - 0.054
+   * - cold_lock_us
+     - 40.34
+     - 40.34
+     - 38.42
+   * - relock_us
+     - 19.38
+     - 21.30
+     - 18.10
+
+These runs had the wake wait of 96 cycles and a 32-cycle settle before the
+wake count. relock_us at ss was above the row's 20 us. No model run of the
+same tree without the boost was made. wake_settle_s counts the ring's start
+at that wake wait. Note 6.19 gives the shorter wake that followed.
+
+The dac bench gave the following figures with the boost (``signoff sim`` of
+bench ``dac`` at each corner, schematic), against those of section 3.5,
+which were not rerun on the tree without the boost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - vref at code 0 (V)
+     - 1.2080
+     - 1.2850
+     - 1.1690
+   * - vref at code 64 (V)
+     - 1.2868
+     - 1.3836
+     - 1.2357
+   * - window (mV)
+     - 78.9
+     - 98.6
+     - 66.8
+   * - filter pole pair (MHz, Q)
+     - 6.17, 0.67
+     - 4.70, 0.66
+     - 8.17, 0.67
+   * - VREG noise at 100 kHz (nV/rtHz)
+     - 24.2
+     - 27.2
+     - 23.0
+   * - vref start in the dac bench (us)
+     - 3.60
+     - 6.51
+     - 1.69
+
+The levels at ss are 2 to 3 mV higher than in section 3.5. The 0.23 mV that
+xmdd's leakage no longer adds to pbd and the 0.29 mV that the bypass's
+junction leakage adds to ngf (3.5.10) both raise the level at ss. How the
+shift splits between them was not measured.
+
+3.5.13 Start-up bench
+~~~~~~~~~~~~~~~~~~~~~
+
+The start-up bench drives en_bias, then en_dac and en_ldo 2.56 us later,
+through 50 ohm into kit buffers, draws 480 ohm of ring current from 3.2 us
+after en_dac, drops en_ldo and the load for 2 us of standby and wakes the
+LDO with the load 4 us later, so that the LDO's own start can be read.
+Every figure is read against the operating point of the same deck at code
+32, with and without the load, and one equal to its window never settled.
+A run takes 7 to 10 CPU s a corner. Its cold-start figure is the row
+vreg_start, and wake_free_settle_us gives the LDO's own start at wake,
+against which the wake wait is sized (note 6.19). The planted fault
+"dac_boost_off" gates the follower's tail from vss, so the follower never
+runs. The bench then gave 12.0 us (never settled) at tt, ss and ff (scratch
+copy of the tree with the patch applied), against the row's 4.0 us.
+
 4. Loop bring-up
 ================
 
@@ -2497,6 +2767,290 @@ and relock) hold this. The loss after 64 signs in gear 1 is not reached by
 any logic bench case, because a step large enough for it slips reference
 periods and is lost on the count first.
 
+6.13 Waits at cold start and at wake
+------------------------------------
+
+The cold wait after en_dac and en_ldo stays the register LDO_WAIT, whose
+reset value is now 10 (160 cycles, 3.2 us) for VREG with the start-up boost
+of note 3.5.10, against 40 before. Wake has a register of its own,
+WAKE_WAIT at address 0x10, sized for the LDO's own start, because standby
+keeps the bias and the DAC's reference running. Its reset value was 6 (96
+cycles) in this step and is 2 (32 cycles, 0.64 us) after note 6.19. Each
+reset value is set in one place, registers.sv in the RTL and the constants
+LDO_WAIT and WAKE_WAIT in the twin. The map of sixteen registers was full,
+so the address is now 5 bits wide, and the loop bench's wrapper drives 5
+bits too.
+
+The model's start-up tables in kazclk/params_tt.json were taken with the ring
+started 640 cycles after the enables at cold start and at wake. With a
+96-cycle wake wait the ring's load step in the wake table, -10.7 mV for
+about 50 ns, landed 540 cycles into the closed loop and cost the shared case
+of tests/test_twin_rtl.py about 700 cycles of relock. The logic bench now
+holds each table at zero from the end of the wait it runs, and writes
+LDO_WAIT to cover the table's own settling (41 with today's file, 12.9 us).
+The model bench's timeline() starts the ring after WAIT_WAKE at wake, so its
+next tables match the new waits.
+
+6.14 Band search on 32-cycle windows
+------------------------------------
+
+The binary steps count 32 cycles against the whole target N.F, fraction
+included, and a bit is kept when its count is below 32. The last binary step
+always counts an odd band and counts 64 cycles. The neighbour window then
+counts the other band of that pair over 64 cycles: the band below when the
+last band was fast, the band above (band 14 at band 15) when it was slow.
+The band nearer 64 is kept, so both bands of the pair are judged on 64-cycle
+counts and the case of two 32-cycle counts each off by one, which can choose
+a band whose code for the target lies outside 4 to 59, cannot arise. The
+band search and neighbour take 309 cycles against 405 before. The
+difference of the two 64-cycle counts is kept as the band gap for the
+re-centring of note 6.17.
+
+6.15 DAC search without the final window
+----------------------------------------
+
+The search counts 256 cycles at codes 16 and 48, interpolates, and hands
+over. The 512-cycle window at the interpolated code and the correction after
+it (566 cycles) are gone. Three changes came with it.
+
+* The interpolation, and the wake correction, divide in eighths of a code.
+  The DAC holds the rounded code, and the integrator starts at the unrounded
+  word. With the whole code as preset, the logic bench's case
+  modulus_sequence (N.F = 15.6789) handed over at code 51 against a lock
+  word of 49.9, gear 1 let the divider edge run early past the divider
+  output's 3.74 ns high time, where the detector reads the sign the wrong
+  way, and the loop never locked. With the eighth it locks.
+* The divider is held for 16 cycles at the new code before it restarts,
+  because the DAC jumps by up to 44 codes from the last count at code 48.
+  The first version of the case wake_held_code_low jumped from 48 to 6,
+  restarted more than 2 ns off, slipped in gear 1 and lost lock at the
+  integrator's clamp.
+* The numerator is held to +-511 counts, so that eighths fit the divider's
+  18 bits. A count that far off gives a code far outside 4 to 59 either way.
+
+The counts of 256 cycles left the interpolated word -1.04 to +0.99 codes
+off the lock word over the second sweep below, where the final window's
+count left at most about 0.7. Gear 1 absorbs that in most starts but not in
+all, as the following table shows (scratch runs of the twin with the model
+at tt, start-up tables of the schematic with the cold table compressed in
+time to settle by 3.2 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Sweep
+     - This logic
+     - Logic before, same waits
+   * - 40 ratios from 9.0 to 18.0, 3 start phases, DTC gain right for the ratio
+     - 120 of 120 locked, none after a new search, 1,889 to 2,269 cycles,
+       median 1,985
+     - 120 of 120, none, 2,790 to 3,110, median 2,918
+   * - Robustness sweep's 8 ratios and 8 more, its 8 start states, DTC
+       gain of the N.F = 17.25 fit at every ratio
+     - 128 of 128 within 10,000 cycles, 2 after a loss and a new search
+       (5,299 and 4,667 cycles)
+     - 128 of 128, none, 2,822 to 3,494
+
+In the two starts that searched again the word lay 0.99 and 0.64 codes off,
+the second with the DTC gain 24 % off until training, and the loop
+shifted to gear 2 while it slipped and stayed below the last gear until the
+integrator reached its clamp, about 4,600 cycles later.
+
+6.16 LMS training in the last gear
+----------------------------------
+
+Training no longer holds gear 1. It starts on the balanced window of gear 4
+that shifts the filter to gear 5, so that the pull-in of the lower gears does
+not decide the training signs, and the 256-cycle lock count runs beside it
+from the entry into gear 5. The signs of training periods are kept out of
+the filter's windows (their sums, changes of sign and means) and out of the
+lock detector's 64-cycle part sums, because a training pattern balances every
+window whatever the phase. The filter still takes every sign, and so does
+the run of equal signs that steps the gears back, because the pattern's
+alternate signs break a run and keep a large gain error from dropping the
+gears and losing lock. Lock is set when a count window has passed and the
+trained flag is set, at the window's end or on the edge after the flag
+rises.
+
+In the logic bench's case lock_waits_for_training_near_integer (N.F =
+17 + 1/256, DTC gain 5 % high) the twin shows a count window passing 257
+cycles after the entry into gear 5 and 257 cycles before training ends, so
+lock would have come that early without the trained flag. In the RTL run
+lock came 516 cycles after the entry into gear 5, with the trained bit set
+in all 257 locked cycles read and the gain at 1,872 against 1,859. The LMS
+cases at N.F = 9 + 1/1024 with the gain 40 % low and 40 % high locked after
+2,757 and 3,591 cycles with the gain within 1 %.
+
+6.17 Re-centring at standby entry
+---------------------------------
+
+A standby entered from lock with the held code outside 8 to 55, which 1 % of
+drift at wake would push out of 4 to 59, runs a new step, re-centre, before
+standby. It moves the band one step towards the code and the code by
+128 x gap / (c48 - c16), the band gap of note 6.14 scaled by the DAC slope
+of the cold start, in 21 cycles with the ring already off. The move is kept
+only if the new code lies within 8 to 55, and bands 0 and 15 are left as
+they are. Each count of the gap can be one edge off, about 5 codes of the
+move, and the wake's counting pass corrects what is left.
+
+The logic bench's cases hold the code near an end by forcing the band for
+the DAC search and releasing the force in lock, and drift the ring 1 %
+further towards that end at wake. The results are listed in the following
+table (logic bench, RTL in Icarus with the model at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Case
+     - wake_held_code_low
+     - wake_held_code_high
+   * - Held band and code, N.F
+     - 11 and 6, 16.7527
+     - 10 and 58, 17.7748
+   * - After re-centring
+     - band 10, code 29
+     - band 11, code 19
+   * - Code in lock after wake
+     - 34
+     - 26 to 27
+   * - Relock from standby cleared
+     - 1,070 cycles (21.4 us)
+     - 1,134 cycles (22.7 us)
+
+Both wakes relocked through one counting pass, without a DAC search and
+without a loss, but above the 1,000 cycles of the relock row. Gear 1 took
+256 and 160 cycles and the gears together 384 and 448, against about 257 in
+an ordinary wake, so the excess lies in the gears and not in the wake's
+fixed steps. Over 48 wakes of the twin at tt (8 ratios, 3 start phases, ring
+1 % off either way) the relock read 841 to 1,065 cycles, median 905, and 3
+of 48 lay above 1,000 cycles.
+
+6.18 Start-up and wake by step
+------------------------------
+
+The cycles of each step at N.F = 17.25 are listed in the following table
+(scratch runs of the twin with the model at tt). The logic before ran its
+reset waits on the start-up tables as they are and gives the model bench's
+67.32 and 29.96 us at tt exactly. This logic ran its reset waits on the
+stand-in tables of note 6.15 with the wake table's ring step moved to 96
+cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Step
+     - Before
+     - After
+     - Budget (us)
+   * - Bias
+     - 128
+     - 128
+     - 2.6
+   * - LDO wait
+     - 640
+     - 160
+     - 3.2
+   * - Band search and neighbour
+     - 405
+     - 309
+     - 4.8
+   * - DAC search, division and restart
+     - 1,166
+     - 615
+     - 12.4
+   * - Gears, training and lock count
+     - 1,026
+     - 740
+     - 13.5
+   * - Cold lock, with the cycle from idle
+     - 3,366 (67.32 us)
+     - 1,953 (39.06 us)
+     - 36.5
+   * - Wake wait
+     - 640
+     - 96
+     - 1.3
+   * - Counting pass, division and restart
+     - 311
+     - 326
+     - 5.8
+   * - Gears to gear 5
+     - 289
+     - 257
+     - 3.2
+   * - Lock count from gear 5
+     - 257
+     - 257
+     - 5.1
+   * - Relock, with the cycle from standby
+     - 1,498 (29.96 us)
+     - 937 (18.74 us)
+     - 15.4
+
+Cold lock sits 2.6 us above the budget: the band search's settles (16
+cycles a window, 1.4 us over its row), the 16-cycle restart and 4.5 us of
+gears against 3.2. Relock sits 3.3 us above it: the wake wait of 1.92 us
+against 1.3, the division and restart (0.7 us) and the gears (5.1 us against
+3.2). One band step in the DAC search adds 599 cycles (12.0 us), which puts
+cold lock near 51 us, above the 50 us row, against the budget's 48.9 us. The
+model bench was not run on this logic, and no corner but tt was run.
+
+6.19 Wake wait and relock
+-------------------------
+
+Standby keeps the bias and the DAC's reference running, so the wake waits
+only for the LDO's own start. The model bench's wake transient reads VREG
+within half a unit 0.32, 0.32 and 0.26 us after en_ldo at tt, ss and ff
+(note 3.5.12), and the start-up bench 0.32, 0.32 and 0.27 us. WAKE_WAIT now
+resets to 2 (32 cycles, 0.64 us), twice the slowest of them, and the settle
+before the wake count is 16 cycles instead of 32. The model bench's
+``wake_unloaded_settle_us`` now reads its whole window of 0.64 us, because
+its final level is averaged over the last microsecond before the ring
+starts, which a 0.64 us wait no longer holds.
+
+The attempts at the relock row are listed in the following table (model
+bench at each corner, ring 1 % off at wake either way, the slower of the
+two).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Attempt
+     - tt (us)
+     - ss (us)
+     - ff (us)
+   * - 4. Note 6.8, 640-cycle waits (CI rehearsal of revision 788b02c)
+     - 29.96
+     - 32.52
+     - 28.68
+   * - 5. Sequence of notes 6.13 to 6.17, start-up boost, wake wait 96 and
+       settle 32 (note 3.5.12)
+     - 19.38
+     - 21.30
+     - 18.10
+   * - 6. As 5 with wake wait 32 and settle 16, the LDO, divider and DTC of
+       notes 7.14.1 to 7.14.3, model bench on the working tree of
+       23 December 2026
+     - 18.42
+     - 22.90
+     - 18.42
+
+Before attempt 6 the twin, run on the model parameters of attempt 5,
+gave 17.14, 19.06 and 16.50 us with the shorter wait and settle. On the
+circuits of attempt 6 the slow wake at ss took 1,145 cycles against 921 at
+the other two corners, and the extra 224 cycles lie in the gears after the
+wake, as in the logic bench cases of note 6.17. The counting pass of 256
+cycles resolves one divider edge, about 1.3 DAC codes, and gear 1 pulls in
+what is left from a phase that the restart sets within one ring period, so
+the gear ladder's length varies with the start by up to about 250 cycles.
+The twin over 48 wakes at tt (note 6.17) showed the same spread. Relock
+stays pending at ss. The cold lock reads 41.62, 41.62 and 38.42 us in the
+same runs and meets its 50 us at every corner.
+
 7. Corner benches and the model's rows
 ======================================
 
@@ -3146,3 +3700,1151 @@ reaches 37.52 ps. Row model_tie therefore stays pending with the sweep's
 figures, and the base is kept, because attempt 3 gains at most 4 ps at ss
 while the last gear's Ki of 4/64 follows the supply and the dither's wander
 (note 6.9).
+
+7.13 Power at 900 MHz
+---------------------
+
+The bench ``power`` runs the whole transistor deck with the logic in
+d_cosim at N.F = 18.0 (900 MHz), post-divider 1 and 200 fF on clk_out. It
+reaches lock the way the run on transistors alone does (section 5.1). It
+runs the settling run's fits at the corner and takes the DTC presets for
+the 900 MHz ring period from the fit's DTC delays (gain 1766 and offset 109
+at tt). Still runs then read the lock word, and a settle run carries VREG to
+it. The closed window holds six reference cycles at the open runs' 20 ps
+(56 steps a ring cycle), so the frequency read in the still runs holds there
+and no meter run is needed. Power is averaged over the five whole cycles
+from the second rising ref_clk edge of the window to the last.
+
+The closed window uses a copy of the analog top that the bench writes from
+circuits/kazclk.sp. In that copy the vdd pins of every block and kit cell
+pass through their own 0 V source, and so does the ring's VREG pin. The
+ring's VREG power at vdd is moved from the LDO's share to the ring's, so
+the LDO's share is its amplifier, bias branches and minimum load. An element
+on vdd outside a block, or a subckt with no share, stops the bench. The sum
+of the 46 block powers must match the power drawn from the package supply
+within 0.1 %. By Kirchhoff's current law the two are equal to rounding, so
+the check catches a supply connection that bypasses the sources. The logic's
+power comes from OpenSTA on the netlist synthesised to sky130_fd_sc_hd, and
+the bench fails when that figure cannot be had.
+
+The following table gives the shares from the schematic, at tt, from two
+``signoff sim`` runs of the bench on the working tree of 23 December 2026.
+The analog figures were the same in both runs. The logic figure and the
+total are from the second run (2.0481 mW and 10.4150 mW in the first, on an
+earlier state of the logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - Share
+     - Power (mW)
+     - Budget (mW)
+   * - ring through the LDO
+     - 4.439
+     - 14
+   * - LDO amplifier and minimum load
+     - 0.739
+     - 1, with bias and DAC
+   * - bias
+     - 0.104
+     -
+   * - DAC and filter
+     - 1.230
+     -
+   * - level shifter and divider
+     - 0.817
+     - 3
+   * - output buffer
+     - 0.872
+     - 2.5
+   * - reference buffer
+     - 0.007
+     - 1.5, with DTC and detector
+   * - DTC
+     - 0.149
+     -
+   * - detector
+     - 0.006
+     -
+   * - kit buffers
+     - 0.004
+     - –
+   * - analog blocks
+     - 8.367
+     -
+   * - logic
+     - 2.052
+     - 2
+   * - total
+     - 10.419
+     - 24, limit 28
+
+The window's ring ran 98 ppm below 900 MHz, its detector errors stayed
+within 7.6 ps of the trip point, and the cycle totals of the analog blocks
+lay between 8.360 and 8.376 mW. The whole bench took 726 CPU s for 30,133
+time points, 695 s of it in ngspice (fits 193 s, closed window 86 s), and
+11.5 minutes of wall time. In the first run it took 788 CPU s.
+
+The ring draws 2.47 mA from VREG at 900 MHz, well inside its 14 mW budget.
+The LDO amplifier, bias and DAC together take 2.07 mW against their 1 mW
+budget line. Most of that is the DAC's 0.68 mA, which flows steadily rather
+than in switching spikes. The DAC's level amplifier drives about 0.6 mA into
+the resistor string through its output stage (xmcs), by design. The logic
+is 0.05 mW above its 2 mW line. The total leaves 17.6 mW against the limit
+of 28 mW, so neither line was changed.
+
+The first still code came from the line through the fit's local DAC levels
+near 862.5 MHz, carried out to the 900 MHz level. It came out at code 28
+(901.57 MHz), one code above the lock word's code 27 (lock word 1755.53),
+so a second still run was needed (144 to 155 CPU s). The bench keeps that
+run, because the DAC's levels were fitted only near 862.5 MHz.
+
+These shares were taken before the LDO's minimum load was raised (note
+7.14.3), which adds about 0.66 mW to the LDO's share at tt. The power row's
+figure of record is that of the CI rehearsal named in the README.
+
+7.13.1 Logic power
+~~~~~~~~~~~~~~~~~~
+
+The logic's share of the power row is taken from its synthesised netlist. Yosys maps rtl/ to sky130_fd_sc_hd with the tt Liberty, and places a clkbuf_16 on clk_ref and a buf_2 on every other input. The netlist runs at gate level in the logic bench's harness with the kit's zero-delay cell models (case cold_start_18_0, N.F = 18.0), and its value-change dump is cut to the 256 reference cycles after lock. OpenSTA takes the activity of every cell pin from that dump and reports the power with the Liberty's Small wire-load model and 5 fF on each output.
+
+The run of 23 December 2026 on the RTL of revision 7bf90fb gave the figures below for a netlist of 6,215 cells (662 flip-flops), in 22 s of CPU time. Its cycle record was identical to that of the RTL run of the same case in all 3,700 cycles.
+
+The figures are given in the following table (logic in lock at N.F = 18.0, tt, synthesised netlist without layout).
+
+.. table::
+
+   ==========  ==========
+   Part        Power
+   ==========  ==========
+   Internal    1.583 mW
+   Switching   0.431 mW
+   Leakage     20.4 nW
+   Total       2.015 mW
+   ==========  ==========
+
+Glitches, a clock tree and routed wires are not in the figure. One buffer drives all 662 clock pins, and its net carries 0.215 mW of the switching power. The routed netlist of the flow will replace this estimate.
+
+
+7.14 Block benches at the corner crossings
+------------------------------------------
+
+The three corners of the specification keep slow devices with the low
+supply, heat and slow passives together, and fast devices with the high
+supply, cold and fast passives. The configuration ``benches/crossings.toml`` runs
+the block benches at four corners that break those pairs. It is of the same
+kind and kit as the sign-off configuration, lists the same cells, benches and
+decks, includes no locked limits and is not run by CI. Its corners are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Corner
+     - Devices
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - fast_hot_low
+     - ff
+     - 1.71
+     - 125
+     - low
+   * - passives_slow_devices_fast
+     - ff
+     - 1.89
+     - -40
+     - high
+   * - passives_fast_devices_slow
+     - ss
+     - 1.71
+     - 125
+     - low
+
+Its rows are the project's own. Each holds one figure of a block bench to the
+design target of that block in the architecture's block table, and the rows
+it feeds. The LDO's loop gain is held to at least 41 dB, the supply rejection
+that the tuning path needs at ff, and its phase margin with the ring's mean
+current to at least 45 degrees. The start-up and DAC benches got rows after
+the start-up boost (note 7.14.4). The bias bench, the tuning bench and the
+closed-loop benches have no row, so a run leaves them out. They can be run
+at a crossing with ``signoff sim benches/crossings.toml BENCH --corner
+NAME``, and ``make crossings`` runs the whole configuration.
+
+The figures below come from the first run of ``signoff run
+benches/crossings.toml -j 3``, on a copy of revision 7bf90fb with this
+configuration added, on the schematic. Notes 7.14.1 to 7.14.3 mend the
+misses it found. It took 29 minutes on three cores and 5,159 CPU s. The run ended
+SIGNOFF FAIL, with 20 of its 29 rows met. Every bench ran at every crossing.
+The LDO bench at slow_cold printed its figures but was voided by a failed
+measure, so signoff holds no value for its rows there. Its printed figures are
+marked (v) in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 15 15
+
+   * - Figure
+     - Target
+     - slow_cold
+     - fast_hot_low
+     - passives_slow_devices_fast
+     - passives_fast_devices_slow
+   * - Ring, band 0 at 1.15 V (MHz)
+     - at most 450
+     - 104.8
+     - 342.7
+     - 191.3
+     - 249.5
+   * - Ring, band 15 at 1.35 V (MHz)
+     - at least 900
+     - 1286.3
+     - 2082.4
+     - 1876.1
+     - 1584.2
+   * - Ring, smallest band overlap (%)
+     - at least 10
+     - 89.9
+     - 72.9
+     - 83.9
+     - 76.8
+   * - Ring, band and VREG for 900 MHz (V)
+     -
+     - 15, 1.242
+     - 8, 1.229
+     - 11, 1.244
+     - 11, 1.236
+   * - Ring gain at 862.5 MHz (%/mV)
+     -
+     - 0.411
+     - 0.166
+     - 0.305
+     - 0.193
+   * - Divider, wrong periods of 15/16
+     - 0
+     - 0
+     - **1**
+     - 0
+     - 0
+   * - Divider, wrong periods of the other six cases
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Divider, output delay at 17 (ps)
+     -
+     - 403.0
+     - 286.1
+     - 249.4
+     - 389.0
+   * - DTC span (ns)
+     - at least 2.45
+     - 7.321
+     - **2.276**
+     - 5.205
+     - 3.197
+   * - DTC fine cover
+     - at least 1.0
+     - **0.119**
+     - 1.844
+     - **0.919**
+     - 1.678
+   * - DTC coarse step, largest (ps)
+     -
+     - 1791.7
+     - 259.8
+     - 664.8
+     - 372.9
+   * - DTC fine LSB (ps)
+     -
+     - 16.46
+     - 7.62
+     - 9.78
+     - 9.95
+   * - Short DTC bench, fine cover
+     - at least 1.0
+     - **failed**
+     - 1.841
+     - **0.931**
+     - 1.676
+   * - Short DTC bench, bit-5 carry DNL (LSB)
+     - at most 1.0
+     - **failed**
+     - 0.315
+     - 0.559
+     - 0.209
+   * - Detector trip point (ps)
+     -
+     - 41.63
+     - 36.88
+     - 26.56
+     - 49.05
+   * - Detector, wrong signs at 1 ps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Detector decision at 1 ps (ns)
+     - at most 4
+     - 0.415
+     - 0.251
+     - 0.189
+     - 0.375
+   * - Reference buffer rise and fall (ps)
+     - at most 100
+     - 38.8, 30.1
+     - 31.9, 30.5
+     - 26.3, 23.0
+     - 39.7, 37.8
+   * - Reference buffer duty cycle (%)
+     - 45 to 55
+     - 50.32
+     - 49.77
+     - 50.27
+     - 49.77
+   * - Output buffer, divide by 1, 2, 4 and 8 (MHz)
+     - 900, 450, 225, 112.5
+     - as target
+     - as target
+     - as target
+     - as target
+   * - Output buffer rise and fall at divide by 1 (ps)
+     -
+     - 132.6, 92.6
+     - 101.2, 91.3
+     - 88.9, 67.2
+     - 121.4, 117.1
+   * - LDO loop gain at 10 kHz, 0.26, 2.6 and 10 mA (dB)
+     - at least 41
+     - 63.6, 63.2, 61.2 (v)
+     - **33.3**, 53.2, 65.9
+     - 61.6, 61.3, 60.6
+     - 61.4, 64.9, 65.9
+   * - LDO phase margin at 2.6 mA (degrees)
+     - at least 45
+     - 77.3 (v)
+     - 64.0
+     - 83.5
+     - 61.6
+   * - LDO phase margin at 0.26 mA (degrees)
+     -
+     - 44.8 (v)
+     - 44.1
+     - 46.5
+     - 30.2
+   * - LDO crossover at 2.6 mA (MHz)
+     - at least 8
+     - 20.8 (v)
+     - 18.2
+     - 18.5
+     - 21.1
+   * - LDO dropout at 10 mA (mV)
+     - below 250
+     - 78.3 (v)
+     - 57.1
+     - 63.7
+     - 96.3
+
+At slow_cold the table's taps 3 to 7 step by 884 to 891 ps, and its largest
+step, span and fine LSB come from codes that the register did not take (note
+7.14.2).
+
+The reference buffer, the detector, the output buffer and the ring bench meet
+every target at every crossing. The ring reaches 900 MHz at slow_cold only in
+its fastest band, at 1.242 V on VREG, and its gain there is 0.411 %/mV, twice
+that at ss. Whether the DAC window reaches that level at code 59 is for the
+tuning bench to show. The divider's operating point at
+passives_slow_devices_fast converged by ngspice's transient fallback in 6 of
+its 8 cases, and every period there was counted right.
+
+The CPU time of each run, from the processes that signoff started, is given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bench
+     - slow_cold (s)
+     - fast_hot_low (s)
+     - passives_slow_devices_fast (s)
+     - passives_fast_devices_slow (s)
+   * - divider
+     - 419
+     - 451
+     - 519
+     - 494
+   * - dtc
+     - 642
+     - 343
+     - 771
+     - 434
+   * - ring
+     - 103
+     - 84
+     - 124
+     - 105
+   * - bbpd
+     - 47
+     - 48
+     - 49
+     - 50
+   * - dtccarry
+     - 41
+     - 21
+     - 47
+     - 23
+   * - ldo
+     - 37
+     - 37
+     - 49
+     - 38
+   * - outbuf
+     - 25
+     - 20
+     - 24
+     - 20
+   * - refbuf
+     - 18
+     - 17
+     - 17
+     - 16
+
+7.14.1 Divider state held through the reset hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_hot_low the 15/16 case from the inverted start state counted 13 ring
+cycles instead of 15 in its first period after the restart. The reset hold
+stops the first cell's clock low, but the first cell's output then stays
+high, so the second cell's clock is stopped high. In a TSPC flop with its
+clock high the stage-1 and stage-2 nodes float. A rerun of the case with
+every node written out (schematic, scratch run) showed leakage charging the
+stage-1 node of the second cell's swallow flop from -0.08 to 0.58 V. The
+stage-2 pull-down then opened, and the stage-2 node fell from 1.47 to
+0.03 V within the 28 ns hold of the bench. The logic can hold the divider in
+reset for far longer, so a restart at ff and 125 C could start from a lost
+state.
+
+The second, third and fourth cells are now a held 2/3 cell, and the first
+cell keeps the plain one, because its clock is stopped low. In each of the
+three flops of a held cell a minimum inverter senses the stage-2 node, and
+weak long-channel feedback (0.42/1 um) latches the node in both states. A
+third weak device holds the stage-1 node low while stage 2 is high. The
+pull-downs run through the clocked foot of stage 2, so they are off during
+precharge. Every feedback gate follows the stage-2 node itself. Feedback
+taken from the stage-3 output still shows the previous state just after the
+rising edge, and it discharged the stage-2 node before stage 3 could switch.
+The cell core (``div23_core``) brings its stage-1 and stage-2 nodes and the
+clocked feet out as ports. The plain cell (``div23``) wraps the core alone,
+and the held cell (``div23_held``) sits in the divider.
+
+A scratch fixture held one 2/3 cell's clock high for 200 cycles of 2 ns after
+each of six edges, with each of the four input pairs, and compared the next
+eight states with a run whose clock never stopped (schematic, scratch runs
+of 23 December 2026). The number of holds that lost the state is given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Cell
+     - fast_hot_low
+     - ss
+   * - Plain cell
+     - 15 of 24
+     - 2 of 24
+   * - Keeper on stage 2 alone, driven from stage 3
+     - 2 of 24
+     - not run
+   * - Held cell
+     - 0 of 24
+     - 0 of 24
+
+The held cell also kept its state in all 24 holds of 1000 cycles (2 us) at
+fast_hot_low. Feedback on both nodes driven from the stage-3 output kept
+every state too, but with it the cell no longer divided at slow_cold and
+1 GHz, so it was dropped.
+
+In the same fixture at slow_cold the held cell divided by 3 up to 1.25 GHz,
+against 2.0 GHz for the plain cell, and at 1 GHz its modulus output came
+268 ps after the clock edge against 228 ps. The held cells are clocked at
+half the ring frequency at most. In the 15/16 case of the divider bench at
+slow_cold and a 1 GHz ring clock, the second cell's modulus output reached
+the first cell at least 363 ps before its next clock edge, against 409 ps
+before the change. The first cell's delay from ck0 to q0 was 330.7 ps
+against 330.4 ps.
+
+The following figures come from ``signoff sim`` of the divider bench at every
+corner on the schematic, before and after the change (scratch runs of 23
+December 2026 on one host). Every other wrong-period figure of the bench was
+0 at every corner before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Wrong periods of 15/16, before and after
+     - Output delay at 17 (ps), before and after
+     - CPU (s), before
+     - CPU (s), after
+   * - tt
+     - 0, 0
+     - 305.4, 305.4
+     - 428
+     - 502
+   * - ss
+     - 0, 0
+     - 389.0, 389.0
+     - 445
+     - 463
+   * - ff
+     - 0, 0
+     - 249.4, 249.4
+     - 507
+     - 502
+   * - slow_cold
+     - 0, 0
+     - 403.0, 403.1
+     - 491
+     - 438
+   * - fast_hot_low
+     - **1**, 0
+     - 286.1, 286.1
+     - 450
+     - 495
+   * - passives_slow_devices_fast
+     - 0, 0
+     - 249.4, 249.4
+     - 506
+     - 493
+   * - passives_fast_devices_slow
+     - 0, 0
+     - 389.0, 389.0
+     - 504
+     - 460
+
+The output is retimed by the ring, so its delay does not show the cells'
+speed. The held cells add 45 transistors to the divider. The CPU time moved
+by -53 to +74 s a corner and by +22 s over the seven runs, which is within
+the spread between runs on this host. Before the change the operating point
+of 6 of the 8 cases at ff and at passives_slow_devices_fast, and of one case
+at ss and at passives_fast_devices_slow, converged only by ngspice's
+transient fallback. After it none did. The loop, locked and tuning benches
+were not run with the held cells. The tuning bench loads the ring with a
+plain cell, which is unchanged.
+
+7.14.2 DTC range and code register
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DTC missed a row at three crossings in the run of note 7.14. Two changes
+to the DTC mend the code register at slow_cold and the fine cover at
+passives_slow_devices_fast. The span at fast_hot_low is still short. Unless a
+line says otherwise, the figures of this note come from ``signoff sim`` of
+single benches on the schematic, on a copy of revision 7bf90fb with the DTC of
+this note, in scratch runs of 23 December 2026. The bias block in those runs
+is that of revision 7bf90fb.
+
+At slow_cold the NMOS sample switch of each code latch lifted a written high
+only to 0.85 V, and the bit stayed between 0.44 and 0.85 V until a later write
+of the same level completed it. The delay table was therefore not monotonic
+and the short bench stopped. A PMOS (``XMSP``, 0.42 um) now sits beside each
+NMOS sample switch, so that the switch is a transmission gate. Its gate is the
+complement of the register pulse, made once by one inverter (``XPBP`` and
+``XPBN``, 2.0 and 1.0 um) for all nine latches. With this change alone the
+latch nodes of bits written high reached 1.71 V at slow_cold, and the short
+bench's fine cover read 1.2845 there.
+
+The short bench of that change still missed row cross_dtc_carry_dnl at
+slow_cold, with -1.12 LSB at tap 7, but the miss was not in the circuit. The
+bench holds its 20 ps step limit from each rising edge until the output has
+risen, or for at most 9 ns (``WINDOW`` in ``kazclk/dtcbench.py``). At
+slow_cold the codes of tap 7 take 8.2 to 9.5 ns, so the output edges of those
+above about 8.9 ns are taken with no step limit. The same deck with a 9 ns
+window read -1.12 LSB and a fine cover of 1.2845, and with an 11 ns window
+0.144 LSB and 1.2953 (scratch runs through the bench's deck builder with the
+sign-off's start-up file). With the DTC of this note the short bench meets the
+row at slow_cold with -0.240 LSB at tap 7. The table bench still shows the
+effect. Its 26 entries above 8.9 ns all lie in tap 7, whose endpoint INL reads
+-48.8 ps at fine code 59 while taps 0 to 6 read 11.9 to 14.2 ps, so
+fine_inl_ps and fine_dnl_lsb at slow_cold describe the bench's window and not
+the DTC. A window of 11 ns would still end before the next rising edge at 20
+ns.
+
+Note 7.11 found the delays of tap t in the short bench about 23 + 20t ps later
+than in the table bench, and traced it to the code written 1 ns after the
+rising edge. Those figures came from runs of the bench's deck without the
+sign-off's ngspice start-up file (``ngbehavior=hsa``, note 3.3.1). The same
+deck of the DTC of revision 7bf90fb at tt gave the following delays at fine
+code 0 of taps 0 to 7, in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Delay at fine code 0 of taps 0 to 7 (ps)
+   * - Without the start-up file, code written at 1 ns
+     - 1265.9, 1655.3, 2044.9, 2436.6, 2832.8, 3225.3, 3618.2, 4013.8
+   * - Without the start-up file, code written at 6 ns
+     - 1265.8, 1655.4, 2045.0, 2436.7, 2832.9, 3225.3, 3618.2, 4013.8
+   * - With the start-up file, code written at 1 ns
+     - 1288.7, 1697.9, 2108.4, 2519.4, 2935.1, 3347.3, 3760.2, 4176.1
+   * - With the start-up file, code written at 6 ns
+     - 1288.8, 1697.7, 2108.4, 2519.4, 2935.2, 3347.3, 3760.2, 4176.1
+   * - Table bench by ``signoff sim``
+     - 1288.7, 1697.0, 2107.7, 2519.4, 2935.0, 3347.3, 3759.9, 4176.1
+
+The time of the write moves no delay by more than 0.2 ps, and the whole offset
+lies between the runs with and without the start-up file. Under the sign-off
+the short bench and the table bench agreed within 1.31 ps at all 32 codes of
+the short bench with the DTC of revision 7bf90fb, and within 1.43, 0.85 and
+3.44 ps at tt, ss and ff with the DTC of this note. A different grid of time
+points moves single entries by up to about 2 ps (note 3.3.2).
+
+At passives_slow_devices_fast the high resistors lower the starving current,
+so the coarse step grows to 665 ps, while the unstarved fine driver with fast
+devices and the 2 um by 2 um units gave a fine span of only 616 ps. The fine
+units are now 2 um by 2.6 um, every unit alike, so the binary ratios still
+hold. A first try with 2.35 um units alone met the cover there (1.0704) and
+kept the INL at tt and ff within 0.7 ps of its figures before (7.23 and 6.19
+ps), but the INL at ss rose from 6.02 to 8.77 ps. The fine curve's bow grows
+with the fine span, and at ss, where a coarse step is only 28 fine codes, the
+mapping reads its steep first part in every tap. A larger fixed load barely
+changed the bow. An output inverter four times wider (``XOP`` and ``XON``, 8.0
+and 4.0 um) halved it, and the units were lengthened to 2.6 um to keep the
+span.
+
+The bow was taken from one-tap runs of the same fixture, tap 1 and all 64 fine
+codes at ss, with the sign-off's start-up file. These runs reproduced the
+table bench's tap 1 within 0.5 ps. The variants are given in the following
+table, where the bow is the largest deviation from the line through fine codes
+0 and 63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Unit length (um)
+     - Output inverter, PMOS and NMOS (um)
+     - Fine span at tap 1 (ps)
+     - Bow (ps)
+   * - 2.0, revision 7bf90fb
+     - 2.0 and 1.0
+     - 932.8
+     - 7.0
+   * - 2.35
+     - 2.0 and 1.0
+     - 1080.3
+     - 8.9
+   * - 2.35, fixed load 8 um by 18.8 um
+     - 2.0 and 1.0
+     - 1074.8
+     - 8.6
+   * - 2.35, fixed load 8 um by 22 um
+     - 2.0 and 1.0
+     - 1069.9
+     - 8.4
+   * - 2.6
+     - 2.0 and 1.0
+     - 1184.6
+     - 10.3
+   * - 2.35
+     - 4.0 and 2.0
+     - 1010.0
+     - 5.8
+   * - 2.5
+     - 4.0 and 2.0
+     - 1069.5
+     - 6.9
+   * - 2.5
+     - 6.0 and 3.0
+     - 1045.2
+     - 5.2
+   * - 2.6
+     - 6.0 and 3.0
+     - 1083.8
+     - 5.6
+   * - 2.6, kept
+     - 8.0 and 4.0
+     - 1076.5
+     - 4.7
+
+The wider inverter also shortens every delay. Fine code 0 of tap 1 at ss came
+112 ps earlier than with the 2.35 um units and the narrow inverter, and code
+(0, 0) at tt takes 1.2055 ns against 1.2887 ns before. The longest code at
+slow_cold takes 9.465 ns, against 9.434 ns with the new latch alone. The fine
+LSB at tt is now 11.67 ps against 10.12 ps, above the 5 to 10 ps of the
+frequency plan.
+
+The span at fast_hot_low is 2.355 ns, 4 % short, and the mapping finds no
+preset there because one 450 MHz period is beyond the codes in range. The
+coarse step follows the starving current from the bias block, which rises with
+temperature and falls with the resistor, so it spreads from 256 ps at
+fast_hot_low to 890 ps at slow_cold. The reference stays high for 10 ns, and a
+code whose delay passes that loses its output edge. The span at fast_hot_low
+cannot grow by sizing the DTC without pushing the longest code at slow_cold
+past 10 ns, as the two attempts in the following table show. Each was run by
+the short bench at both crossings, and its span is taken from codes (0, 0) and
+(7, 63) of that bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Design
+     - Span at fast_hot_low (ns)
+     - Code (7, 63) at slow_cold
+   * - Kept: units 2.6 um, inverter 8.0 and 4.0 um (table bench)
+     - 2.355
+     - 9.465 ns
+   * - A: units 2.35 um, starving devices 3.2 um instead of 3.5 um
+     - 2.519
+     - no output edge
+   * - B: units 2.9 um, starving devices 3.5 um
+     - 2.490
+     - no output edge
+
+A DTC bias that follows the stage delay, or a starving mirror trimmed from the
+DTC gain that LMS measures, would narrow the spread. Both lie outside the DTC.
+
+The table bench's figures before and after the change are given in the
+following table, each cell with the figure before and then after. The figures
+before come from the run of note 7.14 at the crossings, from the runs of note
+7.2 at ss and ff and from a run of revision 7bf90fb at tt. At slow_cold the
+figures before come from codes that the register did not take. The CPU time is
+the bench's own ngspice time, except for the crossings before, which give the
+time of the processes that signoff started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Span (ns)
+     - Fine cover
+     - INL (ps)
+     - CPU (s)
+   * - tt
+     - 3.5231, 3.6236
+     - 1.5273, 1.7694
+     - 6.95, 3.54
+     - 383, 428
+   * - ss
+     - 4.2730, 4.4186
+     - 1.9325, 2.2281
+     - 6.02, 6.13
+     - 389, 477
+   * - ff
+     - 2.9137, 2.9783
+     - 1.1511, 1.3106
+     - 5.53, 6.36
+     - 536, 615
+   * - slow_cold
+     - 7.321, 7.463
+     - 0.119, 1.432
+     - none, 5.82
+     - 642, 579
+   * - fast_hot_low
+     - 2.276, 2.355
+     - 1.844, 2.155
+     - none, none
+     - 343, 349
+   * - passives_slow_devices_fast
+     - 5.205, 5.291
+     - 0.919, 1.057
+     - none, 5.34
+     - 771, 757
+   * - passives_fast_devices_slow
+     - 3.197, 3.301
+     - 1.678, 1.957
+     - 9.82, 10.32
+     - 434, 406
+
+Every table run after the change counted no wrong output edge. The short
+bench's figures are given in the following table, with the DNL at the bit-5
+carry in LSB and each cell again with the figure before and then after. The
+figures before come from runs of revision 7bf90fb at tt, ss and ff and from
+the run of note 7.14 at the crossings, where the bench stopped at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Carry DNL (LSB)
+     - Fine cover
+     - CPU (s)
+   * - tt
+     - 0.2013, 0.2242
+     - 1.5285, 1.7686
+     - 22, 27
+   * - ss
+     - 0.1814, 0.1690
+     - 1.9336, 2.2296
+     - 22, 25
+   * - ff
+     - 0.6985, 0.7270
+     - 1.1484, 1.3131
+     - 34, 39
+   * - slow_cold
+     - none, 0.2395
+     - none, 1.4323
+     - 41, 40
+   * - fast_hot_low
+     - 0.315, 0.2422
+     - 1.841, 2.1532
+     - 21, 26
+   * - passives_slow_devices_fast
+     - 0.559, 0.4253
+     - 0.931, 1.0586
+     - 47, 53
+   * - passives_fast_devices_slow
+     - 0.209, 0.2019
+     - 1.676, 1.9568
+     - 23, 30
+
+The planted fault of note 7.3, regenerated for the longer units, applies to
+the new file. On a copy with it applied the short bench read a carry DNL of
+-22.11, -21.75 and -22.44 LSB and a fine cover of 1.308, 1.648 and 0.965 at
+tt, ss and ff, so row dtc_carry_dnl catches it at every corner.
+
+The DTC mismatch samples of row dtc_inl, the model bench, the settling run and
+the run on transistors alone were not run with the new DTC. Each of them takes
+its DTC figures from its own simulation, so their figures will move with the
+coarser fine LSB.
+
+7.14.3 LDO at light load and the ring-load section
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_hot_low the LDO's loop gain at 0.26 mA was 33.3 dB, against at
+least 41 dB. The 800 um pass device at ff and 125 C carried the light load
+and the 113 uA minimum load at 0.37 V of gate drive, so the pass gate sat at
+1.342 V while the PMOS cascode's source was at 1.367 V. The cascode had left
+saturation, the folded cascode's gain collapsed, and VREG sat 6.5 mV above
+vref.
+
+The minimum load is now six times larger (xmbl 96/2 instead of 16/2, 48
+copies of the tail diode), 440 uA at tt and 280 to 755 uA over the seven
+corners. It pulls the pass gate at fast_hot_low and 0.26 mA down to 1.262 V,
+where the loop gain is 43.7 dB. Its switch is 12 um wide instead of 2 um,
+so the sink keeps 0.24 V above saturation at passives_fast_devices_slow,
+where the old sink kept 0.21 V. The LDO draws 367 uA more at tt, which is
+0.66 mW from the 1.8 V supply.
+
+At tt, ss and ff the phase margin with the ring's current rises by 0.5 to
+1.1 degrees, the crossover by 1.1 to 2.0 MHz and the dropout by up to
+2.7 mV, the noise is unchanged, and the loop gain falls by at most 0.1 dB
+(at 10 mA). The phase margin at 0.26 mA rises by 14 degrees there, and the
+VREG dip at the ring's start falls by 32 to 41 % at every corner. The
+following table gives the figures before and after the change, from
+``signoff sim`` runs of the ldo bench on the working tree of 23 December
+2026 (schematic). Each cell reads before, then after. The minimum load
+current is from scratch decks with the bench's netlist and each run's
+cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 11 11 11 11 11 11 11
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - slow_cold
+     - fast_hot_low
+     - passives_slow_devices_fast
+     - passives_fast_devices_slow
+   * - loop gain at 0.26 mA (dB)
+     - 64.9, 65.3
+     - 56.9, 62.4
+     - 66.0, 66.2
+     - 63.6, 63.8
+     - 33.3, 43.7
+     - 61.6, 61.8
+     - 61.4, 67.1
+   * - loop gain at 2.6 mA (dB)
+     - 64.4, 64.5
+     - 62.7, 62.7
+     - 65.4, 65.5
+     - 63.2, 63.2
+     - 53.2, 56.0
+     - 61.3, 61.3
+     - 64.9, 64.6
+   * - loop gain at 10 mA (dB)
+     - 62.4, 62.4
+     - 60.7, 60.6
+     - 63.9, 63.9
+     - 61.1, 61.1
+     - 65.9, 66.0
+     - 60.6, 60.6
+     - 65.9, 66.0
+   * - phase margin at 2.6 mA (degrees)
+     - 73.3, 73.9
+     - 74.0, 75.1
+     - 73.0, 73.5
+     - 77.3, 77.3
+     - 63.9, 65.8
+     - 83.5, 83.8
+     - 61.6, 63.0
+   * - phase margin at 0.26 mA (degrees)
+     - 38.6, 53.1
+     - 36.5, 50.7
+     - 40.0, 54.1
+     - 44.8, 57.0
+     - 44.1, 48.1
+     - 46.5, 58.4
+     - 30.2, 45.9
+   * - crossover at 2.6 mA (MHz)
+     - 20.9, 22.5
+     - 14.5, 15.6
+     - 27.2, 29.2
+     - 20.8, 21.9
+     - 18.3, 20.1
+     - 18.5, 19.4
+     - 21.1, 23.4
+   * - dropout at 10 mA (mV)
+     - 66.3, 68.6
+     - 74.0, 76.7
+     - 73.3, 73.4
+     - 78.3, 80.6
+     - 57.1, 60.2
+     - 63.7, 65.0
+     - 96.3, 96.9
+   * - VREG noise at 100 kHz (nV/rtHz)
+     - 13.9, 13.9
+     - 14.9, 14.9
+     - 13.3, 13.3
+     - 13.5, 13.5
+     - 13.3, 13.3
+     - 15.4, 15.4
+     - 12.6, 12.6
+   * - VREG dip at the ring's start (mV)
+     - 67.1, 42.4
+     - 85.9, 52.1
+     - 56.5, 36.8
+     - none, 30.3
+     - 86.0, 58.2
+     - 66.7, 43.8
+     - 72.9, 43.2
+   * - minimum load (uA)
+     - 73, 440
+     - 77, 465
+     - 73, 438
+     - 52, 312
+     - 113, 677
+     - 47, 280
+     - 126, 755
+
+The noise is highest at 100 kHz at every corner, so the figure at 100 kHz is
+also the largest from 100 kHz to 25 MHz. The rejection from the LDO's own
+supply to VREG at 10 kHz and 2.6 mA is unchanged within 0.2 dB except at
+fast_hot_low, where it falls from -48.1 to -45.3 dB, and at 0.26 mA there
+it improves from -26.7 to -38.7 dB (scratch decks).
+
+Smaller sinks and a narrower pass device were also tried, in scratch decks
+that run the bench's operating point, loop gain, noise and dropout on the
+same netlist. The following table gives their figures at fast_hot_low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Change
+     - Pass gate at 0.26 mA (V)
+     - Loop gain at 0.26 mA (dB)
+     - Dropout at 10 mA (mV)
+     - Rejection at 2.6 mA, 10 kHz (dB)
+   * - none
+     - 1.342
+     - 33.3
+     - 57.1
+     - -48.1
+   * - sink twice as wide
+     - 1.320
+     - 35.9
+     - 57.7
+     - -47.4
+   * - sink four times as wide
+     - 1.287
+     - 40.3
+     - 59.0
+     - -46.3
+   * - pass device 600 um
+     - 1.317
+     - 35.8
+     - 75.0
+     - -44.3
+   * - pass device 400 um
+     - 1.282
+     - 39.9
+     - 110.5
+     - -41.2
+   * - pass device 600 um, sink four times as wide
+     - 1.261
+     - 43.5
+     - 77.7
+     - -43.3
+   * - sink six times as wide, 6 um switch
+     - 1.263
+     - 43.6
+     - 60.1
+     - -45.4
+
+The loop gain at 0.26 mA follows the pass gate alone, and about 1.26 V is
+needed for 43 dB. The 600 um device with the sink four times as wide costs
+0.39 mW at tt instead of 0.66 mW, but it raises the dropout to 89 to 105 mV
+at tt, ss and slow_cold and lowers the rejection by 4.8 dB at fast_hot_low,
+so the larger sink alone was taken.
+
+The bench's ring-load section timed 20 ring periods from 150 ns, and the
+transient ends at 180 ns, which needs more than 667 MHz. Band 10 runs at
+524.6 MHz at slow_cold, so the measure failed and voided the run. The
+section now counts the whole periods from the first rising edge after
+150 ns to the last before 180 ns and divides by their time. It counts 15
+periods at slow_cold and 21 to 33 elsewhere, and the frequency at the other
+six corners reads within 0.05 % of the old 20-period figure, the larger
+minimum load included.
+
+The following table gives the CPU time of each run on a machine shared with
+other simulations, so the times follow the load. The slow_cold run before the
+change ran every section, and the failed measure voided it. The times before
+the change at tt, ss, ff and fast_hot_low are from a second run of the old
+LDO on the bias block of revision 7bf90fb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Corner
+     - Before (s)
+     - After (s)
+   * - tt
+     - 40.5
+     - 44.3
+   * - ss
+     - 35.5
+     - 40.5
+   * - ff
+     - 55.3
+     - 58.3
+   * - slow_cold
+     - 65.9
+     - 47.4
+   * - fast_hot_low
+     - 44.3
+     - 46.4
+   * - passives_slow_devices_fast
+     - 59.3
+     - 62.1
+   * - passives_fast_devices_slow
+     - 44.8
+     - 47.3
+
+The runs after the change used the bias block of revision 7bf90fb, and the
+first runs before it a bias block that was being edited. The old LDO and
+bench on the bias block of revision 7bf90fb gave the same figures within
+0.3 % at tt, ss, ff and fast_hot_low, and the same offset within 12 uV. The tuning, power and
+closed-loop benches were not run with the larger minimum load.
+
+7.14.4 Bias, DAC and start-up at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the start-up boost of note 3.5.10 and the LDO of note 7.14.3 in place,
+the start-up, DAC and bias benches were run at the four crossings (``signoff
+sim benches/crossings.toml BENCH --corner NAME``, working tree of 23
+December 2026 with the circuits of notes 3.5.10 and 7.14.1 to 7.14.3,
+schematic). Their figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - passives_slow_devices_fast
+     - passives_fast_devices_slow
+   * - VREG within half a unit after en_dac (us, at most 4.0)
+     - **12.0, never**
+     - 3.25
+     - **4.10**
+     - **11.14**
+   * - VREG at the end of the cold stretch against its operating point (mV)
+     - -0.90
+     - -0.17
+     - +0.12
+     - -0.95
+   * - LDO's own start at wake (us)
+     - 4.00, never
+     - 0.18
+     - 0.49
+     - 0.27
+   * - DAC current (uA, at least 150)
+     - **110.6**
+     - 254.0
+     - **102.4**
+     - 277.6
+   * - vref at codes 0 and 64 (V)
+     - 1.155, 1.215
+     - 1.355, 1.468
+     - 1.088, 1.144
+     - 1.464, 1.586
+   * - window (mV)
+     - 60.5
+     - 112.9
+     - 56.2
+     - 122.5
+   * - smallest DNL (LSB, at least -0.5)
+     - -0.08
+     - -0.03
+     - -0.02
+     - -0.09
+   * - filter pole (MHz)
+     - 5.09
+     - 7.46
+     - 4.98
+     - 7.35
+   * - bias outputs settled (us)
+     - 3.38 to 3.46
+     - 2.32 to 2.34
+     - 2.66 to 3.75
+     - 3.11 to 3.13
+
+At slow_cold and passives_fast_devices_slow VREG ends the cold stretch about
+one DAC unit (0.94 and 1.91 mV a unit) away from the operating point of the
+same deck, so it never comes within half a unit inside the bench's window.
+At slow_cold the wake does the same. The follower's offset and the 2 kHz
+filter's slow tail are the likely cause, and it was not traced. The DAC
+current follows the bias current, which the high resistors lower, so the
+crossings with high resistors give 102 to 111 uA against the 150 uA of the
+plan. The DAC window scales with the same current, as the ring's gain
+spread needs at the three corners. The level itself spans 1.088 to 1.586 V
+over the crossings, because the resistor ratio no longer cancels the
+resistor corner against the devices' corner. Whether the ring reaches its
+targets through that window at the crossings is for the tuning bench,
+which was not run there.
+
+7.14.5 Runs not made at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run was started at slow_cold, the crossing where the start-up
+bench and the DAC missed most (``signoff sim benches/crossings.toml loop
+--corner slow_cold``). It stopped in its ring fit, which found no ring
+period in its window from 41.80 to 47.00 ns, so the loop was not run at any
+crossing. The tuning bench (about 9 CPU minutes a corner), the run on
+transistors alone, whose presets cover tt, ss and ff only, the model bench
+and the DTC mismatch samples were not run at the crossings. The divider,
+DTC and LDO figures of notes 7.14.1 to 7.14.3 were taken before the start-up
+boost, with the bias block of revision 7bf90fb, which the boost did not
+change except for two longer power-down devices.

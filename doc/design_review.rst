@@ -15,10 +15,9 @@ the behavioural bring-up. Its findings R1 to R11 are given in section 2. The
 landing of the corner benches, the logic and the model was reviewed next
 (findings C1 to C5, section 3), and the plan revised after it once more
 (findings P1 to P5, section 4). Sections 3 and 4 hold the findings that the
-logic, the model and the benches as built answer (C1, C2, C3, C5, P1 and P5).
-Findings C4 and P2 to P4, on the start-up sequence, LMS training, the relock
-budget and standby, are not entered yet. The last column of each table names
-the test or run that covers each finding, or says that none covers it yet.
+logic, the model and the benches as built answer (C1 to C5 and P1 to P5).
+The last column of each table names the test or run that covers each
+finding, or says that none covers it yet.
 
 The findings are listed in the following table.
 
@@ -408,6 +407,26 @@ built answers are listed in the following table.
        CI rehearsal of revision 9f7dbbe. The first loss rule made a ring step of
        about 300 ppm in lock a loss of lock and a whole search; the gear
        ladder of design notes 6.12 rides 1,500 ppm.
+   * - C4
+     - The start-up sequence could not meet its rows. The bias and LDO waits
+       took 15.4 us (the 2 kHz gate filter charged by 10 uA), the searches
+       about 31 us, LMS training 10 us after them and the lock count 5 us
+       more, 65 to 88 us against 50. Relock waited 12.8 us for the LDO's
+       filter again, then the counting pass, the gears and the count, 32 to
+       36 us against 20. The first plan counted 3 us for bias and LDO and no
+       training.
+     - high
+     - A start-up boost of the DAC's gate filter and of the LDO's tail
+       filter, timed by MIM windows that sit at a rail at DC (design notes
+       3.5.10). Band windows of 32 cycles with the neighbour chosen on 64,
+       no final 512-cycle DAC window, LMS training beside the lock count in
+       the last gear, and a wake wait of its own (notes 6.13 to 6.19).
+       Standby keeps the bias and the DAC's reference running (P4).
+     - Bench ``startup`` with row ``vreg_start`` (VREG within half a unit
+       3.28, 3.74 and 3.25 us after en_dac at tt, ss and ff) and the planted
+       fault ``dac_boost_off``; rows ``cold_lock`` and ``relock`` at every
+       corner from the model bench, whose start-up transient of bias, DAC
+       and LDO on transistors feeds the model (cold lock 41.62, 41.62 and 38.42 us, met; relock 18.42, 22.90 and 18.42 us, pending at ss; model bench on the working tree of 23 December 2026, design notes 6.19).
    * - C5
      - The jitter row was measured in a best-case window. The run on
        transistors alone starts within 1 ps of the trip point and 0.25 LSB
@@ -464,6 +483,54 @@ the model as built answer are listed in the following table.
        offset law across the carry and are gone with a continuous law;
        ``model_tie`` stays pending at 44.59, 34.19 and 58.92 ps (design
        notes, sections 7.9 and 7.10).
+   * - P2
+     - LMS training beside the gears could grant lock with an untrained
+       gain. Training periods balance every window, so the gears shift
+       blind, and with the preset 5 % off the loop sits about 29 ps from its
+       trip point until training ends, under a lock already asserted.
+     - high
+     - Training starts on the balanced window of gear 4 that shifts the
+       filter to gear 5. The signs of training periods stay out of the
+       filter's windows and the lock detector's part sums, and lock waits
+       for the trained flag (design notes 6.16).
+     - Logic bench case lock_waits_for_training_near_integer (N.F = 17 +
+       1/256, DTC gain 5 % high), which fails if lock comes before training
+       ends; the lock detector's testbench (lock waits for training,
+       training signs skipped); row ``cold_lock``.
+   * - P3
+     - The relock budget did not add up. The restart leaves up to one ring
+       period, so the first 64-cycle part of the count cannot meet a +-16
+       bound, and a held code that 1 % of drift pushes out of 4 to 59
+       forces a band step and a second DAC search at wake. At cold start a
+       neighbour chosen on two 32-cycle counts could land beyond the reach
+       of codes 4 to 59.
+     - high
+     - The phase bound is judged from the entry into the last gear. A held
+       code outside 8 to 55 is re-centred at standby entry by the band gap
+       and DAC slope of the cold start. The neighbour is chosen on 64-cycle
+       counts of both bands (design notes 6.14 and 6.17).
+     - Logic bench cases wake_held_code_low and wake_held_code_high (held
+       codes 6 and 58, ring 1 % further off at wake), which relock within
+       1,000 cycles; the twin's re-centring tests; the shared case of
+       ``tests/test_twin_rtl.py``; row ``relock``. A cold start with one
+       band step in the DAC search is not run by the model bench; the twin
+       puts it near 51 us at tt (design notes 6.18), above the 48.9 us of
+       the budget and the row's 50.
+   * - P4
+     - Holding the slow reference node through standby by a switch droops:
+       a minimum switch leaks 8 to 41 pA at 125 C, and a 10 mV droop
+       recovers through 3 Mohm with 75 us. The plan had also named the wrong
+       node.
+     - high
+     - Standby turns off only the ring, the LDO and the DTC. The bias and
+       the DAC's reference keep running, so nothing slow is recharged at
+       wake, and the wake wait is sized from the LDO's own start (0.26 to
+       0.32 us in the model bench, wait 0.64 us).
+     - The sequencer's standby enables (``rtl/sequencer.sv``, bias and DAC
+       on); the start-up bench's wake figures and the model bench's wake
+       transient on transistors at every corner; row ``relock``. A long
+       standby at 125 C is not simulated, because no node is held by a
+       switch through it.
    * - P5
      - The run on transistors alone cannot be steered into the model's
        worst window. In a sum of the last gear a 1 ps change of the

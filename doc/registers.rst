@@ -5,11 +5,11 @@ kazclk logic registers
 1. Register map
 ===============
 
-The loop logic holds sixteen 16-bit registers on a 4-bit address. A write
-takes effect on the rising reference edge with reg_we asserted. The read data
-(reg_rdata) follows reg_addr without a clock. Bits not listed read as 0, and
-writes to read-only registers are ignored. Every register returns to its reset
-value on rst_n.
+The loop logic holds seventeen 16-bit registers on a 5-bit address, 0x00 to
+0x10. A write takes effect on the rising reference edge with reg_we asserted.
+The read data (reg_rdata) follows reg_addr without a clock. Bits not listed,
+and addresses above 0x10, read as 0, and writes to read-only registers are
+ignored. Every register returns to its reset value on rst_n.
 
 The reset is released through a two-flop synchroniser on the rising
 reference edge. Writes in the first two reference cycles after rst_n rises
@@ -110,9 +110,10 @@ The registers and their fields are listed in the following table.
    * - 0xB
      - LDO_WAIT
      - 7:0
-     - 40
+     - 10
      - RW
-     - LDO settling wait in units of 16 reference cycles.
+     - Cold-start wait for VREG after the DAC and LDO enables, in units of 16
+       reference cycles.
    * - 0xC
      - FORCE_BAND
      - 0
@@ -136,7 +137,8 @@ The registers and their fields are listed in the following table.
      - 3
      - 0
      - RW
-     - Holds the filter in FORCED_GEAR while the loop is closed.
+     - Holds the filter in FORCED_GEAR while the loop is closed. LMS then
+       trains from the first balanced window in that gear.
    * - 0xC
      - FORCED_CODE
      - 9:4
@@ -166,7 +168,7 @@ The registers and their fields are listed in the following table.
      - 2
      - 0
      - RO
-     - The sequencer is in standby.
+     - The sequencer is in standby (step 11 or 12).
    * - 0xD
      - TRAINED
      - 3
@@ -209,6 +211,13 @@ The registers and their fields are listed in the following table.
      - 0
      - RO
      - Filter gear, 1 to 5. 0 means the loop is open.
+   * - 0x10
+     - WAKE_WAIT
+     - 7:0
+     - 2
+     - RW
+     - Wake wait for the LDO after its enable, in units of 16 reference
+       cycles.
 
 2. Manual path
 ==============
@@ -222,8 +231,9 @@ both paths.
 ==================
 
 Setting START runs the steps below in order. All lengths are in reference
-cycles. A search window counts divider edges, and a count equal to the window
-length means the ring is on target.
+cycles. A search window counts divider edges with the divider at N.F, the
+fraction included, and a count equal to the window length means the ring is
+on target.
 
 The sequencer steps are listed in the following table.
 
@@ -242,77 +252,141 @@ The sequencer steps are listed in the following table.
      - Bias on for 128 cycles.
    * - 2
      - LDO
-     - DAC and LDO on at code 32 for LDO_WAIT x 16 cycles.
+     - DAC and LDO on at code 32 for LDO_WAIT x 16 cycles (160 at reset).
    * - 3
      - Band search
-     - Binary search from band 8 at code 32 with the divider at N.F, the
-       fraction included. Each bit settles 16 cycles and counts 64, and is
-       kept when the count is below 64.
+     - Binary search from band 8 at code 32. Each bit settles 16 cycles and
+       counts 32, the last bit counts 64, and a bit is kept when the count is
+       below the window length.
    * - 4
      - Neighbour
-     - One more 16 + 64 window on the band across the target, and the band
-       whose count lies nearer 64 is kept.
+     - One 16 + 64 window on the other band of the pair: the band below when
+       the last band counted was fast, the band above (band 14 at band 15)
+       when it was slow. The band whose count lies nearer 64 is kept, and the
+       difference of the two counts is kept as the band gap.
    * - 5, 6
      - DAC search
-     - Codes 16 and 48, each settled 32 cycles and counted 256, with the
-       divider at N.F.
+     - Codes 16 and 48, each settled 32 cycles and counted 256.
    * - 7
      - Interpolate
-     - Code = 16 + 32 (256 - c16) / (c48 - c16), rounded half away from zero.
-   * - 8, 9
-     - Final count
-     - 32 + 512 cycles at that code, then the code is lowered by
-       (c512 - 512) x 32 / (2 (c48 - c16)), rounded.
-   * - 10
+     - Word = 16 + 32 (256 - c16) / (c48 - c16) codes, computed in eighths of
+       a code and rounded half away from zero. The code is the word rounded to
+       a whole code.
+   * - 8
      - Restart
-     - The integrator is preset to code x 64 and the divider is held for one cycle.
-   * - 11
+     - The DAC holds the code and the divider is held for 16 cycles while
+       VREG settles. The integrator is preset to the word in fine LSB.
+   * - 9
      - Track
-     - Loop closed in gear 1. After the first settled window, LMS trains with
-       a training period on alternate cycles, which moves the DTC code and the
-       divider edge by one ring period where the code stays inside the taps.
-       The filter is held in gear 1 until training ends. Training ends after
-       a balanced window of coarse steps (16 LSB), a balanced window of fine
-       steps (2 LSB) and no earlier than 512 cycles. The pattern then stops
-       and the gears shift (section 4). From then on each cycle whose residue
-       has moved steps the gain by 1/8 LSB, held in three bits below the
-       gain. Lock is set as section 6 describes.
-   * - 12
+     - Loop closed in gear 1. LMS trains as described below, and lock is set
+       as section 6 describes.
+   * - 10
      - Park
      - Calibration failure. Everything is on, the loop is open at the nearest
        band and code 4 or 59.
-   * - 13
+   * - 11
+     - Re-centre
+     - Standby entered from step 9 with the held code outside 8 to 55. The
+       band moves one step towards the code and the code by
+       128 x gap / (c48 - c16), rounded, which takes 21 cycles. The move is
+       kept only if the new code lies within 8 to 55.
+   * - 12
      - Standby
-     - Ring, LDO and DTC off. Band, DAC code, DTC gain and the LMS training
-       state are held.
-   * - 14 to 16
+     - Ring, LDO and DTC off, bias and DAC on. Band, DAC code, DTC gain and
+       the LMS training state are held.
+   * - 13 to 15
      - Wake
-     - LDO wait, one 32 + 256 count at the held code, and a correction of
-       (c256 - 256) x 32 / (c48 - c16), rounded, before step 10. A wake from
-       lock keeps the trained gain, so step 10 does not restart LMS and the
-       gears shift without the training hold. This needs standby to have been
-       entered from step 11 and no write to N_INTEGER or FRACTION since LMS
-       was last restarted, otherwise LMS trains again.
+     - LDO on for WAKE_WAIT x 16 cycles (32 at reset), one 16 + 256 count at
+       the held code, and a correction of (c256 - 256) x 32 / (c48 - c16)
+       codes, in eighths as in step 7, before step 8. A wake from lock keeps
+       the trained gain, so step 8 does not restart LMS. This needs standby to
+       have been entered from step 9 and no write to N_INTEGER or FRACTION
+       since LMS was last restarted, otherwise LMS trains again.
+
+LMS training starts on the balanced window of gear 4 that shifts the filter
+to gear 5. A training period on alternate cycles moves the DTC code and the
+divider edge by one ring period where the code stays inside the taps, and the
+sign of a training period steers the gain. Training ends after a balanced
+window of coarse steps (16 LSB), a balanced window of fine steps (2 LSB) and
+no earlier than 512 cycles, and the pattern then stops. From then on each
+cycle whose residue has moved steps the gain by 1/8 LSB, held in three bits
+below the gain. After a wake that keeps the trained gain these steps resume
+at the same point, the first balanced window of gear 4.
+
+Standby entered from another step holds the code it finds. The wake then
+runs through steps 13 to 15 if the calibration holds, as it does from step 8
+on or during a wake, and otherwise from step 2 through a whole search.
+STANDBY cleared during step 11 takes effect when the step ends.
 
 A ratio with N below 8, or N = 31 with a non-zero fraction, cannot be
 divided and parks at band 0 and code 4, or band 15 and code 59, when the LDO
 wait ends. The modulus (div_p) is held to 8 to 31 in every case.
 
-A code outside 4 to 59 after interpolation, final count or wake moves the band
-one step towards it and repeats the DAC search. After two such steps, or at
-band 0 or 15, the sequencer parks in step 12.
+A code outside 4 to 59 after interpolation or wake moves the band one step
+towards it and repeats the DAC search from step 5. After two such steps, or
+at band 0 or 15, the sequencer parks in step 10.
+
+Codes outside 8 to 55 are moved at standby entry because 1 % of drift during
+standby, about 3.5 codes, would take them outside 4 to 59 at wake and force a
+band step and a second DAC search there. Each count of the band gap can be
+one edge off, about 5 codes of the move, so the move can be some 10 codes
+off. The wake count measures the error at the moved code and corrects it.
+
+The lengths of a cold start from START and of a wake from STANDBY cleared,
+both at the reset waits, are listed in the following table. The gears, LMS
+training and the lock count vary with the start. The totals are those of
+the model bench at tt on the working tree of 23 December 2026, with the ring
+1 % off at wake (design notes 6.19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Cold start (cycles)
+     - Wake (cycles)
+   * - Bias
+     - 1 + 128
+     - none
+   * - LDO wait
+     - 160
+     - 1 + 32
+   * - Band search and neighbour
+     - 3 x 49 + 2 x 81 = 309
+     - none
+   * - DAC search or wake count
+     - 2 x 289 = 578
+     - 273
+   * - Division and restart
+     - 21 + 16 = 37
+     - 21 + 16 = 37
+   * - Sum before the close
+     - 1,213
+     - 343
+   * - Gears, LMS training and the lock count, model bench at tt
+     - 868
+     - 578
+   * - Total, model bench at tt
+     - 2,081 (41.62 us)
+     - 921 (18.42 us)
 
 4. Loop filter
 ==============
 
 The filter closes in gear 1 and sums the detector signs over windows of 32
-cycles. A window with at most 18 signs of 32 alike (a sign sum within +/-4)
+signs. A window with at most 18 signs of 32 alike (a sign sum within +/-4)
 is balanced and moves the filter one gear on. The sequencer's loop also needs
 three or more changes of sign in the window, because a phase ramp through
 zero balances a window with a single change. On each shift the integrator is
 loaded with the mean over that window of the whole fine word, integral and
 proportional parts together, in 1/64 LSB and rounded down. Over a balanced
 window that mean is the lock word.
+
+The signs of training periods are left out of the windows, their sums, their
+changes of sign and their mean, so a window spans about 64 cycles while LMS
+trains. A training pattern balances every window whatever the phase, and its
+signs would shift the gears blind. The filter itself still takes every
+sign.
 
 The gears are listed in the following table. Ki is in fine LSB a cycle.
 
@@ -406,13 +480,17 @@ second cycle of a pair, so the offsets always cancel.
 6. Lock and loss of lock
 ========================
 
-Lock is set when all of the following hold: the filter is in gear 5, LMS has
-trained, a 256-cycle count of divider edges from the entry into gear 5 reads
-256 +/- 1, and the sign sum of each 64-cycle part of that window lies within
-+/-24. The count starts again whenever the filter leaves gear 5 before lock.
-In ordinary tracking the model's 64-cycle sign sums have a standard
-deviation of 4.1 to 4.7 and never exceeded 14 over the low-bit sweeps, and a
-cycle slip gives sums near +/-64.
+Count windows of 256 cycles run from the entry into gear 5, beside LMS
+training, and start again whenever the filter leaves gear 5 before lock. A
+window passes when its count of divider edges reads 256 +/- 1 and the sign
+sum of each of its 64-cycle parts lies within +/-24, with the signs of
+training periods left out of the sums. Lock is set at the end of a passing
+window if LMS has trained, and otherwise on the edge after the trained flag
+rises, provided the last window passed and the filter has stayed in gear 5.
+Lock therefore comes no earlier than 256 cycles after the entry into gear 5
+and never before training ends. In ordinary tracking the model's 64-cycle
+sign sums have a standard deviation of 4.1 to 4.7 and never exceeded 14 over
+the low-bit sweeps, and a cycle slip gives sums near +/-64.
 
 Lock is lost, and the sequencer adds one to LOSS_COUNT and returns to step 3,
 when a 256-cycle count in lock is off by 2 or more, when a run of equal signs

@@ -846,7 +846,7 @@ def detector_load(suffix, clock):
 
 LOGIC = "sky130_fd_sc_hd__buf_1"
 FRONT_KEEP = ["xmbs", "xmbd", "xip1", "xip2", "xin1", "xin2", "xiip", "xiin", "xs0", "xs1", "xb0p", "xb0n"]
-BACK_DROP  = ["xip*", "xin*", "xiip", "xiin", "xmb*", "xs*", "xr*", "xdp", "xdn", "xpp*", "xpn*"]
+BACK_DROP  = ["xip*", "xin*", "xiip", "xiin", "xmb*", "xs*", "xr*", "xdp", "xdn", "xpp*", "xpn*", "xpb*"]
 OUTPUTS    = ["busy", "vbn", "tb0", "tap1"]          # ports of a cut that it drives itself
 
 

@@ -122,14 +122,15 @@ def logic(name, outputs, vdd):
 
 
 def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, first_edge=FIRST_EDGE,
-               state=None, raw=False, gmin=None, uic=False, extra=()):
+               state=None, raw=False, gmin=None, uic=False, extra=(), top=None):
     """Write the whole-deck run.
 
     state names a file of .ic lines to start from, and raw streams every node
     to NAME.raw instead of writing the probes, so that a later run can start
     from this one's last time point. With uic the run skips the operating
     point and starts from the .ic lines, every other node at 0 V. extra
-    holds the bench's own lines for this run alone.
+    holds the bench's own lines for this run alone, and top replaces
+    circuits/kazclk.sp as the netlist of the analog top.
     """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
@@ -141,7 +142,7 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, fir
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'circuits/div.sp'}",
-        f".include {ROOT / 'circuits/kazclk.sp'}",
+        f".include {top or ROOT / 'circuits/kazclk.sp'}",
         f".include {STDCELLS}",
     ]
     lines += ["", *board(vdd, first_edge), "", "* the IP and its load",

@@ -434,16 +434,17 @@ class Run:
     """
 
     def __init__(self, bench, name, word, *, step, stop, first_edge, start=None, close=False, raw=False,
-                 hold=False, initial=None, still=None, extra=()):
+                 hold=False, initial=None, still=None, extra=(), top=None):
         self.bench, self.name, self.word = bench, name, word
         self.folder = bench.folder / name
         self.first_edge, self.close, self.hold = first_edge, close, hold
         self.replayed = start["replayed"] if start else 0
         preset = bench.preset
-        offset = preset["offset"] if close else preset["offset"] + first_code_step(preset)
+        offset = preset["offset"] if close else bench.open_offset()
         low = ["div_rst", "en_ring"] if hold else ["div_rst"]
-        parameters = dict(FAST_CYCLES=self.replayed - (1 if close else 0), CLOSE_IN_SETUP=int(close),
-                          START_GEAR=LAST_GEAR if close else 0, LOW_PINS=pin_mask(low), HOLD_ALL=int(hold))
+        parameters = dict(bench.ratio, FAST_CYCLES=self.replayed - (1 if close else 0),
+                          CLOSE_IN_SETUP=int(close), START_GEAR=LAST_GEAR if close else 0,
+                          LOW_PINS=pin_mask(low), HOLD_ALL=int(hold))
         if still is not None:
             parameters.update(KEEP_PINS=pin_mask(DAC_PINS), KEPT=still_pins(still))
         held = None
@@ -454,7 +455,7 @@ class Run:
         self.held = compiled if held is None else held
         write_deck(self.folder, name, self.held, stop, bench.vdd, PROBES, step=step, first_edge=first_edge,
                    state=start["state"] if start else initial, raw=raw, gmin=GMIN, uic=initial is not None,
-                   extra=extra)
+                   extra=extra, top=top)
         self.process = launch(self.folder, name)
 
     def finish(self):
@@ -496,8 +497,13 @@ class Bench:
         if self.corner not in PRESETS:
             raise BenchError(f"no presets for corner {self.corner}")
         self.preset = dict(PRESETS[self.corner])
+        self.ratio = {}                 # logic parameters of a ratio other than N.F = 17.25
         self.points = 0
         self.seconds = 0.0
+
+    def open_offset(self):
+        """DTC code of the first closed edge, which the open runs hold."""
+        return self.preset["offset"] + first_code_step(self.preset)
 
     def account(self, run):
         self.points += run.points
@@ -518,8 +524,7 @@ class Bench:
         loads the core for its filter figures.
         """
         word = code << 6
-        offset = self.preset["offset"] + first_code_step(self.preset)
-        held = held_pins(dict(self.preset, offset=offset), word)
+        held = held_pins(dict(self.preset, offset=self.open_offset()), word)
         initial = self.folder / "state_core.ic"
         seconds, self.filters = core_state(self.folder / "core", held, self.vdd, initial, ring_current)
         self.seconds += seconds
@@ -776,10 +781,10 @@ def predicted_shift(dtc_edges, divider_edges, closed_edge, ratio, offsets, trip)
     return shift, edge + trip + shift
 
 
-def fine_gain(fit, dac_log):
-    """Ring gain in Hz a fine LSB at 862.5 MHz, from the ring fit and the DAC's local fit."""
+def fine_gain(fit, dac_log, frequency_at=F_TARGET):
+    """Ring gain in Hz a fine LSB at frequency_at, from the ring fit and the DAC's local fit."""
     level, frequency = np.asarray(fit["level"]), np.asarray(fit["frequency"])
-    target = fits.interpolate_level(level, frequency, F_TARGET)
+    target = fits.interpolate_level(level, frequency, frequency_at)
     slope = float(np.interp(target, level[1:] - np.diff(level) / 2, np.diff(frequency) / np.diff(level)))
     path = Path(dac_log)
     if not path.is_file():

@@ -9,6 +9,7 @@ kazclk_logic and the phase-domain model, and prints the figures as
 work folder ($SIGNOFF_DIR, else build/logic).
 """
 import bisect
+import copy
 import json
 import logging
 import os
@@ -94,6 +95,23 @@ def accumulator_match(moduli, n_integer, fraction):
         if hits.size:
             return int(starts[hits[0], 0])
     return None
+
+
+def ring_started(parameters, ldo_cycles, wake_cycles):
+    """The parameters with each start-up table at zero, the settled level, from the end of its wait on.
+
+    The ring starts when the wait ends, and each table's settled level is the
+    one with the ring running. The tables also hold the load step of the
+    ring at the ring start of the model bench's own deck, which must not land
+    inside the closed loop when that deck and the sequencer wait differently.
+    """
+    held = copy.deepcopy(parameters)
+    for times, errors, cycles in (("startup_time_s", "startup_error_v", ldo_cycles),
+                                  ("wake_time_s", "wake_error_v", wake_cycles)):
+        start = cycles * parameters.ref_period_s
+        setattr(held, errors, [error if time < start else 0.0
+                               for time, error in zip(getattr(held, times), getattr(held, errors))])
+    return held
 
 
 def clean(text):

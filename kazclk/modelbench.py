@@ -85,7 +85,7 @@ def timeline():
     standby = dac_on + COLD_SPAN
     wake = standby + STANDBY
     return dict(bias=BIAS_ON, dac=dac_on, ring=ring_on, standby=standby, wake=wake,
-                ring_wake=wake + twin.WAIT_LDO * T_REF, stop=wake + WAKE_SPAN)
+                ring_wake=wake + twin.WAIT_WAKE * T_REF, stop=wake + WAKE_SPAN)
 
 
 def enable_source(name, node, points):
@@ -109,8 +109,8 @@ def startup_deck(level, draw, vdd):
     """Bias, DAC, filter and LDO in the core from enable, with the fitted ring current.
 
     The ring current follows the enables of the sequencer: on after WAIT_LDO
-    at cold start and at wake, off in standby. With mode = 1 every enable and
-    the load start on, for the AC run of the filter and the LDO.
+    at cold start and WAIT_WAKE at wake, off in standby. With mode = 1 every
+    enable and the load start on, for the AC run of the filter and the LDO.
     """
     times = timeline()
     pairs = ", ".join(f"{x:.6f}, {y:.6e}" for x, y in zip([0.0] + list(level), [0.0] + list(draw)))
@@ -248,13 +248,36 @@ def error_table(time, values, start, stop):
 
 
 def settle_time(time, values, start, stop, band):
-    """Time after start from which values stay within band of their final level."""
-    final = float(np.mean(values[(time >= stop - SETTLED) & (time <= stop)]))
+    """Time after start from which values stay within band of their final level.
+
+    The final level is the mean over the last SETTLED before stop. Values
+    still outside the band at stop give the whole window, stop - start.
+    Inputs that cannot decide it raise BenchError.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise BenchError(f"settle time: {time.shape} times against {values.shape} values")
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise BenchError(f"settle time: empty window {start} to {stop}")
+    if not (math.isfinite(band) and band > 0):
+        raise BenchError(f"settle time: band {band} is not positive")
     inside = (time >= start) & (time <= stop)
-    outside = np.nonzero(np.abs(values[inside] - final) > band)[0]
+    tail = inside & (time >= stop - SETTLED)
+    if np.count_nonzero(inside) < 2 or not np.any(tail):
+        raise BenchError(f"settle time: no samples from {start} to {stop}")
+    window, level = time[inside], values[inside]
+    if not (np.all(np.isfinite(window)) and np.all(np.isfinite(level))):
+        raise BenchError("settle time: values are not finite")
+    if np.any(np.diff(window) <= 0):
+        raise BenchError("settle time: times do not increase")
+    final = float(np.mean(values[tail]))
+    outside = np.nonzero(np.abs(level - final) > band)[0]
     if outside.size == 0:
         return 0.0
-    return float(time[inside][outside[-1]] - start)
+    if outside[-1] == level.size - 1:
+        return float(stop - start)
+    return float(window[outside[-1]] - start)
 
 
 def band_deck(levels, bands, vdd, name):

@@ -1,20 +1,24 @@
 # =============================================================================
 # twin.py  cycle model of the loop logic
 # =============================================================================
+import math
 from dataclasses import dataclass
 
 # -----------------------------------------------------------------------------
 # Sequencer lengths, in reference cycles
 # -----------------------------------------------------------------------------
-WAIT_BIAS      = 128
-LDO_WAIT       = 40                     # reset value of the register, units of 16 cycles
-WAIT_LDO       = 16 * LDO_WAIT
+WAIT_BIAS      = 128                    # en_bias to en_dac and en_ldo
+LDO_WAIT       = 10                     # reset value of the register, units of 16 cycles
+WAIT_LDO       = 16 * LDO_WAIT          # cold start, en_dac and en_ldo to the band search
+WAKE_WAIT      = 2                      # reset value of the register, units of 16 cycles
+WAIT_WAKE      = 16 * WAKE_WAIT         # wake, en_ldo to the counting pass
 SETTLE_BAND    = 16
-COUNT_BAND     = 64
+COUNT_BAND     = 32                     # binary steps
+COUNT_PAIR     = 64                     # last binary step and neighbour
 SETTLE_DAC     = 32
 COUNT_DAC      = 256
-COUNT_FINAL    = 512
-SETTLE_WAKE    = 32
+SETTLE_CODE    = 16                     # new code before the divider restarts
+SETTLE_WAKE    = 16
 COUNT_WAKE     = 256
 DIVIDE_BITS    = 19
 CODE_FIRST     = 16
@@ -22,6 +26,8 @@ CODE_SECOND    = 48
 CODE_MID       = 32
 CODE_MIN       = 4
 CODE_MAX       = 59
+CENTRE_MIN     = 8                      # held codes outside these move band at standby entry
+CENTRE_MAX     = 55
 BAND_STEPS     = 2
 FIRST_BAND     = 8
 
@@ -79,10 +85,9 @@ ERROR_BOUND   = 64                      # largest error over every word
 # Sequencer steps, numbered as the status register reads them
 # -----------------------------------------------------------------------------
 STEPS = ("idle", "bias", "ldo", "band search", "neighbour", "dac first", "dac second", "interpolate",
-         "dac final", "correct", "restart", "track", "park", "standby", "wake ldo", "wake count",
-         "wake correct")
-(IDLE, BIAS, LDO, BAND_SEARCH, NEIGHBOUR, DAC_FIRST, DAC_SECOND, INTERPOLATE, DAC_FINAL, CORRECT, RESTART,
- TRACK, PARK, STANDBY, WAKE_LDO, WAKE_COUNT, WAKE_CORRECT) = range(len(STEPS))
+         "restart", "track", "park", "recentre", "standby", "wake ldo", "wake count", "wake correct")
+(IDLE, BIAS, LDO, BAND_SEARCH, NEIGHBOUR, DAC_FIRST, DAC_SECOND, INTERPOLATE, RESTART, TRACK, PARK,
+ RECENTRE, STANDBY, WAKE_LDO, WAKE_COUNT, WAKE_CORRECT) = range(len(STEPS))
 
 # register fields: address, low bit, width
 REGISTERS = {
@@ -100,6 +105,7 @@ REGISTERS = {
     "gear_start":  (0x9, 0, 3),
     "out_select":  (0xA, 0, 2),
     "ldo_wait":    (0xB, 0, 8),
+    "wake_wait":   (0x10, 0, 8),
     "force_band":  (0xC, 0, 1),
     "force_code":  (0xC, 1, 1),
     "force_gain":  (0xC, 2, 1),
@@ -124,6 +130,11 @@ def round_half_away(numerator, denominator):
         raise ZeroDivisionError("the ratio needs a positive denominator")
     magnitude = (2 * abs(numerator) + denominator) // (2 * denominator)
     return -magnitude if numerator < 0 else magnitude
+
+
+def wait_units(seconds, period, least):
+    """A wait register value, in units of 16 cycles, that covers seconds and is at least least."""
+    return max(least, math.ceil(round(seconds / period / 16, 6)))
 
 
 # =============================================================================
@@ -187,21 +198,24 @@ class PiFilter:
     def clamped(self):
         return self.integral in (INTEGRAL_LOW, INTEGRAL_HIGH)
 
-    def _balanced(self, early, strict):
+    def _balanced(self, early, strict, skip=False):
         sign_next = self.sign_sum - 1 if early else self.sign_sum + 1
-        crossing = int(self.window_count != 0 and early != self.early_last)
+        crossing = int(not skip and self.window_count != 0 and early != self.early_last)
         balanced = -BALANCE <= sign_next <= BALANCE and (
             not strict or wrap(self.crossings + crossing, 5) >= CROSSINGS)
         return sign_next, crossing, balanced
 
-    def settled(self, run, active, early, strict):
-        return bool(run and active and self.window_count == WINDOW - 1 and self._balanced(early, strict)[2])
+    def settled(self, run, active, early, strict, skip=False):
+        return bool(run and active and not skip and self.window_count == WINDOW - 1
+                    and self._balanced(early, strict, skip)[2])
 
-    def step(self, run, active, early, preset, gear_start=0, gear_hold=0, gear_drop=False, strict=False):
+    def step(self, run, active, early, preset, gear_start=0, gear_hold=0, gear_drop=False, strict=False,
+             skip=False):
+        """One edge. A skipped sign, that of a training period, moves the integrator but not the window."""
         kp, _ = self.gains()
         _, _, up, down = self.candidates(active, preset)
-        sign_next, crossing, balanced = self._balanced(early, strict)
-        last = self.window_count == WINDOW - 1
+        sign_next, crossing, balanced = self._balanced(early, strict, skip)
+        last = self.window_count == WINDOW - 1 and not skip
         shift = run and last and balanced and self.gear < LAST_GEAR and gear_hold == 0 and not gear_drop
         chosen = down if early else up
 
@@ -210,6 +224,8 @@ class PiFilter:
         total = self.window_sum + whole
         if not run or not active or gear_drop or last:
             window_sum = 0
+        elif skip:
+            window_sum = self.window_sum
         else:
             window_sum = total
         if not active:
@@ -234,6 +250,9 @@ class PiFilter:
             count, sign_sum = 0, 0
         elif gear_drop and gear_hold == 0:
             gear, count, sign_sum = max(self.gear - 1, 1), 0, 0
+        elif skip:
+            if gear_hold:
+                gear = gear_hold
         elif last:
             if gear_hold:
                 gear = gear_hold
@@ -244,7 +263,9 @@ class PiFilter:
             if gear_hold:
                 gear = gear_hold
             count, sign_sum = self.window_count + 1, sign_next
-        self.integral, self.window_sum, self.crossings, self.early_last = integral, window_sum, crossings, early
+        self.integral, self.window_sum, self.crossings = integral, window_sum, crossings
+        if not skip:
+            self.early_last = early
         self.gear, self.window_count, self.sign_sum = gear, count, sign_sum
 
 
@@ -359,7 +380,7 @@ class Twin:
     """
 
     def __init__(self, n_integer=17, fraction=0x4000, dtc_gain=2650, dtc_step=64, dtc_offset=32,
-                 ldo_wait=LDO_WAIT):
+                 ldo_wait=LDO_WAIT, wake_wait=WAKE_WAIT):
         # registers
         self.close = 0
         self.start = 0
@@ -375,6 +396,7 @@ class Twin:
         self.gear_start = 0
         self.out_select = 0
         self.ldo_wait = ldo_wait
+        self.wake_wait = wake_wait
         self.force_band = self.force_code = self.force_gain = self.force_gear = 0
         self.forced_code = 32
         self.forced_gear = LAST_GEAR
@@ -387,9 +409,9 @@ class Twin:
         self.band = FIRST_BAND
         self.code = 0
         self.bit_index = 3
-        self.any_kept = False
-        self.count_kept = self.count_rejected = 0
-        self.pair_band_kept = self.pair_count_kept = 0
+        self.pair_band = self.pair_count = 0
+        self.band_gap = 0
+        self.trim = 0                   # hand-over word less the rounded code times 64
         self.c16 = self.c48 = 0
         self.steps = 0
         self.calibrated = False
@@ -440,6 +462,7 @@ class Twin:
         self.loss = False
         self.part_sum = 0
         self.bounded = False
+        self.passed = False
         self.last_early = 0
         self.same = 0
         self.dropped = False
@@ -487,10 +510,9 @@ class Twin:
             enables = 0b00001
         elif state in (LDO, WAKE_LDO):
             enables = 0b00111
-        elif state == STANDBY:
+        elif state in (RECENTRE, STANDBY):
             enables = 0b00101
-        elif state in (BAND_SEARCH, NEIGHBOUR, DAC_FIRST, DAC_SECOND, INTERPOLATE, DAC_FINAL, CORRECT,
-                       WAKE_COUNT, WAKE_CORRECT):
+        elif state in (BAND_SEARCH, NEIGHBOUR, DAC_FIRST, DAC_SECOND, INTERPOLATE, WAKE_COUNT, WAKE_CORRECT):
             divider, fraction_run = True, True
         elif state == TRACK:
             hold, close = False, True
@@ -506,7 +528,9 @@ class Twin:
         return centred_offset(self._dtc_gain(), self.dtc_step) if self.automatic else self.dtc_offset
 
     def _preset(self):
-        return self.code << 6 if self.automatic else self.preset
+        if not self.automatic:
+            return self.preset
+        return (self.code << 6) + (self.trim if self.state in (RESTART, TRACK) else 0)
 
     def _map(self):
         return dtc_code(self._close(), self.accumulator, self._dtc_gain(), self.dtc_step, self._offset(),
@@ -522,7 +546,7 @@ class Twin:
     def _gear_hold(self):
         if self.force_gear:
             return LAST_GEAR if self.forced_gear == 0 else min(self.forced_gear, LAST_GEAR)
-        return 1 if self.state == TRACK and not self.trained else 0
+        return 0
 
     def outputs(self) -> Outputs:
         enables = self._sequence_outputs()[0] if self.automatic else self.enables
@@ -560,7 +584,8 @@ class Twin:
         coarse, fine, period = self._map()
         preset = self._preset()
         word_up, word_down, _, _ = self.filter.candidates(self.active, preset)
-        settled = self.filter.settled(close, self.active, early, automatic)
+        skip = self.period_aligned != 0
+        settled = self.filter.settled(close, self.active, early, automatic, skip)
         gear_hold = self._gear_hold()
         integral_word = self.filter.integral >> 6
         clamped = self.filter.clamped
@@ -617,38 +642,40 @@ class Twin:
         good = COUNT_LOCK - LOCK_TOLERANCE <= count <= COUNT_LOCK + LOCK_TOLERANCE
         gear = self.filter.gear
         last_gear = gear == LAST_GEAR
-        ready = last_gear and self.trained
         repeated = track and early == self.last_early
         persists = repeated and self.dropped and gear <= 1 and self.same == LOSS_RUN - 1
-        part_next = self.part_sum - 1 if early else self.part_sum + 1
+        part_next = self.part_sum if skip else self.part_sum - 1 if early else self.part_sum + 1
         part_bounded = abs(part_next) <= LOCK_BALANCE
         lock_timer, lock_snapshot, counting, lock, loss = (self.lock_timer, self.lock_snapshot, self.counting,
                                                            self.lock, False)
-        part_sum, bounded = self.part_sum, self.bounded
+        part_sum, bounded, passed = self.part_sum, self.bounded, self.passed
         if not track:
-            lock_timer, counting, lock = 0, False, False
+            lock_timer, counting, lock, passed = 0, False, False, False
         elif clamped or persists:
-            lock, loss, counting = False, True, False
+            lock, loss, counting, passed = False, True, False, False
         elif not self.counting:
-            if ready:
+            if last_gear:
                 lock_snapshot, lock_timer, counting = self.edges, 1, True
                 part_sum, bounded = 0, True
-        elif not self.lock and not ready:
-            counting = False
+        elif not self.lock and not last_gear:
+            counting, passed = False, False
         elif self.lock_timer == COUNT_LOCK:
             lock_snapshot, lock_timer = self.edges, 1
-            counting = self.lock or ready
             part_sum, bounded = 0, True
             if self.lock and not good:
-                lock, loss, counting = False, True, False
-            elif ready and good and self.bounded and part_bounded:
-                lock = True
+                lock, loss, counting, passed = False, True, False, False
+            elif not self.lock:
+                passed = good and self.bounded and part_bounded
+                if passed and self.trained:
+                    lock = True
         else:
             lock_timer = self.lock_timer + 1
             if self.lock_timer % LOCK_PART == 0:
                 part_sum, bounded = 0, self.bounded and part_bounded
             else:
                 part_sum = part_next
+            if self.passed and self.trained:
+                lock = True
 
         # equal signs: SIGN_RUN drop the last gear, each further LADDER_RUN one
         # more gear, and a run that goes on for LOSS_RUN in gear 1 loses lock
@@ -673,9 +700,10 @@ class Twin:
         fraction = self.fraction
         total = (self.accumulator if run_accumulator else 0xFFFF) + fraction
         slot = training and not self.slot
-        acquired = False if not track else (True if settled else self.acquired)
+        acquired = False if not track else (
+            True if settled and (gear == LAST_GEAR - 1 or self.force_gear) else self.acquired)
         self.filter.step(close, self.active, early, preset, 0 if automatic else self.gear_start, gear_hold,
-                         self.drop, automatic)
+                         self.drop, automatic, skip)
         self.modulator.step(word_up, word_down, early, integral_word)
 
         self.meta, self.synced, self.edges = self.binary, self.meta, self.synced
@@ -689,7 +717,7 @@ class Twin:
         self.lms_count, self.lms_sum, self.fine_stage = lms_count, lms_sum, fine_stage
         self.train_count = train_count
         self.lock_timer, self.lock_snapshot, self.counting, self.loss = lock_timer, lock_snapshot, counting, loss
-        self.part_sum, self.bounded = part_sum, bounded
+        self.part_sum, self.bounded, self.passed = part_sum, bounded, passed
         self.last_early, self.same, self.dropped, self.drop = early, same, dropped, drop
         if any(address in (0x1, 0x2) for address, _ in self.staged):
             self.retrain = True
@@ -711,10 +739,10 @@ class Twin:
     def _sequence(self, integral_word):
         """Next state of the sequencer, from the registers as they stand before the edge."""
         state, timer = self.state, self.timer
-        if state in (BAND_SEARCH, NEIGHBOUR):
-            settle, window = SETTLE_BAND, COUNT_BAND
-        elif state == DAC_FINAL:
-            settle, window = SETTLE_DAC, COUNT_FINAL
+        if state == BAND_SEARCH:
+            settle, window = SETTLE_BAND, COUNT_PAIR if self.bit_index == 0 else COUNT_BAND
+        elif state == NEIGHBOUR:
+            settle, window = SETTLE_BAND, COUNT_PAIR
         elif state == WAKE_COUNT:
             settle, window = SETTLE_WAKE, COUNT_WAKE
         else:
@@ -722,22 +750,31 @@ class Twin:
         window_end = timer == settle + window
         measured = wrap(self.edges - self.snapshot, 12)
         slope = self.c48 - self.c16
-        reference = COUNT_FINAL if state == DAC_FINAL else COUNT_WAKE
-        error_count = 256 - self.c16 if state == DAC_SECOND else measured - reference
+        error_count = 256 - self.c16 if state == DAC_SECOND else measured - COUNT_WAKE
+        error_held = min(max(error_count, -511), 511)
         quotient = self.ratio.quotient
-        code_next = signed(CODE_FIRST + quotient if state == INTERPOLATE else self.code - quotient, 13)
 
-        # band search
-        keep = measured < COUNT_BAND
+        # interpolation and wake correction in eighths of a code, re-centring in codes
+        rounded = (quotient + 4) >> 3
+        remainder = quotient - 8 * rounded
+        upward = self.code > CENTRE_MAX
+        if state == INTERPOLATE:
+            code_next = CODE_FIRST + rounded
+        elif state == RECENTRE:
+            code_next = self.code - quotient if upward else self.code + quotient
+        else:
+            code_next = self.code - rounded
+        code_next = signed(code_next, 13)
+
+        # band search: the last binary step counts an odd band, and the
+        # neighbour the other band of its pair
+        keep = measured < window
         bit = 1 << self.bit_index
         band_after = self.band if keep else self.band & ~bit & 15
-        count_low = measured if keep else self.count_kept
-        count_high = self.count_rejected if keep else measured
-        if not (self.any_kept or keep):
-            neighbour, pair_band, pair_count = 0, 1, count_high
+        if not keep:
+            neighbour = self.band - 1
         else:
-            neighbour = 14 if band_after == 15 else band_after + 1
-            pair_band, pair_count = band_after, count_low
+            neighbour = 14 if self.band == 15 else self.band + 1
 
         new = dict(state=state, timer=wrap(timer + 1, 12), divide_start=False)
         if timer == settle:
@@ -750,12 +787,12 @@ class Twin:
             go(PARK, code=park_code)
 
         def begin_search():
-            go(BAND_SEARCH, band=FIRST_BAND, bit_index=3, any_kept=False, code=CODE_MID, steps=0, resume=False)
+            go(BAND_SEARCH, band=FIRST_BAND, bit_index=3, code=CODE_MID, steps=0, resume=False)
 
         def begin_dac():
             go(DAC_FIRST, code=CODE_FIRST)
 
-        def check_code(next_state):
+        def check_code():
             faster = code_next > CODE_MAX
             if faster or code_next < CODE_MIN:
                 if self.steps == BAND_STEPS or (faster and self.band == 15) or (not faster and self.band == 0):
@@ -764,20 +801,25 @@ class Twin:
                     new.update(steps=self.steps + 1, band=self.band + 1 if faster else self.band - 1)
                     begin_dac()
             else:
-                go(next_state, code=wrap(code_next, 6))
+                trim = 8 * remainder if state == INTERPOLATE else -8 * remainder
+                go(RESTART, code=wrap(code_next, 6), calibrated=True, trim=trim)
 
         def divide(numerator, denominator):
             new.update(numerator=signed(numerator, 18), denominator=wrap(denominator, 13), divide_start=True)
 
         ldo_done = timer >= wrap((self.ldo_wait << 4) - 1, 12) or self.ldo_wait == 0
+        wake_done = timer >= wrap((self.wake_wait << 4) - 1, 12) or self.wake_wait == 0
 
         if not self.start:
             new.update(state=IDLE, timer=0, calibrated=False, resume=False)
-        elif self.standby and state not in (STANDBY, IDLE):
+        elif self.standby and state not in (STANDBY, RECENTRE, IDLE):
             go(STANDBY)
             if state == TRACK:
-                new["code"] = 63 if integral_word > 4063 else wrap((integral_word + 32) >> 6, 6)
-                new["resume"] = True
+                held = 63 if integral_word > 4063 else wrap((integral_word + 32) >> 6, 6)
+                new.update(code=held, resume=True)
+                if (held > CENTRE_MAX and self.band != 15) or (held < CENTRE_MIN and self.band != 0):
+                    new["state"] = RECENTRE
+                    divide(self.band_gap << 7, slope)
         elif state == IDLE:
             go(BIAS, loss_count=0, code=CODE_MID)
         elif state == BIAS:
@@ -796,18 +838,15 @@ class Twin:
         elif state == BAND_SEARCH:
             if window_end:
                 new["timer"] = 0
-                if keep:
-                    new.update(any_kept=True, count_kept=measured)
-                else:
-                    new["count_rejected"] = measured
                 if self.bit_index != 0:
                     new.update(band=band_after | (bit >> 1), bit_index=self.bit_index - 1)
                 else:
-                    new.update(state=NEIGHBOUR, band=neighbour, pair_band_kept=pair_band, pair_count_kept=pair_count)
+                    new.update(state=NEIGHBOUR, band=neighbour, pair_band=self.band, pair_count=measured)
         elif state == NEIGHBOUR:
             if window_end:
-                if abs(measured - COUNT_BAND) >= abs(self.pair_count_kept - COUNT_BAND):
-                    new["band"] = self.pair_band_kept
+                new["band_gap"] = wrap(abs(measured - self.pair_count), 8)
+                if abs(measured - COUNT_PAIR) >= abs(self.pair_count - COUNT_PAIR):
+                    new["band"] = self.pair_band
                 begin_dac()
         elif state == DAC_FIRST:
             if window_end:
@@ -816,40 +855,38 @@ class Twin:
             if window_end:
                 go(INTERPOLATE, c48=measured)
                 if measured > self.c16:
-                    divide(error_count << 5, measured - self.c16)
+                    divide(error_held << 8, measured - self.c16)
         elif state == INTERPOLATE:
             if slope <= 0:
                 fail(CODE_MID)
             elif self.ratio.done:
-                check_code(DAC_FINAL)
-        elif state == DAC_FINAL:
-            if window_end:
-                go(CORRECT)
-                divide(error_count << 5, slope << 1)
-        elif state == CORRECT:
-            if self.ratio.done:
-                new["calibrated"] = True
-                check_code(RESTART)
+                check_code()
         elif state == RESTART:
-            go(TRACK, resume=False)
+            if timer == SETTLE_CODE - 1:
+                go(TRACK, resume=False)
         elif state == TRACK:
             if self.loss:
                 new["loss_count"] = min(self.loss_count + 1, 255)
                 new["calibrated"] = False
                 begin_search()
+        elif state == RECENTRE:
+            if self.ratio.done:
+                go(STANDBY)
+                if CENTRE_MIN <= code_next <= CENTRE_MAX:
+                    new.update(band=self.band + 1 if upward else self.band - 1, code=wrap(code_next, 6))
         elif state == STANDBY:
             if not self.standby:
                 go(WAKE_LDO if self.calibrated else LDO)
         elif state == WAKE_LDO:
-            if ldo_done:
+            if wake_done:
                 go(WAKE_COUNT, steps=0)
         elif state == WAKE_COUNT:
             if window_end:
                 go(WAKE_CORRECT)
-                divide(error_count << 5, slope)
+                divide(error_held << 8, slope)
         elif state == WAKE_CORRECT:
             if self.ratio.done:
-                check_code(RESTART)
+                check_code()
 
         if self.force_band:
             new["band"] = self.band_manual

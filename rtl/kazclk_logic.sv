@@ -9,7 +9,7 @@ module kazclk_logic (
   input  logic        bbpd_q,
   input  logic        div_clk,
   input  logic        reg_we,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
 
@@ -60,7 +60,7 @@ module kazclk_logic (
   logic [11:0] preset_manual;
   logic [12:0] gain_manual;
   logic [4:0]  enables_manual;
-  logic [7:0]  ldo_wait;
+  logic [7:0]  ldo_wait, wake_wait;
   logic        force_band, force_code, force_gain, force_gear;
   logic [5:0]  forced_code;
   logic [2:0]  forced_gear;
@@ -87,6 +87,7 @@ module kazclk_logic (
     .gear_start      (gear_start),
     .out_select      (out_s),
     .ldo_wait        (ldo_wait),
+    .wake_wait       (wake_wait),
     .force_band      (force_band),
     .force_code      (force_code),
     .force_gain      (force_gain),
@@ -116,6 +117,7 @@ module kazclk_logic (
   logic [4:0]  sequence_enables, step;
   logic [3:0]  sequence_band;
   logic [5:0]  sequence_code;
+  logic [11:0] sequence_preset;
   logic [7:0]  loss_count;
   logic [11:0] integral_word;
   logic        loss, drop, trained, pattern, clamped;
@@ -131,6 +133,7 @@ module kazclk_logic (
     .start         (start),
     .standby       (standby),
     .ldo_wait      (ldo_wait),
+    .wake_wait     (wake_wait),
     .force_band    (force_band),
     .forced_band   (band_manual),
     .force_code    (force_code),
@@ -140,11 +143,12 @@ module kazclk_logic (
     .loss          (loss),
     .ratio_low     (n_integer < 5'd8),
     .ratio_high    (n_integer == 5'd31 && fraction != 16'd0),
-    .ratio_write   (reg_we && (reg_addr == 4'h1 || reg_addr == 4'h2)),
+    .ratio_write   (reg_we && (reg_addr == 5'h01 || reg_addr == 5'h02)),
     .running       (automatic_mode),
     .enables       (sequence_enables),
     .band          (sequence_band),
     .code          (sequence_code),
+    .preset        (sequence_preset),
     .hold_dac      (hold_dac),
     .divider_run   (divider_run),
     .fraction_run  (fraction_run),
@@ -160,7 +164,7 @@ module kazclk_logic (
   assign close       = automatic_mode ? sequence_close   : close_manual;
   assign enables     = automatic_mode ? sequence_enables : enables_manual;
   assign band        = automatic_mode ? sequence_band    : band_manual;
-  assign preset_word = automatic_mode ? {sequence_code, 6'd0} : preset_manual;
+  assign preset_word = automatic_mode ? sequence_preset : preset_manual;
   assign dtc_gain    = (automatic_mode && !force_gain) ? lms_gain : gain_manual;
   assign cal_fail    = parked;
 
@@ -237,8 +241,11 @@ module kazclk_logic (
   );
 
   // ---------------------------------------------------------------- gain trim
-  // Training starts after the first settled window of gear 1. Before that
-  // the phase error, not the gain, decides the sign of a training period.
+  // Training starts after the first settled window of the last gear but one,
+  // or of a forced gear. Before that the pull-in of the lower gears, not the
+  // gain, decides the sign of a training period.
+  localparam logic [2:0] LAST_GEAR = 3'd5;
+
   logic settled, acquired;
 
   always_ff @(posedge clk_ref or negedge reset_n) begin
@@ -246,7 +253,7 @@ module kazclk_logic (
       acquired <= 1'b0;
     else if (!track)
       acquired <= 1'b0;
-    else if (settled)
+    else if (settled && (gear == LAST_GEAR - 3'd1 || force_gear))
       acquired <= 1'b1;
   end
 
@@ -286,18 +293,17 @@ module kazclk_logic (
   );
 
   // ---------------------------------------------------------------- tuning path
-  // The sequencer holds gear 1 until LMS has trained, since the training
-  // periods move the phase by a gain error on every other cycle and can fake
-  // a balanced window.
-  localparam logic [2:0] LAST_GEAR = 3'd5;
-
+  // The sign of a training period shows the gain error, and the pattern
+  // balances every window, so those signs stay out of the gear and lock
+  // sums. The filter itself still takes them.
   logic [2:0] gear_hold;
+  logic       skip;
+
+  assign skip = period_aligned != 2'sd0;
 
   always_comb begin
     if (force_gear)
       gear_hold = (forced_gear == 3'd0 || forced_gear > LAST_GEAR) ? LAST_GEAR : forced_gear;
-    else if (track && !trained)
-      gear_hold = 3'd1;
     else
       gear_hold = 3'd0;
   end
@@ -308,6 +314,7 @@ module kazclk_logic (
     .run           (close),
     .active        (active),
     .early         (early),
+    .skip          (skip),
     .preset_word   (preset_word),
     .gear_start    (automatic_mode ? 3'd0 : gear_start),
     .gear_hold     (gear_hold),
@@ -354,9 +361,10 @@ module kazclk_logic (
     .run       (track),
     .last_gear (gear == LAST_GEAR),
     .first_gear(gear <= 3'd1),
-    .ready     (gear == LAST_GEAR && trained),
+    .trained   (trained),
     .edges     (edges),
     .early     (early),
+    .skip      (skip),
     .clamped   (clamped),
     .lock      (lock),
     .loss      (loss),

@@ -9,9 +9,10 @@ module lock_detector (
   input  logic        run,
   input  logic        last_gear,
   input  logic        first_gear,
-  input  logic        ready,
+  input  logic        trained,
   input  logic [11:0] edges,
   input  logic        early,
+  input  logic        skip,
   input  logic        clamped,
   output logic        lock,
   output logic        loss,
@@ -29,7 +30,7 @@ module lock_detector (
 
   logic [8:0]        timer;
   logic [11:0]       snapshot, count;
-  logic              counting, good, last_early, bounded, dropped;
+  logic              counting, good, last_early, bounded, dropped, passed;
   logic              repeated, persists, part_bounded;
   logic [6:0]        same;
   logic signed [7:0] part_sum, part_next;
@@ -39,14 +40,16 @@ module lock_detector (
 
   assign repeated     = run && early == last_early;
   assign persists     = repeated && dropped && first_gear && same == 7'(LOSS_RUN - 1);
-  assign part_next    = early ? part_sum - 8'sd1 : part_sum + 8'sd1;
+  assign part_next    = skip ? part_sum : early ? part_sum - 8'sd1 : part_sum + 8'sd1;
   assign part_bounded = part_next <= 8'(BOUND) && part_next >= -8'(BOUND);
 
   // ---------------------------------------------------------------- count windows
-  // The window starts when the last gear is reached with LMS trained, and
-  // starts again whenever the filter leaves that gear before lock. Lock also
-  // needs the sign sum of every 64-cycle part of the window within BOUND,
-  // because the count alone takes a phase drifting by nanoseconds as good.
+  // The window starts when the last gear is reached and starts again
+  // whenever the filter leaves that gear before lock. A window passes when
+  // its count is good and the sign sum of every 64-cycle part lies within
+  // BOUND, because the count alone takes a phase drifting by nanoseconds as
+  // good. The windows run beside LMS training, and lock waits for a passed
+  // window and the trained flag together.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       timer    <= 9'd0;
@@ -56,38 +59,44 @@ module lock_detector (
       loss     <= 1'b0;
       part_sum <= 8'sd0;
       bounded  <= 1'b0;
+      passed   <= 1'b0;
     end else begin
       loss <= 1'b0;
       if (!run) begin
         timer    <= 9'd0;
         counting <= 1'b0;
         lock     <= 1'b0;
+        passed   <= 1'b0;
       end else if (clamped || persists) begin
         lock     <= 1'b0;
         loss     <= 1'b1;
         counting <= 1'b0;
+        passed   <= 1'b0;
       end else if (!counting) begin
-        if (ready) begin
+        if (last_gear) begin
           snapshot <= edges;
           timer    <= 9'd1;
           counting <= 1'b1;
           part_sum <= 8'sd0;
           bounded  <= 1'b1;
         end
-      end else if (!lock && !ready) begin
+      end else if (!lock && !last_gear) begin
         counting <= 1'b0;
+        passed   <= 1'b0;
       end else if (timer == 9'(WINDOW)) begin
         snapshot <= edges;
         timer    <= 9'd1;
-        counting <= lock || ready;
         part_sum <= 8'sd0;
         bounded  <= 1'b1;
         if (lock && !good) begin
           lock     <= 1'b0;
           loss     <= 1'b1;
           counting <= 1'b0;
-        end else if (ready && good && bounded && part_bounded) begin
-          lock <= 1'b1;
+          passed   <= 1'b0;
+        end else if (!lock) begin
+          passed <= good && bounded && part_bounded;
+          if (good && bounded && part_bounded && trained)
+            lock <= 1'b1;
         end
       end else begin
         timer <= timer + 9'd1;
@@ -97,6 +106,8 @@ module lock_detector (
         end else begin
           part_sum <= part_next;
         end
+        if (passed && trained)
+          lock <= 1'b1;
       end
     end
   end

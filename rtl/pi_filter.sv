@@ -9,6 +9,7 @@ module pi_filter (
   input  logic        run,
   input  logic        active,
   input  logic        early,
+  input  logic        skip,
   input  logic [11:0] preset_word,
   input  logic [2:0]  gear_start,
   input  logic [2:0]  gear_hold,
@@ -78,7 +79,7 @@ module pi_filter (
   assign total_down = window_sum + 25'(integral_down) - kp_scaled;
   assign mean_up    = total_up >>> 5;
   assign mean_down  = total_down >>> 5;
-  assign shift      = run && window_count == 5'(WINDOW - 1) && balanced && gear < LAST_GEAR &&
+  assign shift      = run && !skip && window_count == 5'(WINDOW - 1) && balanced && gear < LAST_GEAR &&
                       gear_hold == 3'd0 && !gear_drop;
 
   function automatic logic [17:0] limit(input logic signed [24:0] mean);
@@ -93,9 +94,9 @@ module pi_filter (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       window_sum <= '0;
-    else if (!run || !active || gear_drop || window_count == 5'(WINDOW - 1))
+    else if (!run || !active || gear_drop || (window_count == 5'(WINDOW - 1) && !skip))
       window_sum <= '0;
-    else
+    else if (!skip)
       window_sum <= early ? total_down : total_up;
   end
 
@@ -120,10 +121,11 @@ module pi_filter (
   // non-zero gear_hold keeps the filter in that gear while closed, with the
   // windows still summed for settled, and gear_drop steps it back one gear
   // with a fresh window.
-  // Signs are summed over windows of 32 cycles. A window with at most 18
-  // signs alike counts as balanced and moves the filter one gear on.
+  // Signs are summed over windows of 32 signs. A window with at most 18
+  // signs alike counts as balanced and moves the filter one gear on. A
+  // skipped sign, that of a training period, leaves the window as it was.
   assign sign_sum_next = early ? sign_sum - 7'sd1 : sign_sum + 7'sd1;
-  assign crossing      = window_count != 5'd0 && early != early_last;
+  assign crossing      = !skip && window_count != 5'd0 && early != early_last;
   assign balanced      = (sign_sum_next <= 7'(BALANCE)) && (sign_sum_next >= -7'(BALANCE)) &&
                          (!strict || crossings + 5'(crossing) >= 5'(CROSSINGS));
 
@@ -136,8 +138,9 @@ module pi_filter (
       early_last <= 1'b0;
       crossings  <= 5'd0;
     end else begin
-      early_last <= early;
-      if (!run || !active || gear_drop || window_count == 5'(WINDOW - 1))
+      if (!skip)
+        early_last <= early;
+      if (!run || !active || gear_drop || (window_count == 5'(WINDOW - 1) && !skip))
         crossings <= 5'd0;
       else if (crossing && crossings != 5'd31)
         crossings <= crossings + 5'd1;
@@ -163,6 +166,9 @@ module pi_filter (
       gear         <= (gear > 3'd1) ? gear - 3'd1 : 3'd1;
       window_count <= 5'd0;
       sign_sum     <= 7'sd0;
+    end else if (skip) begin
+      if (gear_hold != 3'd0)
+        gear <= gear_hold;
     end else if (window_count == 5'(WINDOW - 1)) begin
       if (gear_hold != 3'd0)
         gear <= gear_hold;
@@ -178,6 +184,6 @@ module pi_filter (
     end
   end
 
-  assign settled = run && active && window_count == 5'(WINDOW - 1) && balanced;
+  assign settled = run && active && !skip && window_count == 5'(WINDOW - 1) && balanced;
 
 endmodule

@@ -7,7 +7,7 @@ module registers (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        write_enable,
-  input  logic [3:0]  address,
+  input  logic [4:0]  address,
   input  logic [15:0] write_data,
   output logic [15:0] read_data,
 
@@ -25,6 +25,7 @@ module registers (
   output logic [2:0]  gear_start,
   output logic [1:0]  out_select,
   output logic [7:0]  ldo_wait,
+  output logic [7:0]  wake_wait,
   output logic        force_band,
   output logic        force_code,
   output logic        force_gain,
@@ -38,22 +39,29 @@ module registers (
 );
 
   // ---------------------------------------------------------------- addresses
-  localparam logic [3:0] ADDR_CONTROL  = 4'h0;
-  localparam logic [3:0] ADDR_INTEGER  = 4'h1;
-  localparam logic [3:0] ADDR_FRACTION = 4'h2;
-  localparam logic [3:0] ADDR_BAND     = 4'h3;
-  localparam logic [3:0] ADDR_PRESET   = 4'h4;
-  localparam logic [3:0] ADDR_GAIN     = 4'h5;
-  localparam logic [3:0] ADDR_STEP     = 4'h6;
-  localparam logic [3:0] ADDR_OFFSET   = 4'h7;
-  localparam logic [3:0] ADDR_ENABLE   = 4'h8;
-  localparam logic [3:0] ADDR_TEST     = 4'h9;
-  localparam logic [3:0] ADDR_OUTPUT   = 4'hA;
-  localparam logic [3:0] ADDR_LDO      = 4'hB;
-  localparam logic [3:0] ADDR_FORCE    = 4'hC;
-  localparam logic [3:0] ADDR_STATUS   = 4'hD;
-  localparam logic [3:0] ADDR_GAIN_IN  = 4'hE;
-  localparam logic [3:0] ADDR_SEQUENCE = 4'hF;
+  localparam logic [4:0] ADDR_CONTROL  = 5'h00;
+  localparam logic [4:0] ADDR_INTEGER  = 5'h01;
+  localparam logic [4:0] ADDR_FRACTION = 5'h02;
+  localparam logic [4:0] ADDR_BAND     = 5'h03;
+  localparam logic [4:0] ADDR_PRESET   = 5'h04;
+  localparam logic [4:0] ADDR_GAIN     = 5'h05;
+  localparam logic [4:0] ADDR_STEP     = 5'h06;
+  localparam logic [4:0] ADDR_OFFSET   = 5'h07;
+  localparam logic [4:0] ADDR_ENABLE   = 5'h08;
+  localparam logic [4:0] ADDR_TEST     = 5'h09;
+  localparam logic [4:0] ADDR_OUTPUT   = 5'h0A;
+  localparam logic [4:0] ADDR_LDO      = 5'h0B;
+  localparam logic [4:0] ADDR_FORCE    = 5'h0C;
+  localparam logic [4:0] ADDR_STATUS   = 5'h0D;
+  localparam logic [4:0] ADDR_GAIN_IN  = 5'h0E;
+  localparam logic [4:0] ADDR_SEQUENCE = 5'h0F;
+  localparam logic [4:0] ADDR_WAKE     = 5'h10;
+
+  // ---------------------------------------------------------------- waits
+  // Reset values of the waits, in units of 16 reference cycles: 3.2 us for
+  // VREG at cold start and 1.92 us for the LDO alone at wake.
+  localparam logic [7:0] LDO_WAIT_RESET  = 8'd10;
+  localparam logic [7:0] WAKE_WAIT_RESET = 8'd2;
 
   // ---------------------------------------------------------------- write port
   always_ff @(posedge clk or negedge rst_n) begin
@@ -71,7 +79,8 @@ module registers (
       enables     <= 5'b00000;
       gear_start  <= 3'd0;
       out_select  <= 2'd0;
-      ldo_wait    <= 8'd40;
+      ldo_wait    <= LDO_WAIT_RESET;
+      wake_wait   <= WAKE_WAIT_RESET;
       force_band  <= 1'b0;
       force_code  <= 1'b0;
       force_gain  <= 1'b0;
@@ -92,6 +101,7 @@ module registers (
         ADDR_TEST:     gear_start  <= write_data[2:0];
         ADDR_OUTPUT:   out_select  <= write_data[1:0];
         ADDR_LDO:      ldo_wait    <= write_data[7:0];
+        ADDR_WAKE:     wake_wait   <= write_data[7:0];
         ADDR_FORCE: begin
           {force_gear, force_gain, force_code, force_band} <= write_data[3:0];
           forced_code <= write_data[9:4];
@@ -121,7 +131,9 @@ module registers (
                                   force_gear, force_gain, force_code, force_band};
       ADDR_STATUS:   read_data = status;
       ADDR_GAIN_IN:  read_data = {3'd0, gain_status};
-      default:       read_data = sequence_status;
+      ADDR_SEQUENCE: read_data = sequence_status;
+      ADDR_WAKE:     read_data = {8'd0, wake_wait};
+      default:       read_data = 16'd0;
     endcase
   end
 

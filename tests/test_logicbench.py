@@ -1,12 +1,16 @@
 # =============================================================================
 # test_logicbench.py  measurements of the logic bench
 # =============================================================================
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from kazclk import logicbench
 from kazclk.logicbench import (BenchError, accumulator_carries, accumulator_match, clean, modulus_hazards,
-                               parse_unknown_outputs)
+                               parse_unknown_outputs, ring_started)
+from kazclk.model import Parameters
 
 NS = 1e-9
 
@@ -74,6 +78,28 @@ def test_match_rejects_wrong_integer_and_fraction():
 def test_match_needs_samples():
     with pytest.raises(BenchError):
         accumulator_match([], 17, 0x4000)
+
+
+# -----------------------------------------------------------------------------
+# Start-up tables
+# -----------------------------------------------------------------------------
+CASE = Path(__file__).parent / "cases" / "model_params.json"
+
+
+@pytest.mark.parametrize("times, errors, cycles", [("startup_time_s", "startup_error_v", 160),
+                                                   ("wake_time_s", "wake_error_v", 96)])
+def test_tables_settle_when_the_ring_starts(times, errors, cycles):
+    parameters = Parameters(**json.loads(CASE.read_text())["parameters"])
+    grid = [0.25e-6 * step for step in range(41)]
+    for name in (times, errors):
+        setattr(parameters, name, grid if name == times else [0.1 * (1 - time / grid[-1]) for time in grid])
+    held = ring_started(parameters, cycles, cycles)
+    start = cycles * parameters.ref_period_s
+    pairs = list(zip(getattr(held, times), getattr(held, errors), getattr(parameters, errors)))
+    assert getattr(held, times) == grid
+    assert all(error == before for time, error, before in pairs if time < start)
+    assert all(error == 0.0 for time, error, _ in pairs if time >= start)
+    assert any(before != 0.0 for time, _, before in pairs if time >= start)
 
 
 # -----------------------------------------------------------------------------

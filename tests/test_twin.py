@@ -136,9 +136,19 @@ def test_band_search_lengths():
     logic, ring = searched(lambda band, level: 17.25 * F_REF * 1.1 ** (band - 8))
     run_until(logic, ring, lambda: logic.state == twin.DAC_FIRST)
     entered = {name: cycle for cycle, name in logic.events}
-    window = twin.SETTLE_BAND + twin.COUNT_BAND + 1
-    assert entered["neighbour"] - entered["band search"] == 4 * window
-    assert entered["dac first"] - entered["neighbour"] == window
+    binary = twin.SETTLE_BAND + twin.COUNT_BAND + 1
+    pair = twin.SETTLE_BAND + twin.COUNT_PAIR + 1
+    assert entered["neighbour"] - entered["band search"] == 3 * binary + pair
+    assert entered["dac first"] - entered["neighbour"] == pair
+
+
+@pytest.mark.parametrize("step", [1.08, 1.11, 1.14])
+def test_band_gap_is_the_pair_counted_over_64_cycles(step):
+    # The last binary step and the neighbour count 64 cycles each, and their
+    # difference sets the code move of a band step at standby.
+    logic, ring = searched(lambda band, level: 17.25 * F_REF * step ** (band - 8.4))
+    run_until(logic, ring, lambda: logic.state == twin.DAC_FIRST)
+    assert abs(logic.band_gap - twin.COUNT_PAIR * (step - 1)) <= 1.5
 
 
 @pytest.mark.parametrize("n_integer, fraction, band, code", [(7, 0x8000, 0, twin.CODE_MIN),
@@ -166,6 +176,30 @@ def test_dac_search_lands_within_one_code(target):
     run_until(logic, ring, lambda: logic.state == twin.TRACK)
     assert abs(logic.code - target) <= 1
     assert not logic.calibration_failed
+
+
+@pytest.mark.parametrize("target", [37.3, 20.6, 50.5])
+def test_integrator_starts_at_the_unrounded_word(target):
+    # The interpolation divides in eighths of a code; the DAC holds the
+    # rounded code and the integrator starts at the eighth.
+    wanted = 17.25 * F_REF
+
+    def frequency(band, level):
+        return wanted * (1 + 0.0028 * (level - target))
+
+    logic, ring = searched(frequency)
+    run_until(logic, ring, lambda: logic.state == twin.TRACK)
+    logic.step(0, ring.cycle(logic.outputs()))
+    eighths = twin.round_half_away((256 - logic.c16) << 8, logic.c48 - logic.c16)
+    assert logic.filter.integral >> 6 == 64 * twin.CODE_FIRST + 8 * eighths
+    assert abs((logic.filter.integral >> 6) - 64 * logic.code) <= 32
+
+
+def test_wait_units_cover_the_time():
+    assert twin.wait_units(3.2e-6, 20e-9, 1) == 10
+    assert twin.wait_units(3.21e-6, 20e-9, 1) == 11
+    assert twin.wait_units(1e-6, 20e-9, twin.LDO_WAIT) == twin.LDO_WAIT
+    assert (twin.WAIT_LDO, twin.WAIT_WAKE) == (160, 32)
 
 
 def test_dac_search_steps_a_band_above_the_window():
@@ -345,7 +379,7 @@ def closed_loop(gain, until=lambda logic: logic.lock, extra=0, limit=8000, n_int
     parameters = Parameters(**values)
     analog = Analog(parameters)
     logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=gain, dtc_step=parameters.dtc_step,
-                      dtc_offset=parameters.dtc_offset)
+                      dtc_offset=parameters.dtc_offset, ldo_wait=cold_wait(parameters))
     logic.start = 1
     for _ in range(limit):
         advance(logic, analog)
@@ -356,6 +390,11 @@ def closed_loop(gain, until=lambda logic: logic.lock, extra=0, limit=8000, n_int
     return logic, analog
 
 
+def cold_wait(parameters):
+    """LDO_WAIT that covers the synthetic corner's VREG settling, 10 us against the reset value's 3.2 us."""
+    return twin.wait_units(parameters.startup_settle_s, 1 / F_REF, twin.LDO_WAIT)
+
+
 def advance(logic, analog):
     result = analog.cycle(**logic.outputs().as_arguments())
     logic.step(result.early, len(result.divider_edges))
@@ -363,25 +402,67 @@ def advance(logic, analog):
 
 @functools.lru_cache(maxsize=None)
 def cold_events(gain):
-    logic, _ = closed_loop(gain)
-    return logic.lock, logic.gain, tuple(logic.events)
+    """Lock, final gain and step events of a cold start, with the cycles of gear and training events."""
+    values = json.loads(CASE.read_text())["parameters"]
+    parameters = Parameters(**values)
+    analog = Analog(parameters)
+    logic = twin.Twin(dtc_gain=gain, dtc_step=parameters.dtc_step, dtc_offset=parameters.dtc_offset,
+                      ldo_wait=cold_wait(parameters))
+    logic.start = 1
+    marks = {"untrained_lock": 0}
+    for _ in range(8000):
+        gear = logic.filter.gear
+        advance(logic, analog)
+        cycle = logic.cycle
+        if logic.filter.gear != gear:
+            marks.setdefault(f"gear {logic.filter.gear}", cycle)
+        if logic.state == twin.TRACK and logic._adapt():
+            marks.setdefault("adapt", cycle)
+        if logic.lock and not logic.trained:
+            marks["untrained_lock"] += 1
+        if logic.lock:
+            break
+    return logic.lock, logic.gain, tuple(logic.events), tuple(sorted(marks.items()))
+
+
+COLD_STEPS = ["bias", "ldo", "band search", "neighbour", "dac first", "dac second", "interpolate", "restart",
+              "track", "trained"]
 
 
 @pytest.mark.parametrize("start, direction", [(1484, 1), (2226, -1)])
 def test_lms_moves_the_gain_toward_the_fit(start, direction):
-    _, gain, _ = cold_events(start)
+    _, gain, _, _ = cold_events(start)
     assert (gain - start) * direction > 100
 
 
 def test_cold_start_locks_on_the_synthetic_corner():
-    lock, _, events = cold_events(1855)
+    lock, _, events, marks = cold_events(1855)
     assert lock
     names = [name for _, name in events]
-    assert names[:12] == ["bias", "ldo", "band search", "neighbour", "dac first", "dac second", "interpolate",
-                          "dac final", "correct", "restart", "track", "trained"]
+    assert names[:10] == COLD_STEPS
     assert names[-1] == "lock"
     entered = {name: cycle for cycle, name in events}
-    assert entered["lock"] - entered["trained"] >= (twin.LAST_GEAR - 1) * twin.WINDOW + twin.COUNT_LOCK
+    marks = dict(marks)
+    assert entered["lock"] - marks[f"gear {twin.LAST_GEAR}"] >= twin.COUNT_LOCK
+    assert entered["lock"] >= entered["trained"]
+
+
+@pytest.mark.parametrize("start", [1484, 1855, 2226])
+def test_lock_waits_for_training(start):
+    _, _, events, marks = cold_events(start)
+    entered = {name: cycle for cycle, name in events}
+    assert dict(marks)["untrained_lock"] == 0
+    assert entered["lock"] >= entered["trained"]
+
+
+@pytest.mark.parametrize("start", [1484, 1855, 2226])
+def test_training_starts_after_the_last_gear_but_one(start):
+    # The balanced window of gear 4 that starts training also shifts the
+    # filter to the last gear, on the same edge.
+    _, _, events, marks = cold_events(start)
+    marks = dict(marks)
+    assert marks["adapt"] == marks[f"gear {twin.LAST_GEAR}"]
+    assert marks[f"gear {twin.LAST_GEAR - 1}"] < marks["adapt"]
 
 
 @pytest.mark.parametrize("n_integer", [9, 18])
@@ -411,27 +492,21 @@ def test_loss_of_lock_clears_the_calibration():
     assert logic.state == twin.LDO
 
 
-def test_cold_start_steps_on_the_synthetic_corner():
-    _, _, events = cold_events(1855)
-    names = [name for _, name in events]
-    assert names[:12] == ["bias", "ldo", "band search", "neighbour", "dac first", "dac second", "interpolate",
-                          "dac final", "correct", "restart", "track", "trained"]
-
-
 def test_track_cycle_is_the_sequence_sum():
-    _, _, events = cold_events(1855)
+    _, _, events, _ = cold_events(1855)
     entered = {name: cycle for cycle, name in events}
-    band = 5 * (twin.SETTLE_BAND + twin.COUNT_BAND + 1)
-    dac = 2 * (twin.SETTLE_DAC + twin.COUNT_DAC + 1) + (twin.SETTLE_DAC + twin.COUNT_FINAL + 1)
-    divides = 2 * (twin.DIVIDE_BITS + 2)
-    expected = 1 + twin.WAIT_BIAS + twin.WAIT_LDO + band + dac + divides + 1
-    assert entered["track"] == expected == 2340
+    values = json.loads(CASE.read_text())["parameters"]
+    band = 3 * (twin.SETTLE_BAND + twin.COUNT_BAND + 1) + 2 * (twin.SETTLE_BAND + twin.COUNT_PAIR + 1)
+    dac = 2 * (twin.SETTLE_DAC + twin.COUNT_DAC + 1)
+    divide = twin.DIVIDE_BITS + 2
+    expected = 1 + twin.WAIT_BIAS + 16 * cold_wait(Parameters(**values)) + band + dac + divide + twin.SETTLE_CODE
+    assert entered["track"] == expected == 1565
 
 
 def test_training_waits_its_windows():
-    _, _, events = cold_events(1855)
+    _, _, events, _ = cold_events(1855)
     entered = {name: cycle for cycle, name in events}
-    assert entered["trained"] - entered["track"] >= 1 + twin.WINDOW + twin.LMS_MINIMUM
+    assert entered["trained"] - entered["track"] >= (twin.LAST_GEAR - 1) * twin.WINDOW + twin.LMS_MINIMUM
 
 
 def standby_and_wake(logic, analog, ratio_write=False):
@@ -473,13 +548,96 @@ def test_wake_keeps_the_trained_gain():
     logic, analog = closed_loop(1855, until=lambda logic: logic.trained, extra=100)
     wake, gain = standby_and_wake(logic, analog)
     count = twin.SETTLE_WAKE + twin.COUNT_WAKE + 1
-    assert wake == [(1, "wake ldo"), (1 + twin.WAIT_LDO, "wake count"), (1 + twin.WAIT_LDO + count, "wake correct"),
-                    (1 + twin.WAIT_LDO + count + twin.DIVIDE_BITS + 2, "restart"),
-                    (2 + twin.WAIT_LDO + count + twin.DIVIDE_BITS + 2, "track")]
+    wait = twin.WAIT_WAKE
+    restart = 1 + wait + count + twin.DIVIDE_BITS + 2
+    assert wake == [(1, "wake ldo"), (1 + wait, "wake count"), (1 + wait + count, "wake correct"),
+                    (restart, "restart"), (restart + twin.SETTLE_CODE, "track")]
     assert logic.trained and logic.gain == gain
+
+
+def test_wake_wait_is_its_own_register():
+    logic, analog = closed_loop(1855, until=lambda logic: logic.trained, extra=100)
+    cold = logic.ldo_wait
+    logic.write(0x10, 3)
+    advance(logic, analog)
+    assert (logic.wake_wait, logic.ldo_wait) == (3, cold)
+    wake, _ = standby_and_wake(logic, analog)
+    assert wake[:2] == [(1, "wake ldo"), (1 + 48, "wake count")]
 
 
 def test_wake_after_a_ratio_write_retrains():
     logic, analog = closed_loop(1855, until=lambda logic: logic.trained, extra=100)
     standby_and_wake(logic, analog, ratio_write=True)
     assert logic.state == twin.TRACK and not logic.trained
+
+
+# -----------------------------------------------------------------------------
+# Re-centring at standby entry
+# -----------------------------------------------------------------------------
+
+def held_at(code, band=None):
+    """A locked loop whose integrator is moved to code, then standby entered and the re-centring run.
+
+    The ring is offset so that the held code is the one it needs at its
+    band, as a slow drift in lock would leave it.
+    """
+    logic, analog = closed_loop(1855, extra=50)
+    parameters = analog.p
+    locked = logic.filter.integral >> 12
+    if band is not None:
+        logic.band = band
+    need = parameters.ring_frequency(logic.band, parameters.vreg_static(code))
+    have = parameters.ring_frequency(logic.band, parameters.vreg_static(locked))
+    logic.filter.integral = (code << 6) << 6
+    logic.standby = 1
+    advance(logic, analog)
+    analog.ring_offset(1e6 * (have / need - 1))
+    for _ in range(twin.DIVIDE_BITS + 4):
+        advance(logic, analog)
+    return logic, analog
+
+
+@pytest.mark.parametrize("code, step", [(56, 1), (61, 1), (7, -1), (2, -1)])
+def test_held_code_near_the_ends_moves_one_band(code, step):
+    reference, _ = held_at(32)
+    logic, _ = held_at(code)
+    move = twin.round_half_away(logic.band_gap << 7, logic.c48 - logic.c16)
+    assert [name for _, name in logic.events][-2:] == ["recentre", "standby"]
+    assert logic.band == reference.band + step
+    assert logic.code == code - step * move
+    assert twin.CENTRE_MIN <= logic.code <= twin.CENTRE_MAX
+    # The synthetic corner's bands lie 10 % apart, 35 to 38 codes of its DAC,
+    # and a 64-cycle count resolves the gap of about 6 to one count.
+    assert 25 <= move <= 45
+
+
+@pytest.mark.parametrize("code", [8, 32, 55])
+def test_held_code_inside_the_centre_stays(code):
+    reference, _ = held_at(32)
+    logic, _ = held_at(code)
+    assert "recentre" not in [name for _, name in logic.events]
+    assert (logic.band, logic.code) == (reference.band, code)
+
+
+@pytest.mark.parametrize("code, band", [(58, 15), (5, 0)])
+def test_held_code_at_the_end_bands_stays(code, band):
+    logic, _ = held_at(code, band)
+    assert "recentre" not in [name for _, name in logic.events]
+    assert (logic.band, logic.code) == (band, code)
+
+
+@pytest.mark.parametrize("code, drift", [(57, -1), (6, 1)])
+def test_recentred_code_relocks_without_a_band_step(code, drift):
+    # 1 % more drift at wake, towards the end the code was held near
+    logic, analog = held_at(code)
+    band = logic.band
+    analog.ring_offset((1 + analog.offset) * (1 + drift * 0.01) * 1e6 - 1e6)
+    cleared = logic.cycle
+    logic.standby = 0
+    for _ in range(2000):
+        advance(logic, analog)
+        if logic.lock:
+            break
+    names = [name for cycle, name in logic.events if cycle > cleared]
+    assert logic.lock and logic.band == band
+    assert names[:5] == ["wake ldo", "wake count", "wake correct", "restart", "track"]

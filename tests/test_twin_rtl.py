@@ -25,6 +25,10 @@ RING_STEP_CYCLE = 64                    # a supply step in lock, ridden by the g
 RING_STEP_PPM = 1500
 STANDBY = 100
 SEARCHED = 48                           # cycles into the search before standby
+HIGH_BAND = 10                          # 17.75 needs code 57 on it at tt
+FORCE_BAND = 0x5201                     # FORCE_BAND set, FORCED_CODE and FORCED_GEAR at reset
+FORCE_OFF = 0x5200
+WAKE_WAIT = 5
 LIMIT = 20000
 FINE_WORDS = 64                         # fine words compared after each lock
 MOST_EDGES = 4                          # divider edges the testbench can fit in a cycle
@@ -57,8 +61,10 @@ def run_twin():
     logic = twin.Twin()
     integer = int(RATIO)
     fraction = round((RATIO - integer) * 65536)
+    cold_wait = twin.wait_units(parameters.startup_settle_s, parameters.ref_period_s, twin.LDO_WAIT)
     writes = {1: (0x2, fraction), 2: (0x1, integer), 3: (0x6, parameters.dtc_step),
-              4: (0x7, parameters.dtc_offset), 5: (0x5, parameters.dtc_gain), START_CYCLE: control(start=1)}
+              4: (0x7, parameters.dtc_offset), 5: (0x5, parameters.dtc_gain), 6: (0xB, cold_wait),
+              START_CYCLE: control(start=1)}
 
     rows, lines = [], []
     phase, phase_cycle, locks = "cold", 0, 0
@@ -90,10 +96,30 @@ def run_twin():
         elif phase == "searching" and cycle == phase_cycle + SEARCHED:
             writes[cycle + 1] = control(start=1, standby=1)
             phase, phase_cycle = "search standby", cycle
+        elif phase == "search standby" and cycle == phase_cycle + 8:
+            writes[cycle + 1] = (0x3, HIGH_BAND)
         elif phase == "search standby" and cycle == phase_cycle + STANDBY:
             writes[cycle + 1] = control(start=1)
             phase = "rewake"
-        elif phase == "rewake" and logic.lock:
+
+        # The band is forced for the DAC search after that wake, so that the
+        # loop holds a code near 59 when the force is released in lock, and the
+        # next standby moves it one band up.
+        elif phase == "rewake" and logic.state == twin.DAC_FIRST:
+            writes[cycle + 1] = (0xC, FORCE_BAND)
+            phase = "forced"
+        elif phase == "forced" and logic.lock:
+            writes[cycle + 1] = (0xC, FORCE_OFF)
+            phase, phase_cycle = "held high", cycle
+        elif phase == "held high" and cycle == phase_cycle + FINE_WORDS + 4:
+            writes[cycle + 1] = (0x10, WAKE_WAIT)
+        elif phase == "held high" and cycle == phase_cycle + FINE_WORDS + 8:
+            writes[cycle + 1] = control(start=1, standby=1)
+            phase, phase_cycle = "recentre standby", cycle
+        elif phase == "recentre standby" and cycle == phase_cycle + STANDBY:
+            writes[cycle + 1] = control(start=1)
+            phase = "recentre wake"
+        elif phase == "recentre wake" and logic.lock:
             phase, phase_cycle = "done", cycle
         elif phase == "done" and cycle == phase_cycle + FINE_WORDS + 4:
             break
@@ -204,8 +230,8 @@ def shared_case(folder):
 
 def test_rtl_and_twin_agree_on_the_shared_case(tmp_path):
     differences, _, twin_summary, phase, model = shared_case(tmp_path)
-    assert phase == "done", f"the twin did not lock, wake, lose lock, wake and lock again within {LIMIT} cycles"
-    assert len(twin_summary["lock_cycles"]) == 3
+    assert phase == "done", f"the twin did not run the whole case within {LIMIT} cycles"
+    assert len(twin_summary["lock_cycles"]) == 4
     assert not differences, "\n".join(differences)
 
     # the supply step in lock is ridden down the gears without a loss
@@ -215,9 +241,18 @@ def test_rtl_and_twin_agree_on_the_shared_case(tmp_path):
 
     # the standby in the search after the loss wakes through the LDO wait and a whole search
     steps = [name for _, name in twin_summary["steps"]]
-    last = len(steps) - 1 - steps[::-1].index("standby")
-    assert steps[last:last + 4] == ["standby", "ldo", "band search", "neighbour"]
-    assert "wake count" not in steps[last:]
+    searched = next(index for index in range(1, len(steps))
+                    if steps[index] == "standby" and steps[index - 1] == "band search")
+    assert steps[searched:searched + 4] == ["standby", "ldo", "band search", "neighbour"]
+
+    # the code held near 59 moves one band up at standby, and the wake needs no search
+    last = len(steps) - 1 - steps[::-1].index("recentre")
+    assert steps[last:] == ["recentre", "standby", "wake ldo", "wake count", "wake correct", "restart", "track"]
+    forced, moved = twin_summary["track_2"], twin_summary["track_3"]
+    assert forced["band"] == HIGH_BAND and forced["code"] > twin.CENTRE_MAX
+    assert moved["band"] == HIGH_BAND + 1
+    wake = [cycle for cycle, name in twin_summary["steps"] if name == "wake ldo"][-1]
+    assert [cycle for cycle, name in twin_summary["steps"] if name == "wake count"][-1] == wake + 16 * WAKE_WAIT
 
 
 def test_comparison_sees_a_one_cycle_shift():

@@ -156,13 +156,18 @@ meas tran vreg_ring avg v(vreg) from=150n to=180n
 meas tran ripple_pp pp v(vreg) from=150n to=180n
 meas tran vreg_ring_min min v(vreg) from=2n to=180n
 meas tran i_ring avg i(vdl) from=150n to=180n
+* The frequency is timed over the whole periods between 150 and 180 ns,
+* counted from the first, because band 10 runs near 500 MHz at ss and -40 C
+* and a fixed count of 20 periods then overran the window.
 meas tran t1 when v(ck)=0.9 rise=1 td=150n
-meas tran t2 when v(ck)=0.9 rise=21 td=150n
-let f_ring_mhz = 20/(t2-t1)/1e6
+meas tran t2 when v(ck)=0.9 rise=2 td=150n
+meas tran tn when v(ck)=0.9 rise=last td=150n
+let ring_periods = floor((tn-t1)/(t2-t1) + 0.5)
+let f_ring_mhz = ring_periods/(tn-t1)/1e6
 let ring_ripple_mv = 1000*ripple_pp
 let ring_dip_mv = 1000*(vreg_ring - vreg_ring_min)
 let i_ring_ma = -1000*i_ring
-print vreg_ring ring_ripple_mv ring_dip_mv i_ring_ma f_ring_mhz
+print vreg_ring ring_ripple_mv ring_dip_mv i_ring_ma ring_periods f_ring_mhz
 
 * ---------------------------------------------------------------- enable
 * regulator off until 200 ns with the 2.6 mA resistive load, then woken

@@ -13,7 +13,9 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Edge, Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
+from kazclk.logicbench import ring_started
 from kazclk.model import Analog, CycleResult, Parameters
+from kazclk.twin import LDO_WAIT, WAKE_WAIT, wait_units
 from kazclk.twin import REGISTERS as TWIN_REGISTERS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -105,7 +107,12 @@ class Harness:
         if missing:
             raise RuntimeError(f"kazclk_logic has no port {', '.join(missing)}")
         self.parameters = parameters if parameters is not None else Parameters.load(PARAMETERS)
-        self.analog = Analog(self.parameters, seed=seed)
+
+        # The cold wait is written to cover VREG's settling in the parameters,
+        # which the reset value need not, and the wake wait keeps its reset value.
+        self.ldo_wait = wait_units(self.parameters.startup_settle_s, self.parameters.ref_period_s, LDO_WAIT)
+        self.wake_wait = WAKE_WAIT
+        self.analog = Analog(ring_started(self.parameters, 16 * self.ldo_wait, 16 * self.wake_wait), seed=seed)
         self.folder = Path(folder or os.environ.get("KAZCLK_LOGIC_DIR", "."))
         self.cycles = []
         self.unknown = {role: 0 for role in OUTPUTS}

@@ -9,10 +9,12 @@ import cocotb
 from harness import LOCK_WINDOW, PARAMETERS, PORTS, Checks, Harness
 from kazclk.model import Parameters
 from kazclk.logicbench import accumulator_match, modulus_hazards
-from kazclk.twin import LAST_GEAR
+from kazclk.twin import (BAND_SEARCH, CENTRE_MAX, CENTRE_MIN, DAC_FIRST, LAST_GEAR, LDO, NEIGHBOUR, STANDBY,
+                         WAKE_COUNT)
 
 LOCK_LIMIT = 6000                       # cycles from start to lock, twice the sequence
 RELOCK_LIMIT = 4000
+RELOCK_ROW = 1000                       # the relock limit, 20 us from standby cleared
 WINDOW = 256
 CODES = (4, 59)
 GAIN_TOLERANCE = 0.05
@@ -54,6 +56,7 @@ async def configure(harness, ratio, gain_scale=1.0):
     await harness.set_field("dtc_step", parameters.dtc_step)
     await harness.set_field("dtc_offset", centred_offset(parameters, ratio))
     await harness.set_field("dtc_gain", round(right_gain(parameters, ratio) * gain_scale))
+    await harness.set_field("ldo_wait", harness.ldo_wait)
 
 
 async def start(harness):
@@ -360,6 +363,42 @@ async def lock_waits_for_gain(dut):
     await lms_case(dut, "lock_waits_for_gain", 1.4)
 
 
+# Training starts in the last gear and the lock count runs beside it. At a
+# fraction near 0 the residue walks the DTC's range once every 256 cycles,
+# and a gain 5 % off leaves a sawtooth of phase that a count window can take
+# as good, so lock must wait for the trained flag.
+@cocotb.test()
+async def lock_waits_for_training_near_integer(dut):
+    started = time.process_time()
+    ratio = 17 + 0x0100 / 65536
+    harness, checks = await open_case(dut, "lock_waits_for_training_near_integer", ratio, 1.05)
+    right = right_gain(harness.parameters, ratio)
+    await harness.watch("trained")
+    await start(harness)
+    waited = await wait_lock(harness, LOCK_LIMIT)
+    checks.check("lock asserted", waited is not None, f"after {waited} cycles" if waited else "none")
+    extra = {"right_gain": right, "lock_cycles": waited}
+    if waited is not None:
+        locked = harness.now()
+        await harness.cycles_pass(WINDOW)
+        bits = [(cycle.outputs["lock"], harness.watched_field(cycle, "trained")) for cycle in harness.cycles]
+        untrained = sum(lock == 1 and trained == 0 for lock, trained in bits)
+        read = sum(lock == 1 and trained is not None for lock, trained in bits)
+        checks.check("no lock before training ends", untrained == 0 and read >= WINDOW,
+                     f"{untrained} of {read} locked cycles read with the trained bit clear")
+        last = next((index for index, cycle in enumerate(harness.cycles) if cycle.outputs["gear"] == LAST_GEAR),
+                    None)
+        checks.check("lock no earlier than 512 cycles after the last gear",
+                     last is not None and locked - last >= 512,
+                     f"{locked - last} cycles" if last is not None else "last gear never reached")
+        locked_window(harness, checks, locked, ratio)
+        gain = await harness.get_field("gain")
+        extra["gain_after_lock"] = gain
+        checks.check(f"gain within 5 % of the right one {WINDOW} cycles after lock",
+                     abs(gain / right - 1) <= GAIN_TOLERANCE, f"{gain} against {right:.0f}")
+    finish(checks, started, **extra)
+
+
 # -----------------------------------------------------------------------------
 # Standby and wake
 # -----------------------------------------------------------------------------
@@ -394,9 +433,9 @@ async def standby_wake(dut):
         codes = [cycle.outputs["dac_code"] for cycle in before
                  if cycle.outputs["en_ring"] and not cycle.outputs["divider_reset"]]
         distinct = len(set(codes))
-        wait_ldo = 16 * (await harness.get_field("ldo_wait"))
+        wait_wake = 16 * (await harness.get_field("wake_wait"))
         checks.check("one counting pass before acquisition",
-                     acquire is not None and distinct <= 2 and acquire <= wait_ldo + WINDOW + 64,
+                     acquire is not None and distinct <= 2 and acquire <= wait_wake + WINDOW + 96,
                      f"acquisition {acquire} cycles after wake, {distinct} DAC codes on the way")
         trained = [harness.watched_field(cycle, "trained") for cycle in awake]
         known = [bit for bit in trained if bit is not None]
@@ -409,6 +448,85 @@ async def standby_wake(dut):
             await harness.cycles_pass(WINDOW)
             locked_window(harness, checks, locked, 17.25, "after wake", offset_ppm=10000)
     finish(checks, started, relock_cycles=relocked)
+
+
+# The band is forced for the DAC search, so that the loop locks with its code
+# near one end of 4 to 59, as a slow drift in lock would leave it, and the
+# force is released in lock. Standby entry must move the band one step and
+# the code towards the centre. At wake the ring has drifted 1 % further
+# towards that end, and the loop must relock through one counting pass
+# within the relock row.
+async def wake_near_end(dut, name, band, code, drift_ppm):
+    started = time.process_time()
+    parameters = Parameters.load(PARAMETERS)
+    ratio = parameters.ring_frequency(band, parameters.vreg_static(code)) * parameters.ref_period_s
+    harness, checks = await open_case(dut, name, ratio)
+    await harness.set_field("band", band)
+    await harness.watch("step")
+    await start(harness)
+    searched = await harness.wait_for(
+        lambda outputs: harness.watched_field(harness.cycles[-1], "step") == DAC_FIRST, LOCK_LIMIT)
+    checks.check("DAC search reached", searched is not None)
+    await harness.set_field("force_band", 1)
+    waited = await wait_lock(harness, LOCK_LIMIT)
+    checks.check("first lock", waited is not None, f"after {waited} cycles" if waited else "none")
+    extra = {"ratio": ratio}
+    if waited is not None:
+        await harness.set_field("force_band", 0)
+        await harness.cycles_pass(WINDOW)
+        held = await harness.get_field("code")
+        step = 1 if held > CENTRE_MAX else -1
+        extra.update(held_code=held, held_band=band)
+        checks.check(f"held code outside {CENTRE_MIN} to {CENTRE_MAX}", not CENTRE_MIN <= held <= CENTRE_MAX,
+                     f"code {held} at band {band}")
+        losses = await harness.get_field("loss_count")
+        checks.check("no loss before the first lock", losses == 0, f"{losses} losses")
+        await harness.set_field("standby", 1)
+        await harness.cycles_pass(WINDOW)
+        asleep = harness.cycles[-100:]
+        bands = {cycle.outputs["band"] for cycle in asleep}
+        checks.check("band moved one step at standby entry", bands == {band + step},
+                     f"bands {sorted(bands, key=str)} from band {band}")
+        recentred = await harness.get_field("code")
+        extra["recentred_code"] = recentred
+        checks.check(f"code moved inside {CENTRE_MIN} to {CENTRE_MAX}", CENTRE_MIN <= recentred <= CENTRE_MAX,
+                     f"code {held} to {recentred}")
+
+        harness.analog.ring_offset(drift_ppm)
+        await harness.watch("step")
+        wake = harness.now()
+        await harness.set_field("standby", 0)
+        relocked = await wait_lock(harness, RELOCK_LIMIT)
+        relock = harness.now() - wake if relocked is not None else None
+        extra["relock_cycles"] = relock
+        checks.check(f"relock within {RELOCK_ROW} cycles of standby cleared",
+                     relock is not None and relock <= RELOCK_ROW,
+                     f"after {relock} cycles" if relock is not None else "none")
+        awake = harness.cycles[wake:]
+        checks.check("band kept through wake", {cycle.outputs["band"] for cycle in awake} == {band + step},
+                     f"bands {sorted({cycle.outputs['band'] for cycle in awake}, key=str)}")
+        steps = [harness.watched_field(cycle, "step") for cycle in awake]
+        steps = [value for index, value in enumerate(steps)
+                 if value is not None and (index == 0 or value != steps[index - 1])]
+        checks.check("one counting pass and no DAC search at wake", WAKE_COUNT in steps and DAC_FIRST not in steps,
+                     f"steps {steps[:12]}")
+        after = await harness.get_field("loss_count")
+        checks.check("wake counts no loss of lock", after == losses, f"{losses} then {after}")
+        if relocked is not None:
+            locked = harness.now()
+            await harness.cycles_pass(WINDOW)
+            locked_window(harness, checks, locked, ratio, "after wake", offset_ppm=drift_ppm)
+    finish(checks, started, **extra)
+
+
+@cocotb.test()
+async def wake_held_code_low(dut):
+    await wake_near_end(dut, "wake_held_code_low", 11, 5.5, 10000)
+
+
+@cocotb.test()
+async def wake_held_code_high(dut):
+    await wake_near_end(dut, "wake_held_code_high", 10, 57.5, -10000)
 
 
 @cocotb.test()
@@ -546,7 +664,7 @@ async def standby_in_search_after_loss(dut):
         await harness.watch("step")
         await harness.cycles_pass(48)
         step = harness.watched_field(harness.cycles[-1], "step")
-        checks.check("standby entered during the band search", step == 3, f"step {step}")
+        checks.check("standby entered during the band search", step == BAND_SEARCH, f"step {step}")
         await harness.set_field("standby", 1)
         await harness.cycles_pass(WINDOW)
         asleep = harness.cycles[-100:]
@@ -561,7 +679,8 @@ async def standby_in_search_after_loss(dut):
         steps = [step for step in steps if step is not None]
         seen = [step for index, step in enumerate(steps) if index == 0 or step != steps[index - 1]]
         checks.check("wake through the LDO wait and the whole search",
-                     seen[:4] == [13, 2, 3, 4] and 15 not in seen, f"steps {seen[:12]}")
+                     seen[:4] == [STANDBY, LDO, BAND_SEARCH, NEIGHBOUR] and WAKE_COUNT not in seen,
+                     f"steps {seen[:12]}")
         if relocked is not None:
             locked = harness.now()
             await harness.cycles_pass(WINDOW)

@@ -36,7 +36,7 @@ module loop_logic #(
   reg         setup = 1'b1;
   reg         setup_clock = 1'b0;
   reg         reg_we = 1'b0;
-  reg  [3:0]  reg_addr = 4'd0;
+  reg  [4:0]  reg_addr = 5'd0;
   reg  [15:0] reg_wdata = 16'd0;
   reg  [3:0]  write_index = 4'd0;
   integer     cycle = 0;
@@ -106,18 +106,18 @@ module loop_logic #(
   // ---------------------------------------------------------------- presets
   // The presets go in on a fast private clock before the first reference
   // edge, so the run starts at them rather than at the reset values.
-  function automatic [19:0] preset_write(input [3:0] index);
+  function automatic [20:0] preset_write(input [3:0] index);
     case (index)
-      4'd0:    preset_write = {4'd1, 16'(N_INTEGER)};
-      4'd1:    preset_write = {4'd2, 16'(FRACTION)};
-      4'd2:    preset_write = {4'd3, 16'(BAND)};
-      4'd3:    preset_write = {4'd4, 16'(PRESET)};
-      4'd4:    preset_write = {4'd5, 16'(DTC_GAIN)};
-      4'd5:    preset_write = {4'd6, 16'(DTC_STEP)};
-      4'd6:    preset_write = {4'd7, 16'(DTC_OFFSET)};
-      4'd7:    preset_write = {4'd8, 16'h001f};
-      4'd8:    preset_write = {4'd9, 16'(START_GEAR)};
-      default: preset_write = {4'd0, 16'd0};
+      4'd0:    preset_write = {5'd1, 16'(N_INTEGER)};
+      4'd1:    preset_write = {5'd2, 16'(FRACTION)};
+      4'd2:    preset_write = {5'd3, 16'(BAND)};
+      4'd3:    preset_write = {5'd4, 16'(PRESET)};
+      4'd4:    preset_write = {5'd5, 16'(DTC_GAIN)};
+      4'd5:    preset_write = {5'd6, 16'(DTC_STEP)};
+      4'd6:    preset_write = {5'd7, 16'(DTC_OFFSET)};
+      4'd7:    preset_write = {5'd8, 16'h001f};
+      4'd8:    preset_write = {5'd9, 16'(START_GEAR)};
+      default: preset_write = {5'd0, 16'd0};
     endcase
   endfunction
 
@@ -150,7 +150,7 @@ module loop_logic #(
     // Closing on the last setup edge makes the first reference edge the one
     // that releases the divider.
     if (CLOSE_IN_SETUP != 0) begin
-      {reg_addr, reg_wdata} = {4'd0, 16'd1};
+      {reg_addr, reg_wdata} = {5'd0, 16'd1};
       reg_we = 1'b1;
       #0.01 setup_clock = 1'b1;
       #0.01 setup_clock = 1'b0;
@@ -169,11 +169,11 @@ module loop_logic #(
     if (!setup) begin
       reg_we = 1'b0;
       if (STEP_CYCLE > 0 && cycle == STEP_CYCLE) begin
-        {reg_addr, reg_wdata} = {4'd4, 16'(STEP_WORD)};
+        {reg_addr, reg_wdata} = {5'd4, 16'(STEP_WORD)};
         reg_we = 1'b1;
       end
       if (CLOSE_CYCLE > 0 && cycle == CLOSE_CYCLE) begin
-        {reg_addr, reg_wdata} = {4'd0, 16'd1};
+        {reg_addr, reg_wdata} = {5'd0, 16'd1};
         reg_we = 1'b1;
       end
     end

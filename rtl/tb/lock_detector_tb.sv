@@ -5,10 +5,11 @@
 
 module lock_detector_tb;
 
-  typedef enum int {ALTERNATING, EARLY, BIASED, BOUNDARY} signs_t;
+  typedef enum int {ALTERNATING, EARLY, BIASED, BOUNDARY, TRAINING} signs_t;
 
   logic        clk = 1'b0, rst_n = 1'b1;
-  logic        run = 1'b0, ready = 1'b0, early = 1'b0, clamped = 1'b0;
+  logic        run = 1'b0, trained = 1'b0, early = 1'b0, skip = 1'b0, clamped = 1'b0;
+  bit          training = 1'b0;
   logic        last_gear, first_gear;
   int          gear = 0;
   logic [11:0] edges = 12'd0;
@@ -30,7 +31,9 @@ module lock_detector_tb;
 
   // One divider edge a cycle, less one edge every rate_skip cycles. A biased
   // pattern gives three early signs in four, a part sum of -32, and the
-  // boundary pattern eleven in sixteen, a part sum of -24.
+  // boundary pattern eleven in sixteen, a part sum of -24. The training
+  // pattern puts an early sign on every even cycle, a training period while
+  // training is set, and alternates on the odd cycles.
   int cycle = 0;
   always @(posedge clk) begin
     cycle++;
@@ -40,8 +43,10 @@ module lock_detector_tb;
       ALTERNATING: early <= cycle[0];
       EARLY:       early <= 1'b1;
       BOUNDARY:    early <= cycle[3:0] < 4'd11;
+      TRAINING:    early <= !cycle[0] || cycle[1];
       default:     early <= cycle[1:0] != 2'd0;
     endcase
+    skip <= training && !cycle[0];
     if (loss) losses++;
     if (drop) drops++;
     if (lock && lock_cycle < 0) lock_cycle = cycle;
@@ -50,13 +55,19 @@ module lock_detector_tb;
   `include "checks.svh"
 
   task automatic enter_last_gear();
-    gear  = 5;
-    ready = 1'b1;
+    gear    = 5;
+    trained = 1'b1;
   endtask
 
   task automatic leave_last_gear();
-    gear  = 4;
-    ready = 1'b0;
+    gear = 4;
+  endtask
+
+  task automatic restart();
+    signs = ALTERNATING;
+    run = 1'b0;
+    repeat (2) @(posedge clk);
+    run = 1'b1;
   endtask
 
   initial begin
@@ -68,6 +79,41 @@ module lock_detector_tb;
 
     repeat (600) @(posedge clk);
     report("no lock before the last gear and training", !lock, "");
+
+    // the count runs beside training, and lock waits for the trained flag
+    gear = 5;
+    repeat (600) @(posedge clk);
+    #1;
+    report("no lock in the last gear before training ends", !lock && lock_cycle < 0, "");
+    trained = 1'b1;
+    entry = cycle;
+    repeat (3) @(posedge clk);
+    #1;
+    report("lock as training ends after a passed window", lock && lock_cycle - entry <= 2,
+           $sformatf("lock %0d cycles after the trained flag", lock_cycle - entry));
+
+    // training signs stay out of the part sums
+    restart();
+    lock_cycle = -1;
+    signs = TRAINING;
+    repeat (600) @(posedge clk);
+    #1;
+    report("no lock with the training signs counted", !lock && lock_cycle < 0, "");
+    restart();
+    signs = TRAINING;
+    training = 1'b1;
+    entry = cycle;
+    repeat (300) @(posedge clk);
+    #1;
+    report("lock with the training signs skipped",
+           lock && lock_cycle - entry >= 256 && lock_cycle - entry <= 262,
+           $sformatf("lock %0d cycles after the start", lock_cycle - entry));
+    training = 1'b0;
+    restart();
+    lock_cycle = -1;
+    gear = 0;
+    trained = 1'b0;
+    repeat (4) @(posedge clk);
 
     // a part with 48 of 64 signs alike holds lock off
     signs = BIASED;
@@ -123,13 +169,10 @@ module lock_detector_tb;
            $sformatf("%0d drops, %0d losses", drops, losses));
 
     // equal signs drop the last gear without lock too
-    signs = ALTERNATING;
-    run = 1'b0;
-    repeat (2) @(posedge clk);
-    run = 1'b1;
+    restart();
     signs = EARLY;
     enter_last_gear();
-    ready = 1'b0;
+    trained = 1'b0;
     repeat (34) @(posedge clk);
     #1;
     report("32 equal signs drop the last gear out of lock", drops == 6 && !lock,

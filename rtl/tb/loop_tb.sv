@@ -28,7 +28,7 @@ module loop_tb;
   logic        rst_n   = 1'b0;
   logic        bbpd_q  = 1'b0;
   logic        reg_we  = 1'b0;
-  logic [3:0]  reg_addr  = 4'd0;
+  logic [4:0]  reg_addr  = 5'd0;
   logic [15:0] reg_wdata = 16'd0;
 
   logic [4:0]  div_p;
@@ -330,17 +330,17 @@ module loop_tb;
     // registers and open loop
     // Writes wait out the two-stage reset synchroniser.
     repeat (3) @(posedge clk_ref);
-    write_register(4'h1, 16'(integer_part));
-    write_register(4'h2, 16'(fraction));
-    write_register(4'h3, 16'd8);
-    write_register(4'h4, 16'(preset));
-    write_register(4'h5, 16'(case_gain));
-    write_register(4'h6, 16'(DTC_STEP));
-    write_register(4'h7, 16'(DTC_OFFSET));
-    write_register(4'h8, 16'h001F);
-    write_register(4'h9, 16'(start_gear));
+    write_register(5'h01, 16'(integer_part));
+    write_register(5'h02, 16'(fraction));
+    write_register(5'h03, 16'd8);
+    write_register(5'h04, 16'(preset));
+    write_register(5'h05, 16'(case_gain));
+    write_register(5'h06, 16'(DTC_STEP));
+    write_register(5'h07, 16'(DTC_OFFSET));
+    write_register(5'h08, 16'h001F);
+    write_register(5'h09, 16'(start_gear));
     repeat (OPEN_CYCLES) @(posedge clk_ref);
-    write_register(4'h0, 16'h0001);
+    write_register(5'h00, 16'h0001);
 
     // acquisition
     last_cycle = -1;
@@ -433,7 +433,7 @@ module loop_tb;
            $sformatf("fine word %0d, lock point %0.1f", fine_word, lock_value * 64.0));
 
     model_on = 1'b0;
-    write_register(4'h0, 16'h0000);
+    write_register(5'h00, 16'h0000);
   endtask
 
   // ---------------------------------------------------------------- cases

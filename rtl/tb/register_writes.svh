@@ -2,7 +2,7 @@
 // register_writes.svh : one register write between falling edges
 // ============================================================================
 
-  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+  task automatic write_register(input logic [4:0] address, input logic [15:0] data);
     @(negedge clk_ref);
     reg_we    = 1'b1;
     reg_addr  = address;

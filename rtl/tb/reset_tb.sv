@@ -15,7 +15,7 @@ module reset_tb;
   logic        bbpd_q    = 1'b0;
   logic        div_clk   = 1'b0;
   logic        reg_we    = 1'b0;
-  logic [3:0]  reg_addr  = 4'd0;
+  logic [4:0]  reg_addr  = 5'd0;
   logic [15:0] reg_wdata = 16'd0;
 
   logic [15:0] reg_rdata;
@@ -70,10 +70,10 @@ module reset_tb;
   // Every register address is read back in one cycle by sweeping reg_addr
   // between two clock edges.
   task automatic sweep_addresses();
-    logic [3:0] keep;
+    logic [4:0] keep;
     keep = reg_addr;
-    for (int address = 0; address < 16; address++) begin
-      reg_addr = 4'(address);
+    for (int address = 0; address < 32; address++) begin
+      reg_addr = 5'(address);
       #0.01;
       if ($isunknown(reg_rdata))
         unknown[OUTPUTS - 1]++;
@@ -119,7 +119,7 @@ module reset_tb;
     end
 
     // close with the gear override at its reset value: the filter starts in gear 1
-    write_register(4'h0, 16'h0001);
+    write_register(5'h00, 16'h0001);
     repeat (3) @(posedge clk_ref);
     #1;
     sample();
@@ -127,10 +127,10 @@ module reset_tb;
     report("closes in gear 1 without override", gear === 3'd1, $sformatf("gear %0d", gear));
 
     // open again and hand the loop to the sequencer
-    write_register(4'h0, 16'h0000);
-    write_register(4'hB, 16'd2);
+    write_register(5'h00, 16'h0000);
+    write_register(5'h0B, 16'd2);
     divider_on = 1'b1;
-    write_register(4'h0, 16'h0002);
+    write_register(5'h00, 16'h0002);
     for (int cycle = 0; cycle < SEQUENCE; cycle++) begin
       bbpd_q = (cycle % 5 < 2);
       @(clk_ref) #1;

@@ -12,7 +12,7 @@ module search_tb;
   logic        bbpd_q  = 1'b0;
   logic        div_clk = 1'b0;
   logic        reg_we  = 1'b0;
-  logic [3:0]  reg_addr  = 4'd0;
+  logic [4:0]  reg_addr  = 5'd0;
   logic [15:0] reg_wdata = 16'd0;
 
   logic [15:0] reg_rdata;
@@ -76,12 +76,12 @@ module search_tb;
     repeat (3) @(posedge clk_ref);
     rst_n = 1'b1;
     repeat (3) @(posedge clk_ref);
-    write_register(4'h1, 16'(integer_part));
-    write_register(4'h2, 16'(fraction));
-    write_register(4'h0, 16'h0002);
+    write_register(5'h01, 16'(integer_part));
+    write_register(5'h02, 16'(fraction));
+    write_register(5'h00, 16'h0002);
 
     limit = 0;
-    while (dut.u_sequencer.state != 5'd11 && dut.u_sequencer.state != 5'd12 && limit < 20000) begin
+    while (dut.u_sequencer.state != 5'd9 && dut.u_sequencer.state != 5'd10 && limit < 20000) begin
       @(posedge clk_ref);
       limit++;
     end
@@ -111,9 +111,13 @@ module search_tb;
         limit++;
       end
       #1;
-      report({label, ": hands over in gear 1 at code x 64"},
-             gear == 3'd1 && dut.u_pi_filter.integral_word == {6'(code), 6'd0},
-             $sformatf("gear %0d, integrator %0d", gear, dut.u_pi_filter.integral_word));
+      // The integrator starts at the interpolated word, which the code
+      // rounds, so the two lie within half a code.
+      report({label, ": hands over in gear 1 at the interpolated word"},
+             gear == 3'd1 && $abs(int'(dut.u_pi_filter.integral_word) - 64 * code) <= 32 &&
+             $abs(real'(dut.u_pi_filter.integral_word) / 64.0 - ideal) <= 1.0,
+             $sformatf("gear %0d, integrator %0d (%0.2f codes)", gear, dut.u_pi_filter.integral_word,
+                       real'(dut.u_pi_filter.integral_word) / 64.0));
     end
   endtask
 

@@ -10,7 +10,7 @@ module twin_case_tb;
   logic        bbpd_q  = 1'b0;
   logic        div_clk = 1'b0;
   logic        reg_we  = 1'b0;
-  logic [3:0]  reg_addr  = 4'd0;
+  logic [4:0]  reg_addr  = 5'd0;
   logic [15:0] reg_wdata = 16'd0;
 
   logic [15:0] reg_rdata;
@@ -65,7 +65,7 @@ module twin_case_tb;
       #4;
       bbpd_q    = sign[0];
       reg_we    = write[0];
-      reg_addr  = address[3:0];
+      reg_addr  = address[4:0];
       reg_wdata = data[15:0];
 
       // divider edges after the falling edge, 1 ns high and 1 ns apart

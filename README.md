@@ -187,8 +187,9 @@ every long run.
 ## 4. Use
 
 The project needs these tools of this machine: ngspice with XSPICE and
-d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`,
-the sign-off command. cocotb and the Python packages come from PyPI. Two
+d_cosim, Icarus Verilog, Yosys and OpenSTA (`sta`) for the logic's share
+of the power, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command. cocotb and the Python packages come from PyPI. Two
 commands set up a fresh machine and run the main job, the settling run of
 the closed loop at the typical corner:
 
@@ -238,6 +239,8 @@ Other targets:
 | `make plot-tuning`, `make plot-noise`, `make plot-spur` | tuning curves, phase noise by source and low-bit jitter from the last sign-off run |
 | `make dither-tie` | worst 20-cycle TIE of the open ring under the dither alone at every low-bit value and corner, from the last sign-off run's model parameters |
 | `make loop-full CORNER=tt` | the whole transistor loop from a phase step, about an hour of one core; outside CI |
+| `make power` | the whole deck at 900 MHz started in lock, with the logic's share from OpenSTA; also a bench of the sign-off at tt |
+| `make crossings` | the block benches at the four corner crossings of `benches/crossings.toml`; outside CI |
 
 ## 5. Layout of the repository
 
@@ -247,6 +250,7 @@ Other targets:
 | `rtl/` | loop logic and its Icarus testbenches |
 | `benches/blocks/` | block benches, plain ngspice decks run by `signoff sim` or included by the command benches in `kazclk/` |
 | `benches/loop/` | logic wrapper of the loop benches |
+| `benches/crossings.toml` | configuration of the block benches at the corner crossings, run outside CI |
 | `benches/logic/` | cocotb cases and harness of the logic bench |
 | `kazclk/` | loop benches, fits, measurements and plots |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
