@@ -3034,7 +3034,7 @@ two).
      - 18.10
    * - 6. As 5 with wake wait 32 and settle 16, the LDO, divider and DTC of
        notes 7.14.1 to 7.14.3, model bench on the working tree of
-       23 December 2026
+       23 December 2026 and in the CI rehearsal of revision 7c49e61
      - 18.42
      - 22.90
      - 18.42
@@ -3801,8 +3801,10 @@ so a second still run was needed (144 to 155 CPU s). The bench keeps that
 run, because the DAC's levels were fitted only near 862.5 MHz.
 
 These shares were taken before the LDO's minimum load was raised (note
-7.14.3), which adds about 0.66 mW to the LDO's share at tt. The power row's
-figure of record is that of the CI rehearsal named in the README.
+7.14.3), which adds about 0.66 mW to the LDO's share at tt. In the CI
+rehearsal of revision 7c49e61, with that LDO and the DTC of note 7.14.2, the
+bench read 11.14 mW in total, 9.11 mW of analog blocks and 2.03 mW of
+logic, and its run took 892 s of wall time against its 40-minute time-out.
 
 7.13.1 Logic power
 ~~~~~~~~~~~~~~~~~~

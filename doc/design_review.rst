@@ -426,7 +426,7 @@ built answers are listed in the following table.
        3.28, 3.74 and 3.25 us after en_dac at tt, ss and ff) and the planted
        fault ``dac_boost_off``; rows ``cold_lock`` and ``relock`` at every
        corner from the model bench, whose start-up transient of bias, DAC
-       and LDO on transistors feeds the model (cold lock 41.62, 41.62 and 38.42 us, met; relock 18.42, 22.90 and 18.42 us, pending at ss; model bench on the working tree of 23 December 2026, design notes 6.19).
+       and LDO on transistors feeds the model (cold lock 41.62, 41.62 and 38.42 us, met; relock 18.42, 22.90 and 18.42 us, pending at ss; model bench in the CI rehearsal of revision 7c49e61, design notes 6.19).
    * - C5
      - The jitter row was measured in a best-case window. The run on
        transistors alone starts within 1 ps of the trip point and 0.25 LSB

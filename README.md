@@ -80,57 +80,72 @@ modulator, the settling run and the run on transistors alone included.
 Lock is asserted when the filter is in the last gear, LMS has trained, a
 256-cycle count of divider edges from the entry into the last gear reads
 256 +-1, and the sign sum of each 64-cycle part of that window lies within
-+-24. Lock is lost on a run of equal signs that goes on for 64 signs in
++-24. LMS training starts on the balanced window of gear 4 that shifts the
+filter to gear 5, and the signs of its training periods stay out of the
+gear and lock sums, so the lock count runs beside training. Lock is lost on a run of equal signs that goes on for 64 signs in
 gear 1, on a count off by 2 or more, or with the integrator at its clamp. A
 loss restarts the band search and clears the calibrated state, so a standby
 entered during that search wakes through a whole search. In the model a
 step of the ring frequency of +-1,500 ppm in lock (a 50 mV supply step) is
 ridden through without a search (model runs of 22 December 2026, design
 notes 6.12). The reasons for these rules are in the
-design notes (6.9, 6.11 and 6.12) and the design review (sections 3 and 4).
+design notes (6.9, 6.11 to 6.17) and the design review (sections 3 and 4).
+
+At cold start the logic enables the bias, then the DAC and the LDO 128
+cycles later, whose filters a timed start-up boost charges, and searches
+after LDO_WAIT x 16 cycles (160 at reset). The band search counts 32-cycle
+windows and chooses between the last band and its neighbour on 64-cycle
+counts, and the DAC search counts 256 cycles at codes 16 and 48 and
+interpolates. Standby turns off the ring, the LDO and the DTC, keeps the bias
+and the DAC's reference running, and re-centres a held code outside 8 to
+55. A wake waits WAKE_WAIT x 16 cycles (32 at reset) for the LDO, counts
+256 cycles at the held code and corrects it (`doc/registers.rst`).
 
 ## 3. Results
 
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
 table below gives the figures of `.ci/run` on a fresh clone of revision
-788b02c with an empty HOME (23 December 2026), which ended SIGNOFF OPEN with
-exit 0 in 2,493 s, every failed item on the pending list, a sign-off CPU time
-of 284.8 minutes, and no bench run above 35 % of its time-out. The design
+7c49e61 with an empty HOME (23 December 2026), which ended SIGNOFF OPEN with
+exit 0 in 2,892 s, every failed item on the pending list, the three planted
+faults caught, a sign-off CPU time of 328.3 minutes, and no bench run above
+41 % of its time-out. The design
 notes section in brackets gives the setup of each run. No layout has been
 drawn yet, so every figure comes from the schematic or from the model on
 schematic block simulations.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| ring_fmin | at most 450 MHz | 262.54 | 271.45 | 265.47 | tuning bench, every band at codes 4 and 59, CI rehearsal of 788b02c (7.1) | schematic |
-| ring_fmax | at least 900 MHz | 1501.01 | 1566.64 | 1504.59 | tuning bench, CI rehearsal of 788b02c (7.1) | schematic |
-| band_overlap | at least 10 % | 36.28 | 23.60 | 47.29 | tuning bench, CI rehearsal of 788b02c (7.1) | schematic |
-| supply_pushing | at most 30 ppm/mV | 23.06 | 7.29 | 26.16 | tuning bench, CI rehearsal of 788b02c (3.5.9) | schematic |
-| dtc_span | at least 2.45 ns | 3.523 | 4.273 | 2.914 | DTC bench, all 512 codes, CI rehearsal of 788b02c (7.2) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.527 | 1.932 | 1.151 | DTC bench, CI rehearsal of 788b02c (7.2) | schematic |
-| dtc_inl | at most 12 ps | 6.95, samples 9.03 to 18.96 (pending) | 6.02 | 5.53 | DTC bench, ten mismatch samples at tt on the mapped codes, CI rehearsal of 788b02c (7.2) | schematic |
-| dtc_carry_dnl | at most 1.0 LSB | 0.20 | 0.18 | 0.70 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of 788b02c (7.11) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 788b02c (3.2) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 788b02c (3.2) | schematic |
-| lock_typical | at least 20 locked cycles at tt | 153 | | | settling run, five gears, 360 cycles, CI rehearsal of 788b02c (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
-| lock_corners | at least 20 locked cycles | 153 | 143 | 250 | as lock_typical, three corners (4.14) | as lock_typical |
-| model_agreement | at most 20 % | 22.39 (pending) | 104.91 (pending) | 30.08 (pending) | settling run against the model driven by its decisions, CI rehearsal of 788b02c (4.14, 7.6) | as lock_typical, and the model |
-| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 788b02c (5.1, 5.7) | schematic, whole deck |
-| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 788b02c (5.1, 5.7) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 26.54 | 19.26 | 25.04 | run on transistors alone, CI rehearsal of 788b02c (5.1, 5.7) | schematic, whole deck |
-| replay_difference | at most 8 ps | 5.22 | 4.49 | 3.15 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 788b02c (5.1) | schematic and model |
-| ref_spur | at most -32 dBc | -56.93 | -55.21 | -59.19 | run on transistors alone, CI rehearsal of 788b02c (5.1) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -32.50 | -34.32 | -30.79 | model bench, 16 fraction words, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 788b02c (6.11, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
-| frac_spur_stretch | at most -35 dBc | -32.50 | -34.32 | -30.79 | as frac_spur (7.5) | as frac_spur |
-| random_jitter | at most 18 ps rms | 13.32 | 11.91 | 14.21 | model bench at 900 MHz, CI rehearsal of 788b02c (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
-| random_jitter_stretch | at most 14 ps rms | 13.32 | 11.91 | 14.21 | as random_jitter (7.4) | as random_jitter |
-| cold_lock | at most 50 us | 67.32 (pending) | 76.92 (pending) | 69.88 (pending) | model bench, five gears, CI rehearsal of 788b02c (6.8) | model with its twin of the logic, parameters simulated from the schematic at the corner |
-| relock | at most 20 us | 29.96 (pending) | 32.52 (pending) | 28.68 (pending) | model bench, ring 1 % off at wake, CI rehearsal of 788b02c (6.8) | as cold_lock |
-| model_tie | at most 32 ps | 43.96 (pending) | 39.04 (pending) | 58.99 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 788b02c (7.10, 7.12) | model with the DAC's simulated levels |
-| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 788b02c (6.9) | model with its twin of the logic |
-| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 21 cases, CI rehearsal of 788b02c (6.10) | RTL in Icarus around the model at tt |
-| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 788b02c (6) | RTL in Icarus |
+| ring_fmin | at most 450 MHz | 262.47 | 272.33 | 265.37 | tuning bench, every band at codes 4 and 59, CI rehearsal of 7c49e61 (7.1) | schematic |
+| ring_fmax | at least 900 MHz | 1500.76 | 1572.13 | 1504.22 | tuning bench, CI rehearsal of 7c49e61 (7.1) | schematic |
+| band_overlap | at least 10 % | 36.25 | 23.47 | 47.29 | tuning bench, CI rehearsal of 7c49e61 (7.1) | schematic |
+| supply_pushing | at most 30 ppm/mV | 24.90 | 8.33 | 28.86 | tuning bench, CI rehearsal of 7c49e61 (3.5.9, 7.14.3) | schematic |
+| dtc_span | at least 2.45 ns | 3.625 | 4.418 | 2.978 | DTC bench, all 512 codes, CI rehearsal of 7c49e61 (7.2, 7.14.2) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.770 | 2.228 | 1.311 | DTC bench, CI rehearsal of 7c49e61 (7.14.2) | schematic |
+| dtc_inl | at most 12 ps | 3.55, samples 6.55 to 19.19 (pending) | 6.18 | 6.35 | DTC bench, ten mismatch samples at tt on the mapped codes, CI rehearsal of 7c49e61 (7.2, 7.14.2) | schematic |
+| dtc_carry_dnl | at most 1.0 LSB | 0.22 | 0.16 | 0.73 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of 7c49e61 (7.11) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, held 2/3 cells, CI rehearsal of 7c49e61 (3.2, 7.14.1) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 7c49e61 (3.2, 7.14.1) | schematic |
+| lock_typical | at least 20 locked cycles at tt | 171 | | | settling run, five gears, 360 cycles, CI rehearsal of 7c49e61 (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
+| lock_corners | at least 20 locked cycles | 171 | 102 | 284 | as lock_typical, three corners (4.14) | as lock_typical |
+| model_agreement | at most 20 % | 31.34 (pending) | 95.67 (pending) | 14.62 | settling run against the model driven by its decisions, CI rehearsal of 7c49e61 (4.14, 7.6) | as lock_typical, and the model |
+| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 7c49e61 (5.1, 5.7) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 7c49e61 (5.1, 5.7) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 33.29 | 21.63 | 27.76 | run on transistors alone, CI rehearsal of 7c49e61 (5.1, 5.7) | schematic, whole deck |
+| replay_difference | at most 8 ps | 5.22 | 3.02 | 2.66 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 7c49e61 (5.1) | schematic and model |
+| ref_spur | at most -32 dBc | -57.07 | -53.59 | -58.44 | run on transistors alone, CI rehearsal of 7c49e61 (5.1) | schematic, whole deck |
+| frac_spur | at most -30 dBc | -32.09 | -32.16 | -30.46 | model bench, 16 fraction words, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 7c49e61 (6.11, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| frac_spur_stretch | at most -35 dBc | -32.09 | -32.16 | -30.46 | as frac_spur (7.5) | as frac_spur |
+| random_jitter | at most 18 ps rms | 12.35 | 11.85 | 14.45 | model bench at 900 MHz, CI rehearsal of 7c49e61 (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| random_jitter_stretch | at most 14 ps rms | 12.35 | 11.85 | 14.45 | as random_jitter (7.4) | as random_jitter |
+| cold_lock | at most 50 us | 41.62 | 41.62 | 38.42 | model bench, start-up boost and the sequence of 6.13 to 6.17, CI rehearsal of 7c49e61 (6.19) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
+| relock | at most 20 us | 18.42 | 22.90 (pending) | 18.42 | model bench, ring 1 % off at wake, wake wait 32 cycles, CI rehearsal of 7c49e61 (6.19) | as cold_lock |
+| model_tie | at most 32 ps | 47.46 (pending) | 35.93 (pending) | 58.54 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 7c49e61 (7.10, 7.12) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 7c49e61 (6.9) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 24 cases, CI rehearsal of 7c49e61 (6.10, 6.16, 6.17) | RTL in Icarus around the model at tt |
+| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 7c49e61 (6) | RTL in Icarus |
+| power | at most 28 mW at tt | 11.14 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of 7c49e61 (7.13) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.03 mW) |
+| vreg_start (project row) | at most 4.0 us | 3.28 | 3.74 | 3.25 | start-up bench, VREG within half a DAC unit after en_dac, CI rehearsal of 7c49e61 (3.5.10, 3.5.13) | schematic |
 
 The stretch rows gate nothing. The fractional spur misses -35 dBc at every
 corner, and random jitter meets 14 ps at tt and ss but not at ff. The plots
@@ -138,11 +153,12 @@ in `doc/plots/` were drawn from the CI rehearsal of revision 9f7dbbe:
 `tuning_curves.png` (`make plot-tuning`), `phase_noise_tt.png`
 (`make plot-noise`, an estimate), `lock_transient_tt.png` (`make plot-lock`,
 the settling run at tt) and `tie_locked_tt.png` (`make plot-tie`, the run on
-transistors alone at tt). Their benches printed the same figures in the
-rehearsal of revision 788b02c. `low_bit_jitter_tt.png` (`make plot-spur`, the
+transistors alone at tt). `low_bit_jitter_tt.png` (`make plot-spur`, the
 long low-bit sweep and the fraction words of the model at tt) was redrawn
-from the model parameters of that rehearsal, with the LMS tracking step of
-design notes 6.11.
+from the model parameters of the rehearsal of revision 788b02c. None of the
+plots was redrawn after the circuit and sequence changes of revision
+7c49e61, whose figures in the table differ from those plotted (for example
+171 locked cycles of the settling run at tt against 153).
 
 The loop is checked in the two runs that the specification allows in place
 of one acquisition on transistors:
@@ -177,12 +193,26 @@ trip point, the start-up of bias, DAC and LDO, and the noise of the ring, the
 VREG path and the reference-side blocks). It runs the model with the twin of
 the logic, whose cycle-by-cycle agreement with the RTL is tested on one
 shared case, and prints the loop latency and the Ki times D margin of each
-gear. Its cold lock and relock miss their limits at every corner, because
-the waits that VREG needs and LMS training exceed the budget (design notes
-6.8). Its worst 20-cycle TIE over the long low-bit sweep misses 32 ps at
+gear. Its cold lock meets 50 us at every corner with the start-up boost and
+the sequence of design notes 6.13 to 6.17. Its relock misses 20 us at ss,
+where the gears after the wake run long (design notes 6.19). Its worst
+20-cycle TIE over the long low-bit sweep misses 32 ps at
 every corner (design notes 7.10). The design notes give every block's
 figures, each design failure with its cause and fix, and the CPU time of
 every long run.
+
+The power bench (bench `power`, tt only) runs the whole transistor deck at
+N.F = 18.0 with post-divider 1 and 200 fF, started in lock as the run on
+transistors alone is, averages each block's supply power over whole
+reference cycles, and adds the logic's power from OpenSTA on the logic
+synthesised to sky130_fd_sc_hd with the switching activity of a gate-level
+logic bench run in lock (design notes 7.13). The start-up bench (bench
+`startup`) starts bias, DAC and LDO with the sequencer's timing, and its
+cold-start figure is row vreg_start, which the planted fault
+`dac_boost_off` moves. The block benches were also run once, outside CI, at
+four corner crossings (`make crossings`, design notes 7.14); what they found
+and what was mended is listed there, and what still misses is in
+`signoff/pending`.
 
 ## 4. Use
 
@@ -217,12 +247,13 @@ run as a share of its time-out (`make runtime`), then `signoff/pending`.
 However the run ends, it prints the failed items that are not on the pending
 list and its own wall time. It does not repeat failed items.
 
-In the CI rehearsal of revision 788b02c on 8 cores the sign-off took 284.8
-CPU minutes and CI 2,493 s of wall time in all. The longest run of each bench
-was the run on transistors alone at ff, 1,892 s of its 5,400, then the
-settling run and the model bench at ff, 1,010 and 1,008 s of 4,500 and 4,800,
-so no run passed 35 % of its time-out. The earlier rehearsals and the cost of
-each bench are in the design notes (7.9).
+In the CI rehearsal of revision 7c49e61 on 8 cores the sign-off took 328.3
+CPU minutes and CI 2,892 s of wall time in all. The longest run of each bench
+was the run on transistors alone at ff, 2,196 s of its 5,400, then the
+settling run at ff and the power bench, 1,256 and 892 s of 4,500 and 2,400,
+so no run passed 41 % of its time-out. One model bench run of the same tree
+was running beside it for its first eight minutes. The earlier
+rehearsals and the cost of each bench are in the design notes (7.9).
 
 Other targets:
 
