@@ -503,7 +503,7 @@ class Bench:
 
     def open_offset(self):
         """DTC code of the first closed edge, which the open runs hold."""
-        return self.preset["offset"] + first_code_step(self.preset)
+        return self.preset["offset"] + first_code_step(self.preset, self.ratio.get("FRACTION", FRACTION))
 
     def account(self, run):
         self.points += run.points

@@ -275,12 +275,6 @@ def power_edges(reference_rises, first_edge):
 # Start at 900 MHz
 # -----------------------------------------------------------------------------
 
-def first_step(preset, fraction):
-    """DTC code added to the offset at the first closed edge, the accumulator parked at FFFF."""
-    residue = (0xFFFF + fraction) & 0xFFFF
-    return (preset["gain"] * (0xFFFF ^ residue) + (1 << 19)) >> 20
-
-
 def presets_at(dtc_log, frequency):
     """DTC presets for the ring period at frequency, from the delays in the fit's DTC log."""
     path = Path(dtc_log)
@@ -310,9 +304,6 @@ class PowerBench(locked.Bench):
     def __init__(self):
         super().__init__()
         self.ratio = dict(N_INTEGER=N_INTEGER, FRACTION=FRACTION)
-
-    def open_offset(self):
-        return self.preset["offset"] + first_step(self.preset, FRACTION)
 
     def power_run(self, start, word, shift, top):
         first_edge = start["first_edge"] + shift

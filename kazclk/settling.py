@@ -58,13 +58,15 @@ def window_at(window, load):
     return np.array([np.interp(load, LOADS, row) for row in window])
 
 
-def first_code_step(preset):
+def first_code_step(preset, fraction=0x4000):
     """DTC code added to the offset at the first closed reference edge.
 
-    The accumulator is parked at residue 0x3FFF while open, and the DTC map
-    scales its complement by the DTC gain, exactly as the logic does.
+    The accumulator is parked at residue FFFF + fraction while open, 0x3FFF
+    at N.F = 17.25, and the DTC map scales its complement by the DTC gain,
+    exactly as the logic does.
     """
-    return (preset["gain"] * (0xFFFF ^ 0x3FFF) + (1 << 19)) >> 20
+    residue = (0xFFFF + fraction) & 0xFFFF
+    return (preset["gain"] * (0xFFFF ^ residue) + (1 << 19)) >> 20
 
 
 def core_trip_deck(vdd, code):

@@ -141,9 +141,70 @@ def changes(path):
     return found, moment
 
 
-def test_window_keeps_its_start_and_drops_its_end(tmp_path):
+# A small hand-written dump, written to a temporary file by each test.
+WINDOW_VCD = """$date
+	window case
+$end
+$timescale
+	1ps
+$end
+$scope module top $end
+$var wire 1 ! clk $end
+$var wire 1 " sig $end
+$var wire 2 # bus [1:0] $end
+$scope module u1 $end
+$var wire 1 " Y $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+0"
+b00 #
+$end
+#10
+1!
+#20
+0!
+#25
+1"
+#30
+1!
+#40
+0!
+0"
+#45
+b10 #
+#50
+1!
+#55
+1"
+#60
+0!
+#70
+1!
+#80
+0!
+0"
+#90
+1!
+1"
+#100
+0!
+"""
+
+
+@pytest.fixture
+def window_vcd(tmp_path):
+    path = tmp_path / "dump.vcd"
+    path.write_text(WINDOW_VCD)
+    return path
+
+
+def test_window_keeps_its_start_and_drops_its_end(tmp_path, window_vcd):
     target = tmp_path / "window.vcd"
-    transitions = cut_vcd(CASES / "logicpower_window.vcd", target, 40 * PS, 80 * PS)
+    transitions = cut_vcd(window_vcd, target, 40 * PS, 80 * PS)
     assert transitions == {"top/clk": 4, "top/sig": 2, "top/u1/Y": 2}
 
     found, last = changes(target)
@@ -153,28 +214,28 @@ def test_window_keeps_its_start_and_drops_its_end(tmp_path):
     assert last == 40
 
 
-def test_window_in_other_time_units(tmp_path):
+def test_window_in_other_time_units(tmp_path, window_vcd):
     source = tmp_path / "coarse.vcd"
-    source.write_text((CASES / "logicpower_window.vcd").read_text().replace("1ps", "10ps"))
+    source.write_text(WINDOW_VCD.replace("1ps", "10ps"))
     transitions = cut_vcd(source, tmp_path / "window.vcd", 400 * PS, 800 * PS)
     assert transitions["top/clk"] == 4
 
 
-def test_window_past_the_dump_raises(tmp_path):
+def test_window_past_the_dump_raises(tmp_path, window_vcd):
     with pytest.raises(BenchError, match="ends"):
-        cut_vcd(CASES / "logicpower_window.vcd", tmp_path / "window.vcd", 40 * PS, 120 * PS)
+        cut_vcd(window_vcd, tmp_path / "window.vcd", 40 * PS, 120 * PS)
 
 
-def test_window_before_the_dump_raises(tmp_path):
+def test_window_before_the_dump_raises(tmp_path, window_vcd):
     source = tmp_path / "late.vcd"
-    source.write_text((CASES / "logicpower_window.vcd").read_text().replace("#0\n", "#30\n"))
+    source.write_text(WINDOW_VCD.replace("#0\n", "#30\n"))
     with pytest.raises(BenchError, match="starts after"):
         cut_vcd(source, tmp_path / "window.vcd", 20 * PS, 60 * PS)
 
 
-def test_empty_window_raises(tmp_path):
+def test_empty_window_raises(tmp_path, window_vcd):
     with pytest.raises(BenchError, match="empty"):
-        cut_vcd(CASES / "logicpower_window.vcd", tmp_path / "window.vcd", 40 * PS, 40 * PS)
+        cut_vcd(window_vcd, tmp_path / "window.vcd", 40 * PS, 40 * PS)
 
 
 # -----------------------------------------------------------------------------

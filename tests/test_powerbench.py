@@ -265,9 +265,17 @@ def test_split_refuses_a_garbled_top(old, new):
 
 def test_first_step_at_both_ratios():
     preset = PRESETS["tt"]
-    assert powerbench.first_step(preset, 0x4000) == settling.first_code_step(preset)
-    assert powerbench.first_step(preset, 0) == 0
-    assert powerbench.first_step(dict(gain=1600), 0x8000) == 50
+    assert settling.first_code_step(preset, 0x4000) == settling.first_code_step(preset) == 78
+    assert settling.first_code_step(preset, 0) == 0
+    assert settling.first_code_step(dict(gain=1600), 0x8000) == 50
+
+
+def test_open_offset_follows_the_ratio():
+    bench = powerbench.PowerBench.__new__(powerbench.PowerBench)
+    bench.preset, bench.ratio = dict(gain=1656, offset=84), dict(FRACTION=0)
+    assert bench.open_offset() == 84
+    bench.ratio = {}
+    assert bench.open_offset() == 84 + 78
 
 
 DELAYS = [1.28677e-9, 1.69485e-9, 2.11069e-9, 2.52379e-9, 2.93354e-9, 3.34263e-9, 3.76235e-9, 4.17598e-9,
