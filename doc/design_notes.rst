@@ -4526,6 +4526,15 @@ the run on transistors alone were not run with the new DTC. Each of them takes
 its DTC figures from its own simulation, so their figures will move with the
 coarser fine LSB.
 
+The shared inverter of the register pulse broke the model bench at every
+corner in its first run with this DTC (scratch runs of 23 December 2026).
+The timing-noise deck cuts the DTC's back end out of dtc.sp and drops the
+register devices by name, and the new inverter's devices were not in that
+list, so pulse and pulseb came out as unwired ports and the bench stopped
+after the model had run. They are now dropped with the other register
+devices (``BACK_DROP`` in ``kazclk/blocknoise.py``), and the model bench of
+the CI rehearsal of revision 7c49e61 ran through at every corner.
+
 7.14.3 LDO at light load and the ring-load section
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
