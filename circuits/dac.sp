@@ -131,7 +131,7 @@ xmbpd  bdd   bd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as
 xmbpo  bo    bd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=20.9 pd=68.6 ps=77.2
 xmbsw  ngf   bstb  bo    vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ long for leakage, 34 pA at ss, 125 C, +0.10 mV on ngf
 xmbsn  ngf   bst   bo    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ junction leaks 25 pA at ss, 125 C, -0.08 mV on ngf
-xcbk   bst   ngf   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcbk   bst   ngf   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                       $ 32 fF, cancels the pair's charge kick on ngf when bst falls
 xmbpu  bd    bst   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ mirror off
 xmbpv  bo    bst   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
