@@ -17,7 +17,6 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -26,7 +25,7 @@ from collections import Counter
 from pathlib import Path
 
 from kazclk.cosim import ROOT, T_REF, BenchError
-from kazclk.logicbench import clean
+from kazclk.logicbench import children_cpu, clean
 
 RTL = ROOT / "rtl"
 CASES = ROOT / "benches" / "logic"
@@ -466,11 +465,6 @@ report_power -digits 6 > {folder / 'power.rpt'}
 # =============================================================================
 # Bench
 # =============================================================================
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def logic_power(folder):
     """Power of the logic in lock at N.F = 18.0, tt, in mW, with its cell and cycle counts."""
