@@ -4,6 +4,8 @@
 * Logic-side pins are 1.8 V CMOS. Every logic output reaches the analog
 * blocks through a kit buffer, so no ideal source drives an analog input.
 * The DAC bits take buf_2 for their wider switch load, the rest buf_1.
+* ref_clk, bbpd_sign and div_clk leave through kit buffers, so that the
+* logic's inputs and routes load neither the DTC's input nor the detector's.
 *
 * kazclk_core holds every block but the ring, the divider and the output
 * buffer, so that the settling run can close the loop around a behavioural
@@ -14,7 +16,7 @@
 * Core: reference path, detector, tuning path
 * =============================================================================
 
-.subckt kazclk_core ref_in ref_clk bbpd_sign
+.subckt kazclk_core ref_in ref_clk bbpd_sign div_clk
 + dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0
 + dac_d5 dac_d4 dac_d3 dac_d2 dac_d1 dac_d0 dac_dith
 + en_bias en_ldo en_dac en_dtc
@@ -37,8 +39,10 @@ Cw_dtcout dtc_out  vss 2f    $ wire estimate
 xdivinv   div_out vss vss vdd vdd div_outb sky130_fd_sc_hd__inv_2
 xpd       dtc_out div_out div_outb sign vdd vss bbpd
 xsign     sign vss vss vdd vdd bbpd_sign sky130_fd_sc_hd__buf_2
+xdivclk   div_out vss vss vdd vdd div_clk sky130_fd_sc_hd__clkbuf_2  $ edge counter's clock, 2.2 fF on div_out
 Cw_divout div_out  vss 3f    $ wire estimate
 Cw_sign   bbpd_sign vss 10f  $ wire estimate, route to the logic
+Cw_divclk div_clk  vss 10f   $ wire estimate, route to the logic
 
 * -----------------------------------------------------------------------------
 * Bias, DAC, filter and LDO
@@ -80,14 +84,14 @@ xbedtc    en_dtc   vss vss vdd vdd dtc_on  sky130_fd_sc_hd__buf_1
 * Top
 * =============================================================================
 
-.subckt kazclk ref_in clk_out ref_clk bbpd_sign
+.subckt kazclk ref_in clk_out ref_clk bbpd_sign div_clk
 + div_p4 div_p3 div_p2 div_p1 div_p0 div_rst
 + dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0
 + dac_d5 dac_d4 dac_d3 dac_d2 dac_d1 dac_d0 dac_dith
 + band3 band2 band1 band0
 + en_bias en_ldo en_dac en_ring en_dtc out_s1 out_s0 vdd vss
 
-xcore     ref_in ref_clk bbpd_sign
+xcore     ref_in ref_clk bbpd_sign div_clk
 +         dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0
 +         dac_d5 dac_d4 dac_d3 dac_d2 dac_d1 dac_d0 dac_dith
 +         en_bias en_ldo en_dac en_dtc

@@ -104,6 +104,35 @@ with the logic pins held by sources was tried and reverted. That operating
 point converged in 120 s, but its bias start-up node sat at 7.3 V and the DAC
 gate filter at a state that gave 990 MHz instead of 862 MHz.
 
+1.10 Divider output not a pin of the analog top
+-----------------------------------------------
+
+The logic's edge counter clocks on its div_clk input and serves the band
+search, the DAC search and the lock and loss-of-lock counts. The analog top
+passed ref_clk and bbpd_sign out to the logic but kept the divider output as
+an internal node, so a logic joined to the top by its pins had nothing to
+drive div_clk. A cold start would then find no band and no code and never
+assert lock, at every corner and ratio. The loop benches had tied div_clk
+low and drove the manual path, and the model and its twin count divider
+edges in Python, so no bench joined the two by their pins alone.
+
+The core now drives pin div_clk from div_out through a clkbuf_2 with a
+10 fF route estimate, so that the logic's input and route stay off the
+detector's data input. The buffer adds 2.2 fF to div_out. The divider,
+detector and DTC benches, the divider fit and the divider's noise deck
+carry the same load. The loop benches join the logic to the top through the
+join table of ``kazclk/ports.py``, with div_clk bridged into the logic
+beside ref_clk and bbpd_sign, and the logic's cycle log holds the counter.
+
+The bench ``ports`` compares the logic's analog-side ports, as Yosys reads
+them, with the pins of ``kazclk`` through that table (row
+logic_ports_joined). It read one unjoined bit (div_clk) on the netlist
+before the fix and none after. The run on transistors alone compares the
+counter's advance with the divider edges at div_clk in every closed cycle
+(row div_edge_count). In a run at tt (``signoff sim``, working tree of
+23 December 2026) it agreed in all 23 judged cycles, and the settling run,
+the model bench and the power bench held their rows at tt.
+
 2. Frequency plan
 =================
 

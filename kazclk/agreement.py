@@ -399,7 +399,7 @@ def filter_deck(code, expression):
         before, after = ("{vdd}" if code >> bit & 1 else "0"), ("{vdd}" if step >> bit & 1 else "0")
         lines += [f"vd{bit} sd{bit} 0 pwl(0 {before} {STEP_AT:g} {before} {STEP_AT + BRIDGE_RISE:g} {after})",
                   f"rd{bit} sd{bit} ld{bit} 200"]
-    lines += ["xcore ref_in ref_clk bbpd_sign lo lo lo lo lo lo lo lo lo ld5 ld4 ld3 ld2 ld1 ld0 lo "
+    lines += ["xcore ref_in ref_clk bbpd_sign div_clk lo lo lo lo lo lo lo lo lo ld5 ld4 ld3 ld2 ld1 ld0 lo "
               "hi hi hi hi div_out vreg dtc_out dith vref vdd 0 kazclk_core",
               f"bload vreg 0 i = {expression}",
               f"iprobe 0 xcore.xdac.fb dc 0 ac {PROBE_CURRENT:g}",

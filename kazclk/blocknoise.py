@@ -955,6 +955,7 @@ def divider_deck(vdd):
               instance("xdivout", "div_output", ports, {"fire": "fire", "out": "div_out"}),
               "xdivinv div_out 0 0 vdd vdd div_outb sky130_fd_sc_hd__inv_2",
               "cwdivout div_out 0 3f",
+              "xdivclk div_out 0 0 vdd vdd div_clk sky130_fd_sc_hd__clkbuf_2", "cdivclk div_clk 0 10f",
               instance("xpd", "bbpd_sample", inputs, {"clk": "clk", "d": "div_out", "db": "div_outb", "q": "q"}),
               "xsign q 0 0 vdd vdd sign sky130_fd_sc_hd__buf_2", "csign sign 0 10f"]
     return lines + [f"vclk sclk 0 {vdd / 2:g}", "rclk sclk clk 50",

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kazclk import measure
+from kazclk import measure, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -33,12 +33,7 @@ PRESETS = {
     "ff": dict(band=8, fine=2048, gain=2541, step=44, offset=96, lsb=7.3e-12),
 }
 
-PINS = (["div_p4", "div_p3", "div_p2", "div_p1", "div_p0", "div_rst",
-         "dtc_c2", "dtc_c1", "dtc_c0",
-         "dtc_f5", "dtc_f4", "dtc_f3", "dtc_f2", "dtc_f1", "dtc_f0",
-         "dac_d5", "dac_d4", "dac_d3", "dac_d2", "dac_d1", "dac_d0", "dac_dith",
-         "band3", "band2", "band1", "band0",
-         "en_bias", "en_ldo", "en_dac", "en_ring", "en_dtc", "out_s1", "out_s0"])
+PINS = ports.OUTPUT_PINS
 
 PROBES = ["xip.dtc_out", "xip.div_out", "clk_out", "xip.ck", "xip.vreg", "xip.dith"]
 
@@ -111,12 +106,13 @@ def board(vdd, first_edge=FIRST_EDGE):
 
 
 def logic(name, outputs, vdd):
-    """The logic in Icarus through d_cosim, with its two inputs bridged."""
+    """The logic in Icarus through d_cosim, with its inputs bridged from the top's pins."""
+    inputs = " ".join(f"d_{pin}" for pin in ports.INPUT_PINS)
     return [
         "* logic",
-        "alogin [ref_clk bbpd_sign] [d_ref d_sign] logic_in",
+        f"alogin [{' '.join(ports.INPUT_PINS)}] [{inputs}] logic_in",
         f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-        f"alogic [d_ref d_sign] [{' '.join(outputs)}] logic_model",
+        f"alogic [{inputs}] [{' '.join(outputs)}] logic_model",
         f'.model logic_model d_cosim simulation="ivlng" sim_args=["{name}.vvp"] delay=20p',
     ]
 
@@ -146,7 +142,7 @@ def write_deck(folder, name, held, stop, vdd, probes=PROBES, *, step=20e-12, fir
         f".include {STDCELLS}",
     ]
     lines += ["", *board(vdd, first_edge), "", "* the IP and its load",
-        "xip ref_in clk_out ref_clk bbpd_sign " + " ".join(analog) + " vdd 0 kazclk",
+        "xip ref_in clk_out " + " ".join(ports.INPUT_PINS + analog) + " vdd 0 kazclk",
         "cload clk_out 0 200f",
         "",
         *logic(name, masked, vdd),

@@ -275,6 +275,8 @@ def ring_deck(levels, bands, vdd, data, loaded=True):
             "xpd     pd_clk div_out div_outb sign vdd 0 bbpd",
             "vpdclk  pd_clk 0 0",
             "cwdiv   div_out 0 3f",
+            "xdivclk div_out 0 0 vdd vdd div_clk sky130_fd_sc_hd__clkbuf_2",
+            "cdivclk div_clk 0 10f",
         ]
     probes = "v(ck) v(vreg) i(vvreg)" + (" v(div_out)" if loaded else "")
     lines += [".options method=trap",
@@ -410,7 +412,7 @@ def dac_deck(codes, currents=None, expression=None):
     for bit in range(6):
         lines += [f"vd{bit} sd{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}",
                   f"rd{bit} sd{bit} ld{bit} 200"]
-    lines += ["xcore ref_in ref_clk bbpd_sign lo lo lo lo lo lo lo lo lo ld5 ld4 ld3 ld2 ld1 ld0 lo "
+    lines += ["xcore ref_in ref_clk bbpd_sign div_clk lo lo lo lo lo lo lo lo lo ld5 ld4 ld3 ld2 ld1 ld0 lo "
               "hi hi hi hi div_out vreg dtc_out dith vref vdd 0 kazclk_core",
               "iload vreg 0 {load}" if expression is None else f"bload vreg 0 i = {expression}",
               ".control", "set num_threads=1"]

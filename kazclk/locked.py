@@ -24,8 +24,11 @@ LAST_GEAR = max(GAINS)
 INTEGRAL_LOW = twin.INTEGRAL_LOW
 INTEGRAL_HIGH = twin.INTEGRAL_HIGH
 
+COUNTER_LAG = 3                         # reference edges from a divider edge to its logged count
+COUNTER_WIDTH = 12
+
 LOG_COLUMNS = ("cycle", "time_ns", "fine_word", "gear", "dac_d", "dac_dith", "bbpd_q", "div_p",
-               "div_rst", "dtc_c", "dtc_f")
+               "div_rst", "dtc_c", "dtc_f", "edges")
 
 
 class LogicLog:
@@ -105,6 +108,32 @@ def count_errors(ring_edges, divider_edges, expected):
     if expected.size != counts.size:
         raise BenchError(f"{expected.size} moduli for {counts.size} divider periods")
     return int(np.count_nonzero(counts != expected)), counts
+
+
+def counter_errors(counted, references, divider_edges, lag=COUNTER_LAG, width=COUNTER_WIDTH):
+    """Log rows whose advance of the logic's edge counter differs from the divider edges at div_clk.
+
+    Row k holds the count of divider edges before reference edge k - lag,
+    because two synchroniser flops and the output register lie between the
+    Gray counter and the log, which reads before edge k's update. Rows are
+    judged from the lag-th on, each against that first judged row. Returns
+    the rows judged and the rows that disagree.
+    """
+    counted = np.asarray(counted, dtype=int)
+    references = np.asarray(references, dtype=float)
+    divider = np.asarray(divider_edges, dtype=float)
+    if counted.size != references.size:
+        raise BenchError(f"{counted.size} logged counts for {references.size} reference edges")
+    if references.size < lag + 2:
+        raise BenchError(f"{references.size} reference edges are too few for a counter lag of {lag}")
+    if divider.size == 0:
+        raise BenchError("no divider edge at div_clk")
+    if np.any(np.diff(references) <= 0) or np.any(np.diff(divider) <= 0):
+        raise BenchError("edge times must be increasing")
+    rows = np.arange(lag, references.size)
+    seen = np.searchsorted(divider, references[rows - lag])
+    advance = (counted[rows] - counted[rows[0]]) % (1 << width)
+    return rows.size, int(np.count_nonzero(advance != seen - seen[0]))
 
 
 # -----------------------------------------------------------------------------
@@ -271,7 +300,7 @@ def core_deck(held, vdd, load):
         if pin == "dac_dith":
             level = f"pwl(0 0 {DITHER_AT:g} 0 {DITHER_AT + BRIDGE_RISE:g} {vdd:g})"
         lines += [f"v_{pin} o_{pin} 0 {level}", f"rlog_{pin} o_{pin} l_{pin} 200"]
-    lines += ["xcore ref_in ref_clk bbpd_sign " + " ".join(f"l_{pin}" for pin in settling.CORE_PINS)
+    lines += ["xcore ref_in ref_clk bbpd_sign div_clk " + " ".join(f"l_{pin}" for pin in settling.CORE_PINS)
               + " div_out vreg dtc_out dith vref vdd 0 kazclk_core",
               f"bload vreg 0 i = {{ringload}}*{load}",
               f"iprobe 0 xcore.xdac.fb dc 0 ac {FILTER_PROBE:g}",
@@ -395,7 +424,8 @@ LOCK_WINDOW    = 50e-12
 TIE_CYCLES     = 20
 POLY_OHMS      = 48.2                   # res_generic_po per square at w = 1 um, typical
 
-PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "clk_out", "ref_clk", "bbpd_sign", "xip.vreg", "xip.dith"]
+PROBES = ["xip.ck", "xip.dtc_out", "xip.div_out", "div_clk", "clk_out", "ref_clk", "bbpd_sign", "xip.vreg",
+          "xip.dith"]
 DAC_PINS = ["dac_d5", "dac_d4", "dac_d3", "dac_d2", "dac_d1", "dac_d0", "dac_dith"]
 
 
@@ -920,6 +950,11 @@ def report(bench, closed, trip, word):
     count_wrong, counts = count_errors(closed.ring, divider, expected)
     print(f"count_errors = {count_wrong}")
     print(f"counted_periods = {counts.size}")
+
+    # logic's edge counter on the top's div_clk
+    judged_rows, counter_wrong = counter_errors(log.edges, references, closed.edges("div_clk"))
+    print(f"edge_count_rows = {judged_rows}")
+    print(f"edge_count_errors = {counter_wrong}")
 
     # sign check
     moved_from, moves = filter_moves(log.fine_word, log.gear, word)

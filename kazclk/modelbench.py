@@ -125,7 +125,7 @@ def startup_deck(level, draw, vdd):
     lines += enable_source("dtc", "en_dtc", "0 0")
     ring = steps_at([times["ring"], times["standby"], times["ring_wake"]], high="1")
     lines += [f"vring ringon 0 pwl({ring})",
-              "xcore ref_in ref_clk bbpd_sign lo lo lo lo lo lo lo lo lo ld5 ld4 ld3 ld2 ld1 ld0 lo "
+              "xcore ref_in ref_clk bbpd_sign div_clk lo lo lo lo lo lo lo lo lo ld5 ld4 ld3 ld2 ld1 ld0 lo "
               "en_bias en_ldo en_dac en_dtc div_out vreg dtc_out dith vref vdd 0 kazclk_core",
               f"bload vreg 0 i = v(ringon) * max(pwl(v(vreg), {pairs}), 0)",
               f"iprobe 0 xcore.xdac.fb dc 0 ac {PROBE:g}",

@@ -40,7 +40,7 @@ CORE_PINS = ["dtc_c2", "dtc_c1", "dtc_c0", "dtc_f5", "dtc_f4", "dtc_f3", "dtc_f2
              "dac_d5", "dac_d4", "dac_d3", "dac_d2", "dac_d1", "dac_d0", "dac_dith",
              "en_bias", "en_ldo", "en_dac", "en_dtc"]
 PROBES = ["dtc_out", "div_out", "ref_clk", "bbpd_sign", "vreg", "dith", "vref"]
-EVENTS = {"ring": "d_ring", "divider": "d_divout", "release": "d_div_rst", "reference": "d_ref"}
+EVENTS = {"ring": "d_ring", "divider": "d_divout", "release": "d_div_rst", "reference": "d_ref_clk"}
 EVENTS.update({f"modulus{bit}": f"d_mod{bit}" for bit in range(5)})
 LOGIC_PINS = CORE_PINS + ["div_p4", "div_p3", "div_p2", "div_p1", "div_p0", "div_rst"]
 RUSAGE = {"op_total": r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)",
@@ -94,7 +94,7 @@ def core_trip_deck(vdd, code):
              "xd d_in 0 0 vdd vdd div_out sky130_fd_sc_hd__buf_2"]
     for pin in CORE_PINS:
         lines += [f"v_{pin} o_{pin} 0 {vdd * levels[pin]:g}", f"rlog_{pin} o_{pin} l_{pin} 200"]
-    lines += ["xcore ref_in ref_clk bbpd_sign " + " ".join(f"l_{pin}" for pin in CORE_PINS)
+    lines += ["xcore ref_in ref_clk bbpd_sign div_clk " + " ".join(f"l_{pin}" for pin in CORE_PINS)
               + " div_out vreg dtc_out dith vref vdd 0 kazclk_core",
               ".options method=trap klu",
               ".control",
@@ -313,7 +313,7 @@ def write_deck(folder, name, held, fit, phase, delay, stop, vdd):
         *cosim.board(vdd),
         "",
         "* reference buffer, DTC, detector, bias, DAC, filter and LDO",
-        "xcore ref_in ref_clk bbpd_sign " + " ".join(f"l_{pin}" for pin in CORE_PINS)
+        "xcore ref_in ref_clk bbpd_sign div_clk " + " ".join(f"l_{pin}" for pin in CORE_PINS)
         + " div_out vreg dtc_out dith vref vdd 0 kazclk_core",
         "",
         "* ring fitted at the corner, and its supply current",

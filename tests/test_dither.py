@@ -83,7 +83,7 @@ def test_time_outside_the_log_fails():
 
 def write_run(folder, units, tie_scale):
     times = edges(len(units))
-    rows = [f"{k} {t * 1e9:.4f} 879 3 {u} 0 0 17 0 3 10" for k, (t, u) in enumerate(zip(times, units))]
+    rows = [f"{k} {t * 1e9:.4f} 879 3 {u} 0 0 17 0 3 10 {k}" for k, (t, u) in enumerate(zip(times, units))]
     (folder / "logic.log").write_text("\n".join(rows) + "\n")
     held_from, held = dither.applied_units(times, units, np.zeros(len(units)))
     clk = np.arange(times[0], times[-1], 1 / 862.5e6)

@@ -82,6 +82,53 @@ def test_count_inputs_that_cannot_be_counted_fail():
 
 
 # -----------------------------------------------------------------------------
+# Edge counter of the logic
+# -----------------------------------------------------------------------------
+
+COUNTER_REFERENCES = 8e-9 + np.arange(12) * T_REF
+
+
+def counter_log(divider, lag=3, start=0):
+    """Logged counts of a counter that sees every divider edge, lag reference edges late."""
+    earlier = np.concatenate([[0.0] * lag, COUNTER_REFERENCES[:-lag]])
+    return (start + np.searchsorted(divider, earlier)) % 4096
+
+
+def test_counter_that_follows_the_divider_passes():
+    divider = COUNTER_REFERENCES + 1.5e-9
+    assert locked.counter_errors(counter_log(divider), COUNTER_REFERENCES, divider) == (9, 0)
+    assert locked.counter_errors(counter_log(divider, start=4093), COUNTER_REFERENCES, divider) == (9, 0)
+
+
+def test_counter_one_reference_edge_early_or_late_fails():
+    # no divider edge in cycle 5 and two in cycle 7, so that the lag shows
+    divider = np.sort(np.concatenate([np.delete(COUNTER_REFERENCES, 5), [COUNTER_REFERENCES[7] + 11e-9]]) + 1.5e-9)
+    assert locked.counter_errors(counter_log(divider), COUNTER_REFERENCES, divider) == (9, 0)
+    assert locked.counter_errors(counter_log(divider, lag=2), COUNTER_REFERENCES, divider) == (9, 2)
+    assert locked.counter_errors(counter_log(divider, lag=4), COUNTER_REFERENCES, divider)[1] >= 2
+
+
+def test_counter_of_both_edges_or_of_none_fails():
+    divider = COUNTER_REFERENCES + 1.5e-9
+    both = np.sort(np.concatenate([divider, divider + 8e-9]))
+    assert locked.counter_errors(counter_log(both), COUNTER_REFERENCES, divider) == (9, 8)
+    assert locked.counter_errors(np.zeros(12, dtype=int), COUNTER_REFERENCES, divider) == (9, 8)
+
+
+def test_counter_inputs_that_cannot_be_judged_fail():
+    divider = COUNTER_REFERENCES + 1.5e-9
+    counts = counter_log(divider)
+    with pytest.raises(BenchError):
+        locked.counter_errors(counts[:-1], COUNTER_REFERENCES, divider)
+    with pytest.raises(BenchError):
+        locked.counter_errors(counts[:4], COUNTER_REFERENCES[:4], divider)
+    with pytest.raises(BenchError):
+        locked.counter_errors(counts, COUNTER_REFERENCES, np.empty(0))
+    with pytest.raises(BenchError):
+        locked.counter_errors(counts, COUNTER_REFERENCES, divider[::-1])
+
+
+# -----------------------------------------------------------------------------
 # Filter moves
 # -----------------------------------------------------------------------------
 
@@ -301,8 +348,8 @@ def test_ring_phase_and_frequency():
 # Logic log
 # -----------------------------------------------------------------------------
 
-LOG_ROWS = ["0 3.4610 2307 3 36 1 1 18 1 2 16", "1 23.4610 2307 3 36 0 1 18 0 3 3",
-            "2 43.4610 2309 3 36 0 0 17 0 4 40"]
+LOG_ROWS = ["0 3.4610 2307 3 36 1 1 18 1 2 16 4094", "1 23.4610 2307 3 36 0 1 18 0 3 3 4095",
+            "2 43.4610 2309 3 36 0 0 17 0 4 40 0"]
 
 
 def test_log_reads_its_columns(tmp_path):
@@ -314,13 +361,14 @@ def test_log_reads_its_columns(tmp_path):
     assert list(log.fine_word) == [2307, 2307, 2309]
     assert list(log.div_p) == [18, 18, 17]
     assert list(log.dtc_f) == [16, 3, 40]
+    assert list(log.edges) == [4094, 4095, 0]
     assert log.row_at(24e-9) == 1
     with pytest.raises(BenchError):
         log.row_at(80e-9)
 
 
-@pytest.mark.parametrize("text", ["", "\n\n", LOG_ROWS[0] + "\n0 5.0 2307 3 36 1 1 18 1 2\n",
-                                  "0 3.4610 2307 3 36 x 1 18 1 2 16\n", LOG_ROWS[1] + "\n" + LOG_ROWS[0] + "\n"])
+@pytest.mark.parametrize("text", ["", "\n\n", LOG_ROWS[0] + "\n0 5.0 2307 3 36 1 1 18 1 2 16\n",
+                                  "0 3.4610 2307 3 36 x 1 18 1 2 16 4\n", LOG_ROWS[1] + "\n" + LOG_ROWS[0] + "\n"])
 def test_log_empty_or_garbled_fails(tmp_path, text):
     path = tmp_path / "logic.log"
     path.write_text(text)
@@ -454,7 +502,7 @@ def square(time, edges, vdd=VDD, ramp=20 * PS, start_high=False):
 class ClosedRun:
     """Waveforms and cycle log of a closed run in lock, built from known edges."""
 
-    def __init__(self, folder, trip=35 * PS, swap=None, count_slip=None, cycles=26):
+    def __init__(self, folder, trip=35 * PS, swap=None, count_slip=None, cycles=26, counter_slip=None):
         self.folder = folder
         self.trip = trip
         self.word = 1000
@@ -487,8 +535,12 @@ class ClosedRun:
             integral += -ki if decision else ki
             words.append((integral >> 6) + (-kp if decision else kp))
         gears = [0] + [locked.LAST_GEAR] * (cycles - 1)
-        rows = [f"{row} {references[row] * 1e9:.4f} {words[row]} {gears[row]} 15 0 0 {moduli[row]} 0 3 10"
-                for row in range(cycles)]
+        # the logic's counter, three reference edges behind the divider edges at div_clk
+        counted = 4090 + np.searchsorted(divider + 90 * PS, np.concatenate([[0.0] * 3, references[:-3]]))
+        if counter_slip is not None:
+            counted[counter_slip:] += 1
+        rows = [f"{row} {references[row] * 1e9:.4f} {words[row]} {gears[row]} 15 0 0 {moduli[row]} 0 3 10 "
+                f"{counted[row] % 4096}" for row in range(cycles)]
         (folder / "logic.log").write_text("\n".join(rows) + "\n")
         self.log = locked.LogicLog(folder / "logic.log")
 
@@ -504,6 +556,7 @@ class ClosedRun:
             "ref_clk": square(self.time, np.sort(np.concatenate([references, references + T_REF / 2]))),
             "xip.dtc_out": square(self.time, np.sort(np.concatenate([dtc, dtc + 2e-9]))),
             "xip.div_out": square(self.time, np.sort(np.concatenate([divider, divider + 8 * RING]))),
+            "div_clk": square(self.time, np.sort(np.concatenate([divider, divider + 8 * RING])) + 90 * PS),
             "bbpd_sign": square(self.time, sign_edges),
             "xip.ck": square(self.time, np.sort(np.concatenate([ring, ring_falls]))),
             "clk_out": square(self.time, np.sort(np.concatenate([ring, ring_falls])) + 60 * PS),
@@ -530,6 +583,8 @@ def test_report_of_a_clean_closed_run(tmp_path, capsys):
     figures = figures_of(capsys.readouterr().out)
     assert figures["count_errors"] == 0
     assert figures["counted_periods"] >= 24
+    assert figures["edge_count_rows"] == 23
+    assert figures["edge_count_errors"] == 0
     assert figures["sign_errors"] == 0
     assert figures["sign_judged"] == 24
     assert figures["start_error_ps"] == pytest.approx(-8, abs=0.5)
@@ -585,6 +640,14 @@ def test_report_counts_a_long_divider_period(tmp_path, capsys):
     assert figures["sign_errors"] == 0
 
 
+def test_report_counts_a_counter_slip(tmp_path, capsys):
+    run = ClosedRun(tmp_path, counter_slip=9)
+    locked.report(Bench(), run, run.trip, run.word)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["edge_count_errors"] == 26 - 9
+    assert figures["count_errors"] == 0
+
+
 def test_report_without_a_log_row_for_each_reference_fails(tmp_path):
     run = ClosedRun(tmp_path)
     rows = (tmp_path / "logic.log").read_text().splitlines()
@@ -600,7 +663,7 @@ def test_report_without_a_log_row_for_each_reference_fails(tmp_path):
 
 def log_of(folder, rows, name="logic.log"):
     """A cycle log with the given (dac_d, dac_dith, div_p, dtc_c, dtc_f) a row."""
-    lines = [f"{row} {3.461 + 20 * row:.4f} 2307 3 {code} {dither} 0 {modulus} 0 {coarse} {fine}"
+    lines = [f"{row} {3.461 + 20 * row:.4f} 2307 3 {code} {dither} 0 {modulus} 0 {coarse} {fine} {row}"
              for row, (code, dither, modulus, coarse, fine) in enumerate(rows)]
     (folder / name).write_text("\n".join(lines) + "\n")
     return locked.LogicLog(folder / name)

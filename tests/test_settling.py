@@ -248,6 +248,21 @@ def test_core_trip_deck_holds_the_first_closed_code_and_searches_its_range():
     assert "kazclk_core" in deck and "xd d_in 0 0 vdd vdd div_out sky130_fd_sc_hd__buf_2" in deck
 
 
+def test_closed_deck_joins_the_logic_to_the_core_pins(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    fit = dict(level=[1.20, 1.30], frequency=[800e6, 900e6], draw=[2.0e-3, 2.4e-3])
+    settling.write_deck(tmp_path, "run", 0, fit, 0.25, 250e-12, 1e-6, 1.8)
+    deck = (tmp_path / "run.sp").read_text()
+    core = next(line.split() for line in deck.splitlines() if line.startswith("xcore "))
+    assert core[1:5] == ["ref_in", "ref_clk", "bbpd_sign", "div_clk"]
+    assert "alogin [ref_clk bbpd_sign div_clk] [d_ref_clk d_bbpd_sign d_div_clk] logic_in" in deck
+    assert "alogic [d_ref_clk d_bbpd_sign d_div_clk] [" in deck
+    nodes = {word for line in deck.splitlines() if line.startswith("a") for word in re.split(r"[\s\[\]]+", line)}
+    for node in settling.EVENTS.values():
+        assert node in nodes, node
+
+
 # -----------------------------------------------------------------------------
 # DTC taps from the fit's log
 # -----------------------------------------------------------------------------

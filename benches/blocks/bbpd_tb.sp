@@ -43,7 +43,9 @@ Vd      d_source  0  pwl(0 0  0.5n 0  0.6n {vdd}  2.5n {vdd}  2.6n 0
 Rd      d_source  d_in  50
 Xd      d_in  0  0  vdd  vdd  d   sky130_fd_sc_hd__buf_2
 Xdb     d     0  0  vdd  vdd  db  sky130_fd_sc_hd__inv_2
+Xdc     d     0  0  vdd  vdd  dc  sky130_fd_sc_hd__clkbuf_2
 Cwdiv   d     0  3f    $ wire estimate
+Cwdc    dc    0  10f   $ wire estimate, route to the logic
 
 * ----------------------------------------------------------------------------
 * detector and load

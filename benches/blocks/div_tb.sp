@@ -89,12 +89,14 @@ Xb4     s4r    0 0 vdd vdd p4  sky130_fd_sc_hd__buf_2
 Xbr     srr    0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* divider and detector load
+* divider, detector and edge-counter buffer load
 * ----------------------------------------------------------------------------
 Xdiv    ck p4 p3 p2 p1 p0 rst out vdd 0  div
 Cdet    out    0      5f
 Xdb     out    0 0 vdd vdd db  sky130_fd_sc_hd__inv_2
 Cdb     db     0      5f
+Xdc     out    0 0 vdd vdd dc  sky130_fd_sc_hd__clkbuf_2
+Cdc     dc     0      10f
 
 .options method=trap
 

@@ -74,7 +74,9 @@ Xdut    ref  out  c2 c1 c0 f5 f4 f3 f2 f1 f0  en  ibias  vdtc  0  dtc
 Cwout   out  0  2f    $ wire estimate
 Xdiv    0    0  0  vdd  vdd  d   sky130_fd_sc_hd__buf_2
 Xdivb   d    0  0  vdd  vdd  db  sky130_fd_sc_hd__inv_2
+Xdivc   d    0  0  vdd  vdd  dc  sky130_fd_sc_hd__clkbuf_2
 Cwdiv   d    0  3f    $ wire estimate
+Cwdc    dc   0  10f   $ wire estimate, route to the logic
 Xpd     out  d  db  q  vdd  0  bbpd
 Xsign   q    0  0   vdd  vdd  sign  sky130_fd_sc_hd__buf_2
 Cwsign  sign 0  10f   $ wire estimate

@@ -26,6 +26,7 @@ module loop_logic #(
 ) (
   input  wire        clk_ref,
   input  wire        bbpd_q,
+  input  wire        div_clk,
   output wire [16:0] pins_high,
   output wire [15:0] pins_low
 );
@@ -60,7 +61,7 @@ module loop_logic #(
     .clk_ref   (clock),
     .rst_n     (rst_n),
     .bbpd_q    (sign),
-    .div_clk   (1'b0),
+    .div_clk   (div_clk),
     .reg_we    (reg_we),
     .reg_addr  (reg_addr),
     .reg_wdata (reg_wdata),
@@ -183,8 +184,8 @@ module loop_logic #(
   always @(posedge clk_ref) begin
     if (!setup) begin
       cycle <= cycle + 1;
-      $fdisplay(log, "%0d %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, $realtime,
-                fine_word, gear, dac_d, dac_dith, bbpd_q, div_p, div_rst, dtc_c, dtc_f);
+      $fdisplay(log, "%0d %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, $realtime,
+                fine_word, gear, dac_d, dac_dith, bbpd_q, div_p, div_rst, dtc_c, dtc_f, u_logic.edges);
       $fflush(log);
     end
   end

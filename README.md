@@ -12,9 +12,10 @@ word's six low bits.
 ## 1. Block diagram
 
 ```
- ref_in -> refbuf -> dtc -------------------> bbpd <------------ div <--+
-  (50 ohm)    |       ^ code[8:0]              | sign    modulus ^      |
-              |       |                        v         restart       |
+ ref_in -> refbuf -> dtc -------------------> bbpd <----+------- div <--+
+  (50 ohm)    |       ^ code[8:0]              | sign   | div_clk ^     |
+              |ref_clk|                        v        v modulus |     |
+              |       |                                   restart |     |
               +--> logic (50 MHz): sequencer, searches, accumulator,   |
                         DTC map, LMS, PI filter, DSM, lock, registers  |
                          | dac[5:0] + dither     | band[3:0]           |
@@ -24,7 +25,8 @@ word's six low bits.
 
 Each analog block is one hand-written ngspice subcircuit in `circuits/`, and
 `circuits/kazclk.sp` connects them with the kit buffers that carry every logic
-output into the analog blocks. The DAC's reference has no path from the
+output into the analog blocks and the reference clock, the detector's sign
+and the divider output out to the logic. The DAC's reference has no path from the
 supply: a flat level times a resistor ratio plus the DAC current into the
 same output resistor. The logic is synthesisable SystemVerilog in `rtl/`. It
 starts the loop itself: bias and LDO waits, a binary band search and a
@@ -34,6 +36,35 @@ standby and wake. The register map, the gear table, the modulator and the
 lock rules are given in the logic registers document. The phase-domain model
 (`kazclk/model.py`), its Python twin of the logic (`kazclk/twin.py`), the
 measurement code and the loop benches are in `kazclk/`.
+
+The analog top `kazclk` and the logic `kazclk_logic` are joined by the pins
+in the following table. The logic's other ports (rst_n, the register
+interface reg_we, reg_addr, reg_wdata and reg_rdata, and the status outputs
+fine_word, gear, lock and cal_fail) face the host.
+
+| Pin of `kazclk` | Direction at `kazclk` | Port of `kazclk_logic` | Function |
+|---|---|---|---|
+| ref_in | in | | 50 MHz reference, from a 50 ohm source |
+| clk_out | out | | clock output after the post-divider |
+| ref_clk | out | clk_ref | buffered reference, the logic's clock (clkbuf_4) |
+| bbpd_sign | out | bbpd_q | detector decision, high for an early divider edge (buf_2) |
+| div_clk | out | div_clk | divider output, the clock of the edge counter (clkbuf_2) |
+| div_p4 to div_p0 | in | div_p | divider modulus |
+| div_rst | in | div_rst | divider restart |
+| dtc_c2 to dtc_c0 | in | dtc_c | DTC coarse tap |
+| dtc_f5 to dtc_f0 | in | dtc_f | DTC fine load |
+| dac_d5 to dac_d0 | in | dac_d | DAC code |
+| dac_dith | in | dac_dith | extra DAC unit driven by the modulator |
+| band3 to band0 | in | band | ring capacitor band |
+| en_bias, en_ldo, en_dac, en_ring, en_dtc | in | en_bias to en_dtc | block enables |
+| out_s1, out_s0 | in | out_s | post-divider select (1, 2, 4 or 8) |
+| vdd, vss | supply | | 1.8 V supply and ground |
+
+Every pin from the logic is 1.8 V CMOS and reaches its block through a kit
+buffer inside `kazclk`. The join table of `kazclk/ports.py` holds the same
+joins, the loop benches join the two by it, and the sign-off's bench `ports`
+fails where a pin of the table is missing from `kazclk` (row
+logic_ports_joined).
 
 ## 2. Loop technique
 
