@@ -540,8 +540,8 @@ The losing sense node was left floating at 0.79 V once the inputs reached the
 rails. Two devices clocked by a delayed clock give both inner nodes a path to
 the tail, and the decision at 1 ps fell from 1.17 ns to 0.26 ns.
 
-The detector trips when the divider edge lags the DTC edge by 33 ps at tt
-(26 ps at ff, 47 ps at ss). The sense amplifier integrates for tens of ps after
+The detector trips when the divider edge lags the DTC edge by 34 ps at tt
+(27 ps at ff, 48 ps at ss). The sense amplifier integrates for tens of ps after
 the clock edge, and the kit inverter that makes db lags d. It is a static phase
 offset that the loop absorbs, and it is not trimmed.
 
@@ -563,9 +563,10 @@ run 2.5 CPU minutes at a 2 ps step limit. At 10 ps the delays moved by
 The detector bench finds the trip point by eleven halvings over 240 ps and
 then runs 1 ps either side of it. Its first run at fixed offsets was dropped,
 because the run about the trip point gives the same kickback, edge and
-current figures. The trip point is 34.4 ps at tt, 49.1 ps at ss and 26.6 ps
-at ff, with no wrong sign at 1 ps. The kickback is 7.7 to 9.9 mV on d and 58
-to 78 mV on db, which the kit inverter holds.
+current figures. With the edge counter's clkbuf_2 on d, the trip point is
+34.31, 48.31 and 26.91 ps at tt, ss and ff, with no wrong sign at 1 ps, and
+the kickback is 7.5 to 9.5 mV on d and 58 to 78 mV on db, which the kit
+inverter holds (``signoff sim`` at each corner, 24 December 2026).
 
 The CPU time a corner of each of these benches, from the schematic by
 ``signoff sim signoff/kazclk.toml BENCH --corner X``, is given below.

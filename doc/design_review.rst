@@ -13,9 +13,10 @@ The first closed loop was then reviewed by reading its netlists, benches, logic
 and notes, by a DC sweep of the tuning path against the supply and by a rerun of
 the behavioural bring-up. Its findings R1 to R11 are given in section 2. The
 landing of the corner benches, the logic and the model was reviewed next
-(findings C1 to C5, section 3), and the plan revised after it once more
-(findings P1 to P5, section 4). Sections 3 and 4 hold the findings that the
-logic, the model and the benches as built answer (C1 to C5 and P1 to P5).
+(findings C1 to C5, section 3, and later C6), and the plan revised after it
+once more (findings P1 to P5, section 4). Sections 3 and 4 hold the findings
+that the logic, the model and the benches as built answer (C1 to C6 and P1
+to P5).
 The last column of each table names the test or run that covers each
 finding, or says that none covers it yet.
 
@@ -444,6 +445,12 @@ built answers are listed in the following table.
        and 3.15 ps at tt, ss and ff beside det_jitter of 26.54, 19.26 and
        25.04 ps, CI rehearsal of revision 9f7dbbe); row ``model_tie``.
        Pending: ``model_tie`` is missed.
+   * - C6
+     - The analog top kept the divider output internal, so a logic joined
+       by pins alone counted no divider edges and never locked.
+     - high
+     - Pin div_clk through a clkbuf_2 (design notes 1.10).
+     - Rows ``logic_ports_joined`` and ``div_edge_count``.
 
 4. Review of the revised plan
 =============================

@@ -204,7 +204,9 @@ of one acquisition on transistors:
   last gear, and runs 25 closed cycles at 200 time steps a ring cycle. It
   replays the model with its own logic pins from the same start and prints
   the TIE difference (`replay_difference_ps`), which row replay_difference
-  holds to 8 ps.
+  holds to 8 ps. The logic's edge counter, clocked from the top's div_clk
+  pin, must advance with the divider edges in every closed cycle (row
+  div_edge_count).
 
 The schematics carry junction areas and estimated wire loads. With the five
 gears and the product's modulator the settling run entered gear 5 at closed
@@ -248,8 +250,8 @@ and what was mended is listed there, and what still misses is in
 ## 4. Use
 
 The project needs these tools of this machine: ngspice with XSPICE and
-d_cosim, Icarus Verilog, Yosys and OpenSTA (`sta`) for the logic's share
-of the power, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+d_cosim, Icarus Verilog, Yosys for the join check and, with OpenSTA
+(`sta`), for the logic's share of the power, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command. cocotb and the Python packages come from PyPI. Two
 commands set up a fresh machine and run the main job, the settling run of
 the closed loop at the typical corner:
