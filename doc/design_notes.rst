@@ -129,9 +129,21 @@ them, with the pins of ``kazclk`` through that table (row
 logic_ports_joined). It read one unjoined bit (div_clk) on the netlist
 before the fix and none after. The run on transistors alone compares the
 counter's advance with the divider edges at div_clk in every closed cycle
-(row div_edge_count). In a run at tt (``signoff sim``, working tree of
-23 December 2026) it agreed in all 23 judged cycles, and the settling run,
-the model bench and the power bench held their rows at tt.
+(row div_edge_count). In the CI rehearsal of revision 9c35d61 it agreed
+in all 23 judged cycles at tt, ss and ff.
+
+The buffer moved the fits by a few picoseconds. The divider delay of the
+settling run's fit went from 227.01 to 229.82 ps at ff and from 360.29 to
+363.97 ps at ss, and its trip point from 37.65 to 36.68 ps at ss (revision
+e5fa290 rerun with ``signoff sim`` against the rehearsal). Rows that were
+held by less than their own spread moved with them. The worst fractional
+spur at ff went from -30.46 to -28.97 dBc at word 0x8000, whose spur reads
+-28.96 to -31.48 dBc over the model's noise seeds 1 to 12 with the
+parameters of revision e5fa290 and -27.49 to -34.33 dBc with the new ones
+(a divider delay 2.95 ps longer and a trip point 0.01 ps earlier). Model
+agreement at ff went from 14.61 to 36.29 %. Relock at ss went from 22.90 us
+in the CI rehearsal of revision 7c49e61 to 19.06 us. The run on transistors alone at ss lost its locked window through
+its still reading (note 5.8).
 
 2. Frequency plan
 =================
@@ -2340,6 +2352,30 @@ and 1.68 LSB low (readings at codes 14 and 13 at tt, 32 and 31 at ss); the
 secant of the same readings gives 879.67, 2006.73 and 2708.17 at tt, ss and
 ff, between the words that the two failed starts at ss drifted towards. The
 second still run costs about 100 CPU s a corner.
+
+5.8 Second still reading without a resolved tail
+-------------------------------------------------
+
+In the CI rehearsal of revision 9c35d61 the run at ss held no locked
+window. Its first reading at code 31 put the word below that code, and the
+second still run, seven cycles at code 30, resolved no settling tail,
+because its last cycle change lay below the 100 kHz noise bound. The
+reading then took the mean of its last two cycles, 862.481 MHz, while VREG
+still closed in at about 0.65 a cycle, and the lock word came out 1920.55.
+The closed run started at word 1921, ran 87 ppm slow and drifted to 94 ps
+from the trip point. Revision e5fa290 rerun at ss resolved a tail at the
+same step (ratio 0.639) and started at 1927 with 25 locked cycles, so the
+reading had hung on the noise bound. The closed runs of both revisions
+settled towards a word near 1925.
+
+The second still run now holds 12 cycles, which leaves 0.65^12 (0.6 %) of a
+code step at ss whether or not a tail is resolved. With it the second
+readings gave lock words 880.55, 1924.26 and 2708.23 at tt, ss and ff, the
+closed runs started within 1.5 ps of the trip point, ran 15, 25 and 39 ppm
+slow and held 25 locked cycles at every corner, with TIE of 14.99, 19.12
+and 25.07 ps (``signoff sim`` at each corner, 24 December 2026, schematic).
+The longer run adds about 200 CPU s a corner, and the bench took 2,366 to
+2,568 CPU s a corner with the three corners side by side.
 
 6. Logic and model
 ==================
