@@ -129,8 +129,8 @@ them, with the pins of ``kazclk`` through that table (row
 logic_ports_joined). It read one unjoined bit (div_clk) on the netlist
 before the fix and none after. The run on transistors alone compares the
 counter's advance with the divider edges at div_clk in every closed cycle
-(row div_edge_count). In the CI rehearsal of revision 9c35d61 it agreed
-in all 23 judged cycles at tt, ss and ff.
+(row div_edge_count). In the CI rehearsals of revisions 9c35d61 and
+170cae5 it agreed in all 23 judged cycles at tt, ss and ff.
 
 The buffer moved the fits by a few picoseconds. The divider delay of the
 settling run's fit went from 227.01 to 229.82 ps at ff and from 360.29 to
@@ -3871,6 +3871,9 @@ These shares were taken before the LDO's minimum load was raised (note
 rehearsal of revision 7c49e61, with that LDO and the DTC of note 7.14.2, the
 bench read 11.14 mW in total, 9.11 mW of analog blocks and 2.03 mW of
 logic, and its run took 892 s of wall time against its 40-minute time-out.
+In the CI rehearsal of revision 170cae5, with the div_clk buffer (kit
+buffers 0.006 mW) and the still reading of note 5.8, it read 11.14 mW,
+9.11 mW of analog blocks and 2.03 mW of logic, in 1,044 s of wall time.
 
 7.13.1 Logic power
 ~~~~~~~~~~~~~~~~~~
