@@ -130,20 +130,23 @@ logic_ports_joined). It read one unjoined bit (div_clk) on the netlist
 before the fix and none after. The run on transistors alone compares the
 counter's advance with the divider edges at div_clk in every closed cycle
 (row div_edge_count). In the CI rehearsals of revisions 9c35d61 and
-170cae5 it agreed in all 23 judged cycles at tt, ss and ff.
+170cae5 it agreed in all 23 judged cycles at tt, ss and ff (schematic,
+whole deck).
 
-The buffer moved the fits by a few picoseconds. The divider delay of the
-settling run's fit went from 227.01 to 229.82 ps at ff and from 360.29 to
-363.97 ps at ss, and its trip point from 37.65 to 36.68 ps at ss (revision
-e5fa290 rerun with ``signoff sim`` against the rehearsal). Rows that were
-held by less than their own spread moved with them. The worst fractional
-spur at ff went from -30.46 to -28.97 dBc at word 0x8000, whose spur reads
--28.96 to -31.48 dBc over the model's noise seeds 1 to 12 with the
-parameters of revision e5fa290 and -27.49 to -34.33 dBc with the new ones
-(a divider delay 2.95 ps longer and a trip point 0.01 ps earlier). Model
-agreement at ff went from 14.61 to 36.29 %. Relock at ss went from 22.90 us
-in the CI rehearsal of revision 7c49e61 to 19.06 us. The run on transistors alone at ss lost its locked window through
-its still reading (note 5.8).
+The buffer moved the schematic fits by a few picoseconds. The divider
+delay of the settling run's fit went from 227.01 to 229.82 ps at ff and
+from 360.29 to 363.97 ps at ss, and its trip point from 37.65 to 36.68 ps
+at ss (revision e5fa290 rerun with ``signoff sim`` against the rehearsal of
+revision 9c35d61). Rows that were held by less than their own spread moved
+with them. The model's worst fractional spur at ff went from -30.46 to
+-28.97 dBc at word 0x8000, whose spur reads -28.96 to -31.48 dBc over the
+model's noise seeds 1 to 12 with the parameters of revision e5fa290 and
+-27.49 to -34.33 dBc with the new ones (a divider delay 2.95 ps longer and
+a trip point 0.01 ps earlier). Model agreement at ff went from 14.61 to
+36.29 % (settling run against the model). Relock at ss went from 22.90 us
+in the CI rehearsal of revision 7c49e61 to 19.06 us (model). The run on
+transistors alone at ss lost its locked window through its still reading
+(note 5.8).
 
 2. Frequency plan
 =================
@@ -553,7 +556,7 @@ rails. Two devices clocked by a delayed clock give both inner nodes a path to
 the tail, and the decision at 1 ps fell from 1.17 ns to 0.26 ns.
 
 The detector trips when the divider edge lags the DTC edge by 34 ps at tt
-(27 ps at ff, 48 ps at ss). The sense amplifier integrates for tens of ps after
+(27 ps at ff, 48 ps at ss, detector bench of note 3.4.1, schematic). The sense amplifier integrates for tens of ps after
 the clock edge, and the kit inverter that makes db lags d. It is a static phase
 offset that the loop absorbs, and it is not trimmed.
 
@@ -578,7 +581,8 @@ because the run about the trip point gives the same kickback, edge and
 current figures. With the edge counter's clkbuf_2 on d, the trip point is
 34.31, 48.31 and 26.91 ps at tt, ss and ff, with no wrong sign at 1 ps, and
 the kickback is 7.5 to 9.5 mV on d and 58 to 78 mV on db, which the kit
-inverter holds (``signoff sim`` at each corner, 24 December 2026).
+inverter holds (``signoff sim`` at each corner on revision 9c35d61, 24
+December 2026, schematic).
 
 The CPU time a corner of each of these benches, from the schematic by
 ``signoff sim signoff/kazclk.toml BENCH --corner X``, is given below.
@@ -2356,8 +2360,8 @@ second still run costs about 100 CPU s a corner.
 5.8 Second still reading without a resolved tail
 -------------------------------------------------
 
-In the CI rehearsal of revision 9c35d61 the run at ss held no locked
-window. Its first reading at code 31 put the word below that code, and the
+In the CI rehearsal of revision 9c35d61 the run at ss (schematic, whole
+deck) held no locked window. Its first reading at code 31 put the word below that code, and the
 second still run, seven cycles at code 30, resolved no settling tail,
 because its last cycle change lay below the 100 kHz noise bound. The
 reading then took the mean of its last two cycles, 862.481 MHz, while VREG
@@ -3873,7 +3877,8 @@ bench read 11.14 mW in total, 9.11 mW of analog blocks and 2.03 mW of
 logic, and its run took 892 s of wall time against its 40-minute time-out.
 In the CI rehearsal of revision 170cae5, with the div_clk buffer (kit
 buffers 0.006 mW) and the still reading of note 5.8, it read 11.14 mW,
-9.11 mW of analog blocks and 2.03 mW of logic, in 1,044 s of wall time.
+9.11 mW of analog blocks (schematic, whole deck) and 2.03 mW of logic
+(OpenSTA on the synthesised netlist), in 1,044 s of wall time.
 
 7.13.1 Logic power
 ~~~~~~~~~~~~~~~~~~

@@ -96,7 +96,7 @@ Cdet    out    0      5f
 Xdb     out    0 0 vdd vdd db  sky130_fd_sc_hd__inv_2
 Cdb     db     0      5f
 Xdc     out    0 0 vdd vdd dc  sky130_fd_sc_hd__clkbuf_2
-Cdc     dc     0      10f
+Cdc     dc     0      10f    $ wire estimate, route to the logic
 
 .options method=trap
 

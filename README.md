@@ -26,8 +26,8 @@ word's six low bits.
 Each analog block is one hand-written ngspice subcircuit in `circuits/`, and
 `circuits/kazclk.sp` connects them with the kit buffers that carry every logic
 output into the analog blocks and the reference clock, the detector's sign
-and the divider output out to the logic. The DAC's reference has no path from the
-supply: a flat level times a resistor ratio plus the DAC current into the
+and the divider output out to the logic. The DAC's reference has no path
+from the supply: a flat level times a resistor ratio plus the DAC current into the
 same output resistor. The logic is synthesisable SystemVerilog in `rtl/`. It
 starts the loop itself: bias and LDO waits, a binary band search and a
 counting DAC search by divider-edge counts, LMS training of the DTC gain,
@@ -214,7 +214,8 @@ of one acquisition on transistors:
 The schematics carry junction areas and estimated wire loads. With the five
 gears and the product's modulator the settling run entered gear 5 at closed
 cycle 160, 192 and 224 and held 233, 242 and 157 locked cycles at tt, ss and
-ff (CI rehearsal of 170cae5). The gear hand-overs are slow under the +-4 balance rule, because they
+ff (CI rehearsal of 170cae5). The gear hand-overs are slow under the +-4
+balance rule, because they
 wait for a window aligned with the 19 to 22 cycle limit cycle of gears 1 and
 2, so the run lasts 360 cycles (design notes 4.14). The run on transistors
 alone held its 25 closed cycles locked at every corner. It takes a second
@@ -254,7 +255,8 @@ and what was mended is listed there, and what still misses is in
 
 The project needs these tools of this machine: ngspice with XSPICE and
 d_cosim, Icarus Verilog, Yosys for the join check and, with OpenSTA
-(`sta`), for the logic's share of the power, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+(`sta`), for the logic's share of the power, the sky130A kit under
+`$PDK_ROOT`, and `signoff`, the
 sign-off command. cocotb and the Python packages come from PyPI. Two
 commands set up a fresh machine and run the main job, the settling run of
 the closed loop at the typical corner:
