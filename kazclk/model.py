@@ -66,7 +66,7 @@ class Parameters:
     # DTC
     dtc_tap_s: list                     # model bench, dtc fit: delay from the buffered reference at each tap, fine 0
     dtc_fine_lsb_s: float               # model bench, dtc fit: fine code 63 against 0 at taps 3 and 4, over 63
-    dtc_step: int                       # model bench, dtc fit: fine codes per coarse step (logic preset)
+    dtc_step: int                       # model bench, dtc fit: fine codes per coarse step (compared, not written)
     dtc_gain: int                       # model bench, dtc fit: codes per ring period at the target, 4 fraction bits
     dtc_offset: int                     # model bench, dtc fit: code that centres one ring period in the range
 

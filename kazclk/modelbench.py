@@ -8,9 +8,10 @@ phase-domain model needs at the corner of the signoff header, the DTC's
 whole delay table and the DAC's code levels among them, then runs the model
 with the cycle twin of the logic from power-up and from standby, sweeps the
 fractional spur, the low-bit jitter and cold starts over ratios and start
-states, and estimates random jitter from the noise benches. It prints
-cold_lock_us, relock_us, frac_spur_dbc, model_worst_tie_ps, lock_failures
-and rj_ps, and saves the corner's parameters and phase-noise estimate in
+states, and estimates random jitter from the noise benches. The twin holds
+DTC_STEP as the chip does, never the DTC fit's step. It prints
+cold_lock_us, relock_us, frac_spur_dbc, spur_unlocked_words,
+model_worst_tie_ps, lock_failures and rj_ps, and saves the corner's parameters and phase-noise estimate in
 its run folder. With --write it also saves the parameters as JSON for the
 logic bench.
 """
@@ -454,7 +455,7 @@ def _curve_ratio(level, frequency, reference, band_levels):
 def new_loop(parameters, n_integer=N_INTEGER, fraction=FRACTION):
     analog = Analog(parameters, seed=SEED)
     logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=parameters.dtc_gain,
-                      dtc_step=parameters.dtc_step, dtc_offset=parameters.dtc_offset)
+                      dtc_offset=parameters.dtc_offset)
     return analog, logic
 
 
@@ -640,6 +641,7 @@ def run(arguments):
     print(f"cold_c16 = {logic.c16}")
     print(f"cold_c48 = {logic.c48}")
     print(f"cold_dtc_gain = {logic.gain}")
+    print(f"cold_dtc_step = {logic.dtc_step}")
     print(f"calibration_failed = {int(logic.calibration_failed)}")
     if logic.calibration_failed:
         raise BenchError("the calibration failed at N.F = 17.25, so no lock time can be given")
@@ -656,9 +658,7 @@ def run(arguments):
 
     # fractional spur
     spurs = spur.spur_sweep(parameters)
-    for result in spurs:
-        print(f"spur_{result.word:04x}_dbc = {result.dbc:.2f}")
-        print(f"spur_{result.word:04x}_offset_mhz = {result.offset_hz / 1e6:.4f}")
+    spur.print_spurs(spurs)
     simulated += sum(result.cycles for result in spurs)
 
     # low-bit sweep over long locked records
@@ -734,7 +734,8 @@ def run(arguments):
     if slowest is None:
         raise BenchError(f"no lock within {WAKE_CYCLES} cycles of a wake")
     print(f"relock_us = {slowest * T_REF * 1e6:.3f}")
-    print(f"frac_spur_dbc = {max(result.dbc for result in spurs):.2f}")
+    if not spur.unlocked(spurs):
+        print(f"frac_spur_dbc = {spur.worst_spur_of(spurs).dbc:.2f}")
     print(f"rj_ps = {estimate.rj_total_s * 1e12:.3f}")
 
 

@@ -83,7 +83,7 @@ def run_start(parameters, n_integer, fraction, start):
     ratio = n_integer + fraction / 65536
     analog = Analog(parameters, seed=SEED + start)
     logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=parameters.dtc_gain,
-                      dtc_step=parameters.dtc_step, dtc_offset=parameters.dtc_offset)
+                      dtc_offset=parameters.dtc_offset)
     set_start(analog, logic, STARTS[start], ratio)
     logic.start = True
 

@@ -164,6 +164,7 @@ class SpurResult:
     lock_cycle: int
     lock_word: float                    # mean integrator over the record, in fine-word LSB
     cycles: int
+    locked: bool = True                 # False: no lock within LOCK_CYCLES, and no spur
 
 
 @dataclass
@@ -200,11 +201,16 @@ class LowBitResult:
         return max(self.words, key=lambda result: result.tie_s)
 
 
-def start_loop(parameters, fraction):
-    """Cold start of the model and twin at N.F = N_INTEGER + fraction/65536, to lock."""
+def start_loop(parameters, fraction, required=True):
+    """Cold start of the model and twin at N.F = N_INTEGER + fraction/65536, to lock.
+
+    The twin holds DTC_STEP as the chip does, from its reset; the DTC
+    bench's fit of the step is never written. With required False a loop
+    that finds no lock within LOCK_CYCLES returns None as its lock cycle.
+    """
     analog = Analog(parameters, seed=SEED)
     logic = twin.Twin(n_integer=N_INTEGER, fraction=fraction, dtc_gain=parameters.dtc_gain,
-                      dtc_step=parameters.dtc_step, dtc_offset=parameters.dtc_offset)
+                      dtc_offset=parameters.dtc_offset)
     logic.start = True
     for cycle in range(1, LOCK_CYCLES + 1):
         result = analog.cycle(**logic.outputs().as_arguments())
@@ -213,6 +219,8 @@ def start_loop(parameters, fraction):
             raise BenchError(f"the calibration failed at fraction word {fraction:#06x}")
         if logic.lock:
             return analog, logic, cycle
+    if not required:
+        return analog, logic, None
     raise BenchError(f"no lock within {LOCK_CYCLES} cycles at fraction word {fraction:#06x}")
 
 
@@ -242,13 +250,18 @@ def spur_sweep(parameters, words=WORDS):
 
     Every word gets a cold start, so the band search, the DAC search and the
     LMS training of the DTC gain all run at that word, then SETTLE_CYCLES in
-    lock and a record of RECORD_CYCLES.
+    lock and a record of RECORD_CYCLES. A word that finds no lock within
+    LOCK_CYCLES is kept with locked False and no spur.
     """
     results = []
     for word in words:
         if not 0 <= word < 1 << 16 or int(word) != word:
             raise ValueError(f"fraction word {word!r} is not 16 bits")
-        analog, logic, lock_cycle = start_loop(parameters, int(word))
+        analog, logic, lock_cycle = start_loop(parameters, int(word), required=False)
+        if lock_cycle is None:
+            results.append(SpurResult(word=int(word), dbc=math.nan, offset_hz=math.nan, lock_cycle=-1,
+                                      lock_word=math.nan, cycles=analog.cycle_count, locked=False))
+            continue
         label = f"at fraction word {word:#06x}"
         run_locked(analog, logic, SETTLE_CYCLES, label)
         edges, fine = run_locked(analog, logic, RECORD_CYCLES, label)
@@ -393,6 +406,33 @@ def fractional_spurs(parameters, words=WORDS):
     return [(result.word, result.dbc) for result in spur_sweep(parameters, words)]
 
 
+def unlocked(spurs):
+    """Words of a spur sweep that found no lock."""
+    return [result.word for result in spurs if not result.locked]
+
+
+def worst_spur_of(spurs):
+    """The locked word with the largest spur; a sweep with a word that found no lock has none."""
+    if not spurs:
+        raise ValueError("no swept word")
+    missing = unlocked(spurs)
+    if missing:
+        raise BenchError("no lock at fraction words " + ", ".join(f"{word:#06x}" for word in missing))
+    return max(spurs, key=lambda result: result.dbc)
+
+
+def print_spurs(spurs):
+    """Figures of a spur sweep; the worst is left out when a word found no lock."""
+    for result in spurs:
+        if not result.locked:
+            print(f"spur_{result.word:04x}_lock = 0")
+            continue
+        print(f"spur_{result.word:04x}_dbc = {result.dbc:.2f}")
+        print(f"spur_{result.word:04x}_offset_mhz = {result.offset_hz / 1e6:.4f}")
+        print(f"spur_{result.word:04x}_lock_cycle = {result.lock_cycle}")
+    print(f"spur_unlocked_words = {len(unlocked(spurs))}")
+
+
 def low_bit_jitter(parameters):
     return np.array([result.tie_s for result in low_bit_sweep(parameters).low_bits()])
 
@@ -446,16 +486,16 @@ def run(arguments):
     print(f"dtc_table_used = {int(bool(parameters.dtc_table_s))}")
 
     spurs = spur_sweep(parameters, words)
+    print_spurs(spurs)
     for result in spurs:
-        print(f"spur_{result.word:04x}_dbc = {result.dbc:.2f}")
-        print(f"spur_{result.word:04x}_offset_mhz = {result.offset_hz / 1e6:.4f}")
-        print(f"spur_{result.word:04x}_low_bits = {result.lock_word % 64:.1f}")
-    worst = max(spurs, key=lambda result: result.dbc)
+        if result.locked:
+            print(f"spur_{result.word:04x}_low_bits = {result.lock_word % 64:.1f}")
     spur_cycles = sum(result.cycles for result in spurs)
     spur_cpu = cpu_seconds() - start
 
     low = low_bit_sweep(parameters)
     print_low_bits(low)
+    worst = worst_spur_of(spurs)
     print(f"frac_spur_dbc = {worst.dbc:.2f}")
     print(f"frac_spur_word = {worst.word}")
     print(f"frac_spur_offset_mhz = {worst.offset_hz / 1e6:.4f}")

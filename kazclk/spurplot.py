@@ -44,6 +44,7 @@ def draw(path, output):
     parameters = Parameters.load(path)
     low = spur.low_bit_sweep(parameters)
     spurs = spur.spur_sweep(parameters)
+    spur.worst_spur_of(spurs)
     tie = np.array([result.tie_s for result in low.low_bits()]) * 1e12
     if not np.all(np.isfinite(tie)):
         raise BenchError("the low-bit sweep lost lock at a value of the low bits")

@@ -248,6 +248,33 @@ def test_loop_that_cannot_lock_fails():
         spur.fractional_spurs(Parameters(**values), [0x4000])
 
 
+def swept(word, dbc, locked=True):
+    return spur.SpurResult(word=word, dbc=dbc, offset_hz=1e6, lock_cycle=2000 if locked else -1,
+                           lock_word=2048.0, cycles=3000, locked=locked)
+
+
+@pytest.mark.parametrize("first, second", [(-41.0, -33.0), (-33.0, -41.0)])
+def test_worst_spur_in_either_order(first, second):
+    worst = spur.worst_spur_of([swept(0x0400, first), swept(0x8000, second)])
+    assert worst.dbc == -33.0
+
+
+def test_word_without_lock_is_counted_and_leaves_no_worst(capsys):
+    spurs = [swept(0x0400, math.nan, locked=False), swept(0x8000, -41.0)]
+    assert spur.unlocked(spurs) == [0x0400]
+    with pytest.raises(BenchError, match="0x0400"):
+        spur.worst_spur_of(spurs)
+    spur.print_spurs(spurs)
+    printed = capsys.readouterr().out
+    assert "spur_0400_lock = 0" in printed and "spur_unlocked_words = 1" in printed
+    assert "spur_0400_dbc" not in printed
+
+
+def test_empty_spur_sweep_has_no_worst():
+    with pytest.raises(ValueError):
+        spur.worst_spur_of([])
+
+
 def test_plot_of_a_missing_file_fails(tmp_path):
     from kazclk import spurplot
     with pytest.raises(ValueError):
