@@ -5,10 +5,10 @@ kazclk logic registers
 1. Register map
 ===============
 
-The loop logic holds seventeen 16-bit registers on a 5-bit address, 0x00 to
-0x10. A write takes effect on the rising reference edge with reg_we asserted.
+The loop logic holds eighteen 16-bit registers on a 5-bit address, 0x00 to
+0x11. A write takes effect on the rising reference edge with reg_we asserted.
 The read data (reg_rdata) follows reg_addr without a clock. Bits not listed,
-and addresses above 0x10, read as 0, and writes to read-only registers are
+and addresses above 0x11, read as 0, and writes to read-only registers are
 ignored. Every register returns to its reset value on rst_n.
 
 The reset is released through a two-flop synchroniser on the rising
@@ -78,16 +78,19 @@ The registers and their fields are listed in the following table.
    * - 0x6
      - DTC_STEP
      - 6:0
-     - 64
+     - 40
      - RW
-     - Fine loads per coarse DTC tap. 0 and values above 64 act as 64.
+     - Fine loads per coarse DTC tap on the manual path, and the start of the
+       step trim while the sequencer runs (section 3). 0 and values above 64
+       act as 64, and as the trim's start values below 8 act as 8. A user
+       need not write it: the trim sets the step in each closed start.
    * - 0x7
      - DTC_OFFSET
      - 8:0
      - 32
      - RW
      - DTC code at residue FFFF on the manual path. The sequencer ignores it and
-       uses round((8 DTC_STEP - GAIN_USED/16)/2), which centres one ring period
+       uses round((8 STEP_USED - GAIN_USED/16)/2), which centres one ring period
        in the eight taps at any N.F.
    * - 0x8
      - ENABLES
@@ -218,13 +221,26 @@ The registers and their fields are listed in the following table.
      - RW
      - Wake wait for the LDO after its enable, in units of 16 reference
        cycles.
+   * - 0x11
+     - STEP_USED
+     - 6:0
+     - 40
+     - RO
+     - Fine loads per coarse DTC tap in use: the trimmed step while the
+       sequencer runs, DTC_STEP on the manual path.
+   * - 0x11
+     - STEP_TRAINED
+     - 7
+     - 0
+     - RO
+     - The step trim has ended since LMS was last restarted.
 
 2. Manual path
 ==============
 
 While START is 0 the sequencer is idle and the loop is run from registers 0x0
-to 0x9 alone. The loop benches on transistors drive this path. LMS is frozen
-and the DTC gain is DTC_GAIN. The forcing bits of register 0xC reset to 0 and act on
+to 0x9 alone. The loop benches on transistors drive this path. LMS and the
+step trim are frozen, the DTC gain is DTC_GAIN and the step DTC_STEP. The forcing bits of register 0xC reset to 0 and act on
 both paths.
 
 3. Sequencer steps
@@ -299,14 +315,30 @@ The sequencer steps are listed in the following table.
      - LDO on for WAKE_WAIT x 16 cycles (32 at reset), one 16 + 256 count at
        the held code, and a correction of (c256 - 256) x 32 / (c48 - c16)
        codes, in eighths as in step 7, before step 8. A wake from lock keeps
-       the trained gain, so step 8 does not restart LMS. This needs standby to
-       have been entered from step 9 and no write to N_INTEGER or FRACTION
-       since LMS was last restarted, otherwise LMS trains again.
+       the trained gain and step, so step 8 restarts neither LMS nor the step
+       trim. This needs standby to have been entered from step 9 and no write
+       to N_INTEGER or FRACTION since LMS was last restarted, otherwise both
+       train again.
+
+The step trim sets the fine loads per coarse tap (STEP_USED) from the first
+closed cycle of step 9, starting from DTC_STEP. Its slots borrow codes: a
+borrowed code is the same linear code one tap down with the step added to
+its fine load, where the load stays within 63, so it differs from its own
+code by the step less the true tap. A slot waits for a code that can be
+borrowed, and two plain cycles follow each borrowed one. Where a borrowed
+cycle and a plain cycle of the same own tap, one or two cycles apart, got
+different signs, the borrowed cycle's sign moves the step, down when early
+and up when late, by one load for the first 192 cycles and by a quarter
+load for the next 192. The trim then ends, or at once with F = 0, and
+STEP_TRAINED rises. The signs of borrowed cycles are left out of the gear
+and lock sums, as those of training periods are. The trim restarts from the
+step it holds wherever LMS restarts.
 
 LMS training starts on the balanced window of gear 4 that shifts the filter
-to gear 5. A training period on alternate cycles moves the DTC code and the
-divider edge by one ring period where the code stays inside the taps, and the
-sign of a training period steers the gain. Training ends after a balanced
+to gear 5, or on the edge the step trim ends if that comes later. A training
+period on alternate cycles moves the DTC code and the divider edge by one
+ring period where the code stays inside the taps, and the sign of a training
+period steers the gain. Training ends after a balanced
 window of coarse steps (16 LSB), a balanced window of fine steps (2 LSB) and
 no earlier than 512 cycles, and the pattern then stops. From then on each
 cycle whose residue has moved steps the gain by 1/8 LSB, held in three bits

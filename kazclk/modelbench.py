@@ -641,7 +641,7 @@ def run(arguments):
     print(f"cold_c16 = {logic.c16}")
     print(f"cold_c48 = {logic.c48}")
     print(f"cold_dtc_gain = {logic.gain}")
-    print(f"cold_dtc_step = {logic.dtc_step}")
+    print(f"cold_dtc_step = {logic.step_used}")
     print(f"calibration_failed = {int(logic.calibration_failed)}")
     if logic.calibration_failed:
         raise BenchError("the calibration failed at N.F = 17.25, so no lock time can be given")

@@ -54,6 +54,17 @@ LMS_BALANCE    = 8
 LMS_MINIMUM    = 512
 
 # -----------------------------------------------------------------------------
+# Step trim: fine loads per coarse tap, with STEP_BITS below the load
+# -----------------------------------------------------------------------------
+STEP_BITS      = 6
+STEP_STAGES    = ((128, 64), (256, 16), (384, 4))   # cycles of the trim before which a vote moves it so far
+STEP_CYCLES    = STEP_STAGES[-1][0]
+STEP_RESET     = 40                     # reset of DTC_STEP, the start of the trim
+STEP_REACH     = 8                      # cycles a plain code may lie from a borrowed one
+STEP_LOWEST    = 8 << STEP_BITS         # the DTC fit's own range, 8 to 64 loads
+STEP_HIGHEST   = (64 << STEP_BITS) - 1
+
+# -----------------------------------------------------------------------------
 # PI filter and modulator
 # -----------------------------------------------------------------------------
 INTEGRAL_LOW  = 16 << 6
@@ -145,8 +156,12 @@ def divisor_of(step):
     return 64 if step == 0 or step > 64 else step
 
 
-def dtc_code(run, residue, gain, step, offset, slot=False):
-    """Coarse tap, fine load and training period for a residue, as dtc_map computes them."""
+def dtc_code(run, residue, gain, step, offset, slot=False, borrow=False):
+    """Coarse tap, fine load, training period and borrow for a residue, as dtc_map computes them.
+
+    A training slot with borrow set takes the same linear code one tap down
+    with the fine load raised by the step, where the fine bank reaches it.
+    """
     divisor = divisor_of(step)
     complement = (~residue & 0xFFFF) if run else 0
     product = gain * complement
@@ -154,13 +169,22 @@ def dtc_code(run, residue, gain, step, offset, slot=False):
     later = signed(offset + signed((signed(product + (gain << 16), 31) + 0x80000) >> 20, 12), 12)
     earlier = signed(offset + signed((signed(product - (gain << 16), 31) + 0x80000) >> 20, 12), 12)
     period = 0
-    if slot and run and residue >> 15 and wrap(later, 12) < 8 * divisor:
+    if slot and run and not borrow and residue >> 15 and wrap(later, 12) < 8 * divisor:
         period, linear = 1, wrap(later, 11)
-    elif slot and run and not residue >> 15 and earlier >= 0:
+    elif slot and run and not borrow and not residue >> 15 and earlier >= 0:
         period, linear = -1, wrap(earlier, 11)
     if linear >= 8 * divisor:
-        return 7, divisor - 1, period
-    return linear // divisor, wrap(linear % divisor, 6), period
+        return 7, divisor - 1, period, False
+    tap, load = linear // divisor, wrap(linear % divisor, 6)
+    if slot and run and borrow and tap >= 1 and load + divisor <= 63:
+        return tap - 1, load + divisor, period, True
+    return tap, load, period, False
+
+
+def step_start(step):
+    """Trim at the start, from DTC_STEP: 0 and values above 64 act as 64, and those below 8 as 8."""
+    load = 64 if step == 0 or step > 64 else max(step, 8)
+    return min(load << STEP_BITS, STEP_HIGHEST)
 
 
 def centred_offset(gain, step):
@@ -379,7 +403,7 @@ class Twin:
     set as attributes hold from the next edge on.
     """
 
-    def __init__(self, n_integer=17, fraction=0x4000, dtc_gain=2650, dtc_step=64, dtc_offset=32,
+    def __init__(self, n_integer=17, fraction=0x4000, dtc_gain=2650, dtc_step=STEP_RESET, dtc_offset=32,
                  ldo_wait=LDO_WAIT, wake_wait=WAKE_WAIT):
         # registers
         self.close = 0
@@ -432,6 +456,13 @@ class Twin:
         self.period_last = 0
         self.div_p = 17
         self.coarse = self.fine = 0
+        # step trim: the own tap and borrow of the code on the pins, those of
+        # the aligned cycle and the STEP_REACH cycles before it, and the signs
+        # of those cycles
+        self.tap_delay, self.borrow_delay = 0, False
+        self.taps = [0] * (STEP_REACH + 1)
+        self.borrows = [False] * (STEP_REACH + 1)
+        self.early_before = [0] * STEP_REACH
         self.slot = False
         self.residue_delay = self.residue_aligned = 0
         self.period_delay = self.period_aligned = 0
@@ -453,6 +484,11 @@ class Twin:
         self.train_count = 0
         self.trained = False
         self.acquired = False
+
+        # step trim
+        self.step_track = step_start(dtc_step)
+        self.step_cycles = 0
+        self.step_trained = False
 
         # lock detector
         self.lock_timer = 0
@@ -500,6 +536,16 @@ class Twin:
     def training(self):
         return self._adapt() and not self.trained and self.fraction != 0
 
+    @property
+    def step_training(self):
+        """The step trim runs in the sequencer's track step until it has trained."""
+        return self.automatic and self.state == TRACK and not self.step_trained and self.fraction != 0
+
+    @property
+    def step_used(self):
+        """Trained fine loads per coarse tap, the trim rounded to a whole load."""
+        return (self.step_track + (1 << (STEP_BITS - 1))) >> STEP_BITS
+
     def _sequence_outputs(self):
         """enables, hold_dac, divider_run, fraction_run, close of the sequencer."""
         state = self.state
@@ -524,8 +570,11 @@ class Twin:
     def _dtc_gain(self):
         return self.gain if self.automatic and not self.force_gain else self.gain_manual
 
+    def _dtc_step(self):
+        return self.step_used if self.automatic else self.dtc_step
+
     def _offset(self):
-        return centred_offset(self._dtc_gain(), self.dtc_step) if self.automatic else self.dtc_offset
+        return centred_offset(self._dtc_gain(), self._dtc_step()) if self.automatic else self.dtc_offset
 
     def _preset(self):
         if not self.automatic:
@@ -533,15 +582,15 @@ class Twin:
         return (self.code << 6) + (self.trim if self.state in (RESTART, TRACK) else 0)
 
     def _map(self):
-        return dtc_code(self._close(), self.accumulator, self._dtc_gain(), self.dtc_step, self._offset(),
-                        self.slot)
+        return dtc_code(self._close(), self.accumulator, self._dtc_gain(), self._dtc_step(), self._offset(),
+                        self.slot, self.step_training)
 
     def _acquire(self):
         """LMS restart: a hand-over after a search, or after a ratio written since the last restart."""
         return self.state == RESTART and not (self.resume and not self.retrain)
 
     def _adapt(self):
-        return self.state == TRACK and self.acquired and not self.force_gain
+        return self.state == TRACK and self.acquired and not self.force_gain and self.step_trained
 
     def _gear_hold(self):
         if self.force_gear:
@@ -581,10 +630,10 @@ class Twin:
         _, _, divider_run, fraction_run, _ = self._sequence_outputs()
         close = self._close()
         track = self.state == TRACK
-        coarse, fine, period = self._map()
+        coarse, fine, period, borrowed = self._map()
         preset = self._preset()
         word_up, word_down, _, _ = self.filter.candidates(self.active, preset)
-        skip = self.period_aligned != 0
+        skip = self.period_aligned != 0 or self.borrows[0]
         settled = self.filter.settled(close, self.active, early, automatic, skip)
         gear_hold = self._gear_hold()
         integral_word = self.filter.integral >> 6
@@ -636,6 +685,35 @@ class Twin:
                             trained = True
                 else:
                     lms_count, lms_sum = self.lms_count + 1, sum_next
+
+        # step trim: a borrowed code differs from its own code by the step
+        # less the true tap in fine loads. Where a borrowed and a plain code
+        # of the same own tap, up to STEP_REACH cycles apart, got different
+        # signs, the borrowed one's sign votes: early, too large a step
+        step_track, step_cycles, step_trained = self.step_track, self.step_cycles, self.step_trained
+        step_training = self.step_training
+        vote = 0
+        for back in range(1, STEP_REACH + 1):
+            sign_back = self.early_before[back - 1]
+            if self.borrows[0] != self.borrows[back] and self.taps[0] == self.taps[back] and early != sign_back:
+                vote += -1 if (early if self.borrows[0] else sign_back) else 1
+        pair = step_training and vote != 0
+        step_up = vote > 0
+        if not automatic:
+            step_track = step_start(self.dtc_step)
+            step_cycles, step_trained = 0, False
+        elif acquire:
+            step_cycles, step_trained = 0, False
+        elif track and fraction_zero:
+            step_trained = True
+        elif step_training:
+            step_cycles += 1
+            if self.step_cycles == STEP_CYCLES - 1:
+                step_trained = True
+            if pair:
+                amount = next(size for end, size in STEP_STAGES if self.step_cycles < end)
+                step_track = step_track + amount if step_up else step_track - amount
+                step_track = min(max(step_track, STEP_LOWEST), STEP_HIGHEST)
 
         # lock detector
         count = wrap(self.edges - self.lock_snapshot, 12)
@@ -699,7 +777,12 @@ class Twin:
         run_accumulator = close or fraction_run
         fraction = self.fraction
         total = (self.accumulator if run_accumulator else 0xFFFF) + fraction
-        slot = training and not self.slot
+        # gain training periods alternate with plain cycles; a step slot
+        # waits for a code the fine bank can borrow, then rests a cycle
+        # Gain training periods alternate with plain cycles. A step slot waits
+        # for a code that can be borrowed, and three plain codes follow it.
+        step_slot = not borrowed and not self.borrow_delay and not self.borrows[0]
+        slot = (training and not self.slot) or (step_training and step_slot)
         acquired = False if not track else (
             True if settled and (gear == LAST_GEAR - 1 or self.force_gear) else self.acquired)
         self.filter.step(close, self.active, early, preset, 0 if automatic else self.gear_start, gear_hold,
@@ -710,7 +793,12 @@ class Twin:
         self.residue_delay, self.residue_aligned = self.accumulator, self.residue_delay
         self.period_delay, self.period_aligned = period, self.period_delay
         self.carry_held, self.accumulator, self.period_last = total >> 16, total & 0xFFFF, period
+        self.taps = [self.tap_delay] + self.taps[:-1]
+        self.borrows = [bool(self.borrow_delay)] + self.borrows[:-1]
+        self.early_before = [early] + self.early_before[:-1]
+        self.tap_delay, self.borrow_delay = coarse + int(borrowed), borrowed
         self.coarse, self.fine, self.slot, self.acquired = coarse, fine, slot, acquired
+        self.step_track, self.step_cycles, self.step_trained = step_track, step_cycles, step_trained
         self.div_rst, self.active = not (close or divider_run), close
         self.fine_word = word_down if early else word_up
         self.gain, self.gain_low, self.residue_last, self.still = gain, gain_low, residue, still

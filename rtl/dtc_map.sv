@@ -12,9 +12,12 @@ module dtc_map (
   input  logic [6:0]  step,
   input  logic [8:0]  offset,
   input  logic        slot,
+  input  logic        borrow,
   output logic signed [1:0] period,
+  output logic        borrow_now,
   output logic [2:0]  coarse,
-  output logic [5:0]  fine
+  output logic [5:0]  fine,
+  output logic        borrowed
 );
 
   logic [15:0] complement;
@@ -30,6 +33,7 @@ module dtc_map (
   logic [10:0] remainder_2, remainder_1;
   logic [5:0]  remainder_0;
   logic [5:0]  load;
+  logic [6:0]  raised;
 
   // ---------------------------------------------------------------- linear code
   // gain carries 4 fraction bits and the residue 16, so the product is scaled
@@ -54,10 +58,10 @@ module dtc_map (
   always_comb begin
     period      = 2'sd0;
     linear_used = linear;
-    if (slot && run && upper && fits_later) begin
+    if (slot && run && !borrow && upper && fits_later) begin
       period      = 2'sd1;
       linear_used = 11'(linear_later);
-    end else if (slot && run && !upper && fits_earlier) begin
+    end else if (slot && run && !borrow && !upper && fits_earlier) begin
       period      = -2'sd1;
       linear_used = 11'(linear_earlier);
     end
@@ -75,17 +79,25 @@ module dtc_map (
   assign quotient[0]  = remainder_1 >= 11'(divisor);
   assign remainder_0  = 6'(quotient[0] ? remainder_1 - 11'(divisor) : remainder_1);
 
-  assign tap  = saturated ? 3'd7 : quotient;
-  assign load = saturated ? 6'(divisor - 7'd1) : remainder_0;
+  // ---------------------------------------------------------------- borrow
+  // In a slot of the step trim the same linear code is taken one tap down
+  // with the step added to the fine load, where the fine bank reaches it.
+  assign raised     = {1'b0, remainder_0} + divisor;
+  assign borrow_now = slot && run && borrow && !saturated && quotient != 3'd0 && raised <= 7'd63;
+
+  assign tap  = saturated ? 3'd7 : borrow_now ? quotient - 3'd1 : quotient;
+  assign load = saturated ? 6'(divisor - 7'd1) : borrow_now ? raised[5:0] : remainder_0;
 
   // ---------------------------------------------------------------- output
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      coarse <= 3'd0;
-      fine   <= 6'd0;
+      coarse   <= 3'd0;
+      fine     <= 6'd0;
+      borrowed <= 1'b0;
     end else begin
-      coarse <= tap;
-      fine   <= load;
+      coarse   <= tap;
+      fine     <= load;
+      borrowed <= borrow_now;
     end
   end
 

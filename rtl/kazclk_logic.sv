@@ -38,7 +38,8 @@ module kazclk_logic (
   logic [15:0] fraction, residue;
   logic [11:0] preset_word, word_up, word_down;
   logic [12:0] dtc_gain;
-  logic [6:0]  dtc_step;
+  logic [6:0]  dtc_step, step_used, trim_step;
+  logic        step_training, step_trained, borrow_now, borrowed, borrow_aligned;
   logic [8:0]  dtc_offset;
   logic [4:0]  enables;
   logic [2:0]  gear_start;
@@ -96,6 +97,7 @@ module kazclk_logic (
     .forced_gear     (forced_gear),
     .status          (status),
     .gain_status     (dtc_gain),
+    .step_status     ({step_trained, step_used}),
     .sequence_status (sequence_status)
   );
 
@@ -166,6 +168,7 @@ module kazclk_logic (
   assign band        = automatic_mode ? sequence_band    : band_manual;
   assign preset_word = automatic_mode ? sequence_preset : preset_manual;
   assign dtc_gain    = (automatic_mode && !force_gain) ? lms_gain : gain_manual;
+  assign step_used   = automatic_mode ? trim_step : dtc_step;
   assign cal_fail    = parked;
 
   assign {en_dtc, en_ring, en_dac, en_ldo, en_bias} = enables;
@@ -202,17 +205,19 @@ module kazclk_logic (
   logic signed [13:0] centre_twice;
   logic [8:0]        centred_offset, offset_used;
 
-  assign divisor        = (dtc_step == 7'd0 || dtc_step > 7'd64) ? 7'd64 : dtc_step;
+  assign divisor        = (step_used == 7'd0 || step_used > 7'd64) ? 7'd64 : step_used;
   assign centre_twice   = 14'sd16 + $signed({divisor, 7'd0}) - $signed({1'b0, dtc_gain});
   assign centred_offset = centre_twice < 14'sd0 ? 9'd0 : 9'(centre_twice >>> 5);
   assign offset_used    = automatic_mode ? centred_offset : dtc_offset;
 
-  // Training periods go on alternate cycles, so that each is undone by the next.
+  // Training periods go on alternate cycles, so that each is undone by the
+  // next. A slot of the step trim waits for a code that can be borrowed,
+  // and three plain codes follow each borrowed one.
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n)
       slot <= 1'b0;
     else
-      slot <= pattern & ~slot;
+      slot <= (pattern & ~slot) | (step_training & ~borrow_now & ~borrowed & ~borrow_aligned);
   end
 
   accumulator u_accumulator (
@@ -232,12 +237,35 @@ module kazclk_logic (
     .run     (close),
     .residue (residue),
     .gain    (dtc_gain),
-    .step    (dtc_step),
-    .offset  (offset_used),
-    .slot    (slot),
-    .period  (period),
-    .coarse  (dtc_c),
-    .fine    (dtc_f)
+    .step       (step_used),
+    .offset     (offset_used),
+    .slot       (slot),
+    .borrow     (step_training),
+    .period     (period),
+    .borrow_now (borrow_now),
+    .coarse     (dtc_c),
+    .fine       (dtc_f),
+    .borrowed   (borrowed)
+  );
+
+  // ---------------------------------------------------------------- step trim
+  // The step trims from the loop's first closed cycle, and the gain's
+  // training waits for it. A wake that keeps the gain keeps the step too.
+  step_trim u_step_trim (
+    .clk            (clk_ref),
+    .rst_n          (reset_n),
+    .load           (!automatic_mode),
+    .start_step     (dtc_step),
+    .restart        (acquire),
+    .run            (track),
+    .fraction_zero  (fraction == 16'd0),
+    .early          (early),
+    .borrowed       (borrowed),
+    .coarse         (dtc_c),
+    .step           (trim_step),
+    .training       (step_training),
+    .trained        (step_trained),
+    .borrow_aligned (borrow_aligned)
   );
 
   // ---------------------------------------------------------------- gain trim
@@ -282,7 +310,7 @@ module kazclk_logic (
     .load          (!automatic_mode || force_gain),
     .start_gain    (gain_manual),
     .restart       (acquire),
-    .adapt         (track && acquired && !force_gain),
+    .adapt         (track && acquired && !force_gain && step_trained),
     .fraction_zero (fraction == 16'd0),
     .early         (early),
     .residue       (residue_aligned),
@@ -299,7 +327,7 @@ module kazclk_logic (
   logic [2:0] gear_hold;
   logic       skip;
 
-  assign skip = period_aligned != 2'sd0;
+  assign skip = period_aligned != 2'sd0 || borrow_aligned;
 
   always_comb begin
     if (force_gear)

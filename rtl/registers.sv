@@ -35,6 +35,7 @@ module registers (
 
   input  logic [15:0] status,
   input  logic [12:0] gain_status,
+  input  logic [7:0]  step_status,
   input  logic [15:0] sequence_status
 );
 
@@ -56,6 +57,7 @@ module registers (
   localparam logic [4:0] ADDR_GAIN_IN  = 5'h0E;
   localparam logic [4:0] ADDR_SEQUENCE = 5'h0F;
   localparam logic [4:0] ADDR_WAKE     = 5'h10;
+  localparam logic [4:0] ADDR_STEP_IN  = 5'h11;
 
   // ---------------------------------------------------------------- waits
   // Reset values of the waits, in units of 16 reference cycles: 3.2 us for
@@ -74,7 +76,7 @@ module registers (
       band        <= 4'd8;
       preset_word <= 12'd2048;
       dtc_gain    <= 13'd2650;
-      dtc_step    <= 7'd64;
+      dtc_step    <= 7'd40;
       dtc_offset  <= 9'd32;
       enables     <= 5'b00000;
       gear_start  <= 3'd0;
@@ -133,6 +135,7 @@ module registers (
       ADDR_GAIN_IN:  read_data = {3'd0, gain_status};
       ADDR_SEQUENCE: read_data = sequence_status;
       ADDR_WAKE:     read_data = {8'd0, wake_wait};
+      ADDR_STEP_IN:  read_data = {8'd0, step_status};
       default:       read_data = 16'd0;
     endcase
   end

@@ -89,7 +89,7 @@ def test_linear_codes_match_the_twin():
     for gain, step, offset in [(3232, 36, 43), (2180, 29, 25), (4871, 44, 24), (3000, 64, 100)]:
         linear, taps, fines = dtcbench.linear_codes(residues, gain, step, offset)
         for residue, tap, fine in zip(residues, taps, fines):
-            assert (tap, fine, 0) == twin.dtc_code(True, int(residue), gain, step, offset)
+            assert (tap, fine, 0, False) == twin.dtc_code(True, int(residue), gain, step, offset)
 
 
 @pytest.mark.parametrize("table", [

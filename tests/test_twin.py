@@ -5,6 +5,7 @@ import functools
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kazclk import twin
@@ -79,19 +80,123 @@ def test_serial_ratio_rounds_and_takes_twenty_cycles(numerator, denominator, exp
 
 
 def test_dtc_code_open_and_saturated():
-    assert twin.dtc_code(False, 0x1234, 1855, 40, 73) == (1, 33, 0)
-    assert twin.dtc_code(True, 0x0000, 8191, 40, 73) == (7, 39, 0)
+    assert twin.dtc_code(False, 0x1234, 1855, 40, 73) == (1, 33, 0, False)
+    assert twin.dtc_code(True, 0x0000, 8191, 40, 73) == (7, 39, 0, False)
     # complement 0x8000 with gain 1600: 1600 / 32 codes
-    assert twin.dtc_code(True, 0x7FFF, 1600, 40, 0) == (1, 10, 0)
+    assert twin.dtc_code(True, 0x7FFF, 1600, 40, 0) == (1, 10, 0, False)
 
 
 def test_training_slot_moves_one_ring_period_inside_the_taps():
     # gain 1600 is 100 codes a period; residue FFFF maps to the offset
-    assert twin.dtc_code(True, 0xFFFF, 1600, 40, 0, slot=True) == (2, 20, 1)
-    assert twin.dtc_code(True, 0x0000, 1600, 40, 0, slot=False) == (2, 20, 0)
-    assert twin.dtc_code(True, 0x0000, 1600, 40, 0, slot=True) == (0, 0, -1)
+    assert twin.dtc_code(True, 0xFFFF, 1600, 40, 0, slot=True) == (2, 20, 1, False)
+    assert twin.dtc_code(True, 0x0000, 1600, 40, 0, slot=False) == (2, 20, 0, False)
+    assert twin.dtc_code(True, 0x0000, 1600, 40, 0, slot=True) == (0, 0, -1, False)
     # 300 + 100 codes would leave the eight taps of 40, so the slot is skipped
-    assert twin.dtc_code(True, 0x8000, 1600, 40, 250, slot=True) == (7, 20, 0)
+    assert twin.dtc_code(True, 0x8000, 1600, 40, 250, slot=True) == (7, 20, 0, False)
+
+
+def test_borrow_takes_the_same_code_one_tap_down():
+    # residue FFFF maps to the offset: 90 codes at step 40 are tap 2, load 10
+    assert twin.dtc_code(True, 0xFFFF, 1600, 40, 90, slot=True, borrow=True) == (1, 50, 0, True)
+    assert twin.dtc_code(True, 0xFFFF, 1600, 40, 90, slot=False, borrow=True) == (2, 10, 0, False)
+    # load 30 + 40 passes the fine bank's 63, and tap 0 has no tap below
+    assert twin.dtc_code(True, 0xFFFF, 1600, 40, 110, slot=True, borrow=True) == (2, 30, 0, False)
+    assert twin.dtc_code(True, 0xFFFF, 1600, 40, 20, slot=True, borrow=True) == (0, 20, 0, False)
+    # a slot of the step trim is no training period
+    assert twin.dtc_code(True, 0x0000, 1600, 40, 0, slot=True, borrow=True)[2] == 0
+
+
+@pytest.mark.parametrize("step, expected", [(40, 40 << 6), (0, (64 << 6) - 1), (100, (64 << 6) - 1), (3, 8 << 6)])
+def test_step_start_from_the_register(step, expected):
+    assert twin.step_start(step) == expected
+
+
+def trimming(dtc_step=40):
+    """A twin in its first closed cycle at N.F = 17.25, with the step trim running."""
+    logic = twin.Twin(dtc_step=dtc_step)
+    logic.start, logic.state = 1, twin.TRACK
+    assert logic.step_training
+    return logic
+
+
+def history(logic, borrowed_now, back, before, tap=3):
+    """The aligned cycle borrowed or plain, the cycle back cycles before it the other, all of one own tap."""
+    depth = twin.STEP_REACH + 1
+    logic.borrows = [borrowed_now] * depth
+    logic.borrows[back] = not borrowed_now
+    logic.taps = [tap] * depth
+    logic.early_before = [before] * twin.STEP_REACH
+
+
+@pytest.mark.parametrize("borrowed_early, plain_early, change", [(1, 0, -1), (0, 1, 1)])
+@pytest.mark.parametrize("back", [1, 2, twin.STEP_REACH])
+def test_step_vote_follows_the_borrowed_sign(borrowed_early, plain_early, change, back):
+    """Early on a borrowed code means too large a step, in either order of the two cycles."""
+    for borrowed_now in (True, False):
+        logic = trimming()
+        now, before = (borrowed_early, plain_early) if borrowed_now else (plain_early, borrowed_early)
+        history(logic, borrowed_now, back, before)
+        # the cycles other than the pair share the aligned cycle's borrow, so only the pair votes
+        logic.early_before = [now] * twin.STEP_REACH
+        logic.early_before[back - 1] = before
+        start = logic.step_track
+        logic._fall(now)
+        logic._rise()
+        assert logic.step_track - start == change * twin.STEP_STAGES[0][1]
+
+
+@pytest.mark.parametrize("tap, signs", [(2, 1), (3, 0)])
+def test_step_vote_needs_one_own_tap_and_different_signs(tap, signs):
+    logic = trimming()
+    history(logic, True, 1, signs)
+    logic.taps[1] = tap
+    start = logic.step_track
+    logic._fall(0)
+    logic._rise()
+    assert logic.step_track == start
+
+
+def test_step_trim_takes_smaller_steps_then_ends_after_its_cycles():
+    moves = []
+    for (end, size) in twin.STEP_STAGES:
+        logic = trimming()
+        logic.step_cycles = end - 1
+        history(logic, True, 1, 1)
+        logic.early_before = [0] * twin.STEP_REACH
+        logic.early_before[0] = 1
+        start = logic.step_track
+        logic._fall(0)
+        logic._rise()
+        moves.append(logic.step_track - start)
+    assert moves == [size for _, size in twin.STEP_STAGES] == [64, 16, 4]
+    assert logic.step_trained and not logic.step_training
+
+
+@functools.lru_cache(maxsize=None)
+def trimmed(fraction, dtc_step):
+    """Step, trained flag, lock cycle and the table's tap in fine loads after a model cold start at N = 17."""
+    parameters = Parameters.load(Path(twin.__file__).parent / "params_tt.json")
+    analog = Analog(parameters, seed=1)
+    logic = twin.Twin(n_integer=17, fraction=fraction, dtc_gain=parameters.dtc_gain, dtc_step=dtc_step,
+                      dtc_offset=parameters.dtc_offset)
+    logic.start = 1
+    for cycle in range(1, 6000):
+        result = analog.cycle(**logic.outputs().as_arguments())
+        logic.step(result.early, len(result.divider_edges))
+        if logic.lock:
+            break
+    table = np.array(parameters.dtc_table_s)
+    tap = float(np.mean(np.diff(table[:, 0])) / parameters.dtc_fine_lsb_s)
+    return logic.step_used, logic.step_trained, logic.lock, tap
+
+
+@pytest.mark.parametrize("dtc_step", [twin.STEP_RESET, 26, 46])
+@pytest.mark.parametrize("fraction", [0x0400, 0xFC00])
+def test_step_trim_finds_the_tap_from_either_side(fraction, dtc_step):
+    """From the reset and from starts below and above, near-integer words lock within two loads of the table's tap."""
+    step, trained, locked, tap = trimmed(fraction, dtc_step)
+    assert trained and locked
+    assert abs(step - tap) <= 2.0
 
 
 def test_centred_offset_from_the_gain():
@@ -378,8 +483,8 @@ def closed_loop(gain, until=lambda logic: logic.lock, extra=0, limit=8000, n_int
     values = json.loads(CASE.read_text())["parameters"]
     parameters = Parameters(**values)
     analog = Analog(parameters)
-    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=gain, dtc_step=parameters.dtc_step,
-                      dtc_offset=parameters.dtc_offset, ldo_wait=cold_wait(parameters))
+    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=gain, dtc_offset=parameters.dtc_offset,
+                      ldo_wait=cold_wait(parameters))
     logic.start = 1
     for _ in range(limit):
         advance(logic, analog)
@@ -406,8 +511,7 @@ def cold_events(gain):
     values = json.loads(CASE.read_text())["parameters"]
     parameters = Parameters(**values)
     analog = Analog(parameters)
-    logic = twin.Twin(dtc_gain=gain, dtc_step=parameters.dtc_step, dtc_offset=parameters.dtc_offset,
-                      ldo_wait=cold_wait(parameters))
+    logic = twin.Twin(dtc_gain=gain, dtc_offset=parameters.dtc_offset, ldo_wait=cold_wait(parameters))
     logic.start = 1
     marks = {"untrained_lock": 0}
     for _ in range(8000):
@@ -418,6 +522,8 @@ def cold_events(gain):
             marks.setdefault(f"gear {logic.filter.gear}", cycle)
         if logic.state == twin.TRACK and logic._adapt():
             marks.setdefault("adapt", cycle)
+        if logic.step_trained:
+            marks.setdefault("step trained", cycle)
         if logic.lock and not logic.trained:
             marks["untrained_lock"] += 1
         if logic.lock:
@@ -457,11 +563,12 @@ def test_lock_waits_for_training(start):
 
 @pytest.mark.parametrize("start", [1484, 1855, 2226])
 def test_training_starts_after_the_last_gear_but_one(start):
-    # The balanced window of gear 4 that starts training also shifts the
-    # filter to the last gear, on the same edge.
+    # The balanced window of gear 4 that shifts the filter to the last gear
+    # starts training on the same edge, unless the step trim is still
+    # running; then training starts on the edge the trim ends.
     _, _, events, marks = cold_events(start)
     marks = dict(marks)
-    assert marks["adapt"] == marks[f"gear {twin.LAST_GEAR}"]
+    assert marks["adapt"] == max(marks[f"gear {twin.LAST_GEAR}"], marks["step trained"])
     assert marks[f"gear {twin.LAST_GEAR - 1}"] < marks["adapt"]
 
 

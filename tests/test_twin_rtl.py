@@ -34,7 +34,8 @@ FINE_WORDS = 64                         # fine words compared after each lock
 MOST_EDGES = 4                          # divider edges the testbench can fit in a cycle
 
 FIELDS = ("state", "band", "code", "c16", "c48", "gain", "trained", "lock", "gear", "fine_word", "div_p",
-          "div_rst", "dtc_c", "dtc_f", "dac_d", "dac_dith", "enables", "cal_fail", "integral_word")
+          "div_rst", "dtc_c", "dtc_f", "dac_d", "dac_dith", "enables", "cal_fail", "integral_word", "step",
+          "step_trained")
 
 
 # -----------------------------------------------------------------------------
@@ -51,7 +52,7 @@ def twin_row(logic):
     return (logic.state, pins.band, logic.code, logic.c16, logic.c48, logic.gain, int(logic.trained),
             int(logic.lock), logic.filter.gear, logic.fine_word, pins.modulus, int(pins.divider_reset),
             pins.dtc_coarse, pins.dtc_fine, pins.dac_code, pins.dither, enables, int(logic.calibration_failed),
-            logic.filter.integral >> 6)
+            logic.filter.integral >> 6, logic.step_used, int(logic.step_trained))
 
 
 def run_twin():
@@ -62,9 +63,9 @@ def run_twin():
     integer = int(RATIO)
     fraction = round((RATIO - integer) * 65536)
     cold_wait = twin.wait_units(parameters.startup_settle_s, parameters.ref_period_s, twin.LDO_WAIT)
-    writes = {1: (0x2, fraction), 2: (0x1, integer), 3: (0x6, parameters.dtc_step),
-              4: (0x7, parameters.dtc_offset), 5: (0x5, parameters.dtc_gain), 6: (0xB, cold_wait),
-              START_CYCLE: control(start=1)}
+    # DTC_STEP keeps its reset: the step trim sets the step from there.
+    writes = {1: (0x2, fraction), 2: (0x1, integer), 4: (0x7, parameters.dtc_offset),
+              5: (0x5, parameters.dtc_gain), 6: (0xB, cold_wait), START_CYCLE: control(start=1)}
 
     rows, lines = [], []
     phase, phase_cycle, locks = "cold", 0, 0

@@ -83,6 +83,8 @@ STATUS = {
     "loss_count": (0xF, 0, 8),
     "step":       (0xF, 8, 5),
     "gear":       (0xF, 13, 3),
+    "step_used":  (0x11, 0, 7),
+    "step_trained": (0x11, 7, 1),
 }
 
 

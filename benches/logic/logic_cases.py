@@ -5,6 +5,7 @@ import math
 import time
 
 import cocotb
+import numpy as np
 
 from harness import LOCK_WINDOW, PARAMETERS, PORTS, Checks, Harness
 from kazclk.model import Parameters
@@ -41,11 +42,6 @@ def reaching_bands(parameters, ratio, offset_ppm=0.0):
             <= parameters.ring_frequency(band, parameters.vreg_static(CODES[1])) * scale]
 
 
-def centred_offset(parameters, ratio):
-    """DTC offset that centres one ring period in the eight taps, the rule of the dtc_offset parameter."""
-    return round((8 * parameters.dtc_step - right_gain(parameters, ratio) / 16) / 2)
-
-
 async def configure(harness, ratio, gain_scale=1.0):
     # The fraction goes first, so that N = 30 never meets a carry and a
     # modulus of 32 that five bits cannot hold.
@@ -53,8 +49,8 @@ async def configure(harness, ratio, gain_scale=1.0):
     integer, fraction = split(ratio)
     await harness.set_field("fraction", fraction)
     await harness.set_field("n_integer", integer)
-    await harness.set_field("dtc_step", parameters.dtc_step)
-    await harness.set_field("dtc_offset", centred_offset(parameters, ratio))
+    # DTC_STEP and DTC_OFFSET keep their resets: the step trim sets the
+    # step, and the sequencer centres the offset.
     await harness.set_field("dtc_gain", round(right_gain(parameters, ratio) * gain_scale))
     await harness.set_field("ldo_wait", harness.ldo_wait)
 
@@ -397,6 +393,54 @@ async def lock_waits_for_training_near_integer(dut):
         checks.check(f"gain within 5 % of the right one {WINDOW} cycles after lock",
                      abs(gain / right - 1) <= GAIN_TOLERANCE, f"{gain} against {right:.0f}")
     finish(checks, started, **extra)
+
+
+# The step trim starts from DTC_STEP on the loop's first closed cycle and
+# ends before the gain trains. Near an integer ratio the residue walks the
+# taps slowly, and there a step more than a load or two off finds no lock.
+# The two cases start above (the reset) and below the table's tap of about
+# 35 loads.
+async def step_case(dut, name, fraction, start_step):
+    started = time.process_time()
+    ratio = 17 + fraction / 65536
+    harness, checks = await open_case(dut, name, ratio)
+    if start_step is not None:
+        await harness.set_field("dtc_step", start_step)
+    parameters = harness.parameters
+    tap = float(np.mean(np.diff(np.array(parameters.dtc_table_s)[:, 0])) / parameters.dtc_fine_lsb_s)
+    await harness.watch("step_used")
+    await start(harness)
+    waited = await wait_lock(harness, LOCK_LIMIT)
+    checks.check("lock asserted", waited is not None, f"after {waited} cycles" if waited else "none")
+    extra = {"table_tap": round(tap, 2), "lock_cycles": waited}
+    if waited is not None:
+        locked = harness.now()
+        await harness.cycles_pass(WINDOW)
+        read = [(index, harness.watched_field(cycle, "step_used"), harness.watched_field(cycle, "step_trained"))
+                for index, cycle in enumerate(harness.cycles)]
+        read = [(index, step, trained) for index, step, trained in read if step is not None]
+        at_lock = [step for index, step, _ in read if index <= locked]
+        extra["step_at_lock"] = at_lock[-1] if at_lock else None
+        checks.check("step within two loads of the DTC table's tap at lock",
+                     bool(at_lock) and abs(at_lock[-1] - tap) <= 2.0,
+                     f"{at_lock[-1] if at_lock else None} against {tap:.2f}")
+        ended = next((index for index, _, trained in read if trained), None)
+        checks.check("step trim ended before lock", ended is not None and ended < locked,
+                     f"at cycle {ended}, lock at {locked}")
+        after = {step for index, step, _ in read if ended is not None and index >= ended}
+        checks.check("step held once trained", len(after) == 1, f"steps {sorted(after)} after the trim ended")
+        locked_window(harness, checks, locked, ratio)
+    finish(checks, started, **extra)
+
+
+@cocotb.test()
+async def step_trim_from_reset(dut):
+    await step_case(dut, "step_trim_from_reset", 0x0400, None)
+
+
+@cocotb.test()
+async def step_trim_from_below(dut):
+    await step_case(dut, "step_trim_from_below", 0xFC00, 26)
 
 
 # -----------------------------------------------------------------------------

@@ -53,11 +53,12 @@ module twin_case_tb;
     cycle = 0;
     forever begin
       #1;
-      $fwrite(record, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+      $fwrite(record, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
               cycle, dut.u_sequencer.state, band, dut.u_sequencer.code, dut.u_sequencer.c_first,
               dut.u_sequencer.c_second, dut.u_lms.gain, dut.u_lms.trained, lock, gear, fine_word,
               div_p, div_rst, dtc_c, dtc_f, dac_d, dac_dith,
-              {en_dtc, en_ring, en_dac, en_ldo, en_bias}, cal_fail, dut.integral_word);
+              {en_dtc, en_ring, en_dac, en_ldo, en_bias}, cal_fail, dut.integral_word,
+              dut.u_step_trim.step, dut.u_step_trim.trained);
 
       status = $fscanf(stimulus, "%d %d %d %d %d\n", write, address, data, sign, edges);
       if (status != 5)
