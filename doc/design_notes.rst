@@ -3121,6 +3121,114 @@ The twin over 48 wakes at tt (note 6.17) showed the same spread. Relock
 stays pending at ss. The cold lock reads 41.62, 41.62 and 38.42 us in the
 same runs and meets its 50 us at every corner.
 
+6.20 DTC step never trimmed
+--------------------------
+
+The DTC map places a code at tap x DTC_STEP + fine load, and LMS trained
+only the gain. A step that differs from the coarse tap in fine loads leaves
+a jump of the difference at every tap boundary, which near-integer words
+cross slowly. The coarse tap is 35, 28 and 47 fine loads in the DTC fits at
+tt, ss and ff (model bench, schematic DTC, ``signoff sim`` of revision
+0993b69), so no one value serves every corner. Nothing on the chip set the
+register, which reset to 64, and every bench that runs the logic wrote the
+DTC fit's step at its own corner. The model bench now builds the twin with
+DTC_STEP as the chip holds it, and the spur sweep counts words without lock
+(row frac_words_locked). With the reset of 64, ``signoff sim`` of the model
+bench at tt on revision 3346ac7 found no lock within 10,000 cycles at
+0x0400, 0x0C00, 0xF400 and 0xFC00, and frac_spur had no figure. The twin on
+the model parameters of the CI rehearsal of revision 170cae5 (scratch runs)
+found none at 0x0400, 0xF400 and 0xFC00 at ss and at 0x0400, 0x0C00 and
+0xFC00 at ff.
+
+The logic now trims the step itself (``rtl/step_trim.sv``; registers
+document, section 3). A borrowed code is the same linear code one tap down
+with the step added to its fine load, where the load stays within 63. It
+differs from its own code by the step less the true tap, whatever the gain,
+so the trim needs no trained gain. A slot waits for a code that can be
+borrowed, and three plain codes follow each borrowed one. Where a borrowed
+and a plain code of the same own tap, up to eight cycles apart, got
+different signs, the borrowed code's sign votes: early, too large a step.
+The trim runs in the first 384 closed cycles of each start, by one load a
+vote, then a quarter and a sixteenth. LMS training waits for it, and the
+signs of borrowed codes stay out of the gear and lock sums. DTC_STEP resets
+to 40, between the corners' 28 and 47, and is the trim's start.
+
+The attempts before it are listed in the following table (twin and model
+on the parameters of the CI rehearsal of revision 170cae5, spur sweep of
+the 16 default words from a cold start, scratch runs, and the logic bench's
+two hand-overs at N.F = 15.6789 and 12.3456 at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - 1. The sign correlated with the fine load's half of the tap, from
+       the reset of 64
+     - Near-integer words trimmed slowly or not at all (0x0400 reached 50
+       against 35 at tt in 10,000 cycles, no lock), and other words ended
+       5 to 25 loads off, because few codes and an untrained gain leave
+       the two halves unequal.
+   * - 2. Borrowed codes against plain ones one or two cycles apart, from
+       40, by one load and then a quarter
+     - Every word locked at every corner. Most words ended within a load of
+       the fit, 0x4001 three loads off at ss, and the 3- and 5-periodic words
+       at the start. At N.F = 12.3456 neighbouring codes lie in different
+       taps, so the step stayed at 40 and the logic bench read one locked
+       cycle at 50.9 ps; at 15.6789 the slots tipped the gear-1 pull-in
+       past the detector's window and lock was lost.
+   * - 3. A pseudo-random choice of borrowed codes, the sign correlated with
+       the choice; then the same from gear 2 on
+     - Biased by the static error of each residue at 2-valued words
+       (0x7FC0 ended 6 to 7 loads off); from gear 2 on, 0x0C00 never left
+       gear 1 at tt and ss with the step at 40.
+   * - 4. Partners up to eight cycles apart with a pseudo-random choice;
+       votes only on a sign that differs from both plain neighbours; slots
+       only after a change of sign
+     - With the random choice gear 1 moved the step by bursts of votes,
+       0xFC00 ended 6 loads off at ff and 15.6789 lost lock; the isolated
+       flips were too few and the step stayed near 40; with slots only
+       after a change of sign 0xFC00 found no lock at ss.
+   * - 5. As 2 with partners up to eight cycles apart, three plain codes
+       after each borrowed one, and a third stage of a sixteenth (kept)
+     - Every word locks at every corner; the step ends -0.57 to +1.62
+       loads from the table's mean tap at tt and -1.61 to +0.89 at ff, and
+       -0.68 to +2.82 at ss except 0x7FC0 (+8.01); both hand-overs pass.
+
+At 2-valued and 3-valued words the two codes lie in different taps and the
+plain partner of a borrowed code is the same residue two or three cycles on,
+whose static error the loop holds apart until the gain trains; there the
+trim can end off, as at 0x7FC0 at ss, while the word still meets its spur.
+From starts of 24 and 52 instead of 40 some words found no lock (0x4000 at
+ff from 24, 0xFC00 at tt and 0x0400 at ss from 52), so the trim covers about
+12 loads about its start. It does not run in lock, so a drift of the tap
+while locked waits for the next start; neither the ratio at the corner
+crossings nor its drift with temperature in lock was simulated.
+
+In gear 1 of the logic bench's case at N.F = 15.6789 the phase reaches
+3.44 ns against the detector's early window of 3.48 ns (the divider's high
+time) on the revision before the trim, and with the trip point 40 ps later
+the same revision loses lock there (scratch runs of the twin on the logic
+bench's parameters). Any perturbation in gear 1 can tip that case; with the
+kept trim it reaches 3.53 ns and recovers.
+
+With the trim the model bench reads (``signoff sim`` of revision 0993b69,
+model with the schematic DTC's table): the trimmed step at cold start 35, 29
+and 47 against the fits' 35, 28 and 47; no word without lock; frac_spur
+-32.52, -33.27 and -29.27 dBc at tt, ss and ff; cold lock 42.24 us at every
+corner, 2,112 cycles against 2,017 to 2,049 with the fit's step preset. The
+fractional spur at ff stays at word 0x8000, whose 2 MHz tone note 1.10
+describes. Relock reads 17.14, 29.30 and 18.42 us. The wake keeps the step,
+so relock meets the trim only through the loop's state at standby. Over 24
+standby moments 61 cycles apart after the same cold start, relock at ss
+read 17.78 to 29.30 us (median 21.30, 16 above 20 us) with the trim and
+17.78 to 39.54 us (median 20.98, 16 above 20 us) with the fit's step preset
+on revision 3346ac7, and 16.50 to 20.98 and 16.50 to 19.70 us at tt (scratch
+runs on the parameters of the CI rehearsal of revision 170cae5). The count
+of the wake resolves one divider edge, about 1.3 DAC codes (note 6.19), and
+the bench's one standby moment decides where in that spread it reads.
+
 7. Corner benches and the model's rows
 ======================================
 

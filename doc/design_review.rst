@@ -13,10 +13,10 @@ The first closed loop was then reviewed by reading its netlists, benches, logic
 and notes, by a DC sweep of the tuning path against the supply and by a rerun of
 the behavioural bring-up. Its findings R1 to R11 are given in section 2. The
 landing of the corner benches, the logic and the model was reviewed next
-(findings C1 to C5, section 3, and later C6), and the plan revised after it
-once more (findings P1 to P5, section 4). Sections 3 and 4 hold the findings
-that the logic, the model and the benches as built answer (C1 to C6 and P1
-to P5).
+(findings C1 to C5, section 3, and later C6 and C7), and the plan revised
+after it once more (findings P1 to P5, section 4). Sections 3 and 4 hold the
+findings that the logic, the model and the benches as built answer (C1 to C7
+and P1 to P5).
 The last column of each table names the test or run that covers each
 finding, or says that none covers it yet.
 
@@ -451,6 +451,12 @@ built answers are listed in the following table.
      - high
      - Pin div_clk through a clkbuf_2 (design notes 1.10).
      - Rows ``logic_ports_joined`` and ``div_edge_count``.
+   * - C7
+     - DTC_STEP was never set on the chip, and a wrong step leaves
+       near-integer words without lock.
+     - high
+     - The logic trims the step from borrowed codes (design notes 6.20).
+     - Row ``frac_words_locked``; logic bench step cases.
 
 4. Review of the revised plan
 =============================

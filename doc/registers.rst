@@ -240,8 +240,8 @@ The registers and their fields are listed in the following table.
 
 While START is 0 the sequencer is idle and the loop is run from registers 0x0
 to 0x9 alone. The loop benches on transistors drive this path. LMS and the
-step trim are frozen, the DTC gain is DTC_GAIN and the step DTC_STEP. The forcing bits of register 0xC reset to 0 and act on
-both paths.
+step trim are frozen, the DTC gain is DTC_GAIN and the step DTC_STEP. The
+forcing bits of register 0xC reset to 0 and act on both paths.
 
 3. Sequencer steps
 ==================
@@ -325,14 +325,16 @@ closed cycle of step 9, starting from DTC_STEP. Its slots borrow codes: a
 borrowed code is the same linear code one tap down with the step added to
 its fine load, where the load stays within 63, so it differs from its own
 code by the step less the true tap. A slot waits for a code that can be
-borrowed, and two plain cycles follow each borrowed one. Where a borrowed
-cycle and a plain cycle of the same own tap, one or two cycles apart, got
-different signs, the borrowed cycle's sign moves the step, down when early
-and up when late, by one load for the first 192 cycles and by a quarter
-load for the next 192. The trim then ends, or at once with F = 0, and
-STEP_TRAINED rises. The signs of borrowed cycles are left out of the gear
-and lock sums, as those of training periods are. The trim restarts from the
-step it holds wherever LMS restarts.
+borrowed, and three plain codes follow each borrowed one. Where a borrowed
+code and a plain code of the same own tap, up to eight cycles apart, got
+different signs, the borrowed code's sign votes, down when early and up when
+late, and each cycle moves the step by the sign of its votes: one load in
+the trim's first 128 cycles, a quarter load up to cycle 256 and a sixteenth
+up to cycle 384. The step is held in six bits below the load and used
+rounded. The trim then ends, or at once with F = 0, and STEP_TRAINED rises.
+The signs of borrowed codes are left out of the gear and lock sums, as those
+of training periods are. The trim restarts from the step it holds wherever
+LMS restarts.
 
 LMS training starts on the balanced window of gear 4 that shifts the filter
 to gear 5, or on the edge the step trim ends if that comes later. A training
@@ -365,10 +367,11 @@ one edge off, about 5 codes of the move, so the move can be some 10 codes
 off. The wake count measures the error at the moved code and corrects it.
 
 The lengths of a cold start from START and of a wake from STANDBY cleared,
-both at the reset waits, are listed in the following table. The gears, LMS
-training and the lock count vary with the start. The totals are those of
-the model bench at tt on the working tree of 23 December 2026, with the ring
-1 % off at wake (design notes 6.19).
+both at the reset waits, are listed in the following table. The step trim
+takes 384 cycles; the gears, LMS training and the lock count vary with the
+start. The totals are those of the model bench at tt (``signoff sim`` of
+revision 0993b69, model with its twin of the logic), with the ring 1 % off
+at wake (design notes 6.19 and 6.20).
 
 .. list-table::
    :header-rows: 1
@@ -395,12 +398,12 @@ the model bench at tt on the working tree of 23 December 2026, with the ring
    * - Sum before the close
      - 1,213
      - 343
-   * - Gears, LMS training and the lock count, model bench at tt
-     - 868
-     - 578
+   * - Step trim, gears, LMS training and the lock count, model bench at tt
+     - 899
+     - 514
    * - Total, model bench at tt
-     - 2,081 (41.62 us)
-     - 921 (18.42 us)
+     - 2,112 (42.24 us)
+     - 857 (17.14 us)
 
 4. Loop filter
 ==============

@@ -30,8 +30,8 @@ and the divider output out to the logic. The DAC's reference has no path
 from the supply: a flat level times a resistor ratio plus the DAC current into the
 same output resistor. The logic is synthesisable SystemVerilog in `rtl/`. It
 starts the loop itself: bias and LDO waits, a binary band search and a
-counting DAC search by divider-edge counts, LMS training of the DTC gain,
-bang-bang lock through five gears, lock and loss-of-lock detection, and
+counting DAC search by divider-edge counts, a trim of the DTC's step and LMS
+training of the DTC gain, bang-bang lock through five gears, lock and loss-of-lock detection, and
 standby and wake. The register map, the gear table, the modulator and the
 lock rules are given in the logic registers document. The phase-domain model
 (`kazclk/model.py`), its Python twin of the logic (`kazclk/twin.py`), the
@@ -96,6 +96,19 @@ further 16 equal signs of the same run step it back one more gear, down to
 gear 1. After LMS training the DTC gain is steered by 1/8 of its LSB on
 every cycle whose residue moves.
 
+The DTC map places a code at tap x step + fine load, and the step must equal
+the coarse tap in fine loads, which moves with process and temperature (35,
+28 and 47 in the DTC fits at tt, ss and ff). The logic trims it itself in
+the first 384 closed cycles of each start, from DTC_STEP (40 at reset). On
+some cycles it borrows a code: the same linear code one tap down with the
+step added to its fine load, which differs from the code itself by the step
+less the true tap. Where a borrowed code and a plain code of the same tap,
+up to eight cycles apart, got different detector signs, the borrowed code's
+sign moves the step, by one load, then a quarter, then a sixteenth. LMS
+training of the gain waits for the trim, and STEP_USED (0x11) reads the
+step in use. The manual path, which the transistor benches drive, uses
+DTC_STEP as written.
+
 The six high bits of the fine word are the DAC code, and the six low bits L
 drive one extra DAC unit through one second-order modulator. With e1 and e2
 its last two errors, it forms `v = L + floor((3 e1 - e2) / 2)` and turns the
@@ -112,8 +125,9 @@ Lock is asserted when the filter is in the last gear, LMS has trained, a
 256-cycle count of divider edges from the entry into the last gear reads
 256 +-1, and the sign sum of each 64-cycle part of that window lies within
 +-24. LMS training starts on the balanced window of gear 4 that shifts the
-filter to gear 5, and the signs of its training periods stay out of the
-gear and lock sums, so the lock count runs beside training. Lock is lost on a run of equal signs that goes on for 64 signs in
+filter to gear 5, or when the step trim ends if that comes later, and the
+signs of its training periods and of borrowed codes stay out of the gear
+and lock sums, so the lock count runs beside training. Lock is lost on a run of equal signs that goes on for 64 signs in
 gear 1, on a count off by 2 or more, or with the integrator at its clamp. A
 loss restarts the band search and clears the calibrated state, so a standby
 entered during that search wakes through a whole search. In the model a
@@ -232,7 +246,9 @@ the logic, whose cycle-by-cycle agreement with the RTL is tested on one
 shared case, and prints the loop latency and the Ki times D margin of each
 gear. Its cold lock meets 50 us at every corner with the start-up boost and
 the sequence of design notes 6.13 to 6.17. Its relock misses 20 us at ss,
-where the gears after the wake run long (design notes 6.19). Its worst
+where the gears after the wake run long: the wake count resolves one divider
+edge, and over 24 standby moments two in three read above 20 us there
+(design notes 6.19 and 6.20). Its worst
 20-cycle TIE over the long low-bit sweep misses 32 ps at
 every corner (design notes 7.10). The design notes give every block's
 figures, each design failure with its cause and fix, and the CPU time of
