@@ -3746,6 +3746,16 @@ CPU minutes, with the ten samples at 191 to 224 CPU s each against 350 to
 387 s in the rehearsal of revision 5a8b6f8, and its longest run, the run on transistors alone at ff, took 1,892 s
 of 5,400 (35 %).
 
+The rehearsal of revision 170cae5 (the div_clk pin and the 12-cycle still
+reading, notes 1.10 and 5.8) took 3,110 s and 369.5 CPU minutes, its longest
+run the run on transistors alone at ff, 2,568 s of 5,400 (48 %). That of
+revision b393c92, with the step trim of note 6.20 in the co-simulated logic,
+took 3,588 s and 431.0 CPU minutes with nothing else running; the run on
+transistors alone took 2,762 to 2,976 s of 5,400 (51 to 55 %), the settling
+run at ff 1,853 s and the power bench 1,185 s. Those benches drive the
+manual path, on which the trim does nothing, and the share of their growth
+that the larger logic takes in Icarus was not measured.
+
 7.10 Long low-bit sweep
 -----------------------
 
