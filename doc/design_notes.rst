@@ -3228,6 +3228,9 @@ on revision 3346ac7, and 16.50 to 20.98 and 16.50 to 19.70 us at tt (scratch
 runs on the parameters of the CI rehearsal of revision 170cae5). The count
 of the wake resolves one divider edge, about 1.3 DAC codes (note 6.19), and
 the bench's one standby moment decides where in that spread it reads.
+The scratch runs of this note used the model parameters of the CI
+rehearsal of revision 170cae5; the model bench in the rehearsal of revision
+b393c92 fitted the same values in every field at tt, ss and ff.
 
 7. Corner benches and the model's rows
 ======================================
