@@ -226,6 +226,14 @@ class Parameters:
 
     # ------------------------------------------------------------------ derived
     @property
+    def dtc_tap_loads(self):
+        """Mean coarse tap of the DTC table at fine code 0, in fine loads: the step the trim should find."""
+        if not self.dtc_table_s:
+            raise ParameterError("the parameters hold no DTC table")
+        starts = [row[0] for row in self.dtc_table_s]
+        return float(np.mean(np.diff(starts)) / self.dtc_fine_lsb_s)
+
+    @property
     def vreg_unit_v(self):
         return (self.vreg_code59_v - self.vreg_code4_v) / (WINDOW_CODES[1] - WINDOW_CODES[0])
 

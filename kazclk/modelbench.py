@@ -11,8 +11,8 @@ fractional spur, the low-bit jitter and cold starts over ratios and start
 states, and estimates random jitter from the noise benches. The twin holds
 DTC_STEP as the chip does, never the DTC fit's step. It prints
 cold_lock_us, relock_us, frac_spur_dbc, spur_unlocked_words,
-model_worst_tie_ps, lock_failures and rj_ps, and saves the corner's parameters and phase-noise estimate in
-its run folder. With --write it also saves the parameters as JSON for the
+model_worst_tie_ps, lock_failures and rj_ps, and saves the corner's
+parameters and phase-noise estimate in its run folder. With --write it also saves the parameters as JSON for the
 logic bench.
 """
 import copy

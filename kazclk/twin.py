@@ -183,8 +183,7 @@ def dtc_code(run, residue, gain, step, offset, slot=False, borrow=False):
 
 def step_start(step):
     """Trim at the start, from DTC_STEP: 0 and values above 64 act as 64, and those below 8 as 8."""
-    load = 64 if step == 0 or step > 64 else max(step, 8)
-    return min(load << STEP_BITS, STEP_HIGHEST)
+    return min(max(divisor_of(step), 8) << STEP_BITS, STEP_HIGHEST)
 
 
 def centred_offset(gain, step):
@@ -777,8 +776,6 @@ class Twin:
         run_accumulator = close or fraction_run
         fraction = self.fraction
         total = (self.accumulator if run_accumulator else 0xFFFF) + fraction
-        # gain training periods alternate with plain cycles; a step slot
-        # waits for a code the fine bank can borrow, then rests a cycle
         # Gain training periods alternate with plain cycles. A step slot waits
         # for a code that can be borrowed, and three plain codes follow it.
         step_slot = not borrowed and not self.borrow_delay and not self.borrows[0]

@@ -83,6 +83,18 @@ def test_table_replaces_the_linear_law(tmp_path):
     assert Parameters.load(tmp_path / "p.json").dtc_table_s == table
 
 
+def test_table_tap_in_fine_loads():
+    # taps 0.4 ns apart, fine loads of 10 ps the case's own: 40 loads a tap
+    loaded = parameters(dtc_table_s=linear_table(), dtc_fine_lsb_s=10e-12)
+    assert loaded.dtc_tap_loads == pytest.approx(40.0)
+    assert parameters(dtc_table_s=linear_table(), dtc_fine_lsb_s=20e-12).dtc_tap_loads == pytest.approx(20.0)
+
+
+def test_table_tap_without_a_table_fails():
+    with pytest.raises(ParameterError):
+        parameters().dtc_tap_loads
+
+
 def test_table_small_fall_is_accepted():
     table = linear_table()
     table[5][32] = table[5][31] - 4e-12             # 0.4 of a mean step back

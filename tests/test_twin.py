@@ -5,7 +5,6 @@ import functools
 import json
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from kazclk import twin
@@ -185,9 +184,7 @@ def trimmed(fraction, dtc_step):
         logic.step(result.early, len(result.divider_edges))
         if logic.lock:
             break
-    table = np.array(parameters.dtc_table_s)
-    tap = float(np.mean(np.diff(table[:, 0])) / parameters.dtc_fine_lsb_s)
-    return logic.step_used, logic.step_trained, logic.lock, tap
+    return logic.step_used, logic.step_trained, logic.lock, parameters.dtc_tap_loads
 
 
 @pytest.mark.parametrize("dtc_step", [twin.STEP_RESET, 26, 46])

@@ -5,7 +5,6 @@ import math
 import time
 
 import cocotb
-import numpy as np
 
 from harness import LOCK_WINDOW, PARAMETERS, PORTS, Checks, Harness
 from kazclk.model import Parameters
@@ -407,7 +406,7 @@ async def step_case(dut, name, fraction, start_step):
     if start_step is not None:
         await harness.set_field("dtc_step", start_step)
     parameters = harness.parameters
-    tap = float(np.mean(np.diff(np.array(parameters.dtc_table_s)[:, 0])) / parameters.dtc_fine_lsb_s)
+    tap = parameters.dtc_tap_loads
     await harness.watch("step_used")
     await start(harness)
     waited = await wait_lock(harness, LOCK_LIMIT)
