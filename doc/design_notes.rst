@@ -4255,13 +4255,18 @@ At slow_cold the table's taps 3 to 7 step by 884 to 891 ps, and its largest
 step, span and fine LSB come from codes that the register did not take (note
 7.14.2).
 
-The reference buffer, the detector, the output buffer and the ring bench meet
-every target at every crossing. The ring reaches 900 MHz at slow_cold only in
-its fastest band, at 1.242 V on VREG, and its gain there is 0.411 %/mV, twice
-that at ss. Whether the DAC window reaches that level at code 59 is for the
-tuning bench to show. The divider's operating point at
-passives_slow_devices_fast converged by ngspice's transient fallback in 6 of
-its 8 cases, and every period there was counted right.
+The reference buffer, the detector and the output buffer meet every target
+at every crossing. The ring bench meets its targets at every crossing only at
+its own fixed VREG levels of 1.15 and 1.35 V. The ring reaches 900 MHz at
+slow_cold only in its fastest band, at 1.242 V on VREG, and its gain there is
+0.411 %/mV, twice that at ss. The DAC window ends at 1.215 V there (note
+7.14.4), so the ring does not reach 900 MHz at slow_cold. At fast_hot_low
+band 0 reads 484.39 MHz at 1.35 V (ring bench at that crossing, ``signoff
+sim`` on a clone of revision 313eb76, 24 December 2026, schematic), and the
+DAC window starts at 1.355 V there, so the ring does not come down to
+450 MHz. The divider's operating point at passives_slow_devices_fast
+converged by ngspice's transient fallback in 6 of its 8 cases, and every
+period there was counted right.
 
 The CPU time of each run, from the processes that signoff started, is given
 in the following table.
@@ -5037,9 +5042,8 @@ crossings with high resistors give 102 to 111 uA against the 150 uA of the
 plan. The DAC window scales with the same current, as the ring's gain
 spread needs at the three corners. The level itself spans 1.088 to 1.586 V
 over the crossings, because the resistor ratio no longer cancels the
-resistor corner against the devices' corner. Whether the ring reaches its
-targets through that window at the crossings is for the tuning bench,
-which was not run there.
+resistor corner against the devices' corner. Through that window the ring
+misses 900 MHz at slow_cold and 450 MHz at fast_hot_low.
 
 7.14.5 Runs not made at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -163,8 +163,8 @@ schematic block simulations.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| ring_fmin | at most 450 MHz | 262.47 | 272.33 | 265.37 | tuning bench, every band at codes 4 and 59, CI rehearsal of b393c92 (7.1) | schematic |
-| ring_fmax | at least 900 MHz | 1500.76 | 1572.13 | 1504.22 | tuning bench, CI rehearsal of b393c92 (7.1) | schematic |
+| ring_fmin | at most 450 MHz | 262.47 | 272.33 | 265.37 | tuning bench, every band at codes 4 and 59, CI rehearsal of b393c92 (7.1); the range holds at tt, ss and ff and misses 450 MHz at fast_hot_low (pending, crossings:ring_range, 7.14) | schematic |
+| ring_fmax | at least 900 MHz | 1500.76 | 1572.13 | 1504.22 | tuning bench, CI rehearsal of b393c92 (7.1); the range holds at tt, ss and ff and misses 900 MHz at slow_cold (pending, crossings:ring_range, 7.14) | schematic |
 | band_overlap | at least 10 % | 36.25 | 23.47 | 47.29 | tuning bench, CI rehearsal of b393c92 (7.1) | schematic |
 | supply_pushing | at most 30 ppm/mV | 24.90 | 8.33 | 28.86 | tuning bench, CI rehearsal of b393c92 (3.5.9, 7.14.3) | schematic |
 | dtc_span | at least 2.45 ns | 3.625 | 4.418 | 2.978 | DTC bench, all 512 codes, CI rehearsal of b393c92 (7.2, 7.14.2) | schematic |
@@ -178,7 +178,7 @@ schematic block simulations.
 | model_agreement | at most 20 % | 36.70 (pending) | 51.93 (pending) | 36.29 (pending) | settling run against the model driven by its decisions, CI rehearsal of b393c92 (4.14, 7.6) | as lock_typical, and the model |
 | count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of b393c92 (5.1, 5.7) | schematic, whole deck |
 | sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of b393c92 (5.1, 5.7) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 14.99 | 19.12 | 25.07 | run on transistors alone, CI rehearsal of b393c92 (5.1, 5.7) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 14.99 | 19.12 | 25.07 | run on transistors alone, its own 20-cycle window, CI rehearsal of b393c92 (5.1, 5.7); the model's worst window misses 40 ps at tt and ff (47.59 and 58.54 ps, pending, low_bit_jitter, 7.12) | schematic, whole deck |
 | replay_difference | at most 8 ps | 4.79 | 0.48 | 1.02 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of b393c92 (5.1) | schematic and model |
 | ref_spur | at most -32 dBc | -61.01 | -56.06 | -63.73 | run on transistors alone, CI rehearsal of b393c92 (5.1) | schematic, whole deck |
 | frac_spur | at most -30 dBc | -32.52 | -33.27 | -29.27 (pending) | model bench, 16 fraction words from cold starts with the step trim, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of b393c92 (6.11, 6.20, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
