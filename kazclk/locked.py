@@ -659,17 +659,29 @@ def cycle_table(ref_rises, ref_falls, dtc_edges, divider_edges, sign_time, sign_
 
 
 def locked_window(errors, trip, window=LOCK_WINDOW, cycles=TIE_CYCLES):
-    """Index range of the last cycles of the trailing run within window of the trip point.
+    """Edges that bound the last whole cycles of the trailing run within window of the trip point.
 
-    Returns (first, stop) over that many cycles, or None when the trailing
-    locked run is shorter.
+    errors holds one value a reference edge, and a cycle runs from its edge
+    to the next. Returns (first, last), the indices of the window's first
+    and closing edge, cycles apart, when the trailing locked run holds all
+    cycles + 1 of them, else None.
     """
     errors = np.asarray(errors, dtype=float)
     relative = np.where(np.isfinite(errors), errors - trip, math.inf)
     locked = measure.locked_cycles(relative, window)
-    if locked < cycles:
+    if locked < cycles + 1:
         return None
-    return errors.size - cycles, errors.size
+    return errors.size - 1 - cycles, errors.size - 1
+
+
+def window_edges(outputs, start, stop, cycles=TIE_CYCLES):
+    """Output edges from start up to stop, which must be cycles reference periods apart."""
+    if abs(stop - start - cycles * T_REF) > T_REF / 4:
+        raise BenchError(f"the TIE window spans {(stop - start) / T_REF:.2f} reference periods, not {cycles}")
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.size == 0 or outputs[-1] < stop:
+        raise BenchError("the output edges end inside the TIE window")
+    return outputs[(outputs >= start) & (outputs < stop)]
 
 
 # -----------------------------------------------------------------------------
@@ -984,20 +996,22 @@ def report(bench, closed, trip, word):
     # is kept for the plot only.
     table = dict(references=references, errors=errors, early=early)
     if span is None:
-        table["window_cycle"] = references.size - TIE_CYCLES
-        start = references[-TIE_CYCLES]
-        window = outputs[(outputs >= start) & (outputs < start + TIE_CYCLES * T_REF)]
+        if references.size <= TIE_CYCLES:
+            raise BenchError(f"the closed run holds {references.size} reference edges, a window needs {TIE_CYCLES + 1}")
+        table["window_cycle"] = references.size - 1 - TIE_CYCLES
+        start, stop = references[-1 - TIE_CYCLES], references[-1]
+        window = window_edges(outputs, start, stop)
         np.savetxt(closed.folder / "tie_last_cycles.txt", np.column_stack([window, measure.tie(window)]),
                    header="clk_out edge (s), TIE (s), last cycles, no locked window")
         table["window"] = window
         return table
     table["window_cycle"] = first + span[0]
-    start = references[first + span[0]]
-    window = outputs[(outputs >= start) & (outputs < start + TIE_CYCLES * T_REF)]
+    start, stop = references[first + span[0]], references[first + span[1]]
+    window = window_edges(outputs, start, stop)
     table["window"] = window
     print(f"tie_pp_ps = {measure.tie_pp(window) * 1e12:.2f}")
     print(f"ref_spur_dbc = {measure.ref_spur_dbc(window, F_REF):.2f}")
-    toggles = measure.toggles(time, values["xip.dith"], vdd / 2, start, start + TIE_CYCLES * T_REF, 0.05 * vdd)
+    toggles = measure.toggles(time, values["xip.dith"], vdd / 2, start, stop, 0.05 * vdd)
     print(f"dither_toggles = {toggles}")
     np.savetxt(closed.folder / "tie_window.txt", np.column_stack([window, measure.tie(window)]),
                header="clk_out edge (s), TIE (s)")

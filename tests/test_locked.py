@@ -232,25 +232,40 @@ def test_sign_inputs_that_do_not_line_up_fail():
 # Locked window and hand-over
 # -----------------------------------------------------------------------------
 
-def test_locked_window_is_the_last_cycles_about_the_trip_point():
+def test_locked_window_is_the_last_whole_cycles_about_the_trip_point():
     errors = np.full(26, TRIP + 10 * PS)
-    errors[3] = TRIP + 60 * PS
-    assert locked.locked_window(errors, TRIP) == (6, 26)
-    errors[3] = TRIP - 60 * PS
-    assert locked.locked_window(errors, TRIP) == (6, 26)
+    errors[4] = TRIP + 60 * PS
+    assert locked.locked_window(errors, TRIP) == (5, 25)
+    errors[4] = TRIP - 60 * PS
+    assert locked.locked_window(errors, TRIP) == (5, 25)
 
 
 def test_locked_window_too_short_either_side():
     errors = np.full(26, TRIP)
-    errors[8] = TRIP + 51 * PS
+    errors[5] = TRIP + 51 * PS
     assert locked.locked_window(errors, TRIP) is None
-    errors[8] = TRIP - 51 * PS
+    errors[5] = TRIP - 51 * PS
     assert locked.locked_window(errors, TRIP) is None
-    errors[8] = math.nan
+    errors[5] = math.nan
     assert locked.locked_window(errors, TRIP) is None
     errors = np.full(26, 45 * PS)
-    assert locked.locked_window(errors, 0.0) == (6, 26)
+    assert locked.locked_window(errors, 0.0) == (5, 25)
     assert locked.locked_window(errors, -10 * PS) is None
+
+
+def test_window_edges_take_whole_cycles_and_fail_on_a_short_record():
+    outputs = 1e-9 + np.arange(400) * RING
+    window = locked.window_edges(outputs, 10e-9, 10e-9 + 20 * T_REF)
+    assert window.size == 345
+    assert window[0] >= 10e-9 and window[-1] < 10e-9 + 20 * T_REF
+    with pytest.raises(BenchError):
+        locked.window_edges(outputs, 10e-9, 10e-9 + 10 * T_REF)
+    with pytest.raises(BenchError):
+        locked.window_edges(outputs, 10e-9 + 20 * T_REF, 10e-9)
+    with pytest.raises(BenchError):
+        locked.window_edges(outputs[:300], 10e-9, 10e-9 + 20 * T_REF)
+    with pytest.raises(BenchError):
+        locked.window_edges([], 10e-9, 10e-9 + 20 * T_REF)
 
 
 def test_reference_shift_takes_the_first_divider_edge_late_enough():
@@ -591,7 +606,11 @@ def test_report_of_a_clean_closed_run(tmp_path, capsys):
     assert figures["locked_cycles"] == 25
     assert figures["tie_pp_ps"] < 1
     assert figures["dither_toggles"] == 20
-    assert (tmp_path / "tie_window.txt").is_file()
+    window = np.loadtxt(tmp_path / "tie_window.txt", ndmin=2)
+    assert window.shape[0] == 345
+    references = run.edges("ref_clk")
+    assert references[5] <= window[0, 0] < references[5] + RING
+    assert references[25] - RING <= window[-1, 0] < references[25]
 
 
 def test_report_without_a_locked_window_keeps_the_last_cycles_for_the_plot(tmp_path, capsys):
@@ -602,7 +621,7 @@ def test_report_without_a_locked_window_keeps_the_last_cycles_for_the_plot(tmp_p
     assert "tie_pp_ps" not in figures and "ref_spur_dbc" not in figures
     assert not (tmp_path / "tie_window.txt").exists()
     last = np.loadtxt(tmp_path / "tie_last_cycles.txt", ndmin=2)
-    assert last.shape[0] >= 19 * 17 and last.shape[1] == 2
+    assert last.shape == (345, 2)
     assert np.loadtxt(tmp_path / "detector_errors.txt", ndmin=2).shape == (26, 2)
     tieplot.draw(tmp_path, tmp_path / "tie.png", "tt", 235.0)
     assert (tmp_path / "tie.png").stat().st_size > 1000
@@ -713,7 +732,7 @@ def test_replay_record_of_a_closed_run(tmp_path, capsys):
     assert record["closed_from"] == 3
     assert len(record["pins"]) == 3 + table["references"].size
     assert record["pins"][3] == [15, 0, 3, 10, 18] and record["pins"][4][4] == 17
-    assert record["window_cycle"] == table["references"].size - 20
+    assert record["window_cycle"] == table["references"].size - 21
     assert record["run_error_s"][1] == pytest.approx(-8 * PS, abs=0.5 * PS)
     assert record["output_lag_s"] == pytest.approx(60 * PS, abs=2 * PS)
     assert len(record["window_edges_s"]) == table["window"].size
