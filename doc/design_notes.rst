@@ -2381,6 +2381,28 @@ and 25.07 ps (``signoff sim`` at each corner, 24 December 2026, schematic).
 The longer run adds about 200 CPU s a corner, and the bench took 2,366 to
 2,568 CPU s a corner with the three corners side by side.
 
+5.9 TIE window past the end of the closed run
+---------------------------------------------
+
+The bench took its TIE window from the reference edge 20 cycles before the
+last detector error and ran it one reference period past the last reference
+edge. The closed run stops about 11 ns after that edge, so the window held
+337 output edges, not the 345 of 20 cycles at N.F = 17.25, at every corner
+of the CI rehearsal of revision 313eb76. The window is now the last 20 whole
+cycles, from reference edge 5 to edge 25 of the closed run, and all 21
+errors at those edges must be locked. The bench fails when the window is
+not 20 reference periods long, or when the output edges end inside it.
+
+Read from the saved waveforms of that rehearsal, the whole window gives
+20.71, 18.18 and 24.88 ps at tt, ss and ff, where the short window gave
+14.99, 19.12 and 25.07 ps. The earlier whole windows of the same record
+start at closed cycles 1 to 4. At ff they read 39.00, 30.94, 31.10 and
+31.11 ps, and every cycle of the record lies within 50 ps of the trip
+point. ``signoff sim`` of the bench at tt on the revision with the new
+window gave TIE 20.71 ps, the model replay 18.71 ps (difference 2.00 ps,
+4.79 before) and the reference spur -58.28 dBc (-61.01 before). It took
+2,504 CPU s and 125,210 time points (24 December 2026, schematic).
+
 6. Logic and model
 ==================
 
