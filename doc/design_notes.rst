@@ -3781,6 +3781,15 @@ run at ff 1,853 s and the power bench 1,185 s. Those benches drive the
 manual path, on which the trim does nothing, and the share of their growth
 that the larger logic takes in Icarus was not measured.
 
+The rehearsal of revision 313eb76 took 3,470 s and 419.4 CPU minutes, and
+that of revision 678d769 (the TIE window of note 5.9, which changes only the
+reading of the run on transistors alone) 4,210 s and 499.2 CPU minutes,
+both with nothing else running. In the second the run on transistors alone
+took 3,030, 3,131 and 3,345 s of 5,400 at ss, tt and ff (56 to 62 %), the
+settling run at ff 2,092 s and the power bench 1,308 s of 2,400. The same
+simulations took 19 % more CPU time there, and the host's load and clock
+during the two runs were not measured.
+
 7.10 Long low-bit sweep
 -----------------------
 

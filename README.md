@@ -153,49 +153,49 @@ and the DAC's reference running, and re-centres a held code outside 8 to
 Every figure that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending`, which CI prints with its reason. The
 table below gives the figures of `.ci/run` on a fresh clone of revision
-b393c92 with an empty HOME (24 December 2026), which ended SIGNOFF OPEN with
-exit 0 in 3,588 s, every failed item on the pending list, the three planted
-faults caught, a sign-off CPU time of 431.0 minutes, and the run on
-transistors alone at 51 to 55 % of its time-out at each corner. The design
+678d769 with an empty HOME (24 December 2026), which ended SIGNOFF OPEN with
+exit 0 in 4,210 s, every failed item on the pending list, the three planted
+faults caught, a sign-off CPU time of 499.2 minutes, and the run on
+transistors alone at 56 to 62 % of its time-out at each corner. The design
 notes section in brackets gives the setup of each run. No layout has been
 drawn yet, so every figure comes from the schematic or from the model on
 schematic block simulations.
 
 | Row | Limit | tt | ss | ff | Run (design notes section) | Source |
 |---|---|---|---|---|---|---|
-| ring_fmin | at most 450 MHz | 262.47 | 272.33 | 265.37 | tuning bench, every band at codes 4 and 59, CI rehearsal of b393c92 (7.1); the range holds at tt, ss and ff and misses 450 MHz at fast_hot_low (pending, crossings:ring_range, 7.14) | schematic |
-| ring_fmax | at least 900 MHz | 1500.76 | 1572.13 | 1504.22 | tuning bench, CI rehearsal of b393c92 (7.1); the range holds at tt, ss and ff and misses 900 MHz at slow_cold (pending, crossings:ring_range, 7.14) | schematic |
-| band_overlap | at least 10 % | 36.25 | 23.47 | 47.29 | tuning bench, CI rehearsal of b393c92 (7.1) | schematic |
-| supply_pushing | at most 30 ppm/mV | 24.90 | 8.33 | 28.86 | tuning bench, CI rehearsal of b393c92 (3.5.9, 7.14.3) | schematic |
-| dtc_span | at least 2.45 ns | 3.625 | 4.418 | 2.978 | DTC bench, all 512 codes, CI rehearsal of b393c92 (7.2, 7.14.2) | schematic |
-| dtc_fine_cover | at least 1.0 | 1.770 | 2.228 | 1.311 | DTC bench, CI rehearsal of b393c92 (7.14.2) | schematic |
-| dtc_inl | at most 12 ps | 3.56, samples 6.81 to 19.12 (pending) | 6.18 | 6.35 | DTC bench, ten mismatch samples at tt on the mapped codes, CI rehearsal of b393c92 (7.2, 7.14.2) | schematic |
-| dtc_carry_dnl | at most 1.0 LSB | 0.22 | 0.16 | 0.73 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of b393c92 (7.11) | schematic |
-| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, held 2/3 cells, CI rehearsal of b393c92 (3.2, 7.14.1) | schematic |
-| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of b393c92 (3.2, 7.14.1) | schematic |
-| lock_typical | at least 20 locked cycles at tt | 233 | | | settling run, five gears, 360 cycles, CI rehearsal of b393c92 (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
+| ring_fmin | at most 450 MHz | 262.47 | 272.33 | 265.37 | tuning bench, every band at codes 4 and 59, CI rehearsal of 678d769 (7.1); the range holds at tt, ss and ff and misses 450 MHz at fast_hot_low (pending, crossings:ring_range, 7.14) | schematic |
+| ring_fmax | at least 900 MHz | 1500.76 | 1572.13 | 1504.22 | tuning bench, CI rehearsal of 678d769 (7.1); the range holds at tt, ss and ff and misses 900 MHz at slow_cold (pending, crossings:ring_range, 7.14) | schematic |
+| band_overlap | at least 10 % | 36.25 | 23.47 | 47.29 | tuning bench, CI rehearsal of 678d769 (7.1) | schematic |
+| supply_pushing | at most 30 ppm/mV | 24.90 | 8.33 | 28.86 | tuning bench, CI rehearsal of 678d769 (3.5.9, 7.14.3) | schematic |
+| dtc_span | at least 2.45 ns | 3.625 | 4.418 | 2.978 | DTC bench, all 512 codes, CI rehearsal of 678d769 (7.2, 7.14.2) | schematic |
+| dtc_fine_cover | at least 1.0 | 1.770 | 2.228 | 1.311 | DTC bench, CI rehearsal of 678d769 (7.14.2) | schematic |
+| dtc_inl | at most 12 ps | 3.56, samples 6.81 to 19.12 (pending) | 6.18 | 6.35 | DTC bench, ten mismatch samples at tt on the mapped codes, CI rehearsal of 678d769 (7.2, 7.14.2) | schematic |
+| dtc_carry_dnl | at most 1.0 LSB | 0.22 | 0.16 | 0.73 | short DTC bench `dtccarry`, fine codes 0, 31, 32 and 63 at every tap, CI rehearsal of 678d769 (7.11) | schematic |
+| div_alternation | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, held 2/3 cells, CI rehearsal of 678d769 (3.2, 7.14.1) | schematic |
+| div_loop_modulus | 0 wrong periods | 0 | 0 | 0 | divider bench from two start states, CI rehearsal of 678d769 (3.2, 7.14.1) | schematic |
+| lock_typical | at least 20 locked cycles at tt | 233 | | | settling run, five gears, 360 cycles, CI rehearsal of 678d769 (4.14) | transistor core, behavioural ring and divider fitted to schematic benches |
 | lock_corners | at least 20 locked cycles | 233 | 242 | 157 | as lock_typical, three corners (4.14) | as lock_typical |
-| model_agreement | at most 20 % | 36.70 (pending) | 51.93 (pending) | 36.29 (pending) | settling run against the model driven by its decisions, CI rehearsal of b393c92 (4.14, 7.6) | as lock_typical, and the model |
-| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of b393c92 (5.1, 5.7) | schematic, whole deck |
-| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of b393c92 (5.1, 5.7) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 14.99 | 19.12 | 25.07 | run on transistors alone, its own 20-cycle window, CI rehearsal of b393c92 (5.1, 5.7); the model's worst window misses 40 ps at tt and ff (47.59 and 58.54 ps, pending, low_bit_jitter, 7.12) | schematic, whole deck |
-| replay_difference | at most 8 ps | 4.79 | 0.48 | 1.02 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of b393c92 (5.1) | schematic and model |
-| ref_spur | at most -32 dBc | -61.01 | -56.06 | -63.73 | run on transistors alone, CI rehearsal of b393c92 (5.1) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -32.52 | -33.27 | -29.27 (pending) | model bench, 16 fraction words from cold starts with the step trim, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of b393c92 (6.11, 6.20, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| model_agreement | at most 20 % | 36.70 (pending) | 51.93 (pending) | 36.29 (pending) | settling run against the model driven by its decisions, CI rehearsal of 678d769 (4.14, 7.6) | as lock_typical, and the model |
+| count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 678d769 (5.1, 5.7) | schematic, whole deck |
+| sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 678d769 (5.1, 5.7) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 20.71 | 18.19 | 24.88 | run on transistors alone, its own window of the last 20 whole cycles, CI rehearsal of 678d769 (5.1, 5.7, 5.9); the model's worst window misses 40 ps at tt and ff (47.59 and 58.54 ps, pending, low_bit_jitter, 7.12) | schematic, whole deck |
+| replay_difference | at most 8 ps | 2.00 | 0.10 | 0.95 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 678d769 (5.1) | schematic and model |
+| ref_spur | at most -32 dBc | -58.28 | -56.37 | -57.10 | run on transistors alone, CI rehearsal of 678d769 (5.1) | schematic, whole deck |
+| frac_spur | at most -30 dBc | -32.52 | -33.27 | -29.27 (pending) | model bench, 16 fraction words from cold starts with the step trim, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 678d769 (6.11, 6.20, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
 | frac_spur_stretch | at most -35 dBc | -32.52 | -33.27 | -29.27 | as frac_spur (7.5) | as frac_spur |
-| random_jitter | at most 18 ps rms | 12.74 | 11.73 | 14.43 | model bench at 900 MHz, CI rehearsal of b393c92 (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| random_jitter | at most 18 ps rms | 12.74 | 11.73 | 14.43 | model bench at 900 MHz, CI rehearsal of 678d769 (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
 | random_jitter_stretch | at most 14 ps rms | 12.74 | 11.73 | 14.43 | as random_jitter (7.4) | as random_jitter |
-| cold_lock | at most 50 us | 42.24 | 42.24 | 42.24 | model bench, start-up boost, the sequence of 6.13 to 6.17 and the step trim from its reset, CI rehearsal of b393c92 (6.19, 6.20) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
-| relock | at most 20 us | 17.14 | 29.30 (pending) | 18.42 | model bench, ring 1 % off at wake, wake wait 32 cycles, one standby moment, CI rehearsal of b393c92 (6.19, 6.20) | as cold_lock |
-| model_tie | at most 32 ps | 47.59 (pending) | 35.56 (pending) | 58.54 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of b393c92 (7.10, 7.12) | model with the DAC's simulated levels |
-| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of b393c92 (6.9) | model with its twin of the logic |
-| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 26 cases, CI rehearsal of b393c92 (6.10, 6.16, 6.17, 6.20) | RTL in Icarus around the model at tt |
-| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of b393c92 (6) | RTL in Icarus |
-| power | at most 28 mW at tt | 11.31 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of b393c92 (7.13) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.20 mW, 6,963 cells) |
-| vreg_start (project row) | at most 4.0 us | 3.28 | 3.74 | 3.25 | start-up bench, VREG within half a DAC unit after en_dac, CI rehearsal of b393c92 (3.5.10, 3.5.13) | schematic |
-| frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 16 words of frac_spur with DTC_STEP as the chip holds it, CI rehearsal of b393c92 (6.20) | model with its twin of the logic |
-| logic_ports_joined (project row) | 0 unjoined bits | 0 | | | join check of the logic's ports and the analog top's pins, CI rehearsal of b393c92 (1.10) | RTL and the analog top's netlist |
-| div_edge_count (project row) | 0 cycles | 0 | 0 | 0 | logic's edge counter against the divider edges at div_clk in the run on transistors alone, CI rehearsal of b393c92 (1.10) | schematic, whole deck |
+| cold_lock | at most 50 us | 42.24 | 42.24 | 42.24 | model bench, start-up boost, the sequence of 6.13 to 6.17 and the step trim from its reset, CI rehearsal of 678d769 (6.19, 6.20) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
+| relock | at most 20 us | 17.14 | 29.30 (pending) | 18.42 | model bench, ring 1 % off at wake, wake wait 32 cycles, one standby moment, CI rehearsal of 678d769 (6.19, 6.20) | as cold_lock |
+| model_tie | at most 32 ps | 47.59 (pending) | 35.56 (pending) | 58.54 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 678d769 (7.10, 7.12) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 678d769 (6.9) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 26 cases, CI rehearsal of 678d769 (6.10, 6.16, 6.17, 6.20) | RTL in Icarus around the model at tt |
+| logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 678d769 (6) | RTL in Icarus |
+| power | at most 28 mW at tt | 11.31 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of 678d769 (7.13) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.20 mW, 6,963 cells) |
+| vreg_start (project row) | at most 4.0 us | 3.28 | 3.74 | 3.25 | start-up bench, VREG within half a DAC unit after en_dac, CI rehearsal of 678d769 (3.5.10, 3.5.13) | schematic |
+| frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 16 words of frac_spur with DTC_STEP as the chip holds it, CI rehearsal of 678d769 (6.20) | model with its twin of the logic |
+| logic_ports_joined (project row) | 0 unjoined bits | 0 | | | join check of the logic's ports and the analog top's pins, CI rehearsal of 678d769 (1.10) | RTL and the analog top's netlist |
+| div_edge_count (project row) | 0 cycles | 0 | 0 | 0 | logic's edge counter against the divider edges at div_clk in the run on transistors alone, CI rehearsal of 678d769 (1.10) | schematic, whole deck |
 
 The stretch rows gate nothing. The fractional spur misses -35 dBc at every
 corner, and random jitter meets 14 ps at tt and ss but not at ff. The plots
@@ -231,7 +231,7 @@ of one acquisition on transistors:
 The schematics carry junction areas and estimated wire loads. With the five
 gears and the product's modulator the settling run entered gear 5 at closed
 cycle 160, 192 and 224 and held 233, 242 and 157 locked cycles at tt, ss and
-ff (CI rehearsal of b393c92). The gear hand-overs are slow under the +-4
+ff (CI rehearsal of 678d769). The gear hand-overs are slow under the +-4
 balance rule, because they
 wait for a window aligned with the 19 to 22 cycle limit cycle of gears 1 and
 2, so the run lasts 360 cycles (design notes 4.14). The run on transistors
@@ -304,14 +304,15 @@ run as a share of its time-out (`make runtime`), then `signoff/pending`.
 However the run ends, it prints the failed items that are not on the pending
 list and its own wall time. It does not repeat failed items.
 
-In the CI rehearsal of revision b393c92 on 8 cores the sign-off took 431.0
-CPU minutes and CI 3,588 s of wall time in all. The longest runs were the
-run on transistors alone, 2,762, 2,836 and 2,976 s of its 5,400 at ss, tt and
-ff (51 to 55 %), then the settling run at ff and the power bench, 1,853 and
-1,185 s of 4,500 and 2,400. Nothing else ran beside it. The same benches took
-2,568, 1,556 and 1,044 s in the rehearsal of revision 170cae5; the logic they
-co-simulate now holds the step trim, and how much of the difference comes
-from it and how much from the host was not measured.
+In the CI rehearsal of revision 678d769 on 8 cores the sign-off took 499.2
+CPU minutes and CI 4,210 s of wall time in all. The longest runs were the
+run on transistors alone, 3,030, 3,131 and 3,345 s of its 5,400 at ss, tt and
+ff (56 to 62 %), then the settling run at ff and the power bench, 2,092 and
+1,308 s of 4,500 and 2,400. Nothing else ran beside it. The rehearsal of
+revision 313eb76, which ran the same circuits, logic and benches and
+differed only in where the run on transistors alone takes its TIE window,
+took 419.4 CPU minutes and 3,470 s; the cause of the 19 % more CPU time
+(the host's load or clock) was not measured.
 The earlier rehearsals and the cost of each bench are in the design notes
 (7.9).
 
