@@ -2377,7 +2377,8 @@ code step at ss whether or not a tail is resolved. With it the second
 readings gave lock words 880.55, 1924.26 and 2708.23 at tt, ss and ff, the
 closed runs started within 1.5 ps of the trip point, ran 15, 25 and 39 ppm
 slow and held 25 locked cycles at every corner, with TIE of 14.99, 19.12
-and 25.07 ps (``signoff sim`` at each corner, 24 December 2026, schematic).
+and 25.07 ps over a window 19.5 cycles long (``signoff sim`` at each corner,
+24 December 2026, schematic; note 5.9).
 The longer run adds about 200 CPU s a corner, and the bench took 2,366 to
 2,568 CPU s a corner with the three corners side by side.
 
