@@ -3789,7 +3789,11 @@ both with nothing else running. In the second the run on transistors alone
 took 3,030, 3,131 and 3,345 s of 5,400 at ss, tt and ff (56 to 62 %), the
 settling run at ff 2,092 s and the power bench 1,308 s of 2,400. The same
 simulations took 19 % more CPU time there, and the host's load and clock
-during the two runs were not measured.
+during the two runs were not measured. The rehearsal of revision dab2996,
+which changed only documents after revision 678d769, printed the same row
+values and took 3,740 s and 449.4 CPU minutes; its run on transistors alone
+took 2,833 to 3,118 s of 5,400 (52 to 58 %) and the power bench 1,240 s of
+2,400 (52 %).
 
 7.10 Long low-bit sweep
 -----------------------

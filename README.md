@@ -308,13 +308,9 @@ In the CI rehearsal of revision 678d769 on 8 cores the sign-off took 499.2
 CPU minutes and CI 4,210 s of wall time in all. The longest runs were the
 run on transistors alone, 3,030, 3,131 and 3,345 s of its 5,400 at ss, tt and
 ff (56 to 62 %), then the settling run at ff and the power bench, 2,092 and
-1,308 s of 4,500 and 2,400. Nothing else ran beside it. The rehearsal of
-revision 313eb76, which ran the same circuits, logic and benches and
-differed only in where the run on transistors alone takes its TIE window,
-took 419.4 CPU minutes and 3,470 s; the cause of the 19 % more CPU time
-(the host's load or clock) was not measured.
-The earlier rehearsals and the cost of each bench are in the design notes
-(7.9).
+1,308 s of 4,500 and 2,400. Nothing else ran beside it. Rehearsals of the
+same simulations on this machine have taken 3,470 to 4,210 s; they and the
+cost of each bench are in the design notes (7.9).
 
 Other targets:
 
