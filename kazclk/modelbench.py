@@ -9,7 +9,8 @@ whole delay table and the DAC's code levels among them, then runs the model
 with the cycle twin of the logic from power-up and from standby, sweeps the
 fractional spur, the low-bit jitter and cold starts over ratios and start
 states, and estimates random jitter from the noise benches. The twin holds
-DTC_STEP as the chip does, never the DTC fit's step. It prints
+DTC_GAIN and DTC_STEP as the chip does, from their resets, never the DTC
+fit's gain or step. It prints
 cold_lock_us, relock_us, frac_spur_dbc, spur_unlocked_words,
 model_worst_tie_ps, lock_failures and rj_ps, and saves the corner's
 parameters and phase-noise estimate in its run folder. With --write it also saves the parameters as JSON for the
@@ -454,8 +455,7 @@ def _curve_ratio(level, frequency, reference, band_levels):
 
 def new_loop(parameters, n_integer=N_INTEGER, fraction=FRACTION):
     analog = Analog(parameters, seed=SEED)
-    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=parameters.dtc_gain,
-                      dtc_offset=parameters.dtc_offset)
+    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_offset=parameters.dtc_offset)
     return analog, logic
 
 

@@ -3,8 +3,9 @@
 # =============================================================================
 """python3 -m kazclk.robust PARAMETERS.json
 
-Cold-starts the phase-domain model, closed by the cycle twin of the logic,
-at every ratio of RATIOS from every start state of STARTS, and prints the
+Cold-starts the phase-domain model, closed by the cycle twin of the logic
+with DTC_GAIN and DTC_STEP at their resets, at every ratio of RATIOS from
+every start state of STARTS, and prints the
 lock failures, the slowest lock and the worst 20-cycle TIE after lock.
 """
 import math
@@ -82,8 +83,7 @@ def run_start(parameters, n_integer, fraction, start):
     """Cold start from one start state, then AFTER_LOCK cycles in lock."""
     ratio = n_integer + fraction / 65536
     analog = Analog(parameters, seed=SEED + start)
-    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_gain=parameters.dtc_gain,
-                      dtc_offset=parameters.dtc_offset)
+    logic = twin.Twin(n_integer=n_integer, fraction=fraction, dtc_offset=parameters.dtc_offset)
     set_start(analog, logic, STARTS[start], ratio)
     logic.start = True
 

@@ -204,13 +204,13 @@ class LowBitResult:
 def start_loop(parameters, fraction, required=True):
     """Cold start of the model and twin at N.F = N_INTEGER + fraction/65536, to lock.
 
-    The twin holds DTC_STEP as the chip does, from its reset; the DTC
-    bench's fit of the step is never written. With required False a loop
+    The twin holds DTC_GAIN and DTC_STEP as the chip does, from their
+    resets; the DTC bench's fits of the gain and the step are never
+    written. With required False a loop
     that finds no lock within LOCK_CYCLES returns None as its lock cycle.
     """
     analog = Analog(parameters, seed=SEED)
-    logic = twin.Twin(n_integer=N_INTEGER, fraction=fraction, dtc_gain=parameters.dtc_gain,
-                      dtc_offset=parameters.dtc_offset)
+    logic = twin.Twin(n_integer=N_INTEGER, fraction=fraction, dtc_offset=parameters.dtc_offset)
     logic.start = True
     for cycle in range(1, LOCK_CYCLES + 1):
         result = analog.cycle(**logic.outputs().as_arguments())
