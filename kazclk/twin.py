@@ -52,6 +52,7 @@ LMS_IDLE       = 16
 LMS_WINDOW     = 32
 LMS_BALANCE    = 8
 LMS_MINIMUM    = 512
+GAIN_RESET     = 2650                   # reset of DTC_GAIN, the start of LMS
 
 # -----------------------------------------------------------------------------
 # Step trim: fine loads per coarse tap, with STEP_BITS below the load
@@ -402,7 +403,7 @@ class Twin:
     set as attributes hold from the next edge on.
     """
 
-    def __init__(self, n_integer=17, fraction=0x4000, dtc_gain=2650, dtc_step=STEP_RESET, dtc_offset=32,
+    def __init__(self, n_integer=17, fraction=0x4000, dtc_gain=GAIN_RESET, dtc_step=STEP_RESET, dtc_offset=32,
                  ldo_wait=LDO_WAIT, wake_wait=WAKE_WAIT):
         # registers
         self.close = 0
@@ -473,7 +474,7 @@ class Twin:
         self.modulator = Modulator()
 
         # LMS
-        self.gain = 2650
+        self.gain = GAIN_RESET
         self.gain_low = 0
         self.residue_last = 0
         self.still = 0
@@ -589,7 +590,9 @@ class Twin:
         return self.state == RESTART and not (self.resume and not self.retrain)
 
     def _adapt(self):
-        return self.state == TRACK and self.acquired and not self.force_gain and self.step_trained
+        """Training from the end of the step trim in any gear, tracking from gear 4's settled window on."""
+        return (self.state == TRACK and not self.force_gain and self.step_trained
+                and (self.acquired or not self.trained))
 
     def _gear_hold(self):
         if self.force_gear:

@@ -269,9 +269,12 @@ module kazclk_logic (
   );
 
   // ---------------------------------------------------------------- gain trim
-  // Training starts after the first settled window of the last gear but one,
-  // or of a forced gear. Before that the pull-in of the lower gears, not the
-  // gain, decides the sign of a training period.
+  // Training starts on the edge the step trim ends, in whatever gear the
+  // filter is: a gain far off leaves a sawtooth of phase at near-integer
+  // ratios that keeps the gear windows from balancing, so they cannot wait
+  // for the gain. The tracking steps after training wait for the first
+  // settled window of the last gear but one, or of a forced gear, as they do
+  // after a wake that keeps the gain.
   localparam logic [2:0] LAST_GEAR = 3'd5;
 
   logic settled, acquired;
@@ -310,7 +313,7 @@ module kazclk_logic (
     .load          (!automatic_mode || force_gain),
     .start_gain    (gain_manual),
     .restart       (acquire),
-    .adapt         (track && acquired && !force_gain && step_trained),
+    .adapt         (track && (acquired || !trained) && !force_gain && step_trained),
     .fraction_zero (fraction == 16'd0),
     .early         (early),
     .residue       (residue_aligned),

@@ -196,6 +196,23 @@ def test_step_trim_finds_the_tap_from_either_side(fraction, dtc_step):
     assert abs(step - tap) <= 2.0
 
 
+@pytest.mark.parametrize("fraction", [0x0400, 0xFC00])
+def test_near_integer_words_lock_from_the_reset_gain(fraction):
+    """DTC_GAIN at its reset of 2650, 1.7 times the DTC's gain at tt, still trains and locks near an integer."""
+    parameters = Parameters.load(Path(twin.__file__).parent / "params_tt.json")
+    analog = Analog(parameters, seed=1)
+    logic = twin.Twin(n_integer=17, fraction=fraction, dtc_offset=parameters.dtc_offset)
+    assert logic.gain_manual == twin.GAIN_RESET == 2650
+    logic.start = 1
+    for _ in range(2500):
+        result = analog.cycle(**logic.outputs().as_arguments())
+        logic.step(result.early, len(result.divider_edges))
+        if logic.lock:
+            break
+    assert logic.lock and logic.trained
+    assert abs(logic.gain / parameters.dtc_gain - 1) < 0.10
+
+
 def test_centred_offset_from_the_gain():
     # round((8 * 36 - 1670 / 16) / 2) = 92
     assert twin.centred_offset(1670, 36) == 92
@@ -559,14 +576,33 @@ def test_lock_waits_for_training(start):
 
 
 @pytest.mark.parametrize("start", [1484, 1855, 2226])
-def test_training_starts_after_the_last_gear_but_one(start):
-    # The balanced window of gear 4 that shifts the filter to the last gear
-    # starts training on the same edge, unless the step trim is still
-    # running; then training starts on the edge the trim ends.
+def test_training_starts_where_the_step_trim_ends(start):
+    # Training starts on the edge the step trim ends, whatever the gear.
     _, _, events, marks = cold_events(start)
     marks = dict(marks)
-    assert marks["adapt"] == max(marks[f"gear {twin.LAST_GEAR}"], marks["step trained"])
-    assert marks[f"gear {twin.LAST_GEAR - 1}"] < marks["adapt"]
+    assert marks["adapt"] == marks["step trained"]
+
+
+def tracking_twin(gear, trained, acquired):
+    """A twin in the track step with the step trained, in a gear, with LMS trained or not."""
+    logic = twin.Twin()
+    logic.start, logic.state = 1, twin.TRACK
+    logic.step_trained, logic.trained, logic.acquired = True, trained, acquired
+    logic.filter.gear = gear
+    return logic
+
+
+@pytest.mark.parametrize("gear", [1, 2, twin.LAST_GEAR])
+def test_training_does_not_wait_for_a_gear(gear):
+    assert tracking_twin(gear, trained=False, acquired=False)._adapt()
+
+
+def test_tracking_after_training_waits_for_the_settled_window_of_gear_4():
+    assert not tracking_twin(2, trained=True, acquired=False)._adapt()
+    assert tracking_twin(2, trained=True, acquired=True)._adapt()
+    untrimmed = tracking_twin(2, trained=False, acquired=True)
+    untrimmed.step_trained = False
+    assert not untrimmed._adapt()
 
 
 @pytest.mark.parametrize("n_integer", [9, 18])
@@ -607,10 +643,10 @@ def test_track_cycle_is_the_sequence_sum():
     assert entered["track"] == expected == 1565
 
 
-def test_training_waits_its_windows():
+def test_training_waits_for_the_step_trim_and_its_cycles():
     _, _, events, _ = cold_events(1855)
     entered = {name: cycle for cycle, name in events}
-    assert entered["trained"] - entered["track"] >= (twin.LAST_GEAR - 1) * twin.WINDOW + twin.LMS_MINIMUM
+    assert entered["trained"] - entered["track"] >= twin.STEP_CYCLES + twin.LMS_MINIMUM
 
 
 def standby_and_wake(logic, analog, ratio_write=False):

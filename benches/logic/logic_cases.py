@@ -9,8 +9,8 @@ import cocotb
 from harness import LOCK_WINDOW, PARAMETERS, PORTS, Checks, Harness
 from kazclk.model import Parameters
 from kazclk.logicbench import accumulator_match, modulus_hazards
-from kazclk.twin import (BAND_SEARCH, CENTRE_MAX, CENTRE_MIN, DAC_FIRST, LAST_GEAR, LDO, NEIGHBOUR, STANDBY,
-                         WAKE_COUNT)
+from kazclk.twin import (BAND_SEARCH, CENTRE_MAX, CENTRE_MIN, DAC_FIRST, LAST_GEAR, LDO, LMS_MINIMUM, NEIGHBOUR,
+                         STANDBY, STEP_CYCLES, WAKE_COUNT)
 
 LOCK_LIMIT = 6000                       # cycles from start to lock, twice the sequence
 RELOCK_LIMIT = 4000
@@ -41,16 +41,19 @@ def reaching_bands(parameters, ratio, offset_ppm=0.0):
             <= parameters.ring_frequency(band, parameters.vreg_static(CODES[1])) * scale]
 
 
-async def configure(harness, ratio, gain_scale=1.0):
+async def configure(harness, ratio, gain_scale=None):
     # The fraction goes first, so that N = 30 never meets a carry and a
     # modulus of 32 that five bits cannot hold.
     parameters = harness.parameters
     integer, fraction = split(ratio)
     await harness.set_field("fraction", fraction)
     await harness.set_field("n_integer", integer)
-    # DTC_STEP and DTC_OFFSET keep their resets: the step trim sets the
-    # step, and the sequencer centres the offset.
-    await harness.set_field("dtc_gain", round(right_gain(parameters, ratio) * gain_scale))
+    # DTC_GAIN, DTC_STEP and DTC_OFFSET keep their resets, as a user leaves
+    # them: LMS trains the gain, the step trim sets the step, and the
+    # sequencer centres the offset. Only the LMS cases write the gain, as a
+    # share of the right one at tt.
+    if gain_scale is not None:
+        await harness.set_field("dtc_gain", round(right_gain(parameters, ratio) * gain_scale))
     await harness.set_field("ldo_wait", harness.ldo_wait)
 
 
@@ -63,7 +66,7 @@ async def wait_lock(harness, limit):
     return await harness.wait_for(lambda outputs: outputs["lock"] == 1, limit)
 
 
-async def open_case(dut, name, ratio, gain_scale=1.0):
+async def open_case(dut, name, ratio, gain_scale=None):
     harness = Harness(dut, name)
     checks = Checks(harness)
     await harness.start()
@@ -167,6 +170,14 @@ async def cold_start_18_0(dut):
     await cold_start(dut, "cold_start_18_0", 18.0)
 
 
+# Near an integer ratio the residue walks the DTC's range slowly, and the
+# reset gain, 1.7 times the right one at tt, leaves a slow sawtooth of phase
+# that keeps the gear windows from balancing until LMS has trained.
+@cocotb.test()
+async def cold_start_17_0156(dut):
+    await cold_start(dut, "cold_start_17_0156", 17 + 0x0400 / 65536)
+
+
 # -----------------------------------------------------------------------------
 # Target out of reach
 # -----------------------------------------------------------------------------
@@ -215,7 +226,7 @@ async def out_of_reach_low(dut):
 # -----------------------------------------------------------------------------
 # Events while locked
 # -----------------------------------------------------------------------------
-async def locked_start(dut, name, ratio, gain_scale=1.0):
+async def locked_start(dut, name, ratio, gain_scale=None):
     harness, checks = await open_case(dut, name, ratio, gain_scale)
     await start(harness)
     waited = await wait_lock(harness, LOCK_LIMIT)
@@ -358,10 +369,11 @@ async def lock_waits_for_gain(dut):
     await lms_case(dut, "lock_waits_for_gain", 1.4)
 
 
-# Training starts in the last gear and the lock count runs beside it. At a
-# fraction near 0 the residue walks the DTC's range once every 256 cycles,
-# and a gain 5 % off leaves a sawtooth of phase that a count window can take
-# as good, so lock must wait for the trained flag.
+# Training starts where the step trim ends, 384 cycles after the loop's first
+# closed cycle, and lasts at least 512 cycles; the lock count runs from the
+# entry into gear 5. At a fraction near 0 the residue walks the DTC's range
+# once every 256 cycles, and a gain 5 % off leaves a sawtooth of phase that
+# a count window can take as good, so lock must wait for the trained flag.
 @cocotb.test()
 async def lock_waits_for_training_near_integer(dut):
     started = time.process_time()
@@ -381,11 +393,11 @@ async def lock_waits_for_training_near_integer(dut):
         read = sum(lock == 1 and trained is not None for lock, trained in bits)
         checks.check("no lock before training ends", untrained == 0 and read >= WINDOW,
                      f"{untrained} of {read} locked cycles read with the trained bit clear")
-        last = next((index for index, cycle in enumerate(harness.cycles) if cycle.outputs["gear"] == LAST_GEAR),
-                    None)
-        checks.check("lock no earlier than 512 cycles after the last gear",
-                     last is not None and locked - last >= 512,
-                     f"{locked - last} cycles" if last is not None else "last gear never reached")
+        closed = next((index for index, cycle in enumerate(harness.cycles)
+                       if cycle.outputs["gear"] and not cycle.outputs["divider_reset"]), None)
+        checks.check("lock no earlier than 384 + 512 cycles after the first closed cycle",
+                     closed is not None and locked - closed >= STEP_CYCLES + LMS_MINIMUM,
+                     f"{locked - closed} cycles" if closed is not None else "the loop never closed")
         locked_window(harness, checks, locked, ratio)
         gain = await harness.get_field("gain")
         extra["gain_after_lock"] = gain
