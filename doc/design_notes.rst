@@ -2975,6 +2975,8 @@ in all 257 locked cycles read and the gain at 1,872 against 1,859. The LMS
 cases at N.F = 9 + 1/1024 with the gain 40 % low and 40 % high locked after
 2,757 and 3,591 cycles with the gain within 1 %.
 
+Note 6.21 moved the start of training to the end of the step trim.
+
 6.17 Re-centring at standby entry
 ---------------------------------
 
@@ -3254,6 +3256,120 @@ the bench's one standby moment decides where in that spread it reads.
 The scratch runs of this note used the model parameters of the CI
 rehearsal of revision 170cae5; the model bench in the rehearsal of revision
 b393c92 fitted the same values in every field at tt, ss and ff.
+
+6.21 LMS that never started near integer ratios
+-----------------------------------------------
+
+DTC_GAIN resets to 2650 and is the start of LMS, and training waited for the
+settled window of gear 4 (note 6.16). At a near-integer word the residue
+walks the DTC's range slowly, so a start gain off the right one leaves a
+slow sawtooth of phase of the gain error times one ring period. The gear
+windows then never balanced, LMS never started and lock never came. The
+right gain, 16 x 20 ns / (N.F x fine LSB), is about 1,090, 1,590 and 2,450
+at 862.5 MHz at ss, tt and ff, and about twice that at N = 9, so no value
+written from N.F alone serves every corner. The model bench built its twin
+with the DTC fit's gain at its own corner, and the logic bench wrote the
+right gain, so neither saw the fault.
+
+The spur sweep, the cold starts and the robustness sweep of the model bench
+now start from the reset gain, as the chip does (revision 96b22e2). With
+the logic of that revision, scratch runs of the twin and model (seed 1, on
+``kazclk/params_tt.json`` at tt and on the model bench's parameters of
+revision 1dec08f at ss and ff, 24 December 2026) gave: at tt 0x0400 and
+0xFC00 without lock in 10,000 cycles; at ss 0x0400 without lock, 0xFC00
+locked after 4,977 cycles and -29.84 dBc at 0x6D3B; at ff 0x0400 and 0xFC00
+without lock.
+
+Training now starts on the edge the step trim ends, in whatever gear the
+filter is, and the tracking steps after training still wait for the
+settled window of gear 4, as after a wake that keeps the gain (revision
+bb4c6ef). The same scratch runs then read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - From DTC_GAIN at reset
+     - tt
+     - ss
+     - ff
+   * - Words of the spur sweep without lock
+     - 0
+     - 0
+     - 0
+   * - Worst spur (dBc)
+     - -30.61
+     - -29.84
+     - -31.19
+   * - Slowest lock of the sweep (cycles)
+     - 2,785 (0x7FC0)
+     - 2,665 (0x7FC0)
+     - 2,400 (0x8000)
+   * - Cold lock at N.F = 17.25 (us)
+     - 42.48
+     - 44.50
+     - 42.48
+   * - Robustness sweep: failures, slowest lock (us)
+     - 0, 48.00
+     - 0, 55.28
+     - 0, 47.06
+
+The CI rehearsal of revision bb4c6ef on a clean clone (24 December 2026,
+model bench on the parameters it simulates at each corner) read the same
+figures at ss and ff. At tt, whose parameters differ from those of
+``kazclk/params_tt.json``, it read the worst spur -35.50 dBc (0x8000), the
+slowest lock of the sweep 2,801 cycles (0x7FC0), cold lock 42.48 us,
+relock 17.78 us, the robustness sweep's slowest lock 48.00 us and no
+failure; relock read 17.78 and 17.14 us at ss and ff, and the model's worst
+20-cycle TIE 37.94, 25.98 and 48.24 ps. The logic bench's 27 cases gave no
+failed check outside the five listed cases.
+
+At tt every one of six words (0x0400, 0x4000, 0x6D3B, 0x8000, 0xF400 and
+0xFC00) locked from start gains of 881, 1,070, 1,258, 1,888, 2,422 and 3,500,
+within 2,111 to 2,605 cycles.
+
+What the start from the reset still misses comes from the step trim, which
+runs first and from the start gain. A gain far off leaves each residue's
+plain codes off the trip point, so few pairs of the trim get different
+signs: at 0x7FC0 at tt the trim took 6 votes in its 384 cycles, all in gear
+1, and ended at 42 loads against the table's 35.4, where it ends at 36 from
+the fit's gain. At ss it ended at 31 to 40 loads over the 16 words against
+the fit's 28, and at 0x6D3B at 34, where the spur reads -29.84 dBc, as it
+did with the logic before the mend. The slow locks at 0x7FC0 come with the
+trim at 42 loads at tt and 32 at ss. The logic bench now leaves DTC_GAIN at its reset except in its
+LMS cases, and four of its cases miss from it (listed on
+``signoff/pending``): the trim ends at 32 against 35.38 loads in
+step_trim_from_reset, two cases see 2 of 256 cycles up to 54.1 ps from the
+trip point, and at N.F = 15.6789, with the reset gain 1.52 times the right
+one, gear 1 slips cycles for 756 cycles from the bench's start state until
+a run of equal signs loses lock, and the second search locks after 3,812
+cycles. Note 6.20 gave that case as one that any perturbation in gear 1 can
+tip.
+
+Three other designs aimed at the trim's start were run on the same
+parameters and not built:
+
+- a first pass of the gain before the trim, from gear 2, that updates only
+  where a training sign differs from the plain sign before it, in steps of
+  64 LSB to the first reversal and then of 16 LSB to the next: at ss the
+  trim ended within three loads of 28 at most words, but 0x4000 kept 40,
+  0x8000 got no training period at tt and ss (at tt its slots fell every
+  time on the residue whose moved code left the taps), and lock took up to
+  2,844 cycles (56.9 us, 0x4000);
+- the same pass with every training sign updating, ended by a balanced
+  window of 32 updates: at ss lock took 2,243 to 3,059 cycles over six
+  words, the trim ended at 26 to 38 loads, and from gear 3 instead of gear 2
+  0x0400 and 0xFC00 found no lock;
+- pairs of the trim only between codes that could both be borrowed: 0x7FC0
+  at tt still ended at 42 loads, and 0x4000 ended at 40 even from the fit's
+  gain.
+
+A first pass that trains the gain before the trim sets the gain to the
+mean slope of the map at the start step, which differs from the slope
+within a tap by the step's own error, so the trim still starts from a gain
+off by 13, 43 and -15 % at tt, ss and ff. With the extra pass lock at ss
+came up to 620 cycles later over the words run, of the 1,287 cycles that
+the cold-lock limit leaves after the close.
 
 7. Corner benches and the model's rows
 ======================================
@@ -3794,6 +3910,17 @@ which changed only documents after revision 678d769, printed the same row
 values and took 3,740 s and 449.4 CPU minutes; its run on transistors alone
 took 2,833 to 3,118 s of 5,400 (52 to 58 %) and the power bench 1,240 s of
 2,400 (52 %).
+
+The rehearsal of revision bb4c6ef (note 6.21, which changes the logic's
+sequencer path only) failed on time: the run on transistors alone at tt and
+ff had not finished after its 90 minutes, the one at ss took 5,164 CPU s,
+and the sign-off took 837 CPU minutes and CI 8,126 s. Its model benches
+took 2,566 to 3,275 CPU s for the same time points that two ``signoff sim``
+runs of the model bench at ss and ff took 1,909 and 2,420 CPU s for earlier
+the same day, and the settling run 2,700 to 4,137 CPU s. The host ran 1.7
+to 3 times slower than in the earlier rehearsals; its clock and load were
+not measured. A few scratch runs of the twin, one core each, ran beside the
+first ten minutes of that rehearsal.
 
 7.10 Long low-bit sweep
 -----------------------

@@ -13,9 +13,9 @@ The first closed loop was then reviewed by reading its netlists, benches, logic
 and notes, by a DC sweep of the tuning path against the supply and by a rerun of
 the behavioural bring-up. Its findings R1 to R11 are given in section 2. The
 landing of the corner benches, the logic and the model was reviewed next
-(findings C1 to C5, section 3, and later C6 and C7), and the plan revised
+(findings C1 to C5, section 3, and later C6 to C8), and the plan revised
 after it once more (findings P1 to P5, section 4). Sections 3 and 4 hold the
-findings that the logic, the model and the benches as built answer (C1 to C7
+findings that the logic, the model and the benches as built answer (C1 to C8
 and P1 to P5).
 The last column of each table names the test or run that covers each
 finding, or says that none covers it yet.
@@ -457,6 +457,13 @@ built answers are listed in the following table.
      - high
      - The logic trims the step from borrowed codes (design notes 6.20).
      - Row ``frac_words_locked``; logic bench step cases.
+   * - C8
+     - LMS waited for gear 4, which a start gain far off never reaches near
+       integer ratios, so from the reset DTC_GAIN such words found no lock.
+     - high
+     - Training starts where the step trim ends (design notes 6.21).
+     - Row ``frac_words_locked`` from the reset gain; logic case
+       ``cold_start_17_0156``.
 
 4. Review of the revised plan
 =============================

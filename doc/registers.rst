@@ -75,6 +75,10 @@ The registers and their fields are listed in the following table.
      - 2650
      - RW
      - DTC gain with 4 fraction bits. Used on the manual path, as the LMS start value and as the forced gain.
+       On the sequencer's path a user leaves it at its reset, and LMS trains the gain from there in each
+       cold start. The right gain, 16 x 20 ns / (N.F x fine LSB), lies at 0.68 and 1.54 times its tt value
+       at ss and ff, so no value written from N.F alone would serve every corner. What the start from the
+       reset still misses is listed in design notes 6.21.
    * - 0x6
      - DTC_STEP
      - 6:0
@@ -336,16 +340,17 @@ The signs of borrowed codes are left out of the gear and lock sums, as those
 of training periods are. The trim restarts from the step it holds wherever
 LMS restarts.
 
-LMS training starts on the balanced window of gear 4 that shifts the filter
-to gear 5, or on the edge the step trim ends if that comes later. A training
+LMS training starts on the edge the step trim ends, in whatever gear the
+filter is, because a start gain far off the right one leaves a sawtooth of
+phase near integer ratios that keeps the gear windows from balancing. A training
 period on alternate cycles moves the DTC code and the divider edge by one
 ring period where the code stays inside the taps, and the sign of a training
 period steers the gain. Training ends after a balanced
 window of coarse steps (16 LSB), a balanced window of fine steps (2 LSB) and
 no earlier than 512 cycles, and the pattern then stops. From then on each
 cycle whose residue has moved steps the gain by 1/8 LSB, held in three bits
-below the gain. After a wake that keeps the trained gain these steps resume
-at the same point, the first balanced window of gear 4.
+below the gain. These steps start on the first balanced window of gear 4,
+after a cold start and after a wake that keeps the trained gain alike.
 
 Standby entered from another step holds the code it finds. The wake then
 runs through steps 13 to 15 if the calibration holds, as it does from step 8
@@ -369,9 +374,10 @@ off. The wake count measures the error at the moved code and corrects it.
 The lengths of a cold start from START and of a wake from STANDBY cleared,
 both at the reset waits, are listed in the following table. The step trim
 takes 384 cycles; the gears, LMS training and the lock count vary with the
-start. The totals are those of the model bench at tt (``signoff sim`` of
-revision 0993b69, model with its twin of the logic), with the ring 1 % off
-at wake (design notes 6.19 and 6.20).
+start. The totals are those of the model bench at tt, from DTC_GAIN and
+DTC_STEP at their resets (CI rehearsal of revision bb4c6ef, model with its
+twin of the logic), with the ring 1 % off at wake (design notes 6.19 to
+6.21).
 
 .. list-table::
    :header-rows: 1
@@ -399,11 +405,11 @@ at wake (design notes 6.19 and 6.20).
      - 1,213
      - 343
    * - Step trim, gears, LMS training and the lock count, model bench at tt
-     - 899
-     - 514
+     - 911
+     - 546
    * - Total, model bench at tt
-     - 2,112 (42.24 us)
-     - 857 (17.14 us)
+     - 2,124 (42.48 us)
+     - 889 (17.78 us)
 
 4. Loop filter
 ==============

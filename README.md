@@ -93,8 +93,9 @@ balanced window leaves at most a quarter of the next gear's Kp as frequency
 error, because Kp halves each gear. A run of 32 equal signs in the last gear
 steps the filter back to gear 4, whether or not lock is asserted, and each
 further 16 equal signs of the same run step it back one more gear, down to
-gear 1. After LMS training the DTC gain is steered by 1/8 of its LSB on
-every cycle whose residue moves.
+gear 1. After LMS training, from the first balanced window of gear 4 on,
+the DTC gain is steered by 1/8 of its LSB on every cycle whose residue
+moves.
 
 The DTC map places a code at tap x step + fine load, and the step must equal
 the coarse tap in fine loads, which moves with process and temperature (35,
@@ -126,9 +127,8 @@ modulator, the settling run and the run on transistors alone included.
 Lock is asserted when the filter is in the last gear, LMS has trained, a
 256-cycle count of divider edges from the entry into the last gear reads
 256 +-1, and the sign sum of each 64-cycle part of that window lies within
-+-24. LMS training starts on the balanced window of gear 4 that shifts the
-filter to gear 5, or when the step trim ends if that comes later, and the
-signs of its training periods and of borrowed codes stay out of the gear
++-24. LMS training starts when the step trim ends, in whatever gear the
+filter is, and the signs of its training periods and of borrowed codes stay out of the gear
 and lock sums, so the lock count runs beside training. Lock is lost on a run of equal signs that goes on for 64 signs in
 gear 1, on a count off by 2 or more, or with the integrator at its clamp. A
 loss restarts the band search and clears the calibrated state, so a standby
@@ -156,7 +156,12 @@ table below gives the figures of `.ci/run` on a fresh clone of revision
 678d769 with an empty HOME (24 December 2026), which ended SIGNOFF OPEN with
 exit 0 in 4,210 s, every failed item on the pending list, the three planted
 faults caught, a sign-off CPU time of 499.2 minutes, and the run on
-transistors alone at 56 to 62 % of its time-out at each corner. The design
+transistors alone at 56 to 62 % of its time-out at each corner. Rows whose
+run names the CI rehearsal of bb4c6ef come from that rehearsal (24
+December 2026, fresh clone, empty HOME), whose model and logic benches
+finished but which ended SIGNOFF FAIL after 8,126 s because the run on
+transistors alone at tt and ff passed its time-out (pending,
+bench_time_margin). The design
 notes section in brackets gives the setup of each run. No layout has been
 drawn yet, so every figure comes from the schematic or from the model on
 schematic block simulations.
@@ -178,27 +183,27 @@ schematic block simulations.
 | model_agreement | at most 20 % | 36.70 (pending) | 51.93 (pending) | 36.29 (pending) | settling run against the model driven by its decisions, CI rehearsal of 678d769 (4.14, 7.6) | as lock_typical, and the model |
 | count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 678d769 (5.1, 5.7) | schematic, whole deck |
 | sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 678d769 (5.1, 5.7) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 20.71 | 18.19 | 24.88 | run on transistors alone, its own window of the last 20 whole cycles, CI rehearsal of 678d769 (5.1, 5.7, 5.9); the model's worst window misses 40 ps at tt and ff (47.59 and 58.54 ps, pending, low_bit_jitter, 7.12) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 20.71 | 18.19 | 24.88 | run on transistors alone, its own window of the last 20 whole cycles, CI rehearsal of 678d769 (5.1, 5.7, 5.9); the model's worst window misses 40 ps at ff (48.24 ps in the CI rehearsal of bb4c6ef, pending, low_bit_jitter, 7.12) | schematic, whole deck |
 | replay_difference | at most 8 ps | 2.00 | 0.10 | 0.95 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 678d769 (5.1) | schematic and model |
 | ref_spur | at most -32 dBc | -58.28 | -56.37 | -57.10 | run on transistors alone, CI rehearsal of 678d769 (5.1) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -32.52 | -33.27 | -29.27 (pending) | model bench, 16 fraction words from cold starts with the step trim, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 678d769 (6.11, 6.20, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
-| frac_spur_stretch | at most -35 dBc | -32.52 | -33.27 | -29.27 | as frac_spur (7.5) | as frac_spur |
-| random_jitter | at most 18 ps rms | 12.74 | 11.73 | 14.43 | model bench at 900 MHz, CI rehearsal of 678d769 (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
-| random_jitter_stretch | at most 14 ps rms | 12.74 | 11.73 | 14.43 | as random_jitter (7.4) | as random_jitter |
-| cold_lock | at most 50 us | 42.24 | 42.24 | 42.24 | model bench, start-up boost, the sequence of 6.13 to 6.17 and the step trim from its reset, CI rehearsal of 678d769 (6.19, 6.20) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
-| relock | at most 20 us | 17.14 | 29.30 (pending) | 18.42 | model bench, ring 1 % off at wake, wake wait 32 cycles, one standby moment, CI rehearsal of 678d769 (6.19, 6.20) | as cold_lock |
-| model_tie | at most 32 ps | 47.59 (pending) | 35.56 (pending) | 58.54 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 678d769 (7.10, 7.12) | model with the DAC's simulated levels |
-| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, CI rehearsal of 678d769 (6.9) | model with its twin of the logic |
-| logic_bench | 0 failed checks | 0, and 5 in the listed case out_of_reach_high | | | logic bench, 26 cases, CI rehearsal of 678d769 (6.10, 6.16, 6.17, 6.20) | RTL in Icarus around the model at tt |
+| frac_spur | at most -30 dBc | -35.50 | -29.84 (pending) | -31.19 | model bench, 16 fraction words from cold starts with DTC_GAIN and DTC_STEP at their resets, the step trim, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of bb4c6ef (6.11, 6.20, 6.21, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| frac_spur_stretch | at most -35 dBc | -35.50 | -29.84 | -31.19 | as frac_spur (7.5) | as frac_spur |
+| random_jitter | at most 18 ps rms | 12.56 | 11.59 | 14.32 | model bench at 900 MHz, CI rehearsal of bb4c6ef (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| random_jitter_stretch | at most 14 ps rms | 12.56 | 11.59 | 14.32 | as random_jitter (7.4) | as random_jitter |
+| cold_lock | at most 50 us | 42.48 | 44.50 | 42.48 | model bench at N.F = 17.25 from DTC_GAIN and DTC_STEP at their resets, start-up boost, the sequence of 6.13 to 6.17 and the step trim, CI rehearsal of bb4c6ef; some other words and start states lock later than 50 us (pending, cold_lock_words, 6.21) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
+| relock | at most 20 us | 17.78 | 17.78 | 17.14 | model bench, ring 1 % off at wake, wake wait 32 cycles, one standby moment, CI rehearsal of bb4c6ef; other standby moments read longer (pending, relock_moments, 6.19, 6.20) | as cold_lock |
+| model_tie | at most 32 ps | 37.94 (pending) | 25.98 | 48.24 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of bb4c6ef (7.10, 7.12) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, DTC_GAIN and DTC_STEP at their resets, CI rehearsal of bb4c6ef (6.9, 6.21) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 0, and 9 in the 5 listed cases | | | logic bench, 27 cases, DTC_GAIN at its reset except in the LMS cases, CI rehearsal of bb4c6ef (6.10, 6.16, 6.17, 6.20, 6.21) | RTL in Icarus around the model at tt |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 678d769 (6) | RTL in Icarus |
 | power | at most 28 mW at tt | 11.31 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of 678d769 (7.13) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.20 mW, 6,963 cells) |
 | vreg_start (project row) | at most 4.0 us | 3.28 | 3.74 | 3.25 | start-up bench, VREG within half a DAC unit after en_dac, CI rehearsal of 678d769 (3.5.10, 3.5.13) | schematic |
-| frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 16 words of frac_spur with DTC_STEP as the chip holds it, CI rehearsal of 678d769 (6.20) | model with its twin of the logic |
+| frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 16 words of frac_spur with DTC_GAIN and DTC_STEP as the chip holds them, CI rehearsal of bb4c6ef (6.20, 6.21) | model with its twin of the logic |
 | logic_ports_joined (project row) | 0 unjoined bits | 0 | | | join check of the logic's ports and the analog top's pins, CI rehearsal of 678d769 (1.10) | RTL and the analog top's netlist |
 | div_edge_count (project row) | 0 cycles | 0 | 0 | 0 | logic's edge counter against the divider edges at div_clk in the run on transistors alone, CI rehearsal of 678d769 (1.10) | schematic, whole deck |
 
-The stretch rows gate nothing. The fractional spur misses -35 dBc at every
-corner, and random jitter meets 14 ps at tt and ss but not at ff. The plots
+The stretch rows gate nothing. The fractional spur meets -35 dBc at tt
+only, and random jitter meets 14 ps at tt and ss but not at ff. The plots
 in `doc/plots/` were drawn from the CI rehearsal of revision 9f7dbbe:
 `tuning_curves.png` (`make plot-tuning`), `phase_noise_tt.png`
 (`make plot-noise`, an estimate), `lock_transient_tt.png` (`make plot-lock`,
@@ -309,8 +314,11 @@ CPU minutes and CI 4,210 s of wall time in all. The longest runs were the
 run on transistors alone, 3,030, 3,131 and 3,345 s of its 5,400 at ss, tt and
 ff (56 to 62 %), then the settling run at ff and the power bench, 2,092 and
 1,308 s of 4,500 and 2,400. Nothing else ran beside it. Rehearsals of the
-same simulations on this machine have taken 3,470 to 4,210 s; they and the
-cost of each bench are in the design notes (7.9).
+same simulations on this machine have taken 3,470 to 4,210 s. The
+rehearsal of revision bb4c6ef took 8,126 s and 837 CPU minutes on a host
+that ran 1.7 to 3 times slower, and the run on transistors alone at tt and
+ff did not finish within its time-out. These runs and the cost of each
+bench are in the design notes (7.9).
 
 Other targets:
 
