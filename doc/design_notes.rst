@@ -3321,7 +3321,10 @@ figures at ss and ff. At tt, whose parameters differ from those of
 slowest lock of the sweep 2,801 cycles (0x7FC0), cold lock 42.48 us,
 relock 17.78 us, the robustness sweep's slowest lock 48.00 us and no
 failure; relock read 17.78 and 17.14 us at ss and ff, and the model's worst
-20-cycle TIE 37.94, 25.98 and 48.24 ps. The logic bench's 27 cases gave no
+20-cycle TIE 37.94, 25.98 and 48.24 ps. Over 24 standby moments 61 cycles apart
+after one cold start, relock read 17.78 to 20.98 us at ss (one moment above
+20 us) and 16.50 to 19.70 us at tt, against 17.78 to 29.30 us at ss before
+the mend (scratch runs as above, note 6.20). The logic bench's 27 cases gave no
 failed check outside the five listed cases.
 
 At tt every one of six words (0x0400, 0x4000, 0x6D3B, 0x8000, 0xF400 and

@@ -172,18 +172,27 @@ def test_step_trim_takes_smaller_steps_then_ends_after_its_cycles():
 
 
 @functools.lru_cache(maxsize=None)
-def trimmed(fraction, dtc_step):
-    """Step, trained flag, lock cycle and the table's tap in fine loads after a model cold start at N = 17."""
+def tt_cold_start(fraction, dtc_step=twin.STEP_RESET, dtc_gain=None, limit=6000):
+    """Twin and parameters after a model cold start at N = 17 on the tt parameters, up to lock or limit cycles.
+
+    dtc_gain None writes the DTC fit's gain into DTC_GAIN.
+    """
     parameters = Parameters.load(Path(twin.__file__).parent / "params_tt.json")
     analog = Analog(parameters, seed=1)
-    logic = twin.Twin(n_integer=17, fraction=fraction, dtc_gain=parameters.dtc_gain, dtc_step=dtc_step,
-                      dtc_offset=parameters.dtc_offset)
+    logic = twin.Twin(n_integer=17, fraction=fraction, dtc_step=dtc_step, dtc_offset=parameters.dtc_offset,
+                      dtc_gain=parameters.dtc_gain if dtc_gain is None else dtc_gain)
     logic.start = 1
-    for cycle in range(1, 6000):
+    for _ in range(limit):
         result = analog.cycle(**logic.outputs().as_arguments())
         logic.step(result.early, len(result.divider_edges))
         if logic.lock:
             break
+    return logic, parameters
+
+
+def trimmed(fraction, dtc_step):
+    """Step, trained flag, lock and the table's tap in fine loads after a cold start from the fit's gain."""
+    logic, parameters = tt_cold_start(fraction, dtc_step)
     return logic.step_used, logic.step_trained, logic.lock, parameters.dtc_tap_loads
 
 
@@ -199,16 +208,8 @@ def test_step_trim_finds_the_tap_from_either_side(fraction, dtc_step):
 @pytest.mark.parametrize("fraction", [0x0400, 0xFC00])
 def test_near_integer_words_lock_from_the_reset_gain(fraction):
     """DTC_GAIN at its reset of 2650, 1.7 times the DTC's gain at tt, still trains and locks near an integer."""
-    parameters = Parameters.load(Path(twin.__file__).parent / "params_tt.json")
-    analog = Analog(parameters, seed=1)
-    logic = twin.Twin(n_integer=17, fraction=fraction, dtc_offset=parameters.dtc_offset)
-    assert logic.gain_manual == twin.GAIN_RESET == 2650
-    logic.start = 1
-    for _ in range(2500):
-        result = analog.cycle(**logic.outputs().as_arguments())
-        logic.step(result.early, len(result.divider_edges))
-        if logic.lock:
-            break
+    assert twin.Twin().gain_manual == twin.GAIN_RESET == 2650
+    logic, parameters = tt_cold_start(fraction, dtc_gain=twin.GAIN_RESET, limit=2500)
     assert logic.lock and logic.trained
     assert abs(logic.gain / parameters.dtc_gain - 1) < 0.10
 
@@ -585,8 +586,7 @@ def test_training_starts_where_the_step_trim_ends(start):
 
 def tracking_twin(gear, trained, acquired):
     """A twin in the track step with the step trained, in a gear, with LMS trained or not."""
-    logic = twin.Twin()
-    logic.start, logic.state = 1, twin.TRACK
+    logic = trimming()
     logic.step_trained, logic.trained, logic.acquired = True, trained, acquired
     logic.filter.gear = gear
     return logic
