@@ -87,7 +87,9 @@ The registers and their fields are listed in the following table.
      - Fine loads per coarse DTC tap on the manual path, and the start of the
        step trim while the sequencer runs (section 3). 0 and values above 64
        act as 64, and as the trim's start values below 8 act as 8. A user
-       need not write it: the trim sets the step in each closed start.
+       need not write it: the trim sets the step in each closed start where
+       the coarse tap lies within about 12 loads of 40, which it does not at
+       passives_slow_devices_fast (pending step_trim_range).
    * - 0x7
      - DTC_OFFSET
      - 8:0
