@@ -9,6 +9,10 @@ the detector, and loads a new code after every rising edge as the logic does.
 It times all 8 taps at all 64 fine codes, then swaps taps 0 and 7 every cycle
 and counts the output edges, then disables the DTC.
 
+At a corner where the model bench of the same sign-off has already
+finished the same deck, the bench measures that run's waveform instead of
+simulating it again (section "The model bench's run of the same deck").
+
 With `carry` it is the short bench `dtccarry`: the same fixture times fine
 codes 0, 31, 32 and 63 at every tap, for the fine bank's cover and its step
 at the bit-5 carry. A mismatch sample (SIGNOFF_SEED set) times only the
@@ -163,7 +167,14 @@ def finish(folder, process, vdd, codes=TABLE, stepping=STEPPING, idle=IDLE):
     text = process.stdout.read()
     _, status, usage = os.wait4(process.pid, 0)
     (folder / "dtc.log").write_text(text)
-    if os.waitstatus_to_exitcode(status) != 0 or fits.FAILURE.search(text):
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise BenchError(f"ngspice failed in the DTC run; see {folder / 'dtc.log'}")
+    return run_result(folder, text, usage.ru_utime + usage.ru_stime, vdd, codes, stepping, idle)
+
+
+def run_result(folder, text, seconds, vdd, codes, stepping, idle):
+    """Delays and edge counts from a run's log text and its waveform file in folder."""
+    if fits.FAILURE.search(text):
         raise BenchError(f"ngspice failed in the DTC run; see {folder / 'dtc.log'}")
     points = re.search(r"(?m)^time_points\s*=\s*([0-9.eE+]+)", text)
     if not points:
@@ -173,13 +184,99 @@ def finish(folder, process, vdd, codes=TABLE, stepping=STEPPING, idle=IDLE):
     except ValueError as failure:
         raise BenchError(f"DTC run: {failure}") from None
     result = waveform_result(time, values["ref"], values["out"], vdd, codes, stepping, idle)
-    result.update(points=int(float(points[1])), seconds=usage.ru_utime + usage.ru_stime)
+    result.update(points=int(float(points[1])), seconds=seconds)
     return result
 
 
 def run(folder, vdd, codes=TABLE, stepping=STEPPING, idle=IDLE, **options):
     process = start(folder, vdd, codes=codes, stepping=stepping, idle=idle, **options)
     return finish(folder, process, vdd, codes, stepping, idle)
+
+
+# =============================================================================
+# The model bench's run of the same deck
+# =============================================================================
+# The model bench runs this bench's whole deck at its corner (module
+# modelbench, folder dtc_table) and writes FINISHED there once that run has
+# ended well, with the run's CPU time. In the same sign-off the corner's own
+# bench reads that run instead of simulating the deck a second time, when
+# the deck is the same text but for the two include lines of the run's own
+# header and cells, the headers are the same text, and every subcircuit of
+# this bench's cells is the same text in the model bench's cells.
+
+SHARED_TABLE = ("model", "dtc_table")   # below the sign-off's spec folder, beside this bench's
+FINISHED     = "finished"
+
+
+def subcircuits(text):
+    """Each subcircuit of a cells file as the text of its lines, by lower-case name."""
+    found, name, lines = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if name is not None or len(words) < 2:
+                raise BenchError(f"unreadable subcircuit line {line!r}")
+            name, lines = words[1].lower(), []
+        if name is not None:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                if name in found:
+                    raise BenchError(f"subcircuit {name} twice")
+                found[name] = "\n".join(lines)
+                name = None
+    if name is not None:
+        raise BenchError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def includes(text):
+    """Header and cells of a deck written by deck(): its second and third lines."""
+    lines = text.splitlines()
+    if len(lines) < 3 or not all(line.startswith(".include ") for line in lines[1:3]):
+        raise BenchError("a DTC deck without its header and cells includes")
+    return Path(lines[1][len(".include "):]), Path(lines[2][len(".include "):])
+
+
+def same_run(own_deck, other_deck):
+    """True when other_deck simulates exactly what own_deck does (see the section's comment)."""
+    own_header, own_cells = includes(own_deck)
+    other_header, other_cells = includes(other_deck)
+    if not other_header.is_file() or not other_cells.is_file():
+        return False
+    if own_header.read_text() != other_header.read_text():
+        return False
+    own, other = subcircuits(own_cells.read_text()), subcircuits(other_cells.read_text())
+    if not own or any(other.get(name) != text for name, text in own.items()):
+        return False
+    swapped = other_deck.splitlines()
+    swapped[1:3] = own_deck.splitlines()[1:3]
+    return "\n".join(swapped) == "\n".join(own_deck.splitlines())
+
+
+def shared_run(folder, vdd):
+    """The model bench's finished run of this bench's deck at the same corner, or None."""
+    folder = Path(folder).resolve()
+    other = folder.parent.parent.joinpath(SHARED_TABLE[0], folder.name, SHARED_TABLE[1])
+    if not (other / FINISHED).is_file() or not (other / "dtc.sp").is_file():
+        return None
+    if not same_run(deck(vdd), (other / "dtc.sp").read_text()):
+        return None
+    return other
+
+
+def mark_finished(folder, result):
+    """Written by the model bench after its run of this deck ended well."""
+    (Path(folder) / FINISHED).write_text(f"{result['seconds']:.1f}\n")
+
+
+def read_finished(folder, vdd):
+    """Delays and edge counts of the whole deck's run that the model bench finished, as finish() gives them."""
+    folder = Path(folder)
+    try:
+        seconds = float((folder / FINISHED).read_text())
+    except ValueError:
+        raise BenchError(f"{folder / FINISHED} holds no CPU time") from None
+    return run_result(folder, (folder / "dtc.log").read_text(), seconds, vdd, TABLE, STEPPING, IDLE)
 
 
 def dtc_table(folder, vdd):
@@ -447,7 +544,13 @@ def main(arguments):
         elif os.environ.get("SIGNOFF_SEED"):
             report_sample(run(folder, vdd, codes=SAMPLE_CODES, stepping=[], idle=0))
         else:
-            report(run(folder, vdd))
+            shared = shared_run(folder, vdd)
+            if shared is None:
+                report(run(folder, vdd))
+            else:
+                # figures from the model bench's run of this same deck, measured here
+                print(f"table_run = {shared.relative_to(folder.resolve().parent.parent)}")
+                report(read_finished(shared, vdd))
     except (BenchError, KeyError, ValueError, OSError) as failure:
         print(f"dtc bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -327,9 +327,10 @@ def measure_blocks(folder, vdd, corner):
     fit_folder = folder / "fits"
     decks = {}
 
-    # DAC window, and the DTC's whole table beside the decks that follow
-    table_folder = folder / "dtc_table"
-    table_run = dtcbench.start(table_folder, vdd, stepping=[], idle=0)
+    # DAC window, and the DTC bench's whole deck beside the decks that follow;
+    # the DTC bench at this corner reads this run where it starts after it ends
+    table_folder = folder / dtcbench.SHARED_TABLE[1]
+    table_run = dtcbench.start(table_folder, vdd)
     dac = fits.start_dac(fit_folder, "dac_window", settling.WINDOW_CODES, currents=settling.LOADS)
     window = fits.finish_dac(dac, settling.WINDOW_CODES, len(settling.LOADS))
     decks.update(dac_window=dac)
@@ -344,7 +345,8 @@ def measure_blocks(folder, vdd, corner):
     decks.update(bands_low=lower, bands_high=upper)
 
     # DTC presets from the table at the codes of the DTC fit
-    table = dtcbench.finish(table_folder, table_run, vdd, stepping=[], idle=0)
+    table = dtcbench.finish(table_folder, table_run, vdd)
+    dtcbench.mark_finished(table_folder, table)
     delays = [float(table["table"][tap, fine]) for tap, fine in fits.DTC_CODES]
     presets = fits.dtc_presets(delays, 1 / F_TARGET)
     bare = np.concatenate([bare_low, bare_high])

@@ -371,6 +371,142 @@ def test_simulator_failure_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# The model bench's run of the same deck
+# -----------------------------------------------------------------------------
+
+CELLS = """* refbuf
+.subckt refbuf in out vdd vss
+XMN1 out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends refbuf
+
+* dtc
+.subckt dtc ref out vdd vss
+XMN1 out ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends dtc
+"""
+RING = """
+* ring
+.subckt ring en out vdd vss
+XMN1 out en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends ring
+"""
+
+
+def bench_folders(tmp_path, monkeypatch, cells=CELLS, model_cells=CELLS + RING, header="* tt\n", model_header=None):
+    """This bench's folder spec/dtc/tt and a finished model run at spec/model/tt/dtc_table, with their decks."""
+    own = tmp_path / "spec" / "dtc" / "tt"
+    model = tmp_path / "spec" / "model" / "tt"
+    table = model / "dtc_table"
+    for folder, cell_text, header_text in ((own, cells, header), (model, model_cells, model_header or header)):
+        folder.mkdir(parents=True)
+        (folder / "header.spice").write_text(header_text)
+        (folder / "cells.spice").write_text(cell_text)
+    table.mkdir()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(model / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(model / "cells.spice"))
+    (table / "dtc.sp").write_text(dtcbench.deck(VDD))
+    (table / dtcbench.FINISHED).write_text("123.4\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(own / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(own / "cells.spice"))
+    return own, table
+
+
+def test_subcircuits_by_name():
+    found = dtcbench.subcircuits(CELLS + RING)
+    assert sorted(found) == ["dtc", "refbuf", "ring"]
+    assert found["dtc"].splitlines()[1].startswith("XMN1 out ref")
+    assert found["dtc"].endswith(".ends dtc")
+
+
+@pytest.mark.parametrize("text", [".subckt dtc a b\nXM1 a b 0 0 n\n",
+                                  ".subckt dtc a\n.ends\n.subckt dtc a\n.ends\n",
+                                  ".subckt\n.ends\n"])
+def test_garbled_cells_fail(text):
+    with pytest.raises(BenchError):
+        dtcbench.subcircuits(text)
+
+
+def test_model_run_of_the_same_deck_is_shared(tmp_path, monkeypatch):
+    own, table = bench_folders(tmp_path, monkeypatch)
+    assert dtcbench.shared_run(own, VDD) == table.resolve()
+
+
+def test_model_run_is_not_shared_unfinished(tmp_path, monkeypatch):
+    own, table = bench_folders(tmp_path, monkeypatch)
+    (table / dtcbench.FINISHED).unlink()
+    assert dtcbench.shared_run(own, VDD) is None
+
+
+def test_model_run_is_not_shared_at_another_corner(tmp_path, monkeypatch):
+    own, table = bench_folders(tmp_path, monkeypatch)
+    ss = own.parent / "ss"
+    ss.mkdir()
+    assert dtcbench.shared_run(ss, VDD) is None
+
+
+def test_model_run_is_not_shared_with_another_header(tmp_path, monkeypatch):
+    own, _ = bench_folders(tmp_path, monkeypatch, model_header="* ss\n")
+    assert dtcbench.shared_run(own, VDD) is None
+
+
+def test_model_run_is_not_shared_with_another_circuit(tmp_path, monkeypatch):
+    own, _ = bench_folders(tmp_path, monkeypatch, model_cells=CELLS.replace("w=1 l=0.15", "w=2 l=0.15") + RING)
+    assert dtcbench.shared_run(own, VDD) is None
+
+
+def test_model_run_is_not_shared_without_a_cell(tmp_path, monkeypatch):
+    own, _ = bench_folders(tmp_path, monkeypatch, cells=CELLS + RING, model_cells=CELLS)
+    assert dtcbench.shared_run(own, VDD) is None
+
+
+def test_model_run_is_not_shared_with_another_deck(tmp_path, monkeypatch):
+    own, table = bench_folders(tmp_path, monkeypatch)
+    assert dtcbench.shared_run(own, 1.71) is None
+    text = (table / "dtc.sp").read_text()
+    (table / "dtc.sp").write_text(text.replace("set num_threads=1", "set num_threads=2"))
+    assert dtcbench.shared_run(own, VDD) is None
+
+
+def test_shared_run_is_measured_here(tmp_path, monkeypatch):
+    own, table = bench_folders(tmp_path, monkeypatch)
+    table_values = linear_table()
+    delays = sequence_delays(dtcbench.TABLE, dtcbench.STEPPING, dtcbench.IDLE, table_values)
+    np.savetxt(table / "dtc.data", np.column_stack(waveforms(delays)))
+    (table / "dtc.log").write_text("time_points = 139855\n")
+    result = dtcbench.read_finished(table, VDD)
+    assert np.max(np.abs(result["table"] - table_values)) < 0.01 * PS
+    assert result["points"] == 139855 and result["seconds"] == pytest.approx(123.4)
+    (table / dtcbench.FINISHED).write_text("done\n")
+    with pytest.raises(BenchError):
+        dtcbench.read_finished(table, VDD)
+    (table / dtcbench.FINISHED).write_text("123.4\n")
+    (table / "dtc.log").write_text("Error: no such device\ntime_points = 139855\n")
+    with pytest.raises(BenchError):
+        dtcbench.read_finished(table, VDD)
+
+
+def test_dtc_bench_reports_the_shared_run(tmp_path, monkeypatch, capsys):
+    own, table = bench_folders(tmp_path, monkeypatch)
+    table_values = linear_table()
+    delays = sequence_delays(dtcbench.TABLE, dtcbench.STEPPING, dtcbench.IDLE, table_values)
+    np.savetxt(table / "dtc.data", np.column_stack(waveforms(delays)))
+    (table / "dtc.log").write_text("time_points = 139855\n")
+
+    def no_run(*arguments, **options):
+        raise AssertionError("the deck was simulated again")
+
+    monkeypatch.setattr(dtcbench, "run", no_run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(own))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    dtcbench.main([])
+    figures = printed(capsys.readouterr().out)
+    assert figures["table_run"] == "model/tt/dtc_table"
+    assert float(figures["span_ns"]) == pytest.approx((7 * STEP + 63) * LSB * 1e9, rel=1e-3)
+    assert figures["time_points"] == "139855"
+
+
+# -----------------------------------------------------------------------------
 # Printed figures
 # -----------------------------------------------------------------------------
 
