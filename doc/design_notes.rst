@@ -3834,9 +3834,10 @@ On an idle core the same benches cost far less: the settling run 626 CPU s
 at tt for 300 cycles and 767 CPU s at ss for 360, the model bench 831 CPU s
 at tt (333 s of it in the DTC table deck and 90 s in the model), and a DTC
 bench run 299 CPU s for 136,495 time points (scratch runs of 22 December
-2026). The DTC deck runs 16 times in a sign-off (three corners, ten
+2026). The DTC deck then ran 16 times in a sign-off (three corners, ten
 mismatch samples and once in each model bench), so it was examined once
-more. Of its time points, 70 % lie inside the 20 ps windows from each rising
+more; since revision 73fe63b it runs 13 times (see the rehearsal of that
+revision below). Of its time points, 70 % lie inside the 20 ps windows from each rising
 edge until the output has risen. A looser truncation control outside the
 windows (trtol 10 to 100, or reltol 2e-3, set before each resume of a deck
 with a ``.tran`` line, where ngspice takes it) saved at most 8 % of the
@@ -3924,6 +3925,36 @@ the same day, and the settling run 2,700 to 4,137 CPU s. The host ran 1.7
 to 3 times slower than in the earlier rehearsals; its clock and load were
 not measured. A few scratch runs of the twin, one core each, ran beside the
 first ten minutes of that rehearsal.
+
+The model bench simulated the DTC's whole table at its corner, and the DTC
+bench then simulated the same table again at the same corner, 1,195 to
+1,592 CPU s a corner in the rehearsal of revision bb4c6ef. Since revision
+73fe63b the model bench runs the DTC bench's own deck (its 512 table codes,
+the tap stepping and the disabled cycles, 530 cycles in all) and marks the
+run finished, and the DTC bench at the same corner of the same sign-off
+measures that run's waveform instead of simulating it again, where the deck
+is the same text but for its include lines, the headers are the same and
+each of the DTC bench's subcircuits is the same text in the model bench's
+cells. In a sign-off the model benches start first, and the DTC benches
+found the run at every corner in the rehearsal below. A DTC bench that starts
+before the run has finished simulates the deck itself as before.
+
+The rehearsal of revision 73fe63b (``.ci/run`` on a fresh clone with an empty
+HOME, 25 December 2026, 8 cores, nothing else running) ended SIGNOFF OPEN
+with no failed item off the pending list, in 5,935 s and 681.1 CPU minutes.
+The DTC benches at tt, ss and ff printed table_run for the model bench's run
+and read the same figures and time points (139,855, 161,423 and 131,962) as
+their own simulations in the rehearsal of revision bb4c6ef; the model
+benches read the same rows as there, and their table INL moved by up to
+0.022 ps (6.376 to 6.353 ps at ff) with the 18 added cycles. The run on
+transistors alone took 4,107 to 4,492 CPU s and its longest run 4,520 s of
+5,400 (84 %, ff), the power bench 1,653 s of 2,400 (69 %) and the settling
+run at ff 2,917 s of 4,500 (65 %). The same decks took less CPU than on
+24 December (the settling run at tt 2,028 against 2,948 s, the model bench
+at tt 1,650 against 2,566 s) but still more than in the rehearsal of
+revision dab2996, so the saving of the shared table and the host's speed
+cannot be told apart in the totals; the DTC benches at the three corners
+simulated nothing themselves.
 
 7.10 Long low-bit sweep
 -----------------------

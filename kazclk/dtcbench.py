@@ -11,7 +11,9 @@ and counts the output edges, then disables the DTC.
 
 At a corner where the model bench of the same sign-off has already
 finished the same deck, the bench measures that run's waveform instead of
-simulating it again (section "The model bench's run of the same deck").
+simulating it again (section "The model bench's run of the same deck"), and
+prints table_run; its time_points and cpu_s are then those of that run, spent
+in the model bench.
 
 With `carry` it is the short bench `dtccarry`: the same fixture times fine
 codes 0, 31, 32 and 63 at every tap, for the fine bank's cover and its step
