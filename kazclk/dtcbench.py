@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kazclk import fits, measure, twin
+from kazclk import fits, measure, ports, twin
 from kazclk.cosim import ROOT, STDCELLS, BenchError
 
 FIXTURE = ROOT / "benches/blocks/dtc_tb.sp"
@@ -204,31 +204,26 @@ def run(folder, vdd, codes=TABLE, stepping=STEPPING, idle=IDLE, **options):
 # bench reads that run instead of simulating the deck a second time, when
 # the deck is the same text but for the two include lines of the run's own
 # header and cells, the headers are the same text, and every subcircuit of
-# this bench's cells is the same text in the model bench's cells.
+# this bench's cells is the same circuit in the model bench's cells.
 
 SHARED_TABLE = ("model", "dtc_table")   # below the sign-off's spec folder, beside this bench's
 FINISHED     = "finished"
 
 
-def subcircuits(text):
-    """Each subcircuit of a cells file as the text of its lines, by lower-case name."""
-    found, name, lines = {}, None, []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if name is not None or len(words) < 2:
-                raise BenchError(f"unreadable subcircuit line {line!r}")
-            name, lines = words[1].lower(), []
-        if name is not None:
-            lines.append(line)
-            if words and words[0].lower() == ".ends":
-                if name in found:
-                    raise BenchError(f"subcircuit {name} twice")
-                found[name] = "\n".join(lines)
-                name = None
-    if name is not None:
-        raise BenchError(f"subcircuit {name} has no .ends")
-    return found
+def same_cells(own, other):
+    """True when every subcircuit of the cells text own has the same ports and lines in other.
+
+    Each side is read by ports.subckt_body, so comments, continuations and
+    case do not count; a subcircuit missing, doubled or unended on either side
+    is not the same.
+    """
+    names = [words[1].lower() for words in (line.split() for line in own.splitlines())
+             if len(words) > 1 and words[0].lower() == ".subckt"]
+    try:
+        return bool(names) and all(ports.subckt_body(own, name) == ports.subckt_body(other, name)
+                                   for name in names)
+    except ports.PortError:
+        return False
 
 
 def includes(text):
@@ -247,8 +242,7 @@ def same_run(own_deck, other_deck):
         return False
     if own_header.read_text() != other_header.read_text():
         return False
-    own, other = subcircuits(own_cells.read_text()), subcircuits(other_cells.read_text())
-    if not own or any(other.get(name) != text for name, text in own.items()):
+    if not same_cells(own_cells.read_text(), other_cells.read_text()):
         return False
     swapped = other_deck.splitlines()
     swapped[1:3] = own_deck.splitlines()[1:3]

@@ -411,19 +411,18 @@ def bench_folders(tmp_path, monkeypatch, cells=CELLS, model_cells=CELLS + RING, 
     return own, table
 
 
-def test_subcircuits_by_name():
-    found = dtcbench.subcircuits(CELLS + RING)
-    assert sorted(found) == ["dtc", "refbuf", "ring"]
-    assert found["dtc"].splitlines()[1].startswith("XMN1 out ref")
-    assert found["dtc"].endswith(".ends dtc")
+def test_same_cells_take_each_subcircuit_of_the_own_side():
+    assert dtcbench.same_cells(CELLS, CELLS + RING)
+    assert dtcbench.same_cells(CELLS, RING + CELLS.upper())
+    assert not dtcbench.same_cells(CELLS + RING, CELLS)
+    assert not dtcbench.same_cells(CELLS, CELLS.replace("w=1 l=0.15", "w=1.5 l=0.15"))
+    assert not dtcbench.same_cells("* no subcircuit\n", CELLS)
 
 
-@pytest.mark.parametrize("text", [".subckt dtc a b\nXM1 a b 0 0 n\n",
-                                  ".subckt dtc a\n.ends\n.subckt dtc a\n.ends\n",
-                                  ".subckt\n.ends\n"])
-def test_garbled_cells_fail(text):
-    with pytest.raises(BenchError):
-        dtcbench.subcircuits(text)
+@pytest.mark.parametrize("garbled", [CELLS.replace(".ends dtc", ""), CELLS + CELLS])
+def test_garbled_cells_are_not_the_same(garbled):
+    assert not dtcbench.same_cells(CELLS, garbled)
+    assert not dtcbench.same_cells(garbled, CELLS)
 
 
 def test_model_run_of_the_same_deck_is_shared(tmp_path, monkeypatch):
