@@ -3944,9 +3944,10 @@ HOME, 25 December 2026, 8 cores, nothing else running) ended SIGNOFF OPEN
 with no failed item off the pending list, in 5,935 s and 681.1 CPU minutes.
 The DTC benches at tt, ss and ff printed table_run for the model bench's run
 and read the same figures and time points (139,855, 161,423 and 131,962) as
-their own simulations in the rehearsal of revision bb4c6ef; the model
-benches read the same rows as there, and their table INL moved by up to
-0.022 ps (6.376 to 6.353 ps at ff) with the 18 added cycles. The run on
+their own simulations in the rehearsal of revision bb4c6ef (schematic); the
+model benches read the same rows as there (model with the schematic DTC's
+table), and their table INL moved by up to 0.022 ps (6.376 to 6.353 ps at
+ff) with the 18 added cycles. The run on
 transistors alone took 4,107 to 4,492 CPU s and its longest run 4,520 s of
 5,400 (84 %, ff), the power bench 1,653 s of 2,400 (69 %) and the settling
 run at ff 2,917 s of 4,500 (65 %). The same decks took less CPU than on
