@@ -3957,6 +3957,16 @@ revision dab2996, so the saving of the shared table and the host's speed
 cannot be told apart in the totals; the DTC benches at the three corners
 simulated nothing themselves.
 
+The rehearsal of revision b345bc2, in which the DTC bench compares the cells
+through ``ports.subckt_body``, followed two hours later on the same machine
+with nothing else running. It ended SIGNOFF OPEN with no failed item off the
+pending list in 6,200 s and 723.8 CPU minutes; the DTC benches again measured
+the model bench's runs at all three corners, and every row read as in the
+rehearsal of revision 73fe63b. The run on transistors alone took 4,476 to
+4,896 s of 5,400 (83 to 91 %), the power bench 1,967 s of 2,400 (82 %) and
+the settling run at ff 3,446 s of 4,500 (77 %), so the benches do not keep
+well inside their time-outs on this machine (pending bench_time_margin).
+
 7.10 Long low-bit sweep
 -----------------------
 
