@@ -12,7 +12,7 @@ states, and estimates random jitter from the noise benches. The twin holds
 DTC_GAIN and DTC_STEP as the chip does, from their resets, never the DTC
 fit's gain or step. It prints
 cold_lock_us, relock_us, frac_spur_dbc, spur_unlocked_words,
-model_worst_tie_ps, lock_failures and rj_ps, and saves the corner's
+model_worst_tie_ps, lock_failures, near_integer_unlocked_starts and rj_ps, and saves the corner's
 parameters and phase-noise estimate in its run folder. With --write it also saves the parameters as JSON for the
 logic bench.
 """
@@ -672,6 +672,11 @@ def run(arguments):
     starts = robust.sweep(parameters)
     robust.report(starts, parameters.ref_period_s)
     simulated += sum(result.cycles for result in starts)
+
+    # cold starts at near-integer words from the same start states
+    near = robust.sweep(parameters, robust.NEAR_INTEGER)
+    robust.near_integer_report(near, parameters)
+    simulated += sum(result.cycles for result in near)
 
     # detector's own error at 900 MHz, for the bang-bang gain
     # The lock flag is not needed here, so the last gear with the gain

@@ -7,6 +7,9 @@ Cold-starts the phase-domain model, closed by the cycle twin of the logic
 with DTC_GAIN and DTC_STEP at their resets, at every ratio of RATIOS from
 every start state of STARTS, and prints the
 lock failures, the slowest lock and the worst 20-cycle TIE after lock.
+It then cold-starts the near-integer words of NEAR_INTEGER from the same
+start states and prints the starts without lock, the slowest lock and the
+largest gain error that LMS training ended with.
 """
 import math
 import sys
@@ -40,6 +43,11 @@ STARTS = ((0.000, 0xFFFF,   0,   0, 0, 0),
           (0.875, 0x7777,   5,  -5, 1, 0))
 MODULATOR_STATE = ("error_1", "error_2", "alternate", "spread")
 
+# Near-integer words, where the residue walks the DTC's range slowly and a
+# gain error leaves a slow sawtooth of phase: 1/256 above and below 17, 1/128
+# below 18, and 1/256 below 14.
+NEAR_INTEGER = ((17, 0x0100), (17, 0xFE00), (17, 0xFF00), (13, 0xFF00))
+
 
 @dataclass
 class StartResult:
@@ -50,6 +58,7 @@ class StartResult:
     cause: str                          # empty when the start locked and held
     tie_s: float                        # worst 20-cycle TIE after lock, nan when it failed
     cycles: int                         # cycles simulated
+    trained_gain: int = -1              # LMS gain on the edge training ended, -1 when it did not end
 
     @property
     def ratio(self):
@@ -87,13 +96,17 @@ def run_start(parameters, n_integer, fraction, start):
     set_start(analog, logic, STARTS[start], ratio)
     logic.start = True
 
+    trained_gain = -1
+
     def failure(cause, cycle=-1):
         return StartResult(n_integer=n_integer, fraction=fraction, start=start, lock_cycle=cycle,
-                           cause=cause, tie_s=math.nan, cycles=analog.cycle_count)
+                           cause=cause, tie_s=math.nan, cycles=analog.cycle_count, trained_gain=trained_gain)
 
     for cycle in range(1, LOCK_LIMIT + 1):
         result = analog.cycle(**logic.outputs().as_arguments())
         logic.step(result.early, len(result.divider_edges))
+        if logic.trained and trained_gain < 0:
+            trained_gain = logic.gain
         if logic.calibration_failed:
             return failure(f"calibration failed at cycle {cycle}")
         if logic.lock:
@@ -108,7 +121,7 @@ def run_start(parameters, n_integer, fraction, start):
         return failure(f"lock lost {analog.cycle_count - cycle} cycles after lock", cycle)
     tie, _ = spur.worst_window(edges, begin, begin + AFTER_LOCK * period, period)
     return StartResult(n_integer=n_integer, fraction=fraction, start=start, lock_cycle=cycle, cause="", tie_s=tie,
-                       cycles=analog.cycle_count)
+                       cycles=analog.cycle_count, trained_gain=trained_gain)
 
 
 def sweep(parameters, ratios=RATIOS, starts=range(len(STARTS))):
@@ -184,6 +197,51 @@ def report(results, period):
     print(f"lock_failures = {lock_failures(results)}")
 
 
+def right_gain(parameters, n_integer, fraction):
+    """DTC codes per ring period with 4 fraction bits at a ratio: 16 x reference period / (N.F x fine LSB)."""
+    return 16 * parameters.ref_period_s / ((n_integer + fraction / 65536) * parameters.dtc_fine_lsb_s)
+
+
+def worst_gain_error(results, parameters):
+    """The start whose training ended farthest from the right gain, with that error as a fraction.
+
+    None when no start ended its training.
+    """
+    ended = [result for result in checked(results) if result.trained_gain >= 0]
+    if not ended:
+        return None
+
+    def error(result):
+        return result.trained_gain / right_gain(parameters, result.n_integer, result.fraction) - 1
+
+    worst = max(ended, key=lambda result: abs(error(result)))
+    return worst, error(worst)
+
+
+def near_integer_report(results, parameters):
+    """Print the near-integer figures; every failed start is listed with its cause."""
+    results = checked(results)
+    for result in results:
+        name = f"near_{result.n_integer}_{result.fraction:04x}_s{result.start}"
+        print(f"{name}_lock_cycles = {result.lock_cycle}")
+        print(f"{name}_trained_gain = {result.trained_gain}")
+        if result.failed:
+            print(f"near-integer start failure: {result.label()}: {result.cause}")
+    print(f"near_integer_starts = {len(results)}")
+    slowest = slowest_lock(results)
+    if slowest is not None:
+        print(f"near_integer_worst_lock_us = {slowest.lock_cycle * parameters.ref_period_s * 1e6:.3f}")
+        print(f"near_integer_worst_lock_ratio = {slowest.ratio:.5f}")
+        print(f"near_integer_worst_lock_start = {slowest.start}")
+    worst = worst_gain_error(results, parameters)
+    if worst is not None:
+        result, error = worst
+        print(f"near_integer_worst_gain_error_pct = {error * 100:.1f}")
+        print(f"near_integer_worst_gain_error_ratio = {result.ratio:.5f}")
+        print(f"near_integer_worst_gain_error_start = {result.start}")
+    print(f"near_integer_unlocked_starts = {lock_failures(results)}")
+
+
 # =============================================================================
 # Run
 # =============================================================================
@@ -194,6 +252,7 @@ def main(arguments):
             raise ValueError(__doc__.strip())
         parameters = Parameters.load(arguments[0])
         report(sweep(parameters), parameters.ref_period_s)
+        near_integer_report(sweep(parameters, NEAR_INTEGER), parameters)
     except (BenchError, ParameterError, ValueError) as failure:
         print(f"robustness sweep stopped: {failure}", file=sys.stderr)
         sys.exit(1)

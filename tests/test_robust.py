@@ -4,6 +4,7 @@
 import json
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -141,3 +142,66 @@ def test_first_start_is_the_reset_state():
     logic = twin.Twin()
     reset = (logic.accumulator, *[getattr(logic.modulator, name) for name in robust.MODULATOR_STATE])
     assert robust.STARTS[0][1:] == reset and robust.STARTS[0][0] == 0
+
+
+# -----------------------------------------------------------------------------
+# Near-integer starts
+# -----------------------------------------------------------------------------
+
+def trained(n_integer, fraction, index, gain, lock=3000):
+    result = start(n_integer, fraction, index, lock=lock)
+    result.trained_gain = gain
+    return result
+
+
+DTC = SimpleNamespace(ref_period_s=20e-9, dtc_fine_lsb_s=17.06e-12)
+
+
+def test_near_integer_words():
+    assert robust.NEAR_INTEGER == ((17, 0x0100), (17, 0xFE00), (17, 0xFF00), (13, 0xFF00))
+
+
+def test_right_gain_known_answer():
+    # 16 x 20 ns / (17.99609 x 17.06 ps) = 1042.3; 13.99609 reads 14/18 times as far
+    assert robust.right_gain(DTC, 17, 0xFF00) == pytest.approx(1042.3, abs=0.1)
+    assert robust.right_gain(DTC, 13, 0xFF00) == pytest.approx(1340.2, abs=0.1)
+
+
+@pytest.mark.parametrize("gains", [(1318, 1000), (1000, 1318)])
+def test_worst_gain_error_in_either_order(gains):
+    results = [trained(17, 0xFE00, index, gain) for index, gain in enumerate(gains)]
+    worst, error = robust.worst_gain_error(results, DTC)
+    assert worst.trained_gain == 1318
+    assert error == pytest.approx(1318 / robust.right_gain(DTC, 17, 0xFE00) - 1)
+    assert 0.25 < error < 0.28
+
+
+def test_worst_gain_error_takes_the_size_of_either_sign():
+    # 800 lies 23 % below the right gain, 1200 15 % above it
+    results = [trained(17, 0xFF00, 0, 1200), trained(17, 0xFF00, 1, 800)]
+    worst, error = robust.worst_gain_error(results, DTC)
+    assert worst.trained_gain == 800 and error == pytest.approx(800 / 1042.3 - 1, abs=1e-4)
+
+
+def test_starts_whose_training_did_not_end_have_no_gain_error():
+    assert robust.worst_gain_error([failed(17, 0xFF00, 0), start(17, 0xFF00, 1)], DTC) is None
+    worst, _ = robust.worst_gain_error([failed(17, 0xFF00, 0), trained(17, 0xFF00, 2, 1100)], DTC)
+    assert worst.start == 2
+
+
+def test_near_integer_report(capsys):
+    results = [trained(17, 0x0100, 0, 1050, lock=2400), failed(17, 0xFE00, 1),
+               trained(13, 0xFF00, 2, 1700, lock=2600)]
+    robust.near_integer_report(results, DTC)
+    out = capsys.readouterr().out
+    assert "near_integer_unlocked_starts = 1" in out
+    assert "near-integer start failure: N.F = 17.99219 start 1: no lock within 10000 cycles" in out
+    assert "near_integer_worst_lock_us = 52.000" in out and "near_integer_worst_lock_start = 2" in out
+    assert "near_integer_worst_gain_error_pct = 26.8" in out and "near_integer_worst_gain_error_ratio = 13.99609" in out
+    assert "near_17_fe00_s1_trained_gain = -1" in out
+
+
+def test_near_integer_report_of_a_garbled_start_fails():
+    garbled = start(17, 0x0100, 0, lock=-5, cause="")
+    with pytest.raises(ValueError):
+        robust.near_integer_report([garbled], DTC)
