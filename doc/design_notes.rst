@@ -3374,6 +3374,155 @@ off by 13, 43 and -15 % at tt, ss and ff. With the extra pass lock at ss
 came up to 620 cycles later over the words run, of the 1,287 cycles that
 the cold-lock limit leaves after the close.
 
+6.22 LMS training that ended with the gain far off near integer ratios
+----------------------------------------------------------------------
+
+Since note 6.21 training starts on the edge the step trim ends, in whatever
+gear the filter is. At ss the reset DTC_GAIN of 2650 was 2.4 times the
+right gain (about 1,090 at N = 17), and in gears 2 and 3 the loop's own
+pull-in, not the gain, decided many training signs. A coarse window then
+balanced with the gain far off: at N.F = 17 + 0xFF00 from start state 1 the
+coarse steps took the gain from 2,650 to 2,346 and back up to 2,560, where
+a window balanced, and the fine steps of 2 LSB ended training at 2,022
+against 1,042, in gear 3. The tracking steps after it move only 1/8 LSB
+from gear 4's settled window on, so the sawtooth of the remaining error
+kept the filter out of the last gear and lock never came. From start state
+0 at 17 + 0xFE00 the step trim, run from the gain of 2,650, ended at 34.5
+loads against the DTC's 28, and training ended at 1,318, the mean slope of
+that map (28/34.5 of a load a code) rather than the right gain.
+
+The spur sweep starts each word once, from the reset state, and its words
+nearest an integer (0x0400, 0xFC00) lie four times farther from one than
+0x0100 and 0xFF00; the robustness sweep runs eight start states at ratios
+with no near-integer word; and the logic bench runs at tt alone. The model
+bench now cold-starts N.F = 17 + 0x0100, 17 + 0xFE00, 17 + 0xFF00 and
+13 + 0xFF00 from the robustness sweep's eight start states (row
+``near_integer_lock``, revision a6b0237). Before the mend it read 0, 13 and
+0 of 32 starts without lock at tt, ss and ff, the slowest lock 63.72, 91.96
+and 43.32 us, and the largest gain error at the end of training 5.3, 126.5
+and 17.4 % (scratch runs of the twin and model on ``kazclk/params_tt.json``
+at tt and on the model bench's parameters of revision e78718a at ss and ff).
+
+Two changes mend it (this revision's logic and twin):
+
+- Below the last gear a training sign counts only where it differs from the
+  plain sign before it. A training period moves the DTC code and the
+  divider edge by one ring period each, so the two samples differ by the
+  gain error's offset alone, plus what the loop moves in one cycle. Where
+  the loop's own error is the larger, both samples take its sign and the
+  gain stays; where the signs differ, the direction is the gain error's. In
+  the last gear, where the loop sits about the trip point, every training
+  sign counts as before (``rtl/lms.sv``, input ``last_gear``).
+- DTC_GAIN resets to 1900 instead of 2650: 1.75, 1.2 and 0.78 times the
+  right gain at N.F = 17.25 at ss, tt and ff. The step trim runs first,
+  from the reset gain, and ends the farther off the more the gain is off:
+  at 17 + 0xFE00 at ss from start states 0 and 4 it ended at 34.5 and 34.75
+  loads from 2,650, at 32.4 and 33.8 from 2,300, and at 28.4 from 1,900; from
+  1,043 to 1,490 it ended within 1.5 loads of 28.
+
+With the first change alone, at 2650, four near-integer starts still found
+no lock at ss (17 + 0xFE00 from start states 0, 2, 4 and 6; from 0 and 4
+the trim had ended at 34.5 and 34.75 loads), the worst spur still read
+-29.84 dBc at ss, and 0x7FC0 from start states 1, 2, 5 and 7 locked after
+2,567 to 2,812 cycles. With both, resets of 1,600, 1,700 and 1,900 were
+run: 1,600 and 1,700 read -29.04 and -29.10 dBc at ff (0x8000), and 1,900
+kept every row. With the first change applied only below gear 4, resets of
+1,600 to 1,800, 2,000 and 2,400 left the worst spur above -30 dBc at ss or
+ff, 2,200 left a near-integer start at ss without lock, and at 1,900 0x7FC0
+from start state 5 at ss locked after 2,530 cycles. A start's figures
+depend on the reset in a way that no rule predicts, so 1,900 was chosen
+from these runs.
+
+Scratch runs of the twin and model on the model bench's parameters of
+revision e78718a at every corner (``signoff sim`` of bench ``model`` at tt,
+ss and ff, 25 December 2026), this revision's logic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - From DTC_GAIN and DTC_STEP at their resets
+     - tt
+     - ss
+     - ff
+   * - Near-integer starts without lock, of 32 (before)
+     - 0 (0)
+     - 0 (13)
+     - 0 (0)
+   * - Slowest near-integer lock (us)
+     - 43.40
+     - 51.60
+     - 44.82
+   * - Largest gain error at the end of training, near-integer starts
+     - 2.2 %
+     - 7.3 %
+     - -2.7 %
+   * - Cold lock at N.F = 17.25 (us, before)
+     - 42.84 (42.48)
+     - 43.28 (44.50)
+     - 42.28 (42.48)
+   * - Relock (us)
+     - 17.78
+     - 18.42
+     - 16.50
+   * - Worst spur (dBc, before)
+     - -31.94 (-35.50)
+     - -32.12 (-29.84)
+     - -30.22 (-31.19)
+   * - Robustness sweep: failures, slowest lock (cycles)
+     - 0, 2,212
+     - 0, 2,271
+     - 0, 2,389
+   * - Model's worst 20-cycle TIE (ps, before)
+     - 37.96 (37.94)
+     - 31.18 (25.98)
+     - 47.97 (48.24)
+
+At ss the cold starts that the logic of revision 1dec08f locked within
+50 us now lock within 50 us again: 0x7FC0 from start states 1, 2, 5 and 7
+after 2,429, 2,493, 2,493 and 2,237 cycles (2,673 to 2,751 before), and
+0x4001 from start state 2 after 2,112 (2,560 before); 0xFF00 locks from all
+eight start states. At N.F = 9 + 0x0100, 9 + 0xFF00, 10 + 0xFF00,
+11 + 0x0100, 9 + 0x0400 and 9 + 0xFC00 (48 starts a corner) no start
+found no lock at any corner (2 at ss before), but at ff, where the reset is
+0.4 times the right gain at N = 9, 18 starts locked later than 50 us, the
+slowest after 3,248 cycles (64.96 us), against 10 and 2,810 before.
+
+What this does not mend: where the step trim ends off the coarse tap,
+training ends at the mean slope of the map, not at the right gain. At
+N.F = 17.25 the four residues give the trim no net vote from the reset
+gain, and it stays at 40, 41 and 39 loads against the DTC's 35.4, 28 and 47
+at tt, ss and ff, so training ends at 1,784, 1,647 and 2,024 against the
+right 1,590, 1,087 and 2,446 (12, 51 and -17 %). Lock and the rows hold
+there, but the gain is not the DTC's. Over the robustness sweep's ratios
+with a fraction and the near-integer words (80 starts a corner) the largest
+error at the end of training is 15.7, 55.2 and -27.8 % at tt, ss and ff,
+all at words where the trim ended off (pending ``gain_after_training``).
+
+Three other designs aimed at training from a gain far off were run on the
+same parameters and not built:
+
+- a first pass of the gain before the step trim, up to 256 cycles with the
+  sign rule above, then the trim and a new coarse stage: at ss the gain
+  rose from 2,650 to 2,970 at 17 + 0x4001 in gear 1, where the loop's
+  swing between two cycles passes the trip point, and one to four starts
+  per corner found no lock;
+- training periods that alternate later and earlier, so that the loop's
+  own offset cancels over each pair: from a gain far off only one side
+  fits inside the taps at most residues, and at ss 40 starts found no lock;
+- step-trim pairs only between codes within four fine loads of each other,
+  to keep the gain error out of the pair: at 17.25 no two such codes share
+  a tap, the trim got no vote and stayed at 40 loads.
+
+The logic bench (RTL around the model at tt, reset 1,900, 1.2 times the
+right gain there) no longer misses step_trim_from_reset,
+wake_held_code_low and band_boundary_above, and now misses four cases:
+cold_start_17_25, supply_step_locked and standby_wake see 1 to 3 of 256
+locked cycles up to 53.2 ps from the trip point, all at N.F = 17.25 where
+the trim stays at 40 loads, and step_trim_from_below ends at 32 loads
+against 35.38, where the twin and model from the bench's gain and step end
+at 36 (listed on ``signoff/pending``).
+
 7. Corner benches and the model's rows
 ======================================
 

@@ -13,9 +13,9 @@ The first closed loop was then reviewed by reading its netlists, benches, logic
 and notes, by a DC sweep of the tuning path against the supply and by a rerun of
 the behavioural bring-up. Its findings R1 to R11 are given in section 2. The
 landing of the corner benches, the logic and the model was reviewed next
-(findings C1 to C5, section 3, and later C6 to C8), and the plan revised
+(findings C1 to C5, section 3, and later C6 to C9), and the plan revised
 after it once more (findings P1 to P5, section 4). Sections 3 and 4 hold the
-findings that the logic, the model and the benches as built answer (C1 to C8
+findings that the logic, the model and the benches as built answer (C1 to C9
 and P1 to P5).
 The last column of each table names the test or run that covers each
 finding, or says that none covers it yet.
@@ -464,6 +464,13 @@ built answers are listed in the following table.
      - Training starts where the step trim ends (design notes 6.21).
      - Row ``frac_words_locked`` from the reset gain; logic case
        ``cold_start_17_0156``.
+   * - C9
+     - Below the last gear the loop's pull-in decided training signs, so
+       training ended far off and near-integer words found no lock.
+     - high
+     - Count signs only where they differ from the plain sign before;
+       DTC_GAIN resets to 1900 (6.22).
+     - Row ``near_integer_lock``.
 
 4. Review of the revised plan
 =============================

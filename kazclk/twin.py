@@ -52,7 +52,7 @@ LMS_IDLE       = 16
 LMS_WINDOW     = 32
 LMS_BALANCE    = 8
 LMS_MINIMUM    = 512
-GAIN_RESET     = 2650                   # reset of DTC_GAIN, the start of LMS
+GAIN_RESET     = 1900                   # reset of DTC_GAIN, the start of LMS
 
 # -----------------------------------------------------------------------------
 # Step trim: fine loads per coarse tap, with STEP_BITS below the load
@@ -649,7 +649,11 @@ class Twin:
         moved = residue != self.residue_last
         frozen = fraction_zero or self.still >= LMS_IDLE
         training = adapt and not self.trained and not fraction_zero
-        informative = training and self.period_aligned != 0
+        # Below the last gear the loop's own pull-in moves the phase by more
+        # than the gain error does, so a training sign counts there only where
+        # it differs from the plain sign before it.
+        informative = training and self.period_aligned != 0 and (
+            self.filter.gear == LAST_GEAR or early != self.last_early)
         update = informative or (adapt and self.trained and moved and not frozen)
         step = LMS_FINE if self.fine_stage else LMS_COARSE
         upper = (residue >> 15) if self.period_aligned == 0 else self.period_aligned == -1

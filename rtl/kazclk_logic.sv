@@ -272,9 +272,10 @@ module kazclk_logic (
   // Training starts on the edge the step trim ends, in whatever gear the
   // filter is: a gain far off leaves a sawtooth of phase at near-integer
   // ratios that keeps the gear windows from balancing, so they cannot wait
-  // for the gain. The tracking steps after training wait for the first
-  // settled window of the last gear but one, or of a forced gear, as they do
-  // after a wake that keeps the gain.
+  // for the gain. Below the last gear a training sign counts only where it
+  // differs from the plain sign before it (lms.sv). The tracking steps after
+  // training wait for the first settled window of the last gear but one, or
+  // of a forced gear, as they do after a wake that keeps the gain.
   localparam logic [2:0] LAST_GEAR = 3'd5;
 
   logic settled, acquired;
@@ -315,6 +316,7 @@ module kazclk_logic (
     .restart       (acquire),
     .adapt         (track && (acquired || !trained) && !force_gain && step_trained),
     .fraction_zero (fraction == 16'd0),
+    .last_gear     (gear == LAST_GEAR),
     .early         (early),
     .residue       (residue_aligned),
     .period        (period_aligned),

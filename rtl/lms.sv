@@ -11,6 +11,7 @@ module lms (
   input  logic              restart,
   input  logic              adapt,
   input  logic              fraction_zero,
+  input  logic              last_gear,
   input  logic              early,
   input  logic [15:0]       residue,
   input  logic signed [1:0] period,
@@ -29,6 +30,7 @@ module lms (
   localparam int          BALANCE      = 8;
 
   logic [15:0]       residue_last;
+  logic              early_last;
   logic [4:0]        still;
   logic              moved, frozen, update, up, upper;
   logic              training, informative, fine_stage;
@@ -47,8 +49,11 @@ module lms (
   // the gain error. Afterwards the residue alone steers the gain, by an eighth
   // of its LSB, because whole-LSB steps let the gain wander by about 2 % and
   // its sawtooth set the fractional spur near integer ratios.
+  // Below the last gear the loop's own pull-in moves the phase by more than
+  // the gain error does, so a training sign counts there only where it
+  // differs from the plain sign before it.
   assign training    = adapt && !trained && !fraction_zero;
-  assign informative = training && period != 2'sd0;
+  assign informative = training && period != 2'sd0 && (last_gear || early != early_last);
   assign update      = informative || (adapt && trained && moved && !frozen);
   assign step        = fine_stage ? FINE_STEP : COARSE_STEP;
 
@@ -66,12 +71,14 @@ module lms (
   // ---------------------------------------------------------------- gain
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gain         <= 13'd2650;
+      gain         <= 13'd1900;
       gain_low     <= '0;
       residue_last <= 16'd0;
+      early_last   <= 1'b0;
       still        <= 5'd0;
     end else begin
       residue_last <= residue;
+      early_last   <= early;
       if (moved)
         still <= 5'd0;
       else if (still < 5'(STILL_LIMIT))

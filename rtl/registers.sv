@@ -75,7 +75,7 @@ module registers (
       fraction    <= 16'h4000;
       band        <= 4'd8;
       preset_word <= 12'd2048;
-      dtc_gain    <= 13'd2650;
+      dtc_gain    <= 13'd1900;
       dtc_step    <= 7'd40;
       dtc_offset  <= 9'd32;
       enables     <= 5'b00000;

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kazclk import twin
+from kazclk import robust, twin
 from kazclk.model import Analog, Parameters
 
 CASE = Path(__file__).parent / "cases" / "model_params.json"
@@ -207,8 +207,8 @@ def test_step_trim_finds_the_tap_from_either_side(fraction, dtc_step):
 
 @pytest.mark.parametrize("fraction", [0x0400, 0xFC00])
 def test_near_integer_words_lock_from_the_reset_gain(fraction):
-    """DTC_GAIN at its reset of 2650, 1.7 times the DTC's gain at tt, still trains and locks near an integer."""
-    assert twin.Twin().gain_manual == twin.GAIN_RESET == 2650
+    """DTC_GAIN at its reset of 1900, 1.2 times the DTC's gain at tt, still trains and locks near an integer."""
+    assert twin.Twin().gain_manual == twin.GAIN_RESET == 1900
     logic, parameters = tt_cold_start(fraction, dtc_gain=twin.GAIN_RESET, limit=2500)
     assert logic.lock and logic.trained
     assert abs(logic.gain / parameters.dtc_gain - 1) < 0.10
@@ -781,3 +781,31 @@ def test_recentred_code_relocks_without_a_band_step(code, drift):
     names = [name for cycle, name in logic.events if cycle > cleared]
     assert logic.lock and logic.band == band
     assert names[:5] == ["wake ldo", "wake count", "wake correct", "restart", "track"]
+
+
+@pytest.mark.parametrize("n_integer, fraction, start", [(17, 0xFF00, 1), (17, 0xFF00, 3), (17, 0xFE00, 0),
+                                                         (17, 0x0100, 2), (13, 0xFF00, 5)])
+def test_near_integer_words_lock_at_ss_from_the_resets(n_integer, fraction, start):
+    """At ss the reset gain is 1.75 times the right one; near-integer starts that found no lock when every
+    training sign counted in every gear lock within 50 us (model bench's ss parameters of revision e78718a)."""
+    parameters = Parameters.load(Path(__file__).parent / "cases" / "model_params_ss.json")
+    result = robust.run_start(parameters, n_integer, fraction, start)
+    assert not result.failed and result.lock_cycle <= 2500
+
+
+def test_training_below_the_last_gear_counts_only_signs_that_differ():
+    """Below the last gear a training sign equal to the plain sign before it leaves the gain."""
+    parameters = Parameters.load(Path(__file__).parent / "cases" / "model_params_ss.json")
+    logic = twin.Twin(n_integer=17, fraction=0xFF00, dtc_offset=parameters.dtc_offset)
+    analog = Analog(parameters, seed=1)
+    logic.start = 1
+    moved_alike = moved = 0
+    for _ in range(3000):
+        result = analog.cycle(**logic.outputs().as_arguments())
+        training, before, gain = logic.training and logic.period_aligned != 0, logic.last_early, logic.gain
+        gear = logic.filter.gear
+        logic.step(result.early, len(result.divider_edges))
+        if training and logic.gain != gain and gear < twin.LAST_GEAR:
+            moved += 1
+            moved_alike += logic.early_before[0] == before
+    assert moved > 0 and moved_alike == 0

@@ -171,11 +171,18 @@ async def cold_start_18_0(dut):
 
 
 # Near an integer ratio the residue walks the DTC's range slowly, and the
-# reset gain, 1.7 times the right one at tt, leaves a slow sawtooth of phase
-# that keeps the gear windows from balancing until LMS has trained.
+# reset gain, 1.2 times the right one at tt, leaves a slow sawtooth of phase
+# that keeps the gear windows from balancing until LMS has trained; below the
+# last gear only training signs that differ from the plain sign before them
+# count.
 @cocotb.test()
 async def cold_start_17_0156(dut):
     await cold_start(dut, "cold_start_17_0156", 17 + 0x0400 / 65536)
+
+
+@cocotb.test()
+async def cold_start_17_9961(dut):
+    await cold_start(dut, "cold_start_17_9961", 17 + 0xFF00 / 65536)
 
 
 # -----------------------------------------------------------------------------

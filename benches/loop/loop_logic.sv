@@ -8,7 +8,7 @@ module loop_logic #(
   parameter int FRACTION    = 16384,
   parameter int BAND        = 8,
   parameter int PRESET      = 2048,
-  parameter int DTC_GAIN    = 2650,
+  parameter int DTC_GAIN    = 1900,
   parameter int DTC_STEP    = 64,
   parameter int DTC_OFFSET  = 32,
   parameter int STEP_CYCLE  = 0,

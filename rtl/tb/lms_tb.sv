@@ -9,6 +9,8 @@ module lms_tb;
 
   logic        clk = 1'b0, rst_n = 1'b1;
   logic        load = 1'b1, restart = 1'b0, adapt = 1'b0, fraction_zero = 1'b0, early = 1'b0;
+  logic        last_gear = 1'b1;
+  bit          stuck = 1'b0;
   logic [12:0] start_gain = 13'd2650;
   logic [15:0] residue = 16'd0;
   logic signed [1:0] period = 2'sd0;
@@ -35,7 +37,7 @@ module lms_tb;
     period = !slot ? 2'sd0 : residue[15] ? 2'sd1 : -2'sd1;
     offset = (real'(residue) - 32768.0) / 65536.0 - real'(period);
     error  = real'(int'(gain) - TRUE_GAIN) * offset + 40.0 * ($itor($urandom(seed) % 1000) / 1000.0 - 0.5);
-    early  = #2 (error < 0.0);
+    early  = #2 (stuck ? 1'b1 : error < 0.0);
   end
 
   `include "checks.svh"
@@ -86,6 +88,23 @@ module lms_tb;
            $sformatf("trained at cycle %0d", trained_at));
     report("training pattern on until trained", early_pattern && !late_pattern,
            $sformatf("cycle 100: %0d, cycle 900: %0d", early_pattern, late_pattern));
+
+    // below the last gear a training sign that repeats the plain sign before
+    // it, as a loop still pulling in gives, leaves the gain; in the last gear
+    // the same signs move it
+    stuck = 1'b1;
+    last_gear = 1'b0;
+    train(2400, 200);
+    report("below the last gear a repeated sign leaves the gain", gain == 13'd2400, $sformatf("gain %0d", gain));
+    last_gear = 1'b1;
+    train(2400, 200);
+    report("in the last gear the same signs move it", gain != 13'd2400, $sformatf("gain %0d", gain));
+    stuck = 1'b0;
+    last_gear = 1'b0;
+    train(2400, 1500);
+    report("below the last gear a gain too small still grows", int'(gain) > 2600 && int'(gain) < 2700,
+           $sformatf("2400 to %0d, true %0d", gain, TRUE_GAIN));
+    last_gear = 1'b1;
 
     train(2400, 20);
     fraction_zero = 1'b1;
