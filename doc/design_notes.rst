@@ -3478,6 +3478,11 @@ ss and ff, 25 December 2026), this revision's logic:
      - 31.18 (25.98)
      - 47.97 (48.24)
 
+The CI rehearsal of revision 6322dde on a clean clone (25 December 2026)
+read every figure of this table at every corner as the scratch runs did,
+and random jitter at 12.40, 11.71 and 14.13 ps (12.56, 11.59 and 14.32
+before); it ended SIGNOFF OPEN with no failed item off the pending list.
+
 At ss the cold starts that the logic of revision 1dec08f locked within
 50 us now lock within 50 us again: 0x7FC0 from start states 1, 2, 5 and 7
 after 2,429, 2,493, 2,493 and 2,237 cycles (2,673 to 2,751 before), and

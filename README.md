@@ -161,7 +161,11 @@ run names the CI rehearsal of bb4c6ef come from that rehearsal (24
 December 2026, fresh clone, empty HOME), whose model and logic benches
 finished but which ended SIGNOFF FAIL after 8,126 s because the run on
 transistors alone at tt and ff passed its time-out (pending,
-bench_time_margin). The design
+bench_time_margin). Rows whose run names the CI rehearsal of 6322dde come
+from that rehearsal (25 December 2026, fresh clone, empty HOME), which
+ended SIGNOFF OPEN with exit 0 in 3,005 s, every failed item on the
+pending list, the three planted faults caught and a sign-off CPU time of
+349.5 minutes. The design
 notes section in brackets gives the setup of each run. No layout has been
 drawn yet, so every figure comes from the schematic or from the model on
 schematic block simulations.
@@ -183,23 +187,23 @@ schematic block simulations.
 | model_agreement | at most 20 % | 36.70 (pending) | 51.93 (pending) | 36.29 (pending) | settling run against the model driven by its decisions, CI rehearsal of 678d769 (4.14, 7.6) | as lock_typical, and the model |
 | count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 678d769 (5.1, 5.7) | schematic, whole deck |
 | sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 678d769 (5.1, 5.7) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 20.71 | 18.19 | 24.88 | run on transistors alone, its own window of the last 20 whole cycles, CI rehearsal of 678d769 (5.1, 5.7, 5.9); the model's worst window misses 40 ps at ff (47.97 ps in scratch runs with the logic of 6.22, pending, low_bit_jitter, 7.12) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 20.71 | 18.19 | 24.88 | run on transistors alone, its own window of the last 20 whole cycles, CI rehearsal of 678d769 (5.1, 5.7, 5.9); the model's worst window misses 40 ps at ff (47.97 ps in the CI rehearsal of 6322dde, pending, low_bit_jitter, 7.12) | schematic, whole deck |
 | replay_difference | at most 8 ps | 2.00 | 0.10 | 0.95 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 678d769 (5.1) | schematic and model |
 | ref_spur | at most -32 dBc | -58.28 | -56.37 | -57.10 | run on transistors alone, CI rehearsal of 678d769 (5.1) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -31.94 | -32.12 | -30.22 | model bench, 16 fraction words from cold starts with DTC_GAIN and DTC_STEP at their resets, the step trim, five gears, LMS tracking step of 1/8 LSB, scratch runs of the twin and model with the logic of 6.22 on the model bench's parameters of revision e78718a (6.11, 6.20, 6.21, 6.22, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| frac_spur | at most -30 dBc | -31.94 | -32.12 | -30.22 | model bench, 16 fraction words from cold starts with DTC_GAIN and DTC_STEP at their resets, the step trim, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 6322dde (6.11, 6.20, 6.21, 6.22, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
 | frac_spur_stretch | at most -35 dBc | -31.94 | -32.12 | -30.22 | as frac_spur (7.5) | as frac_spur |
-| random_jitter | at most 18 ps rms | 12.56 | 11.59 | 14.32 | model bench at 900 MHz, CI rehearsal of bb4c6ef (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
-| random_jitter_stretch | at most 14 ps rms | 12.56 | 11.59 | 14.32 | as random_jitter (7.4) | as random_jitter |
-| cold_lock | at most 50 us | 42.84 | 43.28 | 42.28 | model bench at N.F = 17.25 from DTC_GAIN and DTC_STEP at their resets, start-up boost, the sequence of 6.13 to 6.17 and the step trim, scratch runs of the twin and model with the logic of 6.22 on the model bench's parameters of revision e78718a; some other words and start states lock later than 50 us (pending, cold_lock_words, 6.21, 6.22) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
-| relock | at most 20 us | 17.78 | 18.42 | 16.50 | model bench, ring 1 % off at wake, wake wait 32 cycles, one standby moment, scratch runs of the twin and model with the logic of 6.22 on the model bench's parameters of revision e78718a; other standby moments read longer (pending, relock_moments, 6.19, 6.20) | as cold_lock |
-| model_tie | at most 32 ps | 37.96 (pending) | 31.18 | 47.97 (pending) | long low-bit sweep with the continuous offset law, scratch runs of the twin and model with the logic of 6.22 on the model bench's parameters of revision e78718a (7.10, 7.12) | model with the DAC's simulated levels |
-| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, DTC_GAIN and DTC_STEP at their resets, scratch runs of the twin and model with the logic of 6.22 on the model bench's parameters of revision e78718a (6.9, 6.21, 6.22) | model with its twin of the logic |
-| near_integer_lock (project row) | 0 starts without lock | 0 | 0 | 0 | model bench, N.F = 17 + 0x0100, 17 + 0xFE00, 17 + 0xFF00 and 13 + 0xFF00 from the robustness sweep's 8 start states, DTC_GAIN and DTC_STEP at their resets, scratch runs of the twin and model with the logic of 6.22 on the model bench's parameters of revision e78718a; 13 at ss before the mend; slowest lock 43.40, 51.60 and 44.82 us (6.22) | model with its twin of the logic |
-| logic_bench | 0 failed checks | 0, and 10 in the 6 listed cases | | | logic bench, 28 cases, DTC_GAIN at its reset except in the LMS cases, `signoff sim` of bench logic with the logic of 6.22 (6.10, 6.16, 6.17, 6.20, 6.21, 6.22) | RTL in Icarus around the model at tt |
+| random_jitter | at most 18 ps rms | 12.40 | 11.71 | 14.13 | model bench at 900 MHz, CI rehearsal of 6322dde (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| random_jitter_stretch | at most 14 ps rms | 12.40 | 11.71 | 14.13 | as random_jitter (7.4) | as random_jitter |
+| cold_lock | at most 50 us | 42.84 | 43.28 | 42.28 | model bench at N.F = 17.25 from DTC_GAIN and DTC_STEP at their resets, start-up boost, the sequence of 6.13 to 6.17 and the step trim, CI rehearsal of 6322dde; some other words and start states lock later than 50 us (pending, cold_lock_words, 6.21, 6.22) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
+| relock | at most 20 us | 17.78 | 18.42 | 16.50 | model bench, ring 1 % off at wake, wake wait 32 cycles, one standby moment, CI rehearsal of 6322dde; other standby moments read longer (pending, relock_moments, 6.19, 6.20) | as cold_lock |
+| model_tie | at most 32 ps | 37.96 (pending) | 31.18 | 47.97 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 6322dde (7.10, 7.12) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, DTC_GAIN and DTC_STEP at their resets, CI rehearsal of 6322dde (6.9, 6.21, 6.22) | model with its twin of the logic |
+| near_integer_lock (project row) | 0 starts without lock | 0 | 0 | 0 | model bench, N.F = 17 + 0x0100, 17 + 0xFE00, 17 + 0xFF00 and 13 + 0xFF00 from the robustness sweep's 8 start states, DTC_GAIN and DTC_STEP at their resets, CI rehearsal of 6322dde; 13 at ss before the mend; slowest lock 43.40, 51.60 and 44.82 us (6.22) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 0, and 10 in the 6 listed cases | | | logic bench, 28 cases, DTC_GAIN at its reset except in the LMS cases, CI rehearsal of 6322dde (6.10, 6.16, 6.17, 6.20, 6.21, 6.22) | RTL in Icarus around the model at tt |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 678d769 (6) | RTL in Icarus |
-| power | at most 28 mW at tt | 11.31 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of 678d769 (7.13) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.20 mW, 6,963 cells) |
+| power | at most 28 mW at tt | 11.29 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of 6322dde (7.13) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.18 mW, 7,025 cells) |
 | vreg_start (project row) | at most 4.0 us | 3.28 | 3.74 | 3.25 | start-up bench, VREG within half a DAC unit after en_dac, CI rehearsal of 678d769 (3.5.10, 3.5.13) | schematic |
-| frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 16 words of frac_spur with DTC_GAIN and DTC_STEP as the chip holds them, scratch runs of the twin and model with the logic of 6.22 on the model bench's parameters of revision e78718a (6.20, 6.21, 6.22) | model with its twin of the logic |
+| frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 16 words of frac_spur with DTC_GAIN and DTC_STEP as the chip holds them, CI rehearsal of 6322dde (6.20, 6.21, 6.22) | model with its twin of the logic |
 | logic_ports_joined (project row) | 0 unjoined bits | 0 | | | join check of the logic's ports and the analog top's pins, CI rehearsal of 678d769 (1.10) | RTL and the analog top's netlist |
 | div_edge_count (project row) | 0 cycles | 0 | 0 | 0 | logic's edge counter against the divider edges at div_clk in the run on transistors alone, CI rehearsal of 678d769 (1.10) | schematic, whole deck |
 
