@@ -3495,8 +3495,8 @@ slowest after 3,248 cycles (64.96 us), against 10 and 2,810 before.
 
 What this does not mend: where the step trim ends off the coarse tap,
 training ends at the mean slope of the map, not at the right gain. At
-N.F = 17.25 the four residues give the trim no net vote from the reset
-gain, and it stays at 40, 41 and 39 loads against the DTC's 35.4, 28 and 47
+N.F = 17.25 the four residues give the trim almost no net vote from the
+reset gain, and it ends at 40, 41 and 39 loads against the DTC's 35.4, 28 and 47
 at tt, ss and ff, so training ends at 1,784, 1,647 and 2,024 against the
 right 1,590, 1,087 and 2,446 (12, 51 and -17 %). Lock and the rows hold
 there, but the gain is not the DTC's. Over the robustness sweep's ratios

@@ -649,7 +649,7 @@ class Twin:
         moved = residue != self.residue_last
         frozen = fraction_zero or self.still >= LMS_IDLE
         training = adapt and not self.trained and not fraction_zero
-        # Below the last gear the loop's own pull-in moves the phase by more
+        # Below the last gear the loop's own pull-in can move the phase by more
         # than the gain error does, so a training sign counts there only where
         # it differs from the plain sign before it.
         informative = training and self.period_aligned != 0 and (

@@ -49,7 +49,7 @@ module lms (
   // the gain error. Afterwards the residue alone steers the gain, by an eighth
   // of its LSB, because whole-LSB steps let the gain wander by about 2 % and
   // its sawtooth set the fractional spur near integer ratios.
-  // Below the last gear the loop's own pull-in moves the phase by more than
+  // Below the last gear the loop's own pull-in can move the phase by more than
   // the gain error does, so a training sign counts there only where it
   // differs from the plain sign before it.
   assign training    = adapt && !trained && !fraction_zero;
