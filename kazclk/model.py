@@ -225,6 +225,10 @@ class Parameters:
         Path(path).write_text(json.dumps(document, indent=1) + "\n")
 
     # ------------------------------------------------------------------ derived
+    def right_gain(self, ratio):
+        """DTC gain for one ring period at ratio N.F, 4 fraction bits: 16 x reference period / (N.F x fine LSB)."""
+        return 16 * self.ref_period_s / (ratio * self.dtc_fine_lsb_s)
+
     @property
     def dtc_tap_loads(self):
         """Mean coarse tap of the DTC table at fine code 0, in fine loads: the step the trim should find."""

@@ -197,11 +197,6 @@ def report(results, period):
     print(f"lock_failures = {lock_failures(results)}")
 
 
-def right_gain(parameters, n_integer, fraction):
-    """DTC codes per ring period with 4 fraction bits at a ratio: 16 x reference period / (N.F x fine LSB)."""
-    return 16 * parameters.ref_period_s / ((n_integer + fraction / 65536) * parameters.dtc_fine_lsb_s)
-
-
 def worst_gain_error(results, parameters):
     """The start whose training ended farthest from the right gain, with that error as a fraction.
 
@@ -212,7 +207,7 @@ def worst_gain_error(results, parameters):
         return None
 
     def error(result):
-        return result.trained_gain / right_gain(parameters, result.n_integer, result.fraction) - 1
+        return result.trained_gain / parameters.right_gain(result.ratio) - 1
 
     worst = max(ended, key=lambda result: abs(error(result)))
     return worst, error(worst)

@@ -154,7 +154,11 @@ def trained(n_integer, fraction, index, gain, lock=3000):
     return result
 
 
-DTC = SimpleNamespace(ref_period_s=20e-9, dtc_fine_lsb_s=17.06e-12)
+class Dtc(SimpleNamespace):
+    right_gain = Parameters.right_gain
+
+
+DTC = Dtc(ref_period_s=20e-9, dtc_fine_lsb_s=17.06e-12)
 
 
 def test_near_integer_words():
@@ -163,8 +167,8 @@ def test_near_integer_words():
 
 def test_right_gain_known_answer():
     # 16 x 20 ns / (17.99609 x 17.06 ps) = 1042.3; 13.99609 reads 14/18 times as far
-    assert robust.right_gain(DTC, 17, 0xFF00) == pytest.approx(1042.3, abs=0.1)
-    assert robust.right_gain(DTC, 13, 0xFF00) == pytest.approx(1340.2, abs=0.1)
+    assert DTC.right_gain(17 + 0xFF00 / 65536) == pytest.approx(1042.3, abs=0.1)
+    assert DTC.right_gain(13 + 0xFF00 / 65536) == pytest.approx(1340.2, abs=0.1)
 
 
 @pytest.mark.parametrize("gains", [(1318, 1000), (1000, 1318)])
@@ -172,7 +176,7 @@ def test_worst_gain_error_in_either_order(gains):
     results = [trained(17, 0xFE00, index, gain) for index, gain in enumerate(gains)]
     worst, error = robust.worst_gain_error(results, DTC)
     assert worst.trained_gain == 1318
-    assert error == pytest.approx(1318 / robust.right_gain(DTC, 17, 0xFE00) - 1)
+    assert error == pytest.approx(1318 / DTC.right_gain(17 + 0xFE00 / 65536) - 1)
     assert 0.25 < error < 0.28
 
 

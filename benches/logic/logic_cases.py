@@ -28,11 +28,6 @@ def split(ratio):
     return integer, round((ratio - integer) * 65536)
 
 
-def right_gain(parameters, ratio):
-    """DTC gain register value for one ring period at ratio, 4 fraction bits."""
-    return 16 * parameters.ref_period_s / ratio / parameters.dtc_fine_lsb_s
-
-
 def reaching_bands(parameters, ratio, offset_ppm=0.0):
     target = ratio / parameters.ref_period_s
     scale = 1 + offset_ppm * 1e-6
@@ -53,7 +48,7 @@ async def configure(harness, ratio, gain_scale=None):
     # sequencer centres the offset. Only the LMS cases write the gain, as a
     # share of the right one at tt.
     if gain_scale is not None:
-        await harness.set_field("dtc_gain", round(right_gain(parameters, ratio) * gain_scale))
+        await harness.set_field("dtc_gain", round(parameters.right_gain(ratio) * gain_scale))
     await harness.set_field("ldo_wait", harness.ldo_wait)
 
 
@@ -332,7 +327,7 @@ async def lms_case(dut, name, gain_scale):
     started = time.process_time()
     ratio = 9 + 1 / 1024
     harness, checks = await open_case(dut, name, ratio, gain_scale)
-    right = right_gain(harness.parameters, ratio)
+    right = harness.parameters.right_gain(ratio)
     await harness.watch("gain")
     begin = await start(harness)
     waited = await wait_lock(harness, LOCK_LIMIT)
@@ -386,7 +381,7 @@ async def lock_waits_for_training_near_integer(dut):
     started = time.process_time()
     ratio = 17 + 0x0100 / 65536
     harness, checks = await open_case(dut, "lock_waits_for_training_near_integer", ratio, 1.05)
-    right = right_gain(harness.parameters, ratio)
+    right = harness.parameters.right_gain(ratio)
     await harness.watch("trained")
     await start(harness)
     waited = await wait_lock(harness, LOCK_LIMIT)
@@ -613,7 +608,7 @@ async def standby_ratio_write_retrains(dut):
         if relocked is not None:
             locked = harness.now()
             gain = await harness.get_field("gain")
-            right = right_gain(harness.parameters, ratio)
+            right = harness.parameters.right_gain(ratio)
             checks.check("gain within 5 % of the right one at lock", abs(gain / right - 1) <= GAIN_TOLERANCE,
                          f"{gain} against {right:.0f}")
             await harness.cycles_pass(WINDOW)
