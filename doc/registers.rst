@@ -77,7 +77,8 @@ The registers and their fields are listed in the following table.
      - DTC gain with 4 fraction bits. Used on the manual path, as the LMS start value and as the forced gain.
        On the sequencer's path a user leaves it at its reset, and LMS trains the gain from there in each
        cold start. The right gain, 16 x 20 ns / (N.F x fine LSB), is about 1,090, 1,590 and 2,450 at
-       N.F = 17.25 at ss, tt and ff and about twice that at N = 9, so no value written from N.F alone
+       N.F = 17.25 at ss, tt and ff (the model bench's DTC fits on the schematic, design notes 6.21 and
+       6.22) and about twice that at N = 9, so no value written from N.F alone
        would serve every corner; the reset lies 1.75, 1.2 and 0.78 times the right gain at 17.25. Where the
        step trim ends off the coarse tap, training ends at the mean slope of the map instead of the right
        gain (pending gain_after_training, design notes 6.22).
