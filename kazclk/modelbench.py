@@ -12,7 +12,8 @@ states, and estimates random jitter from the noise benches. The twin holds
 DTC_GAIN and DTC_STEP as the chip does, from their resets, never the DTC
 fit's gain or step. It prints
 cold_lock_us, relock_us, frac_spur_dbc, spur_unlocked_words,
-model_worst_tie_ps, lock_failures, near_integer_unlocked_starts and rj_ps, and saves the corner's
+model_worst_tie_ps, lock_failures, near_integer_unlocked_starts, near_half_slow_starts and rj_ps, and
+saves the corner's
 parameters and phase-noise estimate in its run folder. With --write it also saves the parameters as JSON for the
 logic bench.
 """
@@ -677,6 +678,11 @@ def run(arguments):
     near = robust.sweep(parameters, robust.NEAR_INTEGER)
     robust.near_integer_report(near, parameters)
     simulated += sum(result.cycles for result in near)
+
+    # cold starts near the half and just above N = 9, timed against the cold lock
+    half = robust.sweep(parameters, robust.NEAR_HALF)
+    robust.near_half_report(half, parameters)
+    simulated += sum(result.cycles for result in half)
 
     # detector's own error at 900 MHz, for the bang-bang gain
     # The lock flag is not needed here, so the last gear with the gain

@@ -9,7 +9,9 @@ every start state of STARTS, and prints the
 lock failures, the slowest lock and the worst 20-cycle TIE after lock.
 It then cold-starts the near-integer words of NEAR_INTEGER from the same
 start states and prints the starts without lock, the slowest lock and the
-largest gain error that LMS training ended with.
+largest gain error that LMS training ended with, and the words of NEAR_HALF,
+whose starts without lock or with lock later than the specification's cold
+lock of 50 us it counts.
 """
 import math
 import sys
@@ -47,6 +49,12 @@ MODULATOR_STATE = ("error_1", "error_2", "alternate", "spread")
 # gain error leaves a slow sawtooth of phase: 1/256 above and below 17, 1/128
 # below 18, and 1/256 below 14.
 NEAR_INTEGER = ((17, 0x0100), (17, 0xFE00), (17, 0xFF00), (13, 0xFF00))
+
+# Words near the half, where the residue takes two values that walk slowly,
+# at N = 9, where two ring periods pass the DTC's eight taps, and at 17, and
+# 1/256 above 9; each from the same start states, timed against the cold lock.
+NEAR_HALF = ((9, 0x7E00), (9, 0x7F00), (9, 0x8080), (17, 0x8080), (17, 0x8100), (9, 0x0100))
+COLD_LOCK_S = 50e-6                     # the specification's cold lock
 
 
 @dataclass
@@ -213,6 +221,37 @@ def worst_gain_error(results, parameters):
     return worst, error(worst)
 
 
+def slow_starts(results, period, limit=COLD_LOCK_S):
+    """Starts without lock and starts that locked later than limit, as two lists."""
+    if not period > 0 or not limit > 0:
+        raise ValueError("a reference period and a time limit above zero are needed")
+    results = checked(results)
+    return ([result for result in results if result.failed],
+            [result for result in results if not result.failed and result.lock_cycle * period > limit])
+
+
+def near_half_report(results, parameters):
+    """Print the near-half figures; every slow start is listed with its cause or its lock time."""
+    results = checked(results)
+    period = parameters.ref_period_s
+    unlocked, late = slow_starts(results, period)
+    for result in results:
+        print(f"half_{result.n_integer}_{result.fraction:04x}_s{result.start}_lock_cycles = {result.lock_cycle}")
+    for result in unlocked:
+        print(f"near-half start failure: {result.label()}: {result.cause}")
+    for result in late:
+        print(f"near-half start late: {result.label()}: lock after {result.lock_cycle * period * 1e6:.2f} us")
+    print(f"near_half_starts = {len(results)}")
+    slowest = slowest_lock(results)
+    if slowest is not None:
+        print(f"near_half_worst_lock_us = {slowest.lock_cycle * period * 1e6:.3f}")
+        print(f"near_half_worst_lock_ratio = {slowest.ratio:.5f}")
+        print(f"near_half_worst_lock_start = {slowest.start}")
+    print(f"near_half_unlocked_starts = {len(unlocked)}")
+    print(f"near_half_late_starts = {len(late)}")
+    print(f"near_half_slow_starts = {len(unlocked) + len(late)}")
+
+
 def near_integer_report(results, parameters):
     """Print the near-integer figures; every failed start is listed with its cause."""
     results = checked(results)
@@ -248,6 +287,7 @@ def main(arguments):
         parameters = Parameters.load(arguments[0])
         report(sweep(parameters), parameters.ref_period_s)
         near_integer_report(sweep(parameters, NEAR_INTEGER), parameters)
+        near_half_report(sweep(parameters, NEAR_HALF), parameters)
     except (BenchError, ParameterError, ValueError) as failure:
         print(f"robustness sweep stopped: {failure}", file=sys.stderr)
         sys.exit(1)

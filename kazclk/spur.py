@@ -47,10 +47,11 @@ DITHER_RECORD = 512
 
 # Fraction words of the default sweep. The pairs just off 0, 1/2 and 1 put
 # the fundamental or its second harmonic close in, where the DTC walks its
-# range slowly. The simple ratios repeat a short residue pattern, and the
-# odd words spread the residue over every code.
-WORDS = (0x0400, 0x0C00, 0x2000, 0x3333, 0x4000, 0x4001, 0x5555, 0x6D3B, 0x7C00, 0x7FC0,
-         0x8000, 0x8400, 0xAAAB, 0xD9A1, 0xF400, 0xFC00)
+# range slowly; 0x7F00 and 0x8100 lie 1/256 from the half. The simple ratios
+# repeat a short residue pattern, and the odd words spread the residue over
+# every code.
+WORDS = (0x0400, 0x0C00, 0x2000, 0x3333, 0x4000, 0x4001, 0x5555, 0x6D3B, 0x7C00, 0x7F00,
+         0x7FC0, 0x8000, 0x8100, 0x8400, 0xAAAB, 0xD9A1, 0xF400, 0xFC00)
 
 # -----------------------------------------------------------------------------
 # Spur measurement

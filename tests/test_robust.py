@@ -209,3 +209,59 @@ def test_near_integer_report_of_a_garbled_start_fails():
     garbled = start(17, 0x0100, 0, lock=-5, cause="")
     with pytest.raises(ValueError):
         robust.near_integer_report([garbled], DTC)
+
+
+# -----------------------------------------------------------------------------
+# Near-half starts against the cold lock
+# -----------------------------------------------------------------------------
+
+def test_near_half_words():
+    assert robust.NEAR_HALF == ((9, 0x7E00), (9, 0x7F00), (9, 0x8080), (17, 0x8080), (17, 0x8100), (9, 0x0100))
+    assert robust.COLD_LOCK_S == 50e-6
+
+
+def test_slow_starts_known_answer():
+    # 2,500 cycles of 20 ns are the 50 us limit itself, 2,501 lie past it
+    results = [start(9, 0x7E00, 0, lock=2500), start(9, 0x7E00, 1, lock=2501), failed(9, 0x7E00, 2),
+               start(9, 0x7E00, 3, lock=1250)]
+    unlocked, late = robust.slow_starts(results, 20e-9)
+    assert [result.start for result in unlocked] == [2]
+    assert [result.start for result in late] == [1]
+    # at twice the period 1,250 cycles reach the limit and 2,500 pass it
+    _, late = robust.slow_starts(results, 40e-9)
+    assert [result.start for result in late] == [0, 1]
+
+
+@pytest.mark.parametrize("locks", [(2400, 2700), (2700, 2400)])
+def test_slow_starts_in_either_order(locks):
+    results = [start(9, 0x8080, index, lock=lock) for index, lock in enumerate(locks)]
+    _, late = robust.slow_starts(results, 20e-9)
+    assert [result.lock_cycle for result in late] == [2700]
+
+
+def test_slow_starts_needs_a_period_and_a_limit():
+    with pytest.raises(ValueError):
+        robust.slow_starts([start()], 0.0)
+    with pytest.raises(ValueError):
+        robust.slow_starts([start()], 20e-9, limit=0.0)
+    with pytest.raises(ValueError):
+        robust.slow_starts([], 20e-9)
+
+
+def test_near_half_report(capsys):
+    results = [start(9, 0x8080, 0, lock=2200), failed(9, 0x8080, 1), start(17, 0x8100, 2, lock=3000)]
+    robust.near_half_report(results, DTC)
+    out = capsys.readouterr().out
+    assert "near_half_unlocked_starts = 1" in out
+    assert "near_half_late_starts = 1" in out
+    assert "near_half_slow_starts = 2" in out
+    assert "near-half start failure: N.F = 9.50195 start 1: no lock within 10000 cycles" in out
+    assert "near-half start late: N.F = 17.50391 start 2: lock after 60.00 us" in out
+    assert "near_half_worst_lock_us = 60.000" in out and "near_half_worst_lock_start = 2" in out
+    assert "half_9_8080_s1_lock_cycles = -1" in out
+
+
+def test_near_half_report_of_a_garbled_start_fails():
+    garbled = start(9, 0x7F00, 0, lock=3000, tie=math.nan)
+    with pytest.raises(ValueError):
+        robust.near_half_report([garbled], DTC)
