@@ -52,7 +52,12 @@ LMS_IDLE       = 16
 LMS_WINDOW     = 32
 LMS_BALANCE    = 8
 LMS_MINIMUM    = 512
-GAIN_RESET     = 1900                   # reset of DTC_GAIN, the start of LMS
+GAIN_RESET     = 1900                   # reset of DTC_GAIN, the start of LMS where the step trim does not run
+# While the step trim runs the gain follows it as 16 x 20 ns / (N.F x fine LSB)
+# for a coarse tap of 400 ps: GAIN_SEED x step / N.F. N.F enters in 1/16.
+GAIN_SEED      = 800
+SEED_SHIFT     = 3                      # quotient bits below the gain's LSB
+SEED_NUMERATOR = GAIN_SEED << (SEED_SHIFT + 4)
 
 # -----------------------------------------------------------------------------
 # Step trim: fine loads per coarse tap, with STEP_BITS below the load
@@ -446,6 +451,8 @@ class Twin:
         self.numerator = 0
         self.denominator = 1
         self.ratio = Ratio()
+        self.gain_ratio = Ratio()       # GAIN_SEED / N.F, run again each time it ends
+        self.gain_ratio_kick = True
 
         # edge counter
         self.binary = self.meta = self.synced = self.edges = 0
@@ -464,6 +471,7 @@ class Twin:
         self.borrows = [False] * (STEP_REACH + 1)
         self.early_before = [0] * STEP_REACH
         self.slot = False
+        self.long_gap = False           # the next step slot waits a fourth plain code
         self.residue_delay = self.residue_aligned = 0
         self.period_delay = self.period_aligned = 0
         self.div_rst = True
@@ -594,6 +602,11 @@ class Twin:
         return (self.state == TRACK and not self.force_gain and self.step_trained
                 and (self.acquired or not self.trained))
 
+    def _gain_seed(self):
+        """The gain the trimmed step gives at this N.F, as the logic computes it."""
+        product = self.gain_ratio.quotient * divisor_of(self._dtc_step())
+        return min((product + (1 << (SEED_SHIFT - 1))) >> SEED_SHIFT, 8191)
+
     def _gear_hold(self):
         if self.force_gear:
             return LAST_GEAR if self.forced_gear == 0 else min(self.forced_gear, LAST_GEAR)
@@ -661,6 +674,8 @@ class Twin:
         gain, gain_low = self.gain, self.gain_low
         if load:
             gain, gain_low = self.gain_manual, 0
+        elif self.step_training:
+            gain, gain_low = self._gain_seed(), 0
         elif update and training:
             gain = (8191 if gain > 8191 - step else gain + step) if up else (0 if gain < step else gain - step)
             gain_low = 0
@@ -783,10 +798,14 @@ class Twin:
         run_accumulator = close or fraction_run
         fraction = self.fraction
         total = (self.accumulator if run_accumulator else 0xFFFF) + fraction
-        # Gain training periods alternate with plain cycles. A step slot waits
-        # for a code that can be borrowed, and three plain codes follow it.
-        step_slot = not borrowed and not self.borrow_delay and not self.borrows[0]
-        slot = (training and not self.slot) or (step_training and step_slot)
+        # Gain training periods alternate with plain cycles; a slot whose
+        # period did not fit the taps stays for the next cycle. A step slot
+        # waits for a code that can be borrowed, and three and four plain
+        # codes follow borrowed ones in turn.
+        step_slot = (not borrowed and not self.borrow_delay and not self.borrows[0]
+                     and not (self.long_gap and self.borrows[1]))
+        slot = (training and not (self.slot and period != 0)) or (step_training and step_slot)
+        long_gap = self.long_gap != borrowed
         acquired = False if not track else (
             True if settled and (gear == LAST_GEAR - 1 or self.force_gear) else self.acquired)
         self.filter.step(close, self.active, early, preset, 0 if automatic else self.gear_start, gear_hold,
@@ -802,6 +821,10 @@ class Twin:
         self.early_before = [early] + self.early_before[:-1]
         self.tap_delay, self.borrow_delay = coarse + int(borrowed), borrowed
         self.coarse, self.fine, self.slot, self.acquired = coarse, fine, slot, acquired
+        self.long_gap = long_gap
+        self.gain_ratio.step(self.gain_ratio_kick or self.gain_ratio.done, SEED_NUMERATOR,
+                             (self.n_integer << 4) + (self.fraction >> 12))
+        self.gain_ratio_kick = False
         self.step_track, self.step_cycles, self.step_trained = step_track, step_cycles, step_trained
         self.div_rst, self.active = not (close or divider_run), close
         self.fine_word = word_down if early else word_up

@@ -211,13 +211,25 @@ module kazclk_logic (
   assign offset_used    = automatic_mode ? centred_offset : dtc_offset;
 
   // Training periods go on alternate cycles, so that each is undone by the
-  // next. A slot of the step trim waits for a code that can be borrowed,
-  // and three plain codes follow each borrowed one.
+  // next; a slot whose period did not fit the eight taps stays for the next
+  // cycle, so that at ratios near 9, where two ring periods pass the taps,
+  // the other half of the residues gets it. A slot of the step trim waits
+  // for a code that can be borrowed, and three and four plain codes follow
+  // borrowed ones in turn, so that where the residues repeat every four
+  // cycles a borrowed residue comes back plain within the trim's reach.
+  logic long_gap, borrow_before;
+
   always_ff @(posedge clk_ref or negedge reset_n) begin
-    if (!reset_n)
-      slot <= 1'b0;
-    else
-      slot <= (pattern & ~slot) | (step_training & ~borrow_now & ~borrowed & ~borrow_aligned);
+    if (!reset_n) begin
+      slot          <= 1'b0;
+      long_gap      <= 1'b0;
+      borrow_before <= 1'b0;
+    end else begin
+      slot          <= (pattern & ~(slot & period != 2'sd0))
+                     | (step_training & ~borrow_now & ~borrowed & ~borrow_aligned & ~(long_gap & borrow_before));
+      long_gap      <= long_gap ^ borrow_now;
+      borrow_before <= borrow_aligned;
+    end
   end
 
   accumulator u_accumulator (
@@ -308,11 +320,45 @@ module kazclk_logic (
     end
   end
 
+  // While the step trim runs the gain follows it: the right gain is
+  // 16 x 20 ns / (N.F x fine LSB), and the trimmed step is the coarse tap in
+  // fine LSB, so for a tap of 400 ps the gain is 800 x step / N.F. The
+  // divider runs again each time it ends, on N.F in sixteenths, so a ratio
+  // written in lock is taken within two divisions.
+  localparam logic signed [17:0] SEED_NUMERATOR = 18'sd102400;   // 800 x 2^3 x 16
+
+  logic               seed_kick, seed_done;
+  logic signed [11:0] seed_quotient;
+  logic [17:0]        seed_product;
+  logic [12:0]        seed_gain;
+
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n)
+      seed_kick <= 1'b1;
+    else
+      seed_kick <= 1'b0;
+  end
+
+  ratio u_seed_ratio (
+    .clk         (clk_ref),
+    .rst_n       (reset_n),
+    .start       (seed_kick | seed_done),
+    .numerator   (SEED_NUMERATOR),
+    .denominator ({4'd0, n_integer, fraction[15:12]}),
+    .done        (seed_done),
+    .quotient    (seed_quotient)
+  );
+
+  assign seed_product = seed_quotient[10:0] * divisor;
+  assign seed_gain    = (seed_product + 18'd4 > 18'h0FFFF) ? 13'h1FFF : 13'((seed_product + 18'd4) >> 3);
+
   lms u_lms (
     .clk           (clk_ref),
     .rst_n         (reset_n),
     .load          (!automatic_mode || force_gain),
     .start_gain    (gain_manual),
+    .seeding       (step_training),
+    .seed_gain     (seed_gain),
     .restart       (acquire),
     .adapt         (track && (acquired || !trained) && !force_gain && step_trained),
     .fraction_zero (fraction == 16'd0),

@@ -8,6 +8,8 @@ module lms (
   input  logic              rst_n,
   input  logic              load,
   input  logic [12:0]       start_gain,
+  input  logic              seeding,
+  input  logic [12:0]       seed_gain,
   input  logic              restart,
   input  logic              adapt,
   input  logic              fraction_zero,
@@ -86,6 +88,10 @@ module lms (
 
       if (load) begin
         gain     <= start_gain;
+        gain_low <= '0;
+      end else if (seeding) begin
+        // while the step trim runs, the gain follows the trimmed step
+        gain     <= seed_gain;
         gain_low <= '0;
       end else if (update && training) begin
         gain_low <= '0;

@@ -809,3 +809,110 @@ def test_training_below_the_last_gear_counts_only_signs_that_differ():
             moved += 1
             moved_alike += logic.early_before[0] == before
     assert moved > 0 and moved_alike == 0
+
+
+# -----------------------------------------------------------------------------
+# Gain that follows the step trim, training slots kept, step slots in turn
+# -----------------------------------------------------------------------------
+
+def divided(logic):
+    """The twin after its seed division has run once, 20 cycles."""
+    for _ in range(twin.DIVIDE_BITS + 1):
+        logic._fall(0)
+        logic._rise()
+    return logic
+
+
+@pytest.mark.parametrize("n_integer, fraction, dtc_step, quotient, seed", [
+    # 102,400 / 276 sixteenths = 371.0, and 371 x 40 / 8 = 1,855 (800 x 40 / 17.25 = 1,855.1)
+    (17, 0x4000, 40, 371, 1855),
+    # 102,400 / 152 = 673.7, and 674 x 28 / 8 = 2,359 (800 x 28 / 9.502 = 2,357.4)
+    (9, 0x8080, 28, 674, 2359),
+    # N.F = 1 gives 6,400, and 6,400 x 64 / 8 passes the gain's 13 bits
+    (1, 0x0000, 64, 2047, 8191)])
+def test_gain_seed_known_answer(n_integer, fraction, dtc_step, quotient, seed):
+    logic = divided(twin.Twin(n_integer=n_integer, fraction=fraction, dtc_step=dtc_step))
+    assert logic.gain_ratio.quotient == quotient
+    assert logic._gain_seed() == seed
+
+
+def test_gain_follows_the_step_while_the_trim_runs():
+    logic = divided(trimming())
+    logic.step_track = 30 << twin.STEP_BITS
+    logic._fall(0)
+    logic._rise()
+    assert logic.gain == (371 * 30 + 4) >> 3 == 1391
+    # a forced gain is the register's
+    logic = divided(trimming())
+    logic.force_gain, logic.gain_manual = 1, 2500
+    logic._fall(0)
+    logic._rise()
+    assert logic.gain == 2500
+
+
+def training_twin(gain, residue):
+    """A twin in gain training with a slot on the pins for the given residue."""
+    logic = trimming()
+    logic.step_trained = True
+    logic.gain, logic.accumulator, logic.slot = gain, residue, True
+    assert logic.training
+    return logic
+
+
+@pytest.mark.parametrize("residue, period, slot_next", [(0x8000, 0, True), (0xF000, 1, False)])
+def test_training_slot_stays_where_its_period_did_not_fit(residue, period, slot_next):
+    # at a gain of 4,000 and a step of 40 a period from 0x8000 would pass the eight taps
+    logic = training_twin(4000, residue)
+    assert logic._map()[2] == period
+    logic._fall(0)
+    logic._rise()
+    assert logic.slot == slot_next
+
+
+@pytest.mark.parametrize("long_gap, slot_next", [(False, True), (True, False)])
+def test_step_slot_waits_a_fourth_plain_code_in_turn(long_gap, slot_next):
+    logic = trimming()
+    logic.borrows = [False] * (twin.STEP_REACH + 1)
+    logic.borrows[1] = True              # a borrowed code three cycles back
+    logic.long_gap = long_gap
+    logic._fall(0)
+    logic._rise()
+    assert logic.slot == slot_next
+
+
+def test_borrowed_code_turns_the_gap():
+    logic = trimming()
+    logic.accumulator, logic.slot = 0x8000, True
+    assert logic._map()[3]
+    logic._fall(0)
+    logic._rise()
+    assert logic.long_gap
+
+
+def test_step_and_gain_end_at_the_dtc_at_17_25():
+    """From the resets at tt the trim ends at the table's tap and training near the right gain."""
+    parameters = Parameters.load(Path(twin.__file__).parent / "params_tt.json")
+    analog = Analog(parameters, seed=1)
+    logic = twin.Twin(n_integer=17, fraction=0x4000, dtc_offset=parameters.dtc_offset)
+    logic.start = 1
+    trained = None
+    for _ in range(3000):
+        result = analog.cycle(**logic.outputs().as_arguments())
+        logic.step(result.early, len(result.divider_edges))
+        if logic.trained and trained is None:
+            trained = logic.gain
+        if logic.lock:
+            break
+    assert logic.lock
+    assert abs(logic.step_used - parameters.dtc_tap_loads) <= 1
+    assert abs(trained / parameters.right_gain(17.25) - 1) < 0.05
+
+
+@pytest.mark.parametrize("corner, n_integer, fraction, start", [
+    ("ss", 9, 0x8080, 0), ("ss", 9, 0x8080, 1), ("ss", 17, 0x8100, 0),
+    ("ff", 9, 0x7E00, 0), ("ff", 9, 0x7F00, 1), ("ff", 9, 0x0100, 4)])
+def test_near_half_and_n9_starts_lock_within_50_us(corner, n_integer, fraction, start):
+    """Starts that found no lock, or locked after 50 us, with the gain from the reset (model bench's parameters)."""
+    parameters = Parameters.load(Path(__file__).parent / "cases" / f"model_params_{corner}.json")
+    result = robust.run_start(parameters, n_integer, fraction, start)
+    assert not result.failed and result.lock_cycle <= 2500

@@ -12,6 +12,8 @@ module lms_tb;
   logic        last_gear = 1'b1;
   bit          stuck = 1'b0;
   logic [12:0] start_gain = 13'd2650;
+  logic        seeding = 1'b0;
+  logic [12:0] seed_gain = 13'd0;
   logic [15:0] residue = 16'd0;
   logic signed [1:0] period = 2'sd0;
   logic        slot = 1'b0;
@@ -141,6 +143,26 @@ module lms_tb;
       report("tracked gain within 8 of the true gain", low >= TRUE_GAIN - 8 && high <= TRUE_GAIN + 8,
              $sformatf("gain %0d to %0d over 4000 tracking cycles", low, high));
     end
+
+    // while the step trim runs the gain takes the seed each cycle, and a
+    // load still comes first
+    @(negedge clk);
+    load = 1'b0;
+    seeding = 1'b1;
+    seed_gain = 13'd1234;
+    @(negedge clk);
+    report("seeding sets the gain", gain == 13'd1234, $sformatf("gain %0d", gain));
+    seed_gain = 13'd3210;
+    @(negedge clk);
+    report("the gain follows the seed", gain == 13'd3210, $sformatf("gain %0d", gain));
+    start_gain = 13'd2000;
+    load = 1'b1;
+    @(negedge clk);
+    report("a load comes before the seed", gain == 13'd2000, $sformatf("gain %0d", gain));
+    load = 1'b0;
+    seeding = 1'b0;
+    @(negedge clk);
+    report("the gain holds once seeding ends", gain == 13'd2000, $sformatf("gain %0d", gain));
 
     summary("lms_tb");
     $finish;
