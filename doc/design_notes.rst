@@ -3528,6 +3528,213 @@ the trim stays at 40 loads, and step_trim_from_below ends at 32 loads
 against 35.38, where the twin and model from the bench's gain and step end
 at 36 (listed on ``signoff/pending``).
 
+6.23 Starts near the half and at N = 9 that locked late or never
+----------------------------------------------------------------
+
+The cold_lock row runs N.F = 17.25 from the reset state alone, and the
+robustness and near-integer sweeps count only starts without lock, at no
+near-half word and no fraction at N = 9. The model bench now cold-starts
+N.F = 9 + 0x7E00, 9 + 0x7F00, 9 + 0x8080, 17 + 0x8080, 17 + 0x8100 and
+9 + 0x0100 from the robustness sweep's eight start states and counts the
+starts without lock and those that lock later than 50 us (row
+``near_half_lock``), and the spur sweep has 17 + 0x7F00 and 17 + 0x8100
+(revision 9e7c92a). With the logic of note 6.22 (scratch runs of the twin
+and model on the model bench's parameters of revision 37f92e0 at tt and ff
+and e78718a at ss) the row read 9, 13 and 32 of 48 starts at tt, ss and
+ff, 0, 6 and 8 of them without lock, the slowest lock after 70.00, 140.86
+and 95.32 us, and the worst spur at ss -27.82 dBc (0x7F00).
+
+Three causes were traced in those runs:
+
+- Near the half the step trim got few votes. At 9 + 0x8080 at ss from the
+  reset state the loop slewed in gear 1 for about 100 cycles after the
+  close with every sign alike, and then held the two residues on either
+  side of the trip point, each further from it than a borrowed code's
+  shift, so borrowed and plain codes of one residue got the same sign. The
+  trim took 3 votes in its 128 cycles of whole loads and 27 in all, and
+  ended at 37.5 loads against the table's 28.0; training then ended at the
+  mean slope of that map, 32 % above the right gain, and no lock came.
+- At N = 9 the reset DTC_GAIN of 1900 is 0.66 and 0.43 times the right gain
+  at tt and ff. At 9 + 0x7E00 at ff the coarse steps of 16 LSB crawled,
+  with every sign late for hundreds of cycles in gear 3, and no lock came.
+- At N.F = 17.25 the four residues repeat every four cycles, and so did the
+  step slots (three plain codes after each borrowed one), so a borrowed
+  residue never came back plain; its partner was another residue, and the
+  trim got no net vote (pending gain_after_training of note 6.22).
+
+Three changes mend it (revision 967f64c, logic and twin):
+
+- While the step trim runs, the LMS gain follows it. The right gain is
+  16 x 20 ns / (N.F x fine LSB) and the trimmed step is the coarse tap in
+  fine LSB, so for a coarse tap of 400 ps the gain is 800 x step / N.F. A
+  second instance of the sequential divider (``rtl/ratio.sv``) divides
+  102,400 by N.F in sixteenths again every 20 cycles, and the gain is the
+  quotient times the step over 8. With the step at the coarse tap of the
+  model bench's DTC fits (28.0, 35.4 and 47.1 loads, 478, 413 and 357 ps)
+  it is 1.19, 1.03 and 0.89 times the right gain at ss, tt and ff, at any
+  N.F. Training starts from it on the edge the trim ends.
+- After each borrowed code the step slot waits three and four plain codes
+  in turn, so a residue that repeats every four cycles comes back plain
+  within the trim's reach of eight cycles.
+- A training slot whose period did not fit the eight taps stays for the
+  next cycle. At N near 9 two ring periods pass the taps at every corner,
+  and where the slots fell only on one half of a two-valued word, training
+  lost whole stretches.
+
+The trim's stages, the sign-sign LMS and its sign rule, and DTC_GAIN's reset
+of 1900, now used only where no trim runs, are unchanged.
+
+The attempts are listed in the following table (scratch runs of the twin
+and model on ``kazclk/params_tt.json`` at tt and on the model bench's
+parameters of revisions e78718a at ss and 37f92e0 at ff; 160 starts a
+corner: N = 9 and 17 with 0x7E00, 0x7F00, 0x7F80, 0x8080, 0x8100 and
+0x8200, 17 + 0x0100, 0xFE00, 0xFF00, 13 + 0xFF00 and 9 + 0x0100, 0xFF00,
+0x0400 and 0xFC00, each from the eight start states; figures are starts
+without lock and later than 50 us, tt, ss and ff; 0 / 17, 7 / 12 and
+10 / 57 with the logic of note 6.22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Attempt
+     - Result
+   * - 1. The trim's cycles counted only where the sign changed
+     - 23 / 70 and 36 / 70 at tt and ss: the trim ran far longer.
+   * - 2. Trim and training together, slots in turn training, plain,
+       borrowed, plain
+     - 0 / 9 and 47 / 27 at tt and ss: at two-valued words every plain
+       partner of a borrowed code was the other residue.
+   * - 3. The trim's stages counted in votes (16 of a whole load, 16 of a
+       quarter) instead of cycles
+     - 0 / 15, 1 / 7 and 8 / 61.
+   * - 4. As 3, with the gain loaded as 1900 x 17 / N
+     - 0 / 3 and 45 / 38 at tt and ss: at N = 9 at ss the gain was 1.75
+       times the right one and no training period fitted the taps.
+   * - 5. As 3, with the gain set to 740 or 850 x step / N.F where the trim
+       ends
+     - 0 / 1, 1 / 2 and 0 / 27 with 740; 0 / 0, 1 / 3 and 0 / 7 with 850.
+   * - 6. As 5 (850), with the training slot kept
+     - 0 / 1, 1 / 2 and 0 / 4; cold lock at 17.25 at ss 48.58 us, where
+       the trim ended at 42 loads and training at 1.55 times the right
+       gain.
+   * - 7. As 6, with the gaps of three and four plain codes
+     - 17.25 trimmed to 29 loads at ss and the gain to 1,132 against
+       1,087, but relock at ss read 30.58 us, 14 of 48 standby moments
+       above 20 us.
+   * - 8. Stages in votes, the gain following the trim (800), the gaps and
+       the kept slot
+     - Every start of the model bench's robustness, near-integer and
+       near-half rows within 50 us at every corner, but relock at ss
+       20.34 us and the worst spur at ff -29.47 dBc; at 9 + 0x7F80 from
+       start state 4 at ss the trim ran to 51 loads.
+   * - 9. As 8 with the trim's stages in cycles as before (kept)
+     - See below.
+
+Votes only from gear 2 on left 3 starts at ss without lock, and a trim that
+ended after 48 votes ended at 32 to 34 loads at 13 + 0xFF00 at ss.
+
+With the mend, ``signoff sim`` of bench ``model`` on a clean clone of
+revision 967f64c at tt, ss and ff (26 December 2026, model with the
+schematic DTC's table and its twin of the logic) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - From DTC_GAIN and DTC_STEP at their resets (before)
+     - tt
+     - ss
+     - ff
+   * - near_half_lock: starts without lock or later than 50 us, of 48
+     - 0 (9)
+     - 0 (13)
+     - 1 (32)
+   * - Slowest near-half lock (us)
+     - 43.82
+     - 45.64
+     - 54.46
+   * - Step and gain at the end of the cold start at 17.25
+     - 35, 1,578
+     - 31, 1,221
+     - 45, 2,346
+   * - Right gain at 17.25, coarse tap in fine loads
+     - 1,590, 35.4
+     - 1,087, 28.0
+     - 2,446, 47.1
+   * - Cold lock at 17.25 (us)
+     - 42.24 (42.84)
+     - 42.96 (43.28)
+     - 42.24 (42.28)
+   * - Relock (us)
+     - 17.78 (17.78)
+     - 20.34 (18.42)
+     - 18.42 (16.50)
+   * - Worst spur, 18 words (dBc)
+     - -32.60 (-31.94)
+     - -29.44 (-27.82)
+     - -29.72 (-30.22)
+   * - Model's worst 20-cycle TIE (ps)
+     - 47.69 (37.96)
+     - 26.83 (31.18)
+     - 58.64 (47.97)
+   * - Robustness sweep: failures, slowest lock (us)
+     - 0, 43.18
+     - 0, 45.50
+     - 0, 44.80
+   * - Near-integer starts without lock, slowest lock (us)
+     - 0, 43.32
+     - 0, 43.44
+     - 0, 42.24
+
+The start at ff past 50 us is 9 + 0x0100 from start state 7, where the
+trim ends at 46.81 loads and training within 0.2 % of the right gain, but
+training takes longer. Over 208 starts a corner (the 160 above and the
+robustness sweep's six ratios with a fraction) no start finds no lock at
+any corner, and one at ss and one at ff lock later than 50 us: 9 + 0x7F80
+from start state 4 at ss after 160.30 us, where the trim ended at 47.75
+loads, and the start at ff above. The
+largest gain error at the end of training over those starts is 7.4, 29.1
+and -15.5 % at tt, ss and ff, all where the trim ended off the tap (15.7,
+55.2 and -27.8 % over 80 starts before).
+
+Three rows that held before read worse with the mend: relock at ss, the
+spur at ff and the model's TIE at tt and ff. Each reads the same with the
+logic of note 6.22 when DTC_GAIN and DTC_STEP are written to the DTC fit's
+values, so that the gain and step are right from the start (scratch runs on
+the same parameters):
+
+- the model's worst 20-cycle TIE reads 47.56, 35.93 and 58.54 ps at tt, ss
+  and ff, against 37.96, 31.18 and 47.97 from the resets (the CI rehearsal
+  of revision b393c92 had read 47.59, 35.56 and 58.54 from the fit's gain);
+- relock at ss over 24 standby moments 61 cycles apart reads above 20 us at
+  21 of 48 wakes (median 19.70 us) from 1,100 and 28, against 2 of 48
+  (18.42 us) from the resets, where the cold start at 17.25 had ended at
+  41 loads and 1,647; with the mend 10 of 48 (19.06 us), and at tt and ff
+  1 and 0 of 48;
+- the spur at 0x8000 at ff reads -29.53 dBc from 2,446 and 47.
+
+At 17.25 the logic of note 6.22 ended 5, 13 and 8 loads and 12, 51 and
+-17 % off, and the period-four error of that map acted on the detector as a
+dither: the loop's own limit cycle and the DAC's dither then showed less in
+the TIE, the gear windows after a wake balanced sooner, and tones from the
+loop moved. Weighed by the specification, a clock generator that finds no
+lock, or locks after 50 us, at ratios from 9.0 to 18.0 counts for more
+than a relock 0.34 us over 20 us at one standby moment at ss and a spur
+0.28 dB over -30 dBc at one word at ff, so the mend stays and the three
+rows are listed on ``signoff/pending`` with these figures. Over noise seeds
+1 to 4 the worst spur reads -29.44 to -33.05 dBc at ss and -27.63 to
+-29.72 at ff with the mend, against -20.96 to -27.82 and -30.22 to -31.33
+before (scratch runs, 18 words).
+
+The logic bench (RTL around the model at tt, revision 967f64c,
+``signoff sim``) no longer misses cold_start_17_25, supply_step_locked,
+standby_wake and step_trim_from_below: the worst locked cycle lies 19.6,
+18.2 and 22.1 ps from the trip point, and the trim ends at 35 and 36 loads
+from the reset and from below against 35.38. It misses out_of_reach_high,
+as before, and modulus_sequence, with 523 of 3,058 modulus changes within
+3 ns of a divider edge.
+
 7. Corner benches and the model's rows
 ======================================
 

@@ -471,6 +471,12 @@ built answers are listed in the following table.
      - Count signs only where they differ from the plain sign before;
        DTC_GAIN resets to 1900 (6.22).
      - Row ``near_integer_lock``.
+   * - C10
+     - Near the half the step trim barely moved; at N = 9 the reset gain
+       lay far off; starts locked late or never.
+     - high
+     - Gain follows the trimmed step, 800 x step / N.F (6.23).
+     - Row ``near_half_lock``.
 
 4. Review of the revised plan
 =============================

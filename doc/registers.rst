@@ -74,14 +74,12 @@ The registers and their fields are listed in the following table.
      - 12:0
      - 1900
      - RW
-     - DTC gain with 4 fraction bits. Used on the manual path, as the LMS start value and as the forced gain.
-       On the sequencer's path a user leaves it at its reset, and LMS trains the gain from there in each
-       cold start. The right gain, 16 x 20 ns / (N.F x fine LSB), is about 1,090, 1,590 and 2,450 at
-       N.F = 17.25 at ss, tt and ff (the model bench's DTC fits on the schematic, design notes 6.21 and
-       6.22) and about twice that at N = 9, so no value written from N.F alone
-       would serve every corner; the reset lies 1.75, 1.2 and 0.78 times the right gain at 17.25. Where the
-       step trim ends off the coarse tap, training ends at the mean slope of the map instead of the right
-       gain (pending gain_after_training, design notes 6.22).
+     - DTC gain with 4 fraction bits. Used on the manual path and as the forced gain. On the sequencer's
+       path LMS holds it until the step trim first runs, and a user leaves it at its reset: while the trim
+       runs the gain follows the trimmed step (section 3), and LMS trains from there. The right gain,
+       16 x 20 ns / (N.F x fine LSB), is about 1,090, 1,590 and 2,450 at N.F = 17.25 at ss, tt and ff (the
+       model bench's DTC fits on the schematic, design notes 6.21) and about twice that at N = 9, so no
+       value written from N.F alone would serve every corner (design notes 6.23).
    * - 0x6
      - DTC_STEP
      - 6:0
@@ -334,7 +332,9 @@ closed cycle of step 9, starting from DTC_STEP. Its slots borrow codes: a
 borrowed code is the same linear code one tap down with the step added to
 its fine load, where the load stays within 63, so it differs from its own
 code by the step less the true tap. A slot waits for a code that can be
-borrowed, and three plain codes follow each borrowed one. Where a borrowed
+borrowed, and three and four plain codes follow borrowed ones in turn, so
+that a residue that repeats every four cycles comes back plain within eight
+cycles. Where a borrowed
 code and a plain code of the same own tap, up to eight cycles apart, got
 different signs, the borrowed code's sign votes, down when early and up when
 late, and each cycle moves the step by the sign of its votes: one load in
@@ -345,12 +345,26 @@ The signs of borrowed codes are left out of the gear and lock sums, as those
 of training periods are. The trim restarts from the step it holds wherever
 LMS restarts.
 
-LMS training starts on the edge the step trim ends, in whatever gear the
-filter is, because a start gain far off the right one leaves a sawtooth of
-phase near integer ratios that keeps the gear windows from balancing. A training
-period on alternate cycles moves the DTC code and the divider edge by one
-ring period where the code stays inside the taps, and the sign of a training
-period steers the gain. Training ends after a balanced
+While the step trim runs the gain follows it. The right gain is
+16 x 20 ns / (N.F x fine LSB) and the trimmed step is the coarse tap in fine
+LSB, so for a coarse tap of 400 ps the gain is 800 x STEP_USED / N.F. The
+logic divides 102,400 by 16 N + FRACTION[15:12], N.F in sixteenths, again
+every 20 cycles, and GAIN_USED is that quotient times STEP_USED over 8,
+rounded, at most 8191: 1,855 at N.F = 17.25 with a step of 40. With the
+step at the coarse tap of the model bench's DTC fits on the schematic (28.0,
+35.4 and 47.1 loads, 478, 413 and 357 ps) this is 1.19, 1.03 and 0.89 times
+the right gain at ss, tt and ff (design notes 6.23).
+
+LMS training starts on the edge the step trim ends, from that gain, in
+whatever gear the filter is, because a start gain far off the right one
+leaves a sawtooth of phase near integer ratios that keeps the gear windows
+from balancing. A training period on alternate cycles moves the DTC code and
+the divider edge by one ring period where the code stays inside the taps,
+and the sign of a training period steers the gain; a slot whose period
+would leave the taps stays for the next cycle. Below the last gear a
+training sign counts only where it differs from the plain sign before it,
+because there the loop's own pull-in can move the phase more than the gain
+error does. Training ends after a balanced
 window of coarse steps (16 LSB), a balanced window of fine steps (2 LSB) and
 no earlier than 512 cycles, and the pattern then stops. From then on each
 cycle whose residue has moved steps the gain by 1/8 LSB, held in three bits

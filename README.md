@@ -187,23 +187,24 @@ schematic block simulations.
 | model_agreement | at most 20 % | 36.70 (pending) | 51.93 (pending) | 36.29 (pending) | settling run against the model driven by its decisions, CI rehearsal of 678d769 (4.14, 7.6) | as lock_typical, and the model |
 | count_check | 0 wrong divider periods | 0 | 0 | 0 | run on transistors alone, five gears, CI rehearsal of 678d769 (5.1, 5.7) | schematic, whole deck |
 | sign_check | 0 wrong decisions | 0 | 0 | 0 | run on transistors alone, CI rehearsal of 678d769 (5.1, 5.7) | schematic, whole deck |
-| det_jitter | at most 40 ps pp | 20.71 | 18.19 | 24.88 | run on transistors alone, its own window of the last 20 whole cycles, CI rehearsal of 678d769 (5.1, 5.7, 5.9); the model's worst window misses 40 ps at ff (47.97 ps in the CI rehearsal of 6322dde, pending, low_bit_jitter, 7.12) | schematic, whole deck |
+| det_jitter | at most 40 ps pp | 20.71 | 18.19 | 24.88 | run on transistors alone, its own window of the last 20 whole cycles, CI rehearsal of 678d769 (5.1, 5.7, 5.9); the model's worst window misses 40 ps at tt and ff (47.69 and 58.64 ps in `signoff sim` of 967f64c, pending, low_bit_jitter, 7.12, 6.23) | schematic, whole deck |
 | replay_difference | at most 8 ps | 2.00 | 0.10 | 0.95 | model replayed with the decisions of the run on transistors alone, same window, CI rehearsal of 678d769 (5.1) | schematic and model |
 | ref_spur | at most -32 dBc | -58.28 | -56.37 | -57.10 | run on transistors alone, CI rehearsal of 678d769 (5.1) | schematic, whole deck |
-| frac_spur | at most -30 dBc | -31.94 | -32.12 | -30.22 | model bench, 16 fraction words from cold starts with DTC_GAIN and DTC_STEP at their resets, the step trim, five gears, LMS tracking step of 1/8 LSB, CI rehearsal of 6322dde (6.11, 6.20, 6.21, 6.22, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
-| frac_spur_stretch | at most -35 dBc | -31.94 | -32.12 | -30.22 | as frac_spur (7.5) | as frac_spur |
-| random_jitter | at most 18 ps rms | 12.40 | 11.71 | 14.13 | model bench at 900 MHz, CI rehearsal of 6322dde (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
+| frac_spur | at most -30 dBc | -32.60 | -29.44 (pending) | -29.72 (pending) | model bench, 18 fraction words from cold starts with DTC_GAIN and DTC_STEP at their resets, the step trim with the gain following it, five gears, LMS tracking step of 1/8 LSB, `signoff sim` of 967f64c; -31.94, -27.82 and -30.22 with the logic before it (6.11, 6.20 to 6.23, 7.5, 7.9) | model with the schematic DTC's table and the DAC's simulated levels |
+| frac_spur_stretch | at most -35 dBc | -32.60 | -29.44 | -29.72 | as frac_spur (7.5) | as frac_spur |
+| random_jitter | at most 18 ps rms | 12.40 | 11.71 | 14.13 | model bench at 900 MHz, `signoff sim` of 967f64c (7.4) | estimate from `.noise` and impulse sensitivity of the schematic |
 | random_jitter_stretch | at most 14 ps rms | 12.40 | 11.71 | 14.13 | as random_jitter (7.4) | as random_jitter |
-| cold_lock | at most 50 us | 42.84 | 43.28 | 42.28 | model bench at N.F = 17.25 from DTC_GAIN and DTC_STEP at their resets, start-up boost, the sequence of 6.13 to 6.17 and the step trim, CI rehearsal of 6322dde; some other words and start states lock later than 50 us (pending, cold_lock_words, 6.21, 6.22) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
-| relock | at most 20 us | 17.78 | 18.42 | 16.50 | model bench, ring 1 % off at wake, wake wait 32 cycles, one standby moment, CI rehearsal of 6322dde; other standby moments read longer (pending, relock_moments, 6.19, 6.20) | as cold_lock |
-| model_tie | at most 32 ps | 37.96 (pending) | 31.18 | 47.97 (pending) | long low-bit sweep with the continuous offset law, CI rehearsal of 6322dde (7.10, 7.12) | model with the DAC's simulated levels |
-| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, DTC_GAIN and DTC_STEP at their resets, CI rehearsal of 6322dde (6.9, 6.21, 6.22) | model with its twin of the logic |
-| near_integer_lock (project row) | 0 starts without lock | 0 | 0 | 0 | model bench, N.F = 17 + 0x0100, 17 + 0xFE00, 17 + 0xFF00 and 13 + 0xFF00 from the robustness sweep's 8 start states, DTC_GAIN and DTC_STEP at their resets, CI rehearsal of 6322dde; 13 at ss before the mend; slowest lock 43.40, 51.60 and 44.82 us (6.22) | model with its twin of the logic |
-| logic_bench | 0 failed checks | 0, and 10 in the 6 listed cases | | | logic bench, 28 cases, DTC_GAIN at its reset except in the LMS cases, CI rehearsal of 6322dde (6.10, 6.16, 6.17, 6.20, 6.21, 6.22) | RTL in Icarus around the model at tt |
+| cold_lock | at most 50 us | 42.24 | 42.96 | 42.24 | model bench at N.F = 17.25 from DTC_GAIN and DTC_STEP at their resets, start-up boost, the sequence of 6.13 to 6.17 and the step trim, `signoff sim` of 967f64c; from other start states one start at ff locks later than 50 us (near_half_lock, pending cold_lock_words, 6.23) | model with its twin of the logic, parameters and start-up transient simulated from the schematic at the corner |
+| relock | at most 20 us | 17.78 | 20.34 (pending) | 18.42 | model bench, ring 1 % off at wake, wake wait 32 cycles, one standby moment, `signoff sim` of 967f64c; 18.42 at ss before the gain and step trained right at 17.25; other standby moments read longer (pending, relock_moments, 6.19, 6.20, 6.23) | as cold_lock |
+| model_tie | at most 32 ps | 47.69 (pending) | 26.83 | 58.64 (pending) | long low-bit sweep with the continuous offset law, `signoff sim` of 967f64c (7.10, 7.12, 6.23) | model with the DAC's simulated levels |
+| model_lock_failures | 0 failed cold starts | 0 | 0 | 0 | robustness sweep, 8 ratios from 9.0 to 18.0 and 8 start states, DTC_GAIN and DTC_STEP at their resets, `signoff sim` of 967f64c; slowest lock 43.18, 45.50 and 44.80 us (6.9, 6.21 to 6.23) | model with its twin of the logic |
+| near_integer_lock (project row) | 0 starts without lock | 0 | 0 | 0 | model bench, N.F = 17 + 0x0100, 17 + 0xFE00, 17 + 0xFF00 and 13 + 0xFF00 from the robustness sweep's 8 start states, DTC_GAIN and DTC_STEP at their resets, `signoff sim` of 967f64c; slowest lock 43.32, 43.44 and 42.24 us (6.22, 6.23) | model with its twin of the logic |
+| near_half_lock (project row) | 0 starts without lock or later than 50 us | 0 | 0 | 1 (pending) | model bench, N.F = 9 + 0x7E00, 9 + 0x7F00, 9 + 0x8080, 17 + 0x8080, 17 + 0x8100 and 9 + 0x0100 from the robustness sweep's 8 start states, DTC_GAIN and DTC_STEP at their resets, `signoff sim` of 967f64c; 9, 13 and 32 with the logic before it; slowest lock 43.82, 45.64 and 54.46 us (6.23) | model with its twin of the logic |
+| logic_bench | 0 failed checks | 0, and 6 in the 2 listed cases | | | logic bench, 28 cases, DTC_GAIN at its reset except in the LMS cases, `signoff sim` of 967f64c (6.10, 6.16, 6.17, 6.20 to 6.23) | RTL in Icarus around the model at tt |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 678d769 (6) | RTL in Icarus |
 | power | at most 28 mW at tt | 11.29 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of 6322dde (7.13) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.18 mW, 7,025 cells) |
 | vreg_start (project row) | at most 4.0 us | 3.28 | 3.74 | 3.25 | start-up bench, VREG within half a DAC unit after en_dac, CI rehearsal of 678d769 (3.5.10, 3.5.13) | schematic |
-| frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 16 words of frac_spur with DTC_GAIN and DTC_STEP as the chip holds them, CI rehearsal of 6322dde (6.20, 6.21, 6.22) | model with its twin of the logic |
+| frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 18 words of frac_spur with DTC_GAIN and DTC_STEP as the chip holds them, `signoff sim` of 967f64c (6.20 to 6.23) | model with its twin of the logic |
 | logic_ports_joined (project row) | 0 unjoined bits | 0 | | | join check of the logic's ports and the analog top's pins, CI rehearsal of 678d769 (1.10) | RTL and the analog top's netlist |
 | div_edge_count (project row) | 0 cycles | 0 | 0 | 0 | logic's edge counter against the divider edges at div_clk in the run on transistors alone, CI rehearsal of 678d769 (1.10) | schematic, whole deck |
 
@@ -257,13 +258,16 @@ trip point, the start-up of bias, DAC and LDO, and the noise of the ring, the
 VREG path and the reference-side blocks). It runs the model with the twin of
 the logic, whose cycle-by-cycle agreement with the RTL is tested on one
 shared case, and prints the loop latency and the Ki times D margin of each
-gear. Its cold lock meets 50 us at every corner with the start-up boost and
-the sequence of design notes 6.13 to 6.17. Its relock misses 20 us at ss,
-where the gears after the wake run long: the wake count resolves one divider
-edge, and over 24 standby moments two in three read above 20 us there
-(design notes 6.19 and 6.20). Its worst
-20-cycle TIE over the long low-bit sweep misses 32 ps at
-every corner (design notes 7.10). The design notes give every block's
+gear. At N.F = 17.25 from the chip's resets its cold lock meets 50 us at
+every corner with the start-up boost and the sequence of design notes 6.13
+to 6.17; over the near-half row's 48 starts one at ff locks after 54.46 us,
+and over 208 starts a corner in scratch runs one at ss and one at ff lock
+later than 50 us (design notes 6.23). Its relock misses 20 us at ss at the
+bench's standby moment, where the gears after the wake run long: the wake
+count resolves one divider edge, and over 24 standby moments 10 of 48 wakes
+read above 20 us there (design notes 6.19, 6.20 and 6.23). Its worst
+20-cycle TIE over the long low-bit sweep misses 32 ps at tt and ff (design
+notes 7.10 and 6.23). The design notes give every block's
 figures, each design failure with its cause and fix, and the CPU time of
 every long run.
 
