@@ -178,6 +178,15 @@ def locked_at(results, n_integer, fraction):
     return sum(not result.failed for result in here), len(here)
 
 
+def print_slowest(prefix, results, period):
+    """Print the slowest locked start under prefix; nothing when no start locked."""
+    slowest = slowest_lock(results)
+    if slowest is not None:
+        print(f"{prefix}_worst_lock_us = {slowest.lock_cycle * period * 1e6:.3f}")
+        print(f"{prefix}_worst_lock_ratio = {slowest.ratio:.5f}")
+        print(f"{prefix}_worst_lock_start = {slowest.start}")
+
+
 def report(results, period):
     """Print the sweep's figures; every failed start is listed with its cause."""
     results = checked(results)
@@ -194,11 +203,9 @@ def report(results, period):
         locked, count = locked_at(results, n_integer, fraction)
         print(f"robust_lock_{n_integer}_0_starts = {locked}")
         print(f"robust_lock_{n_integer}_0 = {int(locked == count)}")
-    slowest, worst = slowest_lock(results), worst_tie(results)
-    if slowest is not None:
-        print(f"robust_worst_lock_us = {slowest.lock_cycle * period * 1e6:.3f}")
-        print(f"robust_worst_lock_ratio = {slowest.ratio:.5f}")
-        print(f"robust_worst_lock_start = {slowest.start}")
+    print_slowest("robust", results, period)
+    worst = worst_tie(results)
+    if worst is not None:
         print(f"robust_worst_tie_ps = {worst.tie_s * 1e12:.2f}")
         print(f"robust_worst_tie_ratio = {worst.ratio:.5f}")
         print(f"robust_worst_tie_start = {worst.start}")
@@ -242,11 +249,7 @@ def near_half_report(results, parameters):
     for result in late:
         print(f"near-half start late: {result.label()}: lock after {result.lock_cycle * period * 1e6:.2f} us")
     print(f"near_half_starts = {len(results)}")
-    slowest = slowest_lock(results)
-    if slowest is not None:
-        print(f"near_half_worst_lock_us = {slowest.lock_cycle * period * 1e6:.3f}")
-        print(f"near_half_worst_lock_ratio = {slowest.ratio:.5f}")
-        print(f"near_half_worst_lock_start = {slowest.start}")
+    print_slowest("near_half", results, period)
     print(f"near_half_unlocked_starts = {len(unlocked)}")
     print(f"near_half_late_starts = {len(late)}")
     print(f"near_half_slow_starts = {len(unlocked) + len(late)}")
@@ -262,11 +265,7 @@ def near_integer_report(results, parameters):
         if result.failed:
             print(f"near-integer start failure: {result.label()}: {result.cause}")
     print(f"near_integer_starts = {len(results)}")
-    slowest = slowest_lock(results)
-    if slowest is not None:
-        print(f"near_integer_worst_lock_us = {slowest.lock_cycle * parameters.ref_period_s * 1e6:.3f}")
-        print(f"near_integer_worst_lock_ratio = {slowest.ratio:.5f}")
-        print(f"near_integer_worst_lock_start = {slowest.start}")
+    print_slowest("near_integer", results, parameters.ref_period_s)
     worst = worst_gain_error(results, parameters)
     if worst is not None:
         result, error = worst

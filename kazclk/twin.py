@@ -451,7 +451,7 @@ class Twin:
         self.numerator = 0
         self.denominator = 1
         self.ratio = Ratio()
-        self.gain_ratio = Ratio()       # GAIN_SEED / N.F, run again each time it ends
+        self.gain_ratio = Ratio()       # 8 x GAIN_SEED / N.F, run again each time it ends
         self.gain_ratio_kick = True
 
         # edge counter
