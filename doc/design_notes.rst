@@ -3687,6 +3687,14 @@ schematic DTC's table and its twin of the logic) read:
      - 0, 43.44
      - 0, 42.24
 
+The CI rehearsal of revision dbe97a9 on a clean clone (26 December 2026)
+read every figure of this table at every corner as these runs did, and
+ended SIGNOFF OPEN with no failed item off the pending list. The logic
+synthesises to 7,679 cells (7,025 before, the second divider, its product
+and the slot logic), and the power bench there reads 11.54 mW at tt, the
+logic 2.43 mW of it (11.29 and 2.18 mW in the CI rehearsal of revision
+6322dde).
+
 The start at ff past 50 us is 9 + 0x0100 from start state 7, where the
 trim ends at 46.81 loads and training within 0.2 % of the right gain, but
 training takes longer. Over 208 starts a corner (the 160 above and the

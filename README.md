@@ -202,7 +202,7 @@ schematic block simulations.
 | near_half_lock (project row) | 0 starts without lock or later than 50 us | 0 | 0 | 1 (pending) | model bench, N.F = 9 + 0x7E00, 9 + 0x7F00, 9 + 0x8080, 17 + 0x8080, 17 + 0x8100 and 9 + 0x0100 from the robustness sweep's 8 start states, DTC_GAIN and DTC_STEP at their resets, `signoff sim` of 967f64c; 9, 13 and 32 with the logic before it; slowest lock 43.82, 45.64 and 54.46 us (6.23) | model with its twin of the logic |
 | logic_bench | 0 failed checks | 0, and 6 in the 2 listed cases | | | logic bench, 28 cases, DTC_GAIN at its reset except in the LMS cases, `signoff sim` of 967f64c (6.10, 6.16, 6.17, 6.20 to 6.23) | RTL in Icarus around the model at tt |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, CI rehearsal of 678d769 (6) | RTL in Icarus |
-| power | at most 28 mW at tt | 11.29 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of 6322dde (7.13) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.18 mW, 7,025 cells) |
+| power | at most 28 mW at tt | 11.54 | | | power bench, N.F = 18.0, post-divider 1, 200 fF, started in lock, CI rehearsal of dbe97a9 (7.13, 6.23) | schematic, whole deck (9.11 mW), and OpenSTA on the synthesised logic (2.43 mW, 7,679 cells) |
 | vreg_start (project row) | at most 4.0 us | 3.28 | 3.74 | 3.25 | start-up bench, VREG within half a DAC unit after en_dac, CI rehearsal of 678d769 (3.5.10, 3.5.13) | schematic |
 | frac_words_locked (project row) | 0 words | 0 | 0 | 0 | model bench, the 18 words of frac_spur with DTC_GAIN and DTC_STEP as the chip holds them, `signoff sim` of 967f64c (6.20 to 6.23) | model with its twin of the logic |
 | logic_ports_joined (project row) | 0 unjoined bits | 0 | | | join check of the logic's ports and the analog top's pins, CI rehearsal of 678d769 (1.10) | RTL and the analog top's netlist |
