@@ -890,22 +890,11 @@ def test_borrowed_code_turns_the_gap():
 
 
 def test_step_and_gain_end_at_the_dtc_at_17_25():
-    """From the resets at tt the trim ends at the table's tap and training near the right gain."""
-    parameters = Parameters.load(Path(twin.__file__).parent / "params_tt.json")
-    analog = Analog(parameters, seed=1)
-    logic = twin.Twin(n_integer=17, fraction=0x4000, dtc_offset=parameters.dtc_offset)
-    logic.start = 1
-    trained = None
-    for _ in range(3000):
-        result = analog.cycle(**logic.outputs().as_arguments())
-        logic.step(result.early, len(result.divider_edges))
-        if logic.trained and trained is None:
-            trained = logic.gain
-        if logic.lock:
-            break
+    """From the resets at tt the trim ends at the table's tap and the gain at lock near the right gain."""
+    logic, parameters = tt_cold_start(0x4000, twin.STEP_RESET, twin.GAIN_RESET)
     assert logic.lock
     assert abs(logic.step_used - parameters.dtc_tap_loads) <= 1
-    assert abs(trained / parameters.right_gain(17.25) - 1) < 0.05
+    assert abs(logic.gain / parameters.right_gain(17.25) - 1) < 0.05
 
 
 @pytest.mark.parametrize("corner, n_integer, fraction, start", [
